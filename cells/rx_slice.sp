@@ -1,0 +1,82 @@
+* =============================================================================
+* rx_slice.sp    Receive lane top, one DQ pin and strobe path
+* =============================================================================
+* Leaves only, with a wire load on every net between them. The ZQ path stays
+* in the top with ZQ_EN low so that its leakage counts in mission mode.
+
+.subckt rx_slice PAD_DQ PAD_DQS_T PAD_DQS_C ZQ_PAD
++ ZQ4 ZQ3 ZQ2 ZQ1 ZQ0 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
++ EN ZQ_EN ZQ_CK GATE_EN ZQ_OUT
++ QR3 QR2 QR1 QR0 QF3 QF2 QF1 QF0 RCK VDD VSS
++ ztap_high=240k ztap_low=60k
+
+* ---------------------------------------------------------------------------
+* DQ front end
+* ---------------------------------------------------------------------------
+xterm_dq   PAD_DQ dq_term EN ZQ4 ZQ3 ZQ2 ZQ1 ZQ0 VDD VSS fe_term
+xgain_dq   dq_term dq_samp EN VDD VSS fe_gain
+xvref      vref EN VDD VSS vref_replica
+
+* ---------------------------------------------------------------------------
+* Strobe receiver and gate
+* ---------------------------------------------------------------------------
+xterm_dqst PAD_DQS_T dqs_t_term EN ZQ4 ZQ3 ZQ2 ZQ1 ZQ0 VDD VSS fe_term
+xterm_dqsc PAD_DQS_C dqs_c_term EN ZQ4 ZQ3 ZQ2 ZQ1 ZQ0 VDD VSS fe_term
+* the terminations invert, so DQS_c's leg drives the true input
+xstrobe    dqs_c_term dqs_t_term clk clkb VDD VSS strobe_amp
+xgate      clk clkb GATE_EN gck gckb rst_div VDD VSS preamble_gate
+xref_div   gck rst_div rck2 rck2b RCK rckb VDD VSS divider
+
+* ---------------------------------------------------------------------------
+* Per-pin delay and sampling
+* ---------------------------------------------------------------------------
+xdelay     gck CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 ck ckb VDD VSS delay_line
+xsamp_r    dq_samp vref ck ckb qr qrb VDD VSS sampler
+xsamp_f    dq_samp vref ckb ck qf qfb VDD VSS sampler
+xdiv_r     ck rst_div ckr2 ckr2b ckr4 ckr4b VDD VSS divider
+xdiv_f     ckb rst_div ckf2 ckf2b ckf4 ckf4b VDD VSS divider
+xdemux_r   qr ckr2 ckr2b ckr4 ckr4b QR3 QR2 QR1 QR0 VDD VSS demux
+xdemux_f   qf ckf2 ckf2b ckf4 ckf4b QF3 QF2 QF1 QF0 VDD VSS demux
+
+* ---------------------------------------------------------------------------
+* ZQ path, off in mission mode
+* ---------------------------------------------------------------------------
+xzq_rep    ZQ_PAD ZQ4 ZQ3 ZQ2 ZQ1 ZQ0 ZQ_EN VDD VSS zq_replica
+xzq_cmp    ZQ_PAD zq_tap ZQ_CK ZQ_OUT VDD VSS zq_comparator
+* tap between VREF and VDD, ratio set by the replica's chord offset
+rtap_high  VDD zq_tap {ztap_high*rscale}
+rtap_low   zq_tap vref {ztap_low*rscale}
+ctap       zq_tap VSS {2p*cscale}
+
+* ---------------------------------------------------------------------------
+* Wire loads between cells
+* ---------------------------------------------------------------------------
+cw_dq_term   dq_term    VSS {cwire*cscale}
+cw_dq_samp   dq_samp    VSS {cwire*cscale}
+cw_vref      vref       VSS {cwire*cscale}
+cw_dqs_t     dqs_t_term VSS {cwire*cscale}
+cw_dqs_c     dqs_c_term VSS {cwire*cscale}
+cw_clk       clk        VSS {cwire*cscale}
+cw_clkb      clkb       VSS {cwire*cscale}
+cw_gck       gck        VSS {cwire*cscale}
+cw_gckb      gckb       VSS {cwire*cscale}
+cw_rst_div   rst_div    VSS {cwire*cscale}
+cw_rck2      rck2       VSS {cwire*cscale}
+cw_rck2b     rck2b      VSS {cwire*cscale}
+cw_rckb      rckb       VSS {cwire*cscale}
+cw_ck        ck         VSS {cwire*cscale}
+cw_ckb       ckb        VSS {cwire*cscale}
+cw_qr        qr         VSS {cwire*cscale}
+cw_qrb       qrb        VSS {cwire*cscale}
+cw_qf        qf         VSS {cwire*cscale}
+cw_qfb       qfb        VSS {cwire*cscale}
+cw_ckr2      ckr2       VSS {cwire*cscale}
+cw_ckr2b     ckr2b      VSS {cwire*cscale}
+cw_ckr4      ckr4       VSS {cwire*cscale}
+cw_ckr4b     ckr4b      VSS {cwire*cscale}
+cw_ckf2      ckf2       VSS {cwire*cscale}
+cw_ckf2b     ckf2b      VSS {cwire*cscale}
+cw_ckf4      ckf4       VSS {cwire*cscale}
+cw_ckf4b     ckf4b      VSS {cwire*cscale}
+cw_zq_tap    zq_tap     VSS {cwire*cscale}
+.ends rx_slice

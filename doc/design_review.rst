@@ -1,0 +1,91 @@
+.. ===========================================================================
+.. design_review.rst    Plan review findings and their coverage
+.. ===========================================================================
+
+LONAR design review
+===================
+
+1. Findings against the plan
+============================
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan. Each finding below is a case worked by hand that
+breaks the plan, the fix that was taken, and the test or run that now covers
+it. A finding whose test is not built yet says so and names its row in
+``signoff/pending``.
+
+The following table lists the first review's findings.
+
+=====  ==========================================  ========  ===========================================  ==============================================
+ID     Failing case                                Severity  Fix taken                                    Covered by
+=====  ==========================================  ========  ===========================================  ==============================================
+DR-1   An RF-only ZQ code moves Rin by about a     blocker   fe_term is built of legs (inverter slice     Lane bench: ``zq_code`` and ``zq_in_range``
+       tenth of the RF step, so code 31 still                plus RF slice), so Rin follows 1/legs.       from a 32-code replica sweep at the corner.
+       reads 44 to 46 Ohm at ss cold.                                                                     The zq bench and the crossed corners are
+                                                                                                          pending (``lonar:spec:rin_cal``).
+DR-2   With A1 = 1.5 the PMOS keeps 84 mV of Vsd   blocker   A1 held at 0.9 to 1.1, the rest of the       Lane bench: ``rin_small_ohm``,
+       at a long low, so the chord and the                   gain moved to fe_gain, header drop at        ``rin_high_ohm``, ``rin_low_ohm`` and ``a1``
+       small-signal Rin part by 20 Ohm.                      most 10 mV.                                  at the code used. Row rin_cal pending.
+DR-3   The bare replica reads 33 Ohm where the     blocker   zq_replica carries a copy of fe_gain.        Lane bench: ``replica_error_pct``, the
+       loaded fe_term reads 40.                                                                           replica against fe_term at the code used.
+DR-4   The rising sampler's output moves inside    blocker   Each sampler ends in a latch transparent     Lane bench: setup and hold slack at the
+       the first demux latch's window (late at               on the opposite phase, so its data change    first demux latch for both samplers, 20 mV
+       ss, hold fail at ff).                                 half a CK period after firing.               and full swing; the lane at every corner.
+DR-5   The ZQ error stack summed past 10%.         major     One unit inverter for every stage and        The zq bench, pending
+                                                             replica, a decoupled tap of at least         (``lonar:spec:rin_cal``,
+                                                             250 kOhm offset by half a step and the       ``lonar:spec:zq_comparator``).
+                                                             chord gap, a comparator of 0.8 mV sigma.
+DR-6   The ZQ replica with only its header off     major     EN low opens every leg, base legs            Lane bench: ``zq_off_current_ua``; the ZQ
+       draws 4.4 mA from the reference resistor.             included.                                    path's leakage is inside ``energy_tt``.
+DR-7   The gearbox captured on the edge that       major     The gearbox runs on RCK from a reference     Lane bench: ``capture_margin_ps``, the
+       launches the demux outputs.                           divider ahead of the delay lines, on the     distance from every demux output edge to
+                                                             edge farthest from all pins' transitions.    the capture phase. Flow rows pending.
+DR-8   Model agreement on eye size alone passes    major     model_agreement also holds both margins at   Pending: the model is not built
+       a 20 ps timing error in the model.                    the trained code.                            (``lonar:spec:model_agreement``).
+DR-9   A one-fin sampler pair passes 20 seeds      major     The planted fault is one input device at     Pending: the fault entry is not built.
+       one time in three.                                    one fin against a full-size partner.
+DR-10  A one-fin header starves the stage, so no   minor     The planted fault is VREF's decoupling       Pending: the model and the fault entries
+       idle-exit row moves.                                  capacitor written 1n for 1p.                 are not built.
+DR-11  A pin 30 ps early at ss needs a negative    minor     Codes are taken modulo one UI with a per-    Lane bench: the bit compare searches the
+       delay code, and 5 Gb/s centring on a                  pin bit slip, and 5 Gb/s centres on one      slip. make train at both rates is pending.
+       clipped window is 30 ps early.                        edge plus half the window.
+DR-12  The timing table left out noise and         minor     The term is in the budget and the ISI        Pending: the stretch row timing_margin_tt
+       untrimmed offset.                                     target is 25 ps.                             needs the model.
+=====  ==========================================  ========  ===========================================  ==============================================
+
+2. Second review
+================
+
+A second reading of the plan and the specification found the cases below.
+Nothing was simulated for the finding itself, so each was checked against the
+design as built, by the run named in the last column where one exists.
+
+=====  ==========================================  ========  ===========================================  ==============================================
+ID     Failing case                                Severity  Fix taken or rule set                        State and coverage
+=====  ==========================================  ========  ===========================================  ==============================================
+SR-1   A lone 16-bit read stops the strobe after   major     The gate must stay open and the dividers     Not built: the gearbox, FIFO and gate
+       eight periods, so the last word never                 running for a stated number of strobe        control are logic. Listed as
+       reaches the FIFO and the shutting gate                cycles after the last bit (a postamble or    ``isolated_read`` in ``signoff/pending``.
+       resets the dividers with edges still in               a dummy read) to flush demux, gearbox and
+       the delay lines.                                      FIFO write. An isolated-read test is
+                                                             required of the logic bench.
+SR-2   A 150 ps line at ff, E = 40 ps and a pin    major     The delay line is sized for at least 200     See section 3.
+       15 ps late leaves no whole window at                  ps at ff (about 2.6 ps steps at ss).
+       10 Gb/s and no edge at 5 Gb/s.
+SR-3   One divider per pin closes a latch at most  major     The falling sampler's demux has its own      rx_slice has two dividers per pin. The lane
+       50 ps from the falling sampler's data                 divider clocked by CKB, reset by the same    bench prints setup and hold slack at the
+       edges.                                                RST_DIV, so its phase is half a CK period    first demux latch for both samplers.
+                                                             later.
+SR-4   Stepping the delay code with the strobe     major     CODE changes only with the preamble gate     Not built: training is logic. The lane holds
+       running can add or drop a CK pulse and                shut and the line empty, and the gate is     each code static for a whole run. Listed as
+       slip a pin's divider.                                 reopened, with dividers restarted from       ``code_change_gate_shut``.
+                                                             reset, before each measurement.
+SR-5   The RTL word-clock divider is not reset     major     RST_DIV also resets the RTL word-clock       Not built: RTL. Listed as
+       with the strobe dividers, so idle exit                divider and the gearbox phase at every gate  ``word_clock_reset``; the idle test must
+       can join halves of two words.                         closing.                                     enter idle after odd and even RCK counts.
+=====  ==========================================  ========  ===========================================  ==============================================
+
+3. Changes to the plan
+======================
+
+This section is filled from the block results.

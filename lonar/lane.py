@@ -1,0 +1,355 @@
+# =============================================================================
+# lane.py    Transistor lane bench: codes, PRBS run, compare
+# =============================================================================
+
+import argparse
+import os
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from lonar import measure, prbs, spice
+
+ROOT = spice.ROOT
+CELLS = ["tx_driver", "fe_term", "fe_gain", "vref_replica", "zq_replica",
+         "zq_comparator", "strobe_amp", "preamble_gate", "delay_line",
+         "sampler", "divider", "demux"]
+
+# time order of the demux outputs, earliest bit first
+DEMUX_ORDER = ["Q3", "Q2", "Q1", "Q0"]
+# fe_term inverts and fe_gain inverts once more
+DATA_INVERTED = False
+
+PREAMBLE_UI = 8          # strobe held low before its first edge
+GATE_OPEN_UI = 4         # GATE_EN rises this far into the preamble
+LEAD_WORDS = 2           # words skipped while dividers and demux fill
+MAX_LAG = 128            # bits between the first sent and the first recovered
+MAX_DELAY = 400e-12      # pad-to-sampler latency searched for the eye
+EDGE = 15e-12            # far-end source edges
+
+
+# -----------------------------------------------------------------------------
+# Run context
+# -----------------------------------------------------------------------------
+class Context:
+    def __init__(self, args):
+        self.standins = args.standins
+        self.rate = args.rate
+        self.ui = 1.0 / (args.rate * 1e9)
+        self.bits = args.bits
+        if "SIGNOFF_DIR" in os.environ:
+            self.corner = os.environ["SIGNOFF_CORNER"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            self.cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        else:
+            self.corner = args.corner
+            self.vdd = spice.vdd_of(args.corner)
+            self.folder = Path(args.folder or ROOT / "build" / "lane" / args.corner)
+            self.header = spice.header(args.corner)
+            self.cells = spice.cell_includes(CELLS)
+        if self.standins:
+            self.cells = f'.include "{ROOT / "benches/standins.sp"}"\n'
+        self.folder.mkdir(parents=True, exist_ok=True)
+
+    def run_folder(self, name, params=""):
+        """A folder with corner.inc, cells.inc and params.inc for one block deck."""
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "corner.inc").write_text(self.header)
+        (folder / "cells.inc").write_text(self.cells)
+        (folder / "params.inc").write_text(params)
+        return folder
+
+    def block(self, deck, name, params=""):
+        """Run a committed block deck at this corner and return its figures."""
+        folder = self.run_folder(name, params)
+        text = (ROOT / "benches" / deck).read_text()
+        log = spice.run(text, folder, name)
+        return spice.values(log)
+
+
+def need(figures, name, deck):
+    if name not in figures:
+        raise SystemExit(f"lane: {deck} printed no figure {name}")
+    return figures[name]
+
+
+# -----------------------------------------------------------------------------
+# Codes from block runs
+# -----------------------------------------------------------------------------
+def zq_code(ctx):
+    """Lowest code whose replica node lies below the comparator tap."""
+    figures = ctx.block("zq_sweep.sp", "zq_sweep")
+    tap = need(figures, "zq_tap", "zq_sweep.sp")
+    nodes = [need(figures, f"zq_node_{code}", "zq_sweep.sp") for code in range(32)]
+    below = [code for code, node in enumerate(nodes) if node < tap]
+    if not below:
+        return 31, nodes, tap, "out of range high"
+    if below[0] == 0:
+        return 0, nodes, tap, "out of range low"
+    return below[0], nodes, tap, "in range"
+
+
+def delay_codes(ctx):
+    figures = ctx.block("delay_sweep.sp", "delay_sweep")
+    return np.array([need(figures, f"delay_{code}", "delay_sweep.sp") for code in range(128)]) * 1e-12
+
+
+def pick_delay_code(delays, wanted):
+    """Code whose added delay lies nearest the wanted one."""
+    added = delays - delays[0]
+    return int(np.argmin(np.abs(added - wanted)))
+
+
+# -----------------------------------------------------------------------------
+# Lane deck
+# -----------------------------------------------------------------------------
+def pwl(bits, ui, vdd):
+    """Bits as a PWL with EDGE-long transitions, first bit at t = 0."""
+    level = int(bits[0])
+    points = [(0.0, level * vdd)]
+    for index, bit in enumerate(bits):
+        t = index * ui
+        if bit != level:
+            points += [(t, level * vdd), (t + EDGE, bit * vdd)]
+            level = bit
+    return " ".join(f"{t:.4e} {v:.4f}" for t, v in points)
+
+
+def bit_pattern(ctx, count):
+    """Data from t = 0 on every trace, strobe low through the preamble."""
+    total = PREAMBLE_UI + count
+    victim = prbs.prbs7(total, seed=0x7F)
+    aggressor_a = prbs.prbs7(total, seed=0x35)
+    aggressor_b = prbs.prbs7(total, seed=0x4A)
+    strobe = [0] * PREAMBLE_UI + [1 - (index % 2) for index in range(count)]
+    return victim, aggressor_a, aggressor_b, strobe
+
+
+def code_bits(value, width):
+    return [(value >> bit) & 1 for bit in reversed(range(width))]
+
+
+def lane_deck(ctx, count, zq, delay_code, title):
+    start = PREAMBLE_UI * ctx.ui
+    stop = start + count * ctx.ui
+    victim, aggressor_a, aggressor_b, strobe = bit_pattern(ctx, count)
+    vdd = ctx.vdd
+    lines = [f"* LONAR lane {ctx.corner}: {title}",
+             ".include corner.inc", ".include cells.inc",
+             f'.include "{ROOT / "benches/channel.sp"}"',
+             f'.include "{ROOT / "cells/rx_slice.sp"}"',
+             f".param standin_delay={20e-12 + 2e-12 * delay_code:.4e}",
+             "",
+             "* supplies: receiver, far end, neighbour terminations",
+             "vrx vdd_rx 0 {vdd}", "vtx vdd_tx 0 {vdd}", "vnb vdd_nb 0 {vdd}", ""]
+
+    # far-end drivers
+    sources = [("dq", victim), ("na", aggressor_a), ("nb", aggressor_b),
+               ("dqst", strobe), ("dqsc", [1 - b for b in strobe])]
+    for name, bits in sources:
+        lines += [f"vsrc_{name} src_{name} 0 PWL({pwl(bits, ctx.ui, vdd)})",
+                  f"rsrc_{name} src_{name} d_{name} 50",
+                  f"xtx_{name} d_{name} tx_{name} vdd_tx 0 tx_driver"]
+
+    # pads and channel
+    for name, _ in sources:
+        lines += [f"xpad_tx_{name} tx_{name} 0 pad", f"xpad_rx_{name} rx_{name} 0 pad"]
+    lines += ["xline_dq tx_na tx_dq tx_nb rx_na rx_dq rx_nb 0 line_dq",
+              "xline_dqs tx_dqst tx_dqsc rx_dqst rx_dqsc 0 line_dqs",
+              "* neighbours end in slices of their own, off the receive supply",
+              "xterm_na rx_na term_na vdd_nb " + " ".join(f"zqn{b}" for b in range(4, -1, -1)) + " vdd_nb 0 fe_term",
+              "xterm_nb rx_nb term_nb vdd_nb " + " ".join(f"zqn{b}" for b in range(4, -1, -1)) + " vdd_nb 0 fe_term",
+              ""]
+
+    # static controls
+    for bit, value in zip(range(4, -1, -1), code_bits(zq, 5)):
+        lines += [f"vzq{bit} zq{bit} 0 {vdd * value}", f"vzqn{bit} zqn{bit} 0 {vdd * value}"]
+    for bit, value in zip(range(6, -1, -1), code_bits(delay_code, 7)):
+        lines.append(f"vcode{bit} code{bit} 0 {vdd * value}")
+    gate_at = GATE_OPEN_UI * ctx.ui
+    lines += ["ven en 0 {vdd}", "vzq_en zq_en 0 0", "vzq_ck zq_ck 0 0",
+              f"vgate src_gate 0 PWL(0 0 {gate_at:.4e} 0 {gate_at + 30e-12:.4e} {vdd})",
+              "rgate src_gate gate_en 200",
+              "rzq zq_pad vdd_rx 40", ""]
+
+    # receiver
+    lines += ["xrx rx_dq rx_dqst rx_dqsc zq_pad zq4 zq3 zq2 zq1 zq0",
+              "+ code6 code5 code4 code3 code2 code1 code0 en zq_en zq_ck gate_en zq_out",
+              "+ qr3 qr2 qr1 qr0 qf3 qf2 qf1 qf0 rck vdd_rx 0 rx_slice", ""]
+
+    probes = ["v(xrx.dq_samp)", "v(xrx.vref)", "v(xrx.ck)", "v(xrx.gck)", "i(vrx)"]
+    probes += [f"v(qr{b})" for b in range(3, -1, -1)] + [f"v(qf{b})" for b in range(3, -1, -1)]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran 1p {stop:.4e} 0 1p",
+              "wrdata lane.dat " + " ".join(probes), ".endc", ".end"]
+    return "\n".join(lines) + "\n", start, victim
+
+
+def run_lane(ctx, name, count, zq, delay_code):
+    folder = ctx.run_folder(name)
+    deck, start, victim = lane_deck(ctx, count, zq, delay_code, name)
+    spice.run(deck, folder, name, timeout=3600)
+    names = ["v(xrx.dq_samp)", "v(xrx.vref)", "v(xrx.ck)", "v(xrx.gck)", "i(vrx)"]
+    names += [f"v(qr{b})" for b in range(3, -1, -1)] + [f"v(qf{b})" for b in range(3, -1, -1)]
+    time, waves = measure.read_wrdata(folder / "lane.dat", names)
+    return time, waves, start, victim
+
+
+# -----------------------------------------------------------------------------
+# Figures from one run
+# -----------------------------------------------------------------------------
+def rising_edges(time, wave, level):
+    above = wave > level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    return time[index] + (level - wave[index]) * (time[index + 1] - time[index]) / (wave[index + 1] - wave[index])
+
+
+def crossings(time, wave, level):
+    side = wave > level
+    index = np.nonzero(side[:-1] != side[1:])[0]
+    return time[index] + (level - wave[index]) * (time[index + 1] - time[index]) / (wave[index + 1] - wave[index])
+
+
+def capture_phase(edges, period):
+    """Phase (s) within a period farthest from every edge, and that distance (s)."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size == 0:
+        raise ValueError("no output edges to place a capture phase against")
+    folded = np.sort(np.mod(edges, period))
+    gaps = np.diff(np.concatenate([folded, [folded[0] + period]]))
+    widest = int(np.argmax(gaps))
+    return float(np.mod(folded[widest] + gaps[widest] / 2, period)), float(gaps[widest] / 2)
+
+
+def recover_bits(ctx, time, waves, start):
+    """Demux outputs sampled once a word at the phase farthest from their edges."""
+    word = 8 * ctx.ui
+    level = ctx.vdd / 2
+    outputs = [f"v(qr{b})" for b in range(3, -1, -1)] + [f"v(qf{b})" for b in range(3, -1, -1)]
+    first = start + LEAD_WORDS * word
+    edges = np.concatenate([crossings(time, waves[name], level) for name in outputs])
+    edges = edges[edges > first]
+    if edges.size == 0:
+        raise SystemExit("lane: the demux outputs never toggle after the gate opens")
+    phase, margin = capture_phase(edges, word)
+    instants = first - np.mod(first, word) + phase + word * np.arange(1, int((time[-1] - first) / word) + 1)
+    instants = instants[instants < time[-1] - ctx.ui]
+    if len(instants) * 8 < ctx.bits:
+        raise SystemExit(f"lane: only {len(instants) * 8} bits recovered, {ctx.bits} needed")
+    sampled = {name: measure.sample_bits(time, waves[name], instants, level) for name in outputs}
+    rising = [sampled[f"v(qr{name[1]})"] for name in DEMUX_ORDER]
+    falling = [sampled[f"v(qf{name[1]})"] for name in DEMUX_ORDER]
+    stream = []
+    for index in range(len(instants)):
+        for slot in range(4):
+            stream += [int(rising[slot][index]), int(falling[slot][index])]
+    stream = np.array(stream)
+    if DATA_INVERTED:
+        stream = 1 - stream
+    return stream, margin
+
+
+def sampler_bits(ctx, time, waves, start, victim):
+    """Bit centres at the sampler input, from the PRBS bits sent after the preamble."""
+    return measure.find_bit_times(time, waves["v(xrx.dq_samp)"], waves["v(xrx.vref)"],
+                                  victim[PREAMBLE_UI:], ctx.ui, start, max_delay=MAX_DELAY)
+
+
+def lane_figures(ctx, time, waves, start, victim):
+    figures = {}
+    stream, margin = recover_bits(ctx, time, waves, start)
+    result = measure.compare_bits(stream, victim, max_lag=MAX_LAG, min_bits=ctx.bits)
+    figures["bit_errors"] = result.bit_errors
+    figures["bits_compared"] = result.bits_compared
+    figures["bit_lag"] = result.lag
+    figures["capture_margin_ps"] = margin * 1e12
+
+    align = sampler_bits(ctx, time, waves, start, victim)
+    opening = measure.eye(time, waves["v(xrx.dq_samp)"], waves["v(xrx.vref)"],
+                          align.bit_times, align.bits, ctx.ui)
+    figures["eye_height_mv"] = opening.height_mv
+    figures["eye_width_ui"] = opening.width_ui
+    figures["eye_inverted"] = int(align.inverted)
+
+    stop = start + ctx.bits * ctx.ui
+    figures["energy_pj_per_bit"] = measure.energy_pj_per_bit(time, waves["i(vrx)"], ctx.vdd, start, stop, ctx.bits)
+    return figures
+
+
+# -----------------------------------------------------------------------------
+# Sampling phase
+# -----------------------------------------------------------------------------
+def wanted_delay(ctx, time, waves, start, victim):
+    """Added line delay that puts the rising CK edge on the data eye's centre."""
+    centres = sampler_bits(ctx, time, waves, start, victim).bit_times
+    edges = rising_edges(time, waves["v(xrx.ck)"], ctx.vdd / 2)
+    edges = edges[edges > start + 2 * ctx.ui]
+    if len(edges) < 4:
+        raise SystemExit("lane: the delay line gave fewer than four CK edges in the phase run")
+    offsets = [(centre - edge) % ctx.ui for edge in edges[:8] for centre in [centres[np.argmin(np.abs(centres - edge))]]]
+    return float(np.median(offsets))
+
+
+# -----------------------------------------------------------------------------
+# Main
+# -----------------------------------------------------------------------------
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="lane")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--rate", type=float, default=10)
+    parser.add_argument("--bits", type=int, default=127)
+    parser.add_argument("--folder")
+    parser.add_argument("--standins", action="store_true", help="behavioural stand-ins, development only")
+    args = parser.parse_args(argv)
+    ctx = Context(args)
+    out = {}
+
+    # ZQ and delay codes by rule, from block runs at this corner
+    if ctx.standins:
+        zq, delays = 16, np.arange(128) * 2e-12
+        out["standins"] = 1
+    else:
+        zq, nodes, tap, state = zq_code(ctx)
+        out["zq_tap_v"] = tap
+        out["zq_in_range"] = 1 if state == "in range" else 0
+        delays = delay_codes(ctx)
+    out["zq_code"] = zq
+
+    # review checks at the chosen ZQ code
+    if not ctx.standins:
+        fe = ctx.block("fe_rin.sp", "fe_rin", f".param zq_code={zq}\n")
+        for name in ["rin_small_ohm", "rin_high_ohm", "rin_low_ohm", "a1", "replica_rin_ohm", "replica_error_pct"]:
+            out[name] = need(fe, name, "fe_rin.sp")
+        out["zq_off_current_ua"] = need(ctx.block("zq_off.sp", "zq_off"), "zq_off_current_ua", "zq_off.sp")
+        timing = ctx.block("sampler_demux.sp", "sampler_demux")
+        for edge in ["rise", "fall"]:
+            for data in ["20mv", "full"]:
+                for side in ["setup", "hold"]:
+                    name = f"{side}_slack_{edge}_{data}_ps"
+                    out[name] = need(timing, name, "sampler_demux.sp")
+
+    # phase run at code 0, then the PRBS run at the chosen code
+    phase_bits = 32
+    time, waves, start, victim = run_lane(ctx, "phase", phase_bits, zq, 0)
+    wanted = wanted_delay(ctx, time, waves, start, victim)
+    code = pick_delay_code(delays, wanted)
+    out["delay_code"] = code
+    out["delay_wanted_ps"] = wanted * 1e12
+
+    count = ctx.bits + (LEAD_WORDS + 3) * 8
+    time, waves, start, victim = run_lane(ctx, "prbs", count, zq, code)
+    out.update(lane_figures(ctx, time, waves, start, victim))
+    out["bits_simulated"] = count
+
+    for name, value in out.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

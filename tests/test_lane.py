@@ -1,0 +1,75 @@
+# =============================================================================
+# test_lane.py    Lane script pieces with known answers
+# =============================================================================
+
+import numpy as np
+import pytest
+
+from lonar import lane
+
+
+# -----------------------------------------------------------------------------
+# Capture phase
+# -----------------------------------------------------------------------------
+def test_capture_phase_mid_of_widest_gap():
+    phase, margin = lane.capture_phase([100e-12, 300e-12], 800e-12)
+    assert phase == pytest.approx(600e-12)
+    assert margin == pytest.approx(300e-12)
+
+
+def test_capture_phase_order_and_wrap():
+    # edges fold to 700 and 750 ps, so the widest gap runs from 750 ps
+    # through the period's end to 700 ps, in either order
+    for edges in ([700e-12, 1550e-12], [1550e-12, 700e-12]):
+        phase, margin = lane.capture_phase(edges, 800e-12)
+        assert margin == pytest.approx(375e-12)
+        assert phase == pytest.approx(325e-12)
+
+
+def test_capture_phase_uses_every_edge():
+    phase, margin = lane.capture_phase([0.0, 400e-12, 410e-12], 800e-12)
+    assert phase == pytest.approx(200e-12)
+    assert margin == pytest.approx(200e-12)
+    phase, margin = lane.capture_phase([0.0, 390e-12, 400e-12], 800e-12)
+    assert phase == pytest.approx(600e-12)
+
+
+def test_capture_phase_without_edges_fails():
+    with pytest.raises(ValueError):
+        lane.capture_phase([], 800e-12)
+
+
+# -----------------------------------------------------------------------------
+# Patterns and codes
+# -----------------------------------------------------------------------------
+def test_pwl_levels_at_bit_centres():
+    bits = [0, 1, 1, 0, 1]
+    text = lane.pwl(bits, 100e-12, 0.7).split()
+    points = np.array(text, dtype=float).reshape(-1, 2)
+    centres = (np.arange(len(bits)) + 0.5) * 100e-12
+    levels = np.interp(centres, points[:, 0], points[:, 1])
+    assert np.allclose(levels, np.array(bits) * 0.7)
+    # edges start at the bit boundary and last EDGE
+    rise = points[np.argmax(points[:, 1] > 0.35)]
+    assert rise[0] == pytest.approx(100e-12 + lane.EDGE)
+
+
+def test_code_bits_msb_first():
+    assert lane.code_bits(0b1000001, 7) == [1, 0, 0, 0, 0, 0, 1]
+    assert lane.code_bits(6, 5) == [0, 0, 1, 1, 0]
+
+
+def test_pick_delay_code_nearest_added_delay():
+    delays = 40e-12 + np.arange(128) * 2.5e-12
+    assert lane.pick_delay_code(delays, 0.0) == 0
+    assert lane.pick_delay_code(delays, 50e-12) == 20
+    assert lane.pick_delay_code(delays, 51.3e-12) == 21
+    # a wanted delay past the range takes the last code
+    assert lane.pick_delay_code(delays, 1e-9) == 127
+
+
+def test_crossings_both_directions():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    wave = np.array([0.0, 1.0, 1.0, 0.0])
+    assert np.allclose(lane.crossings(time, wave, 0.5), [0.5, 2.5])
+    assert np.allclose(lane.rising_edges(time, wave, 0.5), [0.5])
