@@ -71,31 +71,31 @@ bckb CKB VSS v = v(VDD) - v(CK)
 .subckt sampler IN VREF CK CKB Q QB VDD VSS
 bdiff d VSS v = 0.35 + 10*(v(IN)-v(VREF))
 aadc [d CK CKB] [dd dck dckb] sa_adc
-aff  dd dck nul nul fired firedb sa_dff
-alat fired dckb nul nul dq dqb sa_lat
+aff  dd dck NULL NULL fired firedb sa_dff
+alat fired dckb NULL NULL dq dqb sa_lat
 adac [dq dqb] [Q QB] sa_dac
 .ends sampler
 
 .subckt divider CK RST CK2 CK2B CK4 CK4B VDD VSS
 aadc [CK RST] [dck drst] sa_adc
-aff2 d2b dck nul drst q2 d2b sa_dff
-aff4 d4b q2 nul drst q4 d4b sa_dff
+aff2 d2b dck NULL drst q2 d2b sa_dff
+aff4 d4b q2 NULL drst q4 d4b sa_dff
 adac [q2 d2b q4 d4b] [CK2 CK2B CK4 CK4B] sa_dac
 .ends divider
 
-* Each first-rank latch settles a bit for half a CK2 period, then the second
-* rank retimes a pair onto CK4.
+* Even bits are taken on CK2 rising and moved to CK2 falling, so both halves of
+* a pair change 200 ps from every CK4 edge. All four outputs change together
+* on CK4 falling, oldest bit on Q3.
 .subckt demux D CK2 CK2B CK4 CK4B Q3 Q2 Q1 Q0 VDD VSS
 aadc [D CK2 CK2B CK4 CK4B] [dd c2 c2b c4 c4b] sa_adc
-ae  dd c2  nul nul de  deb  sa_dff
-ao  dd c2b nul nul do  dob  sa_dff
-ae2 de c4  nul nul e0  e0b  sa_dff
-ae3 de c4b nul nul e1  e1b  sa_dff
-ao2 do c4  nul nul o0  o0b  sa_dff
-ao3 do c4b nul nul o1  o1b  sa_dff
-ar0 e0 c4 nul nul r0 r0b sa_dff
-ar1 e1 c4 nul nul r1 r1b sa_dff
-ar2 o0 c4 nul nul r2 r2b sa_dff
-ar3 o1 c4 nul nul r3 r3b sa_dff
-adac [r0 r2 r1 r3] [Q3 Q2 Q1 Q0] sa_dac
+ae  dd  c2  NULL NULL de  deb  sa_dff
+ao  dd  c2b NULL NULL do  dob  sa_dff
+ae2 de  c2b NULL NULL de2 de2b sa_dff
+aa0 de2 c4  NULL NULL a0  a0b  sa_dff
+aa1 do  c4  NULL NULL a1  a1b  sa_dff
+ab0 de2 c4b NULL NULL b0  b0b  sa_dff
+ab1 do  c4b NULL NULL b1  b1b  sa_dff
+ar0 a0  c4b NULL NULL r0  r0b  sa_dff
+ar1 a1  c4b NULL NULL r1  r1b  sa_dff
+adac [r0 r1 b0 b1] [Q3 Q2 Q1 Q0] sa_dac
 .ends demux

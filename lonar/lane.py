@@ -52,7 +52,8 @@ class Context:
             self.header = spice.header(args.corner)
             self.cells = spice.cell_includes(CELLS)
         if self.standins:
-            self.cells = f'.include "{ROOT / "benches/standins.sp"}"\n'
+            real = [name for name in args.real.split(",") if name]
+            self.cells = standin_netlist(self.folder, real)
         self.folder.mkdir(parents=True, exist_ok=True)
 
     def run_folder(self, name, params=""):
@@ -70,6 +71,22 @@ class Context:
         text = (ROOT / "benches" / deck).read_text()
         log = spice.run(text, folder, name)
         return spice.values(log)
+
+
+def standin_netlist(folder, real):
+    """Stand-ins for every block but those named, which are the cells."""
+    kept, skip = [], False
+    for line in (ROOT / "benches/standins.sp").read_text().splitlines():
+        words = line.split()
+        if words[:1] == [".subckt"] and words[1] in real:
+            skip = True
+        if not skip:
+            kept.append(line)
+        if words[:1] == [".ends"] and skip:
+            skip = False
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "standins.sp").write_text("\n".join(kept) + "\n")
+    return f'.include "{folder / "standins.sp"}"\n' + spice.cell_includes(real)
 
 
 def need(figures, name, deck):
@@ -305,6 +322,7 @@ def main(argv=None):
     parser.add_argument("--bits", type=int, default=127)
     parser.add_argument("--folder")
     parser.add_argument("--standins", action="store_true", help="behavioural stand-ins, development only")
+    parser.add_argument("--real", default="", help="with --standins, blocks taken from cells/")
     args = parser.parse_args(argv)
     ctx = Context(args)
     out = {}
