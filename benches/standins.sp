@@ -85,7 +85,7 @@ adac [q2 d2b q4 d4b] [CK2 CK2B CK4 CK4B] sa_dac
 
 * Even bits are taken on CK2 rising and moved to CK2 falling, so both halves of
 * a pair change 200 ps from every CK4 edge. All four outputs change together
-* on CK4 falling, oldest bit on Q3.
+* on CK4 falling, oldest bit on Q0.
 .subckt demux D CK2 CK2B CK4 CK4B Q3 Q2 Q1 Q0 VDD VSS
 aadc [D CK2 CK2B CK4 CK4B] [dd c2 c2b c4 c4b] sa_adc
 ae  dd  c2  NULL NULL de  deb  sa_dff
@@ -97,5 +97,5 @@ ab0 de2 c4b NULL NULL b0  b0b  sa_dff
 ab1 do  c4b NULL NULL b1  b1b  sa_dff
 ar0 a0  c4b NULL NULL r0  r0b  sa_dff
 ar1 a1  c4b NULL NULL r1  r1b  sa_dff
-adac [r0 r1 b0 b1] [Q3 Q2 Q1 Q0] sa_dac
+adac [r0 r1 b0 b1] [Q0 Q1 Q2 Q3] sa_dac
 .ends demux

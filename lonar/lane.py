@@ -18,7 +18,7 @@ CELLS = ["tx_driver", "fe_term", "fe_gain", "vref_replica", "zq_replica",
          "sampler", "divider", "demux"]
 
 # time order of the demux outputs, earliest bit first
-DEMUX_ORDER = ["Q3", "Q2", "Q1", "Q0"]
+DEMUX_ORDER = ["Q0", "Q1", "Q2", "Q3"]
 # fe_term inverts and fe_gain inverts once more
 DATA_INVERTED = False
 
@@ -55,6 +55,7 @@ class Context:
             real = [name for name in args.real.split(",") if name]
             self.cells = standin_netlist(self.folder, real)
         self.folder.mkdir(parents=True, exist_ok=True)
+        self.trip = 0.34
 
     def run_folder(self, name, params=""):
         """A folder with corner.inc, cells.inc and params.inc for one block deck."""
@@ -162,8 +163,8 @@ def lane_deck(ctx, count, zq, delay_code, title):
              f'.include "{ROOT / "cells/rx_slice.sp"}"',
              f".param standin_delay={20e-12 + 2e-12 * delay_code:.4e}",
              "",
-             "* supplies: receiver, far end, neighbour terminations",
-             "vrx vdd_rx 0 {vdd}", "vtx vdd_tx 0 {vdd}", "vnb vdd_nb 0 {vdd}", ""]
+             "* supplies: receiver and far end",
+             "vrx vdd_rx 0 {vdd}", "vtx vdd_tx 0 {vdd}", ""]
 
     # far-end drivers
     sources = [("dq", victim), ("na", aggressor_a), ("nb", aggressor_b),
@@ -178,14 +179,13 @@ def lane_deck(ctx, count, zq, delay_code, title):
         lines += [f"xpad_tx_{name} tx_{name} 0 pad", f"xpad_rx_{name} rx_{name} 0 pad"]
     lines += ["xline_dq tx_na tx_dq tx_nb rx_na rx_dq rx_nb 0 line_dq",
               "xline_dqs tx_dqst tx_dqsc rx_dqst rx_dqsc 0 line_dqs",
-              "* neighbours end in slices of their own, off the receive supply",
-              "xterm_na rx_na term_na vdd_nb " + " ".join(f"zqn{b}" for b in range(4, -1, -1)) + " vdd_nb 0 fe_term",
-              "xterm_nb rx_nb term_nb vdd_nb " + " ".join(f"zqn{b}" for b in range(4, -1, -1)) + " vdd_nb 0 fe_term",
-              ""]
+              "* neighbours end in 40 Ohm at the corner's trip point, off the receive supply",
+              f"vnb_term nb_term 0 {ctx.trip:.5f}",
+              "rterm_na rx_na nb_term 40", "rterm_nb rx_nb nb_term 40", ""]
 
     # static controls
     for bit, value in zip(range(4, -1, -1), code_bits(zq, 5)):
-        lines += [f"vzq{bit} zq{bit} 0 {vdd * value}", f"vzqn{bit} zqn{bit} 0 {vdd * value}"]
+        lines.append(f"vzq{bit} zq{bit} 0 {vdd * value}")
     for bit, value in zip(range(6, -1, -1), code_bits(delay_code, 7)):
         lines.append(f"vcode{bit} code{bit} 0 {vdd * value}")
     gate_at = GATE_OPEN_UI * ctx.ui
@@ -201,7 +201,9 @@ def lane_deck(ctx, count, zq, delay_code, title):
 
     probes = ["v(xrx.dq_samp)", "v(xrx.vref)", "v(xrx.ck)", "v(xrx.gck)", "i(vrx)"]
     probes += [f"v(qr{b})" for b in range(3, -1, -1)] + [f"v(qf{b})" for b in range(3, -1, -1)]
-    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+    # KLU finds the lane's operating point in seconds where the default
+    # solver needs gmin and source stepping
+    lines += [".options klu", ".control", "set wr_singlescale", "set wr_vecnames",
               f"tran 1p {stop:.4e} 0 1p",
               "wrdata lane.dat " + " ".join(probes), ".endc", ".end"]
     return "\n".join(lines) + "\n", start, victim
@@ -341,6 +343,8 @@ def main(argv=None):
     # review checks at the chosen ZQ code
     if not ctx.standins:
         fe = ctx.block("fe_rin.sp", "fe_rin", f".param zq_code={zq}\n")
+        ctx.trip = need(fe, "trip_v", "fe_rin.sp")
+        out["trip_v"] = ctx.trip
         for name in ["rin_small_ohm", "rin_high_ohm", "rin_low_ohm", "a1", "replica_rin_ohm", "replica_error_pct"]:
             out[name] = need(fe, name, "fe_rin.sp")
         out["zq_off_current_ua"] = need(ctx.block("zq_off.sp", "zq_off"), "zq_off_current_ua", "zq_off.sp")
@@ -352,7 +356,7 @@ def main(argv=None):
                     out[name] = need(timing, name, "sampler_demux.sp")
 
     # phase run at code 0, then the PRBS run at the chosen code
-    phase_bits = 32
+    phase_bits = 24
     time, waves, start, victim = run_lane(ctx, "phase", phase_bits, zq, 0)
     wanted = wanted_delay(ctx, time, waves, start, victim)
     code = pick_delay_code(delays, wanted)
