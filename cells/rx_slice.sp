@@ -8,7 +8,7 @@
 + ZQ4 ZQ3 ZQ2 ZQ1 ZQ0 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
 + EN ZQ_EN ZQ_CK GATE_EN ZQ_OUT
 + QR3 QR2 QR1 QR0 QF3 QF2 QF1 QF0 RCK VDD VSS
-+ ztap_high=240k ztap_low=60k
++ ztap_high=133.2k ztap_low=166.8k
 
 * ---------------------------------------------------------------------------
 * DQ front end
