@@ -46,7 +46,7 @@ xzq_cmp    ZQ_PAD zq_tap ZQ_CK ZQ_OUT VDD VSS zq_comparator
 * tap between VREF and VDD, ratio set by the replica's chord offset
 rtap_high  VDD zq_tap {ztap_high*rscale}
 rtap_low   zq_tap vref {ztap_low*rscale}
-ctap       zq_tap VSS {2p*cscale}
+ctap       zq_tap VSS {10p*cscale}
 
 * ---------------------------------------------------------------------------
 * Wire loads between cells
