@@ -112,15 +112,36 @@ def zq_code(ctx):
     return below[0], nodes, tap, "in range"
 
 
-def delay_codes(ctx):
-    figures = ctx.block("delay_sweep.sp", "delay_sweep")
-    return np.array([need(figures, f"delay_{code}", "delay_sweep.sp") for code in range(128)]) * 1e-12
+def bisect_code(delay_of, wanted, codes=128):
+    """Code whose added delay lies nearest the wanted one, on a monotonic line."""
+    base = delay_of(0)
+    if wanted <= 0:
+        return 0
+    if delay_of(codes - 1) - base <= wanted:
+        return codes - 1
+
+    # added(low) <= wanted < added(high)
+    low, high = 0, codes - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if delay_of(middle) - base <= wanted:
+            low = middle
+        else:
+            high = middle
+    below, above = delay_of(low) - base, delay_of(high) - base
+    return low if wanted - below <= above - wanted else high
 
 
-def pick_delay_code(delays, wanted):
-    """Code whose added delay lies nearest the wanted one."""
-    added = delays - delays[0]
-    return int(np.argmin(np.abs(added - wanted)))
+def line_delay(ctx):
+    """Delay of the line at one code (s), from benches/delay_line.sp, each code run once."""
+    cache = {}
+
+    def delay_of(code):
+        if code not in cache:
+            figures = ctx.block("delay_line.sp", f"delay_{code}", f".param code={code}\n")
+            cache[code] = need(figures, "delay_ps", "delay_line.sp") * 1e-12
+        return cache[code]
+    return delay_of
 
 
 # -----------------------------------------------------------------------------
@@ -331,13 +352,12 @@ def main(argv=None):
 
     # ZQ and delay codes by rule, from block runs at this corner
     if ctx.standins:
-        zq, delays = 16, np.arange(128) * 2e-12
+        zq = 16
         out["standins"] = 1
     else:
         zq, nodes, tap, state = zq_code(ctx)
         out["zq_tap_v"] = tap
         out["zq_in_range"] = 1 if state == "in range" else 0
-        delays = delay_codes(ctx)
     out["zq_code"] = zq
 
     # review checks at the chosen ZQ code
@@ -359,9 +379,11 @@ def main(argv=None):
     phase_bits = 24
     time, waves, start, victim = run_lane(ctx, "phase", phase_bits, zq, 0)
     wanted = wanted_delay(ctx, time, waves, start, victim)
-    code = pick_delay_code(delays, wanted)
+    delay_of = (lambda code: 2e-12 * code) if ctx.standins else line_delay(ctx)
+    code = bisect_code(delay_of, wanted)
     out["delay_code"] = code
     out["delay_wanted_ps"] = wanted * 1e12
+    out["delay_added_ps"] = (delay_of(code) - delay_of(0)) * 1e12
 
     count = ctx.bits + (LEAD_WORDS + 3) * 8
     time, waves, start, victim = run_lane(ctx, "prbs", count, zq, code)

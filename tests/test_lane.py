@@ -59,13 +59,30 @@ def test_code_bits_msb_first():
     assert lane.code_bits(6, 5) == [0, 0, 1, 1, 0]
 
 
-def test_pick_delay_code_nearest_added_delay():
-    delays = 40e-12 + np.arange(128) * 2.5e-12
-    assert lane.pick_delay_code(delays, 0.0) == 0
-    assert lane.pick_delay_code(delays, 50e-12) == 20
-    assert lane.pick_delay_code(delays, 51.3e-12) == 21
+def test_bisect_code_nearest_added_delay():
+    line = lambda code: 40e-12 + code * 2.5e-12
+    assert lane.bisect_code(line, 0.0) == 0
+    assert lane.bisect_code(line, 50e-12) == 20
+    assert lane.bisect_code(line, 51.3e-12) == 21
+    assert lane.bisect_code(line, 51.2e-12) == 20
     # a wanted delay past the range takes the last code
-    assert lane.pick_delay_code(delays, 1e-9) == 127
+    assert lane.bisect_code(line, 1e-9) == 127
+
+
+def test_bisect_code_uneven_steps_and_few_runs():
+    # steps of 1 ps, with every eighth step 3 ps, as at a coarse tap
+    added = np.cumsum([0] + [3e-12 if code % 8 == 0 else 1e-12 for code in range(1, 128)])
+    runs = []
+
+    def delay_of(code):
+        runs.append(code)
+        return 60e-12 + added[code]
+    for code in (5, 8, 9, 64, 100):
+        runs.clear()
+        assert lane.bisect_code(delay_of, added[code] + 0.2e-12) == code
+        assert len(set(runs)) <= 10
+    # between codes 8 (10 ps) and 9 (11 ps), 10.6 ps lies nearer 9
+    assert lane.bisect_code(delay_of, 10.6e-12) == 9
 
 
 def test_crossings_both_directions():

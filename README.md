@@ -1,0 +1,105 @@
+# LONAR
+
+LONAR is the read-data receive slice of an SoC memory controller in the style
+of an LPDDR read path: eight single-ended DQ pins and a differential strobe
+(DQS_t, DQS_c) at 10 Gb/s per pin, with a 5 Gb/s mode, on the ASAP7
+predictive FinFET models at 0.7 V +-5% from -40 to 105 C. It is a pre-layout
+design. Every block is a hand-written transistor netlist, and the receive
+lane is judged by carrying PRBS7 through the channel on transistors.
+
+What sets it apart is the first gain stage. The line is terminated by a
+shunt-feedback CMOS inverter whose input resistance, RF/(1 + A1), is the
+40 Ohm termination, so the pad needs no resistor to a rail and no separate
+bias. The stage is built of legs under a 5-bit ZQ code and calibrated against
+an external 40 Ohm resistor, and it self-biases at its trip point V_T, which a
+replica of the same unit inverter supplies as the sampling reference.
+
+## 1. Block diagram
+
+```
+far end (bench)          channel                 receive slice (cells/rx_slice.sp)
+PRBS -> tx_driver -> pad -> coupled RLGC -> pad -> fe_term -> fe_gain --+--> sampler (CK)  -> demux -> QR[3:0]
+        neighbours drive two coupled traces       ^ ZQ[4:0]             +--> sampler (CKB) -> demux -> QF[3:0]
+                                                  vref_replica -> VREF (both samplers)
+clock -> tx_driver x2 -> pads -> coupled pair -> fe_term x2 -> strobe_amp -> preamble_gate -> GCK
+        GCK -> delay_line (CODE[6:0]) -> CK, CKB -> divider (CK), divider (CKB) -> demux clocks
+        GCK -> divider (reference) -> RCK to the logic
+zq_replica -> 40 Ohm to VDD (bench) -> zq_comparator <- tap between VREF and VDD   (held off in mission mode)
+```
+
+## 2. Results
+
+All figures below come from the schematic (transistor netlists with
+estimated wire loads), simulated in ngspice 45. No layout exists, so no
+figure is extracted. Each names the run that made it.
+
+RESULTS_TABLE
+
+What is not met or not built yet is listed, with its reason, in
+`signoff/pending`, which CI prints.
+
+## 3. Commands
+
+Two commands serve a fresh machine, from the repository root:
+
+| Command | What it does |
+|---|---|
+| `make lane` | the transistor lane at the typical corner through `signoff sim` (`make lane CORNER=ss` for another corner), recorded in `runs/lane_<corner>.log` |
+| `make test` | the unit tests (pytest), then `signoff run signoff/lonar.toml`, whole |
+
+`bash .ci/run` installs what is missing and runs `make test`. The project
+needs these tools:
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off command; only a last line of `SIGNOFF PASS` is signed off |
+| ngspice 45 with OSDI | every simulation |
+| ASAP7 under `$PDK_ROOT` | BSIM-CMG models (`models/osdi/bsimcmg.osdi`, `models/ngspice/7nm_*.pm`) |
+| Python 3 with numpy and pytest | bench scripts and tests; `.ci/run` installs them from `requirements.txt` |
+| matplotlib | only for `python3 -m lonar.channel --plot`, which redraws the channel plot |
+
+Debian's ngspice is installed by `.ci/run` only where no ngspice is on the
+path.
+
+## 4. The lane bench
+
+`python3 -m lonar.lane` is the command bench `lane` of `signoff/lonar.toml`.
+At one corner it builds the transistor deck from the corner header and the
+cell netlist that signoff supplies, and it runs these steps:
+
+1. The ZQ code is the lowest code whose zq_replica node (40 Ohm to VDD) lies
+   below the comparator tap, from a 32-code sweep of `benches/zq_sweep.sp`.
+2. The termination, replica and sampler-to-demux checks of the design review
+   run at that code (`benches/fe_rin.sp`, `benches/zq_off.sp`,
+   `benches/sampler_demux.sp`).
+3. A short lane run at delay code 0 finds the CK rising edge and the centre of
+   the data eye at the sampler input. The delay code is the one whose added
+   delay lies nearest the offset between them, taken modulo one UI. It is
+   found by bisection on the line, with `benches/delay_line.sp` run at the
+   corner for each code tried (about nine codes).
+4. The PRBS run sends PRBS7 from the far end on the victim and on both
+   neighbours, with the strobe held low through an 8 UI preamble, and reads
+   the eight demux outputs once a word at the phase farthest from all their
+   edges. The bits are compared with those sent at the best bit slip.
+
+It prints `name = number` lines: `bit_errors`, `bits_compared`,
+`eye_height_mv`, `eye_width_ui`, `energy_pj_per_bit` (receive supply only,
+one DQ slice, the whole strobe path and the ZQ path held off, over the PRBS
+window) and the review checks. ZQ and delay codes come from these rules until
+the training logic exists. The receive supply, the far-end supply and the
+neighbour terminations are separate sources.
+
+A short run proves no low error rate: the lane simulates a few hundred bits,
+and ngspice's devices are noiseless in transient.
+
+## 5. Tree
+
+| Path | Content |
+|---|---|
+| `cells/` | one hand-written subcircuit per block, and the lane top `rx_slice.sp` |
+| `benches/` | block decks, the generated channel and the development stand-ins |
+| `lonar/` | lane bench, channel generator, measurement code |
+| `tests/` | pytest tests; inputs the project writes are in `tests/cases/` |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `runs/` | recorded results of make targets, failures too |
+| `doc/` | circuit rules, design review, block datasheets, design-failure notes, plots |
