@@ -69,9 +69,9 @@ SR-1   A lone 16-bit read stops the strobe after   major     The gate must stay 
        resets the dividers with edges still in               a dummy read) to flush demux, gearbox and
        the delay lines.                                      FIFO write. An isolated-read test is
                                                              required of the logic bench.
-SR-2   A 150 ps line at ff, E = 40 ps and a pin    major     The delay line is sized for at least 200     See section 3.
-       15 ps late leaves no whole window at                  ps at ff (about 2.6 ps steps at ss).
-       10 Gb/s and no edge at 5 Gb/s.
+SR-2   A 150 ps line at ff, E = 40 ps and a pin    major     The delay line is sized for at least 200     Fixed in the cell: 212 ps at ff and a 2.93
+       15 ps late leaves no whole window at                  ps at ff (about 2.6 ps steps at ss).         ps largest step at ss (section 3). The delay
+       10 Gb/s and no edge at 5 Gb/s.                                                                     bench that holds the rows is pending.
 SR-3   One divider per pin closes a latch at most  major     The falling sampler's demux has its own      rx_slice has two dividers per pin. The lane
        50 ps from the falling sampler's data                 divider clocked by CKB, reset by the same    bench prints setup and hold slack at the
        edges.                                                RST_DIV, so its phase is half a CK period    first demux latch for both samplers.
@@ -88,4 +88,81 @@ SR-5   The RTL word-clock divider is not reset     major     RST_DIV also resets
 3. Changes to the plan
 ======================
 
-This section is filled from the block results.
+The block designs changed the plan where its numbers did not hold on the
+ASAP7 models. Figures in this section come from the block decks named, run
+on the schematic at the corner given while each block was designed. Those
+runs were not kept in runs/, and the rows that will hold them are pending.
+
+3.1 Termination code range
+--------------------------
+
+Rin of the leg-built stage is close to (1 + RF gds)/gm, and gm at the
+unit's trip point spreads about 2.3 times from ss (0.665 V, 105 C) to ff
+(0.735 V, -40 C). Five binary bits cannot give both that range with three
+codes to spare at each end and steps of at most 2% of Rin. About six bits
+would be needed. The range was kept: fe_term has 110 base units and binary
+legs of 7 to 112 units, so 40 Ohm falls at code 4.4 at ff and 26.2 at ss,
+and the step at 40 Ohm is 2.2% to 4.9% (``benches/fe_rin.sp`` over 32 codes
+at tt, ss, ff and both crossings). The quantisation term of the ZQ error
+budget grows from 1.0% to as much as 2.5%.
+
+The comparator tap is 0.556 of the way from VREF to VDD (300 kOhm), not the
+plan's nominal ratio, because it carries the half-step offset and the chord
+gap at tt. It is decoupled with 10 pF, because the ZQ comparator's kickback
+moved a 2 pF tap by more than its offset budget.
+
+3.2 Chord resistance at the data levels (DR-2 not met)
+------------------------------------------------------
+
+At the data levels the SLVT unit sees more input swing than its overdrive,
+so both devices leave saturation and the stage compresses. Calibration
+brings the small-signal Rin to 40.1 Ohm at tt, but the chords at the high
+and low levels are 49.4 and 51.4 Ohm (lane bench at tt, code 13), and 48 to
+55 Ohm at every corner and crossing (``benches/fe_rin.sp``). RVT, LVT and
+mixed units were tried and were no better over the corners. DR-2 is
+therefore not met, rin_cal will fail at the data levels, and the row stays
+pending. The lane still closes at tt because the reflection from a 50 Ohm
+chord on a 40 Ohm line is small (the eye at the sampler input is 457 mV).
+A1 is 0.97 to 1.0 at the locked corners but 1.19 at ss cold and 0.81 at ff
+hot, outside 0.9 to 1.1.
+
+3.3 Strobe path and delay line
+------------------------------
+
+The delay line is sized for 200 ps at ff, as SR-2 requires, and gives
+212 ps at ff, 341 ps at ss and 264 ps at tt (``benches/delay_sweep.sp``).
+Its largest step is 2.93 ps at ss, close to the 3 ps limit, and 3.11 ps at
+ff, where no step limit applies. The code-0 delay of the line is 56.5 ps at
+ff, so E, the strobe insertion less the data delay, is 64.4 ps at ff
+(``benches/strobe_path.sp``), inside the 70 ps budget but above the plan's
+40 to 60 ps. At ss E is 113 ps, which the wrapped code and bit slip absorb.
+
+strobe_amp is two inverter stages per side with a cross-coupled pair, not a
+differential pair with a tail. The inputs sit at V_T, about 0.33 V, where a
+tail device would keep under 100 mV at ss.
+
+3.4 Sampler and demux
+---------------------
+
+A plain 1:2 then 1:2 latch tree cannot close every latch 60 ps from a data
+edge, because CK4 switches only on CK2 rising edges, which is when the CK2
+falling latch reopens. The demux is instead ten slot latches, each open for
+one 200 ps slot. Both samplers' demuxes have their own divider (SR-3). The
+first-latch slack is 75.4 ps at ss and 81.5 ps at ff, each at the worse end
+of the divider's 15 to 40 ps clock to output (``benches/sampler_demux.sp``).
+
+3.5 ZQ comparator
+-----------------
+
+The input pair is 300 fins per device, twice the plan's 150, because 150
+fins gave a worst seed of 2.84% of 40 Ohm against the 3% row. The worst of
+20 seeds is now 2.08% at ss (``benches/zq_comparator.sp``).
+
+3.6 CPU time
+------------
+
+The plan's CPU times do not hold. The whole 128-code delay sweep takes 17
+to 20 CPU minutes per corner and the sampler-to-demux slack deck about 2.5.
+The lane's PRBS run of 175 UI costs about 20 minutes per corner. The lane
+bench therefore finds its delay code by bisection over about nine one-code
+runs, and the full sweep is left to the delay bench.

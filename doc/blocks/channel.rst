@@ -1,5 +1,5 @@
 .. ===========================================================================
-.. channel_model.rst    Coupled RLGC channel model and its ladder
+.. channel.rst    Coupled RLGC channel model and its ladder
 .. ===========================================================================
 
 Channel model

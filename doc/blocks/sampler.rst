@@ -1,5 +1,5 @@
 .. ===========================================================================
-.. sampler_datasheet.rst    StrongARM sampler with retiming output latch
+.. sampler.rst    StrongARM sampler with retiming output latch
 .. ===========================================================================
 
 sampler

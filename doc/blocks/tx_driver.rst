@@ -1,5 +1,5 @@
 .. ===========================================================================
-.. tx_driver_datasheet.rst    Far-end 40 Ohm driver, bench part
+.. tx_driver.rst    Far-end 40 Ohm driver, bench part
 .. ===========================================================================
 
 tx_driver

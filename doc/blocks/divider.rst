@@ -1,5 +1,5 @@
 .. ===========================================================================
-.. divider_datasheet.rst    Resettable divide-by-2 and divide-by-4
+.. divider.rst    Resettable divide-by-2 and divide-by-4
 .. ===========================================================================
 
 divider

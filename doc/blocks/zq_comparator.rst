@@ -1,5 +1,5 @@
 .. ===========================================================================
-.. zq_comparator_datasheet.rst    ZQ comparator, StrongARM with SR latch
+.. zq_comparator.rst    ZQ comparator, StrongARM with SR latch
 .. ===========================================================================
 
 zq_comparator

@@ -1,5 +1,5 @@
 .. ===========================================================================
-.. fe_datasheet.rst    Termination front end, gain stage and replicas
+.. front_end.rst    Termination front end, gain stage and replicas
 .. ===========================================================================
 
 Termination front end

@@ -1,5 +1,5 @@
 .. ===========================================================================
-.. demux_datasheet.rst    Latch-tree 1:4 demultiplexer on CK2 and CK4
+.. demux.rst    Latch-tree 1:4 demultiplexer on CK2 and CK4
 .. ===========================================================================
 
 demux
