@@ -126,6 +126,13 @@ leaves out.
 6. Open items
 =============
 
+The code is not retimed, so a code step while GCK toggles can pass one short
+or long CK pulse and move the pin's divider by a strobe period against the
+reference divider. Training must change CODE only with the preamble gate
+shut and the line empty, and reopen the gate, with the dividers restarted
+from reset, before each measurement. The training logic is not built, so the
+rule is listed in ``signoff/pending``.
+
 The code-0 delay is 101.6 ps at ss and 56.5 ps at ff, most of it in the
 fine stage and buffer and in the two mux levels. It adds to E, the strobe
 insertion less the data delay, which is held to 70 ps at ff, so the line

@@ -68,6 +68,22 @@ and RST_DIV rises while GCK is low. When the strobe has already stopped low,
 RST_DIV rises 0.46 ns after GATE_EN falls (tt), once the dynamic node has
 bled down.
 
+The logic that drives GATE_EN must keep two rules, because closing the gate
+resets every divider:
+
+- A read is not finished at its last data bit. The gate must stay open, and
+  the strobe must keep toggling (a postamble or a dummy read), until the last
+  bit has left the delay line (at most 0.45 ns at ss), filled its demux word
+  (0.8 ns), been captured by the gearbox on RCK (0.8 ns) and written to the
+  FIFO on the word clock (1.6 ns). That is at least 18 strobe periods after
+  the last bit, and 24 are required to leave margin. A lone 16-bit read has
+  only eight strobe periods of its own.
+- RST_DIV must also reset the RTL word-clock divider and the gearbox phase,
+  so that after every opening the word boundary is the trained one.
+
+The logic is not built yet, so neither rule is tested. Both are listed in
+``signoff/pending``.
+
 4. Results
 ----------
 
