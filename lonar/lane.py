@@ -26,6 +26,7 @@ PREAMBLE_UI = 8          # strobe held low before its first edge
 GATE_OPEN_UI = 4         # GATE_EN rises this far into the preamble
 LEAD_WORDS = 2           # words skipped while dividers and demux fill
 MAX_LAG = 128            # bits between the first sent and the first recovered
+VICTIM_SEED = 0x7F
 MAX_DELAY = 400e-12      # pad-to-sampler latency searched for the eye
 EDGE = 15e-12            # far-end source edges
 
@@ -162,11 +163,16 @@ def pwl(bits, ui, vdd):
 def bit_pattern(ctx, count):
     """Data from t = 0 on every trace, strobe low through the preamble."""
     total = PREAMBLE_UI + count
-    victim = prbs.prbs7(total, seed=0x7F)
+    victim = prbs.prbs7(total, seed=VICTIM_SEED)
     aggressor_a = prbs.prbs7(total, seed=0x35)
     aggressor_b = prbs.prbs7(total, seed=0x4A)
     strobe = [0] * PREAMBLE_UI + [1 - (index % 2) for index in range(count)]
     return victim, aggressor_a, aggressor_b, strobe
+
+
+def prbs_count(bits):
+    """Bits sent after the preamble so that at least `bits` are recovered."""
+    return bits + (LEAD_WORDS + 3) * 8
 
 
 def code_bits(value, width):
@@ -385,7 +391,7 @@ def main(argv=None):
     out["delay_wanted_ps"] = wanted * 1e12
     out["delay_added_ps"] = (delay_of(code) - delay_of(0)) * 1e12
 
-    count = ctx.bits + (LEAD_WORDS + 3) * 8
+    count = prbs_count(ctx.bits)
     time, waves, start, victim = run_lane(ctx, "prbs", count, zq, code)
     out.update(lane_figures(ctx, time, waves, start, victim))
     out["bits_simulated"] = count

@@ -1,0 +1,62 @@
+# =============================================================================
+# plots.py    Eye plot of a recorded lane run
+# =============================================================================
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from lonar import lane, measure, prbs
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def eye_plot(folder, corner, rate, out, count):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    ui = 1.0 / (rate * 1e9)
+    names = ["v(xrx.dq_samp)", "v(xrx.vref)"]
+    time, waves = measure.read_wrdata(Path(folder) / "prbs" / "lane.dat", names)
+    victim = prbs.prbs7(lane.PREAMBLE_UI + count, seed=lane.VICTIM_SEED)
+    start = lane.PREAMBLE_UI * ui
+    align = measure.find_bit_times(time, waves[names[0]], waves[names[1]], victim[lane.PREAMBLE_UI:],
+                                   ui, start, max_delay=lane.MAX_DELAY)
+    opening = measure.eye(time, waves[names[0]], waves[names[1]], align.bit_times, align.bits, ui)
+
+    # two UI about each bit centre
+    difference = (waves[names[0]] - waves[names[1]]) * 1e3
+    span = np.linspace(-ui, ui, 401)
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for centre in align.bit_times:
+        if centre - ui >= time[0] and centre + ui <= time[-1]:
+            axes.plot(span * 1e12, np.interp(centre + span, time, difference), color="tab:blue", lw=0.4, alpha=0.5)
+    axes.axvline(opening.phase * 1e12, color="0.4", lw=0.8, ls="--")
+    axes.set_xlabel("time from bit centre (ps)")
+    axes.set_ylabel("sampler input - VREF (mV)")
+    axes.set_title(f"Sampler input, {corner}, PRBS7 at {rate:g} Gb/s: "
+                   f"{opening.height_mv:.0f} mV, {opening.width_ui:.2f} UI", fontsize=9)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+    print(f"{out}: eye_height_mv = {opening.height_mv:.1f}, eye_width_ui = {opening.width_ui:.3f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="plots")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--rate", type=float, default=10)
+    parser.add_argument("--bits", type=int, default=lane.prbs_count(127))
+    parser.add_argument("--folder", help="lane run folder (default: the last make lane at the corner)")
+    args = parser.parse_args(argv)
+    folder = args.folder or ROOT / "build/signoff/lonar.sim.lane/spec/lane" / args.corner
+    out = ROOT / "doc/plots" / f"eye_{args.corner}.png"
+    eye_plot(folder, args.corner, args.rate, out, args.bits)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -33,7 +33,39 @@ All figures below come from the schematic (transistor netlists with
 estimated wire loads), simulated in ngspice 45. No layout exists, so no
 figure is extracted. Each names the run that made it.
 
-RESULTS_TABLE
+The following table gives the lane's figures at each corner. tt and ss
+come from `make lane` (`runs/lane_tt.log`, `runs/lane_ss.log`); ff comes
+from the same bench run outside signoff (`runs/lane_ff.log`). The lane
+simulates 175 UI at 10 Gb/s, an 8 UI strobe preamble and 167 bits of
+PRBS7, and compares 144 of them.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Bit errors, PRBS7 at 10 Gb/s | 0 | 0 | 0 | 0 |
+| Bits compared | at least 127 | 144 | 144 | 144 |
+| Eye height at the sampler input (mV) | at least 100 at ss | 457 | 383 | 512 |
+| Eye width at the sampler input (UI) | at least 0.5 at ss | 0.92 | 0.91 | 0.93 |
+| Receive energy (pJ/bit) | at most 2.0 at tt | 0.47 | 0.43 | 0.54 |
+| ZQ code from the replica sweep | | 13 | 24 | 5 |
+| Rin small-signal at that code (Ohm) | 36 to 44 | 40.1 | 42.1 | 39.0 |
+| Rin chord at the high / low level (Ohm) | 36 to 44 | 49.4 / 51.4 | 49.6 / 55.2 | 49.9 / 48.4 |
+| A1 of fe_term | 0.9 to 1.1 | 1.00 | 0.98 | 0.97 |
+| 40 Ohm reference current, ZQ path off (uA) | | 0.82 | 7.3 | 0.06 |
+| First demux latch setup / hold slack, worst (ps) | at least 60 | 85.5 / 86.5 | 75.4 / 93.7 | 92.0 / 81.5 |
+| Delay code (added / wanted delay, ps) | | 24 (49.8 / 50.5) | 6 (16.4 / 16.7) | 45 (74.5 / 75.2) |
+| Word capture margin to the nearest demux edge (ps) | at least 100 | 348 | 345 | 349 |
+
+The chords at the data levels miss the 36 to 44 Ohm of rin_cal at every
+corner, because the termination's devices leave saturation at the data
+levels (design review, section 3.2). The rows that judge them, rin_cal and
+zq_comparator, need the zq bench, which is not built. The eye plots are in
+`doc/plots/eye_tt.png` and `doc/plots/eye_ss.png` (drawn by `make plots`
+from the same runs), and the channel loss in `doc/plots/channel_loss.png`.
+
+The far-end driver is untrimmed at every corner (about 49 Ohm at ss and
+33 Ohm at ff), and the neighbour traces end in 40 Ohm at the corner's trip
+point. The 30 ps of pin-to-pin skew that the model will carry is not in
+this one-pin lane.
 
 What is not met or not built yet is listed, with its reason, in
 `signoff/pending`, which CI prints.
@@ -46,6 +78,10 @@ Two commands serve a fresh machine, from the repository root:
 |---|---|
 | `make lane` | the transistor lane at the typical corner through `signoff sim` (`make lane CORNER=ss` for another corner), recorded in `runs/lane_<corner>.log` |
 | `make test` | the unit tests (pytest), then `signoff run signoff/lonar.toml`, whole |
+
+`make lane` exits non-zero while a row that the lane bench feeds is not
+measured: model_agreement stays unmeasured until the model exists. Its
+record in `runs/` is written either way.
 
 `bash .ci/run` installs what is missing and runs `make test`. The project
 needs these tools:
