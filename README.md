@@ -92,7 +92,7 @@ needs these tools:
 | ngspice 45 with OSDI | every simulation |
 | ASAP7 under `$PDK_ROOT` | BSIM-CMG models (`models/osdi/bsimcmg.osdi`, `models/ngspice/7nm_*.pm`) |
 | Python 3 with numpy and pytest | bench scripts and tests; `.ci/run` installs them from `requirements.txt` |
-| matplotlib | only for `python3 -m lonar.channel --plot`, which redraws the channel plot |
+| matplotlib | only for `make plots` and `python3 -m lonar.channel --plot`, which redraw the plots |
 
 Debian's ngspice is installed by `.ci/run` only where no ngspice is on the
 path.
