@@ -4,7 +4,6 @@
 
 import argparse
 import os
-import shutil
 import sys
 from pathlib import Path
 
@@ -100,17 +99,20 @@ def need(figures, name, deck):
 # -----------------------------------------------------------------------------
 # Codes from block runs
 # -----------------------------------------------------------------------------
+def pick_zq_code(nodes, tap):
+    """Lowest code whose replica node lies below the tap, and whether it is in range."""
+    below = [code for code, node in enumerate(nodes) if node < tap]
+    if not below:
+        return len(nodes) - 1, False
+    return below[0], below[0] > 0
+
+
 def zq_code(ctx):
-    """Lowest code whose replica node lies below the comparator tap."""
     figures = ctx.block("zq_sweep.sp", "zq_sweep")
     tap = need(figures, "zq_tap", "zq_sweep.sp")
     nodes = [need(figures, f"zq_node_{code}", "zq_sweep.sp") for code in range(32)]
-    below = [code for code, node in enumerate(nodes) if node < tap]
-    if not below:
-        return 31, nodes, tap, "out of range high"
-    if below[0] == 0:
-        return 0, nodes, tap, "out of range low"
-    return below[0], nodes, tap, "in range"
+    code, in_range = pick_zq_code(nodes, tap)
+    return code, tap, in_range
 
 
 def bisect_code(delay_of, wanted, codes=128):
@@ -187,9 +189,10 @@ def lane_deck(ctx, count, zq, delay_code, title):
     lines = [f"* LONAR lane {ctx.corner}: {title}",
              ".include corner.inc", ".include cells.inc",
              f'.include "{ROOT / "benches/channel.sp"}"',
-             f'.include "{ROOT / "cells/rx_slice.sp"}"',
-             f".param standin_delay={20e-12 + 2e-12 * delay_code:.4e}",
-             "",
+             f'.include "{ROOT / "cells/rx_slice.sp"}"', ""]
+    if ctx.standins:
+        lines += [f".param standin_delay={20e-12 + 2e-12 * delay_code:.4e}", ""]
+    lines += [
              "* supplies: receiver and far end",
              "vrx vdd_rx 0 {vdd}", "vtx vdd_tx 0 {vdd}", ""]
 
@@ -337,7 +340,10 @@ def wanted_delay(ctx, time, waves, start, victim):
     edges = edges[edges > start + 2 * ctx.ui]
     if len(edges) < 4:
         raise SystemExit("lane: the delay line gave fewer than four CK edges in the phase run")
-    offsets = [(centre - edge) % ctx.ui for edge in edges[:8] for centre in [centres[np.argmin(np.abs(centres - edge))]]]
+    offsets = []
+    for edge in edges[:8]:
+        nearest = centres[np.argmin(np.abs(centres - edge))]
+        offsets.append((nearest - edge) % ctx.ui)
     return float(np.median(offsets))
 
 
@@ -361,9 +367,9 @@ def main(argv=None):
         zq = 16
         out["standins"] = 1
     else:
-        zq, nodes, tap, state = zq_code(ctx)
+        zq, tap, in_range = zq_code(ctx)
         out["zq_tap_v"] = tap
-        out["zq_in_range"] = 1 if state == "in range" else 0
+        out["zq_in_range"] = int(in_range)
     out["zq_code"] = zq
 
     # review checks at the chosen ZQ code

@@ -90,3 +90,19 @@ def test_crossings_both_directions():
     wave = np.array([0.0, 1.0, 1.0, 0.0])
     assert np.allclose(lane.crossings(time, wave, 0.5), [0.5, 2.5])
     assert np.allclose(lane.rising_edges(time, wave, 0.5), [0.5])
+
+
+# -----------------------------------------------------------------------------
+# ZQ code rule
+# -----------------------------------------------------------------------------
+def test_pick_zq_code_first_node_below_tap():
+    nodes = [0.60 - 0.004 * code for code in range(32)]
+    assert lane.pick_zq_code(nodes, 0.55) == (13, True)
+    assert lane.pick_zq_code(nodes, 0.5481) == (13, True)
+    assert lane.pick_zq_code(nodes, 0.5479) == (14, True)
+
+
+def test_pick_zq_code_out_of_range_both_ends():
+    nodes = [0.60 - 0.004 * code for code in range(32)]
+    assert lane.pick_zq_code(nodes, 0.70) == (0, False)
+    assert lane.pick_zq_code(nodes, 0.40) == (31, False)
