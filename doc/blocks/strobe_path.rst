@@ -40,7 +40,7 @@ E, insertion less data delay (ps)         83.6    113.1   64.4
 CK duty-cycle error (ps)                  1.9     1.6     1.0
 ========================================  ======  ======  ======
 
-E at ff is 64.4 ps, inside the specification's 70 ps. The strobe_amp and
+E at ff is 64.4 ps, inside the 70 ps budget (LONAR architecture, section 4). The strobe_amp and
 the preamble gate take about 22 ps of it at ff (pads to GCK less the data
 delay is 13.4 ps), and the delay line at its lowest code takes 51 ps. At ss
 E is 113 ps, more than one half UI, so the trained code there wraps by one

@@ -14,5 +14,5 @@ window only began at 1.3 ns.
 The measurement window now starts at 0.7 ns, the run stops at 1.6 ns, the
 step is 1 ps and the KLU solver is selected, which gives the same slack to
 within 0.01 ps. The deck now takes 130 s at tt and 165 s at ss and ff,
-still over the two minutes per corner that the architecture gives the
+still over the two minutes per corner that LONAR architecture, section 7, gives the
 whole sampler bench, which also holds the offset run (about 90 s at tt).
