@@ -72,6 +72,10 @@ Wire load           cwire times cscale on every internal net
 4. Results
 ==========
 
+The figures in this section are schematic results of the decks named,
+run at each corner while the block was designed. Those runs are not
+kept in runs/, and the rows that will hold them are pending.
+
 The following table gives schematic results. The ss and ff columns come
 from the sweep deck. The tt column comes from the single-code bench at codes
 0 and 127, except the step figures, which come from a sweep deck run at tt

@@ -113,6 +113,10 @@ after that edge (240 ps after the CK4 falling edge).
 4. Latch margins
 ----------------
 
+The figures in this section are schematic results of the decks named,
+run at each corner while the block was designed. Those runs are not
+kept in runs/, and the rows that will hold them are pending.
+
 Every latch must close at least 60 ps from any data edge at its input. The
 bench ``benches/sampler_demux.sp`` prints the slack of the first rank for
 the rising and the falling sampler, each with a 20 mV and a full-swing

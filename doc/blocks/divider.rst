@@ -48,6 +48,10 @@ VSS    supply     ground
 3. Results
 ----------
 
+The figures in this section are schematic results of the decks named,
+run at each corner while the block was designed. Those runs are not
+kept in runs/, and the rows that will hold them are pending.
+
 ``benches/divider.sp`` clocks two dividers at 5 GHz from a chain of SLVT
 inverters (2 and 4 fins, then 4 fins for the complement). One is clocked by
 CK and one by its complement, as the rising and falling demux dividers are,

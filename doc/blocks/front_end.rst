@@ -101,6 +101,10 @@ to 4.9%, while the tap ratio is one fixed number.
 5. Results
 ----------
 
+The figures in this section are schematic results of the decks named,
+run at each corner while the block was designed. Those runs are not
+kept in runs/, and the rows that will hold them are pending.
+
 The table gives the figures at the code of section 4. Rin, the chords, A1 and
 the replica error are from the fe_rin testbench, and the rest from the
 fe_stage testbench. The chords use a 40 Ohm source at 0 V and at VDD. The

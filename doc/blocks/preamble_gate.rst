@@ -87,6 +87,10 @@ The logic is not built yet, so neither rule is tested. Both are listed in
 4. Results
 ----------
 
+The figures in this section are schematic results of the decks named,
+run at each corner while the block was designed. Those runs are not
+kept in runs/, and the rows that will hold them are pending.
+
 ``benches/preamble_gate.sp`` drives the strobe_amp with +-130 mV legs about
 V_T and a 1.0 ns preamble, and loads the gate as the receiver's testbench
 does. GATE_EN comes from a 1-fin inverter with 20 ps edges. It rises at

@@ -55,6 +55,10 @@ its CK port.
 3. Timing
 ---------
 
+The figures in sections 3 to 5 are schematic results of the decks named,
+run at each corner while the block was designed. Those runs are not
+kept in runs/, and the rows that will hold them are pending.
+
 The StrongARM fires on the CK rising edge. Q and QB change after the next
 CK falling edge, by the output latch delay, and then hold for one CK
 period. The resolve time runs from the 50% point of CK to the moment both

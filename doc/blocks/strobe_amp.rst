@@ -42,6 +42,10 @@ VSS    supply     ground
 3. Results
 ----------
 
+The figures in this section are schematic results of the decks named,
+run at each corner while the block was designed. Those runs are not
+kept in runs/, and the rows that will hold them are pending.
+
 ``benches/strobe_amp.sp`` drives INP and INN through 40 Ohm with
 complementary 5 GHz waves of +-130 mV and 25 ps edges after a 600 ps
 preamble. Their common mode is the trip point of a self-biased SLVT

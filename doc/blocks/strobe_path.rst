@@ -27,6 +27,10 @@ sets the delay line ``code`` and the fe_term ``zq_code``.
 2. Results
 ----------
 
+The figures in this section are schematic results of the decks named,
+run at each corner while the block was designed. Those runs are not
+kept in runs/, and the rows that will hold them are pending.
+
 The following table is for code 0 and ZQ code 16.
 
 ========================================  ======  ======  ======

@@ -47,6 +47,10 @@ ff_hot     1.199
 3. Results
 ----------
 
+The figures in this section are schematic results of the decks named,
+run at each corner while the block was designed. Those runs are not
+kept in runs/, and the rows that will hold them are pending.
+
 ``benches/tx_driver.sp`` drives D through 50 Ohm with 15 ps edges and loads
 the pad with 200 fF times cscale and 40 Ohm to 0.33 V, which is what the
 line presents until its first reflection returns. The output resistance is

@@ -90,6 +90,10 @@ the fast part of the charge.
 5. Results
 ----------
 
+The figures in this section are schematic results of the decks named,
+run at each corner while the block was designed. Those runs are not
+kept in runs/, and the rows that will hold them are pending.
+
 The figures below come from ``benches/zq_comparator.sp`` on the schematic at
 each corner. The offset is the INP - INN that flips OUT, found for each of
 20 seeds. The error adds the tap error at 10 pF to each seed's offset, and
