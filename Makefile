@@ -1,28 +1,67 @@
 # ==============================================================================
-# Makefile    LONAR lane, tests and sweeps
+# Makefile    LONAR lane, benches, tests and sweeps
 # ==============================================================================
 
-CORNER ?= tt
-PYTHON ?= python3
-SIGNOFF ?= signoff
-CONFIG := signoff/lonar.toml
+CORNER   ?= tt
+PYTHON   ?= python3
+SIGNOFF  ?= signoff
+CONFIG   := signoff/lonar.toml
+CROSSED  := ss_cold ff_hot ss_rc_low ff_rc_high
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: lane test pytest signoff channel plots clean
+.PHONY: lane zq sampler delay model op crossed test pytest signoff channel plots clean
 
 # ------------------------------------------------------------------------------
-# Main job
+# Benches through signoff, recorded in runs/
 # ------------------------------------------------------------------------------
 # The record keeps failures too, so the exit status of signoff sim is kept in
 # the file rather than stopping make before the log is written.
-lane:
+define signoff_sim
 	@mkdir -p runs
-	@set -o pipefail; $(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER) 2>&1 | tee runs/lane_$(CORNER).log.tmp; \
+	@set -o pipefail; $(SIGNOFF) sim $(CONFIG) $(1) --corner $(CORNER) 2>&1 | tee runs/$(1)_$(CORNER).log.tmp; \
 	status=$$?; \
-	{ echo "# make lane CORNER=$(CORNER), $$(date -u +%Y-%m-%d), exit $$status"; cat runs/lane_$(CORNER).log.tmp; \
-	  echo "# figures"; grep -h ' = ' build/signoff/lonar.sim.lane/spec/lane/$(CORNER)/command.log || true; } > runs/lane_$(CORNER).log; \
-	rm -f runs/lane_$(CORNER).log.tmp; exit $$status
+	{ echo "# make $(1) CORNER=$(CORNER), $$(date -u +%Y-%m-%d), exit $$status"; cat runs/$(1)_$(CORNER).log.tmp; \
+	  echo "# figures"; grep -h ' = ' build/signoff/lonar.sim.$(1)/spec/$(1)/$(CORNER)/command.log || true; } > runs/$(1)_$(CORNER).log; \
+	rm -f runs/$(1)_$(CORNER).log.tmp; exit $$status
+endef
+
+lane:
+	$(call signoff_sim,lane)
+
+zq:
+	$(call signoff_sim,zq)
+
+sampler:
+	$(call signoff_sim,sampler)
+
+delay:
+	$(call signoff_sim,delay)
+
+model:
+	$(call signoff_sim,model)
+
+# ------------------------------------------------------------------------------
+# Sweeps outside signoff
+# ------------------------------------------------------------------------------
+# Operating point of the whole lane deck at fixed delay codes, plain Newton
+op:
+	@mkdir -p runs
+	@set -o pipefail; $(PYTHON) -m lonar.lane --op-only --corner $(CORNER) 2>&1 | tee runs/op_$(CORNER).log.tmp; \
+	status=$$?; { echo "# make op CORNER=$(CORNER), $$(date -u +%Y-%m-%d), exit $$status"; cat runs/op_$(CORNER).log.tmp; } \
+	  > runs/op_$(CORNER).log; rm -f runs/op_$(CORNER).log.tmp; exit $$status
+
+# Block benches at the crossings of the specification's ranges
+crossed:
+	@mkdir -p runs
+	@for corner in $(CROSSED); do \
+	  for bench in zq sampler delay model; do \
+	    $(PYTHON) -m lonar.$$bench --corner $$corner > runs/crossed_$${bench}_$$corner.log.tmp 2>&1; \
+	    status=$$?; { echo "# make crossed: $$bench at $$corner, $$(date -u +%Y-%m-%d), exit $$status"; \
+	      cat runs/crossed_$${bench}_$$corner.log.tmp; } > runs/crossed_$${bench}_$$corner.log; \
+	    rm -f runs/crossed_$${bench}_$$corner.log.tmp; \
+	  done; \
+	done
 
 # ------------------------------------------------------------------------------
 # Tests

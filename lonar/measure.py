@@ -316,6 +316,36 @@ def eye(time, wave, ref, bit_times, bits, ui, step=1e-12, min_bits=8):
                float(-left / ui), float(right / ui))
 
 
+def margins(time, wave, ref, bit_times, bits, ui, instant, step=0.25e-12, min_bits=8):
+    """Left and right timing margins (s) at a sampling instant: the distance
+    from the instant (s, relative to the bit centres) to each edge of the eye's
+    open region at the decision threshold. Both are 0 where the eye is shut at
+    the instant."""
+    time, difference = _difference(time, wave, ref)
+    ui = _positive(ui, "unit interval")
+    bits = _bits(bits, "bits")
+    bit_times = np.asarray(bit_times, dtype=float)
+    if bit_times.ndim != 1 or bit_times.shape != bits.shape:
+        raise MeasureError(f"{bit_times.size} bit times for {bits.size} bits")
+    _count_each(bits, min_bits)
+    instant = float(instant)
+    if not abs(instant) < ui:
+        raise MeasureError(f"sampling instant {instant:.6g} s lies a whole UI or more from the bit centre")
+
+    # phases around the instant, one UI each way
+    half = int(np.ceil(ui / step))
+    phases = instant + step * np.arange(-half, half + 1)
+    instants = bit_times[:, None] + phases[None, :]
+    if instants[:, 0].min() < time[0] or instants[:, -1].max() > time[-1]:
+        raise MeasureError("margin window runs outside the waveform")
+    levels = np.interp(instants.ravel(), time, difference).reshape(instants.shape)
+    opening = _opening(levels, bits)
+    if opening[half] <= 0:
+        return 0.0, 0.0
+    left, right = _open_run(phases, opening, half)
+    return float(instant - left), float(right - instant)
+
+
 def find_bit_times(time, wave, ref, sent, ui, t_first, max_delay, step=1e-12, min_bits=8):
     """Bit centres (s) and levels at the measuring point, from the delay (s) that opens the widest eye."""
     time, difference = _difference(time, wave, ref)

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lonar import lane, measure, prbs
+from lonar import lane, measure, prbs, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -34,7 +34,13 @@ def eye_plot(folder, corner, rate, out, count):
     for centre in align.bit_times:
         if centre - ui >= time[0] and centre + ui <= time[-1]:
             axes.plot(span * 1e12, np.interp(centre + span, time, difference), color="tab:blue", lw=0.4, alpha=0.5)
-    axes.axvline(opening.phase * 1e12, color="0.4", lw=0.8, ls="--")
+    figures = spice.values((Path(folder) / "figures.txt").read_text())
+    for sampler, colour in (("rise", "tab:red"), ("fall", "tab:green")):
+        name = f"sampling_phase_{sampler}_ps"
+        if name not in figures:
+            raise SystemExit(f"plots: {folder}/figures.txt has no {name}")
+        axes.axvline(figures[name], color=colour, lw=0.9, ls="--", label=f"{sampler} sampler instant")
+    axes.legend(fontsize=7, loc="lower right")
     axes.set_xlabel("time from bit centre (ps)")
     axes.set_ylabel("sampler input - VREF (mV)")
     axes.set_title(f"Sampler input, {corner}, PRBS7 at {rate:g} Gb/s: "

@@ -18,8 +18,15 @@ CORNERS = {
     "ff":      dict(process="FF", vdd=0.735, temp=-40, rscale=0.85, cscale=0.90),
     "ss_cold": dict(process="SS", vdd=0.665, temp=-40, rscale=1.15, cscale=1.10),
     "ff_hot":  dict(process="FF", vdd=0.665, temp=105, rscale=0.85, cscale=0.90),
+    "ss_rc_low":  dict(process="SS", vdd=0.665, temp=105, rscale=0.85, cscale=0.90),
+    "ff_rc_high": dict(process="FF", vdd=0.735, temp=-40, rscale=1.15, cscale=1.10),
 }
 CWIRE = 0.15e-15
+
+# leaf cells, in the order of the sign-off configuration
+CELL_NAMES = ["tx_driver", "fe_term", "fe_gain", "vref_replica", "zq_replica",
+              "zq_comparator", "strobe_amp", "preamble_gate", "delay_line",
+              "sampler", "divider", "demux"]
 
 _ERROR = re.compile(
     r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"

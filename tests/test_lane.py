@@ -106,3 +106,48 @@ def test_pick_zq_code_out_of_range_both_ends():
     nodes = [0.60 - 0.004 * code for code in range(32)]
     assert lane.pick_zq_code(nodes, 0.70) == (0, False)
     assert lane.pick_zq_code(nodes, 0.40) == (31, False)
+
+
+# -----------------------------------------------------------------------------
+# Sampling instant and model comparison
+# -----------------------------------------------------------------------------
+class Corner:
+    vdd = 0.7
+
+
+def test_sampling_phase_median_with_aperture():
+    ui = 100e-12
+    bits = np.arange(2, 60) * ui
+    time = np.arange(0, 62 * ui, 0.5e-12)
+    # clock rising 30 ps after every other bit centre
+    clock = np.where(np.mod(time - 30e-12, 2 * ui) < ui, 0.7, 0.0)
+    assert lane.sampling_phase(Corner, time, clock, bits, 0.0) == pytest.approx(30e-12, abs=1e-12)
+    assert lane.sampling_phase(Corner, time, clock, bits, 8e-12) == pytest.approx(38e-12, abs=1e-12)
+    # past half a UI the nearest centre is the next one
+    assert lane.sampling_phase(Corner, time, clock, bits, 30e-12) == pytest.approx(-40e-12, abs=1e-12)
+
+
+def test_sampling_phase_without_edges_raises():
+    time = np.arange(0, 10e-9, 1e-12)
+    with pytest.raises(Exception, match="fewer than four"):
+        lane.sampling_phase(Corner, time, np.zeros_like(time), np.arange(10) * 100e-12, 0.0)
+
+
+def test_model_errors_worst_of_four():
+    measured = dict(eye_height_mv=200, eye_width_ui=0.8, left_margin_ps=40, right_margin_ps=30)
+    modelled = dict(eye_height_mv=220, eye_width_ui=0.76, left_margin_ps=40, right_margin_ps=36)
+    errors, worst = lane.model_errors(measured, modelled)
+    assert errors["eye_height_mv"] == pytest.approx(10)
+    assert errors["eye_width_ui"] == pytest.approx(5)
+    assert worst == pytest.approx(20)
+    # the worst in either order of the figures
+    errors, worst = lane.model_errors(modelled | dict(right_margin_ps=30), measured | dict(right_margin_ps=36))
+    assert worst == pytest.approx(20)
+
+
+def test_model_errors_missing_or_shut_raises():
+    measured = dict(eye_height_mv=200, eye_width_ui=0.8, left_margin_ps=40, right_margin_ps=30)
+    with pytest.raises(Exception, match="right_margin_ps"):
+        lane.model_errors(measured, {k: v for k, v in measured.items() if k != "right_margin_ps"})
+    with pytest.raises(Exception, match="no relative error"):
+        lane.model_errors(measured | dict(left_margin_ps=0), measured)

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from lonar.measure import (MeasureError, WrdataError, compare_bits, energy_pj_per_bit,
-                           eye, find_bit_times, read_wrdata, sample_bits)
+                           eye, find_bit_times, margins, read_wrdata, sample_bits)
 from lonar.prbs import prbs7
 
 CASES = Path(__file__).parent / "cases"
@@ -432,6 +432,48 @@ def test_find_bit_times_bad_input_raises():
         find_bit_times(time, wave, 0.0, np.zeros(127, np.uint8), UI, 0.0, max_delay=1e-9)
     with pytest.raises(MeasureError, match="NaN"):
         find_bit_times(time, wave * np.nan, 0.0, BITS, UI, 0.0, max_delay=1e-9)
+
+
+# -----------------------------------------------------------------------------
+# Margins at a sampling instant
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("instant, left, right", [
+    (0.0, 0.5 * UI, 0.3 * UI),
+    (10e-12, 0.6 * UI, 0.2 * UI),
+    (-25e-12, 0.25 * UI, 0.55 * UI),
+])
+def test_margins_from_instant_to_each_edge(instant, left, right):
+    # edges after two equal bits come 20 ps early, so the right side closes
+    time, wave, centres = jitter_eye(BITS, "right", jitter=20e-12, amplitude=0.1)
+    got = margins(time, wave, 0.0, centres, BITS, UI, instant)
+    assert got[0] == pytest.approx(left, abs=0.5e-12)
+    assert got[1] == pytest.approx(right, abs=0.5e-12)
+
+
+def test_margins_sides_swap_with_the_closing_edge():
+    time, wave, centres = jitter_eye(BITS, "left", jitter=20e-12, amplitude=0.1)
+    left, right = margins(time, wave, 0.0, centres, BITS, UI, 0.0)
+    assert left == pytest.approx(0.3 * UI, abs=0.5e-12)
+    assert right == pytest.approx(0.5 * UI, abs=0.5e-12)
+
+
+def test_margins_shut_at_the_instant():
+    time, wave, centres = jitter_eye(BITS, "right", jitter=20e-12, amplitude=0.1)
+    assert margins(time, wave, 0.0, centres, BITS, UI, 35e-12) == (0.0, 0.0)
+
+
+@pytest.mark.parametrize("instant, reason", [(100e-12, "whole UI"), (float("nan"), "whole UI")])
+def test_margins_bad_instant_raises(instant, reason):
+    time, wave, centres = jitter_eye(BITS, "right")
+    with pytest.raises(MeasureError, match=reason):
+        margins(time, wave, 0.0, centres, BITS, UI, instant)
+
+
+def test_margins_outside_waveform_raises():
+    time, wave, centres = jitter_eye(BITS, "right")
+    with pytest.raises(MeasureError, match="outside"):
+        margins(time, wave, 0.0, centres + 10 * UI, BITS, UI, 0.0)
 
 
 # -----------------------------------------------------------------------------

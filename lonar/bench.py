@@ -1,0 +1,149 @@
+# =============================================================================
+# bench.py    Command-bench context, worker pool and mismatch draw
+# =============================================================================
+
+import concurrent.futures
+import math
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+
+from lonar import spice
+
+ROOT = spice.ROOT
+
+# sigma of one device's threshold for a one-fin, one-finger device, so that a
+# pair of one-fin devices has 10 mV sigma
+SIGMA_ONE_FIN = 7.07e-3
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Run context
+# -----------------------------------------------------------------------------
+class Context:
+    """Corner, header, cells and folder, from signoff's environment or a named corner."""
+
+    def __init__(self, corner="tt", folder=None, name="bench"):
+        if "SIGNOFF_DIR" in os.environ:
+            self.corner = os.environ["SIGNOFF_CORNER"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            self.cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        else:
+            self.corner = corner
+            self.vdd = spice.vdd_of(corner)
+            self.folder = Path(folder or ROOT / "build" / name / corner)
+            self.header = spice.header(corner)
+            self.cells = spice.cell_includes(spice.CELL_NAMES)
+        self.folder.mkdir(parents=True, exist_ok=True)
+
+    def run_folder(self, name, params="", cells=None):
+        """A folder with corner.inc, cells.inc and params.inc for one deck."""
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "corner.inc").write_text(self.header)
+        (folder / "cells.inc").write_text(self.cells if cells is None else cells)
+        (folder / "params.inc").write_text(params)
+        return folder
+
+    def block(self, deck, name, params="", cells=None):
+        """Run a committed deck of benches/ in its own folder and return its figures."""
+        folder = self.run_folder(name, params, cells)
+        text = (ROOT / "benches" / deck).read_text()
+        return spice.values(spice.run(text, folder, name))
+
+    def deck(self, text, name, params="", cells=None):
+        """Run a deck written by a script in its own folder and return its log."""
+        folder = self.run_folder(name, params, cells)
+        return spice.run(text, folder, name)
+
+
+def need(figures, name, where):
+    if name not in figures:
+        raise BenchError(f"{where} printed no figure {name}")
+    return figures[name]
+
+
+# -----------------------------------------------------------------------------
+# Worker pool
+# -----------------------------------------------------------------------------
+def workers(jobs):
+    """Pool size from the cores that are free now, at most one per job."""
+    if "LONAR_WORKERS" in os.environ:
+        wanted = int(os.environ["LONAR_WORKERS"])
+    else:
+        cores = len(os.sched_getaffinity(0))
+        busy = int(round(os.getloadavg()[0]))
+        wanted = cores - busy
+    return max(1, min(jobs, wanted))
+
+
+def pool(function, items):
+    """function(item) for every item on a pool of threads, each running one
+    ngspice process, results in the order of the items. The first failure is
+    raised once every job has ended."""
+    items = list(items)
+    if not items:
+        return []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers(len(items))) as executor:
+        futures = [executor.submit(function, item) for item in items]
+        concurrent.futures.wait(futures)
+    return [future.result() for future in futures]
+
+
+# -----------------------------------------------------------------------------
+# Mismatch
+# -----------------------------------------------------------------------------
+_DEVICE = re.compile(r"^(N\S*\s+\S+\s+\S+\s+\S+\s+\S+\s+\S+)(.*)$", re.I)
+_SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.I)
+_ENDS = re.compile(r"^\s*\.ends\b", re.I)
+
+
+def _size(text, key):
+    found = re.search(rf"\b{key}\s*=\s*([0-9.]+)", text, re.I)
+    return float(found.group(1)) if found else 1.0
+
+
+def device_sigma(line):
+    """Threshold sigma (V) of one FinFET line, 7.07 mV / sqrt(nfin x nf)."""
+    return SIGMA_ONE_FIN / math.sqrt(_size(line, "nfin") * _size(line, "nf"))
+
+
+def mismatch(text, seed, suffix=None):
+    """The netlist with a DELVTRAND on every FinFET, drawn from the seed in
+    line order. With a suffix, every subcircuit is renamed NAME_SUFFIX (and
+    its instances with it), so that two copies of one cell in a deck can each
+    carry draws of their own."""
+    rng = np.random.default_rng(seed)
+    names = [m.group(1) for line in text.splitlines() if (m := _SUBCKT.match(line))]
+    out = []
+    for line in text.splitlines():
+        body, _, comment = line.partition("$")
+        device = _DEVICE.match(body.rstrip())
+        if device and not re.search(r"\bdelvtrand\b", body, re.I):
+            shift = rng.normal(0.0, device_sigma(body))
+            line = f"{body.rstrip()} delvtrand={shift:.6e}" + (f" ${comment}" if comment else "")
+        if suffix and re.match(r"^\s*(x|\.subckt|\.ends)", line, re.I):
+            for name in names:
+                line = re.sub(rf"(?i)(?<=\s){re.escape(name)}(?=\s|$)", f"{name}_{suffix}", line)
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def expand_includes(text):
+    """Cell text with its .include lines of cells replaced by their content."""
+    out = []
+    for line in text.splitlines():
+        found = re.match(r'^\s*\.include\s+"?([^"\s]+)"?', line, re.I)
+        if found and Path(found.group(1)).suffix == ".sp" and Path(found.group(1)).exists():
+            out.append(Path(found.group(1)).read_text())
+        else:
+            out.append(line)
+    return "\n".join(out) + "\n"
