@@ -51,17 +51,25 @@ xrep     padr   zq4 zq3 zq2 zq1 zq0 en vdd 0 zq_replica
 
 .control
 op
-let vt = v(pad)
-let rin_low_ohm  = (v(padl) - vt) / (-i(vlow))
-let rin_high_ohm = (v(padh) - vt) / (-i(vhigh))
-let trip_v = vt
+let trip_v = v(pad)
+let rin_low_ohm  = (v(padl) - trip_v) / (-i(vlow))
+let rin_high_ohm = (v(padh) - trip_v) / (-i(vhigh))
 print trip_v rin_low_ohm rin_high_ohm
+
 ac lin 1 1meg 1meg
 let rin_small_ohm = abs(v(pad))
 let a1 = abs(v(out) / v(pad))
 let replica_rin_ohm = abs(v(padr))
 let replica_error_pct = 100 * (replica_rin_ohm - rin_small_ohm) / rin_small_ohm
 print rin_small_ohm a1 replica_rin_ohm replica_error_pct
+
+* span of the three points, as a percentage of the lowest
+let points = vector(3)
+let points[0] = rin_small_ohm
+let points[1] = op1.rin_low_ohm
+let points[2] = op1.rin_high_ohm
+let span_pct = 100 * (vecmax(points) - vecmin(points)) / vecmin(points)
+print span_pct
 .endc
 
 .end

@@ -72,7 +72,8 @@ print source_ma sink_ma pmos_sat_margin_mv nmos_sat_margin_mv
 ac lin 1 1meg 1meg
 let a1 = abs(v(outs) / v(pads))
 let a2 = abs(v(gouts) / v(outs))
-print a1 a2
+let gate_swing_ratio = abs(v(xterms.g0) / v(pads))
+print a1 a2 gate_swing_ratio
 tran 1p 3.6n 0 1p
 let term_mw = -1e3 * i(vterm) * v(vddt)
 let gain_mw = -1e3 * i(vgain) * v(vddg)

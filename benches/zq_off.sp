@@ -28,7 +28,8 @@ xrep     pad    zq4 zq3 zq2 zq1 zq0 en vdd 0 zq_replica
 op
 let zq_off_current_ua = 1e6 * i(vref40)
 let zq_off_pad_v = v(pad)
-print zq_off_current_ua zq_off_pad_v
+let zq_off_out_v = v(xrep.out)
+print zq_off_current_ua zq_off_pad_v zq_off_out_v
 .endc
 
 .end

@@ -9,13 +9,12 @@ zq_sweep    ZQ replica node for every code and the comparator tap
 .include params.inc
 
 * -----------------------------------------------------------------------------
-* Tap ratio
+* Tap
 * -----------------------------------------------------------------------------
-* zq_tap = VREF + zq_tap_ratio * (VDD - VREF). The ratio is not 0.5 because
-* the replica node reads the chord at the high level, 23% above the
-* small-signal Rin at tt, and the tap also sits half an LSB high.
-.param zq_tap_ratio = 0.556
-.param zq_tap_total = 300k
+* Kept equal to ztap_high and ztap_low of rx_slice, so that the lane picks
+* the code that the comparator would.
+.param ztap_high = 149.5k
+.param ztap_low  = 150.5k
 
 * -----------------------------------------------------------------------------
 * Supplies and controls
@@ -32,8 +31,8 @@ vzq0     zq0    0      0
 * Reference, tap and replica
 * -----------------------------------------------------------------------------
 xvref    vref   en     vdd 0 vref_replica
-rtaptop  vdd    tap    {zq_tap_total*(1 - zq_tap_ratio)*rscale}
-rtapbot  tap    vref   {zq_tap_total*zq_tap_ratio*rscale}
+rtaptop  vdd    tap    {ztap_high*rscale}
+rtapbot  tap    vref   {ztap_low*rscale}
 ctap     tap    0      {2p*cscale}
 
 rref     vdd    pad    40

@@ -85,7 +85,49 @@ SR-5   The RTL word-clock divider is not reset     major     RST_DIV also resets
        can join halves of two words.                         closing.                                     enter idle after odd and even RCK counts.
 =====  ==========================================  ========  ===========================================  ==============================================
 
-3. Changes to the plan
+3. Review of the first lane and of the revised plan
+===================================================
+
+The first lane was reviewed as built, and the revised plan was reviewed
+again. The findings and their repairs are in the table below. The rows
+that judge each repair are named in the last column, and a repair that is
+not complete says so and names its entry in ``signoff/pending``.
+
+=====  ==========================================  ========  ===========================================  ==============================================
+ID     Failing case                                Severity  Fix taken                                    Covered by
+=====  ==========================================  ========  ===========================================  ==============================================
+LR-1   After calibration the chords at the data    blocker   fe_term is a low-gain linear stage with      zq bench: ``rin_ohm`` (small-signal and both
+       levels were 48 to 55 Ohm against a                    diode-connected unit legs at its output;     chords, every seed), held by rin_cal at tt,
+       small-signal Rin of 39 to 42 Ohm.                     the gain moved into fe_gain (section 4.1).   ss and ff; crossed corners in runs/.
+LR-2   The lane's codes came from rules in its     major     Not built here: the RTL trains the codes     Pending (``logic``); the lane prints each
+       bench script, not from trained logic.                 on the model.                                code with the rule that found it.
+LR-3   The lane read its words at an ideal         major     Not built here: capture at the transistor    Pending (``logic``); ``capture_margin_ps``
+       instant, not at an RCK edge.                          RCK edge comes with the gearbox.             is still the ideal-phase distance.
+LR-4   The strobe path could not be put in idle,   major     strobe_amp has EN (current cut, outputs      model bench: ``idle_current_ua`` and the
+       and fe_term's output floated with EN low.             low); fe_term holds its output with EN low.  wake-up time, rows idle_exit_10g and _5g.
+LR-5   The neighbour traces ended in 40 Ohm to an  minor     Each neighbour ends in its own fe_term and   Lane deck (``lonar/lane.py``).
+       ideal source.                                         fe_gain at the lane's code.
+LR-6   No timing margins at the sampling instant.  minor     The lane prints left and right margins at    Lane: ``left_margin_ps``, ``right_margin_ps``;
+                                                             each CK edge plus the sampler's aperture.    model_agreement; the eye plot marks both.
+LR-7   CI time grew past its aim.                  minor     Every command bench runs its independent     The wall time and CPU minutes that .ci/run
+                                                             decks on a pool of workers.                  prints; each bench prints ``cpu_minutes``.
+LR-8   The whole lane's operating point hung on    major     The delay line's unused loads are held at    Delay bench: ``op_codes_converged``. The
+       gmin and source stepping.                             VSS and the line has nodesets of its DC      whole lane still needs stepping, so the
+                                                             state at every code.                         check is pending (``lane_op_plain``).
+RR-1   A lower A1 alone leaves the chord where it  blocker   The rule is a 6% span of small-signal Rin    zq bench and rin_cal, as LR-1.
+       is (S near 1).                                        and both chords, met with diode legs.
+RR-2   The ZQ error stack summed past 10%.         major     Code range chosen again for 3% steps, tap    zq bench: ``comparator_error_pct``,
+                                                             aimed at the middle of the span.             ``rin_ohm`` of every seed.
+RR-3   CI needed about 230 CPU minutes.            major     The 5 Gb/s lane is a make target; the        The CPU minutes that .ci/run prints.
+                                                             model bench characterises only idle exit
+                                                             and the margin estimate.
+RR-4   A low A1 flattens the strobe at             major     Each strobe leg has its own fe_gain.         Delay bench: ``duty_error_ps`` of 20 seeds.
+       strobe_amp.
+RR-5   Offset and noise close the eye from both    minor     The margin estimate takes both sides.        model bench: ``timing_margin_ui``.
+       sides.
+=====  ==========================================  ========  ===========================================  ==============================================
+
+4. Changes to the plan
 ======================
 
 The block designs changed the plan where its numbers did not hold on the
@@ -93,7 +135,7 @@ ASAP7 models. Figures in this section come from the block decks named, run
 on the schematic at the corner given while each block was designed. Those
 runs were not kept in runs/, and the rows that will hold them are pending.
 
-3.1 Termination code range
+4.1 Termination code range
 --------------------------
 
 Rin of the leg-built stage is close to (1 + RF gds)/gm, and gm at the
@@ -111,7 +153,7 @@ plan's nominal ratio, because it carries the half-step offset and the chord
 gap at tt. It is decoupled with 10 pF, because the ZQ comparator's kickback
 moved a 2 pF tap by more than its offset budget.
 
-3.2 Chord resistance at the data levels (DR-2 not met)
+4.2 Chord resistance at the data levels (DR-2 not met)
 ------------------------------------------------------
 
 At the data levels the SLVT unit sees more input swing than its overdrive,
@@ -126,7 +168,7 @@ chord on a 40 Ohm line is small (the eye at the sampler input is 457 mV).
 A1 is 0.97 to 1.0 at the locked corners but 1.19 at ss cold and 0.81 at ff
 hot, outside 0.9 to 1.1.
 
-3.3 Strobe path and delay line
+4.3 Strobe path and delay line
 ------------------------------
 
 The delay line is sized for 200 ps at ff, as SR-2 requires, and gives
@@ -141,7 +183,7 @@ strobe_amp is two inverter stages per side with a cross-coupled pair, not a
 differential pair with a tail. The inputs sit at V_T, about 0.33 V, where a
 tail device would keep under 100 mV at ss.
 
-3.4 Sampler and demux
+4.4 Sampler and demux
 ---------------------
 
 A plain 1:2 then 1:2 latch tree cannot close every latch 60 ps from a data
@@ -151,14 +193,14 @@ one 200 ps slot. Both samplers' demuxes have their own divider (SR-3). The
 first-latch slack is 75.4 ps at ss and 81.5 ps at ff, each at the worse end
 of the divider's 15 to 40 ps clock to output (``benches/sampler_demux.sp``).
 
-3.5 ZQ comparator
+4.5 ZQ comparator
 -----------------
 
 The input pair is 300 fins per device, twice the plan's 150, because 150
 fins gave a worst seed of 2.84% of 40 Ohm against the 3% row. The worst of
 20 seeds is now 2.08% at ss (``benches/zq_comparator.sp``).
 
-3.6 CPU time
+4.6 CPU time
 ------------
 
 The plan's CPU times do not hold. The whole 128-code delay sweep takes 17

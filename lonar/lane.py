@@ -3,13 +3,15 @@
 # =============================================================================
 
 import argparse
-import os
+import re
+import resource
 import sys
+from pathlib import Path
 from pathlib import Path
 
 import numpy as np
 
-from lonar import measure, prbs, spice
+from lonar import bench, measure, prbs, spice
 
 ROOT = spice.ROOT
 CELLS = ["tx_driver", "fe_term", "fe_gain", "vref_replica", "zq_replica",
@@ -33,45 +35,16 @@ EDGE = 15e-12            # far-end source edges
 # -----------------------------------------------------------------------------
 # Run context
 # -----------------------------------------------------------------------------
-class Context:
+class Context(bench.Context):
     def __init__(self, args):
+        super().__init__(args.corner, args.folder, "lane")
         self.standins = args.standins
         self.rate = args.rate
         self.ui = 1.0 / (args.rate * 1e9)
         self.bits = args.bits
-        if "SIGNOFF_DIR" in os.environ:
-            self.corner = os.environ["SIGNOFF_CORNER"]
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-            self.folder = Path(os.environ["SIGNOFF_DIR"])
-            self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-            self.cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        else:
-            self.corner = args.corner
-            self.vdd = spice.vdd_of(args.corner)
-            self.folder = Path(args.folder or ROOT / "build" / "lane" / args.corner)
-            self.header = spice.header(args.corner)
-            self.cells = spice.cell_includes(CELLS)
         if self.standins:
             real = [name for name in args.real.split(",") if name]
             self.cells = standin_netlist(self.folder, real)
-        self.folder.mkdir(parents=True, exist_ok=True)
-        self.trip = 0.34
-
-    def run_folder(self, name, params=""):
-        """A folder with corner.inc, cells.inc and params.inc for one block deck."""
-        folder = self.folder / name
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "corner.inc").write_text(self.header)
-        (folder / "cells.inc").write_text(self.cells)
-        (folder / "params.inc").write_text(params)
-        return folder
-
-    def block(self, deck, name, params=""):
-        """Run a committed block deck at this corner and return its figures."""
-        folder = self.run_folder(name, params)
-        text = (ROOT / "benches" / deck).read_text()
-        log = spice.run(text, folder, name)
-        return spice.values(log)
 
 
 def standin_netlist(folder, real):
@@ -90,10 +63,7 @@ def standin_netlist(folder, real):
     return f'.include "{folder / "standins.sp"}"\n' + spice.cell_includes(real)
 
 
-def need(figures, name, deck):
-    if name not in figures:
-        raise SystemExit(f"lane: {deck} printed no figure {name}")
-    return figures[name]
+need = bench.need
 
 
 # -----------------------------------------------------------------------------
@@ -181,7 +151,7 @@ def code_bits(value, width):
     return [(value >> bit) & 1 for bit in reversed(range(width))]
 
 
-def lane_deck(ctx, count, zq, delay_code, title):
+def lane_deck(ctx, count, zq, delay_code, title, op_only=False, state=None, power_up=False):
     start = PREAMBLE_UI * ctx.ui
     stop = start + count * ctx.ui
     victim, aggressor_a, aggressor_b, strobe = bit_pattern(ctx, count)
@@ -200,7 +170,8 @@ def lane_deck(ctx, count, zq, delay_code, title):
     sources = [("dq", victim), ("na", aggressor_a), ("nb", aggressor_b),
                ("dqst", strobe), ("dqsc", [1 - b for b in strobe])]
     for name, bits in sources:
-        lines += [f"vsrc_{name} src_{name} 0 PWL({pwl(bits, ctx.ui, vdd)})",
+        wave = f"{vdd * bits[0]:.4f}" if power_up else f"PWL({pwl(bits, ctx.ui, vdd)})"
+        lines += [f"vsrc_{name} src_{name} 0 {wave}",
                   f"rsrc_{name} src_{name} d_{name} 50",
                   f"xtx_{name} d_{name} tx_{name} vdd_tx 0 tx_driver"]
 
@@ -209,9 +180,15 @@ def lane_deck(ctx, count, zq, delay_code, title):
         lines += [f"xpad_tx_{name} tx_{name} 0 pad", f"xpad_rx_{name} rx_{name} 0 pad"]
     lines += ["xline_dq tx_na tx_dq tx_nb rx_na rx_dq rx_nb 0 line_dq",
               "xline_dqs tx_dqst tx_dqsc rx_dqst rx_dqsc 0 line_dqs",
-              "* neighbours end in 40 Ohm at the corner's trip point, off the receive supply",
-              f"vnb_term nb_term 0 {ctx.trip:.5f}",
-              "rterm_na rx_na nb_term 40", "rterm_nb rx_nb nb_term 40", ""]
+              "* neighbours end in their own termination and gain stage at the lane's code,",
+              "* on a supply of their own so that the energy is one slice's",
+              "vnb vdd_nb 0 {vdd}"]
+    for name in ("na", "nb"):
+        lines += [f"xterm_{name} rx_{name} term_{name} en zq4 zq3 zq2 zq1 zq0 vdd_nb 0 fe_term",
+                  f"xgain_{name} term_{name} samp_{name} en vdd_nb 0 fe_gain",
+                  f"cw_term_{name} term_{name} 0 {{cwire*cscale}}",
+                  f"cw_samp_{name} samp_{name} 0 {{2*cwire*cscale}}"]
+    lines.append("")
 
     # static controls
     for bit, value in zip(range(4, -1, -1), code_bits(zq, 5)):
@@ -220,6 +197,7 @@ def lane_deck(ctx, count, zq, delay_code, title):
         lines.append(f"vcode{bit} code{bit} 0 {vdd * value}")
     gate_at = GATE_OPEN_UI * ctx.ui
     lines += ["ven en 0 {vdd}", "vzq_en zq_en 0 0", "vzq_ck zq_ck 0 0",
+              "vgate src_gate 0 0" if power_up else
               f"vgate src_gate 0 PWL(0 0 {gate_at:.4e} 0 {gate_at + 30e-12:.4e} {vdd})",
               "rgate src_gate gate_en 200",
               "rzq zq_pad vdd_rx 40", ""]
@@ -229,21 +207,132 @@ def lane_deck(ctx, count, zq, delay_code, title):
               "+ code6 code5 code4 code3 code2 code1 code0 en zq_en zq_ck gate_en zq_out",
               "+ qr3 qr2 qr1 qr0 qf3 qf2 qf1 qf0 rck vdd_rx 0 rx_slice", ""]
 
-    probes = ["v(xrx.dq_samp)", "v(xrx.vref)", "v(xrx.ck)", "v(xrx.gck)", "i(vrx)"]
+    # KLU finds the lane's operating point where the default solver needs
+    # minutes. The operating-point check switches gmin and source stepping off
+    # to see whether plain Newton iterations from the nodesets converge.
+    known = nodesets(ctx, delay_code, zq)
+    if power_up:
+        lines += [line.replace(".nodeset", ".ic", 1) for line in known]
+        lines += [".options klu rshunt=1e12", ".control", "set filetype=ascii",
+                  f"tran 1p {POWER_UP:.4e} {POWER_UP - 10e-12:.4e} 1p uic",
+                  "write power_up.raw", ".endc", ".end"]
+        return "\n".join(lines) + "\n", start, victim
+    lines += known + state_nodesets(state)
+    # A 1 TOhm shunt on every node gives the far-end driver's output a DC
+    # path while both its devices are off in the first time step.
+    lines += [".options klu rshunt=1e12" + (" gminsteps=0 srcsteps=0" if op_only else ""), ".control"]
+    if op_only:
+        lines += ["op", "let op_vref = v(xrx.vref)", "let op_dq_samp = v(xrx.dq_samp)",
+                  "print op_vref op_dq_samp", ".endc", ".end"]
+        return "\n".join(lines) + "\n", start, victim
+    probes = ["v(xrx.dq_samp)", "v(xrx.vref)", "v(xrx.ck)", "v(xrx.ckb)", "v(xrx.gck)", "i(vrx)"]
     probes += [f"v(qr{b})" for b in range(3, -1, -1)] + [f"v(qf{b})" for b in range(3, -1, -1)]
-    # KLU finds the lane's operating point in seconds where the default
-    # solver needs gmin and source stepping
-    lines += [".options klu", ".control", "set wr_singlescale", "set wr_vecnames",
+    lines += ["set wr_singlescale", "set wr_vecnames",
               f"tran 1p {stop:.4e} 0 1p",
               "wrdata lane.dat " + " ".join(probes), ".endc", ".end"]
     return "\n".join(lines) + "\n", start, victim
 
 
-def run_lane(ctx, name, count, zq, delay_code):
+def nodesets(ctx, delay_code, zq):
+    """Known DC state of the lane before the gate opens: the delay line's
+    nodes at the code, from the delay bench's own rule, and the enable nets
+    of every front-end cell at the ZQ code."""
+    if ctx.standins:
+        return []
+    from lonar import delay
+    state = {}
+    for path in ("xrx.xterm_dq", "xrx.xterm_dqst", "xrx.xterm_dqsc", "xterm_na", "xterm_nb"):
+        state |= enable_state(path, ctx.vdd, zq, True)
+    for path in ("xrx.xgain_dq", "xrx.xgain_dqst", "xrx.xgain_dqsc", "xgain_na", "xgain_nb", "xrx.xvref"):
+        state |= enable_state(path, ctx.vdd, 0, True, legs=0)
+    state |= enable_state("xrx.xzq_rep.xterm", ctx.vdd, zq, False)
+    state |= enable_state("xrx.xzq_rep.xgain", ctx.vdd, 0, False, legs=0)
+    return delay.nodesets(path="xrx.xdelay", code=delay_code, vdd=ctx.vdd) + state_nodesets(state)
+
+
+def enable_state(path, vdd, zq, enabled, legs=5):
+    """Enable nets of a front-end cell: the base leg (en0, enb0, or en and
+    enb in a cell without legs) follows EN, and leg K follows ZQ bit K-1."""
+    if legs == 0:
+        return {f"{path}.enb": 0.0 if enabled else vdd, f"{path}.en": vdd if enabled else 0.0}
+    state = {}
+    for leg in range(legs + 1):
+        on = enabled and (leg == 0 or bool((zq >> (leg - 1)) & 1))
+        state[f"{path}.enb{leg}"] = 0.0 if on else vdd
+        state[f"{path}.en{leg}"] = vdd if on else 0.0
+    return state
+
+
+# The power-up run starts every node at 0 V with the supplies on and the
+# sources at their first level, and is long enough for VREF and the front end
+# to settle near their DC state.
+POWER_UP = 3e-9
+
+
+def power_up_state(ctx, zq):
+    """Node voltages of the lane at the end of a power-up transient with the
+    gate shut, as a known DC state for the nodesets of every lane deck."""
+    folder = ctx.run_folder("power_up")
+    deck, _, _ = lane_deck(ctx, 8, zq, 0, "power up", power_up=True)
+    spice.run(deck, folder, "power_up", timeout=1800)
+    return read_last_point(folder / "power_up.raw")
+
+
+def read_last_point(path):
+    """Voltage of every circuit node at the last point of an ascii raw file."""
+    text = Path(path).read_text()
+    head, found, body = text.partition("\nValues:\n")
+    if not found:
+        raise bench.BenchError(f"{path}: no Values section")
+    names = re.findall(r"^\s+\d+\s+(\S+)\s+(\S+)\s*$", head.split("Variables:", 1)[-1], re.M)
+    count = len(names)
+    numbers = body.split()
+    # each point is its index followed by one value per variable
+    if count == 0 or len(numbers) % (count + 1):
+        raise bench.BenchError(f"{path}: {len(numbers)} numbers for {count} variables")
+    last = [float(value) for value in numbers[-count:]]
+    return {name: value for (name, kind), value in zip(names, last)
+            if kind == "voltage" and "#" not in name and not name.startswith("xrx.xdelay.")}
+
+
+def state_nodesets(state):
+    if not state:
+        return []
+    lines, row = [], []
+    for name, value in sorted(state.items()):
+        row.append(f"v({name})={value:.5f}")
+        if len(row) == 6:
+            lines.append(".nodeset " + " ".join(row))
+            row = []
+    if row:
+        lines.append(".nodeset " + " ".join(row))
+    return lines + [""]
+
+
+# Log lines of an operating point that did not come from plain iterations
+_STEPPING = ("gmin stepping", "source stepping", "transient op", "gillespie")
+
+
+def op_check(ctx, zq, delay_code, state):
+    """1 where the whole lane deck's operating point at a code comes from
+    plain Newton iterations, 0 where it fails or needs a fallback."""
+    name = f"op_code_{delay_code}"
     folder = ctx.run_folder(name)
-    deck, start, victim = lane_deck(ctx, count, zq, delay_code, name)
+    deck, _, _ = lane_deck(ctx, 8, zq, delay_code, name, op_only=True, state=state)
+    try:
+        log = spice.run(deck, folder, name, timeout=1800)
+    except spice.SpiceError:
+        return 0
+    if any(word in log.lower() for word in _STEPPING):
+        return 0
+    return int("op_vref" in spice.values(log))
+
+
+def run_lane(ctx, name, count, zq, delay_code, state=None):
+    folder = ctx.run_folder(name)
+    deck, start, victim = lane_deck(ctx, count, zq, delay_code, name, state=state)
     spice.run(deck, folder, name, timeout=3600)
-    names = ["v(xrx.dq_samp)", "v(xrx.vref)", "v(xrx.ck)", "v(xrx.gck)", "i(vrx)"]
+    names = ["v(xrx.dq_samp)", "v(xrx.vref)", "v(xrx.ck)", "v(xrx.ckb)", "v(xrx.gck)", "i(vrx)"]
     names += [f"v(qr{b})" for b in range(3, -1, -1)] + [f"v(qf{b})" for b in range(3, -1, -1)]
     time, waves = measure.read_wrdata(folder / "lane.dat", names)
     return time, waves, start, victim
@@ -309,7 +398,7 @@ def sampler_bits(ctx, time, waves, start, victim):
                                   victim[PREAMBLE_UI:], ctx.ui, start, max_delay=MAX_DELAY)
 
 
-def lane_figures(ctx, time, waves, start, victim):
+def lane_figures(ctx, time, waves, start, victim, aperture):
     figures = {}
     stream, margin = recover_bits(ctx, time, waves, start)
     result = measure.compare_bits(stream, victim, max_lag=MAX_LAG, min_bits=ctx.bits)
@@ -319,15 +408,55 @@ def lane_figures(ctx, time, waves, start, victim):
     figures["capture_margin_ps"] = margin * 1e12
 
     align = sampler_bits(ctx, time, waves, start, victim)
-    opening = measure.eye(time, waves["v(xrx.dq_samp)"], waves["v(xrx.vref)"],
-                          align.bit_times, align.bits, ctx.ui)
+    wave, ref = waves["v(xrx.dq_samp)"], waves["v(xrx.vref)"]
+    opening = measure.eye(time, wave, ref, align.bit_times, align.bits, ctx.ui)
     figures["eye_height_mv"] = opening.height_mv
     figures["eye_width_ui"] = opening.width_ui
     figures["eye_inverted"] = int(align.inverted)
 
+    # margins at each sampler's instant, the clock edge plus the aperture offset
+    lefts, rights = [], []
+    for sampler, clock in (("rise", "v(xrx.ck)"), ("fall", "v(xrx.ckb)")):
+        phase = sampling_phase(ctx, time, waves[clock], align.bit_times, aperture)
+        left, right = measure.margins(time, wave, ref, align.bit_times, align.bits, ctx.ui, phase)
+        figures[f"sampling_phase_{sampler}_ps"] = phase * 1e12
+        figures[f"left_margin_{sampler}_ps"] = left * 1e12
+        figures[f"right_margin_{sampler}_ps"] = right * 1e12
+        lefts.append(left)
+        rights.append(right)
+    figures["left_margin_ps"] = min(lefts) * 1e12
+    figures["right_margin_ps"] = min(rights) * 1e12
+
     stop = start + ctx.bits * ctx.ui
     figures["energy_pj_per_bit"] = measure.energy_pj_per_bit(time, waves["i(vrx)"], ctx.vdd, start, stop, ctx.bits)
     return figures
+
+
+def sampling_phase(ctx, time, clock, bit_times, aperture):
+    """Median sampling instant of one sampler (s) from the nearest bit centre."""
+    edges = rising_edges(time, clock, ctx.vdd / 2) + aperture
+    edges = edges[(edges > bit_times[0]) & (edges < bit_times[-1])]
+    if edges.size < 4:
+        raise bench.BenchError("lane: fewer than four sampling clock edges inside the compared bits")
+    nearest = bit_times[np.clip(np.searchsorted(bit_times, edges), 1, bit_times.size - 1)]
+    before = bit_times[np.clip(np.searchsorted(bit_times, edges) - 1, 0, bit_times.size - 1)]
+    centre = np.where(np.abs(edges - before) < np.abs(edges - nearest), before, nearest)
+    return float(np.median(edges - centre))
+
+
+MODEL_FIGURES = ["eye_height_mv", "eye_width_ui", "left_margin_ps", "right_margin_ps"]
+
+
+def model_errors(measured, modelled):
+    """Relative error (%) of each model figure against the transistors, and the worst."""
+    errors = {}
+    for name in MODEL_FIGURES:
+        if name not in measured or name not in modelled:
+            raise bench.BenchError(f"lane: no {name} to compare with the model")
+        if measured[name] <= 0:
+            raise bench.BenchError(f"lane: {name} is {measured[name]:g} on transistors, so no relative error exists")
+        errors[name] = 100.0 * abs(modelled[name] - measured[name]) / measured[name]
+    return errors, max(errors.values())
 
 
 # -----------------------------------------------------------------------------
@@ -356,6 +485,9 @@ def main(argv=None):
     parser.add_argument("--rate", type=float, default=10)
     parser.add_argument("--bits", type=int, default=127)
     parser.add_argument("--folder")
+    parser.add_argument("--op-only", action="store_true", help="only the operating-point runs")
+    parser.add_argument("--op-code", type=int, help="with --op-only, one more delay code")
+    parser.add_argument("--no-model", action="store_true", help="skip the model, development only")
     parser.add_argument("--standins", action="store_true", help="behavioural stand-ins, development only")
     parser.add_argument("--real", default="", help="with --standins, blocks taken from cells/")
     args = parser.parse_args(argv)
@@ -373,11 +505,9 @@ def main(argv=None):
     out["zq_code"] = zq
 
     # review checks at the chosen ZQ code
-    if not ctx.standins:
+    if not ctx.standins and not args.op_only:
         fe = ctx.block("fe_rin.sp", "fe_rin", f".param zq_code={zq}\n")
-        ctx.trip = need(fe, "trip_v", "fe_rin.sp")
-        out["trip_v"] = ctx.trip
-        for name in ["rin_small_ohm", "rin_high_ohm", "rin_low_ohm", "a1", "replica_rin_ohm", "replica_error_pct"]:
+        for name in ["trip_v", "rin_small_ohm", "rin_high_ohm", "rin_low_ohm", "a1", "replica_rin_ohm", "replica_error_pct"]:
             out[name] = need(fe, name, "fe_rin.sp")
         out["zq_off_current_ua"] = need(ctx.block("zq_off.sp", "zq_off"), "zq_off_current_ua", "zq_off.sp")
         timing = ctx.block("sampler_demux.sp", "sampler_demux")
@@ -386,6 +516,14 @@ def main(argv=None):
                 for side in ["setup", "hold"]:
                     name = f"{side}_slack_{edge}_{data}_ps"
                     out[name] = need(timing, name, "sampler_demux.sp")
+
+    # known DC state, then operating points at fixed codes by plain Newton
+    if args.op_only:
+        state = power_up_state(ctx, zq)
+        codes = list(OP_CODES) + [args.op_code] * (args.op_code is not None)
+        for code, done in zip(codes, bench.pool(lambda code: op_check(ctx, zq, code, state), codes)):
+            out[f"op_plain_code_{code}"] = done
+        return report(out, ctx.folder)
 
     # phase run at code 0, then the PRBS run at the chosen code
     phase_bits = 24
@@ -397,13 +535,41 @@ def main(argv=None):
     out["delay_wanted_ps"] = wanted * 1e12
     out["delay_added_ps"] = (delay_of(code) - delay_of(0)) * 1e12
 
+    # model characterisation at the lane's codes
+    params = None
+    if not ctx.standins and not args.no_model:
+        from lonar import model
+        params = model.characterise(ctx, zq, code, full=True)
+    aperture = 0.0 if params is None else params.aperture
+
     count = prbs_count(ctx.bits)
     time, waves, start, victim = run_lane(ctx, "prbs", count, zq, code)
-    out.update(lane_figures(ctx, time, waves, start, victim))
+    figures = lane_figures(ctx, time, waves, start, victim, aperture)
+    out.update(figures)
+    out["aperture_ps"] = aperture * 1e12
     out["bits_simulated"] = count
 
-    for name, value in out.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    if params is not None:
+        modelled = model.lane_eye(params, rate=ctx.rate)
+        errors, worst = model_errors(figures, modelled)
+        for name in MODEL_FIGURES:
+            out[f"model_{name}"] = modelled[name]
+            out[f"model_error_{name}_pct"] = errors[name]
+        out["model_eye_error_pct"] = worst
+    return report(out, ctx.folder)
+
+
+OP_CODES = (0, 23, 63, 127)
+
+
+def report(out, folder=None):
+    usage = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    out["cpu_minutes"] = sum(u.ru_utime + u.ru_stime for u in usage) / 60.0
+    lines = [f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}"
+             for name, value in out.items()]
+    print("\n".join(lines))
+    if folder is not None:
+        (folder / "figures.txt").write_text("\n".join(lines) + "\n")
     return 0
 
 

@@ -1,0 +1,37 @@
+.. ===========================================================================
+.. lane_operating_point_plain.rst    Whole-lane operating point without stepping
+.. ===========================================================================
+
+Whole-lane operating point without stepping
+===========================================
+
+The whole lane deck does not reach its operating point by plain Newton
+iterations at tt, with gmin and source stepping switched off
+(``.options gminsteps=0 srcsteps=0``). Three attempts were run at code 0
+(and code 23 in the third), each on the cells of the linear termination.
+
+1. KLU with the delay line's nodesets from ``lonar.delay.nodesets``: the
+   first iteration already gave NaN at every node, ngspice reported a
+   singular matrix at the far-end driver's output drain and the transient
+   operating point failed with "timestep too small".
+2. KLU without nodesets: singular pivots at the internal drain node of the
+   delay line's MOS capacitors (``xstage5.ncp#di``). Adding
+   ``gshunt=1e-12`` moved the singular pivot to ``xrx.ck`` and the
+   transient operating point failed again.
+3. Nodesets at every one of the 4951 circuit nodes, taken from the last
+   point of a 3 ns power-up transient of the same deck with the gate shut
+   (``python3 -m lonar.lane --op-only``, which ``make op`` records): the DC
+   solution failed with a singular pivot at the reference divider's
+   internal clock node (``xrx.xref_div.ckn``), at codes 0 and 23 alike. The
+   default sparse solver without KLU had not finished after 10 minutes.
+
+Cause, as far as these runs show: with stepping off, nothing but the
+nodesets holds the internal drain and source nodes of BSIM-CMG devices that
+are off with zero drain-source voltage, and the KLU factorisation treats
+those near-empty rows as singular before Newton can start. The delay line
+alone converges this way (see the delay line note), so the trouble lies in
+the other blocks of the full deck, which the power-up state did not cure.
+
+State: the lane's own runs keep ``.options klu`` with ngspice's gmin and
+source stepping as fallbacks, plus the delay line's nodesets. The
+operating-point check stays open in ``signoff/pending`` (``lane_op_plain``).
