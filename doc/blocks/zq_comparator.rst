@@ -121,6 +121,11 @@ Seed 6 has the largest offset at every corner (-1.59, -1.74 and -1.46 mV).
 Once the positive tap error is added, seed 14 is the worst (+1.64, +1.75 and
 +1.72 mV).
 
+The row zq_comparator is held by the zq bench, which measures the offset
+of each seed in the calibration loop itself, with the real tap and its own
+draws (ZQ calibration datasheet, section 5). Its draws differ from this
+testbench's, so the two sets of figures do not match seed for seed.
+
 6. Testbench
 ------------
 
