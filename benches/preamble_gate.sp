@@ -29,7 +29,7 @@ Vinn     inn_src  vt   pulse(0.13 -0.13 1.0n 25p 25p 75p 200p 15)
 Rinp     inp_src  inp  40
 Rinn     inn_src  inn  40
 
-Xamp     inp inn clk clkb vdd 0 strobe_amp
+Xamp     inp inn vdd clk clkb vdd 0 strobe_amp
 
 * -----------------------------------------------------------------------------
 * Gate, enable driver and loads

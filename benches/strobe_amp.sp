@@ -37,7 +37,7 @@ Cwinn    inn      0    {cwire*cscale}
 * -----------------------------------------------------------------------------
 * Receiver loaded by the gate, the reference divider and the delay line input
 * -----------------------------------------------------------------------------
-Xamp     inp inn clk clkb vddamp 0 strobe_amp
+Xamp     inp inn vdd clk clkb vddamp 0 strobe_amp
 Xgate    clk clkb gate_en gck gckb rst_div vddgate 0 preamble_gate
 Xref     gck rst_div rck2 rck2b rck4 rck4b vdd 0 divider
 

@@ -51,7 +51,9 @@ Xgain_dq   dq_term  dq_samp   en vdd 0 fe_gain
 Xvref      vref     en vdd 0 vref_replica
 Xterm_dqst pad_dqst dqs_t_term en zq4 zq3 zq2 zq1 zq0 vdd 0 fe_term
 Xterm_dqsc pad_dqsc dqs_c_term en zq4 zq3 zq2 zq1 zq0 vdd 0 fe_term
-Xstrobe    dqs_c_term dqs_t_term clk clkb vdd 0 strobe_amp
+Xgain_dqst dqs_t_term dqs_t_gain en vdd 0 fe_gain
+Xgain_dqsc dqs_c_term dqs_c_gain en vdd 0 fe_gain
+Xstrobe    dqs_t_gain dqs_c_gain en clk clkb vdd 0 strobe_amp
 Xgate      clk clkb gate_en gck gckb rst_div vdd 0 preamble_gate
 Xref_div   gck rst_div rck2 rck2b rck4 rck4b vdd 0 divider
 Xdelay     gck code6 code5 code4 code3 code2 code1 code0 ck ckb vdd 0 delay_line
@@ -90,6 +92,8 @@ Cw12     ckb      0    {cwire*cscale}
 Cw13     qr       0    {cwire*cscale}
 Cw14     qf       0    {cwire*cscale}
 Cw15     gate_en  0    {cwire*cscale}
+Cw16     dqs_t_gain 0  {cwire*cscale}
+Cw17     dqs_c_gain 0  {cwire*cscale}
 
 .tran 1p 3n 0 1p
 

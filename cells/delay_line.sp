@@ -54,11 +54,15 @@ NN2   OUT     MID     VSS     VSS  nmos_slvt nfin=2  nf=1 asej=1.458e-15 adej=1.
 CMID      MID       VSS {cwire*cscale}
 .ends delay_line_stage
 
+* An unused load is held at VSS rather than left floating behind its open
+* switch. A floating gate load had no DC path, and the operating point of a
+* deck with the line fell back to gmin stepping.
 .subckt delay_line_unit NODE ON OFF VDD VSS
 NSN   NODE    ON      LOAD    VSS  nmos_slvt nfin=1  nf=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07          $ smallest switch, its own capacitance is part of the step
 NSP   NODE    OFF     LOAD    VDD  pmos_slvt nfin=1  nf=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07          $ smallest switch, its own capacitance is part of the step
 NCN   VSS     LOAD    VSS     VSS  nmos_slvt nfin=1  nf=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07          $ gate load, with the switch sets the fine step
 NCP   VDD     LOAD    VDD     VDD  pmos_slvt nfin=1  nf=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07          $ gate load, with the switch sets the fine step
+NLD   LOAD    OFF     VSS     VSS  nmos_slvt nfin=1  nf=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07          $ holds an unused load at VSS, smallest drain
 CLOAD     LOAD      VSS {cwire*cscale}
 .ends delay_line_unit
 
@@ -66,8 +70,8 @@ CLOAD     LOAD      VSS {cwire*cscale}
 * input, and one on OUT, which the PMOS charges. Loads on one node alone
 * scale with corner unlike the coarse stage, whose edge passes through both.
 .subckt delay_line_fine IN OUT F2 FB2 F1 FB1 F0 FB0 VDD VSS
-NP1   MID     IN      VDD     VDD  pmos_slvt nfin=5  nf=1 asej=3.645e-15 adej=3.645e-15 psej=3.24e-07 pdej=3.24e-07        $ sets the fine step with the units on MID
-NN1   MID     IN      VSS     VSS  nmos_slvt nfin=5  nf=1 asej=3.645e-15 adej=3.645e-15 psej=3.24e-07 pdej=3.24e-07        $ sets the fine step with the units on MID
+NP1   MID     IN      VDD     VDD  pmos_slvt nfin=7  nf=1 asej=5.103e-15 adej=5.103e-15 psej=4.32e-07 pdej=4.32e-07        $ sets the fine step with the units on MID
+NN1   MID     IN      VSS     VSS  nmos_slvt nfin=7  nf=1 asej=5.103e-15 adej=5.103e-15 psej=4.32e-07 pdej=4.32e-07        $ sets the fine step with the units on MID
 NP2   OUT     MID     VDD     VDD  pmos_slvt nfin=4  nf=1 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07          $ sets the fine step with the units on OUT
 NN2   OUT     MID     VSS     VSS  nmos_slvt nfin=4  nf=1 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07          $ sets the fine step with the units on OUT
 

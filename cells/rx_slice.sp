@@ -8,7 +8,7 @@
 + ZQ4 ZQ3 ZQ2 ZQ1 ZQ0 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
 + EN ZQ_EN ZQ_CK GATE_EN ZQ_OUT
 + QR3 QR2 QR1 QR0 QF3 QF2 QF1 QF0 RCK VDD VSS
-+ ztap_high=133.2k ztap_low=166.8k
++ ztap_high=149.5k ztap_low=150.5k
 
 * ---------------------------------------------------------------------------
 * DQ front end
@@ -22,8 +22,13 @@ xvref      vref EN VDD VSS vref_replica
 * ---------------------------------------------------------------------------
 xterm_dqst PAD_DQS_T dqs_t_term EN ZQ4 ZQ3 ZQ2 ZQ1 ZQ0 VDD VSS fe_term
 xterm_dqsc PAD_DQS_C dqs_c_term EN ZQ4 ZQ3 ZQ2 ZQ1 ZQ0 VDD VSS fe_term
-* the terminations invert, so DQS_c's leg drives the true input
-xstrobe    dqs_c_term dqs_t_term clk clkb VDD VSS strobe_amp
+* Each leg has its own gain stage, because the termination's output swing is
+* too small to set the strobe slope. Two inversions, so DQS_t drives INP.
+xgain_dqst dqs_t_term dqs_t_gain EN VDD VSS fe_gain
+xgain_dqsc dqs_c_term dqs_c_gain EN VDD VSS fe_gain
+cw_dqs_t_gain dqs_t_gain VSS {cwire*cscale}
+cw_dqs_c_gain dqs_c_gain VSS {cwire*cscale}
+xstrobe    dqs_t_gain dqs_c_gain EN clk clkb VDD VSS strobe_amp
 xgate      clk clkb GATE_EN gck gckb rst_div VDD VSS preamble_gate
 xref_div   gck rst_div rck2 rck2b RCK rckb VDD VSS divider
 
@@ -43,7 +48,7 @@ xdemux_f   qf ckf2 ckf2b ckf4 ckf4b QF3 QF2 QF1 QF0 VDD VSS demux
 * ---------------------------------------------------------------------------
 xzq_rep    ZQ_PAD ZQ4 ZQ3 ZQ2 ZQ1 ZQ0 ZQ_EN VDD VSS zq_replica
 xzq_cmp    ZQ_PAD zq_tap ZQ_CK ZQ_OUT VDD VSS zq_comparator
-* tap between VREF and VDD, ratio set by the replica's chord offset
+* tap between VREF and VDD, half a step above the span's middle at tt
 rtap_high  VDD zq_tap {ztap_high*rscale}
 rtap_low   zq_tap vref {ztap_low*rscale}
 ctap       zq_tap VSS {10p*cscale}

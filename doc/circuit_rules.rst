@@ -21,7 +21,7 @@ fe_gain        IN OUT EN VDD VSS
 vref_replica   VREF EN VDD VSS
 zq_replica     PAD ZQ4 ZQ3 ZQ2 ZQ1 ZQ0 EN VDD VSS
 zq_comparator  INP INN CK OUT VDD VSS
-strobe_amp     INP INN OUT OUTB VDD VSS
+strobe_amp     INP INN EN OUT OUTB VDD VSS
 preamble_gate  CLK CLKB GATE_EN GCK GCKB RST_DIV VDD VSS
 delay_line     CK_IN CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 CK CKB VDD VSS
 sampler        IN VREF CK CKB Q QB VDD VSS

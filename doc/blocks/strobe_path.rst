@@ -10,7 +10,8 @@ Strobe path insertion
 
 ``benches/strobe_path.sp`` measures E, the strobe insertion less the data
 path delay, from the pads. It follows the lane top for one pin: three
-fe_term legs, fe_gain and vref_replica on DQ, strobe_amp, preamble_gate,
+fe_term legs, fe_gain and vref_replica on DQ, fe_gain on each strobe leg,
+strobe_amp with EN high, preamble_gate,
 the reference divider, one delay_line, two samplers on the DQ path and the
 two demux dividers. Each pad is driven by a rail-to-rail source with 15 ps
 edges through 40 Ohm and carries 200 fF. DQS_t is held low for a 1 ns
@@ -31,7 +32,11 @@ The figures in this section are schematic results of the decks named,
 run at each corner while the block was designed. Those runs are not
 kept in runs/, and the rows that will hold them are pending.
 
-The following table is for code 0 and ZQ code 16.
+The following table is for code 0 and ZQ code 16. It was made before each
+strobe leg had its own fe_gain and before strobe_amp had EN, and has not
+been run again since. The leg gain stage adds about the same delay as
+fe_gain on the data path, so E should move by less than the delay of one
+such stage.
 
 ========================================  ======  ======  ======
 Figure                                    tt      ss      ff

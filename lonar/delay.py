@@ -1,0 +1,566 @@
+# =============================================================================
+# delay.py    Delay-line code sweep and strobe-chain duty error
+# =============================================================================
+
+import argparse
+import math
+import re
+import resource
+import sys
+import threading
+
+import numpy as np
+
+from lonar import bench, spice
+from lonar.bench import BenchError, Context
+from lonar.measure import MeasureError, read_wrdata
+
+CODES     = 128
+FINE      = 8                  # codes per coarse tap
+PERIOD    = 200e-12            # strobe period at 10 Gb/s
+SEEDS     = range(1, 21)
+ZQ_CODE   = 16                 # middle of the termination's range
+PAD_SWING = 0.30               # source swing about VDD/2, V_T +- 150 mV at the pad
+
+# sweep schedule
+SWEEP_LEAD   = 3               # periods at code 0 before the first measured edge
+CODE_LEAD    = 150e-12         # code change ahead of the launching source edge
+CODE_EDGE    = 10e-12
+EXIT_MARGIN  = 20e-12
+WINDOW_EARLY = 25e-12          # how far a step may fall before its prediction
+
+# Upper bound of the line's delay at a code over every corner, used only to
+# space the tap changes. The sweep checks every measured edge against it.
+DELAY_BOUND_BASE = 130e-12
+DELAY_BOUND_STEP = 3.0e-12
+
+# -----------------------------------------------------------------------------
+# Known DC state of the line
+# -----------------------------------------------------------------------------
+
+def code_bits(code):
+    if not 0 <= int(code) < CODES or int(code) != code:
+        raise ValueError(f"delay code {code} is outside 0 to {CODES - 1}")
+    return [(int(code) >> bit) & 1 for bit in range(7)]
+
+
+def _select(high, low):
+    """One-hot select of a two-bit field, as the NOR decode gives it."""
+    return [int(high == (index >> 1) and low == (index & 1)) for index in range(4)]
+
+
+def _nor_stack(a, b, vdd):
+    """Node between the two PMOS of a NOR2. With both inputs high it is
+    left between two off devices and leaks up to VDD."""
+    if not a:
+        return vdd
+    return 0.0 if not b else vdd
+
+
+def line_state(code, vdd):
+    """Node voltages of a delay_line instance at a code with CK_IN low,
+    keyed by the node's path inside the instance."""
+    b = code_bits(code)
+    state = {}
+
+    # decode
+    for bit in range(7):
+        state[f"codeb{bit}"] = vdd * (1 - b[bit])
+    for bit in range(3):
+        state[f"fine{bit}"] = vdd * b[bit]
+        state[f"fineb{bit}"] = vdd * (1 - b[bit])
+    taps = _select(b[4], b[3])
+    groups = _select(b[6], b[5])
+    for index in range(4):
+        state[f"tapsel{index}"] = vdd * taps[index]
+        state[f"tapselb{index}"] = vdd * (1 - taps[index])
+        state[f"groupsel{index}"] = vdd * groups[index]
+        state[f"groupselb{index}"] = vdd * (1 - groups[index])
+    pairs = [(b[4], b[3]), (b[4], 1 - b[3]), (1 - b[4], b[3]), (1 - b[4], 1 - b[3])]
+    for index, (a, c) in enumerate(pairs):
+        state[f"xseltap{index}.stack"] = _nor_stack(a, c, vdd)
+    pairs = [(b[6], b[5]), (b[6], 1 - b[5]), (1 - b[6], b[5]), (1 - b[6], 1 - b[5])]
+    for index, (a, c) in enumerate(pairs):
+        state[f"xselgroup{index}.stack"] = _nor_stack(a, c, vdd)
+
+    # fine stage, its loads and the coarse chain
+    state["xfine.mid"] = vdd
+    state["fineout"] = 0.0
+    state["xbuffer.mid"] = vdd
+    weights = [2, 2, 2, 2, 1, 1, 0]
+    for unit, bit in enumerate(weights):
+        state[f"xfine.xmid{unit}.load"] = vdd * b[bit]
+        state[f"xfine.xout{unit}.load"] = 0.0
+    for tap in range(16):
+        state[f"tap{tap}"] = 0.0
+    for stage in range(1, 16):
+        state[f"xstage{stage}.mid"] = vdd
+    state["tapend"] = vdd
+
+    # tap and group muxes: every group node is driven high by its own tap
+    for tap in range(16):
+        state[f"xtap{tap}.pstack"] = vdd
+        state[f"xtap{tap}.nstack"] = vdd if taps[tap % 4] else 0.0
+    for group in range(4):
+        state[f"group{group}"] = vdd
+        state[f"xgroup{group}.nstack"] = 0.0
+        state[f"xgroup{group}.pstack"] = 0.0
+    state["mux"] = 0.0
+
+    # output split
+    state["true1"] = 0.0
+    state["comp1"] = vdd
+    state["true2"] = vdd
+    state["comp2"] = 0.0
+    return state
+
+
+def nodesets(path="xdelay", code=0, vdd=0.7):
+    """.nodeset lines that give a delay_line instance its DC state at a code
+    with CK_IN low, for the instance at `path` (e.g. "xrx.xdelay")."""
+    items = [f"v({path}.{node})={value:.4g}" for node, value in line_state(code, vdd).items()]
+    lines = [f"* delay line {path} at code {code}"]
+    for start in range(0, len(items), 4):
+        lines.append(".nodeset " + " ".join(items[start:start + 4]))
+    return lines
+
+
+# -----------------------------------------------------------------------------
+# Code schedule of the stepped sweep
+# -----------------------------------------------------------------------------
+
+def delay_bound(code):
+    return DELAY_BOUND_BASE + DELAY_BOUND_STEP * code
+
+
+def schedule(codes=CODES, period=PERIOD):
+    """Index of the source period whose rising edge measures each code.
+    Fine codes follow one another each period. Before a tap change the last
+    measured edge must have left the line, because the mux would cut it."""
+    launch = [SWEEP_LEAD]
+    for code in range(1, codes):
+        gap = 1
+        if code % FINE == 0:
+            gap = math.floor((CODE_LEAD + 20e-12 + delay_bound(code - 1) + EXIT_MARGIN) / period) + 1
+        launch.append(launch[-1] + gap)
+    return launch
+
+
+def code_pwl(launch, t0, vdd, period=PERIOD):
+    """PWL text of each of the seven code bits, MSB first."""
+    waves = []
+    for bit in range(6, -1, -1):
+        points = [(0.0, vdd * ((0 >> bit) & 1))]
+        for code in range(1, len(launch)):
+            level = vdd * ((code >> bit) & 1)
+            if level == points[-1][1]:
+                continue
+            start = t0 + launch[code] * period - CODE_LEAD
+            points += [(start, points[-1][1]), (start + CODE_EDGE, level)]
+        waves.append(" ".join(f"{t:.5e} {v:.4g}" for t, v in points))
+    return waves
+
+
+# -----------------------------------------------------------------------------
+# Measurements
+# -----------------------------------------------------------------------------
+
+def crossings(time, wave, level, rising=True):
+    """Interpolated times at which a waveform crosses a level."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.ndim != 1 or time.shape != wave.shape or time.size < 2:
+        raise BenchError("crossings: time and wave must be equal 1-D arrays of at least 2 points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
+        raise BenchError("crossings: the waveform holds NaN or infinite points")
+    if np.any(np.diff(time) < 0):
+        raise BenchError("crossings: time goes backwards")
+    above = wave >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = wave[index], wave[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def _first_in(times, start, stop):
+    found = times[(times >= start) & (times < stop)]
+    return float(found[0]) if found.size else None
+
+
+def sweep_delays(time, ck_in, ck, ckb, launch, t0, vdd, period=PERIOD):
+    """Delay (s) from CK_IN rising to CK rising at each code of the stepped
+    sweep, and the CKB falling edge less the CK rising edge. Each CK edge is
+    looked for near the previous code's delay, since a step is far smaller
+    than a period."""
+    half = vdd / 2
+    ins = crossings(time, ck_in, half, rising=True)
+    outs = crossings(time, ck, half, rising=True)
+    comps = crossings(time, ckb, half, rising=False)
+    delays, skews = [], []
+    for code, index in enumerate(launch):
+        source = t0 + index * period
+        launched = _first_in(ins, source - 20e-12, source + period / 2)
+        if launched is None:
+            raise BenchError(f"code {code}: no CK_IN rising edge after {source * 1e12:.1f} ps")
+        if code == 0:
+            start, stop = launched + 20e-12, launched + period + 20e-12
+        else:
+            start = launched + delays[-1] - WINDOW_EARLY
+            stop = launched + delays[-1] + period / 2
+        arrived = _first_in(outs, start, stop)
+        if arrived is None:
+            raise BenchError(f"code {code}: no CK rising edge between {start * 1e12:.1f} "
+                             f"and {stop * 1e12:.1f} ps")
+        if code + 1 < len(launch) and (code + 1) % FINE == 0:
+            change = t0 + launch[code + 1] * period - CODE_LEAD
+            if arrived > change + EXIT_MARGIN:
+                raise BenchError(f"code {code}: its CK edge at {arrived * 1e12:.1f} ps came after "
+                                 f"the next code change at {change * 1e12:.1f} ps")
+        complement = _first_in(comps, arrived - period / 4, arrived + period / 4)
+        if complement is None:
+            raise BenchError(f"code {code}: no CKB falling edge near CK at {arrived * 1e12:.1f} ps")
+        delays.append(arrived - launched)
+        skews.append(complement - arrived)
+    return np.array(delays), np.array(skews)
+
+
+def step_figures(delays):
+    """Largest and smallest step, range and insertion (all in s)."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.ndim != 1 or delays.size < 2 or not np.all(np.isfinite(delays)):
+        raise BenchError("step figures need at least two finite delays")
+    steps = np.diff(delays)
+    return dict(step_max=float(steps.max()), step_min=float(steps.min()),
+                range=float(delays[-1] - delays[0]), insertion=float(delays[0]))
+
+
+def duty_error(time, ck, vdd, period=PERIOD, edge=1):
+    """Half of CK's high time less its low time (s), on the rise numbered
+    `edge` (from 0) and the fall after it. The source period is exact, so the
+    low time is the period less the high time."""
+    half = vdd / 2
+    rises = crossings(time, ck, half, rising=True)
+    falls = crossings(time, ck, half, rising=False)
+    if rises.size <= edge:
+        raise BenchError(f"duty error: CK gave {rises.size} rising edges, rise {edge} wanted")
+    rise = rises[edge]
+    after = falls[falls > rise]
+    if not after.size:
+        raise BenchError(f"duty error: no CK falling edge after {rise * 1e12:.1f} ps")
+    high = after[0] - rise
+    if not 0 < high < period:
+        raise BenchError(f"duty error: CK high for {high * 1e12:.1f} ps")
+    return high - period / 2
+
+
+def worst_magnitude(values):
+    """Largest magnitude of a set of signed figures."""
+    values = np.asarray(list(values), dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise BenchError("worst of an empty or non-finite set")
+    return float(np.abs(values).max())
+
+
+# -----------------------------------------------------------------------------
+# Netlist helpers
+# -----------------------------------------------------------------------------
+
+_SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.I)
+_ENDS = re.compile(r"^\s*\.ends\b", re.I)
+
+
+def subckts(text):
+    """Every .subckt block of a netlist, by lower-case name, as lines."""
+    blocks, current = {}, None
+    for line in bench.expand_includes(text).splitlines():
+        found = _SUBCKT.match(line)
+        if found:
+            current = found.group(1).lower()
+            blocks[current] = [line]
+        elif current is not None:
+            blocks[current].append(line)
+            if _ENDS.match(line):
+                current = None
+    return blocks
+
+
+def _instance_target(tokens):
+    names = [token for token in tokens[1:] if "=" not in token]
+    return names[-1].lower() if names else None
+
+
+def uniquify(blocks, top, name=None):
+    """Netlist text of `top` in which every subcircuit instance below it has
+    a copy of its own, named after the instance path, so that a mismatch draw
+    reaches each instance separately."""
+    name = name or top
+    out, body = [], []
+    for index, line in enumerate(blocks[top]):
+        if index == 0:
+            body.append(re.sub(rf"(?i)(\.subckt\s+){re.escape(top)}\b", rf"\g<1>{name}", line))
+            continue
+        if _ENDS.match(line):
+            body.append(f".ends {name}")
+            continue
+        tokens = line.split()
+        if tokens and tokens[0][0] in "xX" and _instance_target(tokens) in blocks:
+            child = _instance_target(tokens)
+            copy = f"{name}_{tokens[0].lower()}"
+            out.append(uniquify(blocks, child, copy))
+            position = max(i for i, token in enumerate(tokens) if token.lower() == child)
+            tokens[position] = copy
+            line = " ".join(tokens)
+        body.append(line)
+    return "\n".join(out + body) + "\n"
+
+
+def mismatched(blocks, cell, seed, suffix):
+    """Cell text with its own draw on every FinFET, renamed CELL_SUFFIX."""
+    return bench.mismatch(uniquify(blocks, cell), seed, suffix=suffix)
+
+
+# -----------------------------------------------------------------------------
+# Decks
+# -----------------------------------------------------------------------------
+
+def _load_lines():
+    """Two samplers, two dividers and their wire, as the lane loads CK and CKB."""
+    return [
+        "* sampler-side load, VREF from the bench since vref_replica is not a cell of this bench",
+        "vvref vref_src 0 {vdd/2}",
+        "rvref vref_src vref 250",
+        "vdin din_src 0 {vdd/2+0.1}",
+        "rdin din_src din 1k",
+        "xsamp_r din vref ck ckb qr qrb vdd 0 sampler",
+        "xsamp_f din vref ckb ck qf qfb vdd 0 sampler",
+        "xdiv_r ck rst_load ckr2 ckr2b ckr4 ckr4b vdd 0 divider",
+        "xdiv_f ckb rst_load ckf2 ckf2b ckf4 ckf4b vdd 0 divider",
+        "vrst rst_load 0 0",
+    ] + [f"c{net} {net} 0 {{2f*cscale}}" for net in
+         ("ckr2", "ckr2b", "ckr4", "ckr4b", "ckf2", "ckf2b", "ckf4", "ckf4b")] + [
+        f"cw_{net} {net} 0 {{cwire*cscale}}" for net in
+        ("ck", "ckb", "din", "vref", "qr", "qrb", "qf", "qfb")]
+
+
+def sweep_deck(ctx, launch, t0):
+    stop = t0 + (launch[-1] + 1) * PERIOD + delay_bound(len(launch) - 1)
+    lines = [f"* LONAR delay line, every code in one stepped run ({ctx.corner})",
+             ".include corner.inc", ".include cells.inc", "",
+             "vsup vdd 0 {vdd}", "ven en 0 {vdd}", "",
+             "* strobe at the line input, 5 GHz through two inverters",
+             f"vclk clksrc 0 PULSE(0 {{vdd}} {t0:.4e} 15p 15p 85p {PERIOD:.4e})",
+             "rclk clksrc clkr 50",
+             "NPS1 clkm clkr vdd vdd pmos_slvt nfin=4 nf=1 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07",
+             "NNS1 clkm clkr 0 0 nmos_slvt nfin=4 nf=1 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07",
+             "NPS2 ck_in clkm vdd vdd pmos_slvt nfin=4 nf=1 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07",
+             "NNS2 ck_in clkm 0 0 nmos_slvt nfin=4 nf=1 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07",
+             "cw_clkm clkm 0 {cwire*cscale}", "cw_ck_in ck_in 0 {cwire*cscale}", "",
+             "* code bits, stepped between measured edges"]
+    for bit, wave in zip(range(6, -1, -1), code_pwl(launch, t0, ctx.vdd)):
+        lines += [f"vcode{bit} codesrc{bit} 0 PWL({wave})", f"rcode{bit} codesrc{bit} code{bit} 200",
+                  f"cw_code{bit} code{bit} 0 {{cwire*cscale}}"]
+    lines += ["", "xdelay ck_in code6 code5 code4 code3 code2 code1 code0 ck ckb vdd 0 delay_line", ""]
+    lines += _load_lines() + [""]
+    lines += [".nodeset v(ck_in)=0 v(clkm)={vdd} v(ck)=0 v(ckb)={vdd}"]
+    lines += nodesets("xdelay", 0, ctx.vdd) + [""]
+    lines += [".options klu", ".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran 1p {stop:.4e} 0 1p", "wrdata sweep.dat v(ck_in) v(ck) v(ckb)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def chain_deck(ctx, names, stop, enable=True, op_only=False, state=None):
+    """The strobe chain of the lane top, pads to CK, at delay code 0. `names`
+    maps each instance to the subcircuit it uses. Without a known `state`
+    (node voltages) the deck prints its own operating point first."""
+    low, high = f"{{vdd/2-{PAD_SWING}}}", f"{{vdd/2+{PAD_SWING}}}"
+    zq = [(ZQ_CODE >> bit) & 1 for bit in range(4, -1, -1)]
+    lines = [f"* LONAR strobe chain, pads to CK ({ctx.corner})",
+             ".include corner.inc", ".include cells.inc", "",
+             "vsup vdd 0 {vdd}", "vamp vdd_amp 0 {vdd}",
+             f"ven en_src 0 {{vdd*{int(enable)}}}", "ren en_src en 200",
+             "vgate gate_src 0 {vdd}", "rgate gate_src gate_en 200"]
+    lines += [f"vzq{4 - i} zq{4 - i} 0 {{vdd*{bit}}}" for i, bit in enumerate(zq)]
+    lines += [f"vcode{bit} code{bit} 0 0" for bit in range(6, -1, -1)]
+    lines += ["", "* far end, 40 Ohm with real edges into 200 fF pads",
+              f"vdqst dqst_src 0 PULSE({low} {high} 10p 30p 30p 70p {PERIOD:.4e})",
+              f"vdqsc dqsc_src 0 PULSE({high} {low} 10p 30p 30p 70p {PERIOD:.4e})",
+              "rdqst dqst_src pad_t 40", "rdqsc dqsc_src pad_c 40",
+              "cpad_t pad_t 0 {200f*cscale}", "cpad_c pad_c 0 {200f*cscale}", "",
+              "* strobe receiver and gate, as in the lane top",
+              f"xterm_dqst pad_t dqs_t_term en zq4 zq3 zq2 zq1 zq0 vdd 0 {names['xterm_dqst']}",
+              f"xterm_dqsc pad_c dqs_c_term en zq4 zq3 zq2 zq1 zq0 vdd 0 {names['xterm_dqsc']}",
+              f"xgain_dqst dqs_t_term dqs_t_gain en vdd 0 {names['xgain_dqst']}",
+              f"xgain_dqsc dqs_c_term dqs_c_gain en vdd 0 {names['xgain_dqsc']}",
+              f"xstrobe dqs_t_gain dqs_c_gain en clk clkb vdd_amp 0 {names['xstrobe']}",
+              f"xgate clk clkb gate_en gck gckb rst_div vdd 0 {names['xgate']}",
+              "xref_div gck rst_div rck2 rck2b rck rckb vdd 0 divider",
+              f"xdelay gck code6 code5 code4 code3 code2 code1 code0 ck ckb vdd 0 {names['xdelay']}"]
+    lines += [f"cw_{net} {net} 0 {{cwire*cscale}}" for net in
+              ("dqs_t_term", "dqs_c_term", "dqs_t_gain", "dqs_c_gain", "clk", "clkb", "gck", "gckb",
+               "rst_div", "rck2", "rck2b", "rck", "rckb", "en", "gate_en")]
+    lines += [""] + _load_lines() + [""]
+    if state:
+        items = [f"v({node})={value:.5g}" for node, value in state.items()]
+        lines += [".nodeset " + " ".join(items[i:i + 6]) for i in range(0, len(items), 6)]
+    else:
+        lines += nodesets("xdelay", 0, ctx.vdd)
+    lines += ["", ".options klu", ".control"]
+    if not state and not op_only:
+        lines += ["op", "echo operating point", "print all", "destroy all"]
+    if op_only:
+        lines += ["op", "let amp_current_na = -i(vamp)*1e9", "let clk_v = v(clk)", "let clkb_v = v(clkb)",
+                  "print amp_current_na clk_v clkb_v", ".endc", ".end"]
+    else:
+        lines += ["set wr_singlescale", "set wr_vecnames", f"tran 1p {stop:.4e} 0 1p",
+                  "wrdata chain.dat v(ck) v(clk) i(vamp)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# -----------------------------------------------------------------------------
+# Runs
+# -----------------------------------------------------------------------------
+
+def run_sweep(ctx, codes=CODES):
+    t0 = 40e-12
+    launch = schedule(codes)
+    name = "sweep"
+    folder = ctx.run_folder(name)
+    spice.run(sweep_deck(ctx, launch, t0), folder, name, timeout=7200)
+    time, waves = read_wrdata(folder / "sweep.dat", ["v(ck_in)", "v(ck)", "v(ckb)"])
+    return sweep_delays(time, waves["v(ck_in)"], waves["v(ck)"], waves["v(ckb)"], launch, t0, ctx.vdd)
+
+
+CHAIN_STOP = 660e-12
+CHAIN_TAIL = 60e-12
+CHAIN_INSTANCES = {"xterm_dqst": "fe_term", "xterm_dqsc": "fe_term", "xgain_dqst": "fe_gain",
+                   "xgain_dqsc": "fe_gain", "xstrobe": "strobe_amp", "xgate": "preamble_gate",
+                   "xdelay": "delay_line"}
+
+
+_NODE = re.compile(r"^([a-z_][\w.]*) = ([-+0-9.e]+)$", re.M | re.I)
+
+
+def operating_point(log):
+    """Node voltages printed after 'operating point' in a log, internal
+    device nodes left out."""
+    _, found, rest = log.partition("operating point")
+    if not found:
+        raise BenchError("the log holds no printed operating point")
+    state = {name.lower(): float(value) for name, value in _NODE.findall(rest)
+             if not name.lower().startswith("n.")}
+    if not state:
+        raise BenchError("the printed operating point holds no node")
+    return state
+
+
+def run_chain(ctx, seed, nominal=None):
+    """Duty error of CK (s) for one seed, or for the chain without mismatch
+    when seed is None, with the strobe_amp power, the first period's duty
+    error, the CK fall that ends the measurement and the DC state."""
+    if seed is None:
+        names, extra, name, stop, state = dict(CHAIN_INSTANCES), "", "chain_nominal", CHAIN_STOP, None
+    else:
+        blocks = subckts(ctx.cells)
+        names, parts = {}, []
+        for number, (instance, cell) in enumerate(CHAIN_INSTANCES.items()):
+            suffix = f"s{seed}{instance}"
+            parts.append(mismatched(blocks, cell, 1000 * seed + number, suffix))
+            names[instance] = f"{cell}_{suffix}"
+        extra, name = "".join(parts), f"chain_seed_{seed}"
+        stop, state = nominal["stop"], nominal["state"]
+    folder = ctx.run_folder(name, cells=ctx.cells + "\n" + extra)
+    log = spice.run(chain_deck(ctx, names, stop, state=state), folder, name, timeout=3600)
+    time, waves = read_wrdata(folder / "chain.dat", ["v(ck)", "v(clk)", "i(vamp)"])
+    result = dict(error=duty_error(time, waves["v(ck)"], ctx.vdd, edge=1))
+    if seed is None:
+        result["first"] = duty_error(time, waves["v(ck)"], ctx.vdd, edge=0)
+        rises = crossings(time, waves["v(clk)"], ctx.vdd / 2, rising=True)
+        if rises.size < 2:
+            raise BenchError(f"{name}: CLK gave fewer than two rising edges")
+        window = (time >= rises[0]) & (time <= rises[0] + PERIOD)
+        span = time[window][-1] - time[window][0]
+        result["power"] = -float(np.trapezoid(waves["i(vamp)"][window], time[window])) / span * ctx.vdd
+        rise = crossings(time, waves["v(ck)"], ctx.vdd / 2, rising=True)[1]
+        falls = crossings(time, waves["v(ck)"], ctx.vdd / 2, rising=False)
+        result["stop"] = float(falls[falls > rise][0]) + CHAIN_TAIL
+        result["state"] = operating_point(log)
+    return result
+
+
+def run_idle(ctx):
+    """Operating point with EN low: strobe_amp current and its held outputs."""
+    name = "chain_idle"
+    folder = ctx.run_folder(name)
+    log = spice.run(chain_deck(ctx, dict(CHAIN_INSTANCES), 0, enable=False, op_only=True),
+                    folder, name, timeout=600)
+    figures = spice.values(log)
+    return {key: bench.need(figures, key, name) for key in ("amp_current_na", "clk_v", "clkb_v")}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m lonar.delay")
+    parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
+    args = parser.parse_args(argv)
+    ctx = Context(args.corner, name="delay")
+
+    jobs = ["sweep"] + list(SEEDS) + ["idle"]
+    lock = threading.Lock()
+    nominal = {}
+
+    # Every seed starts from the DC state of the chain without mismatch and
+    # stops just after its measured CK fall, so the nominal run comes first.
+    def chain(seed):
+        with lock:
+            if "failed" in nominal:
+                raise BenchError(f"seed {seed}: the chain without mismatch failed")
+            if not nominal:
+                nominal["failed"] = True
+                nominal.update(run_chain(ctx, None))
+                del nominal["failed"]
+        return run_chain(ctx, seed, nominal)
+
+    def job(item):
+        if item == "sweep":
+            return run_sweep(ctx)
+        if item == "idle":
+            return run_idle(ctx)
+        return chain(item)
+
+    try:
+        results = bench.pool(job, jobs)
+    except (spice.SpiceError, BenchError, MeasureError, OSError, ValueError) as error:
+        print(f"delay: {error}", file=sys.stderr)
+        return 1
+
+    delays, skews = results[0]
+    seeds = results[1:1 + len(SEEDS)]
+    idle = results[1 + len(SEEDS)]
+    figures = step_figures(delays)
+    out = {f"delay_code_{code}_ps": value * 1e12 for code, value in enumerate(delays)}
+    out.update(step_max_ps=figures["step_max"] * 1e12, step_min_ps=figures["step_min"] * 1e12,
+               range_ps=figures["range"] * 1e12, insertion_ps=figures["insertion"] * 1e12,
+               ckb_skew_worst_ps=worst_magnitude(skews) * 1e12)
+    out["duty_error_nominal_ps"] = nominal["error"] * 1e12
+    out["duty_error_first_period_ps"] = nominal["first"] * 1e12
+    out["strobe_amp_power_uw"] = nominal["power"] * 1e6
+    for seed, result in zip(SEEDS, seeds):
+        out[f"duty_error_seed_{seed}_ps"] = result["error"] * 1e12
+    out["duty_error_worst_ps"] = worst_magnitude(result["error"] for result in seeds) * 1e12
+    out["strobe_amp_idle_current_na"] = idle["amp_current_na"]
+    out["clk_idle_v"] = idle["clk_v"]
+    out["clkb_idle_v"] = idle["clkb_v"]
+
+    for key, value in out.items():
+        print(f"{key} = {value:.6g}")
+    used = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = used.ru_utime + used.ru_stime + children.ru_utime + children.ru_stime
+    print(f"cpu_minutes = {cpu / 60:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,212 @@
+# =============================================================================
+# test_delay.py    Known-answer checks of the delay bench measurements
+# =============================================================================
+
+import numpy as np
+import pytest
+
+from lonar import delay
+from lonar.bench import BenchError
+
+VDD  = 0.7
+STEP = 0.25e-12
+
+
+# -----------------------------------------------------------------------------
+# Synthetic clocks
+# -----------------------------------------------------------------------------
+
+def clock(time, rises, falls, edge=10e-12, start_high=False):
+    """Rail-to-rail clock with linear edges of full length `edge` centred on
+    the given crossing times."""
+    wave = np.full_like(time, VDD if start_high else 0.0)
+    events = sorted([(t, 1) for t in rises] + [(t, 0) for t in falls])
+    level = 1.0 if start_high else 0.0
+    for when, target in events:
+        ramp = np.clip((time - (when - edge / 2)) / edge, 0.0, 1.0)
+        wave = np.where(time >= when - edge / 2,
+                        VDD * (level + (target - level) * ramp), wave)
+        level = target
+    return wave
+
+
+def sweep_waves(delays, launch, t0, skew=0.0):
+    """CK_IN, CK and CKB for a stepped sweep with a known delay at each code."""
+    stop = t0 + (launch[-1] + 3) * delay.PERIOD + 600e-12
+    time = np.arange(0.0, stop, STEP)
+    periods = int(stop / delay.PERIOD) + 1
+    ins = [t0 + 20e-12 + k * delay.PERIOD for k in range(periods)]
+    ck_in = clock(time, ins, [t + delay.PERIOD / 2 for t in ins])
+
+    # every input edge leaves with the delay of the code in force at launch
+    code_at = np.zeros(periods, dtype=int)
+    for code, index in enumerate(launch):
+        code_at[index:] = code
+    rises = [t + delays[code_at[k]] for k, t in enumerate(ins)]
+    falls = [t + delay.PERIOD / 2 + delays[code_at[k]] for k, t in enumerate(ins)]
+    ck = clock(time, rises, falls)
+    ckb = clock(time, [t + skew for t in falls], [t + skew for t in rises], start_high=True)
+    return time, ck_in, ck, ckb
+
+
+# -----------------------------------------------------------------------------
+# Crossings and duty error
+# -----------------------------------------------------------------------------
+
+def test_crossings_known_times():
+    time = np.arange(0.0, 1e-9, STEP)
+    wave = clock(time, [100e-12, 300e-12], [200e-12])
+    assert delay.crossings(time, wave, VDD / 2) == pytest.approx([100e-12, 300e-12], abs=0.01e-12)
+    assert delay.crossings(time, wave, VDD / 2, rising=False) == pytest.approx([200e-12], abs=0.01e-12)
+
+
+def test_duty_error_sign_and_size():
+    time = np.arange(0.0, 1e-9, STEP)
+    rises = [50e-12, 250e-12, 450e-12]
+    long_high = clock(time, rises, [t + 103e-12 for t in rises])
+    short_high = clock(time, rises, [t + 96e-12 for t in rises])
+    assert delay.duty_error(time, long_high, VDD, edge=1) == pytest.approx(3e-12, abs=0.02e-12)
+    assert delay.duty_error(time, short_high, VDD, edge=1) == pytest.approx(-4e-12, abs=0.02e-12)
+
+
+def test_duty_error_missing_edge_fails():
+    time = np.arange(0.0, 1e-9, STEP)
+    wave = clock(time, [50e-12], [])
+    with pytest.raises(BenchError):
+        delay.duty_error(time, wave, VDD, edge=1)
+    with pytest.raises(BenchError):
+        delay.duty_error(time, wave, VDD, edge=0)
+
+
+def test_garbled_waveform_fails():
+    time = np.arange(0.0, 1e-9, STEP)
+    wave = clock(time, [50e-12], [150e-12])
+    wave[100] = np.nan
+    with pytest.raises(BenchError):
+        delay.crossings(time, wave, VDD / 2)
+    with pytest.raises(BenchError):
+        delay.crossings(time[::-1], wave, VDD / 2)
+    with pytest.raises(BenchError):
+        delay.crossings(time[:10], wave, VDD / 2)
+
+
+def test_worst_magnitude_both_orders():
+    assert delay.worst_magnitude([1.0, -3.0, 2.0]) == 3.0
+    assert delay.worst_magnitude([2.0, -3.0, 1.0]) == 3.0
+    assert delay.worst_magnitude([-1.0, 4.0]) == 4.0
+    assert delay.worst_magnitude([4.0, -1.0]) == 4.0
+    with pytest.raises(BenchError):
+        delay.worst_magnitude([])
+    with pytest.raises(BenchError):
+        delay.worst_magnitude([1.0, float("nan")])
+
+
+# -----------------------------------------------------------------------------
+# Stepped sweep
+# -----------------------------------------------------------------------------
+
+def test_sweep_recovers_known_delays():
+    codes = 24
+    launch = delay.schedule(codes)
+    known = 70e-12 + 2.5e-12 * np.arange(codes)
+    known[9] -= 3.5e-12
+    time, ck_in, ck, ckb = sweep_waves(known, launch, 40e-12, skew=1.2e-12)
+    found, skews = delay.sweep_delays(time, ck_in, ck, ckb, launch, 40e-12, VDD)
+    assert found == pytest.approx(known, abs=0.02e-12)
+    assert skews == pytest.approx(np.full(codes, 1.2e-12), abs=0.02e-12)
+
+    figures = delay.step_figures(found)
+    assert figures["step_max"] == pytest.approx(6.0e-12, abs=0.03e-12)
+    assert figures["step_min"] == pytest.approx(-1.0e-12, abs=0.03e-12)
+    assert figures["range"] == pytest.approx(2.5e-12 * (codes - 1), abs=0.03e-12)
+    assert figures["insertion"] == pytest.approx(70e-12, abs=0.02e-12)
+
+
+def test_sweep_delay_longer_than_a_period():
+    codes = 16
+    launch = delay.schedule(codes)
+    known = 150e-12 + 12e-12 * np.arange(codes)
+    known[8:] -= 20e-12
+    time, ck_in, ck, ckb = sweep_waves(known, launch, 40e-12)
+    found, _ = delay.sweep_delays(time, ck_in, ck, ckb, launch, 40e-12, VDD)
+    assert found == pytest.approx(known, abs=0.02e-12)
+
+
+def test_sweep_slower_than_schedule_fails():
+    codes = 16
+    launch = delay.schedule(codes)
+    known = 60e-12 + 40e-12 * np.arange(codes)
+    time, ck_in, ck, ckb = sweep_waves(known, launch, 40e-12)
+    with pytest.raises(BenchError):
+        delay.sweep_delays(time, ck_in, ck, ckb, launch, 40e-12, VDD)
+
+
+def test_sweep_missing_output_fails():
+    codes = 8
+    launch = delay.schedule(codes)
+    known = 70e-12 + 2.5e-12 * np.arange(codes)
+    time, ck_in, ck, ckb = sweep_waves(known, launch, 40e-12)
+    with pytest.raises(BenchError):
+        delay.sweep_delays(time, ck_in, np.zeros_like(ck), ckb, launch, 40e-12, VDD)
+    with pytest.raises(BenchError):
+        delay.sweep_delays(time, ck_in, ck, np.zeros_like(ckb), launch, 40e-12, VDD)
+
+
+def test_step_figures_reject_short_input():
+    with pytest.raises(BenchError):
+        delay.step_figures([1e-12])
+    with pytest.raises(BenchError):
+        delay.step_figures([1e-12, float("nan")])
+
+
+# -----------------------------------------------------------------------------
+# Schedule and DC state
+# -----------------------------------------------------------------------------
+
+def test_schedule_waits_only_at_tap_changes():
+    launch = delay.schedule()
+    gaps = np.diff(launch)
+    assert len(launch) == delay.CODES
+    assert all(gap == 1 for code, gap in enumerate(gaps, 1) if code % delay.FINE)
+    assert all(gap >= 2 for code, gap in enumerate(gaps, 1) if code % delay.FINE == 0)
+
+
+def test_nodesets_follow_the_code():
+    state = delay.line_state(23, VDD)
+    assert state["codeb4"] == 0 and state["codeb3"] == VDD
+    assert state["tapsel2"] == VDD and state["tapsel0"] == 0
+    assert state["groupsel0"] == VDD and state["groupsel1"] == 0
+    assert state["fine0"] == VDD and state["xfine.xmid6.load"] == VDD
+    assert state["xfine.xmid0.load"] == VDD and state["xfine.xout0.load"] == 0
+    low = delay.line_state(0, VDD)
+    assert low["xfine.xmid0.load"] == 0 and low["tap15"] == 0 and low["xstage15.mid"] == VDD
+
+    lines = delay.nodesets(path="xrx.xdelay", code=23, vdd=VDD)
+    assert all(line.startswith((".nodeset", "*")) for line in lines)
+    assert "v(xrx.xdelay.tapsel2)=0.7" in " ".join(lines)
+    with pytest.raises(ValueError):
+        delay.nodesets(code=128)
+
+
+# -----------------------------------------------------------------------------
+# Netlist copies for the mismatch draw
+# -----------------------------------------------------------------------------
+
+NETLIST = """
+.subckt leaf A Y VDD VSS
+N1 Y A VSS VSS nmos_slvt nfin=2 nf=1
+.ends leaf
+.subckt top IN OUT VDD VSS
+XA IN MID VDD VSS leaf
+XB MID OUT VDD VSS leaf
+.ends top
+"""
+
+
+def test_uniquify_gives_each_instance_its_own_draw():
+    blocks = delay.subckts(NETLIST)
+    text = delay.mismatched(blocks, "top", seed=3, suffix="s1")
+    assert ".subckt top_s1 " in text
+    assert "top_xa_s1" in text and "top_xb_s1" in text
+    draws = [line.split("delvtrand=")[1] for line in text.splitlines() if "delvtrand=" in line]
+    assert len(draws) == 2 and draws[0] != draws[1]
