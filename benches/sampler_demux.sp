@@ -5,169 +5,236 @@ LONAR sampler into demux slack bench
 .include corner.inc
 .include cells.inc
 
-* -----------------------------------------------------------------------------
-* Timing
-* -----------------------------------------------------------------------------
-* CK rises (50%) at 100 ps + k x 200 ps. The divider outputs are ideal edges
-* placed 15 ps (early) and 40 ps (late) after the clock of their own path,
-* the two ends of the divider clock-to-output range.
-
-.param period    = 200p
-.param ck_edge   = 20p
-.param div_edge  = 15p
-.param early     = 15p
-.param late      = 40p
-.param fall_lag  = 100p
-.param vref_dc   = {0.474*vdd}
-.param small     = 20m
+.param small_high = {0.474*vdd}
+.param small_low  = {0.474*vdd}
+.param full_high  = {0.474*vdd}
+.param full_low   = {0.474*vdd}
+.csparam small      = 0.02
+.csparam full_drive = 0.166
+.include params.inc
 
 * -----------------------------------------------------------------------------
 * Supply, reference and clocks
 * -----------------------------------------------------------------------------
+* CK rises (50%) near 115 ps + n x 200 ps. The clock drivers copy the delay
+* line output stage and carry the lane's load: both samplers, a divider and
+* the wire.
 
 VDD       vdd        0  {vdd}
+VEN       en         0  {vdd}
+Xvref     vref en vdd 0 vref_replica
 
-VREF      vref_src   0  {vref_dc}
-Rvref     vref_src   vref  1k
-Cvref     vref       0  1p
+.subckt clock_driver IN OUT VDD VSS
+Npre_p    mid   IN   VDD  VDD  pmos_slvt nfin=3 nf=1  asej=2.187e-15 adej=2.187e-15 psej=2.16e-07 pdej=2.16e-07     $ as the delay line predriver
+Npre_n    mid   IN   VSS  VSS  nmos_slvt nfin=3 nf=1  asej=2.187e-15 adej=2.187e-15 psej=2.16e-07 pdej=2.16e-07     $ as the delay line predriver
+Ndrive_p  OUT   mid  VDD  VDD  pmos_slvt nfin=6 nf=1  asej=4.374e-15 adej=4.374e-15 psej=3.78e-07 pdej=3.78e-07     $ as the delay line output driver
+Ndrive_n  OUT   mid  VSS  VSS  nmos_slvt nfin=6 nf=1  asej=4.374e-15 adej=4.374e-15 psej=3.78e-07 pdej=3.78e-07     $ as the delay line output driver
+Cw_mid    mid   VSS  {cwire*cscale}
+.ends clock_driver
 
-VCK       ck_src     0  PULSE(0 {vdd} {100p-ck_edge/2} {ck_edge} {ck_edge} {period/2-ck_edge} {period})
-VCKB      ckb_src    0  PULSE({vdd} 0 {100p-ck_edge/2} {ck_edge} {ck_edge} {period/2-ck_edge} {period})
-Rck       ck_src     ck   50
-Rckb      ckb_src    ckb  50
-Cck       ck         0  {cwire*cscale}
-Cckb      ckb        0  {cwire*cscale}
+VCK       ck_src     0  PULSE(0 {vdd} 100p 15p 15p 85p 200p)
+VCKB      ckb_src    0  PULSE({vdd} 0 100p 15p 15p 85p 200p)
+Xck       ck_src  ck  vdd 0 clock_driver
+Xckb      ckb_src ckb vdd 0 clock_driver
 
-* divider clocks, one set per path and delay
-.subckt divider_clocks CK2 CK2B CK4 CK4B start=0
-V2        ck2_src    0  PULSE(0 {vdd} {start-div_edge/2} {div_edge} {div_edge} {period-div_edge} {2*period})
-V2B       ck2b_src   0  PULSE({vdd} 0 {start-div_edge/2} {div_edge} {div_edge} {period-div_edge} {2*period})
-V4        ck4_src    0  PULSE(0 {vdd} {start-div_edge/2} {div_edge} {div_edge} {2*period-div_edge} {4*period})
-V4B       ck4b_src   0  PULSE({vdd} 0 {start-div_edge/2} {div_edge} {div_edge} {2*period-div_edge} {4*period})
-R2        ck2_src    CK2   100
-R2B       ck2b_src   CK2B  100
-R4        ck4_src    CK4   100
-R4B       ck4b_src   CK4B  100
-.ends divider_clocks
+* divider reset, released about 55 ps before the first CK rising edge
+VRST      rst_src    0  PWL(0 {vdd} 45p {vdd} 60p 0)
+Nrst1_p   rst_mid  rst_src  vdd  vdd  pmos_slvt nfin=1 nf=1  asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07     $ reset buffer, light load
+Nrst1_n   rst_mid  rst_src  0    0    nmos_slvt nfin=1 nf=1  asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07     $ reset buffer, light load
+Nrst2_p   rst      rst_mid  vdd  vdd  pmos_slvt nfin=2 nf=1  asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07   $ drives both dividers
+Nrst2_n   rst      rst_mid  0    0    nmos_slvt nfin=2 nf=1  asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07   $ drives both dividers
 
 * -----------------------------------------------------------------------------
 * Data
 * -----------------------------------------------------------------------------
-* Bits at 10 Gb/s centred on every CK edge, pattern 1100, so each sampler
-* sees 1010. The 500 Ohm sources stand for the fe_gain output.
+* Sampler bit n is taken at CK edge n by the rising sampler and 100 ps later
+* by the falling one, so IN holds it from 50 ps before CK edge n to 50 ps
+* before edge n + 1. Bits alternate low and high from a low bit 0. Bits 0 to
+* 4 are VREF +- small at IN, bits 5 to 9 full swing (the budget's 166 mV pad
+* swing at the fe_gain input, which takes fe_gain to its output limits). The
+* control section sets the four drive levels on fe_gain itself.
 
-VIN20     in20_src   0  PULSE({vref_dc-small} {vref_dc+small} {50p-7.5p} 15p 15p {period-15p} {2*period})
-VINFULL   infull_src 0  PULSE(0 {vdd} {50p-7.5p} 15p 15p {period-15p} {2*period})
-Rin20     in20_src   in20    500
-Rinfull   infull_src infull  500
-Cin20     in20       0  {cwire*cscale}
-Cinfull   infull     0  {cwire*cscale}
+VDRIVE    drive_src  0  PWL(0 {small_low}
++ 240p {small_low}  255p {small_high} 440p {small_high} 455p {small_low}
++ 640p {small_low}  655p {small_high} 840p {small_high} 855p {small_low}
++ 1040p {small_low} 1055p {full_high} 1240p {full_high} 1255p {full_low}
++ 1440p {full_low}  1455p {full_high} 1640p {full_high} 1655p {full_low}
++ 1840p {full_low}  1855p {full_high})
+RDRIVE    drive_src  drive  40
+Xgain     drive in en vdd 0 fe_gain
 
 * -----------------------------------------------------------------------------
-* Samplers and demuxes
+* Samplers, dividers and demuxes, as in the lane
 * -----------------------------------------------------------------------------
-* One sampler per demux. The falling sampler takes CK and CKB swapped, and
-* its divider runs from CKB, 100 ps later.
 
-.subckt chain IN VREF CK CKB D CK2 VDD lag=0
-Xsampler  IN VREF CK CKB D DB VDD 0 sampler
-Xclocks   CK2 CK2B CK4 CK4B divider_clocks start={100p+lag}
-Xdemux    D CK2 CK2B CK4 CK4B Q3 Q2 Q1 Q0 VDD 0 demux
-Cd        D     0  {cwire*cscale}
-Cdb       DB    0  {cwire*cscale}
-Cq3       Q3    0  1f
-Cq2       Q2    0  1f
-Cq1       Q1    0  1f
-Cq0       Q0    0  1f
-Cck2      CK2   0  {cwire*cscale}
-Cck2b     CK2B  0  {cwire*cscale}
-Cck4      CK4   0  {cwire*cscale}
-Cck4b     CK4B  0  {cwire*cscale}
-.ends chain
+Xsamp_r   in vref ck  ckb qr qrb vdd 0 sampler
+Xsamp_f   in vref ckb ck  qf qfb vdd 0 sampler
+Xdiv_r    ck  rst ckr2 ckr2b ckr4 ckr4b vdd 0 divider
+Xdiv_f    ckb rst ckf2 ckf2b ckf4 ckf4b vdd 0 divider
+Xdemux_r  qr ckr2 ckr2b ckr4 ckr4b qr3 qr2 qr1 qr0 vdd 0 demux
+Xdemux_f  qf ckf2 ckf2b ckf4 ckf4b qf3 qf2 qf1 qf0 vdd 0 demux
 
-Xrise20_early    in20    vref  ck   ckb  d_rise20_early    ck2_rise20_early     vdd  chain lag={early}
-Xrise20_late     in20    vref  ck   ckb  d_rise20_late     ck2_rise20_late      vdd  chain lag={late}
-Xrisefull_early  infull  vref  ck   ckb  d_risefull_early  ck2_risefull_early   vdd  chain lag={early}
-Xrisefull_late   infull  vref  ck   ckb  d_risefull_late   ck2_risefull_late    vdd  chain lag={late}
-Xfall20_early    in20    vref  ckb  ck   d_fall20_early    ck2_fall20_early     vdd  chain lag={fall_lag+early}
-Xfall20_late     in20    vref  ckb  ck   d_fall20_late     ck2_fall20_late      vdd  chain lag={fall_lag+late}
-Xfallfull_early  infull  vref  ckb  ck   d_fallfull_early  ck2_fallfull_early   vdd  chain lag={fall_lag+early}
-Xfallfull_late   infull  vref  ckb  ck   d_fallfull_late   ck2_fallfull_late    vdd  chain lag={fall_lag+late}
+Cw_drive  drive    0  {cwire*cscale}
+Cw_in     in       0  {cwire*cscale}
+Cw_vref   vref     0  {cwire*cscale}
+Cw_ck     ck       0  {cwire*cscale}
+Cw_ckb    ckb      0  {cwire*cscale}
+Cw_rstmid rst_mid  0  {cwire*cscale}
+Cw_rst    rst      0  {cwire*cscale}
+Cw_qr     qr       0  {cwire*cscale}
+Cw_qrb    qrb      0  {cwire*cscale}
+Cw_qf     qf       0  {cwire*cscale}
+Cw_qfb    qfb      0  {cwire*cscale}
+Cw_ckr2   ckr2     0  {cwire*cscale}
+Cw_ckr2b  ckr2b    0  {cwire*cscale}
+Cw_ckr4   ckr4     0  {cwire*cscale}
+Cw_ckr4b  ckr4b    0  {cwire*cscale}
+Cw_ckf2   ckf2     0  {cwire*cscale}
+Cw_ckf2b  ckf2b    0  {cwire*cscale}
+Cw_ckf4   ckf4     0  {cwire*cscale}
+Cw_ckf4b  ckf4b    0  {cwire*cscale}
+Cqr3      qr3      0  {1f*cscale}
+Cqr2      qr2      0  {1f*cscale}
+Cqr1      qr1      0  {1f*cscale}
+Cqr0      qr0      0  {1f*cscale}
+Cqf3      qf3      0  {1f*cscale}
+Cqf2      qf2      0  {1f*cscale}
+Cqf1      qf1      0  {1f*cscale}
+Cqf0      qf0      0  {1f*cscale}
 
-.options klu
-.tran 1p 1.6n
+* Known DC state: dividers in reset, the rising sampler precharged, the
+* falling sampler holding the low bit 0. The inner nodes of fe_gain and
+* vref_replica get theirs from params.inc.
+.nodeset v(vref)={0.474*vdd}
++ v(ck)=0 v(ckb)={vdd} v(xck.mid)={vdd} v(xckb.mid)=0 v(rst)={vdd} v(rst_mid)=0
++ v(ckr2)=0 v(ckr2b)={vdd} v(ckr4)=0 v(ckr4b)={vdd} v(ckf2)=0 v(ckf2b)={vdd} v(ckf4)=0 v(ckf4b)={vdd}
++ v(xsamp_r.tail)={0.48*vdd} v(xsamp_r.drain_in)={0.94*vdd} v(xsamp_r.drain_ref)={0.94*vdd}
++ v(xsamp_r.out_in)={vdd} v(xsamp_r.out_ref)={vdd} v(xsamp_r.set)=0 v(xsamp_r.reset)=0
++ v(xsamp_r.hold_q)=0 v(xsamp_r.hold_qb)={vdd} v(xsamp_r.store_q)=0 v(xsamp_r.store_qb)={vdd}
++ v(qr)=0 v(qrb)={vdd}
++ v(xsamp_f.out_in)={vdd} v(xsamp_f.out_ref)=0 v(xsamp_f.set)=0 v(xsamp_f.reset)={vdd}
++ v(xsamp_f.tail)=0 v(xsamp_f.drain_in)=0 v(xsamp_f.drain_ref)=0
++ v(xsamp_f.hold_q)=0 v(xsamp_f.hold_qb)={vdd} v(xsamp_f.store_q)=0 v(xsamp_f.store_qb)={vdd}
++ v(qf)=0 v(qfb)={vdd}
 
 .control
-run
+
+* -----------------------------------------------------------------------------
+* Drive levels
+* -----------------------------------------------------------------------------
+
+op
+let sweep_start = v(vref) - 0.03
+let sweep_stop = v(vref) + 0.03
+set sweep_start = "$&sweep_start"
+set sweep_stop = "$&sweep_stop"
+destroy all
+dc vdrive $sweep_start $sweep_stop 0.5m
+let difference = v(in) - v(vref)
+meas dc drive_zero when difference=0
+meas dc drive_high when difference=small
+let minus_small = 0 - small
+meas dc drive_low when difference=minus_small
+let polarity = 1 - 2 * (drive_high lt drive_zero)
+let level_high = drive_zero + polarity * full_drive
+let level_low = drive_zero - polarity * full_drive
+set drive_high = "$&drive_high"
+set drive_low = "$&drive_low"
+set level_high = "$&level_high"
+set level_low = "$&level_low"
+destroy all
+alterparam small_high = $drive_high
+alterparam small_low = $drive_low
+alterparam full_high = $level_high
+alterparam full_low = $level_low
+reset
+
+tran 1p 2.2n
 
 * -----------------------------------------------------------------------------
 * Slack at the first-rank latches
 * -----------------------------------------------------------------------------
-* Each first-rank latch closes on a CK2 crossing (CK4 switches at the same
-* instant when it switches). Four CK2 crossings after the first 0.7 ns cover
-* all four first-rank latches and both data polarities. A data value that
-* disagrees with the pattern, or a missing edge, ends the run with an error.
-* A failed measure leaves its preset of -1 and counts as a missing edge.
+* The first-rank latch that holds bit n closes on the CK2 crossing after
+* clock edge n + 1 of its path, and D must then hold bit n. Setup slack runs
+* from the D edge before that crossing, hold slack to the D edge after it.
+* Bits 1 to 4 are the 20 mV set and bits 5 to 8 the full-swing set. A wrong
+* bit or a missing D edge is counted in demux_bit_errors, and the slack is
+* printed only when that count is 0.
+*
+* D is measured on a copy whose last point is flipped, so a D that never
+* moves still gives its measures a crossing (at the end of the run, which
+* counts as missing) and no measure fails.
 
-let vh = mean(v(vdd)) / 2
+let half = mean(v(vdd)) / 2
+let points = length(time)
+let last = points - 1
+let guard_r = v(qr)
+let guard_f = v(qf)
+let flipped = 2 * half - guard_r[last - 1]
+let guard_r[$&last] = $&flipped
+let flipped = 2 * half - guard_f[last - 1]
+let guard_f[$&last] = $&flipped
+let run_end = time[last]
 let failed = 0
-foreach chain rise20_early rise20_late risefull_early risefull_late fall20_early fall20_late fallfull_early fallfull_late
-  let setup = 1
-  let hold = 1
-  let j = 0
-  let expect = 1
-  while j lt 4
-    let tstart = 700p + 200p * j
-    let tclose = -1
-    let tbefore = -1
-    let tafter = -1
-    let dclose = -1
-    meas tran tclose when v(ck2_$chain)=$&vh cross=1 td=$&tstart
-    let tfrom = tclose - 199p
-    meas tran tbefore when v(d_$chain)=$&vh cross=1 td=$&tfrom
-    meas tran tafter when v(d_$chain)=$&vh cross=1 td=$&tclose
-    meas tran dclose find v(d_$chain) at=$&tclose
-    let missing = (tclose lt 0) + (tbefore lt 0) + (tafter lt 0) + (tbefore ge tclose)
-    if missing gt 0
-      let failed = failed + 1
-    end
-    if abs(dclose - expect * 2 * vh) gt vh
-      let failed = failed + 1
-    end
-    if tclose - tbefore lt setup
-      let setup = tclose - tbefore
-    end
-    if tafter - tclose lt hold
-      let hold = tafter - tclose
-    end
-    let expect = 1 - expect
-    let j = j + 1
+foreach chain r f
+  if $chain eq r
+    set clock = ck
+    set closing = ckr2
+    set data = guard_r
+  else
+    set clock = ckb
+    set closing = ckf2
+    set data = guard_f
   end
-  let setup_$chain = setup * 1e12
-  let hold_$chain = hold * 1e12
+  let setup_small = 1
+  let hold_small = 1
+  let setup_full = 1
+  let hold_full = 1
+  let bit = 1
+  while bit le 8
+    let edge_count = bit + 2
+    let clock_edge = -1
+    let close = -1
+    let before = -1
+    let after = -1
+    let value = -1
+    meas tran clock_edge when v($clock)=half rise=$&edge_count
+    meas tran close when v($closing)=half cross=1 td=$&clock_edge
+    let from = close - 199p
+    meas tran before when $data=half cross=1 td=$&from
+    meas tran after when $data=half cross=1 td=$&close
+    meas tran value find $data at=$&close
+    let expect = bit - 2 * floor(bit / 2)
+    let missing = (clock_edge lt 0) + (close lt 0) + (before lt 0) + (before ge close) + (after ge run_end)
+    let wrong = abs(value - expect * 2 * half) gt half
+    let failed = failed + missing + wrong
+    let setup = close - before
+    let hold = after - close
+    if bit le 4
+      let setup_small = setup_small + (setup lt setup_small) * (setup - setup_small)
+      let hold_small = hold_small + (hold lt hold_small) * (hold - hold_small)
+    else
+      let setup_full = setup_full + (setup lt setup_full) * (setup - setup_full)
+      let hold_full = hold_full + (hold lt hold_full) * (hold - hold_full)
+    end
+    let bit = bit + 1
+  end
+  let setup_small_$chain = setup_small * 1e12
+  let hold_small_$chain = hold_small * 1e12
+  let setup_full_$chain = setup_full * 1e12
+  let hold_full_$chain = hold_full * 1e12
 end
 
-* worst of the two divider delays
-if failed gt 0
-  echo "Error: sampler_demux saw $&failed wrong bits or missing data edges"
-else
-  let setup_slack_rise_20mv_ps = setup_rise20_early + (setup_rise20_late lt setup_rise20_early) * (setup_rise20_late - setup_rise20_early)
-  let hold_slack_rise_20mv_ps = hold_rise20_early + (hold_rise20_late lt hold_rise20_early) * (hold_rise20_late - hold_rise20_early)
-  let setup_slack_rise_full_ps = setup_risefull_early + (setup_risefull_late lt setup_risefull_early) * (setup_risefull_late - setup_risefull_early)
-  let hold_slack_rise_full_ps = hold_risefull_early + (hold_risefull_late lt hold_risefull_early) * (hold_risefull_late - hold_risefull_early)
-  let setup_slack_fall_20mv_ps = setup_fall20_early + (setup_fall20_late lt setup_fall20_early) * (setup_fall20_late - setup_fall20_early)
-  let hold_slack_fall_20mv_ps = hold_fall20_early + (hold_fall20_late lt hold_fall20_early) * (hold_fall20_late - hold_fall20_early)
-  let setup_slack_fall_full_ps = setup_fallfull_early + (setup_fallfull_late lt setup_fallfull_early) * (setup_fallfull_late - setup_fallfull_early)
-  let hold_slack_fall_full_ps = hold_fallfull_early + (hold_fallfull_late lt hold_fallfull_early) * (hold_fallfull_late - hold_fallfull_early)
-
-  echo "setup_slack_rise_20mv_ps   = $&setup_slack_rise_20mv_ps"
-  echo "hold_slack_rise_20mv_ps    = $&hold_slack_rise_20mv_ps"
-  echo "setup_slack_rise_full_ps   = $&setup_slack_rise_full_ps"
-  echo "hold_slack_rise_full_ps    = $&hold_slack_rise_full_ps"
-  echo "setup_slack_fall_20mv_ps   = $&setup_slack_fall_20mv_ps"
-  echo "hold_slack_fall_20mv_ps    = $&hold_slack_fall_20mv_ps"
-  echo "setup_slack_fall_full_ps   = $&setup_slack_fall_full_ps"
-  echo "hold_slack_fall_full_ps    = $&hold_slack_fall_full_ps"
+echo "demux_bit_errors           = $&failed"
+if failed eq 0
+  echo "setup_slack_rise_20mv_ps   = $&setup_small_r"
+  echo "hold_slack_rise_20mv_ps    = $&hold_small_r"
+  echo "setup_slack_rise_full_ps   = $&setup_full_r"
+  echo "hold_slack_rise_full_ps    = $&hold_full_r"
+  echo "setup_slack_fall_20mv_ps   = $&setup_small_f"
+  echo "hold_slack_fall_20mv_ps    = $&hold_small_f"
+  echo "setup_slack_fall_full_ps   = $&setup_full_f"
+  echo "hold_slack_fall_full_ps    = $&hold_full_f"
 end
 .endc
 

@@ -1,170 +1,139 @@
 LONAR sampler offset bench
 * =============================================================================
-* sampler_offset.sp    Sampler input offset over 20 mismatch seeds
+* sampler_offset.sp    Sampler threshold search, one mismatch draw
 * =============================================================================
 .include corner.inc
 .include cells.inc
 
-.param vref_dc = {0.474*vdd}
+.csparam search_steps = 11
+.csparam search_span  = 0.25
+.csparam small        = 0.02
+.include params.inc
+
+* -----------------------------------------------------------------------------
+* Supply, reference and data
+* -----------------------------------------------------------------------------
+* VREF comes from vref_replica and IN from fe_gain, so both inputs see the
+* source impedance of the lane. The 40 Ohm on the fe_gain input stands for
+* the output of fe_term.
 
 VDD       vdd        0  {vdd}
+VEN       en         0  {vdd}
+Xvref     vref en vdd 0 vref_replica
 
-VREF      vref_src   0  {vref_dc}
-Rvref     vref_src   vref  1k
-Cvref     vref       0  1p
+VDRIVE    drive_src  0  DC {0.474*vdd}
+RDRIVE    drive_src  drive  40
+Xgain     drive in en vdd 0 fe_gain
 
-VIN       in_src     0  {vref_dc}
-Rin       in_src     in    500
+* -----------------------------------------------------------------------------
+* Clocks
+* -----------------------------------------------------------------------------
+* CK rises (50%) near 45 ps and falls near 145 ps.
 
-VCK       ck_src     0  PULSE(0 {vdd} 90p 20p 20p 200p 400p)
-VCKB      ckb_src    0  PULSE({vdd} 0 90p 20p 20p 200p 400p)
-Rck       ck_src     ck    50
-Rckb      ckb_src    ckb   50
+.subckt clock_driver IN OUT VDD VSS
+Npre_p    mid   IN   VDD  VDD  pmos_slvt nfin=3 nf=1  asej=2.187e-15 adej=2.187e-15 psej=2.16e-07 pdej=2.16e-07     $ as the delay line predriver
+Npre_n    mid   IN   VSS  VSS  nmos_slvt nfin=3 nf=1  asej=2.187e-15 adej=2.187e-15 psej=2.16e-07 pdej=2.16e-07     $ as the delay line predriver
+Ndrive_p  OUT   mid  VDD  VDD  pmos_slvt nfin=6 nf=1  asej=4.374e-15 adej=4.374e-15 psej=3.78e-07 pdej=3.78e-07     $ as the delay line output driver
+Ndrive_n  OUT   mid  VSS  VSS  nmos_slvt nfin=6 nf=1  asej=4.374e-15 adej=4.374e-15 psej=3.78e-07 pdej=3.78e-07     $ as the delay line output driver
+Cw_mid    mid   VSS  {cwire*cscale}
+.ends clock_driver
 
-Xsampler  in vref ck ckb q qb vdd 0 sampler
-Cq        q          0  1f
-Cqb       qb         0  1f
+VCK       ck_src     0  PULSE(0 {vdd} 30p 15p 15p 85p 200p)
+VCKB      ckb_src    0  PULSE({vdd} 0 30p 15p 15p 85p 200p)
+Xck       ck_src  ck  vdd 0 clock_driver
+Xckb      ckb_src ckb vdd 0 clock_driver
+
+* -----------------------------------------------------------------------------
+* Samplers
+* -----------------------------------------------------------------------------
+* sampler_dut is the mismatched copy. The falling sampler shares IN, VREF
+* and both clocks as in the lane, so its precharge kick is in the offset.
+* Q and QB carry only their wire load: the run ends before CK falls, so the
+* output latch stays opaque and no load behind it can reach the decision.
+
+Xdut      in vref ck  ckb q  qb  vdd 0 sampler_dut
+Xpartner  in vref ckb ck  qf qfb vdd 0 sampler
+
+Cw_drive  drive  0  {cwire*cscale}
+Cw_in     in     0  {cwire*cscale}
+Cw_vref   vref   0  {cwire*cscale}
+Cw_ck     ck     0  {cwire*cscale}
+Cw_ckb    ckb    0  {cwire*cscale}
+Cw_q      q      0  {cwire*cscale}
+Cw_qb     qb     0  {cwire*cscale}
+Cw_qf     qf     0  {cwire*cscale}
+Cw_qfb    qfb    0  {cwire*cscale}
+
+* Known DC state with CK low: the DUT precharged, the partner holding a one.
+* A partner holding a zero moved the result by 0.6 mV at tt, seed 1. The
+* inner nodes of fe_gain and vref_replica get theirs from params.inc.
+.nodeset v(vref)={0.474*vdd}
++ v(ck)=0 v(ckb)={vdd} v(xck.mid)={vdd} v(xckb.mid)=0
++ v(xdut.tail)={0.48*vdd} v(xdut.drain_in)={0.94*vdd} v(xdut.drain_ref)={0.94*vdd}
++ v(xdut.out_in)={vdd} v(xdut.out_ref)={vdd} v(xdut.set)=0 v(xdut.reset)=0
++ v(xdut.hold_q)={vdd} v(xdut.hold_qb)=0 v(xdut.store_q)={vdd} v(xdut.store_qb)=0
++ v(q)={vdd} v(qb)=0
++ v(xpartner.out_in)=0 v(xpartner.out_ref)={vdd} v(xpartner.set)={vdd} v(xpartner.reset)=0
++ v(xpartner.tail)=0 v(xpartner.drain_in)=0 v(xpartner.drain_ref)=0
++ v(xpartner.hold_q)={vdd} v(xpartner.hold_qb)=0 v(xpartner.store_q)={vdd} v(xpartner.store_qb)=0
++ v(qf)={vdd} v(qfb)=0
 
 .control
 
 * -----------------------------------------------------------------------------
-* Mismatch and search
+* Drive level for IN at VREF
 * -----------------------------------------------------------------------------
-* Every transistor of the sampler gets a threshold shift with sigma
-* 7.07 mV / sqrt(nfin x nf), so a pair of one-fin devices has 10 mV sigma.
-* The list must name every device of the cell. For each seed the input is
-* searched over +-200 mV in 11 halvings, with one fresh decision per step
-* read from the StrongARM outputs just before CK falls. An offset beyond the
-* range is reported at the range limit. IN is driven through 500 Ohm while
-* VREF sits on 1 pF, so the kick onto IN at the firing edge is part of the
-* offset.
 
-let vref_level = @vref[dc]
-let worst = 0
-let total = 0
-let squares = 0
-let seed = 1
-while seed le 20
-  setseed $&seed
-  let shift = sgauss(0) * 7.07m / sqrt(24)
-  alter @n.xsampler.ntail[delvtrand] = $&shift
-  let shift = sgauss(0) * 7.07m / sqrt(16)
-  alter @n.xsampler.ninput_in[delvtrand] = $&shift
-  let shift = sgauss(0) * 7.07m / sqrt(16)
-  alter @n.xsampler.ninput_ref[delvtrand] = $&shift
-  let shift = sgauss(0) * 7.07m / sqrt(4)
-  alter @n.xsampler.nlatch_in[delvtrand] = $&shift
-  let shift = sgauss(0) * 7.07m / sqrt(4)
-  alter @n.xsampler.nlatch_ref[delvtrand] = $&shift
-  let shift = sgauss(0) * 7.07m / sqrt(4)
-  alter @n.xsampler.nlatch_in_p[delvtrand] = $&shift
-  let shift = sgauss(0) * 7.07m / sqrt(4)
-  alter @n.xsampler.nlatch_ref_p[delvtrand] = $&shift
-  let shift = sgauss(0) * 7.07m / sqrt(2)
-  alter @n.xsampler.nprecharge_in[delvtrand] = $&shift
-  let shift = sgauss(0) * 7.07m / sqrt(2)
-  alter @n.xsampler.nprecharge_ref[delvtrand] = $&shift
-  let shift = sgauss(0) * 7.07m / sqrt(2)
-  alter @n.xsampler.nbuffer_set_p[delvtrand] = $&shift
-  let shift = sgauss(0) * 7.07m / sqrt(1)
-  alter @n.xsampler.nbuffer_set_n[delvtrand] = $&shift
-  let shift = sgauss(0) * 7.07m / sqrt(2)
-  alter @n.xsampler.nbuffer_reset_p[delvtrand] = $&shift
-  let shift = sgauss(0) * 7.07m / sqrt(1)
-  alter @n.xsampler.nbuffer_reset_n[delvtrand] = $&shift
-  let shift = sgauss(0) * 7.07m / sqrt(4)
-  alter @n.xsampler.nnor_set_pa[delvtrand] = $&shift
-  let shift = sgauss(0) * 7.07m / sqrt(4)
-  alter @n.xsampler.nnor_set_pb[delvtrand] = $&shift
-  let shift = sgauss(0) * 7.07m / sqrt(2)
-  alter @n.xsampler.nnor_set_na[delvtrand] = $&shift
-  let shift = sgauss(0) * 7.07m / sqrt(2)
-  alter @n.xsampler.nnor_set_nb[delvtrand] = $&shift
-  let shift = sgauss(0) * 7.07m / sqrt(4)
-  alter @n.xsampler.nnor_reset_pa[delvtrand] = $&shift
-  let shift = sgauss(0) * 7.07m / sqrt(4)
-  alter @n.xsampler.nnor_reset_pb[delvtrand] = $&shift
-  let shift = sgauss(0) * 7.07m / sqrt(2)
-  alter @n.xsampler.nnor_reset_na[delvtrand] = $&shift
-  let shift = sgauss(0) * 7.07m / sqrt(2)
-  alter @n.xsampler.nnor_reset_nb[delvtrand] = $&shift
-  let shift = sgauss(0) * 7.07m / sqrt(1)
-  alter @n.xsampler.npass_q_p[delvtrand] = $&shift
-  let shift = sgauss(0) * 7.07m / sqrt(1)
-  alter @n.xsampler.npass_q_pc[delvtrand] = $&shift
-  let shift = sgauss(0) * 7.07m / sqrt(1)
-  alter @n.xsampler.npass_q_nc[delvtrand] = $&shift
-  let shift = sgauss(0) * 7.07m / sqrt(1)
-  alter @n.xsampler.npass_q_n[delvtrand] = $&shift
-  let shift = sgauss(0) * 7.07m / sqrt(1)
-  alter @n.xsampler.npass_qb_p[delvtrand] = $&shift
-  let shift = sgauss(0) * 7.07m / sqrt(1)
-  alter @n.xsampler.npass_qb_pc[delvtrand] = $&shift
-  let shift = sgauss(0) * 7.07m / sqrt(1)
-  alter @n.xsampler.npass_qb_nc[delvtrand] = $&shift
-  let shift = sgauss(0) * 7.07m / sqrt(1)
-  alter @n.xsampler.npass_qb_n[delvtrand] = $&shift
-  let shift = sgauss(0) * 7.07m / sqrt(1)
-  alter @n.xsampler.nkeep_q_p[delvtrand] = $&shift
-  let shift = sgauss(0) * 7.07m / sqrt(1)
-  alter @n.xsampler.nkeep_q_pc[delvtrand] = $&shift
-  let shift = sgauss(0) * 7.07m / sqrt(1)
-  alter @n.xsampler.nkeep_q_nc[delvtrand] = $&shift
-  let shift = sgauss(0) * 7.07m / sqrt(1)
-  alter @n.xsampler.nkeep_q_n[delvtrand] = $&shift
-  let shift = sgauss(0) * 7.07m / sqrt(1)
-  alter @n.xsampler.nkeep_qb_p[delvtrand] = $&shift
-  let shift = sgauss(0) * 7.07m / sqrt(1)
-  alter @n.xsampler.nkeep_qb_pc[delvtrand] = $&shift
-  let shift = sgauss(0) * 7.07m / sqrt(1)
-  alter @n.xsampler.nkeep_qb_nc[delvtrand] = $&shift
-  let shift = sgauss(0) * 7.07m / sqrt(1)
-  alter @n.xsampler.nkeep_qb_n[delvtrand] = $&shift
-  let shift = sgauss(0) * 7.07m / sqrt(2)
-  alter @n.xsampler.ndrive_q_p[delvtrand] = $&shift
-  let shift = sgauss(0) * 7.07m / sqrt(2)
-  alter @n.xsampler.ndrive_q_n[delvtrand] = $&shift
-  let shift = sgauss(0) * 7.07m / sqrt(2)
-  alter @n.xsampler.ndrive_qb_p[delvtrand] = $&shift
-  let shift = sgauss(0) * 7.07m / sqrt(2)
-  alter @n.xsampler.ndrive_qb_n[delvtrand] = $&shift
+op
+let sweep_start = v(vref) - 0.03
+let sweep_stop = v(vref) + 0.03
+set sweep_start = "$&sweep_start"
+set sweep_stop = "$&sweep_stop"
+destroy all
+dc vdrive $sweep_start $sweep_stop 0.5m
+let difference = v(in) - v(vref)
+meas dc drive_zero when difference=0
+meas dc drive_high when difference=small
+let drive_span = search_span * abs(drive_high - drive_zero) / small
+set drive_zero = "$&drive_zero"
+set drive_span = "$&drive_span"
+set drive_high = "$&drive_high"
+destroy all
 
-  let low = -0.2
-  let high = 0.2
-  let step = 0
-  while step lt 11
-    let middle = (low + high) / 2
-    let level = vref_level + middle
-    alter vin = $&level
-    tran 1p 195p
-    let decision = v(xsampler.out_ref)[length(time) - 1] - v(xsampler.out_in)[length(time) - 1]
-    if decision gt 0
-      let high = middle
-    else
-      let low = middle
-    end
-    destroy all
-    let step = step + 1
-  end
+* -----------------------------------------------------------------------------
+* Threshold search
+* -----------------------------------------------------------------------------
+* The drive is searched over +-search_span referred to IN through the small-
+* signal gain of fe_gain, and fe_gain limits IN beyond that. Every step
+* prints the difference IN - VREF at the operating point and the StrongARM
+* outputs (out_ref - out_in, positive for a high decision) just before CK
+* falls. The search keeps one drive level decided high (above) and one
+* decided low (below).
 
-  let offset = (low + high) / 2
-  echo "seed $&seed offset $&offset"
-  if abs(offset) gt worst
-    let worst = abs(offset)
-  end
-  let total = total + offset
-  let squares = squares + offset * offset
-  let seed = seed + 1
+let polarity = 1
+if $drive_high lt $drive_zero
+  let polarity = -1
 end
-
-let mean_offset = total / 20
-let sigma = sqrt(squares / 20 - mean_offset * mean_offset)
-let offset_mv = worst * 1000
-let offset_mean_mv = mean_offset * 1000
-let offset_sigma_mv = sigma * 1000
-echo "offset_mv       = $&offset_mv"
-echo "offset_mean_mv  = $&offset_mean_mv"
-echo "offset_sigma_mv = $&offset_sigma_mv"
+let above = $drive_zero + polarity * $drive_span
+let below = $drive_zero - polarity * $drive_span
+let step = 0
+while step lt search_steps
+  let middle = (above + below) / 2
+  alter vdrive dc = $&middle
+  tran 1p 115p
+  let difference = v(in)[0] - v(vref)[0]
+  let decision = v(xdut.out_ref)[length(time) - 1] - v(xdut.out_in)[length(time) - 1]
+  set difference = "$&difference"
+  set decision = "$&decision"
+  destroy all
+  echo "offset_step $&step $difference $decision"
+  if $decision gt 0
+    let above = middle
+  else
+    let below = middle
+  end
+  let step = step + 1
+end
 .endc
 
 .end

@@ -55,59 +55,87 @@ its CK port.
 3. Timing
 ---------
 
-The figures in sections 3 to 5 are schematic results of the decks named,
-run at each corner while the block was designed. Those runs are not
-kept in runs/, and the rows that will hold them are pending.
+The figures in sections 3 and 4 are schematic results of the sampler bench
+(``python3 -m lonar.sampler``, section 6), each column from ``signoff sim
+sampler --corner`` at that corner, run with vref_replica and fe_gain added
+to the bench's cells. Those runs are not kept in runs/.
 
-The StrongARM fires on the CK rising edge. Q and QB change after the next
-CK falling edge, by the output latch delay, and then hold for one CK
-period. The resolve time runs from the 50% point of CK to the moment both
-set-reset latch outputs are within 20% of their rails, for a 20 mV input of
-either sign following a decision of the other sign.
+The StrongARM fires on the CK rising edge. The resolve time runs from the
+50% crossing of CK at the sampler pin to the later of the two set-reset
+latch outputs reaching its logic level, 90% of VDD for the rising one and
+10% for the falling one. IN is VREF + 20 mV after a decision on VREF - 20 mV
+(rise) and the reverse (fall). Q and QB then change after the next CK
+falling edge, by the output latch delay, and hold for one CK period.
 
-The following table gives the resolve time and the output delay.
+The aperture offset is the delay from the CK crossing to the instant at
+which a step at IN must have crossed its midpoint to be taken. It is found
+by bisection on the step time for a 20 mV step (VREF - 20 mV to VREF + 20 mV
+and back) and a full-swing step in both directions, and the printed
+``aperture_ps`` is the mean of the four. The lane places its timing margins
+at the CK edge plus this figure, and ``lonar.sampler.aperture(ctx)`` returns
+it in seconds for other scripts.
 
-==========================================  ========  ========  ========
-Figure                                      tt        ss        ff
-==========================================  ========  ========  ========
-Resolve time, 20 mV, worst sign (ps)        34.2      46.4      25.7
-Q change after the CK falling edge (ps)     25 to 28  32 to 38  20 to 22
-==========================================  ========  ========  ========
-
-The resolve time comes from ``benches/sampler_resolve.sp``, which drives IN
-through 500 Ohm and loads Q with a demux. The Q change was measured in a
-PRBS7 run with full-swing data. The limit on the resolve time is 60 ps at
+The following table gives the timing figures. The resolve limit is 60 ps at
 the slow corner.
+
+============================================  ==========  ==========  ==========
+Figure                                        tt          ss          ff
+============================================  ==========  ==========  ==========
+Resolve time, +20 mV (ps)                     37.5        51.1        28.4
+Resolve time, -20 mV (ps)                     37.5        51.0        28.4
+Aperture offset, mean of four steps (ps)      4.1         5.1         3.1
+Aperture, 20 mV rising / falling step (ps)    0.3 / 6.2   1.0 / 6.9   -0.7 / 5.6
+Aperture, full rising / falling step (ps)     5.1 / 4.6   6.0 / 6.5   4.1 / 3.4
+First demux latch setup slack, worst (ps)     94.2        91.0        96.0
+First demux latch hold slack, worst (ps)      102.5       103.2       102.0
+============================================  ==========  ==========  ==========
+
+The 20 mV steps differ by about 6 ps between directions, because the
+sampler's own kickback offset (section 4) sits on one side of the step's
+midpoint.
+
+The demux slack is taken at the first-rank latches of both samplers'
+demuxes, with 20 mV and full-swing bits, as described in the demux
+datasheet. Both paths print the same figures to 0.01 ps, because the CK and
+CKB drivers and loads are identical. Every latch must close at least 60 ps
+from a data edge.
 
 4. Offset
 ---------
 
-``benches/sampler_offset.sp`` draws a threshold shift for every transistor
-with sigma 7.07 mV / sqrt(nfin x nf) for seeds 1 to 20, and for each seed
-searches the input over +-200 mV in 11 halvings. IN is driven through
-500 Ohm and VREF through 1 kOhm with 1 pF to ground.
+Every FinFET of the sampler under test gets a threshold shift ``DELVTRAND``
+drawn with sigma 7.07 mV / sqrt(nfin x nf), so that a pair of one-fin
+devices has 10 mV sigma, for seeds 1 to 20. For each seed the drive of
+fe_gain is bisected in 11 steps over +-250 mV referred to IN, and the
+threshold is the midpoint of the last pair of opposite decisions, as
+IN - VREF at the operating point (resolution 0.24 mV at tt). VREF comes from
+vref_replica, IN from fe_gain, and the falling sampler shares both inputs
+and clocks, so the kickback of the lane is part of the offset.
 
-The following table gives the result at tt.
+The following table gives the result. The limit is 20 mV on every seed.
 
-==============================  =======
-Figure                          tt
-==============================  =======
-Worst offset of 20 seeds (mV)   13.0
-Mean offset (mV)                6.9
-Standard deviation (mV)         2.8
-==============================  =======
+====================================  ========  ========  ========
+Figure                                tt        ss        ff
+====================================  ========  ========  ========
+Worst offset of 20 seeds (mV)         12.1      11.6      13.1
+Mean offset (mV)                      5.5       4.9       6.3
+Standard deviation, 20 seeds (mV)     3.3       3.3       3.2
+====================================  ========  ========  ========
 
 Most of the mean is kickback. When CK rises, the input pair drains fall and
 pull IN down through the gate-drain capacitance, while VREF sits on its
-decoupling capacitor. With nominal devices at tt the offset is 0.0 mV with
-a 1 Ohm source, 3.2 mV with 250 Ohm, 6.9 mV with 500 Ohm and 14.0 mV with
-1 kOhm, about 14 uV per Ohm of source resistance on IN. The lane must
-therefore keep the fe_gain output resistance low. Memory from the previous
-decision is below 1 mV (6.20 mV after a 0 and 6.10 mV after a 1 at tt,
-4.54 mV and 3.86 mV at ss).
+1 pF decoupling capacitor. The earlier bench of this block, which drove IN
+from a resistor, gave about 14 uV of mean offset per Ohm of source
+resistance at tt, so the output resistance of fe_gain sets most of the
+mean.
 
-With the IN device cut to one fin against its 16-fin partner, the same
-deck at tt reports 199.9 mV for every seed, the limit of its search range.
+With the IN device cut to one fin against its 16-fin partner (the planted
+fault ``tests/faults/sampler_offset.patch``, applied to a copy of the
+tree), the bench at tt exits normally and prints ``offset_mv`` of 205.7 to
+205.9 mV for every seed, the end of its search, with
+``offset_seeds_beyond_search = 20``. That sampler decides low on every bit,
+full swing included, so the same run also prints ``resolve_unresolved = 2``,
+``aperture_cases_without_flip = 4`` and ``demux_bit_errors = 24``.
 
 5. Power
 --------
@@ -118,22 +146,61 @@ and 22 uW at ff, against a budget of 250 uW. The clock power is drawn by the del
 gate (the tail takes 24) and CKB drives 4 fins. The falling sampler takes
 the clocks swapped, so each delay line output carries 36 fins.
 
-6. Benches
-----------
+6. Bench
+--------
 
-Each deck includes ``corner.inc`` and ``cells.inc`` from its run folder and
-prints its figures as ``name = number``. A failed measure or a wrong bit
-ends the run with an error instead of a figure.
+The sampler bench is a command bench. At one corner it runs 26 ngspice runs
+on a pool of workers, one folder each under the bench's folder, and prints
+``name = number`` lines. A failed simulation or measure, or a missing or
+unparsed figure, ends it with a non-zero exit and no figures. It took 3.5
+CPU minutes at tt, 3.6 at ss and 4.9 at ff, and 5.8 to 6.8 a corner with
+the planted fault.
 
-The following table lists the decks.
+A sampler far off balance is a result, not a failed measurement, so the
+bench still prints its figures then. The following table gives how each
+such case is printed.
+
+=======================================  ====================================
+Case                                     Printed
+=======================================  ====================================
+A seed's threshold outside the search    ``offset_mv`` at the end of the
+                                         search (a lower bound), counted in
+                                         ``offset_seeds_beyond_search``
+No logic level while CK is high          ``resolve_ps`` as the length of the
+                                         high phase (a lower bound), counted
+                                         in ``resolve_unresolved``
+No clean flip in an aperture search      ``aperture_cases_without_flip``, and
+                                         no aperture figures
+A wrong bit or missing D edge at the     ``demux_bit_errors``, and no slack
+first demux latch                        figures
+=======================================  ====================================
+
+The bench needs the cells sampler, vref_replica, fe_gain, divider and demux.
+fe_gain's input is driven through 40 Ohm, which stands for the output of
+fe_term, and CK and CKB come from copies of the delay line's output stage
+(3-fin predriver, 6-fin driver) fed by 15 ps edges. In the offset, resolve
+and aperture runs, Q and QB carry only their wire load, because every figure
+there is taken before CK falls, while the output latch is opaque, and each
+clock carries both samplers but no divider (8 fins of gate less than in the
+lane). The slack run carries both samplers, their dividers and demuxes, as
+in the lane.
+
+The following table lists the decks and what the script reads from them.
 
 ===========================  ================================================
-Deck                         Figures
+Deck                         Runs and figures
 ===========================  ================================================
-``sampler_resolve.sp``       ``resolve_ps``, ``resolve_plus_ps``,
-                             ``resolve_minus_ps``
-``sampler_offset.sp``        ``offset_mv``, ``offset_mean_mv``,
-                             ``offset_sigma_mv``
+``sampler_offset.sp``        one seed a run, ``offset_mv`` (every seed),
+                             ``offset_worst_mv``, ``offset_mean_mv``,
+                             ``offset_sigma_mv``, ``offset_seed_N_mv``
+``sampler_resolve.sp``       ``case = 0``: ``resolve_ps`` (both signs),
+                             ``resolve_rise_ps``, ``resolve_fall_ps``;
+                             ``case = 1`` to ``4``: ``aperture_ps`` and the
+                             four ``aperture_*_ps``
 ``sampler_demux.sp``         setup and hold slack at the first demux latch,
-                             see the demux datasheet
+                             ``slack_worst_ps``
 ===========================  ================================================
+
+``sampler_demux.sp`` also runs alone, as the lane runs it, and prints its
+eight slack figures and ``demux_bit_errors`` itself. Each deck finds its
+drive levels on fe_gain in the same run, so no level is typed in.
