@@ -147,3 +147,37 @@ def expand_includes(text):
         else:
             out.append(line)
     return "\n".join(out) + "\n"
+
+
+# -----------------------------------------------------------------------------
+# Known DC state
+# -----------------------------------------------------------------------------
+def enable_state(path, vdd, zq, enabled, legs=5):
+    """Enable nets of a front-end cell: the base leg (en0, enb0, or en and
+    enb in a cell without legs) follows EN, and leg K follows ZQ bit K-1."""
+    if legs == 0:
+        return {f"{path}.enb": 0.0 if enabled else vdd, f"{path}.en": vdd if enabled else 0.0}
+    state = {}
+    for leg in range(legs + 1):
+        on = enabled and (leg == 0 or bool((zq >> (leg - 1)) & 1))
+        state[f"{path}.enb{leg}"] = 0.0 if on else vdd
+        state[f"{path}.en{leg}"] = vdd if on else 0.0
+    return state
+
+
+def front_end_state(paths, vdd, zq, enabled=True):
+    """Enable nets of the front-end instances under the given paths: legged
+    cells (fe_term) by path in `paths["term"]`, cells without legs (fe_gain,
+    vref_replica) in `paths["gain"]`."""
+    state = {}
+    for path in paths.get("term", ()):
+        state |= enable_state(path, vdd, zq, enabled)
+    for path in paths.get("gain", ()):
+        state |= enable_state(path, vdd, 0, enabled, legs=0)
+    return state
+
+
+def nodeset_lines(state):
+    """.nodeset lines, six nodes a line."""
+    items = [f"v({name})={value:.5g}" for name, value in sorted(state.items())]
+    return [".nodeset " + " ".join(items[index:index + 6]) for index in range(0, len(items), 6)]

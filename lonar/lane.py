@@ -217,10 +217,20 @@ def lane_deck(ctx, count, zq, delay_code, title, op_only=False, state=None, powe
                   f"tran 1p {POWER_UP:.4e} {POWER_UP - 10e-12:.4e} 1p uic",
                   "write power_up.raw", ".endc", ".end"]
         return "\n".join(lines) + "\n", start, victim
-    lines += known + state_nodesets(state)
     # A 1 TOhm shunt on every node gives the far-end driver's output a DC
     # path while both its devices are off in the first time step.
-    lines += [".options klu rshunt=1e12" + (" gminsteps=0 srcsteps=0" if op_only else ""), ".control"]
+    options = ".options klu rshunt=1e12"
+    if op_only:
+        lines += known + (bench.nodeset_lines(state) + [""] if state else [])
+        lines += [options + " gminsteps=0 srcsteps=0", ".control"]
+    elif state:
+        # The run starts from the power-up state (uic) rather than from an
+        # operating point, which ngspice does not find at ff and -40 C.
+        lines += [line.replace(".nodeset", ".ic", 1) for line in known]
+        lines += [line.replace(".nodeset", ".ic", 1) for line in bench.nodeset_lines(state)] + [""]
+        lines += [options, ".control"]
+    else:
+        lines += known + [options, ".control"]
     if op_only:
         lines += ["op", "let op_vref = v(xrx.vref)", "let op_dq_samp = v(xrx.dq_samp)",
                   "print op_vref op_dq_samp", ".endc", ".end"]
@@ -228,7 +238,7 @@ def lane_deck(ctx, count, zq, delay_code, title, op_only=False, state=None, powe
     probes = ["v(xrx.dq_samp)", "v(xrx.vref)", "v(xrx.ck)", "v(xrx.ckb)", "v(xrx.gck)", "i(vrx)"]
     probes += [f"v(qr{b})" for b in range(3, -1, -1)] + [f"v(qf{b})" for b in range(3, -1, -1)]
     lines += ["set wr_singlescale", "set wr_vecnames",
-              f"tran 1p {stop:.4e} 0 1p",
+              f"tran 1p {stop:.4e} 0 1p" + (" uic" if state else ""),
               "wrdata lane.dat " + " ".join(probes), ".endc", ".end"]
     return "\n".join(lines) + "\n", start, victim
 
@@ -240,27 +250,14 @@ def nodesets(ctx, delay_code, zq):
     if ctx.standins:
         return []
     from lonar import delay
-    state = {}
-    for path in ("xrx.xterm_dq", "xrx.xterm_dqst", "xrx.xterm_dqsc", "xterm_na", "xterm_nb"):
-        state |= enable_state(path, ctx.vdd, zq, True)
-    for path in ("xrx.xgain_dq", "xrx.xgain_dqst", "xrx.xgain_dqsc", "xgain_na", "xgain_nb", "xrx.xvref"):
-        state |= enable_state(path, ctx.vdd, 0, True, legs=0)
-    state |= enable_state("xrx.xzq_rep.xterm", ctx.vdd, zq, False)
-    state |= enable_state("xrx.xzq_rep.xgain", ctx.vdd, 0, False, legs=0)
-    return delay.nodesets(path="xrx.xdelay", code=delay_code, vdd=ctx.vdd) + state_nodesets(state)
+    state = bench.front_end_state(FRONT_END, ctx.vdd, zq)
+    state |= bench.front_end_state(ZQ_PATH, ctx.vdd, zq, enabled=False)
+    return delay.nodesets(path="xrx.xdelay", code=delay_code, vdd=ctx.vdd) + bench.nodeset_lines(state) + [""]
 
 
-def enable_state(path, vdd, zq, enabled, legs=5):
-    """Enable nets of a front-end cell: the base leg (en0, enb0, or en and
-    enb in a cell without legs) follows EN, and leg K follows ZQ bit K-1."""
-    if legs == 0:
-        return {f"{path}.enb": 0.0 if enabled else vdd, f"{path}.en": vdd if enabled else 0.0}
-    state = {}
-    for leg in range(legs + 1):
-        on = enabled and (leg == 0 or bool((zq >> (leg - 1)) & 1))
-        state[f"{path}.enb{leg}"] = 0.0 if on else vdd
-        state[f"{path}.en{leg}"] = vdd if on else 0.0
-    return state
+FRONT_END = {"term": ("xrx.xterm_dq", "xrx.xterm_dqst", "xrx.xterm_dqsc", "xterm_na", "xterm_nb"),
+             "gain": ("xrx.xgain_dq", "xrx.xgain_dqst", "xrx.xgain_dqsc", "xgain_na", "xgain_nb", "xrx.xvref")}
+ZQ_PATH = {"term": ("xrx.xzq_rep.xterm",), "gain": ("xrx.xzq_rep.xgain",)}
 
 
 # The power-up run starts every node at 0 V with the supplies on and the
@@ -293,20 +290,6 @@ def read_last_point(path):
     last = [float(value) for value in numbers[-count:]]
     return {name: value for (name, kind), value in zip(names, last)
             if kind == "voltage" and "#" not in name and not name.startswith("xrx.xdelay.")}
-
-
-def state_nodesets(state):
-    if not state:
-        return []
-    lines, row = [], []
-    for name, value in sorted(state.items()):
-        row.append(f"v({name})={value:.5f}")
-        if len(row) == 6:
-            lines.append(".nodeset " + " ".join(row))
-            row = []
-    if row:
-        lines.append(".nodeset " + " ".join(row))
-    return lines + [""]
 
 
 # Log lines of an operating point that did not come from plain iterations
@@ -518,8 +501,8 @@ def main(argv=None):
                     out[name] = need(timing, name, "sampler_demux.sp")
 
     # known DC state, then operating points at fixed codes by plain Newton
+    state = None if ctx.standins else power_up_state(ctx, zq)
     if args.op_only:
-        state = power_up_state(ctx, zq)
         codes = list(OP_CODES) + [args.op_code] * (args.op_code is not None)
         for code, done in zip(codes, bench.pool(lambda code: op_check(ctx, zq, code, state), codes)):
             out[f"op_plain_code_{code}"] = done
@@ -527,7 +510,7 @@ def main(argv=None):
 
     # phase run at code 0, then the PRBS run at the chosen code
     phase_bits = 24
-    time, waves, start, victim = run_lane(ctx, "phase", phase_bits, zq, 0)
+    time, waves, start, victim = run_lane(ctx, "phase", phase_bits, zq, 0, state)
     wanted = wanted_delay(ctx, time, waves, start, victim)
     delay_of = (lambda code: 2e-12 * code) if ctx.standins else line_delay(ctx)
     code = bisect_code(delay_of, wanted)
@@ -543,7 +526,7 @@ def main(argv=None):
     aperture = 0.0 if params is None else params.aperture
 
     count = prbs_count(ctx.bits)
-    time, waves, start, victim = run_lane(ctx, "prbs", count, zq, code)
+    time, waves, start, victim = run_lane(ctx, "prbs", count, zq, code, state)
     figures = lane_figures(ctx, time, waves, start, victim, aperture)
     out.update(figures)
     out["aperture_ps"] = aperture * 1e12

@@ -651,10 +651,10 @@ def strobe_rows(ctx, ui, stop, preamble=0):
     return rows
 
 
-def deck_head(title):
+def deck_head(title, shunt=1e12):
     return [f"* LONAR model: {title}", ".include corner.inc", ".include cells.inc",
             f'.include "{ROOT / "benches" / "channel.sp"}"', ".include rx_part.sp", "",
-            "* nets of the instances left out of the top", ".options rshunt=1e12", ""]
+            "* nets of the instances left out of the top", f".options klu rshunt={shunt:g}", ""]
 
 
 def run_part(ctx, name, text, part):
@@ -835,6 +835,15 @@ def flip_point(offsets, decisions):
     return float((offsets[index] + offsets[index + 1]) / 2)
 
 
+def strobe_idle_state(vdd):
+    """strobe_amp with EN low: a1 pulled high, b1 low, OUT low, OUTB high."""
+    return {"xrx.xstrobe.enb": vdd, "xrx.xstrobe.a1": vdd, "xrx.xstrobe.b1": 0.0,
+            "xrx.clk": 0.0, "xrx.clkb": vdd}
+
+
+# front-end cells of the strobe legs, for their enable nets' nodesets
+STROBE_LEGS = {"term": ("xrx.xterm_dqst", "xrx.xterm_dqsc"), "gain": ("xrx.xgain_dqst", "xrx.xgain_dqsc")}
+
 # The chain decks keep the strobe path and leave out the DQ front end, whose
 # idle current comes from its own deck, so the two idle currents add.
 CHAIN_DROP = {"xterm_dq", "xgain_dq", "xvref", "xdiv_r", "xdiv_f", "xref_div",
@@ -895,11 +904,15 @@ def phase_deck(ctx, zq_code, rate, through_line=True):
         rows += gate_loads("gck", 6, 6, "gck") + gate_loads("gckb", 2, 2, "gckb")
     rows += strobe_rows(ctx, ui, stop, PREAMBLE_UI)
     rows += [instance("xrx", "rx_part", ports, nets), ""]
+    rows += bench.nodeset_lines(bench.front_end_state(STROBE_LEGS, vdd, zq_code)) + [""]
     if through_line:
         rows += delay_nodesets(0, vdd)
+    # The chain starts from rest (uic), because at ff and -40 C ngspice finds
+    # no operating point for it by any of its fallbacks. Every node settles
+    # within the preamble, long before the measured window.
     probes = ["v(rx_dqst)", "v(rx_dqsc)", f"v({true})", f"v({complement})"]
     rows += [".control", "set wr_singlescale", "set wr_vecnames",
-             f"tran 1p {stop:.4e} 0 1p", "wrdata chain.dat " + " ".join(probes), ".endc", ".end"]
+             f"tran 1p {stop:.4e} 0 1p uic", "wrdata chain.dat " + " ".join(probes), ".endc", ".end"]
     name = f"model_{true}_phase_{rate:g}g"
     folder, _ = run_part(ctx, name, "\n".join(rows) + "\n", part)
     time, waves = measure.read_wrdata(folder / "chain.dat", probes)
@@ -922,7 +935,10 @@ def gck_deck(ctx, zq_code, rate, span):
     ports = subckt_ports(part, "rx_part")
     nets = slice_nets(zq_code, 0, {"gck": "gck"})
     enable = pwl([0, EN_AT - 10e-12, EN_AT + 10e-12], [0, 0, vdd])
-    rows = deck_head(f"GCK wake-up at {rate:g} Gb/s") + [
+    # With EN low at ff and -40 C every device is off and most nodes hang on
+    # femtoamperes, so the idle operating point needs a 1 GOhm shunt on every
+    # node (0.7 nA at most each, far below the idle current).
+    rows = deck_head(f"GCK wake-up at {rate:g} Gb/s", shunt=1e9) + [
         "vrx vdd_rx 0 {vdd}",
         f"ven en_src 0 {enable}", "ren en_src en 200", "rgate en_src gate_en 200",
         "rzq zq_pad vdd_rx 40", "rdq rx_dq 0 40",
@@ -930,14 +946,21 @@ def gck_deck(ctx, zq_code, rate, span):
     rows += gate_loads("gck", 6, 6, "gck")
     rows += strobe_rows(ctx, ui, stop)
     rows += [instance("xrx", "rx_part", ports, nets), ""]
-    probes = ["v(gck)", "v(en)"]
-    rows += [".control", "op", "let idle_current_ua = -1e6 * i(vrx)", "print idle_current_ua",
-             "set wr_singlescale", "set wr_vecnames",
+    rows += bench.nodeset_lines(bench.front_end_state(STROBE_LEGS, vdd, zq_code, enabled=False)
+                                | strobe_idle_state(vdd)) + [""]
+    # The idle current is read from the transient before EN rises, because a
+    # separate operating point with EN low fails at ff where the transient's
+    # own converges.
+    probes = ["v(gck)", "v(en)", "i(vrx)"]
+    rows += [".control", "set wr_singlescale", "set wr_vecnames",
              f"tran 1p {stop:.4e} 0 1p", "wrdata gck.dat " + " ".join(probes), ".endc", ".end"]
     name = f"model_gck_{rate:g}g_{span * 1e9:.1f}ns"
     folder, log = run_part(ctx, name, "\n".join(rows) + "\n", part)
-    current = bench.need(spice.values(log), "idle_current_ua", name) * 1e-6
     time, waves = measure.read_wrdata(folder / "gck.dat", probes)
+    idle = (time > EN_AT / 2) & (time < EN_AT - 20e-12)
+    if not idle.any():
+        raise ModelError(f"{name}: no time points before EN rises")
+    current = -float(np.mean(waves["i(vrx)"][idle]))
     t_en = crossings(time, waves["v(en)"], vdd / 2)
     if t_en.size != 1:
         raise ModelError(f"{name}: EN crossed mid-rail {t_en.size} times")
