@@ -10,7 +10,7 @@ CROSSED  := ss_cold ff_hot ss_rc_low ff_rc_high
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: lane zq sampler delay model op crossed test pytest signoff channel plots clean
+.PHONY: lane zq sampler delay model op crossed model_insertion test pytest signoff channel plots clean
 
 # ------------------------------------------------------------------------------
 # Benches through signoff, recorded in runs/
@@ -50,6 +50,16 @@ op:
 	@set -o pipefail; $(PYTHON) -m lonar.lane --op-only --corner $(CORNER) 2>&1 | tee runs/op_$(CORNER).log.tmp; \
 	status=$$?; { echo "# make op CORNER=$(CORNER), $$(date -u +%Y-%m-%d), exit $$status"; cat runs/op_$(CORNER).log.tmp; } \
 	  > runs/op_$(CORNER).log; rm -f runs/op_$(CORNER).log.tmp; exit $$status
+
+# A copy of the model with 20 ps planted in its clock insertion, against the
+# transistor figures of the recorded lane run at tt; model_agreement must fail
+model_insertion:
+	@mkdir -p runs build/planted
+	@rm -rf build/planted/lonar build/planted/cells build/planted/benches && cp -r lonar cells benches build/planted/ && patch -s -d build/planted -p1 < tests/faults/model_insertion.patch
+	@set -o pipefail; PYTHONPATH=$(CURDIR)/build/planted $(PYTHON) -m lonar.lane --corner tt --folder build/planted/run \
+	  --against runs/lane_tt.log 2>&1 | tee runs/model_insertion_tt.log.tmp; status=$$?; \
+	{ echo "# make model_insertion (20 ps planted in a copy of the model), $$(date -u +%Y-%m-%d), exit $$status"; \
+	  cat runs/model_insertion_tt.log.tmp; } > runs/model_insertion_tt.log; rm -f runs/model_insertion_tt.log.tmp; exit $$status
 
 # Block benches at the crossings of the specification's ranges
 crossed:

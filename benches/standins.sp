@@ -39,9 +39,9 @@ rleak PAD VSS 1g
 rout OUT VSS 1meg
 .ends zq_comparator
 
-.subckt strobe_amp INP INN OUT OUTB VDD VSS
-bo  OUT  VSS v = v(VDD)*(1+tanh((v(INP)-v(INN))*40))/2
-bob OUTB VSS v = v(VDD)*(1-tanh((v(INP)-v(INN))*40))/2
+.subckt strobe_amp INP INN EN OUT OUTB VDD VSS
+bo  OUT  VSS v = v(EN) > v(VDD)/2 ? v(VDD)*(1+tanh((v(INP)-v(INN))*40))/2 : 0
+bob OUTB VSS v = v(EN) > v(VDD)/2 ? v(VDD)*(1-tanh((v(INP)-v(INN))*40))/2 : v(VDD)
 .ends strobe_amp
 
 * ---------------------------------------------------------------------------

@@ -47,8 +47,8 @@ CNSTACK   NSTACK    VSS {cwire*cscale}
 .subckt delay_line_stage IN OUT VDD VSS
 NP1   MID     IN      VDD     VDD  pmos_slvt nfin=2  nf=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07        $ sets the coarse step with the load on MID
 NN1   MID     IN      VSS     VSS  nmos_slvt nfin=2  nf=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07        $ sets the coarse step with the load on MID
-NCN   VSS     MID     VSS     VSS  nmos_slvt nfin=10 nf=1 asej=7.29e-15 adej=7.29e-15 psej=5.94e-07 pdej=5.94e-07          $ coarse step 2 ps above 7 fine steps at ss and ff
-NCP   VDD     MID     VDD     VDD  pmos_slvt nfin=10 nf=1 asej=7.29e-15 adej=7.29e-15 psej=5.94e-07 pdej=5.94e-07          $ coarse step 2 ps above 7 fine steps at ss and ff
+NCN   VSS     MID     VSS     VSS  nmos_slvt nfin=9  nf=1 asej=6.561e-15 adej=6.561e-15 psej=5.4e-07 pdej=5.4e-07          $ 9 fins keeps the group-change step under 3 ps at ss
+NCP   VDD     MID     VDD     VDD  pmos_slvt nfin=9  nf=1 asej=6.561e-15 adej=6.561e-15 psej=5.4e-07 pdej=5.4e-07          $ 9 fins keeps the group-change step under 3 ps at ss
 NP2   OUT     MID     VDD     VDD  pmos_slvt nfin=2  nf=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07        $ drives the next stage and one tap input
 NN2   OUT     MID     VSS     VSS  nmos_slvt nfin=2  nf=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07        $ drives the next stage and one tap input
 CMID      MID       VSS {cwire*cscale}

@@ -53,6 +53,17 @@ DR-12  The timing table left out noise and         minor     The term is in the 
        untrimmed offset.                                     target is 25 ps.                             needs the model.
 =====  ==========================================  ========  ===========================================  ==============================================
 
+The coverage named in the table above has since moved to the block benches.
+DR-1 and DR-5 are covered by the zq bench, which prints the code found at
+every seed, its distance from each end, Rin at the three points and the
+comparator error, held by rin_cal and zq_comparator. DR-2's fix was
+replaced by the linear termination of LR-1 and RR-1 (section 4.1). DR-4 is
+covered by the sampler bench's first-latch slack. DR-8 is covered by
+model_agreement, which holds both margins, but the recorded run with a
+20 ps insertion error planted in the model is not made yet
+(``dr8_planted_run`` in ``signoff/pending``). DR-9 and DR-10 are the
+planted faults sampler_offset, vref_decap_10g and vref_decap_5g.
+
 2. Second review
 ================
 
@@ -135,38 +146,41 @@ ASAP7 models. Figures in this section come from the block decks named, run
 on the schematic at the corner given while each block was designed. Those
 runs were not kept in runs/, and the rows that will hold them are pending.
 
-4.1 Termination code range
---------------------------
+4.1 Termination
+---------------
 
-Rin of the leg-built stage is close to (1 + RF gds)/gm, and gm at the
-unit's trip point spreads about 2.3 times from ss (0.665 V, 105 C) to ff
-(0.735 V, -40 C). Five binary bits cannot give both that range with three
-codes to spare at each end and steps of at most 2% of Rin. About six bits
-would be needed. The range was kept: fe_term has 110 base units and binary
-legs of 7 to 112 units, so 40 Ohm falls at code 4.4 at ff and 26.2 at ss,
-and the step at 40 Ohm is 2.2% to 4.9% (``benches/fe_rin.sp`` over 32 codes
-at tt, ss, ff and both crossings). The quantisation term of the ZQ error
-budget grows from 1.0% to as much as 2.5%.
+The first lane's fe_term followed the plan's A1 = 0.9 to 1.1 rule. Its
+small-signal Rin calibrated to 39 to 42 Ohm, but the chords at the data
+levels were 48 to 55 Ohm at every corner and crossing, because the unit's
+input devices left saturation at the pad swing (LR-1). The plan's revised
+form, a low A1 with diode-connected legs at the output, met the 6% span
+only at about 6.3 mW per instance against the 3.5 mW budget
+(doc/notes/fe_diode_load_power.rst). fe_term was instead rebuilt with each
+leg's inverter gate at the middle of its RF slice, so the devices see 0.34
+to 0.45 of the pad swing and stay saturated. A1 is 0.22 to 0.44, above the
+plan's 0.1 to 0.3, because the rule that matters is the span of the three
+points, not A1. The span is 1.6 to 3.0% over tt, ss, ff and both crossings,
+and fe_term takes 2.81 mW at tt (``benches/fe_rin.sp``,
+``benches/fe_stage.sp``, doc/blocks/front_end.rst).
 
-The comparator tap is 0.556 of the way from VREF to VDD (300 kOhm), not the
-plan's nominal ratio, because it carries the half-step offset and the chord
-gap at tt. It is decoupled with 10 pF, because the ZQ comparator's kickback
-moved a 2 pF tap by more than its offset budget.
+fe_term has 305 base units and binary legs of 9 to 144 units. The largest
+step inside codes 3 to 28 is 2.79%. Nominal calibration lands on code 14 at
+tt, 27 at ss and 4 at ff, and one mismatch seed at ss lands on code 29, two
+codes from the top against the three the plan asks (zq bench at ss). This
+shortfall is listed as ``zq_code_spare``. The comparator tap is 149.5 kOhm
+to VDD and 150.5 kOhm to VREF, aimed half a step above 40 Ohm and corrected
+for the gap between the span's middle and the high chord.
 
-4.2 Chord resistance at the data levels (DR-2 not met)
-------------------------------------------------------
+4.2 Operating points
+--------------------
 
-At the data levels the SLVT unit sees more input swing than its overdrive,
-so both devices leave saturation and the stage compresses. Calibration
-brings the small-signal Rin to 40.1 Ohm at tt, but the chords at the high
-and low levels are 49.4 and 51.4 Ohm (lane bench at tt, code 13), and 48 to
-55 Ohm at every corner and crossing (``benches/fe_rin.sp``). RVT, LVT and
-mixed units were tried and were no better over the corners. DR-2 is
-therefore not met, rin_cal will fail at the data levels, and the row stays
-pending. The lane still closes at tt because the reflection from a 50 Ohm
-chord on a 40 Ohm line is small (the eye at the sampler input is 457 mV).
-A1 is 0.97 to 1.0 at the locked corners but 1.19 at ss cold and 0.81 at ff
-hot, outside 0.9 to 1.1.
+The whole lane deck does not find its operating point by plain Newton
+iterations, and at ff and -40 C it finds none by any of ngspice's
+fallbacks with the linear termination and the strobe legs' gain stages. The
+lane therefore starts each run from the last point of a 3 ns power-up
+transient of the same deck (``uic``), with the delay line's nodes set from
+its own rule at the run's code. The operating-point check that LR-8 asks
+for stays open (doc/notes/lane_operating_point_plain.rst).
 
 4.3 Strobe path and delay line
 ------------------------------

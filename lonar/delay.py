@@ -23,6 +23,9 @@ ZQ_CODE   = 16                 # middle of the termination's range
 PAD_SWING = 0.30               # source swing about VDD/2, V_T +- 150 mV at the pad
 
 # sweep schedule
+SWEEP_CODES  = 32              # codes a transient, one worker each
+SWEEP_STEP   = 2e-12           # largest time step of a sweep run
+CHAIN_STEP   = 2e-12
 SWEEP_LEAD   = 3               # periods at code 0 before the first measured edge
 CODE_LEAD    = 150e-12         # code change ahead of the launching source edge
 CODE_EDGE    = 10e-12
@@ -133,12 +136,13 @@ def delay_bound(code):
     return DELAY_BOUND_BASE + DELAY_BOUND_STEP * code
 
 
-def schedule(codes=CODES, period=PERIOD):
-    """Index of the source period whose rising edge measures each code.
-    Fine codes follow one another each period. Before a tap change the last
-    measured edge must have left the line, because the mux would cut it."""
+def schedule(codes=CODES, period=PERIOD, first=0):
+    """Index of the source period whose rising edge measures each of `codes`
+    codes from `first`. Fine codes follow one another each period. Before a
+    tap change the last measured edge must have left the line, because the
+    mux would cut it."""
     launch = [SWEEP_LEAD]
-    for code in range(1, codes):
+    for code in range(first + 1, first + codes):
         gap = 1
         if code % FINE == 0:
             gap = math.floor((CODE_LEAD + 20e-12 + delay_bound(code - 1) + EXIT_MARGIN) / period) + 1
@@ -146,16 +150,16 @@ def schedule(codes=CODES, period=PERIOD):
     return launch
 
 
-def code_pwl(launch, t0, vdd, period=PERIOD):
+def code_pwl(launch, t0, vdd, period=PERIOD, first=0):
     """PWL text of each of the seven code bits, MSB first."""
     waves = []
     for bit in range(6, -1, -1):
-        points = [(0.0, vdd * ((0 >> bit) & 1))]
-        for code in range(1, len(launch)):
-            level = vdd * ((code >> bit) & 1)
+        points = [(0.0, vdd * ((first >> bit) & 1))]
+        for index in range(1, len(launch)):
+            level = vdd * (((first + index) >> bit) & 1)
             if level == points[-1][1]:
                 continue
-            start = t0 + launch[code] * period - CODE_LEAD
+            start = t0 + launch[index] * period - CODE_LEAD
             points += [(start, points[-1][1]), (start + CODE_EDGE, level)]
         waves.append(" ".join(f"{t:.5e} {v:.4g}" for t, v in points))
     return waves
@@ -190,32 +194,38 @@ def _first_in(times, start, stop):
     return float(found[0]) if found.size else None
 
 
-def sweep_delays(time, ck_in, ck, ckb, launch, t0, vdd, period=PERIOD):
+def sweep_delays(time, ck_in, ck, ckb, launch, t0, vdd, period=PERIOD, first=0):
     """Delay (s) from CK_IN rising to CK rising at each code of the stepped
     sweep, and the CKB falling edge less the CK rising edge. Each CK edge is
     looked for near the previous code's delay, since a step is far smaller
-    than a period."""
+    than a period. The first code's window comes from the first edge of the
+    run, since the line's delay may exceed a period."""
     half = vdd / 2
     ins = crossings(time, ck_in, half, rising=True)
     outs = crossings(time, ck, half, rising=True)
     comps = crossings(time, ckb, half, rising=False)
+    opening = _first_in(ins, t0 - 20e-12, t0 + period / 2)
+    if opening is None:
+        raise BenchError(f"no CK_IN rising edge after {t0 * 1e12:.1f} ps")
+    reply = _first_in(outs, opening + 20e-12, opening + delay_bound(CODES))
+    if reply is None:
+        raise BenchError(f"code {first}: the first CK_IN edge gave no CK rising edge")
     delays, skews = [], []
-    for code, index in enumerate(launch):
+    for number, index in enumerate(launch):
+        code = first + number
         source = t0 + index * period
         launched = _first_in(ins, source - 20e-12, source + period / 2)
         if launched is None:
             raise BenchError(f"code {code}: no CK_IN rising edge after {source * 1e12:.1f} ps")
-        if code == 0:
-            start, stop = launched + 20e-12, launched + period + 20e-12
-        else:
-            start = launched + delays[-1] - WINDOW_EARLY
-            stop = launched + delays[-1] + period / 2
+        previous = delays[-1] if delays else reply - opening
+        start = launched + previous - WINDOW_EARLY
+        stop = launched + previous + period / 2
         arrived = _first_in(outs, start, stop)
         if arrived is None:
             raise BenchError(f"code {code}: no CK rising edge between {start * 1e12:.1f} "
                              f"and {stop * 1e12:.1f} ps")
-        if code + 1 < len(launch) and (code + 1) % FINE == 0:
-            change = t0 + launch[code + 1] * period - CODE_LEAD
+        if number + 1 < len(launch) and (code + 1) % FINE == 0:
+            change = t0 + launch[number + 1] * period - CODE_LEAD
             if arrived > change + EXIT_MARGIN:
                 raise BenchError(f"code {code}: its CK edge at {arrived * 1e12:.1f} ps came after "
                                  f"the next code change at {change * 1e12:.1f} ps")
@@ -345,9 +355,10 @@ def _load_lines():
         ("ck", "ckb", "din", "vref", "qr", "qrb", "qf", "qfb")]
 
 
-def sweep_deck(ctx, launch, t0):
-    stop = t0 + (launch[-1] + 1) * PERIOD + delay_bound(len(launch) - 1)
-    lines = [f"* LONAR delay line, every code in one stepped run ({ctx.corner})",
+def sweep_deck(ctx, launch, t0, first=0):
+    last = first + len(launch) - 1
+    stop = t0 + (launch[-1] + 1) * PERIOD + delay_bound(last)
+    lines = [f"* LONAR delay line, codes {first} to {last} in one stepped run ({ctx.corner})",
              ".include corner.inc", ".include cells.inc", "",
              "vsup vdd 0 {vdd}", "ven en 0 {vdd}", "",
              "* strobe at the line input, 5 GHz through two inverters",
@@ -359,22 +370,40 @@ def sweep_deck(ctx, launch, t0):
              "NNS2 ck_in clkm 0 0 nmos_slvt nfin=4 nf=1 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07",
              "cw_clkm clkm 0 {cwire*cscale}", "cw_ck_in ck_in 0 {cwire*cscale}", "",
              "* code bits, stepped between measured edges"]
-    for bit, wave in zip(range(6, -1, -1), code_pwl(launch, t0, ctx.vdd)):
+    for bit, wave in zip(range(6, -1, -1), code_pwl(launch, t0, ctx.vdd, first=first)):
         lines += [f"vcode{bit} codesrc{bit} 0 PWL({wave})", f"rcode{bit} codesrc{bit} code{bit} 200",
                   f"cw_code{bit} code{bit} 0 {{cwire*cscale}}"]
     lines += ["", "xdelay ck_in code6 code5 code4 code3 code2 code1 code0 ck ckb vdd 0 delay_line", ""]
     lines += _load_lines() + [""]
     lines += [".nodeset v(ck_in)=0 v(clkm)={vdd} v(ck)=0 v(ckb)={vdd}"]
-    lines += nodesets("xdelay", 0, ctx.vdd) + [""]
+    lines += nodesets("xdelay", first, ctx.vdd) + [""]
     lines += [".options klu", ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran 1p {stop:.4e} 0 1p", "wrdata sweep.dat v(ck_in) v(ck) v(ckb)", ".endc", ".end"]
+              f"tran {SWEEP_STEP:.1e} {stop:.4e} 0 {SWEEP_STEP:.1e}",
+              "wrdata sweep.dat v(ck_in) v(ck) v(ckb)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def chain_deck(ctx, names, stop, enable=True, op_only=False, state=None):
+def enable_nodesets(vdd, enabled):
+    """Enable nets of the front-end cells and of strobe_amp in the chain.
+    The base leg of fe_term follows EN and leg K follows ZQ bit K-1."""
+    state = {"en": vdd if enabled else 0.0, "xstrobe.enb": 0.0 if enabled else vdd}
+    for path in ("xterm_dqst", "xterm_dqsc"):
+        for leg in range(6):
+            on = enabled and (leg == 0 or bool((ZQ_CODE >> (leg - 1)) & 1))
+            state[f"{path}.enb{leg}"] = 0.0 if on else vdd
+            state[f"{path}.en{leg}"] = vdd if on else 0.0
+    for path in ("xgain_dqst", "xgain_dqsc"):
+        state[f"{path}.enb"] = 0.0 if enabled else vdd
+        state[f"{path}.en"] = vdd if enabled else 0.0
+    items = [f"v({node})={value:.4g}" for node, value in sorted(state.items())]
+    return [".nodeset " + " ".join(items[i:i + 6]) for i in range(0, len(items), 6)]
+
+
+def chain_deck(ctx, names, stop, enable=True, op_only=False, state=None, report=False):
     """The strobe chain of the lane top, pads to CK, at delay code 0. `names`
-    maps each instance to the subcircuit it uses. Without a known `state`
-    (node voltages) the deck prints its own operating point first."""
+    maps each instance to the subcircuit it uses and `state` gives node
+    voltages for the nodesets. With `report` the deck prints its operating
+    point."""
     low, high = f"{{vdd/2-{PAD_SWING}}}", f"{{vdd/2+{PAD_SWING}}}"
     zq = [(ZQ_CODE >> bit) & 1 for bit in range(4, -1, -1)]
     lines = [f"* LONAR strobe chain, pads to CK ({ctx.corner})",
@@ -406,15 +435,22 @@ def chain_deck(ctx, names, stop, enable=True, op_only=False, state=None):
         items = [f"v({node})={value:.5g}" for node, value in state.items()]
         lines += [".nodeset " + " ".join(items[i:i + 6]) for i in range(0, len(items), 6)]
     else:
-        lines += nodesets("xdelay", 0, ctx.vdd)
-    lines += ["", ".options klu", ".control"]
-    if not state and not op_only:
-        lines += ["op", "echo operating point", "print all", "destroy all"]
+        lines += nodesets("xdelay", 0, ctx.vdd) + enable_nodesets(ctx.vdd, enable)
+
+    # A 1 TOhm shunt on every node gives the switched-off front-end legs a DC
+    # path. Without it the ff operating point failed at EN.
+    lines += ["", ".options klu rshunt=1e12", ".control"]
     if op_only:
         lines += ["op", "let amp_current_na = -i(vamp)*1e9", "let clk_v = v(clk)", "let clkb_v = v(clkb)",
-                  "print amp_current_na clk_v clkb_v", ".endc", ".end"]
+                  "print amp_current_na clk_v clkb_v"]
+        if report:
+            lines += ["echo operating point", "print all"]
+        lines += [".endc", ".end"]
     else:
-        lines += ["set wr_singlescale", "set wr_vecnames", f"tran 1p {stop:.4e} 0 1p",
+        if report:
+            lines += ["op", "echo operating point", "print all", "destroy all"]
+        lines += ["set wr_singlescale", "set wr_vecnames",
+                  f"tran {CHAIN_STEP:.1e} {stop:.4e} 0 {CHAIN_STEP:.1e}",
                   "wrdata chain.dat v(ck) v(clk) i(vamp)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -423,14 +459,15 @@ def chain_deck(ctx, names, stop, enable=True, op_only=False, state=None):
 # Runs
 # -----------------------------------------------------------------------------
 
-def run_sweep(ctx, codes=CODES):
+def run_sweep(ctx, first=0, codes=SWEEP_CODES):
     t0 = 40e-12
-    launch = schedule(codes)
-    name = "sweep"
+    launch = schedule(codes, first=first)
+    name = f"sweep_{first}"
     folder = ctx.run_folder(name)
-    spice.run(sweep_deck(ctx, launch, t0), folder, name, timeout=7200)
+    spice.run(sweep_deck(ctx, launch, t0, first), folder, name, timeout=3600)
     time, waves = read_wrdata(folder / "sweep.dat", ["v(ck_in)", "v(ck)", "v(ckb)"])
-    return sweep_delays(time, waves["v(ck_in)"], waves["v(ck)"], waves["v(ckb)"], launch, t0, ctx.vdd)
+    return sweep_delays(time, waves["v(ck_in)"], waves["v(ck)"], waves["v(ckb)"], launch, t0, ctx.vdd,
+                        first=first)
 
 
 CHAIN_STOP = 660e-12
@@ -456,12 +493,26 @@ def operating_point(log):
     return state
 
 
+def start_state(ctx, enable):
+    """DC state of the chain at tt, scaled to the corner's supply. The ff
+    operating point fails from a start at 0 V, and from this state it takes
+    a few iterations."""
+    name = f"chain_start_{'on' if enable else 'off'}"
+    folder = ctx.run_folder(name)
+    (folder / "corner.inc").write_text(spice.header("tt"))
+    deck = chain_deck(ctx, dict(CHAIN_INSTANCES), 0, enable=enable, op_only=True, report=True)
+    log = spice.run(deck, folder, name, timeout=600)
+    scale = ctx.vdd / spice.vdd_of("tt")
+    return {node: value * scale for node, value in operating_point(log).items()}
+
+
 def run_chain(ctx, seed, nominal=None):
     """Duty error of CK (s) for one seed, or for the chain without mismatch
     when seed is None, with the strobe_amp power, the first period's duty
     error, the CK fall that ends the measurement and the DC state."""
     if seed is None:
-        names, extra, name, stop, state = dict(CHAIN_INSTANCES), "", "chain_nominal", CHAIN_STOP, None
+        names, extra, name, stop = dict(CHAIN_INSTANCES), "", "chain_nominal", CHAIN_STOP
+        state = start_state(ctx, True)
     else:
         blocks = subckts(ctx.cells)
         names, parts = {}, []
@@ -472,7 +523,8 @@ def run_chain(ctx, seed, nominal=None):
         extra, name = "".join(parts), f"chain_seed_{seed}"
         stop, state = nominal["stop"], nominal["state"]
     folder = ctx.run_folder(name, cells=ctx.cells + "\n" + extra)
-    log = spice.run(chain_deck(ctx, names, stop, state=state), folder, name, timeout=3600)
+    log = spice.run(chain_deck(ctx, names, stop, state=state, report=seed is None),
+                    folder, name, timeout=3600)
     time, waves = read_wrdata(folder / "chain.dat", ["v(ck)", "v(clk)", "i(vamp)"])
     result = dict(error=duty_error(time, waves["v(ck)"], ctx.vdd, edge=1))
     if seed is None:
@@ -494,7 +546,8 @@ def run_idle(ctx):
     """Operating point with EN low: strobe_amp current and its held outputs."""
     name = "chain_idle"
     folder = ctx.run_folder(name)
-    log = spice.run(chain_deck(ctx, dict(CHAIN_INSTANCES), 0, enable=False, op_only=True),
+    state = start_state(ctx, False)
+    log = spice.run(chain_deck(ctx, dict(CHAIN_INSTANCES), 0, enable=False, op_only=True, state=state),
                     folder, name, timeout=600)
     figures = spice.values(log)
     return {key: bench.need(figures, key, name) for key in ("amp_current_na", "clk_v", "clkb_v")}
@@ -506,7 +559,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     ctx = Context(args.corner, name="delay")
 
-    jobs = ["sweep"] + list(SEEDS) + ["idle"]
+    parts = [("sweep", first) for first in range(0, CODES, SWEEP_CODES)]
+    jobs = parts + list(SEEDS) + ["idle"]
     lock = threading.Lock()
     nominal = {}
 
@@ -523,8 +577,8 @@ def main(argv=None):
         return run_chain(ctx, seed, nominal)
 
     def job(item):
-        if item == "sweep":
-            return run_sweep(ctx)
+        if isinstance(item, tuple):
+            return run_sweep(ctx, item[1])
         if item == "idle":
             return run_idle(ctx)
         return chain(item)
@@ -535,9 +589,11 @@ def main(argv=None):
         print(f"delay: {error}", file=sys.stderr)
         return 1
 
-    delays, skews = results[0]
-    seeds = results[1:1 + len(SEEDS)]
-    idle = results[1 + len(SEEDS)]
+    sweeps = results[:len(parts)]
+    delays = np.concatenate([result[0] for result in sweeps])
+    skews = np.concatenate([result[1] for result in sweeps])
+    seeds = results[len(parts):len(parts) + len(SEEDS)]
+    idle = results[-1]
     figures = step_figures(delays)
     out = {f"delay_code_{code}_ps": value * 1e12 for code, value in enumerate(delays)}
     out.update(step_max_ps=figures["step_max"] * 1e12, step_min_ps=figures["step_min"] * 1e12,

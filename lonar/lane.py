@@ -471,10 +471,13 @@ def main(argv=None):
     parser.add_argument("--op-only", action="store_true", help="only the operating-point runs")
     parser.add_argument("--op-code", type=int, help="with --op-only, one more delay code")
     parser.add_argument("--no-model", action="store_true", help="skip the model, development only")
+    parser.add_argument("--against", help="only the model, against the transistor figures of a lane record")
     parser.add_argument("--standins", action="store_true", help="behavioural stand-ins, development only")
     parser.add_argument("--real", default="", help="with --standins, blocks taken from cells/")
     args = parser.parse_args(argv)
     ctx = Context(args)
+    if args.against:
+        return report(model_against(ctx, Path(args.against)), ctx.folder)
     out = {}
 
     # ZQ and delay codes by rule, from block runs at this corner
@@ -540,6 +543,24 @@ def main(argv=None):
             out[f"model_error_{name}_pct"] = errors[name]
         out["model_eye_error_pct"] = worst
     return report(out, ctx.folder)
+
+
+def model_against(ctx, record):
+    """The model at a recorded lane run's codes, against its transistor figures."""
+    figures = spice.values(record.read_text())
+    for name in ["zq_code", "delay_code"] + MODEL_FIGURES:
+        need(figures, name, record)
+    from lonar import model
+    params = model.characterise(ctx, int(figures["zq_code"]), int(figures["delay_code"]), full=True)
+    modelled = model.lane_eye(params, rate=ctx.rate)
+    errors, worst = model_errors(figures, modelled)
+    out = {"zq_code": int(figures["zq_code"]), "delay_code": int(figures["delay_code"])}
+    for name in MODEL_FIGURES:
+        out[name] = figures[name]
+        out[f"model_{name}"] = modelled[name]
+        out[f"model_error_{name}_pct"] = errors[name]
+    out["model_eye_error_pct"] = worst
+    return out
 
 
 OP_CODES = (0, 23, 63, 127)

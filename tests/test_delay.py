@@ -152,6 +152,39 @@ def test_sweep_missing_output_fails():
         delay.sweep_delays(time, ck_in, ck, np.zeros_like(ckb), launch, 40e-12, VDD)
 
 
+def test_sweep_part_from_a_later_code():
+    codes, first = 16, 40
+    launch = delay.schedule(codes, first=first)
+    known = 260e-12 + 3e-12 * np.arange(codes)
+    known[8] += 4e-12
+    time, ck_in, ck, ckb = sweep_waves(known, launch, 40e-12)
+    found, _ = delay.sweep_delays(time, ck_in, ck, ckb, launch, 40e-12, VDD, first=first)
+    assert found == pytest.approx(known, abs=0.02e-12)
+    assert np.diff(found).max() == pytest.approx(7e-12, abs=0.03e-12)
+
+    # the tap change of this part is at code 48, not at its ninth code
+    gaps = np.diff(launch)
+    assert gaps[7] >= 2 and all(gap == 1 for index, gap in enumerate(gaps) if index != 7)
+
+
+def test_code_waves_start_at_the_first_code():
+    launch = delay.schedule(9, first=39)
+    waves = delay.code_pwl(launch, 40e-12, VDD, first=39)
+    starts = [float(wave.split()[1]) for wave in waves]
+    assert starts == [0.0, VDD, 0.0, 0.0, VDD, VDD, VDD]
+    # code 47 at the end
+    assert [float(wave.split()[-1]) for wave in waves] == [0.0, VDD, 0.0, VDD, VDD, VDD, VDD]
+
+
+def test_enable_nodesets_follow_the_zq_code():
+    text = " ".join(delay.enable_nodesets(VDD, True))
+    assert "v(xterm_dqst.en0)=0.7" in text and "v(xterm_dqst.enb0)=0" in text
+    assert "v(xterm_dqst.en5)=0.7" in text and "v(xterm_dqst.en1)=0 " in text + " "
+    assert "v(xstrobe.enb)=0 " in text + " " and "v(xgain_dqsc.en)=0.7" in text
+    off = " ".join(delay.enable_nodesets(VDD, False))
+    assert "v(xterm_dqsc.en0)=0 " in off + " " and "v(xterm_dqsc.enb5)=0.7" in off
+
+
 def test_step_figures_reject_short_input():
     with pytest.raises(BenchError):
         delay.step_figures([1e-12])

@@ -11,7 +11,7 @@ a 7-bit code. All devices are SLVT, which gave the smallest ss-to-ff delay
 ratio of the three flavours (1.62, against 1.71 for LVT and 1.84 for RVT).
 
 GCK first passes a fine stage and a buffer that drives TAP0. Fifteen coarse
-stages follow, each an inverter pair with a 10-fin MOS capacitor pair on its
+stages follow, each an inverter pair with a 9-fin MOS capacitor pair on its
 middle node, and the output of stage k is TAP k. A tap mux of tristate
 inverters picks one of the 16 taps in two levels of four, and its output is
 split into CK and CKB, each with its own predriver and 6-fin driver.
@@ -90,46 +90,46 @@ fe_gain on each leg, strobe_amp, preamble_gate and the line at code 0 to
 CK, is half of CK's high time less its low time. It is run without mismatch
 and for 20 fixed seeds with a threshold draw on every FinFET of the chain.
 
-The following table gives the schematic results of the delay bench. The
-limits are the specification's. The ss column comes from ``signoff sim signoff/lonar.toml delay --corner ss``
-with two workers, and the tt column from ``python3 -m lonar.delay --corner
-tt`` with one worker. Both ran with the code stepped only 80 ps ahead of
-its edge and with the strobe_amp that shared one header and footer between its
-input inverters. At ff the chain deck found no operating point (gmin,
-source and transient stepping all failed), so the bench exited without
-figures. The ff column holds the stepped sweep of that same run, read with
-the bench's own measurement code.
+The sweep runs as four transients of 32 codes, one per worker, each from
+the DC state at its first code with the strobe started three periods ahead
+of the first measured edge. The first window of each part comes from the
+first edge of its run, because the delay may exceed a period. Every run
+uses a largest time step of 2 ps. The chain's operating point starts from
+the chain's own state at tt, scaled by the supply ratio (see the note on
+the chain operating point at ff).
+
+The following table gives the schematic results of the delay bench with
+the 9-fin coarse capacitors and the current fe_term and fe_gain. The limits
+are the specification's. The ss and ff columns come from ``signoff sim
+signoff/lonar.toml delay --corner ss`` and ``--corner ff``, and the tt column
+from ``python3 -m lonar.delay --corner tt``, all with three workers.
 
 =========================================  ========  ========  ========  =====================
 Figure                                     tt        ss        ff        Limit
 =========================================  ========  ========  ========  =====================
-insertion_ps, code 0                       72.6      97.5      54.5
-range_ps                                   263.5     341.5     211.6     at least 150 at ff
-step_max_ps                                3.73      3.31      3.51      at most 3 at ss
-step_min_ps                                1.72      1.45      1.13      at least 0
-ckb_skew_worst_ps                          0.05      0.30      0.33
-duty_error_nominal_ps                      1.21      2.23      none
-duty_error_worst_ps, 20 seeds              3.78      6.55      none      budget 4
-strobe_amp_power_uw, in the chain          22.7      25.3      none
-cpu_minutes                                22.0      20.0      none
+insertion_ps, code 0                       72.9      97.7      54.8
+range_ps                                   254.8     331.3     204.9     at least 150 at ff
+step_max_ps                                3.02      2.94      3.33      at most 3 at ss
+step_min_ps                                1.56      1.29      0.95      at least 0
+ckb_skew_worst_ps                          0.08      0.33      0.39
+duty_error_nominal_ps                      1.03      2.59      1.25
+duty_error_worst_ps, 20 seeds              3.48      7.01      2.77      budget 4
+strobe_amp_power_uw, in the chain          23.1      26.5      26.4
+cpu_minutes                                12.2      12.2      14.6
 =========================================  ========  ========  ========  =====================
 
-At tt and ff the largest step is the change from group 2 to group 3 (code
-95 to 96). At ss the largest steps are the first fine step of each tap in group 3
-(codes 97, 105, 113 and 121, 3.21 to 3.31 ps), each after a small step into
-the tap (1.45 to 1.57 ps). Both patterns sit at the codes where the stepped
-run changes tap or group, and the fine steps inside a tap stay below
-2.91 ps at ss.
+At ss the largest step is a fine step (code 94 to 95). The tap changes lie
+between 1.29 and 2.17 ps there, with 2.75 ps at the change from group 2 to
+group 3. At ff the tap changes give the largest steps and the first fine
+step after each tap change the smallest. The 10-fin capacitors of the
+previous version gave 3.29 ps at ss at the group changes (see the note on
+the largest delay step at ss).
 
-With the code stepped 150 ps ahead of its edge, as the bench now does, the
-sweep alone at ss (``lonar.delay.run_sweep``, outside signoff, 12.1 CPU
-minutes) gave a largest step of 3.25 ps at the change from group 2 to
-group 3 (code 96) and 3.05 ps at the change from group 0 to group 1 (code
-32). Every other step lies between 1.88 and 2.91 ps, and the range is
-341.4 ps. The larger steps after each tap change in group 3 were therefore
-an effect of the 80 ps lead, in which the 1-fin code decode had not
-settled. The group changes remain above the 3 ps limit at ss. The seeds' duty-cycle errors run from -1.07 to 3.78 ps at tt
-and from -1.89 to 6.55 ps at ss.
+The duty-cycle error at ss is mostly present at CLK, the strobe_amp output,
+which the chain deck also records. Over the 20 seeds CLK's error reaches
+5.94 ps in magnitude (2.95 ps without mismatch), and the preamble gate and
+the line at code 0 move it by at most 1.99 ps. The seeds at ss run from
+-1.83 to 7.01 ps. At tt the worst seed gives 3.48 ps, within the budget.
 
 5. Benches
 ==========
@@ -162,17 +162,10 @@ without gmin or source stepping at tt, but not at ss, where the coarse
 stages' MOS capacitors still give a singular pivot. The delay bench lets
 ngspice step for its operating points.
 
-The step row at ss is not met. Its best figure is 3.25 ps, at the change
-from group 2 to group 3, with 3.05 ps at the change from group 0 to group 1.
-Three sizings of the fine stage were run (see the note on the load hold
-device), and at 7 fins the fine steps themselves stay below 2.91 ps at ss.
-The group changes need their own fix in the mux.
-
 The duty-cycle error of the strobe chain at ss misses the 4 ps budget (see
-the note on the strobe chain duty cycle). fe_term and fe_gain are being
-redesigned, so the chain must be run again on the new cells.
+the note on the strobe chain duty cycle). No change to strobe_amp has been
+run against it with the current front end.
 
-The bench costs about 20 CPU minutes per corner, against the 4 minutes that
-the plan allows. The stepped sweep alone takes about 15 of them, because
-the real load doubles the devices of the line, and each of the 20 seeds
-costs about 20 s.
+The bench costs 12 to 15 CPU minutes per corner. The sweep takes about 7.5 of them and the 21 chain runs
+about 5. The time step was not raised above 2 ps, because the largest step
+at ss lies within 0.06 ps of its limit.

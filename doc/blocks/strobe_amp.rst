@@ -89,7 +89,8 @@ With a 12-fin header and footer on each side, the same bench at tt gives
 0.42 ps and 51.8 uW while toggling. The delay bench's idle deck (the strobe
 chain with EN low, operating point only) gives 53 nA into the cell at tt,
 with OUT at 9 uV and OUTB at the supply. The shared version drew 90 uA
-there. Neither figure has been run at ss or ff for this version.
+there. The same idle deck under signoff gives 530 nA at ss and 3.3 nA at
+ff. The block bench figures have not been run at ss or ff for this version.
 
 3.2 Strobe chain
 ^^^^^^^^^^^^^^^^
@@ -107,7 +108,8 @@ second strobe period. Every FinFET of the chain gets its own threshold draw
 instance, down to every stage of the delay line, draws separately.
 
 The results are in section 4 of the delay line datasheet, per corner and
-with the run that made them. The budget for the whole chain is 4 ps.
+with the run that made them. The budget for the whole chain is 4 ps. At ss
+the worst seed gives 7.01 ps at CK and 5.94 ps already at OUT of this cell.
 
 4. Integration
 --------------

@@ -28,3 +28,14 @@ error (about 0.05 ps per mV in the block bench). The legs' gain stages also
 pass their own offsets straight to the receiver's inputs. fe_term and
 fe_gain are being redesigned for a low A1, which changes both terms, so the
 chain must be run again on those cells before the receiver is resized.
+
+With the linear termination
+---------------------------
+
+The same bench on the linear fe_term, with the gain in fe_gain, gave at ss
+2.59 ps without mismatch and -1.83 to 7.01 ps over the 20 seeds, and at ff
+2.90 ps at worst. At ss the error at CLK reaches 5.94 ps over the seeds
+(2.95 ps without mismatch), and the gate and the line move it by at most
+1.99 ps. The excess therefore still comes from the legs and strobe_amp.
+The chain deck does not record INP and INN, so the two were not separated,
+and no strobe_amp change was run against it.

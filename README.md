@@ -12,19 +12,23 @@ shunt-feedback CMOS inverter whose input resistance, RF/(1 + A1), is the
 40 Ohm termination, so the pad needs no resistor to a rail and no separate
 bias. The stage is built of legs under a 5-bit ZQ code and calibrated against
 an external 40 Ohm resistor, and it self-biases at its trip point V_T, which a
-replica of the same unit inverter supplies as the sampling reference.
+replica of the same unit inverter supplies as the sampling reference. Each
+leg's inverter gate sits at the middle of its RF slice, so the devices carry
+the line current with under half the pad swing and stay in saturation, and
+the small-signal Rin and the chords at both data levels lie within about 3%
+of each other. The gain that follows the termination is in fe_gain.
 
 ## 1. Block diagram
 
 ```
 far end (bench)          channel                 receive slice (cells/rx_slice.sp)
 PRBS -> tx_driver -> pad -> coupled RLGC -> pad -> fe_term -> fe_gain --+--> sampler (CK)  -> demux -> QR[3:0]
-        neighbours drive two coupled traces       ^ ZQ[4:0]             +--> sampler (CKB) -> demux -> QF[3:0]
-                                                  vref_replica -> VREF (both samplers)
-clock -> tx_driver x2 -> pads -> coupled pair -> fe_term x2 -> strobe_amp -> preamble_gate -> GCK
+        neighbours drive two coupled traces,      ^ ZQ[4:0]             +--> sampler (CKB) -> demux -> QF[3:0]
+        each ended in its own fe_term + fe_gain   vref_replica -> VREF (both samplers)
+clock -> tx_driver x2 -> pads -> coupled pair -> fe_term x2 -> fe_gain x2 -> strobe_amp (EN) -> preamble_gate -> GCK
         GCK -> delay_line (CODE[6:0]) -> CK, CKB -> divider (CK), divider (CKB) -> demux clocks
         GCK -> divider (reference) -> RCK to the logic
-zq_replica -> 40 Ohm to VDD (bench) -> zq_comparator <- tap between VREF and VDD   (held off in mission mode)
+zq_replica -> 40 Ohm to VDD (bench) -> zq_comparator <- tap between VREF and VDD -> lonar_zq (RTL search)
 ```
 
 ## 2. Results
