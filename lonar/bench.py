@@ -6,6 +6,7 @@ import concurrent.futures
 import math
 import os
 import re
+import resource
 from pathlib import Path
 
 import numpy as np
@@ -63,6 +64,12 @@ class Context:
         """Run a deck written by a script in its own folder and return its log."""
         folder = self.run_folder(name, params, cells)
         return spice.run(text, folder, name)
+
+
+def cpu_minutes():
+    """CPU minutes of this process and every child it has waited for."""
+    usage = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return sum(u.ru_utime + u.ru_stime for u in usage) / 60.0
 
 
 def need(figures, name, where):

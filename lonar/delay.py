@@ -5,7 +5,6 @@
 import argparse
 import math
 import re
-import resource
 import sys
 import threading
 
@@ -611,10 +610,7 @@ def main(argv=None):
 
     for key, value in out.items():
         print(f"{key} = {value:.6g}")
-    used = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = used.ru_utime + used.ru_stime + children.ru_utime + children.ru_stime
-    print(f"cpu_minutes = {cpu / 60:.3f}")
+    print(f"cpu_minutes = {bench.cpu_minutes():.3f}")
     return 0
 
 

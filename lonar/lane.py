@@ -4,7 +4,6 @@
 
 import argparse
 import re
-import resource
 import sys
 from pathlib import Path
 from pathlib import Path
@@ -567,8 +566,7 @@ OP_CODES = (0, 23, 63, 127)
 
 
 def report(out, folder=None):
-    usage = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    out["cpu_minutes"] = sum(u.ru_utime + u.ru_stime for u in usage) / 60.0
+    out["cpu_minutes"] = bench.cpu_minutes()
     lines = [f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}"
              for name, value in out.items()]
     print("\n".join(lines))

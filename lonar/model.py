@@ -5,7 +5,6 @@
 import argparse
 import math
 import re
-import resource
 import sys
 import types
 from dataclasses import dataclass, field, fields
@@ -1146,12 +1145,6 @@ def first_clean_word(params, rate, t, y, align, ui, words_limit=4096):
     raise ModelError(f"no error-free word within {words_limit} words of the wake-up time")
 
 
-def cpu_minutes():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="model")
     parser.add_argument("--corner", default="tt")
@@ -1181,11 +1174,11 @@ def main(argv=None):
     except (spice.SpiceError, bench.BenchError, measure.MeasureError, ModelError,
             channel.ChannelError) as error:
         print(f"model: {error}", file=sys.stderr)
-        print(f"cpu_minutes = {cpu_minutes():.3f}")
+        print(f"cpu_minutes = {bench.cpu_minutes():.3f}")
         return 1
     for name, value in out.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"cpu_minutes = {cpu_minutes():.3f}")
+    print(f"cpu_minutes = {bench.cpu_minutes():.3f}")
     return 0
 
 

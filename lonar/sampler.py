@@ -4,7 +4,6 @@
 
 import argparse
 import re
-import resource
 import sys
 from typing import NamedTuple
 
@@ -335,12 +334,6 @@ def read_deck(name):
     return (bench.ROOT / "benches" / name).read_text()
 
 
-def cpu_minutes():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
-
-
 def run_job(ctx, cells, job):
     kind, argument = job
     if kind == "slack":
@@ -378,7 +371,7 @@ def report(out, offsets):
     lines = [f"offset_mv = {abs(offsets[seed]) * 1e3:.4f}" for seed in sorted(offsets)]
     lines += [f"resolve_ps = {out['resolve_rise_ps']:.3f}", f"resolve_ps = {out['resolve_fall_ps']:.3f}"]
     lines += [f"{name} = {value:.4f}" for name, value in out.items()]
-    lines.append(f"cpu_minutes = {cpu_minutes():.3f}")
+    lines.append(f"cpu_minutes = {bench.cpu_minutes():.3f}")
     print("\n".join(lines), flush=True)
 
 

@@ -5,7 +5,6 @@
 import argparse
 import math
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -861,8 +860,7 @@ def main(argv=None):
 
 
 def report(out):
-    usage = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    out["cpu_minutes"] = sum(u.ru_utime + u.ru_stime for u in usage) / 60.0
+    out["cpu_minutes"] = bench.cpu_minutes()
     for name, value in out.items():
         for item in (value if isinstance(value, list) else [value]):
             print(f"{name} = {item:.6g}" if isinstance(item, float) else f"{name} = {item}")

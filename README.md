@@ -83,11 +83,17 @@ Two commands serve a fresh machine, from the repository root:
 | `make lane` | the transistor lane at the typical corner through `signoff sim` (`make lane CORNER=ss` for another corner), recorded in `runs/lane_<corner>.log` |
 | `make test` | the unit tests (pytest), then `signoff run signoff/lonar.toml`, whole |
 
-`make lane` exits non-zero while a row that the lane bench feeds is not
-measured: model_agreement stays unmeasured until the model exists. Its
-record in `runs/` is written either way.
+Longer runs are make targets, each recorded in `runs/`, failures too:
 
-`bash .ci/run` installs what is missing and runs `make test`. The project
+| Command | What it does |
+|---|---|
+| `make zq` (also `sampler`, `delay`, `model`) | one block bench through `signoff sim` at `CORNER` (tt by default) |
+| `make crossed` | the zq, sampler, delay and model benches at the crossings ss_cold, ff_hot, ss_rc_low and ff_rc_high |
+| `make op` | the whole lane deck's operating point by plain Newton iterations at delay codes 0, 23, 63 and 127 |
+| `make model_insertion` | a copy of the model with 20 ps planted in its clock insertion, against the recorded tt lane |
+
+`bash .ci/run` installs what is missing, checks that the RTL synthesises,
+runs `make test` and prints its wall time and CPU minutes. The project
 needs these tools:
 
 | Tool | Use |
@@ -95,42 +101,61 @@ needs these tools:
 | `signoff` | the project's sign-off command; only a last line of `SIGNOFF PASS` is signed off |
 | ngspice 45 with OSDI | every simulation |
 | ASAP7 under `$PDK_ROOT` | BSIM-CMG models (`models/osdi/bsimcmg.osdi`, `models/ngspice/7nm_*.pm`) |
-| Python 3 with numpy and pytest | bench scripts and tests; `.ci/run` installs them from `requirements.txt` |
+| Python 3 with numpy and pytest | bench scripts, the model and tests; `.ci/run` installs them from `requirements.txt` |
+| Icarus Verilog and Yosys (read_slang built in) | the ZQ search RTL in the zq bench, and its synthesis check |
 | matplotlib | only for `make plots` and `python3 -m lonar.channel --plot`, which redraw the plots |
 
-Debian's ngspice is installed by `.ci/run` only where no ngspice is on the
-path.
+Debian's ngspice, Icarus Verilog and Yosys are installed by `.ci/run` only
+where none is on the path.
 
-## 4. The lane bench
+## 4. Benches
 
-`python3 -m lonar.lane` is the command bench `lane` of `signoff/lonar.toml`.
-At one corner it builds the transistor deck from the corner header and the
-cell netlist that signoff supplies, and it runs these steps:
+Each bench is a command bench of `signoff/lonar.toml`. It builds its decks
+from the corner header and the cell netlist that signoff supplies, gives
+its independent runs to a pool of workers (one ngspice thread and one run
+folder each), prints `name = number` lines and its own `cpu_minutes`, and
+exits non-zero when a run fails or a figure cannot be measured.
 
-1. The ZQ code is the lowest code whose zq_replica node (40 Ohm to VDD) lies
-   below the comparator tap, from a 32-code sweep of `benches/zq_sweep.sp`.
-2. The termination, replica and sampler-to-demux checks of the design review
-   run at that code (`benches/fe_rin.sp`, `benches/zq_off.sp`,
-   `benches/sampler_demux.sp`).
-3. A short lane run at delay code 0 finds the CK rising edge and the centre of
-   the data eye at the sampler input. The delay code is the one whose added
-   delay lies nearest the offset between them, taken modulo one UI. It is
-   found by bisection on the line, with `benches/delay_line.sp` run at the
-   corner for each code tried (about nine codes).
-4. The PRBS run sends PRBS7 from the far end on the victim and on both
-   neighbours, with the strobe held low through an 8 UI preamble, and reads
-   the eight demux outputs once a word at the phase farthest from all their
-   edges. The bits are compared with those sent at the best bit slip.
+| Bench | Content | Rows |
+|---|---|---|
+| `zq` | ZQ node at all 32 codes, then 20 mismatch seeds: comparator offset, the RTL binary search `rtl/lonar_zq.sv` in Icarus on the codes it visits, Rin at the code found (small-signal and both chords); reference current with EN low; a tap placed just above a step | rin_cal, zq_comparator, rin_spread |
+| `sampler` | offset of 20 seeds by bisection with VREF from vref_replica, resolve time for +-20 mV, aperture offset, first-latch slack of both samplers on the real dividers and demuxes | sampler_offset, sampler_resolve_ss |
+| `delay` | delay at all 128 codes with the code stepped while the strobe runs (four transients of 32 codes), step and range, duty-cycle error of the strobe chain from the pads to CK over 20 seeds | delay_step_ss, delay_range_ff, delay_monotonic |
+| `model` | the idle deck (receive current with EN low, VREF settling and the first full-swing GCK after EN) and the characterisation the margin estimate needs, then the model's idle exit and margin at 1e-12 | idle_exit_10g, idle_exit_5g, timing_margin_tt |
+| `lane` | the model's whole characterisation, then the transistor lane: PRBS7 through pads and channel, bit compare, eye, margins at the sampling instants, energy, and the model's eye and margins against the transistors | prbs rows, eye rows, energy_tt, model_agreement |
 
-It prints `name = number` lines: `bit_errors`, `bits_compared`,
-`eye_height_mv`, `eye_width_ui`, `energy_pj_per_bit` (receive supply only,
-one DQ slice, the whole strobe path and the ZQ path held off, over the PRBS
-window) and the review checks. ZQ and delay codes come from these rules until
-the training logic exists. The receive supply, the far-end supply and the
-neighbour terminations are separate sources.
+Mismatch is drawn by each bench: every FinFET gets DELVTRAND from a fixed
+seed with sigma 7.07 mV / sqrt(nfin x nf), so a pair of one-fin devices has
+10 mV sigma.
 
-A short run proves no low error rate: the lane simulates a few hundred bits,
-and ngspice's devices are noiseless in transient.
+The lane at one corner runs these steps:
+
+1. The ZQ code is the lowest code whose zq_replica node lies below the
+   comparator tap, from a 32-code sweep of `benches/zq_sweep.sp`.
+2. The termination, replica and sampler-to-demux checks run at that code
+   (`benches/fe_rin.sp`, `benches/zq_off.sp`, `benches/sampler_demux.sp`).
+3. A 3 ns power-up transient with the gate shut gives the deck's DC state.
+   Every lane run starts from it (`uic`), with the delay line's nodes set
+   from its own rule at the run's code, because ngspice finds no operating
+   point for the whole deck at ff and -40 C.
+4. A short run at delay code 0 finds the CK rising edge and the centre of
+   the data eye. The delay code is the one whose added delay lies nearest
+   the offset between them, modulo one UI, found by bisection with
+   `benches/delay_line.sp`.
+5. The PRBS run sends PRBS7 from the far end on the victim and on both
+   neighbours, which end in their own fe_term and fe_gain at the lane's
+   code. The strobe is held low through an 8 UI preamble, the demux outputs
+   are read once a word at the phase farthest from their edges, and the bits
+   are compared with those sent at the best bit slip.
+6. The margins are measured at each sampler's instant, its clock edge plus
+   the aperture offset, and compared with the model's at the same codes.
+
+ZQ and delay codes come from these rules until the training logic exists.
+The receive supply, the far-end supply and the neighbour terminations are
+separate sources, so `energy_pj_per_bit` is one DQ slice, the whole strobe
+path and the ZQ path held off. A short run proves no low error rate: the
+lane simulates a few hundred bits, and ngspice's devices are noiseless in
+transient.
 
 ## 5. Tree
 
@@ -138,8 +163,9 @@ and ngspice's devices are noiseless in transient.
 |---|---|
 | `cells/` | one hand-written subcircuit per block, and the lane top `rx_slice.sp` |
 | `benches/` | block decks, the generated channel and the development stand-ins |
-| `lonar/` | lane bench, channel generator, measurement code |
-| `tests/` | pytest tests; inputs the project writes are in `tests/cases/` |
+| `lonar/` | benches, model, channel generator, measurement code |
+| `rtl/` | synthesisable SystemVerilog (the ZQ search) |
+| `tests/` | pytest tests, the ZQ search testbench and the planted faults (`tests/faults/`); inputs the project writes are in `tests/cases/` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `runs/` | recorded results of make targets, failures too |
 | `doc/` | circuit rules, design review, block datasheets, design-failure notes, plots |
