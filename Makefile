@@ -56,10 +56,11 @@ op:
 model_insertion:
 	@mkdir -p runs build/planted
 	@rm -rf build/planted/lonar build/planted/cells build/planted/benches && cp -r lonar cells benches build/planted/ && patch -s -d build/planted -p1 < tests/faults/model_insertion.patch
-	@set -o pipefail; PYTHONPATH=$(CURDIR)/build/planted $(PYTHON) -m lonar.lane --corner tt --folder build/planted/run \
-	  --against runs/lane_tt.log 2>&1 | tee runs/model_insertion_tt.log.tmp; status=$$?; \
+	@set -o pipefail; cd build/planted && PYTHONPATH=. $(PYTHON) -m lonar.lane --corner tt --folder run \
+	  --against $(CURDIR)/runs/ci_lane_tt.log 2>&1 | tee $(CURDIR)/runs/model_insertion_tt.log.tmp; status=$$?; \
 	{ echo "# make model_insertion (20 ps planted in a copy of the model), $$(date -u +%Y-%m-%d), exit $$status"; \
-	  cat runs/model_insertion_tt.log.tmp; } > runs/model_insertion_tt.log; rm -f runs/model_insertion_tt.log.tmp; exit $$status
+	  cat $(CURDIR)/runs/model_insertion_tt.log.tmp; } > $(CURDIR)/runs/model_insertion_tt.log; \
+	rm -f $(CURDIR)/runs/model_insertion_tt.log.tmp; exit $$status
 
 # Block benches at the crossings of the specification's ranges
 crossed:

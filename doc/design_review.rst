@@ -57,7 +57,7 @@ The coverage named in the table above has since moved to the block benches.
 DR-1 and DR-5 are covered by the zq bench, which prints the code found at
 every seed, its distance from each end, Rin at the three points and the
 comparator error, held by rin_cal and zq_comparator. DR-2's fix was
-replaced by the linear termination of LR-1 and RR-1 (section 4.1). DR-4 is
+replaced by the linear termination of LR-1 and RR-1 (section 5.1). DR-4 is
 covered by the sampler bench's first-latch slack. DR-8 is covered by
 model_agreement, which holds both margins, but the recorded run with a
 20 ps insertion error planted in the model is not made yet
@@ -81,7 +81,7 @@ SR-1   A lone 16-bit read stops the strobe after   major     The gate must stay 
        the delay lines.                                      FIFO write. An isolated-read test is
                                                              required of the logic bench.
 SR-2   A 150 ps line at ff, E = 40 ps and a pin    major     The delay line is sized for at least 200     Fixed in the cell: 212 ps at ff and a 2.93
-       15 ps late leaves no whole window at                  ps at ff (about 2.6 ps steps at ss).         ps largest step at ss (section 3). The delay
+       15 ps late leaves no whole window at                  ps at ff (about 2.6 ps steps at ss).         ps largest step at ss (section 5). The delay
        10 Gb/s and no edge at 5 Gb/s.                                                                     bench that holds the rows is pending.
 SR-3   One divider per pin closes a latch at most  major     The falling sampler's demux has its own      rx_slice has two dividers per pin. The lane
        50 ps from the falling sampler's data                 divider clocked by CKB, reset by the same    bench prints setup and hold slack at the
@@ -109,7 +109,7 @@ ID     Failing case                                Severity  Fix taken          
 =====  ==========================================  ========  ===========================================  ==============================================
 LR-1   After calibration the chords at the data    blocker   fe_term is a low-gain linear stage with      zq bench: ``rin_ohm`` (small-signal and both
        levels were 48 to 55 Ohm against a                    diode-connected unit legs at its output;     chords, every seed), held by rin_cal at tt,
-       small-signal Rin of 39 to 42 Ohm.                     the gain moved into fe_gain (section 4.1).   ss and ff; crossed corners in runs/.
+       small-signal Rin of 39 to 42 Ohm.                     the gain moved into fe_gain (section 5.1).   ss and ff; crossed corners in runs/.
 LR-2   The lane's codes came from rules in its     major     Not built here: the RTL trains the codes     Pending (``logic``); the lane prints each
        bench script, not from trained logic.                 on the model.                                code with the rule that found it.
 LR-3   The lane read its words at an ideal         major     Not built here: capture at the transistor    Pending (``logic``); ``capture_margin_ps``
@@ -138,7 +138,39 @@ RR-5   Offset and noise close the eye from both    minor     The margin estimate
        sides.
 =====  ==========================================  ========  ===========================================  ==============================================
 
-4. Changes to the plan
+4. Crossed corners
+==================
+
+Each block bench was run once outside CI at the crossings of the
+specification's ranges: ss at 0.665 V and -40 C (ss_cold), ff at 0.665 V
+and 105 C (ff_hot), and the passives against the transistors (ss with
+rscale 0.85 and cscale 0.90, ss_rc_low; ff with rscale 1.15 and cscale
+1.10, ff_rc_high). The locked corners are unchanged. The following table
+gives the outcome, each from its record in ``runs/crossed_<bench>_<corner>.log``.
+
+==========  ===========================================  ===========================================
+Crossing    Met                                          Stopped or missed
+==========  ===========================================  ===========================================
+ss_cold     zq (every Rin 39.4 to 41.4 Ohm, comparator   sampler: the demux slack deck's transient
+            1.6%), model (idle exit 5 and 4 words),      failed with NaN at every node. delay: the
+            delay range 285.7 ps and monotonic           largest step is 3.22 ps against the 3 ps
+                                                         held at ss
+ff_hot      zq, sampler, model, delay (range 248.5 ps,   none
+            monotonic)
+ss_rc_low   zq, sampler, model (margin estimate          delay not run
+            0.09 UI, a stretch figure held at tt only)
+ff_rc_high  sampler, model                               zq: seed 3's Rin deck found no operating
+                                                         point without stepping. delay not run
+==========  ===========================================  ===========================================
+
+The delay line's step at ss_cold is the one row a block misses at a
+crossing. It is listed as ``crossed_delay_step_ss_cold``, and the 3 ps row
+stays held at ss, the corner the specification names. The two benches that
+stopped did so on simulator convergence at -40 C and with high passives,
+and are listed too (``crossed_sampler_ss_cold``, ``crossed_zq_ff_rc_high``).
+The delay bench was not run at the passive crossings (``crossed_corners``).
+
+5. Changes to the plan
 ======================
 
 The block designs changed the plan where its numbers did not hold on the
@@ -146,7 +178,7 @@ ASAP7 models. Figures in this section come from the block decks named, run
 on the schematic at the corner given while each block was designed. Those
 runs were not kept in runs/, and the rows that will hold them are pending.
 
-4.1 Termination
+5.1 Termination
 ---------------
 
 The first lane's fe_term followed the plan's A1 = 0.9 to 1.1 rule. Its
@@ -171,7 +203,7 @@ shortfall is listed as ``zq_code_spare``. The comparator tap is 149.5 kOhm
 to VDD and 150.5 kOhm to VREF, aimed half a step above 40 Ohm and corrected
 for the gap between the span's middle and the high chord.
 
-4.2 Operating points
+5.2 Operating points
 --------------------
 
 The whole lane deck does not find its operating point by plain Newton
@@ -182,22 +214,28 @@ transient of the same deck (``uic``), with the delay line's nodes set from
 its own rule at the run's code. The operating-point check that LR-8 asks
 for stays open (doc/notes/lane_operating_point_plain.rst).
 
-4.3 Strobe path and delay line
+5.3 Strobe path and delay line
 ------------------------------
 
-The delay line is sized for 200 ps at ff, as SR-2 requires, and gives
-212 ps at ff, 341 ps at ss and 264 ps at tt (``benches/delay_sweep.sp``).
-Its largest step is 2.93 ps at ss, close to the 3 ps limit, and 3.11 ps at
-ff, where no step limit applies. The code-0 delay of the line is 56.5 ps at
-ff, so E, the strobe insertion less the data delay, is 64.4 ps at ff
-(``benches/strobe_path.sp``), inside the 70 ps budget but above the plan's
-40 to 60 ps. At ss E is 113 ps, which the wrapped code and bit slip absorb.
+The delay line is sized for 200 ps at ff, as SR-2 requires. After its
+unused fine loads got a hold device (LR-8), the steps at the mux group
+changes grew to 3.29 ps at ss, and the coarse MOS capacitors were trimmed
+from 10 to 9 fins. The delay bench now gives a range of 204.9 ps at ff,
+331.3 ps at ss and 254.8 ps at tt, and a largest step of 2.94 ps at ss
+(doc/notes/delay_group_change_step.rst). The code-0 insertion of the line
+is 54.8 ps at ff and 97.7 ps at ss.
+
+Each strobe leg now has its own fe_gain (RR-4). The duty-cycle error of the
+chain from the pads to CK is 3.5 ps at tt and 2.8 ps at ff, worst of 20
+seeds, but 7.0 ps at ss against the 4 ps budget, and most of it is already
+at the strobe_amp output (doc/notes/strobe_chain_duty_cycle.rst). This is
+listed as ``strobe_duty_cycle``.
 
 strobe_amp is two inverter stages per side with a cross-coupled pair, not a
 differential pair with a tail. The inputs sit at V_T, about 0.33 V, where a
 tail device would keep under 100 mV at ss.
 
-4.4 Sampler and demux
+5.4 Sampler and demux
 ---------------------
 
 A plain 1:2 then 1:2 latch tree cannot close every latch 60 ps from a data
@@ -207,14 +245,14 @@ one 200 ps slot. Both samplers' demuxes have their own divider (SR-3). The
 first-latch slack is 75.4 ps at ss and 81.5 ps at ff, each at the worse end
 of the divider's 15 to 40 ps clock to output (``benches/sampler_demux.sp``).
 
-4.5 ZQ comparator
+5.5 ZQ comparator
 -----------------
 
 The input pair is 300 fins per device, twice the plan's 150, because 150
 fins gave a worst seed of 2.84% of 40 Ohm against the 3% row. The worst of
 20 seeds is now 2.08% at ss (``benches/zq_comparator.sp``).
 
-4.6 CPU time
+5.6 CPU time
 ------------
 
 The plan's CPU times do not hold. The whole 128-code delay sweep takes 17

@@ -81,14 +81,25 @@ def need(figures, name, where):
 # -----------------------------------------------------------------------------
 # Worker pool
 # -----------------------------------------------------------------------------
+def running_simulations():
+    """ngspice processes running on the machine now."""
+    count = 0
+    for entry in Path("/proc").iterdir():
+        if entry.name.isdigit():
+            try:
+                count += (entry / "comm").read_text().strip() == "ngspice"
+            except OSError:
+                pass
+    return count
+
+
 def workers(jobs):
-    """Pool size from the cores that are free now, at most one per job."""
+    """Pool size from the cores that no ngspice run holds now, at most one
+    per job. The load average lags by minutes, so it is not used."""
     if "LONAR_WORKERS" in os.environ:
         wanted = int(os.environ["LONAR_WORKERS"])
     else:
-        cores = len(os.sched_getaffinity(0))
-        busy = int(round(os.getloadavg()[0]))
-        wanted = cores - busy
+        wanted = len(os.sched_getaffinity(0)) - running_simulations()
     return max(1, min(jobs, wanted))
 
 

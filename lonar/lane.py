@@ -495,12 +495,6 @@ def main(argv=None):
         for name in ["trip_v", "rin_small_ohm", "rin_high_ohm", "rin_low_ohm", "a1", "replica_rin_ohm", "replica_error_pct"]:
             out[name] = need(fe, name, "fe_rin.sp")
         out["zq_off_current_ua"] = need(ctx.block("zq_off.sp", "zq_off"), "zq_off_current_ua", "zq_off.sp")
-        timing = ctx.block("sampler_demux.sp", "sampler_demux")
-        for edge in ["rise", "fall"]:
-            for data in ["20mv", "full"]:
-                for side in ["setup", "hold"]:
-                    name = f"{side}_slack_{edge}_{data}_ps"
-                    out[name] = need(timing, name, "sampler_demux.sp")
 
     # known DC state, then operating points at fixed codes by plain Newton
     state = None if ctx.standins else power_up_state(ctx, zq)

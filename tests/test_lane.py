@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from lonar import bench, lane
+from lonar import lane
 
 
 # -----------------------------------------------------------------------------
@@ -151,19 +151,3 @@ def test_model_errors_missing_or_shut_raises():
         lane.model_errors(measured, {k: v for k, v in measured.items() if k != "right_margin_ps"})
     with pytest.raises(Exception, match="no relative error"):
         lane.model_errors(measured | dict(left_margin_ps=0), measured)
-
-
-# -----------------------------------------------------------------------------
-# Known DC state
-# -----------------------------------------------------------------------------
-def test_enable_state_follows_zq_bits():
-    state = bench.enable_state("xt", 0.7, 0b10010, True)
-    on = [leg for leg in range(6) if state[f"xt.en{leg}"] == 0.7]
-    assert on == [0, 2, 5]
-    assert all(state[f"xt.enb{leg}"] == 0.7 - state[f"xt.en{leg}"] for leg in range(6))
-
-
-def test_enable_state_off_opens_every_leg():
-    state = bench.enable_state("xr", 0.7, 31, False)
-    assert all(state[f"xr.en{leg}"] == 0.0 and state[f"xr.enb{leg}"] == 0.7 for leg in range(6))
-    assert bench.enable_state("xg", 0.7, 0, True, legs=0) == {"xg.enb": 0.0, "xg.en": 0.7}

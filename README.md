@@ -34,42 +34,61 @@ zq_replica -> 40 Ohm to VDD (bench) -> zq_comparator <- tap between VREF and VDD
 ## 2. Results
 
 All figures below come from the schematic (transistor netlists with
-estimated wire loads), simulated in ngspice 45. No layout exists, so no
-figure is extracted. Each names the run that made it.
+estimated wire loads), simulated in ngspice 45, except the idle exit and
+the margin estimate, which come from the model. No layout exists, so no
+figure is extracted. Every figure in the tables is from one run of
+`bash .ci/run` on a clean clone, whose sign-off figures are kept in
+`runs/signoff_ci.log`. The lane simulates 175 UI at 10 Gb/s, an 8 UI strobe
+preamble and 167 bits of PRBS7, and compares 144 of them.
 
-The following table gives the lane's figures at each corner. tt and ss
-come from `make lane` (`runs/lane_tt.log`, `runs/lane_ss.log`); ff comes
-from the same bench run outside signoff (`runs/lane_ff.log`). The lane
-simulates 175 UI at 10 Gb/s, an 8 UI strobe preamble and 167 bits of
-PRBS7, and compares 144 of them.
+The following table gives the lane's figures at each corner.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Bit errors, PRBS7 at 10 Gb/s | 0 | 0 | 0 | 0 |
 | Bits compared | at least 127 | 144 | 144 | 144 |
-| Eye height at the sampler input (mV) | at least 100 at ss | 457 | 383 | 512 |
-| Eye width at the sampler input (UI) | at least 0.5 at ss | 0.92 | 0.91 | 0.93 |
-| Receive energy (pJ/bit) | at most 2.0 at tt | 0.47 | 0.43 | 0.54 |
-| ZQ code from the replica sweep | | 13 | 24 | 5 |
-| Rin small-signal at that code (Ohm) | 36 to 44 | 40.1 | 42.1 | 39.0 |
-| Rin chord at the high / low level (Ohm) | 36 to 44 | 49.4 / 51.4 | 49.6 / 55.2 | 49.9 / 48.4 |
-| A1 of fe_term | 0.9 to 1.1 | 1.00 | 0.98 | 0.97 |
-| 40 Ohm reference current, ZQ path off (uA) | | 0.82 | 7.3 | 0.06 |
-| First demux latch setup / hold slack, worst (ps) | at least 60 | 85.5 / 86.5 | 75.4 / 93.7 | 92.0 / 81.5 |
-| Delay code (added / wanted delay, ps) | | 24 (49.8 / 50.5) | 6 (16.4 / 16.7) | 45 (74.5 / 75.2) |
-| Word capture margin to the nearest demux edge (ps) | at least 100 | 348 | 345 | 349 |
+| Eye height at the sampler input (mV) | at least 100 at ss | 622 | 393 | 682 |
+| Eye width at the sampler input (UI) | at least 0.5 at ss | 0.76 | 0.67 | 0.82 |
+| Left / right margin at the sampling instant (ps) | | 35.0 / 40.7 | 33.9 / 32.6 | 39.5 / 42.3 |
+| Receive energy (pJ/bit) | at most 2.0 at tt | 1.07 | 0.93 | 1.30 |
+| Model against transistors, worst of eye height, width and both margins (%) | at most 20 | 33.6 | 45.7 | 30.2 |
+| ZQ code (lane rule) / delay code | | 14 / 28 | 27 / 9 | 4 / 51 |
+| Rin small-signal / high chord / low chord at that code (Ohm) | 36 to 44 | 40.0 / 40.3 / 40.9 | 40.3 / 40.3 / 41.5 | 39.6 / 40.0 / 40.2 |
+| Word capture margin to the nearest demux edge (ps) | | 347 | 342 | 349 |
 
-The chords at the data levels miss the 36 to 44 Ohm of rin_cal at every
-corner, because the termination's devices leave saturation at the data
-levels (design review, section 3.2). The rows that judge them, rin_cal and
-zq_comparator, need the zq bench, which is not built. The eye plots are in
-`doc/plots/eye_tt.png` and `doc/plots/eye_ss.png` (drawn by `make plots`
-from the same runs), and the channel loss in `doc/plots/channel_loss.png`.
+The model's eye height agrees with the transistors within 11%, but its eye
+is 11 to 22 ps wider and its sampling instant sits 10 to 13 ps later in the
+eye, so model_agreement is not met and stands in `signoff/pending`. The eye
+plots are in `doc/plots/eye_tt.png` and `doc/plots/eye_ss.png`, with both
+samplers' instants marked, and the channel loss in
+`doc/plots/channel_loss.png`.
 
-The far-end driver is untrimmed at every corner (about 49 Ohm at ss and
-33 Ohm at ff), and the neighbour traces end in 40 Ohm at the corner's trip
-point. The 30 ps of pin-to-pin skew that the model will carry is not in
-this one-pin lane.
+The following table gives the block benches' figures. Offsets, Rin and the
+comparator error are the worst of 20 mismatch seeds.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Rin after calibration, every seed and all three points (Ohm) | 36 to 44 | 39.2 to 40.9 | 39.0 to 41.5 | 38.5 to 40.2 |
+| ZQ comparator error (% of Rin) | at most 3 | 1.52 | 1.58 | 1.46 |
+| Spread of calibrated Rin over the seeds (%) | stretch | 2.12 | 3.26 | 2.65 |
+| ZQ code found by the RTL search | | 14 | 28 | 4 |
+| Reference-resistor current with EN low (uA) | | 0.14 | 2.62 | 0.05 |
+| Sampler offset before trim (mV) | at most 20 | 12.1 | 11.6 | 13.1 |
+| Sampler resolve time for 20 mV (ps) | at most 60 at ss | 37.5 | 51.1 | 28.4 |
+| Sampler aperture offset (ps) | | 4.1 | 5.1 | 3.1 |
+| First demux latch slack, worst (ps) | | 94.2 | 91.0 | 96.0 |
+| Largest / smallest delay step (ps) | at most 3 at ss / at least 0 | 3.02 / 1.56 | 2.94 / 1.29 | 3.33 / 0.95 |
+| Delay range (ps) | at least 150 at ff | 254.8 | 331.3 | 204.9 |
+| Strobe duty-cycle error, pads to CK (ps) | | 3.5 | 7.0 | 2.8 |
+| Idle exit, word clocks at 10 / 5 Gb/s (model) | at most 64 | 4 / 4 | 5 / 4 | 4 / 4 |
+| Wake-up time (ns) | | 1.28 | 2.01 | 0.82 |
+| Timing margin at 1e-12, estimate (UI, model) | stretch, 0.35 at tt | 0.48 | 0.47 | 0.51 |
+
+The margin estimate assumes 1 ps rms jitter, 2 mV rms noise and a sampler
+offset at the specification's 20 mV, closing the eye from both sides. The
+strobe chain's duty-cycle error is over the plan's 4 ps at ss. The far-end
+driver is untrimmed at every corner, and the 30 ps of pin-to-pin skew that
+the model carries is not in this one-pin lane.
 
 What is not met or not built yet is listed, with its reason, in
 `signoff/pending`, which CI prints.
@@ -132,8 +151,8 @@ The lane at one corner runs these steps:
 
 1. The ZQ code is the lowest code whose zq_replica node lies below the
    comparator tap, from a 32-code sweep of `benches/zq_sweep.sp`.
-2. The termination, replica and sampler-to-demux checks run at that code
-   (`benches/fe_rin.sp`, `benches/zq_off.sp`, `benches/sampler_demux.sp`).
+2. The termination and replica checks run at that code
+   (`benches/fe_rin.sp`, `benches/zq_off.sp`).
 3. A 3 ns power-up transient with the gate shut gives the deck's DC state.
    Every lane run starts from it (`uic`), with the delay line's nodes set
    from its own rule at the run's code, because ngspice finds no operating
