@@ -59,9 +59,12 @@ every seed, its distance from each end, Rin at the three points and the
 comparator error, held by rin_cal and zq_comparator. DR-2's fix was
 replaced by the linear termination of LR-1 and RR-1 (section 5.1). DR-4 is
 covered by the sampler bench's first-latch slack. DR-8 is covered by
-model_agreement, which holds both margins, but the recorded run with a
-20 ps insertion error planted in the model is not made yet
-(``dr8_planted_run`` in ``signoff/pending``). DR-9 and DR-10 are the
+model_agreement, which holds both margins. With 20 ps planted in a copy of
+the model's clock insertion, its worst error against the tt lane is 90.8%,
+both margins moving by 20 ps (``make model_insertion``,
+``runs/model_insertion_tt.log``). The model as built already misses the
+row at 33.6%, so the planted run shows the check's reach, not a pass
+turned into a failure. DR-9 and DR-10 are the
 planted faults sampler_offset, vref_decap_10g and vref_decap_5g.
 
 2. Second review
