@@ -172,32 +172,37 @@ duty_error_ps             ps    CKB rise after CK rise less one UI
 cpu_minutes               min   CPU time of the bench and its simulations
 ========================  ====  ==================================================
 
-The results below are from the model on the schematic cells, run by
-``signoff sim signoff/lonar.toml model --corner CORNER`` with one worker,
-in ``build/signoff/lonar.sim.model/spec/model/CORNER``. The timing margin
-is the estimate of section 5. At ff the bench fails, because the clock
-phase deck finds no operating point there.
+The results below are from the model bench in one run of ``bash .ci/run``
+on a clean clone (``runs/signoff_ci.log``). The timing margin is the
+estimate of section 5. The strobe-chain decks start from rest (``uic``),
+because at ff and -40 C ngspice finds no operating point for them, and the
+idle current is read from the wake-up transient before EN rises.
 
-=========================  ===========  ===========  ======
+=========================  ===========  ===========  ===========
 Figure                     tt           ss           ff
-=========================  ===========  ===========  ======
-idle_exit_words_10g        4            5            fails
-idle_exit_words_5g         4            4            fails
-vref_settle_ns             1.28         2.01
-gck_first_edge_ns_10g      0.86         0.26
-gck_first_edge_ns_5g       0.50         0.24
-idle_current_ua            49           344
-timing_margin_ui           0.519        0.469        fails
-cascade gain G             7.55         2.85
-V_sat (mV)                 317          266
-f_1, f_2 (GHz)             9.5, 14.0    10.2, 11.0
-fit error (mV rms)         5.3          2.6
-driver R_s (Ohm)           40.1         49.1
-aperture t_a (ps)          3            3
-duty-cycle error (ps)      -5.0         -5.7
-ZQ code                    14           28
-CPU (min)                  1.51         1.83
-=========================  ===========  ===========  ======
+=========================  ===========  ===========  ===========
+idle_exit_words_10g        4            5            4
+idle_exit_words_5g         4            4            4
+wake_up_ns_10g, _5g        1.28         2.01         0.82
+idle_current_ua            49           344          2.3
+timing_margin_ui           0.484        0.469        0.514
+ZQ code                    14           28           4
+CPU (min)                  1.67         1.69         1.77
+=========================  ===========  ===========  ===========
+
+With VREF's decoupling written 1n for 1p, the planted faults vref_decap_10g
+and vref_decap_5g move the idle exit past 64 words at every corner, and CI
+catches both.
+
+Against the transistor lane at its own codes (lane bench, same run), the
+model's eye height agrees within 0.1% at tt, 1.9% at ss and 11.1% at ff,
+but its eye is 0.13, 0.22 and 0.11 UI wider, and its sampling instant sits
+10 to 13 ps later in the eye. The worst error is 33.6%, 45.7% and 30.2%,
+so model_agreement (at most 20%) is not met. The eye width points at the
+front end's edges (the cascade is a linear stage with two poles and a soft
+limit, fitted to one pulse response) and the instant at the strobe chain's
+timing, which comes from decks with gate loads in place of the samplers
+and dividers.
 
 7. Use by the lane
 ------------------
