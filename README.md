@@ -90,6 +90,12 @@ strobe chain's duty-cycle error is over the plan's 4 ps at ss. The far-end
 driver is untrimmed at every corner, and the 30 ps of pin-to-pin skew that
 the model carries is not in this one-pin lane.
 
+The planted faults run in CI on a patched copy of the tree. With one
+sampler input device at one fin, the worst offset is 196 to 213 mV; with
+VREF's decoupling written 1n, the idle exit takes 262 to 1264 word clocks.
+Both rows fail at every corner, so all three entries are caught
+(`runs/signoff_ci.log`).
+
 What is not met or not built yet is listed, with its reason, in
 `signoff/pending`, which CI prints.
 
