@@ -258,8 +258,12 @@ fins gave a worst seed of 2.84% of 40 Ohm against the 3% row. The worst of
 5.6 CPU time
 ------------
 
-The plan's CPU times do not hold. The whole 128-code delay sweep takes 17
-to 20 CPU minutes per corner and the sampler-to-demux slack deck about 2.5.
-The lane's PRBS run of 175 UI costs about 20 minutes per corner. The lane
-bench therefore finds its delay code by bisection over about nine one-code
-runs, and the full sweep is left to the delay bench.
+The plan's CPU times do not all hold. In the last whole CI run the benches
+used, per corner, 33 to 36 CPU minutes for the lane (about 20 of them in
+the PRBS run), 12 to 13 for the delay bench, about 4 for the sampler bench,
+3.3 for the zq bench and 1.7 for the model bench. The fault reruns added
+17 for the sampler offset and 12 for the two VREF faults. The sum is 196.0
+CPU minutes (``runs/signoff_ci.log``), so CI sits at the 200 aimed at. The
+delay bench is the largest gap against the plan's 4 minutes, and is listed
+with the CPU total as ``ci_cpu_minutes``. The lane has since left the
+first-latch slack to the sampler bench, about 1.5 CPU minutes a corner.
