@@ -160,18 +160,21 @@ ss_cold     zq (every Rin 39.4 to 41.4 Ohm, comparator   sampler: the demux slac
                                                          held at ss
 ff_hot      zq, sampler, model, delay (range 248.5 ps,   none
             monotonic)
-ss_rc_low   zq, sampler, model (margin estimate          delay not run
-            0.09 UI, a stretch figure held at tt only)
-ff_rc_high  sampler, model                               zq: seed 3's Rin deck found no operating
-                                                         point without stepping. delay not run
+ss_rc_low   zq, sampler, model (margin estimate          delay: the largest step is 3.55 ps, and
+            0.09 UI, a stretch figure held at tt         the strobe chain's duty-cycle error
+            only), delay range 321.9 ps and monotonic    reaches 18.9 ps over 20 seeds
+ff_rc_high  sampler, model, delay (range 209.4 ps,       zq: seed 3's Rin deck found no operating
+            largest step 2.97 ps, monotonic)             point without stepping
 ==========  ===========================================  ===========================================
 
-The delay line's step at ss_cold is the one row a block misses at a
-crossing. It is listed as ``crossed_delay_step_ss_cold``, and the 3 ps row
-stays held at ss, the corner the specification names. The two benches that
-stopped did so on simulator convergence at -40 C and with high passives,
-and are listed too (``crossed_sampler_ss_cold``, ``crossed_zq_ff_rc_high``).
-The delay bench was not run at the passive crossings (``crossed_corners``).
+The delay line misses at two crossings. Its largest step is 3.22 ps at
+ss_cold and 3.55 ps at ss_rc_low, and at ss_rc_low the strobe chain's
+duty-cycle error grows to 18.9 ps, which is not yet traced. Both are listed
+(``crossed_delay_step_ss_cold``, ``crossed_delay_ss_rc_low``), and the 3 ps
+row stays held at ss, the corner the specification names. The two benches
+that stopped did so on simulator convergence at -40 C and with high
+passives, and are listed too (``crossed_sampler_ss_cold``,
+``crossed_zq_ff_rc_high``).
 
 5. Changes to the plan
 ======================
