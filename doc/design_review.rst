@@ -265,8 +265,10 @@ The plan's CPU times do not all hold. In the last whole CI run the benches
 used, per corner, 33 to 36 CPU minutes for the lane (about 20 of them in
 the PRBS run), 12 to 13 for the delay bench, about 4 for the sampler bench,
 3.3 for the zq bench and 1.7 for the model bench. The fault reruns added
-17 for the sampler offset and 12 for the two VREF faults. The sum is 196.0
-CPU minutes (``runs/signoff_ci.log``), so CI sits at the 200 aimed at. The
-delay bench is the largest gap against the plan's 4 minutes, and is listed
-with the CPU total as ``ci_cpu_minutes``. The lane has since left the
-first-latch slack to the sampler bench, about 1.5 CPU minutes a corner.
+17 for the sampler offset and 12 for the two VREF faults. The benches' own
+count is 196.0 CPU minutes (``runs/signoff_ci.log``). The lane has since
+left the first-latch slack to the sampler bench, about 1.5 CPU minutes a
+corner, and the next whole run of ``.ci/run`` printed 216.8 CPU minutes for
+everything it ran, 44.5 minutes of wall time on 8 cores, against the 200
+aimed at. The delay bench is the largest gap against the plan's 4 minutes,
+and the total is listed as ``ci_cpu_minutes``.
