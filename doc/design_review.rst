@@ -268,7 +268,7 @@ the PRBS run), 12 to 13 for the delay bench, about 4 for the sampler bench,
 17 for the sampler offset and 12 for the two VREF faults. The benches' own
 count is 196.0 CPU minutes (``runs/signoff_ci.log``). The lane has since
 left the first-latch slack to the sampler bench, about 1.5 CPU minutes a
-corner, and the next whole run of ``.ci/run`` printed 216.8 CPU minutes for
+corner, and the next whole run of ``.ci/run`` printed 216.8 CPU minutes (``runs/ci_run_0a94050.log``) for
 everything it ran, 44.5 minutes of wall time on 8 cores, against the 200
 aimed at. The delay bench is the largest gap against the plan's 4 minutes,
 and the total is listed as ``ci_cpu_minutes``.
