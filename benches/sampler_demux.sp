@@ -11,6 +11,7 @@ LONAR sampler into demux slack bench
 .param full_low   = {0.474*vdd}
 .csparam small      = 0.02
 .csparam full_drive = 0.166
+.csparam from_state = 0
 .include params.inc
 
 * -----------------------------------------------------------------------------
@@ -104,7 +105,9 @@ Cqf0      qf0      0  {1f*cscale}
 
 * Known DC state: dividers in reset, the rising sampler precharged, the
 * falling sampler holding the low bit 0. The inner nodes of fe_gain and
-* vref_replica get theirs from params.inc.
+* vref_replica get theirs from params.inc. The second run holds the sampler
+* nodes named here at these values at its start, because the decision of a
+* StrongARM left evaluating at DC rests on leakage alone.
 .nodeset v(vref)={0.474*vdd}
 + v(ck)=0 v(ckb)={vdd} v(xck.mid)={vdd} v(xckb.mid)=0 v(rst)={vdd} v(rst_mid)=0
 + v(ckr2)=0 v(ckr2b)={vdd} v(ckr4)=0 v(ckr4b)={vdd} v(ckf2)=0 v(ckf2b)={vdd} v(ckf4)=0 v(ckf4b)={vdd}
@@ -120,35 +123,41 @@ Cqf0      qf0      0  {1f*cscale}
 .control
 
 * -----------------------------------------------------------------------------
-* Drive levels
+* Drive levels and DC state
 * -----------------------------------------------------------------------------
+* The deck runs twice. The first run (from_state = 0) finds the drive levels
+* on fe_gain, writes the DC state at the end of its sweep and stops. The
+* bench gives the levels and that state (as .ic lines) to the second run,
+* because at ss and -40 C ngspice found no operating point for the whole
+* deck at the new levels from the nodesets, with or without stepping.
 
-op
-let sweep_start = v(vref) - 0.03
-let sweep_stop = v(vref) + 0.03
-set sweep_start = "$&sweep_start"
-set sweep_stop = "$&sweep_stop"
-destroy all
-dc vdrive $sweep_start $sweep_stop 0.5m
-let difference = v(in) - v(vref)
-meas dc drive_zero when difference=0
-meas dc drive_high when difference=small
-let minus_small = 0 - small
-meas dc drive_low when difference=minus_small
-let polarity = 1 - 2 * (drive_high lt drive_zero)
-let level_high = drive_zero + polarity * full_drive
-let level_low = drive_zero - polarity * full_drive
-set drive_high = "$&drive_high"
-set drive_low = "$&drive_low"
-set level_high = "$&level_high"
-set level_low = "$&level_low"
-destroy all
-alterparam small_high = $drive_high
-alterparam small_low = $drive_low
-alterparam full_high = $level_high
-alterparam full_low = $level_low
-reset
+if from_state eq 0
+  op
+  let sweep_start = v(vref) - 0.03
+  let sweep_stop = v(vref) + 0.03
+  set sweep_start = "$&sweep_start"
+  set sweep_stop = "$&sweep_stop"
+  destroy all
+  dc vdrive $sweep_start $sweep_stop 0.5m
+  let difference = v(in) - v(vref)
+  meas dc drive_zero when difference=0
+  meas dc drive_high when difference=small
+  let minus_small = 0 - small
+  meas dc drive_low when difference=minus_small
+  let polarity = 1 - 2 * (drive_high lt drive_zero)
+  let level_high = drive_zero + polarity * full_drive
+  let level_low = drive_zero - polarity * full_drive
+  wrnodev state.ic
+  echo "small_high_drive = $&drive_high"
+  echo "small_low_drive  = $&drive_low"
+  echo "full_high_drive  = $&level_high"
+  echo "full_low_drive   = $&level_low"
+  quit
+end
 
+* Every node is held at its .ic value for the operating point, so no
+* stepping is needed, and released at the first time step.
+option gminsteps=0 srcsteps=0
 tran 1p 2.2n
 
 * -----------------------------------------------------------------------------
@@ -177,7 +186,9 @@ let guard_f[$&last] = $&flipped
 let run_end = time[last]
 let failed = 0
 foreach chain r f
-  if $chain eq r
+  * a bare name in an if is read as a vector, so the strings are compared
+  strcmp other_chain $chain r
+  if $other_chain eq 0
     set clock = ck
     set closing = ckr2
     set data = guard_r

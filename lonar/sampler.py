@@ -20,6 +20,10 @@ APERTURE_CASES = {1: ("20mv_rise", +1), 2: ("20mv_fall", -1), 3: ("full_rise", +
 SLACK_NAMES = [f"{side}_slack_{edge}_{data}_ps"
                for edge in ("rise", "fall") for data in ("20mv", "full") for side in ("setup", "hold")]
 
+# drive levels that the first run of sampler_demux.sp finds on fe_gain
+DRIVE_LEVELS = ["small_high", "small_low", "full_high", "full_low"]
+STATE_FILE = "state.ic"
+
 # resolve thresholds on the set-reset latch outputs, as fractions of VDD
 HIGH_LEVEL = 0.9
 LOW_LEVEL  = 0.1
@@ -302,6 +306,70 @@ def aperture(ctx):
 # -----------------------------------------------------------------------------
 # Demux slack
 # -----------------------------------------------------------------------------
+def continued_lines(text):
+    """Netlist lines with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def wrnodev_state(text):
+    """Node voltages (V) of a wrnodev file, device-internal nodes left out."""
+    state = {}
+    for line in text.splitlines():
+        found = re.match(r"^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$", line.strip(), re.I)
+        if not found or "#" in found.group(1):
+            continue
+        try:
+            value = float(found.group(2))
+        except ValueError:
+            raise measure.MeasureError(f"'{line.strip()[:80]}' is not numeric") from None
+        if not np.isfinite(value):
+            raise measure.MeasureError(f"node {found.group(1)} is {value} in the DC state")
+        state[found.group(1).lower()] = value
+    if not state:
+        raise measure.MeasureError("the DC state holds no node")
+    return state
+
+
+_NODESET_ITEM = re.compile(r"v\(([^)]+)\)=(\{[^}]*\}|\S+)", re.I)
+
+
+def start_state(deck, state):
+    """Held start of the slack deck's transient: every node of the DC state
+    except those that an independent voltage source drives, with the sampler
+    nodes that the deck's own nodesets name taken from them instead."""
+    driven, instances, outputs, known = set(), set(), set(), {}
+    for line in continued_lines(deck):
+        fields = line.split()
+        kind = fields[0][0].lower()
+        if kind == "v" and len(fields) > 2:
+            driven.update(node.lower() for node in fields[1:3])
+        elif kind == "x" and fields[-1].lower() == "sampler" and len(fields) == 10:
+            instances.add(fields[0].lower())
+            outputs.update(node.lower() for node in fields[5:7])
+        elif fields[0].lower() == ".nodeset":
+            known.update((name.lower(), value) for name, value in _NODESET_ITEM.findall(line))
+    if not instances:
+        raise measure.MeasureError("the slack deck has no sampler")
+
+    start = {node: f"{value:.6g}" for node, value in state.items() if node not in driven}
+    for node, value in known.items():
+        if node in outputs or node.split(".")[0] in instances:
+            start[node] = value
+    for needed in ("in", "vref"):
+        if needed not in start:
+            raise measure.MeasureError(f"the DC state has no node {needed}")
+    return start
+
+
 def slack_figures(figures):
     """The slack figures (ps) of sampler_demux.sp and their worst. With wrong
     bits at the demux the deck prints no slack, and only the count is kept."""
@@ -322,8 +390,28 @@ def slack_figures(figures):
 
 
 def demux_slack(ctx, cells=None):
+    """Slack figures of sampler_demux.sp, from its two runs: drive levels and
+    DC state first, then the transient from that state."""
     cells = bench_cells(ctx) if cells is None else cells
-    figures = ctx.block("sampler_demux.sp", "sampler_demux", front_end_nodesets(cells), cells)
+    deck = read_deck("sampler_demux.sp")
+
+    # a state left by an earlier run must not stand in for this one
+    state_path = ctx.folder / "sampler_demux_levels" / STATE_FILE
+    state_path.unlink(missing_ok=True)
+    first = ctx.block("sampler_demux.sp", "sampler_demux_levels", front_end_nodesets(cells), cells)
+    levels = {}
+    for name in DRIVE_LEVELS:
+        levels[name] = bench.need(first, f"{name}_drive", "sampler_demux.sp")
+        if not np.isfinite(levels[name]):
+            raise measure.MeasureError(f"drive level {name} is {levels[name]}")
+    if not state_path.exists():
+        raise measure.MeasureError(f"sampler_demux.sp wrote no {STATE_FILE}")
+    start = start_state(deck, wrnodev_state(state_path.read_text()))
+
+    params = [".csparam from_state = 1"]
+    params += [f".param {name} = {value!r}" for name, value in levels.items()]
+    params += [f".ic v({node})={value}" for node, value in start.items()]
+    figures = ctx.block("sampler_demux.sp", "sampler_demux", "\n".join(params) + "\n", cells)
     return slack_figures(figures)
 
 

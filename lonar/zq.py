@@ -31,6 +31,11 @@ BOUNDARY_STEP = 0.5e-3       # node above the moved tap in the boundary case
 BOUNDARY_TOLERANCE = 0.1e-3
 MAX_PASSES = 8               # RTL reruns for one search, each adds one code
 
+# Points of each chord sweep in the Rin deck. Newton from the neighbouring
+# point failed on a 69 mV step at ff with high passives (seed 3, code 13),
+# and converged with eight steps or more.
+RIN_STEPS = 20
+
 
 class ZqError(bench.BenchError):
     pass
@@ -514,7 +519,7 @@ def rin_deck(table, vdd, code):
     starts at the trip point and the chords come from DC sweeps out to
     each rail, so every point starts from its neighbour's solution."""
     trip = round(trip_guess(vdd), 4)
-    steps = 5
+    steps = RIN_STEPS
     lines = header(f"fe_term Rin at code {code}") + code_sources(code) + [""]
     lines += ["iac 0 pad dc 0 ac 1", f"vsrc src 0 {trip:.4f}", "rsrc src padc 40"]
     state = {}

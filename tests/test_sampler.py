@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from lonar import bench, sampler
+from lonar import bench, sampler, spice
 from lonar.measure import MeasureError
 
 VDD  = 0.7
@@ -233,6 +233,151 @@ def test_slack_missing_figure_fails():
         sampler.slack_figures({name: 90.0 for name in sampler.SLACK_NAMES})
     with pytest.raises(MeasureError):
         sampler.slack_figures({"demux_bit_errors": 1.5})
+
+
+# Synthetic clocks, closing clocks and data at the nets of sampler_demux.sp.
+# CK rises through VDD/2 at 115 ps + n x 200 ps and CKB 100 ps later, each
+# divider output crosses 30 ps after every rise of its clock, and each D
+# toggles `setup` before every closing crossing, so that bits alternate from
+# a low bit 0. shift moves the D edge into one bit later.
+EDGE = 10e-12
+
+
+def toggles(first, count):
+    """PWL points of a signal from 0 V that crosses VDD/2 at first + k x 200 ps."""
+    level = 0.0
+    points = [(0.0, level)]
+    for index in range(count):
+        middle = first + index * 200e-12
+        points += [(middle - EDGE / 2, level), (middle + EDGE / 2, VDD - level)]
+        level = VDD - level
+    return points
+
+
+def clock(first, start_high=False):
+    points = [(0.0, VDD if start_high else 0.0)]
+    for index in range(12):
+        rise = first + index * 200e-12
+        points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, VDD),
+                   (rise + 100e-12 - EDGE / 2, VDD), (rise + 100e-12 + EDGE / 2, 0.0)]
+    if start_high:
+        points.insert(1, (first - 100e-12 - EDGE / 2, VDD))
+        points.insert(2, (first - 100e-12 + EDGE / 2, 0.0))
+    return points
+
+
+def data(rise, setup, shift=None):
+    """D of one chain: the edge into bit n lies setup before its closing
+    crossing, at rise + 30 ps + (n + 1) x 200 ps."""
+    points = [(0.0, 0.0)]
+    level = 0.0
+    for bit in range(1, 10):
+        middle = rise + 30e-12 + (bit + 1) * 200e-12 - setup
+        if shift and shift[0] == bit:
+            middle += shift[1]
+        points += [(middle - EDGE / 2, level), (middle + EDGE / 2, VDD - level)]
+        level = VDD - level
+    return points
+
+
+def pwl(name, node, points):
+    return f"v{name} {node} 0 PWL(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
+
+
+def slack_deck(setup_rise, setup_fall, shift=None):
+    measure_text = sampler.read_deck("sampler_demux.sp")
+    measure_text = measure_text[measure_text.index("tran 1p 2.2n"):measure_text.index(".endc")]
+    rise = 115e-12
+    lines = ["synthetic slack check", f"vvdd vdd 0 {VDD}",
+             pwl("ck", "ck", clock(rise)), pwl("ckb", "ckb", clock(rise + 100e-12, start_high=True)),
+             pwl("ckr2", "ckr2", toggles(rise + 30e-12, 11)),
+             pwl("ckf2", "ckf2", toggles(rise + 130e-12, 11)),
+             pwl("qr", "qr", data(rise, setup_rise, shift)), pwl("qf", "qf", data(rise + 100e-12, setup_fall))]
+    lines += [f"r{node} {node} 0 1k" for node in ("ck", "ckb", "ckr2", "ckf2", "qr", "qf")]
+    return "\n".join(lines) + "\n.control\n" + measure_text + ".endc\n.end\n"
+
+
+def test_slack_deck_measures_each_chain(tmp_path):
+    log = spice.run(slack_deck(94e-12, 90e-12, shift=(6, 5e-12)), tmp_path, "slack")
+    figures = sampler.slack_figures(spice.values(log))
+    assert figures["demux_bit_errors"] == 0
+    assert figures["setup_slack_rise_20mv_ps"] == pytest.approx(94.0, abs=0.05)
+    assert figures["hold_slack_rise_20mv_ps"] == pytest.approx(106.0, abs=0.05)
+    assert figures["setup_slack_rise_full_ps"] == pytest.approx(89.0, abs=0.05)
+    assert figures["hold_slack_rise_full_ps"] == pytest.approx(106.0, abs=0.05)
+    assert figures["setup_slack_fall_20mv_ps"] == pytest.approx(90.0, abs=0.05)
+    assert figures["hold_slack_fall_20mv_ps"] == pytest.approx(110.0, abs=0.05)
+    assert figures["setup_slack_fall_full_ps"] == pytest.approx(90.0, abs=0.05)
+    assert figures["slack_worst_ps"] == pytest.approx(89.0, abs=0.05)
+
+
+def test_slack_deck_counts_a_late_bit(tmp_path):
+    # the edge into bit 3 of the rising chain arrives after its latch closes
+    log = spice.run(slack_deck(94e-12, 90e-12, shift=(3, 120e-12)), tmp_path, "slack_late")
+    figures = sampler.slack_figures(spice.values(log))
+    assert figures["demux_bit_errors"] > 0
+    assert "slack_worst_ps" not in figures
+
+
+# -----------------------------------------------------------------------------
+# Start of the slack transient
+# -----------------------------------------------------------------------------
+
+STATE = """\
+* Intermediate Transient Solution
+.ic v(vdd) = 0.7
+.ic v(drive_src) = 0.35
+.ic v(vref) = 0.331995
+.ic v(in) = 0.0405773
+.ic v(xsamp_f.hold_q) = 0.699984
+.ic v(qf) = 0.390013
+.ic v(xsamp_f.keep_q_p) = 0.44321
+.ic v(n.xdiv.nm1#t) = 0.1
+"""
+
+SLACK_DECK = """\
+title
+VDD       vdd        0  {vdd}
+VDRIVE    drive_src  0  PWL(0 {small_low} 240p {small_low})
+Xsamp_f   in vref ckb ck  qf qfb vdd 0 sampler
+.nodeset v(vref)={0.474*vdd}
++ v(xsamp_f.hold_q)=0 v(xsamp_f.hold_qb)={vdd}  $ falling sampler low
++ v(qf)=0
+.control
+.endc
+"""
+
+
+def test_wrnodev_state_reads_nodes():
+    state = sampler.wrnodev_state(STATE)
+    assert state["vref"] == pytest.approx(0.331995)
+    assert state["xsamp_f.hold_q"] == pytest.approx(0.699984)
+    assert not any("#" in node for node in state)
+
+
+@pytest.mark.parametrize("text", ["", "* nothing\n", ".ic v(in) = 0.3x\n", ".ic v(in) = nan\n"])
+def test_wrnodev_state_refuses_garbled_files(text):
+    with pytest.raises(MeasureError):
+        sampler.wrnodev_state(text)
+
+
+def test_start_state_takes_samplers_from_the_deck():
+    start = sampler.start_state(SLACK_DECK, sampler.wrnodev_state(STATE))
+    assert start["vref"] == "0.331995"
+    assert start["in"] == "0.0405773"
+    assert start["xsamp_f.hold_q"] == "0"
+    assert start["qf"] == "0"
+    assert start["xsamp_f.keep_q_p"] == "0.44321"
+    assert "vdd" not in start and "drive_src" not in start
+
+
+def test_start_state_needs_its_nodes():
+    state = sampler.wrnodev_state(STATE)
+    with pytest.raises(MeasureError):
+        sampler.start_state(SLACK_DECK.replace("sampler\n", "other\n", 1), state)
+    del state["in"]
+    with pytest.raises(MeasureError):
+        sampler.start_state(SLACK_DECK, state)
 
 
 # -----------------------------------------------------------------------------

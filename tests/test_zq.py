@@ -283,3 +283,28 @@ def test_chord_sign_and_value():
     assert zq.chord(0.1, 0.3, -4e-3, "low") == pytest.approx(50.0)
     with pytest.raises(zq.ZqError):
         zq.chord(0.1, 0.3, 4e-3, "swapped")
+
+
+# -----------------------------------------------------------------------------
+# Rin deck
+# -----------------------------------------------------------------------------
+TERM_CELLS = """\
+.subckt fe_term IN OUT EN ZQ4 ZQ3 ZQ2 ZQ1 ZQ0 VDD VSS
+Nn OUT IN VSS VSS nmos_slvt nfin=1 nf=1
+.ends fe_term
+.subckt fe_gain IN OUT EN VDD VSS
+Nn OUT IN VSS VSS nmos_slvt nfin=1 nf=1
+.ends fe_gain
+"""
+
+
+def test_rin_sweeps_reach_each_rail_in_small_steps():
+    deck = zq.rin_deck(zq.subckt_table(TERM_CELLS), 0.7, 13)
+    sweeps = [line.split()[2:] for line in deck.splitlines() if line.startswith("dc vsrc")]
+    assert len(sweeps) == 2
+    trip = round(zq.trip_guess(0.7), 4)
+    for (start, stop, step), rail in zip(sweeps, (0.0, 0.7)):
+        start, stop, step = float(start), float(stop), float(step)
+        assert (start, stop) == (pytest.approx(trip), pytest.approx(rail))
+        assert (stop - start) / step == pytest.approx(zq.RIN_STEPS)
+        assert abs(step) < 0.02

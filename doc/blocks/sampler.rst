@@ -86,8 +86,8 @@ Resolve time, -20 mV (ps)                     37.5        51.0        28.4
 Aperture offset, mean of four steps (ps)      4.1         5.1         3.1
 Aperture, 20 mV rising / falling step (ps)    0.3 / 6.2   1.0 / 6.9   -0.7 / 5.6
 Aperture, full rising / falling step (ps)     5.1 / 4.6   6.0 / 6.5   4.1 / 3.4
-First demux latch setup slack, worst (ps)     94.2        91.0        96.0
-First demux latch hold slack, worst (ps)      102.5       103.2       102.0
+First demux latch setup slack, worst (ps)     94.2        91.0        95.9
+First demux latch hold slack, worst (ps)      102.5       103.2       102.1
 ============================================  ==========  ==========  ==========
 
 The 20 mV steps differ by about 6 ps between directions, because the
@@ -96,9 +96,9 @@ midpoint.
 
 The demux slack is taken at the first-rank latches of both samplers'
 demuxes, with 20 mV and full-swing bits, as described in the demux
-datasheet. Both paths print the same figures to 0.01 ps, because the CK and
-CKB drivers and loads are identical. Every latch must close at least 60 ps
-from a data edge.
+datasheet. The CK and CKB drivers and loads are identical, and the two
+paths agree within 0.2 ps at every corner. Every latch must close at least
+60 ps from a data edge.
 
 4. Offset
 ---------
@@ -135,7 +135,27 @@ tree), the bench at tt exits normally and prints ``offset_mv`` of 205.7 to
 205.9 mV for every seed, the end of its search, with
 ``offset_seeds_beyond_search = 20``. That sampler decides low on every bit,
 full swing included, so the same run also prints ``resolve_unresolved = 2``,
-``aperture_cases_without_flip = 4`` and ``demux_bit_errors = 24``.
+``aperture_cases_without_flip = 4`` and ``demux_bit_errors = 24``. With
+the slack deck's two-run start the same fault at ff gives 213.2 mV for
+every seed and the same counts, in 7.0 CPU minutes (by hand on a patched
+copy, not under signoff).
+
+The bench was also run once at each crossing of the specification's
+ranges, outside sign-off (``python3 -m lonar.sampler --corner NAME``,
+recorded in ``runs/crossed_sampler_NAME.log``). The following table gives
+the result. The ff_hot, ss_rc_low and ff_rc_high runs predate the
+measurement of the rising path, so their slack is the falling path's.
+
+===========  ===========  ===========  ===========  ==========
+Crossing     Worst        Resolve,     Worst setup  Wrong bits
+             offset (mV)  +/-20 mV     slack (ps)
+                          (ps)
+===========  ===========  ===========  ===========  ==========
+ss_cold      9.9          44.1 / 44.5  93.2         0
+ff_hot       12.4         36.5 / 36.2  94.9         0
+ss_rc_low    11.1         49.5 / 49.5  92.1         0
+ff_rc_high   13.4         29.2 / 29.2  95.5         0
+===========  ===========  ===========  ===========  ==========
 
 5. Power
 --------
@@ -149,12 +169,12 @@ the clocks swapped, so each delay line output carries 36 fins.
 6. Bench
 --------
 
-The sampler bench is a command bench. At one corner it runs 26 ngspice runs
+The sampler bench is a command bench. At one corner it runs 27 ngspice runs
 on a pool of workers, one folder each under the bench's folder, and prints
 ``name = number`` lines. A failed simulation or measure, or a missing or
-unparsed figure, ends it with a non-zero exit and no figures. It took 3.5
-CPU minutes at tt, 3.6 at ss and 4.9 at ff, and 5.8 to 6.8 a corner with
-the planted fault.
+unparsed figure, ends it with a non-zero exit and no figures. It took 4.1
+CPU minutes at tt, 3.5 at ss and 4.8 at ff, and 5.8 to 6.8 a corner with
+the planted fault when the slack deck still ran once.
 
 A sampler far off balance is a result, not a failed measurement, so the
 bench still prints its figures then. The following table gives how each
@@ -197,10 +217,18 @@ Deck                         Runs and figures
                              ``resolve_rise_ps``, ``resolve_fall_ps``;
                              ``case = 1`` to ``4``: ``aperture_ps`` and the
                              four ``aperture_*_ps``
-``sampler_demux.sp``         setup and hold slack at the first demux latch,
-                             ``slack_worst_ps``
+``sampler_demux.sp``         ``from_state = 0``: drive levels and DC state;
+                             ``from_state = 1``: setup and hold slack at the
+                             first demux latch, ``slack_worst_ps``
 ===========================  ================================================
 
-``sampler_demux.sp`` also runs alone, as the lane runs it, and prints its
-eight slack figures and ``demux_bit_errors`` itself. Each deck finds its
-drive levels on fe_gain in the same run, so no level is typed in.
+Each deck finds its drive levels on fe_gain, so no level is typed in. The
+offset, resolve and aperture decks do so in the same run. The slack deck
+runs twice. The first run finds the levels and writes the DC state at the
+end of its sweep (``state.ic``). The second run gets the levels as
+parameters and that state as ``.ic`` lines, held through its operating
+point with gmin and source stepping off, except that both samplers start
+from the deck's own known state (the falling one holding the low bit 0).
+It then prints its eight slack figures and ``demux_bit_errors``. With a
+single run from nodesets ngspice found no operating point at ss and
+-40 C.

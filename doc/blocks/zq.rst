@@ -135,8 +135,9 @@ RTL visits are simulated.
 
 Rin is measured with the pad open (small-signal, a 1 A ac current) and as
 chords to the pad levels through 40 Ohm to 0 V and to VDD. The chords come
-from DC sweeps of the source from the trip point to each rail, in five
-steps.
+from DC sweeps of the source from the trip point to each rail, in 20
+steps, because at ff with high passives Newton did not reach the next point
+of a five-step sweep.
 
 The comparator error is the shift of the calibrated resistance that the
 offset causes, in percent of that resistance, from the slope of the node
@@ -233,6 +234,21 @@ Seeds out of range                    0               0               0
 Every Rin and chord lies within 36 to 44 Ohm, and the worst comparator
 error is 1.58% at ss. Every search visited five codes.
 
+The bench was also run once at each crossing of the specification's ranges,
+outside sign-off (``python3 -m lonar.zq --corner NAME``, recorded in
+``runs/crossed_zq_NAME.log``). The following table gives the result over
+the 20 seeds.
+
+===========  ==========  ==============  ==========  ==========
+Crossing     Codes       Rin and chords  Comparator  Rin spread
+                         (Ohm)           error (%)   (%)
+===========  ==========  ==============  ==========  ==========
+ss_cold      22 to 23    39.45 to 41.38  1.63        1.85
+ff_hot       9 to 10     38.63 to 40.39  1.57        2.33
+ss_rc_low    18 to 19    39.21 to 41.41  1.58        1.97
+ff_rc_high   13 to 14    38.97 to 40.33  1.46        2.16
+===========  ==========  ==============  ==========  ==========
+
 6. Limits
 ---------
 
@@ -249,5 +265,5 @@ The following points are not covered or not met.
 - For the seeds, each decision combines the node of one run with the
   offset of another. Decisions of the comparator with the replica in one
   deck are made only in the nominal boundary case.
-- The crossings (ss at -40 C, ff at 0.665 V and 105 C) were not run.
+- The crossings are run by hand, once each, and not in CI.
 - ff was run by hand, not under signoff.
