@@ -154,27 +154,31 @@ gives the outcome, each from its record in ``runs/crossed_<bench>_<corner>.log``
 ==========  ===========================================  ===========================================
 Crossing    Met                                          Stopped or missed
 ==========  ===========================================  ===========================================
-ss_cold     zq (every Rin 39.4 to 41.4 Ohm, comparator   sampler: the demux slack deck's transient
-            1.6%), model (idle exit 5 and 4 words),      failed with NaN at every node. delay: the
-            delay range 285.7 ps and monotonic           largest step is 3.22 ps against the 3 ps
-                                                         held at ss
+ss_cold     zq (every Rin 39.4 to 41.4 Ohm, comparator   delay: the largest step is 3.22 ps against
+            1.6%), sampler (offset 9.9 mV, resolve       the 3 ps held at ss
+            44.5 ps, slack 93.2 ps), model (idle exit
+            5 and 4 words), delay range 285.7 ps and
+            monotonic
 ff_hot      zq, sampler, model, delay (range 248.5 ps,   none
             monotonic)
 ss_rc_low   zq, sampler, model (margin estimate          delay: the largest step is 3.55 ps, and
             0.09 UI, a stretch figure held at tt         the strobe chain's duty-cycle error
             only), delay range 321.9 ps and monotonic    reaches 18.9 ps over 20 seeds
-ff_rc_high  sampler, model, delay (range 209.4 ps,       zq: seed 3's Rin deck found no operating
-            largest step 2.97 ps, monotonic)             point without stepping
+ff_rc_high  zq (code 13, Rin and chords 39.0 to 40.3     none
+            Ohm, comparator 1.5%), sampler, model,
+            delay (range 209.4 ps, largest step
+            2.97 ps, monotonic)
 ==========  ===========================================  ===========================================
 
 The delay line misses at two crossings. Its largest step is 3.22 ps at
 ss_cold and 3.55 ps at ss_rc_low, and at ss_rc_low the strobe chain's
-duty-cycle error grows to 18.9 ps, which is not yet traced. Both are listed
+duty-cycle error grows to 18.9 ps. Both are listed
 (``crossed_delay_step_ss_cold``, ``crossed_delay_ss_rc_low``), and the 3 ps
-row stays held at ss, the corner the specification names. The two benches
-that stopped did so on simulator convergence at -40 C and with high
-passives, and are listed too (``crossed_sampler_ss_cold``,
-``crossed_zq_ff_rc_high``).
+row stays held at ss, the corner the specification names. The sampler
+bench at ss_cold and the zq bench at ff_rc_high first stopped on simulator
+convergence, not on a block failure. The slack deck now holds every node at
+its DC state through the operating point, and the Rin chords are swept in
+20 steps, so both benches ran to the end and met every row there.
 
 5. Changes to the plan
 ======================
