@@ -25,16 +25,20 @@ PAD_SWING = 0.30               # source swing about VDD/2, V_T +- 150 mV at the 
 SWEEP_CODES  = 32              # codes a transient, one worker each
 SWEEP_STEP   = 2e-12           # largest time step of a sweep run
 CHAIN_STEP   = 2e-12
-SWEEP_LEAD   = 3               # periods at code 0 before the first measured edge
+SWEEP_LEAD   = 2               # the third edge from DC is the first settled one
 CODE_LEAD    = 150e-12         # code change ahead of the launching source edge
 CODE_EDGE    = 10e-12
 EXIT_MARGIN  = 20e-12
 WINDOW_EARLY = 25e-12          # how far a step may fall before its prediction
 
+# A relative tolerance of 1e-2, against ngspice's 1e-3, saves about a tenth
+# of the Newton iterations and moves no delay or duty figure by 0.01 ps.
+RELTOL       = 1e-2
+
 # Upper bound of the line's delay at a code over every corner, used only to
 # space the tap changes. The sweep checks every measured edge against it.
-DELAY_BOUND_BASE = 130e-12
-DELAY_BOUND_STEP = 3.0e-12
+DELAY_BOUND_BASE = 120e-12
+DELAY_BOUND_STEP = 2.9e-12
 
 # -----------------------------------------------------------------------------
 # Known DC state of the line
@@ -356,7 +360,8 @@ def _load_lines():
 
 def sweep_deck(ctx, launch, t0, first=0):
     last = first + len(launch) - 1
-    stop = t0 + (launch[-1] + 1) * PERIOD + delay_bound(last)
+    # the run ends once the last measured edge and its CKB complement are out
+    stop = t0 + launch[-1] * PERIOD + delay_bound(last) + 3 * EXIT_MARGIN
     lines = [f"* LONAR delay line, codes {first} to {last} in one stepped run ({ctx.corner})",
              ".include corner.inc", ".include cells.inc", "",
              "vsup vdd 0 {vdd}", "ven en 0 {vdd}", "",
@@ -376,7 +381,7 @@ def sweep_deck(ctx, launch, t0, first=0):
     lines += _load_lines() + [""]
     lines += [".nodeset v(ck_in)=0 v(clkm)={vdd} v(ck)=0 v(ckb)={vdd}"]
     lines += nodesets("xdelay", first, ctx.vdd) + [""]
-    lines += [".options klu", ".control", "set wr_singlescale", "set wr_vecnames",
+    lines += [f".options klu reltol={RELTOL:g}", ".control", "set wr_singlescale", "set wr_vecnames",
               f"tran {SWEEP_STEP:.1e} {stop:.4e} 0 {SWEEP_STEP:.1e}",
               "wrdata sweep.dat v(ck_in) v(ck) v(ckb)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -438,7 +443,7 @@ def chain_deck(ctx, names, stop, enable=True, op_only=False, state=None, report=
 
     # A 1 TOhm shunt on every node gives the switched-off front-end legs a DC
     # path. Without it the ff operating point failed at EN.
-    lines += ["", ".options klu rshunt=1e12", ".control"]
+    lines += ["", f".options klu rshunt=1e12 reltol={RELTOL:g}", ".control"]
     if op_only:
         lines += ["op", "let amp_current_na = -i(vamp)*1e9", "let clk_v = v(clk)", "let clkb_v = v(clkb)",
                   "print amp_current_na clk_v clkb_v"]
@@ -470,7 +475,7 @@ def run_sweep(ctx, first=0, codes=SWEEP_CODES):
 
 
 CHAIN_STOP = 660e-12
-CHAIN_TAIL = 60e-12
+CHAIN_TAIL = 25e-12             # covers a seed's fall later than the nominal one
 CHAIN_INSTANCES = {"xterm_dqst": "fe_term", "xterm_dqsc": "fe_term", "xgain_dqst": "fe_gain",
                    "xgain_dqsc": "fe_gain", "xstrobe": "strobe_amp", "xgate": "preamble_gate",
                    "xdelay": "delay_line"}

@@ -91,32 +91,61 @@ CK, is half of CK's high time less its low time. It is run without mismatch
 and for 20 fixed seeds with a threshold draw on every FinFET of the chain.
 
 The sweep runs as four transients of 32 codes, one per worker, each from
-the DC state at its first code with the strobe started three periods ahead
-of the first measured edge. The first window of each part comes from the
-first edge of its run, because the delay may exceed a period. Every run
-uses a largest time step of 2 ps. The chain's operating point starts from
-the chain's own state at tt, scaled by the supply ratio (see the note on
-the chain operating point at ff).
+the DC state at its first code with the strobe started two periods ahead of
+the first measured edge. The line's delay at a fixed code settles at the
+third edge from DC (97.758 ps at code 0 at ss, against 99.70 and 98.19 ps
+for the first two edges). The first window of each part comes from the
+first edge of its run, because the delay may exceed a period. A tap change
+waits for the last measured edge to leave the line, as bounded by
+120 ps + 2.9 ps per code, which lies 22 ps or more above every delay
+recorded at ss and at the crossings. A run ends 60 ps after the last
+measured edge's bound, counted from its source edge. Every run uses a largest time step of 2 ps and a
+relative tolerance of 1e-2. The chain's operating point starts from the
+chain's own state at tt, scaled by the supply ratio (see the note on the
+chain operating point at ff), and each seed run stops 25 ps after the CK
+fall that the run without mismatch measures.
 
 The following table gives the schematic results of the delay bench with
 the 9-fin coarse capacitors and the current fe_term and fe_gain. The limits
-are the specification's. The ss and ff columns come from ``signoff sim
-signoff/lonar.toml delay --corner ss`` and ``--corner ff``, and the tt column
-from ``python3 -m lonar.delay --corner tt``, all with three workers.
+are the specification's. Every column comes from ``signoff sim
+signoff/lonar.toml delay --corner <corner>`` with two workers
+(``LONAR_WORKERS=2``), run folders in ``build/signoff/lonar.sim.delay/spec/
+delay/<corner>``. The bench before its CPU cut gave the same figures to
+within 0.033 ps for every code and 0.025 ps for every duty-cycle figure
+(``runs/signoff_ci.log``).
 
 =========================================  ========  ========  ========  =====================
 Figure                                     tt        ss        ff        Limit
 =========================================  ========  ========  ========  =====================
 insertion_ps, code 0                       72.9      97.7      54.8
 range_ps                                   254.8     331.3     204.9     at least 150 at ff
-step_max_ps                                3.02      2.94      3.33      at most 3 at ss
-step_min_ps                                1.56      1.29      0.95      at least 0
+step_max_ps                                3.00      2.94      3.32      at most 3 at ss
+step_min_ps                                1.57      1.28      0.95      at least 0
 ckb_skew_worst_ps                          0.08      0.33      0.39
-duty_error_nominal_ps                      1.03      2.59      1.25
-duty_error_worst_ps, 20 seeds              3.48      7.01      2.77      budget 4
+duty_error_nominal_ps                      1.04      2.60      1.25
+duty_error_worst_ps, 20 seeds              3.45      7.01      2.75      budget 4
 strobe_amp_power_uw, in the chain          23.1      26.5      26.4
-cpu_minutes                                12.2      12.2      14.6
 =========================================  ========  ========  ========  =====================
+
+The bench's CPU time depends on the load that other runs put on the
+machine, so the two versions were also run side by side at ss outside
+signoff, each with one worker (``python3 -m lonar.delay --corner ss``).
+The following table compares them.
+
+=============================  ==========  ==========  =====================================
+Run                            Before      After       Conditions
+=============================  ==========  ==========  =====================================
+cpu_minutes, CI record         12.2, 11.9,             tt, ss, ff, ``runs/signoff_ci.log``
+                               12.7
+cpu_minutes, signoff sim                   13.8, 11.0, tt, ss, ff, machine shared with
+                                           13.9        other runs
+cpu_minutes, side by side, ss  14.9        13.2        one worker each, same time
+sweep, ss                      9.8         8.4         four runs, 67757 and 59031 Newton
+                                                       iterations
+20 seed runs, ss               4.3         4.1         21482 and 18698 iterations
+nominal and idle runs, ss      0.7         0.6         the chain without mismatch, three
+                                                       operating points
+=============================  ==========  ==========  =====================================
 
 At ss the largest step is a fine step (code 94 to 95). The tap changes lie
 between 1.29 and 2.17 ps there, with 2.75 ps at the change from group 2 to
@@ -129,7 +158,7 @@ The duty-cycle error at ss is mostly present at CLK, the strobe_amp output,
 which the chain deck also records. Over the 20 seeds CLK's error reaches
 5.94 ps in magnitude (2.95 ps without mismatch), and the preamble gate and
 the line at code 0 move it by at most 1.99 ps. The seeds at ss run from
--1.83 to 7.01 ps. At tt the worst seed gives 3.48 ps, within the budget.
+-1.83 to 7.01 ps. At tt the worst seed gives 3.45 ps, within the budget.
 
 5. Benches
 ==========
@@ -163,9 +192,13 @@ stages' MOS capacitors still give a singular pivot. The delay bench lets
 ngspice step for its operating points.
 
 The duty-cycle error of the strobe chain at ss misses the 4 ps budget (see
-the note on the strobe chain duty cycle). No change to strobe_amp has been
-run against it with the current front end.
+the notes on the strobe chain duty cycle and on its error by block). The
+offset between the strobe legs and the line's own spread at code 0 add
+1.46 and 0.92 ps of standard deviation over the seeds, and a cross-coupled
+output pair on strobe_amp brought the worst seed only to 6.05 ps.
 
-The bench costs 12 to 15 CPU minutes per corner. The sweep takes about 7.5 of them and the 21 chain runs
-about 5. The time step was not raised above 2 ps, because the largest step
-at ss lies within 0.06 ps of its limit.
+The bench costs 11 to 14 CPU minutes per corner against the 4 minutes
+that LONAR architecture, section 7, plans for it (see the note on the delay
+bench CPU time). The sweep needs at least 128 strobe periods of a deck of
+about 640 FinFETs at a 2 ps step, about 2.9 CPU seconds a period, so the
+sweep alone cannot fall under about 6 CPU minutes at this step and load.
