@@ -7,67 +7,119 @@
 * -----------------------------------------------------------------------------
 * Leg enables
 * -----------------------------------------------------------------------------
-Nebp     enb0   EN     VDD    VDD  pmos_slvt nfin=2 nf=1    asej=1.4580e-15 adej=1.4580e-15 psej=1.6200e-07 pdej=1.6200e-07 $ enable inverter, gate load only
-Nebn     enb0   EN     VSS    VSS  nmos_slvt nfin=2 nf=1    asej=1.4580e-15 adej=1.4580e-15 psej=1.6200e-07 pdej=1.6200e-07 $ enable inverter, gate load only
-Nenp     en0    enb0   VDD    VDD  pmos_slvt nfin=4 nf=2    asej=5.8320e-15 adej=5.8320e-15 psej=5.4000e-07 pdej=5.4000e-07 $ drives the base footers and switch gates
-Nenn     en0    enb0   VSS    VSS  nmos_slvt nfin=4 nf=2    asej=5.8320e-15 adej=5.8320e-15 psej=5.4000e-07 pdej=5.4000e-07 $ drives the base footers and switch gates
-cenb0    enb0   VSS {cwire*cscale}
-cen0     en0    VSS {cwire*cscale}
+* Tapered buffers at a fan-out of about 5 a stage, sized for EN rising. The
+* other edge only enters idle, so each stage's second device is a third to
+* half as wide. The wake devices are the ones that are off in idle, so the
+* buffers are RVT, as the RF switches are, to keep the idle leakage low.
 
-* ZQ0
-Npa1     enb1   EN     VDD    VDD  pmos_slvt nfin=2 nf=1    asej=1.4580e-15 adej=1.4580e-15 psej=1.6200e-07 pdej=1.6200e-07 $ NAND2 pull-up
-Npb1     enb1   ZQ0    VDD    VDD  pmos_slvt nfin=2 nf=1    asej=1.4580e-15 adej=1.4580e-15 psej=1.6200e-07 pdej=1.6200e-07 $ NAND2 pull-up
-Nna1     enb1   EN     ns1    VSS  nmos_slvt nfin=2 nf=1    asej=1.4580e-15 adej=1.4580e-15 psej=1.6200e-07 pdej=1.6200e-07 $ NAND2 pull-down, series pair
-Nnb1     ns1    ZQ0    VSS    VSS  nmos_slvt nfin=2 nf=1    asej=1.4580e-15 adej=1.4580e-15 psej=1.6200e-07 pdej=1.6200e-07 $ NAND2 pull-down, series pair
-Nenp1    en1    enb1   VDD    VDD  pmos_slvt nfin=4 nf=2    asej=5.8320e-15 adej=5.8320e-15 psej=5.4000e-07 pdej=5.4000e-07 $ drives the leg footers and switch gates
-Nenn1    en1    enb1   VSS    VSS  nmos_slvt nfin=4 nf=2    asej=5.8320e-15 adej=5.8320e-15 psej=5.4000e-07 pdej=5.4000e-07 $ drives the leg footers and switch gates
-cenb1    enb1   VSS {cwire*cscale}
-cen1     en1    VSS {cwire*cscale}
-cns1     ns1    VSS {cwire*cscale}
+* trunk
+Ntbp     trunk_b   EN        VDD    VDD  pmos_rvt nfin=2 nf=4    asej=5.8320e-15 adej=5.8320e-15 psej=6.4800e-07 pdej=6.4800e-07 $ a quarter of the stage, idle entry
+Ntbn     trunk_b   EN        VSS    VSS  nmos_rvt nfin=4 nf=7    asej=2.0412e-14 adej=2.0412e-14 psej=1.8900e-06 pdej=1.8900e-06 $ EN input, fan-out 5 to the trunk
+Ntrp     trunk     trunk_b   VDD    VDD  pmos_rvt nfin=4 nf=36   asej=1.0498e-13 adej=1.0498e-13 psej=9.7200e-06 pdej=9.7200e-06 $ fan-out 5 to base_b and five NAND2
+Ntrn     trunk     trunk_b   VSS    VSS  nmos_rvt nfin=4 nf=12   asej=3.4992e-14 adej=3.4992e-14 psej=3.2400e-06 pdej=3.2400e-06 $ a quarter of the stage, idle entry
+ctrunk_b  trunk_b   VSS {cwire*cscale}
+ctrunk    trunk     VSS {cwire*cscale}
 
-* ZQ1
-Npa2     enb2   EN     VDD    VDD  pmos_slvt nfin=2 nf=1    asej=1.4580e-15 adej=1.4580e-15 psej=1.6200e-07 pdej=1.6200e-07 $ NAND2 pull-up
-Npb2     enb2   ZQ1    VDD    VDD  pmos_slvt nfin=2 nf=1    asej=1.4580e-15 adej=1.4580e-15 psej=1.6200e-07 pdej=1.6200e-07 $ NAND2 pull-up
-Nna2     enb2   EN     ns2    VSS  nmos_slvt nfin=2 nf=1    asej=1.4580e-15 adej=1.4580e-15 psej=1.6200e-07 pdej=1.6200e-07 $ NAND2 pull-down, series pair
-Nnb2     ns2    ZQ1    VSS    VSS  nmos_slvt nfin=2 nf=1    asej=1.4580e-15 adej=1.4580e-15 psej=1.6200e-07 pdej=1.6200e-07 $ NAND2 pull-down, series pair
-Nenp2    en2    enb2   VDD    VDD  pmos_slvt nfin=4 nf=2    asej=5.8320e-15 adej=5.8320e-15 psej=5.4000e-07 pdej=5.4000e-07 $ drives the leg footers and switch gates
-Nenn2    en2    enb2   VSS    VSS  nmos_slvt nfin=4 nf=2    asej=5.8320e-15 adej=5.8320e-15 psej=5.4000e-07 pdej=5.4000e-07 $ drives the leg footers and switch gates
-cenb2    enb2   VSS {cwire*cscale}
-cen2     en2    VSS {cwire*cscale}
-cns2     ns2    VSS {cwire*cscale}
+* base leg
+Nbbp     base_b    trunk     VDD    VDD  pmos_rvt nfin=4 nf=23   asej=6.7068e-14 adej=6.7068e-14 psej=6.2100e-06 pdej=6.2100e-06 $ a quarter of the stage, idle entry
+Nbbn     base_b    trunk     VSS    VSS  nmos_rvt nfin=4 nf=69   asej=2.0120e-13 adej=2.0120e-13 psej=1.8630e-05 pdej=1.8630e-05 $ fan-out 5 to the en0 driver and base
+Nbap     base      base_b    VDD    VDD  pmos_rvt nfin=4 nf=66   asej=1.9246e-13 adej=1.9246e-13 psej=1.7820e-05 pdej=1.7820e-05 $ fan-out 5 to the enb0 driver
+Nban     base      base_b    VSS    VSS  nmos_rvt nfin=4 nf=22   asej=6.4152e-14 adej=6.4152e-14 psej=5.9400e-06 pdej=5.9400e-06 $ a quarter of the stage, idle entry
+Nebp     enb0      base      VDD    VDD  pmos_rvt nfin=4 nf=146  asej=4.2574e-13 adej=4.2574e-13 psej=3.9420e-05 pdej=3.9420e-05 $ half the stage, idle entry
+Nebn     enb0      base      VSS    VSS  nmos_rvt nfin=4 nf=292  asej=8.5147e-13 adej=8.5147e-13 psej=7.8840e-05 pdej=7.8840e-05 $ fan-out 5 to 520 fF of header and switch gates
+Nenp     en0       base_b    VDD    VDD  pmos_rvt nfin=4 nf=248  asej=7.2317e-13 adej=7.2317e-13 psej=6.6960e-05 pdej=6.6960e-05 $ fan-out 5 to 440 fF of footer and switch gates
+Nenn     en0       base_b    VSS    VSS  nmos_rvt nfin=4 nf=124  asej=3.6158e-13 adej=3.6158e-13 psej=3.3480e-05 pdej=3.3480e-05 $ half the stage, idle entry
+cbase_b   base_b    VSS {cwire*cscale}
+cbase     base      VSS {cwire*cscale}
+cenb0     enb0      VSS {cwire*cscale}
+cen0      en0       VSS {cwire*cscale}
 
-* ZQ2
-Npa3     enb3   EN     VDD    VDD  pmos_slvt nfin=2 nf=1    asej=1.4580e-15 adej=1.4580e-15 psej=1.6200e-07 pdej=1.6200e-07 $ NAND2 pull-up
-Npb3     enb3   ZQ2    VDD    VDD  pmos_slvt nfin=2 nf=1    asej=1.4580e-15 adej=1.4580e-15 psej=1.6200e-07 pdej=1.6200e-07 $ NAND2 pull-up
-Nna3     enb3   EN     ns3    VSS  nmos_slvt nfin=2 nf=1    asej=1.4580e-15 adej=1.4580e-15 psej=1.6200e-07 pdej=1.6200e-07 $ NAND2 pull-down, series pair
-Nnb3     ns3    ZQ2    VSS    VSS  nmos_slvt nfin=2 nf=1    asej=1.4580e-15 adej=1.4580e-15 psej=1.6200e-07 pdej=1.6200e-07 $ NAND2 pull-down, series pair
-Nenp3    en3    enb3   VDD    VDD  pmos_slvt nfin=4 nf=2    asej=5.8320e-15 adej=5.8320e-15 psej=5.4000e-07 pdej=5.4000e-07 $ drives the leg footers and switch gates
-Nenn3    en3    enb3   VSS    VSS  nmos_slvt nfin=4 nf=2    asej=5.8320e-15 adej=5.8320e-15 psej=5.4000e-07 pdej=5.4000e-07 $ drives the leg footers and switch gates
-cenb3    enb3   VSS {cwire*cscale}
-cen3     en3    VSS {cwire*cscale}
-cns3     ns3    VSS {cwire*cscale}
+* Leg K is enabled by EN and ZQ bit K-1.
 
-* ZQ3
-Npa4     enb4   EN     VDD    VDD  pmos_slvt nfin=2 nf=1    asej=1.4580e-15 adej=1.4580e-15 psej=1.6200e-07 pdej=1.6200e-07 $ NAND2 pull-up
-Npb4     enb4   ZQ3    VDD    VDD  pmos_slvt nfin=2 nf=1    asej=1.4580e-15 adej=1.4580e-15 psej=1.6200e-07 pdej=1.6200e-07 $ NAND2 pull-up
-Nna4     enb4   EN     ns4    VSS  nmos_slvt nfin=2 nf=1    asej=1.4580e-15 adej=1.4580e-15 psej=1.6200e-07 pdej=1.6200e-07 $ NAND2 pull-down, series pair
-Nnb4     ns4    ZQ3    VSS    VSS  nmos_slvt nfin=2 nf=1    asej=1.4580e-15 adej=1.4580e-15 psej=1.6200e-07 pdej=1.6200e-07 $ NAND2 pull-down, series pair
-Nenp4    en4    enb4   VDD    VDD  pmos_slvt nfin=4 nf=2    asej=5.8320e-15 adej=5.8320e-15 psej=5.4000e-07 pdej=5.4000e-07 $ drives the leg footers and switch gates
-Nenn4    en4    enb4   VSS    VSS  nmos_slvt nfin=4 nf=2    asej=5.8320e-15 adej=5.8320e-15 psej=5.4000e-07 pdej=5.4000e-07 $ drives the leg footers and switch gates
-cenb4    enb4   VSS {cwire*cscale}
-cen4     en4    VSS {cwire*cscale}
-cns4     ns4    VSS {cwire*cscale}
+* ZQ0, 9 units
+Npa1     nand1     trunk     VDD    VDD  pmos_rvt nfin=1 nf=3    asej=2.1870e-15 adej=2.1870e-15 psej=3.2400e-07 pdej=3.2400e-07 $ a sixth of the stage, idle entry
+Npb1     nand1     ZQ0       VDD    VDD  pmos_rvt nfin=1 nf=3    asej=2.1870e-15 adej=2.1870e-15 psej=3.2400e-07 pdej=3.2400e-07 $ as its partner, holds an unused leg off
+Nna1     nand1     trunk     ns1    VSS  nmos_rvt nfin=4 nf=4    asej=1.1664e-14 adej=1.1664e-14 psej=1.0800e-06 pdej=1.0800e-06 $ series pair at twice the width, fan-out 5
+Nnb1     ns1       ZQ0       VSS    VSS  nmos_rvt nfin=4 nf=4    asej=1.1664e-14 adej=1.1664e-14 psej=1.0800e-06 pdej=1.0800e-06 $ series pair at twice the width, fan-out 5
+Nlg1p    leg1      nand1     VDD    VDD  pmos_rvt nfin=2 nf=4    asej=5.8320e-15 adej=5.8320e-15 psej=6.4800e-07 pdej=6.4800e-07 $ fan-out 5 to the enb1 driver
+Nlg1n    leg1      nand1     VSS    VSS  nmos_rvt nfin=1 nf=3    asej=2.1870e-15 adej=2.1870e-15 psej=3.2400e-07 pdej=3.2400e-07 $ a quarter of the stage, idle entry
+Neb1p    enb1      leg1      VDD    VDD  pmos_rvt nfin=4 nf=4    asej=1.1664e-14 adej=1.1664e-14 psej=1.0800e-06 pdej=1.0800e-06 $ half the stage, holds an unused leg off
+Neb1n    enb1      leg1      VSS    VSS  nmos_rvt nfin=4 nf=8    asej=2.3328e-14 adej=2.3328e-14 psej=2.1600e-06 pdej=2.1600e-06 $ fan-out 5 to the header and switch gates
+Nen1p    en1       nand1     VDD    VDD  pmos_rvt nfin=4 nf=7    asej=2.0412e-14 adej=2.0412e-14 psej=1.8900e-06 pdej=1.8900e-06 $ fan-out 5 to the footer and switch gates
+Nen1n    en1       nand1     VSS    VSS  nmos_rvt nfin=4 nf=4    asej=1.1664e-14 adej=1.1664e-14 psej=1.0800e-06 pdej=1.0800e-06 $ half the stage, holds an unused leg off
+cnand1    nand1     VSS {cwire*cscale}
+cns1      ns1       VSS {cwire*cscale}
+cleg1     leg1      VSS {cwire*cscale}
+cenb1     enb1      VSS {cwire*cscale}
+cen1      en1       VSS {cwire*cscale}
 
-* ZQ4
-Npa5     enb5   EN     VDD    VDD  pmos_slvt nfin=2 nf=1    asej=1.4580e-15 adej=1.4580e-15 psej=1.6200e-07 pdej=1.6200e-07 $ NAND2 pull-up
-Npb5     enb5   ZQ4    VDD    VDD  pmos_slvt nfin=2 nf=1    asej=1.4580e-15 adej=1.4580e-15 psej=1.6200e-07 pdej=1.6200e-07 $ NAND2 pull-up
-Nna5     enb5   EN     ns5    VSS  nmos_slvt nfin=2 nf=1    asej=1.4580e-15 adej=1.4580e-15 psej=1.6200e-07 pdej=1.6200e-07 $ NAND2 pull-down, series pair
-Nnb5     ns5    ZQ4    VSS    VSS  nmos_slvt nfin=2 nf=1    asej=1.4580e-15 adej=1.4580e-15 psej=1.6200e-07 pdej=1.6200e-07 $ NAND2 pull-down, series pair
-Nenp5    en5    enb5   VDD    VDD  pmos_slvt nfin=4 nf=2    asej=5.8320e-15 adej=5.8320e-15 psej=5.4000e-07 pdej=5.4000e-07 $ drives the leg footers and switch gates
-Nenn5    en5    enb5   VSS    VSS  nmos_slvt nfin=4 nf=2    asej=5.8320e-15 adej=5.8320e-15 psej=5.4000e-07 pdej=5.4000e-07 $ drives the leg footers and switch gates
-cenb5    enb5   VSS {cwire*cscale}
-cen5     en5    VSS {cwire*cscale}
-cns5     ns5    VSS {cwire*cscale}
+* ZQ1, 18 units
+Npa2     nand2     trunk     VDD    VDD  pmos_rvt nfin=2 nf=3    asej=4.3740e-15 adej=4.3740e-15 psej=4.8600e-07 pdej=4.8600e-07 $ a sixth of the stage, idle entry
+Npb2     nand2     ZQ1       VDD    VDD  pmos_rvt nfin=2 nf=3    asej=4.3740e-15 adej=4.3740e-15 psej=4.8600e-07 pdej=4.8600e-07 $ as its partner, holds an unused leg off
+Nna2     nand2     trunk     ns2    VSS  nmos_rvt nfin=4 nf=8    asej=2.3328e-14 adej=2.3328e-14 psej=2.1600e-06 pdej=2.1600e-06 $ series pair at twice the width, fan-out 5
+Nnb2     ns2       ZQ1       VSS    VSS  nmos_rvt nfin=4 nf=8    asej=2.3328e-14 adej=2.3328e-14 psej=2.1600e-06 pdej=2.1600e-06 $ series pair at twice the width, fan-out 5
+Nlg2p    leg2      nand2     VDD    VDD  pmos_rvt nfin=4 nf=4    asej=1.1664e-14 adej=1.1664e-14 psej=1.0800e-06 pdej=1.0800e-06 $ fan-out 5 to the enb2 driver
+Nlg2n    leg2      nand2     VSS    VSS  nmos_rvt nfin=2 nf=3    asej=4.3740e-15 adej=4.3740e-15 psej=4.8600e-07 pdej=4.8600e-07 $ a quarter of the stage, idle entry
+Neb2p    enb2      leg2      VDD    VDD  pmos_rvt nfin=4 nf=8    asej=2.3328e-14 adej=2.3328e-14 psej=2.1600e-06 pdej=2.1600e-06 $ half the stage, holds an unused leg off
+Neb2n    enb2      leg2      VSS    VSS  nmos_rvt nfin=4 nf=17   asej=4.9572e-14 adej=4.9572e-14 psej=4.5900e-06 pdej=4.5900e-06 $ fan-out 5 to the header and switch gates
+Nen2p    en2       nand2     VDD    VDD  pmos_rvt nfin=4 nf=15   asej=4.3740e-14 adej=4.3740e-14 psej=4.0500e-06 pdej=4.0500e-06 $ fan-out 5 to the footer and switch gates
+Nen2n    en2       nand2     VSS    VSS  nmos_rvt nfin=4 nf=7    asej=2.0412e-14 adej=2.0412e-14 psej=1.8900e-06 pdej=1.8900e-06 $ half the stage, holds an unused leg off
+cnand2    nand2     VSS {cwire*cscale}
+cns2      ns2       VSS {cwire*cscale}
+cleg2     leg2      VSS {cwire*cscale}
+cenb2     enb2      VSS {cwire*cscale}
+cen2      en2       VSS {cwire*cscale}
+
+* ZQ2, 36 units
+Npa3     nand3     trunk     VDD    VDD  pmos_rvt nfin=4 nf=3    asej=8.7480e-15 adej=8.7480e-15 psej=8.1000e-07 pdej=8.1000e-07 $ a sixth of the stage, idle entry
+Npb3     nand3     ZQ2       VDD    VDD  pmos_rvt nfin=4 nf=3    asej=8.7480e-15 adej=8.7480e-15 psej=8.1000e-07 pdej=8.1000e-07 $ as its partner, holds an unused leg off
+Nna3     nand3     trunk     ns3    VSS  nmos_rvt nfin=4 nf=16   asej=4.6656e-14 adej=4.6656e-14 psej=4.3200e-06 pdej=4.3200e-06 $ series pair at twice the width, fan-out 5
+Nnb3     ns3       ZQ2       VSS    VSS  nmos_rvt nfin=4 nf=16   asej=4.6656e-14 adej=4.6656e-14 psej=4.3200e-06 pdej=4.3200e-06 $ series pair at twice the width, fan-out 5
+Nlg3p    leg3      nand3     VDD    VDD  pmos_rvt nfin=4 nf=8    asej=2.3328e-14 adej=2.3328e-14 psej=2.1600e-06 pdej=2.1600e-06 $ fan-out 5 to the enb3 driver
+Nlg3n    leg3      nand3     VSS    VSS  nmos_rvt nfin=2 nf=5    asej=7.2900e-15 adej=7.2900e-15 psej=8.1000e-07 pdej=8.1000e-07 $ a quarter of the stage, idle entry
+Neb3p    enb3      leg3      VDD    VDD  pmos_rvt nfin=4 nf=17   asej=4.9572e-14 adej=4.9572e-14 psej=4.5900e-06 pdej=4.5900e-06 $ half the stage, holds an unused leg off
+Neb3n    enb3      leg3      VSS    VSS  nmos_rvt nfin=4 nf=34   asej=9.9144e-14 adej=9.9144e-14 psej=9.1800e-06 pdej=9.1800e-06 $ fan-out 5 to the header and switch gates
+Nen3p    en3       nand3     VDD    VDD  pmos_rvt nfin=4 nf=30   asej=8.7480e-14 adej=8.7480e-14 psej=8.1000e-06 pdej=8.1000e-06 $ fan-out 5 to the footer and switch gates
+Nen3n    en3       nand3     VSS    VSS  nmos_rvt nfin=4 nf=15   asej=4.3740e-14 adej=4.3740e-14 psej=4.0500e-06 pdej=4.0500e-06 $ half the stage, holds an unused leg off
+cnand3    nand3     VSS {cwire*cscale}
+cns3      ns3       VSS {cwire*cscale}
+cleg3     leg3      VSS {cwire*cscale}
+cenb3     enb3      VSS {cwire*cscale}
+cen3      en3       VSS {cwire*cscale}
+
+* ZQ3, 72 units
+Npa4     nand4     trunk     VDD    VDD  pmos_rvt nfin=4 nf=6    asej=1.7496e-14 adej=1.7496e-14 psej=1.6200e-06 pdej=1.6200e-06 $ a sixth of the stage, idle entry
+Npb4     nand4     ZQ3       VDD    VDD  pmos_rvt nfin=4 nf=6    asej=1.7496e-14 adej=1.7496e-14 psej=1.6200e-06 pdej=1.6200e-06 $ as its partner, holds an unused leg off
+Nna4     nand4     trunk     ns4    VSS  nmos_rvt nfin=4 nf=33   asej=9.6228e-14 adej=9.6228e-14 psej=8.9100e-06 pdej=8.9100e-06 $ series pair at twice the width, fan-out 5
+Nnb4     ns4       ZQ3       VSS    VSS  nmos_rvt nfin=4 nf=33   asej=9.6228e-14 adej=9.6228e-14 psej=8.9100e-06 pdej=8.9100e-06 $ series pair at twice the width, fan-out 5
+Nlg4p    leg4      nand4     VDD    VDD  pmos_rvt nfin=4 nf=16   asej=4.6656e-14 adej=4.6656e-14 psej=4.3200e-06 pdej=4.3200e-06 $ fan-out 5 to the enb4 driver
+Nlg4n    leg4      nand4     VSS    VSS  nmos_rvt nfin=4 nf=5    asej=1.4580e-14 adej=1.4580e-14 psej=1.3500e-06 pdej=1.3500e-06 $ a quarter of the stage, idle entry
+Neb4p    enb4      leg4      VDD    VDD  pmos_rvt nfin=4 nf=34   asej=9.9144e-14 adej=9.9144e-14 psej=9.1800e-06 pdej=9.1800e-06 $ half the stage, holds an unused leg off
+Neb4n    enb4      leg4      VSS    VSS  nmos_rvt nfin=4 nf=69   asej=2.0120e-13 adej=2.0120e-13 psej=1.8630e-05 pdej=1.8630e-05 $ fan-out 5 to the header and switch gates
+Nen4p    en4       nand4     VDD    VDD  pmos_rvt nfin=4 nf=59   asej=1.7204e-13 adej=1.7204e-13 psej=1.5930e-05 pdej=1.5930e-05 $ fan-out 5 to the footer and switch gates
+Nen4n    en4       nand4     VSS    VSS  nmos_rvt nfin=4 nf=30   asej=8.7480e-14 adej=8.7480e-14 psej=8.1000e-06 pdej=8.1000e-06 $ half the stage, holds an unused leg off
+cnand4    nand4     VSS {cwire*cscale}
+cns4      ns4       VSS {cwire*cscale}
+cleg4     leg4      VSS {cwire*cscale}
+cenb4     enb4      VSS {cwire*cscale}
+cen4      en4       VSS {cwire*cscale}
+
+* ZQ4, 144 units
+Npa5     nand5     trunk     VDD    VDD  pmos_rvt nfin=4 nf=11   asej=3.2076e-14 adej=3.2076e-14 psej=2.9700e-06 pdej=2.9700e-06 $ a sixth of the stage, idle entry
+Npb5     nand5     ZQ4       VDD    VDD  pmos_rvt nfin=4 nf=11   asej=3.2076e-14 adej=3.2076e-14 psej=2.9700e-06 pdej=2.9700e-06 $ as its partner, holds an unused leg off
+Nna5     nand5     trunk     ns5    VSS  nmos_rvt nfin=4 nf=65   asej=1.8954e-13 adej=1.8954e-13 psej=1.7550e-05 pdej=1.7550e-05 $ series pair at twice the width, fan-out 5
+Nnb5     ns5       ZQ4       VSS    VSS  nmos_rvt nfin=4 nf=65   asej=1.8954e-13 adej=1.8954e-13 psej=1.7550e-05 pdej=1.7550e-05 $ series pair at twice the width, fan-out 5
+Nlg5p    leg5      nand5     VDD    VDD  pmos_rvt nfin=4 nf=31   asej=9.0396e-14 adej=9.0396e-14 psej=8.3700e-06 pdej=8.3700e-06 $ fan-out 5 to the enb5 driver
+Nlg5n    leg5      nand5     VSS    VSS  nmos_rvt nfin=4 nf=10   asej=2.9160e-14 adej=2.9160e-14 psej=2.7000e-06 pdej=2.7000e-06 $ a quarter of the stage, idle entry
+Neb5p    enb5      leg5      VDD    VDD  pmos_rvt nfin=4 nf=69   asej=2.0120e-13 adej=2.0120e-13 psej=1.8630e-05 pdej=1.8630e-05 $ half the stage, holds an unused leg off
+Neb5n    enb5      leg5      VSS    VSS  nmos_rvt nfin=4 nf=138  asej=4.0241e-13 adej=4.0241e-13 psej=3.7260e-05 pdej=3.7260e-05 $ fan-out 5 to the header and switch gates
+Nen5p    en5       nand5     VDD    VDD  pmos_rvt nfin=4 nf=118  asej=3.4409e-13 adej=3.4409e-13 psej=3.1860e-05 pdej=3.1860e-05 $ fan-out 5 to the footer and switch gates
+Nen5n    en5       nand5     VSS    VSS  nmos_rvt nfin=4 nf=59   asej=1.7204e-13 adej=1.7204e-13 psej=1.5930e-05 pdej=1.5930e-05 $ half the stage, holds an unused leg off
+cnand5    nand5     VSS {cwire*cscale}
+cns5      ns5       VSS {cwire*cscale}
+cleg5     leg5      VSS {cwire*cscale}
+cenb5     enb5      VSS {cwire*cscale}
+cen5      en5       VSS {cwire*cscale}
 
 * -----------------------------------------------------------------------------
 * Output hold with EN low

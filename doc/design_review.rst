@@ -141,6 +141,26 @@ RR-5   Offset and noise close the eye from both    minor     The margin estimate
        sides.
 =====  ==========================================  ========  ===========================================  ==============================================
 
+Closing the model against the transistor lane found three more faults,
+listed in the following table.
+
+=====  ==========================================  ========  ===========================================  ==============================================
+ID     Failing case                                Severity  Fix taken                                    Covered by
+=====  ==========================================  ========  ===========================================  ==============================================
+MR-1   The lane's power-up state reached its runs  major     The state's node names lose ``v( )``; the    Lane: ``model_eye_error_pct``;
+       as ``.ic v(v(node))`` lines, which ngspice            sending runs start from rest with every      ``tests/test_lane_state.py``
+       ignored, so each run started at 0 V and its           source held 2.2 ns before the first bit
+       first bits closed the eye by 11 ps.                   (doc/notes/lane_power_up_state.rst).
+MR-2   The model read its clock phases before the  major     The phase deck drives the pads from          Lane: left and right margin errors,
+       strobe chain settled: 14 ps late at tt and            tx_driver through the strobe line, keeps     ``model_eye_error_pct``
+       a duty error of -13.4 ps.                             the clocks' real loads and reads after
+                                                             1.2 ns of strobe
+                                                             (doc/notes/model_clock_phase_settling.rst).
+MR-3   The front-end enable nets took up to 6.3 ns  major     Tapered enable buffers in fe_term, fe_gain   ``benches/enable_fe.sp`` (settling at tt, ss,
+       to settle after EN, and the footers of                and vref_replica; the footers have their     ff, in the front-end datasheet); model bench
+       fe_gain and vref_replica sat on EN itself.            own net (doc/notes/fe_enable_drive.rst).     wake-up time
+=====  ==========================================  ========  ===========================================  ==============================================
+
 4. Crossed corners
 ==================
 
@@ -219,9 +239,10 @@ for the gap between the span's middle and the high chord.
 The whole lane deck does not find its operating point by plain Newton
 iterations, and at ff and -40 C it finds none by any of ngspice's
 fallbacks with the linear termination and the strobe legs' gain stages. The
-lane therefore starts each run from the last point of a 3 ns power-up
-transient of the same deck (``uic``), with the delay line's nodes set from
-its own rule at the run's code. The operating-point check that LR-8 asks
+lane therefore starts each run from rest (``uic``), with the enable nets
+and the delay line's nodes set from their own rules at the run's codes, and
+holds every source at its first level for 2.2 ns before the first bit
+(MR-1). The operating-point check that LR-8 asks
 for stays open (doc/notes/lane_operating_point_plain.rst).
 
 5.3 Strobe path and delay line

@@ -171,15 +171,23 @@ def expand_includes(text):
 # Known DC state
 # -----------------------------------------------------------------------------
 def enable_state(path, vdd, zq, enabled, legs=5):
-    """Enable nets of a front-end cell: the base leg (en0, enb0, or en and
-    enb in a cell without legs) follows EN, and leg K follows ZQ bit K-1."""
+    """Enable nets of a front-end cell and of its enable buffers. The base
+    leg (en0 and enb0, or en_footer and enb in a cell without legs) follows
+    EN, and leg K follows ZQ bit K-1. A net that a cell lacks (footer_b in
+    vref_replica) is ignored by ngspice."""
+    high, low = (vdd, 0.0) if enabled else (0.0, vdd)
+    state = {f"{path}.trunk": high, f"{path}.trunk_b": low}
     if legs == 0:
-        return {f"{path}.enb": 0.0 if enabled else vdd, f"{path}.en": vdd if enabled else 0.0}
-    state = {}
+        state |= {f"{path}.enb": low, f"{path}.en_footer": high, f"{path}.footer_b": low}
+        return state
+    state |= {f"{path}.base": high, f"{path}.base_b": low}
     for leg in range(legs + 1):
         on = enabled and (leg == 0 or bool((zq >> (leg - 1)) & 1))
         state[f"{path}.enb{leg}"] = 0.0 if on else vdd
         state[f"{path}.en{leg}"] = vdd if on else 0.0
+        if leg:
+            state[f"{path}.nand{leg}"] = 0.0 if on else vdd
+            state[f"{path}.leg{leg}"] = vdd if on else 0.0
     return state
 
 

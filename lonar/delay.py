@@ -392,13 +392,9 @@ def enable_nodesets(vdd, enabled):
     The base leg of fe_term follows EN and leg K follows ZQ bit K-1."""
     state = {"en": vdd if enabled else 0.0, "xstrobe.enb": 0.0 if enabled else vdd}
     for path in ("xterm_dqst", "xterm_dqsc"):
-        for leg in range(6):
-            on = enabled and (leg == 0 or bool((ZQ_CODE >> (leg - 1)) & 1))
-            state[f"{path}.enb{leg}"] = 0.0 if on else vdd
-            state[f"{path}.en{leg}"] = vdd if on else 0.0
+        state |= bench.enable_state(path, vdd, ZQ_CODE, enabled)
     for path in ("xgain_dqst", "xgain_dqsc"):
-        state[f"{path}.enb"] = 0.0 if enabled else vdd
-        state[f"{path}.en"] = vdd if enabled else 0.0
+        state |= bench.enable_state(path, vdd, 0, enabled, legs=0)
     items = [f"v({node})={value:.4g}" for node, value in sorted(state.items())]
     return [".nodeset " + " ".join(items[i:i + 6]) for i in range(0, len(items), 6)]
 

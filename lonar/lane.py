@@ -6,7 +6,6 @@ import argparse
 import re
 import sys
 from pathlib import Path
-from pathlib import Path
 
 import numpy as np
 
@@ -29,6 +28,7 @@ MAX_LAG = 128            # bits between the first sent and the first recovered
 VICTIM_SEED = 0x7F
 MAX_DELAY = 400e-12      # pad-to-sampler latency searched for the eye
 EDGE = 15e-12            # far-end source edges
+MAX_STEP = 1e-12         # transient step limit of a sending run
 
 
 # -----------------------------------------------------------------------------
@@ -77,15 +77,19 @@ def pick_zq_code(nodes, tap):
 
 
 def zq_code(ctx):
-    figures = ctx.block("zq_sweep.sp", "zq_sweep")
-    tap = need(figures, "zq_tap", "zq_sweep.sp")
-    nodes = [need(figures, f"zq_node_{code}", "zq_sweep.sp") for code in range(32)]
+    from lonar import zq
+    nodes, tap = zq.node_table(ctx)
+    if len(nodes) != 32:
+        raise bench.BenchError(f"lane: the ZQ node table holds {len(nodes)} codes, not 32")
     code, in_range = pick_zq_code(nodes, tap)
     return code, tap, in_range
 
 
 def bisect_code(delay_of, wanted, codes=128):
-    """Code whose added delay lies nearest the wanted one, on a monotonic line."""
+    """Code whose added delay lies nearest the wanted one, on a monotonic line.
+    Each step guesses by interpolation, and bisects instead whenever the last
+    guess did not halve the interval, so that it takes at most twice the runs
+    of a plain bisection."""
     base = delay_of(0)
     if wanted <= 0:
         return 0
@@ -94,12 +98,20 @@ def bisect_code(delay_of, wanted, codes=128):
 
     # added(low) <= wanted < added(high)
     low, high = 0, codes - 1
+    interpolate = True
     while high - low > 1:
-        middle = (low + high) // 2
+        below, above = delay_of(low) - base, delay_of(high) - base
+        if interpolate and above > below:
+            middle = low + int(round((wanted - below) / (above - below) * (high - low)))
+            middle = min(max(middle, low + 1), high - 1)
+        else:
+            middle = (low + high) // 2
+        width = high - low
         if delay_of(middle) - base <= wanted:
             low = middle
         else:
             high = middle
+        interpolate = 2 * (high - low) <= width
     below, above = delay_of(low) - base, delay_of(high) - base
     return low if wanted - below <= above - wanted else high
 
@@ -119,12 +131,12 @@ def line_delay(ctx):
 # -----------------------------------------------------------------------------
 # Lane deck
 # -----------------------------------------------------------------------------
-def pwl(bits, ui, vdd):
-    """Bits as a PWL with EDGE-long transitions, first bit at t = 0."""
+def pwl(bits, ui, vdd, hold=0.0):
+    """Bits as a PWL with EDGE-long transitions, first bit at t = hold."""
     level = int(bits[0])
     points = [(0.0, level * vdd)]
     for index, bit in enumerate(bits):
-        t = index * ui
+        t = hold + index * ui
         if bit != level:
             points += [(t, level * vdd), (t + EDGE, bit * vdd)]
             level = bit
@@ -151,7 +163,11 @@ def code_bits(value, width):
 
 
 def lane_deck(ctx, count, zq, delay_code, title, op_only=False, state=None, power_up=False):
-    start = PREAMBLE_UI * ctx.ui
+    # A sending run holds every source at its first level through the power-up
+    # time before the first bit, because a run started with uic gives the
+    # front end's enable nets a kick that takes nanoseconds to settle.
+    hold = 0.0 if power_up or op_only else POWER_UP
+    start = hold + PREAMBLE_UI * ctx.ui
     stop = start + count * ctx.ui
     victim, aggressor_a, aggressor_b, strobe = bit_pattern(ctx, count)
     vdd = ctx.vdd
@@ -169,7 +185,7 @@ def lane_deck(ctx, count, zq, delay_code, title, op_only=False, state=None, powe
     sources = [("dq", victim), ("na", aggressor_a), ("nb", aggressor_b),
                ("dqst", strobe), ("dqsc", [1 - b for b in strobe])]
     for name, bits in sources:
-        wave = f"{vdd * bits[0]:.4f}" if power_up else f"PWL({pwl(bits, ctx.ui, vdd)})"
+        wave = f"{vdd * bits[0]:.4f}" if power_up else f"PWL({pwl(bits, ctx.ui, vdd, hold)})"
         lines += [f"vsrc_{name} src_{name} 0 {wave}",
                   f"rsrc_{name} src_{name} d_{name} 50",
                   f"xtx_{name} d_{name} tx_{name} vdd_tx 0 tx_driver"]
@@ -194,7 +210,7 @@ def lane_deck(ctx, count, zq, delay_code, title, op_only=False, state=None, powe
         lines.append(f"vzq{bit} zq{bit} 0 {vdd * value}")
     for bit, value in zip(range(6, -1, -1), code_bits(delay_code, 7)):
         lines.append(f"vcode{bit} code{bit} 0 {vdd * value}")
-    gate_at = GATE_OPEN_UI * ctx.ui
+    gate_at = hold + GATE_OPEN_UI * ctx.ui
     lines += ["ven en 0 {vdd}", "vzq_en zq_en 0 0", "vzq_ck zq_ck 0 0",
               "vgate src_gate 0 0" if power_up else
               f"vgate src_gate 0 PWL(0 0 {gate_at:.4e} 0 {gate_at + 30e-12:.4e} {vdd})",
@@ -222,22 +238,22 @@ def lane_deck(ctx, count, zq, delay_code, title, op_only=False, state=None, powe
     if op_only:
         lines += known + (bench.nodeset_lines(state) + [""] if state else [])
         lines += [options + " gminsteps=0 srcsteps=0", ".control"]
-    elif state:
-        # The run starts from the power-up state (uic) rather than from an
-        # operating point, which ngspice does not find at ff and -40 C.
-        lines += [line.replace(".nodeset", ".ic", 1) for line in known]
-        lines += [line.replace(".nodeset", ".ic", 1) for line in bench.nodeset_lines(state)] + [""]
-        lines += [options, ".control"]
-    else:
+    elif ctx.standins:
         lines += known + [options, ".control"]
+    else:
+        # The run starts from rest (uic) rather than from an operating point,
+        # which ngspice does not find at ff and -40 C. The enable nets and the
+        # delay line start at their known state, and the rest settles while
+        # the sources hold.
+        lines += [line.replace(".nodeset", ".ic", 1) for line in known] + [""]
+        lines += [options, ".control"]
     if op_only:
         lines += ["op", "let op_vref = v(xrx.vref)", "let op_dq_samp = v(xrx.dq_samp)",
                   "print op_vref op_dq_samp", ".endc", ".end"]
         return "\n".join(lines) + "\n", start, victim
-    probes = ["v(xrx.dq_samp)", "v(xrx.vref)", "v(xrx.ck)", "v(xrx.ckb)", "v(xrx.gck)", "i(vrx)"]
-    probes += [f"v(qr{b})" for b in range(3, -1, -1)] + [f"v(qf{b})" for b in range(3, -1, -1)]
+    probes = PROBES
     lines += ["set wr_singlescale", "set wr_vecnames",
-              f"tran 1p {stop:.4e} 0 1p" + (" uic" if state else ""),
+              f"tran 1p {stop:.4e} 0 {MAX_STEP:.3g}" + ("" if ctx.standins else " uic"),
               "wrdata lane.dat " + " ".join(probes), ".endc", ".end"]
     return "\n".join(lines) + "\n", start, victim
 
@@ -259,15 +275,16 @@ FRONT_END = {"term": ("xrx.xterm_dq", "xrx.xterm_dqst", "xrx.xterm_dqsc", "xterm
 ZQ_PATH = {"term": ("xrx.xzq_rep.xterm",), "gain": ("xrx.xzq_rep.xgain",)}
 
 
-# The power-up run starts every node at 0 V with the supplies on and the
-# sources at their first level, and is long enough for VREF and the front end
-# to settle near their DC state.
-POWER_UP = 3e-9
+# A run starts every node at 0 V with the supplies on and the sources at
+# their first level, and holds them this long for VREF and the front end to
+# settle near their DC state. VREF needs 2.3 ns to settle within 1 mV at ss,
+# and the first compared bit comes 0.8 ns after the hold.
+POWER_UP = 2.2e-9
 
 
 def power_up_state(ctx, zq):
     """Node voltages of the lane at the end of a power-up transient with the
-    gate shut, as a known DC state for the nodesets of every lane deck."""
+    gate shut, as nodesets for the operating-point check."""
     folder = ctx.run_folder("power_up")
     deck, _, _ = lane_deck(ctx, 8, zq, 0, "power up", power_up=True)
     spice.run(deck, folder, "power_up", timeout=1800)
@@ -287,8 +304,18 @@ def read_last_point(path):
     if count == 0 or len(numbers) % (count + 1):
         raise bench.BenchError(f"{path}: {len(numbers)} numbers for {count} variables")
     last = [float(value) for value in numbers[-count:]]
-    return {name: value for (name, kind), value in zip(names, last)
-            if kind == "voltage" and "#" not in name and not name.startswith("xrx.xdelay.")}
+    state = {}
+    for (name, kind), value in zip(names, last):
+        # the raw file names a node voltage as v(node)
+        node = re.fullmatch(r"v\((.+)\)", name)
+        if kind != "voltage" or node is None:
+            continue
+        node = node.group(1)
+        if "#" not in node and not node.startswith("xrx.xdelay."):
+            state[node] = value
+    if not state:
+        raise bench.BenchError(f"{path}: no node voltages")
+    return state
 
 
 # Log lines of an operating point that did not come from plain iterations
@@ -310,13 +337,16 @@ def op_check(ctx, zq, delay_code, state):
     return int("op_vref" in spice.values(log))
 
 
-def run_lane(ctx, name, count, zq, delay_code, state=None):
+PROBES = ["v(xrx.dq_samp)", "v(xrx.vref)", "v(xrx.ck)", "v(xrx.ckb)", "v(xrx.gck)", "i(vrx)",
+          "v(rx_dq)", "v(rx_dqst)", "v(rx_dqsc)"]
+PROBES += [f"v(qr{b})" for b in range(3, -1, -1)] + [f"v(qf{b})" for b in range(3, -1, -1)]
+
+
+def run_lane(ctx, name, count, zq, delay_code):
     folder = ctx.run_folder(name)
-    deck, start, victim = lane_deck(ctx, count, zq, delay_code, name, state=state)
+    deck, start, victim = lane_deck(ctx, count, zq, delay_code, name)
     spice.run(deck, folder, name, timeout=3600)
-    names = ["v(xrx.dq_samp)", "v(xrx.vref)", "v(xrx.ck)", "v(xrx.ckb)", "v(xrx.gck)", "i(vrx)"]
-    names += [f"v(qr{b})" for b in range(3, -1, -1)] + [f"v(qf{b})" for b in range(3, -1, -1)]
-    time, waves = measure.read_wrdata(folder / "lane.dat", names)
+    time, waves = measure.read_wrdata(folder / "lane.dat", PROBES)
     return time, waves, start, victim
 
 
@@ -442,23 +472,6 @@ def model_errors(measured, modelled):
 
 
 # -----------------------------------------------------------------------------
-# Sampling phase
-# -----------------------------------------------------------------------------
-def wanted_delay(ctx, time, waves, start, victim):
-    """Added line delay that puts the rising CK edge on the data eye's centre."""
-    centres = sampler_bits(ctx, time, waves, start, victim).bit_times
-    edges = rising_edges(time, waves["v(xrx.ck)"], ctx.vdd / 2)
-    edges = edges[edges > start + 2 * ctx.ui]
-    if len(edges) < 4:
-        raise SystemExit("lane: the delay line gave fewer than four CK edges in the phase run")
-    offsets = []
-    for edge in edges[:8]:
-        nearest = centres[np.argmin(np.abs(centres - edge))]
-        offsets.append((nearest - edge) % ctx.ui)
-    return float(np.median(offsets))
-
-
-# -----------------------------------------------------------------------------
 # Main
 # -----------------------------------------------------------------------------
 def main(argv=None):
@@ -497,32 +510,33 @@ def main(argv=None):
         out["zq_off_current_ua"] = need(ctx.block("zq_off.sp", "zq_off"), "zq_off_current_ua", "zq_off.sp")
 
     # known DC state, then operating points at fixed codes by plain Newton
-    state = None if ctx.standins else power_up_state(ctx, zq)
     if args.op_only:
+        state = None if ctx.standins else power_up_state(ctx, zq)
         codes = list(OP_CODES) + [args.op_code] * (args.op_code is not None)
         for code, done in zip(codes, bench.pool(lambda code: op_check(ctx, zq, code, state), codes)):
             out[f"op_plain_code_{code}"] = done
         return report(out, ctx.folder)
 
-    # phase run at code 0, then the PRBS run at the chosen code
-    phase_bits = 24
-    time, waves, start, victim = run_lane(ctx, "phase", phase_bits, zq, 0, state)
-    wanted = wanted_delay(ctx, time, waves, start, victim)
-    delay_of = (lambda code: 2e-12 * code) if ctx.standins else line_delay(ctx)
-    code = bisect_code(delay_of, wanted)
-    out["delay_code"] = code
-    out["delay_wanted_ps"] = wanted * 1e12
-    out["delay_added_ps"] = (delay_of(code) - delay_of(0)) * 1e12
-
-    # model characterisation at the lane's codes
+    # the model at code 0, then the delay code that centres the rising
+    # sampler on the model's eye
     params = None
-    if not ctx.standins and not args.no_model:
+    if ctx.standins or args.no_model:
+        code = 0
+    else:
         from lonar import model
-        params = model.characterise(ctx, zq, code, full=True)
+        params = model.characterise(ctx, zq, 0, full=True)
+        wanted = model.centre_delay(params, rate=ctx.rate)
+        delay_of = line_delay(ctx)
+        code = bisect_code(delay_of, wanted)
+        params.delay_code = code
+        params.added_delay = delay_of(code) - delay_of(0)
+        out["delay_wanted_ps"] = wanted * 1e12
+        out["delay_added_ps"] = params.added_delay * 1e12
+    out["delay_code"] = code
     aperture = 0.0 if params is None else params.aperture
 
     count = prbs_count(ctx.bits)
-    time, waves, start, victim = run_lane(ctx, "prbs", count, zq, code, state)
+    time, waves, start, victim = run_lane(ctx, "prbs", count, zq, code)
     figures = lane_figures(ctx, time, waves, start, victim, aperture)
     out.update(figures)
     out["aperture_ps"] = aperture * 1e12

@@ -47,7 +47,7 @@ EN_AT         = 0.2e-9       # s, idle exit
 GCK_SPAN      = 1.2e-9       # s after EN in the GCK wake-up deck
 GCK_RUNS      = 2            # doublings when no full-swing GCK edge came
 PREAMBLE_UI   = 3            # strobe low before it runs in the clock phase deck
-PHASE_SETTLE  = 0.4e-9       # s of running strobe before the phases are read
+PHASE_SETTLE  = 1.2e-9       # s of running strobe before the phases are read
 PHASE_PERIODS = 3            # strobe periods over which they are read
 VREF_SPAN     = 4.0e-9       # s after EN in the first VREF run
 VREF_RUNS     = 8            # runs of the VREF deck at most, each four times longer
@@ -490,6 +490,20 @@ def lane_eye(params, rate=10):
                 left_margin_ps=min(lefts) * 1e12, right_margin_ps=min(rights) * 1e12)
 
 
+def centre_delay(params, rate=10):
+    """Delay (s) to add to the rising sampler's instant at the parameters'
+    code to put it on the middle of the eye's open run."""
+    params.check()
+    t, y, align, strobe, ui = lane_case(params, rate)
+    ck, _ = clock_edges(params, strobe, ui, t, rate)
+    opening = measure.eye(t, y, 0.0, align.bit_times, align.bits, ui)
+    if opening.height_mv <= 0:
+        raise ModelError("the model's eye is shut, so it has no centre")
+    centre = (opening.right_ui - opening.left_ui) * ui / 2
+    phase = nearest_phase(ck + params.aperture, align.bit_times)
+    return float(np.mod(centre - phase, ui))
+
+
 # -----------------------------------------------------------------------------
 # Margin at 1e-12
 # -----------------------------------------------------------------------------
@@ -648,6 +662,28 @@ def strobe_rows(ctx, ui, stop, preamble=0):
                  f"rline_{name} emf_{name} rx_{name} {channel.Z_PORT:g}",
                  f"xpad_{name} rx_{name} 0 pad"]
     return rows
+
+
+def strobe_line_rows(ctx, ui, stop, preamble=0):
+    """Strobe pair from the far-end driver through the strobe line, as in
+    the lane. An EMF behind Z0 gave pad swings 20% larger than the line's,
+    and a strobe chain 14 ps slower than the lane's."""
+    from lonar import lane
+    periods = int(stop / ui) + 2
+    strobe = [0] * preamble + [(index + 1) % 2 for index in range(periods - preamble)]
+    rows = ["vtx vdd_tx 0 {vdd}"]
+    for name, bits in (("dqst", strobe), ("dqsc", [1 - bit for bit in strobe])):
+        rows += [f"vsrc_{name} src_{name} 0 PWL({lane.pwl(bits, ui, ctx.vdd)})",
+                 f"rsrc_{name} src_{name} d_{name} 50",
+                 f"xtx_{name} d_{name} tx_{name} vdd_tx 0 tx_driver",
+                 f"xpad_tx_{name} tx_{name} 0 pad", f"xpad_{name} rx_{name} 0 pad"]
+    rows += ["xline_dqs tx_dqst tx_dqsc rx_dqst rx_dqsc 0 line_dqs"]
+    return rows
+
+
+def initial_conditions(lines):
+    """.nodeset lines as .ic lines, for runs that start with uic."""
+    return [re.sub(r"^\.nodeset\b", ".ic", line) for line in lines]
 
 
 def deck_head(title, shunt=1e12):
@@ -848,6 +884,8 @@ STROBE_LEGS = {"term": ("xrx.xterm_dqst", "xrx.xterm_dqsc"), "gain": ("xrx.xgain
 CHAIN_DROP = {"xterm_dq", "xgain_dq", "xvref", "xdiv_r", "xdiv_f", "xref_div",
               "xdemux_r", "xdemux_f", "xzq_rep", "xzq_cmp", "xsamp_r", "xsamp_f"}
 IDLE_KEEP = {"xvref", "xterm_dq", "xgain_dq"}
+# The clock phase deck keeps everything that the clocks drive.
+CLOCK_DROP = {"xterm_dq", "xgain_dq", "xvref", "xdemux_r", "xdemux_f", "xzq_rep", "xzq_cmp"}
 
 
 def device(name, drain, gate, source, kind, nfin, nf, reason):
@@ -885,30 +923,37 @@ def phase_deck(ctx, zq_code, rate, through_line=True):
     stop = PREAMBLE_UI * ui + PHASE_SETTLE + window
     gate_at = PREAMBLE_UI * ui / 2
     if through_line:
-        true, complement, drop = "ck", "ckb", CHAIN_DROP
+        true, complement, drop = "ck", "ckb", CLOCK_DROP
+        expose = (true, complement, "dq_samp", "vref")
     else:
         true, complement, drop = "gck", "gckb", CHAIN_DROP | {"xdelay"}
-    part = slice_part(drop=drop, expose=(true, complement))
+        expose = (true, complement)
+    part = slice_part(drop=drop, expose=expose)
     ports = subckt_ports(part, "rx_part")
-    nets = slice_nets(zq_code, 0, {true: true, complement: complement})
+    nets = slice_nets(zq_code, 0, {name: name for name in expose})
     rows = deck_head(f"strobe chain to {true.upper()} at {rate:g} Gb/s") + [
         "vrx vdd_rx 0 {vdd}", "ven en 0 {vdd}",
         f"vgate gate_src 0 {pwl([0, gate_at, gate_at + 20e-12], [0, 0, vdd])}",
         "rgate gate_src gate_en 200", "rzq zq_pad vdd_rx 40", "rdq rx_dq 0 40"]
     if through_line:
-        rows += ["* samplers and demux dividers as the clock load"]
-        rows += gate_loads("ck", 32, 12, "ck") + gate_loads("ckb", 32, 12, "ckb")
+        # The samplers, dividers and reference divider of the lane load the
+        # clocks, so their inputs are held at the data rest levels.
+        rows += ["* sampler inputs at the data rest levels",
+                 f"vsamp samp_src 0 {0.474 * vdd + 0.1:.4f}", "rsamp samp_src dq_samp 200",
+                 f"vref_in ref_src 0 {0.474 * vdd:.4f}", "rref_in ref_src vref 200"]
     else:
         rows += ["* delay line and reference divider inputs as the GCK load"]
         rows += gate_loads("gck", 6, 6, "gck") + gate_loads("gckb", 2, 2, "gckb")
-    rows += strobe_rows(ctx, ui, stop, PREAMBLE_UI)
+    rows += strobe_line_rows(ctx, ui, stop, PREAMBLE_UI)
     rows += [instance("xrx", "rx_part", ports, nets), ""]
-    rows += bench.nodeset_lines(bench.front_end_state(STROBE_LEGS, vdd, zq_code)) + [""]
-    if through_line:
-        rows += delay_nodesets(0, vdd)
     # The chain starts from rest (uic), because at ff and -40 C ngspice finds
-    # no operating point for it by any of its fallbacks. Every node settles
-    # within the preamble, long before the measured window.
+    # no operating point for it by any of its fallbacks. The enable nets and
+    # the delay line start at their DC state, because fe_term's enable nets
+    # drive several picofarads of leg gates and took 3 ns to settle from 0 V.
+    known = bench.nodeset_lines(bench.front_end_state(STROBE_LEGS, vdd, zq_code))
+    if through_line:
+        known += delay_nodesets(0, vdd)
+    rows += initial_conditions(known) + [""]
     probes = ["v(rx_dqst)", "v(rx_dqsc)", f"v({true})", f"v({complement})"]
     rows += [".control", "set wr_singlescale", "set wr_vecnames",
              f"tran 1p {stop:.4e} 0 1p uic", "wrdata chain.dat " + " ".join(probes), ".endc", ".end"]

@@ -85,9 +85,9 @@ def internal_nodes(text):
 def nodeset_guess(node):
     """DC guess for an inner node of a unit-inverter stage: headers at VDD,
     footers and the inverted enable at ground, the rest at the trip point."""
-    if re.match(r"hd\d*$", node) or node == "en":
+    if re.match(r"hd\d*$", node) or node in ("en_footer", "trunk", "base"):
         return "{vdd}"
-    if re.match(r"ft\d*$", node) or node == "enb":
+    if re.match(r"ft\d*$", node) or node in ("enb", "trunk_b", "base_b", "footer_b"):
         return "0"
     return "{0.474*vdd}"
 

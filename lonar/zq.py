@@ -352,11 +352,22 @@ _STEPPING = ("gmin stepping", "source stepping", "transient op")
 _ENABLE_NET = re.compile(r"(enb|en|ns|hd|ft)(\d*)")
 
 
+_BUFFER_NET = {"trunk_b": "enb", "base_b": "enb", "footer_b": "enb",
+               "trunk": "en", "base": "en", "en_footer": "en"}
+_LEG_BUFFER_NET = re.compile(r"(nand|leg)(\d+)")
+
+
 def net_guess(net, subckt_ports, code, vdd):
     found = _ENABLE_NET.fullmatch(net)
-    if not found:
+    leg_buffer = _LEG_BUFFER_NET.fullmatch(net)
+    if net in _BUFFER_NET:
+        kind, index = _BUFFER_NET[net], ""
+    elif leg_buffer:
+        kind, index = {"nand": "enb", "leg": "en"}[leg_buffer.group(1)], leg_buffer.group(2)
+    elif found:
+        kind, index = found.groups()
+    else:
         return None
-    kind, index = found.groups()
     legged = "zq0" in subckt_ports and index not in ("", "0")
     on = not legged or bool((code >> (int(index) - 1)) & 1)
     if kind == "enb":

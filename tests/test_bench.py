@@ -92,7 +92,19 @@ def test_enable_state_follows_zq_bits():
 def test_enable_state_off_opens_every_leg():
     state = bench.enable_state("xr", 0.7, 31, False)
     assert all(state[f"xr.en{leg}"] == 0.0 and state[f"xr.enb{leg}"] == 0.7 for leg in range(6))
-    assert bench.enable_state("xg", 0.7, 0, True, legs=0) == {"xg.enb": 0.0, "xg.en": 0.7}
+    gain = bench.enable_state("xg", 0.7, 0, True, legs=0)
+    assert gain["xg.enb"] == 0.0 and gain["xg.en_footer"] == 0.7 and gain["xg.trunk_b"] == 0.0
+    # the EN port itself is never set
+    assert "xg.en" not in gain
+
+
+def test_enable_state_buffers_follow_their_leg():
+    state = bench.enable_state("xt", 0.7, 0b00001, True)
+    assert state["xt.nand1"] == 0.0 and state["xt.leg1"] == 0.7
+    assert state["xt.nand2"] == 0.7 and state["xt.leg2"] == 0.0
+    assert state["xt.base"] == 0.7 and state["xt.base_b"] == 0.0
+    off = bench.enable_state("xt", 0.7, 31, False)
+    assert off["xt.trunk"] == 0.0 and off["xt.nand1"] == 0.7 and off["xt.leg5"] == 0.0
 
 
 def test_nodeset_lines_six_a_line():

@@ -180,7 +180,7 @@ def test_enable_nodesets_follow_the_zq_code():
     text = " ".join(delay.enable_nodesets(VDD, True))
     assert "v(xterm_dqst.en0)=0.7" in text and "v(xterm_dqst.enb0)=0" in text
     assert "v(xterm_dqst.en5)=0.7" in text and "v(xterm_dqst.en1)=0 " in text + " "
-    assert "v(xstrobe.enb)=0 " in text + " " and "v(xgain_dqsc.en)=0.7" in text
+    assert "v(xstrobe.enb)=0 " in text + " " and "v(xgain_dqsc.en_footer)=0.7" in text
     off = " ".join(delay.enable_nodesets(VDD, False))
     assert "v(xterm_dqsc.en0)=0 " in off + " " and "v(xterm_dqsc.enb5)=0.7" in off
 

@@ -85,6 +85,20 @@ def test_bisect_code_uneven_steps_and_few_runs():
     assert lane.bisect_code(delay_of, 10.6e-12) == 9
 
 
+def test_bisect_code_few_runs_on_a_near_linear_line():
+    runs = set()
+
+    def delay_of(code):
+        runs.add(code)
+        return 70e-12 + code * 2.0e-12 + 0.4e-12 * np.sin(code)
+    for code in (3, 27, 64, 119):
+        runs.clear()
+        wanted = delay_of(code) - delay_of(0) + 0.1e-12
+        runs.clear()
+        assert lane.bisect_code(delay_of, wanted) == code
+        assert len(runs) <= 6
+
+
 def test_crossings_both_directions():
     time = np.array([0.0, 1.0, 2.0, 3.0])
     wave = np.array([0.0, 1.0, 1.0, 0.0])

@@ -71,7 +71,7 @@ The legs of fe_term are binary above a base of 305 units. Each RF half is
 10.5 kOhm divided by the leg's units. The table gives each leg.
 
 ======  =====  ===============  ===========  ============
-Leg     Units  Enabled by       Each RF half Switch fins
+Leg     Units  Enabled by       RF half      Switch fins
 ======  =====  ===============  ===========  ============
 Base    305    EN               34.43 Ohm    2440 + 2440
 ZQ0     9      EN and ZQ0       1166.7 Ohm   72 + 72
@@ -100,7 +100,10 @@ high chord (0.36%). The search settles on the lowest code whose ZQ node is
 below the tap.
 
 The table gives the code that the tap selects at each condition, from
-``benches/zq_sweep.sp``, with the step from the code below to it.
+``benches/zq_sweep.sp`` on the cells before the enable buffers of
+section 7, with the step from the code below to it. The lane and the zq
+bench now take the node table from the zq bench's own decks, because that
+deck finds no operating point at ff with the buffers.
 
 ==========  =====  =========  =========  ==========
 Condition   Code   Tap (V)    Step (%)   Crossing
@@ -132,30 +135,30 @@ the line current. Those runs are not kept in runs/.
 
 The following table gives the figures at each condition.
 
-=============================  =======  =======  =======  =======  =======
-Figure                         tt       ss       ff       ss_cold  ff_hot
-=============================  =======  =======  =======  =======  =======
-Code                           14       27       4        23       9
-Rin small-signal (Ohm)         40.03    40.28    39.56    39.46    39.54
-Chord, high level (Ohm)        40.32    40.33    39.95    39.73    39.76
-Chord, low level (Ohm)         40.90    41.50    40.17    40.62    40.38
-Span of the three points (%)   2.20     3.04     1.55     2.92     2.13
-A1                             0.329    0.215    0.421    0.443    0.270
-A2 (fe_gain)                   25.7     13.6     43.5     27.5     18.1
-Tap swing over pad swing       0.391    0.453    0.338    0.403    0.415
-Replica error (%)              0.000    0.000    0.000    0.000    0.000
-Trip point (V)                 0.3320   0.3179   0.3471   0.3168   0.3165
-VREF (V)                       0.3320   0.3178   0.3471   0.3168   0.3160
-PMOS margin (mV)               47       4.5      76       66       14
-NMOS margin (mV)               81       80       76       98       62
-Header drop, peak (mV)         5.1      5.2      5.4      4.3      5.2
-Footer drop, peak (mV)         5.4      5.2      5.9      4.6      5.6
-fe_term power (mW)             2.81     2.47     3.38     2.01     2.90
-fe_gain power (mW)             0.55     0.50     0.69     0.33     0.72
-vref_replica power (mW)        0.155    0.106    0.239    0.087    0.177
-Reference current, EN low (uA) 0.141    2.62     0.049    0.019    4.98
-OUT with EN low (mV)           3.7      22       0.2      0.1      17
-=============================  =======  =======  =======  =======  =======
+==============================  =======  =======  =======  =======  =======
+Figure                          tt       ss       ff       ss_cold  ff_hot
+==============================  =======  =======  =======  =======  =======
+Code                            14       27       4        23       9
+Rin small-signal (Ohm)          40.03    40.28    39.56    39.46    39.54
+Chord, high level (Ohm)         40.32    40.33    39.95    39.73    39.76
+Chord, low level (Ohm)          40.90    41.50    40.17    40.62    40.38
+Span of the three points (%)    2.20     3.04     1.55     2.92     2.13
+A1                              0.329    0.215    0.421    0.443    0.270
+A2 (fe_gain)                    25.7     13.6     43.5     27.5     18.1
+Tap swing over pad swing        0.391    0.453    0.338    0.403    0.415
+Replica error (%)               0.000    0.000    0.000    0.000    0.000
+Trip point (V)                  0.3320   0.3179   0.3471   0.3168   0.3165
+VREF (V)                        0.3320   0.3178   0.3471   0.3168   0.3160
+PMOS margin (mV)                47       4.5      76       66       14
+NMOS margin (mV)                81       80       76       98       62
+Header drop, peak (mV)          5.1      5.2      5.4      4.3      5.2
+Footer drop, peak (mV)          5.4      5.2      5.9      4.6      5.6
+fe_term power (mW)              2.81     2.47     3.38     2.01     2.90
+fe_gain power (mW)              0.55     0.50     0.69     0.33     0.72
+vref_replica power (mW)         0.155    0.106    0.239    0.087    0.177
+Reference current, EN low (uA)  0.141    2.62     0.049    0.019    4.98
+OUT with EN low (mV)            3.7      22       0.2      0.1      17
+==============================  =======  =======  =======  =======  =======
 
 Power is the average over a 16-bit pattern at 10 Gb/s from a 40 Ohm source
 with 15 ps edges and a 200 fF pad. fe_term's figure includes the current that
@@ -185,7 +188,86 @@ Eye width (UI)                  0.88
 Receive energy (pJ/bit)         1.08
 ==============================  ======
 
-7. Limits
+7. Enable buffers
+-----------------
+
+Every enable net is driven by a tapered buffer of RVT inverters at a
+fan-out of about 5 a stage, sized for EN rising. Only idle exit is timed,
+so each stage's second device is a quarter of the stage, or half in the
+final stage, where it holds an unused leg's nets against the kick of that
+leg's OUT and footer nodes. In fe_term a shared trunk (trunk_b, trunk) feeds
+the base chain (base_b, base) and one NAND2 per leg, which gates EN with its
+ZQ bit and drives that leg's own two stages (nandK, legK). The footers of
+fe_gain and vref_replica are gated by en_footer, because a net named en is
+the EN port itself. The EN port of each cell sees only its first stage (36,
+26 and 22 fins). The following table gives the final stages.
+
+===============  ==========  ======  ======================================
+Net              Load (fF)   Stages  Final stage, wake / other device (fins)
+===============  ==========  ======  ======================================
+fe_term enb0     520         5       NMOS 1168 / PMOS 584
+fe_term en0      440         4       PMOS 992 / NMOS 496
+fe_term enb5     245         5       NMOS 552 / PMOS 276
+fe_term en5      210         4       PMOS 472 / NMOS 236
+fe_gain enb      164         3       NMOS 372 / PMOS 184
+fe_gain          131         4       PMOS 296 / NMOS 148
+en_footer
+vref_replica     30          3       NMOS 68 / PMOS 32
+enb
+vref_replica     24          2       PMOS 56 / NMOS 28
+en_footer
+===============  ==========  ======  ======================================
+
+Legs 1 to 4 scale with their units from leg 5. The settling figures below
+come from ``benches/enable_fe.sp``: the DQ front end as in the lane top with
+a 4 fF stand-in for each sampler input pair and the VREF tap, ZQ code 14 at
+every corner, the far end holding a long high through 40 Ohm and a 200 fF
+pad, and EN stepped with a 20 ps edge through 200 Ohm after an operating
+point with EN low. A net is settled from the last instant it lies outside
+2% of VDD around its rail (enable nets) or 1 mV around its final value
+(outputs), counted from EN crossing mid-rail. Before the change the footers
+of fe_gain and vref_replica were gated by EN itself, and EN crossed mid-rail
+15 to 20 ps later under their load. The runs are not kept in runs/.
+
+The following table gives the settling time in ps and the current with EN
+low, before the change and after it.
+
+===============================  ======  ======  ======  ======  ======  ======
+Figure                           tt      tt      ss      ss      ff      ff
+                                 before  after   before  after   before  after
+===============================  ======  ======  ======  ======  ======  ======
+fe_term enable nets, worst       5407    51      6349    66      4904    41
+fe_gain enb                      2231    39      2560    50      2056    32
+fe_gain footer gates             233     50      182     64      337     40
+vref_replica enb                 406     38      466     48      379     31
+vref_replica footer gate         233     36      182     45      337     29
+fe_term OUT                      4272    124     5746    163     3088    102
+fe_gain OUT                      891     43      6559    190     796     36
+VREF                             1452    1475    2295    2320    920     942
+fe_term, EN low (uA)             1.00    0.99    11.1    11.8    0.044   0.071
+fe_gain, EN low (uA)             3.97    3.97    42.5    42.6    0.174   0.178
+vref_replica, EN low (uA)        0.180   0.177   2.40    2.39    0.001   0.001
+===============================  ======  ======  ======  ======  ======  ======
+
+VREF is held near VDD by its tap in idle and falls on the footer, which was
+gated by EN directly and is now two stages behind it, so VREF settles 21 to
+25 ps later after EN. With EN high every enable net sits at its rail, as
+before, so the devices that are on are the same. ``benches/fe_rin.sp`` and
+``benches/fe_stage.sp`` at the codes of section 4 give the same Rin, chords,
+A1, A2 and levels within 0.1%. The largest move is A1 at ss (0.2152 to
+0.2150), because the old 2-fin driver left enb0 2.1 mV above VSS at ss
+against the header's gate leakage.
+
+The header and footer gates no longer follow the kicks of their own nodes,
+which changes the cells' fast response slightly. The sampler bench at tt
+gives offsets 0.5 to 1.5 mV lower on most seeds (worst 12.1 mV before,
+10.9 mV after) and an aperture offset of 3.99 ps against 4.07 ps, with the
+resolve time and the demux slack unchanged. The cause was not isolated by a
+separate run. The model bench at tt gives an idle current of 49.5 uA before
+and after and a VREF settling time of 1.279 ns before and 1.299 ns after,
+which sets the wake-up time.
+
+8. Limits
 ---------
 
 The following points are open.
@@ -198,4 +280,6 @@ The following points are open.
 - The PMOS saturation margin at ss is 4.5 mV on a long low.
 - An operating point of these cells with gmin and source stepping off
   converges only from nodesets on the enable nets (the enable operating
-  point note gives the rule).
+  point note gives the rule). The buffer nets of section 7 need them too
+  (trunk_b, base_b, footer_b and nandK as enb, trunk, base, en_footer and
+  legK as en), and the zq bench's rule does not name them yet.

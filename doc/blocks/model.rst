@@ -89,9 +89,12 @@ aperture          t_a                            ``model_aperture``: one sampler
 clock phases      duty error, phi_CK, phi_CKB    ``model_gck_phase_10g``: strobe legs to GCK
                                                  with EN high, the gate opened in a 3 UI
                                                  preamble, phases over three strobe periods
-                                                 from 0.4 ns after it. Full runs
+                                                 from 1.2 ns after it. Full runs
                                                  ``model_ck_phase_10g`` and ``_5g`` through
-                                                 the delay line at code 0 instead
+                                                 the delay line at code 0 instead, the pads
+                                                 driven by tx_driver through the strobe
+                                                 line, with the samplers, dividers and
+                                                 reference divider as the clock load
 GCK wake          first full-swing GCK edge      ``model_gck_10g_*``, ``model_gck_5g_*``:
                                                  strobe legs to GCK, EN and GATE_EN rising
                                                  with the strobe running

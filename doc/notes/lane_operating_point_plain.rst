@@ -32,6 +32,12 @@ those near-empty rows as singular before Newton can start. The delay line
 alone converges this way (see the delay line note), so the trouble lies in
 the other blocks of the full deck, which the power-up state did not cure.
 
+The third attempt was void. Its nodesets were written as
+``v(v(node))`` and ngspice ignored them (doc/notes/lane_power_up_state.rst),
+so only two attempts stand, and the check must be run again with the
+power-up state's names mended and with the enable buffers of
+doc/notes/fe_enable_drive.rst.
+
 State: the lane's own runs keep ``.options klu`` with ngspice's gmin and
 source stepping as fallbacks, plus the delay line's nodesets. The
 operating-point check stays open in ``signoff/pending`` (``lane_op_plain``).

@@ -156,17 +156,17 @@ seed with sigma 7.07 mV / sqrt(nfin x nf), so a pair of one-fin devices has
 The lane at one corner runs these steps:
 
 1. The ZQ code is the lowest code whose zq_replica node lies below the
-   comparator tap, from a 32-code sweep of `benches/zq_sweep.sp`.
+   comparator tap, from the zq bench's 32-code table of the nominal replica.
 2. The termination and replica checks run at that code
    (`benches/fe_rin.sp`, `benches/zq_off.sp`).
-3. A 3 ns power-up transient with the gate shut gives the deck's DC state.
-   Every lane run starts from it (`uic`), with the delay line's nodes set
-   from its own rule at the run's code, because ngspice finds no operating
-   point for the whole deck at ff and -40 C.
-4. A short run at delay code 0 finds the CK rising edge and the centre of
-   the data eye. The delay code is the one whose added delay lies nearest
-   the offset between them, modulo one UI, found by bisection with
-   `benches/delay_line.sp`.
+3. The model is characterised at delay code 0. Every lane run starts from
+   rest (`uic`), with the enable nets and the delay line's nodes at their
+   known state, because ngspice finds no operating point for the whole deck
+   at ff and -40 C. The sources hold their first level for 2.2 ns before the
+   first bit, so that VREF and the front end settle.
+4. The delay code is the one whose added delay lies nearest the offset,
+   modulo one UI, from the rising sampler's instant to the middle of the
+   model's eye, found by bisection with `benches/delay_line.sp`.
 5. The PRBS run sends PRBS7 from the far end on the victim and on both
    neighbours, which end in their own fe_term and fe_gain at the lane's
    code. The strobe is held low through an 8 UI preamble, the demux outputs
