@@ -9,7 +9,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from lonar import bench, measure
+from lonar import bench, measure, spice
 
 SEEDS = range(1, 21)
 NEEDED_CELLS = ["sampler", "vref_replica", "fe_gain", "divider", "demux"]
@@ -306,20 +306,6 @@ def aperture(ctx):
 # -----------------------------------------------------------------------------
 # Demux slack
 # -----------------------------------------------------------------------------
-def continued_lines(text):
-    """Netlist lines with continuations joined and comments dropped."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.strip())
-    return lines
-
-
 def wrnodev_state(text):
     """Node voltages (V) of a wrnodev file, device-internal nodes left out."""
     state = {}
@@ -347,7 +333,7 @@ def start_state(deck, state):
     except those that an independent voltage source drives, with the sampler
     nodes that the deck's own nodesets name taken from them instead."""
     driven, instances, outputs, known = set(), set(), set(), {}
-    for line in continued_lines(deck):
+    for line in spice.logical_lines(deck):
         fields = line.split()
         kind = fields[0][0].lower()
         if kind == "v" and len(fields) > 2:

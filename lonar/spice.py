@@ -101,3 +101,17 @@ def run(deck, folder, name="run", timeout=3600):
 
 def cell_includes(names):
     return "\n".join(f'.include "{ROOT / "cells" / (n + ".sp")}"' for n in names) + "\n"
+
+
+def logical_lines(text):
+    """Netlist lines with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines

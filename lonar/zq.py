@@ -236,20 +236,6 @@ def parse_search_log(text):
 # -----------------------------------------------------------------------------
 # Netlists
 # -----------------------------------------------------------------------------
-def logical_lines(text):
-    """Netlist lines with continuations joined and comments dropped."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.strip())
-    return lines
-
-
 def top_blocks(text):
     """Every top-level .subckt block of a netlist by name, nested ones kept inside."""
     blocks, current, depth, name = {}, [], 0, None
@@ -274,7 +260,7 @@ def top_blocks(text):
 def instantiated(text):
     """Names of the subcircuits that X lines of a netlist instantiate."""
     names = set()
-    for line in logical_lines(text):
+    for line in spice.logical_lines(text):
         words = [word for word in line.split() if "=" not in word]
         if words[0][0] in "xX" and len(words) > 1:
             names.add(words[-1].lower())
@@ -310,7 +296,7 @@ def subckt_table(text):
     """Ports, internal nets and instances (name: subcircuit) of every
     subcircuit of a netlist, nested ones included."""
     table, stack = {}, []
-    for line in logical_lines(text):
+    for line in spice.logical_lines(text):
         words = line.split()
         key = words[0].lower()
         if key == ".subckt":
