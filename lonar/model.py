@@ -1027,10 +1027,14 @@ def idle_deck(ctx, zq_code):
     """Supply current of the DQ front end and VREF with EN low."""
     part = slice_part(keep=IDLE_KEEP)
     ports = subckt_ports(part, "rx_part")
+    # Every device is off with EN low, so at ff and -40 C the operating point
+    # needs the enable nets' state as nodesets.
+    idle = {"term": ("xrx.xterm_dq",), "gain": ("xrx.xgain_dq", "xrx.xvref")}
     rows = deck_head("DQ front end idle current") + [
         "vrx vdd_rx 0 {vdd}", "ven en 0 0", "vgate gate_en 0 0",
         "rzq zq_pad vdd_rx 40", "rdq rx_dq 0 40", "xpad rx_dq 0 pad",
-        instance("xrx", "rx_part", ports, slice_nets(zq_code, 0)),
+        instance("xrx", "rx_part", ports, slice_nets(zq_code, 0)), ""]
+    rows += bench.nodeset_lines(bench.front_end_state(idle, ctx.vdd, zq_code, enabled=False)) + [
         ".control", "op", "let idle_current_ua = -1e6 * i(vrx)", "print idle_current_ua", ".endc", ".end"]
     _, log = run_part(ctx, "model_idle", "\n".join(rows) + "\n", part)
     return bench.need(spice.values(log), "idle_current_ua", "model_idle") * 1e-6
