@@ -22,7 +22,7 @@ def eye_plot(folder, corner, rate, out, count):
     names = ["v(xrx.dq_samp)", "v(xrx.vref)"]
     time, waves = measure.read_wrdata(Path(folder) / "prbs" / "lane.dat", names)
     victim = prbs.prbs7(lane.PREAMBLE_UI + count, seed=lane.VICTIM_SEED)
-    start = lane.PREAMBLE_UI * ui
+    start = lane.POWER_UP + lane.PREAMBLE_UI * ui
     align = measure.find_bit_times(time, waves[names[0]], waves[names[1]], victim[lane.PREAMBLE_UI:],
                                    ui, start, max_delay=lane.MAX_DELAY)
     opening = measure.eye(time, waves[names[0]], waves[names[1]], align.bit_times, align.bits, ui)
