@@ -257,10 +257,14 @@ from 10 to 9 fins. The delay bench now gives a range of 204.9 ps at ff,
 is 54.8 ps at ff and 97.7 ps at ss.
 
 Each strobe leg now has its own fe_gain (RR-4). The duty-cycle error of the
-chain from the pads to CK is 3.5 ps at tt and 2.8 ps at ff, worst of 20
-seeds, but 7.0 ps at ss against the 4 ps budget, and most of it is already
-at the strobe_amp output (doc/notes/strobe_chain_duty_cycle.rst). This is
-listed as ``strobe_duty_cycle``.
+chain from the pads to CK is 2.7 ps at tt and 2.3 ps at ff, worst of 20
+seeds, but 4.95 ps at ss against the 4 ps budget (``runs/signoff_ci.log``).
+It was 7.0 ps before the enable buffers of MR-3, because the legs were still
+settling in the period that the bench reads. The rest comes from the legs'
+mismatch and from strobe_amp's single-ended output stage, and one attempt
+with a cross-coupled pair at strobe_amp's outputs missed
+(doc/notes/strobe_duty_cycle.rst). This is listed as
+``strobe_duty_cycle``.
 
 strobe_amp is two inverter stages per side with a cross-coupled pair, not a
 differential pair with a tail. The inputs sit at V_T, about 0.33 V, where a
@@ -286,14 +290,19 @@ fins gave a worst seed of 2.84% of 40 Ohm against the 3% row. The worst of
 5.6 CPU time
 ------------
 
-The plan's CPU times do not all hold. In the last whole CI run the benches
-used, per corner, 33 to 36 CPU minutes for the lane (about 20 of them in
-the PRBS run), 12 to 13 for the delay bench, about 4 for the sampler bench,
-3.3 for the zq bench and 1.7 for the model bench. The fault reruns added
-17 for the sampler offset and 12 for the two VREF faults. The benches' own
-count is 196.0 CPU minutes (``runs/signoff_ci.log``). The lane has since
-left the first-latch slack to the sampler bench, about 1.5 CPU minutes a
-corner, and the next whole run of ``.ci/run`` printed 216.8 CPU minutes (``runs/ci_run_0a94050.log``) for
-everything it ran, 44.5 minutes of wall time on 8 cores, against the 200
-aimed at. The delay bench is the largest gap against the plan's 4 minutes,
-and the total is listed as ``ci_cpu_minutes``.
+The plan's CPU times do not all hold. In the last whole run of
+``.ci/run`` (``runs/ci_run_02c8151.log``) the benches used, per corner, 35
+to 40 CPU minutes for the lane (most of them in the PRBS run), 14 to 15
+for the delay bench, about 5 each for the sampler and zq benches and 2.4 to
+2.7 for the model bench, 190.1 in all. The fault reruns added 24.7 for the
+sampler offset and 18.1 for the two VREF faults. The run printed 233.9 CPU
+minutes and 49.4 minutes of wall time on 8 cores, against the 200 aimed at,
+with a lane bench running beside it on two cores for its first 35 minutes.
+The previous run, alone on the machine, printed 216.8
+(``runs/ci_run_0a94050.log``). The delay bench's sweep needs at least 128
+strobe periods of its 638-FinFET deck at a 2 ps step, about 6 CPU minutes,
+so the plan's 4 minutes for the whole bench is out of reach
+(doc/notes/delay_bench_cpu.rst). The lane's sending run now also holds its
+sources for 2.2 ns before the first bit (MR-1), and its model is
+characterised with longer clock phase decks (MR-2). The total is listed as
+``ci_cpu_minutes``.

@@ -86,15 +86,15 @@ cascade           G, V_sat, f_1, f_2, t_d, y_0   ``model_fe``: 32 bits of PRBS7 
 aperture          t_a                            ``model_aperture``: one sampler, the data
                                                  edge moved 2 ps a cycle from -20 to +30 ps
                                                  about CK, flip point of the decisions
-clock phases      duty error, phi_CK, phi_CKB    ``model_gck_phase_10g``: strobe legs to GCK
-                                                 with EN high, the gate opened in a 3 UI
-                                                 preamble, phases over three strobe periods
-                                                 from 1.2 ns after it. Full runs
-                                                 ``model_ck_phase_10g`` and ``_5g`` through
-                                                 the delay line at code 0 instead, the pads
-                                                 driven by tx_driver through the strobe
-                                                 line, with the samplers, dividers and
-                                                 reference divider as the clock load
+clock phases      duty error, phi_CK, phi_CKB    ``model_gck_phase_10g``: the pads driven by
+                                                 tx_driver through the strobe line, strobe
+                                                 legs to GCK with EN high, the gate opened
+                                                 in a 3 UI preamble, phases over three
+                                                 strobe periods from 1.2 ns after it. Full
+                                                 runs ``model_ck_phase_10g`` and ``_5g``
+                                                 through the delay line at code 0 instead,
+                                                 with the samplers, dividers and reference
+                                                 divider as the clock load
 GCK wake          first full-swing GCK edge      ``model_gck_10g_*``, ``model_gck_5g_*``:
                                                  strobe legs to GCK, EN and GATE_EN rising
                                                  with the strobe running
@@ -186,11 +186,11 @@ Figure                     tt           ss           ff
 =========================  ===========  ===========  ===========
 idle_exit_words_10g        4            5            4
 idle_exit_words_5g         4            4            4
-wake_up_ns_10g, _5g        1.28         2.01         0.82
-idle_current_ua            49           344          2.3
-timing_margin_ui           0.484        0.469        0.514
+wake_up_ns_10g, _5g        1.30         2.03         0.84
+idle_current_ua            49.5         347          2.4
+timing_margin_ui           0.614        0.579        0.629
 ZQ code                    14           28           4
-CPU (min)                  1.67         1.69         1.77
+CPU (min)                  2.68         2.64         2.41
 =========================  ===========  ===========  ===========
 
 With VREF's decoupling written 1n for 1p, the planted faults vref_decap_10g
@@ -198,21 +198,24 @@ and vref_decap_5g move the idle exit past 64 words at every corner, and CI
 catches both.
 
 Against the transistor lane at its own codes (lane bench, same run), the
-model's eye height agrees within 0.1% at tt, 1.9% at ss and 11.1% at ff,
-but its eye is 0.13, 0.22 and 0.11 UI wider, and its sampling instant sits
-10 to 13 ps later in the eye. The worst error is 33.6%, 45.7% and 30.2%,
-so model_agreement (at most 20%) is not met. The eye width points at the
-front end's edges (the cascade is a linear stage with two poles and a soft
-limit, fitted to one pulse response) and the instant at the strobe chain's
-timing, which comes from decks with gate loads in place of the samplers
-and dividers.
+worst of the model's errors on eye height, eye width and both margins is
+1.4% at tt, 1.7% at ss and 0.7% at ff, so model_agreement (at most 20%) is
+met. Two faults had held it at 30 to 46% in the run before: the lane's
+first bits were taken before VREF and the front end had settled, and the
+model's clock phases were read before the strobe chain had settled
+(doc/notes/lane_power_up_state.rst, doc/notes/model_clock_phase_settling.rst).
+A copy of the model with 20 ps planted in every clock edge misses the row
+(``make model_insertion``, ``runs/model_insertion_tt.log``).
 
 7. Use by the lane
 ------------------
 
-The lane calls ``characterise(ctx, zq, code, full=True)``, which adds the
-strobe chain at 5 Gb/s, the delay line at the lane's code and the ZQ node
-table, and ``lane_eye(params, rate)``. ``lane_eye`` runs the lane's own case
+The lane calls ``characterise(ctx, zq, 0, full=True)``, which adds the
+strobe chain at 5 Gb/s and the ZQ node table. ``centre_delay(params, rate)``
+gives the delay that puts the rising sampler's instant on the middle of the
+model's eye, and the lane takes the delay code nearest it, with the line's
+added delay at that code from ``benches/delay_line.sp``. ``lane_eye(params,
+rate)`` runs the lane's own case
 (PRBS7 seeds 0x7F on the victim, 0x35 and 0x4A on the neighbours, an 8 UI
 strobe preamble and 167 bits) to a waveform at the sampler input and
 applies ``lonar.measure.eye`` and ``lonar.measure.margins`` as the lane
@@ -229,14 +232,14 @@ The following parts are approximate:
 - The driver's source resistance is the mean of its high and low states.
 - Each pin sees two neighbours only, and the end pins' outer neighbours
   carry PRBS7 of their own with no skew.
-- The clock phases are measured with the strobe pads driven through 40 Ohm
-  from a source shaped by the line, and they are kept modulo one strobe
-  period.
+- The clock phases are kept modulo one strobe period. The wake-up decks
+  drive the strobe pads through 40 Ohm from a source shaped by the line,
+  and only the clock phase decks use tx_driver and the strobe line itself.
 - Noise, jitter and sampler offset enter only the margin estimate, not the
   lane's case.
-- The clock decks load CK, CKB and GCK with inverters of the same fins as
-  the samplers', dividers' and delay line's clock devices, in place of the
-  cells themselves.
+- The GCK decks load GCK with inverters of the same fins as the delay
+  line's and reference divider's clock devices, in place of the cells. The
+  CK decks keep the samplers, dividers and reference divider themselves.
 - The model bench takes the duty-cycle error at GCK, without the delay line,
   to stay near two CPU minutes a corner.
 - The idle current covers the DQ front end, VREF and the strobe path to GCK.

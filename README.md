@@ -38,8 +38,9 @@ estimated wire loads), simulated in ngspice 45, except the idle exit and
 the margin estimate, which come from the model. No layout exists, so no
 figure is extracted. Every figure in the tables is from one run of
 `bash .ci/run` on a clean clone, whose sign-off figures are kept in
-`runs/signoff_ci.log`. The lane simulates 175 UI at 10 Gb/s, an 8 UI strobe
-preamble and 167 bits of PRBS7, and compares 144 of them.
+`runs/signoff_ci.log`. The lane simulates 197 UI at 10 Gb/s: the sources
+hold for 2.2 ns, then an 8 UI strobe preamble and 167 bits of PRBS7, of
+which 144 are compared.
 
 The following table gives the lane's figures at each corner.
 
@@ -47,18 +48,18 @@ The following table gives the lane's figures at each corner.
 |---|---|---|---|---|
 | Bit errors, PRBS7 at 10 Gb/s | 0 | 0 | 0 | 0 |
 | Bits compared | at least 127 | 144 | 144 | 144 |
-| Eye height at the sampler input (mV) | at least 100 at ss | 622 | 393 | 682 |
-| Eye width at the sampler input (UI) | at least 0.5 at ss | 0.76 | 0.67 | 0.82 |
-| Left / right margin at the sampling instant (ps) | | 35.0 / 40.7 | 33.9 / 32.6 | 39.5 / 42.3 |
-| Receive energy (pJ/bit) | at most 2.0 at tt | 1.07 | 0.93 | 1.30 |
-| Model against transistors, worst of eye height, width and both margins (%) | at most 20 | 33.6 | 45.7 | 30.2 |
-| ZQ code (lane rule) / delay code | | 14 / 28 | 27 / 9 | 4 / 51 |
-| Rin small-signal / high chord / low chord at that code (Ohm) | 36 to 44 | 40.0 / 40.3 / 40.9 | 40.3 / 40.3 / 41.5 | 39.6 / 40.0 / 40.2 |
-| Word capture margin to the nearest demux edge (ps) | | 347 | 342 | 349 |
+| Eye height at the sampler input (mV) | at least 100 at ss | 622 | 387 | 683 |
+| Eye width at the sampler input (UI) | at least 0.5 at ss | 0.89 | 0.89 | 0.89 |
+| Left / right margin at the sampling instant (ps) | | 44.0 / 44.5 | 43.3 / 44.5 | 43.9 / 44.8 |
+| Receive energy (pJ/bit) | at most 2.0 at tt | 1.08 | 0.96 | 1.31 |
+| Model against transistors, worst of eye height, width and both margins (%) | at most 20 | 1.4 | 1.7 | 0.7 |
+| ZQ code (lane rule) / delay code (model's eye centre) | | 14 / 26 | 28 / 4 | 4 / 49 |
+| Rin small-signal / high chord / low chord at that code (Ohm) | 36 to 44 | 40.0 / 40.3 / 40.9 | 39.6 / 39.7 / 40.8 | 39.6 / 40.0 / 40.2 |
+| Word capture margin to the nearest demux edge (ps) | | 347 | 345 | 349 |
 
-The model's eye height agrees with the transistors within 11%, but its eye
-is 11 to 22 ps wider and its sampling instant sits 10 to 13 ps later in the
-eye, so model_agreement is not met and stands in `signoff/pending`. The eye
+The model places its sampling instants within 1 ps of the transistors'
+and its eye height and width within 2%, so model_agreement is met at every
+corner. The eye
 plots are in `doc/plots/eye_tt.png` and `doc/plots/eye_ss.png`, with both
 samplers' instants marked, and the channel loss in
 `doc/plots/channel_loss.png`.
@@ -69,20 +70,20 @@ comparator error are the worst of 20 mismatch seeds.
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Rin after calibration, every seed and all three points (Ohm) | 36 to 44 | 39.2 to 40.9 | 39.0 to 41.5 | 38.5 to 40.2 |
-| ZQ comparator error (% of Rin) | at most 3 | 1.52 | 1.58 | 1.46 |
-| Spread of calibrated Rin over the seeds (%) | stretch | 2.12 | 3.26 | 2.65 |
+| ZQ comparator error (% of Rin) | at most 3 | 1.34 | 1.42 | 1.27 |
+| Spread of calibrated Rin over the seeds (%) | stretch | 2.13 | 3.27 | 2.63 |
 | ZQ code found by the RTL search | | 14 | 28 | 4 |
 | Reference-resistor current with EN low (uA) | | 0.14 | 2.62 | 0.05 |
 | Sampler offset before trim (mV) | at most 20 | 12.1 | 11.6 | 13.1 |
 | Sampler resolve time for 20 mV (ps) | at most 60 at ss | 37.5 | 51.1 | 28.4 |
 | Sampler aperture offset (ps) | | 4.1 | 5.1 | 3.1 |
 | First demux latch slack, worst (ps) | | 94.2 | 91.0 | 96.0 |
-| Largest / smallest delay step (ps) | at most 3 at ss / at least 0 | 3.02 / 1.56 | 2.94 / 1.29 | 3.33 / 0.95 |
+| Largest / smallest delay step (ps) | at most 3 at ss / at least 0 | 3.00 / 1.57 | 2.94 / 1.28 | 3.32 / 0.95 |
 | Delay range (ps) | at least 150 at ff | 254.8 | 331.3 | 204.9 |
-| Strobe duty-cycle error, pads to CK (ps) | | 3.5 | 7.0 | 2.8 |
+| Strobe duty-cycle error, pads to CK (ps) | | 2.7 | 5.0 | 2.3 |
 | Idle exit, word clocks at 10 / 5 Gb/s (model) | at most 64 | 4 / 4 | 5 / 4 | 4 / 4 |
-| Wake-up time (ns) | | 1.28 | 2.01 | 0.82 |
-| Timing margin at 1e-12, estimate (UI, model) | stretch, 0.35 at tt | 0.48 | 0.47 | 0.51 |
+| Wake-up time (ns) | | 1.30 | 2.03 | 0.84 |
+| Timing margin at 1e-12, estimate (UI, model) | stretch, 0.35 at tt | 0.61 | 0.58 | 0.63 |
 
 The margin estimate assumes 1 ps rms jitter, 2 mV rms noise and a sampler
 offset at the specification's 20 mV, closing the eye from both sides. The
@@ -91,7 +92,7 @@ driver is untrimmed at every corner, and the 30 ps of pin-to-pin skew that
 the model carries is not in this one-pin lane.
 
 The planted faults run in CI on a patched copy of the tree. With one
-sampler input device at one fin, the worst offset is 196 to 213 mV; with
+sampler input device at one fin, the worst offset is 196 to 213 mV. With
 VREF's decoupling written 1n, the idle exit takes 262 to 1264 word clocks.
 Both rows fail at every corner, so all three entries are caught
 (`runs/signoff_ci.log`).
