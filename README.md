@@ -77,7 +77,7 @@ comparator error are the worst of 20 mismatch seeds.
 | Sampler offset before trim (mV) | at most 20 | 12.1 | 11.6 | 13.1 |
 | Sampler resolve time for 20 mV (ps) | at most 60 at ss | 37.5 | 51.1 | 28.4 |
 | Sampler aperture offset (ps) | | 4.1 | 5.1 | 3.1 |
-| First demux latch slack, worst (ps) | | 94.2 | 91.0 | 96.0 |
+| First demux latch slack, worst (ps) | | 94.2 | 91.0 | 95.9 |
 | Largest / smallest delay step (ps) | at most 3 at ss / at least 0 | 3.00 / 1.57 | 2.94 / 1.28 | 3.32 / 0.95 |
 | Delay range (ps) | at least 150 at ff | 254.8 | 331.3 | 204.9 |
 | Strobe duty-cycle error, pads to CK (ps) | | 2.7 | 5.0 | 2.3 |
