@@ -303,5 +303,7 @@ strobe periods of its 638-FinFET deck at a 2 ps step, about 6 CPU minutes,
 so the plan's 4 minutes for the whole bench is out of reach
 (doc/notes/delay_bench_cpu.rst). The lane's sending run now also holds its
 sources for 2.2 ns before the first bit (MR-1), and its model is
-characterised with longer clock phase decks (MR-2). The total is listed as
-``ci_cpu_minutes``.
+characterised with longer clock phase decks (MR-2). The lane still builds
+the ZQ node table twice, once for its code and once inside the model's
+characterisation, and runs the model's wake-up decks, which none of its
+figures use. The total is listed as ``ci_cpu_minutes``.

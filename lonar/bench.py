@@ -203,6 +203,11 @@ def front_end_state(paths, vdd, zq, enabled=True):
     return state
 
 
+def initial_conditions(lines):
+    """.nodeset lines as .ic lines, for runs that start with uic."""
+    return [re.sub(r"^\.nodeset\b", ".ic", line) for line in lines]
+
+
 def nodeset_lines(state):
     """.nodeset lines, six nodes a line."""
     items = [f"v({name})={value:.5g}" for name, value in sorted(state.items())]

@@ -227,7 +227,7 @@ def lane_deck(ctx, count, zq, delay_code, title, op_only=False, state=None, powe
     # to see whether plain Newton iterations from the nodesets converge.
     known = nodesets(ctx, delay_code, zq)
     if power_up:
-        lines += [line.replace(".nodeset", ".ic", 1) for line in known]
+        lines += bench.initial_conditions(known)
         lines += [".options klu rshunt=1e12", ".control", "set filetype=ascii",
                   f"tran 1p {POWER_UP:.4e} {POWER_UP - 10e-12:.4e} 1p uic",
                   "write power_up.raw", ".endc", ".end"]
@@ -245,7 +245,7 @@ def lane_deck(ctx, count, zq, delay_code, title, op_only=False, state=None, powe
         # which ngspice does not find at ff and -40 C. The enable nets and the
         # delay line start at their known state, and the rest settles while
         # the sources hold.
-        lines += [line.replace(".nodeset", ".ic", 1) for line in known] + [""]
+        lines += bench.initial_conditions(known) + [""]
         lines += [options, ".control"]
     if op_only:
         lines += ["op", "let op_vref = v(xrx.vref)", "let op_dq_samp = v(xrx.dq_samp)",

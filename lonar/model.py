@@ -666,8 +666,8 @@ def strobe_rows(ctx, ui, stop, preamble=0):
 
 def strobe_line_rows(ctx, ui, stop, preamble=0):
     """Strobe pair from the far-end driver through the strobe line, as in
-    the lane. An EMF behind Z0 gave pad swings 20% larger than the line's,
-    and a strobe chain 14 ps slower than the lane's."""
+    the lane, because an EMF behind Z0 gave pad swings 20% larger than the
+    line's."""
     from lonar import lane
     periods = int(stop / ui) + 2
     strobe = [0] * preamble + [(index + 1) % 2 for index in range(periods - preamble)]
@@ -679,11 +679,6 @@ def strobe_line_rows(ctx, ui, stop, preamble=0):
                  f"xpad_tx_{name} tx_{name} 0 pad", f"xpad_{name} rx_{name} 0 pad"]
     rows += ["xline_dqs tx_dqst tx_dqsc rx_dqst rx_dqsc 0 line_dqs"]
     return rows
-
-
-def initial_conditions(lines):
-    """.nodeset lines as .ic lines, for runs that start with uic."""
-    return [re.sub(r"^\.nodeset\b", ".ic", line) for line in lines]
 
 
 def deck_head(title, shunt=1e12):
@@ -948,12 +943,12 @@ def phase_deck(ctx, zq_code, rate, through_line=True):
     rows += [instance("xrx", "rx_part", ports, nets), ""]
     # The chain starts from rest (uic), because at ff and -40 C ngspice finds
     # no operating point for it by any of its fallbacks. The enable nets and
-    # the delay line start at their DC state, because fe_term's enable nets
-    # drive several picofarads of leg gates and took 3 ns to settle from 0 V.
+    # the delay line start at their DC state, and the rest settles while the
+    # strobe runs ahead of the measured window.
     known = bench.nodeset_lines(bench.front_end_state(STROBE_LEGS, vdd, zq_code))
     if through_line:
         known += delay_nodesets(0, vdd)
-    rows += initial_conditions(known) + [""]
+    rows += bench.initial_conditions(known) + [""]
     probes = ["v(rx_dqst)", "v(rx_dqsc)", f"v({true})", f"v({complement})"]
     rows += [".control", "set wr_singlescale", "set wr_vecnames",
              f"tran 1p {stop:.4e} 0 1p uic", "wrdata chain.dat " + " ".join(probes), ".endc", ".end"]

@@ -111,3 +111,8 @@ def test_nodeset_lines_six_a_line():
     lines = bench.nodeset_lines({f"n{index}": 0.1 * index for index in range(7)})
     assert len(lines) == 2 and all(line.startswith(".nodeset ") for line in lines)
     assert lines[1] == ".nodeset v(n6)=0.6"
+
+
+def test_initial_conditions_turn_only_nodesets():
+    lines = [".nodeset v(a)=0.7 v(b)=0", "+ v(c)=0.35", "* .nodeset in a comment"]
+    assert bench.initial_conditions(lines) == [".ic v(a)=0.7 v(b)=0", "+ v(c)=0.35", "* .nodeset in a comment"]
