@@ -64,7 +64,11 @@ Each device line has a short comment giving the reason for its size.
 3. Simulation
 =============
 
-Every run uses ``set num_threads=1`` and a maximum time step of 1 ps or less.
+Every run uses ``set num_threads=1`` and a maximum time step of 1 ps or less,
+except where a step study chose a longer one: the delay bench's sweep and
+chain at 2 ps (doc/notes/delay_bench_cpu.rst), and the lane's sending run
+with the model's clock phase and GCK wake-up decks at 1.5 ps
+(doc/notes/lane_time_step.rst).
 ngspice can abort on ASAP7 with exit code 0, so each script reads the log for
 errors and aborts rather than trusting the exit code. The corners are those of
 the locked limits (tt at 0.70 V and 25 C, ss at 0.665 V and 105 C, ff at

@@ -126,7 +126,8 @@ LR-7   CI time grew past its aim.                  minor     Every command bench
                                                              decks on a pool of workers.                  prints; each bench prints ``cpu_minutes``.
 LR-8   The whole lane's operating point hung on    major     The delay line's unused loads are held at    Delay bench: ``op_codes_converged``. The
        gmin and source stepping.                             VSS and the line has nodesets of its DC      whole lane still needs stepping, so the
-                                                             state at every code.                         check is pending (``lane_op_plain``).
+                                                             state at every code.                         check is pending after three attempts
+                                                                                                          (``lane_op_plain``, ``runs/op_tt.log``).
 RR-1   A lower A1 alone leaves the chord where it  blocker   The rule is a 6% span of small-signal Rin    zq bench and rin_cal, as LR-1.
        is (S near 1).                                        and both chords, met with diode legs.
 RR-2   The ZQ error stack summed past 10%.         major     Code range chosen again for 3% steps, tap    zq bench: ``comparator_error_pct``,
@@ -242,7 +243,9 @@ lane therefore starts each run from rest (``uic``), with the enable nets
 and the delay line's nodes set from their own rules at the run's codes, and
 holds every source at its first level for 2.2 ns before the first bit
 (MR-1). The operating-point check that LR-8 asks
-for stays open (doc/notes/lane_operating_point_plain.rst).
+for stays open after three attempts at tt, the last with the power-up
+state's node names mended (``runs/op_tt.log``), each of which failed
+(doc/notes/lane_operating_point_plain.rst).
 
 5.3 Strobe path and delay line
 ------------------------------

@@ -28,7 +28,9 @@ MAX_LAG = 128            # bits between the first sent and the first recovered
 VICTIM_SEED = 0x7F
 MAX_DELAY = 400e-12      # pad-to-sampler latency searched for the eye
 EDGE = 15e-12            # far-end source edges
-MAX_STEP = 1e-12         # transient step limit of a sending run
+MAX_STEP = 1.5e-12       # transient step limit of a sending run (doc/notes/lane_time_step.rst)
+RETRY_STEP = 1e-12       # step of a second try when ngspice stops on its time step
+SEND_RELTOL = 1e-2       # relative tolerance of a sending run
 
 
 # -----------------------------------------------------------------------------
@@ -155,14 +157,15 @@ def bit_pattern(ctx, count):
 
 def prbs_count(bits):
     """Bits sent after the preamble so that at least `bits` are recovered."""
-    return bits + (LEAD_WORDS + 3) * 8
+    return bits + (LEAD_WORDS + 2) * 8
 
 
 def code_bits(value, width):
     return [(value >> bit) & 1 for bit in reversed(range(width))]
 
 
-def lane_deck(ctx, count, zq, delay_code, title, op_only=False, state=None, power_up=False):
+def lane_deck(ctx, count, zq, delay_code, title, op_only=False, state=None, power_up=False,
+              step=MAX_STEP):
     # A sending run holds every source at its first level through the power-up
     # time before the first bit, because a run started with uic gives the
     # front end's enable nets a kick that takes nanoseconds to settle.
@@ -246,14 +249,14 @@ def lane_deck(ctx, count, zq, delay_code, title, op_only=False, state=None, powe
         # delay line start at their known state, and the rest settles while
         # the sources hold.
         lines += bench.initial_conditions(known) + [""]
-        lines += [options, ".control"]
+        lines += [options + f" reltol={SEND_RELTOL:g}", ".control"]
     if op_only:
         lines += ["op", "let op_vref = v(xrx.vref)", "let op_dq_samp = v(xrx.dq_samp)",
                   "print op_vref op_dq_samp", ".endc", ".end"]
         return "\n".join(lines) + "\n", start, victim
     probes = PROBES
     lines += ["set wr_singlescale", "set wr_vecnames",
-              f"tran 1p {stop:.4e} 0 {MAX_STEP:.3g}" + ("" if ctx.standins else " uic"),
+              f"tran {step:.3g} {stop:.4e} 0 {step:.3g}" + ("" if ctx.standins else " uic"),
               "wrdata lane.dat " + " ".join(probes), ".endc", ".end"]
     return "\n".join(lines) + "\n", start, victim
 
@@ -343,11 +346,20 @@ PROBES += [f"v(qr{b})" for b in range(3, -1, -1)] + [f"v(qf{b})" for b in range(
 
 
 def run_lane(ctx, name, count, zq, delay_code):
+    """A sending run at MAX_STEP, run again at RETRY_STEP if ngspice stops on
+    a time step too small; the step used is returned with the waves."""
     folder = ctx.run_folder(name)
-    deck, start, victim = lane_deck(ctx, count, zq, delay_code, name)
-    spice.run(deck, folder, name, timeout=3600)
+    for step in (MAX_STEP, RETRY_STEP):
+        deck, start, victim = lane_deck(ctx, count, zq, delay_code, name, step=step)
+        try:
+            spice.run(deck, folder, name, timeout=3600)
+            break
+        except spice.SpiceError as error:
+            if step == RETRY_STEP or "Timestep too small" not in str(error):
+                raise
+            print(f"lane: {error}; run again at a {RETRY_STEP * 1e12:g} ps step", file=sys.stderr)
     time, waves = measure.read_wrdata(folder / "lane.dat", PROBES)
-    return time, waves, start, victim
+    return time, waves, start, victim, step
 
 
 # -----------------------------------------------------------------------------
@@ -536,9 +548,10 @@ def main(argv=None):
     aperture = 0.0 if params is None else params.aperture
 
     count = prbs_count(ctx.bits)
-    time, waves, start, victim = run_lane(ctx, "prbs", count, zq, code)
+    time, waves, start, victim, step = run_lane(ctx, "prbs", count, zq, code)
     figures = lane_figures(ctx, time, waves, start, victim, aperture)
     out.update(figures)
+    out["max_step_ps"] = step * 1e12
     out["aperture_ps"] = aperture * 1e12
     out["bits_simulated"] = count
 

@@ -49,6 +49,10 @@ GCK_RUNS      = 2            # doublings when no full-swing GCK edge came
 PREAMBLE_UI   = 3            # strobe low before it runs in the clock phase deck
 PHASE_SETTLE  = 1.2e-9       # s of running strobe before the phases are read
 PHASE_PERIODS = 3            # strobe periods over which they are read
+# The clock phase and GCK wake-up decks take the step limit of the lane's
+# sending run (lonar.lane.MAX_STEP), so that the model's sampling instant
+# carries the same integration error as the transistor lane it is held to.
+CLOCK_STEP    = 1.5e-12      # s
 VREF_SPAN     = 4.0e-9       # s after EN in the first VREF run
 VREF_RUNS     = 8            # runs of the VREF deck at most, each four times longer
 VREF_DRIFT    = 0.25         # of the band, allowed over the last half of a run
@@ -951,7 +955,8 @@ def phase_deck(ctx, zq_code, rate, through_line=True):
     rows += bench.initial_conditions(known) + [""]
     probes = ["v(rx_dqst)", "v(rx_dqsc)", f"v({true})", f"v({complement})"]
     rows += [".control", "set wr_singlescale", "set wr_vecnames",
-             f"tran 1p {stop:.4e} 0 1p uic", "wrdata chain.dat " + " ".join(probes), ".endc", ".end"]
+             f"tran {CLOCK_STEP:.3g} {stop:.4e} 0 {CLOCK_STEP:.3g} uic", "wrdata chain.dat " + " ".join(probes),
+             ".endc", ".end"]
     name = f"model_{true}_phase_{rate:g}g"
     folder, _ = run_part(ctx, name, "\n".join(rows) + "\n", part)
     time, waves = measure.read_wrdata(folder / "chain.dat", probes)
@@ -992,7 +997,8 @@ def gck_deck(ctx, zq_code, rate, span):
     # own converges.
     probes = ["v(gck)", "v(en)", "i(vrx)"]
     rows += [".control", "set wr_singlescale", "set wr_vecnames",
-             f"tran 1p {stop:.4e} 0 1p", "wrdata gck.dat " + " ".join(probes), ".endc", ".end"]
+             f"tran {CLOCK_STEP:.3g} {stop:.4e} 0 {CLOCK_STEP:.3g}", "wrdata gck.dat " + " ".join(probes),
+             ".endc", ".end"]
     name = f"model_gck_{rate:g}g_{span * 1e9:.1f}ns"
     folder, log = run_part(ctx, name, "\n".join(rows) + "\n", part)
     time, waves = measure.read_wrdata(folder / "gck.dat", probes)

@@ -32,12 +32,18 @@ those near-empty rows as singular before Newton can start. The delay line
 alone converges this way (see the delay line note), so the trouble lies in
 the other blocks of the full deck, which the power-up state did not cure.
 
-The third attempt was void. Its nodesets were written as
-``v(v(node))`` and ngspice ignored them (doc/notes/lane_power_up_state.rst),
-so only two attempts stand, and the check must be run again with the
-power-up state's names mended and with the enable buffers of
-doc/notes/fe_enable_drive.rst.
+The third attempt was void at first. Its nodesets were written as
+``v(v(node))`` and ngspice ignored them (doc/notes/lane_power_up_state.rst).
+It was run again (``make op CORNER=tt``, ``runs/op_tt.log``) with the
+power-up state's names mended and the enable buffers of
+doc/notes/fe_enable_drive.rst, at codes 0, 23, 63 and 127: every code
+failed again. The DC solution stopped on a singular matrix that ngspice
+placed at the output drain of the bench's far-end strobe driver
+(``xtx_dqsc.drain``), as in the first attempt, and the transient operating
+point then failed with "timestep too small".
 
-State: the lane's own runs keep ``.options klu`` with ngspice's gmin and
-source stepping as fallbacks, plus the delay line's nodesets. The
-operating-point check stays open in ``signoff/pending`` (``lane_op_plain``).
+State: three attempts stand and none converged. The lane's own runs keep
+``.options klu`` and start from rest (``uic``) with the known state of the
+enable nets and the delay line as ``.ic``, and hold the sources for 2.2 ns
+before the first bit. The operating-point check stays open in
+``signoff/pending`` (``lane_op_plain``) as a miss after three attempts.

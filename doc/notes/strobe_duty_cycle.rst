@@ -89,28 +89,84 @@ zq bench finds 18 at ss_rc_low (and 28 at ss).
 4. Attempts
 -----------
 
-The following table lists the attempt. It was run on a copy of the cell
-through the chain deck of the delay bench, so the cell in the tree did not
-change.
+The following table lists the attempts. Each was run on a copy of the cells
+through the chain deck of the delay bench, so the cells in the tree did not
+change. The first two rows used the earlier enable buffers of fe_term and
+fe_gain, and the last three the tapered buffers that the tree holds now.
+Each attempt is compared with the row without a change above it.
 
-=======  ==========================================  =========  =========  ============  ===========
-Attempt  Change                                      Worst, ss  Nominal,   strobe_amp    Pads to CK,
-                                                                ss         power, ss     tt
-=======  ==========================================  =========  =========  ============  ===========
-0        none                                        7.01 ps    2.60 ps    26.5 uW
-1        2-fin cross-coupled pair between OUT and    6.05 ps    1.95 ps    30.3 uW       +1.8 ps
-         OUTB                                                             (+14%)
-=======  ==========================================  =========  =========  ============  ===========
+=======  =========================================  =========  =========  ============  ===========  ===========
+Attempt  Change                                     Worst, ss  Nominal,   strobe_amp    fe_gain      Pads to CK
+                                                               ss         power, ss     power, ss
+=======  =========================================  =========  =========  ============  ===========  ===========
+0        none, earlier enable buffers               7.01 ps    2.60 ps    26.5 uW
+1        2-fin cross-coupled pair between OUT and   6.05 ps    1.95 ps    30.3 uW                    +1.8 ps at
+         OUTB                                                             (+14%)                     tt
+0        none, tapered enable buffers               4.95 ps    1.64 ps    26.6 uW       520 uW
+2        1-fin cross-coupled pair between OUT and   4.41 ps    1.18 ps    28.5 uW       520 uW       +1.4 ps at
+         OUTB                                                             (+7.1%)                    ss
+3        fe_gain first stage as stacks of two       3.75 ps    0.70 ps    26.0 uW       509 uW       +3.6 ps at
+         60-fin devices                                                   (-2.1%)       (-2.1%)      ss
+=======  =========================================  =========  =========  ============  ===========  ===========
 
 Attempt 1 makes OUT and OUTB cross together, which takes the output
 stage's systematic part from CLK (2.95 to 1.81 ps on the second period)
 and lowers strobe_amp's own spread from 0.69 to 0.51 ps. It misses the
 4 ps budget at ss and draws 14% more power in the chain at ss and 20% more
-at tt, over the 10% that the cell may grow, so it was not kept. A second attempt was not run,
-because the ideal receiver of section 2 already leaves 3.99 ps. The
-insertion and power changes at tt were measured with the uncommitted
-fe_term and fe_gain of the tree at the time, with and without the pair.
+at tt, over the 10% that the cell may grow, so it was not kept. A further
+attempt on strobe_amp alone was not run then, because the ideal receiver of
+section 2 already left 3.99 ps. The insertion and power changes at tt were
+measured with the uncommitted fe_term and fe_gain of the tree at the time,
+with and without the pair.
 
-Not fixed. The row stays pending. Closing it needs a smaller offset between
-the strobe legs (fe_term and fe_gain), a smaller spread from the delay
-line at code 0, and the output-stage fix of attempt 1 at a lower power.
+The tapered enable buffers took the worst seed to 4.95 ps and the nominal
+error to 1.64 ps (``runs/signoff_ci.log``), and attempts 2 and 3 start from
+that tree. They were run at ss only, on copies of the committed tree that
+carry the working tree's Python package. Only the chain part of the delay
+bench was run, from a short script that calls ``run_chain`` for the run
+without mismatch and for seeds 1 to 20 (4 workers, 2 ps step). The code
+sweep and the idle operating point of the bench were not run. The unchanged
+copy gave 4.95 ps, 1.64 ps and 26.58 uW, the figures of the CI record.
+
+The strobe_amp power is the bench's own figure, taken over the first CLK
+period of the run without mismatch. The fe_gain power comes from a further
+run without mismatch in which the true leg's fe_gain has a supply of its
+own, over the same period. Pads to CK is the time from the second rising
+crossing of the pads to the second rising edge of CK in the run without
+mismatch.
+
+Attempt 2 adds a cross-coupled inverter pair of 1 fin per device between OUT
+and OUTB, half the size of attempt 1, after the output inverters. The
+systematic part falls by 0.46 ps to 1.18 ps. Every seed moves by 0.28 to
+0.63 ps in the same direction, so the spread hardly changes and seed 15
+still gives 4.41 ps. The cell's power grows 7.1% at ss (7.3% over the
+second period), within the 10% allowed, and pads to CK grows 1.4 ps. It
+misses the 4 ps budget.
+
+Attempt 3 lowers the offset between the legs, the largest part of the
+spread in section 2. Each input device of fe_gain's first stage becomes a
+series stack of two 60-fin devices. The stack has four times the gate area
+of the 30-fin device at about the same current, so the stage's threshold
+spread should fall by half while its current and gain stay close to what
+they were. The lower halves of the stacks are placed after every other
+device of the cell, because the bench draws thresholds in line order and
+every other device then keeps the draw it had in the unchanged cell.
+
+The worst seed (15) falls from 4.95 to 3.75 ps, the nominal error from 1.64
+to 0.70 ps and the first period's error from 4.21 to 3.46 ps. Seed 3 rises
+from 1.31 to 2.45 ps, as its stacks draw thresholds of their own. The
+fe_gain power falls 2.1% at ss (520 to 509 uW) and strobe_amp's by as much.
+fe_gain grows from 6188 to 6368 fins (2.9%). Its output swing rises from
+495 to 512 mV and the slope of INP less INN at its crossing from 28.8 to
+30.9 mV/ps. Pads to CK grows 3.6 ps, of which 3.1 ps comes before the
+strobe_amp inputs. The attempt meets the 4 ps budget at ss with 0.25 ps to
+spare on 20 seeds.
+
+Not fixed in the tree, so the row stays pending. fe_gain also serves the DQ
+leg (``xgain_dq`` of rx_slice), and zq_replica holds a line-for-line copy of
+it that must change with it, or every calibrated code moves. The fourfold
+gate load on fe_term OUT and the DQ leg's gain, delay and offset were not
+checked. Taking attempt 3 needs the delay bench at tt, ff and ss_rc_low and
+the front-end, zq, sampler and lane benches at every corner, none of which
+were run. Attempt 2 at tt and ff, and attempts 2 and 3 together, were not
+run either.
