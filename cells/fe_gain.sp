@@ -25,15 +25,13 @@ cen_footer en_footer VSS {cwire*cscale}
 
 * first stage
 Nh1      hd1    enb    VDD    VDD  pmos_slvt nfin=4 nf=150  asej=4.3740e-13 adej=4.3740e-13 psej=4.0500e-05 pdej=4.0500e-05 $ header, 20 fins a unit as in fe_term
-Np1      mid1   IN     sp1    VDD  pmos_slvt nfin=1 nf=60   asej=4.3740e-14 adej=4.3740e-14 psej=6.4800e-06 pdej=6.4800e-06 $ upper half of a 60-unit stack: the current of 30 units at four times the gate area, for half the offset
-Nn1      mid1   IN     sn1    VSS  nmos_slvt nfin=1 nf=60   asej=4.3740e-14 adej=4.3740e-14 psej=6.4800e-06 pdej=6.4800e-06 $ upper half of a 60-unit stack: the current of 30 units at four times the gate area, for half the offset
+Np1      mid1   IN     hd1    VDD  pmos_slvt nfin=1 nf=30   asej=2.1870e-14 adej=2.1870e-14 psej=3.2400e-06 pdej=3.2400e-06 $ 30 units, light load on fe_term OUT
+Nn1      mid1   IN     ft1    VSS  nmos_slvt nfin=1 nf=30   asej=2.1870e-14 adej=2.1870e-14 psej=3.2400e-06 pdej=3.2400e-06 $ 30 units, light load on fe_term OUT
 Nf1      ft1    en_footer VSS    VSS  nmos_slvt nfin=4 nf=120  asej=3.4992e-13 adej=3.4992e-13 psej=3.2400e-05 pdej=3.2400e-05 $ footer, 16 fins a unit as in fe_term
 rf1      IN     mid1   {2200*rscale}
 chd1     hd1    VSS {cwire*cscale}
 cft1     ft1    VSS {cwire*cscale}
 cmid1    mid1   VSS {cwire*cscale}
-csp1     sp1    VSS {cwire*cscale}
-csn1     sn1    VSS {cwire*cscale}
 
 * second stage
 Nh2      hd2    enb    VDD    VDD  pmos_slvt nfin=4 nf=200  asej=5.8320e-13 adej=5.8320e-13 psej=5.4000e-05 pdej=5.4000e-05 $ header, 20 fins a unit as in fe_term
@@ -56,11 +54,5 @@ cft3     ft3    VSS {cwire*cscale}
 
 * output hold with EN low
 Nhold    OUT    enb    VSS    VSS  nmos_slvt nfin=2 nf=1    asej=1.4580e-15 adej=1.4580e-15 psej=1.6200e-07 pdej=1.6200e-07 $ holds OUT low, off in mission mode
-
-* first-stage stacks, lower halves
-* These are placed last so that every other device keeps its place in the
-* order in which the mismatch bench draws its thresholds.
-Np1s     sp1    IN     hd1    VDD  pmos_slvt nfin=1 nf=60   asej=4.3740e-14 adej=4.3740e-14 psej=6.4800e-06 pdej=6.4800e-06 $ lower half of the stack
-Nn1s     sn1    IN     ft1    VSS  nmos_slvt nfin=1 nf=60   asej=4.3740e-14 adej=4.3740e-14 psej=6.4800e-06 pdej=6.4800e-06 $ lower half of the stack
 
 .ends fe_gain

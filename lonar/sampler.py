@@ -84,16 +84,11 @@ def internal_nodes(text):
 
 def nodeset_guess(node):
     """DC guess for an inner node of a unit-inverter stage: headers at VDD,
-    footers and the inverted enable at ground, the middle of a stacked input
-    device halfway to its rail, the rest at the trip point."""
+    footers and the inverted enable at ground, the rest at the trip point."""
     if re.match(r"hd\d*$", node) or node in ("en_footer", "trunk", "base"):
         return "{vdd}"
     if re.match(r"ft\d*$", node) or node in ("enb", "trunk_b", "base_b", "footer_b"):
         return "0"
-    if re.match(r"sp\d*$", node):
-        return "{0.85*vdd}"
-    if re.match(r"sn\d*$", node):
-        return "{0.15*vdd}"
     return "{0.474*vdd}"
 
 

@@ -341,13 +341,9 @@ _ENABLE_NET = re.compile(r"(enb|en|ns|hd|ft)(\d*)")
 _BUFFER_NET = {"trunk_b": "enb", "base_b": "enb", "footer_b": "enb",
                "trunk": "en", "base": "en", "en_footer": "en"}
 _LEG_BUFFER_NET = re.compile(r"(nand|leg)(\d+)")
-_STACK_NET = re.compile(r"s[pn]\d+")
 
 
 def net_guess(net, subckt_ports, code, vdd):
-    # the middle of a stacked input device sits near its rail
-    if _STACK_NET.fullmatch(net):
-        return (0.85 if net.startswith("sp") else 0.15) * vdd
     found = _ENABLE_NET.fullmatch(net)
     leg_buffer = _LEG_BUFFER_NET.fullmatch(net)
     if net in _BUFFER_NET:
