@@ -1,0 +1,96 @@
+# =============================================================================
+# ci_record.py    Records of a whole CI run for runs/
+# =============================================================================
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+from lonar import spice
+
+ROOT = spice.ROOT
+BENCHES = ("lane", "zq", "sampler", "delay", "model")
+CORNERS = ("tt", "ss", "ff")
+
+# planted fault -> bench and the figures that show it caught
+FAULT_FIGURES = {
+    "sampler_offset": ("sampler", ["offset_worst_mv"]),
+    "vref_decap_10g": ("model", ["idle_exit_words_10g", "idle_exit_words_5g"]),
+    "vref_decap_5g":  ("model", ["idle_exit_words_10g", "idle_exit_words_5g"]),
+}
+
+
+class RecordError(RuntimeError):
+    pass
+
+
+def figures(path):
+    """Every 'name = value' line of a bench's command log."""
+    if not path.exists():
+        raise RecordError(f"{path} is missing")
+    return [line for line in path.read_text().splitlines() if re.match(r"^[A-Za-z_]\w* = ", line)]
+
+
+def tail_of(log, marker):
+    """The run's output from its first sign-off line to the end."""
+    start = log.find(marker)
+    if start < 0:
+        raise RecordError(f"the CI log holds no '{marker}' line")
+    return log[start:].rstrip().splitlines()
+
+
+def write(clone, log_path, commit, date, note):
+    log = Path(log_path).read_text()
+    base = Path(clone) / "build/signoff/lonar"
+    source = f"bash .ci/run on a clean clone of {commit}, {date}, with ../shared beside it and an empty HOME"
+    generated = "Written by python3 -m lonar.ci_record from that run's output"
+
+    # whole run: sign-off section and closing lines
+    run = [f"# {source}: its sign-off section and closing lines. {generated}."] + note
+    run += tail_of(log, "N/A   logic")
+    (ROOT / f"runs/ci_run_{commit}.log").write_text("\n".join(run) + "\n")
+
+    # every bench's figures and the planted faults'
+    out = [f"# {source}.", f"# {generated}, each bench's printed figures in",
+           "# build/signoff/lonar/spec/<bench>/<corner>/command.log and the planted faults' figures."] + note
+    out += [""] + tail_of(log, "N/A   logic") + [""]
+    for bench in BENCHES:
+        for corner in CORNERS:
+            out.append(f"# {bench} at {corner}")
+            out += figures(base / "spec" / bench / corner / "command.log")
+    out.append("# planted faults, build/signoff/lonar/faults/<fault>/run/spec/<bench>/<corner>/command.log")
+    for fault, (bench, names) in FAULT_FIGURES.items():
+        for corner in CORNERS:
+            path = base / "faults" / fault / "run/spec" / bench / corner / "command.log"
+            values = dict(line.split(" = ", 1) for line in figures(path)) if path.exists() else {}
+            for name in names:
+                out.append(f"{fault} {bench}/{corner} {name} = {values.get(name, 'missing')}")
+    (ROOT / "runs/signoff_ci.log").write_text("\n".join(out) + "\n")
+
+    # the lane's figures at each corner, which the model insertion run reads
+    for corner in CORNERS:
+        lines = [f"# lane figures at {corner} from {source} "
+                 f"(build/signoff/lonar/spec/lane/{corner}/command.log). {generated}."]
+        lines += figures(base / "spec/lane" / corner / "command.log")
+        (ROOT / f"runs/ci_lane_{corner}.log").write_text("\n".join(lines) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="ci_record")
+    parser.add_argument("clone", help="the clean clone that .ci/run ran in")
+    parser.add_argument("log", help="the run's whole output")
+    parser.add_argument("commit")
+    parser.add_argument("date")
+    parser.add_argument("--note", action="append", default=[], help="a line on the run's conditions")
+    args = parser.parse_args(argv)
+    try:
+        write(args.clone, args.log, args.commit, args.date, [f"# {line}" for line in args.note])
+    except (RecordError, OSError) as error:
+        print(f"ci_record: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
