@@ -149,16 +149,17 @@ ID     Failing case                                Severity  Fix taken          
 =====  ==========================================  ========  ===========================================  ==============================================
 MR-1   The lane's power-up state reached its runs  major     The state's node names lose ``v( )``; the    Lane: ``model_eye_error_pct``;
        as ``.ic v(v(node))`` lines, which ngspice            sending runs start from rest with every      ``tests/test_lane_state.py``
-       ignored, so each run started at 0 V and its           source held 2.2 ns before the first bit
-       first bits closed the eye by 11 ps.                   (doc/notes/lane_power_up_state.rst).
+       ignored, so each run started at 0 V and               source held 2.2 ns before the first bit
+       its first bits closed the eye by 11 ps.               (doc/notes/lane_power_up_state.rst).
 MR-2   The model read its clock phases before the  major     The phase deck drives the pads from          Lane: left and right margin errors,
        strobe chain settled: 14 ps late at tt and            tx_driver through the strobe line, keeps     ``model_eye_error_pct``
        a duty error of -13.4 ps.                             the clocks' real loads and reads after
                                                              1.2 ns of strobe
                                                              (doc/notes/model_clock_phase_settling.rst).
-MR-3   The front-end enable nets took up to 6.3 ns  major     Tapered enable buffers in fe_term, fe_gain   ``benches/enable_fe.sp`` (settling at tt, ss,
-       to settle after EN, and the footers of                and vref_replica; the footers have their     ff, in the front-end datasheet); model bench
-       fe_gain and vref_replica sat on EN itself.            own net (doc/notes/fe_enable_drive.rst).     wake-up time
+MR-3   The front-end enable nets took up to        major     Tapered enable buffers in fe_term, fe_gain   ``benches/enable_fe.sp`` (settling at tt, ss,
+       6.3 ns to settle after EN, and the footers            and vref_replica; the footers have their     ff, in the front-end datasheet); model bench
+       of fe_gain and vref_replica sat on EN                 own net (doc/notes/fe_enable_drive.rst).     wake-up time
+       itself.
 =====  ==========================================  ========  ===========================================  ==============================================
 
 4. Crossed corners
@@ -263,10 +264,13 @@ chain from the pads to CK is 2.7 ps at tt and 2.3 ps at ff, worst of 20
 seeds, but 4.95 ps at ss against the 4 ps budget (``runs/signoff_ci.log``).
 It was 7.0 ps before the enable buffers of MR-3, because the legs were still
 settling in the period that the bench reads. The rest comes from the legs'
-mismatch and from strobe_amp's single-ended output stage, and one attempt
-with a cross-coupled pair at strobe_amp's outputs missed
-(doc/notes/strobe_duty_cycle.rst). This is listed as
-``strobe_duty_cycle``.
+mismatch and from strobe_amp's single-ended output stage. Three attempts
+were run (doc/notes/strobe_duty_cycle.rst). Cross-coupled pairs at
+strobe_amp's outputs gave 6.05 ps and 4.41 ps. fe_gain's first stage as
+stacked devices, for half the legs' offset, gave 3.75 ps at ss in CI, but
+the model's GCK wake-up deck then found no idle operating point at ff, so
+the stack was taken back (doc/notes/fe_gain_stacked_input.rst). This is
+listed as ``strobe_duty_cycle`` with 3.75 ps as the best figure.
 
 strobe_amp is two inverter stages per side with a cross-coupled pair, not a
 differential pair with a tail. The inputs sit at V_T, about 0.33 V, where a
@@ -293,20 +297,24 @@ fins gave a worst seed of 2.84% of 40 Ohm against the 3% row. The worst of
 ------------
 
 The plan's CPU times do not all hold. In the last whole run of
-``.ci/run`` (``runs/ci_run_02c8151.log``) the benches used, per corner, 35
-to 40 CPU minutes for the lane (most of them in the PRBS run), 14 to 15
-for the delay bench, about 5 each for the sampler and zq benches and 2.4 to
-2.7 for the model bench, 190.1 in all. The fault reruns added 24.7 for the
-sampler offset and 18.1 for the two VREF faults. The run printed 233.9 CPU
-minutes and 49.4 minutes of wall time on 8 cores, against the 200 aimed at,
-with a lane bench running beside it on two cores for its first 35 minutes.
-The previous run, alone on the machine, printed 216.8
-(``runs/ci_run_0a94050.log``). The delay bench's sweep needs at least 128
-strobe periods of its 638-FinFET deck at a 2 ps step, about 6 CPU minutes,
-so the plan's 4 minutes for the whole bench is out of reach
-(doc/notes/delay_bench_cpu.rst). The lane's sending run now also holds its
-sources for 2.2 ns before the first bit (MR-1), and its model is
-characterised with longer clock phase decks (MR-2). The lane still builds
-the ZQ node table twice, once for its code and once inside the model's
-characterisation, and runs the model's wake-up decks, which none of its
-figures use. The total is listed as ``ci_cpu_minutes``.
+``.ci/run`` (``runs/ci_run_3d6097a.log``), with nothing else on the
+machine, the benches used, per corner, 26.6 to 30.7 CPU minutes for the
+lane (most of them in the PRBS run), 15.1 to 16.3 for the delay bench, 5.0
+to 5.4 for the zq bench, 4.9 to 6.3 for the sampler bench and 2.9 to 3.1
+for the model bench, 172.4 in all, and the fault reruns about 45 more. The
+run printed 219.4 CPU minutes and 41.8 minutes of wall time on 8 cores,
+against the 200 aimed at. The previous run printed 233.9 with a lane bench
+beside it (``runs/ci_run_02c8151.log``). The same blocks read 10 to 15%
+more CPU time in that run than in runs with fewer processes on the machine,
+so the figure depends on the load as well as on the decks.
+
+The lane's sending run now steps at 1.5 ps with a relative tolerance of
+1e-2 and sends one word fewer, and the model's clock phase and wake-up
+decks take the same step (doc/notes/lane_time_step.rst). That took the lane
+from 35 to 40 CPU minutes a corner to 27 to 31, with its figures within
+0.4 ps and 0.1 mV of the 1 ps run at tt. A 2 ps step with ideal control
+sources stopped on a time step too small at tt and ss. The delay bench's
+sweep needs at least 128 strobe periods of its 638-FinFET deck at a 2 ps
+step, about 6 CPU minutes, so the plan's 4 minutes for the whole bench is
+out of reach (doc/notes/delay_bench_cpu.rst). The total is listed as
+``ci_cpu_minutes``.

@@ -135,10 +135,10 @@ The following table compares them.
 =============================  ==========  ==========  =====================================
 Run                            Before      After       Conditions
 =============================  ==========  ==========  =====================================
-cpu_minutes, CI record         12.2, 11.9,             tt, ss, ff, ``runs/signoff_ci.log``
-                               12.7
-cpu_minutes, signoff sim                   13.8, 11.0, tt, ss, ff, machine shared with
-                                           13.9        other runs
+cpu_minutes, CI record         12.2,                   tt, ss, ff, ``runs/signoff_ci.log``
+                               11.9, 12.7
+cpu_minutes, signoff sim                   13.8,       tt, ss, ff, machine shared with
+                                           11.0, 13.9  other runs
 cpu_minutes, side by side, ss  14.9        13.2        one worker each, same time
 sweep, ss                      9.8         8.4         four runs, 67757 and 59031 Newton
                                                        iterations

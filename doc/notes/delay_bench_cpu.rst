@@ -24,14 +24,14 @@ The line's delay depends on the step through the integration error, which
 grows with the square of the step. At ss the sweep run of codes 96 to 127
 gave the following delays.
 
-==========  ==========  ============  ============  ==============
-Step        Points      Code 96 (ps)  Code 127 (ps) Largest step
-==========  ==========  ============  ============  ==============
-1 ps        10106       346.95        428.21        2.88 ps
-2 ps        5337        347.59        429.00        2.92 ps
-3 ps, gear  3842        351.45        433.75        3.40 ps
-4 ps        3094        349.98        431.96        3.28 ps
-==========  ==========  ============  ============  ==============
+==========  ==========  ============  =============  ==============
+Step        Points      Code 96 (ps)  Code 127 (ps)  Largest step
+==========  ==========  ============  =============  ==============
+1 ps        10106       346.95        428.21         2.88 ps
+2 ps        5337        347.59        429.00         2.92 ps
+3 ps, gear  3842        351.45        433.75         3.40 ps
+4 ps        3094        349.98        431.96         3.28 ps
+==========  ==========  ============  =============  ==============
 
 A step above 2 ps moves the delays by more than 0.1 ps and the largest
 step by up to 0.36 ps, so the sweep stays at 2 ps. The gear method is

@@ -162,11 +162,12 @@ fe_gain grows from 6188 to 6368 fins (2.9%). Its output swing rises from
 strobe_amp inputs. The attempt meets the 4 ps budget at ss with 0.25 ps to
 spare on 20 seeds.
 
-Not fixed in the tree, so the row stays pending. fe_gain also serves the DQ
-leg (``xgain_dq`` of rx_slice), and zq_replica holds a line-for-line copy of
-it that must change with it, or every calibrated code moves. The fourfold
-gate load on fe_term OUT and the DQ leg's gain, delay and offset were not
-checked. Taking attempt 3 needs the delay bench at tt, ff and ss_rc_low and
-the front-end, zq, sampler and lane benches at every corner, none of which
-were run. Attempt 2 at tt and ff, and attempts 2 and 3 together, were not
-run either.
+Attempt 3 was then taken into the tree for one whole CI run, with
+zq_replica's copy of fe_gain changed to match. The zq and sampler benches at
+tt passed (calibrated Rin 39.2 to 40.9 Ohm, comparator error 1.31%, worst
+offset 12.1 mV), and in CI the delay bench gave 3.75 ps at ss. The model
+bench at ff failed, because the GCK wake-up deck found no idle operating
+point at ff and -40 C (doc/notes/fe_gain_stacked_input.rst). The change was
+taken back, so the row stays pending with 4.95 ps in the tree and 3.75 ps
+as the best figure on a copy. Attempt 2 at tt and ff, and attempts 2 and 3
+together, were not run.

@@ -38,21 +38,22 @@ estimated wire loads), simulated in ngspice 45, except the idle exit and
 the margin estimate, which come from the model. No layout exists, so no
 figure is extracted. Every figure in the tables is from one run of
 `bash .ci/run` on a clean clone, whose sign-off figures are kept in
-`runs/signoff_ci.log`. The lane simulates 197 UI at 10 Gb/s: the sources
-hold for 2.2 ns, then an 8 UI strobe preamble and 167 bits of PRBS7, of
-which 144 are compared.
+`runs/signoff_ci.log` (written by `python3 -m lonar.ci_record`). The lane
+simulates 189 UI at 10 Gb/s with a 1.5 ps step: the sources hold for
+2.2 ns, then an 8 UI strobe preamble and 159 bits of PRBS7, of which 136
+are compared.
 
 The following table gives the lane's figures at each corner.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Bit errors, PRBS7 at 10 Gb/s | 0 | 0 | 0 | 0 |
-| Bits compared | at least 127 | 144 | 144 | 144 |
+| Bits compared | at least 127 | 136 | 136 | 136 |
 | Eye height at the sampler input (mV) | at least 100 at ss | 622 | 387 | 683 |
 | Eye width at the sampler input (UI) | at least 0.5 at ss | 0.89 | 0.89 | 0.89 |
-| Left / right margin at the sampling instant (ps) | | 44.0 / 44.5 | 43.3 / 44.5 | 43.9 / 44.8 |
+| Left / right margin at the sampling instant (ps) | | 44.2 / 44.3 | 43.4 / 44.4 | 44.4 / 44.4 |
 | Receive energy (pJ/bit) | at most 2.0 at tt | 1.08 | 0.96 | 1.31 |
-| Model against transistors, worst of eye height, width and both margins (%) | at most 20 | 1.4 | 1.7 | 0.7 |
+| Model against transistors, worst of eye height, width and both margins (%) | at most 20 | 1.4 | 1.6 | 0.8 |
 | ZQ code (lane rule) / delay code (model's eye centre) | | 14 / 26 | 28 / 4 | 4 / 49 |
 | Rin small-signal / high chord / low chord at that code (Ohm) | 36 to 44 | 40.0 / 40.3 / 40.9 | 39.6 / 39.7 / 40.8 | 39.6 / 40.0 / 40.2 |
 | Word capture margin to the nearest demux edge (ps) | | 347 | 345 | 349 |
@@ -87,7 +88,9 @@ comparator error are the worst of 20 mismatch seeds.
 
 The margin estimate assumes 1 ps rms jitter, 2 mV rms noise and a sampler
 offset at the specification's 20 mV, closing the eye from both sides. The
-strobe chain's duty-cycle error is over the plan's 4 ps at ss. The far-end
+strobe chain's duty-cycle error is over the plan's 4 ps at ss after three
+attempts, the best of which (3.75 ps) was taken back
+(doc/notes/strobe_duty_cycle.rst). The far-end
 driver is untrimmed at every corner, and the 30 ps of pin-to-pin skew that
 the model carries is not in this one-pin lane.
 
