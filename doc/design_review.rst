@@ -61,7 +61,7 @@ replaced by the linear termination of LR-1 and RR-1 (section 5.1). DR-4 is
 covered by the sampler bench's first-latch slack. DR-8 is covered by
 model_agreement, which holds both margins. With 20 ps planted in a copy of
 the model's clock insertion, its worst error against the tt lane of the
-last CI run is 45.5%, both margins moving by about 20 ps, where the model as
+last CI run is 45.7%, both margins moving by about 20 ps, where the model as
 built gives 1.4% (``make model_insertion``, ``runs/model_insertion_tt.log``).
 DR-9 and DR-10 are the
 planted faults sampler_offset, vref_decap_10g and vref_decap_5g.

@@ -179,7 +179,9 @@ The results below are from the model bench in one run of ``bash .ci/run``
 on a clean clone (``runs/signoff_ci.log``). The timing margin is the
 estimate of section 5. The strobe-chain decks start from rest (``uic``),
 because at ff and -40 C ngspice finds no operating point for them, and the
-idle current is read from the wake-up transient before EN rises.
+idle current is read from the wake-up transient before EN rises. The clock phase and
+GCK wake-up decks step at 1.5 ps, as the lane's sending run does
+(doc/notes/lane_time_step.rst).
 
 =========================  ===========  ===========  ===========
 Figure                     tt           ss           ff
@@ -190,7 +192,7 @@ wake_up_ns_10g, _5g        1.30         2.03         0.84
 idle_current_ua            49.5         347          2.4
 timing_margin_ui           0.614        0.579        0.629
 ZQ code                    14           28           4
-CPU (min)                  2.68         2.64         2.41
+CPU (min)                  2.90         2.94         3.05
 =========================  ===========  ===========  ===========
 
 With VREF's decoupling written 1n for 1p, the planted faults vref_decap_10g
@@ -199,7 +201,7 @@ catches both.
 
 Against the transistor lane at its own codes (lane bench, same run), the
 worst of the model's errors on eye height, eye width and both margins is
-1.4% at tt, 1.7% at ss and 0.7% at ff, so model_agreement (at most 20%) is
+1.4% at tt, 1.6% at ss and 0.8% at ff, so model_agreement (at most 20%) is
 met. Two faults had held it at 30 to 46% in the run before: the lane's
 first bits were taken before VREF and the front end had settled, and the
 model's clock phases were read before the strobe chain had settled
