@@ -46,15 +46,16 @@ def write(clone, log_path, commit, date, note):
     source = f"bash .ci/run on a clean clone of {commit}, {date}, with ../shared beside it and an empty HOME"
     generated = "Written by python3 -m lonar.ci_record from that run's output"
 
+    signoff = tail_of(log, "N/A   logic")
+
     # whole run: sign-off section and closing lines
-    run = [f"# {source}: its sign-off section and closing lines. {generated}."] + note
-    run += tail_of(log, "N/A   logic")
+    run = [f"# {source}: its sign-off section and closing lines. {generated}."] + note + signoff
     (ROOT / f"runs/ci_run_{commit}.log").write_text("\n".join(run) + "\n")
 
     # every bench's figures and the planted faults'
     out = [f"# {source}.", f"# {generated}, each bench's printed figures in",
            "# build/signoff/lonar/spec/<bench>/<corner>/command.log and the planted faults' figures."] + note
-    out += [""] + tail_of(log, "N/A   logic") + [""]
+    out += [""] + signoff + [""]
     for bench in BENCHES:
         for corner in CORNERS:
             out.append(f"# {bench} at {corner}")
@@ -63,9 +64,11 @@ def write(clone, log_path, commit, date, note):
     for fault, (bench, names) in FAULT_FIGURES.items():
         for corner in CORNERS:
             path = base / "faults" / fault / "run/spec" / bench / corner / "command.log"
-            values = dict(line.split(" = ", 1) for line in figures(path)) if path.exists() else {}
+            values = dict(line.split(" = ", 1) for line in figures(path))
             for name in names:
-                out.append(f"{fault} {bench}/{corner} {name} = {values.get(name, 'missing')}")
+                if name not in values:
+                    raise RecordError(f"{path} holds no {name}")
+                out.append(f"{fault} {bench}/{corner} {name} = {values[name]}")
     (ROOT / "runs/signoff_ci.log").write_text("\n".join(out) + "\n")
 
     # the lane's figures at each corner, which the model insertion run reads

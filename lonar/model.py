@@ -11,7 +11,7 @@ from dataclasses import dataclass, field, fields
 
 import numpy as np
 
-from lonar import bench, channel, measure, prbs, spice
+from lonar import bench, channel, lane, measure, prbs, spice
 
 ROOT = spice.ROOT
 
@@ -50,9 +50,9 @@ PREAMBLE_UI   = 3            # strobe low before it runs in the clock phase deck
 PHASE_SETTLE  = 1.2e-9       # s of running strobe before the phases are read
 PHASE_PERIODS = 3            # strobe periods over which they are read
 # The clock phase and GCK wake-up decks take the step limit of the lane's
-# sending run (lonar.lane.MAX_STEP), so that the model's sampling instant
-# carries the same integration error as the transistor lane it is held to.
-CLOCK_STEP    = 1.5e-12      # s
+# sending run, so that the model's sampling instant carries the same
+# integration error as the transistor lane it is held to.
+CLOCK_STEP    = lane.MAX_STEP
 VREF_SPAN     = 4.0e-9       # s after EN in the first VREF run
 VREF_RUNS     = 8            # runs of the VREF deck at most, each four times longer
 VREF_DRIFT    = 0.25         # of the band, allowed over the last half of a run
@@ -384,7 +384,6 @@ def first_full_swing(time, wave, vdd, t_start):
 # Idle exit
 # -----------------------------------------------------------------------------
 def lead_words():
-    from lonar import lane
     return lane.LEAD_WORDS
 
 
@@ -463,7 +462,6 @@ def nearest_phase(edges, bit_times):
 
 
 def lane_case(params, rate):
-    from lonar import lane
     ui = 1e-9 / rate
     count = lane.prbs_count(127)
     victim, aggressor_a, aggressor_b, strobe = lane.bit_pattern(types.SimpleNamespace(ui=ui), count)
@@ -672,7 +670,6 @@ def strobe_line_rows(ctx, ui, stop, preamble=0):
     """Strobe pair from the far-end driver through the strobe line, as in
     the lane, because an EMF behind Z0 gave pad swings 20% larger than the
     line's."""
-    from lonar import lane
     periods = int(stop / ui) + 2
     strobe = [0] * preamble + [(index + 1) % 2 for index in range(periods - preamble)]
     rows = ["vtx vdd_tx 0 {vdd}"]
@@ -1176,7 +1173,6 @@ def model_zq_code(ctx):
         nodes, tap, offset = table
         below = [code for code, node in enumerate(nodes) if node + offset < tap]
         return (below[0] if below else 31), "model"
-    from lonar import lane
     code, _, _ = lane.zq_code(ctx)
     return code, "zq_sweep"
 

@@ -265,9 +265,3 @@ def test_zq_search_finds_the_lowest_code_below_the_tap():
     assert model.zq_search(params(zq_nodes=nodes, zq_tap=0.5375, zq_offset=0.003)) == 14
     with pytest.raises(model.ModelError):
         model.zq_search(params())
-
-
-def test_clock_decks_take_the_lane_step():
-    """The model's clock phase and wake-up decks run at the lane's step limit."""
-    from lonar import lane
-    assert model.CLOCK_STEP == lane.MAX_STEP
