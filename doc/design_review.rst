@@ -297,16 +297,18 @@ fins gave a worst seed of 2.84% of 40 Ohm against the 3% row. The worst of
 ------------
 
 The plan's CPU times do not all hold. In the last whole run of
-``.ci/run`` (``runs/ci_run_3d6097a.log``), with nothing else on the
-machine, the benches used, per corner, 26.6 to 30.7 CPU minutes for the
-lane (most of them in the PRBS run), 15.1 to 16.3 for the delay bench, 5.0
+``.ci/run`` (``runs/ci_run_ce40766.log``), with nothing else on the
+machine, the benches used, per corner, 26.0 to 29.3 CPU minutes for the
+lane (most of them in the PRBS run), 15.0 to 15.9 for the delay bench, 5.3
 to 5.4 for the zq bench, 4.9 to 6.3 for the sampler bench and 2.9 to 3.1
-for the model bench, 172.4 in all, and the fault reruns about 45 more. The
-run printed 219.4 CPU minutes and 41.8 minutes of wall time on 8 cores,
-against the 200 aimed at. The previous run printed 233.9 with a lane bench
-beside it (``runs/ci_run_02c8151.log``). The same blocks read 10 to 15%
-more CPU time in that run than in runs with fewer processes on the machine,
-so the figure depends on the load as well as on the decks.
+for the model bench, 170.0 in all, and the fault reruns most of the rest.
+The run printed 210.2 CPU minutes and 37.4 minutes of wall time on 8 cores,
+against the 200 aimed at. The run before on the same lane decks
+(``runs/ci_run_3d6097a.log``) printed 219.4, and the one before the 1.5 ps
+step printed 233.9 with a lane bench beside it
+(``runs/ci_run_02c8151.log``). The two runs of the same decks differ by
+9.2 CPU minutes, so the figure moves with the machine as well as with the
+decks.
 
 The lane's sending run now steps at 1.5 ps with a relative tolerance of
 1e-2 and sends one word fewer, and the model's clock phase and wake-up
