@@ -67,7 +67,8 @@ crossed:
 	@mkdir -p runs
 	@for corner in $(CROSSED); do \
 	  for bench in zq sampler delay model; do \
-	    $(PYTHON) -m lonar.$$bench --corner $$corner > runs/crossed_$${bench}_$$corner.log.tmp 2>&1; \
+	    module=$$bench; [ $$bench != model ] || module=characterise; \
+	    $(PYTHON) -m lonar.$$module --corner $$corner > runs/crossed_$${bench}_$$corner.log.tmp 2>&1; \
 	    status=$$?; { echo "# make crossed: $$bench at $$corner, $$(date -u +%Y-%m-%d), exit $$status"; \
 	      cat runs/crossed_$${bench}_$$corner.log.tmp; } > runs/crossed_$${bench}_$$corner.log; \
 	    rm -f runs/crossed_$${bench}_$$corner.log.tmp; \

@@ -9,7 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
-from lonar import bench, measure, prbs, spice
+from lonar import bench, characterise, delay, measure, model, spice, zq
+from lonar.stimulus import (GATE_OPEN_UI, LEAD_WORDS, MAX_DELAY, MAX_STEP, PREAMBLE_UI,
+                            bit_pattern, prbs_count, pwl)
 
 ROOT = spice.ROOT
 CELLS = ["tx_driver", "fe_term", "fe_gain", "vref_replica", "zq_replica",
@@ -21,14 +23,7 @@ DEMUX_ORDER = ["Q0", "Q1", "Q2", "Q3"]
 # fe_term inverts and fe_gain inverts once more
 DATA_INVERTED = False
 
-PREAMBLE_UI = 8          # strobe held low before its first edge
-GATE_OPEN_UI = 4         # GATE_EN rises this far into the preamble
-LEAD_WORDS = 2           # words skipped while dividers and demux fill
 MAX_LAG = 128            # bits between the first sent and the first recovered
-VICTIM_SEED = 0x7F
-MAX_DELAY = 400e-12      # pad-to-sampler latency searched for the eye
-EDGE = 15e-12            # far-end source edges
-MAX_STEP = 1.5e-12       # transient step limit of a sending run (doc/notes/lane_time_step.rst)
 RETRY_STEP = 1e-12       # step of a second try when ngspice stops on its time step
 SEND_RELTOL = 1e-2       # relative tolerance of a sending run
 
@@ -79,7 +74,6 @@ def pick_zq_code(nodes, tap):
 
 
 def zq_code(ctx):
-    from lonar import zq
     nodes, tap = zq.node_table(ctx)
     if len(nodes) != 32:
         raise bench.BenchError(f"lane: the ZQ node table holds {len(nodes)} codes, not 32")
@@ -133,33 +127,6 @@ def line_delay(ctx):
 # -----------------------------------------------------------------------------
 # Lane deck
 # -----------------------------------------------------------------------------
-def pwl(bits, ui, vdd, hold=0.0):
-    """Bits as a PWL with EDGE-long transitions, first bit at t = hold."""
-    level = int(bits[0])
-    points = [(0.0, level * vdd)]
-    for index, bit in enumerate(bits):
-        t = hold + index * ui
-        if bit != level:
-            points += [(t, level * vdd), (t + EDGE, bit * vdd)]
-            level = bit
-    return " ".join(f"{t:.4e} {v:.4f}" for t, v in points)
-
-
-def bit_pattern(ctx, count):
-    """Data from t = 0 on every trace, strobe low through the preamble."""
-    total = PREAMBLE_UI + count
-    victim = prbs.prbs7(total, seed=VICTIM_SEED)
-    aggressor_a = prbs.prbs7(total, seed=0x35)
-    aggressor_b = prbs.prbs7(total, seed=0x4A)
-    strobe = [0] * PREAMBLE_UI + [1 - (index % 2) for index in range(count)]
-    return victim, aggressor_a, aggressor_b, strobe
-
-
-def prbs_count(bits):
-    """Bits sent after the preamble so that at least `bits` are recovered."""
-    return bits + (LEAD_WORDS + 2) * 8
-
-
 def code_bits(value, width):
     return [(value >> bit) & 1 for bit in reversed(range(width))]
 
@@ -172,7 +139,7 @@ def lane_deck(ctx, count, zq, delay_code, title, op_only=False, state=None, powe
     hold = 0.0 if power_up or op_only else POWER_UP
     start = hold + PREAMBLE_UI * ctx.ui
     stop = start + count * ctx.ui
-    victim, aggressor_a, aggressor_b, strobe = bit_pattern(ctx, count)
+    victim, aggressor_a, aggressor_b, strobe = bit_pattern(ctx.ui, count)
     vdd = ctx.vdd
     lines = [f"* LONAR lane {ctx.corner}: {title}",
              ".include corner.inc", ".include cells.inc",
@@ -267,7 +234,6 @@ def nodesets(ctx, delay_code, zq):
     of every front-end cell at the ZQ code."""
     if ctx.standins:
         return []
-    from lonar import delay
     state = bench.front_end_state(FRONT_END, ctx.vdd, zq)
     state |= bench.front_end_state(ZQ_PATH, ctx.vdd, zq, enabled=False)
     return delay.nodesets(path="xrx.xdelay", code=delay_code, vdd=ctx.vdd) + bench.nodeset_lines(state) + [""]
@@ -535,8 +501,7 @@ def main(argv=None):
     if ctx.standins or args.no_model:
         code = 0
     else:
-        from lonar import model
-        params = model.characterise(ctx, zq, 0, full=True)
+        params = characterise.characterise(ctx, zq, 0, full=True)
         wanted = model.centre_delay(params, rate=ctx.rate)
         delay_of = line_delay(ctx)
         code = bisect_code(delay_of, wanted)
@@ -570,8 +535,7 @@ def model_against(ctx, record):
     figures = spice.values(record.read_text())
     for name in ["zq_code", "delay_code"] + MODEL_FIGURES:
         need(figures, name, record)
-    from lonar import model
-    params = model.characterise(ctx, int(figures["zq_code"]), int(figures["delay_code"]), full=True)
+    params = characterise.characterise(ctx, int(figures["zq_code"]), int(figures["delay_code"]), full=True)
     modelled = model.lane_eye(params, rate=ctx.rate)
     errors, worst = model_errors(figures, modelled)
     out = {"zq_code": int(figures["zq_code"]), "delay_code": int(figures["delay_code"])}

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lonar import lane, measure, prbs, spice
+from lonar import lane, measure, prbs, spice, stimulus
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -21,10 +21,10 @@ def eye_plot(folder, corner, rate, out, count):
     ui = 1.0 / (rate * 1e9)
     names = ["v(xrx.dq_samp)", "v(xrx.vref)"]
     time, waves = measure.read_wrdata(Path(folder) / "prbs" / "lane.dat", names)
-    victim = prbs.prbs7(lane.PREAMBLE_UI + count, seed=lane.VICTIM_SEED)
-    start = lane.POWER_UP + lane.PREAMBLE_UI * ui
-    align = measure.find_bit_times(time, waves[names[0]], waves[names[1]], victim[lane.PREAMBLE_UI:],
-                                   ui, start, max_delay=lane.MAX_DELAY)
+    victim = prbs.prbs7(stimulus.PREAMBLE_UI + count, seed=stimulus.VICTIM_SEED)
+    start = lane.POWER_UP + stimulus.PREAMBLE_UI * ui
+    align = measure.find_bit_times(time, waves[names[0]], waves[names[1]], victim[stimulus.PREAMBLE_UI:],
+                                   ui, start, max_delay=stimulus.MAX_DELAY)
     opening = measure.eye(time, waves[names[0]], waves[names[1]], align.bit_times, align.bits, ui)
 
     # two UI about each bit centre
@@ -55,7 +55,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="plots")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--rate", type=float, default=10)
-    parser.add_argument("--bits", type=int, default=lane.prbs_count(127))
+    parser.add_argument("--bits", type=int, default=stimulus.prbs_count(127))
     parser.add_argument("--folder", help="lane run folder (default: the last make lane at the corner)")
     args = parser.parse_args(argv)
     folder = args.folder or ROOT / "build/signoff/lonar.sim.lane/spec/lane" / args.corner

@@ -3,70 +3,59 @@
 // =============================================================================
 
 module lonar_zq #(
-    parameter int SETTLE  = 16,    // clocks from a code step to the comparator clock
-    parameter int TIMEOUT = 64     // clocks allowed for each comparator answer
+    parameter int ANSWER = 4           // clocks from a ZQ_CK rise to the answer
 ) (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic       start,
-    input  logic       zq_out,     // high when the ZQ node lies above the tap
-    input  logic       zq_valid,   // comparator has decided, asynchronous
-    output logic       zq_en,
-    output logic       zq_ck,
-    output logic [4:0] zq_code,
-    output logic       busy,
-    output logic       done,
-    output logic [1:0] status
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic [15:0] settle_clocks, // from ZQ_EN to the first comparison
+    input  logic [7:0]  step_clocks,   // from a code step to the next comparison
+    input  logic        zq_out,        // high when the ZQ node lies above the tap
+    output logic        zq_en,
+    output logic        zq_ck,
+    output logic [4:0]  zq_code,
+    output logic        busy,
+    output logic        done,
+    output logic [1:0]  status
 );
 
     // -------------------------------------------------------------------------
     // Status codes
     // -------------------------------------------------------------------------
-    localparam logic [1:0] STATUS_OK      = 2'd0;
-    localparam logic [1:0] STATUS_LOW     = 2'd1;
-    localparam logic [1:0] STATUS_HIGH    = 2'd2;
-    localparam logic [1:0] STATUS_TIMEOUT = 2'd3;
-
-    localparam int COUNT_WIDTH = $clog2((SETTLE > TIMEOUT ? SETTLE : TIMEOUT) + 1);
+    localparam logic [1:0] STATUS_OK   = 2'd0;
+    localparam logic [1:0] STATUS_LOW  = 2'd1;   // node below the tap at code 0
+    localparam logic [1:0] STATUS_HIGH = 2'd2;   // node above the tap at code 31
 
     typedef enum logic [2:0] {
         IDLE,
         SETTLING,
-        WAITING,
+        ASKING,
         DECIDING,
         FINISHED
     } state_t;
 
     // -------------------------------------------------------------------------
-    // Comparator synchronisers
+    // Comparator synchroniser
     // -------------------------------------------------------------------------
+    // The comparator has no ready output. Its SR latch holds the decision
+    // while ZQ_CK is high, so the answer is taken ANSWER clocks after the
+    // rise, two of them spent in this synchroniser.
     logic [1:0] out_sync;
-    logic [2:0] valid_sync;
-    logic       answer;
 
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            out_sync   <= '0;
-            valid_sync <= '0;
-        end else begin
-            out_sync   <= {out_sync[0], zq_out};
-            valid_sync <= {valid_sync[1:0], zq_valid};
-        end
+        if (!rst_n) out_sync <= '0;
+        else        out_sync <= {out_sync[0], zq_out};
     end
-
-    // A valid level left high from the last comparison is not an answer, so
-    // only its rising edge counts.
-    assign answer = valid_sync[1] & ~valid_sync[2];
 
     // -------------------------------------------------------------------------
     // Search
     // -------------------------------------------------------------------------
-    state_t                 state;
-    logic [COUNT_WIDTH-1:0] count;
-    logic [4:0]             result;
-    logic [4:0]             trial_bit;
-    logic                   checking;
-    logic                   above;
+    state_t      state;
+    logic [15:0] count;
+    logic [4:0]  result;
+    logic [4:0]  trial_bit;
+    logic        checking;
+    logic        above;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -86,7 +75,7 @@ module lonar_zq #(
                 IDLE, FINISHED: begin
                     if (start) begin
                         state     <= SETTLING;
-                        count     <= COUNT_WIDTH'(SETTLE);
+                        count     <= settle_clocks;
                         result    <= '0;
                         trial_bit <= 5'b10000;
                         checking  <= 1'b0;
@@ -99,33 +88,26 @@ module lonar_zq #(
 
                 SETTLING: begin
                     if (count == '0) begin
-                        state <= WAITING;
-                        count <= COUNT_WIDTH'(TIMEOUT);
+                        state <= ASKING;
+                        count <= 16'(ANSWER - 1);
                         zq_ck <= 1'b1;
                     end else begin
                         count <= count - 1'b1;
                     end
                 end
 
-                WAITING: begin
-                    if (answer) begin
+                ASKING: begin
+                    if (count == '0) begin
                         state <= DECIDING;
                         above <= out_sync[1];
                         zq_ck <= 1'b0;
-                    end else if (count == '0) begin
-                        state   <= FINISHED;
-                        zq_en   <= 1'b0;
-                        zq_ck   <= 1'b0;
-                        zq_code <= 5'b10000;
-                        done    <= 1'b1;
-                        status  <= STATUS_TIMEOUT;
                     end else begin
                         count <= count - 1'b1;
                     end
                 end
 
                 DECIDING: begin
-                    count <= COUNT_WIDTH'(SETTLE);
+                    count <= 16'(step_clocks);
 
                     // code 0 is checked once after the search, when no bit was kept
                     if (checking) begin

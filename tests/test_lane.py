@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from lonar import lane
+from lonar import lane, stimulus
 
 
 # -----------------------------------------------------------------------------
@@ -51,7 +51,7 @@ def test_pwl_levels_at_bit_centres():
     assert np.allclose(levels, np.array(bits) * 0.7)
     # edges start at the bit boundary and last EDGE
     rise = points[np.argmax(points[:, 1] > 0.35)]
-    assert rise[0] == pytest.approx(100e-12 + lane.EDGE)
+    assert rise[0] == pytest.approx(100e-12 + stimulus.EDGE)
 
 
 def test_code_bits_msb_first():

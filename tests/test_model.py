@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from lonar import channel, model
+from lonar import channel, characterise, model
 
 
 def params(**changes):
@@ -93,7 +93,7 @@ def test_fit_recovers_a_known_cascade():
     t = np.arange(0, 4.5e-9, dt)
     u = 0.15 * (2 * model.bench_source(bits, 100e-12, t, 1.0, shift=0.3e-9) - 1)
     y = model.soft_limit(model.poles(u, dt, 12e9, 40e9, 4e-12), 2.5, 0.3) + 0.01
-    fit = model.fit_cascade(u, y, dt)
+    fit = characterise.fit_cascade(u, y, dt)
     assert fit["gain"] == pytest.approx(2.5, rel=0.03)
     assert fit["v_sat"] == pytest.approx(0.3, rel=0.03)
     assert fit["y_offset"] == pytest.approx(0.01, abs=2e-3)
@@ -110,7 +110,7 @@ def test_thevenin_recovers_source_resistance_and_levels():
     mid = np.full(t.shape, 0.35)
     pad40 = mid + (emf - mid) * 40 / (40 + 33)
     pad80 = mid + (emf - mid) * 80 / (80 + 33)
-    found = model.thevenin(t, pad40, pad80, mid, source, 0.7)
+    found = characterise.thevenin(t, pad40, pad80, mid, source, 0.7)
     assert found["r_source"] == pytest.approx(33.0, rel=1e-6)
     assert found["e_high"] == pytest.approx(0.69, abs=1e-6)
     assert found["e_low"] == pytest.approx(0.01, abs=1e-6)
@@ -122,7 +122,7 @@ def test_thevenin_fails_without_both_edges():
     t = np.arange(0, 3e-9, 1e-12)
     flat = np.zeros(t.shape)
     with pytest.raises(model.ModelError):
-        model.thevenin(t, flat, flat, flat + 0.35, flat, 0.7)
+        characterise.thevenin(t, flat, flat, flat + 0.35, flat, 0.7)
 
 
 # -----------------------------------------------------------------------------
@@ -131,19 +131,19 @@ def test_thevenin_fails_without_both_edges():
 def test_settle_time_of_an_exponential():
     t = np.arange(0, 40e-9, 10e-12)
     wave = 0.33 + 0.37 * np.exp(-np.clip(t - 1e-9, 0, None) / 1e-9)
-    settled = model.settle_time(t, wave, 1e-9, 2e-3)
+    settled = characterise.settle_time(t, wave, 1e-9, 2e-3)
     assert settled == pytest.approx(1e-9 * math.log(0.37 / 2e-3), rel=1e-2)
 
 
 def test_settle_time_asks_for_a_longer_run():
     t = np.arange(0, 3e-9, 10e-12)
     wave = 0.33 + 0.37 * np.exp(-t / 1e-9)
-    assert model.settle_time(t, wave, 0.0, 2e-3) is None
+    assert characterise.settle_time(t, wave, 0.0, 2e-3) is None
 
 
 def test_settle_time_fails_on_an_empty_run():
     with pytest.raises(model.ModelError):
-        model.settle_time([0.0, 1e-9], [0.3, 0.3], 2e-9, 2e-3)
+        characterise.settle_time([0.0, 1e-9], [0.3, 0.3], 2e-9, 2e-3)
 
 
 def test_first_full_swing_skips_a_runt():
@@ -152,27 +152,27 @@ def test_first_full_swing_skips_a_runt():
     wave[(t > 0.2e-9) & (t < 0.3e-9)] = 0.5         # runt
     wave[(t > 0.6e-9) & (t < 0.8e-9)] = 0.7         # first full edge at 0.6 ns
     wave[(t > 1.0e-9) & (t < 1.2e-9)] = 0.7
-    found = model.first_full_swing(t, wave, 0.7, 0.1e-9)
+    found = characterise.first_full_swing(t, wave, 0.7, 0.1e-9)
     assert found == pytest.approx(0.5e-9, abs=2e-12)
-    assert model.first_full_swing(t, np.zeros(t.shape), 0.7, 0.0) is None
+    assert characterise.first_full_swing(t, np.zeros(t.shape), 0.7, 0.0) is None
 
 
 def test_phase_after_is_taken_modulo_the_period():
     reference = np.arange(10) * 200e-12
     edges = reference + 230e-12
-    assert model.phase_after(reference, edges, 200e-12) == pytest.approx(30e-12, abs=1e-15)
-    assert model.phase_after(reference, reference + 170e-12, 200e-12) == pytest.approx(170e-12, abs=1e-15)
+    assert characterise.phase_after(reference, edges, 200e-12) == pytest.approx(30e-12, abs=1e-15)
+    assert characterise.phase_after(reference, reference + 170e-12, 200e-12) == pytest.approx(170e-12, abs=1e-15)
     with pytest.raises(model.ModelError):
-        model.phase_after(reference[:2], edges, 200e-12)
+        characterise.phase_after(reference[:2], edges, 200e-12)
 
 
 def test_flip_point_and_a_garbled_pattern():
     offsets = np.arange(-4, 5) * 2e-12
-    assert model.flip_point(offsets, [1, 1, 1, 1, 1, 0, 0, 0, 0]) == pytest.approx(1e-12)
+    assert characterise.flip_point(offsets, [1, 1, 1, 1, 1, 0, 0, 0, 0]) == pytest.approx(1e-12)
     with pytest.raises(model.ModelError):
-        model.flip_point(offsets, [1, 1, 0, 1, 1, 0, 0, 0, 0])
+        characterise.flip_point(offsets, [1, 1, 0, 1, 1, 0, 0, 0, 0])
     with pytest.raises(model.ModelError):
-        model.flip_point(offsets, [0, 0, 0, 0, 1, 1, 1, 1, 1])
+        characterise.flip_point(offsets, [0, 0, 0, 0, 1, 1, 1, 1, 1])
 
 
 def test_band_margins_of_a_triangle_eye():

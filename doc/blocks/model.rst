@@ -156,7 +156,7 @@ pin and sampler, in UI of 100 ps.
 6. Figures
 ----------
 
-``python3 -m lonar.model`` is the command bench ``model``. It characterises
+``python3 -m lonar.characterise`` is the command bench ``model``. It characterises
 only what idle exit and the margin estimate need (full=False) and prints the
 following figures.
 

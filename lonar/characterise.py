@@ -1,0 +1,772 @@
+# =============================================================================
+# characterise.py    Block decks and fits that give the model's parameters
+# =============================================================================
+
+import argparse
+import math
+import re
+import sys
+
+import numpy as np
+
+from lonar import bench, channel, delay, measure, prbs, spice, stimulus, zq
+from lonar.model import (DT, FULL_SWING, VREF_BAND, ModelError, Params, bench_source, crossings, edge_table,
+                         first_clean_word, lane_case, poles, respond, soft_limit, timing_margin, wake_up)
+
+ROOT = spice.ROOT
+
+# -----------------------------------------------------------------------------
+# Deck settings
+# -----------------------------------------------------------------------------
+FE_BITS       = 32
+FE_SETTLE     = 0.5e-9       # s before the first bit
+EN_AT         = 0.2e-9       # s, idle exit
+GCK_SPAN      = 1.2e-9       # s after EN in the GCK wake-up deck
+GCK_RUNS      = 2            # doublings when no full-swing GCK edge came
+PREAMBLE_UI   = 3            # strobe low before it runs in the clock phase deck
+PHASE_SETTLE  = 1.2e-9       # s of running strobe before the phases are read
+PHASE_PERIODS = 3            # strobe periods over which they are read
+# The clock phase and GCK wake-up decks take the step limit of the lane's
+# sending run, so that the model's sampling instant carries the same
+# integration error as the transistor lane it is held to.
+CLOCK_STEP    = stimulus.MAX_STEP
+VREF_SPAN     = 4.0e-9       # s after EN in the first VREF run
+VREF_RUNS     = 8            # runs of the VREF deck at most, each four times longer
+VREF_DRIFT    = 0.25         # of the band, allowed over the last half of a run
+APERTURE_STEPS = np.arange(-20, 31, 2) * 1e-12     # s, data crossing from CK
+FIT_ROUNDS     = 80
+POLE_LOG       = (math.log(1e9), math.log(1e12))
+
+
+
+# -----------------------------------------------------------------------------
+# Fits
+# -----------------------------------------------------------------------------
+def fit_cascade(u, y, dt, rounds=FIT_ROUNDS):
+    """Least-squares gain, soft limit, two poles, delay and offset of y against u.
+    Damped Gauss-Newton on (gain, v_sat, ln f1, ln f2, delay in ps, offset)."""
+    lags = np.arange(0, int(100e-12 / dt))
+    score = [np.dot(u[:u.size - lag] - u.mean(), y[lag:] - y.mean()) for lag in lags]
+    best = int(np.argmax(np.abs(score)))
+    gain = float(np.dot(u[:u.size - best], y[best:]) / np.dot(u, u))
+    theta = np.array([gain, 1.2 * np.abs(y).max(), math.log(8e9), math.log(30e9), 0.5 * best * dt * 1e12, 0.0])
+    steps = np.array([1e-3 * (abs(gain) + 0.1), 1e-4, 1e-3, 1e-3, 1e-2, 1e-5])
+
+    def evaluate(th):
+        x = poles(u, dt, math.exp(th[2]), math.exp(th[3]), th[4] * 1e-12)
+        return soft_limit(x, th[0], abs(th[1])) + th[5]
+
+    residual = evaluate(theta) - y
+    cost = float(residual @ residual)
+    damping = 1e-3
+    for _ in range(rounds):
+        jacobian = np.empty((y.size, theta.size))
+        for k in range(theta.size):
+            step = np.zeros_like(theta)
+            step[k] = steps[k]
+            jacobian[:, k] = (evaluate(theta + step) - (residual + y)) / steps[k]
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ residual
+        accepted = False
+        while damping < 1e8:
+            move = np.linalg.solve(normal + damping * np.diag(np.diag(normal)), -gradient)
+            trial = theta + move
+            trial_residual = evaluate(trial) - y
+            trial_cost = float(trial_residual @ trial_residual)
+            if trial_cost < cost:
+                accepted = True
+                break
+            damping *= 4
+        if not accepted:
+            break
+        # poles outside the band are left at its edge, where they no longer act
+        if np.any(np.abs(trial[2:4] - np.clip(trial[2:4], POLE_LOG[0], POLE_LOG[1])) > 0):
+            trial[2:4] = np.clip(trial[2:4], POLE_LOG[0], POLE_LOG[1])
+            trial_residual = evaluate(trial) - y
+            trial_cost = float(trial_residual @ trial_residual)
+            if trial_cost >= cost:
+                break
+        improvement = (cost - trial_cost) / cost
+        theta, residual, cost = trial, trial_residual, trial_cost
+        damping = max(damping / 4, 1e-9)
+        if improvement < 1e-7:
+            break
+    first, second = sorted([math.exp(theta[2]), math.exp(theta[3])])
+    return dict(gain=float(theta[0]), v_sat=float(abs(theta[1])), pole1=first, pole2=second,
+                delay=float(theta[4] * 1e-12), y_offset=float(theta[5]),
+                fit_error=math.sqrt(cost / y.size))
+
+
+# -----------------------------------------------------------------------------
+# Waveform measures
+# -----------------------------------------------------------------------------
+def phase_after(reference, edges, period):
+    """Median delay (s) from each reference edge to the next edge, modulo period."""
+    reference, edges = np.asarray(reference, dtype=float), np.asarray(edges, dtype=float)
+    if reference.size < 3 or edges.size < 3:
+        raise ModelError(f"{reference.size} reference and {edges.size} clock edges, at least 3 of each needed")
+    offsets = np.mod(edges[:, None] - reference[None, :], period).min(axis=0)
+    # a circular median, unwrapped about the first offset
+    centre = offsets[0]
+    unwrapped = centre + np.mod(offsets - centre + period / 2, period) - period / 2
+    return float(np.mod(np.median(unwrapped), period))
+
+
+def settle_time(time, wave, t_start, band, drift=VREF_DRIFT):
+    """Time (s) after t_start when wave last lies outside +-band of its final
+    value, or None when the last half of the run still drifts by more than
+    drift x band, so that the run is too short to tell."""
+    time, wave = np.asarray(time, dtype=float), np.asarray(wave, dtype=float)
+    if time.size < 4 or time[-1] <= t_start:
+        raise ModelError("settling run holds no points after the start")
+    half = time >= (t_start + time[-1]) / 2
+    final = wave[-1]
+    if np.abs(wave[half] - final).max() > drift * band:
+        return None
+    outside = np.flatnonzero((np.abs(wave - final) > band) & (time >= t_start))
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= time.size:
+        return None
+    # interpolate the last exit from the band
+    inner = wave[last + 1] - final
+    outer = wave[last] - final
+    side = math.copysign(band, outer)
+    fraction = (outer - side) / (outer - inner) if outer != inner else 0.0
+    return float(time[last] + fraction * (time[last + 1] - time[last]) - t_start)
+
+
+def first_full_swing(time, wave, vdd, t_start):
+    """Mid crossing (s after t_start) of the first rising edge that starts
+    below FULL_SWING x vdd and reaches (1 - FULL_SWING) x vdd, or None."""
+    time, wave = np.asarray(time, dtype=float), np.asarray(wave, dtype=float)
+    low, high = FULL_SWING * vdd, (1 - FULL_SWING) * vdd
+    after = time >= t_start
+    t, v = time[after], wave[after]
+    was_low = False
+    for index in range(1, v.size):
+        if v[index] < low:
+            was_low = True
+        if was_low and v[index - 1] < high <= v[index]:
+            middle = crossings(t[:index + 1], v[:index + 1], vdd / 2)
+            return float(middle[-1] - t_start)
+    return None
+
+
+# -----------------------------------------------------------------------------
+# Decks
+# -----------------------------------------------------------------------------
+def subckt_ports(text, name):
+    """Port names of a subcircuit, from its .subckt line and continuations."""
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == name:
+            ports = words[2:]
+            for more in lines[index + 1:]:
+                if not more.startswith("+"):
+                    break
+                ports += more[1:].split()
+            return [port for port in ports if "=" not in port]
+    raise ModelError(f"no subcircuit {name} in the netlist")
+
+
+def slice_part(keep=None, drop=(), expose=()):
+    """The lane top with only some of its instances, as subcircuit rx_part,
+    with some of its inner nets brought out as extra ports."""
+    text = (ROOT / "cells" / "rx_slice.sp").read_text()
+    out, skipping = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if line.startswith("+"):
+            if not skipping:
+                out.append(line)
+            continue
+        skipping = False
+        if words and words[0][0] in "xX":
+            name = words[0].lower()
+            if (keep is not None and name not in keep) or name in drop:
+                skipping = True
+                continue
+        if words[:1] and words[0].lower() == ".ends":
+            line = re.sub(r"(?i)\brx_slice\b", "rx_part", line)
+        if words[:1] and words[0].lower() == ".subckt":
+            line = re.sub(r"(?i)\brx_slice\b", "rx_part " + " ".join(expose), line)
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def instance(name, cell, ports, nets):
+    """Instance line with nets given by port name, every port mapped."""
+    missing = [port for port in ports if port.lower() not in nets]
+    if missing:
+        raise ModelError(f"{cell}: no net for port {missing[0]}")
+    return f"{name} " + " ".join(nets[port.lower()] for port in ports) + f" {cell}"
+
+
+def slice_nets(zq_code, delay_code, extra=None):
+    nets = {"pad_dq": "rx_dq", "pad_dqs_t": "rx_dqst", "pad_dqs_c": "rx_dqsc",
+            "zq_pad": "zq_pad", "en": "en", "zq_en": "0", "zq_ck": "0", "gate_en": "gate_en",
+            "zq_out": "zq_out", "rck": "rck", "vdd": "vdd_rx", "vss": "0"}
+    nets.update({f"zq{b}": ("vdd_rx" if zq_code >> b & 1 else "0") for b in range(5)})
+    nets.update({f"code{b}": ("vdd_rx" if delay_code >> b & 1 else "0") for b in range(7)})
+    nets.update({f"q{side}{b}": f"q{side}{b}" for side in "rf" for b in range(4)})
+    nets.update(extra or {})
+    return nets
+
+
+def pwl(times, levels):
+    return "PWL(" + " ".join(f"{t:.5e} {v:.5f}" for t, v in zip(times, levels)) + ")"
+
+
+def decimate(t, wave, step=2e-12):
+    keep = np.arange(0, t.size, max(1, int(round(step / (t[1] - t[0])))))
+    return t[keep], wave[keep]
+
+
+def thevenin_emfs(ctx, sources, dt=DT):
+    """Thevenin EMFs of coupled far ends for bench sources, taken as twice the
+    far-end voltage into Z0 with no receive pad. Decks then drive each pad
+    through Z0 and see edges shaped by the line."""
+    line = channel.default_line()
+    far = respond(line, sources, dt, channel.Z_PORT, channel.Z_PORT, spice_cscale(ctx),
+                  far_pad=False, rest=ctx.vdd / 2)
+    return 2 * far - ctx.vdd / 2
+
+
+def strobe_rows(ctx, ui, stop, preamble=0):
+    """Strobe pair, low through a preamble of some UI and then running, each
+    pad driven through Z0."""
+    t = np.arange(0, stop + 2 * ui, DT)
+    periods = int(t[-1] / ui) + 1
+    strobe = np.array([0] * preamble + [(index + 1) % 2 for index in range(periods - preamble)])
+    sources = [bench_source(strobe, ui, t, ctx.vdd), bench_source(1 - strobe, ui, t, ctx.vdd)]
+    rows = []
+    for name, emf in zip(("dqst", "dqsc"), thevenin_emfs(ctx, sources)):
+        times, levels = decimate(t, emf)
+        rows += [f"vemf_{name} emf_{name} 0 {pwl(times, levels)}",
+                 f"rline_{name} emf_{name} rx_{name} {channel.Z_PORT:g}",
+                 f"xpad_{name} rx_{name} 0 pad"]
+    return rows
+
+
+def strobe_line_rows(ctx, ui, stop, preamble=0):
+    """Strobe pair from the far-end driver through the strobe line, as in
+    the lane, because an EMF behind Z0 gave pad swings 20% larger than the
+    line's."""
+    periods = int(stop / ui) + 2
+    strobe = [0] * preamble + [(index + 1) % 2 for index in range(periods - preamble)]
+    rows = ["vtx vdd_tx 0 {vdd}"]
+    for name, bits in (("dqst", strobe), ("dqsc", [1 - bit for bit in strobe])):
+        rows += [f"vsrc_{name} src_{name} 0 PWL({stimulus.pwl(bits, ui, ctx.vdd)})",
+                 f"rsrc_{name} src_{name} d_{name} 50",
+                 f"xtx_{name} d_{name} tx_{name} vdd_tx 0 tx_driver",
+                 f"xpad_tx_{name} tx_{name} 0 pad", f"xpad_{name} rx_{name} 0 pad"]
+    rows += ["xline_dqs tx_dqst tx_dqsc rx_dqst rx_dqsc 0 line_dqs"]
+    return rows
+
+
+def deck_head(title, shunt=1e12):
+    return [f"* LONAR model: {title}", ".include corner.inc", ".include cells.inc",
+            f'.include "{ROOT / "benches" / "channel.sp"}"', ".include rx_part.sp", "",
+            "* nets of the instances left out of the top", f".options klu rshunt={shunt:g}", ""]
+
+
+def run_part(ctx, name, text, part):
+    folder = ctx.run_folder(name)
+    (folder / "rx_part.sp").write_text(part)
+    return folder, spice.run(text, folder, name)
+
+
+def delay_nodesets(code, vdd):
+    return delay.nodesets(path="xrx.xdelay", code=code, vdd=vdd)
+
+
+def tx_deck(ctx):
+    """Driver Thevenin levels, source resistance and edge shape."""
+    vdd = ctx.vdd
+    source = pwl([0, 1e-9, 1.015e-9, 2e-9, 2.015e-9], [0, 0, vdd, vdd, 0])
+    rows = [f"* LONAR model: far-end driver", ".include corner.inc", ".include cells.inc", "",
+            "vtx vdd_tx 0 {vdd}", f"vsrc src 0 {source}",
+            "* two loads to mid-rail give the Thevenin source at every instant"]
+    for load in (40, 80):
+        rows += [f"rsrc{load} src d{load} 50", f"xtx{load} d{load} pad{load} vdd_tx 0 tx_driver",
+                 f"rl{load} pad{load} mid {load}"]
+    rows += ["vmid mid 0 {vdd/2}", ".control", "set wr_singlescale", "set wr_vecnames",
+             "tran 0.5p 3n 0 0.5p", "wrdata tx.dat v(pad40) v(pad80) v(mid) v(src)", ".endc", ".end"]
+    folder = ctx.run_folder("model_tx")
+    spice.run("\n".join(rows) + "\n", folder, "model_tx")
+    time, waves = measure.read_wrdata(folder / "tx.dat", ["v(pad40)", "v(pad80)", "v(mid)", "v(src)"])
+    return thevenin(time, waves["v(pad40)"], waves["v(pad80)"], waves["v(mid)"], waves["v(src)"], vdd)
+
+
+def thevenin(time, pad40, pad80, mid, source, vdd):
+    """Source resistance, EMF levels and normalised edges from the two loads."""
+    i40 = (pad40 - mid) / 40
+    i80 = (pad80 - mid) / 80
+    t_rise = crossings(time, source, vdd / 2)
+    t_fall = crossings(time, source, vdd / 2, rising=False)
+    if t_rise.size != 1 or t_fall.size != 1 or not t_rise[0] < t_fall[0]:
+        raise ModelError("driver run does not hold one rising then one falling source edge")
+    settled_low = (time > t_rise[0] - 0.2e-9) & (time < t_rise[0])
+    settled_high = (time > t_fall[0] - 0.2e-9) & (time < t_fall[0])
+    resistance = []
+    for window in (settled_high, settled_low):
+        dv = pad80[window].mean() - pad40[window].mean()
+        di = i40[window].mean() - i80[window].mean()
+        resistance.append(dv / di)
+    r_source = float(np.mean(resistance))
+    emf = pad40 + r_source * i40
+    e_high, e_low = float(emf[settled_high].mean()), float(emf[settled_low].mean())
+    grid, rise = edge_table(time, emf, t_rise[0], e_low, e_high)
+    _, fall = edge_table(time, emf, t_fall[0], e_low, e_high)
+    return dict(e_high=e_high, e_low=e_low, r_source=r_source, edge_time=grid,
+                edge_rise=rise, edge_fall=fall)
+
+
+def spice_cscale(ctx):
+    found = re.search(r"\.param\s+cscale\s*=\s*([0-9.eE+-]+)", ctx.header)
+    if not found:
+        raise ModelError("corner header sets no cscale")
+    return float(found.group(1))
+
+
+def fe_rows(title, zq_code, rest, source):
+    part = slice_part(keep={"xterm_dq", "xgain_dq", "xvref"}, expose=("dq_samp", "vref"))
+    ports = subckt_ports(part, "rx_part")
+    nets = slice_nets(zq_code, 0, {"dq_samp": "dq_samp", "vref": "vref"})
+    rows = deck_head(title) + [
+        "* The two samplers' input devices stand in for the samplers, which",
+        "* would double the run time and hold their clocks stopped here anyway."]
+    rows += input_loads("dq_samp", "in_r") + input_loads("dq_samp", "in_f")
+    rows += input_loads("vref", "ref_r") + input_loads("vref", "ref_f")
+    rows += ["vrx vdd_rx 0 {vdd}", "ven en 0 {vdd}", "vgate gate_en 0 0", "rzq zq_pad vdd_rx 40",
+             "xpad rx_dq 0 pad"] + source + [
+        instance("xrx", "rx_part", ports, nets),
+        "* The chain rests at its trip point, where its gain is highest, so the",
+        "* operating point starts there.",
+        f".nodeset v(rx_dq)={rest:.4f} v(xrx.dq_term)={rest:.4f} v(dq_samp)={rest:.4f} v(vref)={rest:.4f}"]
+    return part, rows
+
+
+def zin_deck(ctx, zq_code):
+    """Trip point and small-signal input impedance of the DQ front end, its
+    pad left to bias itself."""
+    part, rows = fe_rows("termination impedance", zq_code, 0.474 * ctx.vdd, ["iac 0 rx_dq dc 0 ac 1"])
+    rows += [".control", "op", "let rest_pad_v = v(rx_dq)", "print rest_pad_v",
+             "set wr_singlescale", "set wr_vecnames",
+             "ac dec 10 1e7 1e11", "let zr = real(v(rx_dq))", "let zi = imag(v(rx_dq))",
+             "wrdata zin.dat zr zi", ".endc", ".end"]
+    folder, log = run_part(ctx, "model_zin", "\n".join(rows) + "\n", part)
+    trip = bench.need(spice.values(log), "rest_pad_v", "model_zin")
+
+    # the pad is part of the channel model, so it is taken out again
+    table = np.loadtxt(folder / "zin.dat", skiprows=1)
+    f = table[:, 0]
+    y = 1 / (table[:, 1] + 1j * table[:, 2]) - 2j * np.pi * f * channel.default_line().c_pad * spice_cscale(ctx)
+    if np.any((1 / y).real <= 0):
+        raise ModelError("model_zin: input impedance with the pad removed is not passive")
+    return trip, f, 1 / y
+
+
+def fe_deck(ctx, zq_code):
+    """DQ front end driven by a channel-shaped PRBS, for the cascade fit."""
+    vdd, ui = ctx.vdd, 100e-12
+    bits = prbs.prbs7(FE_BITS, seed=0x7F)
+    quiet = np.zeros(FE_BITS, dtype=int)
+    t = np.arange(0, FE_SETTLE + (FE_BITS + 2) * ui, DT)
+    # the source rests near the trip point until the pattern starts
+    rest = 0.474 * vdd
+    sources = [np.where(t < FE_SETTLE, rest, bench_source(b, ui, t, vdd, shift=FE_SETTLE))
+               for b in (quiet, bits, quiet)]
+    times, levels = decimate(t, thevenin_emfs(ctx, sources)[1])
+    source = [f"vemf emf 0 {pwl(times, levels)}", f"rline emf rx_dq {channel.Z_PORT:g}"]
+    part, rows = fe_rows("front-end cascade", zq_code, rest, source)
+    rows += [".control", "set wr_singlescale", "set wr_vecnames",
+             f"tran 1p {t[-1]:.4e} 0 1p", "wrdata fe.dat v(rx_dq) v(dq_samp) v(vref)", ".endc", ".end"]
+    folder, _ = run_part(ctx, "model_fe", "\n".join(rows) + "\n", part)
+    return measure.read_wrdata(folder / "fe.dat", ["v(rx_dq)", "v(dq_samp)", "v(vref)"])
+
+
+def fit_front_end(trace, trip):
+    time, waves = trace
+    grid = np.arange(FE_SETTLE - 0.2e-9, time[-1], DT)
+    u = np.interp(grid, time, waves["v(rx_dq)"]) - trip
+    y = np.interp(grid, time, waves["v(dq_samp)"] - waves["v(vref)"])
+    return fit_cascade(u, y, DT)
+
+
+def aperture_deck(ctx):
+    """Data crossing (relative to the CK mid crossing) at which the sampler's
+    decision flips, from one run that moves the data edge a step a cycle."""
+    vdd, period = ctx.vdd, 200e-12
+    first = 0.4e-9
+    vref = 0.474 * vdd
+    ck_t, ck_v, in_t, in_v = [0.0], [0.0], [0.0], [vref - 0.15]
+    for index, offset in enumerate(APERTURE_STEPS):
+        edge = first + index * period
+        ck_t += [edge - 6e-12, edge + 6e-12, edge + period / 2 - 6e-12, edge + period / 2 + 6e-12]
+        ck_v += [0.0, vdd, vdd, 0.0]
+        in_t += [edge + offset - 10e-12, edge + offset + 10e-12,
+                 edge + period / 2 - 10e-12, edge + period / 2 + 10e-12]
+        in_v += [vref - 0.15, vref + 0.15, vref + 0.15, vref - 0.15]
+    stop = first + len(APERTURE_STEPS) * period + 0.1e-9
+    device = "nfin=2 nf=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07"
+    rows = [f"* LONAR model: sampler aperture", ".include corner.inc", ".include cells.inc", "",
+            "vdd vdd 0 {vdd}",
+            f"vck ck_src 0 {pwl(ck_t, ck_v)}", "rck ck_src ck 50",
+            f"vckb ckb_src 0 {pwl(ck_t, [vdd - v for v in ck_v])}", "rckb ckb_src ckb 50",
+            f"vin in_src 0 {pwl(in_t, in_v)}", "rin in_src in 200",
+            f"vref ref_src 0 {vref:.5f}", "rref ref_src ref 1k", "cref ref 0 {1p*cscale}",
+            "xsamp in ref ck ckb q qb vdd 0 sampler",
+            "* next stage, a small inverter on each output",
+            f"Nlp ql q vdd vdd pmos_slvt {device}", f"Nln ql q 0 0 nmos_slvt {device}",
+            f"Nlbp qbl qb vdd vdd pmos_slvt {device}", f"Nlbn qbl qb 0 0 nmos_slvt {device}",
+            "cql ql 0 {cwire*cscale}", "cqbl qbl 0 {cwire*cscale}",
+            ".control", "set wr_singlescale", "set wr_vecnames",
+            f"tran 1p {stop:.4e} 0 1p", "wrdata aperture.dat v(q) v(qb) v(ck)", ".endc", ".end"]
+    folder = ctx.run_folder("model_aperture")
+    spice.run("\n".join(rows) + "\n", folder, "model_aperture")
+    time, waves = measure.read_wrdata(folder / "aperture.dat", ["v(q)", "v(qb)", "v(ck)"])
+    ck_edges = crossings(time, waves["v(ck)"], vdd / 2)
+    if ck_edges.size != len(APERTURE_STEPS):
+        raise ModelError(f"aperture run gave {ck_edges.size} CK edges for {len(APERTURE_STEPS)} steps")
+    # the output latch passes the decision while CK is low
+    decisions = measure.sample_bits(time, waves["v(q)"] - waves["v(qb)"], ck_edges + 0.95 * period, 0.0)
+    return flip_point(APERTURE_STEPS, decisions)
+
+
+def flip_point(offsets, decisions):
+    """Middle of the single step where the decision turns from new data (1) to old (0)."""
+    decisions = np.asarray(decisions, dtype=int)
+    changes = np.flatnonzero(np.diff(decisions))
+    if changes.size != 1 or decisions[0] != 1:
+        raise ModelError(f"decisions {''.join(map(str, decisions))} do not flip exactly once from 1 to 0")
+    index = changes[0]
+    return float((offsets[index] + offsets[index + 1]) / 2)
+
+
+def strobe_idle_state(vdd):
+    """strobe_amp with EN low: a1 pulled high, b1 low, OUT low, OUTB high."""
+    return {"xrx.xstrobe.enb": vdd, "xrx.xstrobe.a1": vdd, "xrx.xstrobe.b1": 0.0,
+            "xrx.clk": 0.0, "xrx.clkb": vdd}
+
+
+# front-end cells of the strobe legs, for their enable nets' nodesets
+STROBE_LEGS = {"term": ("xrx.xterm_dqst", "xrx.xterm_dqsc"), "gain": ("xrx.xgain_dqst", "xrx.xgain_dqsc")}
+
+# The chain decks keep the strobe path and leave out the DQ front end, whose
+# idle current comes from its own deck, so the two idle currents add.
+CHAIN_DROP = {"xterm_dq", "xgain_dq", "xvref", "xdiv_r", "xdiv_f", "xref_div",
+              "xdemux_r", "xdemux_f", "xzq_rep", "xzq_cmp", "xsamp_r", "xsamp_f"}
+IDLE_KEEP = {"xvref", "xterm_dq", "xgain_dq"}
+# The clock phase deck keeps everything that the clocks drive.
+CLOCK_DROP = {"xterm_dq", "xgain_dq", "xvref", "xdemux_r", "xdemux_f", "xzq_rep", "xzq_cmp"}
+
+
+def device(name, drain, gate, source, kind, nfin, nf, reason):
+    """One FinFET line with junction areas by the cell rule."""
+    area, perimeter = nf * nfin * 7.29e-16, nf * 2 * (nfin + 1) * 27e-9
+    rail = source if source in ("0", "vdd_rx") else ("0" if kind == "n" else "vdd_rx")
+    return (f"{name} {drain} {gate} {source} {rail} {kind}mos_slvt nfin={nfin} nf={nf} "
+            f"asej={area:.4e} adej={area:.4e} psej={perimeter:.4e} pdej={perimeter:.4e} $ {reason}")
+
+
+def gate_loads(net, nmos_fins, pmos_fins, name):
+    """The next stage's clock devices on a net, as an inverter of the same
+    fins. Its output carries a wire load, because a device with drain and
+    source on one rail leaves a singular inner node."""
+    return [device(f"Nload_{name}_n", f"load_{name}", net, "0", "n", 2, nmos_fins // 2,
+                   f"{nmos_fins} fins, the next stage's clock devices"),
+            device(f"Nload_{name}_p", f"load_{name}", net, "vdd_rx", "p", 2, pmos_fins // 2,
+                   f"{pmos_fins} fins, the next stage's clock devices"),
+            f"cload_{name} load_{name} 0 {{cwire*cscale}}"]
+
+
+def input_loads(net, name):
+    """A sampler input device on a net, 16 fins between the rails. A drain
+    held up by a small device left a high-gain node that lost the operating
+    point at ff."""
+    return [device(f"Nload_{name}", "vdd_rx", net, "0", "n", 4, 4, "sampler input device")]
+
+
+def phase_deck(ctx, zq_code, rate, through_line=True):
+    """Sampling clock phases against the strobe's pad crossing, with EN high
+    from the start and the gate opened in a short preamble: CK and CKB at
+    code 0, or GCK and GCKB without the delay line."""
+    vdd, ui = ctx.vdd, 1e-9 / rate
+    window = PHASE_PERIODS * 2 * ui
+    stop = PREAMBLE_UI * ui + PHASE_SETTLE + window
+    gate_at = PREAMBLE_UI * ui / 2
+    if through_line:
+        true, complement, drop = "ck", "ckb", CLOCK_DROP
+        expose = (true, complement, "dq_samp", "vref")
+    else:
+        true, complement, drop = "gck", "gckb", CHAIN_DROP | {"xdelay"}
+        expose = (true, complement)
+    part = slice_part(drop=drop, expose=expose)
+    ports = subckt_ports(part, "rx_part")
+    nets = slice_nets(zq_code, 0, {name: name for name in expose})
+    rows = deck_head(f"strobe chain to {true.upper()} at {rate:g} Gb/s") + [
+        "vrx vdd_rx 0 {vdd}", "ven en 0 {vdd}",
+        f"vgate gate_src 0 {pwl([0, gate_at, gate_at + 20e-12], [0, 0, vdd])}",
+        "rgate gate_src gate_en 200", "rzq zq_pad vdd_rx 40", "rdq rx_dq 0 40"]
+    if through_line:
+        # The samplers, dividers and reference divider of the lane load the
+        # clocks, so their inputs are held at the data rest levels.
+        rows += ["* sampler inputs at the data rest levels",
+                 f"vsamp samp_src 0 {0.474 * vdd + 0.1:.4f}", "rsamp samp_src dq_samp 200",
+                 f"vref_in ref_src 0 {0.474 * vdd:.4f}", "rref_in ref_src vref 200"]
+    else:
+        rows += ["* delay line and reference divider inputs as the GCK load"]
+        rows += gate_loads("gck", 6, 6, "gck") + gate_loads("gckb", 2, 2, "gckb")
+    rows += strobe_line_rows(ctx, ui, stop, PREAMBLE_UI)
+    rows += [instance("xrx", "rx_part", ports, nets), ""]
+    # The chain starts from rest (uic), because at ff and -40 C ngspice finds
+    # no operating point for it by any of its fallbacks. The enable nets and
+    # the delay line start at their DC state, and the rest settles while the
+    # strobe runs ahead of the measured window.
+    known = bench.nodeset_lines(bench.front_end_state(STROBE_LEGS, vdd, zq_code))
+    if through_line:
+        known += delay_nodesets(0, vdd)
+    rows += bench.initial_conditions(known) + [""]
+    probes = ["v(rx_dqst)", "v(rx_dqsc)", f"v({true})", f"v({complement})"]
+    rows += [".control", "set wr_singlescale", "set wr_vecnames",
+             f"tran {CLOCK_STEP:.3g} {stop:.4e} 0 {CLOCK_STEP:.3g} uic", "wrdata chain.dat " + " ".join(probes),
+             ".endc", ".end"]
+    name = f"model_{true}_phase_{rate:g}g"
+    folder, _ = run_part(ctx, name, "\n".join(rows) + "\n", part)
+    time, waves = measure.read_wrdata(folder / "chain.dat", probes)
+    late = time >= stop - window
+    pads = crossings(time[late], (waves["v(rx_dqst)"] - waves["v(rx_dqsc)"])[late], 0.0)
+    rise = crossings(time[late], waves[f"v({true})"][late], vdd / 2)
+    fall = crossings(time[late], waves[f"v({complement})"][late], vdd / 2)
+    period = 2 * ui
+    found = dict(rise=phase_after(pads, rise, period), fall=phase_after(pads, fall, period))
+    found["duty"] = float(np.mod(found["fall"] - found["rise"] - ui + period / 2, period) - period / 2)
+    return found
+
+
+def gck_deck(ctx, zq_code, rate, span):
+    """Idle current of the strobe path, then EN and GATE_EN high with the
+    strobe running, to the first full-swing GCK edge."""
+    vdd, ui = ctx.vdd, 1e-9 / rate
+    stop = EN_AT + span
+    part = slice_part(drop=CHAIN_DROP | {"xdelay"}, expose=("gck",))
+    ports = subckt_ports(part, "rx_part")
+    nets = slice_nets(zq_code, 0, {"gck": "gck"})
+    enable = pwl([0, EN_AT - 10e-12, EN_AT + 10e-12], [0, 0, vdd])
+    # With EN low at ff and -40 C every device is off and most nodes hang on
+    # femtoamperes, so the idle operating point needs a 1 GOhm shunt on every
+    # node (0.7 nA at most each, far below the idle current).
+    rows = deck_head(f"GCK wake-up at {rate:g} Gb/s", shunt=1e9) + [
+        "vrx vdd_rx 0 {vdd}",
+        f"ven en_src 0 {enable}", "ren en_src en 200", "rgate en_src gate_en 200",
+        "rzq zq_pad vdd_rx 40", "rdq rx_dq 0 40",
+        "* delay line and reference divider inputs as the GCK load"]
+    rows += gate_loads("gck", 6, 6, "gck")
+    rows += strobe_rows(ctx, ui, stop)
+    rows += [instance("xrx", "rx_part", ports, nets), ""]
+    rows += bench.nodeset_lines(bench.front_end_state(STROBE_LEGS, vdd, zq_code, enabled=False)
+                                | strobe_idle_state(vdd)) + [""]
+    # The idle current is read from the transient before EN rises, because a
+    # separate operating point with EN low fails at ff where the transient's
+    # own converges.
+    probes = ["v(gck)", "v(en)", "i(vrx)"]
+    rows += [".control", "set wr_singlescale", "set wr_vecnames",
+             f"tran {CLOCK_STEP:.3g} {stop:.4e} 0 {CLOCK_STEP:.3g}", "wrdata gck.dat " + " ".join(probes),
+             ".endc", ".end"]
+    name = f"model_gck_{rate:g}g_{span * 1e9:.1f}ns"
+    folder, log = run_part(ctx, name, "\n".join(rows) + "\n", part)
+    time, waves = measure.read_wrdata(folder / "gck.dat", probes)
+    idle = (time > EN_AT / 2) & (time < EN_AT - 20e-12)
+    if not idle.any():
+        raise ModelError(f"{name}: no time points before EN rises")
+    current = -float(np.mean(waves["i(vrx)"][idle]))
+    t_en = crossings(time, waves["v(en)"], vdd / 2)
+    if t_en.size != 1:
+        raise ModelError(f"{name}: EN crossed mid-rail {t_en.size} times")
+    gck = first_full_swing(time, waves["v(gck)"], vdd, t_en[0])
+    return None if gck is None else dict(current=current, gck=gck)
+
+
+def gck_wake(ctx, zq_code, rate):
+    """First full-swing GCK edge after EN, the run doubled when none came."""
+    span = GCK_SPAN
+    for _ in range(GCK_RUNS):
+        found = gck_deck(ctx, zq_code, rate, span)
+        if found is not None:
+            return found
+        span *= 2
+    raise ModelError(f"no full-swing GCK edge within {span / 2 * 1e9:g} ns of EN at {rate:g} Gb/s")
+
+
+def idle_deck(ctx, zq_code):
+    """Supply current of the DQ front end and VREF with EN low."""
+    part = slice_part(keep=IDLE_KEEP)
+    ports = subckt_ports(part, "rx_part")
+    # Every device is off with EN low, so at ff and -40 C the operating point
+    # needs the enable nets' state as nodesets.
+    idle = {"term": ("xrx.xterm_dq",), "gain": ("xrx.xgain_dq", "xrx.xvref")}
+    rows = deck_head("DQ front end idle current") + [
+        "vrx vdd_rx 0 {vdd}", "ven en 0 0", "vgate gate_en 0 0",
+        "rzq zq_pad vdd_rx 40", "rdq rx_dq 0 40", "xpad rx_dq 0 pad",
+        instance("xrx", "rx_part", ports, slice_nets(zq_code, 0)), ""]
+    rows += bench.nodeset_lines(bench.front_end_state(idle, ctx.vdd, zq_code, enabled=False)) + [
+        ".control", "op", "let idle_current_ua = -1e6 * i(vrx)", "print idle_current_ua", ".endc", ".end"]
+    _, log = run_part(ctx, "model_idle", "\n".join(rows) + "\n", part)
+    return bench.need(spice.values(log), "idle_current_ua", "model_idle") * 1e-6
+
+
+def vref_deck(ctx, span, index):
+    """VREF after EN rises, over one span, loaded by the samplers' reference devices."""
+    vdd = ctx.vdd
+    part = slice_part(keep={"xvref"}, expose=("vref",))
+    ports = subckt_ports(part, "rx_part")
+    enable = pwl([0, EN_AT - 10e-12, EN_AT + 10e-12], [0, 0, vdd])
+    stop = EN_AT + span
+    # The run reaches microseconds when VREF is slow, so the step is left to
+    # the simulator after the edge rather than held at 1 ps.
+    rows = deck_head("VREF wake-up") + [
+        "vrx vdd_rx 0 {vdd}", f"ven en_src 0 {enable}", "ren en_src en 200", "vgate gate_en 0 0",
+        "rzq zq_pad vdd_rx 40"]
+    rows += input_loads("vref", "ref_r") + input_loads("vref", "ref_f") + [
+        instance("xrx", "rx_part", ports, slice_nets(0, 0, {"vref": "vref"})),
+        ".control", "set wr_singlescale", "set wr_vecnames",
+        f"tran 1p {stop:.4e} 0 {max(1e-12, span / 4000):.4e}",
+        "wrdata vref.dat v(vref) v(en)", ".endc", ".end"]
+    name = f"model_vref_{index}"
+    folder, _ = run_part(ctx, name, "\n".join(rows) + "\n", part)
+    time, waves = measure.read_wrdata(folder / "vref.dat", ["v(vref)", "v(en)"])
+    t_en = crossings(time, waves["v(en)"], vdd / 2)
+    if t_en.size != 1:
+        raise ModelError(f"{name}: EN crossed mid-rail {t_en.size} times")
+    return time, waves["v(vref)"], float(t_en[0])
+
+
+def vref_settling(ctx):
+    """Settling time of VREF, each run four times longer until its end is quiet."""
+    span = VREF_SPAN
+    for index in range(VREF_RUNS):
+        time, vref, t_en = vref_deck(ctx, span, index)
+        settled = settle_time(time, vref, t_en, VREF_BAND)
+        if settled is not None:
+            after = time >= t_en
+            return settled, (time[after] - t_en, vref[after] - vref[-1])
+        span *= 4
+    raise ModelError(f"VREF still drifts after {VREF_RUNS} runs, the last {span / 4 * 1e9:g} ns long")
+
+
+# -----------------------------------------------------------------------------
+# Characterisation
+# -----------------------------------------------------------------------------
+def zq_table(ctx):
+    """ZQ node for every code and the tap, from the zq bench's own decks. The
+    comparator offset is left at zero, since the zq bench holds it apart."""
+    nodes, tap = zq.node_table(ctx)
+    return tuple(float(v) for v in nodes), float(tap), 0.0
+
+
+def added_delay(ctx, code):
+    """Added delay (s) of the line at a code over code 0, from the delay line deck."""
+    if code == 0:
+        return 0.0
+    runs = bench.pool(lambda c: ctx.block("delay_line.sp", f"model_delay_{c}", f".param code={c}\n"),
+                      [0, code])
+    first, second = (bench.need(run, "delay_ps", "delay_line.sp") * 1e-12 for run in runs)
+    return second - first
+
+
+def characterise(ctx, zq_code, delay_code, full=True):
+    """Model parameters from block simulations at the context's corner."""
+    jobs = {
+        "tx":       lambda: tx_deck(ctx),
+        "zin":      lambda: zin_deck(ctx, zq_code),
+        "fe":       lambda: fe_deck(ctx, zq_code),
+        "aperture": lambda: aperture_deck(ctx),
+        "phase10":  lambda: phase_deck(ctx, zq_code, 10, through_line=full),
+        "gck10":    lambda: gck_wake(ctx, zq_code, 10),
+        "gck5":     lambda: gck_wake(ctx, zq_code, 5),
+        "vref":     lambda: vref_settling(ctx),
+        "idle":     lambda: idle_deck(ctx, zq_code),
+    }
+    if full:
+        jobs["phase5"] = lambda: phase_deck(ctx, zq_code, 5)
+        jobs["added"] = lambda: added_delay(ctx, delay_code)
+        jobs["zq"] = lambda: zq_table(ctx)
+    names = list(jobs)
+    results = dict(zip(names, bench.pool(lambda name: jobs[name](), names)))
+
+    trip, z_freq, z_in = results["zin"]
+    fit = fit_front_end(results["fe"], trip)
+    settle, vref_trace = results["vref"]
+    phase = {10: results["phase10"] if full else {}, 5: results.get("phase5", {})}
+    params = Params(
+        corner=ctx.corner, vdd=ctx.vdd, cscale=spice_cscale(ctx),
+        zq_code=int(zq_code), delay_code=int(delay_code),
+        trip=trip, z_freq=z_freq, z_in=z_in,
+        ck_phase={rate: phase[rate].get("rise", math.nan) for rate in phase},
+        ckb_phase={rate: phase[rate].get("fall", math.nan) for rate in phase},
+        duty_error=results["phase10"]["duty"],
+        aperture=results["aperture"],
+        added_delay=results.get("added", 0.0),
+        idle_current=results["idle"] + results["gck10"]["current"],
+        vref_settle=settle,
+        gck_first={10: results["gck10"]["gck"], 5: results["gck5"]["gck"]},
+        vref_trace=vref_trace,
+        **results["tx"], **fit)
+    if results.get("zq"):
+        params.zq_nodes, params.zq_tap, params.zq_offset = results["zq"]
+    return params.check()
+
+
+# -----------------------------------------------------------------------------
+# Model bench
+# -----------------------------------------------------------------------------
+def model_zq_code(ctx):
+    """Lowest code whose node lies below the tap."""
+    nodes, tap, offset = zq_table(ctx)
+    below = [code for code, node in enumerate(nodes) if node + offset < tap]
+    return below[0] if below else 31
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="model")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--folder")
+    args = parser.parse_args(argv)
+    try:
+        ctx = bench.Context(args.corner, args.folder, "model")
+        zq_code = model_zq_code(ctx)
+        params = characterise(ctx, zq_code, 0, full=False)
+        out = {"zq_code": zq_code,
+               "idle_current_ua": params.idle_current * 1e6,
+               "vref_settle_ns": params.vref_settle * 1e9}
+        for rate in (10, 5):
+            out[f"gck_first_edge_ns_{rate}g"] = params.gck_first[rate] * 1e9
+            out[f"wake_up_ns_{rate}g"] = wake_up(params, rate) * 1e9
+            t, y, align, _, ui = lane_case(params, rate)
+            out[f"idle_exit_words_{rate}g"] = first_clean_word(params, rate, t, y, align, ui)
+        margin, left, right = timing_margin(params, 10)
+        out["timing_margin_ui"] = margin / 1e-10
+        out["timing_left_ps"] = left * 1e12
+        out["timing_right_ps"] = right * 1e12
+        out.update(cascade_gain=params.gain, cascade_v_sat_mv=params.v_sat * 1e3,
+                   cascade_pole1_ghz=params.pole1 / 1e9, cascade_pole2_ghz=params.pole2 / 1e9,
+                   cascade_delay_ps=params.delay * 1e12, cascade_fit_error_mv=params.fit_error * 1e3,
+                   driver_r_ohm=params.r_source, trip_v=params.trip,
+                   aperture_ps=params.aperture * 1e12, duty_error_ps=params.duty_error * 1e12)
+    except (spice.SpiceError, bench.BenchError, measure.MeasureError, ModelError,
+            channel.ChannelError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        print(f"cpu_minutes = {bench.cpu_minutes():.3f}")
+        return 1
+    for name, value in out.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"cpu_minutes = {bench.cpu_minutes():.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
