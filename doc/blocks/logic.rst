@@ -1,0 +1,290 @@
+.. ===========================================================================
+.. logic.rst    Receive logic datasheet: training, idle, registers
+.. ===========================================================================
+
+Receive logic
+=============
+
+1. Design
+---------
+
+The logic frames the demux outputs into words, moves them to the controller
+clock, checks them against PRBS7, calibrates the termination and trains the
+per-pin delay codes and bit slips. It is synthesisable SystemVerilog in
+``rtl/``, one module a file, with ``lonar_top`` as its top.
+
+Two clocks are used. The reference clock rck (strobe/4, 1.25 GHz at
+10 Gb/s and 625 MHz at 5 Gb/s) runs only while the preamble gate is open.
+It carries the gearbox and the write side of each pin's FIFO. The word
+clock is rck divided by 2 in one divider flop, which is used as a clock
+enable in the rck domain, so the gearbox and the FIFO write share one clock
+tree. The free-running controller clock clk (625 MHz) carries everything
+else, so the time-outs count while the strobe is absent.
+
+rst_n is an asynchronous active-low reset of every flip-flop. rst_div comes
+from the preamble gate's RST_DIV and is high while the gate is shut. It
+resets the word-clock divider, the capture and assembly registers of every
+gearbox asynchronously. Its release always falls in a quiet rck, because rck
+runs only after the gate opens, and the analog dividers are released by the
+same RST_DIV. The framing after every opening is therefore the same. The
+FIFO write pointers are reset by rst_n only, so a gate closing never moves
+them.
+
+The following table lists the modules.
+
+================  =========================================================
+Module            Function
+================  =========================================================
+lonar_gearbox     8 bits at rck to a 16-bit word, bit slip 0 to 15
+lonar_fifo        eight-word FIFO, Gray pointers, word clock to clk
+lonar_prbs        PRBS7 checker and first-bit search of one pin
+lonar_zq          ZQ settle wait and 5-bit binary search
+lonar_deskew      window tracking over the code sweep and the centre rule
+lonar_train       training sequencer, a time-out and status for each step
+lonar_idle        rate, idle entry and exit, gate opening and hold
+lonar_regs        register block on clk
+lonar_top         eight pins of the above, code update with the gate shut
+================  =========================================================
+
+2. Ports
+--------
+
+The ports of ``lonar_top`` are given in the following table. Every output
+is decoded from flip-flops alone except reg_rdata, which is combinational
+from reg_addr.
+
+=============  =========  ===========  =================================================
+Port           Direction  Width        Function
+=============  =========  ===========  =================================================
+clk            in         1            controller clock, 625 MHz
+rst_n          in         1            asynchronous reset, active low
+rck            in         1            reference clock from the reference divider
+rst_div        in         1            RST_DIV of the preamble gate, high while shut
+qr             in         [7:0][3:0]   rising sampler's demux Q[3:0] per pin
+qf             in         [7:0][3:0]   falling sampler's demux Q[3:0] per pin
+zq_out         in         1            ZQ comparator OUT (asynchronous)
+en             out        1            front end, vref_replica, strobe path, dividers
+gate_en        out        1            GATE_EN of the preamble gate
+zq_en          out        1            ZQ_EN of zq_replica
+zq_ck          out        1            ZQ_CK of zq_comparator
+zq_code        out        5            ZQ[4:0] of fe_term and zq_replica
+delay_code     out        [7:0][6:0]   CODE[6:0] of each pin's delay line
+rd_gate        in         1            controller's read window
+rd_req         out        1            one-clock request for one training read
+reg_addr       in         6            register address
+reg_wdata      in         16           write data
+reg_write      in         1            write strobe, taken at the rising clk edge
+reg_rdata      out        16           the register at reg_addr, combinational
+rd_data        out        [7:0][15:0]  word per pin, bit 0 earliest
+rd_valid       out        [7:0]        rd_data of that pin is new, one clock
+train_busy     out        1            training is running
+train_done     out        1            training has ended, until the next start
+train_status   out        4            result of the last training (section 6)
+idle_state     out        1            high while en is low
+=============  =========  ===========  =================================================
+
+3. Registers
+------------
+
+Every register is 16 bits wide and is written at the rising clk edge when
+reg_write is high. A read is combinational, so reg_rdata follows reg_addr in
+the same clock. Unlisted addresses read 0 and ignore writes. The access
+types are RW (read and write), RO (read only), W1C (a bit is cleared by
+writing 1) and W1S (a bit written 1 gives a one-clock pulse and reads 0).
+Clock counts are controller clocks. The registers are given in the
+following table, and per-pin registers hold pin p at the base address
+plus p.
+
+=========  ================  ======  ======  ===============================================
+Address    Name              Access  Reset   Function
+=========  ================  ======  ======  ===============================================
+0x00       COMMAND           W1S     0x0000  [0] start training, [1] start ZQ alone,
+                                             [2] clear every error count
+0x01       MODE              RW      0x0002  [0] 5 Gb/s rate, [1] idle request,
+                                             [2] PRBS check enable, [3] delay override,
+                                             [4] ZQ override
+0x02       STATUS            RO      0x0400  [0] train_busy, [1] train_done,
+                                             [5:2] train_status, [6] ZQ busy,
+                                             [7] ZQ done, [9:8] ZQ status,
+                                             [10] idle_state, [11] en, [12] gate_en,
+                                             [13] code change pending
+0x03       EVENT             W1C     0x0000  [0] training ended, [1] ZQ search ended,
+                                             [2] idle entered, [3] wake-up ended
+0x04       ZQ_CODE           RO      0x0000  [4:0] zq_code as driven
+0x05       ZQ_OVERRIDE       RW      0x0010  [4:0] zq_code while MODE[4] is set
+0x06       ZQ_SETTLE         RW      0x1000  clocks from ZQ_EN to the first comparison
+0x07       ZQ_STEP           RW      0x0040  [7:0] clocks after each code step
+0x08       WAKE_CLOCKS       RW      0x0010  clocks from en rising to the first opening
+0x09       GATE_SHUT_CLOCKS  RW      0x0008  clocks the gate stays shut before a code
+                                             or slip change
+0x0A       GATE_HOLD_10G     RW      0x0006  clocks gate_en stays high after rd_gate
+                                             falls, 10 Gb/s
+0x0B       GATE_HOLD_5G      RW      0x0009  the same, 5 Gb/s
+0x0C       TIMEOUT_ZQ        RW      0x3000  clocks from ZQ start to its end
+0x0D       TIMEOUT_GATE      RW      0x0100  clocks from rd_req to the first rck edge
+0x0E       TIMEOUT_CENTRE    RW      0x0200  clocks from rd_req to the end of one
+                                             centring read
+0x0F       TIMEOUT_ALIGN     RW      0x0200  the same for the alignment read
+0x10       SWEEP_LIMIT_10G   RW      0x0061  [6:0] last code of the sweep, 10 Gb/s
+0x11       SWEEP_LIMIT_5G    RW      0x007F  [6:0] last code of the sweep, 5 Gb/s
+0x12       HALF_WINDOW_5G    RW      0x002A  [6:0] half window in codes, 5 Gb/s
+0x13       BURST_WORDS       RW      0x0008  [7:0] words per pin in a training read,
+                                             at least 4
+0x14       TRAIN_PIN_FAIL    RO      0x0000  [7:0] pins with no window,
+                                             [15:8] pins with no first bit found
+0x15       LOCK              RO      0x0000  [7:0] checker locked, [15:8] checker
+                                             has compared its words
+0x18-0x1F  DELAY_CODE        RO      0x0000  [6:0] delay_code as driven, [11:8] slip
+                                             as applied
+0x20-0x27  PIN_TRAINED       RO      0x0000  [6:0] trained code, [11:8] trained slip
+0x28-0x2F  PIN_OVERRIDE      RW      0x0000  [6:0] code and [11:8] slip while MODE[3]
+                                             is set
+0x30-0x37  WINDOW            RO      0x0000  [6:0] first passing code, [14:8] last
+                                             passing code, [15] window is whole
+0x38-0x3F  ERROR_COUNT       RO      0x0000  saturating bit-error count
+=========  ================  ======  ======  ===============================================
+
+A sweep limit of 97 at 10 Gb/s keeps the rising rck edge at least 60 ps
+from every demux transition of QR and QF at every corner (the architecture,
+section 4). HALF_WINDOW_5G is an estimate. Its reset of 42 codes is half of
+an 0.85 UI window at 5 Gb/s over the delay line's mean step at tt
+(254.8 ps over 127 codes), and the controller may write a measured value.
+
+4. Gearbox framing
+------------------
+
+Every rising rck edge captures both demux nibbles of a pin and orders the
+eight bits in time as QR.Q0, QF.Q0, QR.Q1, QF.Q1, QR.Q2, QF.Q2, QR.Q3,
+QF.Q3, with QR.Q0 the earliest. The last four captures are kept, earliest
+bit in bit 0. The word-clock flop is cleared by rst_div and toggles on every
+rck edge, and on each edge that finds it high the FIFO takes the 16 bits
+that start slip bits into the older half. Counting rck edges from the gate
+opening as 1, 2 and so on, and bits from the first bit of capture 1 as 0,
+the word written on edge 2k + 2 holds bits 16(k - 2) + slip onwards. The
+first two words after an opening therefore hold reset zeros, and a first
+data bit that arrives n bits into the opening lands at bit 0 of a word when
+slip is n modulo 16. The words then cross to clk in an eight-word FIFO with
+Gray pointers and two-flop synchronisers, and rd_valid marks each word as it
+leaves.
+
+The slips and delay codes reach the rck domain without a synchroniser. Both
+change only while the gate has been shut for GATE_SHUT_CLOCKS, so rck is
+stopped whenever they move, and the flow may take them as false paths.
+
+5. Reads and the gate
+---------------------
+
+gate_en rises on the first clk edge that samples a rising rd_gate, provided
+the lane is awake and no code or slip change is pending. rd_gate must
+therefore rise at least one clock period plus 100 ps before the first rising
+strobe edge, inside the static part of the preamble. A read whose rd_gate
+is already high when the wake-up ends is not opened. gate_en stays high
+while rd_gate is high and falls on the GATE_HOLD_10G-th (or GATE_HOLD_5G-th)
+clock edge that samples rd_gate low. The resets of 6 and 9 clocks cover the
+postamble of 24 strobe periods (4 clocks at 10 Gb/s, 7 at 5 Gb/s) and two
+clocks for the last word to enter the FIFO. A new rd_gate during the hold
+keeps the gate open.
+
+The PRBS checker of every pin re-arms on each rising rd_gate. It takes a
+seed from every received word until the next word matches the seed's
+prediction exactly, and a seed of zeros is refused so that the static-low
+DQ outside a burst never locks it. After lock its own generator runs free,
+so a flipped bit is counted once. It then compares BURST_WORDS - 3 words,
+the number that lie wholly inside a burst of BURST_WORDS words whatever the
+slip, and stops. The error counts saturate at 0xFFFF. In mission use the
+checker runs while MODE[2] is set, on reads that carry the training pattern.
+
+6. Training
+-----------
+
+A write of COMMAND[0] starts training. It raises en at once whatever
+MODE[1] says, and runs the following steps. Every step that reads asks for
+one training read with a one-clock rd_req. The controller answers it with
+the training pattern, BURST_WORDS words per pin of PRBS7 from each pin's
+seed, whose first data bit is the first bit the generator produces.
+
+1. ZQ. lonar_zq is started and its end awaited. Its status ends training
+   when the node lies out of range.
+2. Gate check. One read must bring rck edges before the gate shuts again.
+3. Centring and deskew. For every code from 0 to the sweep limit of the
+   rate, all eight delay codes are set with the gate shut, the checkers are
+   cleared, one read is made, and a pin passes when its checker locked,
+   compared all its words and counted no error. Each pin keeps its widest
+   whole window, which has a failing code on both sides. At 10 Gb/s the
+   centre is the middle of that window, rounded down. At 5 Gb/s the same
+   rule applies when a whole window exists. Otherwise the centre is
+   HALF_WINDOW_5G codes above the window's lower edge or, with only an
+   upper edge, that many codes below it.
+4. Alignment. At the centre codes with every slip at 0, one read is made,
+   and for each pin the lowest offset at which the pattern's first word
+   appears gives its slip.
+5. Done. The centres and slips become the trained values, and they are
+   applied once the gate has been shut for GATE_SHUT_CLOCKS.
+
+Each step that reads is timed from the moment it is ready to ask for a read
+to the end of that read's drain, eight clocks after the gate shuts. The
+status codes are given in the following table. A failed training leaves the
+earlier trained values in place.
+
+======  =================  ====================================================
+Status  Name               Condition
+======  =================  ====================================================
+0       ok                 every step passed
+1       zq_low             the node lies below the tap at code 0
+2       zq_high            the node lies above the tap at code 31
+3       zq_timeout         no ZQ result within TIMEOUT_ZQ
+4       gate_timeout       no rck edge within TIMEOUT_GATE, or the gate shut
+                           without one
+5       centre_timeout     a centring read did not end within TIMEOUT_CENTRE
+6       no_window          a pin has no usable window (TRAIN_PIN_FAIL[7:0])
+7       align_timeout      the alignment read did not end within TIMEOUT_ALIGN
+8       no_first_bit       a pin never showed the pattern's first word
+                           (TRAIN_PIN_FAIL[15:8])
+======  =================  ====================================================
+
+A ZQ search that times out is not stopped, and zq_en stays high until it
+ends.
+
+7. Idle
+-------
+
+The logic leaves reset in idle, with en and gate_en low and MODE[1] set.
+Clearing MODE[1], a training start or a ZQ start raises en with the gate
+shut, and the lane is awake WAKE_CLOCKS clocks later. Only then can a rising
+rd_gate open the gate. The reset of 16 clocks (25.6 ns) covers the model's
+wake-up time, which is at most 2.03 ns at ss. Setting MODE[1] while awake
+enters idle. An open gate is left to close after its hold, and en falls
+once the gate has been shut for GATE_SHUT_CLOCKS. Codes, slips and the ZQ
+code are kept in idle. idle_state is high while en is low.
+
+8. Verification and synthesis
+-----------------------------
+
+``tests/lonar_top_tb.sv`` drives lonar_top in Icarus Verilog around a
+behavioural lane. Each pin's first data bit lands at its own offset, each
+pin passes only inside its own code window, and the ZQ comparator answers
+from a fixed target code. It checks the ZQ code, every pin's trained code,
+window edges and slip, the words of a read at the trained codes, one
+flipped bit counted once, the gate hold, idle entry and exit, the ZQ high,
+gate time-out and no-window statuses, and that no code moves while the
+gate is open or within eight clocks of its closing. It ran with no failure
+in 33 CPU seconds::
+
+    iverilog -g2012 -o top_tb.vvp rtl/*.sv tests/lonar_top_tb.sv
+    vvp -n top_tb.vvp
+
+The reset test, ``python3 -m lonar.reset``, holds rst_n low with clk
+running and rck stopped, releases it, steps reg_addr over all 64 addresses
+and runs 16 more clocks, and counts every output bit of lonar_top that is
+ever unknown. It printed ``unknown_outputs = 0``.
+
+``scripts/synth_check.sh`` reads every file of ``rtl/`` with read_slang,
+synthesises lonar_top flat, asserts that no latch and no undriven or
+multiply driven net remains, and maps it with dfflibmap and abc onto the
+slow-corner RVT Liberty of the flow's ASAP7 platform, keeping out the
+cells that the flow does not use (scan, clock-gating and the xp drive
+strengths). The command ``bash scripts/synth_check.sh`` printed
+``lonar_top cells = 18310``, of which 2,200 are flip-flops with reset
+(DFFASRHQNx1) and 1,024 are the FIFO storage (DFFHQx4). It exits non-zero
+on any failure of Yosys or a missing Liberty file. Timing is not judged
+here but in the flow bench.

@@ -1,0 +1,124 @@
+// =============================================================================
+// lonar_deskew.sv    Per-pin window tracking and centre over a sweep
+// =============================================================================
+
+module lonar_deskew (
+    input  logic            clk,
+    input  logic            rst_n,
+    input  logic            clear,
+    input  logic            result,        // pass holds the read at code
+    input  logic [6:0]      code,          // codes arrive from 0 upwards
+    input  logic [7:0]      pass,
+    input  logic            finish,        // after the result of the last code
+    input  logic            rate_5g,
+    input  logic [6:0]      half_window,
+    output logic [7:0][6:0] centre,
+    output logic [7:0][6:0] first,
+    output logic [7:0][6:0] last,
+    output logic [7:0]      whole,
+    output logic [7:0]      found
+);
+
+    // -------------------------------------------------------------------------
+    // Runs of passing codes
+    // -------------------------------------------------------------------------
+    // A window is whole when a failing code lies on both sides of it. A run
+    // that starts at code 0 has only its upper edge, and a run still open at
+    // the end of the sweep has only its lower edge.
+    logic [7:0]      running;
+    logic [7:0][6:0] run_start;
+    logic [7:0]      best_valid;
+    logic [7:0][6:0] best_first;
+    logic [7:0][6:0] best_last;
+    logic [7:0]      lower_valid;       // run from code 0, upper edge known
+    logic [7:0][6:0] lower_last;
+    logic [7:0]      upper_valid;       // run to the sweep end, lower edge known
+    logic [7:0][6:0] upper_first;
+    logic [7:0][6:0] upper_last;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            running     <= '0;
+            run_start   <= '0;
+            best_valid  <= '0;
+            best_first  <= '0;
+            best_last   <= '0;
+            lower_valid <= '0;
+            lower_last  <= '0;
+            upper_valid <= '0;
+            upper_first <= '0;
+            upper_last  <= '0;
+        end else if (clear) begin
+            running     <= '0;
+            best_valid  <= '0;
+            lower_valid <= '0;
+            upper_valid <= '0;
+        end else if (result) begin
+            for (int pin = 0; pin < 8; pin++) begin
+                if (pass[pin] && !running[pin]) begin
+                    running[pin]   <= 1'b1;
+                    run_start[pin] <= code;
+                end else if (!pass[pin] && running[pin]) begin
+                    running[pin] <= 1'b0;
+                    if (run_start[pin] == '0) begin
+                        lower_valid[pin] <= 1'b1;
+                        lower_last[pin]  <= code - 1'b1;
+                    end else if (!best_valid[pin]
+                                 || code - run_start[pin] > best_last[pin] - best_first[pin] + 1'b1) begin
+                        best_valid[pin] <= 1'b1;
+                        best_first[pin] <= run_start[pin];
+                        best_last[pin]  <= code - 1'b1;
+                    end
+                end
+            end
+        end else if (finish) begin
+            for (int pin = 0; pin < 8; pin++) begin
+                running[pin] <= 1'b0;
+                if (running[pin] && run_start[pin] != '0) begin
+                    upper_valid[pin] <= 1'b1;
+                    upper_first[pin] <= run_start[pin];
+                    upper_last[pin]  <= code;
+                end
+            end
+        end
+    end
+
+    // -------------------------------------------------------------------------
+    // Centre rule
+    // -------------------------------------------------------------------------
+    // Both rates take the middle of the widest whole window. With no whole
+    // window, 5 Gb/s places the centre half a window from the one edge it
+    // has, the lower edge first.
+    logic [7:0] extent;
+
+    always_comb begin
+        for (int pin = 0; pin < 8; pin++) begin
+            centre[pin] = '0;
+            first[pin]  = '0;
+            last[pin]   = '0;
+            whole[pin]  = 1'b0;
+            found[pin]  = 1'b0;
+            extent      = '0;
+            if (best_valid[pin]) begin
+                extent      = (8'(best_first[pin]) + 8'(best_last[pin])) >> 1;
+                centre[pin] = 7'(extent);
+                first[pin]  = best_first[pin];
+                last[pin]   = best_last[pin];
+                whole[pin]  = 1'b1;
+                found[pin]  = 1'b1;
+            end else if (rate_5g && upper_valid[pin]) begin
+                extent      = 8'(upper_first[pin]) + 8'(half_window);
+                centre[pin] = 7'(extent);
+                first[pin]  = upper_first[pin];
+                last[pin]   = upper_last[pin];
+                found[pin]  = extent < 8'd128;
+            end else if (rate_5g && lower_valid[pin]) begin
+                extent      = 8'(lower_last[pin]) - 8'(half_window);
+                centre[pin] = 7'(extent);
+                last[pin]   = lower_last[pin];
+                found[pin]  = extent < 8'd128;
+            end
+        end
+    end
+
+endmodule

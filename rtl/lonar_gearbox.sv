@@ -1,0 +1,52 @@
+// =============================================================================
+// lonar_gearbox.sv    Two demux nibbles at rck to 16-bit words
+// =============================================================================
+
+module lonar_gearbox (
+    input  logic        rck,
+    input  logic        rst_div,      // high while the preamble gate is shut
+    input  logic [3:0]  qr,
+    input  logic [3:0]  qf,
+    input  logic [3:0]  slip,         // static while rck runs
+    output logic        word_clock,
+    output logic        word_write,
+    output logic [15:0] word
+);
+
+    // -------------------------------------------------------------------------
+    // Capture in time order
+    // -------------------------------------------------------------------------
+    logic [7:0]  capture;
+    logic [31:0] history;
+
+    function automatic logic [7:0] interleave(input logic [3:0] rising, input logic [3:0] falling);
+        for (int index = 0; index < 4; index++) begin
+            interleave[2 * index]     = rising[index];
+            interleave[2 * index + 1] = falling[index];
+        end
+    endfunction
+
+    // rst_div is taken as an asynchronous reset with no synchroniser. It is
+    // released while the gate opens and before the first rck edge, as the
+    // analog dividers are, so both start from the same edge.
+    always_ff @(posedge rck or posedge rst_div) begin
+        if (rst_div) begin
+            capture    <= '0;
+            history    <= '0;
+            word_clock <= 1'b0;
+        end else begin
+            capture    <= interleave(qr, qf);
+            history    <= {capture, history[31:8]};
+            word_clock <= ~word_clock;
+        end
+    end
+
+    // -------------------------------------------------------------------------
+    // Word with slip
+    // -------------------------------------------------------------------------
+    // history holds the last two whole words, earliest bit in bit 0, on every
+    // rck edge that finds word_clock high.
+    assign word_write = word_clock;
+    assign word       = history[slip +: 16];
+
+endmodule

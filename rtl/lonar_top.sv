@@ -1,0 +1,333 @@
+// =============================================================================
+// lonar_top.sv    LONAR receive logic, eight pins
+// =============================================================================
+
+module lonar_top (
+    input  logic             clk,
+    input  logic             rst_n,
+    input  logic             rck,
+    input  logic             rst_div,
+    input  logic [7:0][3:0]  qr,
+    input  logic [7:0][3:0]  qf,
+    input  logic             zq_out,
+    output logic             en,
+    output logic             gate_en,
+    output logic             zq_en,
+    output logic             zq_ck,
+    output logic [4:0]       zq_code,
+    output logic [7:0][6:0]  delay_code,
+    input  logic             rd_gate,
+    output logic             rd_req,
+    input  logic [5:0]       reg_addr,
+    input  logic [15:0]      reg_wdata,
+    input  logic             reg_write,
+    output logic [15:0]      reg_rdata,
+    output logic [7:0][15:0] rd_data,
+    output logic [7:0]       rd_valid,
+    output logic             train_busy,
+    output logic             train_done,
+    output logic [3:0]       train_status,
+    output logic             idle_state
+);
+
+    // -------------------------------------------------------------------------
+    // Training pattern seeds
+    // -------------------------------------------------------------------------
+    // pin 0 in the lowest seven bits
+    localparam logic [55:0] TRAIN_SEED = {7'h48, 7'h1C, 7'h63, 7'h26, 7'h5B, 7'h11, 7'h4A, 7'h35};
+
+    // -------------------------------------------------------------------------
+    // Registers
+    // -------------------------------------------------------------------------
+    logic             command_train;
+    logic             command_zq;
+    logic             error_clear;
+    logic             rate_5g;
+    logic             idle_request;
+    logic             check_enable;
+    logic             delay_override;
+    logic             zq_override;
+    logic [4:0]       zq_override_code;
+    logic [15:0]      zq_settle;
+    logic [7:0]       zq_step;
+    logic [15:0]      wake_clocks;
+    logic [15:0]      gate_shut_clocks;
+    logic [15:0]      gate_hold_10g;
+    logic [15:0]      gate_hold_5g;
+    logic [15:0]      timeout_zq;
+    logic [15:0]      timeout_gate;
+    logic [15:0]      timeout_centre;
+    logic [15:0]      timeout_align;
+    logic [6:0]       sweep_limit_10g;
+    logic [6:0]       sweep_limit_5g;
+    logic [6:0]       half_window_5g;
+    logic [7:0]       burst_words;
+    logic [7:0][6:0]  override_code;
+    logic [7:0][3:0]  override_slip;
+
+    logic [15:0]      status;
+    logic [3:0]       events;
+    logic [7:0]       window_fail;
+    logic [7:0]       first_fail;
+    logic [7:0]       locked;
+    logic [7:0]       finished;
+    logic [7:0][3:0]  slip;
+    logic [7:0][6:0]  trained_code;
+    logic [7:0][3:0]  trained_slip;
+    logic [7:0][6:0]  centre;
+    logic [7:0][6:0]  window_first;
+    logic [7:0][6:0]  window_last;
+    logic [7:0]       window_whole;
+    logic [7:0]       window_found;
+    logic [7:0][15:0] error_count;
+
+    lonar_regs regs (
+        .clk, .rst_n, .reg_addr, .reg_wdata, .reg_write, .reg_rdata,
+        .train_start      (command_train),
+        .zq_start         (command_zq),
+        .error_clear,
+        .rate_5g, .idle_request, .check_enable, .delay_override, .zq_override,
+        .zq_override_code, .zq_settle, .zq_step, .wake_clocks, .gate_shut_clocks,
+        .gate_hold_10g, .gate_hold_5g,
+        .timeout_zq, .timeout_gate, .timeout_centre, .timeout_align,
+        .sweep_limit_10g, .sweep_limit_5g, .half_window_5g, .burst_words,
+        .override_code, .override_slip,
+        .status, .events, .zq_code,
+        .window_fail, .first_fail, .locked, .finished,
+        .applied_code     (delay_code),
+        .applied_slip     (slip),
+        .trained_code, .trained_slip,
+        .window_first, .window_last, .window_whole,
+        .error_count
+    );
+
+    // -------------------------------------------------------------------------
+    // ZQ
+    // -------------------------------------------------------------------------
+    logic       zq_start;
+    logic       zq_busy;
+    logic       zq_done;
+    logic [1:0] zq_status;
+    logic [4:0] zq_search_code;
+    logic       zq_done_previous;
+    logic       train_zq_start;
+
+    assign zq_start = train_zq_start || (command_zq && !train_busy);
+    assign zq_code  = zq_override ? zq_override_code : zq_search_code;
+
+    lonar_zq zq (
+        .clk, .rst_n,
+        .start         (zq_start),
+        .settle_clocks (zq_settle),
+        .step_clocks   (zq_step),
+        .zq_out, .zq_en, .zq_ck,
+        .zq_code       (zq_search_code),
+        .busy          (zq_busy),
+        .done          (zq_done),
+        .status        (zq_status)
+    );
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) zq_done_previous <= 1'b0;
+        else        zq_done_previous <= zq_done;
+    end
+
+    // -------------------------------------------------------------------------
+    // Idle and gate
+    // -------------------------------------------------------------------------
+    logic code_pending;
+    logic awake;
+    logic shut_long;
+    logic idle_entered;
+    logic woken;
+    logic train_ended;
+
+    lonar_idle idle (
+        .clk, .rst_n, .idle_request,
+        .wake_request     (train_busy || zq_busy || zq_start),
+        .rate_5g, .rd_gate, .code_pending,
+        .wake_clocks, .gate_shut_clocks,
+        .hold_10g         (gate_hold_10g),
+        .hold_5g          (gate_hold_5g),
+        .en, .gate_en, .idle_state, .awake, .shut_long,
+        .entered          (idle_entered),
+        .woken
+    );
+
+    assign status = {2'b00, code_pending, gate_en, en, idle_state, zq_status, zq_done, zq_busy,
+                     train_status, train_done, train_busy};
+    assign events = {woken, idle_entered, zq_done && !zq_done_previous, train_ended};
+
+    // -------------------------------------------------------------------------
+    // Reference clock activity
+    // -------------------------------------------------------------------------
+    logic       rck_toggle;
+    logic [2:0] rck_sync;
+    logic       rck_seen;
+
+    always_ff @(posedge rck or negedge rst_n) begin
+        if (!rst_n) rck_toggle <= 1'b0;
+        else        rck_toggle <= ~rck_toggle;
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) rck_sync <= '0;
+        else        rck_sync <= {rck_sync[1:0], rck_toggle};
+    end
+
+    assign rck_seen = rck_sync[2] != rck_sync[1];
+
+    // -------------------------------------------------------------------------
+    // Training
+    // -------------------------------------------------------------------------
+    logic [6:0] sweep_limit;
+    logic [6:0] sweep_code;
+    logic       use_centre;
+    logic       check_clear;
+    logic       find_start;
+    logic [7:0] pass;
+    logic [7:0] found;
+    logic [7:0][3:0] found_slip;
+    logic       deskew_clear;
+    logic       deskew_result;
+    logic       deskew_finish;
+    logic       slip_commit;
+
+    assign sweep_limit = rate_5g ? sweep_limit_5g : sweep_limit_10g;
+
+    lonar_train train (
+        .clk, .rst_n,
+        .start          (command_train),
+        .sweep_limit, .timeout_zq, .timeout_gate, .timeout_centre, .timeout_align,
+        .zq_start       (train_zq_start),
+        .zq_done, .zq_status,
+        .awake, .code_pending, .shut_long, .gate_en, .rck_seen, .rd_req,
+        .sweep_code, .use_centre, .check_clear, .find_start, .pass,
+        .found_window   (window_found),
+        .found_first    (found),
+        .deskew_clear, .deskew_result, .deskew_finish, .slip_commit,
+        .window_fail, .first_fail,
+        .busy           (train_busy),
+        .done           (train_done),
+        .status         (train_status),
+        .ended          (train_ended)
+    );
+
+    lonar_deskew deskew (
+        .clk, .rst_n,
+        .clear       (deskew_clear),
+        .result      (deskew_result),
+        .code        (sweep_code),
+        .pass, .rate_5g,
+        .finish      (deskew_finish),
+        .half_window (half_window_5g),
+        .centre,
+        .first       (window_first),
+        .last        (window_last),
+        .whole       (window_whole),
+        .found       (window_found)
+    );
+
+    // -------------------------------------------------------------------------
+    // Codes and slips
+    // -------------------------------------------------------------------------
+    // Codes and slips change together, and only once the gate has been shut
+    // for gate_shut_clocks, so the delay lines are empty and rck is stopped.
+    // The slips cross into the rck domain without a synchroniser for that
+    // reason.
+    logic [7:0][6:0] target_code;
+    logic [7:0][3:0] target_slip;
+
+    always_comb begin
+        for (int pin = 0; pin < 8; pin++) begin
+            if (train_busy) begin
+                target_code[pin] = use_centre ? centre[pin] : sweep_code;
+                target_slip[pin] = '0;
+            end else if (delay_override) begin
+                target_code[pin] = override_code[pin];
+                target_slip[pin] = override_slip[pin];
+            end else begin
+                target_code[pin] = trained_code[pin];
+                target_slip[pin] = trained_slip[pin];
+            end
+        end
+    end
+
+    assign code_pending = target_code != delay_code || target_slip != slip;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            delay_code   <= '0;
+            slip         <= '0;
+            trained_code <= '0;
+            trained_slip <= '0;
+        end else begin
+            if (shut_long) begin
+                delay_code <= target_code;
+                slip       <= target_slip;
+            end
+            if (slip_commit) begin
+                trained_code <= centre;
+                trained_slip <= found_slip;
+            end
+        end
+    end
+
+    // -------------------------------------------------------------------------
+    // Pins
+    // -------------------------------------------------------------------------
+    logic [7:0] check_words;
+    logic       rd_gate_previous;
+    logic       rearm;
+
+    assign check_words = burst_words > 8'd3 ? burst_words - 8'd3 : 8'd1;
+    assign rearm       = rd_gate && !rd_gate_previous;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) rd_gate_previous <= 1'b0;
+        else        rd_gate_previous <= rd_gate;
+    end
+
+    for (genvar p = 0; p < 8; p++) begin : pin
+        logic        word_clock;
+        logic        word_write;
+        logic [15:0] word;
+
+        lonar_gearbox gearbox (
+            .rck, .rst_div,
+            .qr         (qr[p]),
+            .qf         (qf[p]),
+            .slip       (slip[p]),
+            .word_clock, .word_write, .word
+        );
+
+        lonar_fifo fifo (
+            .write_clock (rck),
+            .write       (word_write),
+            .write_data  (word),
+            .read_clock  (clk),
+            .rst_n,
+            .read_data   (rd_data[p]),
+            .read_valid  (rd_valid[p])
+        );
+
+        lonar_prbs #(.SEED(TRAIN_SEED[7 * p +: 7])) prbs (
+            .clk, .rst_n,
+            .clear       (check_clear || error_clear),
+            .rearm,
+            .enable      (check_enable || train_busy),
+            .check_words,
+            .valid       (rd_valid[p]),
+            .word        (rd_data[p]),
+            .find_start,
+            .locked      (locked[p]),
+            .finished    (finished[p]),
+            .errors      (error_count[p]),
+            .found       (found[p]),
+            .found_slip  (found_slip[p])
+        );
+
+        assign pass[p] = locked[p] && finished[p] && error_count[p] == '0;
+    end
+
+endmodule

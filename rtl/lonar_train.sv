@@ -1,0 +1,284 @@
+// =============================================================================
+// lonar_train.sv    Training sequencer with step time-outs
+// =============================================================================
+
+module lonar_train (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic [6:0]  sweep_limit,
+    input  logic [15:0] timeout_zq,
+    input  logic [15:0] timeout_gate,
+    input  logic [15:0] timeout_centre,
+    input  logic [15:0] timeout_align,
+
+    // ZQ
+    output logic        zq_start,
+    input  logic        zq_done,
+    input  logic [1:0]  zq_status,
+
+    // reads
+    input  logic        awake,
+    input  logic        code_pending,
+    input  logic        shut_long,
+    input  logic        gate_en,
+    input  logic        rck_seen,
+    output logic        rd_req,
+
+    // codes and checks
+    output logic [6:0]  sweep_code,
+    output logic        use_centre,
+    output logic        check_clear,
+    output logic        find_start,
+    input  logic [7:0]  pass,
+    input  logic [7:0]  found_window,
+    input  logic [7:0]  found_first,
+    output logic        deskew_clear,
+    output logic        deskew_result,
+    output logic        deskew_finish,
+    output logic        slip_commit,
+    output logic [7:0]  window_fail,
+    output logic [7:0]  first_fail,
+
+    output logic        busy,
+    output logic        done,
+    output logic [3:0]  status,
+    output logic        ended
+);
+
+    // -------------------------------------------------------------------------
+    // Status codes
+    // -------------------------------------------------------------------------
+    localparam logic [3:0] STATUS_OK             = 4'd0;
+    localparam logic [3:0] STATUS_ZQ_LOW         = 4'd1;
+    localparam logic [3:0] STATUS_ZQ_HIGH        = 4'd2;
+    localparam logic [3:0] STATUS_ZQ_TIMEOUT     = 4'd3;
+    localparam logic [3:0] STATUS_GATE_TIMEOUT   = 4'd4;
+    localparam logic [3:0] STATUS_CENTRE_TIMEOUT = 4'd5;
+    localparam logic [3:0] STATUS_NO_WINDOW      = 4'd6;
+    localparam logic [3:0] STATUS_ALIGN_TIMEOUT  = 4'd7;
+    localparam logic [3:0] STATUS_NO_FIRST_BIT   = 4'd8;
+
+    // clocks after the gate shuts before the last word has left the FIFO
+    localparam logic [3:0] DRAIN = 4'd8;
+
+    typedef enum logic [3:0] {
+        IDLE,
+        ZQ_WAIT,
+        READY,
+        REQUEST,
+        READ,
+        DRAINING,
+        JUDGE,
+        ADVANCE,
+        FINISH,
+        ENDED
+    } state_t;
+
+    typedef enum logic [1:0] {
+        STEP_GATE,
+        STEP_CENTRE,
+        STEP_ALIGN
+    } step_t;
+
+    state_t      state;
+    step_t       step;
+    logic [15:0] timer;
+    logic [3:0]  drain_count;
+    logic        opened;
+    logic        rck_found;
+
+    function automatic logic [15:0] step_timeout(input step_t which, input logic [15:0] gate,
+                                                 input logic [15:0] centre, input logic [15:0] align);
+        case (which)
+            STEP_GATE:   return gate;
+            STEP_CENTRE: return centre;
+            default:     return align;
+        endcase
+    endfunction
+
+    function automatic logic [3:0] step_status(input step_t which);
+        case (which)
+            STEP_GATE:   return STATUS_GATE_TIMEOUT;
+            STEP_CENTRE: return STATUS_CENTRE_TIMEOUT;
+            default:     return STATUS_ALIGN_TIMEOUT;
+        endcase
+    endfunction
+
+    assign busy = state != IDLE && state != ENDED;
+
+    // -------------------------------------------------------------------------
+    // Sequencer
+    // -------------------------------------------------------------------------
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state         <= IDLE;
+            step          <= STEP_GATE;
+            timer         <= '0;
+            drain_count   <= '0;
+            opened        <= 1'b0;
+            rck_found     <= 1'b0;
+            zq_start      <= 1'b0;
+            rd_req        <= 1'b0;
+            sweep_code    <= '0;
+            use_centre    <= 1'b0;
+            check_clear   <= 1'b0;
+            find_start    <= 1'b0;
+            deskew_clear  <= 1'b0;
+            deskew_result <= 1'b0;
+            deskew_finish <= 1'b0;
+            slip_commit   <= 1'b0;
+            window_fail   <= '0;
+            first_fail    <= '0;
+            done          <= 1'b0;
+            status        <= STATUS_OK;
+            ended         <= 1'b0;
+        end else begin
+            zq_start      <= 1'b0;
+            rd_req        <= 1'b0;
+            check_clear   <= 1'b0;
+            find_start    <= 1'b0;
+            deskew_clear  <= 1'b0;
+            deskew_result <= 1'b0;
+            deskew_finish <= 1'b0;
+            slip_commit   <= 1'b0;
+            ended         <= 1'b0;
+            if (timer != '0) timer <= timer - 1'b1;
+
+            case (state)
+                IDLE, ENDED: begin
+                    if (start) begin
+                        state        <= ZQ_WAIT;
+                        timer        <= timeout_zq;
+                        zq_start     <= 1'b1;
+                        use_centre   <= 1'b0;
+                        sweep_code   <= '0;
+                        window_fail  <= '0;
+                        first_fail   <= '0;
+                        deskew_clear <= 1'b1;
+                        done         <= 1'b0;
+                        status       <= STATUS_OK;
+                    end
+                end
+
+                // step 1, zq_done is low from the clock after zq_start
+                ZQ_WAIT: begin
+                    if (!zq_start && zq_done) begin
+                        if (zq_status == 2'd0) begin
+                            state <= READY;
+                            step  <= STEP_GATE;
+                        end else begin
+                            state  <= FINISH;
+                            status <= zq_status == 2'd1 ? STATUS_ZQ_LOW : STATUS_ZQ_HIGH;
+                        end
+                    end else if (timer == '0) begin
+                        state  <= FINISH;
+                        status <= STATUS_ZQ_TIMEOUT;
+                    end
+                end
+
+                // steps 2 to 4, one read each, with every code applied first
+                // the time-out runs from here, so a gate that never shuts ends too
+                READY: begin
+                    check_clear <= 1'b1;
+                    find_start  <= 1'b1;
+                    timer       <= step_timeout(step, timeout_gate, timeout_centre, timeout_align);
+                    state       <= REQUEST;
+                end
+
+                REQUEST: begin
+                    if (timer == '0) begin
+                        state  <= FINISH;
+                        status <= step_status(step);
+                    end else if (awake && !code_pending && shut_long) begin
+                        state     <= READ;
+                        rd_req    <= 1'b1;
+                        opened    <= 1'b0;
+                        rck_found <= 1'b0;
+                    end
+                end
+
+                READ: begin
+                    if (gate_en) opened <= 1'b1;
+                    if (rck_seen) rck_found <= 1'b1;
+                    if (timer == '0 || (opened && !gate_en && step == STEP_GATE && !rck_found)) begin
+                        state  <= FINISH;
+                        status <= step_status(step);
+                    end else if (opened && !gate_en) begin
+                        state       <= DRAINING;
+                        drain_count <= DRAIN;
+                    end
+                end
+
+                DRAINING: begin
+                    if (timer == '0) begin
+                        state  <= FINISH;
+                        status <= step_status(step);
+                    end else if (drain_count == '0) begin
+                        state <= JUDGE;
+                    end else begin
+                        drain_count <= drain_count - 1'b1;
+                    end
+                end
+
+                JUDGE: begin
+                    case (step)
+                        STEP_GATE: begin
+                            step  <= STEP_CENTRE;
+                            state <= READY;
+                        end
+
+                        STEP_CENTRE: begin
+                            deskew_result <= 1'b1;
+                            state         <= ADVANCE;
+                        end
+
+                        default: begin
+                            first_fail <= ~found_first;
+                            if (found_first == 8'hFF) slip_commit <= 1'b1;
+                            else status <= STATUS_NO_FIRST_BIT;
+                            state <= ENDED;
+                            done  <= 1'b1;
+                            ended <= 1'b1;
+                        end
+                    endcase
+                end
+
+                // deskew takes the result at the code it was read at
+                ADVANCE: begin
+                    if (sweep_code == sweep_limit) begin
+                        deskew_finish <= 1'b1;
+                        step          <= STEP_ALIGN;
+                        state         <= FINISH;
+                    end else begin
+                        sweep_code <= sweep_code + 1'b1;
+                        state      <= READY;
+                    end
+                end
+
+                // end of the sweep goes on to alignment, every other way ends
+                FINISH: begin
+                    if (status == STATUS_OK && step == STEP_ALIGN && !deskew_finish) begin
+                        window_fail <= ~found_window;
+                        if (found_window == 8'hFF) begin
+                            use_centre <= 1'b1;
+                            state      <= READY;
+                        end else begin
+                            status <= STATUS_NO_WINDOW;
+                            state  <= ENDED;
+                            done   <= 1'b1;
+                            ended  <= 1'b1;
+                        end
+                    end else if (status != STATUS_OK) begin
+                        state <= ENDED;
+                        done  <= 1'b1;
+                        ended <= 1'b1;
+                    end
+                end
+
+                default: state <= IDLE;
+            endcase
+        end
+    end
+
+endmodule

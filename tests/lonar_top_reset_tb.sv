@@ -1,0 +1,79 @@
+// =============================================================================
+// lonar_top_reset_tb.sv    Unknown outputs of lonar_top after reset
+// =============================================================================
+`timescale 1ns / 1ps
+
+module lonar_top_reset_tb;
+
+    localparam real PERIOD = 1.6;      // 625 MHz controller clock
+    localparam int  RESET_CLOCKS = 8;
+    localparam int  RUN_CLOCKS = 16;
+
+    logic             clk = 1'b0;
+    logic             rst_n;
+    logic             rck = 1'b0;
+    logic             rst_div = 1'b1;
+    logic [7:0][3:0]  qr = '0;
+    logic [7:0][3:0]  qf = '0;
+    logic             zq_out = 1'b0;
+    logic             rd_gate = 1'b0;
+    logic [5:0]       reg_addr = '0;
+    logic [15:0]      reg_wdata = '0;
+    logic             reg_write = 1'b0;
+
+    logic             en, gate_en, zq_en, zq_ck, rd_req;
+    logic             train_busy, train_done, idle_state;
+    logic [4:0]       zq_code;
+    logic [7:0][6:0]  delay_code;
+    logic [15:0]      reg_rdata;
+    logic [7:0][15:0] rd_data;
+    logic [7:0]       rd_valid;
+    logic [3:0]       train_status;
+
+    lonar_top dut (.*);
+
+    always #(PERIOD / 2) clk = ~clk;
+
+    // -------------------------------------------------------------------------
+    // Unknown bits
+    // -------------------------------------------------------------------------
+    // an output bit counts once, however many samples find it unknown
+    logic [224:0] seen = '0;
+
+    task automatic sample();
+        logic [224:0] bits;
+        bits = {reg_rdata, rd_data, rd_valid, delay_code, zq_code, train_status,
+                en, gate_en, zq_en, zq_ck, rd_req, train_busy, train_done, idle_state};
+        for (int index = 0; index < 225; index++) seen[index] |= $isunknown(bits[index]);
+    endtask
+
+    // rst_n starts unknown, so that its fall resets the rck domain too
+    initial begin
+        rst_n = 1'b0;
+        repeat (RESET_CLOCKS) @(posedge clk);
+        #(PERIOD / 4) rst_n = 1'b1;
+
+        // every register address, so that reg_rdata covers the whole map
+        for (int address = 0; address < 64; address++) begin
+            @(negedge clk);
+            reg_addr = 6'(address);
+            #(PERIOD / 8) sample();
+        end
+        repeat (RUN_CLOCKS) begin
+            @(negedge clk);
+            sample();
+        end
+
+        $display("reset_tb unknown reg_rdata %0d", $countones(seen[224:209]));
+        $display("reset_tb unknown rd_data %0d", $countones(seen[208:81]));
+        $display("reset_tb unknown rd_valid %0d", $countones(seen[80:73]));
+        $display("reset_tb unknown delay_code %0d", $countones(seen[72:17]));
+        $display("reset_tb unknown zq_code %0d", $countones(seen[16:12]));
+        $display("reset_tb unknown train_status %0d", $countones(seen[11:8]));
+        $display("reset_tb unknown single %0d", $countones(seen[7:0]));
+        $display("reset_tb outputs %0d", 225);
+        $display("reset_tb end");
+        $finish;
+    end
+
+endmodule
