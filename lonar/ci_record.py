@@ -10,14 +10,17 @@ from pathlib import Path
 from lonar import spice
 
 ROOT = spice.ROOT
-BENCHES = ("lane", "zq", "sampler", "delay", "model")
 CORNERS = ("tt", "ss", "ff")
+# bench -> the corners it runs at; logic and reset take no corner and run once
+BENCHES = {"lane": CORNERS, "zq": CORNERS, "sampler": CORNERS, "delay": CORNERS, "model": CORNERS,
+           "logic": ("tt",), "reset": ("tt",)}
 
 # planted fault -> bench and the figures that show it caught
 FAULT_FIGURES = {
     "sampler_offset": ("sampler", ["offset_worst_mv"]),
     "vref_decap_10g": ("model", ["idle_exit_words_10g", "idle_exit_words_5g"]),
     "vref_decap_5g":  ("model", ["idle_exit_words_10g", "idle_exit_words_5g"]),
+    "zq_last_bit":    ("logic", ["failures", "case_zq"]),
 }
 
 
@@ -56,13 +59,13 @@ def write(clone, log_path, commit, date, note):
     out = [f"# {source}.", f"# {generated}, each bench's printed figures in",
            "# build/signoff/lonar/spec/<bench>/<corner>/command.log and the planted faults' figures."] + note
     out += [""] + signoff + [""]
-    for bench in BENCHES:
-        for corner in CORNERS:
+    for bench, corners in BENCHES.items():
+        for corner in corners:
             out.append(f"# {bench} at {corner}")
             out += figures(base / "spec" / bench / corner / "command.log")
     out.append("# planted faults, build/signoff/lonar/faults/<fault>/run/spec/<bench>/<corner>/command.log")
     for fault, (bench, names) in FAULT_FIGURES.items():
-        for corner in CORNERS:
+        for corner in BENCHES[bench]:
             path = base / "faults" / fault / "run/spec" / bench / corner / "command.log"
             values = dict(line.split(" = ", 1) for line in figures(path))
             for name in names:

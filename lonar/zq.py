@@ -1,5 +1,5 @@
 # =============================================================================
-# zq.py    ZQ calibration bench: code table, RTL search, mismatch run
+# zq.py    ZQ bench: code table, RTL search, seeds, idle transient
 # =============================================================================
 
 import argparse
@@ -8,10 +8,11 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+from typing import NamedTuple, Optional
 
 import numpy as np
 
-from lonar import bench, spice
+from lonar import bench, measure, spice
 
 ROOT = spice.ROOT
 SLICE = ROOT / "cells/rx_slice.sp"
@@ -22,7 +23,7 @@ CELLS = ["fe_term", "fe_gain", "vref_replica", "zq_replica", "zq_comparator"]
 CODES = 32
 SEEDS = range(1, 21)
 R_REF = 40.0                 # external reference resistor, no spread
-STATUS = {0: "ok", 1: "low", 2: "high", 3: "timeout"}
+STATUS = {0: "ok", 1: "low", 2: "high"}
 
 OFFSET_RANGE = 3e-3          # comparator offset bisection, +-V
 OFFSET_STEPS = 8
@@ -30,6 +31,18 @@ DECISION_TIME = 1.4e-9       # transient after the DC state, CK rises at 50 ps
 BOUNDARY_STEP = 0.5e-3       # node above the moved tap in the boundary case
 BOUNDARY_TOLERANCE = 0.1e-3
 MAX_PASSES = 8               # RTL reruns for one search, each adds one code
+
+# lonar_zq timing, its register reset values at 625 MHz
+CLOCK_PERIOD = 1.6e-9
+SETTLE_CLOCKS = 4096
+STEP_CLOCKS = 64
+ANSWER_CLOCKS = 4            # ZQ_CK high
+SAMPLE_CLOCKS = 2            # zq_out taken as it stood this long after the ZQ_CK rise
+
+# ZQ path from idle
+EDGE = 50e-12                # logic output edges
+IDLE_PASSES = 4              # Icarus and transient passes until the answers agree
+IDLE_MAX_STEP = 50e-9        # holds the tap's RC to about 15 steps a time constant
 
 # Points of each chord sweep in the Rin deck. Newton from the neighbouring
 # point failed on a 69 mV step at ff with high passives (seed 3, code 13),
@@ -152,38 +165,67 @@ def reference_search(above):
     return (1, 0, visited) if ask(0) else (0, 1, visited)
 
 
+def search_clocks(visits, settle=SETTLE_CLOCKS, step=STEP_CLOCKS):
+    """Controller clocks from the one that takes start to the one that sets
+    done: the settle wait before the first visit, the step wait before each
+    later one, and for each visit one clock to leave the wait, ANSWER_CLOCKS
+    with ZQ_CK high and one to decide."""
+    if visits < 1:
+        raise ZqError(f"a search visits at least one code, not {visits}")
+    visit = ANSWER_CLOCKS + 2
+    return settle + visit + (visits - 1) * (step + visit)
+
+
+class RtlRun(NamedTuple):
+    need: Optional[int]
+    code: Optional[int]
+    status: Optional[int]
+    clocks: Optional[int]
+    visited: list
+    edges: list              # (time in s, zq_en, zq_ck, zq_code) at every change
+
+
 class Search:
     """lonar_zq compiled once in Icarus, run on tables of decisions."""
 
-    def __init__(self, folder):
+    def __init__(self, folder, settle=SETTLE_CLOCKS, step=STEP_CLOCKS):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
+        self.settle, self.step = settle, step
         self.image = self.folder / "lonar_zq.vvp"
         done = subprocess.run(["iverilog", "-g2012", "-o", str(self.image), str(RTL), str(TESTBENCH)],
                               capture_output=True, text=True)
         if done.returncode != 0 or done.stderr.strip():
             raise ZqError(f"iverilog failed: {(done.stdout + done.stderr).strip()[:400]}")
 
-    def run(self, decisions, name, mute=False):
-        """One Icarus run. Returns ('need', code, visited) or ('result', (code, status), visited)."""
+    def run(self, decisions, name, delay=None):
+        """One Icarus run on a table of decisions by code. delay (s) is the
+        time from a ZQ_CK rise to the table's answer on zq_out."""
         table = self.folder / f"{name}.mem"
         table.write_text("".join(decision_digit(decisions.get(code)) + "\n" for code in range(CODES)))
-        command = ["vvp", "-n", str(self.image), f"+decisions={table}"] + (["+mute"] if mute else [])
+        command = ["vvp", "-n", str(self.image), f"+decisions={table}",
+                   f"+settle={self.settle}", f"+step={self.step}"]
+        if delay is not None:
+            command.append(f"+delay={delay * 1e9:.4f}")
         done = subprocess.run(command, capture_output=True, text=True, timeout=60)
         (self.folder / f"{name}.log").write_text(done.stdout + done.stderr)
         if done.returncode != 0:
             raise ZqError(f"vvp exit {done.returncode} in {name}")
-        return parse_search_log(done.stdout + done.stderr)
+        run = parse_search_log(done.stdout + done.stderr)
+        if run.need is None and run.clocks != search_clocks(len(run.visited), self.settle, self.step):
+            raise ZqError(f"{name}: the search took {run.clocks} clocks for {len(run.visited)} visits, "
+                          f"not {search_clocks(len(run.visited), self.settle, self.step)}")
+        return run
 
-    def search(self, decide, name, mute=False):
+    def search(self, decide, name):
         """Code, status and visited codes, asking decide(code) for each code
         that the RTL visits and has no decision yet."""
         decisions = {}
         for attempt in range(MAX_PASSES):
-            kind, value, visited = self.run(decisions, f"{name}_{attempt}", mute)
-            if kind == "result":
-                return value[0], value[1], visited
-            decisions[value] = decide(value)
+            run = self.run(decisions, f"{name}_{attempt}")
+            if run.need is None:
+                return run.code, run.status, run.visited
+            decisions[run.need] = decide(run.need)
         raise ZqError(f"{name}: no result after {MAX_PASSES} passes")
 
 
@@ -195,11 +237,12 @@ def decision_digit(value):
     raise ZqError(f"decision {value!r} is not 0 or 1")
 
 
-_SEARCH_LINE = re.compile(r"^zq_tb (visit|need|result|error)\b ?(.*)$")
+_SEARCH_LINE = re.compile(r"^zq_tb (visit|need|result|edge|error)\b ?(.*)$")
+_FIELDS = {"visit": 1, "need": 1, "result": 3, "edge": 4}
 
 
 def parse_search_log(text):
-    visited, need, result = [], None, None
+    visited, edges, need, result = [], [], None, None
     for line in text.splitlines():
         found = _SEARCH_LINE.match(line.strip())
         if not found:
@@ -210,27 +253,29 @@ def parse_search_log(text):
         fields = rest.split()
         if kind == "error":
             raise ZqError(f"RTL run: {rest}")
-        if not fields or not all(field.isdigit() for field in fields):
+        if len(fields) != _FIELDS[kind] or not all(field.isdigit() for field in fields):
             raise ZqError(f"garbled RTL line: {line.strip()[:120]}")
+        if need is not None or result is not None:
+            raise ZqError(f"RTL line after the end of the run: {line.strip()[:120]}")
         numbers = [int(field) for field in fields]
-        if kind == "visit" and len(numbers) == 1:
+        if kind == "visit":
             visited.append(numbers[0])
-        elif kind == "need" and len(numbers) == 1 and need is None and result is None:
+        elif kind == "edge":
+            edges.append((numbers[0] * 1e-12, *numbers[1:]))
+        elif kind == "need":
             need = numbers[0]
-        elif kind == "result" and len(numbers) == 3 and need is None and result is None:
-            result = numbers
         else:
-            raise ZqError(f"garbled RTL line: {line.strip()[:120]}")
+            result = numbers
     if need is not None:
         if not 0 <= need < CODES:
             raise ZqError(f"RTL asked for code {need}")
-        return "need", need, visited
+        return RtlRun(need, None, None, None, visited, edges)
     if result is None:
         raise ZqError("RTL run printed no result")
-    code, status, _ = result
+    code, status, clocks = result
     if code >= CODES or status not in STATUS:
         raise ZqError(f"RTL result code {code} status {status} out of range")
-    return "result", (code, status), visited
+    return RtlRun(None, code, status, clocks, visited, edges)
 
 
 # -----------------------------------------------------------------------------
@@ -789,6 +834,257 @@ def moved_tap(tap, vdd, vref, loaded, target):
 
 
 # -----------------------------------------------------------------------------
+# Tap RC
+# -----------------------------------------------------------------------------
+def corner_scale(header, name):
+    """A .param value (rscale, cscale) of a corner header."""
+    found = []
+    for line in spice.logical_lines(header):
+        if line.lower().startswith(".param"):
+            found += re.findall(rf"\b{name}\s*=\s*([-+0-9.eE]+)(?![\w.])", line, re.I)
+    if len(found) != 1:
+        raise ZqError(f"the corner header gives {len(found)} values of {name}")
+    value = float(found[0])
+    if not 0 < value < 10:
+        raise ZqError(f"{name} = {value} in the corner header")
+    return value
+
+
+def tap_rc(tap, rscale, cscale):
+    """ztap_high and ztap_low (Ohm), the tap capacitor (F) and the tap's time
+    constant (s) at a corner. VREF's own source resistance is left out."""
+    high, low, capacitor = tap
+    high, low, capacitor = high * rscale, low * rscale, capacitor * cscale
+    return high, low, capacitor, capacitor * high * low / (high + low)
+
+
+def tap_table(ctx):
+    """The tap's resistors, capacitor and time constant at the context's corner."""
+    return tap_rc(read_tap(), corner_scale(ctx.header, "rscale"), corner_scale(ctx.header, "cscale"))
+
+
+# -----------------------------------------------------------------------------
+# ZQ path from idle
+# -----------------------------------------------------------------------------
+IDLE_SIGNALS = ["zq_en", "zq_ck"] + [f"zq{bit}" for bit in range(4, -1, -1)]
+IDLE_VECTORS = ["v(tap)", "v(vref)", "v(pad)", "v(ck)", "v(out)", "v(xcmp.set_n)", "v(xcmp.reset_n)"]
+
+
+def signal_levels(edges):
+    """Each logic output as (idle level, [(time, level), ...]), the times
+    taken from the rise of zq_en, which is t = 0 of the transient."""
+    if not edges:
+        raise ZqError("the RTL run printed no output edges")
+    rises = [index for index, (_, en, _, _) in enumerate(edges) if en]
+    if not rises or rises[0] == 0:
+        raise ZqError("the RTL run shows no idle state before zq_en rises")
+    t_zero = edges[rises[0]][0]
+
+    def bits(edge):
+        _, en, ck, code = edge
+        return {"zq_en": en, "zq_ck": ck} | {f"zq{bit}": (code >> bit) & 1 for bit in range(5)}
+
+    idle = bits(edges[rises[0] - 1])
+    if idle["zq_ck"]:
+        raise ZqError("zq_ck is high in idle")
+    levels = {name: (idle[name], []) for name in IDLE_SIGNALS}
+    last = dict(idle)
+    for edge in edges[rises[0]:]:
+        for name, value in bits(edge).items():
+            if value != last[name]:
+                levels[name][1].append((edge[0] - t_zero, value))
+                last[name] = value
+    return levels
+
+
+def pwl(initial, changes, vdd, edge=EDGE):
+    """PWL text of a logic output with edges of the given time."""
+    points = [(0.0, initial * vdd)]
+    level = initial
+    for time, value in changes:
+        if time < points[-1][0] or (time == points[-1][0] and time > 0):
+            raise ZqError(f"logic edges at {time:.4g} s overlap")
+        if time > 0:
+            points.append((time, level * vdd))
+        points.append((time + edge, value * vdd))
+        level = value
+    return "PWL(" + " ".join(f"{time:.12g} {value:.4g}" for time, value in points) + ")"
+
+
+def answer_times(levels):
+    """(ZQ_CK rise, time at which lonar_zq takes zq_out) for every comparison."""
+    rises = [time for time, value in levels["zq_ck"][1] if value]
+    return [(rise, rise + SAMPLE_CLOCKS * CLOCK_PERIOD) for rise in rises]
+
+
+def idle_state(table, vdd, idle):
+    """The idle state: every enable off, CK low, OUT low, the pad at VDD and
+    the tap and VREF at `idle`."""
+    state = bench.front_end_state({"term": ("xrep.xterm",), "gain": ("xrep.xgain", "xvref")},
+                                  vdd, 0, enabled=False)
+    state |= comparator_state(table, vdd, vdd, idle)
+    state |= {"pad": vdd, "tap": idle, "vref": idle, "en": 0.0, "en_src": 0.0}
+    for name in IDLE_SIGNALS:
+        state |= {name.replace("zq_ck", "ck"): 0.0}
+    return state
+
+
+def idle_deck(table, tap, vdd, levels, stop, idle):
+    """The ZQ path from idle: EN, and lonar_zq's waveform on ZQ_EN, ZQ_CK and
+    the code, through source resistors with real edges."""
+    high, low, capacitor = tap
+    lines = ["zq path from idle", ".include corner.inc", ".include cells.inc", "", "vdd vdd 0 {vdd}",
+             "* EN of the front end and the logic outputs",
+             f"ven en_src 0 {pwl(0, [(0.0, 1)], vdd)}", "ren en_src en 200", "cw_en en 0 {cwire*cscale}"]
+    for name in IDLE_SIGNALS:
+        net = "ck" if name == "zq_ck" else name
+        initial, changes = levels[name]
+        lines += [f"v{net} {net}_src 0 {pwl(initial, changes, vdd)}",
+                  f"r{net} {net}_src {net} {100 if net == 'ck' else 200}",
+                  f"cw_{net} {net} 0 {{cwire*cscale}}"]
+    lines += [""] + tap_lines(high, low, capacitor) + [""]
+    lines += ["* replica against the reference resistor",
+              "rref vdd pad 40",
+              "xrep pad zq4 zq3 zq2 zq1 zq0 zq_en vdd 0 zq_replica",
+              "cw_pad pad 0 {cwire*cscale}", ""]
+    lines += [line for line in comparator_lines("pad") if not line.startswith(("vck", "rck", "cw_ck"))]
+    lines += ["* The trapezoidal rule stopped on a time step too small at the first decision.",
+              "* A wire load holds about 0.1 fC, far below the default chgtol of 10 fC, so",
+              "* chgtol is lowered to let the wire loads limit the step at every edge.",
+              ".options method=gear chgtol=1e-18", ""]
+    lines += nodeset_lines(idle_state(table, vdd, idle))
+    lines += [".control",
+              "save " + " ".join(IDLE_VECTORS),
+              f"tran 1n {stop:.12g} 0 {IDLE_MAX_STEP:.3g}",
+              "set wr_singlescale", "set wr_vecnames",
+              "wrdata idle.dat " + " ".join(IDLE_VECTORS),
+              "let last = length(time) - 1",
+              "let reached = time[last]",
+              "let points = length(time)",
+              "print reached points",
+              "rusage time",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def crossing(time, wave, level, after, falling):
+    """First time after `after` at which wave crosses level, interpolated."""
+    time, wave = np.asarray(time, dtype=float), np.asarray(wave, dtype=float)
+    side = wave < level if falling else wave > level
+    index = np.flatnonzero(~side[:-1] & side[1:])
+    times = time[index] + (level - wave[index]) * (time[index + 1] - time[index]) / (wave[index + 1] - wave[index])
+    times = times[times > after]
+    return float(times[0]) if times.size else None
+
+
+def at(time, wave, instant):
+    if not time[0] <= instant <= time[-1]:
+        raise ZqError(f"no waveform at {instant:.6g} s")
+    return float(np.interp(instant, time, wave))
+
+
+def idle_steps(time, waves, levels, vdd):
+    """Each comparison of the transient: code, tap and node at the CK rise,
+    the StrongARM's decision time and OUT at the time lonar_zq takes it."""
+    half = vdd / 2
+    codes = [sum(code_at(levels, f"zq{bit}", rise) << bit for bit in range(5))
+             for rise, _ in answer_times(levels)]
+    steps = []
+    for code, (rise, sample) in zip(codes, answer_times(levels)):
+        ck = crossing(time, waves["v(ck)"], half, rise, falling=False)
+        if ck is None or ck > sample:
+            raise ZqError(f"CK did not rise for the comparison at {rise:.6g} s")
+        fall = [crossing(time, waves[name], half, ck, falling=True)
+                for name in ("v(xcmp.set_n)", "v(xcmp.reset_n)")]
+        fall = [value for value in fall if value is not None]
+        if not fall or min(fall) > sample:
+            raise ZqError(f"the comparator had not decided by the answer at {sample:.6g} s (code {code})")
+        set_low = at(time, waves["v(xcmp.set_n)"], sample) < half
+        reset_low = at(time, waves["v(xcmp.reset_n)"], sample) < half
+        out_high = at(time, waves["v(out)"], sample) > half
+        if set_low == reset_low or out_high != set_low:
+            raise ZqError(f"the comparator's state at {sample:.6g} s is not a decision (code {code})")
+        steps.append({"code": code, "answer": int(out_high), "decision_ps": 1e12 * (min(fall) - ck),
+                      "tap_v": at(time, waves["v(tap)"], rise), "node_v": at(time, waves["v(pad)"], rise)})
+    return steps
+
+
+def code_at(levels, name, instant):
+    value = levels[name][0]
+    for time, level in levels[name][1]:
+        if time <= instant:
+            value = level
+    return value
+
+
+_ANALYSIS_TIME = re.compile(r"^\s*Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", re.M)
+
+
+def analysis_seconds(log, name):
+    found = _ANALYSIS_TIME.findall(log)
+    if not found:
+        raise ZqError(f"{name}: no analysis time in the log")
+    return float(found[-1])
+
+
+def idle_search(zq, nodes, tap_v, dc_code):
+    """lonar_zq from idle on the transistor ZQ path. Icarus runs on assumed
+    answers (first the DC table's), the transient reads the comparator at
+    each answer time, and the two rerun with the answers seen until they
+    agree."""
+    decisions = {code: int(nodes[code] > tap_v) for code in range(CODES)}
+    idle = zq.vdd - 0.01
+    seconds = 0.0
+    for attempt in range(IDLE_PASSES):
+        name = f"idle_{attempt}"
+        run = zq.search.run(decisions, name)
+        if run.need is not None:
+            raise ZqError(f"{name}: the RTL asked for code {run.need}")
+        levels = signal_levels(run.edges)
+        times = answer_times(levels)
+        if len(times) != len(run.visited):
+            raise ZqError(f"{name}: {len(times)} ZQ_CK rises for {len(run.visited)} visits")
+        stop = times[-1][1] + CLOCK_PERIOD
+        log = zq.ctx.deck(idle_deck(zq.table, zq.tap, zq.vdd, levels, stop, idle), name)
+        check_plain(log, name)
+        values = spice.values(log)
+        if bench.need(values, "reached", name) < stop * (1 - 1e-9):
+            raise ZqError(f"{name}: the transient stopped at {values['reached']:.6g} s")
+        seconds += analysis_seconds(log, name)
+        time, waves = measure.read_wrdata(zq.ctx.folder / name / "idle.dat", IDLE_VECTORS)
+        steps = idle_steps(time, waves, levels, zq.vdd)
+        if [step["code"] for step in steps] != run.visited:
+            raise ZqError(f"{name}: the transient visited {[s['code'] for s in steps]}, "
+                          f"the RTL {run.visited}")
+        changed = {step["code"]: step["answer"] for step in steps
+                   if step["answer"] != decisions[step["code"]]}
+        if not changed:
+            for step in steps:
+                step["dc_margin_v"] = nodes[step["code"]] - tap_v
+            return idle_figures(run, steps, tap_v, dc_code, attempt + 1, seconds, values["points"],
+                                float(waves["v(tap)"][0]), times[0][0])
+        decisions |= changed
+    raise ZqError(f"the transient's answers and the RTL's disagree after {IDLE_PASSES} passes")
+
+
+def idle_figures(run, steps, tap_v, dc_code, passes, seconds, points, start_tap, first_rise):
+    out = {"zq_idle_code": run.code, "zq_dc_code": dc_code, "zq_idle_code_error": run.code - dc_code,
+           "zq_idle_status": run.status, "zq_idle_passes": passes,
+           "zq_idle_tap_error_mv": 1e3 * (steps[0]["tap_v"] - tap_v),
+           "zq_idle_tap_start_v": start_tap, "zq_idle_first_compare_us": 1e6 * first_rise,
+           "zq_idle_search_clocks": run.clocks, "zq_idle_time_points": int(points),
+           "zq_idle_cpu_s": seconds}
+    for index, step in enumerate(steps):
+        out[f"zq_idle_step_{index}_code"] = step["code"]
+        out[f"zq_idle_step_{index}_answer"] = step["answer"]
+        out[f"zq_idle_step_{index}_margin_mv"] = 1e3 * (step["node_v"] - step["tap_v"])
+        out[f"zq_idle_step_{index}_dc_margin_mv"] = 1e3 * step["dc_margin_v"]
+        out[f"zq_idle_step_{index}_decision_ps"] = step["decision_ps"]
+    out["zq_idle_decision_worst_ps"] = max(step["decision_ps"] for step in steps)
+    return out
+
+
+# -----------------------------------------------------------------------------
 # Main
 # -----------------------------------------------------------------------------
 def main(argv=None):
@@ -843,8 +1139,21 @@ def main(argv=None):
     out["zq_boundary_status"] = found_status
     out["zq_boundary_table_disagreements"] = len(disagreements)
 
+    # tap RC at the corner
+    high, low, capacitor, tau = tap_table(zq.ctx)
+    out["ztap_high_ohm"] = high
+    out["ztap_low_ohm"] = low
+    out["ztap_cap_pf"] = 1e12 * capacitor
+    out["tap_tau_ns"] = 1e9 * tau
+
+    # ZQ path from idle beside the mismatch run, started first as the longest job
+    def job(item):
+        return idle_search(zq, nodes, tap_v, code) if item == "idle" else seed_run(zq, table, item)
+
+    idle, *samples = bench.pool(job, ["idle", *SEEDS])
+    out |= idle
+
     # mismatch run
-    samples = bench.pool(lambda seed: seed_run(zq, table, seed), SEEDS)
     for seed, sample in zip(SEEDS, samples):
         for name, value in sample.items():
             out[f"{name}_seed_{seed}"] = value

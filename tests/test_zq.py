@@ -3,7 +3,9 @@
 # =============================================================================
 
 import math
+import re
 
+import numpy as np
 import pytest
 
 from lonar import zq
@@ -139,11 +141,49 @@ def test_rtl_search_asks_only_visited_codes(search):
     assert asked == visited == [16, 8, 12, 14, 13]
 
 
-def test_rtl_times_out_without_answer(search):
-    kind, value, visited = search.run({code: 1 for code in range(32)}, "mute", mute=True)
-    assert kind == "result"
-    assert value == (16, 3)
-    assert visited == [16]
+def test_search_clock_counts():
+    # 4096 + 6 for the first visit, 64 + 6 for each of four more
+    assert zq.search_clocks(5) == 4382
+    assert zq.search_clocks(6, 16, 8) == 92
+    assert zq.search_clocks(1, 100, 3) == 106
+    with pytest.raises(zq.ZqError):
+        zq.search_clocks(0)
+
+
+def test_rtl_ends_on_its_clock_count(search):
+    run = search.run({code: int(code < 13) for code in range(32)}, "count")
+    assert (run.code, run.status, run.visited) == (13, 0, [16, 8, 12, 14, 13])
+    assert run.clocks == 4382
+
+
+def test_rtl_takes_the_settings(tmp_path):
+    short = zq.Search(tmp_path, settle=16, step=8)
+    run = short.run({code: int(code < 1) for code in range(32)}, "short")
+    assert (run.code, run.status, len(run.visited)) == (1, 0, 6)
+    assert run.clocks == 92
+    rises = zq.answer_times(zq.signal_levels(run.edges))
+    assert rises[0][0] == pytest.approx(17 * 1.6e-9, abs=1e-13)
+    assert rises[1][0] - rises[0][0] == pytest.approx(14 * 1.6e-9, abs=1e-13)
+
+
+def stale(above):
+    """Answers of a comparator that is always one visit late, OUT low at first."""
+    previous = [0]
+
+    def late(code):
+        answer, previous[0] = previous[0], int(above(code))
+        return answer
+    return late
+
+
+def test_answer_is_taken_two_clocks_after_the_rise(search):
+    table = {code: int(code < 13) for code in range(32)}
+    on_time = search.run(table, "on_time", delay=3.0e-9)
+    late = search.run(table, "late", delay=3.4e-9)
+    assert (on_time.code, on_time.status) == (13, 0)
+    code, status, visited = zq.reference_search(stale(lambda code: code < 13))
+    assert (late.code, late.status, late.visited) == (code, status, visited)
+    assert (late.code, late.status) != (13, 0)
 
 
 def test_bad_decision_fails(search):
@@ -158,9 +198,13 @@ def test_bad_decision_fails(search):
     "zq_tb visit 16\nzq_tb result 13 x 90\n",
     "zq_tb visit 16\nzq_tb need 40\n",
     "zq_tb visit 16\nzq_tb result 33 0 90\n",
+    "zq_tb visit 16\nzq_tb result 13 3 90\n",
     "zq_tb visit 16\nzq_tb result 13 0 90\nzq_tb result 12 0 90\n",
+    "zq_tb visit 16\nzq_tb result 13 0 90\nzq_tb visit 12\n",
     "zq_tb visit 16\nwarning: something\nzq_tb result 13 0 90\n",
-    "zq_tb error search stalled after 4000 clocks\n",
+    "zq_tb edge 800 0 0\nzq_tb result 13 0 90\n",
+    "zq_tb edge 800 0 0 0 1\nzq_tb result 13 0 90\n",
+    "zq_tb error search stalled after 70000 clocks\n",
 ])
 def test_garbled_rtl_output_fails(text):
     with pytest.raises(zq.ZqError):
@@ -168,8 +212,166 @@ def test_garbled_rtl_output_fails(text):
 
 
 def test_rtl_output_parses():
-    text = "zq_tb visit 16\nzq_tb visit 8\nzq_tb need 8\nx.sv:43: $finish called at 1 (1ps)\n"
-    assert zq.parse_search_log(text) == ("need", 8, [16, 8])
+    text = "zq_tb edge 800 0 0 0\nzq_tb visit 16\nzq_tb visit 8\nzq_tb need 8\nx.sv:43: $finish called at 1 (1ps)\n"
+    run = zq.parse_search_log(text)
+    assert (run.need, run.visited) == (8, [16, 8])
+    assert run.edges == [(pytest.approx(0.8e-9), 0, 0, 0)]
+    run = zq.parse_search_log("zq_tb visit 16\nzq_tb result 17 0 4102\n")
+    assert (run.need, run.code, run.status, run.clocks) == (None, 17, 0, 4102)
+
+
+# -----------------------------------------------------------------------------
+# ZQ path from idle
+# -----------------------------------------------------------------------------
+EDGES = [(0.8e-9, 0, 0, 0), (7.2e-9, 1, 0, 16), (20e-9, 1, 1, 16), (26.4e-9, 1, 0, 16),
+         (28e-9, 1, 0, 8), (40e-9, 1, 1, 8), (46.4e-9, 1, 0, 8), (48e-9, 0, 0, 9)]
+
+
+def test_signal_levels_from_the_zq_en_rise():
+    levels = zq.signal_levels(EDGES)
+    assert levels["zq_en"] == (0, [(0.0, 1), (pytest.approx(40.8e-9), 0)])
+    assert levels["zq_ck"][0] == 0
+    assert [time for time, _ in levels["zq_ck"][1]] == pytest.approx([12.8e-9, 19.2e-9, 32.8e-9, 39.2e-9])
+    assert [value for _, value in levels["zq_ck"][1]] == [1, 0, 1, 0]
+    assert levels["zq4"] == (0, [(0.0, 1), (pytest.approx(20.8e-9), 0)])
+    assert levels["zq3"] == (0, [(pytest.approx(20.8e-9), 1)])
+    assert levels["zq0"] == (0, [(pytest.approx(40.8e-9), 1)])
+    assert zq.code_at(levels, "zq4", 15e-9) == 1 and zq.code_at(levels, "zq3", 15e-9) == 0
+
+
+@pytest.mark.parametrize("edges", [
+    [],
+    EDGES[1:],
+    [(0.8e-9, 0, 1, 0)] + EDGES[1:],
+    [(0.8e-9, 0, 0, 0)],
+])
+def test_signal_levels_refuse_a_run_without_idle(edges):
+    with pytest.raises(zq.ZqError):
+        zq.signal_levels(edges)
+
+
+def test_answer_times_two_clocks_after_each_rise():
+    times = zq.answer_times(zq.signal_levels(EDGES))
+    assert [rise for rise, _ in times] == pytest.approx([12.8e-9, 32.8e-9])
+    assert [sample - rise for rise, sample in times] == pytest.approx([3.2e-9, 3.2e-9])
+
+
+def test_pwl_edges():
+    assert zq.pwl(0, [(0.0, 1), (1e-9, 0)], 0.7) == "PWL(0 0 5e-11 0.7 1e-09 0.7 1.05e-09 0)"
+    assert zq.pwl(1, [], 0.7) == "PWL(0 0.7)"
+    with pytest.raises(zq.ZqError):
+        zq.pwl(0, [(1e-9, 1), (1e-9, 0)], 0.7)
+    with pytest.raises(zq.ZqError):
+        zq.pwl(0, [(2e-9, 1), (1e-9, 0)], 0.7)
+
+
+def test_crossing_known_answers():
+    time = [0.0, 1.0, 2.0, 3.0]
+    wave = [0.0, 1.0, 0.0, 1.0]
+    assert zq.crossing(time, wave, 0.25, 0.0, falling=False) == pytest.approx(0.25)
+    assert zq.crossing(time, wave, 0.25, 0.5, falling=False) == pytest.approx(2.25)
+    assert zq.crossing(time, wave, 0.25, 0.0, falling=True) == pytest.approx(1.75)
+    assert zq.crossing(time, wave, 2.0, 0.0, falling=False) is None
+
+
+def comparison(levels, decide_set, decision=0.4e-9, vdd=0.7):
+    """Waves of one comparison: CK at mid-rail 25 ps after its rise, and
+    SET_N (decide_set) or RESET_N falling `decision` later."""
+    rise, sample = zq.answer_times(levels)[0]
+    time = np.arange(0.0, sample + 2e-9, 1e-12)
+    ramp = lambda start: np.clip((time - start) / 50e-12, 0.0, 1.0)
+    ck = vdd * ramp(rise)
+    falling = vdd * (1.0 - ramp(rise + 25e-12 + decision - 25e-12))
+    high = np.full_like(time, vdd)
+    out = vdd * ramp(rise + decision + 50e-12) if decide_set else np.zeros_like(time)
+    waves = {"v(ck)": ck, "v(xcmp.set_n)": falling if decide_set else high,
+             "v(xcmp.reset_n)": high if decide_set else falling, "v(out)": out,
+             "v(tap)": np.full_like(time, 0.517), "v(pad)": np.full_like(time, 0.519)}
+    return time, waves
+
+
+ONE_VISIT = [(0.8e-9, 0, 0, 0), (7.2e-9, 1, 0, 16), (20e-9, 1, 1, 16), (26.4e-9, 1, 0, 16)]
+
+
+@pytest.mark.parametrize("decide_set", [True, False])
+def test_idle_steps_read_the_decision(decide_set):
+    levels = zq.signal_levels(ONE_VISIT)
+    time, waves = comparison(levels, decide_set)
+    steps = zq.idle_steps(time, waves, levels, 0.7)
+    assert len(steps) == 1
+    assert steps[0]["code"] == 16
+    assert steps[0]["answer"] == int(decide_set)
+    assert steps[0]["decision_ps"] == pytest.approx(400.0, abs=2.0)
+    assert steps[0]["node_v"] - steps[0]["tap_v"] == pytest.approx(2e-3)
+
+
+def test_idle_steps_refuse_a_late_or_split_decision():
+    levels = zq.signal_levels(ONE_VISIT)
+    time, waves = comparison(levels, True, decision=3.5e-9)
+    with pytest.raises(zq.ZqError):
+        zq.idle_steps(time, waves, levels, 0.7)
+    time, waves = comparison(levels, True)
+    waves["v(xcmp.reset_n)"] = waves["v(xcmp.set_n)"]
+    with pytest.raises(zq.ZqError):
+        zq.idle_steps(time, waves, levels, 0.7)
+    time, waves = comparison(levels, True)
+    waves["v(out)"] = np.zeros_like(time)
+    with pytest.raises(zq.ZqError):
+        zq.idle_steps(time, waves, levels, 0.7)
+
+
+def test_idle_deck_sources_and_options():
+    levels = zq.signal_levels(EDGES)
+    comparator = ".subckt zq_comparator INP INN CK OUT VDD VSS\nNa SET_N CK VDD VDD pmos_rvt nfin=1 nf=1\n.ends\n"
+    table = zq.subckt_table(TERM_CELLS + comparator)
+    deck = zq.idle_deck(table, (150e3, 150e3, 10e-12), 0.7, levels, 40e-9, 0.69)
+    lines = deck.splitlines()
+    assert "ren en_src en 200" in lines and "rck ck_src ck 100" in lines
+    assert "rzq_en zq_en_src zq_en 200" in lines and "rzq4 zq4_src zq4 200" in lines
+    assert ".options method=gear chgtol=1e-18" in lines
+    assert any(line.startswith("tran 1n 4e-08 0 5e-08") for line in lines)
+    assert re.search(r"v\(tap\)=0\.69(\s|$)", deck, re.M) and re.search(r"v\(pad\)=0\.7(\s|$)", deck, re.M)
+
+
+def test_analysis_time_parses():
+    log = "Total analysis time (seconds) = 0.5\nTotal analysis time (seconds) = 12.25\n"
+    assert zq.analysis_seconds(log, "run") == pytest.approx(12.25)
+    with pytest.raises(zq.ZqError):
+        zq.analysis_seconds("Total elapsed time (seconds) = 3\n", "run")
+
+
+# -----------------------------------------------------------------------------
+# Tap RC
+# -----------------------------------------------------------------------------
+HEADER = """\
+* ss
+.include /pdk/7nm_SS.pm
+.temp 105
+.param vdd=0.665
+.param rscale=1.15
+.param cscale=1.1
+.param cwire=1.5e-16
+"""
+
+
+def test_corner_scales_from_the_header():
+    assert zq.corner_scale(HEADER, "rscale") == pytest.approx(1.15)
+    assert zq.corner_scale(HEADER, "cscale") == pytest.approx(1.1)
+    assert zq.corner_scale(".param vdd=0.7 rscale=0.85 cscale=0.9\n", "rscale") == pytest.approx(0.85)
+    with pytest.raises(zq.ZqError):
+        zq.corner_scale(HEADER.replace(".param rscale=1.15\n", ""), "rscale")
+    with pytest.raises(zq.ZqError):
+        zq.corner_scale(HEADER + ".param rscale=1.0\n", "rscale")
+    with pytest.raises(zq.ZqError):
+        zq.corner_scale(HEADER.replace("rscale=1.15", "rscale=-1"), "rscale")
+
+
+def test_tap_time_constant():
+    high, low, capacitor, tau = zq.tap_rc((150e3, 150e3, 10e-12), 1.0, 1.0)
+    assert tau == pytest.approx(0.75e-6)
+    high, low, capacitor, tau = zq.tap_rc((100e3, 300e3, 10e-12), 1.15, 1.1)
+    assert (high, low, capacitor) == (pytest.approx(115e3), pytest.approx(345e3), pytest.approx(11e-12))
+    assert tau == pytest.approx(75e3 * 1.15 * 11e-12)
 
 
 # -----------------------------------------------------------------------------

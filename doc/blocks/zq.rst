@@ -24,9 +24,9 @@ is the first code at which the comparator output (high when INP is above
 INN) goes low. The tap ratio carries half a step, so that code lies within
 half a step of the target.
 
-lonar_zq runs the search. On a start it powers the replica, and for each
-trial code it waits a settle time, clocks the comparator and waits for its
-answer. The search sets the five bits MSB first and keeps a bit when the
+lonar_zq runs the search. On a start it powers the replica and waits for
+the tap to settle, and for each trial code it clocks the comparator and
+takes its answer a fixed time later. The search sets the five bits MSB first and keeps a bit when the
 comparator reads high. The largest code read high is then known, and the
 result is the next code up. When no bit was kept, code 0 has not been tried,
 so it is tried last. The replica is switched off when the search ends.
@@ -37,48 +37,59 @@ so it is tried last. The replica is switched off when the search ends.
 The module is ``rtl/lonar_zq.sv`` and runs on the controller clock. Its
 ports are given in the following table.
 
-==========  =========  =====  ==================================================
-Port        Direction  Width  Function
-==========  =========  =====  ==================================================
-clk         in         1      controller clock, 625 MHz
-rst_n       in         1      asynchronous reset, active low
-start       in         1      starts a calibration when the block is not busy
-zq_out      in         1      comparator OUT, high when the ZQ node is above the
-                              tap (asynchronous, two flip-flops)
-zq_valid    in         1      comparator has decided (asynchronous, only its
-                              rising edge counts)
-zq_en       out        1      ZQ_EN of zq_replica, high while busy
-zq_ck       out        1      ZQ_CK of zq_comparator
-zq_code     out        5      ZQ[4:0] of zq_replica and fe_term, the trial code
-                              while busy and the result after done
-busy        out        1      a search is running
-done        out        1      high from the end of a search to the next start
-status      out        2      result of the last search (section 3)
-==========  =========  =====  ==================================================
+=============  =========  =====  ===============================================
+Port           Direction  Width  Function
+=============  =========  =====  ===============================================
+clk            in         1      controller clock, 625 MHz
+rst_n          in         1      asynchronous reset, active low
+start          in         1      starts a calibration when the block is not busy
+settle_clocks  in         16     clocks from start to the first comparison, from
+                                 a register (reset value 4096)
+step_clocks    in         8      clocks from a code step to the next
+                                 comparison, from a register (reset value 64)
+zq_out         in         1      comparator OUT, high when the ZQ node is above
+                                 the tap (asynchronous, two flip-flops)
+zq_en          out        1      ZQ_EN of zq_replica, high while busy
+zq_ck          out        1      ZQ_CK of zq_comparator
+zq_code        out        5      ZQ[4:0] of zq_replica and fe_term, the trial
+                                 code while busy and the result after done
+busy           out        1      a search is running
+done           out        1      high from the end of a search to the next start
+status         out        2      result of the last search (section 3)
+=============  =========  =====  ===============================================
 
-The two parameters are given below.
+The module has one parameter, given below.
 
 =========  =======  ========================================================
 Parameter  Default  Meaning
 =========  =======  ========================================================
-SETTLE     16       clocks from a code step to the rising edge of zq_ck
-TIMEOUT    64       clocks allowed from the rising edge of zq_ck to an answer
+ANSWER     4        clocks for which zq_ck is high at each comparison
 =========  =======  ========================================================
 
-zq_comparator has no ready output. The bench takes a decision as valid when
-exactly one of the StrongARM outputs SET_N and RESET_N is low, and zq_valid
-stands for that signal. Until the cell brings it out, zq_valid must come
-from the integration, and the time-out can only catch a missing answer.
+zq_comparator has no ready output. Its SR latch holds the decision while
+ZQ_CK is high, so lonar_zq takes zq_out at a fixed time. The answer is
+zq_out as it stood two clocks (3.2 ns) after the zq_ck rise, read through
+the two synchroniser flip-flops at the end of the ANSWER clocks.
 
 3. Operation
 ------------
 
-A search visits five codes, or six when code 0 is tried. Each visit lasts
-SETTLE + 1 clocks with zq_ck low, then zq_ck stays high until the answer
-arrives through the synchronisers, which takes two to three clocks after
-zq_valid rises. With the defaults a search takes about 106 clocks
-(170 ns). The comparator's input filter needs 15 ns after each code step,
-so SETTLE must be at least 10 at 625 MHz.
+The comparator's INN tap hangs on ztap_high to VDD and ztap_low to VREF,
+with 10 pF to VSS, which gives a time constant of 0.75 us at tt and
+0.95 us at ss. VREF is off in idle, where the tap rests near VDD. On a
+start, zq_en rises, the first trial code is set and the block waits
+settle_clocks + 1 clocks before the first zq_ck rise, 6.55 us with the
+reset value. VREF settles only once EN is high, so EN of the front end is
+taken high no later than start.
+
+Each comparison keeps zq_ck high for ANSWER clocks, and one more clock
+sets the next trial code. The next zq_ck rise follows step_clocks + 1
+clocks later (104 ns with the reset value). The comparator's input filter
+needs 15 ns after each code step, so step_clocks must be at least 9 at
+625 MHz. A search visits five codes, or six when code 0 is tried, and it
+ends settle_clocks + 6 + (n - 1)(step_clocks + 6) clocks after the clock
+that takes start, where n is the number of visits. With the reset values a
+search of five visits takes 4382 clocks (7.01 us).
 
 The following table gives the codes and status at the end of a search.
 
@@ -91,12 +102,9 @@ Status  Name     Condition                          zq_code
                  code 0
 2       high     the node is above the tap at       31
                  code 31
-3       timeout  no rising edge of zq_valid within  16
-                 TIMEOUT clocks
 ======  =======  =================================  ===========================
 
-A start while busy is ignored. After a time-out the replica is switched off
-and zq_ck is low, and the code is set to the middle of the range.
+A start while busy is ignored.
 
 4. Testbench
 ------------
@@ -125,13 +133,19 @@ configuration. At one corner it runs the following steps:
    transistors, so the decision is node - tap > offset. Each of these node
    decks starts from the nominal state at its code. fe_term is then
    measured at the code found.
-5. The reference-resistor current with EN low (the zq_off testbench).
+5. The ZQ path from idle, run beside the seeds and described below.
+6. The reference-resistor current with EN low (the zq_off testbench).
 
 The RTL search is compiled once with Icarus (``tests/lonar_zq_tb.sv``
-around ``rtl/lonar_zq.sv``). The testbench feeds the comparator from a
-table of decisions and stops at a code that has none. The bench then
-simulates that code and runs the testbench again, so only the codes the
-RTL visits are simulated.
+around ``rtl/lonar_zq.sv``). The testbench drives settle_clocks and
+step_clocks (4096 and 64 unless set with ``+settle`` and ``+step``), feeds
+the comparator from a table of decisions and stops at a code that has none.
+The bench then simulates that code and runs the testbench again, so only
+the codes the RTL visits are simulated. The table's answer reaches zq_out
+0.7 ns after the zq_ck rise, and OUT holds between comparisons. Every run
+prints the time of each change of zq_en, zq_ck and zq_code, and the number
+of clocks from start to done, which must equal the count of section 3 for
+the codes visited.
 
 Rin is measured with the pad open (small-signal, a 1 A ac current) and as
 chords to the pad levels through 40 Ohm to 0 V and to VDD. The chords come
@@ -151,6 +165,29 @@ stepping off. A deck whose log shows stepping or a transient operating
 point fails the bench. A bisection trial, decision or
 sweep that does not reach its end, a comparator that does not decide and a
 missing or non-finite figure also fail it.
+
+The ZQ path from idle is one transistor transient of vref_replica,
+zq_replica, zq_comparator with its output inverter, the tap RC and the
+40 Ohm resistor. It starts from the idle operating point (EN, ZQ_EN, ZQ_CK
+and the code low, VREF off), found from nodesets of that state. EN and
+ZQ_EN rise at t = 0, and lonar_zq's own waveform from Icarus, with the
+reset values of settle_clocks and step_clocks at 625 MHz, drives ZQ_EN,
+ZQ_CK and ZQ[4:0] through PWL sources with 50 ps edges, behind 100 Ohm for
+ZQ_CK and 200 Ohm for the others. At each answer time (two clocks after a
+zq_ck rise) the bench reads OUT, and it requires that exactly one of SET_N
+and RESET_N is low and that OUT agrees. Icarus first runs on the answers of
+the DC table. When the transient answers a visited code differently, both
+are run again with the answers seen, up to four passes, and a search whose
+answers still disagree fails the bench. The transient uses Gear
+integration with a charge tolerance of 1e-18 C and a largest step of 50 ns
+(see the note on the time step of the ZQ idle transient). The decision time runs from CK at half
+VDD to the first of SET_N and RESET_N at half VDD. The tap error is the tap
+at the first zq_ck rise less the tap of the DC table.
+
+The bench also prints the tap's resistors and capacitor at the corner, as
+read from the lane top and scaled by rscale and cscale, and their time
+constant C R_high R_low/(R_high + R_low). The function ``tap_table`` returns
+the same four values for the model.
 
 The bench prints the following figures, each as ``name = number``.
 
@@ -179,6 +216,22 @@ comparator_error_pct               largest comparator error magnitude of the see
 comparator_offset_worst_mv         largest comparator offset magnitude of the seeds
 rin_spread_pct                     (max - min)/mean of the small-signal Rin
 seeds_out_of_range                 seeds whose status is not ok
+ztap_high_ohm, ztap_low_ohm        tap resistors at the corner
+ztap_cap_pf, tap_tau_ns            tap capacitor and time constant at the corner
+zq_idle_code, zq_dc_code           code found from idle, and by the DC table
+zq_idle_code_error                 zq_idle_code - zq_dc_code
+zq_idle_status, zq_idle_passes     status from idle, and passes to agree
+zq_idle_tap_start_v                tap at t = 0 (idle)
+zq_idle_first_compare_us           first zq_ck rise after EN
+zq_idle_tap_error_mv               tap at the first zq_ck rise less the DC tap
+zq_idle_search_clocks              clocks from start to done
+zq_idle_step_N_code, _answer       code and answer of comparison N
+zq_idle_step_N_margin_mv           node - tap at the zq_ck rise, transient
+zq_idle_step_N_dc_margin_mv        node - tap at the same code, DC table
+zq_idle_step_N_decision_ps         decision time of comparison N
+zq_idle_decision_worst_ps          longest decision time
+zq_idle_time_points                time points of the last pass
+zq_idle_cpu_s                      analysis CPU time of every pass
 zq_off_current_ua                  reference-resistor current with EN low
 cpu_minutes                        CPU time of the bench and its simulations
 =================================  =================================================
@@ -249,6 +302,37 @@ ss_rc_low    18 to 19    39.21 to 41.41  1.58        1.97
 ff_rc_high   13 to 14    38.97 to 40.33  1.46        2.16
 ===========  ==========  ==============  ==========  ==========
 
+The ZQ path from idle was run under ``signoff sim signoff/lonar.toml zq``
+at tt, ss and ff on the netlist of the working tree after lonar_zq took its
+settle and step registers (ztap_high = 149.5 kOhm, ztap_low = 150.5 kOhm,
+10 pF). The command logs are kept as ``build/zq_idle/zq_tt.log``,
+``zq_ss.log`` and ``zq_ff.log``. The following table gives its figures.
+
+====================================  ============  ============  ============
+Figure                                tt            ss            ff
+====================================  ============  ============  ============
+Tap time constant (ns)                750.0         948.7         573.7
+Tap at t = 0, idle (V)                0.6626        0.6173        0.7296
+First comparison after EN (us)        6.555         6.555         6.555
+Tap error, first comparison (mV)      0.052         0.236         0.004
+Codes visited                         16 8 12 14    16 24 28 26   16 8 4 2 3
+                                      13            27
+Code from idle / DC table             14 / 14       27 / 28       4 / 4
+Passes to agree                       1             2             1
+Decision time (ps)                    363 to 515    502 to 656    258 to 307
+Search, start to done (clocks)        4382          4382          4382
+Transient CPU, every pass (s)         9.6           28.8          18.5
+Bench CPU (min)                       5.05          5.35          4.83
+====================================  ============  ============  ============
+
+At ss the node at code 27 lies 0.004 mV above the tap in the DC table and
+0.158 mV below it in the transient, 7.01 us after EN, so the search from
+idle ends one code lower. The DC boundary lies 4 uV from the node at code
+27, so the tap's remaining error of about 0.16 mV at that comparison is
+enough to move it. At tt and ff every answer agrees with the DC table. The
+largest decision time, 656 ps at ss, leaves 2.5 ns before the answer is
+taken.
+
 6. Limits
 ---------
 
@@ -257,8 +341,13 @@ The following points are not covered or not met.
 - At ss the nominal code is 28 and one seed lands on 29, which leaves two
   codes spare above it, one fewer than the three the plan keeps at each
   end.
-- zq_comparator has no ready output, so zq_valid has no source in the lane
-  top (section 2).
+- At ss the search from idle ends at code 27 against 28 from the DC
+  table (section 5). The bench prints the difference and has no limit for
+  it.
+- The idle transient holds only the ZQ path. The samplers' reference
+  inputs, which load VREF in the lane top, are left out.
+- The idle transient runs with the nominal devices only, not with the
+  mismatch seeds, and it was not run at the crossings.
 - The offset is found with one CK edge from the DC state. The tap error of
   repeated clocking (0.15 to 0.34 mV at 100 MHz and 50% duty, from the
   comparator testbench) is not in the comparator error.
