@@ -3,15 +3,21 @@
 # =============================================================================
 
 import argparse
+import dataclasses
 import math
+import os
 import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
-from lonar import bench, channel, delay, measure, prbs, spice, stimulus, zq
+from lonar import bench, channel, delay, measure, prbs, spice, stimulus, wake, zq
+from lonar.decks import (STROBE_LEGS, decimate, deck_head, delay_nodesets, instance, pwl, run_part,
+                         slice_nets, slice_part, spice_cscale, subckt_ports,
+                         thevenin_emfs)
 from lonar.model import (DT, FULL_SWING, VREF_BAND, ModelError, Params, bench_source, crossings, edge_table,
-                         first_clean_word, lane_case, poles, respond, soft_limit, timing_margin, wake_up)
+                         first_clean_word, lane_case, poles, soft_limit, timing_margin, wake_up, zq_search)
 
 ROOT = spice.ROOT
 
@@ -21,8 +27,6 @@ ROOT = spice.ROOT
 FE_BITS       = 32
 FE_SETTLE     = 0.5e-9       # s before the first bit
 EN_AT         = 0.2e-9       # s, idle exit
-GCK_SPAN      = 1.2e-9       # s after EN in the GCK wake-up deck
-GCK_RUNS      = 2            # doublings when no full-swing GCK edge came
 PREAMBLE_UI   = 3            # strobe low before it runs in the clock phase deck
 PHASE_SETTLE  = 1.2e-9       # s of running strobe before the phases are read
 PHASE_PERIODS = 3            # strobe periods over which they are read
@@ -157,84 +161,6 @@ def first_full_swing(time, wave, vdd, t_start):
 # -----------------------------------------------------------------------------
 # Decks
 # -----------------------------------------------------------------------------
-def subckt_ports(text, name):
-    """Port names of a subcircuit, from its .subckt line and continuations."""
-    lines = text.splitlines()
-    for index, line in enumerate(lines):
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == name:
-            ports = words[2:]
-            for more in lines[index + 1:]:
-                if not more.startswith("+"):
-                    break
-                ports += more[1:].split()
-            return [port for port in ports if "=" not in port]
-    raise ModelError(f"no subcircuit {name} in the netlist")
-
-
-def slice_part(keep=None, drop=(), expose=()):
-    """The lane top with only some of its instances, as subcircuit rx_part,
-    with some of its inner nets brought out as extra ports."""
-    text = (ROOT / "cells" / "rx_slice.sp").read_text()
-    out, skipping = [], False
-    for line in text.splitlines():
-        words = line.split()
-        if line.startswith("+"):
-            if not skipping:
-                out.append(line)
-            continue
-        skipping = False
-        if words and words[0][0] in "xX":
-            name = words[0].lower()
-            if (keep is not None and name not in keep) or name in drop:
-                skipping = True
-                continue
-        if words[:1] and words[0].lower() == ".ends":
-            line = re.sub(r"(?i)\brx_slice\b", "rx_part", line)
-        if words[:1] and words[0].lower() == ".subckt":
-            line = re.sub(r"(?i)\brx_slice\b", "rx_part " + " ".join(expose), line)
-        out.append(line)
-    return "\n".join(out) + "\n"
-
-
-def instance(name, cell, ports, nets):
-    """Instance line with nets given by port name, every port mapped."""
-    missing = [port for port in ports if port.lower() not in nets]
-    if missing:
-        raise ModelError(f"{cell}: no net for port {missing[0]}")
-    return f"{name} " + " ".join(nets[port.lower()] for port in ports) + f" {cell}"
-
-
-def slice_nets(zq_code, delay_code, extra=None):
-    nets = {"pad_dq": "rx_dq", "pad_dqs_t": "rx_dqst", "pad_dqs_c": "rx_dqsc",
-            "zq_pad": "zq_pad", "en": "en", "zq_en": "0", "zq_ck": "0", "gate_en": "gate_en",
-            "zq_out": "zq_out", "rck": "rck", "vdd": "vdd_rx", "vss": "0"}
-    nets.update({f"zq{b}": ("vdd_rx" if zq_code >> b & 1 else "0") for b in range(5)})
-    nets.update({f"code{b}": ("vdd_rx" if delay_code >> b & 1 else "0") for b in range(7)})
-    nets.update({f"q{side}{b}": f"q{side}{b}" for side in "rf" for b in range(4)})
-    nets.update(extra or {})
-    return nets
-
-
-def pwl(times, levels):
-    return "PWL(" + " ".join(f"{t:.5e} {v:.5f}" for t, v in zip(times, levels)) + ")"
-
-
-def decimate(t, wave, step=2e-12):
-    keep = np.arange(0, t.size, max(1, int(round(step / (t[1] - t[0])))))
-    return t[keep], wave[keep]
-
-
-def thevenin_emfs(ctx, sources, dt=DT):
-    """Thevenin EMFs of coupled far ends for bench sources, taken as twice the
-    far-end voltage into Z0 with no receive pad. Decks then drive each pad
-    through Z0 and see edges shaped by the line."""
-    line = channel.default_line()
-    far = respond(line, sources, dt, channel.Z_PORT, channel.Z_PORT, spice_cscale(ctx),
-                  far_pad=False, rest=ctx.vdd / 2)
-    return 2 * far - ctx.vdd / 2
-
-
 def strobe_rows(ctx, ui, stop, preamble=0):
     """Strobe pair, low through a preamble of some UI and then running, each
     pad driven through Z0."""
@@ -265,22 +191,6 @@ def strobe_line_rows(ctx, ui, stop, preamble=0):
                  f"xpad_tx_{name} tx_{name} 0 pad", f"xpad_{name} rx_{name} 0 pad"]
     rows += ["xline_dqs tx_dqst tx_dqsc rx_dqst rx_dqsc 0 line_dqs"]
     return rows
-
-
-def deck_head(title, shunt=1e12):
-    return [f"* LONAR model: {title}", ".include corner.inc", ".include cells.inc",
-            f'.include "{ROOT / "benches" / "channel.sp"}"', ".include rx_part.sp", "",
-            "* nets of the instances left out of the top", f".options klu rshunt={shunt:g}", ""]
-
-
-def run_part(ctx, name, text, part):
-    folder = ctx.run_folder(name)
-    (folder / "rx_part.sp").write_text(part)
-    return folder, spice.run(text, folder, name)
-
-
-def delay_nodesets(code, vdd):
-    return delay.nodesets(path="xrx.xdelay", code=code, vdd=vdd)
 
 
 def tx_deck(ctx):
@@ -323,13 +233,6 @@ def thevenin(time, pad40, pad80, mid, source, vdd):
     _, fall = edge_table(time, emf, t_fall[0], e_low, e_high)
     return dict(e_high=e_high, e_low=e_low, r_source=r_source, edge_time=grid,
                 edge_rise=rise, edge_fall=fall)
-
-
-def spice_cscale(ctx):
-    found = re.search(r"\.param\s+cscale\s*=\s*([0-9.eE+-]+)", ctx.header)
-    if not found:
-        raise ModelError("corner header sets no cscale")
-    return float(found.group(1))
 
 
 def fe_rows(title, zq_code, rest, source):
@@ -447,14 +350,6 @@ def flip_point(offsets, decisions):
     return float((offsets[index] + offsets[index + 1]) / 2)
 
 
-def strobe_idle_state(vdd):
-    """strobe_amp with EN low: a1 pulled high, b1 low, OUT low, OUTB high."""
-    return {"xrx.xstrobe.enb": vdd, "xrx.xstrobe.a1": vdd, "xrx.xstrobe.b1": 0.0,
-            "xrx.clk": 0.0, "xrx.clkb": vdd}
-
-
-# front-end cells of the strobe legs, for their enable nets' nodesets
-STROBE_LEGS = {"term": ("xrx.xterm_dqst", "xrx.xterm_dqsc"), "gain": ("xrx.xgain_dqst", "xrx.xgain_dqsc")}
 
 # The chain decks keep the strobe path and leave out the DQ front end, whose
 # idle current comes from its own deck, so the two idle currents add.
@@ -548,60 +443,6 @@ def phase_deck(ctx, zq_code, rate, through_line=True):
     return found
 
 
-def gck_deck(ctx, zq_code, rate, span):
-    """Idle current of the strobe path, then EN and GATE_EN high with the
-    strobe running, to the first full-swing GCK edge."""
-    vdd, ui = ctx.vdd, 1e-9 / rate
-    stop = EN_AT + span
-    part = slice_part(drop=CHAIN_DROP | {"xdelay"}, expose=("gck",))
-    ports = subckt_ports(part, "rx_part")
-    nets = slice_nets(zq_code, 0, {"gck": "gck"})
-    enable = pwl([0, EN_AT - 10e-12, EN_AT + 10e-12], [0, 0, vdd])
-    # With EN low at ff and -40 C every device is off and most nodes hang on
-    # femtoamperes, so the idle operating point needs a 1 GOhm shunt on every
-    # node (0.7 nA at most each, far below the idle current).
-    rows = deck_head(f"GCK wake-up at {rate:g} Gb/s", shunt=1e9) + [
-        "vrx vdd_rx 0 {vdd}",
-        f"ven en_src 0 {enable}", "ren en_src en 200", "rgate en_src gate_en 200",
-        "rzq zq_pad vdd_rx 40", "rdq rx_dq 0 40",
-        "* delay line and reference divider inputs as the GCK load"]
-    rows += gate_loads("gck", 6, 6, "gck")
-    rows += strobe_rows(ctx, ui, stop)
-    rows += [instance("xrx", "rx_part", ports, nets), ""]
-    rows += bench.nodeset_lines(bench.front_end_state(STROBE_LEGS, vdd, zq_code, enabled=False)
-                                | strobe_idle_state(vdd)) + [""]
-    # The idle current is read from the transient before EN rises, because a
-    # separate operating point with EN low fails at ff where the transient's
-    # own converges.
-    probes = ["v(gck)", "v(en)", "i(vrx)"]
-    rows += [".control", "set wr_singlescale", "set wr_vecnames",
-             f"tran {CLOCK_STEP:.3g} {stop:.4e} 0 {CLOCK_STEP:.3g}", "wrdata gck.dat " + " ".join(probes),
-             ".endc", ".end"]
-    name = f"model_gck_{rate:g}g_{span * 1e9:.1f}ns"
-    folder, log = run_part(ctx, name, "\n".join(rows) + "\n", part)
-    time, waves = measure.read_wrdata(folder / "gck.dat", probes)
-    idle = (time > EN_AT / 2) & (time < EN_AT - 20e-12)
-    if not idle.any():
-        raise ModelError(f"{name}: no time points before EN rises")
-    current = -float(np.mean(waves["i(vrx)"][idle]))
-    t_en = crossings(time, waves["v(en)"], vdd / 2)
-    if t_en.size != 1:
-        raise ModelError(f"{name}: EN crossed mid-rail {t_en.size} times")
-    gck = first_full_swing(time, waves["v(gck)"], vdd, t_en[0])
-    return None if gck is None else dict(current=current, gck=gck)
-
-
-def gck_wake(ctx, zq_code, rate):
-    """First full-swing GCK edge after EN, the run doubled when none came."""
-    span = GCK_SPAN
-    for _ in range(GCK_RUNS):
-        found = gck_deck(ctx, zq_code, rate, span)
-        if found is not None:
-            return found
-        span *= 2
-    raise ModelError(f"no full-swing GCK edge within {span / 2 * 1e9:g} ns of EN at {rate:g} Gb/s")
-
-
 def idle_deck(ctx, zq_code):
     """Supply current of the DQ front end and VREF with EN low."""
     part = slice_part(keep=IDLE_KEEP)
@@ -686,15 +527,14 @@ def characterise(ctx, zq_code, delay_code, full=True):
         "fe":       lambda: fe_deck(ctx, zq_code),
         "aperture": lambda: aperture_deck(ctx),
         "phase10":  lambda: phase_deck(ctx, zq_code, 10, through_line=full),
-        "gck10":    lambda: gck_wake(ctx, zq_code, 10),
-        "gck5":     lambda: gck_wake(ctx, zq_code, 5),
+        "wake":     lambda: wake.idle_exit(ctx, zq_code),
         "vref":     lambda: vref_settling(ctx),
         "idle":     lambda: idle_deck(ctx, zq_code),
     }
     if full:
         jobs["phase5"] = lambda: phase_deck(ctx, zq_code, 5)
         jobs["added"] = lambda: added_delay(ctx, delay_code)
-        jobs["zq"] = lambda: zq_table(ctx)
+        jobs["zq"] = lambda: zq_fields(ctx)
     names = list(jobs)
     results = dict(zip(names, bench.pool(lambda name: jobs[name](), names)))
 
@@ -711,13 +551,15 @@ def characterise(ctx, zq_code, delay_code, full=True):
         duty_error=results["phase10"]["duty"],
         aperture=results["aperture"],
         added_delay=results.get("added", 0.0),
-        idle_current=results["idle"] + results["gck10"]["current"],
+        idle_current=results["idle"] + results["wake"]["current"],
         vref_settle=settle,
-        gck_first={10: results["gck10"]["gck"], 5: results["gck5"]["gck"]},
+        gck_first={rate: results["wake"]["wait"] for rate in (10, 5)},
         vref_trace=vref_trace,
+        capture={rate: wake.capture_timing(ctx, zq_code, rate, results["wake"]) for rate in (10, 5)},
         **results["tx"], **fit)
     if results.get("zq"):
-        params.zq_nodes, params.zq_tap, params.zq_offset = results["zq"]
+        params = dataclasses.replace(params, **results["zq"])
+        params.zq_tap_idle = tap_idle_level(params.zq_tap, vref_trace[1][0])
     return params.check()
 
 
@@ -740,11 +582,17 @@ def main(argv=None):
         ctx = bench.Context(args.corner, args.folder, "model")
         zq_code = model_zq_code(ctx)
         params = characterise(ctx, zq_code, 0, full=False)
+        run = wake.idle_exit(ctx, zq_code)
+        idle, normal = run["idle"], run["normal"]
         out = {"zq_code": zq_code,
                "idle_current_ua": params.idle_current * 1e6,
-               "vref_settle_ns": params.vref_settle * 1e9}
+               "vref_settle_ns": params.vref_settle * 1e9,
+               "strobe_wait_ns": run["wait"] * 1e9,
+               "rck_minus_ck4_idle_ps": idle["rck_minus_ck4"] * 1e12,
+               "rck_minus_ck4_normal_ps": normal["rck_minus_ck4"] * 1e12,
+               "rck_minus_ck4_shift_ps": (idle["rck_minus_ck4"] - normal["rck_minus_ck4"]) * 1e12,
+               "opening_gck_shift_ps": (idle["gck_first"] - normal["gck_first"]) * 1e12}
         for rate in (10, 5):
-            out[f"gck_first_edge_ns_{rate}g"] = params.gck_first[rate] * 1e9
             out[f"wake_up_ns_{rate}g"] = wake_up(params, rate) * 1e9
             t, y, align, _, ui = lane_case(params, rate)
             out[f"idle_exit_words_{rate}g"] = first_clean_word(params, rate, t, y, align, ui)
@@ -766,6 +614,261 @@ def main(argv=None):
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"cpu_minutes = {bench.cpu_minutes():.3f}")
     return 0
+
+
+# -----------------------------------------------------------------------------
+# Logic bench parameters
+# -----------------------------------------------------------------------------
+# The fine codes ride on coarse stage 0 in the first run, and the coarse
+# codes at fine 0 follow in two runs, one a worker.
+TABLE_RUNS     = ((0, 1, 2, 3, 4, 5, 6, 7, 8, 16, 24, 32, 40, 48, 56),
+                  (64, 72, 80, 88, 96, 104, 112, 120))
+TABLE_START    = 40e-12      # s, first source edge
+TABLE_EARLY    = 25e-12      # s, how far an edge may fall before the previous code's delay
+TIMING_RATES   = (10, 5)
+
+
+def table_schedule(codes, period=delay.PERIOD):
+    """Source period that measures each code of a stepped run. A code in the
+    same tap follows in the next period, and a tap change waits until the
+    last measured edge has left the line, as in the delay bench."""
+    launch = [delay.SWEEP_LEAD]
+    for previous, code in zip(codes, codes[1:]):
+        gap = 1
+        if code // delay.FINE != previous // delay.FINE:
+            wait = delay.CODE_LEAD + 20e-12 + delay.delay_bound(previous) + delay.EXIT_MARGIN
+            gap = math.floor(wait / period) + 1
+        launch.append(launch[-1] + gap)
+    return launch
+
+
+def table_code_pwl(codes, launch, t0, vdd, period=delay.PERIOD):
+    """PWL text of each code bit, MSB first, for a list of codes."""
+    waves = []
+    for bit in range(6, -1, -1):
+        points = [(0.0, vdd * ((codes[0] >> bit) & 1))]
+        for index in range(1, len(codes)):
+            level = vdd * ((codes[index] >> bit) & 1)
+            if level == points[-1][1]:
+                continue
+            start = t0 + launch[index] * period - delay.CODE_LEAD
+            points += [(start, points[-1][1]), (start + delay.CODE_EDGE, level)]
+        waves.append(" ".join(f"{t:.5e} {v:.4g}" for t, v in points))
+    return waves
+
+
+def table_deck(ctx, codes, launch, t0):
+    """The delay bench's sweep deck for a list of codes: the line driven at
+    5 GHz through two inverters and loaded by two samplers and two dividers."""
+    period = delay.PERIOD
+    stop = t0 + launch[-1] * period + delay.delay_bound(codes[-1]) + 3 * delay.EXIT_MARGIN
+    source = delay.sweep_deck(ctx, [delay.SWEEP_LEAD], t0, codes[0]).splitlines()
+    rows = []
+    for line in source:
+        words = line.split()
+        if words and words[0].lower().startswith(("vcode", "rcode", "cw_code", "tran")):
+            continue
+        rows.append(line)
+    bits = []
+    for bit, wave in zip(range(6, -1, -1), table_code_pwl(codes, launch, t0, ctx.vdd)):
+        bits += [f"vcode{bit} codesrc{bit} 0 PWL({wave})", f"rcode{bit} codesrc{bit} code{bit} 200",
+                 f"cw_code{bit} code{bit} 0 {{cwire*cscale}}"]
+    at = next(index for index, line in enumerate(rows) if line.lower().startswith("* code bits"))
+    rows[at + 1:at + 1] = bits
+    at = next(index for index, line in enumerate(rows) if line.lower().startswith("wrdata"))
+    rows.insert(at, f"tran {delay.SWEEP_STEP:.1e} {stop:.4e} 0 {delay.SWEEP_STEP:.1e}")
+    rows[0] = f"* LONAR delay line, codes {' '.join(map(str, codes))} ({ctx.corner})"
+    return "\n".join(rows) + "\n"
+
+
+def table_delays(time, ck_in, ck, codes, launch, t0, vdd, period=delay.PERIOD):
+    """Delay (s) from CK_IN rising to CK rising at each code of a stepped
+    run, each CK edge looked for near the previous code's delay."""
+    half = vdd / 2
+    ins = delay.crossings(time, ck_in, half, rising=True)
+    outs = delay.crossings(time, ck, half, rising=True)
+    delays = []
+    for number, (code, index) in enumerate(zip(codes, launch)):
+        source = t0 + index * period
+        launched = ins[(ins >= source - 20e-12) & (ins < source + period / 2)]
+        if launched.size == 0:
+            raise ModelError(f"code {code}: no CK_IN rising edge after {source * 1e12:.1f} ps")
+        if delays:
+            start, stop = launched[0] + delays[-1] - TABLE_EARLY, launched[0] + delays[-1] + period / 2
+        else:
+            start, stop = launched[0] + 20e-12, launched[0] + delay.delay_bound(delay.CODES)
+        arrived = outs[(outs >= start) & (outs < stop)]
+        if arrived.size == 0:
+            raise ModelError(f"code {code}: no CK rising edge between {start * 1e12:.1f} "
+                             f"and {stop * 1e12:.1f} ps")
+        if number + 1 < len(codes) and codes[number + 1] // delay.FINE != code // delay.FINE:
+            change = t0 + launch[number + 1] * period - delay.CODE_LEAD
+            if arrived[0] > change + delay.EXIT_MARGIN:
+                raise ModelError(f"code {code}: its CK edge came after the next tap change")
+        delays.append(arrived[0] - launched[0])
+    return dict(zip(codes, delays))
+
+
+def table_run(ctx, codes):
+    launch = table_schedule(codes)
+    name = f"model_delay_table_{codes[0]}"
+    folder = ctx.run_folder(name)
+    spice.run(table_deck(ctx, list(codes), launch, TABLE_START), folder, name)
+    time, waves = measure.read_wrdata(folder / "sweep.dat", ["v(ck_in)", "v(ck)", "v(ckb)"])
+    return table_delays(time, waves["v(ck_in)"], waves["v(ck)"], list(codes), launch, TABLE_START, ctx.vdd)
+
+
+def build_delay_table(measured, stage=0):
+    """Delay over code 0 (s) at every code, as the coarse stage's delay at
+    fine 0 plus the fine step's delay measured on one coarse stage:
+    D(8k + f) = D(8k) + D(8 stage + f) - D(8 stage)."""
+    fine = delay.FINE
+    needed = [fine * k for k in range(delay.CODES // fine)] + [fine * stage + f for f in range(fine)]
+    missing = sorted(set(needed) - set(measured))
+    if missing:
+        raise ModelError(f"delay table lacks code {missing[0]}")
+    values = [measured[code] for code in needed]
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise ModelError("delay table holds a delay that is not a positive time")
+    base = measured[fine * stage]
+    table = [measured[fine * (code // fine)] + measured[fine * stage + code % fine] - base
+             for code in range(delay.CODES)]
+    return tuple(float(value - table[0]) for value in table)
+
+
+def delay_table(ctx):
+    """The line's delay over code 0 at every code, and the measured delays."""
+    measured = {}
+    for found in bench.pool(lambda codes: table_run(ctx, codes), TABLE_RUNS):
+        measured.update(found)
+    return build_delay_table(measured), measured
+
+
+def corner_context(corner, folder):
+    """A context for a named corner whatever corner signoff runs, with the
+    cells that signoff gives where it runs."""
+    ctx = bench.Context.__new__(bench.Context)
+    ctx.corner, ctx.vdd = corner, spice.vdd_of(corner)
+    ctx.folder = Path(folder) / corner
+    ctx.header = spice.header(corner)
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    ctx.cells = Path(netlist).read_text() if netlist else spice.cell_includes(spice.CELL_NAMES)
+    ctx.folder.mkdir(parents=True, exist_ok=True)
+    return ctx
+
+
+def header_param(ctx, name):
+    found = re.search(rf"\.param\s+{name}\s*=\s*([0-9.eE+-]+)", ctx.header)
+    if not found:
+        raise ModelError(f"corner header sets no {name}")
+    return float(found.group(1))
+
+
+def tap_time_constant(ctx, tap=None):
+    """Time constant (s) of the comparator tap: its two resistors in parallel
+    times the tap capacitor and its wire, scaled as the corner scales them."""
+    high, low, capacitor = zq.read_tap() if tap is None else tap
+    resistance = high * low / (high + low) * header_param(ctx, "rscale")
+    return resistance * (capacitor + header_param(ctx, "cwire")) * header_param(ctx, "cscale")
+
+
+def tap_idle_level(tap, vref_step, tap_resistors=None):
+    """Tap (V) with VREF off, from the settled tap and VREF's idle level less
+    its final value (V). The tap follows VREF by R_high / (R_high + R_low)."""
+    high, low, _ = zq.read_tap() if tap_resistors is None else tap_resistors
+    return tap + vref_step * high / (high + low)
+
+
+def zq_fields(ctx):
+    """Node, trip point and tap of every code from the zq bench's node decks,
+    with the tap's time constant. The comparator offset is left at zero."""
+    rows = zq.code_table(zq.Bench(ctx))
+    return dict(zq_nodes=tuple(float(row["zq_node_v"]) for row in rows),
+                zq_trip=tuple(float(row["zq_trip_v"]) for row in rows),
+                zq_tap=float(rows[0]["zq_tap_v"]), zq_offset=0.0, zq_tau=tap_time_constant(ctx))
+
+
+def zq_search_code(ctx):
+    """Code that lonar_zq's search finds with the tap settled, from node
+    decks at the codes it visits only."""
+    table = zq.Bench(ctx)
+    code, status, _ = zq.reference_search(
+        lambda trial: (lambda row: row["zq_node_v"] > row["zq_tap_v"])(table.node(trial, f"node_{trial}")))
+    if status != 0:
+        raise ModelError(f"ZQ search ends {zq.STATUS.get(status, status)} at code {code}")
+    return code
+
+
+def capture_fields(ctx, zq_code, rate):
+    """Capture timing of lonar.wake at a rate."""
+    if not hasattr(wake, "capture_timing"):
+        raise ModelError("lonar.wake gives no capture_timing, so the framing can't be measured")
+    return dict(wake.capture_timing(ctx, zq_code, rate))
+
+
+def timing_jobs(ctx, zq_code, clocks=True):
+    """Decks of the timing and framing, each a job of one worker. Without
+    clocks only the delay table is run, since characterise gives the rest.
+    The clock phases are taken at 10 Gb/s only, since the lone read that
+    needs these corners runs at 10 Gb/s. Both rates' capture timing comes
+    from one wake-up deck."""
+    jobs = {f"table{index}": (lambda codes=codes: table_run(ctx, codes)) for index, codes in enumerate(TABLE_RUNS)}
+    if clocks:
+        for rate in TIMING_RATES:
+            jobs[f"capture{rate}"] = lambda rate=rate: capture_fields(ctx, zq_code, rate)
+        jobs["phase10"] = lambda: phase_deck(ctx, zq_code, 10)
+        jobs["aperture"] = lambda: aperture_deck(ctx)
+    return jobs
+
+
+def run_jobs(jobs):
+    names = list(jobs)
+    return dict(zip(names, bench.pool(lambda name: jobs[name](), names)))
+
+
+def timing_fields(results, clocks=True):
+    measured = {}
+    for index in range(len(TABLE_RUNS)):
+        measured.update(results[f"table{index}"])
+    fields = dict(delay_table=build_delay_table(measured))
+    if clocks:
+        phase = results["phase10"]
+        fields.update(capture={rate: results[f"capture{rate}"] for rate in TIMING_RATES},
+                      ck_phase={10: phase["rise"], 5: math.nan}, ckb_phase={10: phase["fall"], 5: math.nan},
+                      duty_error=phase["duty"], aperture=results["aperture"])
+    return fields
+
+
+def characterise_for_logic(corners=("tt", "ss", "ff"), folder=None):
+    """Model parameters for the logic bench, one Params a corner, and the
+    CPU minutes of each corner. tt is characterise's whole run (with the
+    capture timing of its wake-up deck) at the ZQ code that lonar_zq's
+    search finds on the settled tap, and the delay table. At another
+    corner only the timing and framing are measured (clock phases at
+    10 Gb/s, aperture, delay table and capture timing, at that corner's own
+    searched ZQ code), and the channel, cascade, wake-up and ZQ fields are
+    those of tt."""
+    corners = list(corners)
+    if not corners or corners[0] != "tt":
+        raise ModelError("the logic characterisation starts at tt, whose fields the other corners take")
+    folder = Path(folder or ROOT / "build" / "logic_model")
+    out, cost = {}, {}
+    for corner in corners:
+        ctx = corner_context(corner, folder)
+        start = bench.cpu_minutes()
+        zq_code = zq_search_code(ctx)
+        if corner == "tt":
+            params = characterise(ctx, zq_code, 0, full=True)
+            if zq_search(params) != zq_code:
+                raise ModelError(f"the ZQ table gives code {zq_search(params)}, its search decks {zq_code}")
+            fields = timing_fields(run_jobs(timing_jobs(ctx, zq_code, clocks=False)), clocks=False)
+            params = dataclasses.replace(params, **fields)
+        else:
+            fields = timing_fields(run_jobs(timing_jobs(ctx, zq_code)))
+            params = dataclasses.replace(out["tt"], corner=corner, zq_code=zq_code, **fields)
+        out[corner] = params.check()
+        cost[corner] = bench.cpu_minutes() - start
+    return out, cost
 
 
 if __name__ == "__main__":

@@ -2,6 +2,8 @@
 # stimulus.py    Read stimulus shared by the lane and the model
 # =============================================================================
 
+import math
+
 from lonar import prbs
 
 PREAMBLE_UI = 8          # strobe held low before its first edge
@@ -39,3 +41,48 @@ def bit_pattern(ui, count):
 def prbs_count(bits):
     """Bits sent after the preamble so that at least `bits` are recovered."""
     return bits + (LEAD_WORDS + 2) * 8
+
+
+# -----------------------------------------------------------------------------
+# Read bursts
+# -----------------------------------------------------------------------------
+READ_STATIC = 2.5e-9     # s, strobe held low before a read
+READ_TOGGLES = 2         # strobe periods of toggling preamble
+POSTAMBLE = 24           # strobe periods after the last bit
+READ_TAIL_UI = 4         # strobe low after the postamble
+TRAIN_SEEDS = (0x35, 0x4A, 0x11, 0x5B, 0x26, 0x63, 0x1C, 0x48)
+OUTER_SEEDS = (0x7F, 0x3D)
+
+
+def training_bits(count):
+    """PRBS7 of each pin from its own seed, the first bit of the burst first."""
+    return [prbs.prbs7(count, seed=seed) for seed in TRAIN_SEEDS]
+
+
+def outer_bits(count):
+    """PRBS7 of the traces beside pin 0 and pin 7."""
+    return [prbs.prbs7(count, seed=seed) for seed in OUTER_SEEDS]
+
+
+def read_pattern(data, ui, static=READ_STATIC):
+    """Traces and strobe of one read, one entry a UI: the strobe low for at
+    least `static` s, READ_TOGGLES periods of toggling preamble, the burst and
+    POSTAMBLE periods, then low again. Every trace is low outside the burst.
+    Returns the traces, the strobe and the UI index of the first data bit."""
+    count = len(data[0])
+    if count < 1 or any(len(bits) != count for bits in data):
+        raise ValueError("a read needs the same number of bits, at least one, on every trace")
+    quiet = int(math.ceil(static / ui - 1e-9))
+    first = quiet + 2 * READ_TOGGLES
+    toggles = 2 * READ_TOGGLES + count + 2 * POSTAMBLE
+    toggles += toggles % 2
+    total = quiet + toggles + READ_TAIL_UI
+    strobe = [0] * total
+    for index in range(toggles):
+        strobe[quiet + index] = 1 - index % 2
+    traces = []
+    for bits in data:
+        trace = [0] * total
+        trace[first:first + count] = [int(bit) for bit in bits]
+        traces.append(trace)
+    return traces, strobe, first

@@ -3,11 +3,12 @@
 # =============================================================================
 
 import math
+import pickle
 
 import numpy as np
 import pytest
 
-from lonar import channel, characterise, model
+from lonar import channel, characterise, model, prbs, stimulus
 
 
 def params(**changes):
@@ -195,10 +196,16 @@ def test_band_margins_of_a_triangle_eye():
 # Idle exit
 # -----------------------------------------------------------------------------
 def test_idle_exit_words_for_a_known_wake_up_time():
-    assert model.idle_exit_words(5e-9, 10, fill_words=2) == 7
-    assert model.idle_exit_words(5e-9, 5, fill_words=2) == 5
-    assert model.idle_exit_words(0.0, 10, fill_words=2) == 3
-    assert model.idle_exit_words(1.3e-6, 10, fill_words=2) > 64
+    # 1.6 ns of wait, 2.5 ns static, two toggling periods: 4.5 ns at 10 Gb/s, 4.9 ns at 5
+    assert model.first_bit_time(1.3e-9, 10) == pytest.approx(4.5e-9)
+    assert model.first_bit_time(1.3e-9, 5) == pytest.approx(4.9e-9)
+    assert model.idle_exit_words(1.3e-9, 10, fill_words=2) == 6
+    assert model.idle_exit_words(1.3e-9, 5, fill_words=2) == 5
+    assert model.idle_exit_words(0.0, 10, fill_words=2) == 5
+    # the wait is whole controller clocks, so 1.6 ns takes one and 1.61 ns two
+    assert model.idle_exit_words(1.6e-9, 10, fill_words=2) == 6
+    assert model.idle_exit_words(1.61e-9, 10, fill_words=2) == 7
+    assert model.idle_exit_words(0.25e-6, 5, fill_words=2) > 64
 
 
 def test_idle_exit_words_refuses_bad_input():
@@ -265,3 +272,419 @@ def test_zq_search_finds_the_lowest_code_below_the_tap():
     assert model.zq_search(params(zq_nodes=nodes, zq_tap=0.5375, zq_offset=0.003)) == 14
     with pytest.raises(model.ModelError):
         model.zq_search(params())
+
+
+# -----------------------------------------------------------------------------
+# Reads with the toggling preamble
+# -----------------------------------------------------------------------------
+def test_read_pattern_places_preamble_burst_and_postamble():
+    data = [[1, 0, 1], [0, 1, 1]]
+    traces, strobe, first = stimulus.read_pattern(data, 100e-12)
+    quiet = 25
+    assert first == quiet + 4
+    assert strobe[:quiet] == [0] * quiet
+    assert strobe[quiet:first] == [1, 0, 1, 0]
+    assert strobe[first:first + 3] == [1, 0, 1]
+    toggling = strobe[quiet:len(strobe) - stimulus.READ_TAIL_UI]
+    assert sum(np.diff(toggling) == -1) + 1 >= 2 + 24 + 1
+    assert strobe[-stimulus.READ_TAIL_UI:] == [0] * stimulus.READ_TAIL_UI
+    assert traces[0][first:first + 3] == [1, 0, 1] and traces[1][first:first + 3] == [0, 1, 1]
+    assert sum(traces[0]) == 2 and sum(traces[1]) == 2
+    _, slow, slow_first = stimulus.read_pattern(data, 200e-12)
+    assert slow_first == 13 + 4
+
+
+def test_read_pattern_refuses_ragged_data():
+    with pytest.raises(ValueError):
+        stimulus.read_pattern([[1, 0], [1]], 100e-12)
+    with pytest.raises(ValueError):
+        stimulus.read_pattern([[]], 100e-12)
+
+
+def test_training_bits_follow_each_pin_seed():
+    bits = stimulus.training_bits(20)
+    assert np.array_equal(bits[0], prbs.prbs7(20, seed=0x35))
+    assert np.array_equal(bits[7], prbs.prbs7(20, seed=0x48))
+    assert not np.array_equal(bits[1], bits[2])
+
+
+def test_read_burst_is_quiet_outside_the_burst_and_clean_inside():
+    values = params(capture={10: dict(ck_first=90e-12, rck_first=600e-12)})
+    burst = model.read_burst(values, 10, count=40)
+    assert burst.waves.shape[0] == 8 and np.array_equal(burst.data[3], stimulus.training_bits(40)[3])
+    assert burst.pad_rise.size == 2 + 20 + 24
+    assert burst.first_edge > 2.5e-9
+    assert burst.gate_open < burst.first_edge - 100e-12
+    quiet = burst.t < burst.first * burst.ui
+    assert np.all(burst.waves[:, quiet] < 0)
+    eyes = model.pin_eyes(values, burst)
+    for pin, eye in enumerate(eyes):
+        centres = eye.centre + burst.ui * np.arange(40)
+        bits = (np.interp(centres, burst.t, burst.waves[pin]) > 0).astype(int)
+        assert np.array_equal(bits, burst.data[pin])
+        assert eye.width_ui > 0.7
+
+
+@pytest.mark.parametrize("data", [np.zeros((7, 8)), np.full((8, 8), 2), np.zeros((8, 0))])
+def test_read_burst_refuses_garbled_data(data):
+    with pytest.raises(model.ModelError):
+        model.read_burst(params(), 10, data=data)
+
+
+def test_read_burst_refuses_another_rate():
+    with pytest.raises(model.ModelError):
+        model.read_burst(params(), 7, count=8)
+
+
+# -----------------------------------------------------------------------------
+# Sampling, demux and capture
+# -----------------------------------------------------------------------------
+def test_demux_words_put_the_latest_bit_in_q3():
+    bits = [1, 0, 0, 0, 0, 1, 1, 0, 1, 0]
+    nibbles, raised = model.demux_words(bits, 0)
+    # E = 0: Q3 from bit 0, the rest stale; E = 4: bits 1 to 4; E = 8: bits 5 to 8
+    assert list(raised) == [0, 4, 8]
+    assert list(nibbles) == [0b1000, 0b0000, 0b1011]
+    nibbles, _ = model.demux_words(bits, 0, stale=1)
+    assert nibbles[0] == 0b1111
+    nibbles, raised = model.demux_words(bits, 1)
+    assert list(raised) == [1, 5] and nibbles[1] == 0b1000
+    # the word of the last edge never reaches the outputs
+    assert list(model.demux_words(bits[:9], 0)[1]) == [0, 4]
+
+
+def synthetic_burst(bits, ui=100e-12, lead=30e-12, periods=None):
+    """A burst whose pin waves are the bits as +-0.1 V, bit j centred on the
+    instant of CK edge j // 2 (even j) or CKB edge j // 2 (odd j) at code 0,
+    with CK lead after each pad crossing and no aperture."""
+    bits = np.asarray(bits)
+    periods = periods or bits.size // 2 + 2
+    t = np.arange(0, 1e-9 + 2 * ui * periods + 2e-9, 0.5e-12)
+    rise = 1e-9 + 2 * ui * np.arange(periods)
+    index = np.clip(np.floor((t - (rise[0] + lead - ui / 2)) / ui).astype(int), -1, bits.size)
+    level = np.where((index >= 0) & (index < bits.size), bits[np.clip(index, 0, bits.size - 1)], 0)
+    waves = np.repeat((0.2 * level - 0.1)[None, :], 8, axis=0)
+    return model.Burst(10, ui, t, waves, np.repeat(bits[None, :], 8, axis=0), 9, np.zeros(8),
+                       rise, rise + ui)
+
+
+def framing_params(**timing):
+    capture = dict(ck_first=30e-12, rck_first=600e-12) | timing
+    table = tuple(np.arange(128) * 1e-12)
+    return params(ck_phase={10: 30e-12}, ckb_phase={10: 130e-12}, aperture=0.0,
+                  capture={10: capture}, delay_table=table)
+
+
+def test_capture_orders_bits_as_the_gearbox_does():
+    bits = prbs.prbs7(40, seed=0x21)
+    result = model.capture(framing_params(), synthetic_burst(bits), 0)
+    stream = model.ordered_bits(result, 5)
+    # word 0 holds six stale bits, then bits 0 and 1; every later word follows on
+    assert np.array_equal(stream[:6], np.zeros(6))
+    assert np.array_equal(stream[6:6 + 34], bits[:34])
+    assert result.rck[0] == pytest.approx(1e-9 + 600e-12)
+    assert result.rck[1] - result.rck[0] == pytest.approx(800e-12)
+    # QR changes at CK edge E + 1 plus 55 ps, 285 ps after the CK4 edge's pad
+    # crossing, and QF one UI later
+    assert result.margin[0, 0] == pytest.approx(315e-12, abs=0.01e-12)
+    assert result.margin[0, 1] == pytest.approx(215e-12, abs=0.01e-12)
+
+
+def test_capture_before_a_change_takes_the_older_word():
+    bits = prbs.prbs7(40, seed=0x21)
+    early = model.capture(framing_params(rck_first=200e-12), synthetic_burst(bits), 0)
+    late = model.capture(framing_params(), synthetic_burst(bits), 0)
+    assert early.qr[0, 0] == 0 and early.qf[0, 0] == 0
+    assert np.array_equal(early.qr[0, 1:], late.qr[0, :-1])
+
+
+def test_capture_follows_the_first_ck4_edge():
+    bits = prbs.prbs7(40, seed=0x21)
+    shifted = model.capture(framing_params(ck4_edge=1, rck_first=700e-12), synthetic_burst(bits), 0)
+    stream = model.ordered_bits(shifted, 0)
+    assert np.array_equal(stream[:4], np.zeros(4))
+    assert np.array_equal(stream[4:4 + 36], bits[:36])
+
+
+def test_capture_moves_with_the_code():
+    bits = prbs.prbs7(40, seed=0x21)
+    # code 100 adds one UI, so each clock takes the next bit
+    result = model.capture(framing_params(), synthetic_burst(bits), [0] * 7 + [100])
+    assert np.array_equal(model.ordered_bits(result, 7)[6:6 + 33], bits[1:34])
+    assert np.array_equal(model.ordered_bits(result, 0)[6:6 + 33], bits[:33])
+
+
+def test_capture_threshold_offsets_and_vref_error():
+    bits = np.ones(40, dtype=int)
+    burst = synthetic_burst(bits, periods=20)
+    offsets = np.zeros(8)
+    offsets[2] = 0.15
+    result = model.capture(framing_params(), burst, 0, offset=offsets)
+    assert result.qr[2].max() == 0 and result.qr[1, 2] == 15
+    # VREF 0.2 V high until 3 ns after EN, then settled
+    woken = framing_params()
+    woken.vref_trace = (np.array([0, 3e-9, 3.001e-9, 10e-9]), np.array([0.2, 0.2, 0.0, 0.0]))
+    woken.gck_first = {10: 0.1e-9}
+    en = burst.gate_open - 0.5e-9
+    result = model.capture(woken, burst, 0, en_time=en)
+    late = np.concatenate(result.instants[0])
+    assert np.all(np.concatenate(result.bits[0])[late < en + 3e-9] == 0)
+    assert np.all(np.concatenate(result.bits[0])[late > en + 3.01e-9] == 1)
+    with pytest.raises(model.ModelError):
+        model.capture(woken, burst, 0, en_time=burst.gate_open)
+
+
+def test_ordered_bits_take_qr_before_qf():
+    result = model.Capture(np.zeros(1), np.array([[0b0001]] * 8), np.array([[0b1000]] * 8),
+                           0.0, 0.0, np.zeros((8, 2)), [], [])
+    assert list(model.ordered_bits(result, 0)) == [1, 0, 0, 0, 0, 0, 0, 1]
+
+
+@pytest.mark.parametrize("timing", [dict(ck4_edge=5), dict(rck_first=float("nan")), dict(ck_first=130e-12)])
+def test_capture_refuses_garbled_timing(timing):
+    with pytest.raises(model.ModelError):
+        model.capture(framing_params(**timing), synthetic_burst(np.ones(20, dtype=int)), 0)
+
+
+def test_capture_refuses_missing_timing_and_bad_codes():
+    burst = synthetic_burst(np.ones(20, dtype=int))
+    with pytest.raises(model.ModelError):
+        model.capture(params(), burst, 0)
+    for codes in (128, [0] * 7, -1):
+        with pytest.raises(model.ModelError):
+            model.capture(framing_params(), burst, codes)
+
+
+def test_line_delay_from_the_table_or_the_one_code():
+    assert model.line_delay(framing_params(), 37) == pytest.approx(37e-12)
+    single = params(delay_code=40, added_delay=80e-12)
+    assert model.line_delay(single, 40) == 80e-12
+    assert model.line_delay(single, 0) == 0.0
+    with pytest.raises(model.ModelError):
+        model.line_delay(single, 41)
+
+
+# -----------------------------------------------------------------------------
+# Eyes and sampling instants
+# -----------------------------------------------------------------------------
+def test_sampling_offsets_against_a_known_eye():
+    bits = prbs.prbs7(60, seed=0x21)
+    burst = synthetic_burst(bits)
+    eyes = model.pin_eyes(framing_params(), burst)
+    # bit 0 is centred on the first CK instant
+    assert eyes[0].centre == pytest.approx(1e-9 + 30e-12, abs=0.6e-12)
+    offsets = model.sampling_offsets(framing_params(), burst, [0, 20, 45, 60, 0, 0, 0, 0], eyes)
+    assert offsets[0] == pytest.approx([0, 0], abs=0.6e-12)
+    assert offsets[1, 0] == pytest.approx(20e-12, abs=0.6e-12)
+    assert offsets[2, 1] == pytest.approx(45e-12, abs=0.6e-12)
+    assert offsets[3, 0] == pytest.approx(-40e-12, abs=0.6e-12)
+    late = framing_params()
+    late.ckb_phase = {10: 140e-12}
+    assert model.sampling_offsets(late, burst, 0, eyes)[0, 1] == pytest.approx(10e-12, abs=0.6e-12)
+    codes, left = model.centre_codes(framing_params(), burst, eyes, last=99)
+    assert codes == [0] * 8
+    assert np.all(np.abs(left) < 0.6e-12)
+    late = framing_params()
+    late.ck_phase = {10: 50e-12}
+    late.ckb_phase = {10: 140e-12}
+    # the rising instant is 20 ps late at code 0, so 80 codes of 1 ps put it on the next centre
+    assert model.centre_codes(late, burst, eyes, last=99)[0] == [80] * 8
+    assert model.centre_codes(late, burst, eyes, last=99, side=1)[0] == [90] * 8
+    with pytest.raises(model.ModelError):
+        model.centre_codes(framing_params(), burst, eyes, last=128)
+
+
+def test_circular_median_across_the_wrap():
+    ui = 100e-12
+    # -49 ps lies 2 ps after +49 ps across the wrap
+    assert model.circular_median(np.array([49e-12, -49e-12, 48e-12]), ui) == pytest.approx(49e-12, abs=1e-15)
+    assert model.circular_median(np.array([10e-12, 12e-12, 130e-12]), ui) == pytest.approx(12e-12, abs=1e-15)
+    with pytest.raises(model.ModelError):
+        model.circular_median(np.array([]), ui)
+
+
+def test_pin_eyes_fail_on_a_shut_eye():
+    burst = synthetic_burst(prbs.prbs7(40, seed=0x21))
+    burst.waves[:] = -0.1
+    with pytest.raises(Exception):
+        model.pin_eyes(framing_params(), burst)
+
+
+# -----------------------------------------------------------------------------
+# ZQ with the tap's settling
+# -----------------------------------------------------------------------------
+def zq_params(**changes):
+    nodes = tuple(0.60 - 0.005 * code for code in range(32))
+    values = dict(zq_nodes=nodes, zq_trip=(0.33,) * 32, zq_tap=0.5375, zq_tau=0.75e-6, zq_tap_idle=0.69)
+    values.update(changes)
+    return params(**values)
+
+
+def test_tap_settles_from_its_idle_level():
+    values = zq_params()
+    assert model.zq_tap_at(values, -1e-6) == pytest.approx(0.69)
+    assert model.zq_tap_at(values, 0.0) == pytest.approx(0.69)
+    assert model.zq_tap_at(values, 0.75e-6) == pytest.approx(0.5375 + 0.1525 * math.exp(-1))
+    assert model.zq_tap_at(values, 1e-3) == pytest.approx(0.5375)
+    with pytest.raises(model.ModelError):
+        model.zq_tap_at(params(zq_tap=0.5), 1e-6)
+
+
+def test_zq_decision_turns_when_the_tap_falls_past_the_node():
+    values = zq_params()
+    node = values.zq_nodes[10]
+    turn = 0.75e-6 * math.log(0.1525 / (node - 0.5375))
+    assert model.zq_decision(values, 10, turn * 0.99) == 0
+    assert model.zq_decision(values, 10, turn * 1.01) == 1
+    assert model.zq_decision(values, 20, 1e-3) == 0
+    for code in (32, -1, 1.5):
+        with pytest.raises(model.ModelError):
+            model.zq_decision(values, code, 1e-6)
+
+
+def test_zq_nodes_for_another_resistor():
+    values = zq_params(zq_nodes=(0.515,) * 32)
+    assert model.zq_resistance(values)[0] == pytest.approx(40.0)
+    assert model.zq_nodes_for(values, 40.0)[3] == pytest.approx(0.515)
+    assert model.zq_nodes_for(values, 20.0)[3] == pytest.approx(0.33 + 0.37 * 40 / 60)
+    assert model.zq_nodes_for(values, 80.0)[3] == pytest.approx(0.33 + 0.37 / 3)
+    with pytest.raises(model.ModelError):
+        model.zq_nodes_for(zq_params(zq_trip=()), 20.0)
+    with pytest.raises(model.ModelError):
+        model.zq_nodes_for(zq_params(zq_trip=(0.62,) * 32), 20.0)
+
+
+def test_settled_code_moves_with_the_resistor():
+    values = zq_params()
+    assert model.zq_settled_code(values) == model.zq_search(values) == 13
+    low, high = model.zq_settled_code(values, 20.0), model.zq_settled_code(values, 80.0)
+    assert high < 13 < low
+
+
+# -----------------------------------------------------------------------------
+# Parameters
+# -----------------------------------------------------------------------------
+def test_parameters_survive_pickling():
+    values = zq_params(capture={10: dict(ck_first=9e-11, rck_first=6e-10)}, delay_table=tuple(np.zeros(128)))
+    copy = pickle.loads(pickle.dumps(values))
+    assert copy.capture == values.capture and copy.zq_nodes == values.zq_nodes
+    assert np.array_equal(copy.edge_rise, values.edge_rise)
+    copy.check()
+
+
+@pytest.mark.parametrize("change", [
+    dict(delay_table=tuple(np.zeros(127))),
+    dict(delay_table=(1e-12,) + (0.0,) * 127),
+    dict(zq_trip=(0.33,) * 31),
+    dict(capture={10: dict(ck_first=9e-11)}),
+])
+def test_garbled_logic_parameters_fail(change):
+    with pytest.raises(model.ModelError):
+        params(**change).check()
+
+
+# -----------------------------------------------------------------------------
+# Logic characterisation helpers
+# -----------------------------------------------------------------------------
+def test_delay_table_is_coarse_plus_fine():
+    measured = {8 * k: 70e-12 + 16e-12 * k + 0.1e-12 * k * k for k in range(16)}
+    measured.update({f: 70e-12 + 1.9e-12 * f for f in range(8)})
+    table = characterise.build_delay_table(measured)
+    assert len(table) == 128 and table[0] == 0.0
+    assert table[8 * 5 + 3] == pytest.approx(16e-12 * 5 + 0.1e-12 * 25 + 1.9e-12 * 3)
+    assert table[127] == pytest.approx(16e-12 * 15 + 0.1e-12 * 225 + 1.9e-12 * 7)
+    staged = dict(measured) | {8 * 3 + f: measured[24] + 2.0e-12 * f for f in range(8)}
+    assert characterise.build_delay_table(staged, stage=3)[17] == pytest.approx(32e-12 + 0.4e-12 + 2.0e-12)
+
+
+def test_delay_table_fails_on_a_missing_or_bad_code():
+    measured = {8 * k: 70e-12 + 16e-12 * k for k in range(16)} | {f: 70e-12 + 2e-12 * f for f in range(8)}
+    with pytest.raises(model.ModelError):
+        characterise.build_delay_table({k: v for k, v in measured.items() if k != 64})
+    with pytest.raises(model.ModelError):
+        characterise.build_delay_table(measured | {3: float("nan")})
+
+
+def test_table_schedule_waits_only_at_tap_changes():
+    launch = characterise.table_schedule([0, 1, 2, 8, 16, 120])
+    assert launch[:3] == [2, 3, 4]
+    assert launch[3] - launch[2] >= 2 and launch[4] - launch[3] >= 2
+    # the wait grows with the code that is still in the line
+    assert launch[5] - launch[4] >= launch[4] - launch[3]
+
+
+def test_table_code_pwl_steps_the_bits_ahead_of_each_launch():
+    waves = characterise.table_code_pwl([0, 8, 3], [2, 4, 7], 40e-12, 0.7)
+    points = [[float(v) for v in wave.split()] for wave in waves]
+    code3 = points[3]                  # CODE3 (weight 8), MSB first
+    assert code3[:2] == [0.0, 0.0]
+    assert code3[4] == pytest.approx(40e-12 + 4 * 200e-12 - 150e-12 + 10e-12)
+    assert code3[5] == pytest.approx(0.7)
+    assert points[6][-1] == pytest.approx(0.7) and points[0] == [0.0, 0.0]
+
+
+def test_table_delays_from_known_edges():
+    dt, vdd = 0.5e-12, 0.7
+    codes, launch, t0 = [0, 1, 8], [2, 3, 6], 40e-12
+    t = np.arange(0, 2.4e-9, dt)
+    source = ((np.mod(t - t0, 200e-12) < 100e-12) & (t >= t0)).astype(float) * vdd
+    delays = {0: 70e-12, 1: 72e-12, 8: 88e-12}
+    out = np.zeros(t.shape)
+    for code, index in zip(codes, launch):
+        start = t0 + index * 200e-12 + delays[code]
+        out[(t >= start) & (t < start + 100e-12)] = vdd
+    found = characterise.table_delays(t, source, out, codes, launch, t0, vdd)
+    for code in codes:
+        assert found[code] == pytest.approx(delays[code], abs=0.6e-12)
+    with pytest.raises(model.ModelError):
+        characterise.table_delays(t, source, np.zeros(t.shape), codes, launch, t0, vdd)
+
+
+class Header:
+    def __init__(self, rscale, cscale, cwire=0.15e-15):
+        self.header = f".param rscale={rscale}\n.param cscale={cscale}\n.param cwire={cwire}\n"
+
+
+def test_tap_time_constant_and_idle_level():
+    tap = (150e3, 150e3, 10e-12)
+    assert characterise.tap_time_constant(Header(1.0, 1.0, 0.0), tap) == pytest.approx(0.75e-6)
+    assert characterise.tap_time_constant(Header(1.15, 1.1, 0.0), tap) == pytest.approx(0.75e-6 * 1.265)
+    with pytest.raises(model.ModelError):
+        characterise.tap_time_constant(type("Bare", (), {"header": ""})(), tap)
+    # VREF 0.36 V high in idle moves the tap by R_high / (R_high + R_low) of it
+    assert characterise.tap_idle_level(0.515, 0.36, (100e3, 300e3, 0)) == pytest.approx(0.515 + 0.09)
+
+
+def test_corner_context_keeps_its_own_corner(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    ctx = characterise.corner_context("ss", tmp_path)
+    assert ctx.corner == "ss" and ctx.vdd == pytest.approx(0.665)
+    assert characterise.header_param(ctx, "rscale") == pytest.approx(1.15)
+    assert ctx.folder == tmp_path / "ss"
+
+
+def test_timing_jobs_and_fields_by_corner(tmp_path):
+    ctx = characterise.corner_context("ff", tmp_path)
+    assert set(characterise.timing_jobs(ctx, 4, clocks=False)) == {"table0", "table1"}
+    assert set(characterise.timing_jobs(ctx, 4)) == {"table0", "table1", "capture10", "capture5",
+                                                     "phase10", "aperture"}
+    first = {code: 70e-12 + (16e-12 * (code // 8) if code % 8 == 0 or code < 8 else 0) + 2e-12 * (code % 8)
+             for code in characterise.TABLE_RUNS[0]}
+    second = {code: 70e-12 + 16e-12 * (code // 8) for code in characterise.TABLE_RUNS[1]}
+    results = {"table0": first, "table1": second, "aperture": 2e-12,
+               "capture10": dict(ck_first=1e-10, rck_first=8e-11), "capture5": dict(ck_first=1e-10, rck_first=8e-11),
+               "phase10": dict(rise=1e-10, fall=2e-10, duty=1e-12)}
+    fields = characterise.timing_fields(results)
+    assert fields["delay_table"][8 * 9 + 5] == pytest.approx(16e-12 * 9 + 2e-12 * 5)
+    assert fields["ck_phase"][10] == 1e-10 and fields["ckb_phase"][10] == 2e-10
+    # no 5 Gb/s phase away from tt, so a 5 Gb/s read there can't be framed
+    assert math.isnan(fields["ck_phase"][5]) and math.isnan(fields["ckb_phase"][5])
+    assert fields["duty_error"] == 1e-12 and fields["capture"][5]["rck_first"] == 8e-11
+    assert set(characterise.timing_fields(results, clocks=False)) == {"delay_table"}
+    with pytest.raises(KeyError):
+        characterise.timing_fields({"table0": first})
+
+
+def test_logic_characterisation_starts_at_tt(tmp_path):
+    with pytest.raises(model.ModelError):
+        characterise.characterise_for_logic(("ss", "tt"), tmp_path)
