@@ -10,7 +10,7 @@ CROSSED  := ss_cold ff_hot ss_rc_low ff_rc_high
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: lane zq sampler delay model op crossed model_insertion test pytest signoff channel plots clean
+.PHONY: lane zq sampler delay model op crossed model_insertion idle test pytest signoff channel plots clean
 
 # ------------------------------------------------------------------------------
 # Benches through signoff, recorded in runs/
@@ -74,6 +74,15 @@ crossed:
 	    rm -f runs/crossed_$${bench}_$$corner.log.tmp; \
 	  done; \
 	done
+
+# Idle entry and exit at both rates, lonar_top on the model at tt, with the
+# word clocks to the first error-free word and the wake-up time used
+idle:
+	@mkdir -p runs
+	@set -o pipefail; $(PYTHON) -m lonar.logic --cases idle_10g,idle_5g --report --folder build/idle 2>&1 \
+	  | tee runs/idle.log.tmp; status=$$?; \
+	{ echo "# make idle, $$(date -u +%Y-%m-%d), exit $$status"; cat runs/idle.log.tmp; } > runs/idle.log; \
+	rm -f runs/idle.log.tmp; exit $$status
 
 # ------------------------------------------------------------------------------
 # Tests

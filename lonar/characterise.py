@@ -841,7 +841,7 @@ def timing_fields(results, clocks=True):
 
 def characterise_for_logic(corners=("tt", "ss", "ff"), folder=None):
     """Model parameters for the logic bench, one Params a corner, and the
-    CPU minutes of each corner. tt is characterise's whole run (with the
+    CPU minutes of all corners together, keyed by their names joined. tt is characterise's whole run (with the
     capture timing of its wake-up deck) at the ZQ code that lonar_zq's
     search finds on the settled tap, and the delay table. At another
     corner only the timing and framing are measured (clock phases at
@@ -852,24 +852,32 @@ def characterise_for_logic(corners=("tt", "ss", "ff"), folder=None):
     if not corners or corners[0] != "tt":
         raise ModelError("the logic characterisation starts at tt, whose fields the other corners take")
     folder = Path(folder or ROOT / "build" / "logic_model")
-    out, cost = {}, {}
-    for corner in corners:
+
+    # The corners' decks are independent, so the corners run side by side,
+    # and their CPU is counted together.
+    def measure_corner(corner):
         ctx = corner_context(corner, folder)
-        start = bench.cpu_minutes()
         zq_code = zq_search_code(ctx)
         if corner == "tt":
             params = characterise(ctx, zq_code, 0, full=True)
             if zq_search(params) != zq_code:
                 raise ModelError(f"the ZQ table gives code {zq_search(params)}, its search decks {zq_code}")
-            fields = timing_fields(run_jobs(timing_jobs(ctx, zq_code, clocks=False)), clocks=False)
-            params = dataclasses.replace(params, **fields)
+            found = params, timing_fields(run_jobs(timing_jobs(ctx, zq_code, clocks=False)), clocks=False)
         else:
-            fields = timing_fields(run_jobs(timing_jobs(ctx, zq_code)))
-            params = dataclasses.replace(out["tt"], corner=corner, zq_code=zq_code, **fields)
-        out[corner] = params.check()
-        cost[corner] = bench.cpu_minutes() - start
-    return out, cost
+            found = zq_code, timing_fields(run_jobs(timing_jobs(ctx, zq_code)))
+        return found
 
+    start = bench.cpu_minutes()
+    results = dict(zip(corners, bench.pool(measure_corner, corners)))
+    out = {}
+    for corner in corners:
+        first, fields = results[corner]
+        if corner == "tt":
+            params = dataclasses.replace(first, **fields)
+        else:
+            params = dataclasses.replace(out["tt"], corner=corner, zq_code=first, **fields)
+        out[corner] = params.check()
+    return out, {"_".join(corners): bench.cpu_minutes() - start}
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -127,7 +127,7 @@ Address    Name              Access  Reset   Function
 0x0F       TIMEOUT_ALIGN     RW      0x0200  the same for the alignment read
 0x10       SWEEP_LIMIT_10G   RW      0x0061  [6:0] last code of the sweep, 10 Gb/s
 0x11       SWEEP_LIMIT_5G    RW      0x007F  [6:0] last code of the sweep, 5 Gb/s
-0x12       HALF_WINDOW_5G    RW      0x002A  [6:0] half window in codes, 5 Gb/s
+0x12       HALF_WINDOW_5G    RW      0x0030  [6:0] half window in codes, 5 Gb/s
 0x13       BURST_WORDS       RW      0x0008  [7:0] words per pin in a training read,
                                              at least 4
 0x14       TRAIN_PIN_FAIL    RO      0x0000  [7:0] pins with no window,
@@ -146,9 +146,16 @@ Address    Name              Access  Reset   Function
 
 A sweep limit of 97 at 10 Gb/s keeps the rising rck edge at least 60 ps
 from every demux transition of QR and QF at every corner (the architecture,
-section 4). HALF_WINDOW_5G is an estimate. Its reset of 42 codes is half of
-an 0.85 UI window at 5 Gb/s over the delay line's mean step at tt
-(254.8 ps over 127 codes), and the controller may write a measured value.
+section 4). HALF_WINDOW_5G serves only when a pin's sweep holds no whole
+window, which is the rule at 5 Gb/s, because the pass window of about 190 ps
+is wider than most of the line's range. Its reset of 48 codes is half of
+the model's 5 Gb/s eye at tt (0.955 UI, the mean of the eight pins in the
+logic bench's characterisation) over the delay line's mean step at tt
+(254.8 ps over 127 codes). A first reset of 42 codes, from an assumed
+0.85 UI window, trained every pin 8 to 10 ps early in the logic bench's
+deskew_5g case. The controller writes the value for its corner from the
+delay line's datasheet, since the step grows by 30% at ss and falls by 20%
+at ff.
 
 4. Gearbox framing
 ------------------

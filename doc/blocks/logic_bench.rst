@@ -1,0 +1,207 @@
+.. ===========================================================================
+.. logic_bench.rst    Self-checking logic bench around the model
+.. ===========================================================================
+
+Logic bench
+===========
+
+1. Design
+---------
+
+The logic bench runs lonar_top in Icarus Verilog under cocotb and closes
+every loop of the receive logic around the model. The testbench plays the
+memory controller, the far end and the analog slice. As the controller it
+drives clk, rst_n, the register port and rd_gate, and it answers every
+rd_req with one training read. As the far end it sends each read with the
+strobe held low for 2.5 ns, two periods of toggling preamble, the burst and
+24 periods of postamble, every DQ pin low outside the burst. As the analog
+slice it answers gate_en with rst_div, rck and the demux nibbles that the
+model captures for that read at the delay codes that lonar_top drives when
+the gate opens, and it answers zq_ck with the model's comparator decision at
+zq_code, with the tap settled for the time since en rose.
+
+The bench is a command bench with no corners, ``python3 -m lonar.logic``.
+It characterises the model once through ``characterise_for_logic``, whole at
+tt and for the timing and framing alone at ss and ff, pickles the parameters
+into its run folder and builds every file of ``rtl/`` with lonar_top as the
+top. The run folder is SIGNOFF_DIR under signoff and ``build/logic``
+otherwise, and the simulation is built in its own ``sim_build`` there. The
+cocotb cases are in ``lonar/logic_tb.py``, and the tables, references and
+verdicts that they use are in ``lonar/logic.py``, which tests/test_logic.py
+tests.
+
+2. Stimulus
+-----------
+
+The controller drives its inputs on the falling edge of clk, so that
+lonar_top samples them half a period later. The timing of a read is given
+in the following table. Times are at the receive pads.
+
+=====================================  ==========  ========================================
+Item                                   Value       Note
+=====================================  ==========  ========================================
+clk period                             1.6 ns      625 MHz
+rd_gate rise to first strobe edge      2.4 ns      inside the static preamble
+Static strobe before a read            2.5 ns      at least, from the previous postamble
+GATE_EN before the first strobe edge   100 ps      at least, else the read faults
+rst_div after gate_en                  30 ps       both edges, the strobe being low
+rd_gate fall                           100 ps      after the last data bit, on a clk edge
+Answer to rd_req                       2 clocks    then one training read
+Comparator answer after zq_ck          200 ps      held until the next zq_ck rise
+Training read                          8 words     BURST_WORDS at its reset value
+=====================================  ==========  ========================================
+
+The model's capture (``model.capture``) gives the RCK rising edges of a read
+on its own time axis and the QR and QF nibbles of every pin at each edge.
+The testbench maps that axis onto simulation time by the first rising strobe
+crossing, sets qr and qf half an RCK period before each rise and stops rck
+once gate_en falls. It passes the time of the last en rise, so that a read
+after an idle exit carries VREF's remaining error and a gate opened before
+the strobe path has woken gives no capture and a fault. A read with a
+postamble other than 24 periods sets ``stimulus.POSTAMBLE`` for the one call
+of ``model.read_burst``, which takes it from there.
+
+Every change of a delay code is watched. A change with gate_en high, rst_div
+low or rck running fails the case that made it, as does a zq_ck rise with
+zq_en low.
+
+3. Cases
+--------
+
+Every case starts from reset, and each is checked against a value computed
+apart from the RTL, from the model or from the datasheet. The cases are
+given in the following table.
+
+================  ===================================================  ==========================================
+Case              Run                                                  Checked against
+================  ===================================================  ==========================================
+registers         every register read after reset, written with        register table of the logic datasheet,
+                  0xFFFF, 0, 0xA5A5 and 0x5A5A (RW), written with      section 3, and the addresses that
+                  0xFFFF (RO and unlisted addresses), a W1S field      lonar_regs decodes, both ways
+                  written, and EVENT cleared bit by bit after a
+                  wake-up and an idle entry
+zq                search from COMMAND[1] after ten tap time constants  the model's code on the settled tap,
+                  with the lane awake                                  status ok
+zq_from_idle      search started from idle, en and the search          the same code and status (LP-2)
+                  together
+zq_out_of_range   searches and trainings with 20 Ohm and 80 Ohm        the status that the model's nodes give
+                  resistors                                            (high, low), the model's code, the
+                                                                       training statuses of the datasheet, no
+                                                                       read requested, no hang
+timeout           training with the strobe absent, and with no read    gate_timeout of the datasheet
+                  sent at all
+code_change       a PIN_OVERRIDE code written with the strobe          the code moves only after gate_en falls
+                  running                                              and before the next opening (SR-4)
+deskew_10g,       training at the rate, then one read at the trained   every pin's rising-sampler instant
+deskew_5g         codes and slips                                      within 5 ps of its model eye middle, the
+                                                                       slip from the model's capture, no code
+                                                                       above the sweep limit, every data bit
+                                                                       in its word
+prbs              training, then a read with MODE[2] set, then one     ERROR_COUNT and the words received
+                  with one bit of pin 5 flipped                        against the data sent (0, then 1)
+idle_10g,         training, then for reads of 24 and 28 postamble      gate shut before en falls and while en
+idle_5g           periods (an odd and an even RCK count): idle         rises, gate opened after the model's
+                  entry, 32 clocks of idle, exit, a read after         wake-up, first word error-free on all
+                  WAKE_CLOCKS                                          pins within 64 word clocks of en
+isolated_read     at tt, ss and ff: training at 10 Gb/s, then one      the word sent, once, among zero words
+                  16-bit read with DQ low outside it                   (SR-1, LP-1)
+================  ===================================================  ==========================================
+
+The word clock counted by the idle cases is 16 UI (1.6 ns at 10 Gb/s and
+3.2 ns at 5 Gb/s), from the en rise to the clk edge at which the last pin
+delivers its first error-free data word. Whole 16-bit words are compared.
+
+4. Figures
+----------
+
+The bench prints ``cases``, ``failures``, ``case_NAME`` (1 for a pass, 0
+for a fail) and ``cpu_minutes``, and below each case the figures it
+measured, each named after its case. The main ones are given in the
+following table.
+
+=======================================  ===============================================
+Figure                                   Meaning
+=======================================  ===============================================
+zq_code, zq_code_model                   code found and the model's settled code
+zq_from_idle_tap_error_mv                tap less its settled value at the first
+                                         comparison
+deskew_RATE_offset_ps_pinN               trained rising-sampler instant less the eye's
+                                         middle, modulo one UI
+deskew_RATE_offset_ps_worst              largest of those
+deskew_RATE_max_code                     highest code driven during training
+idle_RATE_words_PARITY                   word clocks from en to the first error-free
+                                         word, after an odd or even RCK count
+idle_RATE_wake_up_ns                     WAKE_CLOCKS in ns, beside the model's wake-up
+                                         (idle_RATE_wake_up_model_ns)
+isolated_read_capture_margin_ps_CORNER   nearest demux change to an RCK edge
+characterise_cpu_minutes_CORNER          CPU of the characterisation at a corner
+=======================================  ===============================================
+
+Each miss is printed as a ``miss:`` line with its case. A case that ends
+without a record (a crash in the testbench, a cocotb time-out) counts as a
+failure, and the bench then exits with 1. A characterisation or build that
+fails, or a datasheet table that does not parse, also gives exit 1.
+
+5. Running
+----------
+
+The bench runs alone with ``python3 -m lonar.logic``. ``--cases`` takes a
+comma-separated list, ``--params`` takes a pickle of parameters in place of
+the characterisation, and ``--report`` adds the event times of the idle
+cases. ``make idle`` runs the two idle cases with ``--report`` and records
+its output in runs/idle.log.
+
+6. Results
+----------
+
+The figures below are from one run of ``python3 -m lonar.logic`` on the
+current RTL and model, with two ngspice workers (LONAR_WORKERS=2). It took
+22.6 CPU minutes, of which the characterisation took 8.0 at tt, 7.0 at ss
+and 6.9 at ff, and the twelve cases in Icarus about 0.8 (1.4 in a rerun
+of the cases alone on the same parameters). The reset bench
+took 0.02 CPU minutes on its own. The architecture's aim of 10 CPU minutes
+for the two benches is not met, because of the characterisation. The
+results are given in the following table.
+
+================  ======  ========================================================
+Case              Result  Figures
+================  ======  ========================================================
+registers         pass    62 registers, no difference between table and RTL
+zq                pass    code 14 against the model's 14, status ok, 4389 clocks
+zq_from_idle      pass    code 14, first comparison 6.56 us after en, tap 0.02 mV
+                          from its settled value
+zq_out_of_range   pass    20 Ohm: code 31, status high; 80 Ohm: code 0, status
+                          low; trainings end zq_high and zq_low with no read
+timeout           pass    gate_timeout 20 clocks after the request with no
+                          strobe, 257 clocks with no read
+code_change       pass    code applied 9 clocks after the gate shut
+deskew_10g        pass    worst rising-sampler instant 1.98 ps from the eye's
+                          middle (falling 2.77 ps), 8 whole windows, highest
+                          code 97, slips as the model's capture gives them
+deskew_5g         fail    every pin 8.2 to 10.2 ps early, no whole window
+prbs              pass    0 errors, then 1 for the flipped bit
+idle_10g          pass    26 word clocks after an odd (23) and an even (24)
+                          RCK count, wake-up 25.6 ns against the model's 1.6 ns
+idle_5g           pass    15 word clocks after both, the same wake-up
+isolated_read     pass    the 16-bit word of every pin delivered at tt, ss and
+                          ff, capture margin 250.6, 260.9 and 315.2 ps
+================  ======  ========================================================
+
+deskew_5g fails on the centre rule at 5 Gb/s. The model's eye there is
+0.955 UI wide (191 ps), so within the sweep of 127 codes every pin has a
+passing run from code 0 and one to code 127 around a narrow failing region,
+and no whole window. The centre is then the upper run's lower edge plus
+HALF_WINDOW_5G, whose reset of 42 codes assumes a 0.85 UI window. Half of
+the model's window is about 48 codes of the mean step at tt (2.0 ps), so
+every centre lands 8 to 10 ps early against the 5 ps held. A fixed count of
+codes cannot follow the line's step over the corners (about 1.6 ps at ff
+and 2.6 ps at ss), so the rule itself needs a change rather than another
+reset value.
+
+The planted fault of ``tests/faults/zq_last_bit.patch`` was applied to a
+copy of the tree, and the bench was rerun there with ``--params`` on the tt
+parameters of a tt-only run. zq and zq_from_idle found code 13 against 14,
+and zq_out_of_range ended its 20 Ohm search with status ok, so all three ZQ
+cases failed. deskew_5g failed there as it does on the tree, and
+isolated_read failed because that parameter file held no ss or ff corner.
+The fault has not been run through signoff.

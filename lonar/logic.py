@@ -1,0 +1,475 @@
+# =============================================================================
+# logic.py    Self-checking logic bench around the model
+# =============================================================================
+
+import argparse
+import json
+import math
+import os
+import pickle
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from lonar import bench, model, spice
+
+ROOT = spice.ROOT
+RTL = ROOT / "rtl"
+TOP = "lonar_top"
+DATASHEET = ROOT / "doc" / "blocks" / "logic.rst"
+REGISTER_RTL = RTL / "lonar_regs.sv"
+TESTBENCH = "lonar.logic_tb"
+
+CASES = ("registers", "zq", "zq_from_idle", "zq_out_of_range", "timeout", "code_change",
+         "deskew_10g", "deskew_5g", "prbs", "idle_10g", "idle_5g", "isolated_read")
+CORNERS = ("tt", "ss", "ff")
+# isolated_read needs only the timing and framing at ss and ff
+TIMING_CASES = {"isolated_read"}
+
+PARAMS_FILE = "params.pickle"
+RESULTS_FILE = "results.jsonl"
+SIMULATION_LOG = "simulation.log"
+
+WORD_BITS = 16
+ACCESS = ("RW", "RO", "W1C", "W1S")
+
+
+class LogicError(RuntimeError):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Datasheet tables
+# -----------------------------------------------------------------------------
+def section(text, title):
+    """Body of the numbered section whose title is `title` (e.g. "Registers")."""
+    lines = text.splitlines()
+    for index, line in enumerate(lines[:-1]):
+        if re.fullmatch(rf"\d+\.\s+{re.escape(title)}\s*", line) and re.fullmatch(r"-{3,}\s*", lines[index + 1]):
+            body = []
+            for later, more in enumerate(lines[index + 2:], start=index + 2):
+                if later + 1 < len(lines) and re.fullmatch(r"-{3,}\s*", lines[later + 1]) and more.strip():
+                    break
+                body.append(more)
+            return "\n".join(body)
+    raise LogicError(f"the datasheet has no section '{title}'")
+
+
+def simple_table(text, first_column):
+    """Rows of the first reST simple table whose first heading is
+    `first_column`, as lists of cell texts, continuation lines joined to the
+    row above."""
+    lines = text.splitlines()
+    for index in range(len(lines) - 2):
+        rule = lines[index]
+        if not re.fullmatch(r"=+(\s+=+)+\s*", rule) or not lines[index + 1].startswith(first_column):
+            continue
+        spans = [match.span() for match in re.finditer(r"=+", rule)]
+        if lines[index + 2] != rule:
+            raise LogicError(f"table '{first_column}' has no rule under its heading")
+        rows = []
+        for line in lines[index + 3:]:
+            if line == rule:
+                return rows
+            if not line.strip():
+                raise LogicError(f"table '{first_column}' has a blank line inside it")
+            cells = [line[start:(spans[number + 1][0] if number + 1 < len(spans) else len(line))].strip()
+                     for number, (start, _) in enumerate(spans)]
+            if line[:spans[0][1]].strip():
+                rows.append(cells)
+            elif rows:
+                rows[-1] = [" ".join(part for part in (old, new) if part) for old, new in zip(rows[-1], cells)]
+            else:
+                raise LogicError(f"table '{first_column}' starts with a continuation line")
+        raise LogicError(f"table '{first_column}' has no closing rule")
+    raise LogicError(f"no table headed '{first_column}'")
+
+
+@dataclass(frozen=True)
+class Register:
+    address: int
+    name:    str
+    access:  str
+    reset:   int
+    mask:    int             # bits that hold state
+    group:   str             # name in the table, NAME of NAME0 to NAME7
+
+
+def field_mask(function):
+    """Bits named by the fields of a register's function text ([4:0], [7]),
+    or all 16 when it names none."""
+    mask = 0
+    for high, low in re.findall(r"\[(\d+)(?::(\d+))?\]", function):
+        high, low = int(high), int(low if low else high)
+        if not 0 <= low <= high < WORD_BITS:
+            raise LogicError(f"field [{high}:{low}] lies outside a 16-bit register")
+        mask |= ((1 << (high - low + 1)) - 1) << low
+    return mask if mask else (1 << WORD_BITS) - 1
+
+
+def parse_registers(text):
+    """Registers of the datasheet's register table, a per-pin range given as
+    eight registers NAME0 to NAME7."""
+    rows = simple_table(section(text, "Registers"), "Address")
+    registers = []
+    for row in rows:
+        if len(row) != 5:
+            raise LogicError(f"register row {row} does not have five columns")
+        address, name, access, reset, function = row
+        found = re.fullmatch(r"0x([0-9A-Fa-f]{2})(?:-0x([0-9A-Fa-f]{2}))?", address)
+        if not found or not re.fullmatch(r"[A-Z][A-Z0-9_]*", name):
+            raise LogicError(f"register row '{address} {name}' has no address or name")
+        if access not in ACCESS:
+            raise LogicError(f"register {name} has access '{access}', not one of {', '.join(ACCESS)}")
+        if not re.fullmatch(r"0x[0-9A-Fa-f]{4}", reset):
+            raise LogicError(f"register {name} has reset value '{reset}'")
+        first = int(found.group(1), 16)
+        last = int(found.group(2), 16) if found.group(2) else first
+        if last < first or last > 0x3F:
+            raise LogicError(f"register {name} has address range {address}")
+        mask = field_mask(function)
+        for offset, value in enumerate(range(first, last + 1)):
+            label = f"{name}{offset}" if last > first else name
+            registers.append(Register(value, label, access, int(reset, 16), mask, name))
+    addresses = [register.address for register in registers]
+    if len(set(addresses)) != len(addresses):
+        raise LogicError("the register table gives one address twice")
+    return registers
+
+
+def rtl_registers(text):
+    """Register addresses that the register block decodes, by name: 6-bit
+    addresses and 3-bit banks of eight per-pin registers."""
+    found = {}
+    for name, value in re.findall(r"localparam\s+logic\s*\[5:0\]\s*(\w+)\s*=\s*6'h([0-9A-Fa-f]+)", text):
+        found[name] = [int(value, 16)]
+    for name, value in re.findall(r"localparam\s+logic\s*\[2:0\]\s*(\w+)\s*=\s*3'b([01]+)", text):
+        found[name] = [(int(value, 2) << 3) + pin for pin in range(8)]
+    if not found:
+        raise LogicError("the register block declares no register address")
+    return found
+
+
+def register_differences(registers, decoded):
+    """Names whose addresses differ between the table and the RTL, either way."""
+    table = {}
+    for register in registers:
+        table.setdefault(register.group, []).append(register.address)
+    misses = []
+    for name in sorted(set(table) | set(decoded)):
+        if name not in decoded:
+            misses.append(f"{name} is in the table but not decoded by the RTL")
+        elif name not in table:
+            misses.append(f"{name} is decoded by the RTL but not in the table")
+        elif sorted(table[name]) != sorted(decoded[name]):
+            misses.append(f"{name} is at {[hex(a) for a in sorted(table[name])]} in the table "
+                          f"and {[hex(a) for a in sorted(decoded[name])]} in the RTL")
+    return misses
+
+
+def parse_status_codes(text):
+    """Training status codes of the datasheet, by name."""
+    rows = simple_table(section(text, "Training"), "Status")
+    codes = {}
+    for row in rows:
+        if len(row) != 3 or not row[0].isdigit() or not re.fullmatch(r"[a-z_]+", row[1]):
+            raise LogicError(f"status row {row} is not a code, a name and a condition")
+        codes[row[1]] = int(row[0])
+    if len(set(codes.values())) != len(codes):
+        raise LogicError("two training statuses share a code")
+    return codes
+
+
+# -----------------------------------------------------------------------------
+# Register access types
+# -----------------------------------------------------------------------------
+def expected_readback(register, before, written):
+    """Value a register must read after `written` is written to it, from the
+    value it read before."""
+    if register.access == "RW":
+        return written & register.mask
+    if register.access == "RO":
+        return before
+    if register.access == "W1C":
+        return before & ~written & 0xFFFF
+    return 0
+
+
+# -----------------------------------------------------------------------------
+# Words
+# -----------------------------------------------------------------------------
+def word_value(bits):
+    """16 bits as a word, the first bit in bit 0."""
+    bits = [int(bit) for bit in bits]
+    if len(bits) != WORD_BITS or any(bit not in (0, 1) for bit in bits):
+        raise LogicError(f"a word needs 16 bits of 0 or 1, got {bits}")
+    return sum(bit << index for index, bit in enumerate(bits))
+
+
+def data_words(bits):
+    """Whole words of a bit sequence, the first bit at bit 0 of the first word."""
+    bits = list(bits)
+    if len(bits) % WORD_BITS:
+        raise LogicError(f"{len(bits)} bits are not whole words")
+    return [word_value(bits[index:index + WORD_BITS]) for index in range(0, len(bits), WORD_BITS)]
+
+
+def bit_errors(received, expected):
+    return sum(bin((a ^ b) & 0xFFFF).count("1") for a, b in zip(received, expected))
+
+
+def locate(received, expected):
+    """Where the burst's words lie in the received ones: the index of the
+    first received word, among those that match expected[0] exactly, after
+    which the most words follow in order, and the bit errors over the whole
+    burst from there. (None, None) when no received word is the first word,
+    or too few words follow it."""
+    best = None
+    for start, word in enumerate(received):
+        if word != expected[0] or start + len(expected) > len(received):
+            continue
+        errors = bit_errors(received[start:start + len(expected)], expected)
+        if best is None or errors < best[1]:
+            best = (start, errors)
+    return best if best else (None, None)
+
+
+def first_clean_word(deliveries, expected):
+    """Earliest data word of a read that every pin delivered error-free, and
+    when the last pin delivered it. deliveries holds, for each pin, its
+    received (time, word) pairs in order, and expected each pin's data
+    words. Word k of a pin is the k-th received word after that pin's first
+    match of its first data word, or, where that word is in error, found
+    from the last error-free word before it. Returns (k, time) or
+    (None, None)."""
+    if len(deliveries) != len(expected):
+        raise LogicError("deliveries and expected words cover different pins")
+    count = min(len(words) for words in expected)
+    times = [dict() for _ in expected]
+    for pin, (received, words) in enumerate(zip(deliveries, expected)):
+        # anchor on any exact data word, since the first ones may carry errors
+        anchor = None
+        for index, (_, word) in enumerate(received):
+            matches = [k for k in range(count) if words[k] == word]
+            if len(matches) == 1 and index - matches[0] >= 0:
+                anchor = index - matches[0]
+                break
+        if anchor is None:
+            continue
+        for k in range(count):
+            if anchor + k < len(received) and received[anchor + k][1] == words[k]:
+                times[pin][k] = received[anchor + k][0]
+    for k in range(count):
+        if all(k in found for found in times):
+            return k, max(found[k] for found in times)
+    return None, None
+
+
+def word_clocks(t_word, t_en, word_period):
+    """Word clocks from EN rising to a word's delivery, counted up."""
+    if not word_period > 0 or t_word < t_en:
+        raise LogicError(f"word at {t_word} comes before EN at {t_en}, or the period {word_period} is not a time")
+    return int(math.ceil((t_word - t_en) / word_period - 1e-9))
+
+
+def pack(nibbles):
+    """One nibble a pin as the packed [7:0][3:0] value of qr or qf."""
+    if any(not 0 <= int(value) < 16 for value in nibbles):
+        raise LogicError(f"nibbles {list(nibbles)} do not fit in four bits")
+    return sum(int(value) << (4 * pin) for pin, value in enumerate(nibbles))
+
+
+def reference_slips(capture, data):
+    """Slip that puts each pin's first data bit at bit 0 of a word, from the
+    model's capture of a read at slip 0 in the gearbox's bit order. The
+    first bit of capture 1 is bit 0, and a first data bit at bit n needs a
+    slip of n modulo 16. None where the pin's first word never appears."""
+    slips = []
+    for pin, bits in enumerate(data):
+        stream = "".join(map(str, model.ordered_bits(capture, pin)))
+        found = stream.find("".join(str(int(bit)) for bit in bits[:WORD_BITS]))
+        slips.append(found % WORD_BITS if found >= 0 else None)
+    return slips
+
+
+# -----------------------------------------------------------------------------
+# ZQ reference
+# -----------------------------------------------------------------------------
+ZQ_OK, ZQ_LOW, ZQ_HIGH = 0, 1, 2
+
+
+def zq_status(nodes, tap, offset=0.0):
+    """Status a search must end with on a settled tap: low when the node lies
+    below the tap at code 0, high when it lies above it at code 31."""
+    if len(nodes) != 32 or not all(math.isfinite(node) for node in nodes) or not math.isfinite(tap):
+        raise LogicError("the ZQ node table needs 32 finite nodes and a finite tap")
+    if nodes[0] + offset <= tap:
+        return ZQ_LOW
+    if nodes[31] + offset > tap:
+        return ZQ_HIGH
+    return ZQ_OK
+
+
+# -----------------------------------------------------------------------------
+# Results
+# -----------------------------------------------------------------------------
+def read_results(path):
+    """Case records written by the testbench, by case name. A line that does
+    not parse is an error."""
+    records = {}
+    if not Path(path).exists():
+        return records
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        try:
+            record = json.loads(line)
+        except json.JSONDecodeError as error:
+            raise LogicError(f"results line {number} does not parse: {error}") from None
+        if not isinstance(record, dict) or not isinstance(record.get("case"), str) \
+                or not isinstance(record.get("passed"), bool) or not isinstance(record.get("figures"), dict) \
+                or not isinstance(record.get("misses"), list):
+            raise LogicError(f"results line {number} is not a case record")
+        if record["case"] in records:
+            raise LogicError(f"case {record['case']} was recorded twice")
+        records[record["case"]] = record
+    return records
+
+
+def report(records, cases):
+    """Printed lines, failures and the cases that could not be judged."""
+    lines, failures, unjudged = [], 0, []
+    for case in cases:
+        record = records.get(case)
+        if record is None:
+            unjudged.append(case)
+            failures += 1
+            lines.append(f"case_{case} = 0")
+            continue
+        failures += not record["passed"]
+        lines.append(f"case_{case} = {int(record['passed'])}")
+        for name, value in record["figures"].items():
+            lines.append(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    extra = sorted(set(records) - set(cases))
+    if extra:
+        raise LogicError(f"the testbench recorded cases that were not asked for: {', '.join(extra)}")
+    return lines, failures, unjudged
+
+
+def misses(records, cases):
+    return [f"{case}: {miss}" for case in cases if case in records for miss in records[case]["misses"]]
+
+
+# -----------------------------------------------------------------------------
+# Parameters
+# -----------------------------------------------------------------------------
+def characterise(cases, folder):
+    """Model parameters by corner, tt whole and ss and ff timing alone where
+    a case needs them, with the CPU minutes of each corner."""
+    from lonar import characterise as characterisation
+
+    corners = ["tt"] + (list(CORNERS[1:]) if TIMING_CASES & set(cases) else [])
+    params, cost = characterisation.characterise_for_logic(tuple(corners), folder)
+    missing = [corner for corner in corners if corner not in params]
+    if missing:
+        raise LogicError(f"the characterisation gave no parameters at {', '.join(missing)}")
+    return params, cost
+
+
+def load_params(path):
+    try:
+        with open(path, "rb") as handle:
+            params = pickle.load(handle)
+    except (OSError, pickle.UnpicklingError, EOFError) as error:
+        raise LogicError(f"model parameters {path} can't be read: {error}") from None
+    if not isinstance(params, dict) or "tt" not in params:
+        raise LogicError(f"model parameters {path} hold no tt corner")
+    return params
+
+
+# -----------------------------------------------------------------------------
+# Simulation
+# -----------------------------------------------------------------------------
+def simulate(folder, cases, params_path, report_mode=False):
+    """Build lonar_top in Icarus and run the cases of the testbench on it."""
+    from cocotb_tools.runner import get_runner
+
+    sources = sorted(RTL.glob("*.sv"))
+    if not sources:
+        raise LogicError(f"no RTL in {RTL}")
+    build_dir = Path(folder) / "sim_build"
+    results = Path(folder) / RESULTS_FILE
+    results.unlink(missing_ok=True)
+    log = Path(folder) / SIMULATION_LOG
+    runner = get_runner("icarus")
+    env = {"LONAR_LOGIC_PARAMS": str(params_path), "LONAR_LOGIC_RESULTS": str(results),
+           "LONAR_LOGIC_REPORT": "1" if report_mode else "0", "PYTHONPATH": str(ROOT)}
+    try:
+        runner.build(sources=sources, hdl_toplevel=TOP, build_dir=build_dir, timescale=("1ps", "1ps"),
+                     always=True, log_file=Path(folder) / "build.log")
+        runner.test(test_module=TESTBENCH, hdl_toplevel=TOP, build_dir=build_dir, test_dir=folder,
+                    testcase=[f"case_{case}" for case in cases], extra_env=env, log_file=log,
+                    seed=1, timescale=("1ps", "1ps"))
+    except (RuntimeError, SystemExit, OSError) as error:
+        raise LogicError(f"the simulation did not run ({error}); see {log}") from None
+    return read_results(results)
+
+
+# -----------------------------------------------------------------------------
+# Command bench
+# -----------------------------------------------------------------------------
+def run_folder(folder=None):
+    if "SIGNOFF_DIR" in os.environ:
+        return Path(os.environ["SIGNOFF_DIR"])
+    return Path(folder or ROOT / "build" / "logic")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="logic")
+    parser.add_argument("--folder")
+    parser.add_argument("--cases", help="comma-separated cases, all by default")
+    parser.add_argument("--params", help="pickled parameters to use instead of characterising")
+    parser.add_argument("--report", action="store_true", help="add the event times of the idle cases")
+    args = parser.parse_args(argv)
+
+    cases = CASES if not args.cases else tuple(case.strip() for case in args.cases.split(",") if case.strip())
+    unknown = [case for case in cases if case not in CASES]
+    if unknown or not cases:
+        print(f"logic: unknown cases {', '.join(unknown) or '(none given)'}", file=sys.stderr)
+        return 2
+
+    folder = run_folder(args.folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        if args.params:
+            params = load_params(args.params)
+            print(f"parameters = {args.params}")
+        else:
+            params, cost = characterise(cases, folder / "model")
+            for corner, minutes in cost.items():
+                print(f"characterise_cpu_minutes_{corner} = {minutes:.3f}")
+        params_path = folder / PARAMS_FILE
+        with open(params_path, "wb") as handle:
+            pickle.dump(params, handle)
+        records = simulate(folder, cases, params_path, args.report)
+        lines, failures, unjudged = report(records, cases)
+    except Exception as error:     # every failure to run is reported, never a pass
+        print(f"logic: {type(error).__name__}: {error}", file=sys.stderr)
+        print(f"cpu_minutes = {bench.cpu_minutes():.3f}")
+        return 1
+
+    print(f"cases = {len(cases)}")
+    print(f"failures = {failures}")
+    for line in lines:
+        print(line)
+    for miss in misses(records, cases):
+        print(f"miss: {miss}")
+    for case in unjudged:
+        print(f"logic: case {case} ended without a verdict; see {folder / SIMULATION_LOG}", file=sys.stderr)
+    print(f"cpu_minutes = {bench.cpu_minutes():.3f}")
+    return 1 if unjudged else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,911 @@
+# =============================================================================
+# logic_tb.py    cocotb cases of lonar_top around the model
+# =============================================================================
+
+import json
+import math
+import os
+from dataclasses import dataclass, field
+
+import numpy as np
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.simtime import get_sim_time
+from cocotb.triggers import FallingEdge, First, Lock, ReadOnly, RisingEdge, SimTimeoutError, Timer, with_timeout
+
+from lonar import logic, model, stimulus
+
+# -----------------------------------------------------------------------------
+# Controller and far end
+# -----------------------------------------------------------------------------
+CLOCK_PS       = 1600
+RESET_CLOCKS   = 4
+LEAD_PS        = 2400        # rd_gate rise to the first rising strobe crossing at the pads
+STATIC_PS      = round(stimulus.READ_STATIC * 1e12)
+OPEN_AHEAD_PS  = 100         # GATE_EN ahead of the first rising strobe crossing, at least
+GATE_DELAY_PS  = 30          # RST_DIV after GATE_EN in a static strobe
+RESOLVE_PS     = 200         # comparator output after a ZQ_CK rise
+REQUEST_CLOCKS = 2           # controller's answer to rd_req
+DRAIN_CLOCKS   = 16          # words still collected after the gate shuts
+CLOSE_CLOCKS   = 64          # gate_en must fall this long after rd_gate
+SETTLED_TAUS   = 10          # tap time constants before a search on a settled tap
+SEARCH_SLACK   = 64          # clocks past the ZQ time-out before a search counts as hung
+TRAIN_CLOCKS   = 150_000     # clocks before a training counts as hung
+IDLE_CLOCKS    = 32          # clocks spent in idle before the exit
+CENTRE_LIMIT   = 5e-12       # s, trained instant from the eye's middle
+WORD_LIMIT     = 64          # word clocks from EN to the first error-free word
+FLIP_PIN       = 5
+FLIP_BIT       = 72          # inside the words that the checker compares
+OUT_OF_RANGE   = (20.0, 80.0)
+POSTAMBLES     = (stimulus.POSTAMBLE, stimulus.POSTAMBLE + 4)   # strobe periods, one RCK apart
+
+REGISTERS = None
+STATUS_CODES = None
+PARAMS = None
+REPORT = os.environ.get("LONAR_LOGIC_REPORT") == "1"
+
+
+def load():
+    """Parameters and datasheet tables, once a simulation."""
+    global PARAMS, REGISTERS, STATUS_CODES
+    if PARAMS is None:
+        PARAMS = logic.load_params(os.environ["LONAR_LOGIC_PARAMS"])
+        text = logic.DATASHEET.read_text()
+        REGISTERS = logic.parse_registers(text)
+        STATUS_CODES = logic.parse_status_codes(text)
+
+
+def now():
+    return get_sim_time("ps")
+
+
+# -----------------------------------------------------------------------------
+# Bursts, cached by pattern
+# -----------------------------------------------------------------------------
+_BURSTS = {}
+_EYES = {}
+
+
+def burst(params, rate, data, postamble=stimulus.POSTAMBLE):
+    """The model's read of eight pins. read_burst takes its postamble from
+    stimulus.POSTAMBLE, so a longer postamble is set there for the one call
+    and put back."""
+    data = np.asarray(data, dtype=int)
+    key = (params.corner, rate, data.tobytes(), data.shape, postamble)
+    if key not in _BURSTS:
+        saved = stimulus.POSTAMBLE
+        stimulus.POSTAMBLE = postamble
+        try:
+            _BURSTS[key] = model.read_burst(params, rate, data=data)
+        finally:
+            stimulus.POSTAMBLE = saved
+    return _BURSTS[key]
+
+
+def training_data(words):
+    return np.array(stimulus.training_bits(words * logic.WORD_BITS), dtype=int)
+
+
+def eyes(params, rate, words):
+    key = (params.corner, rate, words)
+    if key not in _EYES:
+        _EYES[key] = model.pin_eyes(params, burst(params, rate, training_data(words)))
+    return _EYES[key]
+
+
+@dataclass
+class Read:
+    rate:        int
+    t_gate:      int                     # ps, rd_gate rise
+    first_edge:  int                     # ps, first rising strobe crossing at the pads
+    opened:      int = None              # ps, gate_en rise
+    closed:      int = None              # ps, gate_en fall
+    codes:       list = None
+    rck_edges:   int = 0
+    capture:     object = None
+    words:       list = field(default_factory=lambda: [[] for _ in range(model.PINS)])
+    faults:      list = field(default_factory=list)
+    reported:    bool = False
+
+
+# -----------------------------------------------------------------------------
+# Testbench
+# -----------------------------------------------------------------------------
+class Bench:
+    """Controller, far end and analog slice around lonar_top, on the model."""
+
+    def __init__(self, dut, case):
+        load()
+        self.dut = dut
+        self.case = case
+        self.params = PARAMS["tt"]
+        self.rate = 10
+        self.figures = {}
+        self.misses = []
+        self.address = {register.name: register.address for register in REGISTERS}
+        self.lock = Lock()
+        self.zq_nodes = None
+        self.strobe_absent = False
+        self.answer_requests = True
+        self.reset_state()
+
+    def reset_state(self):
+        self.en_rise = None
+        self.en_events = []
+        self.gate_events = []
+        self.code_faults = []
+        self.zq_faults = []
+        self.strobe_end = -10 ** 9
+        self.closing = False
+        self.rck_running = False
+        self.max_code = 0
+        self.requests = 0
+        self.reads = []
+
+    # figures and misses
+    def figure(self, name, value):
+        self.figures[f"{self.case}_{name}"] = value
+
+    def miss(self, text):
+        self.misses.append(text)
+
+    def check(self, ok, text):
+        if not ok:
+            self.miss(text)
+        return ok
+
+    def record(self):
+        path = os.environ["LONAR_LOGIC_RESULTS"]
+        line = json.dumps(dict(case=self.case, passed=not self.misses, figures=self.figures, misses=self.misses))
+        with open(path, "a") as handle:
+            handle.write(line + "\n")
+
+    # -------------------------------------------------------------------------
+    # Reset and monitors
+    # -------------------------------------------------------------------------
+    async def start(self):
+        dut = self.dut
+        Clock(dut.clk, CLOCK_PS, unit="ps").start(start_high=False)
+        for name in ("rck", "qr", "qf", "zq_out", "rd_gate", "reg_addr", "reg_wdata", "reg_write"):
+            getattr(dut, name).value = 0
+        dut.rst_div.value = 1
+        await self.reset()
+        self.burst_words = await self.read_register("BURST_WORDS")
+        for task in (self.watch_en(), self.watch_gate(), self.watch_codes(), self.comparator(), self.responder()):
+            cocotb.start_soon(task)
+
+    async def reset(self):
+        await FallingEdge(self.dut.clk)
+        self.dut.rst_n.value = 0
+        await Timer(RESET_CLOCKS * CLOCK_PS, unit="ps")
+        await FallingEdge(self.dut.clk)
+        self.dut.rst_n.value = 1
+        self.reset_state()
+        await FallingEdge(self.dut.clk)
+
+    async def watch_en(self):
+        while True:
+            await self.dut.en.value_change
+            level = int(self.dut.en.value)
+            self.en_events.append((now(), level))
+            self.en_rise = now() if level else None
+
+    async def watch_gate(self):
+        while True:
+            await self.dut.gate_en.value_change
+            self.gate_events.append((now(), int(self.dut.gate_en.value)))
+
+    async def watch_codes(self):
+        """Every change of a delay code must come with the gate shut and rck stopped."""
+        while True:
+            await self.dut.delay_code.value_change
+            codes = self.codes()
+            self.max_code = max(self.max_code, max(codes))
+            if int(self.dut.gate_en.value) or not int(self.dut.rst_div.value) or self.rck_running:
+                self.code_faults.append(now())
+
+    def codes(self):
+        value = int(self.dut.delay_code.value)
+        return [(value >> (7 * pin)) & 0x7F for pin in range(model.PINS)]
+
+    async def comparator(self):
+        """zq_comparator on the model: the node at zq_code against the tap as
+        it has settled since EN rose."""
+        while True:
+            await RisingEdge(self.dut.zq_ck)
+            code = int(self.dut.zq_code.value)
+            if not int(self.dut.zq_en.value):
+                self.zq_faults.append(now())
+            after_en = (now() - self.en_rise) * 1e-12 if self.en_rise is not None else -1.0
+            answer = model.zq_decision(self.params, code, after_en, nodes=self.zq_nodes)
+            await Timer(RESOLVE_PS, unit="ps")
+            self.dut.zq_out.value = answer
+
+    async def responder(self):
+        """The controller answers every rd_req with one training read."""
+        while True:
+            await RisingEdge(self.dut.rd_req)
+            self.requests += 1
+            if not self.answer_requests:
+                continue
+            for _ in range(REQUEST_CLOCKS):
+                await FallingEdge(self.dut.clk)
+            cocotb.start_soon(self.read(training_data(self.burst_words)))
+
+    # -------------------------------------------------------------------------
+    # Register port
+    # -------------------------------------------------------------------------
+    def where(self, register):
+        return register if isinstance(register, int) else self.address[register]
+
+    async def write(self, register, value):
+        dut = self.dut
+        await FallingEdge(dut.clk)
+        dut.reg_addr.value = self.where(register)
+        dut.reg_wdata.value = value & 0xFFFF
+        dut.reg_write.value = 1
+        await FallingEdge(dut.clk)
+        dut.reg_write.value = 0
+
+    async def read_register(self, register):
+        await FallingEdge(self.dut.clk)
+        self.dut.reg_addr.value = self.where(register)
+        await ReadOnly()
+        return int(self.dut.reg_rdata.value)
+
+    async def clocks(self, count):
+        if count > 0:
+            await Timer(count * CLOCK_PS, unit="ps")
+        await FallingEdge(self.dut.clk)
+
+    async def wait_level(self, signal, level, clocks):
+        """True once signal reads level, False if it does not within clocks."""
+        async def settle():
+            while int(signal.value) != level:
+                await signal.value_change
+        if int(signal.value) == level:
+            return True
+        try:
+            await with_timeout(cocotb.start_soon(settle()), clocks * CLOCK_PS, "ps")
+        except SimTimeoutError:
+            return False
+        return True
+
+    async def mode(self, rate=None, idle=False, check=False, override=False):
+        rate = self.rate if rate is None else rate
+        self.rate = rate
+        value = (rate == 5) | idle << 1 | check << 2 | override << 3
+        await self.write("MODE", value)
+
+    # -------------------------------------------------------------------------
+    # Reads
+    # -------------------------------------------------------------------------
+    async def read(self, data, postamble=stimulus.POSTAMBLE, collect=False, lead_clocks=0):
+        """One read of the far end: the strobe static, then two periods of
+        preamble, the data and the postamble. The analog slice answers
+        gate_en with rst_div, rck and the demux nibbles of the model at the
+        delay codes that lonar_top drives when the gate opens."""
+        async with self.lock:
+            return await self._read(np.asarray(data, dtype=int), postamble, collect, lead_clocks)
+
+    async def _read(self, data, postamble, collect, lead_clocks):
+        dut = self.dut
+        rate, params = self.rate, self.params
+        ui_ps = 1e3 / rate
+        shape = None if self.strobe_absent else burst(params, rate, data, postamble)
+
+        # rd_gate inside the static part of the preamble
+        await FallingEdge(dut.clk)
+        for _ in range(lead_clocks):
+            await FallingEdge(dut.clk)
+        while now() + LEAD_PS - STATIC_PS < self.strobe_end:
+            await FallingEdge(dut.clk)
+        record = Read(rate, now(), now() + LEAD_PS)
+        self.reads.append(record)
+        if int(dut.gate_en.value):
+            record.faults.append("the gate was still open from the read before")
+        dut.rd_gate.value = 1
+        origin = shape.first_edge if shape else 0.0
+
+        def sim(t):
+            return record.first_edge + (t - origin) * 1e12
+
+        collector = cocotb.start_soon(self.collect(record)) if collect else None
+
+        # gate opening
+        latest = record.first_edge - OPEN_AHEAD_PS
+        if not int(dut.gate_en.value):
+            await First(RisingEdge(dut.gate_en), Timer(latest - now(), unit="ps"))
+        driver = None
+        if int(dut.gate_en.value):
+            record.opened = now()
+            record.codes = self.codes()
+            if self.en_rise is None:
+                record.faults.append("the gate opened with en low")
+            elif shape is not None:
+                en_time = origin + (self.en_rise - record.first_edge) * 1e-12
+                try:
+                    record.capture = model.capture(params, shape, record.codes, en_time=en_time)
+                except model.ModelError as error:
+                    record.faults.append(f"no capture: {error}")
+            await Timer(GATE_DELAY_PS, unit="ps")
+            dut.rst_div.value = 0
+            if record.capture is not None:
+                driver = cocotb.start_soon(self.drive(record, sim, 4 * ui_ps))
+
+        # rd_gate falls after the last data bit at the pads
+        last_bit = record.first_edge + (2 * stimulus.READ_TOGGLES + data.shape[1]) * ui_ps
+        while now() < last_bit + 100:
+            await FallingEdge(dut.clk)
+        dut.rd_gate.value = 0
+
+        # gate closing
+        if record.opened is not None:
+            if not await self.wait_level(dut.gate_en, 0, CLOSE_CLOCKS):
+                record.faults.append(f"gate_en still high {CLOSE_CLOCKS} clocks after rd_gate fell")
+                await self.wait_level(dut.gate_en, 0, 10 * CLOSE_CLOCKS)
+            record.closed = now()
+            self.closing = True
+            if driver is not None:
+                await driver
+            if int(dut.rck.value):
+                await FallingEdge(dut.rck)
+            await Timer(GATE_DELAY_PS, unit="ps")
+            dut.rst_div.value = 1
+            self.closing = False
+        else:
+            record.faults.append(f"the gate was not open {OPEN_AHEAD_PS} ps before the first strobe edge")
+        if shape is not None:
+            self.strobe_end = max(self.strobe_end, round(sim(shape.pad_fall[-1])))
+        if collector is not None:
+            await collector
+        return record
+
+    async def until(self, t):
+        delay = round(t) - now()
+        if delay > 0:
+            await Timer(delay, unit="ps")
+
+    async def drive(self, record, sim, half_ps):
+        """rck and the demux nibbles at every RCK edge of the model's capture,
+        until the gate shuts."""
+        dut, capture = self.dut, record.capture
+        self.rck_running = True
+        try:
+            for edge in range(capture.rck.size):
+                rise = sim(capture.rck[edge])
+                await self.until(rise - half_ps)
+                if self.closing:
+                    break
+                dut.qr.value = logic.pack(capture.qr[:, edge])
+                dut.qf.value = logic.pack(capture.qf[:, edge])
+                await self.until(rise)
+                if self.closing:
+                    break
+                dut.rck.value = 1
+                record.rck_edges += 1
+                await Timer(round(half_ps), unit="ps")
+                dut.rck.value = 0
+        finally:
+            self.rck_running = False
+
+    async def collect(self, record):
+        """Words that reach the controller, with their times, until the gate
+        has been shut for DRAIN_CLOCKS."""
+        dut = self.dut
+        after_close = 0
+        while after_close < DRAIN_CLOCKS:
+            await FallingEdge(dut.clk)
+            valid = int(dut.rd_valid.value)
+            if valid:
+                words = int(dut.rd_data.value)
+                for pin in range(model.PINS):
+                    if valid >> pin & 1:
+                        record.words[pin].append((now(), (words >> (16 * pin)) & 0xFFFF))
+            if record.closed is not None or (record.opened is None and not int(dut.rd_gate.value)):
+                after_close += 1
+
+    # -------------------------------------------------------------------------
+    # Training
+    # -------------------------------------------------------------------------
+    async def start_training(self):
+        """COMMAND[0], and True once train_busy has risen, so that a
+        train_done left high by the last training is never taken."""
+        await self.write("COMMAND", 1)
+        return self.check(await self.wait_level(self.dut.train_busy, 1, 4), "training did not start")
+
+    async def train(self, rate):
+        """Training at a rate from the lane awake. True when it ended ok."""
+        self.rate = rate
+        self.burst_words = await self.read_register("BURST_WORDS")
+        self.sweep_limit = await self.read_register("SWEEP_LIMIT_5G" if rate == 5 else "SWEEP_LIMIT_10G")
+        await self.mode(rate)
+        self.max_code = 0
+        if not await self.start_training():
+            return False
+        if not await self.wait_level(self.dut.train_done, 1, TRAIN_CLOCKS):
+            self.miss(f"training at {rate} Gb/s did not end within {TRAIN_CLOCKS} clocks")
+            return False
+        status = int(self.dut.train_status.value)
+        for _ in range(TRAIN_CLOCKS // 1000):
+            if not (await self.read_register("STATUS")) >> 13 & 1:
+                break
+            await self.clocks(8)
+        else:
+            self.miss("the trained codes were still pending long after training ended")
+        self.figure(f"train_status_{self.params.corner if self.case == 'isolated_read' else f'{rate}g'}", status)
+        return self.check(status == STATUS_CODES["ok"],
+                          f"training at {rate} Gb/s ended with status {status}, not ok")
+
+    async def slips(self):
+        """Slips as applied, each checked against the trained one."""
+        slips = []
+        for pin in range(model.PINS):
+            applied = await self.read_register(f"DELAY_CODE{pin}")
+            trained = await self.read_register(f"PIN_TRAINED{pin}")
+            self.check(applied == trained, f"pin {pin} applies {applied:#06x} after training, "
+                                           f"PIN_TRAINED reads {trained:#06x}")
+            slips.append(applied >> 8 & 0xF)
+        return slips
+
+    def read_faults(self, record, what):
+        record.reported = True
+        for fault in record.faults:
+            self.miss(f"{what}: {fault}")
+        return not record.faults
+
+    def expect_words(self, record, data, what):
+        """Every pin's words of a read, whole and in order, each data bit at
+        its place. Returns the bit errors of each pin (None where the first
+        word never came)."""
+        errors = []
+        for pin in range(model.PINS):
+            expected = logic.data_words(data[pin])
+            received = [word for _, word in record.words[pin]]
+            start, count = logic.locate(received, expected)
+            errors.append(count)
+            if start is None:
+                self.miss(f"{what}: pin {pin} never delivered its first data word {expected[0]:#06x}")
+            elif count:
+                self.miss(f"{what}: pin {pin} delivered {count} bit errors")
+        return errors
+
+    def end_faults(self):
+        for record in self.reads:
+            if not record.reported:
+                self.read_faults(record, f"read at {record.t_gate} ps")
+        if self.code_faults:
+            self.miss(f"a delay code changed with the gate open or rck running at {self.code_faults[0]} ps")
+        if self.zq_faults:
+            self.miss(f"zq_ck rose with zq_en low at {self.zq_faults[0]} ps")
+
+
+def case(name, limit_us=2000):
+    """A cocotb test for one case: reset, the case, its record."""
+    def decorate(function):
+        @cocotb.test(name=f"case_{name}", timeout_time=limit_us, timeout_unit="us")
+        async def run(dut):
+            bench = Bench(dut, name)
+            await bench.start()
+            await function(bench)
+            bench.end_faults()
+            bench.record()
+            assert not bench.misses, "; ".join(bench.misses)
+        return run
+    return decorate
+
+
+# -----------------------------------------------------------------------------
+# Registers
+# -----------------------------------------------------------------------------
+@case("registers")
+async def registers(bench):
+    for miss in logic.register_differences(REGISTERS, logic.rtl_registers(logic.REGISTER_RTL.read_text())):
+        bench.miss(miss)
+
+    # reset values
+    for register in REGISTERS:
+        value = await bench.read_register(register.address)
+        bench.check(value == register.reset, f"{register.name} reads {value:#06x} after reset, "
+                                             f"the table gives {register.reset:#06x}")
+
+    # addresses outside the table read 0 and keep no write
+    listed = {register.address for register in REGISTERS}
+    for address in sorted(set(range(64)) - listed):
+        await bench.write(address, 0xFFFF)
+        value = await bench.read_register(address)
+        bench.check(value == 0, f"unlisted address {address:#04x} reads {value:#06x} after a write")
+
+    # read-only registers keep their value
+    for register in (r for r in REGISTERS if r.access == "RO"):
+        before = await bench.read_register(register.address)
+        await bench.write(register.address, 0xFFFF)
+        value = await bench.read_register(register.address)
+        bench.check(value == logic.expected_readback(register, before, 0xFFFF),
+                    f"{register.name} (RO) reads {value:#06x} after a write, {before:#06x} before")
+
+    # W1S reads 0 after its top field is written (COMMAND[2] clears the error counts)
+    for register in (r for r in REGISTERS if r.access == "W1S"):
+        top = 1 << (register.mask.bit_length() - 1)
+        await bench.write(register.address, top)
+        value = await bench.read_register(register.address)
+        bench.check(value == 0, f"{register.name} (W1S) reads {value:#06x} after a write of {top:#06x}")
+
+    # read and write, then the reset value again
+    for register in (r for r in REGISTERS if r.access == "RW"):
+        for pattern in (0xFFFF, 0x0000, 0xA5A5, 0x5A5A):
+            await bench.write(register.address, pattern)
+            value = await bench.read_register(register.address)
+            wanted = logic.expected_readback(register, None, pattern)
+            bench.check(value == wanted, f"{register.name} (RW) reads {value:#06x} after a write of "
+                                         f"{pattern:#06x}, {wanted:#06x} expected")
+        await bench.write(register.address, register.reset)
+
+    # W1C, with events raised by a wake-up and an idle entry
+    await bench.write("MODE", 0)
+    await bench.clocks(await bench.read_register("WAKE_CLOCKS") + 4)
+    await bench.write("MODE", 0x0002)
+    await bench.wait_level(bench.dut.en, 0, 256)
+    await bench.clocks(4)
+    for register in (r for r in REGISTERS if r.access == "W1C"):
+        before = await bench.read_register(register.address)
+        if not bench.check(before != 0, f"{register.name} (W1C) holds no event after a wake-up and an idle entry"):
+            continue
+        lowest = before & -before
+        for pattern in (0x0000, lowest, 0xFFFF):
+            await bench.write(register.address, pattern)
+            value = await bench.read_register(register.address)
+            wanted = logic.expected_readback(register, before, pattern)
+            bench.check(value == wanted, f"{register.name} (W1C) reads {value:#06x} after a write of "
+                                         f"{pattern:#06x} to {before:#06x}")
+            before = value
+    bench.figure("checked", len(REGISTERS))
+
+
+# -----------------------------------------------------------------------------
+# ZQ
+# -----------------------------------------------------------------------------
+async def zq_search(bench, command=0x0002):
+    """One search from a command; the code, status and clocks it took, or None if it hung."""
+    timeout = await bench.read_register("TIMEOUT_ZQ")
+    start = now()
+    await bench.write("COMMAND", command)
+    if not await bench.wait_level(bench.dut.zq_en, 1, 8):
+        bench.miss("zq_en did not rise after the ZQ start")
+        return None
+    first_ask = None
+    if await bench.wait_level(bench.dut.zq_ck, 1, timeout):
+        first_ask = now()
+    if not await bench.wait_level(bench.dut.zq_en, 0, timeout + SEARCH_SLACK):
+        bench.miss(f"the ZQ search had not ended {timeout + SEARCH_SLACK} clocks after its start")
+        return None
+    await bench.clocks(2)
+    status = await bench.read_register("STATUS")
+    return dict(code=int(bench.dut.zq_code.value), register=await bench.read_register("ZQ_CODE"),
+                status=status >> 8 & 3, done=status >> 7 & 1, clocks=(now() - start) // CLOCK_PS,
+                first_ask=first_ask)
+
+
+def judge_zq(bench, found, resistor=model.ZQ_REF, label=""):
+    params = bench.params
+    nodes = params.zq_nodes if resistor == model.ZQ_REF else model.zq_nodes_for(params, resistor)
+    code = model.zq_settled_code(params, resistor)
+    status = logic.zq_status(nodes, params.zq_tap, params.zq_offset)
+    bench.figure(f"code{label}", found["code"])
+    bench.figure(f"code_model{label}", code)
+    bench.figure(f"status{label}", found["status"])
+    bench.figure(f"status_model{label}", status)
+    bench.check(found["code"] == code, f"search{label} found code {found['code']}, the model settles on {code}")
+    bench.check(found["register"] == found["code"], f"ZQ_CODE reads {found['register']}, zq_code is {found['code']}")
+    bench.check(found["status"] == status, f"search{label} ended with status {found['status']}, {status} expected")
+    bench.check(found["done"] == 1, f"search{label} left STATUS[7] (ZQ done) low")
+
+
+@case("zq")
+async def zq(bench):
+    await bench.mode()
+    await bench.clocks(math.ceil(SETTLED_TAUS * bench.params.zq_tau * 1e12 / CLOCK_PS))
+    found = await zq_search(bench)
+    if found:
+        judge_zq(bench, found)
+        bench.figure("clocks", found["clocks"])
+        bench.check(found["status"] == logic.ZQ_OK, "the search did not end ok on the 40 Ohm resistor")
+
+
+@case("zq_from_idle")
+async def zq_from_idle(bench):
+    bench.check(int(bench.dut.en.value) == 0, "the lane is not idle after reset")
+    found = await zq_search(bench)
+    if found:
+        judge_zq(bench, found)
+        after_en = (found["first_ask"] - bench.en_events[0][0]) * 1e-12 if bench.en_events else math.nan
+        bench.figure("first_ask_us", after_en * 1e6)
+        bench.figure("tap_error_mv", 1e3 * float(model.zq_tap_at(bench.params, after_en) - bench.params.zq_tap))
+        bench.check(found["status"] == logic.ZQ_OK, "the search from idle did not end ok")
+
+
+@case("zq_out_of_range")
+async def zq_out_of_range(bench):
+    await bench.mode()
+    await bench.clocks(math.ceil(SETTLED_TAUS * bench.params.zq_tau * 1e12 / CLOCK_PS))
+    ends = {OUT_OF_RANGE[0]: (logic.ZQ_HIGH, "zq_high"), OUT_OF_RANGE[1]: (logic.ZQ_LOW, "zq_low")}
+    for resistor, (end, name) in ends.items():
+        bench.zq_nodes = model.zq_nodes_for(bench.params, resistor)
+        label = f"_{resistor:g}ohm"
+        bench.check(logic.zq_status(bench.zq_nodes, bench.params.zq_tap) == end,
+                    f"the model's nodes with {resistor:g} Ohm are not out of range at the {name[3:]} end")
+        found = await zq_search(bench)
+        if found:
+            judge_zq(bench, found, resistor, label)
+
+        # the same through training, which must end with the status and no read
+        requests = bench.requests
+        if await bench.start_training() and bench.check(await bench.wait_level(bench.dut.train_done, 1, TRAIN_CLOCKS),
+                       f"training with {resistor:g} Ohm did not end"):
+            status = int(bench.dut.train_status.value)
+            bench.figure(f"train_status{label}", status)
+            bench.check(status == STATUS_CODES[name], f"training with {resistor:g} Ohm ended with status "
+                                                      f"{status}, {STATUS_CODES[name]} ({name}) expected")
+            bench.check(bench.requests == requests, f"training with {resistor:g} Ohm asked for a read")
+
+
+# -----------------------------------------------------------------------------
+# Time-out
+# -----------------------------------------------------------------------------
+@case("timeout")
+async def timeout(bench):
+    timeout_gate = await bench.read_register("TIMEOUT_GATE")
+    for absent, label in ((True, "no_strobe"), (False, "no_read")):
+        bench.strobe_absent = absent
+        bench.answer_requests = absent
+        await bench.mode()
+        if not await bench.start_training():
+            continue
+        if not await bench.wait_level(bench.dut.rd_req, 1, TRAIN_CLOCKS):
+            bench.miss(f"{label}: training never asked for a read")
+            continue
+        asked = now()
+        if not bench.check(await bench.wait_level(bench.dut.train_done, 1, timeout_gate + 2 * CLOSE_CLOCKS),
+                           f"{label}: training had not ended {timeout_gate + 2 * CLOSE_CLOCKS} clocks after "
+                           f"its read request"):
+            continue
+        status = int(bench.dut.train_status.value)
+        bench.figure(f"status_{label}", status)
+        bench.figure(f"clocks_{label}", (now() - asked) // CLOCK_PS)
+        bench.check(status == STATUS_CODES["gate_timeout"],
+                    f"{label}: training ended with status {status}, {STATUS_CODES['gate_timeout']} "
+                    f"(gate_timeout) expected")
+        await bench.clocks(2 * CLOSE_CLOCKS)
+    bench.figure("status_model", STATUS_CODES["gate_timeout"])
+
+
+# -----------------------------------------------------------------------------
+# Code change with the strobe running
+# -----------------------------------------------------------------------------
+@case("code_change")
+async def code_change(bench):
+    first = [10 + 4 * pin for pin in range(model.PINS)]
+    second = 60
+    await bench.mode(10, override=True)
+    for pin, code in enumerate(first):
+        await bench.write(f"PIN_OVERRIDE{pin}", code)
+    shut = await bench.read_register("GATE_SHUT_CLOCKS")
+    await bench.clocks(shut + 4)
+    bench.check(bench.codes() == first, f"override codes {bench.codes()} not applied, {first} written")
+
+    reading = cocotb.start_soon(bench.read(training_data(8)))
+    await bench.wait_level(bench.dut.rst_div, 0, 8)
+    await bench.clocks(2)
+    written = now()
+    bench.check(bool(bench.rck_running), "the strobe was not running when the code was written")
+    await bench.write("PIN_OVERRIDE0", second)
+    seen_open = []
+    while not reading.done():
+        await FallingEdge(bench.dut.clk)
+        if int(bench.dut.gate_en.value) or not int(bench.dut.rst_div.value):
+            seen_open.append(bench.codes()[0])
+    record = await reading
+    bench.read_faults(record, "read")
+    bench.check(all(code == first[0] for code in seen_open),
+                f"pin 0 took code {sorted(set(seen_open) - {first[0]})} with the gate open")
+    for _ in range(shut + 16):
+        if bench.codes()[0] == second:
+            break
+        await FallingEdge(bench.dut.clk)
+    applied = now() if bench.codes()[0] == second else None
+    bench.check(applied is not None, f"code {second} not applied within {shut + 16} clocks of the gate shutting")
+    if applied is not None and record.closed is not None:
+        bench.figure("clocks_after_shut", (applied - record.closed) // CLOCK_PS)
+        bench.figure("clocks_after_write", (applied - written) // CLOCK_PS)
+        bench.check(applied > record.closed, "the code moved before the gate shut")
+    register = await bench.read_register("DELAY_CODE0")
+    bench.check(register & 0x7F == second, f"DELAY_CODE0 reads {register & 0x7F}, {second} applied")
+
+
+# -----------------------------------------------------------------------------
+# Centring, deskew and slips
+# -----------------------------------------------------------------------------
+async def deskew(bench, rate):
+    if not await bench.train(rate):
+        return
+    params = bench.params
+    codes, slips = bench.codes(), await bench.slips()
+    shape = burst(params, rate, training_data(bench.burst_words))
+    offsets = model.sampling_offsets(params, shape, codes, eyes(params, rate, bench.burst_words))
+    for pin in range(model.PINS):
+        bench.figure(f"code_pin{pin}", codes[pin])
+        bench.figure(f"slip_pin{pin}", slips[pin])
+        bench.figure(f"offset_ps_pin{pin}", round(offsets[pin, 0] * 1e12, 2))
+        bench.check(abs(offsets[pin, 0]) <= CENTRE_LIMIT,
+                    f"pin {pin} samples {offsets[pin, 0] * 1e12:.1f} ps from its eye's middle at code {codes[pin]}")
+    windows = [await bench.read_register(f"WINDOW{pin}") for pin in range(model.PINS)]
+    bench.figure("whole_windows", sum(window >> 15 for window in windows))
+    bench.figure("offset_ps_worst", round(float(np.abs(offsets[:, 0]).max()) * 1e12, 2))
+    bench.figure("falling_offset_ps_worst", round(float(np.abs(offsets[:, 1]).max()) * 1e12, 2))
+    bench.figure("sweep_limit", bench.sweep_limit)
+    bench.figure("max_code", bench.max_code)
+    bench.check(bench.max_code <= bench.sweep_limit,
+                f"training drove code {bench.max_code}, above the sweep limit {bench.sweep_limit}")
+
+    # slips against the model's capture at slip 0
+    reference = logic.reference_slips(model.capture(params, shape, codes), training_data(bench.burst_words))
+    for pin in range(model.PINS):
+        bench.check(reference[pin] == slips[pin], f"pin {pin} trained slip {slips[pin]}, the model's capture "
+                                                  f"puts the first bit at slip {reference[pin]}")
+
+    # a read at the trained codes and slips
+    data = training_data(bench.burst_words)
+    record = await bench.read(data, collect=True)
+    bench.read_faults(record, "read after training")
+    errors = bench.expect_words(record, data, "read after training")
+    bench.figure("read_bit_errors", sum(e for e in errors if e is not None))
+
+
+@case("deskew_10g", limit_us=4000)
+async def deskew_10g(bench):
+    await deskew(bench, 10)
+
+
+@case("deskew_5g", limit_us=4000)
+async def deskew_5g(bench):
+    await deskew(bench, 5)
+
+
+# -----------------------------------------------------------------------------
+# PRBS checker
+# -----------------------------------------------------------------------------
+@case("prbs", limit_us=4000)
+async def prbs_check(bench):
+    if not await bench.train(10):
+        return
+    await bench.mode(10, check=True)
+    data = training_data(bench.burst_words)
+    flipped = data.copy()
+    flipped[FLIP_PIN, FLIP_BIT] ^= 1
+    for sent, label, wanted in ((data, "clean", [0] * model.PINS),
+                                (flipped, "flipped", [int(pin == FLIP_PIN) for pin in range(model.PINS)])):
+        await bench.write("COMMAND", 0x0004)
+        record = await bench.read(sent, collect=True)
+        bench.read_faults(record, label)
+        await bench.clocks(4)
+        counts = [await bench.read_register(f"ERROR_COUNT{pin}") for pin in range(model.PINS)]
+        lock = await bench.read_register("LOCK")
+
+        # bit errors of the words that reached the controller, against the data sent
+        found = []
+        for pin in range(model.PINS):
+            expected = logic.data_words(data[pin])
+            received = [word for _, word in record.words[pin]]
+            start, errors = logic.locate(received, expected)
+            found.append(errors)
+        bench.figure(f"errors_{label}", sum(counts))
+        bench.figure(f"bit_errors_{label}", sum(e for e in found if e is not None))
+        bench.check(lock == 0xFFFF, f"{label}: LOCK reads {lock:#06x}, every checker locked and finished expected")
+        bench.check(found == wanted, f"{label}: the words carry bit errors {found}, {wanted} sent")
+        bench.check(counts == wanted, f"{label}: ERROR_COUNT reads {counts}, {wanted} expected")
+
+
+# -----------------------------------------------------------------------------
+# Idle entry and exit
+# -----------------------------------------------------------------------------
+async def idle(bench, rate):
+    if not await bench.train(rate):
+        return
+    params = bench.params
+    wake_clocks = await bench.read_register("WAKE_CLOCKS")
+    word_ps = logic.WORD_BITS * 1e3 / rate
+    bench.figure("wake_up_ns", wake_clocks * CLOCK_PS / 1e3)
+    bench.figure("wake_up_model_ns", model.wake_up(params, rate) * 1e9)
+    bench.check(wake_clocks * CLOCK_PS * 1e-12 >= model.wake_up(params, rate),
+                f"WAKE_CLOCKS of {wake_clocks} is shorter than the model's wake-up")
+    data = training_data(bench.burst_words)
+    worst = 0
+    parities = set()
+    for postamble in POSTAMBLES:
+        before = await bench.read(data, postamble=postamble, collect=True)
+        bench.read_faults(before, f"read of {postamble} postamble periods")
+        parity = "odd" if before.rck_edges % 2 else "even"
+        parities.add(parity)
+        bench.figure(f"rck_edges_{parity}", before.rck_edges)
+
+        # entry: the gate shuts before en falls
+        await bench.mode(rate, idle=True)
+        if not bench.check(await bench.wait_level(bench.dut.en, 0, 4 * CLOSE_CLOCKS),
+                           f"{parity}: en did not fall after the idle request"):
+            continue
+        en_fall = now()
+        opens = [t for t, level in bench.gate_events if level and t > before.t_gate]
+        bench.check(not int(bench.dut.gate_en.value) and all(t < en_fall for t, _ in bench.gate_events),
+                    f"{parity}: the gate was open when en fell")
+        bench.check(len(opens) == 1, f"{parity}: the gate opened {len(opens)} times around the idle entry")
+        await bench.clocks(IDLE_CLOCKS)
+
+        # exit: en with the gate shut, the wake-up, then a read
+        await bench.mode(rate)
+        if not bench.check(await bench.wait_level(bench.dut.en, 1, 8), f"{parity}: en did not rise"):
+            continue
+        t_en = bench.en_rise
+        bench.check(not int(bench.dut.gate_en.value), f"{parity}: gate_en was high when en rose")
+        record = await bench.read(data, collect=True, lead_clocks=wake_clocks + 1)
+        bench.read_faults(record, f"{parity}: read after the exit")
+        if record.opened is None:
+            continue
+        bench.check(record.opened - t_en >= model.wake_up(params, rate) * 1e12,
+                    f"{parity}: the gate opened {(record.opened - t_en) / 1e3:.2f} ns after en, before the "
+                    f"model's wake-up")
+        expected = [logic.data_words(bits) for bits in data]
+        index, delivered = logic.first_clean_word(record.words, expected)
+        if not bench.check(index is not None, f"{parity}: no error-free word after the idle exit"):
+            continue
+        words = logic.word_clocks(delivered, t_en, word_ps)
+        worst = max(worst, words)
+        bench.figure(f"words_{parity}", words)
+        bench.figure(f"first_clean_word_{parity}", index)
+        bench.check(words <= WORD_LIMIT, f"{parity}: first error-free word {words} word clocks after en rose")
+        if REPORT:
+            bench.figure(f"en_to_gate_ns_{parity}", (record.opened - t_en) / 1e3)
+            bench.figure(f"en_to_word_ns_{parity}", (delivered - t_en) / 1e3)
+    bench.check(parities == {"odd", "even"}, f"the reads before idle gave only {parities} RCK edge counts")
+    bench.figure("words_worst", worst)
+
+
+@case("idle_10g", limit_us=4000)
+async def idle_10g(bench):
+    await idle(bench, 10)
+
+
+@case("idle_5g", limit_us=4000)
+async def idle_5g(bench):
+    await idle(bench, 5)
+
+
+# -----------------------------------------------------------------------------
+# Isolated read
+# -----------------------------------------------------------------------------
+@case("isolated_read", limit_us=12000)
+async def isolated_read(bench):
+    for corner in logic.CORNERS:
+        if corner not in PARAMS:
+            bench.miss(f"no parameters at {corner}")
+            continue
+        bench.end_faults()
+        await bench.reset()
+        bench.params = PARAMS[corner]
+        if not await bench.train(10):
+            continue
+        words = [0xA53C ^ (0x1111 * pin) for pin in range(model.PINS)]
+        data = np.array([[word >> bit & 1 for bit in range(logic.WORD_BITS)] for word in words])
+        record = await bench.read(data, collect=True)
+        bench.read_faults(record, f"{corner}")
+        ok = True
+        for pin in range(model.PINS):
+            received = [word for _, word in record.words[pin]]
+            ok &= bench.check(received.count(words[pin]) == 1 and all(w in (0, words[pin]) for w in received),
+                              f"{corner}: pin {pin} delivered {[hex(w) for w in received]}, one {words[pin]:#06x} "
+                              f"among zeros expected")
+        if record.capture is not None:
+            bench.figure(f"capture_margin_ps_{corner}", round(float(record.capture.margin.min()) * 1e12, 1))
+        for pin, code in enumerate(bench.codes()):
+            bench.figure(f"code_{corner}_pin{pin}", code)
+        bench.figure(f"delivered_{corner}", int(ok))

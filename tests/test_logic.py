@@ -1,0 +1,308 @@
+# =============================================================================
+# test_logic.py    Logic bench tables, words and verdicts
+# =============================================================================
+
+import json
+
+import numpy as np
+import pytest
+
+from lonar import logic, model
+
+TABLE = """\
+3. Registers
+------------
+
+Some text.
+
+=========  ============  ======  ======  =====================================
+Address    Name          Access  Reset   Function
+=========  ============  ======  ======  =====================================
+0x00       COMMAND       W1S     0x0000  [0] start, [1] start ZQ alone,
+                                         [2] clear
+0x01       MODE          RW      0x0002  [4:0] mode bits
+0x02       SETTLE        RW      0x1000  clocks before the first comparison
+0x03       EVENT         W1C     0x0000  [3:0] events
+0x08-0x0F  PIN_CODE      RO      0x0000  [6:0] code and [11:8] slip
+=========  ============  ======  ======  =====================================
+
+4. Framing
+----------
+
+Text.
+"""
+
+STATUS = """\
+6. Training
+-----------
+
+The status codes are given in the following table.
+
+======  ============  ==========================================
+Status  Name          Condition
+======  ============  ==========================================
+0       ok            every step passed
+4       gate_timeout  no rck edge within TIMEOUT_GATE, or the gate
+                      shut without one
+======  ============  ==========================================
+"""
+
+RTL = """\
+    localparam logic [5:0] COMMAND = 6'h00;
+    localparam logic [5:0] MODE    = 6'h01;
+    localparam logic [5:0] SETTLE  = 6'h02;
+    localparam logic [5:0] EVENT   = 6'h03;
+    localparam logic [2:0] PIN_CODE = 3'b001;   // 0x08 to 0x0F
+"""
+
+
+# -----------------------------------------------------------------------------
+# Datasheet tables
+# -----------------------------------------------------------------------------
+def test_section_stops_at_the_next_heading():
+    body = logic.section(TABLE, "Registers")
+    assert "PIN_CODE" in body and "Framing" not in body
+
+
+def test_missing_section_fails():
+    with pytest.raises(logic.LogicError):
+        logic.section(TABLE, "Idle")
+
+
+def test_registers_parse_with_ranges_and_continuations():
+    registers = logic.parse_registers(TABLE)
+    by_name = {register.name: register for register in registers}
+    assert len(registers) == 4 + 8
+    assert by_name["COMMAND"].mask == 0x0007
+    assert by_name["MODE"].reset == 0x0002 and by_name["MODE"].mask == 0x001F
+    assert by_name["SETTLE"].mask == 0xFFFF
+    assert by_name["PIN_CODE0"].address == 0x08 and by_name["PIN_CODE7"].address == 0x0F
+    assert by_name["PIN_CODE3"].mask == 0x0F7F and by_name["PIN_CODE3"].group == "PIN_CODE"
+
+
+@pytest.mark.parametrize("old, new", [
+    ("MODE          RW ", "MODE          RX "),          # unknown access
+    ("0x0002  [4:0]", "0x02    [4:0]"),                   # reset not four digits
+    ("0x01       MODE", "0x00       MODE"),              # address given twice
+    ("[4:0] mode bits", "[16:0] mode bits"),              # field outside the register
+])
+def test_garbled_register_rows_fail(old, new):
+    assert old in TABLE
+    with pytest.raises(logic.LogicError):
+        logic.parse_registers(TABLE.replace(old, new))
+
+
+def test_table_without_closing_rule_fails():
+    text = TABLE.replace("=========  ============  ======  ======  =====================================\n\n4.",
+                         "\n4.")
+    with pytest.raises(logic.LogicError):
+        logic.parse_registers(text)
+
+
+def test_field_masks():
+    assert logic.field_mask("[0] a, [1] b, [2] c") == 0x0007
+    assert logic.field_mask("[6:0] code and [11:8] slip") == 0x0F7F
+    assert logic.field_mask("saturating count") == 0xFFFF
+
+
+def test_rtl_and_table_agree():
+    assert logic.register_differences(logic.parse_registers(TABLE), logic.rtl_registers(RTL)) == []
+
+
+def test_register_missing_either_way_fails():
+    registers = logic.parse_registers(TABLE)
+    extra = RTL + "    localparam logic [5:0] SPARE   = 6'h04;\n"
+    assert any("SPARE" in miss for miss in logic.register_differences(registers, logic.rtl_registers(extra)))
+    short = RTL.replace("    localparam logic [5:0] SETTLE  = 6'h02;\n", "")
+    assert any("SETTLE" in miss for miss in logic.register_differences(registers, logic.rtl_registers(short)))
+    moved = RTL.replace("3'b001", "3'b010")
+    assert any("PIN_CODE" in miss for miss in logic.register_differences(registers, logic.rtl_registers(moved)))
+
+
+def test_rtl_without_addresses_fails():
+    with pytest.raises(logic.LogicError):
+        logic.rtl_registers("module empty; endmodule")
+
+
+def test_status_codes():
+    assert logic.parse_status_codes(STATUS) == {"ok": 0, "gate_timeout": 4}
+    with pytest.raises(logic.LogicError):
+        logic.parse_status_codes(STATUS.replace("4       gate", "0       gate"))
+
+
+def test_datasheet_tables_match_the_rtl():
+    text = logic.DATASHEET.read_text()
+    registers = logic.parse_registers(text)
+    assert logic.register_differences(registers, logic.rtl_registers(logic.REGISTER_RTL.read_text())) == []
+    assert logic.parse_status_codes(text)["gate_timeout"] == 4
+
+
+# -----------------------------------------------------------------------------
+# Access types
+# -----------------------------------------------------------------------------
+def test_expected_readback_by_access():
+    rw = logic.Register(1, "MODE", "RW", 2, 0x001F, "MODE")
+    ro = logic.Register(2, "STATUS", "RO", 0, 0xFFFF, "STATUS")
+    w1c = logic.Register(3, "EVENT", "W1C", 0, 0x000F, "EVENT")
+    w1s = logic.Register(0, "COMMAND", "W1S", 0, 0x0007, "COMMAND")
+    assert logic.expected_readback(rw, 0x0002, 0xFFFF) == 0x001F
+    assert logic.expected_readback(ro, 0x0400, 0xFFFF) == 0x0400
+    assert logic.expected_readback(w1c, 0x000C, 0x0004) == 0x0008
+    assert logic.expected_readback(w1c, 0x000C, 0x0008) == 0x0004
+    assert logic.expected_readback(w1c, 0x000C, 0x0000) == 0x000C
+    assert logic.expected_readback(w1s, 0x0000, 0x0004) == 0
+
+
+# -----------------------------------------------------------------------------
+# Words
+# -----------------------------------------------------------------------------
+def test_first_bit_lands_in_bit_zero():
+    assert logic.word_value([1] + [0] * 15) == 0x0001
+    assert logic.word_value([0] * 15 + [1]) == 0x8000
+    assert logic.data_words([1] + [0] * 15 + [0, 1] + [0] * 14) == [0x0001, 0x0002]
+
+
+@pytest.mark.parametrize("bits", [[1] * 15, [2] + [0] * 15])
+def test_garbled_word_fails(bits):
+    with pytest.raises(logic.LogicError):
+        logic.word_value(bits)
+
+
+def test_bits_that_are_not_whole_words_fail():
+    with pytest.raises(logic.LogicError):
+        logic.data_words([0] * 17)
+
+
+def test_locate_finds_the_burst_and_counts_errors():
+    expected = [0x1234, 0xBEEF, 0x0F0F]
+    assert logic.locate([0, 0, 0x1234, 0xBEEF, 0x0F0F, 0], expected) == (2, 0)
+    assert logic.locate([0, 0x1234, 0xBEEF, 0x0F0E], expected) == (1, 1)
+    assert logic.locate([0, 0xBEEF, 0x0F0F, 0x1234], expected) == (None, None)
+
+
+def test_locate_takes_the_cleaner_of_two_starts_in_either_order():
+    expected = [0x1234, 0xBEEF]
+    assert logic.locate([0x1234, 0xBEEE, 0x1234, 0xBEEF], expected) == (2, 0)
+    assert logic.locate([0x1234, 0xBEEF, 0x1234, 0xBEEE], expected) == (0, 0)
+
+
+def test_first_clean_word_takes_the_later_pin_in_either_order():
+    expected = [[0x1111, 0x2222], [0xAAAA, 0xBBBB]]
+    early = [(10, 0x1111), (20, 0x2222)]
+    late = [(15, 0xAAAA), (25, 0xBBBB)]
+    assert logic.first_clean_word([early, late], expected) == (0, 15)
+    assert logic.first_clean_word([late, early], expected[::-1]) == (0, 15)
+
+
+def test_first_clean_word_waits_for_the_last_pin():
+    expected = [[0x1111, 0x2222, 0x3333], [0xAAAA, 0xBBBB, 0xCCCC]]
+    deliveries = [[(10, 0), (20, 0x1111), (30, 0x2222), (40, 0x3333)],
+                  [(12, 0), (22, 0xAAAA), (32, 0xBBBB), (42, 0xCCCC)]]
+    assert logic.first_clean_word(deliveries, expected) == (0, 22)
+    deliveries[1][1] = (22, 0xAAAB)
+    assert logic.first_clean_word(deliveries, expected) == (1, 32)
+    deliveries[0] = [(10, 0)]
+    assert logic.first_clean_word(deliveries, expected) == (None, None)
+    with pytest.raises(logic.LogicError):
+        logic.first_clean_word(deliveries[:1], expected)
+
+
+def test_word_clocks_count_up_at_the_rate():
+    assert logic.word_clocks(40800, 0, 1600) == 26
+    assert logic.word_clocks(40800, 0, 3200) == 13
+    assert logic.word_clocks(3200, 0, 1600) == 2
+    with pytest.raises(logic.LogicError):
+        logic.word_clocks(0, 100, 1600)
+
+
+def test_pack_places_pin_zero_lowest():
+    assert logic.pack([0xA, 0x5] + [0] * 6) == 0x5A
+    assert logic.pack([0] * 7 + [0xF]) == 0xF000_0000
+    with pytest.raises(logic.LogicError):
+        logic.pack([16] + [0] * 7)
+
+
+def capture_of(stream):
+    """A capture of one pin whose ordered bits are the stream."""
+    edges = len(stream) // 8
+    qr, qf = np.zeros((1, edges), dtype=int), np.zeros((1, edges), dtype=int)
+    for edge in range(edges):
+        for slot in range(4):
+            qr[0, edge] |= stream[8 * edge + 2 * slot] << slot
+            qf[0, edge] |= stream[8 * edge + 2 * slot + 1] << slot
+    return model.Capture(np.arange(edges) * 1e-9, qr, qf, 0.0, 0.0, np.zeros((1, 2)), [], [])
+
+
+def test_reference_slip_from_the_gearbox_order():
+    first = [1, 1, 0, 1, 0, 0, 0, 1, 1, 0, 1, 1, 1, 0, 0, 1]
+    for lead in (16, 17, 30):
+        stream = [0] * lead + first + [0] * (64 - lead - 16)
+        assert logic.reference_slips(capture_of(stream), [first]) == [lead % 16]
+    assert logic.reference_slips(capture_of([0] * 64), [first]) == [None]
+
+
+# -----------------------------------------------------------------------------
+# ZQ reference
+# -----------------------------------------------------------------------------
+def test_zq_status_ends():
+    nodes = list(np.linspace(0.55, 0.45, 32))
+    assert logic.zq_status(nodes, 0.50) == logic.ZQ_OK
+    assert logic.zq_status(nodes, 0.56) == logic.ZQ_LOW
+    assert logic.zq_status(nodes, 0.44) == logic.ZQ_HIGH
+    assert logic.zq_status(nodes, 0.56, offset=0.02) == logic.ZQ_OK
+    with pytest.raises(logic.LogicError):
+        logic.zq_status(nodes[:31], 0.5)
+    with pytest.raises(logic.LogicError):
+        logic.zq_status(nodes, float("nan"))
+
+
+# -----------------------------------------------------------------------------
+# Results and verdicts
+# -----------------------------------------------------------------------------
+def record(case, passed, **figures):
+    return json.dumps(dict(case=case, passed=passed, figures=figures, misses=[] if passed else ["x"]))
+
+
+def test_results_read_and_report(tmp_path):
+    path = tmp_path / "results.jsonl"
+    path.write_text(record("zq", True, zq_code=14) + "\n" + record("prbs", False) + "\n")
+    records = logic.read_results(path)
+    lines, failures, unjudged = logic.report(records, ("zq", "prbs", "timeout"))
+    assert failures == 2 and unjudged == ["timeout"]
+    assert lines == ["case_zq = 1", "zq_code = 14", "case_prbs = 0", "case_timeout = 0"]
+
+
+@pytest.mark.parametrize("text", [
+    "{not json",
+    json.dumps(dict(case="zq", passed=1, figures={}, misses=[])),
+    json.dumps(dict(case="zq", figures={}, misses=[])),
+    record("zq", True) + "\n" + record("zq", True),
+])
+def test_garbled_results_fail(tmp_path, text):
+    path = tmp_path / "results.jsonl"
+    path.write_text(text + "\n")
+    with pytest.raises(logic.LogicError):
+        logic.read_results(path)
+
+
+def test_case_not_asked_for_fails(tmp_path):
+    path = tmp_path / "results.jsonl"
+    path.write_text(record("zq", True) + "\n")
+    with pytest.raises(logic.LogicError):
+        logic.report(logic.read_results(path), ("prbs",))
+
+
+def test_missing_results_file_judges_nothing(tmp_path):
+    lines, failures, unjudged = logic.report(logic.read_results(tmp_path / "none.jsonl"), ("zq",))
+    assert failures == 1 and unjudged == ["zq"]
+
+
+def test_unknown_case_is_refused(capsys):
+    assert logic.main(["--cases", "zq,nothing"]) == 2
+
+
+def test_unreadable_parameters_fail(tmp_path):
+    path = tmp_path / "params.pickle"
+    path.write_bytes(b"garbage")
+    with pytest.raises(logic.LogicError):
+        logic.load_params(path)
