@@ -76,12 +76,12 @@ design as built, by the run named in the last column where one exists.
 =====  ==========================================  ========  ===========================================  ==============================================
 ID     Failing case                                Severity  Fix taken or rule set                        State and coverage
 =====  ==========================================  ========  ===========================================  ==============================================
-SR-1   A lone 16-bit read stops the strobe after   major     The gate must stay open and the dividers     Not built: the gearbox, FIFO and gate
-       eight periods, so the last word never                 running for a stated number of strobe        control are logic. Listed as
-       reaches the FIFO and the shutting gate                cycles after the last bit (a postamble or    ``isolated_read`` in ``signoff/pending``.
-       resets the dividers with edges still in               a dummy read) to flush demux, gearbox and
-       the delay lines.                                      FIFO write. An isolated-read test is
-                                                             required of the logic bench.
+SR-1   A lone 16-bit read stops the strobe after   major     The gate must stay open and the dividers     Logic bench, case ``isolated_read``: one
+       eight periods, so the last word never                 running for a stated number of strobe        16-bit read with DQ static outside it
+       reaches the FIFO and the shutting gate                cycles after the last bit (a postamble or    reaches the controller at the tt, ss and
+       resets the dividers with edges still in               a dummy read) to flush demux, gearbox and    ff parameters. lonar_idle holds the gate
+       the delay lines.                                      FIFO write. An isolated-read test is         GATE_HOLD_10G (6) or GATE_HOLD_5G (9)
+                                                             required of the logic bench.                 clocks after rd_gate falls.
 SR-2   A 150 ps line at ff, E = 40 ps and a pin    major     The delay line is sized for at least 200     Fixed in the cell: 212 ps at ff and a 2.93
        15 ps late leaves no whole window at                  ps at ff (about 2.6 ps steps at ss).         ps largest step at ss (section 5). The delay
        10 Gb/s and no edge at 5 Gb/s.                                                                     bench that holds the rows is pending.
@@ -89,13 +89,14 @@ SR-3   One divider per pin closes a latch at most  major     The falling sampler
        50 ps from the falling sampler's data                 divider clocked by CKB, reset by the same    bench prints setup and hold slack at the
        edges.                                                RST_DIV, so its phase is half a CK period    first demux latch for both samplers.
                                                              later.
-SR-4   Stepping the delay code with the strobe     major     CODE changes only with the preamble gate     Not built: training is logic. The lane holds
-       running can add or drop a CK pulse and                shut and the line empty, and the gate is     each code static for a whole run. Listed as
-       slip a pin's divider.                                 reopened, with dividers restarted from       ``code_change_gate_shut``.
-                                                             reset, before each measurement.
-SR-5   The RTL word-clock divider is not reset     major     RST_DIV also resets the RTL word-clock       Not built: RTL. Listed as
-       with the strobe dividers, so idle exit                divider and the gearbox phase at every gate  ``word_clock_reset``; the idle test must
-       can join halves of two words.                         closing.                                     enter idle after odd and even RCK counts.
+SR-4   Stepping the delay code with the strobe     major     CODE changes only with the preamble gate     Logic bench, case ``code_change``: a code
+       running can add or drop a CK pulse and                shut and the line empty, and the gate is     written with the strobe running reaches
+       slip a pin's divider.                                 reopened, with dividers restarted from       delay_code only GATE_SHUT_CLOCKS after the
+                                                             reset, before each measurement.              gate shuts.
+SR-5   The RTL word-clock divider is not reset     major     RST_DIV also resets the RTL word-clock       Logic bench, cases ``idle_10g`` and
+       with the strobe dividers, so idle exit                divider and the gearbox phase at every gate  ``idle_5g``: idle entered after an odd and
+       can join halves of two words.                         closing.                                     an even RCK count, whole words compared
+                                                                                                          after the exit.
 =====  ==========================================  ========  ===========================================  ==============================================
 
 3. Review of the first lane and of the revised plan
@@ -112,10 +113,12 @@ ID     Failing case                                Severity  Fix taken          
 LR-1   After calibration the chords at the data    blocker   fe_term is a low-gain linear stage with      zq bench: ``rin_ohm`` (small-signal and both
        levels were 48 to 55 Ohm against a                    diode-connected unit legs at its output;     chords, every seed), held by rin_cal at tt,
        small-signal Rin of 39 to 42 Ohm.                     the gain moved into fe_gain (section 5.1).   ss and ff; crossed corners in runs/.
-LR-2   The lane's codes came from rules in its     major     Not built here: the RTL trains the codes     Pending (``logic``); the lane prints each
-       bench script, not from trained logic.                 on the model.                                code with the rule that found it.
-LR-3   The lane read its words at an ideal         major     Not built here: capture at the transistor    Pending (``logic``); ``capture_margin_ps``
-       instant, not at an RCK edge.                          RCK edge comes with the gearbox.             is still the ideal-phase distance.
+LR-2   The lane's codes came from rules in its     major     The RTL trains the codes on the model        Pending (``trained_codes``): the logic
+       bench script, not from trained logic.                 (section 6); the lane is still to take       bench trains them, and the lane prints each
+                                                             them.                                        code with the rule that found it.
+LR-3   The lane read its words at an ideal         major     lonar_gearbox captures on the rising RCK     Pending (``rck_capture``);
+       instant, not at an RCK edge.                          edge; the lane is still to sample at the     ``capture_margin_ps`` is still the
+                                                             transistor RCK edge.                         ideal-phase distance.
 LR-4   The strobe path could not be put in idle,   major     strobe_amp has EN (current cut, outputs      model bench: ``idle_current_ua`` and the
        and fe_term's output floated with EN low.             low); fe_term holds its output with EN low.  wake-up time, rows idle_exit_10g and _5g.
 LR-5   The neighbour traces ended in 40 Ohm to an  minor     Each neighbour ends in its own fe_term and   Lane deck (``lonar/lane.py``).
@@ -318,5 +321,76 @@ from 35 to 40 CPU minutes a corner to 27 to 31, with its figures within
 sources stopped on a time step too small at tt and ss. The delay bench's
 sweep needs at least 128 strobe periods of its 638-FinFET deck at a 2 ps
 step, about 6 CPU minutes, so the plan's 4 minutes for the whole bench is
-out of reach (doc/notes/delay_bench_cpu.rst). The total is listed as
-``ci_cpu_minutes``.
+out of reach (doc/notes/delay_bench_cpu.rst). The same decks took 126 CPU
+minutes on another machine, so CI is now bounded by its wall time, 60
+minutes on 8 cores (CM-2), and .ci/run prints its CPU minutes for
+comparison on one machine.
+
+
+6. Review of corners and model, and of the logic plan
+=====================================================
+
+The design as built after the corners and the model were closed was read
+again, with its recorded runs and a whole CI run, and the plan for the
+logic was then read against the built blocks. The findings and their
+repairs are in the following table. The logic itself is described in the
+logic datasheet (doc/blocks/logic.rst) and its bench in doc/blocks/logic_bench.rst.
+
+=====  ==========================================  ========  ===========================================  ==============================================
+ID     Failing case                                Severity  Fix taken                                    Covered by
+=====  ==========================================  ========  ===========================================  ==============================================
+CM-1   The model and the lane bench imported each  minor     The equations stand alone in                 ``tests/test_imports.py``: no cycle in the
+       other, and one module held the equations              ``lonar/model.py``; the decks and fits are   package, and ``lonar.model`` reaches no
+       and about thirty decks.                               in ``lonar/characterise.py`` (the model      bench or deck. The logic bench imports the
+                                                             bench), ``lonar/decks.py`` and               model alone in its cocotb module.
+                                                             ``lonar/wake.py``; the shared stimulus is
+                                                             in ``lonar/stimulus.py``.
+CM-2   A CI budget in CPU minutes passes or fails  minor     CI is bounded by 60 minutes of wall time on  The wall time and CPU minutes that .ci/run
+       by machine (126 against 210 minutes for               8 cores and prints its CPU minutes.          prints (``runs/ci_run_<commit>.log``).
+       the same decks).
+CM-3   The strobe's duty-cycle error reaches       major     Separate placement of the rising and         Listed (``crossed_delay_ss_rc_low``).
+       18.9 ps at ss with low passives.                      falling clocks, after the specification
+                                                             stands.
+LP-1   With a static-low preamble the first data   blocker   A toggling read preamble of two strobe       Logic bench, ``isolated_read`` at the tt, ss
+       bit has no strobe edge ahead of it.                   periods after at least 2.5 ns of static      and ff parameters, the model's reads
+                                                             low, GATE_EN raised in the static part;      carrying the preamble
+                                                             the slip that training finds drops the       (``model.read_burst``). The transistor lane
+                                                             preamble samples.                            is still to carry it (``trained_codes``).
+LP-2   A ZQ search started on leaving idle         blocker   lonar_zq waits ZQ_SETTLE (reset 4096         zq bench: the ZQ path from idle on
+       compares against an unsettled tap.                    clocks, 6.55 us) after ZQ_EN and each code   transistors, driven by lonar_zq's own
+                                                             step ZQ_STEP (64); it takes the answer       waveform from Icarus, at every corner
+                                                             four clocks after ZQ_CK rises. The model     (``zq_idle_code`` against ``zq_dc_code``).
+                                                             carries the tap's RC.                        Logic bench, ``zq_from_idle``.
+LP-3   Idle exit raised GATE_EN with the strobe    major     lonar_idle raises EN with the gate shut,     Model bench: RCK less CK4 after an idle exit
+       running, so partial GCK pulses could                  waits WAKE_CLOCKS and opens the gate only    against a normal opening at every corner
+       move RCK against every pin's CK4.                     on rd_gate, in the static preamble; idle     (``rck_minus_ck4_shift_ps``). Logic bench,
+                                                             entry shuts the gate before EN falls. The    ``idle_10g`` and ``idle_5g``.
+                                                             model's wake-up deck follows that order.
+LP-4   Word framing between demux and gearbox is   major     The model frames its words by the demux      Pending (``framing_deck``, ``rck_capture``).
+       never checked against transistors.                    datasheet's order and captures them at       The logic bench's slips are checked
+                                                             RCK (``model.capture``).                     against the model's framing.
+LP-5   No capture rule holds over the whole code   minor     Capture on the rising RCK edge; the 10 Gb/s  Pending (``capture_distances``); the logic
+       range.                                                sweep stops at SWEEP_LIMIT_10G (97).         bench checks that no trained code passes the
+                                                                                                          limit.
+CM-4   The delay line turns non-monotonic with     major     Not built here.                              Listed (``make_wires``).
+       doubled wires.
+CM-5   The sampler has 0.6 ps left at doubled      minor     Not built here.                              Listed (``make_wires``).
+       wires.
+CM-6   The lane bench stops at ss_cold, and its    minor     Not built here.                              Listed (``lane_crossings``).
+       eye falls by 63% at ss_rc_low.
+=====  ==========================================  ========  ===========================================  ==============================================
+
+Building the logic around the model found the faults below.
+
+=====  ==========================================  ========  ===========================================  ==============================================
+ID     Failing case                                Severity  Fix taken                                    Covered by
+=====  ==========================================  ========  ===========================================  ==============================================
+LB-1   With no whole window at 5 Gb/s, a half      minor     HALF_WINDOW_5G resets to half of the         Logic bench, ``deskew_5g``
+       window of 42 codes trained every pin 8 to             model's 5 Gb/s eye at tt over the line's     (doc/notes/logic_half_window_5g.rst).
+       10 ps early.                                          mean step (48 codes); the controller
+                                                             writes it for its corner.
+LB-2   The wake-up deck judged the strobe path by  major     The wait is the shortest after which the     Model bench at tt, ss and ff
+       its static levels, which at ss still                  idle exit's opening frames as a normal one.  (doc/notes/wake_strobe_ready.rst).
+       drift 6.4 ns after EN, and stopped the
+       bench.
+=====  ==========================================  ========  ===========================================  ==============================================

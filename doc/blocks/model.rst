@@ -95,8 +95,8 @@ clock phases      duty error, phi_CK, phi_CKB    ``model_gck_phase_10g``: the pa
                                                  through the delay line at code 0 instead,
                                                  with the samplers, dividers and reference
                                                  divider as the clock load
-idle exit         strobe path wake-up, RCK and   ``model_wake_10g_*``, ``model_wake_5g_*``:
-                  CK4 after each opening         the wake-up deck of section 4
+idle exit         strobe path wake-up, RCK and   ``model_wake_10g_*``: the wake-up deck of
+                  CK4 after each opening         section 4, at 10 Gb/s for both rates
 VREF wake         VREF settling and trace        ``model_vref_N``: vref_replica with the ZQ
                                                  tap and the samplers' reference devices
 idle current      I_idle                         ``model_idle`` plus ``model_wake_10g_*``
@@ -132,13 +132,14 @@ still waking, so no partial GCK pulse reaches the reference divider or the
 pin dividers.
 
 The wake-up time is the later of two times after EN rises: VREF within
-2 mV of its final value, and the strobe path ready. The VREF deck is rerun
+2 mV of its final value, and the strobe path's wait. The VREF deck is rerun
 four times longer each time, at most eight runs, until VREF moves by less
 than 0.5 mV over the last half of the run, so that a settling time of
 microseconds is measured as a number. A run that never settles fails. The
-strobe path is ready when both leg outputs and both strobe_amp outputs
-have come within 2 mV of the levels they hold, with the strobe static low,
-when the gate opens. WAKE_CLOCKS must cover the wake-up time at ss.
+strobe path's wait is the shortest whole number of controller clocks, in
+doublings from one, after which the idle exit's first opening frames as a
+normal one (section 4's deck). WAKE_CLOCKS must cover the wake-up time at
+ss.
 
 The first read after idle exit carries its first data bit at
 
@@ -159,7 +160,7 @@ With a 1 nF VREF capacitor (the planted faults) VREF needs about 1.3 us
 to come within 2 mV, so the count passes 64 words at both rates before
 any word is checked.
 
-``lonar/wake.py`` runs the wake-up deck at each rate on transistors. The
+``lonar/wake.py`` runs the wake-up deck at 10 Gb/s on transistors. The
 pads are driven by tx_driver through the strobe line, and the deck holds
 the strobe legs (fe_term and fe_gain on each leg), strobe_amp,
 preamble_gate, the reference divider, the pin's delay line at code 0 with
@@ -178,16 +179,25 @@ at 1.5 ps. Its sequence is as follows:
    rising edge again and the strobe toggles for three periods. This is the
    normal opening, with EN long high.
 
-The wait is doubled, at most three runs, while the strobe path has not
-settled by the first opening. After each opening the deck measures RCK
-rise less the pin's CK4 rise, modulo four strobe periods (800 ps at
-10 Gb/s, 1600 ps at 5 Gb/s). An extra reference count would move the idle
-exit's figure by one strobe period against the normal opening's.
+After each opening the deck measures RCK rise less the pin's CK4 rise,
+modulo four strobe periods (800 ps at 10 Gb/s), and which GCK and CK edges
+raised the first RCK and CK4. An extra reference count would move the idle
+exit's figure by one strobe period against the normal opening's. The wait
+is doubled, at most three runs, while the two openings differ in those
+edges or by more than 1 ps in RCK less CK4. The strobe legs' static levels
+were first required to settle within 2 mV instead, and at ss they still
+drifted by about 1 mV a nanosecond 6.4 ns after EN without moving the
+framing, so that rule failed a good wake-up
+(doc/notes/wake_strobe_ready.rst). One deck serves both rates, because
+the wake-up does not depend on the rate and the first edges after an
+opening of a 5 Gb/s deck agreed with the 10 Gb/s deck's within 0.1 ps at
+tt.
 
 ``capture_timing(ctx, zq_code, rate)`` gives the normal opening's first
 edges at code 0 in seconds from the first rising strobe crossing at the
 pads (DQS_t less DQS_c) after GATE_EN rises, as listed in the following
-table. Later edges follow the strobe period. The reference divider and both
+table. Later edges follow the strobe period, and only rck_minus_ck4 is
+taken modulo the rate's own four strobe periods. The reference divider and both
 of the pin's dividers are released by the same RST_DIV. The demux is not in
 the deck, so the timing holds no first QR or QF change.
 
@@ -236,10 +246,11 @@ idle_exit_words_10g       word  first error-free word after idle exit, 10 Gb/s
 idle_exit_words_5g        word  the same at 5 Gb/s
 wake_up_ns_10g, _5g       ns    wake-up time, the least that WAKE_CLOCKS covers
 vref_settle_ns            ns    VREF within 2 mV after EN
-strobe_ready_ns_10g, _5g  ns    strobe path ready after EN, gate shut
-rck_minus_ck4_idle_ps_*   ps    RCK rise less CK4 rise after the idle exit's opening
-rck_minus_ck4_normal_ps_* ps    the same after the normal opening
-rck_minus_ck4_shift_ps_*  ps    idle exit's figure less the normal opening's
+strobe_wait_ns            ns    the strobe path's wait, gate shut
+rck_minus_ck4_idle_ps     ps    RCK rise less CK4 rise after the idle exit's opening
+rck_minus_ck4_normal_ps   ps    the same after the normal opening
+rck_minus_ck4_shift_ps    ps    idle exit's figure less the normal opening's
+opening_gck_shift_ps      ps    first GCK edge of the idle exit less the normal one's
 idle_current_ua           uA    receive supply current with EN low
 timing_margin_ui          UI    estimated margin at 1e-12
 timing_left_ps, _right    ps    sides of the worst case, jitter taken off

@@ -18,6 +18,11 @@ the line current with under half the pad swing and stay in saturation, and
 the small-signal Rin and the chords at both data levels lie within about 3%
 of each other. The gain that follows the termination is in fe_gain.
 
+The logic (`rtl/`, SystemVerilog) calibrates the termination, trains each
+pin's delay code and bit slip on PRBS7 training reads, frames the words on
+the reference clock RCK and hands them to the controller through a FIFO. It
+is closed around the model in a self-checking cocotb bench on Icarus.
+
 ## 1. Block diagram
 
 ```
@@ -29,6 +34,10 @@ clock -> tx_driver x2 -> pads -> coupled pair -> fe_term x2 -> fe_gain x2 -> str
         GCK -> delay_line (CODE[6:0]) -> CK, CKB -> divider (CK), divider (CKB) -> demux clocks
         GCK -> divider (reference) -> RCK to the logic
 zq_replica -> 40 Ohm to VDD (bench) -> zq_comparator <- tap between VREF and VDD -> lonar_zq (RTL search)
+
+logic (rtl/lonar_top.sv), per pin:  QR[3:0], QF[3:0] -> lonar_gearbox (RCK, RST_DIV) -> lonar_fifo -> lonar_prbs -> controller
+                                    lonar_deskew -> CODE[6:0], bit slip
+  shared: lonar_train (ZQ, gate check, centring and deskew, alignment), lonar_zq, lonar_idle (EN, GATE_EN), lonar_regs
 ```
 
 ## 2. Results
@@ -120,18 +129,21 @@ Longer runs are make targets, each recorded in `runs/`, failures too:
 | `make crossed` | the zq, sampler, delay and model benches at the crossings ss_cold, ff_hot, ss_rc_low and ff_rc_high |
 | `make op` | the whole lane deck's operating point by plain Newton iterations at delay codes 0, 23, 63 and 127 |
 | `make model_insertion` | a copy of the model with 20 ps planted in its clock insertion, against the recorded tt lane |
+| `make idle` | idle entry and exit at both rates, lonar_top on the model at tt, recorded in `runs/idle.log` |
 
-`bash .ci/run` installs what is missing, checks that the RTL synthesises,
-runs `make test` and prints its wall time and CPU minutes. The project
-needs these tools:
+`bash .ci/run` installs what is missing, synthesises the RTL on the ASAP7
+cells (`scripts/synth_check.sh`, no latch and no undriven or multiply driven
+net), runs `make test` and prints its wall time and CPU minutes. The
+project needs these tools:
 
 | Tool | Use |
 |---|---|
 | `signoff` | the project's sign-off command; only a last line of `SIGNOFF PASS` is signed off |
 | ngspice 45 with OSDI | every simulation |
 | ASAP7 under `$PDK_ROOT` | BSIM-CMG models (`models/osdi/bsimcmg.osdi`, `models/ngspice/7nm_*.pm`) |
-| Python 3 with numpy and pytest | bench scripts, the model and tests; `.ci/run` installs them from `requirements.txt` |
-| Icarus Verilog and Yosys (read_slang built in) | the ZQ search RTL in the zq bench, and its synthesis check |
+| Python 3 with numpy, pytest and cocotb | bench scripts, the model, the logic bench and tests; `.ci/run` installs them from `requirements.txt` |
+| Icarus Verilog and Yosys (read_slang built in) | the RTL in the zq, logic and reset benches, and its synthesis check |
+| ASAP7 platform of OpenROAD-flow-scripts under `$FLOW_HOME` | the standard-cell Liberty for the synthesis check |
 | matplotlib | only for `make plots` and `python3 -m lonar.channel --plot`, which redraw the plots |
 
 Debian's ngspice, Icarus Verilog and Yosys are installed by `.ci/run` only
@@ -147,11 +159,13 @@ exits non-zero when a run fails or a figure cannot be measured.
 
 | Bench | Content | Rows |
 |---|---|---|
-| `zq` | ZQ node at all 32 codes, then 20 mismatch seeds: comparator offset, the RTL binary search `rtl/lonar_zq.sv` in Icarus on the codes it visits, Rin at the code found (small-signal and both chords); reference current with EN low; a tap placed just above a step | rin_cal, zq_comparator, rin_spread |
+| `zq` | ZQ node at all 32 codes, then 20 mismatch seeds: comparator offset, the RTL binary search `rtl/lonar_zq.sv` in Icarus on the codes it visits, Rin at the code found (small-signal and both chords); reference current with EN low; a tap placed just above a step; the ZQ path from idle on transistors, driven by lonar_zq's own waveform from Icarus | rin_cal, zq_comparator, rin_spread |
 | `sampler` | offset of 20 seeds by bisection with VREF from vref_replica, resolve time for +-20 mV, aperture offset, first-latch slack of both samplers on the real dividers and demuxes | sampler_offset, sampler_resolve_ss |
 | `delay` | delay at all 128 codes with the code stepped while the strobe runs (four transients of 32 codes), step and range, duty-cycle error of the strobe chain from the pads to CK over 20 seeds | delay_step_ss, delay_range_ff, delay_monotonic |
-| `model` | the idle deck (receive current with EN low, VREF settling and the first full-swing GCK after EN) and the characterisation the margin estimate needs, then the model's idle exit and margin at 1e-12 | idle_exit_10g, idle_exit_5g, timing_margin_tt |
+| `model` | the idle deck (receive current with EN low, VREF settling), the wake-up deck (EN raised with the gate shut, the gate opened in a static preamble, RCK less CK4 against a normal opening) and the characterisation the margin estimate needs, then the model's idle exit and margin at 1e-12 | idle_exit_10g, idle_exit_5g, timing_margin_tt |
 | `lane` | the model's whole characterisation, then the transistor lane: PRBS7 through pads and channel, bit compare, eye, margins at the sampling instants, energy, and the model's eye and margins against the transistors | prbs rows, eye rows, energy_tt, model_agreement |
+| `logic` (no corners) | the model characterised at tt, and its timing and framing at ss and ff; lonar_top in Icarus under cocotb, with the model as the far end, the analog slice and the ZQ comparator; twelve cases, each judged against the model or a reference in Python | logic_bench, logic_cases |
+| `reset` (no corners) | lonar_top reset in Icarus, every output bit checked for X or Z | reset_unknown |
 
 Mismatch is drawn by each bench: every FinFET gets DELVTRAND from a fixed
 seed with sigma 7.07 mV / sqrt(nfin x nf), so a pair of one-fin devices has
@@ -179,7 +193,9 @@ The lane at one corner runs these steps:
 6. The margins are measured at each sampler's instant, its clock edge plus
    the aperture offset, and compared with the model's at the same codes.
 
-ZQ and delay codes come from these rules until the training logic exists.
+The lane still takes its ZQ and delay codes from these rules, not from the
+training that the logic bench runs on the model (`trained_codes` in
+`signoff/pending`).
 The receive supply, the far-end supply and the neighbour terminations are
 separate sources, so `energy_pj_per_bit` is one DQ slice, the whole strobe
 path and the ZQ path held off. A short run proves no low error rate: the
@@ -192,9 +208,10 @@ transient.
 |---|---|
 | `cells/` | one hand-written subcircuit per block, and the lane top `rx_slice.sp` |
 | `benches/` | block decks, the generated channel and the development stand-ins |
-| `lonar/` | benches, model, channel generator, measurement code |
-| `rtl/` | synthesisable SystemVerilog (the ZQ search) |
-| `tests/` | pytest tests, the ZQ search testbench and the planted faults (`tests/faults/`); inputs the project writes are in `tests/cases/` |
+| `lonar/` | benches, the model (`model.py`) and its characterisation (`characterise.py`, `decks.py`, `wake.py`), stimulus, channel generator, measurement code |
+| `rtl/` | synthesisable SystemVerilog, one module a file under `lonar_top` |
+| `scripts/` | the synthesis check |
+| `tests/` | pytest tests, the RTL testbenches and the planted faults (`tests/faults/`); inputs the project writes are in `tests/cases/` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `runs/` | recorded results of make targets, failures too |
 | `doc/` | circuit rules, design review, block datasheets, design-failure notes, plots |
