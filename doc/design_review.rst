@@ -380,6 +380,15 @@ CM-6   The lane bench stops at ss_cold, and its    minor     Not built here.    
        eye falls by 63% at ss_rc_low.
 =====  ==========================================  ========  ===========================================  ==============================================
 
+In the CI run of ``runs/signoff_ci.log`` the ZQ search from idle on
+transistors found codes 14, 27 and 4 at tt, ss and ff against the DC
+search's 14, 28 and 4. At ss the node at code 27 lies 4 uV above the tap in
+the DC table while the tap is still 0.24 mV high when the search reaches
+it, so the search ends one step lower, and both codes hold rin_cal. After
+an idle exit, RCK less CK4 was within 0.2 ps of a normal opening at every
+corner (725.47, 698.67 and 743.76 ps). The logic bench passed its twelve
+cases, and the ZQ search that never tries its last bit failed three of them.
+
 Building the logic around the model found the faults below.
 
 =====  ==========================================  ========  ===========================================  ==============================================

@@ -154,14 +154,14 @@ its output in runs/idle.log.
 6. Results
 ----------
 
-The figures below are from one run of ``python3 -m lonar.logic`` on the
-current RTL and model, with two ngspice workers (LONAR_WORKERS=2). It took
-22.6 CPU minutes, of which the characterisation took 8.0 at tt, 7.0 at ss
-and 6.9 at ff, and the twelve cases in Icarus about 0.8 (1.4 in a rerun
-of the cases alone on the same parameters). The reset bench
-took 0.02 CPU minutes on its own. The architecture's aim of 10 CPU minutes
-for the two benches is not met, because of the characterisation. The
-results are given in the following table.
+The figures below are from the logic bench in one run of ``bash .ci/run``
+on a clean clone (``runs/signoff_ci.log``). It took 20.9 CPU minutes, of
+which the model's characterisation at tt, ss and ff, run side by side,
+took 20.0, and the twelve cases in Icarus the rest. The reset bench took
+0.01 CPU minutes and found no output bit X or Z. The architecture's aim of
+10 CPU minutes for the two benches is not met, because of the
+characterisation, and is listed as ``logic_bench_cpu``. The results are
+given in the following table.
 
 ================  ======  ========================================================
 Case              Result  Figures
@@ -172,36 +172,29 @@ zq_from_idle      pass    code 14, first comparison 6.56 us after en, tap 0.02 m
                           from its settled value
 zq_out_of_range   pass    20 Ohm: code 31, status high; 80 Ohm: code 0, status
                           low; trainings end zq_high and zq_low with no read
-timeout           pass    gate_timeout 20 clocks after the request with no
-                          strobe, 257 clocks with no read
+timeout           pass    gate_timeout with no strobe and with no read
 code_change       pass    code applied 9 clocks after the gate shut
 deskew_10g        pass    worst rising-sampler instant 1.98 ps from the eye's
-                          middle (falling 2.77 ps), 8 whole windows, highest
-                          code 97, slips as the model's capture gives them
-deskew_5g         fail    every pin 8.2 to 10.2 ps early, no whole window
+                          middle, 8 whole windows, highest code 97, slips as
+                          the model's capture gives them
+deskew_5g         pass    worst instant 4.05 ps from the eye's middle (every
+                          pin 2.4 to 4.1 ps late), no whole window, so every
+                          centre is one edge plus HALF_WINDOW_5G
 prbs              pass    0 errors, then 1 for the flipped bit
-idle_10g          pass    26 word clocks after an odd (23) and an even (24)
-                          RCK count, wake-up 25.6 ns against the model's 1.6 ns
+idle_10g          pass    26 word clocks after an odd and an even RCK count,
+                          wake-up 25.6 ns against the model's 1.6 ns
 idle_5g           pass    15 word clocks after both, the same wake-up
 isolated_read     pass    the 16-bit word of every pin delivered at tt, ss and
                           ff, capture margin 250.6, 260.9 and 315.2 ps
 ================  ======  ========================================================
 
-deskew_5g fails on the centre rule at 5 Gb/s. The model's eye there is
-0.955 UI wide (191 ps), so within the sweep of 127 codes every pin has a
-passing run from code 0 and one to code 127 around a narrow failing region,
-and no whole window. The centre is then the upper run's lower edge plus
-HALF_WINDOW_5G, whose reset of 42 codes assumes a 0.85 UI window. Half of
-the model's window is about 48 codes of the mean step at tt (2.0 ps), so
-every centre lands 8 to 10 ps early against the 5 ps held. A fixed count of
-codes cannot follow the line's step over the corners (about 1.6 ps at ff
-and 2.6 ps at ss), so the rule itself needs a change rather than another
-reset value.
+deskew_5g first failed with every pin 8.2 to 10.2 ps early, on a
+HALF_WINDOW_5G reset of 42 codes that assumed a 0.85 UI window
+(doc/notes/logic_half_window_5g.rst). The reset is now half of the model's
+5 Gb/s eye at tt over the line's mean step. A count of codes cannot follow
+the line's step over the corners, so the controller writes it for its
+corner.
 
-The planted fault of ``tests/faults/zq_last_bit.patch`` was applied to a
-copy of the tree, and the bench was rerun there with ``--params`` on the tt
-parameters of a tt-only run. zq and zq_from_idle found code 13 against 14,
-and zq_out_of_range ended its 20 Ohm search with status ok, so all three ZQ
-cases failed. deskew_5g failed there as it does on the tree, and
-isolated_read failed because that parameter file held no ss or ff corner.
-The fault has not been run through signoff.
+With the planted fault of ``tests/faults/zq_last_bit.patch`` (same CI run)
+the search finds code 13 against the model's 14, and zq, zq_from_idle and
+zq_out_of_range fail, so logic_bench fails as it must.

@@ -259,51 +259,41 @@ cpu_minutes               min   CPU time of the bench and its simulations
 ========================  ====  ==================================================
 
 The results below are from the model bench in one run of ``bash .ci/run``
-on a clean clone (``runs/signoff_ci.log``), before the wake-up deck of
-section 4 replaced the GCK wake-up deck. The timing margin is the
+on a clean clone (``runs/signoff_ci.log``). The timing margin is the
 estimate of section 5. The clock phase deck starts from rest (``uic``),
 because at ff and -40 C ngspice finds no operating point for it. The clock
 phase and wake-up decks step at 1.5 ps, as the lane's sending run does
-(doc/notes/lane_time_step.rst).
+(doc/notes/lane_time_step.rst). The idle current is read from the wake-up
+deck before EN rises, so it holds the reference divider, the delay line,
+the pin's dividers and its sampler pair as well.
 
 =========================  ===========  ===========  ===========
 Figure                     tt           ss           ff
 =========================  ===========  ===========  ===========
+idle_exit_words_10g        6            7            6
+idle_exit_words_5g         5            6            5
+wake_up_ns_10g, _5g        1.60         2.03         1.60
+vref_settle_ns             1.30         2.03         0.84
+strobe_wait_ns             1.6          1.6          1.6
+rck_minus_ck4_idle_ps      725.47       698.67       743.76
+rck_minus_ck4_normal_ps    725.50       698.67       743.94
+rck_minus_ck4_shift_ps     -0.03        0.00         -0.18
+opening_gck_shift_ps       -3.17        -0.61        -3.92
+idle_current_ua            111.7        390.3        4.7
 timing_margin_ui           0.614        0.579        0.629
 ZQ code                    14           28           4
+CPU (min)                  2.98         2.83         3.10
 =========================  ===========  ===========  ===========
 
-The idle exit figures below are from the model bench run on its own at each
-corner with two workers (``python3 -m lonar.characterise --corner C
---folder build/wake/C``). The idle current is read from the wake-up deck
-before EN rises, so it now holds the reference divider, the delay line, the
-pin's dividers and its sampler pair as well.
+After the idle exit every first edge comes up to 3.9 ps earlier than after
+a normal opening, because the strobe legs are still settling, but RCK and
+the pin's CK4 move together, so the framing is the same.
 
-==============================  ===========  ===========
-Figure                          tt           ss
-==============================  ===========  ===========
-idle_exit_words_10g             6            --
-idle_exit_words_5g              5            --
-wake_up_ns_10g, _5g             1.30         --
-vref_settle_ns                  1.30         --
-strobe_ready_ns_10g, _5g        0.133        not settled
-rck_minus_ck4_idle_ps_10g       725.47       --
-rck_minus_ck4_normal_ps_10g     725.50       --
-rck_minus_ck4_shift_ps_10g      -0.03        --
-rck_minus_ck4_idle_ps_5g        1525.47      --
-rck_minus_ck4_normal_ps_5g      1525.49      --
-rck_minus_ck4_shift_ps_5g       -0.02        --
-idle_current_ua                 111.7        --
-CPU (min)                       7.56         21.1
-==============================  ===========  ===========
-
-At ss the bench fails. The strobe legs' static outputs (82 mV and 570 mV
-with the strobe low) still move by about 1 mV a nanosecond 6.4 ns after
-EN, more than the 0.5 mV allowed over the last half of the wait, so the
-third run of the deck ends the bench. The bench was not run at ff.
-
-The capture timing at tt after the normal opening is as follows, with the
-idle exit's opening beside it.
+The capture timing at tt after the normal opening is given in the
+following table, from a run of the model bench on its own
+(``python3 -m lonar.characterise --corner tt --folder build/wake/tt``, two
+workers), with a 5 Gb/s deck beside it. The bench now runs the 10 Gb/s deck
+alone and takes the 5 Gb/s capture timing from it.
 
 =================  ==============  ==============  ==============
 Key                10 Gb/s normal  10 Gb/s idle    5 Gb/s normal
@@ -316,10 +306,10 @@ ck4_edge           0               0               0
 rck_edge           0               0               0
 =================  ==============  ==============  ==============
 
-With VREF's decoupling written 1n for 1p (vref_decap_10g, applied to a
-copy of the tree in ``build/wake/planted`` and run at tt), VREF settled in
-1286 ns and the bench gave 810 words at 10 Gb/s and 407 at 5 Gb/s, in
-6.31 CPU minutes. The faults were not run at ss or ff with this deck.
+With VREF's decoupling written 1n for 1p (the planted faults vref_decap_10g
+and vref_decap_5g, same CI run), VREF needs about 1.3 us to settle and the
+bench gives 810, 1266 and 522 words at 10 Gb/s and 407, 635 and 263 at
+5 Gb/s at tt, ss and ff, all past 64.
 
 Against the transistor lane at its own codes (lane bench, same run), the
 worst of the model's errors on eye height, eye width and both margins is
@@ -489,38 +479,29 @@ R)`` the code that the search settles on with the tap settled.
 --------------------------
 
 ``characterise_for_logic(corners, folder)`` in ``lonar/characterise.py``
-returns one ``Params`` for each corner and the CPU minutes of each. At tt
-it first runs the zq bench's node decks at the codes that lonar_zq's search
-visits, then ``characterise`` in full at that code (which gives the capture
-timing from its wake-up decks), then the delay table. The search on the
-full node table must give the same code. At ss and ff it measures only the timing and framing:
-the clock phases through the line at both rates, the aperture, the delay
-table and the capture timing, at the code that the corner's own search
-finds. The channel, cascade, wake-up and ZQ fields at those corners are
-those of tt. Each corner's decks run in ``build/logic_model/<corner>`` or
-in a given folder, and ``Params`` can be pickled to hand the parameters to
-the cocotb bench.
+returns one ``Params`` for each corner and the CPU minutes of all corners
+together, which run side by side. At tt it first runs the zq bench's node
+decks at the codes that lonar_zq's search visits, then ``characterise`` in
+full at that code (which gives the capture timing from its wake-up deck),
+then the delay table. The search on the full node table must give the same
+code. At ss and ff it measures only the timing and framing: the clock
+phases through the line at 10 Gb/s, the aperture, the delay table and the
+capture timing, at the code that the corner's own search finds, since the
+lone read that needs those corners runs at 10 Gb/s. The channel, cascade,
+wake-up and ZQ fields at those corners are those of tt, and they hold no
+5 Gb/s clock phase. Each corner's decks run in
+``build/logic_model/<corner>`` or in a given folder, and ``Params`` can be
+pickled to hand the parameters to the cocotb bench.
 
-The parts were run on one machine with two workers (``LONAR_WORKERS=2``)
-while other runs shared it, with the CPU minutes given in the following
-table.
-
-=====================================================  ===========  ==========
-Run                                                    CPU (min)    Wall (s)
-=====================================================  ===========  ==========
-tt, whole (search, ``characterise``, delay table)      10.5         320
-tt, delay table alone                                  2.5          81
-ss, clock phases, aperture, delay table                4.9          163
-ff, clock phases, aperture, delay table                5.1          154
-tt, capture timing run again (two wake-up decks)       6.7
-=====================================================  ===========  ==========
-
-The capture timing at ss and ff was not measured, because the wake-up deck
-at ss ended with the strobe path still moving 6.4 ns after EN at 10 Gb/s,
-so those two corners are not yet characterised whole. By the figures above
-they will cost about 12 CPU minutes each, so the three corners together
-come to about 34 CPU minutes, against the 10 minutes that the architecture,
-section 7, plans for the logic bench and the reset test together.
+In the CI run of ``runs/signoff_ci.log`` the characterisation of the three
+corners took 20.0 CPU minutes of the logic bench's 20.9. The largest parts
+are the wake-up deck at each corner, which gives the capture timing, the
+two stepped delay-table decks at each corner and the clock phase decks. In
+a run of the bench under ``signoff sim`` the wake-up deck took 160 to 170 s
+of wall time at each corner and the two delay-table decks 70 to 90 s each,
+read from their run folders' times. The architecture, section 7,
+plans 10 minutes for the logic bench and the reset test together, so the
+logic bench is listed as ``logic_bench_cpu``.
 
 13. Limits of the model
 -----------------------

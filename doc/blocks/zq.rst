@@ -302,11 +302,12 @@ ss_rc_low    18 to 19    39.21 to 41.41  1.58        1.97
 ff_rc_high   13 to 14    38.97 to 40.33  1.46        2.16
 ===========  ==========  ==============  ==========  ==========
 
-The ZQ path from idle was run under ``signoff sim signoff/lonar.toml zq``
-at tt, ss and ff on the netlist of the working tree after lonar_zq took its
-settle and step registers (ztap_high = 149.5 kOhm, ztap_low = 150.5 kOhm,
-10 pF). The command logs are kept as ``build/zq_idle/zq_tt.log``,
-``zq_ss.log`` and ``zq_ff.log``. The following table gives its figures.
+The ZQ path from idle was run by the zq bench at tt, ss and ff in one run
+of ``bash .ci/run`` on a clean clone (``runs/signoff_ci.log``), with
+ztap_high = 149.5 kOhm, ztap_low = 150.5 kOhm and 10 pF. The following
+table gives its figures. The CPU times are from that run, and the codes,
+tap figures and decision times agree with the runs under ``signoff sim``
+made while the transient was built.
 
 ====================================  ============  ============  ============
 Figure                                tt            ss            ff
@@ -321,8 +322,8 @@ Code from idle / DC table             14 / 14       27 / 28       4 / 4
 Passes to agree                       1             2             1
 Decision time (ps)                    363 to 515    502 to 656    258 to 307
 Search, start to done (clocks)        4382          4382          4382
-Transient CPU, every pass (s)         9.6           28.8          18.5
-Bench CPU (min)                       5.05          5.35          4.83
+Transient CPU, every pass (s)         9.2           14.7          9.2
+Bench CPU (min)                       3.05          3.21          3.20
 ====================================  ============  ============  ============
 
 At ss the node at code 27 lies 0.004 mV above the tap in the DC table and

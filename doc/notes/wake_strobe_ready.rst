@@ -23,6 +23,7 @@ controller clock, the idle exit's opening must frame as the normal opening
 of the same deck: the same GCK and CK edges raise the first RCK and CK4,
 and RCK less CK4 agrees within 1 ps. The wait is doubled while it does
 not. One controller clock was enough at tt, ss and ff, with RCK less CK4
-within 0.2 ps of the normal opening (model bench, ``rck_minus_ck4_shift_ps``).
-The deck also runs at 10 Gb/s only, since the wake-up does not depend on
-the rate, which halved the bench's CPU time at tt.
+within 0.2 ps of the normal opening (model bench, ``rck_minus_ck4_shift_ps``
+in ``runs/signoff_ci.log``). The deck also runs at 10 Gb/s only, since the
+wake-up does not depend on the rate, and the model bench took 2.8 to
+3.1 CPU minutes a corner in that run.

@@ -83,6 +83,8 @@ comparator error are the worst of 20 mismatch seeds.
 | ZQ comparator error (% of Rin) | at most 3 | 1.34 | 1.42 | 1.27 |
 | Spread of calibrated Rin over the seeds (%) | stretch | 2.13 | 3.27 | 2.63 |
 | ZQ code found by the RTL search | | 14 | 28 | 4 |
+| ZQ code found from idle on transistors, lonar_zq's own waveform, against the DC search | | 14 / 14 | 27 / 28 | 4 / 4 |
+| Tap less its settled value at the first comparison, from idle (mV) | | 0.05 | 0.24 | 0.004 |
 | Reference-resistor current with EN low (uA) | | 0.14 | 2.62 | 0.05 |
 | Sampler offset before trim (mV) | at most 20 | 12.1 | 11.6 | 13.1 |
 | Sampler resolve time for 20 mV (ps) | at most 60 at ss | 37.5 | 51.1 | 28.4 |
@@ -91,9 +93,16 @@ comparator error are the worst of 20 mismatch seeds.
 | Largest / smallest delay step (ps) | at most 3 at ss / at least 0 | 3.00 / 1.57 | 2.94 / 1.28 | 3.32 / 0.95 |
 | Delay range (ps) | at least 150 at ff | 254.8 | 331.3 | 204.9 |
 | Strobe duty-cycle error, pads to CK (ps) | | 2.7 | 5.0 | 2.3 |
-| Idle exit, word clocks at 10 / 5 Gb/s (model) | at most 64 | 4 / 4 | 5 / 4 | 4 / 4 |
-| Wake-up time (ns) | | 1.30 | 2.03 | 0.84 |
+| Idle exit, word clocks at 10 / 5 Gb/s (model) | at most 64 | 6 / 5 | 7 / 6 | 6 / 5 |
+| Wake-up time (ns) | | 1.60 | 2.03 | 1.60 |
+| RCK less CK4 after an idle exit / after a normal opening (ps, modulo 800) | | 725.47 / 725.50 | 698.67 / 698.67 | 743.76 / 743.94 |
 | Timing margin at 1e-12, estimate (UI, model) | stretch, 0.35 at tt | 0.61 | 0.58 | 0.63 |
+
+At ss the ZQ search started from idle ends one code below the DC search,
+because the node at code 27 lies 4 uV above the tap in the DC table while
+the tap is still 0.24 mV high when the search reaches it. Both codes hold
+rin_cal. The idle exit counts word clocks from EN to the first error-free
+word of the next read, with the gate opened only in its static preamble.
 
 The margin estimate assumes 1 ps rms jitter, 2 mV rms noise and a sampler
 offset at the specification's 20 mV, closing the eye from both sides. The
@@ -103,11 +112,33 @@ attempts, the best of which (3.75 ps) was taken back
 driver is untrimmed at every corner, and the 30 ps of pin-to-pin skew that
 the model carries is not in this one-pin lane.
 
+The following table gives the logic's figures, from the logic and reset
+benches (lonar_top in Icarus around the model) and the synthesis check.
+
+| Figure | Limit | Result |
+|---|---|---|
+| Logic bench cases / failed | at least 7 / 0 | 12 / 0 |
+| Outputs X or Z after reset | 0 | 0 |
+| ZQ code found on the model, from a start and from idle (model's code) | | 14, 14 (14) |
+| ZQ with 20 Ohm / 80 Ohm outside | | code 31 high / code 0 low |
+| Trained instant from the pin's eye centre, worst of 8 pins, 10 / 5 Gb/s (ps) | at most 5 | 1.98 / 4.05 |
+| Idle exit, word clocks from EN to the first error-free word, 10 / 5 Gb/s | at most 64 | 26 / 15 |
+| Lone 16-bit read delivered at the tt, ss and ff parameters | | yes, yes, yes |
+| Cells of lonar_top on the ASAP7 slow-corner library (`scripts/synth_check.sh`) | | 18310 |
+
+The logic bench's idle exit waits WAKE_CLOCKS at its reset of 16 clocks
+(25.6 ns), where the model bench's 6 and 7 word clocks take the model's
+own wake-up time. The logic bench took 20.9 CPU minutes, 20.0 of them in
+the model's characterisation, against the 10 that the plan gives it with
+the reset bench (listed as `logic_bench_cpu`).
+
 The planted faults run in CI on a patched copy of the tree. With one
 sampler input device at one fin, the worst offset is 196 to 213 mV. With
-VREF's decoupling written 1n, the idle exit takes 262 to 1264 word clocks.
-Both rows fail at every corner, so all three entries are caught
-(`runs/signoff_ci.log`).
+VREF's decoupling written 1n, the idle exit takes 263 to 1266 word clocks.
+Both rows fail at every corner. A ZQ search that never tries its last bit
+finds code 13 and fails three logic cases. All four entries are caught
+(`runs/signoff_ci.log`). The whole run took 2200 s of wall time and
+206.0 CPU minutes on 8 cores (`runs/ci_run_8326576.log`).
 
 What is not met or not built yet is listed, with its reason, in
 `signoff/pending`, which CI prints.
