@@ -10,7 +10,7 @@ CROSSED  := ss_cold ff_hot ss_rc_low ff_rc_high
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: lane zq sampler delay model op crossed model_insertion idle test pytest signoff channel plots clean
+.PHONY: lane zq sampler delay model op crossed model_insertion idle train lane_crossed test pytest signoff channel plots clean
 
 # ------------------------------------------------------------------------------
 # Benches through signoff, recorded in runs/
@@ -83,6 +83,29 @@ idle:
 	  | tee runs/idle.log.tmp; status=$$?; \
 	{ echo "# make idle, $$(date -u +%Y-%m-%d), exit $$status"; cat runs/idle.log.tmp; } > runs/idle.log; \
 	rm -f runs/idle.log.tmp; exit $$status
+
+# The trained lane at one crossing of the specification's ranges, outside
+# signoff (CORNER=ss_cold, ss_rc_low, ...)
+lane_crossed:
+	@mkdir -p runs
+	@set -o pipefail; $(PYTHON) -m lonar.lane --corner $(CORNER) --folder build/lane_crossed/$(CORNER) 2>&1 \
+	  | tee runs/lane_crossed_$(CORNER).log.tmp; status=$$?; \
+	{ echo "# make lane_crossed CORNER=$(CORNER), $$(date -u +%Y-%m-%d), exit $$status"; \
+	  cat runs/lane_crossed_$(CORNER).log.tmp; } > runs/lane_crossed_$(CORNER).log; \
+	rm -f runs/lane_crossed_$(CORNER).log.tmp; exit $$status
+
+# Training of lonar_top on the model at a corner, with its trace in
+# doc/plots/; SKEW=30 spreads the pins over +-30 ps
+RATE ?= 10
+SKEW ?=
+TRAIN = train_$(CORNER)_$(RATE)g$(if $(SKEW),_skew$(SKEW))
+
+train:
+	@mkdir -p runs doc/plots
+	@set -o pipefail; $(PYTHON) -m lonar.train --corner $(CORNER) --rate $(RATE) $(if $(SKEW),--skew $(SKEW)) \
+	  --folder build/train/$(TRAIN) --plot doc/plots/$(TRAIN).png 2>&1 | tee runs/$(TRAIN).log.tmp; status=$$?; \
+	{ echo "# make train CORNER=$(CORNER) RATE=$(RATE)$(if $(SKEW), SKEW=$(SKEW)), $$(date -u +%Y-%m-%d), exit $$status"; \
+	  cat runs/$(TRAIN).log.tmp; } > runs/$(TRAIN).log; rm -f runs/$(TRAIN).log.tmp; exit $$status
 
 # ------------------------------------------------------------------------------
 # Tests

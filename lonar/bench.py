@@ -212,3 +212,31 @@ def nodeset_lines(state):
     """.nodeset lines, six nodes a line."""
     items = [f"v({name})={value:.5g}" for name, value in sorted(state.items())]
     return [".nodeset " + " ".join(items[index:index + 6]) for index in range(0, len(items), 6)]
+
+
+_STATE_ITEM = re.compile(r"v\(([^)\s]+)\)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)")
+
+
+def read_state(path, scale=1.0):
+    """Node voltages of an ngspice wrnodev file, times a scale, device
+    nodes left out."""
+    items = _STATE_ITEM.findall(Path(path).read_text())
+    state = {node: float(value) * scale for node, value in items if "#" not in node}
+    if not state:
+        raise BenchError(f"{path} holds no node voltage")
+    return state
+
+
+def tt_state(ctx, name, text, params="", files=None):
+    """Operating point of a deck at tt, scaled to the context's supply, as
+    nodesets for the same deck at the context's corner. Some decks find no
+    operating point from 0 V at ss and -40 C, and from the tt state they
+    need only plain Newton iterations."""
+    if "\nop\n" not in text:
+        raise BenchError(f"{name}: the deck has no op line to take a state from")
+    folder = ctx.run_folder(f"{name}_tt", params)
+    (folder / "corner.inc").write_text(spice.header("tt"))
+    for file, content in (files or {}).items():
+        (folder / file).write_text(content)
+    spice.run(text.replace("\nop\n", "\nop\nwrnodev state.ic\n", 1), folder, f"{name}_tt")
+    return read_state(folder / "state.ic", ctx.vdd / spice.vdd_of("tt"))

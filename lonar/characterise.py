@@ -454,9 +454,14 @@ def idle_deck(ctx, zq_code):
         "vrx vdd_rx 0 {vdd}", "ven en 0 0", "vgate gate_en 0 0",
         "rzq zq_pad vdd_rx 40", "rdq rx_dq 0 40", "xpad rx_dq 0 pad",
         instance("xrx", "rx_part", ports, slice_nets(zq_code, 0)), ""]
-    rows += bench.nodeset_lines(bench.front_end_state(idle, ctx.vdd, zq_code, enabled=False)) + [
-        ".control", "op", "let idle_current_ua = -1e6 * i(vrx)", "print idle_current_ua", ".endc", ".end"]
-    _, log = run_part(ctx, "model_idle", "\n".join(rows) + "\n", part)
+    known = bench.front_end_state(idle, ctx.vdd, zq_code, enabled=False)
+    tail = [".control", "op", "let idle_current_ua = -1e6 * i(vrx)", "print idle_current_ua", ".endc", ".end"]
+
+    # At ss and -40 C the enable nets alone leave the pad without an
+    # operating point, so the deck starts from its own state at tt.
+    text = "\n".join(rows + bench.nodeset_lines(known) + tail) + "\n"
+    known |= bench.tt_state(ctx, "model_idle", text, files={"rx_part.sp": part})
+    _, log = run_part(ctx, "model_idle", "\n".join(rows + bench.nodeset_lines(known) + tail) + "\n", part)
     return bench.need(spice.values(log), "idle_current_ua", "model_idle") * 1e-6
 
 
@@ -683,20 +688,28 @@ def table_deck(ctx, codes, launch, t0):
 
 def table_delays(time, ck_in, ck, codes, launch, t0, vdd, period=delay.PERIOD):
     """Delay (s) from CK_IN rising to CK rising at each code of a stepped
-    run, each CK edge looked for near the previous code's delay."""
+    run, each CK edge looked for near the previous code's delay. The first
+    code's window comes from the run's first CK_IN edge, which has no edge
+    ahead of it, because the line's delay can exceed a period and an edge
+    looked for after a later launch would then be the reply to the one
+    before it."""
     half = vdd / 2
     ins = delay.crossings(time, ck_in, half, rising=True)
     outs = delay.crossings(time, ck, half, rising=True)
+    opening = ins[(ins >= t0 - 20e-12) & (ins < t0 + period / 2)]
+    if opening.size == 0:
+        raise ModelError(f"no CK_IN rising edge after {t0 * 1e12:.1f} ps")
+    reply = outs[(outs >= opening[0] + 20e-12) & (outs < opening[0] + delay.delay_bound(delay.CODES))]
+    if reply.size == 0:
+        raise ModelError(f"code {codes[0]}: the first CK_IN edge gave no CK rising edge")
     delays = []
     for number, (code, index) in enumerate(zip(codes, launch)):
         source = t0 + index * period
         launched = ins[(ins >= source - 20e-12) & (ins < source + period / 2)]
         if launched.size == 0:
             raise ModelError(f"code {code}: no CK_IN rising edge after {source * 1e12:.1f} ps")
-        if delays:
-            start, stop = launched[0] + delays[-1] - TABLE_EARLY, launched[0] + delays[-1] + period / 2
-        else:
-            start, stop = launched[0] + 20e-12, launched[0] + delay.delay_bound(delay.CODES)
+        previous = delays[-1] if delays else reply[0] - opening[0]
+        start, stop = launched[0] + previous - TABLE_EARLY, launched[0] + previous + period / 2
         arrived = outs[(outs >= start) & (outs < stop)]
         if arrived.size == 0:
             raise ModelError(f"code {code}: no CK rising edge between {start * 1e12:.1f} "

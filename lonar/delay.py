@@ -1,10 +1,11 @@
 # =============================================================================
-# delay.py    Delay-line code sweep and strobe-chain duty error
+# delay.py    Delay-line sweep, strobe-chain duty error and capture distances
 # =============================================================================
 
 import argparse
 import math
 import re
+import subprocess
 import sys
 import threading
 
@@ -34,6 +35,11 @@ WINDOW_EARLY = 25e-12          # how far a step may fall before its prediction
 # A relative tolerance of 1e-2, against ngspice's 1e-3, saves about a tenth
 # of the Newton iterations and moves no delay or duty figure by 0.01 ps.
 RELTOL       = 1e-2
+
+# capture distances, one deck a code
+CAPTURE_CODES   = (0, 63, 97, 127)
+SWEEP_LIMIT     = 97           # last code that training sweeps at 10 Gb/s
+CAPTURE_FIGURES = ("qr_rise_ps", "qr_fall_ps", "qf_rise_ps", "qf_fall_ps", "qf_latest_ps", "data_margin_ps")
 
 # Upper bound of the line's delay at a code over every corner, used only to
 # space the tap changes. The sweep checks every measured edge against it.
@@ -553,14 +559,51 @@ def run_idle(ctx):
     return {key: bench.need(figures, key, name) for key in ("amp_current_na", "clk_v", "clkb_v")}
 
 
+def run_capture(ctx, code):
+    """Capture distances (ps) at a code. The deck is built by lonar.capture
+    on the lane top's decks, which import this module, so it runs as a
+    process of its own."""
+    command = [sys.executable, "-m", "lonar.capture", "distance", "--corner", ctx.corner,
+               "--code", str(code), "--folder", str(ctx.folder)]
+    done = subprocess.run(command, cwd=spice.ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise BenchError(f"capture deck at code {code}: {done.stderr.strip()[-400:]}")
+    figures = spice.values(done.stdout)
+    return {name: bench.need(figures, name, f"capture deck at code {code}") for name in CAPTURE_FIGURES}
+
+
+def capture_figures(found):
+    """Printed capture figures (ps) from the distances of each code, by code:
+    QR and QF to both RCK edges, the latest QF change after an RCK rise, the
+    worst of the rising-edge distances and latest QF change over the swept
+    codes, and the least distance from a sampling instant to a data edge."""
+    missing = [code for code in CAPTURE_CODES if code not in found]
+    if missing:
+        raise BenchError(f"no capture distances at code {missing[0]}")
+    out = {}
+    for code in CAPTURE_CODES:
+        for side in ("qr", "qf"):
+            for edge in ("rise", "fall"):
+                out[f"capture_{side}_rck_{edge}_code_{code}_ps"] = found[code][f"{side}_{edge}_ps"]
+        out[f"capture_qf_latest_code_{code}_ps"] = found[code]["qf_latest_ps"]
+    swept = [found[code] for code in CAPTURE_CODES if code <= SWEEP_LIMIT]
+    out["capture_rise_worst_ps"] = min(min(figures["qr_rise_ps"], figures["qf_rise_ps"]) for figures in swept)
+    out["capture_qf_latest_ps"] = max(figures["qf_latest_ps"] for figures in swept)
+    out["capture_data_margin_ps"] = min(found[code]["data_margin_ps"] for code in CAPTURE_CODES)
+    return out
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lonar.delay")
     parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
+    parser.add_argument("--folder")
     args = parser.parse_args(argv)
-    ctx = Context(args.corner, name="delay")
+    ctx = Context(args.corner, args.folder, name="delay")
 
+    # the capture decks are the longest jobs, so they go first
+    captures = [("capture", code) for code in CAPTURE_CODES]
     parts = [("sweep", first) for first in range(0, CODES, SWEEP_CODES)]
-    jobs = parts + list(SEEDS) + ["idle"]
+    jobs = captures + parts + list(SEEDS) + ["idle"]
     lock = threading.Lock()
     nominal = {}
 
@@ -577,6 +620,8 @@ def main(argv=None):
         return run_chain(ctx, seed, nominal)
 
     def job(item):
+        if isinstance(item, tuple) and item[0] == "capture":
+            return run_capture(ctx, item[1])
         if isinstance(item, tuple):
             return run_sweep(ctx, item[1])
         if item == "idle":
@@ -589,12 +634,19 @@ def main(argv=None):
         print(f"delay: {error}", file=sys.stderr)
         return 1
 
+    distances = dict(zip(CAPTURE_CODES, results[:len(captures)]))
+    results = results[len(captures):]
     sweeps = results[:len(parts)]
     delays = np.concatenate([result[0] for result in sweeps])
     skews = np.concatenate([result[1] for result in sweeps])
     seeds = results[len(parts):len(parts) + len(SEEDS)]
     idle = results[-1]
     figures = step_figures(delays)
+    try:
+        captured = capture_figures(distances)
+    except BenchError as error:
+        print(f"delay: {error}", file=sys.stderr)
+        return 1
     out = {f"delay_code_{code}_ps": value * 1e12 for code, value in enumerate(delays)}
     out.update(step_max_ps=figures["step_max"] * 1e12, step_min_ps=figures["step_min"] * 1e12,
                range_ps=figures["range"] * 1e12, insertion_ps=figures["insertion"] * 1e12,
@@ -608,6 +660,7 @@ def main(argv=None):
     out["strobe_amp_idle_current_na"] = idle["amp_current_na"]
     out["clk_idle_v"] = idle["clk_v"]
     out["clkb_idle_v"] = idle["clkb_v"]
+    out.update(captured)
 
     for key, value in out.items():
         print(f"{key} = {value:.6g}")

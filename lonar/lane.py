@@ -3,27 +3,26 @@
 # =============================================================================
 
 import argparse
+import dataclasses
 import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from lonar import bench, characterise, delay, measure, model, spice, zq
-from lonar.stimulus import (GATE_OPEN_UI, LEAD_WORDS, MAX_DELAY, MAX_STEP, PREAMBLE_UI,
-                            bit_pattern, prbs_count, pwl)
+from lonar import bench, characterise, delay, measure, model, spice, train, zq
+from lonar.stimulus import LANE_BITS, MAX_DELAY, MAX_STEP, lane_end, lane_read, pwl
 
 ROOT = spice.ROOT
 CELLS = ["tx_driver", "fe_term", "fe_gain", "vref_replica", "zq_replica",
          "zq_comparator", "strobe_amp", "preamble_gate", "delay_line",
          "sampler", "divider", "demux"]
 
-# time order of the demux outputs, earliest bit first
-DEMUX_ORDER = ["Q0", "Q1", "Q2", "Q3"]
-# fe_term inverts and fe_gain inverts once more
-DATA_INVERTED = False
+# The lane's pin carries the skew of the model's pin 7, whose trained code
+# is the largest at ss (runs/train_ss_10g.log), so its demux transitions lie
+# closest to the capture edge.
+PIN = 7
 
-MAX_LAG = 128            # bits between the first sent and the first recovered
 RETRY_STEP = 1e-12       # step of a second try when ngspice stops on its time step
 SEND_RELTOL = 1e-2       # relative tolerance of a sending run
 
@@ -34,94 +33,19 @@ SEND_RELTOL = 1e-2       # relative tolerance of a sending run
 class Context(bench.Context):
     def __init__(self, args):
         super().__init__(args.corner, args.folder, "lane")
-        self.standins = args.standins
         self.rate = args.rate
         self.ui = 1.0 / (args.rate * 1e9)
-        self.bits = args.bits
-        if self.standins:
-            real = [name for name in args.real.split(",") if name]
-            self.cells = standin_netlist(self.folder, real)
-
-
-def standin_netlist(folder, real):
-    """Stand-ins for every block but those named, which are the cells."""
-    kept, skip = [], False
-    for line in (ROOT / "benches/standins.sp").read_text().splitlines():
-        words = line.split()
-        if words[:1] == [".subckt"] and words[1] in real:
-            skip = True
-        if not skip:
-            kept.append(line)
-        if words[:1] == [".ends"] and skip:
-            skip = False
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "standins.sp").write_text("\n".join(kept) + "\n")
-    return f'.include "{folder / "standins.sp"}"\n' + spice.cell_includes(real)
 
 
 need = bench.need
 
 
-# -----------------------------------------------------------------------------
-# Codes from block runs
-# -----------------------------------------------------------------------------
-def pick_zq_code(nodes, tap):
-    """Lowest code whose replica node lies below the tap, and whether it is in range."""
-    below = [code for code, node in enumerate(nodes) if node < tap]
-    if not below:
-        return len(nodes) - 1, False
-    return below[0], below[0] > 0
-
-
-def zq_code(ctx):
-    nodes, tap = zq.node_table(ctx)
-    if len(nodes) != 32:
-        raise bench.BenchError(f"lane: the ZQ node table holds {len(nodes)} codes, not 32")
-    code, in_range = pick_zq_code(nodes, tap)
-    return code, tap, in_range
-
-
-def bisect_code(delay_of, wanted, codes=128):
-    """Code whose added delay lies nearest the wanted one, on a monotonic line.
-    Each step guesses by interpolation, and bisects instead whenever the last
-    guess did not halve the interval, so that it takes at most twice the runs
-    of a plain bisection."""
-    base = delay_of(0)
-    if wanted <= 0:
-        return 0
-    if delay_of(codes - 1) - base <= wanted:
-        return codes - 1
-
-    # added(low) <= wanted < added(high)
-    low, high = 0, codes - 1
-    interpolate = True
-    while high - low > 1:
-        below, above = delay_of(low) - base, delay_of(high) - base
-        if interpolate and above > below:
-            middle = low + int(round((wanted - below) / (above - below) * (high - low)))
-            middle = min(max(middle, low + 1), high - 1)
-        else:
-            middle = (low + high) // 2
-        width = high - low
-        if delay_of(middle) - base <= wanted:
-            low = middle
-        else:
-            high = middle
-        interpolate = 2 * (high - low) <= width
-    below, above = delay_of(low) - base, delay_of(high) - base
-    return low if wanted - below <= above - wanted else high
-
-
-def line_delay(ctx):
-    """Delay of the line at one code (s), from benches/delay_line.sp, each code run once."""
-    cache = {}
-
-    def delay_of(code):
-        if code not in cache:
-            figures = ctx.block("delay_line.sp", f"delay_{code}", f".param code={code}\n")
-            cache[code] = need(figures, "delay_ps", "delay_line.sp") * 1e-12
-        return cache[code]
-    return delay_of
+def lane_skews(pin=PIN):
+    """Skews (s) of the lane's victim and its two neighbours: the model's
+    skews of the pin and of the pins beside it, the traces outside the byte
+    at zero as in the model."""
+    skews = [0.0] + list(model.skews()) + [0.0]
+    return tuple(float(skew) for skew in skews[pin:pin + 3])
 
 
 # -----------------------------------------------------------------------------
@@ -131,37 +55,48 @@ def code_bits(value, width):
     return [(value >> bit) & 1 for bit in reversed(range(width))]
 
 
-def lane_deck(ctx, count, zq, delay_code, title, op_only=False, state=None, power_up=False,
-              step=MAX_STEP):
+@dataclasses.dataclass
+class Read:
+    """Times (s) of the lane's read on the deck's axis."""
+    hold:     float          # sources held at their first level until here
+    first:    float          # first data bit leaves the victim's source
+    gate:     float          # GATE_EN starts to rise
+    stop:     float
+    skews:    tuple          # victim's neighbours and victim, as in lane_skews
+    data:     np.ndarray     # victim's data bits
+
+
+def lane_deck(ctx, zq, delay_code, title, op_only=False, state=None, power_up=False, step=MAX_STEP,
+              skews=(0.0, 0.0, 0.0)):
     # A sending run holds every source at its first level through the power-up
-    # time before the first bit, because a run started with uic gives the
-    # front end's enable nets a kick that takes nanoseconds to settle.
+    # time, because a run started with uic gives the front end's enable nets a
+    # kick that takes nanoseconds to settle. The strobe stays low through it,
+    # so the hold is part of the read's static preamble.
     hold = 0.0 if power_up or op_only else POWER_UP
-    start = hold + PREAMBLE_UI * ctx.ui
-    stop = start + count * ctx.ui
-    victim, aggressor_a, aggressor_b, strobe = bit_pattern(ctx.ui, count)
+    (neighbour_a, victim, neighbour_b), strobe, first = lane_read(ctx.ui)
+    edge = hold + strobe.index(1) * ctx.ui
+    read = Read(hold=hold, first=hold + first * ctx.ui, gate=edge - model.GATE_LEAD,
+                stop=hold + lane_end(ctx.ui, first) * ctx.ui, skews=tuple(skews),
+                data=np.asarray(victim[first:first + LANE_BITS]))
     vdd = ctx.vdd
     lines = [f"* LONAR lane {ctx.corner}: {title}",
              ".include corner.inc", ".include cells.inc",
              f'.include "{ROOT / "benches/channel.sp"}"',
-             f'.include "{ROOT / "cells/rx_slice.sp"}"', ""]
-    if ctx.standins:
-        lines += [f".param standin_delay={20e-12 + 2e-12 * delay_code:.4e}", ""]
-    lines += [
+             f'.include "{ROOT / "cells/rx_slice.sp"}"', "",
              "* supplies: receiver and far end",
              "vrx vdd_rx 0 {vdd}", "vtx vdd_tx 0 {vdd}", ""]
 
-    # far-end drivers
-    sources = [("dq", victim), ("na", aggressor_a), ("nb", aggressor_b),
-               ("dqst", strobe), ("dqsc", [1 - b for b in strobe])]
-    for name, bits in sources:
-        wave = f"{vdd * bits[0]:.4f}" if power_up else f"PWL({pwl(bits, ctx.ui, vdd, hold)})"
+    # far-end drivers, each DQ trace at its pin's skew
+    sources = [("na", neighbour_a, skews[0]), ("dq", victim, skews[1]), ("nb", neighbour_b, skews[2]),
+               ("dqst", strobe, 0.0), ("dqsc", [1 - b for b in strobe], 0.0)]
+    for name, bits, skew in sources:
+        wave = f"{vdd * bits[0]:.4f}" if power_up else f"PWL({pwl(bits, ctx.ui, vdd, hold + skew)})"
         lines += [f"vsrc_{name} src_{name} 0 {wave}",
                   f"rsrc_{name} src_{name} d_{name} 50",
                   f"xtx_{name} d_{name} tx_{name} vdd_tx 0 tx_driver"]
 
     # pads and channel
-    for name, _ in sources:
+    for name, _, _ in sources:
         lines += [f"xpad_tx_{name} tx_{name} 0 pad", f"xpad_rx_{name} rx_{name} 0 pad"]
     lines += ["xline_dq tx_na tx_dq tx_nb rx_na rx_dq rx_nb 0 line_dq",
               "xline_dqs tx_dqst tx_dqsc rx_dqst rx_dqsc 0 line_dqs",
@@ -175,15 +110,14 @@ def lane_deck(ctx, count, zq, delay_code, title, op_only=False, state=None, powe
                   f"cw_samp_{name} samp_{name} 0 {{2*cwire*cscale}}"]
     lines.append("")
 
-    # static controls
+    # static controls, GATE_EN inside the static preamble
     for bit, value in zip(range(4, -1, -1), code_bits(zq, 5)):
         lines.append(f"vzq{bit} zq{bit} 0 {vdd * value}")
     for bit, value in zip(range(6, -1, -1), code_bits(delay_code, 7)):
         lines.append(f"vcode{bit} code{bit} 0 {vdd * value}")
-    gate_at = hold + GATE_OPEN_UI * ctx.ui
     lines += ["ven en 0 {vdd}", "vzq_en zq_en 0 0", "vzq_ck zq_ck 0 0",
-              "vgate src_gate 0 0" if power_up else
-              f"vgate src_gate 0 PWL(0 0 {gate_at:.4e} 0 {gate_at + 30e-12:.4e} {vdd})",
+              "vgate src_gate 0 0" if power_up or op_only else
+              f"vgate src_gate 0 PWL(0 0 {read.gate:.4e} 0 {read.gate + 30e-12:.4e} {vdd})",
               "rgate src_gate gate_en 200",
               "rzq zq_pad vdd_rx 40", ""]
 
@@ -201,39 +135,33 @@ def lane_deck(ctx, count, zq, delay_code, title, op_only=False, state=None, powe
         lines += [".options klu rshunt=1e12", ".control", "set filetype=ascii",
                   f"tran 1p {POWER_UP:.4e} {POWER_UP - 10e-12:.4e} 1p uic",
                   "write power_up.raw", ".endc", ".end"]
-        return "\n".join(lines) + "\n", start, victim
+        return "\n".join(lines) + "\n", read
     # A 1 TOhm shunt on every node gives the far-end driver's output a DC
     # path while both its devices are off in the first time step.
     options = ".options klu rshunt=1e12"
     if op_only:
         lines += known + (bench.nodeset_lines(state) + [""] if state else [])
-        lines += [options + " gminsteps=0 srcsteps=0", ".control"]
-    elif ctx.standins:
-        lines += known + [options, ".control"]
-    else:
-        # The run starts from rest (uic) rather than from an operating point,
-        # which ngspice does not find at ff and -40 C. The enable nets and the
-        # delay line start at their known state, and the rest settles while
-        # the sources hold.
-        lines += bench.initial_conditions(known) + [""]
-        lines += [options + f" reltol={SEND_RELTOL:g}", ".control"]
-    if op_only:
-        lines += ["op", "let op_vref = v(xrx.vref)", "let op_dq_samp = v(xrx.dq_samp)",
+        lines += [options + " gminsteps=0 srcsteps=0", ".control",
+                  "op", "let op_vref = v(xrx.vref)", "let op_dq_samp = v(xrx.dq_samp)",
                   "print op_vref op_dq_samp", ".endc", ".end"]
-        return "\n".join(lines) + "\n", start, victim
-    probes = PROBES
-    lines += ["set wr_singlescale", "set wr_vecnames",
-              f"tran {step:.3g} {stop:.4e} 0 {step:.3g}" + ("" if ctx.standins else " uic"),
-              "wrdata lane.dat " + " ".join(probes), ".endc", ".end"]
-    return "\n".join(lines) + "\n", start, victim
+        return "\n".join(lines) + "\n", read
+
+    # The run starts from rest (uic) rather than from an operating point,
+    # which ngspice does not find at ff and -40 C. The enable nets and the
+    # delay line start at their known state, and the rest settles while the
+    # sources hold.
+    lines += bench.initial_conditions(known) + [""]
+    lines += [options + f" reltol={SEND_RELTOL:g}", ".control",
+              "set wr_singlescale", "set wr_vecnames",
+              f"tran {step:.3g} {read.stop:.4e} 0 {step:.3g} uic",
+              "wrdata lane.dat " + " ".join(PROBES), ".endc", ".end"]
+    return "\n".join(lines) + "\n", read
 
 
 def nodesets(ctx, delay_code, zq):
     """Known DC state of the lane before the gate opens: the delay line's
     nodes at the code, from the delay bench's own rule, and the enable nets
     of every front-end cell at the ZQ code."""
-    if ctx.standins:
-        return []
     state = bench.front_end_state(FRONT_END, ctx.vdd, zq)
     state |= bench.front_end_state(ZQ_PATH, ctx.vdd, zq, enabled=False)
     return delay.nodesets(path="xrx.xdelay", code=delay_code, vdd=ctx.vdd) + bench.nodeset_lines(state) + [""]
@@ -247,7 +175,7 @@ ZQ_PATH = {"term": ("xrx.xzq_rep.xterm",), "gain": ("xrx.xzq_rep.xgain",)}
 # A run starts every node at 0 V with the supplies on and the sources at
 # their first level, and holds them this long for VREF and the front end to
 # settle near their DC state. VREF needs 2.3 ns to settle within 1 mV at ss,
-# and the first compared bit comes 0.8 ns after the hold.
+# and the first data bit comes 1.6 ns after the hold.
 POWER_UP = 2.2e-9
 
 
@@ -255,7 +183,7 @@ def power_up_state(ctx, zq):
     """Node voltages of the lane at the end of a power-up transient with the
     gate shut, as nodesets for the operating-point check."""
     folder = ctx.run_folder("power_up")
-    deck, _, _ = lane_deck(ctx, 8, zq, 0, "power up", power_up=True)
+    deck, _ = lane_deck(ctx, zq, 0, "power up", power_up=True)
     spice.run(deck, folder, "power_up", timeout=1800)
     return read_last_point(folder / "power_up.raw")
 
@@ -296,7 +224,7 @@ def op_check(ctx, zq, delay_code, state):
     plain Newton iterations, 0 where it fails or needs a fallback."""
     name = f"op_code_{delay_code}"
     folder = ctx.run_folder(name)
-    deck, _, _ = lane_deck(ctx, 8, zq, delay_code, name, op_only=True, state=state)
+    deck, _ = lane_deck(ctx, zq, delay_code, name, op_only=True, state=state)
     try:
         log = spice.run(deck, folder, name, timeout=1800)
     except spice.SpiceError:
@@ -307,16 +235,16 @@ def op_check(ctx, zq, delay_code, state):
 
 
 PROBES = ["v(xrx.dq_samp)", "v(xrx.vref)", "v(xrx.ck)", "v(xrx.ckb)", "v(xrx.gck)", "i(vrx)",
-          "v(rx_dq)", "v(rx_dqst)", "v(rx_dqsc)"]
+          "v(rx_dq)", "v(rx_dqst)", "v(rx_dqsc)", "v(rck)"]
 PROBES += [f"v(qr{b})" for b in range(3, -1, -1)] + [f"v(qf{b})" for b in range(3, -1, -1)]
 
 
-def run_lane(ctx, name, count, zq, delay_code):
+def run_lane(ctx, name, zq, delay_code, skews):
     """A sending run at MAX_STEP, run again at RETRY_STEP if ngspice stops on
     a time step too small; the step used is returned with the waves."""
     folder = ctx.run_folder(name)
     for step in (MAX_STEP, RETRY_STEP):
-        deck, start, victim = lane_deck(ctx, count, zq, delay_code, name, step=step)
+        deck, read = lane_deck(ctx, zq, delay_code, name, step=step, skews=skews)
         try:
             spice.run(deck, folder, name, timeout=3600)
             break
@@ -325,11 +253,26 @@ def run_lane(ctx, name, count, zq, delay_code):
                 raise
             print(f"lane: {error}; run again at a {RETRY_STEP * 1e12:g} ps step", file=sys.stderr)
     time, waves = measure.read_wrdata(folder / "lane.dat", PROBES)
-    return time, waves, start, victim, step
+    return time, waves, read, step
 
 
 # -----------------------------------------------------------------------------
-# Figures from one run
+# Termination at the trained code
+# -----------------------------------------------------------------------------
+def fe_rin(ctx, zq_code):
+    """fe_rin.sp at a ZQ code, from the tt operating point scaled to the
+    corner's supply as nodesets, with gmin and source stepping off. From
+    0 V ngspice finds no operating point of this deck at ss and -40 C
+    (doc/notes/lane_fe_rin_nodesets.rst)."""
+    params = f".param zq_code={zq_code}\n"
+    text = (ROOT / "benches/fe_rin.sp").read_text()
+    state = bench.tt_state(ctx, "fe_rin", text, params)
+    log = ctx.deck(text, "fe_rin", params + "\n".join(zq.nodeset_lines(state)) + "\n")
+    return spice.values(zq.check_plain(log, "fe_rin"))
+
+
+# -----------------------------------------------------------------------------
+# Capture at RCK, as the gearbox does
 # -----------------------------------------------------------------------------
 def rising_edges(time, wave, level):
     above = wave > level
@@ -343,61 +286,98 @@ def crossings(time, wave, level):
     return time[index] + (level - wave[index]) * (time[index + 1] - time[index]) / (wave[index + 1] - wave[index])
 
 
-def capture_phase(edges, period):
-    """Phase (s) within a period farthest from every edge, and that distance (s)."""
-    edges = np.asarray(edges, dtype=float)
-    if edges.size == 0:
-        raise ValueError("no output edges to place a capture phase against")
-    folded = np.sort(np.mod(edges, period))
-    gaps = np.diff(np.concatenate([folded, [folded[0] + period]]))
-    widest = int(np.argmax(gaps))
-    return float(np.mod(folded[widest] + gaps[widest] / 2, period)), float(gaps[widest] / 2)
+def gearbox_order(qr, qf):
+    """Captured bits in the gearbox's time order, QR.Q0, QF.Q0, QR.Q1, ...,
+    QF.Q3 at each capture. qr and qf hold one row a capture, column i Qi."""
+    qr, qf = np.asarray(qr, dtype=int), np.asarray(qf, dtype=int)
+    if qr.shape != qf.shape or qr.ndim != 2 or qr.shape[1] != 4:
+        raise bench.BenchError(f"captures of shape {qr.shape} and {qf.shape} are not four bits each")
+    stream = np.zeros((qr.shape[0], 8), dtype=int)
+    stream[:, 0::2] = qr
+    stream[:, 1::2] = qf
+    return stream.ravel()
 
 
-def recover_bits(ctx, time, waves, start):
-    """Demux outputs sampled once a word at the phase farthest from their edges."""
-    word = 8 * ctx.ui
+def rck_capture(ctx, time, waves, gate):
+    """Demux outputs taken at every rising RCK edge after GATE_EN rises, in
+    the gearbox's order, and those edges. Each output is read on its side
+    of VDD/2 at the edge, as a flip-flop would settle."""
     level = ctx.vdd / 2
-    outputs = [f"v(qr{b})" for b in range(3, -1, -1)] + [f"v(qf{b})" for b in range(3, -1, -1)]
-    first = start + LEAD_WORDS * word
-    edges = np.concatenate([crossings(time, waves[name], level) for name in outputs])
-    edges = edges[edges > first]
+    edges = rising_edges(time, waves["v(rck)"], level)
+    edges = edges[edges > gate]
     if edges.size == 0:
-        raise SystemExit("lane: the demux outputs never toggle after the gate opens")
-    phase, margin = capture_phase(edges, word)
-    instants = first - np.mod(first, word) + phase + word * np.arange(1, int((time[-1] - first) / word) + 1)
-    instants = instants[instants < time[-1] - ctx.ui]
-    if len(instants) * 8 < ctx.bits:
-        raise SystemExit(f"lane: only {len(instants) * 8} bits recovered, {ctx.bits} needed")
-    sampled = {name: measure.sample_bits(time, waves[name], instants, level) for name in outputs}
-    rising = [sampled[f"v(qr{name[1]})"] for name in DEMUX_ORDER]
-    falling = [sampled[f"v(qf{name[1]})"] for name in DEMUX_ORDER]
-    stream = []
-    for index in range(len(instants)):
-        for slot in range(4):
-            stream += [int(rising[slot][index]), int(falling[slot][index])]
-    stream = np.array(stream)
-    if DATA_INVERTED:
-        stream = 1 - stream
-    return stream, margin
+        raise bench.BenchError("lane: RCK never rises after the gate opens")
+    nibbles = {side: np.column_stack([measure.sample_bits(time, waves[f"v({side}{slot})"], edges, level, guard=0.0)
+                                      for slot in range(4)]) for side in ("qr", "qf")}
+    return gearbox_order(nibbles["qr"], nibbles["qf"]), edges
 
 
-def sampler_bits(ctx, time, waves, start, victim):
-    """Bit centres at the sampler input, from the PRBS bits sent after the preamble."""
-    return measure.find_bit_times(time, waves["v(xrx.dq_samp)"], waves["v(xrx.vref)"],
-                                  victim[PREAMBLE_UI:], ctx.ui, start, max_delay=MAX_DELAY)
+def capture_distances(ctx, time, waves, edges):
+    """Distance (s) from each RCK edge to the nearest transition of any QR
+    output and of any QF output."""
+    out = {}
+    for side in ("qr", "qf"):
+        changes = np.sort(np.concatenate([crossings(time, waves[f"v({side}{slot})"], ctx.vdd / 2)
+                                          for slot in range(4)]))
+        if changes.size == 0:
+            raise bench.BenchError(f"lane: no {side.upper()} output ever changes")
+        index = np.searchsorted(changes, edges)
+        before = changes[np.clip(index - 1, 0, changes.size - 1)]
+        after = changes[np.clip(index, 0, changes.size - 1)]
+        out[side] = np.minimum(np.abs(edges - before), np.abs(after - edges))
+    return out
 
 
-def lane_figures(ctx, time, waves, start, victim, aperture):
+def framed_errors(stream, data, lag):
+    """Bit errors of the data against the captured stream from a lag on."""
+    data = np.asarray(data, dtype=int)
+    if lag < 0 or lag + data.size > stream.size:
+        raise bench.BenchError(f"lane: {stream.size} bits captured, the compare at lag {lag} needs "
+                               f"{lag + data.size}")
+    return int(np.count_nonzero(stream[lag:lag + data.size] != data))
+
+
+def searched_lag(stream, data):
+    """Lag with the fewest bit errors over every lag the stream holds, and
+    those errors. Ties go to the earliest lag."""
+    data = np.asarray(data, dtype=int)
+    lags = stream.size - data.size + 1
+    if lags < 1:
+        raise bench.BenchError(f"lane: {stream.size} bits captured, fewer than the {data.size} sent")
+    errors = [framed_errors(stream, data, lag) for lag in range(lags)]
+    best = int(np.argmin(errors))
+    return best, errors[best]
+
+
+def trained_lag(first_bit, slip):
+    """Lag of the first data bit in the captured stream from the RTL's slip
+    and the word that the model's framing puts it in."""
+    if first_bit is None or first_bit < 0 or not 0 <= slip < 16:
+        raise bench.BenchError(f"lane: no lag from first bit {first_bit} and slip {slip}")
+    return 16 * (first_bit // 16) + slip
+
+
+# -----------------------------------------------------------------------------
+# Figures from one run
+# -----------------------------------------------------------------------------
+def lane_figures(ctx, time, waves, read, aperture, lag):
     figures = {}
-    stream, margin = recover_bits(ctx, time, waves, start)
-    result = measure.compare_bits(stream, victim, max_lag=MAX_LAG, min_bits=ctx.bits)
-    figures["bit_errors"] = result.bit_errors
-    figures["bits_compared"] = result.bits_compared
-    figures["bit_lag"] = result.lag
-    figures["capture_margin_ps"] = margin * 1e12
+    stream, edges = rck_capture(ctx, time, waves, read.gate)
+    figures["bit_errors"] = framed_errors(stream, read.data, lag)
+    figures["bits_compared"] = int(read.data.size)
+    figures["bit_lag"] = lag
+    figures["bit_lag_searched"], figures["bit_errors_searched"] = searched_lag(stream, read.data)
+    figures["rck_captures"] = int(edges.size)
 
-    align = sampler_bits(ctx, time, waves, start, victim)
+    # the RCK edges whose captures hold compared bits
+    used = slice(lag // 8, (lag + read.data.size - 1) // 8 + 1)
+    distances = capture_distances(ctx, time, waves, edges[used])
+    figures["capture_qr_ps"] = float(distances["qr"].min()) * 1e12
+    figures["capture_qf_ps"] = float(distances["qf"].min()) * 1e12
+    figures["capture_margin_ps"] = min(figures["capture_qr_ps"], figures["capture_qf_ps"])
+
+    align = measure.find_bit_times(time, waves["v(xrx.dq_samp)"], waves["v(xrx.vref)"], read.data, ctx.ui,
+                                   read.first + read.skews[1], max_delay=MAX_DELAY)
     wave, ref = waves["v(xrx.dq_samp)"], waves["v(xrx.vref)"]
     opening = measure.eye(time, wave, ref, align.bit_times, align.bits, ctx.ui)
     figures["eye_height_mv"] = opening.height_mv
@@ -417,8 +397,9 @@ def lane_figures(ctx, time, waves, start, victim, aperture):
     figures["left_margin_ps"] = min(lefts) * 1e12
     figures["right_margin_ps"] = min(rights) * 1e12
 
-    stop = start + ctx.bits * ctx.ui
-    figures["energy_pj_per_bit"] = measure.energy_pj_per_bit(time, waves["i(vrx)"], ctx.vdd, start, stop, ctx.bits)
+    stop = read.first + read.data.size * ctx.ui
+    figures["energy_pj_per_bit"] = measure.energy_pj_per_bit(time, waves["i(vrx)"], ctx.vdd, read.first, stop,
+                                                             read.data.size)
     return figures
 
 
@@ -455,90 +436,113 @@ def model_errors(measured, modelled):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="lane")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--rate", type=float, default=10)
-    parser.add_argument("--bits", type=int, default=127)
+    parser.add_argument("--rate", type=int, default=10, choices=train.RATES)
     parser.add_argument("--folder")
     parser.add_argument("--op-only", action="store_true", help="only the operating-point runs")
     parser.add_argument("--op-code", type=int, help="with --op-only, one more delay code")
-    parser.add_argument("--no-model", action="store_true", help="skip the model, development only")
     parser.add_argument("--against", help="only the model, against the transistor figures of a lane record")
-    parser.add_argument("--standins", action="store_true", help="behavioural stand-ins, development only")
-    parser.add_argument("--real", default="", help="with --standins, blocks taken from cells/")
     args = parser.parse_args(argv)
     ctx = Context(args)
-    if args.against:
-        return report(model_against(ctx, Path(args.against)), ctx.folder)
+    try:
+        if args.against:
+            return report(model_against(ctx, Path(args.against)), ctx.folder)
+        if args.op_only:
+            return report(operating_points(ctx, args.op_code), ctx.folder)
+        out, status = trained_lane(ctx)
+    except (spice.SpiceError, bench.BenchError, measure.MeasureError, model.ModelError, train.TrainError,
+            OSError) as error:
+        print(f"lane: {type(error).__name__}: {error}", file=sys.stderr)
+        print(f"cpu_minutes = {bench.cpu_minutes():.3f}")
+        return 1
+    report(out, ctx.folder)
+    return status
+
+
+def training_figures(training, pin=PIN):
+    """The codes of the lane's pin with the training step that found each,
+    and every pin's trained code."""
+    out = {"train_status": training.status,
+           "zq_code": training.zq_code, "zq_code_step": train.STEP_ZQ,
+           "delay_code": training.codes[pin], "delay_code_step": train.STEP_CENTRE,
+           "bit_slip": training.slips[pin], "bit_slip_step": train.STEP_ALIGN,
+           "first_bit_model": training.first_bits[pin],
+           "lane_pin": pin, "lane_pin_skew_ps": training.skews_ps[pin]}
+    for index, code in enumerate(training.codes):
+        out[f"train_code_pin{index}"] = code
+    if None not in training.codes:
+        out["largest_code_pin"] = int(np.argmax(training.codes))
+        out["train_offset_worst_ps"] = max(abs(value) for value in training.offsets_ps)
+    return out
+
+
+def trained_lane(ctx):
+    """The lane at the codes, slip and framing that lonar_top trained on the
+    model at this corner. Returns the figures and the exit status."""
     out = {}
+    params, training = train.trained(ctx, ctx.rate, ctx.folder / "train")
+    out.update(training_figures(training))
+    for miss in training.misses:
+        print(f"lane: training: {miss}", file=sys.stderr)
+    if not training.ok:
+        out["cpu_minutes"] = bench.cpu_minutes()
+        print(f"lane: training ended with status {training.status}, so the lane has no codes", file=sys.stderr)
+        return out, 1
+    zq_code, code = training.zq_code, training.codes[PIN]
+    lag = trained_lag(training.first_bits[PIN], training.slips[PIN])
+    skews = lane_skews()
 
-    # ZQ and delay codes by rule, from block runs at this corner
-    if ctx.standins:
-        zq = 16
-        out["standins"] = 1
-    else:
-        zq, tap, in_range = zq_code(ctx)
-        out["zq_tap_v"] = tap
-        out["zq_in_range"] = int(in_range)
-    out["zq_code"] = zq
+    # the transistor run beside the review checks at the trained ZQ code
+    jobs = {"lane": lambda: run_lane(ctx, "prbs", zq_code, code, skews),
+            "fe_rin": lambda: fe_rin(ctx, zq_code),
+            "zq_off": lambda: ctx.block("zq_off.sp", "zq_off")}
+    results = dict(zip(jobs, bench.pool(lambda name: jobs[name](), list(jobs))))
+    for name in ["trip_v", "rin_small_ohm", "rin_high_ohm", "rin_low_ohm", "a1", "replica_rin_ohm",
+                 "replica_error_pct"]:
+        out[name] = need(results["fe_rin"], name, "fe_rin.sp")
+    out["zq_off_current_ua"] = need(results["zq_off"], "zq_off_current_ua", "zq_off.sp")
 
-    # review checks at the chosen ZQ code
-    if not ctx.standins and not args.op_only:
-        fe = ctx.block("fe_rin.sp", "fe_rin", f".param zq_code={zq}\n")
-        for name in ["trip_v", "rin_small_ohm", "rin_high_ohm", "rin_low_ohm", "a1", "replica_rin_ohm", "replica_error_pct"]:
-            out[name] = need(fe, name, "fe_rin.sp")
-        out["zq_off_current_ua"] = need(ctx.block("zq_off.sp", "zq_off"), "zq_off_current_ua", "zq_off.sp")
-
-    # known DC state, then operating points at fixed codes by plain Newton
-    if args.op_only:
-        state = None if ctx.standins else power_up_state(ctx, zq)
-        codes = list(OP_CODES) + [args.op_code] * (args.op_code is not None)
-        for code, done in zip(codes, bench.pool(lambda code: op_check(ctx, zq, code, state), codes)):
-            out[f"op_plain_code_{code}"] = done
-        return report(out, ctx.folder)
-
-    # the model at code 0, then the delay code that centres the rising
-    # sampler on the model's eye
-    params = None
-    if ctx.standins or args.no_model:
-        code = 0
-    else:
-        params = characterise.characterise(ctx, zq, 0, full=True)
-        wanted = model.centre_delay(params, rate=ctx.rate)
-        delay_of = line_delay(ctx)
-        code = bisect_code(delay_of, wanted)
-        params.delay_code = code
-        params.added_delay = delay_of(code) - delay_of(0)
-        out["delay_wanted_ps"] = wanted * 1e12
-        out["delay_added_ps"] = params.added_delay * 1e12
-    out["delay_code"] = code
-    aperture = 0.0 if params is None else params.aperture
-
-    count = prbs_count(ctx.bits)
-    time, waves, start, victim, step = run_lane(ctx, "prbs", count, zq, code)
-    figures = lane_figures(ctx, time, waves, start, victim, aperture)
+    time, waves, read, step = results["lane"]
+    figures = lane_figures(ctx, time, waves, read, params.aperture, lag)
     out.update(figures)
     out["max_step_ps"] = step * 1e12
-    out["aperture_ps"] = aperture * 1e12
-    out["bits_simulated"] = count
+    out["aperture_ps"] = params.aperture * 1e12
+    out["delay_added_ps"] = model.line_delay(params, code) * 1e12
 
-    if params is not None:
-        modelled = model.lane_eye(params, rate=ctx.rate)
-        errors, worst = model_errors(figures, modelled)
-        for name in MODEL_FIGURES:
-            out[f"model_{name}"] = modelled[name]
-            out[f"model_error_{name}_pct"] = errors[name]
-        out["model_eye_error_pct"] = worst
-    return report(out, ctx.folder)
+    # the model at the trained code
+    at_code = dataclasses.replace(params, delay_code=code, added_delay=model.line_delay(params, code))
+    modelled = model.lane_eye(at_code, rate=ctx.rate, shifts=skews)
+    errors, worst = model_errors(figures, modelled)
+    for name in MODEL_FIGURES:
+        out[f"model_{name}"] = modelled[name]
+        out[f"model_error_{name}_pct"] = errors[name]
+    out["model_eye_error_pct"] = worst
+    return out, 0
+
+
+def operating_points(ctx, extra_code=None):
+    """Plain Newton operating points of the whole lane deck at fixed delay
+    codes, at the ZQ code that lonar_zq's search finds on the node decks."""
+    zq_code = characterise.zq_search_code(ctx)
+    state = power_up_state(ctx, zq_code)
+    codes = list(OP_CODES) + [extra_code] * (extra_code is not None)
+    out = {"zq_code": zq_code}
+    for code, done in zip(codes, bench.pool(lambda code: op_check(ctx, zq_code, code, state), codes)):
+        out[f"op_plain_code_{code}"] = done
+    return out
 
 
 def model_against(ctx, record):
-    """The model at a recorded lane run's codes, against its transistor figures."""
+    """The model at a recorded lane run's codes and skews, against its
+    transistor figures."""
     figures = spice.values(record.read_text())
-    for name in ["zq_code", "delay_code"] + MODEL_FIGURES:
+    for name in ["zq_code", "delay_code", "lane_pin"] + MODEL_FIGURES:
         need(figures, name, record)
-    params = characterise.characterise(ctx, int(figures["zq_code"]), int(figures["delay_code"]), full=True)
-    modelled = model.lane_eye(params, rate=ctx.rate)
+    params = train.corner_params(ctx, int(figures["zq_code"]))
+    code = int(figures["delay_code"])
+    at_code = dataclasses.replace(params, delay_code=code, added_delay=model.line_delay(params, code))
+    modelled = model.lane_eye(at_code, rate=ctx.rate, shifts=lane_skews(int(figures["lane_pin"])))
     errors, worst = model_errors(figures, modelled)
-    out = {"zq_code": int(figures["zq_code"]), "delay_code": int(figures["delay_code"])}
+    out = {"zq_code": int(figures["zq_code"]), "delay_code": code}
     for name in MODEL_FIGURES:
         out[name] = figures[name]
         out[f"model_{name}"] = modelled[name]

@@ -391,7 +391,7 @@ def load_params(path):
 # -----------------------------------------------------------------------------
 # Simulation
 # -----------------------------------------------------------------------------
-def simulate(folder, cases, params_path, report_mode=False):
+def simulate(folder, cases, params_path, report_mode=False, extra_env=None):
     """Build lonar_top in Icarus and run the cases of the testbench on it."""
     from cocotb_tools.runner import get_runner
 
@@ -405,6 +405,7 @@ def simulate(folder, cases, params_path, report_mode=False):
     runner = get_runner("icarus")
     env = {"LONAR_LOGIC_PARAMS": str(params_path), "LONAR_LOGIC_RESULTS": str(results),
            "LONAR_LOGIC_REPORT": "1" if report_mode else "0", "PYTHONPATH": str(ROOT)}
+    env.update(extra_env or {})
     try:
         runner.build(sources=sources, hdl_toplevel=TOP, build_dir=build_dir, timescale=("1ps", "1ps"),
                      always=True, log_file=Path(folder) / "build.log")

@@ -67,6 +67,13 @@ _BURSTS = {}
 _EYES = {}
 
 
+def pin_skews():
+    """Pin skews (s) of a training run that sets them, spread evenly over
+    +- LONAR_TRAIN_SKEW_PS, else None for the model's own."""
+    span = os.environ.get("LONAR_TRAIN_SKEW_PS")
+    return None if not span else np.linspace(-1, 1, model.PINS) * float(span) * 1e-12
+
+
 def burst(params, rate, data, postamble=stimulus.POSTAMBLE):
     """The model's read of eight pins. read_burst takes its postamble from
     stimulus.POSTAMBLE, so a longer postamble is set there for the one call
@@ -77,7 +84,7 @@ def burst(params, rate, data, postamble=stimulus.POSTAMBLE):
         saved = stimulus.POSTAMBLE
         stimulus.POSTAMBLE = postamble
         try:
-            _BURSTS[key] = model.read_burst(params, rate, data=data)
+            _BURSTS[key] = model.read_burst(params, rate, data=data, pin_skews=pin_skews())
         finally:
             stimulus.POSTAMBLE = saved
     return _BURSTS[key]
@@ -909,3 +916,81 @@ async def isolated_read(bench):
         for pin, code in enumerate(bench.codes()):
             bench.figure(f"code_{corner}_pin{pin}", code)
         bench.figure(f"delivered_{corner}", int(ok))
+
+
+# -----------------------------------------------------------------------------
+# Training at one corner and rate
+# -----------------------------------------------------------------------------
+# Run by lonar.train for make train and the transistor lane, not by the
+# logic bench. The corner and rate come from LONAR_TRAIN_CORNER and
+# LONAR_TRAIN_RATE.
+async def watch_sweep(bench, trace):
+    """Each centring result as the deskew block takes it: the code, the pins
+    that passed, the checkers locked and every pin's error count."""
+    dut = bench.dut
+    while True:
+        await RisingEdge(dut.clk)
+        await ReadOnly()
+        if int(dut.deskew_result.value):
+            errors = int(dut.error_count.value)
+            trace.append(dict(code=int(dut.sweep_code.value), passed=int(getattr(dut, "pass").value),
+                              locked=int(dut.locked.value),
+                              errors=[errors >> (16 * pin) & 0xFFFF for pin in range(model.PINS)]))
+
+
+@case("train", limit_us=8000)
+async def train(bench):
+    corner = os.environ.get("LONAR_TRAIN_CORNER", "tt")
+    rate = int(os.environ.get("LONAR_TRAIN_RATE", "10"))
+    if corner not in PARAMS:
+        bench.miss(f"no parameters at {corner}")
+        return
+    bench.params = params = PARAMS[corner]
+
+    # The controller writes the 5 Gb/s half window for its corner, since a
+    # count of codes cannot follow the line's step: half the model's eye
+    # over the line's mean step.
+    if rate == 5:
+        step = params.delay_table[-1] / (model.CODES - 1)
+        width = np.mean([eye.width_ui for eye in eyes(params, rate, bench.burst_words)]) * 1e-9 / rate
+        await bench.write("HALF_WINDOW_5G", int(round(width / 2 / step)))
+    trace = []
+    watcher = cocotb.start_soon(watch_sweep(bench, trace))
+    ok = await bench.train(rate)
+    watcher.cancel()
+    status = int(bench.dut.train_status.value)
+    bench.figure("status", status)
+    bench.figure("zq_code", await bench.read_register("ZQ_CODE") & 0x1F)
+    bench.figure("sweep_limit", bench.sweep_limit)
+    bench.figure("half_window_5g", await bench.read_register("HALF_WINDOW_5G"))
+    bench.figure("trace", trace)
+    if not ok:
+        return
+
+    # codes, slips and windows as trained
+    codes, slips = bench.codes(), await bench.slips()
+    windows = [await bench.read_register(f"WINDOW{pin}") for pin in range(model.PINS)]
+    data = training_data(bench.burst_words)
+    shape = burst(params, rate, data)
+    offsets = model.sampling_offsets(params, shape, codes, eyes(params, rate, bench.burst_words))
+
+    # first data bit in the model's framing at the trained codes
+    capture = model.capture(params, shape, codes)
+    first_bits = []
+    for pin in range(model.PINS):
+        stream = "".join(map(str, model.ordered_bits(capture, pin)))
+        first_bits.append(stream.find("".join(str(int(bit)) for bit in data[pin][:logic.WORD_BITS])))
+    bench.figure("codes", codes)
+    bench.figure("slips", slips)
+    bench.figure("first_bits", first_bits)
+    bench.figure("window_first", [window & 0x7F for window in windows])
+    bench.figure("window_last", [window >> 8 & 0x7F for window in windows])
+    bench.figure("window_whole", [window >> 15 & 1 for window in windows])
+    bench.figure("offsets_ps", [round(float(offsets[pin, 0]) * 1e12, 2) for pin in range(model.PINS)])
+    bench.figure("falling_offsets_ps", [round(float(offsets[pin, 1]) * 1e12, 2) for pin in range(model.PINS)])
+    bench.figure("skews_ps", [round(float(skew) * 1e12, 2) for skew in shape.pin_skews])
+    bench.figure("max_code", bench.max_code)
+    for pin in range(model.PINS):
+        bench.check(first_bits[pin] >= 0 and first_bits[pin] % logic.WORD_BITS == slips[pin],
+                    f"pin {pin} trained slip {slips[pin]}, the model's framing puts the first bit at "
+                    f"{first_bits[pin]}")

@@ -392,12 +392,29 @@ def lane_case(params, rate):
     return t, y, align, strobe, ui
 
 
-def lane_eye(params, rate=10):
-    """Eye and margins of the lane's own case on the model, measured as the lane does."""
+def lane_read_case(params, rate, shifts=(0.0, 0.0, 0.0)):
+    """The lane's read on the model: sampler input of the victim between its
+    two neighbours, each trace at its own skew (s), and the victim's data
+    bits placed on it."""
+    ui = check_rate(rate)
+    (neighbour_a, victim, neighbour_b), strobe, first = stimulus.lane_read(ui)
+    shifts = [float(shift) for shift in shifts]
+    if len(shifts) != 3:
+        raise ModelError(f"the lane's read needs three skews, got {shifts}")
+    t = np.arange(0, (len(strobe) + 4) * ui, DT)
+    y = sampler_input(params, [neighbour_a, victim, neighbour_b], ui, shifts, t)
+    data = np.asarray(victim[first:first + stimulus.LANE_BITS])
+    align = measure.find_bit_times(t, y, 0.0, data, ui, first * ui + shifts[1], max_delay=stimulus.MAX_DELAY)
+    return t, y, align, strobe, ui
+
+
+def lane_eye(params, rate=10, shifts=(0.0, 0.0, 0.0)):
+    """Eye and margins of the lane's read on the model, measured as the lane
+    does, with the line at the parameters' delay code."""
     params.check()
     if not math.isfinite(params.ck_phase.get(rate, math.nan)):
         raise ModelError(f"the parameters hold no sampling clock phase at {rate} Gb/s")
-    t, y, align, strobe, ui = lane_case(params, rate)
+    t, y, align, strobe, ui = lane_read_case(params, rate, shifts)
     ck, ckb = clock_edges(params, strobe, ui, t, rate)
     opening = measure.eye(t, y, 0.0, align.bit_times, align.bits, ui)
     lefts, rights = [], []
@@ -408,20 +425,6 @@ def lane_eye(params, rate=10):
         rights.append(right)
     return dict(eye_height_mv=opening.height_mv, eye_width_ui=opening.width_ui,
                 left_margin_ps=min(lefts) * 1e12, right_margin_ps=min(rights) * 1e12)
-
-
-def centre_delay(params, rate=10):
-    """Delay (s) to add to the rising sampler's instant at the parameters'
-    code to put it on the middle of the eye's open run."""
-    params.check()
-    t, y, align, strobe, ui = lane_case(params, rate)
-    ck, _ = clock_edges(params, strobe, ui, t, rate)
-    opening = measure.eye(t, y, 0.0, align.bit_times, align.bits, ui)
-    if opening.height_mv <= 0:
-        raise ModelError("the model's eye is shut, so it has no centre")
-    centre = (opening.right_ui - opening.left_ui) * ui / 2
-    phase = nearest_phase(ck + params.aperture, align.bit_times)
-    return float(np.mod(centre - phase, ui))
 
 
 # -----------------------------------------------------------------------------
@@ -519,14 +522,16 @@ def check_rate(rate):
     return 1e-9 / rate
 
 
-def read_burst(params, rate, data=None, count=128, static=stimulus.READ_STATIC, seed=SKEW_SEED):
+def read_burst(params, rate, data=None, count=128, static=stimulus.READ_STATIC, seed=SKEW_SEED,
+               pin_skews=None):
     """One read of the byte: the strobe low for `static` s, two periods of
     toggling preamble, the burst and 24 periods of postamble, every DQ pin low
     outside the burst. data holds eight rows of bits, or None for the
     training pattern (PRBS7 from stimulus.TRAIN_SEEDS, count bits a pin).
     The traces beside pin 0 and pin 7 carry PRBS7 from 0x7F and 0x3D in the
     same burst. Returns a Burst with each pin's sampler input on one time
-    grid, the pin skews of skews(seed) and the strobe's pad crossings."""
+    grid, the pin skews (those given, or skews(seed)) and the strobe's pad
+    crossings."""
     params.check()
     ui = check_rate(rate)
     if data is None:
@@ -539,7 +544,9 @@ def read_burst(params, rate, data=None, count=128, static=stimulus.READ_STATIC, 
     traces, strobe, first = stimulus.read_pattern([outer[0], *data, outer[1]], ui, static)
 
     t = np.arange(0, len(strobe) * ui + GRID_TAIL, DT)
-    pin_skews = skews(seed)
+    pin_skews = skews(seed) if pin_skews is None else np.asarray(pin_skews, dtype=float)
+    if pin_skews.shape != (PINS,) or not np.all(np.isfinite(pin_skews)):
+        raise ModelError(f"pin skews must be {PINS} finite times, got {pin_skews}")
     shifts = [0.0] + list(pin_skews) + [0.0]
     cache = {}
     waves = np.array([sampler_input(params, traces[pin:pin + 3], ui, shifts[pin:pin + 3], t, cache)
@@ -637,6 +644,20 @@ def demux_words(bits, ck4_edge, stale=0):
     return nibbles, raised
 
 
+def sampler_capture(edges, bits, ck4_edge, change, rck, stale=0):
+    """Nibbles of one sampler's demux that the gearbox takes at each RCK rise,
+    and the smallest distance (s) from an RCK rise to a nibble change. edges
+    are the sampler's clock rises, bits its decisions at them, and a nibble
+    changes `change` after the clock edge that follows the one raising CK4.
+    Before the first change the outputs read as stale."""
+    nibbles, raised = demux_words(bits, ck4_edge, stale)
+    changed = edges[raised + 1] + change
+    latest = np.searchsorted(changed, rck, side="left") - 1
+    taken = np.where(latest >= 0, nibbles[np.clip(latest, 0, None)], 15 * stale)
+    margin = np.abs(changed[:, None] - rck[None, :]).min() if changed.size else math.inf
+    return taken, margin
+
+
 @dataclass
 class Capture:
     rck:        np.ndarray       # s, RCK rising edges on the burst's time axis
@@ -717,11 +738,8 @@ def capture(params, burst, codes, offset=0.0, en_time=None, stale=0):
             if en_time is not None:
                 threshold = threshold + vref_error(params, when - en_time)
             bits = (np.interp(when, burst.t, burst.waves[pin]) > threshold).astype(int)
-            nibbles, raised = demux_words(bits, timing["ck4_edge"], stale)
-            changed = edges[raised + 1] + changes[side]
-            latest = np.searchsorted(changed, rck, side="left") - 1
-            words[side, pin] = np.where(latest >= 0, nibbles[np.clip(latest, 0, None)], 15 * stale)
-            margin[pin, side] = np.abs(changed[:, None] - rck[None, :]).min() if changed.size else math.inf
+            words[side, pin], margin[pin, side] = sampler_capture(edges, bits, timing["ck4_edge"],
+                                                                  changes[side], rck, stale)
             pair_instants.append(when)
             pair_bits.append(bits)
         instants.append(tuple(pair_instants))

@@ -8,12 +8,12 @@ from pathlib import Path
 
 import numpy as np
 
-from lonar import lane, measure, prbs, spice, stimulus
+from lonar import lane, measure, spice, stimulus
 
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def eye_plot(folder, corner, rate, out, count):
+def eye_plot(folder, corner, rate, out):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -21,9 +21,14 @@ def eye_plot(folder, corner, rate, out, count):
     ui = 1.0 / (rate * 1e9)
     names = ["v(xrx.dq_samp)", "v(xrx.vref)"]
     time, waves = measure.read_wrdata(Path(folder) / "prbs" / "lane.dat", names)
-    victim = prbs.prbs7(stimulus.PREAMBLE_UI + count, seed=stimulus.VICTIM_SEED)
-    start = lane.POWER_UP + stimulus.PREAMBLE_UI * ui
-    align = measure.find_bit_times(time, waves[names[0]], waves[names[1]], victim[stimulus.PREAMBLE_UI:],
+    figures = spice.values((Path(folder) / "figures.txt").read_text())
+    if "lane_pin" not in figures:
+        raise SystemExit(f"plots: {folder}/figures.txt has no lane_pin")
+    skews = lane.lane_skews(int(figures["lane_pin"]))
+    (_, victim, _), _, first = stimulus.lane_read(ui)
+    data = victim[first:first + stimulus.LANE_BITS]
+    start = lane.POWER_UP + first * ui + skews[1]
+    align = measure.find_bit_times(time, waves[names[0]], waves[names[1]], data,
                                    ui, start, max_delay=stimulus.MAX_DELAY)
     opening = measure.eye(time, waves[names[0]], waves[names[1]], align.bit_times, align.bits, ui)
 
@@ -34,7 +39,6 @@ def eye_plot(folder, corner, rate, out, count):
     for centre in align.bit_times:
         if centre - ui >= time[0] and centre + ui <= time[-1]:
             axes.plot(span * 1e12, np.interp(centre + span, time, difference), color="tab:blue", lw=0.4, alpha=0.5)
-    figures = spice.values((Path(folder) / "figures.txt").read_text())
     for sampler, colour in (("rise", "tab:red"), ("fall", "tab:green")):
         name = f"sampling_phase_{sampler}_ps"
         if name not in figures:
@@ -55,12 +59,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="plots")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--rate", type=float, default=10)
-    parser.add_argument("--bits", type=int, default=stimulus.prbs_count(127))
     parser.add_argument("--folder", help="lane run folder (default: the last make lane at the corner)")
     args = parser.parse_args(argv)
     folder = args.folder or ROOT / "build/signoff/lonar.sim.lane/spec/lane" / args.corner
     out = ROOT / "doc/plots" / f"eye_{args.corner}.png"
-    eye_plot(folder, args.corner, args.rate, out, args.bits)
+    eye_plot(folder, args.corner, args.rate, out)
     return 0
 
 

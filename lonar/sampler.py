@@ -1,5 +1,5 @@
 # =============================================================================
-# sampler.py    Sampler offset, resolve, aperture and demux slack bench
+# sampler.py    Sampler offset, resolve, aperture, demux slack and framing bench
 # =============================================================================
 
 import argparse
@@ -9,10 +9,10 @@ from typing import NamedTuple
 
 import numpy as np
 
-from lonar import bench, measure, spice
+from lonar import bench, capture, measure, spice
 
 SEEDS = range(1, 21)
-NEEDED_CELLS = ["sampler", "vref_replica", "fe_gain", "divider", "demux"]
+NEEDED_CELLS = ["sampler", "vref_replica", "fe_gain", "divider", "demux", "preamble_gate", "delay_line"]
 
 # aperture cases of sampler_resolve.sp: (name, direction of the IN step)
 APERTURE_CASES = {1: ("20mv_rise", +1), 2: ("20mv_fall", -1), 3: ("full_rise", +1), 4: ("full_fall", -1)}
@@ -410,6 +410,8 @@ def read_deck(name):
 
 def run_job(ctx, cells, job):
     kind, argument = job
+    if kind == "framing":
+        return capture.framing_run(ctx)
     if kind == "slack":
         return demux_slack(ctx, cells)
     if kind == "resolve":
@@ -433,6 +435,8 @@ def figures_of(jobs, results):
             out["resolve_rise_ps"] = result["rise"] * 1e12
             out["resolve_fall_ps"] = result["fall"] * 1e12
             out["resolve_unresolved"] = result["unresolved"]
+        elif kind == "framing":
+            out.update(result)
         else:
             out.update(result)
     out.update(offset_figures(offsets))
@@ -460,7 +464,7 @@ def main(argv=None):
         cells = bench_cells(ctx)
 
         # longest job first, so the pool ends together
-        jobs = [("slack", None), ("resolve", None)]
+        jobs = [("framing", None), ("slack", None), ("resolve", None)]
         jobs += [("aperture", case) for case in sorted(APERTURE_CASES)]
         jobs += [("offset", seed) for seed in SEEDS]
         results = bench.pool(lambda job: run_job(ctx, cells, job), jobs)

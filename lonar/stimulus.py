@@ -7,7 +7,6 @@ import math
 from lonar import prbs
 
 PREAMBLE_UI = 8          # strobe held low before its first edge
-GATE_OPEN_UI = 4         # GATE_EN rises this far into the preamble
 LEAD_WORDS = 2           # words skipped while dividers and demux fill
 VICTIM_SEED = 0x7F
 AGGRESSOR_SEEDS = (0x35, 0x4A)
@@ -64,17 +63,19 @@ def outer_bits(count):
     return [prbs.prbs7(count, seed=seed) for seed in OUTER_SEEDS]
 
 
-def read_pattern(data, ui, static=READ_STATIC):
+def read_pattern(data, ui, static=READ_STATIC, postamble=None):
     """Traces and strobe of one read, one entry a UI: the strobe low for at
     least `static` s, READ_TOGGLES periods of toggling preamble, the burst and
-    POSTAMBLE periods, then low again. Every trace is low outside the burst.
-    Returns the traces, the strobe and the UI index of the first data bit."""
+    `postamble` periods (POSTAMBLE by default), then low again. Every trace is
+    low outside the burst. Returns the traces, the strobe and the UI index of
+    the first data bit."""
+    postamble = POSTAMBLE if postamble is None else postamble
     count = len(data[0])
     if count < 1 or any(len(bits) != count for bits in data):
         raise ValueError("a read needs the same number of bits, at least one, on every trace")
     quiet = int(math.ceil(static / ui - 1e-9))
     first = quiet + 2 * READ_TOGGLES
-    toggles = 2 * READ_TOGGLES + count + 2 * POSTAMBLE
+    toggles = 2 * READ_TOGGLES + count + 2 * postamble
     toggles += toggles % 2
     total = quiet + toggles + READ_TAIL_UI
     strobe = [0] * total
@@ -86,3 +87,28 @@ def read_pattern(data, ui, static=READ_STATIC):
         trace[first:first + count] = [int(bit) for bit in bits]
         traces.append(trace)
     return traces, strobe, first
+
+
+# -----------------------------------------------------------------------------
+# Lane read
+# -----------------------------------------------------------------------------
+# The transistor lane holds its sources for a power-up time first, so its
+# static part after that can be short. Its run ends once the last word has
+# been captured, well inside the postamble that a read gives the gate.
+LANE_BITS      = 128      # eight words
+LANE_STATIC    = 1.2e-9   # s, static strobe after the power-up hold
+LANE_POSTAMBLE = 12       # strobe periods simulated after the last bit
+
+
+def lane_read(ui, bits=LANE_BITS):
+    """The lane's read, PRBS7 on the victim and on both neighbours.
+    Returns the traces (neighbour, victim, neighbour), the strobe and the UI
+    index of the first data bit."""
+    data = [prbs.prbs7(bits, seed=AGGRESSOR_SEEDS[0]), prbs.prbs7(bits, seed=VICTIM_SEED),
+            prbs.prbs7(bits, seed=AGGRESSOR_SEEDS[1])]
+    return read_pattern(data, ui, LANE_STATIC, LANE_POSTAMBLE)
+
+
+def lane_end(ui, first, bits=LANE_BITS):
+    """UI index at which the lane's run ends, the end of its postamble."""
+    return first + bits + 2 * LANE_POSTAMBLE

@@ -87,8 +87,10 @@ module lonar_deskew (
     // Centre rule
     // -------------------------------------------------------------------------
     // Both rates take the middle of the widest whole window. With no whole
-    // window, 5 Gb/s places the centre half a window from the one edge it
-    // has, the lower edge first.
+    // window, 5 Gb/s places the centre half a window above a lower edge or
+    // below an upper edge, the lower edge first. An edge whose centre would
+    // fall outside the code range is passed over for the other one, since
+    // at ff the 5 Gb/s window can leave a run at each end of the sweep.
     logic [7:0] extent;
 
     always_comb begin
@@ -106,17 +108,19 @@ module lonar_deskew (
                 last[pin]   = best_last[pin];
                 whole[pin]  = 1'b1;
                 found[pin]  = 1'b1;
-            end else if (rate_5g && upper_valid[pin]) begin
+            end else if (rate_5g && upper_valid[pin]
+                         && 8'(upper_first[pin]) + 8'(half_window) < 8'd128) begin
                 extent      = 8'(upper_first[pin]) + 8'(half_window);
                 centre[pin] = 7'(extent);
                 first[pin]  = upper_first[pin];
                 last[pin]   = upper_last[pin];
-                found[pin]  = extent < 8'd128;
-            end else if (rate_5g && lower_valid[pin]) begin
+                found[pin]  = 1'b1;
+            end else if (rate_5g && lower_valid[pin]
+                         && 8'(lower_last[pin]) >= 8'(half_window)) begin
                 extent      = 8'(lower_last[pin]) - 8'(half_window);
                 centre[pin] = 7'(extent);
                 last[pin]   = lower_last[pin];
-                found[pin]  = extent < 8'd128;
+                found[pin]  = 1'b1;
             end
         end
     end

@@ -9,37 +9,6 @@ from lonar import lane, stimulus
 
 
 # -----------------------------------------------------------------------------
-# Capture phase
-# -----------------------------------------------------------------------------
-def test_capture_phase_mid_of_widest_gap():
-    phase, margin = lane.capture_phase([100e-12, 300e-12], 800e-12)
-    assert phase == pytest.approx(600e-12)
-    assert margin == pytest.approx(300e-12)
-
-
-def test_capture_phase_order_and_wrap():
-    # edges fold to 700 and 750 ps, so the widest gap runs from 750 ps
-    # through the period's end to 700 ps, in either order
-    for edges in ([700e-12, 1550e-12], [1550e-12, 700e-12]):
-        phase, margin = lane.capture_phase(edges, 800e-12)
-        assert margin == pytest.approx(375e-12)
-        assert phase == pytest.approx(325e-12)
-
-
-def test_capture_phase_uses_every_edge():
-    phase, margin = lane.capture_phase([0.0, 400e-12, 410e-12], 800e-12)
-    assert phase == pytest.approx(200e-12)
-    assert margin == pytest.approx(200e-12)
-    phase, margin = lane.capture_phase([0.0, 390e-12, 400e-12], 800e-12)
-    assert phase == pytest.approx(600e-12)
-
-
-def test_capture_phase_without_edges_fails():
-    with pytest.raises(ValueError):
-        lane.capture_phase([], 800e-12)
-
-
-# -----------------------------------------------------------------------------
 # Patterns and codes
 # -----------------------------------------------------------------------------
 def test_pwl_levels_at_bit_centres():
@@ -59,46 +28,6 @@ def test_code_bits_msb_first():
     assert lane.code_bits(6, 5) == [0, 0, 1, 1, 0]
 
 
-def test_bisect_code_nearest_added_delay():
-    line = lambda code: 40e-12 + code * 2.5e-12
-    assert lane.bisect_code(line, 0.0) == 0
-    assert lane.bisect_code(line, 50e-12) == 20
-    assert lane.bisect_code(line, 51.3e-12) == 21
-    assert lane.bisect_code(line, 51.2e-12) == 20
-    # a wanted delay past the range takes the last code
-    assert lane.bisect_code(line, 1e-9) == 127
-
-
-def test_bisect_code_uneven_steps_and_few_runs():
-    # steps of 1 ps, with every eighth step 3 ps, as at a coarse tap
-    added = np.cumsum([0] + [3e-12 if code % 8 == 0 else 1e-12 for code in range(1, 128)])
-    runs = []
-
-    def delay_of(code):
-        runs.append(code)
-        return 60e-12 + added[code]
-    for code in (5, 8, 9, 64, 100):
-        runs.clear()
-        assert lane.bisect_code(delay_of, added[code] + 0.2e-12) == code
-        assert len(set(runs)) <= 10
-    # between codes 8 (10 ps) and 9 (11 ps), 10.6 ps lies nearer 9
-    assert lane.bisect_code(delay_of, 10.6e-12) == 9
-
-
-def test_bisect_code_few_runs_on_a_near_linear_line():
-    runs = set()
-
-    def delay_of(code):
-        runs.add(code)
-        return 70e-12 + code * 2.0e-12 + 0.4e-12 * np.sin(code)
-    for code in (3, 27, 64, 119):
-        runs.clear()
-        wanted = delay_of(code) - delay_of(0) + 0.1e-12
-        runs.clear()
-        assert lane.bisect_code(delay_of, wanted) == code
-        assert len(runs) <= 6
-
-
 def test_crossings_both_directions():
     time = np.array([0.0, 1.0, 2.0, 3.0])
     wave = np.array([0.0, 1.0, 1.0, 0.0])
@@ -107,19 +36,81 @@ def test_crossings_both_directions():
 
 
 # -----------------------------------------------------------------------------
-# ZQ code rule
+# Capture at RCK and framing
 # -----------------------------------------------------------------------------
-def test_pick_zq_code_first_node_below_tap():
-    nodes = [0.60 - 0.004 * code for code in range(32)]
-    assert lane.pick_zq_code(nodes, 0.55) == (13, True)
-    assert lane.pick_zq_code(nodes, 0.5481) == (13, True)
-    assert lane.pick_zq_code(nodes, 0.5479) == (14, True)
+def test_gearbox_order_interleaves_q0_first():
+    qr = [[1, 0, 0, 0], [0, 0, 0, 1]]
+    qf = [[0, 1, 0, 0], [0, 0, 1, 0]]
+    assert list(lane.gearbox_order(qr, qf)) == [1, 0, 0, 1, 0, 0, 0, 0,
+                                                0, 0, 0, 0, 0, 1, 1, 0]
+    # QR and QF swapped give another stream
+    assert list(lane.gearbox_order(qf, qr)) != list(lane.gearbox_order(qr, qf))
 
 
-def test_pick_zq_code_out_of_range_both_ends():
-    nodes = [0.60 - 0.004 * code for code in range(32)]
-    assert lane.pick_zq_code(nodes, 0.70) == (0, False)
-    assert lane.pick_zq_code(nodes, 0.40) == (31, False)
+def test_gearbox_order_rejects_ragged_captures():
+    with pytest.raises(Exception, match="four bits"):
+        lane.gearbox_order([[1, 0, 0]], [[1, 0, 0]])
+    with pytest.raises(Exception, match="four bits"):
+        lane.gearbox_order([[1, 0, 0, 0]], [[1, 0, 0, 0], [0, 0, 0, 0]])
+
+
+def test_framed_errors_at_the_lag_only():
+    data = np.array([1, 0, 1, 1, 0, 0, 1, 0])
+    stream = np.concatenate([[0, 0, 0], data, [1, 1]])
+    assert lane.framed_errors(stream, data, 3) == 0
+    assert lane.framed_errors(stream, data, 2) > 0
+    stream[5] ^= 1
+    assert lane.framed_errors(stream, data, 3) == 1
+    with pytest.raises(Exception, match="needs"):
+        lane.framed_errors(stream, data, 6)
+
+
+def test_searched_lag_finds_the_data():
+    data = np.array([1, 1, 0, 1, 0, 0, 0, 1, 1, 0])
+    stream = np.concatenate([[1, 0, 1, 0, 1], data, [0]])
+    assert lane.searched_lag(stream, data) == (5, 0)
+    with pytest.raises(Exception, match="fewer"):
+        lane.searched_lag(data[:4], data)
+
+
+def test_trained_lag_from_word_and_slip():
+    assert lane.trained_lag(37, 5) == 37
+    assert lane.trained_lag(37, 4) == 36
+    assert lane.trained_lag(3, 3) == 3
+    with pytest.raises(Exception, match="no lag"):
+        lane.trained_lag(None, 3)
+    with pytest.raises(Exception, match="no lag"):
+        lane.trained_lag(20, 16)
+
+
+def test_capture_distances_each_side():
+    time = np.arange(0, 4e-9, 1e-12)
+    waves = {f"v(qr{slot})": np.zeros_like(time) for slot in range(4)}
+    waves |= {f"v(qf{slot})": np.zeros_like(time) for slot in range(4)}
+    waves["v(qr2)"] = np.where((time > 1.0e-9) & (time < 3.0e-9), 0.7, 0.0)
+    waves["v(qf0)"] = np.where(time > 1.6e-9, 0.7, 0.0)
+    found = lane.capture_distances(Corner, time, waves, np.array([1.3e-9, 2.5e-9]))
+    assert found["qr"] == pytest.approx([300e-12, 500e-12], abs=1.5e-12)
+    assert found["qf"] == pytest.approx([300e-12, 900e-12], abs=1.5e-12)
+    waves["v(qf0)"] = np.zeros_like(time)
+    with pytest.raises(Exception, match="QF"):
+        lane.capture_distances(Corner, time, waves, np.array([1.3e-9]))
+
+
+def test_lane_skews_of_the_pin_and_its_neighbours():
+    skews = [0.0] + list(lane.model.skews()) + [0.0]
+    assert lane.lane_skews(2) == pytest.approx(skews[2:5])
+    assert lane.lane_skews(0)[0] == 0.0
+    assert lane.lane_skews(7)[2] == 0.0
+
+
+def test_read_state_scales_and_skips_device_nodes(tmp_path):
+    path = tmp_path / "state.ic"
+    path.write_text(".nodeset v(pad) = 3.3e-01\n.nodeset v(xterm.en1) = 0.7\n.nodeset v(m#branch) = 1e-3\n")
+    assert lane.bench.read_state(path, 2.0) == pytest.approx({"pad": 0.66, "xterm.en1": 1.4})
+    path.write_text("nothing here\n")
+    with pytest.raises(Exception, match="no node"):
+        lane.bench.read_state(path)
 
 
 # -----------------------------------------------------------------------------

@@ -331,6 +331,33 @@ def test_read_burst_refuses_garbled_data(data):
         model.read_burst(params(), 10, data=data)
 
 
+def test_read_burst_takes_given_pin_skews():
+    values = params(capture={10: dict(ck_first=90e-12, rck_first=600e-12)})
+    spread = np.linspace(-30e-12, 30e-12, 8)
+    burst = model.read_burst(values, 10, count=16, pin_skews=spread)
+    assert np.allclose(burst.pin_skews, spread)
+    plain = model.read_burst(values, 10, count=16)
+    # pin 0 is 30 ps early: its first rise crosses earlier than the model's own skew gives
+    level = 0.5 * (burst.waves[0].max() + burst.waves[0].min())
+    early = burst.t[np.argmax(burst.waves[0] > level)]
+    later = plain.t[np.argmax(plain.waves[0] > level)]
+    assert early - later == pytest.approx(-30e-12 - plain.pin_skews[0], abs=2e-12)
+    with pytest.raises(model.ModelError, match="skews"):
+        model.read_burst(values, 10, count=16, pin_skews=spread[:7])
+    with pytest.raises(model.ModelError, match="skews"):
+        model.read_burst(values, 10, count=16, pin_skews=[np.nan] * 8)
+
+
+def test_lane_read_case_shifts_the_victim():
+    values = params()
+    t, y, align, strobe, ui = model.lane_read_case(values, 10)
+    _, _, shifted, _, _ = model.lane_read_case(values, 10, shifts=(0.0, 20e-12, 0.0))
+    assert align.bits.size == stimulus.LANE_BITS
+    assert np.median(shifted.bit_times - align.bit_times) == pytest.approx(20e-12, abs=1.5e-12)
+    with pytest.raises(model.ModelError, match="three skews"):
+        model.lane_read_case(values, 10, shifts=(0.0, 0.0))
+
+
 def test_read_burst_refuses_another_rate():
     with pytest.raises(model.ModelError):
         model.read_burst(params(), 7, count=8)
@@ -633,11 +660,35 @@ def test_table_delays_from_known_edges():
     for code, index in zip(codes, launch):
         start = t0 + index * 200e-12 + delays[code]
         out[(t >= start) & (t < start + 100e-12)] = vdd
+    # the run's first edge, which sets the first code's window, replies too
+    out[(t >= t0 + delays[0]) & (t < t0 + delays[0] + 100e-12)] = vdd
     found = characterise.table_delays(t, source, out, codes, launch, t0, vdd)
     for code in codes:
         assert found[code] == pytest.approx(delays[code], abs=0.6e-12)
     with pytest.raises(model.ModelError):
         characterise.table_delays(t, source, np.zeros(t.shape), codes, launch, t0, vdd)
+    quiet_first = out.copy()
+    quiet_first[t < t0 + 200e-12] = 0
+    with pytest.raises(model.ModelError):
+        characterise.table_delays(t, source, quiet_first, codes, launch, t0, vdd)
+
+
+def test_table_delays_longer_than_a_period():
+    # every CK_IN edge from t0 comes out 290 ps later, so each launch has the
+    # reply to the edge before it 90 ps after it
+    dt, vdd, period = 0.5e-12, 0.7, 200e-12
+    codes, launch, t0 = [64, 65, 72], [2, 3, 6], 40e-12
+    delays = {64: 290e-12, 65: 292e-12, 72: 306e-12}
+    t = np.arange(0, 2.6e-9, dt)
+    source = ((np.mod(t - t0, period) < period / 2) & (t >= t0)).astype(float) * vdd
+    out = np.zeros(t.shape)
+    for edge in range(10):
+        code = codes[0] if edge <= launch[0] else max(c for c, i in zip(codes, launch) if i <= edge)
+        start = t0 + edge * period + delays[code]
+        out[(t >= start) & (t < start + period / 2)] = vdd
+    found = characterise.table_delays(t, source, out, codes, launch, t0, vdd)
+    for code in codes:
+        assert found[code] == pytest.approx(delays[code], abs=0.6e-12)
 
 
 class Header:

@@ -160,23 +160,133 @@ which the chain deck also records. Over the 20 seeds CLK's error reaches
 the line at code 0 move it by at most 1.99 ps. The seeds at ss run from
 -1.83 to 7.01 ps. At tt the worst seed gives 3.45 ps, within the budget.
 
-5. Benches
+5. Capture distances
+====================
+
+The gearbox captures the demux outputs on the rising edge of RCK (the
+architecture, section 4, Capture). A pin's demux outputs follow its own
+line, while RCK comes from the reference divider ahead of the lines, so the
+distance from the output changes to the RCK edges moves with the code. The
+delay bench measures it at codes 0, 63, 97 and 127, one capture deck a code
+(``lonar.capture.distance_run``), as four jobs of its pool beside the
+sweep. Each deck runs as a process of its own (``python3 -m lonar.capture
+distance --code N``), because lonar.capture builds on the decks of the lane
+top, which import the delay bench's module.
+
+The deck holds the lane top's strobe legs, strobe_amp, preamble_gate,
+reference divider, the line at the code, both samplers, their dividers and
+both demuxes. The strobe pads are driven from tx_driver through the strobe
+line, as in the model's wake-up deck, and the ZQ code is 16. The deck
+starts from the idle operating point. EN rises at 0.2 ns, the gate stays
+shut for one controller clock (1.6 ns), and GATE_EN rises in the static
+strobe 200 ps before the first rising edge at the far end, so every divider
+starts from reset as after a normal opening. The sampler input is driven
+through 200 Ohm at 0.474 VDD +- 100 mV with 15 ps edges. The pattern is a
+byte (10110010) and its complement, repeated, so every demux output
+changes at every word whatever the code. The data first runs edge-aligned
+with the strobe at the far end. Where a sampling instant then lies within
+30 ps of a data edge, the deck runs once more with each data edge midway
+between the instants measured in the first run. At tt that moved no
+distance by more than 0.2 ps. Three whole words are simulated with a
+largest time step of 1.5 ps.
+
+Every mid-rail crossing of QR3 to QR0 and QF3 to QF0 is taken, from the
+CK4 rise of the side's own divider that raises the first nibble whose four
+bits were all taken after the opening, up to the last RCK edge. The bench
+prints the following figures for each code N.
+
+=================================  ============================================
+Figure                             Meaning
+=================================  ============================================
+``capture_qr_rck_rise_code_N_ps``  nearest QR change to a rising RCK edge
+``capture_qr_rck_fall_code_N_ps``  nearest QR change to a falling RCK edge
+``capture_qf_rck_rise_code_N_ps``  nearest QF change to a rising RCK edge
+``capture_qf_rck_fall_code_N_ps``  nearest QF change to a falling RCK edge
+``capture_qf_latest_code_N_ps``    latest QF change after the RCK rise before it
+=================================  ============================================
+
+Over codes 0, 63 and 97, the codes up to the sweep limit at 10 Gb/s, the
+bench also prints the least rising-edge distance (``capture_rise_worst_ps``)
+and the latest QF change after an RCK rise (``capture_qf_latest_ps``), which
+the flow takes as its input delay. ``capture_data_margin_ps`` is the least
+distance from a sampling instant to a data edge over the four codes. The
+architecture asks for at least 60 ps between the rising RCK edge and every
+QR and QF change up to code 97.
+
+The following table gives the figures of ``python3 -m lonar.delay --corner
+<corner> --folder build/capture/delay/<corner>`` with ``LONAR_WORKERS=3``,
+run on 2026-12-21 at each corner. Codes 97 and 127 at tt, 0 and 127 at ss,
+and 0, 63 and 127 at ff needed the second run with the data placed.
+
+======  ==========================  ========  ========  ========
+Code    Figure (ps)                 tt        ss        ff
+======  ==========================  ========  ========  ========
+0       QR to RCK rise              298.3     331.3     274.2
+0       QR to RCK fall              96.3      58.6      123.2
+0       QF to RCK rise              395.9     360.3     372.3
+0       QF to RCK fall              1.3       28.8      24.1
+0       QF latest after RCK rise    401.8     439.5     375.5
+63      QR to RCK rise              371.1     293.7     375.1
+63      QR to RCK fall              24.1      95.9      22.3
+63      QF to RCK rise              271.0     192.1     323.6
+63      QF to RCK fall              123.8     196.4     73.8
+63      QF latest after RCK rise    528.8     607.7     476.3
+97      QR to RCK rise              302.5     206.3     366.9
+97      QR to RCK fall              92.8      183.0     31.2
+97      QF to RCK rise              201.5     103.2     268.6
+97      QF to RCK fall              192.9     286.3     129.1
+97      QF latest after RCK rise    598.3     696.6     531.3
+127     QR to RCK rise              242.2     127.3     319.0
+127     QR to RCK fall              153.2     262.3     79.2
+127     QF to RCK rise              140.4     22.3      220.4
+127     QF to RCK fall              254.1     367.0     177.0
+127     QF latest after RCK rise    659.4     777.6     579.5
+all     rise, worst over 0 to 97    201.5     103.2     268.6
+all     QF latest over 0 to 97      598.3     696.6     531.3
+all     data margin, worst          30.4      38.7      39.3
+======  ==========================  ========  ========  ========
+
+Up to code 97 the rising RCK edge stays at least 103.2 ps from every QR and
+QF change, at ss, so the architecture's 60 ps is met at all three corners.
+At code 127, beyond the sweep limit, QF changes 22.3 ps before the rising
+edge at ss (777.6 ps after the rise before it), close to the 21 ps that
+review case LP-5 gives. The falling edge lies within 1.3 ps of the QF
+changes at code 0 at tt and within 22.3 ps of the QR changes at code 63 at
+ff, so it is unfit for capture. At tt the four outputs of each demux
+change within 6 ps of one another.
+
+The capture decks raise the bench's CPU time, as the following table gives.
+The machine was shared with other runs, so the figures compare only
+roughly.
+
+======================================================  ======  ======  ======
+Run (cpu_minutes)                                       tt      ss      ff
+======================================================  ======  ======  ======
+without the capture decks, CI record                    9.9     9.1     11.0
+with the capture decks, ``LONAR_WORKERS=3``             25.3    25.0    34.0
+======================================================  ======  ======  ======
+
+A capture deck took 3.4 CPU minutes at code 0 at tt, and each second run
+takes about as long again.
+
+6. Benches
 ==========
 
 The delay bench prints ``delay_code_N_ps`` for every code, ``step_max_ps``,
 ``step_min_ps``, ``range_ps``, ``insertion_ps`` (code 0),
 ``ckb_skew_worst_ps``, ``duty_error_seed_N_ps`` for seeds 1 to 20,
 ``duty_error_worst_ps`` (largest magnitude), ``duty_error_nominal_ps``,
-``strobe_amp_power_uw``, the strobe_amp current and outputs with EN low, and
-``cpu_minutes``. ``lonar.delay.nodesets(path, code, vdd)`` gives the
-``.nodeset`` lines of a delay_line instance at a code with CK_IN low, which
-the lane deck uses.
+``strobe_amp_power_uw``, the strobe_amp current and outputs with EN low, the
+capture figures of section 5 and ``cpu_minutes``.
+``lonar.delay.nodesets(path, code, vdd)`` gives the ``.nodeset`` lines of a
+delay_line instance at a code with CK_IN low, which the lane deck uses.
 
 ``benches/delay_line.sp`` still measures one code on its own with a lighter
-load (an inverter of 20 fins on each output). The lane uses it to bisect for
-its code.
+load (an inverter of 20 fins on each output). The lane no longer uses it,
+because it runs at the code that training finds on the model, whose delay
+table comes from the stepped decks of the model's characterisation.
 
-6. Open items
+7. Open items
 =============
 
 The code is not retimed, so a code step while GCK toggles can pass one short

@@ -160,3 +160,68 @@ Output rank, setup / hold      250 / 227   224 / 236   266 / 220
 
 The demux draws 9.2 uW at tt with PRBS7 data (9.0 uW at ss, 10.4 uW at ff),
 against a budget of 100 uW. The clock power is drawn by the divider.
+
+6. Framing from reset
+---------------------
+
+The sampler bench checks the framing of section 3 against the model's
+framing (the model datasheet, section 9) in a deck of the lane top's
+preamble_gate, reference divider, delay line at code 0, both samplers,
+their dividers and both demuxes (``lonar.capture.framing_run``). The
+gate's CLK and CLKB inputs are driven through 50 Ohm with 15 ps edges, as
+strobe_amp drives them, and are held static low (CLK low) for 0.5 ns.
+GATE_EN rises 200 ps before the first rising CLK edge, so RST_DIV falls in
+the static strobe and every divider starts from reset. The samplers and
+demuxes start with every latch at 0, the stale state after an earlier read
+(see the note on the framing deck's stale state). The sampler input is
+driven through 200 Ohm at 0.474 VDD +- 100 mV with 15 ps edges, and VREF
+is held at 0.474 VDD.
+
+A clock run of three strobe periods with the data low gives the CK and CKB
+rises, and the data run places each data edge midway between two
+successive sampling instants (rising sampler, then falling sampler), so
+that bit k of the pattern is taken at instant k. The pattern is PRBS7 from
+seed 0x24, and its first bit is taken at the first CK rise after the
+opening. The bench fails if a sampling instant of the data run lies within
+30 ps of a data edge, or if a demux output is high before the opening.
+
+The gearbox's words are read from the transistor outputs at mid-rail at
+each RCK rise from the first after RST_DIV falls, with bit 2i of a capture
+taken from QR.Qi and bit 2i+1 from QF.Qi, the earlier capture of a pair in
+the low byte. The model's words come from ``lonar.model.sampler_capture``
+and ``ordered_bits`` applied to the pattern's bits at the deck's own CK and
+CKB rises, with the CK4 edge index measured on the rising sampler's divider
+and the model's 55 ps demux delay. The bench prints the words as
+``framing_word_N`` and ``framing_model_word_N`` (N from 0 to 2, in
+decimal), the count of bits that differ over the three words as
+``framing_mismatches``, the CK4 edge index as ``framing_ck4_edge`` and the
+least distance from a sampling instant to a data edge as
+``framing_data_margin_ps``.
+
+The following table gives the figures of ``python3 -m lonar.sampler
+--corner <corner> --folder build/capture/sampler/<corner>`` with
+``LONAR_WORKERS=3``, run on 2026-12-21 at each corner.
+
+==========================  ===============  ===============  ===============
+Figure                      tt               ss               ff
+==========================  ===============  ===============  ===============
+framing_word_0              49152 (0xC000)   49152 (0xC000)   49152 (0xC000)
+framing_word_1              57046 (0xDED6)   57046 (0xDED6)   57046 (0xDED6)
+framing_word_2              47704 (0xBA58)   47704 (0xBA58)   47704 (0xBA58)
+framing_model_word_0 to 2   the same         the same         the same
+framing_mismatches          0                0                0
+framing_ck4_edge            0                0                0
+framing_data_margin_ps      49.1             47.7             49.1
+==========================  ===============  ===============  ===============
+
+Word 0 holds only the first bit of each sampler, in Q3 of the second
+capture (bits 14 and 15), because the first capture comes before any
+output change and the first nibble holds three stale bits. Words 1 and 2
+hold bits 2 to 17 and 18 to 33 of the pattern, earliest in bit 0.
+
+The framing deck took 2.7 CPU minutes at tt, both runs
+(``python3 -m lonar.capture framing --corner tt``). The sampler bench took
+5.2, 4.9 and 7.8 CPU minutes at tt, ss and ff in the runs above, against
+3.2, 2.9 and 3.4 without the framing deck in the CI record
+(``runs/signoff_ci.log``). The machine was shared with other runs, so the
+figures compare only roughly.

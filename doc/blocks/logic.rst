@@ -220,8 +220,10 @@ seed, whose first data bit is the first bit the generator produces.
    whole window, which has a failing code on both sides. At 10 Gb/s the
    centre is the middle of that window, rounded down. At 5 Gb/s the same
    rule applies when a whole window exists. Otherwise the centre is
-   HALF_WINDOW_5G codes above the window's lower edge or, with only an
-   upper edge, that many codes below it.
+   HALF_WINDOW_5G codes above a lower edge, or that many codes below an
+   upper edge where no lower edge gives a centre inside codes 0 to 127.
+   The controller writes HALF_WINDOW_5G for its corner, because the line's
+   step changes with the corner.
 4. Alignment. At the centre codes with every slip at 0, one read is made,
    and for each pin the lowest offset at which the pattern's first word
    appears gives its slip.

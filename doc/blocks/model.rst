@@ -324,18 +324,17 @@ A copy of the model with 20 ps planted in every clock edge misses the row
 7. Use by the lane
 ------------------
 
-The lane calls ``characterise(ctx, zq, 0, full=True)``, which adds the
-strobe chain at 5 Gb/s and the ZQ node table. ``centre_delay(params, rate)``
-gives the delay that puts the rising sampler's instant on the middle of the
-model's eye, and the lane takes the delay code nearest it, with the line's
-added delay at that code from ``benches/delay_line.sp``. ``lane_eye(params,
-rate)`` runs the lane's own case
-(PRBS7 seeds 0x7F on the victim, 0x35 and 0x4A on the neighbours, an 8 UI
-strobe preamble and 167 bits) to a waveform at the sampler input and
+The lane takes its model from ``lonar.train.corner_params``, which runs
+``characterise(ctx, zq, 0, full=True)`` (the strobe chain at 5 Gb/s and the
+ZQ node table added) beside the stepped decks of the delay table, and
+trains lonar_top on it. ``lane_eye(params, rate, shifts)`` runs the lane's
+own read (``stimulus.lane_read``: PRBS7 seeds 0x7F on the victim, 0x35 and
+0x4A on the neighbours, the static and toggling preamble and 128 data
+bits, each trace at its skew) to a waveform at the sampler input and
 applies ``lonar.measure.eye`` and ``lonar.measure.margins`` as the lane
-does, at the model's own sampling instants. ``zq_search(params)`` gives the
-code that a 5-bit binary search settles on from the node table and the
-comparator offset.
+does, at the model's own sampling instants at the trained code.
+``zq_search(params)`` gives the code that a 5-bit binary search settles on
+from the node table and the comparator offset.
 
 8. Reads with the preamble
 --------------------------

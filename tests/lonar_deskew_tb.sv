@@ -1,0 +1,72 @@
+// =============================================================================
+// lonar_deskew_tb.sv    Centre rule of lonar_deskew on set pass maps
+// =============================================================================
+
+module lonar_deskew_tb;
+
+    logic            clk = 1'b0;
+    logic            rst_n = 1'b0;
+    logic            clear = 1'b0;
+    logic            result = 1'b0;
+    logic [6:0]      code = '0;
+    logic [7:0]      pass = '0;
+    logic            finish = 1'b0;
+    logic            rate_5g = 1'b1;
+    logic [6:0]      half_window = 7'd59;
+    logic [7:0][6:0] centre, first, last;
+    logic [7:0]      whole, found;
+    int              failures = 0;
+
+    lonar_deskew dut (.*);
+
+    always #800 clk = ~clk;
+
+    // failing codes of each pin: [fail_low, fail_high]
+    int fail_low  [8] = '{58, 64, 70, 76, 80, 87, 92, 98};
+    int fail_high [8] = '{63, 69, 75, 79, 84, 91, 95, 101};
+
+    function automatic logic passes(int pin, int at);
+        return !(at >= fail_low[pin] && at <= fail_high[pin]);
+    endfunction
+
+    task automatic sweep(input int limit);
+        @(negedge clk) clear = 1'b1;
+        @(negedge clk) clear = 1'b0;
+        for (int at = 0; at <= limit; at++) begin
+            @(negedge clk);
+            code = 7'(at);
+            for (int pin = 0; pin < 8; pin++) pass[pin] = passes(pin, at);
+            result = 1'b1;
+            @(negedge clk) result = 1'b0;
+        end
+        @(negedge clk) finish = 1'b1;
+        @(negedge clk) finish = 1'b0;
+        @(negedge clk);
+    endtask
+
+    task automatic expect_centre(int pin, int wanted);
+        if (!found[pin] || whole[pin] || centre[pin] != 7'(wanted)) begin
+            $display("deskew_tb fail pin %0d: found %0d whole %0d centre %0d, %0d expected",
+                     pin, found[pin], whole[pin], centre[pin], wanted);
+            failures++;
+        end
+    endtask
+
+    initial begin
+        repeat (3) @(negedge clk);
+        rst_n = 1'b1;
+
+        // A run at each end of the sweep, no whole window. The lower edge of
+        // the upper run plus the half window stays inside 0 to 127 for pins
+        // 0 to 3 only; pins 4 to 7 take the upper edge of the run from 0.
+        sweep(127);
+        for (int pin = 0; pin < 8; pin++) begin
+            if (fail_high[pin] + 1 + 59 < 128) expect_centre(pin, fail_high[pin] + 1 + 59);
+            else                               expect_centre(pin, fail_low[pin] - 1 - 59);
+        end
+
+        $display("deskew_tb failures %0d", failures);
+        $finish;
+    end
+
+endmodule
