@@ -2,9 +2,13 @@
 # spice.py    ngspice runs, log checks and corner headers
 # =============================================================================
 
+import contextlib
+import fcntl
 import os
 import re
 import subprocess
+import tempfile
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -77,6 +81,35 @@ def values(text):
     return {name.lower(): float(number) for name, number in _VALUE.findall(text)}
 
 
+SLOT_WAIT = 0.2         # s between looks for a free core
+
+
+@contextlib.contextmanager
+def core_slot():
+    """One of the machine's cores for one ngspice run, held as a lock on a
+    slot file that every process of the user shares. Under signoff the
+    benches start side by side and each sizes its pool before it knows what
+    the others run, so the cores are handed out run by run instead."""
+    folder = Path(tempfile.gettempdir()) / f"lonar-cores-{os.getuid()}"
+    folder.mkdir(exist_ok=True)
+    count = len(os.sched_getaffinity(0))
+    while True:
+        for index in range(count):
+            handle = open(folder / f"core{index}", "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(SLOT_WAIT)
+
+
 def run(deck, folder, name="run", timeout=3600):
     """Run a deck in its folder and return the log. Any ngspice error raises."""
     folder = Path(folder)
@@ -86,11 +119,12 @@ def run(deck, folder, name="run", timeout=3600):
         env["SPICE_USERINIT_DIR"] = str(spiceinit(folder))
     path = folder / f"{name}.sp"
     path.write_text(deck if deck.rstrip().endswith(".end") else deck + "\n.end\n")
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env,
-                              capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as exc:
-        raise SpiceError(f"{path}: ngspice timed out after {timeout} s") from exc
+    with core_slot():
+        try:
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env,
+                                  capture_output=True, text=True, timeout=timeout)
+        except subprocess.TimeoutExpired as exc:
+            raise SpiceError(f"{path}: ngspice timed out after {timeout} s") from exc
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     bad = errors(log)

@@ -116,3 +116,28 @@ def test_nodeset_lines_six_a_line():
 def test_initial_conditions_turn_only_nodesets():
     lines = [".nodeset v(a)=0.7 v(b)=0", "+ v(c)=0.35", "* .nodeset in a comment"]
     assert bench.initial_conditions(lines) == [".ic v(a)=0.7 v(b)=0", "+ v(c)=0.35", "* .nodeset in a comment"]
+
+
+# -----------------------------------------------------------------------------
+# Cores shared between processes
+# -----------------------------------------------------------------------------
+class Waited(Exception):
+    pass
+
+
+def test_core_slot_waits_while_every_core_is_held(monkeypatch, tmp_path):
+    from lonar import spice
+
+    def no_wait(seconds):
+        raise Waited()
+    monkeypatch.setattr(spice.tempfile, "gettempdir", lambda: str(tmp_path))
+    monkeypatch.setattr(spice.os, "sched_getaffinity", lambda pid: {0, 1})
+    monkeypatch.setattr(spice.time, "sleep", no_wait)
+    with spice.core_slot() as first, spice.core_slot() as second:
+        assert {first, second} == {0, 1}
+        with pytest.raises(Waited):
+            with spice.core_slot():
+                pass
+    # both cores free again
+    with spice.core_slot() as again:
+        assert again == 0
