@@ -37,18 +37,19 @@ DR-5   The ZQ error stack summed past 10%.         major     One unit inverter f
                                                              chord gap, a comparator of 0.8 mV sigma.
 DR-6   The ZQ replica with only its header off     major     EN low opens every leg, base legs            Lane bench: ``zq_off_current_ua``; the ZQ
        draws 4.4 mA from the reference resistor.             included.                                    path's leakage is inside ``energy_tt``.
-DR-7   The gearbox captured on the edge that       major     The gearbox runs on RCK from a reference     Lane bench: ``capture_margin_ps``, the
-       launches the demux outputs.                           divider ahead of the delay lines, on the     distance from every demux output edge to
-                                                             edge farthest from all pins' transitions.    the capture phase. Flow rows pending.
+DR-7   The gearbox captured on the edge that       major     The gearbox runs on RCK from a reference     Lane bench: capture_margin_ps, from the
+       launches the demux outputs.                           divider ahead of the delay lines, on the     transistor RCK edges to the nearest QR and QF
+                                                             edge farthest from all pins' transitions.    transition. Flow rows pending.
 DR-8   Model agreement on eye size alone passes    major     model_agreement also holds both margins at   Pending: the model is not built
        a 20 ps timing error in the model.                    the trained code.                            (``lonar:spec:model_agreement``).
 DR-9   A one-fin sampler pair passes 20 seeds      major     The planted fault is one input device at     Pending: the fault entry is not built.
        one time in three.                                    one fin against a full-size partner.
 DR-10  A one-fin header starves the stage, so no   minor     The planted fault is VREF's decoupling       Pending: the model and the fault entries
        idle-exit row moves.                                  capacitor written 1n for 1p.                 are not built.
-DR-11  A pin 30 ps early at ss needs a negative    minor     Codes are taken modulo one UI with a per-    Lane bench: the bit compare searches the
-       delay code, and 5 Gb/s centring on a                  pin bit slip, and 5 Gb/s centres on one      slip. make train at both rates is pending.
-       clipped window is 30 ps early.                        edge plus half the window.
+DR-11  A pin 30 ps early at ss needs a negative    minor     Codes are taken modulo one UI with a per-    make train at ss (10 Gb/s) and ff (5 Gb/s)
+       delay code, and 5 Gb/s centring on a                  pin bit slip, and 5 Gb/s centres on one      with pins at +-30 ps on the model
+       clipped window is 30 ps early.                        edge plus half the window.                   (runs/train_*_skew30.log). The transistor code
+                                                                                                          sweep is not run.
 DR-12  The timing table left out noise and         minor     The term is in the budget and the ISI        Pending: the stretch row timing_margin_tt
        untrimmed offset.                                     target is 25 ps.                             needs the model.
 =====  ==========================================  ========  ===========================================  ==============================================
@@ -113,12 +114,14 @@ ID     Failing case                                Severity  Fix taken          
 LR-1   After calibration the chords at the data    blocker   fe_term is a low-gain linear stage with      zq bench: ``rin_ohm`` (small-signal and both
        levels were 48 to 55 Ohm against a                    diode-connected unit legs at its output;     chords, every seed), held by rin_cal at tt,
        small-signal Rin of 39 to 42 Ohm.                     the gain moved into fe_gain (section 5.1).   ss and ff; crossed corners in runs/.
-LR-2   The lane's codes came from rules in its     major     The RTL trains the codes on the model        Pending (``trained_codes``): the logic
-       bench script, not from trained logic.                 (section 6); the lane is still to take       bench trains them, and the lane prints each
-                                                             them.                                        code with the rule that found it.
-LR-3   The lane read its words at an ideal         major     lonar_gearbox captures on the rising RCK     Pending (``rck_capture``);
-       instant, not at an RCK edge.                          edge; the lane is still to sample at the     ``capture_margin_ps`` is still the
-                                                             transistor RCK edge.                         ideal-phase distance.
+LR-2   The lane's codes came from rules in its     major     The lane trains lonar_top on the model at    Lane bench at every corner: zq_code,
+       bench script, not from trained logic.                 its corner in Icarus and runs at the RTL's   delay_code and bit_slip, each with the
+                                                             ZQ code, delay code and slip; the rules are  training step that found it, and train_status.
+                                                             removed.
+LR-3   The lane read its words at an ideal         major     The lane takes the demux outputs at every    Lane bench: capture_margin_ps (capture_qr_ps,
+       instant, not at an RCK edge.                          rising edge of the transistor RCK after the  capture_qf_ps) from the RCK edges that carry
+                                                             gate opens, in the gearbox's order.          the compared bits, at every corner; the delay
+                                                                                                          bench's capture distances (LP-5).
 LR-4   The strobe path could not be put in idle,   major     strobe_amp has EN (current cut, outputs      model bench: ``idle_current_ua`` and the
        and fe_term's output floated with EN low.             low); fe_term holds its output with EN low.  wake-up time, rows idle_exit_10g and _5g.
 LR-5   The neighbour traces ended in 40 Ohm to an  minor     Each neighbour ends in its own fe_term and   Lane deck (``lonar/lane.py``).
@@ -351,11 +354,12 @@ CM-2   A CI budget in CPU minutes passes or fails  minor     CI is bounded by 60
 CM-3   The strobe's duty-cycle error reaches       major     Separate placement of the rising and         Listed (``crossed_delay_ss_rc_low``).
        18.9 ps at ss with low passives.                      falling clocks, after the specification
                                                              stands.
-LP-1   With a static-low preamble the first data   blocker   A toggling read preamble of two strobe       Logic bench, ``isolated_read`` at the tt, ss
-       bit has no strobe edge ahead of it.                   periods after at least 2.5 ns of static      and ff parameters, the model's reads
-                                                             low, GATE_EN raised in the static part;      carrying the preamble
-                                                             the slip that training finds drops the       (``model.read_burst``). The transistor lane
-                                                             preamble samples.                            is still to carry it (``trained_codes``).
+LP-1   With a static-low preamble the first data   blocker   A toggling read preamble of two strobe       Logic bench, isolated_read at the tt, ss and
+       bit has no strobe edge ahead of it.                   periods after at least 2.5 ns of static      ff parameters (model.read_burst). The
+                                                             low, GATE_EN raised in the static part; the  transistor lane carries the same read with DQ
+                                                             slip that training finds drops the preamble  static before the first bit and compares 128
+                                                             samples.                                     bits from the first data bit (bits_compared)
+                                                                                                          at every corner.
 LP-2   A ZQ search started on leaving idle         blocker   lonar_zq waits ZQ_SETTLE (reset 4096         zq bench: the ZQ path from idle on
        compares against an unsettled tap.                    clocks, 6.55 us) after ZQ_EN and each code   transistors, driven by lonar_zq's own
                                                              step ZQ_STEP (64); it takes the answer       waveform from Icarus, at every corner
@@ -366,18 +370,24 @@ LP-3   Idle exit raised GATE_EN with the strobe    major     lonar_idle raises E
        move RCK against every pin's CK4.                     on rd_gate, in the static preamble; idle     (``rck_minus_ck4_shift_ps``). Logic bench,
                                                              entry shuts the gate before EN falls. The    ``idle_10g`` and ``idle_5g``.
                                                              model's wake-up deck follows that order.
-LP-4   Word framing between demux and gearbox is   major     The model frames its words by the demux      Pending (``framing_deck``, ``rck_capture``).
-       never checked against transistors.                    datasheet's order and captures them at       The logic bench's slips are checked
-                                                             RCK (``model.capture``).                     against the model's framing.
-LP-5   No capture rule holds over the whole code   minor     Capture on the rising RCK edge; the 10 Gb/s  Pending (``capture_distances``); the logic
-       range.                                                sweep stops at SWEEP_LIMIT_10G (97).         bench checks that no trained code passes the
-                                                                                                          limit.
+LP-4   Word framing between demux and gearbox is   major     The model frames its words by the demux      Sampler bench: the framing deck's first three
+       never checked against transistors.                    datasheet's order and captures them at RCK   words against the model's
+                                                             (model.capture); the lane compares at the    (framing_mismatches). Lane bench: bit_lag
+                                                             lag of the RTL's slip and the model's        beside bit_lag_searched at every corner. The
+                                                             framing only.                                logic bench's slips are checked against the
+                                                                                                          model's framing.
+LP-5   No capture rule holds over the whole code   minor     Capture on the rising RCK edge; the 10 Gb/s  Delay bench at every corner: QR and QF
+       range.                                                sweep stops at SWEEP_LIMIT_10G (97).         distance to both RCK edges at codes 0, 63, 97
+                                                                                                          and 127. The logic bench checks that no
+                                                                                                          trained code passes the limit.
 CM-4   The delay line turns non-monotonic with     major     Not built here.                              Listed (``make_wires``).
        doubled wires.
 CM-5   The sampler has 0.6 ps left at doubled      minor     Not built here.                              Listed (``make_wires``).
        wires.
-CM-6   The lane bench stops at ss_cold, and its    minor     Not built here.                              Listed (``lane_crossings``).
-       eye falls by 63% at ss_rc_low.
+CM-6   The lane bench stops at ss_cold, and its    minor     fe_rin.sp and the model's idle deck start    The trained lane at ss_cold and ss_rc_low
+       eye falls by 63% at ss_rc_low.                        from their own tt operating point, scaled    (make lane_crossed,
+                                                             to the supply, as nodesets.                  runs/lane_crossed_ss_cold.log and
+                                                                                                          runs/lane_crossed_ss_rc_low.log).
 =====  ==========================================  ========  ===========================================  ==============================================
 
 In the CI run of ``runs/signoff_ci.log`` the ZQ search from idle on
@@ -402,4 +412,30 @@ LB-2   The wake-up deck judged the strobe path by  major     The wait is the sho
        its static levels, which at ss still                  idle exit's opening frames as a normal one.  (doc/notes/wake_strobe_ready.rst).
        drift 6.4 ns after EN, and stopped the
        bench.
+=====  ==========================================  ========  ===========================================  ==============================================
+
+7. Trained lane
+===============
+
+The transistor lane now runs on the codes, slip and framing that lonar_top
+trains on the model at the lane's corner. Building it found the faults
+below, each with its repair.
+
+=====  ==========================================  ========  ===========================================  ==============================================
+ID     Failing case                                Severity  Fix taken                                    Covered by
+=====  ==========================================  ========  ===========================================  ==============================================
+TL-1   The model's delay table was one strobe      major     Each stepped deck's first code is measured   tests/test_model.py with a 290 ps line; the
+       period short from code 64 at ss, so the               from the deck's first CK_IN edge, as the     lane at ss compares at the lag that a search
+       trained lane at ss erred on 64 of 128 bits            delay bench does                             finds.
+       at the RTL's lag while a lag two bits                 (doc/notes/model_delay_table_wrap.rst).
+       earlier was error-free.
+TL-2   At ff and 5 Gb/s with pins at +-30 ps       major     lonar_deskew passes over an edge whose       tests/lonar_deskew_tb.sv (run by
+       training ended no_window, because the                 centre falls outside codes 0 to 127; the     tests/test_rtl.py); make train CORNER=ff
+       centre rule never fell back to the upper              controller writes HALF_WINDOW_5G for its     RATE=5 SKEW=30.
+       edge of the run from code 0.                          corner
+                                                             (doc/notes/train_5g_edge_choice.rst).
+TL-3   The model's idle deck found no operating    minor     The idle deck and fe_rin.sp start from       The trained lane at ss_cold
+       point at ss_cold, so the lane bench                   their own tt operating point, scaled to the  (runs/lane_crossed_ss_cold.log).
+       stopped there once fe_rin converged.                  supply
+                                                             (doc/notes/lane_fe_rin_nodesets.rst).
 =====  ==========================================  ========  ===========================================  ==============================================

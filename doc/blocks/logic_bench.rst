@@ -198,3 +198,46 @@ corner.
 With the planted fault of ``tests/faults/zq_last_bit.patch`` (same CI run)
 the search finds code 13 against the model's 14, and zq, zq_from_idle and
 zq_out_of_range fail, so logic_bench fails as it must.
+
+7. Training at a corner
+-----------------------
+
+``python3 -m lonar.train`` (``make train``) characterises the model at one
+corner as the lane bench does, whole with the delay table, and runs the
+testbench's train case on lonar_top: one training at the given rate, the
+controller answering every rd_req. At 5 Gb/s the testbench first writes
+HALF_WINDOW_5G as a controller must for its corner, half of the model's
+5 Gb/s eye over the line's mean step. The run prints the ZQ code, the
+status and every pin's code, slip, window edges, first data bit in the
+model's framing and rising-sampler offset from its eye's middle, and draws
+the centring trace (errors against code for each pin, with the centres and
+the sweep limit). ``SKEW=30`` spreads the pins' skews evenly over +-30 ps
+in place of the model's own. The case fails when a pin's slip differs from
+the first data bit that the model's framing gives. The lane bench runs the
+same case at its own corner and takes its codes from it.
+
+The following table gives the recorded runs, each in ``runs/`` under the
+name given. The offset is the worst of the eight pins.
+
+====================  ======  ==========  ======  ===  =====================  =========
+Run                   Corner  Rate        Skews   ZQ   Codes, pins 0 to 7     Offset
+====================  ======  ==========  ======  ===  =====================  =========
+train_tt_10g          tt      10 Gb/s     model   14   68 31 69 26 73 68      1.98 ps
+                                                       28 68
+train_ss_10g          ss      10 Gb/s     model   27   36 46 37 42 40 36      2.28 ps
+                                                       44 74
+train_ss_10g_skew30   ss      10 Gb/s     +-30    27   30 73 37 40 44 47      2.51 ps
+                                                       51 54
+train_ff_5g_skew30    ff      5 Gb/s      +-30    4    124 4 9 14 20 25 30    2.72 ps
+                                                       36
+====================  ======  ==========  ======  ===  =====================  =========
+
+Every training ended ok, and every pin's slip is the one that the model's
+framing gives. A pin whose sampling instant lies a whole UI later than
+its neighbours' takes a slip one lower (pin 7 at ss takes 15 where the
+others take 0). At ff and 5 Gb/s the pass window leaves a run at each end
+of the 205 ps sweep, and every centre comes from one edge and 59
+codes of half window. The trace of the ss run at 10 Gb/s is in
+``doc/plots/train_ss_10g.png``. The centres were checked against the
+model's eyes only. The transistor code sweep that would place each centre
+against a transistor eye is not run.
