@@ -83,6 +83,23 @@ def values(text):
 
 SLOT_WAIT = 0.2         # s between looks for a free core
 
+# Set by the benches whose runs lie on the critical path of a whole sign-off
+# run (the lane and the logic bench). While one of their runs waits, no
+# other run takes a free core.
+FIRST = False
+
+
+def _first_waiting(folder):
+    """True while a run of a FIRST process waits for a core."""
+    handle = open(folder / "first", "w")
+    try:
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        return True
+    finally:
+        handle.close()
+    return False
+
 
 @contextlib.contextmanager
 def core_slot():
@@ -93,21 +110,28 @@ def core_slot():
     folder = Path(tempfile.gettempdir()) / f"lonar-cores-{os.getuid()}"
     folder.mkdir(exist_ok=True)
     count = len(os.sched_getaffinity(0))
-    while True:
-        for index in range(count):
-            handle = open(folder / f"core{index}", "w")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                handle.close()
-                continue
-            try:
-                yield index
-            finally:
-                fcntl.flock(handle, fcntl.LOCK_UN)
-                handle.close()
-            return
-        time.sleep(SLOT_WAIT)
+    waiting = open(folder / "first", "w")
+    if FIRST:
+        fcntl.flock(waiting, fcntl.LOCK_SH)
+    try:
+        while True:
+            for index in range(count if FIRST or not _first_waiting(folder) else 0):
+                handle = open(folder / f"core{index}", "w")
+                try:
+                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                except BlockingIOError:
+                    handle.close()
+                    continue
+                waiting.close()
+                try:
+                    yield index
+                finally:
+                    fcntl.flock(handle, fcntl.LOCK_UN)
+                    handle.close()
+                return
+            time.sleep(SLOT_WAIT)
+    finally:
+        waiting.close()
 
 
 def run(deck, folder, name="run", timeout=3600):

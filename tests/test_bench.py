@@ -141,3 +141,26 @@ def test_core_slot_waits_while_every_core_is_held(monkeypatch, tmp_path):
     # both cores free again
     with spice.core_slot() as again:
         assert again == 0
+
+
+def test_core_slot_gives_way_to_a_first_run(monkeypatch, tmp_path):
+    import fcntl
+
+    from lonar import spice
+
+    def no_wait(seconds):
+        raise Waited()
+    monkeypatch.setattr(spice.tempfile, "gettempdir", lambda: str(tmp_path))
+    monkeypatch.setattr(spice.os, "sched_getaffinity", lambda pid: {0, 1})
+    monkeypatch.setattr(spice.time, "sleep", no_wait)
+    folder = tmp_path / f"lonar-cores-{spice.os.getuid()}"
+    folder.mkdir()
+    with open(folder / "first", "w") as first:
+        # a run of a FIRST process is waiting
+        fcntl.flock(first, fcntl.LOCK_SH)
+        with pytest.raises(Waited):
+            with spice.core_slot():
+                pass
+        monkeypatch.setattr(spice, "FIRST", True)
+        with spice.core_slot() as index:
+            assert index == 0
