@@ -81,15 +81,25 @@ def need(figures, name, where):
 # -----------------------------------------------------------------------------
 # Worker pool
 # -----------------------------------------------------------------------------
+def running_simulations():
+    """ngspice processes running on the machine now."""
+    count = 0
+    for entry in Path("/proc").iterdir():
+        if entry.name.isdigit():
+            try:
+                count += (entry / "comm").read_text().strip() == "ngspice"
+            except OSError:
+                pass
+    return count
+
+
 def workers(jobs):
-    """Pool size: LONAR_WORKERS where it is set, else the cores, at most one
-    per job. Each ngspice run still waits for a core of its own
-    (spice.core_slot), so pools of benches that run side by side share the
-    machine."""
+    """Pool size from the cores that no ngspice run holds now, at most one
+    per job. The load average lags by minutes, so it is not used."""
     if "LONAR_WORKERS" in os.environ:
         wanted = int(os.environ["LONAR_WORKERS"])
     else:
-        wanted = len(os.sched_getaffinity(0))
+        wanted = len(os.sched_getaffinity(0)) - running_simulations()
     return max(1, min(jobs, wanted))
 
 

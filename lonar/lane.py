@@ -443,7 +443,6 @@ def main(argv=None):
     parser.add_argument("--against", help="only the model, against the transistor figures of a lane record")
     args = parser.parse_args(argv)
     ctx = Context(args)
-    spice.FIRST = True
     try:
         if args.against:
             return report(model_against(ctx, Path(args.against)), ctx.folder)

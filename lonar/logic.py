@@ -442,7 +442,6 @@ def main(argv=None):
 
     folder = run_folder(args.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    spice.FIRST = True
     try:
         if args.params:
             params = load_params(args.params)

@@ -2,13 +2,9 @@
 # spice.py    ngspice runs, log checks and corner headers
 # =============================================================================
 
-import contextlib
-import fcntl
 import os
 import re
 import subprocess
-import tempfile
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -81,59 +77,6 @@ def values(text):
     return {name.lower(): float(number) for name, number in _VALUE.findall(text)}
 
 
-SLOT_WAIT = 0.2         # s between looks for a free core
-
-# Set by the benches whose runs lie on the critical path of a whole sign-off
-# run (the lane and the logic bench). While one of their runs waits, no
-# other run takes a free core.
-FIRST = False
-
-
-def _first_waiting(folder):
-    """True while a run of a FIRST process waits for a core."""
-    handle = open(folder / "first", "w")
-    try:
-        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-    except BlockingIOError:
-        return True
-    finally:
-        handle.close()
-    return False
-
-
-@contextlib.contextmanager
-def core_slot():
-    """One of the machine's cores for one ngspice run, held as a lock on a
-    slot file that every process of the user shares. Under signoff the
-    benches start side by side and each sizes its pool before it knows what
-    the others run, so the cores are handed out run by run instead."""
-    folder = Path(tempfile.gettempdir()) / f"lonar-cores-{os.getuid()}"
-    folder.mkdir(exist_ok=True)
-    count = len(os.sched_getaffinity(0))
-    waiting = open(folder / "first", "w")
-    if FIRST:
-        fcntl.flock(waiting, fcntl.LOCK_SH)
-    try:
-        while True:
-            for index in range(count if FIRST or not _first_waiting(folder) else 0):
-                handle = open(folder / f"core{index}", "w")
-                try:
-                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                except BlockingIOError:
-                    handle.close()
-                    continue
-                waiting.close()
-                try:
-                    yield index
-                finally:
-                    fcntl.flock(handle, fcntl.LOCK_UN)
-                    handle.close()
-                return
-            time.sleep(SLOT_WAIT)
-    finally:
-        waiting.close()
-
-
 def run(deck, folder, name="run", timeout=3600):
     """Run a deck in its folder and return the log. Any ngspice error raises."""
     folder = Path(folder)
@@ -143,12 +86,11 @@ def run(deck, folder, name="run", timeout=3600):
         env["SPICE_USERINIT_DIR"] = str(spiceinit(folder))
     path = folder / f"{name}.sp"
     path.write_text(deck if deck.rstrip().endswith(".end") else deck + "\n.end\n")
-    with core_slot():
-        try:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env,
-                                  capture_output=True, text=True, timeout=timeout)
-        except subprocess.TimeoutExpired as exc:
-            raise SpiceError(f"{path}: ngspice timed out after {timeout} s") from exc
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env,
+                              capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as exc:
+        raise SpiceError(f"{path}: ngspice timed out after {timeout} s") from exc
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     bad = errors(log)
