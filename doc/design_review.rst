@@ -439,3 +439,12 @@ TL-3   The model's idle deck found no operating    minor     The idle deck and f
        stopped there once fe_rin converged.                  supply
                                                              (doc/notes/lane_fe_rin_nodesets.rst).
 =====  ==========================================  ========  ===========================================  ==============================================
+
+In the CI run of ``runs/ci_benches_1225390.log`` the trained lane was error-free
+at tt, ss and ff at the lags that the RTL's slip and the model's framing
+give (16, 15 and 17 bits), and a search over every lag found the same
+lags. Training chose ZQ codes 14, 27 and 4 and delay codes 68, 74 and 39
+for the lane's pin, with slips 0, 15 and 1, and the RCK edges that carry
+the compared bits lay at least 260, 163 and 336 ps from every QR and QF
+transition. model_agreement held at 0.9, 5.0 and 1.3%.
+

@@ -154,10 +154,11 @@ its output in runs/idle.log.
 6. Results
 ----------
 
-The figures below are from the logic bench in one run of ``bash .ci/run``
-on a clean clone (``runs/signoff_ci.log``). It took 20.9 CPU minutes, of
-which the model's characterisation at tt, ss and ff, run side by side,
-took 20.0, and the twelve cases in Icarus the rest. The reset bench took
+The figures below are from the logic bench in the run of ``bash .ci/run``
+on a clean clone of 1225390 (``runs/ci_benches_1225390.log``), the same as in ``runs/signoff_ci.log`` except
+the lone read's capture margin at ss, which moved with the delay table's
+repair (design review, TL-1). It took 20.9 CPU minutes, of which the
+model's characterisation at tt, ss and ff, run side by side, took 19.9, and the twelve cases in Icarus the rest. The reset bench took
 0.01 CPU minutes and found no output bit X or Z. The architecture's aim of
 10 CPU minutes for the two benches is not met, because of the
 characterisation, and is listed as ``logic_bench_cpu``. The results are
@@ -185,7 +186,7 @@ idle_10g          pass    26 word clocks after an odd and an even RCK count,
                           wake-up 25.6 ns against the model's 1.6 ns
 idle_5g           pass    15 word clocks after both, the same wake-up
 isolated_read     pass    the 16-bit word of every pin delivered at tt, ss and
-                          ff, capture margin 250.6, 260.9 and 315.2 ps
+                          ff, capture margin 250.6, 184.0 and 315.2 ps
 ================  ======  ========================================================
 
 deskew_5g first failed with every pin 8.2 to 10.2 ps early, on a

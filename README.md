@@ -45,34 +45,53 @@ logic (rtl/lonar_top.sv), per pin:  QR[3:0], QF[3:0] -> lonar_gearbox (RCK, RST_
 All figures below come from the schematic (transistor netlists with
 estimated wire loads), simulated in ngspice 45, except the idle exit and
 the margin estimate, which come from the model. No layout exists, so no
-figure is extracted. Every figure in the tables is from one run of
-`bash .ci/run` on a clean clone, whose sign-off figures are kept in
-`runs/signoff_ci.log` (written by `python3 -m lonar.ci_record`). The lane
-simulates 189 UI at 10 Gb/s with a 1.5 ps step: the sources hold for
-2.2 ns, then an 8 UI strobe preamble and 159 bits of PRBS7, of which 136
-are compared.
+figure is extracted. The lane, delay, sampler and logic figures are from
+the bench logs of `bash .ci/run` on a clean clone of 1225390, whose
+benches differ from the landed code only in how ngspice runs were queued (`runs/ci_benches_1225390.log`,
+`runs/ci_run_1225390.log`). Its zq bench timed out under a scheduling
+change that was then taken back, so the zq, model and planted-fault
+figures are from the earlier whole run kept in `runs/signoff_ci.log`
+(written by `python3 -m lonar.ci_record`), and the model bench gave the
+same figures in both. The whole run that passed with the landed code is
+`runs/ci_run_b856c9b.log`. The lane runs on the codes that lonar_top trains on the model at the same corner,
+and simulates one read at 10 Gb/s with a 1.5 ps step: the sources hold for
+2.2 ns and the strobe stays low 1.2 ns more, then two toggling strobe
+periods, 128 bits of PRBS7, all compared, and 12 periods of postamble.
 
 The following table gives the lane's figures at each corner.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Bit errors, PRBS7 at 10 Gb/s | 0 | 0 | 0 | 0 |
-| Bits compared | at least 127 | 136 | 136 | 136 |
-| Eye height at the sampler input (mV) | at least 100 at ss | 622 | 387 | 683 |
-| Eye width at the sampler input (UI) | at least 0.5 at ss | 0.89 | 0.89 | 0.89 |
-| Left / right margin at the sampling instant (ps) | | 44.2 / 44.3 | 43.4 / 44.4 | 44.4 / 44.4 |
-| Receive energy (pJ/bit) | at most 2.0 at tt | 1.08 | 0.96 | 1.31 |
-| Model against transistors, worst of eye height, width and both margins (%) | at most 20 | 1.4 | 1.6 | 0.8 |
-| ZQ code (lane rule) / delay code (model's eye centre) | | 14 / 26 | 28 / 4 | 4 / 49 |
-| Rin small-signal / high chord / low chord at that code (Ohm) | 36 to 44 | 40.0 / 40.3 / 40.9 | 39.6 / 39.7 / 40.8 | 39.6 / 40.0 / 40.2 |
-| Word capture margin to the nearest demux edge (ps) | | 347 | 345 | 349 |
+| Bit errors, PRBS7 at 10 Gb/s, at the trained lag | 0 | 0 | 0 | 0 |
+| Bits compared, from the first data bit | at least 127 | 128 | 128 | 128 |
+| Eye height at the sampler input (mV) | at least 100 at ss | 622 | 383 | 683 |
+| Eye width at the sampler input (UI) | at least 0.5 at ss | 0.87 | 0.86 | 0.87 |
+| Left / right margin at the sampling instant (ps) | | 43.9 / 41.5 | 41.1 / 41.9 | 43.6 / 43.7 |
+| Receive energy (pJ/bit) | at most 2.0 at tt | 1.08 | 0.95 | 1.32 |
+| Model against transistors, worst of eye height, width and both margins (%) | at most 20 | 0.9 | 5.0 | 1.3 |
+| Training status, lonar_top on the model at the corner | 0 (ok) | 0 | 0 | 0 |
+| ZQ code / delay code / bit slip of the lane's pin, as trained | | 14 / 68 / 0 | 27 / 74 / 15 | 4 / 39 / 1 |
+| Lag compared (slip and the model's framing) / lag a search finds (bits) | | 16 / 16 | 15 / 15 | 17 / 17 |
+| Rin small-signal / high chord / low chord at the trained code (Ohm) | 36 to 44 | 40.0 / 40.3 / 40.9 | 40.3 / 40.3 / 41.5 | 39.6 / 40.0 / 40.2 |
+| RCK rise to the nearest QR / QF transition (ps) | | 361 / 260 | 265 / 163 | 336 / 361 |
 
-The model places its sampling instants within 1 ps of the transistors'
-and its eye height and width within 2%, so model_agreement is met at every
-corner. The eye
-plots are in `doc/plots/eye_tt.png` and `doc/plots/eye_ss.png`, with both
-samplers' instants marked, and the channel loss in
-`doc/plots/channel_loss.png`.
+The lane's pin carries the model's skew of pin 7 (-17.23 ps), whose
+trained code is the largest at ss. Its neighbours carry the skews of pin 6
+and of the trace beside pin 7. The model places its sampling instants
+within a few picoseconds of the transistors', so model_agreement is met at
+every corner. The eye plots are in `doc/plots/eye_tt.png` and
+`doc/plots/eye_ss.png`, with both samplers' instants marked, drawn by
+`python3 -m lonar.plots` from runs of `python3 -m lonar.lane` at tt and ss
+made while the lane was built, whose eyes match the CI figures (621.7 and 383.5 mV), the channel
+loss in `doc/plots/channel_loss.png`, and the training trace at ss in
+`doc/plots/train_ss_10g.png`.
+
+The trained lane was also run at two crossings of the specification's
+ranges with `make lane_crossed` (outside CI, `runs/lane_crossed_ss_cold.log`
+and `runs/lane_crossed_ss_rc_low.log`). It is error-free at both. At ss and
+-40 C the eye is 609 mV and the model agrees within 14.3%, and at ss with
+low passives the eye is 143 mV, over the 100 mV row, with the model within
+9.1%.
 
 The following table gives the block benches' figures. Offsets, Rin and the
 comparator error are the worst of 20 mismatch seeds.
@@ -92,6 +111,8 @@ comparator error are the worst of 20 mismatch seeds.
 | First demux latch slack, worst (ps) | | 94.2 | 91.0 | 95.9 |
 | Largest / smallest delay step (ps) | at most 3 at ss / at least 0 | 3.00 / 1.57 | 2.94 / 1.28 | 3.32 / 0.95 |
 | Delay range (ps) | at least 150 at ff | 254.8 | 331.3 | 204.9 |
+| RCK rise to the nearest QR or QF transition over codes 0, 63 and 97 / latest QF transition after an RCK rise (ps) | at least 60 (architecture) | 202 / 598 | 103 / 697 | 269 / 531 |
+| Framing deck from reset: bits of the first three words that differ from the model's framing | 0 | 0 | 0 | 0 |
 | Strobe duty-cycle error, pads to CK (ps) | | 2.7 | 5.0 | 2.3 |
 | Idle exit, word clocks at 10 / 5 Gb/s (model) | at most 64 | 6 / 5 | 7 / 6 | 6 / 5 |
 | Wake-up time (ns) | | 1.60 | 2.03 | 1.60 |
@@ -109,8 +130,9 @@ offset at the specification's 20 mV, closing the eye from both sides. The
 strobe chain's duty-cycle error is over the plan's 4 ps at ss after three
 attempts, the best of which (3.75 ps) was taken back
 (doc/notes/strobe_duty_cycle.rst). The far-end
-driver is untrimmed at every corner, and the 30 ps of pin-to-pin skew that
-the model carries is not in this one-pin lane.
+driver is untrimmed at every corner. The transistor lane carries one pin
+of the byte, with that pin's skew, and the other seven pins' skews are
+trained on the model only (`make train`, up to +-30 ps).
 
 The following table gives the logic's figures, from the logic and reset
 benches (lonar_top in Icarus around the model) and the synthesis check.
@@ -136,9 +158,12 @@ The planted faults run in CI on a patched copy of the tree. With one
 sampler input device at one fin, the worst offset is 196 to 213 mV. With
 VREF's decoupling written 1n, the idle exit takes 263 to 1266 word clocks.
 Both rows fail at every corner. A ZQ search that never tries its last bit
-finds code 13 and fails three logic cases. All four entries are caught
-(`runs/signoff_ci.log`). The whole run took 2200 s of wall time and
-206.0 CPU minutes on 8 cores (`runs/ci_run_8326576.log`).
+finds code 13 and fails three logic cases (`runs/signoff_ci.log`). All
+four entries were caught again in the whole run with the landed code,
+which took 3345 s of wall time and 297.7 CPU minutes on 8 cores
+(`runs/ci_run_b856c9b.log`), against 2200 s and 206.0 before the trained
+lane. The delay bench now takes about 30 to 40 CPU minutes a corner and
+the lane about 25.
 
 What is not met or not built yet is listed, with its reason, in
 `signoff/pending`, which CI prints.
@@ -161,6 +186,8 @@ Longer runs are make targets, each recorded in `runs/`, failures too:
 | `make op` | the whole lane deck's operating point by plain Newton iterations at delay codes 0, 23, 63 and 127 |
 | `make model_insertion` | a copy of the model with 20 ps planted in its clock insertion, against the recorded tt lane |
 | `make idle` | idle entry and exit at both rates, lonar_top on the model at tt, recorded in `runs/idle.log` |
+| `make train RATE=10` (or `RATE=5`) | lonar_top trained on the model at `CORNER`, with every pin's code, slip and window edges and its trace in `doc/plots/train_<corner>_<rate>g.png`; `SKEW=30` spreads the pins over +-30 ps |
+| `make lane_crossed CORNER=ss_cold` | the trained lane at one crossing, outside signoff, recorded in `runs/lane_crossed_<corner>.log` |
 
 `bash .ci/run` installs what is missing, synthesises the RTL on the ASAP7
 cells (`scripts/synth_check.sh`, no latch and no undriven or multiply driven
@@ -173,9 +200,9 @@ project needs these tools:
 | ngspice 45 with OSDI | every simulation |
 | ASAP7 under `$PDK_ROOT` | BSIM-CMG models (`models/osdi/bsimcmg.osdi`, `models/ngspice/7nm_*.pm`) |
 | Python 3 with numpy, pytest and cocotb | bench scripts, the model, the logic bench and tests; `.ci/run` installs them from `requirements.txt` |
-| Icarus Verilog and Yosys (read_slang built in) | the RTL in the zq, logic and reset benches, and its synthesis check |
+| Icarus Verilog and Yosys (read_slang built in) | the RTL in the lane, zq, logic and reset benches, and its synthesis check |
 | ASAP7 platform of OpenROAD-flow-scripts under `$FLOW_HOME` | the standard-cell Liberty for the synthesis check |
-| matplotlib | only for `make plots` and `python3 -m lonar.channel --plot`, which redraw the plots |
+| matplotlib | only for `make plots`, `make train` and `python3 -m lonar.channel --plot`, which draw the plots |
 
 Debian's ngspice, Icarus Verilog and Yosys are installed by `.ci/run` only
 where none is on the path.
@@ -191,10 +218,10 @@ exits non-zero when a run fails or a figure cannot be measured.
 | Bench | Content | Rows |
 |---|---|---|
 | `zq` | ZQ node at all 32 codes, then 20 mismatch seeds: comparator offset, the RTL binary search `rtl/lonar_zq.sv` in Icarus on the codes it visits, Rin at the code found (small-signal and both chords); reference current with EN low; a tap placed just above a step; the ZQ path from idle on transistors, driven by lonar_zq's own waveform from Icarus | rin_cal, zq_comparator, rin_spread |
-| `sampler` | offset of 20 seeds by bisection with VREF from vref_replica, resolve time for +-20 mV, aperture offset, first-latch slack of both samplers on the real dividers and demuxes | sampler_offset, sampler_resolve_ss |
-| `delay` | delay at all 128 codes with the code stepped while the strobe runs (four transients of 32 codes), step and range, duty-cycle error of the strobe chain from the pads to CK over 20 seeds | delay_step_ss, delay_range_ff, delay_monotonic |
+| `sampler` | offset of 20 seeds by bisection with VREF from vref_replica, resolve time for +-20 mV, aperture offset, first-latch slack of both samplers on the real dividers and demuxes; the framing deck of gate, dividers and demux from reset, its first three words against the model's framing | sampler_offset, sampler_resolve_ss |
+| `delay` | delay at all 128 codes with the code stepped while the strobe runs (four transients of 32 codes), step and range, duty-cycle error of the strobe chain from the pads to CK over 20 seeds; QR and QF distance to both RCK edges at codes 0, 63, 97 and 127 | delay_step_ss, delay_range_ff, delay_monotonic |
 | `model` | the idle deck (receive current with EN low, VREF settling), the wake-up deck (EN raised with the gate shut, the gate opened in a static preamble, RCK less CK4 against a normal opening) and the characterisation the margin estimate needs, then the model's idle exit and margin at 1e-12 | idle_exit_10g, idle_exit_5g, timing_margin_tt |
-| `lane` | the model's whole characterisation, then the transistor lane: PRBS7 through pads and channel, bit compare, eye, margins at the sampling instants, energy, and the model's eye and margins against the transistors | prbs rows, eye rows, energy_tt, model_agreement |
+| `lane` | the model's whole characterisation and lonar_top trained on it in Icarus, then the transistor lane at the trained codes: one read of PRBS7 through pads and channel, words taken at the transistor RCK and compared at the trained lag, eye, margins at the sampling instants, energy, and the model's eye and margins against the transistors | prbs rows, eye rows, energy_tt, model_agreement |
 | `logic` (no corners) | the model characterised at tt, and its timing and framing at ss and ff; lonar_top in Icarus under cocotb, with the model as the far end, the analog slice and the ZQ comparator; twelve cases, each judged against the model or a reference in Python | logic_bench, logic_cases |
 | `reset` (no corners) | lonar_top reset in Icarus, every output bit checked for X or Z | reset_unknown |
 
@@ -204,29 +231,39 @@ seed with sigma 7.07 mV / sqrt(nfin x nf), so a pair of one-fin devices has
 
 The lane at one corner runs these steps:
 
-1. The ZQ code is the lowest code whose zq_replica node lies below the
-   comparator tap, from the zq bench's 32-code table of the nominal replica.
-2. The termination and replica checks run at that code
-   (`benches/fe_rin.sp`, `benches/zq_off.sp`).
-3. The model is characterised at delay code 0. Every lane run starts from
-   rest (`uic`), with the enable nets and the delay line's nodes at their
-   known state, because ngspice finds no operating point for the whole deck
-   at ff and -40 C. The sources hold their first level for 2.2 ns before the
-   first bit, so that VREF and the front end settle.
-4. The delay code is the one whose added delay lies nearest the offset,
-   modulo one UI, from the rising sampler's instant to the middle of the
-   model's eye, found by bisection with `benches/delay_line.sp`.
-5. The PRBS run sends PRBS7 from the far end on the victim and on both
-   neighbours, which end in their own fe_term and fe_gain at the lane's
-   code. The strobe is held low through an 8 UI preamble, the demux outputs
-   are read once a word at the phase farthest from their edges, and the bits
-   are compared with those sent at the best bit slip.
-6. The margins are measured at each sampler's instant, its clock edge plus
-   the aperture offset, and compared with the model's at the same codes.
+1. The model is characterised at the corner (`lonar/train.py`), at the ZQ
+   code that lonar_zq's search finds on the zq bench's node decks, with the
+   line's delay at every code from the stepped decks.
+2. lonar_top is trained on the model in Icarus at 10 Gb/s: the ZQ search,
+   the gate check, the sweep of every delay code up to SWEEP_LIMIT_10G with
+   a training read at each, and the alignment. The lane takes the ZQ code,
+   and the delay code and bit slip of its pin, from the RTL. Its pin
+   carries the model's skew of pin 7, whose trained code is the largest at
+   ss, and its neighbours those of pin 6 and of the trace beside pin 7.
+   If the RTL's ZQ code differs from the characterisation's, the model is
+   characterised again at the RTL's code.
+3. The termination and replica checks run at the trained ZQ code
+   (`benches/fe_rin.sp` from the tt operating point as nodesets,
+   `benches/zq_off.sp`).
+4. The transistor run carries one read. The strobe is static low through
+   the 2.2 ns power-up hold and 1.2 ns more, GATE_EN rises 1 ns before the
+   first rising strobe edge, two toggling strobe periods come with DQ
+   static low, and then 128 bits of PRBS7 on the victim and both
+   neighbours, which end in their own fe_term and fe_gain. The run ends
+   12 strobe periods after the last bit. Every run starts from rest
+   (`uic`), with the enable nets and the delay line's nodes at their known
+   state, because ngspice finds no operating point for the whole deck at
+   ff and -40 C.
+5. The demux outputs are taken at every rising edge of the transistor RCK
+   after the gate opens and put in the gearbox's order. The 128 data bits
+   are compared at one lag only, the word in which the model's framing puts
+   the first data bit and the RTL's slip. The lag that a search over every
+   lag would choose is printed beside it, with the distance from the RCK
+   edges that carry the compared bits to the nearest QR and QF transition.
+6. The eye and the margins are measured over the data bits at each
+   sampler's instant, its clock edge plus the aperture offset, and compared
+   with the model's read at the same codes and skews.
 
-The lane still takes its ZQ and delay codes from these rules, not from the
-training that the logic bench runs on the model (`trained_codes` in
-`signoff/pending`).
 The receive supply, the far-end supply and the neighbour terminations are
 separate sources, so `energy_pj_per_bit` is one DQ slice, the whole strobe
 path and the ZQ path held off. A short run proves no low error rate: the
