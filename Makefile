@@ -10,7 +10,7 @@ CROSSED  := ss_cold ff_hot ss_rc_low ff_rc_high
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: lane zq sampler delay model op crossed model_insertion idle train lane_crossed test pytest signoff channel plots clean
+.PHONY: lane zq sampler delay model op crossed model_insertion idle train lane_crossed wires test pytest signoff channel plots clean
 
 # ------------------------------------------------------------------------------
 # Benches through signoff, recorded in runs/
@@ -123,6 +123,21 @@ signoff:
 # ------------------------------------------------------------------------------
 channel:
 	$(PYTHON) -m lonar.channel
+
+# Sampler, delay, zq, model and lane benches at the estimated wire load and
+# at twice it, outside signoff, with the margin table and plot. About 300 CPU
+# minutes; the runs share the cores as WIRES_SLOTS benches of WIRES_WORKERS.
+# WIRES_BASE=build/signoff/lonar/spec takes the 0.15 fF figures from a signoff
+# run of the same tree instead, and WIRES_REUSE=1 the 0.30 fF runs that an
+# earlier make wires left in build/wires.
+WIRES_SLOTS   ?= 4
+WIRES_WORKERS ?= 2
+wires:
+	@mkdir -p runs doc/plots
+	@set -o pipefail; $(PYTHON) -m lonar.wires --slots $(WIRES_SLOTS) --workers $(WIRES_WORKERS) $(if $(WIRES_BASE),--base $(WIRES_BASE)) $(if $(WIRES_REUSE),--reuse) \
+	  --table runs/wires_table.rst --plot doc/plots/wires_margins.png 2>&1 | tee runs/wires.log.tmp; status=$$?; \
+	{ echo "# make wires, $$(date -u +%Y-%m-%d), exit $$status (commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- cells lonar 2>/dev/null || echo ', with uncommitted changes'))"; \
+	  cat runs/wires.log.tmp; } > runs/wires.log; rm -f runs/wires.log.tmp; exit $$status
 
 plots:
 	$(PYTHON) -m lonar.plots

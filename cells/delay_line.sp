@@ -47,10 +47,10 @@ CNSTACK   NSTACK    VSS {cwire*cscale}
 .subckt delay_line_stage IN OUT VDD VSS
 NP1   MID     IN      VDD     VDD  pmos_slvt nfin=2  nf=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07        $ sets the coarse step with the load on MID
 NN1   MID     IN      VSS     VSS  nmos_slvt nfin=2  nf=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07        $ sets the coarse step with the load on MID
-NCN   VSS     MID     VSS     VSS  nmos_slvt nfin=9  nf=1 asej=6.561e-15 adej=6.561e-15 psej=5.4e-07 pdej=5.4e-07          $ 9 fins keeps the group-change step under 3 ps at ss
-NCP   VDD     MID     VDD     VDD  pmos_slvt nfin=9  nf=1 asej=6.561e-15 adej=6.561e-15 psej=5.4e-07 pdej=5.4e-07          $ 9 fins keeps the group-change step under 3 ps at ss
-NP2   OUT     MID     VDD     VDD  pmos_slvt nfin=2  nf=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07        $ drives the next stage and one tap input
-NN2   OUT     MID     VSS     VSS  nmos_slvt nfin=2  nf=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07        $ drives the next stage and one tap input
+NCN   VSS     MID     VSS     VSS  nmos_slvt nfin=5  nf=1 asej=3.645e-15 adej=3.645e-15 psej=3.24e-07 pdej=3.24e-07        $ 5 and 4 fins set the coarse step near 16 ps at ss
+NCP   VDD     MID     VDD     VDD  pmos_slvt nfin=4  nf=1 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07          $ 5 and 4 fins set the coarse step near 16 ps at ss
+NP2   OUT     MID     VDD     VDD  pmos_slvt nfin=3  nf=1 asej=2.187e-15 adej=2.187e-15 psej=2.16e-07 pdej=2.16e-07        $ 3 fins, so the tap wire adds what the fine units' wire adds
+NN2   OUT     MID     VSS     VSS  nmos_slvt nfin=3  nf=1 asej=2.187e-15 adej=2.187e-15 psej=2.16e-07 pdej=2.16e-07        $ 3 fins, so the tap wire adds what the fine units' wire adds
 CMID      MID       VSS {cwire*cscale}
 .ends delay_line_stage
 
@@ -58,22 +58,22 @@ CMID      MID       VSS {cwire*cscale}
 * switch. A floating gate load had no DC path, and the operating point of a
 * deck with the line fell back to gmin stepping.
 .subckt delay_line_unit NODE ON OFF VDD VSS
-NSN   NODE    ON      LOAD    VSS  nmos_slvt nfin=1  nf=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07          $ smallest switch, its own capacitance is part of the step
-NSP   NODE    OFF     LOAD    VDD  pmos_slvt nfin=1  nf=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07          $ smallest switch, its own capacitance is part of the step
-NCN   VSS     LOAD    VSS     VSS  nmos_slvt nfin=1  nf=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07          $ gate load, with the switch sets the fine step
-NCP   VDD     LOAD    VDD     VDD  pmos_slvt nfin=1  nf=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07          $ gate load, with the switch sets the fine step
+NSN   NODE    ON      LOAD    VSS  nmos_slvt nfin=3  nf=1 asej=2.187e-15 adej=2.187e-15 psej=2.16e-07 pdej=2.16e-07        $ 3 fins hide less of the load on the first steps
+NSP   NODE    OFF     LOAD    VDD  pmos_slvt nfin=3  nf=1 asej=2.187e-15 adej=2.187e-15 psej=2.16e-07 pdej=2.16e-07        $ 3 fins hide less of the load on the first steps
+NCN   VSS     LOAD    VSS     VSS  nmos_slvt nfin=4  nf=1 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07          $ 4 fins keep the wire near its share in a coarse stage
+NCP   VDD     LOAD    VDD     VDD  pmos_slvt nfin=4  nf=1 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07          $ 4 fins keep the wire near its share in a coarse stage
 NLD   LOAD    OFF     VSS     VSS  nmos_slvt nfin=1  nf=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07          $ holds an unused load at VSS, smallest drain
 CLOAD     LOAD      VSS {cwire*cscale}
 .ends delay_line_unit
 
-* A fine step is one unit on MID, which the NMOS discharges on a rising
-* input, and one on OUT, which the PMOS charges. Loads on one node alone
-* scale with corner unlike the coarse stage, whose edge passes through both.
+* A fine step is one unit on MID and one on OUT, so a CK edge passes both an
+* NMOS and a PMOS as in a coarse stage. Loads on one node alone scale with
+* corner unlike the coarse stage.
 .subckt delay_line_fine IN OUT F2 FB2 F1 FB1 F0 FB0 VDD VSS
-NP1   MID     IN      VDD     VDD  pmos_slvt nfin=7  nf=1 asej=5.103e-15 adej=5.103e-15 psej=4.32e-07 pdej=4.32e-07        $ sets the fine step with the units on MID
-NN1   MID     IN      VSS     VSS  nmos_slvt nfin=7  nf=1 asej=5.103e-15 adej=5.103e-15 psej=4.32e-07 pdej=4.32e-07        $ sets the fine step with the units on MID
-NP2   OUT     MID     VDD     VDD  pmos_slvt nfin=4  nf=1 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07          $ sets the fine step with the units on OUT
-NN2   OUT     MID     VSS     VSS  nmos_slvt nfin=4  nf=1 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07          $ sets the fine step with the units on OUT
+NP1   MID     IN      VDD     VDD  pmos_slvt nfin=21 nf=1 asej=1.531e-14 adej=1.531e-14 psej=1.188e-06 pdej=1.188e-06      $ sets the fine step with the units on MID
+NN1   MID     IN      VSS     VSS  nmos_slvt nfin=21 nf=1 asej=1.531e-14 adej=1.531e-14 psej=1.188e-06 pdej=1.188e-06      $ sets the fine step with the units on MID
+NP2   OUT     MID     VDD     VDD  pmos_slvt nfin=12 nf=1 asej=8.748e-15 adej=8.748e-15 psej=7.02e-07 pdej=7.02e-07        $ sets the fine step with the units on OUT
+NN2   OUT     MID     VSS     VSS  nmos_slvt nfin=12 nf=1 asej=8.748e-15 adej=8.748e-15 psej=7.02e-07 pdej=7.02e-07        $ sets the fine step with the units on OUT
 
 * One unit pair a step, each on its own node, so the wire load scales
 XMID0  MID  F2 FB2 VDD VSS delay_line_unit
@@ -94,13 +94,27 @@ XOUT6  OUT  F0 FB0 VDD VSS delay_line_unit
 CMID      MID       VSS {cwire*cscale}
 .ends delay_line_fine
 
+* The input inverter keeps the fine stage's 21-fin input off GCK, which
+* drives eight lines. It inverts, so the buffer after the fine stage is a
+* single inverter and TAP0 keeps its polarity.
+.subckt delay_line_input IN OUT VDD VSS
+NP    OUT     IN      VDD     VDD  pmos_slvt nfin=7  nf=1 asej=5.103e-15 adej=5.103e-15 psej=4.32e-07 pdej=4.32e-07        $ same CK_IN load as the former 7-fin fine input
+NN    OUT     IN      VSS     VSS  nmos_slvt nfin=7  nf=1 asej=5.103e-15 adej=5.103e-15 psej=4.32e-07 pdej=4.32e-07        $ same CK_IN load as the former 7-fin fine input
+.ends delay_line_input
+
 .subckt delay_line_buffer IN OUT VDD VSS
-NP1   MID     IN      VDD     VDD  pmos_slvt nfin=2  nf=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07        $ keeps the fine loads off TAP0
-NN1   MID     IN      VSS     VSS  nmos_slvt nfin=2  nf=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07        $ keeps the fine loads off TAP0
-NP2   OUT     MID     VDD     VDD  pmos_slvt nfin=2  nf=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07        $ drives TAP0 as a stage drives its tap
-NN2   OUT     MID     VSS     VSS  nmos_slvt nfin=2  nf=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07        $ drives TAP0 as a stage drives its tap
-CMID      MID       VSS {cwire*cscale}
+NP    OUT     IN      VDD     VDD  pmos_slvt nfin=3  nf=1 asej=2.187e-15 adej=2.187e-15 psej=2.16e-07 pdej=2.16e-07        $ keeps the fine loads off TAP0, drives it as a stage would
+NN    OUT     IN      VSS     VSS  nmos_slvt nfin=3  nf=1 asej=2.187e-15 adej=2.187e-15 psej=2.16e-07 pdej=2.16e-07        $ keeps the fine loads off TAP0, drives it as a stage would
 .ends delay_line_buffer
+
+* Each tap reaches the mux through its own inverter. The four taps that
+* share a select toggle their group nodes, and without the inverter that
+* Miller load sat on every fourth stage, so the steps at the group changes
+* differed from the others.
+.subckt delay_line_tap_buffer IN OUT VDD VSS
+NP    OUT     IN      VDD     VDD  pmos_slvt nfin=3  nf=1 asej=2.187e-15 adej=2.187e-15 psej=2.16e-07 pdej=2.16e-07        $ loads the stage as the tap input did
+NN    OUT     IN      VSS     VSS  nmos_slvt nfin=3  nf=1 asej=2.187e-15 adej=2.187e-15 psej=2.16e-07 pdej=2.16e-07        $ loads the stage as the tap input did
+.ends delay_line_tap_buffer
 
 * =============================================================================
 * delay_line
@@ -150,7 +164,8 @@ XSELBGROUP3 GROUPSEL3       GROUPSELB3  VDD VSS delay_line_inv
 * Fine stage and coarse chain
 * -----------------------------------------------------------------------------
 
-XFINE      CK_IN   FINEOUT FINE2 FINEB2 FINE1 FINEB1 FINE0 FINEB0 VDD VSS delay_line_fine
+XINPUT     CK_IN   FINEIN  VDD VSS delay_line_input
+XFINE      FINEIN  FINEOUT FINE2 FINEB2 FINE1 FINEB1 FINE0 FINEB0 VDD VSS delay_line_fine
 XBUFFER    FINEOUT TAP0    VDD VSS delay_line_buffer
 XSTAGE1    TAP0    TAP1    VDD VSS delay_line_stage
 XSTAGE2    TAP1    TAP2    VDD VSS delay_line_stage
@@ -176,22 +191,39 @@ NNEND TAPEND  TAP15   VSS     VSS  nmos_slvt nfin=2  nf=1 asej=1.458e-15 adej=1.
 * Tap mux
 * -----------------------------------------------------------------------------
 
-XTAP0      TAP0    GROUP0 TAPSEL0   TAPSELB0   VDD VSS delay_line_tap
-XTAP1      TAP1    GROUP0 TAPSEL1   TAPSELB1   VDD VSS delay_line_tap
-XTAP2      TAP2    GROUP0 TAPSEL2   TAPSELB2   VDD VSS delay_line_tap
-XTAP3      TAP3    GROUP0 TAPSEL3   TAPSELB3   VDD VSS delay_line_tap
-XTAP4      TAP4    GROUP1 TAPSEL0   TAPSELB0   VDD VSS delay_line_tap
-XTAP5      TAP5    GROUP1 TAPSEL1   TAPSELB1   VDD VSS delay_line_tap
-XTAP6      TAP6    GROUP1 TAPSEL2   TAPSELB2   VDD VSS delay_line_tap
-XTAP7      TAP7    GROUP1 TAPSEL3   TAPSELB3   VDD VSS delay_line_tap
-XTAP8      TAP8    GROUP2 TAPSEL0   TAPSELB0   VDD VSS delay_line_tap
-XTAP9      TAP9    GROUP2 TAPSEL1   TAPSELB1   VDD VSS delay_line_tap
-XTAP10     TAP10   GROUP2 TAPSEL2   TAPSELB2   VDD VSS delay_line_tap
-XTAP11     TAP11   GROUP2 TAPSEL3   TAPSELB3   VDD VSS delay_line_tap
-XTAP12     TAP12   GROUP3 TAPSEL0   TAPSELB0   VDD VSS delay_line_tap
-XTAP13     TAP13   GROUP3 TAPSEL1   TAPSELB1   VDD VSS delay_line_tap
-XTAP14     TAP14   GROUP3 TAPSEL2   TAPSELB2   VDD VSS delay_line_tap
-XTAP15     TAP15   GROUP3 TAPSEL3   TAPSELB3   VDD VSS delay_line_tap
+XTAPB0     TAP0    TAPB0   VDD VSS delay_line_tap_buffer
+XTAPB1     TAP1    TAPB1   VDD VSS delay_line_tap_buffer
+XTAPB2     TAP2    TAPB2   VDD VSS delay_line_tap_buffer
+XTAPB3     TAP3    TAPB3   VDD VSS delay_line_tap_buffer
+XTAPB4     TAP4    TAPB4   VDD VSS delay_line_tap_buffer
+XTAPB5     TAP5    TAPB5   VDD VSS delay_line_tap_buffer
+XTAPB6     TAP6    TAPB6   VDD VSS delay_line_tap_buffer
+XTAPB7     TAP7    TAPB7   VDD VSS delay_line_tap_buffer
+XTAPB8     TAP8    TAPB8   VDD VSS delay_line_tap_buffer
+XTAPB9     TAP9    TAPB9   VDD VSS delay_line_tap_buffer
+XTAPB10    TAP10   TAPB10  VDD VSS delay_line_tap_buffer
+XTAPB11    TAP11   TAPB11  VDD VSS delay_line_tap_buffer
+XTAPB12    TAP12   TAPB12  VDD VSS delay_line_tap_buffer
+XTAPB13    TAP13   TAPB13  VDD VSS delay_line_tap_buffer
+XTAPB14    TAP14   TAPB14  VDD VSS delay_line_tap_buffer
+XTAPB15    TAP15   TAPB15  VDD VSS delay_line_tap_buffer
+
+XTAP0      TAPB0   GROUP0 TAPSEL0   TAPSELB0   VDD VSS delay_line_tap
+XTAP1      TAPB1   GROUP0 TAPSEL1   TAPSELB1   VDD VSS delay_line_tap
+XTAP2      TAPB2   GROUP0 TAPSEL2   TAPSELB2   VDD VSS delay_line_tap
+XTAP3      TAPB3   GROUP0 TAPSEL3   TAPSELB3   VDD VSS delay_line_tap
+XTAP4      TAPB4   GROUP1 TAPSEL0   TAPSELB0   VDD VSS delay_line_tap
+XTAP5      TAPB5   GROUP1 TAPSEL1   TAPSELB1   VDD VSS delay_line_tap
+XTAP6      TAPB6   GROUP1 TAPSEL2   TAPSELB2   VDD VSS delay_line_tap
+XTAP7      TAPB7   GROUP1 TAPSEL3   TAPSELB3   VDD VSS delay_line_tap
+XTAP8      TAPB8   GROUP2 TAPSEL0   TAPSELB0   VDD VSS delay_line_tap
+XTAP9      TAPB9   GROUP2 TAPSEL1   TAPSELB1   VDD VSS delay_line_tap
+XTAP10     TAPB10  GROUP2 TAPSEL2   TAPSELB2   VDD VSS delay_line_tap
+XTAP11     TAPB11  GROUP2 TAPSEL3   TAPSELB3   VDD VSS delay_line_tap
+XTAP12     TAPB12  GROUP3 TAPSEL0   TAPSELB0   VDD VSS delay_line_tap
+XTAP13     TAPB13  GROUP3 TAPSEL1   TAPSELB1   VDD VSS delay_line_tap
+XTAP14     TAPB14  GROUP3 TAPSEL2   TAPSELB2   VDD VSS delay_line_tap
+XTAP15     TAPB15  GROUP3 TAPSEL3   TAPSELB3   VDD VSS delay_line_tap
 
 XGROUP0    GROUP0  MUX    GROUPSEL0 GROUPSELB0 VDD VSS delay_line_group
 XGROUP1    GROUP1  MUX    GROUPSEL1 GROUPSELB1 VDD VSS delay_line_group
@@ -216,10 +248,10 @@ NPX1  COMP2   TRUE2   VDD     VDD  pmos_slvt nfin=1  nf=1 asej=7.29e-16 adej=7.2
 NNX1  COMP2   TRUE2   VSS     VSS  nmos_slvt nfin=1  nf=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07          $ weak, aligns without slowing
 NPX2  TRUE2   COMP2   VDD     VDD  pmos_slvt nfin=1  nf=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07          $ weak, aligns without slowing
 NNX2  TRUE2   COMP2   VSS     VSS  nmos_slvt nfin=1  nf=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07          $ weak, aligns without slowing
-NPCK  CK      TRUE2   VDD     VDD  pmos_slvt nfin=6  nf=1 asej=4.374e-15 adej=4.374e-15 psej=3.78e-07 pdej=3.78e-07        $ two sampler clocks and a divider, 40 fins
-NNCK  CK      TRUE2   VSS     VSS  nmos_slvt nfin=6  nf=1 asej=4.374e-15 adej=4.374e-15 psej=3.78e-07 pdej=3.78e-07        $ two sampler clocks and a divider, 40 fins
-NPCKB CKB     COMP2   VDD     VDD  pmos_slvt nfin=6  nf=1 asej=4.374e-15 adej=4.374e-15 psej=3.78e-07 pdej=3.78e-07        $ two sampler clocks and a divider, 40 fins
-NNCKB CKB     COMP2   VSS     VSS  nmos_slvt nfin=6  nf=1 asej=4.374e-15 adej=4.374e-15 psej=3.78e-07 pdej=3.78e-07        $ two sampler clocks and a divider, 40 fins
+NPCKB CKB     TRUE2   VDD     VDD  pmos_slvt nfin=6  nf=1 asej=4.374e-15 adej=4.374e-15 psej=3.78e-07 pdej=3.78e-07        $ two sampler clocks and a divider, 40 fins
+NNCKB CKB     TRUE2   VSS     VSS  nmos_slvt nfin=6  nf=1 asej=4.374e-15 adej=4.374e-15 psej=3.78e-07 pdej=3.78e-07        $ two sampler clocks and a divider, 40 fins
+NPCK  CK      COMP2   VDD     VDD  pmos_slvt nfin=6  nf=1 asej=4.374e-15 adej=4.374e-15 psej=3.78e-07 pdej=3.78e-07        $ two sampler clocks and a divider, 40 fins
+NNCK  CK      COMP2   VSS     VSS  nmos_slvt nfin=6  nf=1 asej=4.374e-15 adej=4.374e-15 psej=3.78e-07 pdej=3.78e-07        $ two sampler clocks and a divider, 40 fins
 
 * -----------------------------------------------------------------------------
 * Wire load
@@ -254,6 +286,7 @@ CGROUPSELB0 GROUPSELB0 VSS {cwire*cscale}
 CGROUPSELB1 GROUPSELB1 VSS {cwire*cscale}
 CGROUPSELB2 GROUPSELB2 VSS {cwire*cscale}
 CGROUPSELB3 GROUPSELB3 VSS {cwire*cscale}
+CFINEIN   FINEIN    VSS {cwire*cscale}
 CFINEOUT  FINEOUT   VSS {cwire*cscale}
 CTAP0     TAP0      VSS {cwire*cscale}
 CTAP1     TAP1      VSS {cwire*cscale}
@@ -272,6 +305,22 @@ CTAP13    TAP13     VSS {cwire*cscale}
 CTAP14    TAP14     VSS {cwire*cscale}
 CTAP15    TAP15     VSS {cwire*cscale}
 CTAPEND   TAPEND    VSS {cwire*cscale}
+CTAPB0    TAPB0     VSS {cwire*cscale}
+CTAPB1    TAPB1     VSS {cwire*cscale}
+CTAPB2    TAPB2     VSS {cwire*cscale}
+CTAPB3    TAPB3     VSS {cwire*cscale}
+CTAPB4    TAPB4     VSS {cwire*cscale}
+CTAPB5    TAPB5     VSS {cwire*cscale}
+CTAPB6    TAPB6     VSS {cwire*cscale}
+CTAPB7    TAPB7     VSS {cwire*cscale}
+CTAPB8    TAPB8     VSS {cwire*cscale}
+CTAPB9    TAPB9     VSS {cwire*cscale}
+CTAPB10   TAPB10    VSS {cwire*cscale}
+CTAPB11   TAPB11    VSS {cwire*cscale}
+CTAPB12   TAPB12    VSS {cwire*cscale}
+CTAPB13   TAPB13    VSS {cwire*cscale}
+CTAPB14   TAPB14    VSS {cwire*cscale}
+CTAPB15   TAPB15    VSS {cwire*cscale}
 CGROUP0   GROUP0    VSS {cwire*cscale}
 CGROUP1   GROUP1    VSS {cwire*cscale}
 CGROUP2   GROUP2    VSS {cwire*cscale}

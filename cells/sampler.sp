@@ -31,20 +31,30 @@ Nprecharge_ref         out_ref            CK                 VDD                
 * -----------------------------------------------------------------------------
 
 * buffers keep the latch state off the StrongARM outputs
-Nbuffer_set_p          set                out_in             VDD                VDD  pmos_slvt nfin=2 nf=1  asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07      $ fast rise of set into the NOR
+Nbuffer_set_p          set                out_in             VDD                VDD  pmos_slvt nfin=4 nf=1  asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07        $ trip point near VDD, so set rises early in the fall of out_in
 Nbuffer_set_n          set                out_in             VSS                VSS  nmos_slvt nfin=1 nf=1  asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07        $ light load on out_in, same on both sides
-Nbuffer_reset_p        reset              out_ref            VDD                VDD  pmos_slvt nfin=2 nf=1  asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07      $ matched to Nbuffer_set_p
+Nbuffer_reset_p        reset              out_ref            VDD                VDD  pmos_slvt nfin=4 nf=1  asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07        $ matched to Nbuffer_set_p
 Nbuffer_reset_n        reset              out_ref            VSS                VSS  nmos_slvt nfin=1 nf=1  asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07        $ matched to Nbuffer_set_n
 
-Nnor_set_pa            nor_set_mid        hold_q             VDD                VDD  pmos_slvt nfin=4 nf=1  asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07        $ two in series, so four fins for the rising output
-Nnor_set_pb            hold_qb            set                nor_set_mid        VDD  pmos_slvt nfin=4 nf=1  asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07        $ two in series, so four fins for the rising output
-Nnor_set_na            hold_qb            set                VSS                VSS  nmos_slvt nfin=2 nf=1  asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07      $ pulls the output low as soon as its input rises
-Nnor_set_nb            hold_qb            hold_q             VSS                VSS  nmos_slvt nfin=2 nf=1  asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07      $ matched to the other pull-down
+* The feedback input of each NOR is placed next to the output in the PMOS
+* stack. It switches last, and its source then already sits at VDD.
+Nnor_set_pa            nor_set_mid        set                VDD                VDD  pmos_slvt nfin=4 nf=1  asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07        $ two in series, so four fins for the rising output
+Nnor_set_pb            hold_qb            hold_q             nor_set_mid        VDD  pmos_slvt nfin=4 nf=1  asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07        $ two in series, so four fins for the rising output
+Nnor_set_na            hold_qb            set                VSS                VSS  nmos_slvt nfin=3 nf=1  asej=2.187e-15 adej=2.187e-15 psej=2.16e-07 pdej=2.16e-07      $ pulls the output low as soon as its input rises
+Nnor_set_nb            hold_qb            hold_q             VSS                VSS  nmos_slvt nfin=1 nf=1  asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07        $ holds the state only, light against the rising output
 
-Nnor_reset_pa          nor_reset_mid      hold_qb            VDD                VDD  pmos_slvt nfin=4 nf=1  asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07        $ two in series, so four fins for the rising output
-Nnor_reset_pb          hold_q             reset              nor_reset_mid      VDD  pmos_slvt nfin=4 nf=1  asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07        $ two in series, so four fins for the rising output
-Nnor_reset_na          hold_q             reset              VSS                VSS  nmos_slvt nfin=2 nf=1  asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07      $ pulls the output low as soon as its input rises
-Nnor_reset_nb          hold_q             hold_qb            VSS                VSS  nmos_slvt nfin=2 nf=1  asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07      $ matched to the other pull-down
+Nnor_reset_pa          nor_reset_mid      reset              VDD                VDD  pmos_slvt nfin=4 nf=1  asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07        $ two in series, so four fins for the rising output
+Nnor_reset_pb          hold_q             hold_qb            nor_reset_mid      VDD  pmos_slvt nfin=4 nf=1  asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07        $ two in series, so four fins for the rising output
+Nnor_reset_na          hold_q             reset              VSS                VSS  nmos_slvt nfin=3 nf=1  asej=2.187e-15 adej=2.187e-15 psej=2.16e-07 pdej=2.16e-07      $ pulls the output low as soon as its input rises
+Nnor_reset_nb          hold_q             hold_qb            VSS                VSS  nmos_slvt nfin=1 nf=1  asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07        $ holds the state only, light against the rising output
+
+* follower pull-ups
+* Each buffer output also lifts the latch output that it does not pull down,
+* through an NMOS follower, so that output rises with its partner's fall
+* instead of after it. The PMOS stack takes it on from about VDD less a
+* threshold.
+Nfollower_q            VDD                set                hold_q             VSS  nmos_slvt nfin=3 nf=1  asej=2.187e-15 adej=2.187e-15 psej=2.16e-07 pdej=2.16e-07      $ most of the rise of hold_q, against Nnor_reset_nb
+Nfollower_qb           VDD                reset              hold_qb            VSS  nmos_slvt nfin=3 nf=1  asej=2.187e-15 adej=2.187e-15 psej=2.16e-07 pdej=2.16e-07      $ matched to Nfollower_q
 
 * -----------------------------------------------------------------------------
 * Output latch, transparent while CK is low

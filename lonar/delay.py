@@ -38,7 +38,7 @@ RELTOL       = 1e-2
 
 # capture distances, one deck a code
 CAPTURE_CODES   = (0, 63, 97, 127)
-SWEEP_LIMIT     = 97           # last code that training sweeps at 10 Gb/s
+SWEEP_LIMIT     = 127          # last code that training sweeps at 10 Gb/s
 CAPTURE_FIGURES = ("qr_rise_ps", "qr_fall_ps", "qf_rise_ps", "qf_fall_ps", "qf_latest_ps", "data_margin_ps")
 
 # Upper bound of the line's delay at a code over every corner, used only to
@@ -95,35 +95,37 @@ def line_state(code, vdd):
     for index, (a, c) in enumerate(pairs):
         state[f"xselgroup{index}.stack"] = _nor_stack(a, c, vdd)
 
-    # fine stage, its loads and the coarse chain
-    state["xfine.mid"] = vdd
-    state["fineout"] = 0.0
-    state["xbuffer.mid"] = vdd
+    # input inverter, fine stage, its loads and the coarse chain
+    state["finein"] = vdd
+    state["xfine.mid"] = 0.0
+    state["fineout"] = vdd
     weights = [2, 2, 2, 2, 1, 1, 0]
     for unit, bit in enumerate(weights):
-        state[f"xfine.xmid{unit}.load"] = vdd * b[bit]
-        state[f"xfine.xout{unit}.load"] = 0.0
+        state[f"xfine.xmid{unit}.load"] = 0.0
+        state[f"xfine.xout{unit}.load"] = vdd * b[bit]
     for tap in range(16):
         state[f"tap{tap}"] = 0.0
     for stage in range(1, 16):
         state[f"xstage{stage}.mid"] = vdd
     state["tapend"] = vdd
 
-    # tap and group muxes: every group node is driven high by its own tap
+    # tap buffers and muxes: every tap buffer is high, and the enabled tap
+    # of each group drives its group node low
     for tap in range(16):
-        state[f"xtap{tap}.pstack"] = vdd
-        state[f"xtap{tap}.nstack"] = vdd if taps[tap % 4] else 0.0
+        state[f"tapb{tap}"] = vdd
+        state[f"xtap{tap}.pstack"] = 0.0
+        state[f"xtap{tap}.nstack"] = 0.0
     for group in range(4):
-        state[f"group{group}"] = vdd
-        state[f"xgroup{group}.nstack"] = 0.0
-        state[f"xgroup{group}.pstack"] = 0.0
-    state["mux"] = 0.0
+        state[f"group{group}"] = 0.0
+        state[f"xgroup{group}.nstack"] = vdd if groups[group] else 0.0
+        state[f"xgroup{group}.pstack"] = vdd
+    state["mux"] = vdd
 
     # output split
-    state["true1"] = 0.0
-    state["comp1"] = vdd
-    state["true2"] = vdd
-    state["comp2"] = 0.0
+    state["true1"] = vdd
+    state["comp1"] = 0.0
+    state["true2"] = 0.0
+    state["comp2"] = vdd
     return state
 
 
@@ -364,6 +366,46 @@ def _load_lines():
         ("ck", "ckb", "din", "vref", "qr", "qrb", "qf", "qfb")]
 
 
+# DC state of the samplers and dividers that load the line, as fractions of
+# VDD with CK low, read from the operating point of the sweep deck at ff.
+# Without it the deck found its operating point only by gmin or source
+# stepping, and at some codes not at all.
+LOAD_STATE = {
+    "ckf2": 1, "ckf2b": 1, "ckf4": 0, "ckf4b": 0, "ckr2": 1, "ckr2b": 1, "ckr4": 1, "ckr4b": 0,
+    "qf": 0, "qfb": 1, "qr": 1, "qrb": 0, "xdiv_f.am1": 1, "xdiv_f.am2": 0, "xdiv_f.as1": 0,
+    "xdiv_f.as2": 1, "xdiv_f.ax1": 0, "xdiv_f.ax2": 1, "xdiv_f.ax3": 1, "xdiv_f.ax4": 1,
+    "xdiv_f.ax5": 1, "xdiv_f.ax6": 0, "xdiv_f.bm1": 1, "xdiv_f.bm2": 0, "xdiv_f.bs1": 0,
+    "xdiv_f.bs2": 1, "xdiv_f.bx1": 1, "xdiv_f.bx2": 1, "xdiv_f.bx3": 1, "xdiv_f.bx4": 0,
+    "xdiv_f.bx5": 1, "xdiv_f.bx6": 0, "xdiv_f.ck2n": 0, "xdiv_f.ck4n": 1, "xdiv_f.ckn": 0,
+    "xdiv_f.ckp": 1, "xdiv_f.cm1": 0, "xdiv_f.cm2": 1, "xdiv_f.cs1": 1, "xdiv_f.cs2": 0,
+    "xdiv_f.cx1": 0, "xdiv_f.cx2": 0, "xdiv_f.cx3": 0, "xdiv_f.cx4": 1, "xdiv_f.cx5": 1,
+    "xdiv_f.cx6": 0, "xdiv_f.d4": 0, "xdiv_f.d4b": 1, "xdiv_f.dm1": 0, "xdiv_f.dm2": 1,
+    "xdiv_f.ds1": 1, "xdiv_f.ds2": 0, "xdiv_f.dx1": 1, "xdiv_f.dx2": 0, "xdiv_f.dx3": 0,
+    "xdiv_f.dx4": 0, "xdiv_f.dx5": 1, "xdiv_f.dx6": 0, "xdiv_f.rstn": 1, "xdiv_r.am1": 0,
+    "xdiv_r.am2": 1, "xdiv_r.as1": 0, "xdiv_r.as2": 1, "xdiv_r.ax1": 0, "xdiv_r.ax2": 1,
+    "xdiv_r.ax3": 0, "xdiv_r.ax4": 1, "xdiv_r.ax5": 0, "xdiv_r.ax6": 0, "xdiv_r.bm1": 1,
+    "xdiv_r.bm2": 0, "xdiv_r.bs1": 0, "xdiv_r.bs2": 1, "xdiv_r.bx1": 1, "xdiv_r.bx2": 1,
+    "xdiv_r.bx3": 0, "xdiv_r.bx4": 0, "xdiv_r.bx5": 0, "xdiv_r.bx6": 0, "xdiv_r.ck2n": 0,
+    "xdiv_r.ck4n": 0, "xdiv_r.ckn": 1, "xdiv_r.ckp": 0, "xdiv_r.cm1": 1, "xdiv_r.cm2": 0,
+    "xdiv_r.cs1": 0, "xdiv_r.cs2": 1, "xdiv_r.cx1": 0, "xdiv_r.cx2": 1, "xdiv_r.cx3": 0,
+    "xdiv_r.cx4": 1, "xdiv_r.cx5": 0, "xdiv_r.cx6": 0, "xdiv_r.d4": 1, "xdiv_r.d4b": 0,
+    "xdiv_r.dm1": 0, "xdiv_r.dm2": 1, "xdiv_r.ds1": 1, "xdiv_r.ds2": 0, "xdiv_r.dx1": 1,
+    "xdiv_r.dx2": 1, "xdiv_r.dx3": 0, "xdiv_r.dx4": 0, "xdiv_r.dx5": 1, "xdiv_r.dx6": 1,
+    "xdiv_r.rstn": 1, "xsamp_f.drain_in": 0, "xsamp_f.drain_ref": 0, "xsamp_f.hold_q": 0,
+    "xsamp_f.hold_qb": 1, "xsamp_f.keep_q_n": 1, "xsamp_f.keep_q_p": 1, "xsamp_f.keep_qb_n": 0,
+    "xsamp_f.keep_qb_p": 0, "xsamp_f.nor_reset_mid": 1, "xsamp_f.nor_set_mid": 1,
+    "xsamp_f.out_in": 1, "xsamp_f.out_ref": 0, "xsamp_f.pass_q_n": 0, "xsamp_f.pass_q_p": 1,
+    "xsamp_f.pass_qb_n": 0, "xsamp_f.pass_qb_p": 1, "xsamp_f.reset": 1, "xsamp_f.set": 0,
+    "xsamp_f.store_q": 0, "xsamp_f.store_qb": 1, "xsamp_f.tail": 0, "xsamp_r.drain_in": 0.94,
+    "xsamp_r.drain_ref": 1, "xsamp_r.hold_q": 1, "xsamp_r.hold_qb": 0, "xsamp_r.keep_q_n": 0,
+    "xsamp_r.keep_q_p": 1, "xsamp_r.keep_qb_n": 0, "xsamp_r.keep_qb_p": 1,
+    "xsamp_r.nor_reset_mid": 1, "xsamp_r.nor_set_mid": 1, "xsamp_r.out_in": 1,
+    "xsamp_r.out_ref": 1, "xsamp_r.pass_q_n": 0, "xsamp_r.pass_q_p": 0, "xsamp_r.pass_qb_n": 1,
+    "xsamp_r.pass_qb_p": 1, "xsamp_r.reset": 0, "xsamp_r.set": 0, "xsamp_r.store_q": 1,
+    "xsamp_r.store_qb": 0, "xsamp_r.tail": 0.62,
+}
+
+
 def sweep_deck(ctx, launch, t0, first=0):
     last = first + len(launch) - 1
     # the run ends once the last measured edge and its CKB complement are out
@@ -386,6 +428,7 @@ def sweep_deck(ctx, launch, t0, first=0):
     lines += ["", "xdelay ck_in code6 code5 code4 code3 code2 code1 code0 ck ckb vdd 0 delay_line", ""]
     lines += _load_lines() + [""]
     lines += [".nodeset v(ck_in)=0 v(clkm)={vdd} v(ck)=0 v(ckb)={vdd}"]
+    lines += bench.nodeset_lines({node: ctx.vdd * level for node, level in LOAD_STATE.items()})
     lines += nodesets("xdelay", first, ctx.vdd) + [""]
     lines += [f".options klu reltol={RELTOL:g}", ".control", "set wr_singlescale", "set wr_vecnames",
               f"tran {SWEEP_STEP:.1e} {stop:.4e} 0 {SWEEP_STEP:.1e}",

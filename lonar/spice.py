@@ -23,6 +23,19 @@ CORNERS = {
 }
 CWIRE = 0.15e-15
 
+
+def cwire():
+    """Wire load of every local net, in F. The specification's corners keep
+    0.15 fF; make wires sets LONAR_CWIRE (in fF) to run the benches outside
+    signoff at twice that estimate."""
+    text = os.environ.get("LONAR_CWIRE")
+    if text is None:
+        return CWIRE
+    value = float(text) * 1e-15
+    if not 0 < value < 10e-15:
+        raise ValueError(f"LONAR_CWIRE={text} fF is outside 0 to 10 fF")
+    return value
+
 # leaf cells, in the order of the sign-off configuration
 CELL_NAMES = ["tx_driver", "fe_term", "fe_gain", "vref_replica", "zq_replica",
               "zq_comparator", "strobe_amp", "preamble_gate", "delay_line",
@@ -51,7 +64,7 @@ def header(corner):
         f".param vdd={c['vdd']}",
         f".param rscale={c['rscale']}",
         f".param cscale={c['cscale']}",
-        f".param cwire={CWIRE}",
+        f".param cwire={cwire():.4g}",
     ]) + "\n"
 
 

@@ -35,6 +35,8 @@ module lonar_deskew (
     logic [7:0]      upper_valid;       // run to the sweep end, lower edge known
     logic [7:0][6:0] upper_first;
     logic [7:0][6:0] upper_last;
+    logic [7:0]      full_valid;        // one run over the whole sweep
+    logic [7:0][6:0] full_last;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -48,11 +50,14 @@ module lonar_deskew (
             upper_valid <= '0;
             upper_first <= '0;
             upper_last  <= '0;
+            full_valid  <= '0;
+            full_last   <= '0;
         end else if (clear) begin
             running     <= '0;
             best_valid  <= '0;
             lower_valid <= '0;
             upper_valid <= '0;
+            full_valid  <= '0;
         end else if (result) begin
             for (int pin = 0; pin < 8; pin++) begin
                 if (pass[pin] && !running[pin]) begin
@@ -79,6 +84,10 @@ module lonar_deskew (
                     upper_first[pin] <= run_start[pin];
                     upper_last[pin]  <= code;
                 end
+                if (running[pin] && run_start[pin] == '0) begin
+                    full_valid[pin] <= 1'b1;
+                    full_last[pin]  <= code;
+                end
             end
         end
     end
@@ -89,8 +98,11 @@ module lonar_deskew (
     // Both rates take the middle of the widest whole window. With no whole
     // window, 5 Gb/s places the centre half a window above a lower edge or
     // below an upper edge, the lower edge first. An edge whose centre would
-    // fall outside the code range is passed over for the other one, since
-    // at ff the 5 Gb/s window can leave a run at each end of the sweep.
+    // fall outside the sweep is passed over for the other one, since at ff
+    // the 5 Gb/s window can leave a run at each end of the sweep. That
+    // window is wider than the line's range at ff, so when both centres fall
+    // outside, the end code of the longer run is taken, and a sweep that
+    // passes at every code takes its middle.
     logic [7:0] extent;
 
     always_comb begin
@@ -109,7 +121,7 @@ module lonar_deskew (
                 whole[pin]  = 1'b1;
                 found[pin]  = 1'b1;
             end else if (rate_5g && upper_valid[pin]
-                         && 8'(upper_first[pin]) + 8'(half_window) < 8'd128) begin
+                         && 8'(upper_first[pin]) + 8'(half_window) <= 8'(upper_last[pin])) begin
                 extent      = 8'(upper_first[pin]) + 8'(half_window);
                 centre[pin] = 7'(extent);
                 first[pin]  = upper_first[pin];
@@ -120,6 +132,19 @@ module lonar_deskew (
                 extent      = 8'(lower_last[pin]) - 8'(half_window);
                 centre[pin] = 7'(extent);
                 last[pin]   = lower_last[pin];
+                found[pin]  = 1'b1;
+            end else if (rate_5g && upper_valid[pin]
+                         && (!lower_valid[pin] || upper_last[pin] - upper_first[pin] >= lower_last[pin])) begin
+                centre[pin] = upper_last[pin];
+                first[pin]  = upper_first[pin];
+                last[pin]   = upper_last[pin];
+                found[pin]  = 1'b1;
+            end else if (rate_5g && lower_valid[pin]) begin
+                last[pin]   = lower_last[pin];
+                found[pin]  = 1'b1;
+            end else if (rate_5g && full_valid[pin]) begin
+                centre[pin] = full_last[pin] >> 1;
+                last[pin]   = full_last[pin];
                 found[pin]  = 1'b1;
             end
         end

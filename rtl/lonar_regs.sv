@@ -120,9 +120,9 @@ module lonar_regs (
             timeout_gate     <= 16'h0100;
             timeout_centre   <= 16'h0200;
             timeout_align    <= 16'h0200;
-            sweep_limit_10g  <= 7'd97;
+            sweep_limit_10g  <= 7'd127;
             sweep_limit_5g   <= 7'd127;
-            half_window_5g   <= 7'd48;
+            half_window_5g   <= 7'd61;
             burst_words      <= 8'd8;
             override_code    <= '0;
             override_slip    <= '0;

@@ -65,6 +65,44 @@ module lonar_deskew_tb;
             else                               expect_centre(pin, fail_low[pin] - 1 - 59);
         end
 
+        // Sweep to 100 with a half window of 72 codes. Pins 0 to 3 have both
+        // centres outside the sweep and take the end code of the longer run.
+        half_window = 7'd72;
+        sweep(100);
+        for (int pin = 0; pin < 8; pin++) begin
+            if (fail_high[pin] + 1 + 72 <= 100)              expect_centre(pin, fail_high[pin] + 1 + 72);
+            else if (fail_low[pin] - 1 >= 72)                expect_centre(pin, fail_low[pin] - 1 - 72);
+            else if (100 - (fail_high[pin] + 1) >= fail_low[pin] - 1) expect_centre(pin, 100);
+            else                                             expect_centre(pin, 0);
+        end
+
+        // Failing codes lower in the sweep, so that some pins take code 100
+        fail_low  = '{25, 27, 29, 40, 50, 58, 60, 64};
+        fail_high = '{30, 32, 34, 45, 55, 63, 65, 69};
+        sweep(100);
+        for (int pin = 0; pin < 8; pin++) begin
+            if (fail_high[pin] + 1 + 72 <= 100)              expect_centre(pin, fail_high[pin] + 1 + 72);
+            else if (fail_low[pin] - 1 >= 72)                expect_centre(pin, fail_low[pin] - 1 - 72);
+            else if (100 - (fail_high[pin] + 1) >= fail_low[pin] - 1) expect_centre(pin, 100);
+            else                                             expect_centre(pin, 0);
+        end
+
+        // Every code passes: the middle of the sweep
+        fail_low  = '{200, 200, 200, 200, 200, 200, 200, 200};
+        fail_high = '{201, 201, 201, 201, 201, 201, 201, 201};
+        sweep(127);
+        for (int pin = 0; pin < 8; pin++) expect_centre(pin, 63);
+
+        // The same at 10 Gb/s finds no window
+        rate_5g = 1'b0;
+        sweep(127);
+        for (int pin = 0; pin < 8; pin++) begin
+            if (found[pin]) begin
+                $display("deskew_tb fail pin %0d: a window found at 10 Gb/s in a sweep that passes everywhere", pin);
+                failures++;
+            end
+        end
+
         $display("deskew_tb failures %0d", failures);
         $finish;
     end

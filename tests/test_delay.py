@@ -209,10 +209,11 @@ def test_nodesets_follow_the_code():
     assert state["codeb4"] == 0 and state["codeb3"] == VDD
     assert state["tapsel2"] == VDD and state["tapsel0"] == 0
     assert state["groupsel0"] == VDD and state["groupsel1"] == 0
-    assert state["fine0"] == VDD and state["xfine.xmid6.load"] == VDD
-    assert state["xfine.xmid0.load"] == VDD and state["xfine.xout0.load"] == 0
+    assert state["fine0"] == VDD and state["xfine.xout6.load"] == VDD
+    assert state["xfine.xout0.load"] == VDD and state["xfine.xmid0.load"] == 0
+    assert state["finein"] == VDD and state["xfine.mid"] == 0 and state["fineout"] == VDD
     low = delay.line_state(0, VDD)
-    assert low["xfine.xmid0.load"] == 0 and low["tap15"] == 0 and low["xstage15.mid"] == VDD
+    assert low["xfine.xout0.load"] == 0 and low["tap15"] == 0 and low["xstage15.mid"] == VDD
 
     lines = delay.nodesets(path="xrx.xdelay", code=23, vdd=VDD)
     assert all(line.startswith((".nodeset", "*")) for line in lines)

@@ -10,23 +10,29 @@ gated 5 GHz strobe clock, and returns it as CK and CKB after a delay set by
 a 7-bit code. All devices are SLVT, which gave the smallest ss-to-ff delay
 ratio of the three flavours (1.62, against 1.71 for LVT and 1.84 for RVT).
 
-GCK first passes a fine stage and a buffer that drives TAP0. Fifteen coarse
-stages follow, each an inverter pair with a 9-fin MOS capacitor pair on its
-middle node, and the output of stage k is TAP k. A tap mux of tristate
-inverters picks one of the 16 taps in two levels of four, and its output is
-split into CK and CKB, each with its own predriver and 6-fin driver.
+GCK first passes a 7-fin input inverter, a fine stage and a single inverter
+that drives TAP0. Fifteen coarse stages follow, each an inverter pair with
+a 5-fin NMOS and a 4-fin PMOS capacitor on its middle node, and the output
+of stage k is TAP k. The second inverter of a stage is 3 fins and drives the
+next stage and one tap input. A tap mux of tristate inverters picks one of
+the 16 taps in two levels of four, and its output is split into CK and CKB,
+each with its own predriver and 6-fin driver.
 
-The fine stage is an inverter pair whose middle node and output each carry
-seven switchable load units. A unit is a one-fin pass gate into the gates
-of a one-fin NMOS and PMOS capacitor, so its node swings rail to rail when
-the gate is on. A one-fin NMOS holds the unit's load node at VSS while the
-pass gate is off, so no node of the cell floats at any code. Every fine
-step switches one unit on each node. A coarse stage passes a rising edge
-through its NMOS on the middle node and its PMOS on the output, and so does
-the loaded fine stage, which keeps seven fine steps below one coarse step at
-ss, tt and ff alike. The fine stage's first inverter is 7 fins and its
-second 4 fins. The buffer after the fine stage keeps the fine loads from
-slowing the edge into stage 1 and the mux.
+The fine stage is an inverter pair of 21 and 12 fins whose middle node and
+output each carry seven switchable load units. A unit is a 3-fin pass gate
+into the gates of a 4-fin NMOS and PMOS capacitor, so its node swings rail
+to rail when the gate is on. A one-fin NMOS holds the unit's load node at
+VSS while the pass gate is off, so no node of the cell floats at any code.
+Every fine step switches one unit on each node, so an edge passes an NMOS
+and a PMOS as in a coarse stage. Every local net carries a wire capacitor,
+and a fine step switches two of them. The unit loads are sized so that the
+wire is about as large a share of a fine step as of a coarse step, and the
+ratio of the fine step to the coarse step then stays near 0.12 when the
+wire load doubles (see the note on fine-step tracking with doubled wires).
+The input inverter keeps the fine stage's 21-fin input off GCK, which
+drives eight lines, and loads GCK as the former 7-fin fine input did. The
+inverter after the fine stage keeps the fine loads from slowing the edge
+into stage 1 and the mux.
 
 The code is decoded by static CMOS inside the cell. Code changes are
 asynchronous to the clock, so CK can carry a short or long pulse in the
@@ -104,6 +110,52 @@ relative tolerance of 1e-2. The chain's operating point starts from the
 chain's own state at tt, scaled by the supply ratio (see the note on the
 chain operating point at ff), and each seed run stops 25 ps after the CK
 fall that the run without mismatch measures.
+
+The current sizing was swept at each corner with the specification's wire
+load of 0.15 fF and with doubled wires (``LONAR_CWIRE=0.30``), as the four
+parts of the bench run through ``lonar.delay.run_sweep``. The following
+table gives the figures in ps, with b the tap-change step, f the mean fine
+step of the tap before it and r the mean of f over the coarse step.
+
+======  =========  ========  ========  ==========  ========  ======
+Corner  Wire load  step_max  step_min  min b - f   range     r
+======  =========  ========  ========  ==========  ========  ======
+tt      0.15 fF    2.05      1.19      0.29        194.9     0.121
+tt      0.30 fF    2.44      1.07      -0.34       219.0     0.122
+ss      0.15 fF    2.92      1.30      -0.69       251.6     0.124
+ss      0.30 fF    3.76      1.53      -0.70       291.9     0.124
+ff      0.15 fF    2.00      0.56      0.05        156.3     0.119
+ff      0.30 fF    2.28      1.01      0.09        172.7     0.120
+======  =========  ========  ========  ==========  ========  ======
+
+The line is monotonic in all six cases and the range at ff is 156.3 ps.
+The steps that miss lie at the mux group changes. At ss with 0.30 fF the
+change from code 95 to 96 is 3.76 ps, above the 3 ps limit, and the change
+from code 63 to 64 is smaller than the fine steps before it at ss and at tt
+with 0.30 fF. Every tap change within a group keeps b at least f and the
+step at ss at most 3 ps.
+
+The delay bench at ss with 0.15 fF (``LONAR_WORKERS=4 python3 -m
+lonar.delay --corner ss``, outside signoff) gave the following figures for
+the current sizing. It used 39.8 CPU minutes.
+
+=========================  ========
+Figure                     ss
+=========================  ========
+insertion_ps, code 0       95.4
+range_ps                   251.6
+step_max_ps                2.92
+step_min_ps                1.30
+ckb_skew_worst_ps          0.34
+duty_error_nominal_ps      2.46
+duty_error_worst_ps        5.70
+capture_rise_worst_ps      165.1
+capture_qf_latest_ps       634.7
+=========================  ========
+
+The rest of this section, and the capture table of section 5, give the
+figures of the previous sizing (9-fin coarse capacitors, 1-fin fine units
+and a 7-fin fine input), which the bench has not yet repeated at tt and ff.
 
 The following table gives the schematic results of the delay bench with
 the 9-fin coarse capacitors and the current fe_term and fe_gain. The limits
@@ -288,6 +340,14 @@ table comes from the stepped decks of the model's characterisation.
 
 7. Open items
 =============
+
+The mux group changes do not step as the tap changes within a group do,
+because every tap select is shared by the four groups and the unused group
+nodes toggle near the selected one. With doubled wires this breaks the
+3 ps step limit at ss and leaves the group-change step below the fine step
+at tt and ss. Per-tap enables made the group changes alike but left the
+sweep decks without an operating point at ff (see the note on fine-step
+tracking with doubled wires).
 
 The code is not retimed, so a code step while GCK toggles can pass one short
 or long CK pulse and move the pin's divider by a strobe period against the

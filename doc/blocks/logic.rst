@@ -125,9 +125,9 @@ Address    Name              Access  Reset   Function
 0x0E       TIMEOUT_CENTRE    RW      0x0200  clocks from rd_req to the end of one
                                              centring read
 0x0F       TIMEOUT_ALIGN     RW      0x0200  the same for the alignment read
-0x10       SWEEP_LIMIT_10G   RW      0x0061  [6:0] last code of the sweep, 10 Gb/s
+0x10       SWEEP_LIMIT_10G   RW      0x007F  [6:0] last code of the sweep, 10 Gb/s
 0x11       SWEEP_LIMIT_5G    RW      0x007F  [6:0] last code of the sweep, 5 Gb/s
-0x12       HALF_WINDOW_5G    RW      0x0030  [6:0] half window in codes, 5 Gb/s
+0x12       HALF_WINDOW_5G    RW      0x003D  [6:0] half window in codes, 5 Gb/s
 0x13       BURST_WORDS       RW      0x0008  [7:0] words per pin in a training read,
                                              at least 4
 0x14       TRAIN_PIN_FAIL    RO      0x0000  [7:0] pins with no window,
@@ -144,18 +144,20 @@ Address    Name              Access  Reset   Function
 0x38-0x3F  ERROR_COUNT       RO      0x0000  saturating bit-error count
 =========  ================  ======  ======  ===============================================
 
-A sweep limit of 97 at 10 Gb/s keeps the rising rck edge at least 60 ps
-from every demux transition of QR and QF at every corner (the architecture,
-section 4). HALF_WINDOW_5G serves only when a pin's sweep holds no whole
-window, which is the rule at 5 Gb/s, because the pass window of about 190 ps
-is wider than most of the line's range. Its reset of 48 codes is half of
-the model's 5 Gb/s eye at tt (0.955 UI, the mean of the eight pins in the
-logic bench's characterisation) over the delay line's mean step at tt
-(254.8 ps over 127 codes). A first reset of 42 codes, from an assumed
-0.85 UI window, trained every pin 8 to 10 ps early in the logic bench's
-deskew_5g case. The controller writes the value for its corner from the
-delay line's datasheet, since the step grows by 30% at ss and falls by 20%
-at ff.
+Both rates sweep every code. The delay line's range is 256 ps at ss, and
+at code 127 the rising rck edge still lies 104 ps from every demux
+transition of QR and QF (delay bench at ss, the architecture's capture
+rule asks for 60 ps). The earlier line reached 331 ps at ss, and its 10 Gb/s
+sweep stopped at code 97. HALF_WINDOW_5G serves only when a pin's sweep
+holds no whole window, which is the rule at 5 Gb/s, because the pass window
+of about 190 ps is wider than most of the line's range. Its reset of 61
+codes is half of the model's 5 Gb/s eye at tt (0.955 UI, the mean of the
+eight pins in the logic bench's characterisation) over the delay line's
+mean step at tt (197.3 ps over 127 codes). A first reset of 42 codes, from
+an assumed 0.85 UI window, trained every pin 8 to 10 ps early in the logic
+bench's deskew_5g case. The controller writes the value for its corner from
+the delay line's datasheet, since the step grows by 30% at ss and falls by
+20% at ff.
 
 4. Gearbox framing
 ------------------
@@ -221,9 +223,12 @@ seed, whose first data bit is the first bit the generator produces.
    centre is the middle of that window, rounded down. At 5 Gb/s the same
    rule applies when a whole window exists. Otherwise the centre is
    HALF_WINDOW_5G codes above a lower edge, or that many codes below an
-   upper edge where no lower edge gives a centre inside codes 0 to 127.
-   The controller writes HALF_WINDOW_5G for its corner, because the line's
-   step changes with the corner.
+   upper edge where no lower edge gives a centre inside the sweep. At ff
+   the 5 Gb/s window is wider than the line's range, so when neither
+   centre falls inside the sweep the end code of the longer run is taken,
+   and a sweep that passes at every code takes its middle. The controller
+   writes HALF_WINDOW_5G for its corner, because the line's step changes
+   with the corner.
 4. Alignment. At the centre codes with every slip at 0, one read is made,
    and for each pin the lowest offset at which the pattern's first word
    appears gives its slip.

@@ -31,6 +31,18 @@ inverter, and the inverters drive the NOR latch. Every inverter output is
 low at the start of a decision, so the StrongARM outputs see the same load
 whatever the previous bit was.
 
+Most of the resolve time is spent after the StrongARM, in the inverters
+and the latch, so the latch is sized for speed. The inverters have a
+4-fin PMOS over a 1-fin NMOS, which puts their trip point high, and each
+StrongARM output carries five fins of gate. In each NOR the PMOS gated by
+the opposite latch output is placed next to the output, since that input
+switches last. Each inverter output also drives a 3-fin NMOS follower from
+VDD to the latch output that it does not pull down (set to hold_q, reset
+to hold_qb), so the rising output starts with the falling one and the PMOS
+stack only finishes its swing. A PMOS pull-up gated by the StrongARM
+output would have been faster, but its gate load depends on the held bit,
+and it gave the sampler 0.65 mV of memory at ss.
+
 2. Ports
 --------
 
@@ -56,9 +68,9 @@ its CK port.
 ---------
 
 The figures in sections 3 and 4 are schematic results of the sampler bench
-(``python3 -m lonar.sampler``, section 6), each column from ``signoff sim
-sampler --corner`` at that corner, run with vref_replica and fe_gain added
-to the bench's cells. Those runs are not kept in runs/.
+(``python3 -m lonar.sampler --corner``, section 6) at each corner with
+the specification's wire load of 0.15 fF, run outside signoff. Those runs
+are not kept in runs/.
 
 The StrongARM fires on the CK rising edge. The resolve time runs from the
 50% crossing of CK at the sampler pin to the later of the two set-reset
@@ -81,18 +93,23 @@ the slow corner.
 ============================================  ==========  ==========  ==========
 Figure                                        tt          ss          ff
 ============================================  ==========  ==========  ==========
-Resolve time, +20 mV (ps)                     37.5        51.1        28.4
-Resolve time, -20 mV (ps)                     37.5        51.0        28.4
-Aperture offset, mean of four steps (ps)      4.1         5.1         3.1
+Resolve time, +20 mV (ps)                     29.3        39.3        22.3
+Resolve time, -20 mV (ps)                     29.3        39.1        22.3
+Aperture offset, mean of four steps (ps)      4.2         5.1         3.2
 Aperture, 20 mV rising / falling step (ps)    0.3 / 6.2   1.0 / 6.9   -0.7 / 5.6
-Aperture, full rising / falling step (ps)     5.1 / 4.6   6.0 / 6.5   4.1 / 3.4
+Aperture, full rising / falling step (ps)     5.1 / 5.0   6.0 / 6.5   4.1 / 3.7
 First demux latch setup slack, worst (ps)     94.2        91.0        95.9
-First demux latch hold slack, worst (ps)      102.5       103.2       102.1
+First demux latch hold slack, worst (ps)      102.5       103.1       102.1
 ============================================  ==========  ==========  ==========
 
 The 20 mV steps differ by about 6 ps between directions, because the
 sampler's own kickback offset (section 4) sits on one side of the step's
 midpoint.
+
+With every local wire doubled to 0.30 fF (``LONAR_CWIRE=0.30``), the bench
+at ss gives a resolve time of 44.6 ps for both signs, 26% inside the
+limit, with 11.1 mV of worst offset, 84.9 ps of worst setup slack, 5.99 ps
+of aperture offset and no wrong bits.
 
 The demux slack is taken at the first-rank latches of both samplers'
 demuxes, with 20 mV and full-swing bits, as described in the demux
@@ -135,16 +152,17 @@ tree), the bench at tt exits normally and prints ``offset_mv`` of 205.7 to
 205.9 mV for every seed, the end of its search, with
 ``offset_seeds_beyond_search = 20``. That sampler decides low on every bit,
 full swing included, so the same run also prints ``resolve_unresolved = 2``,
-``aperture_cases_without_flip = 4`` and ``demux_bit_errors = 24``. With
-the slack deck's two-run start the same fault at ff gives 213.2 mV for
-every seed and the same counts, in 7.0 CPU minutes (by hand on a patched
-copy, not under signoff).
+``aperture_cases_without_flip = 4``, ``demux_bit_errors = 24`` and
+``framing_mismatches = 21``, in 8.0 CPU minutes (on a patched copy, not
+under signoff). An earlier run of the same fault at ff, before the latch
+of section 1, gave 213.2 mV for every seed and the same counts.
 
 The bench was also run once at each crossing of the specification's
 ranges, outside sign-off (``python3 -m lonar.sampler --corner NAME``,
 recorded in ``runs/crossed_sampler_NAME.log``). The following table gives
-the result. The ff_hot, ss_rc_low and ff_rc_high runs predate the
-measurement of the rising path, so their slack is the falling path's.
+the result. These runs predate the latch of section 1 and were not
+repeated with it. The ff_hot, ss_rc_low and ff_rc_high runs also predate
+the measurement of the rising path, so their slack is the falling path's.
 
 ===========  ===========  ===========  ===========  ==========
 Crossing     Worst        Resolve,     Worst setup  Wrong bits
@@ -162,7 +180,10 @@ ff_rc_high   13.4         29.2 / 29.2  95.5         0
 
 The sampler draws 24 uW from VDD at tt with a 20 mV input that alternates
 every cycle. With full-swing PRBS7 data it draws 19 uW at tt, 17 uW at ss
-and 22 uW at ff, against a budget of 250 uW. The clock power is drawn by the delay line. CK drives 32 fins of
+and 22 uW at ff, against a budget of 250 uW. These figures predate the
+latch of section 1. With ideal clocks and inputs and a 20 mV input that
+alternates every cycle, that latch raised the draw at tt from 22.3 to
+23.5 uW. The clock power is drawn by the delay line. CK drives 32 fins of
 gate (the tail takes 24) and CKB drives 4 fins. The falling sampler takes
 the clocks swapped, so each delay line output carries 36 fins.
 
