@@ -107,15 +107,6 @@ NP    OUT     IN      VDD     VDD  pmos_slvt nfin=3  nf=1 asej=2.187e-15 adej=2.
 NN    OUT     IN      VSS     VSS  nmos_slvt nfin=3  nf=1 asej=2.187e-15 adej=2.187e-15 psej=2.16e-07 pdej=2.16e-07        $ keeps the fine loads off TAP0, drives it as a stage would
 .ends delay_line_buffer
 
-* Each tap reaches the mux through its own inverter. The four taps that
-* share a select toggle their group nodes, and without the inverter that
-* Miller load sat on every fourth stage, so the steps at the group changes
-* differed from the others.
-.subckt delay_line_tap_buffer IN OUT VDD VSS
-NP    OUT     IN      VDD     VDD  pmos_slvt nfin=3  nf=1 asej=2.187e-15 adej=2.187e-15 psej=2.16e-07 pdej=2.16e-07        $ loads the stage as the tap input did
-NN    OUT     IN      VSS     VSS  nmos_slvt nfin=3  nf=1 asej=2.187e-15 adej=2.187e-15 psej=2.16e-07 pdej=2.16e-07        $ loads the stage as the tap input did
-.ends delay_line_tap_buffer
-
 * =============================================================================
 * delay_line
 * =============================================================================
@@ -191,39 +182,22 @@ NNEND TAPEND  TAP15   VSS     VSS  nmos_slvt nfin=2  nf=1 asej=1.458e-15 adej=1.
 * Tap mux
 * -----------------------------------------------------------------------------
 
-XTAPB0     TAP0    TAPB0   VDD VSS delay_line_tap_buffer
-XTAPB1     TAP1    TAPB1   VDD VSS delay_line_tap_buffer
-XTAPB2     TAP2    TAPB2   VDD VSS delay_line_tap_buffer
-XTAPB3     TAP3    TAPB3   VDD VSS delay_line_tap_buffer
-XTAPB4     TAP4    TAPB4   VDD VSS delay_line_tap_buffer
-XTAPB5     TAP5    TAPB5   VDD VSS delay_line_tap_buffer
-XTAPB6     TAP6    TAPB6   VDD VSS delay_line_tap_buffer
-XTAPB7     TAP7    TAPB7   VDD VSS delay_line_tap_buffer
-XTAPB8     TAP8    TAPB8   VDD VSS delay_line_tap_buffer
-XTAPB9     TAP9    TAPB9   VDD VSS delay_line_tap_buffer
-XTAPB10    TAP10   TAPB10  VDD VSS delay_line_tap_buffer
-XTAPB11    TAP11   TAPB11  VDD VSS delay_line_tap_buffer
-XTAPB12    TAP12   TAPB12  VDD VSS delay_line_tap_buffer
-XTAPB13    TAP13   TAPB13  VDD VSS delay_line_tap_buffer
-XTAPB14    TAP14   TAPB14  VDD VSS delay_line_tap_buffer
-XTAPB15    TAP15   TAPB15  VDD VSS delay_line_tap_buffer
-
-XTAP0      TAPB0   GROUP0 TAPSEL0   TAPSELB0   VDD VSS delay_line_tap
-XTAP1      TAPB1   GROUP0 TAPSEL1   TAPSELB1   VDD VSS delay_line_tap
-XTAP2      TAPB2   GROUP0 TAPSEL2   TAPSELB2   VDD VSS delay_line_tap
-XTAP3      TAPB3   GROUP0 TAPSEL3   TAPSELB3   VDD VSS delay_line_tap
-XTAP4      TAPB4   GROUP1 TAPSEL0   TAPSELB0   VDD VSS delay_line_tap
-XTAP5      TAPB5   GROUP1 TAPSEL1   TAPSELB1   VDD VSS delay_line_tap
-XTAP6      TAPB6   GROUP1 TAPSEL2   TAPSELB2   VDD VSS delay_line_tap
-XTAP7      TAPB7   GROUP1 TAPSEL3   TAPSELB3   VDD VSS delay_line_tap
-XTAP8      TAPB8   GROUP2 TAPSEL0   TAPSELB0   VDD VSS delay_line_tap
-XTAP9      TAPB9   GROUP2 TAPSEL1   TAPSELB1   VDD VSS delay_line_tap
-XTAP10     TAPB10  GROUP2 TAPSEL2   TAPSELB2   VDD VSS delay_line_tap
-XTAP11     TAPB11  GROUP2 TAPSEL3   TAPSELB3   VDD VSS delay_line_tap
-XTAP12     TAPB12  GROUP3 TAPSEL0   TAPSELB0   VDD VSS delay_line_tap
-XTAP13     TAPB13  GROUP3 TAPSEL1   TAPSELB1   VDD VSS delay_line_tap
-XTAP14     TAPB14  GROUP3 TAPSEL2   TAPSELB2   VDD VSS delay_line_tap
-XTAP15     TAPB15  GROUP3 TAPSEL3   TAPSELB3   VDD VSS delay_line_tap
+XTAP0      TAP0    GROUP0 TAPSEL0   TAPSELB0   VDD VSS delay_line_tap
+XTAP1      TAP1    GROUP0 TAPSEL1   TAPSELB1   VDD VSS delay_line_tap
+XTAP2      TAP2    GROUP0 TAPSEL2   TAPSELB2   VDD VSS delay_line_tap
+XTAP3      TAP3    GROUP0 TAPSEL3   TAPSELB3   VDD VSS delay_line_tap
+XTAP4      TAP4    GROUP1 TAPSEL0   TAPSELB0   VDD VSS delay_line_tap
+XTAP5      TAP5    GROUP1 TAPSEL1   TAPSELB1   VDD VSS delay_line_tap
+XTAP6      TAP6    GROUP1 TAPSEL2   TAPSELB2   VDD VSS delay_line_tap
+XTAP7      TAP7    GROUP1 TAPSEL3   TAPSELB3   VDD VSS delay_line_tap
+XTAP8      TAP8    GROUP2 TAPSEL0   TAPSELB0   VDD VSS delay_line_tap
+XTAP9      TAP9    GROUP2 TAPSEL1   TAPSELB1   VDD VSS delay_line_tap
+XTAP10     TAP10   GROUP2 TAPSEL2   TAPSELB2   VDD VSS delay_line_tap
+XTAP11     TAP11   GROUP2 TAPSEL3   TAPSELB3   VDD VSS delay_line_tap
+XTAP12     TAP12   GROUP3 TAPSEL0   TAPSELB0   VDD VSS delay_line_tap
+XTAP13     TAP13   GROUP3 TAPSEL1   TAPSELB1   VDD VSS delay_line_tap
+XTAP14     TAP14   GROUP3 TAPSEL2   TAPSELB2   VDD VSS delay_line_tap
+XTAP15     TAP15   GROUP3 TAPSEL3   TAPSELB3   VDD VSS delay_line_tap
 
 XGROUP0    GROUP0  MUX    GROUPSEL0 GROUPSELB0 VDD VSS delay_line_group
 XGROUP1    GROUP1  MUX    GROUPSEL1 GROUPSELB1 VDD VSS delay_line_group
@@ -248,10 +222,10 @@ NPX1  COMP2   TRUE2   VDD     VDD  pmos_slvt nfin=1  nf=1 asej=7.29e-16 adej=7.2
 NNX1  COMP2   TRUE2   VSS     VSS  nmos_slvt nfin=1  nf=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07          $ weak, aligns without slowing
 NPX2  TRUE2   COMP2   VDD     VDD  pmos_slvt nfin=1  nf=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07          $ weak, aligns without slowing
 NNX2  TRUE2   COMP2   VSS     VSS  nmos_slvt nfin=1  nf=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07          $ weak, aligns without slowing
-NPCKB CKB     TRUE2   VDD     VDD  pmos_slvt nfin=6  nf=1 asej=4.374e-15 adej=4.374e-15 psej=3.78e-07 pdej=3.78e-07        $ two sampler clocks and a divider, 40 fins
-NNCKB CKB     TRUE2   VSS     VSS  nmos_slvt nfin=6  nf=1 asej=4.374e-15 adej=4.374e-15 psej=3.78e-07 pdej=3.78e-07        $ two sampler clocks and a divider, 40 fins
-NPCK  CK      COMP2   VDD     VDD  pmos_slvt nfin=6  nf=1 asej=4.374e-15 adej=4.374e-15 psej=3.78e-07 pdej=3.78e-07        $ two sampler clocks and a divider, 40 fins
-NNCK  CK      COMP2   VSS     VSS  nmos_slvt nfin=6  nf=1 asej=4.374e-15 adej=4.374e-15 psej=3.78e-07 pdej=3.78e-07        $ two sampler clocks and a divider, 40 fins
+NPCK  CK      TRUE2   VDD     VDD  pmos_slvt nfin=6  nf=1 asej=4.374e-15 adej=4.374e-15 psej=3.78e-07 pdej=3.78e-07        $ two sampler clocks and a divider, 40 fins
+NNCK  CK      TRUE2   VSS     VSS  nmos_slvt nfin=6  nf=1 asej=4.374e-15 adej=4.374e-15 psej=3.78e-07 pdej=3.78e-07        $ two sampler clocks and a divider, 40 fins
+NPCKB CKB     COMP2   VDD     VDD  pmos_slvt nfin=6  nf=1 asej=4.374e-15 adej=4.374e-15 psej=3.78e-07 pdej=3.78e-07        $ two sampler clocks and a divider, 40 fins
+NNCKB CKB     COMP2   VSS     VSS  nmos_slvt nfin=6  nf=1 asej=4.374e-15 adej=4.374e-15 psej=3.78e-07 pdej=3.78e-07        $ two sampler clocks and a divider, 40 fins
 
 * -----------------------------------------------------------------------------
 * Wire load
@@ -305,22 +279,6 @@ CTAP13    TAP13     VSS {cwire*cscale}
 CTAP14    TAP14     VSS {cwire*cscale}
 CTAP15    TAP15     VSS {cwire*cscale}
 CTAPEND   TAPEND    VSS {cwire*cscale}
-CTAPB0    TAPB0     VSS {cwire*cscale}
-CTAPB1    TAPB1     VSS {cwire*cscale}
-CTAPB2    TAPB2     VSS {cwire*cscale}
-CTAPB3    TAPB3     VSS {cwire*cscale}
-CTAPB4    TAPB4     VSS {cwire*cscale}
-CTAPB5    TAPB5     VSS {cwire*cscale}
-CTAPB6    TAPB6     VSS {cwire*cscale}
-CTAPB7    TAPB7     VSS {cwire*cscale}
-CTAPB8    TAPB8     VSS {cwire*cscale}
-CTAPB9    TAPB9     VSS {cwire*cscale}
-CTAPB10   TAPB10    VSS {cwire*cscale}
-CTAPB11   TAPB11    VSS {cwire*cscale}
-CTAPB12   TAPB12    VSS {cwire*cscale}
-CTAPB13   TAPB13    VSS {cwire*cscale}
-CTAPB14   TAPB14    VSS {cwire*cscale}
-CTAPB15   TAPB15    VSS {cwire*cscale}
 CGROUP0   GROUP0    VSS {cwire*cscale}
 CGROUP1   GROUP1    VSS {cwire*cscale}
 CGROUP2   GROUP2    VSS {cwire*cscale}

@@ -380,9 +380,9 @@ LP-5   No capture rule holds over the whole code   minor     Capture on the risi
        range.                                                sweep stops at SWEEP_LIMIT_10G (97).         distance to both RCK edges at codes 0, 63, 97
                                                                                                           and 127. The logic bench checks that no
                                                                                                           trained code passes the limit.
-CM-4   The delay line turns non-monotonic with     major     Not built here.                              Listed (``make_wires``).
+CM-4   The delay line turns non-monotonic with     major     See section 8.                               See section 8.
        doubled wires.
-CM-5   The sampler has 0.6 ps left at doubled      minor     Not built here.                              Listed (``make_wires``).
+CM-5   The sampler has 0.6 ps left at doubled      minor     See section 8.                               See section 8.
        wires.
 CM-6   The lane bench stops at ss_cold, and its    minor     fe_rin.sp and the model's idle deck start    The trained lane at ss_cold and ss_rc_low
        eye falls by 63% at ss_rc_low.                        from their own tt operating point, scaled    (make lane_crossed,
@@ -448,3 +448,43 @@ for the lane's pin, with slips 0, 15 and 1, and the RCK edges that carry
 the compared bits lay at least 260, 163 and 336 ps from every QR and QF
 transition. model_agreement held at 0.9, 5.0 and 1.3%.
 
+8. Wires
+========
+
+No analog block is drawn, so the lane's margins were taken again with every
+wire capacitor doubled to 0.30 fF, at tt and ss and, for the delay line, at
+ff (``make wires``). The table of every margin at both wire loads is
+``runs/wires_table.rst``, with its runs in ``runs/wires.log``, and the margin
+plot is ``doc/plots/wires_margins.png``. Two blocks had no room for wiring,
+and changing them found the faults below.
+
+=====  ==========================================  ========  ===========================================  ==============================================
+ID     Failing case                                Severity  Fix taken                                    Covered by
+=====  ==========================================  ========  ===========================================  ==============================================
+CM-4   With doubled wires the delay line stepped   major     Fine units of 4-fin gate loads behind 3-fin  make wires (runs/wires_table.rst): monotonic
+       back 1.2 ps at every tap change at ss                 switches, fine inverters of 21 and 12 fins   at tt, ss and ff at both wire loads. The step
+       (smallest step -1.83 ps, largest 3.92 ps),            behind a 7-fin input inverter, coarse        at ss with 0.30 fF (3.16 ps) and the tap-
+       because about 37% of a fine step was wire             capacitors of 5 and 4 fins with a 3-fin      change step against the fine step at the group
+       against 15% of a coarse step.                         second inverter, and a buffer on every tap   changes stay listed (wires_delay_step_ss,
+                                                             (doc/notes/delay_wire_tracking.rst). The     wires_delay_tap_change). Delay bench in CI at
+                                                             range at ff falls to 158 ps, so training     0.15 fF.
+                                                             sweeps every code.
+CM-5   The sampler resolved 20 mV in 59.4 ps at    minor     Buffer PMOS of 4 fins, the feedback PMOS of  make wires: 44.6 ps at ss with 0.30 fF during
+       ss with doubled wires, against 60 ps.                 each NOR next to the output, and NMOS        the sizing, offset unchanged. Sampler bench in
+                                                             followers that lift the rising latch output  CI.
+                                                             with its partner's fall
+                                                             (doc/notes/sampler_wire_resolve.rst).
+WR-1   The delay bench's sweep deck found its      minor     The deck holds the loads' DC state with CK   The delay bench fails a sweep whose log
+       operating point at ff only through dynamic            low as nodesets (LOAD_STATE in               reports gmin or source stepping
+       gmin stepping, and with a changed line not            lonar/delay.py). Every part at every corner  (lonar.delay.stepping, tests/test_delay.py),
+       at all, because its samplers and dividers             and wire load then converged by plain        at every corner in CI and in make wires.
+       had no nodesets.                                      Newton iterations.
+WR-2   With the range at ff down to 158 ps, a 10   major     SWEEP_LIMIT_10G resets to 127 (QF stays 104  tests/lonar_deskew_tb.sv (run by
+       Gb/s sweep to code 97 covered 121 ps at               ps from the rck rise at code 127 at ss). At  tests/test_rtl.py); the logic bench's
+       ff, and the 5 Gb/s window of about 190 ps             5 Gb/s lonar_deskew takes the end code of    deskew_5g case and the trained lane at every
+       can cover the whole sweep or leave both               the longer run when neither centre falls     corner in CI.
+       centres outside it.                                   inside the sweep, and the middle of a sweep
+                                                             that passes everywhere. HALF_WINDOW_5G
+                                                             resets to 62 codes for the line's 1.53 ps
+                                                             mean step at tt.
+=====  ==========================================  ========  ===========================================  ==============================================

@@ -109,23 +109,21 @@ def line_state(code, vdd):
         state[f"xstage{stage}.mid"] = vdd
     state["tapend"] = vdd
 
-    # tap buffers and muxes: every tap buffer is high, and the enabled tap
-    # of each group drives its group node low
+    # tap and group muxes: every group node is driven high by its own tap
     for tap in range(16):
-        state[f"tapb{tap}"] = vdd
-        state[f"xtap{tap}.pstack"] = 0.0
-        state[f"xtap{tap}.nstack"] = 0.0
+        state[f"xtap{tap}.pstack"] = vdd
+        state[f"xtap{tap}.nstack"] = vdd if taps[tap % 4] else 0.0
     for group in range(4):
-        state[f"group{group}"] = 0.0
-        state[f"xgroup{group}.nstack"] = vdd if groups[group] else 0.0
-        state[f"xgroup{group}.pstack"] = vdd
-    state["mux"] = vdd
+        state[f"group{group}"] = vdd
+        state[f"xgroup{group}.nstack"] = 0.0
+        state[f"xgroup{group}.pstack"] = 0.0
+    state["mux"] = 0.0
 
     # output split
-    state["true1"] = vdd
-    state["comp1"] = 0.0
-    state["true2"] = 0.0
-    state["comp2"] = vdd
+    state["true1"] = 0.0
+    state["comp1"] = vdd
+    state["true2"] = vdd
+    state["comp2"] = 0.0
     return state
 
 
@@ -368,8 +366,9 @@ def _load_lines():
 
 # DC state of the samplers and dividers that load the line, as fractions of
 # VDD with CK low, read from the operating point of the sweep deck at ff.
-# Without it the deck found its operating point only by gmin or source
-# stepping, and at some codes not at all.
+# Without it the deck found its operating point only by gmin stepping at
+# every corner. With it tt and ff need no stepping, and ss still needs
+# dynamic gmin stepping.
 LOAD_STATE = {
     "ckf2": 1, "ckf2b": 1, "ckf4": 0, "ckf4b": 0, "ckr2": 1, "ckr2b": 1, "ckr4": 1, "ckr4b": 0,
     "qf": 0, "qfb": 1, "qr": 1, "qrb": 0, "xdiv_f.am1": 1, "xdiv_f.am2": 0, "xdiv_f.as1": 0,
@@ -485,6 +484,7 @@ def chain_deck(ctx, names, stop, enable=True, op_only=False, state=None, report=
         lines += [".nodeset " + " ".join(items[i:i + 6]) for i in range(0, len(items), 6)]
     else:
         lines += nodesets("xdelay", 0, ctx.vdd) + enable_nodesets(ctx.vdd, enable)
+        lines += bench.nodeset_lines({node: ctx.vdd * level for node, level in LOAD_STATE.items()})
 
     # A 1 TOhm shunt on every node gives the switched-off front-end legs a DC
     # path. Without it the ff operating point failed at EN.

@@ -122,7 +122,7 @@ module lonar_regs (
             timeout_align    <= 16'h0200;
             sweep_limit_10g  <= 7'd127;
             sweep_limit_5g   <= 7'd127;
-            half_window_5g   <= 7'd61;
+            half_window_5g   <= 7'd62;
             burst_words      <= 8'd8;
             override_code    <= '0;
             override_slip    <= '0;

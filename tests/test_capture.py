@@ -156,9 +156,12 @@ def distances(qr_rise, qf_rise, latest=500.0, margin=45.0):
                 qf_latest_ps=latest, data_margin_ps=margin)
 
 
-def test_capture_figures_worst_over_the_swept_codes():
+def test_capture_figures_worst_over_the_swept_codes(monkeypatch):
     found = {0: distances(300, 200), 63: distances(250, 90, 700), 97: distances(80, 120, margin=41.0),
              127: distances(5, 2, 790)}
+    assert delay.capture_figures(found)["capture_rise_worst_ps"] == 2
+    assert delay.capture_figures(found)["capture_qf_latest_ps"] == 790
+    monkeypatch.setattr(delay, "SWEEP_LIMIT", 97)
     out = delay.capture_figures(found)
     assert out["capture_data_margin_ps"] == 41.0
     assert out["capture_qr_rck_rise_code_97_ps"] == 80

@@ -244,3 +244,4 @@ def test_uniquify_gives_each_instance_its_own_draw():
     assert "top_xa_s1" in text and "top_xb_s1" in text
     draws = [line.split("delvtrand=")[1] for line in text.splitlines() if "delvtrand=" in line]
     assert len(draws) == 2 and draws[0] != draws[1]
+

@@ -127,7 +127,7 @@ Address    Name              Access  Reset   Function
 0x0F       TIMEOUT_ALIGN     RW      0x0200  the same for the alignment read
 0x10       SWEEP_LIMIT_10G   RW      0x007F  [6:0] last code of the sweep, 10 Gb/s
 0x11       SWEEP_LIMIT_5G    RW      0x007F  [6:0] last code of the sweep, 5 Gb/s
-0x12       HALF_WINDOW_5G    RW      0x003D  [6:0] half window in codes, 5 Gb/s
+0x12       HALF_WINDOW_5G    RW      0x003E  [6:0] half window in codes, 5 Gb/s
 0x13       BURST_WORDS       RW      0x0008  [7:0] words per pin in a training read,
                                              at least 4
 0x14       TRAIN_PIN_FAIL    RO      0x0000  [7:0] pins with no window,
@@ -144,16 +144,16 @@ Address    Name              Access  Reset   Function
 0x38-0x3F  ERROR_COUNT       RO      0x0000  saturating bit-error count
 =========  ================  ======  ======  ===============================================
 
-Both rates sweep every code. The delay line's range is 256 ps at ss, and
+Both rates sweep every code. The delay line's range is 252 ps at ss, and
 at code 127 the rising rck edge still lies 104 ps from every demux
 transition of QR and QF (delay bench at ss, the architecture's capture
 rule asks for 60 ps). The earlier line reached 331 ps at ss, and its 10 Gb/s
 sweep stopped at code 97. HALF_WINDOW_5G serves only when a pin's sweep
 holds no whole window, which is the rule at 5 Gb/s, because the pass window
-of about 190 ps is wider than most of the line's range. Its reset of 61
+of about 190 ps is wider than most of the line's range. Its reset of 62
 codes is half of the model's 5 Gb/s eye at tt (0.955 UI, the mean of the
 eight pins in the logic bench's characterisation) over the delay line's
-mean step at tt (197.3 ps over 127 codes). A first reset of 42 codes, from
+mean step at tt (194.9 ps over 127 codes). A first reset of 42 codes, from
 an assumed 0.85 UI window, trained every pin 8 to 10 ps early in the logic
 bench's deskew_5g case. The controller writes the value for its corner from
 the delay line's datasheet, since the step grows by 30% at ss and falls by

@@ -85,10 +85,10 @@ wire then added more to a coarse stage than the unit wires added to a fine
 step. A 3-fin second inverter in each coarse stage, with capacitors of 5 and
 4 fins, brought the rise of C to 16% against 16 to 17% for f. Codes 0 to 17.
 
-5. Final sizing
-===============
+5. Tracked sizing with shared tap selects
+=========================================
 
-The line keeps the shared tap selects of the previous version. The
+The line kept the shared tap selects of the first version. The
 coarse stage has 5-fin NMOS and 4-fin PMOS capacitors and a 3-fin second
 inverter. Each fine unit has 4-fin gate loads behind 3-fin switches, and
 the fine inverters are 21 and 12 fins behind the 7-fin input inverter. The
@@ -115,3 +115,62 @@ every tap change within a group meets both limits. The group changes must
 be made alike before the line can meet the step limit at ss with doubled
 wires. The delay bench at ss with 0.15 fF gave the same delays as the sweep
 to within 0.001 ps.
+
+6. Per-tap enables on the tracked sizing
+========================================
+
+The tracked sizing of section 5 was given the per-tap enables of section 3
+(a NOR2 of the inverted tap and group selects for each tap, and a 1-fin
+device holding each unused group node at VSS, later at VDD). At ss with
+0.30 fF three of the four parts ran, but at ff the parts starting at codes
+0, 32 and 64 failed their operating point after gmin and source stepping.
+Without the hold devices source stepping found it, with the unused group
+nodes floating at 0.44 V.
+
+The cause lay outside the line. An operating point of the sweep deck at ss
+matched all 185 nodesets of the line to within 0.2 V, and the same deck
+without its two samplers and two dividers converged at once by plain
+Newton iterations. The loads had no nodesets, and their latches left
+Newton without a start. The committed line with the former sampler had
+reached its operating point at ff only through dynamic gmin stepping (a
+sweep of codes 0 to 9, with the line and nodesets of that version). The
+sweep deck now carries the loads' DC state with CK low as nodesets
+(``LOAD_STATE`` in ``lonar/delay.py``, read from an operating point at ff).
+The enables were not tried again after this fix, because the tap buffers
+of section 7 left the decode as it was.
+
+7. Tap buffers
+==============
+
+Each tap now reaches its tristate through its own 3-fin inverter, which
+loads the stage as the tristate's input did. The four taps that share a
+select still toggle their group nodes, but that Miller load sits on the
+tap buffers and no longer on every fourth stage. The mux output has the
+other polarity, so CK and CKB are taken from the other predriver. With the
+loads' nodesets every sweep part at every corner and wire load reached its
+operating point by plain Newton iterations, with no gmin or source
+stepping in any log. The four parts gave the following figures (min b/f is
+the smallest tap-change step over the mean fine step of the tap before
+it).
+
+======  =========  ========  ========  ========  ========  ======
+Corner  Wire load  step_max  step_min  min b/f   range     r
+======  =========  ========  ========  ========  ========  ======
+tt      0.15 fF    2.10      1.15      1.25      197.3     0.120
+tt      0.30 fF    2.28      1.31      0.94      221.5     0.122
+ss      0.15 fF    2.77      1.58      0.97      256.1     0.122
+ss      0.30 fF    3.16      1.78      0.88      294.9     0.123
+ff      0.15 fF    1.85      0.63      1.17      158.1     0.119
+ff      0.30 fF    2.02      1.03      1.24      174.0     0.120
+======  =========  ========  ========  ========  ========  ======
+
+The line is monotonic in every case, the largest step at ss with 0.15 fF
+fell from 2.92 to 2.77 ps, and the range at ff is 158.1 ps. The group
+changes still stand apart by up to 0.65 ps from the other tap changes (at
+ss with 0.30 fF C is 18.18, 17.91 and 19.25 ps at codes 32, 64 and 96
+against 18.5 to 18.9 ps elsewhere), and that spread alone keeps the step
+from code 95 to 96 at 3.16 ps with doubled wires and the tap changes at
+codes 32 and 64 below the fine step at ss and at tt with 0.30 fF. The tap
+buffers narrowed the spread of C at ss with 0.30 fF from 2.60 to 1.34 ps,
+and the rest was not traced. The code decode had settled (section 2).
+These two figures stay open in the pending list.

@@ -111,7 +111,7 @@ comparator error are the worst of 20 mismatch seeds.
 | First demux latch slack, worst (ps) | | 94.2 | 91.0 | 95.9 |
 | Largest / smallest delay step (ps) | at most 3 at ss / at least 0 | 3.00 / 1.57 | 2.94 / 1.28 | 3.32 / 0.95 |
 | Delay range (ps) | at least 150 at ff | 254.8 | 331.3 | 204.9 |
-| RCK rise to the nearest QR or QF transition over codes 0, 63 and 97 / latest QF transition after an RCK rise (ps) | at least 60 (architecture) | 202 / 598 | 103 / 697 | 269 / 531 |
+| RCK rise to the nearest QR or QF transition over codes 0, 63, 97 and 127 / latest QF transition after an RCK rise (ps) | at least 60 (architecture) | 202 / 598 | 103 / 697 | 269 / 531 |
 | Framing deck from reset: bits of the first three words that differ from the model's framing | 0 | 0 | 0 | 0 |
 | Strobe duty-cycle error, pads to CK (ps) | | 2.7 | 5.0 | 2.3 |
 | Idle exit, word clocks at 10 / 5 Gb/s (model) | at most 64 | 6 / 5 | 7 / 6 | 6 / 5 |
@@ -188,6 +188,7 @@ Longer runs are make targets, each recorded in `runs/`, failures too:
 | `make idle` | idle entry and exit at both rates, lonar_top on the model at tt, recorded in `runs/idle.log` |
 | `make train RATE=10` (or `RATE=5`) | lonar_top trained on the model at `CORNER`, with every pin's code, slip and window edges and its trace in `doc/plots/train_<corner>_<rate>g.png`; `SKEW=30` spreads the pins over +-30 ps |
 | `make lane_crossed CORNER=ss_cold` | the trained lane at one crossing, outside signoff, recorded in `runs/lane_crossed_<corner>.log` |
+| `make wires` | the sampler, delay, zq, model and lane benches at tt and ss (the delay bench at ff too) with every wire load at 0.30 fF and at 0.15 fF, outside signoff, with the margin table in `runs/wires_table.rst`, the runs in `runs/wires.log` and the plot in `doc/plots/wires_margins.png`; `WIRES_BASE` takes the 0.15 fF figures from a signoff run of the same tree |
 
 `bash .ci/run` installs what is missing, synthesises the RTL on the ASAP7
 cells (`scripts/synth_check.sh`, no latch and no undriven or multiply driven
