@@ -380,8 +380,15 @@ LP-5   No capture rule holds over the whole code   minor     Capture on the risi
        range.                                                sweep stops at SWEEP_LIMIT_10G (97).         distance to both RCK edges at codes 0, 63, 97
                                                                                                           and 127. The logic bench checks that no
                                                                                                           trained code passes the limit.
-CM-4   The delay line turns non-monotonic with     major     See section 8.                               See section 8.
-       doubled wires.
+CM-4   With doubled wires the delay line stepped   major     Fine units of 4-fin gate loads behind 3-fin  make wires (runs/wires_table.rst): monotonic
+       back 1.2 ps at every tap change at ss                 switches, fine inverters of 21 and 12 fins   at every corner and both wire loads. The step
+       (smallest step -1.83 ps, largest 3.92 ps),            behind a 7-fin input inverter, and coarse    at ss with 0.30 fF (3.76 ps at a group change)
+       because about 37% of a fine step was wire             capacitors of 5 and 4 fins with a 3-fin      and the group changes' steps against the fine
+       against 15% of a coarse step.                         second inverter, so that both steps carry    step stay listed (wires_delay_step_ss,
+                                                             the same share of wire                       wires_delay_tap_change). Delay bench in CI at
+                                                             (doc/notes/delay_wire_tracking.rst). The     0.15 fF.
+                                                             range at ff falls to 156 ps, so training
+                                                             sweeps every code.
 CM-5   The sampler has 0.6 ps left at doubled      minor     See section 8.                               See section 8.
        wires.
 CM-6   The lane bench stops at ss_cold, and its    minor     fe_rin.sp and the model's idle deck start    The trained lane at ss_cold and ss_rc_low
@@ -474,13 +481,13 @@ CM-5   The sampler resolved 20 mV in 59.4 ps at    minor     Buffer PMOS of 4 fi
                                                              followers that lift the rising latch output  CI.
                                                              with its partner's fall
                                                              (doc/notes/sampler_wire_resolve.rst).
-WR-1   The delay bench's sweep deck found its      minor     The deck holds the loads' DC state with CK   The delay bench fails a sweep whose log
-       operating point at ff only through dynamic            low as nodesets (LOAD_STATE in               reports gmin or source stepping
-       gmin stepping, and with a changed line not            lonar/delay.py). Every part at every corner  (lonar.delay.stepping, tests/test_delay.py),
-       at all, because its samplers and dividers             and wire load then converged by plain        at every corner in CI and in make wires.
-       had no nodesets.                                      Newton iterations.
-WR-2   With the range at ff down to 158 ps, a 10   major     SWEEP_LIMIT_10G resets to 127 (QF stays 104  tests/lonar_deskew_tb.sv (run by
-       Gb/s sweep to code 97 covered 121 ps at               ps from the rck rise at code 127 at ss). At  tests/test_rtl.py); the logic bench's
+WR-1   The delay bench's sweep deck found its      minor     The sweep and chain decks hold the loads'    The delay bench at every corner in CI. The
+       operating point only through dynamic gmin             DC state with CK low as nodesets             sweep parts at ss and the chain deck still
+       stepping, and with a changed line not at              (LOAD_STATE in lonar/delay.py). The sweep    need dynamic gmin stepping (listed,
+       all, because its samplers and dividers had            parts at tt and ff then converge by plain    delay_decks_op_plain).
+       no nodesets.                                          Newton iterations.
+WR-2   With the range at ff down to 156 ps, a 10   major     SWEEP_LIMIT_10G resets to 127 (QF stays 104  tests/lonar_deskew_tb.sv (run by
+       Gb/s sweep to code 97 covered 119 ps at               ps from the rck rise at code 127 at ss). At  tests/test_rtl.py); the logic bench's
        ff, and the 5 Gb/s window of about 190 ps             5 Gb/s lonar_deskew takes the end code of    deskew_5g case and the trained lane at every
        can cover the whole sweep or leave both               the longer run when neither centre falls     corner in CI.
        centres outside it.                                   inside the sweep, and the middle of a sweep

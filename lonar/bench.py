@@ -93,13 +93,21 @@ def running_simulations():
     return count
 
 
+# A bench that starts while others hold every core still takes this many
+# workers. With one, the three delay benches of a sign-off run, which start
+# last, ran their 33 decks one after another and the one at tt passed its
+# 60-minute limit while five cores stood idle.
+LEAST_WORKERS = 3
+
+
 def workers(jobs):
-    """Pool size from the cores that no ngspice run holds now, at most one
-    per job. The load average lags by minutes, so it is not used."""
+    """Pool size from the cores that no ngspice run holds now, at least
+    LEAST_WORKERS and at most one per job. The load average lags by minutes,
+    so it is not used."""
     if "LONAR_WORKERS" in os.environ:
         wanted = int(os.environ["LONAR_WORKERS"])
     else:
-        wanted = len(os.sched_getaffinity(0)) - running_simulations()
+        wanted = max(LEAST_WORKERS, len(os.sched_getaffinity(0)) - running_simulations())
     return max(1, min(jobs, wanted))
 
 

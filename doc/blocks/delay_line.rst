@@ -14,14 +14,9 @@ GCK first passes a 7-fin input inverter, a fine stage and a single inverter
 that drives TAP0. Fifteen coarse stages follow, each an inverter pair with
 a 5-fin NMOS and a 4-fin PMOS capacitor on its middle node, and the output
 of stage k is TAP k. The second inverter of a stage is 3 fins and drives the
-next stage and one 3-fin tap buffer. A tap mux of tristate inverters picks
-one of the 16 tap buffers in two levels of four, and its output is split
-into CK and CKB, each with its own predriver and 6-fin driver. The four
-taps that share a tap select each drive their own group node, and the tap
-buffers keep that Miller load off the chain. Without them every fourth
-stage carried it, and the steps at the group changes (codes 32, 64 and 96)
-stood up to 2.6 ps apart from the other tap changes at ss with doubled
-wires.
+next stage and one tap input. A tap mux of tristate inverters picks one of
+the 16 taps in two levels of four, and its output is split into CK and CKB,
+each with its own predriver and 6-fin driver.
 
 The fine stage is an inverter pair of 21 and 12 fins whose middle node and
 output each carry seven switchable load units. A unit is a 3-fin pass gate
@@ -121,27 +116,27 @@ load of 0.15 fF and with doubled wires (``LONAR_CWIRE=0.30``), as the four
 parts of the bench run through ``lonar.delay.run_sweep``. The following
 table gives the figures in ps, with b the tap-change step, f the mean fine
 step of the tap before it and r the mean of f over the coarse step. The
-delay bench itself, at each corner and both wire loads, is recorded by
-``make wires`` (``runs/wires.log``).
+tt row at 0.30 fF is not in this sweep, and the delay bench itself at each
+corner and both wire loads is recorded by ``make wires``
+(``runs/wires_table.rst``).
 
 ======  =========  ========  ========  ========  ========  ======
 Corner  Wire load  step_max  step_min  min b/f   range     r
 ======  =========  ========  ========  ========  ========  ======
-tt      0.15 fF    2.10      1.15      1.25      197.3     0.120
-tt      0.30 fF    2.28      1.31      0.94      221.5     0.122
-ss      0.15 fF    2.77      1.58      0.97      256.1     0.122
-ss      0.30 fF    3.16      1.78      0.88      294.9     0.123
-ff      0.15 fF    1.85      0.63      1.17      158.1     0.119
-ff      0.30 fF    2.02      1.03      1.24      174.0     0.120
+tt      0.15 fF    2.05      1.19      1.20      194.9     0.121
+ss      0.15 fF    2.92      1.30      0.65      251.6     0.124
+ss      0.30 fF    3.76      1.53      0.69      291.9     0.124
+ff      0.15 fF    2.00      0.56      1.05      156.3     0.119
+ff      0.30 fF    2.28      1.01      1.07      172.7     0.120
 ======  =========  ========  ========  ========  ========  ======
 
-The line is monotonic in all six cases and the range at ff is 158.1 ps
+The line is monotonic in every case and the range at ff is 156.3 ps
 against the specification's 150 ps. The steps that miss lie at the mux
-group changes, which still stand up to 0.65 ps apart from the other tap
-changes. At ss with 0.30 fF the change from code 95 to 96 is 3.16 ps,
-above the 3 ps limit, and the changes at codes 32 and 64 are smaller than
-the fine step before them at ss and at tt with 0.30 fF. Every tap change
-within a group keeps b at least f.
+group changes (codes 32, 64 and 96), which stand up to 2.6 ps apart from
+the other tap changes at ss with 0.30 fF. There the change from code 95
+to 96 is 3.76 ps, above the 3 ps limit, and the changes at codes 32 and 64
+are smaller than the fine step before them at ss. Every tap change within
+a group keeps b at least f and the step at ss at most 3 ps.
 
 The range is lower than the earlier line's 204.9 ps at ff, because with
 eight fine steps a tap, a tap-change step between f and 3 ps at ss puts
@@ -149,10 +144,34 @@ the coarse step near 16 ps at ss. The training sweep covers every code at
 both rates (SWEEP_LIMIT_10G resets to 127), since at code 127 the rising
 rck edge still lies 104 ps from every QF transition at ss.
 
-The sweep deck holds the DC state of its two samplers and two dividers as
-nodesets (``LOAD_STATE`` in ``lonar/delay.py``), and with it every part at
-every corner and wire load reaches its operating point by plain Newton
-iterations. Before, the deck needed dynamic gmin stepping at ff.
+The sweep deck and the strobe chain deck hold the DC state of their two
+samplers and two dividers as nodesets (``LOAD_STATE`` in
+``lonar/delay.py``). With it the sweep parts at tt and ff reach their
+operating point by plain Newton iterations. At ss they, and the chain deck
+at every corner, still need dynamic gmin stepping.
+
+The delay bench at ss with 0.15 fF (``LONAR_WORKERS=4 python3 -m
+lonar.delay --corner ss``, outside signoff) gave the following figures for
+the current line. It used 39.8 CPU minutes.
+
+=======================================  ========
+Figure                                   ss
+=======================================  ========
+insertion_ps, code 0                     95.4
+range_ps                                 251.6
+step_max_ps                              2.92
+step_min_ps                              1.30
+ckb_skew_worst_ps                        0.34
+duty_error_nominal_ps                    2.46
+duty_error_worst_ps                      5.70
+RCK rise to QR or QF, codes 0 to 97      165.1
+RCK rise to QF, code 127                 104.3
+Latest QF after an RCK rise, code 127    695.5
+=======================================  ========
+
+That run still swept to code 97 at 10 Gb/s, so its capture_rise_worst_ps
+and capture_qf_latest_ps cover codes 0, 63 and 97, and the CI run gives
+them over every code.
 
 The figures below this paragraph, and the capture table of section 5, come
 from earlier versions of the line, as each table says, and the CI run on
@@ -342,11 +361,14 @@ table comes from the stepped decks of the model's characterisation.
 7. Open items
 =============
 
-The mux group changes do not step as the tap changes within a group do.
-With doubled wires this breaks the 3 ps step limit at ss (3.16 ps) and
-leaves the group-change step below the fine step at tt and ss. The tap
-buffers halved the spread, and the rest was not traced (see the note on
-fine-step tracking with doubled wires).
+The mux group changes do not step as the tap changes within a group do,
+because every tap select is shared by the four groups and the unused group
+nodes toggle near the selected one. With doubled wires this breaks the
+3 ps step limit at ss (3.76 ps) and leaves the group-change step below the
+fine step at ss. Per-tap enables and tap buffers each made the group
+changes closer, but the first left the sweep decks and the second the
+strobe chain deck without an operating point (see the note on fine-step
+tracking with doubled wires).
 
 The code is not retimed, so a code step while GCK toggles can pass one short
 or long CK pulse and move the pin's divider by a strobe period against the

@@ -127,31 +127,28 @@ device holding each unused group node at VSS, later at VDD). At ss with
 Without the hold devices source stepping found it, with the unused group
 nodes floating at 0.44 V.
 
-The cause lay outside the line. An operating point of the sweep deck at ss
-matched all 185 nodesets of the line to within 0.2 V, and the same deck
-without its two samplers and two dividers converged at once by plain
-Newton iterations. The loads had no nodesets, and their latches left
-Newton without a start. The committed line with the former sampler had
-reached its operating point at ff only through dynamic gmin stepping (a
-sweep of codes 0 to 9, with the line and nodesets of that version). The
-sweep deck now carries the loads' DC state with CK low as nodesets
-(``LOAD_STATE`` in ``lonar/delay.py``, read from an operating point at ff).
-The enables were not tried again after this fix, because the tap buffers
-of section 7 left the decode as it was.
+An operating point of the sweep deck at ss matched all 185 nodesets of the
+line to within 0.2 V, and the same deck without its two samplers and two
+dividers converged at once by plain Newton iterations. The loads had no
+nodesets, and their latches left Newton without a start. The committed
+line with the former sampler had reached its operating point at ff only
+through dynamic gmin stepping (a sweep of codes 0 to 9, with the line and
+nodesets of that version). The sweep deck and the strobe chain deck now
+carry the loads' DC state with CK low as nodesets (``LOAD_STATE`` in
+``lonar/delay.py``, read from an operating point at ff). The enables were
+not tried again after this fix.
 
 7. Tap buffers
 ==============
 
-Each tap now reaches its tristate through its own 3-fin inverter, which
-loads the stage as the tristate's input did. The four taps that share a
-select still toggle their group nodes, but that Miller load sits on the
-tap buffers and no longer on every fourth stage. The mux output has the
-other polarity, so CK and CKB are taken from the other predriver. With the
-loads' nodesets every sweep part at every corner and wire load reached its
-operating point by plain Newton iterations, with no gmin or source
-stepping in any log. The four parts gave the following figures (min b/f is
-the smallest tap-change step over the mean fine step of the tap before
-it).
+Each tap was given its own 3-fin inverter ahead of its tristate, which
+loads the stage as the tristate's input did, so that the Miller load of the
+toggling group nodes sits on the tap buffers and not on every fourth stage.
+The mux output then has the other polarity, so CK and CKB were taken from
+the other predriver. With the loads' nodesets every sweep part at every
+corner and wire load reached its operating point by plain Newton
+iterations, and the four parts gave the following figures (min b/f is the
+smallest tap-change step over the mean fine step of the tap before it).
 
 ======  =========  ========  ========  ========  ========  ======
 Corner  Wire load  step_max  step_min  min b/f   range     r
@@ -164,13 +161,22 @@ ff      0.15 fF    1.85      0.63      1.17      158.1     0.119
 ff      0.30 fF    2.02      1.03      1.24      174.0     0.120
 ======  =========  ========  ========  ========  ========  ======
 
-The line is monotonic in every case, the largest step at ss with 0.15 fF
-fell from 2.92 to 2.77 ps, and the range at ff is 158.1 ps. The group
-changes still stand apart by up to 0.65 ps from the other tap changes (at
-ss with 0.30 fF C is 18.18, 17.91 and 19.25 ps at codes 32, 64 and 96
-against 18.5 to 18.9 ps elsewhere), and that spread alone keeps the step
-from code 95 to 96 at 3.16 ps with doubled wires and the tap changes at
-codes 32 and 64 below the fine step at ss and at tt with 0.30 fF. The tap
-buffers narrowed the spread of C at ss with 0.30 fF from 2.60 to 1.34 ps,
-and the rest was not traced. The code decode had settled (section 2).
-These two figures stay open in the pending list.
+The spread of C at ss with 0.30 fF fell from 2.60 to 1.34 ps, but the
+group changes still stood apart, and the step from code 95 to 96 stayed
+above 3 ps with doubled wires. The change was taken out, because the strobe
+chain deck of the delay bench (pads to CK, at code 0) then found no
+operating point. Its start deck at tt ran 240 s without converging, with
+or without the loads' nodesets and with or without the line's own, where
+the line of section 5 converges in 16 s by dynamic gmin stepping. The
+delay bench at tt with 0.30 fF stopped there. The cause was not traced.
+
+8. Kept
+=======
+
+The line keeps the sizing of section 5 with shared tap selects, and the
+sweep and chain decks keep the loads' nodesets of section 6. With them the
+sweep parts at tt and ff reach their operating point by plain Newton
+iterations, while the parts at ss still need dynamic gmin stepping. The
+step at ss with doubled wires (3.76 ps, code 95 to 96) and the tap-change
+steps at the group changes stay open in the pending list, and the margin
+table of ``make wires`` gives the bench's own figures at both wire loads.
