@@ -380,17 +380,20 @@ LP-5   No capture rule holds over the whole code   minor     Capture on the risi
        range.                                                sweep stops at SWEEP_LIMIT_10G (97).         distance to both RCK edges at codes 0, 63, 97
                                                                                                           and 127. The logic bench checks that no
                                                                                                           trained code passes the limit.
-CM-4   With doubled wires the delay line stepped   major     Fine units of 4-fin gate loads behind 3-fin  make wires (runs/wires_table.rst): monotonic
-       back 1.2 ps at every tap change at ss                 switches, fine inverters of 21 and 12 fins   at every corner and both wire loads. The step
-       (smallest step -1.83 ps, largest 3.92 ps),            behind a 7-fin input inverter, and coarse    at ss with 0.30 fF (3.76 ps at a group change)
-       because about 37% of a fine step was wire             capacitors of 5 and 4 fins with a 3-fin      and the group changes' steps against the fine
-       against 15% of a coarse step.                         second inverter, so that both steps carry    step stay listed (wires_delay_step_ss,
-                                                             the same share of wire                       wires_delay_tap_change). Delay bench in CI at
-                                                             (doc/notes/delay_wire_tracking.rst). The     0.15 fF.
-                                                             range at ff falls to 156 ps, so training
+CM-4   With doubled wires the delay line stepped   major     Fine units of 4-fin gate loads behind 3-fin  The stepped sweeps at tt, ss and ff at both
+       back 1.2 ps at every tap change at ss                 switches, fine inverters of 21 and 12 fins   wire loads in the note: monotonic in every
+       (smallest step -1.83 ps, largest 3.92 ps),            behind a 7-fin input inverter, and coarse    case. The step at ss with 0.30 fF (3.76 ps at
+       because about 37% of a fine step was wire             capacitors of 5 and 4 fins with a 3-fin      a group change) and the group changes' steps
+       against 15% of a coarse step.                         second inverter, so that both steps carry    against the fine step stay listed
+                                                             the same share of wire                       (wires_delay_step_ss, wires_delay_tap_change),
+                                                             (doc/notes/delay_wire_tracking.rst). The     and make wires is not yet run on this line
+                                                             range at ff falls to 156 ps, so training     (make_wires). Delay bench in CI at 0.15 fF.
                                                              sweeps every code.
-CM-5   The sampler has 0.6 ps left at doubled      minor     See section 8.                               See section 8.
-       wires.
+CM-5   The sampler resolved 20 mV in 59.4 ps at    minor     Buffer PMOS of 4 fins, the feedback PMOS of  The sampler bench at ss with 0.30 fF, run
+       ss with doubled wires, against 60 ps.                 each NOR next to the output, and NMOS        outside signoff while the latch was sized:
+                                                             followers that lift the rising latch output  44.6 ps, offset 11.1 mV (the note). Sampler
+                                                             with its partner's fall                      bench in CI at 0.15 fF. make wires is not yet
+                                                             (doc/notes/sampler_wire_resolve.rst).        run on it (make_wires).
 CM-6   The lane bench stops at ss_cold, and its    minor     fe_rin.sp and the model's idle deck start    The trained lane at ss_cold and ss_rc_low
        eye falls by 63% at ss_rc_low.                        from their own tt operating point, scaled    (make lane_crossed,
                                                              to the supply, as nodesets.                  runs/lane_crossed_ss_cold.log and
@@ -458,12 +461,14 @@ transition. model_agreement held at 0.9, 5.0 and 1.3%.
 8. Wires
 ========
 
-No analog block is drawn, so the lane's margins were taken again with every
+No analog block is drawn, so the lane's margins are taken again with every
 wire capacitor doubled to 0.30 fF, at tt and ss and, for the delay line, at
-ff (``make wires``). The table of every margin at both wire loads is
-``runs/wires_table.rst``, with its runs in ``runs/wires.log``, and the margin
-plot is ``doc/plots/wires_margins.png``. Two blocks had no room for wiring,
-and changing them found the faults below.
+ff. ``make wires`` runs those benches and writes the table of every margin
+at both wire loads (``runs/wires_table.rst``, with its runs in
+``runs/wires.log``) and the margin plot (``doc/plots/wires_margins.png``).
+Its runs on the blocks as changed here were not completed, so the table is
+not written yet. Two blocks had no room for wiring, and changing them found
+the faults below.
 
 =====  ==========================================  ========  ===========================================  ==============================================
 ID     Failing case                                Severity  Fix taken                                    Covered by

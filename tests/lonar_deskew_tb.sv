@@ -52,6 +52,17 @@ module lonar_deskew_tb;
         end
     endtask
 
+    // One edge and the half window where the centre falls inside the sweep,
+    // else the end code of the longer run
+    task automatic expect_clamped(int limit, int half);
+        for (int pin = 0; pin < 8; pin++) begin
+            if (fail_high[pin] + 1 + half <= limit)                    expect_centre(pin, fail_high[pin] + 1 + half);
+            else if (fail_low[pin] - 1 >= half)                        expect_centre(pin, fail_low[pin] - 1 - half);
+            else if (limit - (fail_high[pin] + 1) >= fail_low[pin] - 1) expect_centre(pin, limit);
+            else                                                       expect_centre(pin, 0);
+        end
+    endtask
+
     initial begin
         repeat (3) @(negedge clk);
         rst_n = 1'b1;
@@ -69,23 +80,13 @@ module lonar_deskew_tb;
         // centres outside the sweep and take the end code of the longer run.
         half_window = 7'd72;
         sweep(100);
-        for (int pin = 0; pin < 8; pin++) begin
-            if (fail_high[pin] + 1 + 72 <= 100)              expect_centre(pin, fail_high[pin] + 1 + 72);
-            else if (fail_low[pin] - 1 >= 72)                expect_centre(pin, fail_low[pin] - 1 - 72);
-            else if (100 - (fail_high[pin] + 1) >= fail_low[pin] - 1) expect_centre(pin, 100);
-            else                                             expect_centre(pin, 0);
-        end
+        expect_clamped(100, 72);
 
         // Failing codes lower in the sweep, so that some pins take code 100
         fail_low  = '{25, 27, 29, 40, 50, 58, 60, 64};
         fail_high = '{30, 32, 34, 45, 55, 63, 65, 69};
         sweep(100);
-        for (int pin = 0; pin < 8; pin++) begin
-            if (fail_high[pin] + 1 + 72 <= 100)              expect_centre(pin, fail_high[pin] + 1 + 72);
-            else if (fail_low[pin] - 1 >= 72)                expect_centre(pin, fail_low[pin] - 1 - 72);
-            else if (100 - (fail_high[pin] + 1) >= fail_low[pin] - 1) expect_centre(pin, 100);
-            else                                             expect_centre(pin, 0);
-        end
+        expect_clamped(100, 72);
 
         // Every code passes: the middle of the sweep
         fail_low  = '{200, 200, 200, 200, 200, 200, 200, 200};

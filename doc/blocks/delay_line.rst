@@ -116,9 +116,10 @@ load of 0.15 fF and with doubled wires (``LONAR_CWIRE=0.30``), as the four
 parts of the bench run through ``lonar.delay.run_sweep``. The following
 table gives the figures in ps, with b the tap-change step, f the mean fine
 step of the tap before it and r the mean of f over the coarse step. The
-tt row at 0.30 fF is not in this sweep, and the delay bench itself at each
-corner and both wire loads is recorded by ``make wires``
-(``runs/wires_table.rst``).
+tt row at 0.30 fF is not in this sweep. These sweeps were run outside
+signoff and are not kept in runs/. ``make wires`` runs the delay bench
+itself at each corner and both wire loads, and it has not yet been run on
+this line.
 
 ======  =========  ========  ========  ========  ========  ======
 Corner  Wire load  step_max  step_min  min b/f   range     r

@@ -178,5 +178,5 @@ sweep and chain decks keep the loads' nodesets of section 6. With them the
 sweep parts at tt and ff reach their operating point by plain Newton
 iterations, while the parts at ss still need dynamic gmin stepping. The
 step at ss with doubled wires (3.76 ps, code 95 to 96) and the tap-change
-steps at the group changes stay open in the pending list, and the margin
-table of ``make wires`` gives the bench's own figures at both wire loads.
+steps at the group changes stay open in the pending list. The sweeps of
+this note were run outside signoff and are not kept in runs/.
