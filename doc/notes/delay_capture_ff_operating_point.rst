@@ -17,7 +17,8 @@ line with the tracked sizing of the note on fine-step tracking fails the
 spec check at ff with an error, and CI fails.
 
 The MOS capacitors of the coarse stages went from 9 to 5 and 4 fins in
-that sizing, and every earlier line reached this deck's operating point.
+that sizing. The line before it reached this deck's operating point at
+every corner in earlier CI runs.
 The cause is not traced and no fix is built yet. The deck's own nodesets
 for the line and the loads' DC state used by the sweep and chain decks
 (``LOAD_STATE`` in ``lonar/delay.py``) are the first things to try.
