@@ -53,7 +53,12 @@ change that was then taken back, so the zq, model and planted-fault
 figures are from the earlier whole run kept in `runs/signoff_ci.log`
 (written by `python3 -m lonar.ci_record`), and the model bench gave the
 same figures in both. The whole run that passed with the landed code is
-`runs/ci_run_b856c9b.log`. The lane runs on the codes that lonar_top trains on the model at the same corner,
+`runs/ci_run_b856c9b.log`. The delay line and the sampler were changed for doubled wire loads after
+those runs (`doc/design_review.rst`, section 8), so the figures below are
+the earlier design's. The CI run on 73b07a3 with the changed blocks stopped
+with the delay bench at ff in error (`runs/ci_run_73b07a3.log`), and the
+figures of its other benches are in `runs/ci_benches_73b07a3.log`.
+The lane runs on the codes that lonar_top trains on the model at the same corner,
 and simulates one read at 10 Gb/s with a 1.5 ps step: the sources hold for
 2.2 ns and the strobe stays low 1.2 ns more, then two toggling strobe
 periods, 128 bits of PRBS7, all compared, and 12 periods of postamble.
