@@ -499,8 +499,8 @@ WR-2   With the range at ff down to 156 ps, a 10   major     SWEEP_LIMIT_10G res
                                                              that passes everywhere. HALF_WINDOW_5G
                                                              resets to 62 codes for the line's 1.53 ps
                                                              mean step at tt.
-WR-3   The delay bench at ff stops on its capture  blocker   Not fixed yet (doc/notes/delay_capture_ff_o  Listed (delay_capture_ff_op); the CI run on
-       deck at code 0, which finds no operating              perating_point.rst).                         73b07a3 (runs/ci_run_73b07a3.log).
+WR-3   The delay bench at ff stops on its capture  blocker   Not fixed yet (see the note on the capture   Listed (delay_capture_ff_op); the CI run on
+       deck at code 0, which finds no operating              deck's operating point at ff).               73b07a3 (runs/ci_run_73b07a3.log).
        point with the line as sized for doubled
        wires, so the spec check ends in ERROR.
 =====  ==========================================  ========  ===========================================  ==============================================
