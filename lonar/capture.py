@@ -353,7 +353,11 @@ def distance_deck(ctx, code, edges, name, zq_code=ZQ_CODE):
     rows += data_rows(times, levels, vdd) + gate_rows(plan["open"], vdd) + strobe_pads(strobe, vdd)
     rows += [instance("xrx", "rx_part", ports, nets), ""]
     rows += bench.nodeset_lines(wake.idle_state(vdd, zq_code)) + delay_nodesets(code, vdd)
-    rows += bench.initial_conditions(bench.nodeset_lines(stale_state(vdd))) + [""]
+
+    # The samplers' own nodes are left to the operating point. Held with the
+    # demuxes, they left the deck at ff and code 0 without one.
+    held = {node: value for node, value in stale_state(vdd).items() if ".xsamp_" not in node}
+    rows += bench.initial_conditions(bench.nodeset_lines(held)) + [""]
     probes = ["v(rck)", "v(ck)", "v(xrx.ckb)", "v(ckr4)", "v(xrx.ckf4)"] + OUTPUTS["qr"] + OUTPUTS["qf"]
     rows += run_rows(plan["stop"], probes, "capture")
     folder, _ = run_part(ctx, name, "\n".join(rows) + "\n", part)

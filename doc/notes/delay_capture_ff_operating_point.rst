@@ -16,9 +16,14 @@ codes 63, 97 and 127 and the same bench at tt and ss ran, so the delay
 line with the tracked sizing of the note on fine-step tracking fails the
 spec check at ff with an error, and CI fails.
 
-The MOS capacitors of the coarse stages went from 9 to 5 and 4 fins in
-that sizing. The line before it reached this deck's operating point at
-every corner in earlier CI runs.
-The cause is not traced and no fix is built yet. The deck's own nodesets
-for the line and the loads' DC state used by the sweep and chain decks
-(``LOAD_STATE`` in ``lonar/delay.py``) are the first things to try.
+The same deck with its analysis cut to an operating point converged by
+dynamic gmin stepping, and a short transient converged once the samplers'
+initial conditions were left out (by source stepping) or all of them (by
+dynamic gmin stepping). The samplers' held state from the stale-state
+table conflicted with the transient's operating point there.
+
+Fix: the capture distance deck holds only the demuxes and their outputs
+as initial conditions and leaves the samplers' nodes to the operating
+point. At ff and code 0 the deck then reached its operating point and ran
+(``python3 -m lonar.capture distance --corner ff --code 0``). No whole CI
+run has been made with this change yet.
