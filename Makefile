@@ -136,7 +136,7 @@ wires:
 	@mkdir -p runs doc/plots
 	@set -o pipefail; $(PYTHON) -m lonar.wires --slots $(WIRES_SLOTS) --workers $(WIRES_WORKERS) $(if $(WIRES_BASE),--base $(WIRES_BASE)) $(if $(WIRES_REUSE),--reuse) \
 	  --table runs/wires_table.rst --plot doc/plots/wires_margins.png 2>&1 | tee runs/wires.log.tmp; status=$$?; \
-	{ echo "# make wires, $$(date -u +%Y-%m-%d), exit $$status (commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- cells lonar 2>/dev/null || echo ', with uncommitted changes'))"; \
+	{ echo "# make wires$(if $(WIRES_REUSE), WIRES_REUSE=1)$(if $(WIRES_BASE), WIRES_BASE=$(WIRES_BASE)), $$(date -u +%Y-%m-%d), exit $$status (commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- cells lonar 2>/dev/null || echo ', with uncommitted changes'))"; \
 	  cat runs/wires.log.tmp; } > runs/wires.log; rm -f runs/wires.log.tmp; exit $$status
 
 plots:

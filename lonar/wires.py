@@ -207,8 +207,9 @@ def reused(job, folder):
     if not (where / "bench.status").is_file():
         raise WiresError(f"{where} holds no finished run")
     status, seconds = (where / "bench.status").read_text().split()
+    shown = where.relative_to(ROOT) if where.is_relative_to(ROOT) else where
     return dict(job=job, status=int(status), log=(where / "bench.log").read_text(), seconds=float(seconds),
-                source=f"{where / 'bench.log'}, exit {status}")
+                source=f"{shown / 'bench.log'}, exit {status}, {float(seconds) / 60:.1f} min")
 
 
 def run_all(folder, slots, workers, loads=LOADS):
