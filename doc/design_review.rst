@@ -380,20 +380,20 @@ LP-5   No capture rule holds over the whole code   minor     Capture on the risi
        range.                                                sweep stops at SWEEP_LIMIT_10G (97).         distance to both RCK edges at codes 0, 63, 97
                                                                                                           and 127. The logic bench checks that no
                                                                                                           trained code passes the limit.
-CM-4   With doubled wires the delay line stepped   major     Fine units of 4-fin gate loads behind 3-fin  The stepped sweeps at tt, ss and ff at both
-       back 1.2 ps at every tap change at ss                 switches, fine inverters of 21 and 12 fins   wire loads in the note: monotonic in every
-       (smallest step -1.83 ps, largest 3.92 ps),            behind a 7-fin input inverter, and coarse    case. The step at ss with 0.30 fF (3.76 ps at
-       because about 37% of a fine step was wire             capacitors of 5 and 4 fins with a 3-fin      a group change) and the group changes' steps
-       against 15% of a coarse step.                         second inverter, so that both steps carry    against the fine step stay listed
-                                                             the same share of wire                       (wires_delay_step_ss, wires_delay_tap_change),
-                                                             (doc/notes/delay_wire_tracking.rst). The     and make wires is not yet run on this line
-                                                             range at ff falls to 156 ps, so training     (make_wires). Delay bench in CI at 0.15 fF.
+CM-4   With doubled wires the delay line stepped   major     Fine units of 4-fin gate loads behind 3-fin  make wires (section 8). The step at ss with
+       back 1.2 ps at every tap change at ss                 switches, fine inverters of 21 and 12 fins   0.30 fF and the group changes' steps against
+       (smallest step -1.83 ps, largest 3.92 ps),            behind a 7-fin input inverter, and coarse    the fine step stay listed
+       because about 37% of a fine step was wire             capacitors of 5 and 4 fins with a 3-fin      (wires_delay_step_ss, wires_delay_tap_change).
+       against 15% of a coarse step.                         second inverter, so that both steps carry    Delay bench in CI at 0.15 fF.
+                                                             the same share of wire
+                                                             (doc/notes/delay_wire_tracking.rst). The
+                                                             range at ff falls to 156 ps, so training
                                                              sweeps every code.
-CM-5   The sampler resolved 20 mV in 59.4 ps at    minor     Buffer PMOS of 4 fins, the feedback PMOS of  The sampler bench at ss with 0.30 fF, run
-       ss with doubled wires, against 60 ps.                 each NOR next to the output, and NMOS        outside signoff while the latch was sized:
-                                                             followers that lift the rising latch output  44.6 ps, offset 11.1 mV (the note). Sampler
-                                                             with its partner's fall                      bench in CI at 0.15 fF. make wires is not yet
-                                                             (doc/notes/sampler_wire_resolve.rst).        run on it (make_wires).
+CM-5   The sampler resolved 20 mV in 59.4 ps at    minor     Buffer PMOS of 4 fins, the feedback PMOS of  make wires (section 8). Sampler bench in CI
+       ss with doubled wires, against 60 ps.                 each NOR next to the output, and NMOS        at 0.15 fF.
+                                                             followers that lift the rising latch output
+                                                             with its partner's fall
+                                                             (doc/notes/sampler_wire_resolve.rst).
 CM-6   The lane bench stops at ss_cold, and its    minor     fe_rin.sp and the model's idle deck start    The trained lane at ss_cold and ss_rc_low
        eye falls by 63% at ss_rc_low.                        from their own tt operating point, scaled    (make lane_crossed,
                                                              to the supply, as nodesets.                  runs/lane_crossed_ss_cold.log and
@@ -463,27 +463,45 @@ transition. model_agreement held at 0.9, 5.0 and 1.3%.
 
 No analog block is drawn, so the lane's margins are taken again with every
 wire capacitor doubled to 0.30 fF, at tt and ss and, for the delay line, at
-ff. ``make wires`` runs those benches and writes the table of every margin
-at both wire loads (``runs/wires_table.rst``, with its runs in
-``runs/wires.log``) and the margin plot (``doc/plots/wires_margins.png``).
-Its runs on the blocks as changed here were not completed, so the table is
-not written yet. Two blocks had no room for wiring, and changing them found
-the faults below.
+ff. ``make wires`` runs those benches at both wire loads and writes the
+table of every margin (``runs/wires_table.rst``, with every run's figures
+in ``runs/wires.log``) and the margin plot
+(``doc/plots/wires_margins.png``). Its runs were made on a7634a7, whose
+cells and benches are those of the table's commit e860f18. The first
+``make wires`` on this machine stopped its four lane runs on a missing
+cocotb and its plot on a missing matplotlib. Both were installed, the four
+lane runs were made again, and the table was written from the runs in
+``build/wires`` (``WIRES_REUSE=1``).
+
+With doubled wires the trained lane stays error-free at tt and ss, its eye
+at ss moves from 383.1 to 383.8 mV and 0.863 UI, its margins stay within
+3.6 ps of those at 0.15 fF, and the model agrees within 3.0%. The
+termination, the ZQ comparator, the idle exit and the margin estimate do
+not move. The sampler resolves 20 mV in 44.7 ps at ss. The delay line stays
+monotonic at every corner, with 172.7 ps of range at ff, but its largest
+step at ss is 3.76 ps and its group changes stay below one fine step. The
+strobe duty-cycle error at ss grows from 5.70 to 6.48 ps, and the rising
+RCK edge comes within 42.5 ps of a QF transition at ss and code 127. The
+rows left open are in the pending list.
+
+Two blocks had no room for wiring, and changing them found the faults
+below.
 
 =====  ==========================================  ========  ===========================================  ==============================================
 ID     Failing case                                Severity  Fix taken                                    Covered by
 =====  ==========================================  ========  ===========================================  ==============================================
 CM-4   With doubled wires the delay line stepped   major     Fine units of 4-fin gate loads behind 3-fin  make wires (runs/wires_table.rst): monotonic
-       back 1.2 ps at every tap change at ss                 switches, fine inverters of 21 and 12 fins   at tt, ss and ff at both wire loads. The step
-       (smallest step -1.83 ps, largest 3.92 ps),            behind a 7-fin input inverter, coarse        at ss with 0.30 fF (3.16 ps) and the tap-
-       because about 37% of a fine step was wire             capacitors of 5 and 4 fins with a 3-fin      change step against the fine step at the group
-       against 15% of a coarse step.                         second inverter, and a buffer on every tap   changes stay listed (wires_delay_step_ss,
-                                                             (doc/notes/delay_wire_tracking.rst). The     wires_delay_tap_change). Delay bench in CI at
-                                                             range at ff falls to 158 ps, so training     0.15 fF.
+       back 1.2 ps at every tap change at ss                 switches, fine inverters of 21 and 12 fins   at tt, ss and ff at both wire loads (smallest
+       (smallest step -1.83 ps, largest 3.92 ps),            behind a 7-fin input inverter, and coarse    step 0.55 ps), range at ff 156.3 and 172.7
+       because about 37% of a fine step was wire             capacitors of 5 and 4 fins with a 3-fin      ps. The step at ss with 0.30 fF (3.76 ps)
+       against 15% of a coarse step.                         second inverter, so that both steps carry    and the group changes' steps against the fine
+                                                             the same share of wire                       step (0.65 to 0.80) stay listed
+                                                             (doc/notes/delay_wire_tracking.rst). The     (wires_delay_step_ss, wires_delay_tap_change).
+                                                             range at ff falls to 156 ps, so training     Delay bench in CI at 0.15 fF.
                                                              sweeps every code.
-CM-5   The sampler resolved 20 mV in 59.4 ps at    minor     Buffer PMOS of 4 fins, the feedback PMOS of  make wires: 44.6 ps at ss with 0.30 fF during
-       ss with doubled wires, against 60 ps.                 each NOR next to the output, and NMOS        the sizing, offset unchanged. Sampler bench in
-                                                             followers that lift the rising latch output  CI.
+CM-5   The sampler resolved 20 mV in 59.4 ps at    minor     Buffer PMOS of 4 fins, the feedback PMOS of  make wires (runs/wires_table.rst): 44.7 ps at
+       ss with doubled wires, against 60 ps.                 each NOR next to the output, and NMOS        ss with 0.30 fF, 25% inside the row, worst
+                                                             followers that lift the rising latch output  offset 11.1 mV. Sampler bench in CI.
                                                              with its partner's fall
                                                              (doc/notes/sampler_wire_resolve.rst).
 WR-1   The delay bench's sweep deck found its      minor     The sweep and chain decks hold the loads'    The delay bench at every corner in CI. The
@@ -499,8 +517,15 @@ WR-2   With the range at ff down to 156 ps, a 10   major     SWEEP_LIMIT_10G res
                                                              that passes everywhere. HALF_WINDOW_5G
                                                              resets to 62 codes for the line's 1.53 ps
                                                              mean step at tt.
-WR-3   The delay bench at ff stops on its capture  blocker   Not fixed yet (see the note on the capture   Listed (delay_capture_ff_op); the CI run on
-       deck at code 0, which finds no operating              deck's operating point at ff).               73b07a3 (runs/ci_run_73b07a3.log).
-       point with the line as sized for doubled
-       wires, so the spec check ends in ERROR.
+WR-3   The delay bench at ff stopped on its        blocker   The capture distance deck holds only the     The delay bench at ff in the CI run of
+       capture deck at code 0, which found no                demuxes and their outputs as initial         @CIRUN@.
+       operating point with the line as sized for            conditions and leaves the samplers to the
+       doubled wires, so the spec check ended in             operating point (doc/notes/
+       ERROR.                                                delay_capture_ff_operating_point.rst).
+WR-4   With doubled wires the rising RCK edge      minor     None yet. The sweep could end at the first   Listed (wires_capture_ss), with make wires
+       lies 42.5 ps from a QF transition at ss               failing code after a whole window, or the    (runs/wires_table.rst)
+       and code 127, against the capture rule's              controller could write the limit for its     (doc/notes/capture_sweep_limit_wires.rst).
+       60 ps, because the line's range at ss                 corner.
+       grows to 292 ps while the sweep limit
+       stays at 127 for ff.
 =====  ==========================================  ========  ===========================================  ==============================================

@@ -111,24 +111,23 @@ chain's own state at tt, scaled by the supply ratio (see the note on the
 chain operating point at ff), and each seed run stops 25 ps after the CK
 fall that the run without mismatch measures.
 
-The current line was swept at each corner with the specification's wire
-load of 0.15 fF and with doubled wires (``LONAR_CWIRE=0.30``), as the four
-parts of the bench run through ``lonar.delay.run_sweep``. The following
-table gives the figures in ps, with b the tap-change step, f the mean fine
-step of the tap before it and r the mean of f over the coarse step. The
-tt row at 0.30 fF is not in this sweep. These sweeps were run outside
-signoff and are not kept in runs/. ``make wires`` runs the delay bench
-itself at each corner and both wire loads, and it has not yet been run on
-this line.
+The delay bench was run at each corner with the specification's wire
+load of 0.15 fF and with doubled wires (``LONAR_CWIRE=0.30``) by
+``make wires`` (``runs/wires_table.rst``). The following table gives the
+figures in ps, with b the tap-change step and f the mean fine step of the
+tap before it. The mean of f over the coarse step, r, is from the stepped
+sweeps of the note on fine-step tracking with doubled wires, which gave
+the same steps and ranges.
 
 ======  =========  ========  ========  ========  ========  ======
 Corner  Wire load  step_max  step_min  min b/f   range     r
 ======  =========  ========  ========  ========  ========  ======
 tt      0.15 fF    2.05      1.19      1.20      194.9     0.121
+tt      0.30 fF    2.45      1.07      0.80      219.0     0.122
 ss      0.15 fF    2.92      1.30      0.65      251.6     0.124
 ss      0.30 fF    3.76      1.53      0.69      291.9     0.124
-ff      0.15 fF    2.00      0.56      1.05      156.3     0.119
-ff      0.30 fF    2.28      1.01      1.07      172.7     0.120
+ff      0.15 fF    2.00      0.55      1.05      156.3     0.119
+ff      0.30 fF    2.29      1.02      1.07      172.7     0.120
 ======  =========  ========  ========  ========  ========  ======
 
 The line is monotonic in every case and the range at ff is 156.3 ps
@@ -136,14 +135,18 @@ against the specification's 150 ps. The steps that miss lie at the mux
 group changes (codes 32, 64 and 96), which stand up to 2.6 ps apart from
 the other tap changes at ss with 0.30 fF. There the change from code 95
 to 96 is 3.76 ps, above the 3 ps limit, and the changes at codes 32 and 64
-are smaller than the fine step before them at ss. Every tap change within
-a group keeps b at least f and the step at ss at most 3 ps.
+at ss, and at code 64 at tt with 0.30 fF, are smaller than the fine step
+before them. Every tap change within a group keeps the step at ss at most
+3 ps and b at least 0.97 f (code 24 at ss with 0.15 fF, codes 104 and 120
+at ss with 0.30 fF).
 
 The range is lower than the earlier line's 204.9 ps at ff, because with
 eight fine steps a tap, a tap-change step between f and 3 ps at ss puts
 the coarse step near 16 ps at ss. The training sweep covers every code at
 both rates (SWEEP_LIMIT_10G resets to 127), since at code 127 the rising
-rck edge still lies 104 ps from every QF transition at ss.
+rck edge still lies 104 ps from every QF transition at ss. With doubled
+wires that distance falls to 42.5 ps (see the note on RCK capture at the
+sweep limit with doubled wires).
 
 The sweep deck and the strobe chain deck hold the DC state of their two
 samplers and two dividers as nodesets (``LOAD_STATE`` in

@@ -106,10 +106,10 @@ The 20 mV steps differ by about 6 ps between directions, because the
 sampler's own kickback offset (section 4) sits on one side of the step's
 midpoint.
 
-With every local wire doubled to 0.30 fF (``LONAR_CWIRE=0.30``), the bench
-at ss gives a resolve time of 44.6 ps for both signs, 26% inside the
-limit, with 11.1 mV of worst offset, 84.9 ps of worst setup slack, 5.99 ps
-of aperture offset and no wrong bits.
+With every local wire doubled to 0.30 fF, ``make wires``
+(``runs/wires_table.rst``) gives a resolve time of 44.6 ps at ss and
+32.9 ps at tt for both signs, 26% inside the limit at ss, with 11.1 mV of
+worst offset at ss and 84.9 ps of worst demux slack.
 
 The demux slack is taken at the first-rank latches of both samplers'
 demuxes, with 20 mV and full-swing bits, as described in the demux

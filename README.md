@@ -98,6 +98,31 @@ and `runs/lane_crossed_ss_rc_low.log`). It is error-free at both. At ss and
 low passives the eye is 143 mV, over the 100 mV row, with the model within
 9.1%.
 
+No analog block is drawn, so `make wires` stands in for wiring: it runs
+the lane, sampler, zq and model benches at tt and ss and the delay bench at
+tt, ss and ff with every wire load at 0.15 fF and at 0.30 fF, outside CI
+(`runs/wires_table.rst`, `runs/wires.log`, plot in
+`doc/plots/wires_margins.png`). The following table gives the figures that
+move against a limit at ss.
+
+| Figure at ss | Limit | 0.15 fF | 0.30 fF |
+|---|---|---|---|
+| Bit errors of the trained lane, 128 bits | 0 | 0 | 0 |
+| Eye height / width at the sampler input (mV / UI) | at least 100 / 0.5 | 383.1 / 0.863 | 383.8 / 0.863 |
+| Sampler resolve time for 20 mV (ps) | at most 60 | 39.3 | 44.6 |
+| Sampler offset before trim, worst seed (mV) | at most 20 | 11.6 | 11.1 |
+| Largest delay step (ps) | at most 3 | 2.92 | 3.76 |
+| Smallest delay step (ps) | at least 0 | 1.30 | 1.53 |
+| Smallest tap-change step over the fine step before it | at least 1 (architecture) | 0.65 | 0.69 |
+| RCK rise to QR and QF up to the sweep limit (ps) | at least 60 (architecture) | 104.3 | 42.5 |
+| Strobe duty-cycle error, worst seed (ps) | at most 4 (architecture) | 5.70 | 6.48 |
+
+The delay range at ff moves from 156.3 to 172.7 ps and the line stays
+monotonic at every corner. Rin, the ZQ comparator, the idle exit and the
+margin estimate do not move. The largest step at ss with doubled wires,
+the tap-change steps, the capture distance at code 127 and the duty-cycle
+error stay in `signoff/pending`.
+
 The following table gives the block benches' figures. Offsets, Rin and the
 comparator error are the worst of 20 mismatch seeds.
 
