@@ -484,6 +484,12 @@ strobe duty-cycle error at ss grows from 5.70 to 6.48 ps, and the rising
 RCK edge comes within 42.5 ps of a QF transition at ss and code 127. The
 rows left open are in the pending list.
 
+With the specification's wire load, the whole CI run of
+``runs/ci_run_8891d33.log`` met every row that was met before (20 of 26,
+the six flow rows open) and caught the four planted faults. The delay
+bench ran its capture deck at ff and code 0, the lane was error-free at
+tt, ss and ff, and the sampler resolved 20 mV in 39.3 ps at ss.
+
 Two blocks had no room for wiring, and changing them found the faults
 below.
 
@@ -518,8 +524,8 @@ WR-2   With the range at ff down to 156 ps, a 10   major     SWEEP_LIMIT_10G res
                                                              resets to 62 codes for the line's 1.53 ps
                                                              mean step at tt.
 WR-3   The delay bench at ff stopped on its        blocker   The capture distance deck holds only the     The delay bench at ff in the CI run of
-       capture deck at code 0, which found no                demuxes and their outputs as initial         @CIRUN@.
-       operating point with the line as sized for            conditions and leaves the samplers to the
+       capture deck at code 0, which found no                demuxes and their outputs as initial         ``runs/ci_run_8891d33.log`` (capture
+       operating point with the line as sized for            conditions and leaves the samplers to the    distances in ``runs/signoff_ci.log``).
        doubled wires, so the spec check ended in             operating point (doc/notes/
        ERROR.                                                delay_capture_ff_operating_point.rst).
 WR-4   With doubled wires the rising RCK edge      minor     None yet. The sweep could end at the first   Listed (wires_capture_ss), with make wires

@@ -45,19 +45,10 @@ logic (rtl/lonar_top.sv), per pin:  QR[3:0], QF[3:0] -> lonar_gearbox (RCK, RST_
 All figures below come from the schematic (transistor netlists with
 estimated wire loads), simulated in ngspice 45, except the idle exit and
 the margin estimate, which come from the model. No layout exists, so no
-figure is extracted. The lane, delay, sampler and logic figures are from
-the bench logs of `bash .ci/run` on a clean clone of 1225390, whose
-benches differ from the landed code only in how ngspice runs were queued (`runs/ci_benches_1225390.log`,
-`runs/ci_run_1225390.log`). Its zq bench timed out under a scheduling
-change that was then taken back, so the zq, model and planted-fault
-figures are from the earlier whole run kept in `runs/signoff_ci.log`
-(written by `python3 -m lonar.ci_record`), and the model bench gave the
-same figures in both. The whole run that passed with the landed code is
-`runs/ci_run_b856c9b.log`. The delay line and the sampler were changed for doubled wire loads after
-those runs (`doc/design_review.rst`, section 8), so the figures below are
-the earlier design's. The CI run on 73b07a3 with the changed blocks stopped
-with the delay bench at ff in error (`runs/ci_run_73b07a3.log`), and the
-figures of its other benches are in `runs/ci_benches_73b07a3.log`.
+figure is extracted. The lane, block, logic and planted-fault figures are
+from `bash .ci/run` on a clean clone of 8891d33 (`runs/ci_run_8891d33.log`,
+every bench's figures in `runs/signoff_ci.log`, both written by
+`python3 -m lonar.ci_record`).
 The lane runs on the codes that lonar_top trains on the model at the same corner,
 and simulates one read at 10 Gb/s with a 1.5 ps step: the sources hold for
 2.2 ns and the strobe stays low 1.2 ns more, then two toggling strobe
@@ -71,23 +62,28 @@ The following table gives the lane's figures at each corner.
 | Bits compared, from the first data bit | at least 127 | 128 | 128 | 128 |
 | Eye height at the sampler input (mV) | at least 100 at ss | 622 | 383 | 683 |
 | Eye width at the sampler input (UI) | at least 0.5 at ss | 0.87 | 0.86 | 0.87 |
-| Left / right margin at the sampling instant (ps) | | 43.9 / 41.5 | 41.1 / 41.9 | 43.6 / 43.7 |
+| Left / right margin at the sampling instant (ps) | | 42.4 / 44.0 | 43.5 / 40.3 | 42.3 / 44.3 |
 | Receive energy (pJ/bit) | at most 2.0 at tt | 1.08 | 0.95 | 1.32 |
-| Model against transistors, worst of eye height, width and both margins (%) | at most 20 | 0.9 | 5.0 | 1.3 |
+| Model against transistors, worst of eye height, width and both margins (%) | at most 20 | 2.6 | 3.3 | 3.2 |
 | Training status, lonar_top on the model at the corner | 0 (ok) | 0 | 0 | 0 |
-| ZQ code / delay code / bit slip of the lane's pin, as trained | | 14 / 68 / 0 | 27 / 74 / 15 | 4 / 39 / 1 |
-| Lag compared (slip and the model's framing) / lag a search finds (bits) | | 16 / 16 | 15 / 15 | 17 / 17 |
+| ZQ code / delay code / bit slip of the lane's pin, as trained | | 14 / 89 / 0 | 27 / 49 / 0 | 4 / 51 / 1 |
+| Lane's pin / pin with the largest trained code | | 7 / 4 | 7 / 1 | 7 / 1 |
+| Lag compared (slip and the model's framing) / lag a search finds (bits) | | 16 / 16 | 16 / 16 | 17 / 17 |
 | Rin small-signal / high chord / low chord at the trained code (Ohm) | 36 to 44 | 40.0 / 40.3 / 40.9 | 40.3 / 40.3 / 41.5 | 39.6 / 40.0 / 40.2 |
-| RCK rise to the nearest QR / QF transition (ps) | | 361 / 260 | 265 / 163 | 336 / 361 |
+| RCK rise to the nearest QR / QF transition (ps) | | 363 / 262 | 364 / 262 | 335 / 363 |
 
 The lane's pin carries the model's skew of pin 7 (-17.23 ps), whose
-trained code is the largest at ss. Its neighbours carry the skews of pin 6
+trained code was the largest at ss on the delay line before the wire
+changes. On the line as kept the largest trained code is pin 4's at tt and
+pin 1's at ss and ff, so the lane does not run the code nearest the
+capture edge (listed as lane_pin). Its neighbours carry the skews of pin 6
 and of the trace beside pin 7. The model places its sampling instants
 within a few picoseconds of the transistors', so model_agreement is met at
 every corner. The eye plots are in `doc/plots/eye_tt.png` and
 `doc/plots/eye_ss.png`, with both samplers' instants marked, drawn by
 `python3 -m lonar.plots` from runs of `python3 -m lonar.lane` at tt and ss
-made while the lane was built, whose eyes match the CI figures (621.7 and 383.5 mV), the channel
+made on the delay line and sampler before the wire changes, whose eyes
+are within 0.4 mV of the CI figures (621.7 and 383.5 mV), the channel
 loss in `doc/plots/channel_loss.png`, and the training trace at ss in
 `doc/plots/train_ss_10g.png`.
 
@@ -134,19 +130,19 @@ comparator error are the worst of 20 mismatch seeds.
 | ZQ code found by the RTL search | | 14 | 28 | 4 |
 | ZQ code found from idle on transistors, lonar_zq's own waveform, against the DC search | | 14 / 14 | 27 / 28 | 4 / 4 |
 | Tap less its settled value at the first comparison, from idle (mV) | | 0.05 | 0.24 | 0.004 |
-| Reference-resistor current with EN low (uA) | | 0.14 | 2.62 | 0.05 |
+| Reference-resistor current with EN low (uA) | | 0.14 | 2.61 | 0.05 |
 | Sampler offset before trim (mV) | at most 20 | 12.1 | 11.6 | 13.1 |
-| Sampler resolve time for 20 mV (ps) | at most 60 at ss | 37.5 | 51.1 | 28.4 |
-| Sampler aperture offset (ps) | | 4.1 | 5.1 | 3.1 |
+| Sampler resolve time for 20 mV (ps) | at most 60 at ss | 29.3 | 39.3 | 22.3 |
+| Sampler aperture offset (ps) | | 4.2 | 5.1 | 3.2 |
 | First demux latch slack, worst (ps) | | 94.2 | 91.0 | 95.9 |
-| Largest / smallest delay step (ps) | at most 3 at ss / at least 0 | 3.00 / 1.57 | 2.94 / 1.28 | 3.32 / 0.95 |
-| Delay range (ps) | at least 150 at ff | 254.8 | 331.3 | 204.9 |
-| RCK rise to the nearest QR or QF transition over codes 0, 63, 97 and 127 / latest QF transition after an RCK rise (ps) | at least 60 (architecture) | 202 / 598 | 103 / 697 | 269 / 531 |
+| Largest / smallest delay step (ps) | at most 3 at ss / at least 0 | 2.05 / 1.19 | 2.92 / 1.30 | 2.00 / 0.55 |
+| Delay range (ps) | at least 150 at ff | 194.9 | 251.6 | 156.3 |
+| RCK rise to the nearest QR or QF transition over codes 0, 63, 97 and 127 / latest QF transition after an RCK rise (ps) | at least 60 (architecture) | 205 / 595 | 104 / 696 | 272 / 528 |
 | Framing deck from reset: bits of the first three words that differ from the model's framing | 0 | 0 | 0 | 0 |
-| Strobe duty-cycle error, pads to CK (ps) | | 2.7 | 5.0 | 2.3 |
+| Strobe duty-cycle error, pads to CK, worst seed (ps) | at most 4 (architecture) | 2.94 | 5.70 | 2.50 |
 | Idle exit, word clocks at 10 / 5 Gb/s (model) | at most 64 | 6 / 5 | 7 / 6 | 6 / 5 |
 | Wake-up time (ns) | | 1.60 | 2.03 | 1.60 |
-| RCK less CK4 after an idle exit / after a normal opening (ps, modulo 800) | | 725.47 / 725.50 | 698.67 / 698.67 | 743.76 / 743.94 |
+| RCK less CK4 after an idle exit / after a normal opening (ps, modulo 800) | | 727.28 / 727.31 | 701.89 / 701.89 | 744.55 / 744.74 |
 | Timing margin at 1e-12, estimate (UI, model) | stretch, 0.35 at tt | 0.61 | 0.58 | 0.63 |
 
 At ss the ZQ search started from idle ends one code below the DC search,
@@ -158,7 +154,7 @@ word of the next read, with the gate opened only in its static preamble.
 The margin estimate assumes 1 ps rms jitter, 2 mV rms noise and a sampler
 offset at the specification's 20 mV, closing the eye from both sides. The
 strobe chain's duty-cycle error is over the plan's 4 ps at ss after three
-attempts, the best of which (3.75 ps) was taken back
+attempts on the earlier line, the best of which (3.75 ps) was taken back
 (doc/notes/strobe_duty_cycle.rst). The far-end
 driver is untrimmed at every corner. The transistor lane carries one pin
 of the byte, with that pin's skew, and the other seven pins' skews are
@@ -173,14 +169,14 @@ benches (lonar_top in Icarus around the model) and the synthesis check.
 | Outputs X or Z after reset | 0 | 0 |
 | ZQ code found on the model, from a start and from idle (model's code) | | 14, 14 (14) |
 | ZQ with 20 Ohm / 80 Ohm outside | | code 31 high / code 0 low |
-| Trained instant from the pin's eye centre, worst of 8 pins, 10 / 5 Gb/s (ps) | at most 5 | 1.98 / 4.05 |
+| Trained instant from the pin's eye centre, worst of 8 pins, 10 / 5 Gb/s (ps) | at most 5 | 1.50 / 2.88 |
 | Idle exit, word clocks from EN to the first error-free word, 10 / 5 Gb/s | at most 64 | 26 / 15 |
 | Lone 16-bit read delivered at the tt, ss and ff parameters | | yes, yes, yes |
-| Cells of lonar_top on the ASAP7 slow-corner library (`scripts/synth_check.sh`) | | 18310 |
+| Cells of lonar_top on the ASAP7 slow-corner library (`scripts/synth_check.sh`) | | 19535 |
 
 The logic bench's idle exit waits WAKE_CLOCKS at its reset of 16 clocks
 (25.6 ns), where the model bench's 6 and 7 word clocks take the model's
-own wake-up time. The logic bench took 20.9 CPU minutes, 20.0 of them in
+own wake-up time. The logic bench took 10.8 CPU minutes, 10.3 of them in
 the model's characterisation, against the 10 that the plan gives it with
 the reset bench (listed as `logic_bench_cpu`).
 
@@ -188,12 +184,14 @@ The planted faults run in CI on a patched copy of the tree. With one
 sampler input device at one fin, the worst offset is 196 to 213 mV. With
 VREF's decoupling written 1n, the idle exit takes 263 to 1266 word clocks.
 Both rows fail at every corner. A ZQ search that never tries its last bit
-finds code 13 and fails three logic cases (`runs/signoff_ci.log`). All
-four entries were caught again in the whole run with the landed code,
-which took 3345 s of wall time and 297.7 CPU minutes on 8 cores
-(`runs/ci_run_b856c9b.log`), against 2200 s and 206.0 before the trained
-lane. The delay bench now takes about 30 to 40 CPU minutes a corner and
-the lane about 25.
+finds code 13 and fails three logic cases (`runs/signoff_ci.log`).
+The whole run took 1499 s of wall time and 171.2 CPU minutes on 8 cores,
+with the spec check at 1108 s and the faults at 346 s
+(`runs/ci_run_8891d33.log`). The run on b856c9b took 3345 s and 297.7
+CPU minutes on the machine of the earlier records
+(`runs/ci_run_b856c9b.log`), so CPU minutes compare only between runs on
+one machine. The delay bench took 19 to 22 CPU minutes a corner and the
+lane 12 to 16.
 
 What is not met or not built yet is listed, with its reason, in
 `signoff/pending`, which CI prints.
