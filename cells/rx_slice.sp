@@ -3,9 +3,11 @@
 * =============================================================================
 * Leaves only, with a wire load on every net between them. The ZQ path stays
 * in the top with ZQ_EN low so that its leakage counts in mission mode.
+* The terminations take TERM, the logic's last good result, and only the
+* replica takes ZQ, the code on trial, so a search never moves a live input.
 
 .subckt rx_slice PAD_DQ PAD_DQS_T PAD_DQS_C ZQ_PAD
-+ ZQ4 ZQ3 ZQ2 ZQ1 ZQ0 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
++ ZQ4 ZQ3 ZQ2 ZQ1 ZQ0 TERM4 TERM3 TERM2 TERM1 TERM0 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
 + EN ZQ_EN ZQ_CK GATE_EN ZQ_OUT
 + QR3 QR2 QR1 QR0 QF3 QF2 QF1 QF0 RCK VDD VSS
 + ztap_high=149.5k ztap_low=150.5k
@@ -13,15 +15,15 @@
 * ---------------------------------------------------------------------------
 * DQ front end
 * ---------------------------------------------------------------------------
-xterm_dq   PAD_DQ dq_term EN ZQ4 ZQ3 ZQ2 ZQ1 ZQ0 VDD VSS fe_term
+xterm_dq   PAD_DQ dq_term EN TERM4 TERM3 TERM2 TERM1 TERM0 VDD VSS fe_term
 xgain_dq   dq_term dq_samp EN VDD VSS fe_gain
 xvref      vref EN VDD VSS vref_replica
 
 * ---------------------------------------------------------------------------
 * Strobe receiver and gate
 * ---------------------------------------------------------------------------
-xterm_dqst PAD_DQS_T dqs_t_term EN ZQ4 ZQ3 ZQ2 ZQ1 ZQ0 VDD VSS fe_term
-xterm_dqsc PAD_DQS_C dqs_c_term EN ZQ4 ZQ3 ZQ2 ZQ1 ZQ0 VDD VSS fe_term
+xterm_dqst PAD_DQS_T dqs_t_term EN TERM4 TERM3 TERM2 TERM1 TERM0 VDD VSS fe_term
+xterm_dqsc PAD_DQS_C dqs_c_term EN TERM4 TERM3 TERM2 TERM1 TERM0 VDD VSS fe_term
 * Each leg has its own gain stage, because the termination's output swing is
 * too small to set the strobe slope. Two inversions, so DQS_t drives INP.
 xgain_dqst dqs_t_term dqs_t_gain EN VDD VSS fe_gain

@@ -61,10 +61,12 @@ def instance(name, cell, ports, nets):
 
 
 def slice_nets(zq_code, delay_code, extra=None):
+    """Nets of rx_slice's ports, the terminations and the replica at one ZQ
+    code, as after a search that ended ok."""
     nets = {"pad_dq": "rx_dq", "pad_dqs_t": "rx_dqst", "pad_dqs_c": "rx_dqsc",
             "zq_pad": "zq_pad", "en": "en", "zq_en": "0", "zq_ck": "0", "gate_en": "gate_en",
             "zq_out": "zq_out", "rck": "rck", "vdd": "vdd_rx", "vss": "0"}
-    nets.update({f"zq{b}": ("vdd_rx" if zq_code >> b & 1 else "0") for b in range(5)})
+    nets.update({f"{port}{b}": ("vdd_rx" if zq_code >> b & 1 else "0") for port in ("zq", "term") for b in range(5)})
     nets.update({f"code{b}": ("vdd_rx" if delay_code >> b & 1 else "0") for b in range(7)})
     nets.update({f"q{side}{b}": f"q{side}{b}" for side in "rf" for b in range(4)})
     nets.update(extra or {})

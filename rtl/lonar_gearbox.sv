@@ -7,7 +7,7 @@ module lonar_gearbox (
     input  logic        rst_div,      // high while the preamble gate is shut
     input  logic [3:0]  qr,
     input  logic [3:0]  qf,
-    input  logic [3:0]  slip,         // static while rck runs
+    input  logic [4:0]  slip,         // static while rck runs
     output logic        word_clock,
     output logic        word_write,
     output logic [15:0] word
@@ -17,7 +17,7 @@ module lonar_gearbox (
     // Capture in time order
     // -------------------------------------------------------------------------
     logic [7:0]  capture;
-    logic [31:0] history;
+    logic [47:0] history;
 
     function automatic logic [7:0] interleave(input logic [3:0] rising, input logic [3:0] falling);
         for (int index = 0; index < 4; index++) begin
@@ -36,7 +36,7 @@ module lonar_gearbox (
             word_clock <= 1'b0;
         end else begin
             capture    <= interleave(qr, qf);
-            history    <= {capture, history[31:8]};
+            history    <= {capture, history[47:8]};
             word_clock <= ~word_clock;
         end
     end
@@ -44,8 +44,10 @@ module lonar_gearbox (
     // -------------------------------------------------------------------------
     // Word with slip
     // -------------------------------------------------------------------------
-    // history holds the last two whole words, earliest bit in bit 0, on every
-    // rck edge that finds word_clock high.
+    // history holds the last three whole words, earliest bit in bit 0, on
+    // every rck edge that finds word_clock high. Word k after the opening
+    // holds stream bits 16 * (k - 3) + slip onwards, so one boundary serves
+    // pins whose first bits lie up to 31 bits after it.
     assign word_write = word_clock;
     assign word       = history[slip +: 16];
 

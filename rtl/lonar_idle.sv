@@ -37,9 +37,14 @@ module lonar_idle (
     logic        gate_previous;
     logic        opening;
     logic        stay;
+    logic        ready;
 
     assign stay       = !idle_request || wake_request;
     assign opening    = rd_gate && !gate_previous && !code_pending && stay;
+
+    // The wake-up ends on the clock edge that its last count takes, so a
+    // read can open exactly wake_clocks after en rose.
+    assign ready      = state == ACTIVE || (state == WAKING && stay && wait_count <= 16'd1);
     assign shut_long  = !gate_en && shut_count >= gate_shut_clocks;
     assign awake      = state == ACTIVE;
     assign idle_state = state == IDLE;
@@ -63,7 +68,7 @@ module lonar_idle (
             else if (shut_count != 16'hFFFF) shut_count <= shut_count + 1'b1;
 
             if (!gate_en) begin
-                if (state == ACTIVE && opening) begin
+                if (ready && opening) begin
                     gate_en    <= 1'b1;
                     hold_count <= rate_5g ? hold_5g : hold_10g;
                 end
@@ -102,7 +107,7 @@ module lonar_idle (
                 WAKING: begin
                     if (!stay) begin
                         state <= ENTERING;
-                    end else if (wait_count == '0) begin
+                    end else if (wait_count <= 16'd1) begin
                         state <= ACTIVE;
                         woken <= 1'b1;
                     end else begin

@@ -18,7 +18,7 @@ module lonar_prbs #(
     output logic        finished,
     output logic [15:0] errors,
     output logic        found,
-    output logic [3:0]  found_slip
+    output logic [9:0]  found_position   // word since find_start, bit
 );
 
     // -------------------------------------------------------------------------
@@ -105,11 +105,14 @@ module lonar_prbs #(
     // -------------------------------------------------------------------------
     // First bit of a burst
     // -------------------------------------------------------------------------
-    // Words arrive with slip 0. The first offset at which the pattern's first
-    // word appears gives the slip that puts that bit at bit 0.
+    // Words arrive with slip 0, the first one after find_start being the
+    // first word that the gearbox wrote after the gate opened. The first bit
+    // of the pattern's first word is reported as a whole position, its word
+    // and its bit, so that the byte can take one word boundary.
     logic [15:0] previous;
     logic [31:0] window;
     logic [15:0] match;
+    logic [5:0]  word_index;
 
     assign window = {word, previous};
 
@@ -119,18 +122,24 @@ module lonar_prbs #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            previous   <= '0;
-            found      <= 1'b0;
-            found_slip <= '0;
+            previous       <= '0;
+            word_index     <= '0;
+            found          <= 1'b0;
+            found_position <= '0;
         end else if (find_start) begin
-            previous   <= '0;
-            found      <= 1'b0;
-            found_slip <= '0;
+            previous       <= '0;
+            word_index     <= '0;
+            found          <= 1'b0;
+            found_position <= '0;
         end else if (valid) begin
             previous <= word;
-            if (!found && match != '0) begin
+            if (word_index != 6'h3F) word_index <= word_index + 1'b1;
+
+            // word_index counts the words before this one, so previous is word_index - 1
+            if (!found && match != '0 && word_index != '0) begin
                 found <= 1'b1;
-                for (int offset = 15; offset >= 0; offset--) if (match[offset]) found_slip <= 4'(offset);
+                for (int offset = 15; offset >= 0; offset--)
+                    if (match[offset]) found_position <= {word_index - 1'b1, 4'(offset)};
             end
         end
     end

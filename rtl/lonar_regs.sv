@@ -35,20 +35,22 @@ module lonar_regs (
     output logic [6:0]       half_window_5g,
     output logic [7:0]       burst_words,
     output logic [7:0][6:0]  override_code,
-    output logic [7:0][3:0]  override_slip,
+    output logic [7:0][4:0]  override_slip,
 
     // state
     input  logic [15:0]      status,
     input  logic [3:0]       events,
-    input  logic [4:0]       zq_code,
+    input  logic [4:0]       found_code,
+    input  logic [4:0]       term_code,
     input  logic [7:0]       window_fail,
     input  logic [7:0]       first_fail,
     input  logic [7:0]       locked,
     input  logic [7:0]       finished,
     input  logic [7:0][6:0]  applied_code,
-    input  logic [7:0][3:0]  applied_slip,
+    input  logic [7:0][4:0]  applied_slip,
     input  logic [7:0][6:0]  trained_code,
-    input  logic [7:0][3:0]  trained_slip,
+    input  logic [7:0][4:0]  trained_slip,
+    input  logic [5:0]       trained_boundary,
     input  logic [7:0][6:0]  window_first,
     input  logic [7:0][6:0]  window_last,
     input  logic [7:0]       window_whole,
@@ -80,6 +82,7 @@ module lonar_regs (
     localparam logic [5:0] BURST_WORDS      = 6'h13;
     localparam logic [5:0] TRAIN_PIN_FAIL   = 6'h14;
     localparam logic [5:0] LOCK             = 6'h15;
+    localparam logic [5:0] WORD_BOUNDARY    = 6'h16;
     localparam logic [2:0] DELAY_CODE       = 3'b011;   // 0x18 to 0x1F
     localparam logic [2:0] PIN_TRAINED      = 3'b100;   // 0x20 to 0x27
     localparam logic [2:0] PIN_OVERRIDE     = 3'b101;   // 0x28 to 0x2F
@@ -159,7 +162,7 @@ module lonar_regs (
                     default: begin
                         if (bank == PIN_OVERRIDE) begin
                             override_code[pin] <= reg_wdata[6:0];
-                            override_slip[pin] <= reg_wdata[11:8];
+                            override_slip[pin] <= reg_wdata[12:8];
                         end
                     end
                 endcase
@@ -176,7 +179,7 @@ module lonar_regs (
             MODE:             reg_rdata = {11'd0, mode};
             STATUS:           reg_rdata = status;
             EVENT:            reg_rdata = {12'd0, event_flags};
-            ZQ_CODE:          reg_rdata = {11'd0, zq_code};
+            ZQ_CODE:          reg_rdata = {3'd0, term_code, 3'd0, found_code};
             ZQ_OVERRIDE:      reg_rdata = {11'd0, zq_override_code};
             ZQ_SETTLE:        reg_rdata = zq_settle;
             ZQ_STEP:          reg_rdata = {8'd0, zq_step};
@@ -194,11 +197,12 @@ module lonar_regs (
             BURST_WORDS:      reg_rdata = {8'd0, burst_words};
             TRAIN_PIN_FAIL:   reg_rdata = {first_fail, window_fail};
             LOCK:             reg_rdata = {finished, locked};
+            WORD_BOUNDARY:    reg_rdata = {10'd0, trained_boundary};
             default: begin
                 case (bank)
-                    DELAY_CODE:   reg_rdata = {4'd0, applied_slip[pin], 1'b0, applied_code[pin]};
-                    PIN_TRAINED:  reg_rdata = {4'd0, trained_slip[pin], 1'b0, trained_code[pin]};
-                    PIN_OVERRIDE: reg_rdata = {4'd0, override_slip[pin], 1'b0, override_code[pin]};
+                    DELAY_CODE:   reg_rdata = {3'd0, applied_slip[pin], 1'b0, applied_code[pin]};
+                    PIN_TRAINED:  reg_rdata = {3'd0, trained_slip[pin], 1'b0, trained_code[pin]};
+                    PIN_OVERRIDE: reg_rdata = {3'd0, override_slip[pin], 1'b0, override_code[pin]};
                     WINDOW:       reg_rdata = {window_whole[pin], window_last[pin], 1'b0, window_first[pin]};
                     ERROR_COUNT:  reg_rdata = error_count[pin];
                     default:      reg_rdata = '0;

@@ -14,7 +14,8 @@ module lonar_top (
     output logic             gate_en,
     output logic             zq_en,
     output logic             zq_ck,
-    output logic [4:0]       zq_code,
+    output logic [4:0]       zq_code,         // zq_replica
+    output logic [4:0]       term_code,       // fe_term, DQ and both strobe legs
     output logic [7:0][6:0]  delay_code,
     input  logic             rd_gate,
     output logic             rd_req,
@@ -63,7 +64,7 @@ module lonar_top (
     logic [6:0]       half_window_5g;
     logic [7:0]       burst_words;
     logic [7:0][6:0]  override_code;
-    logic [7:0][3:0]  override_slip;
+    logic [7:0][4:0]  override_slip;
 
     logic [15:0]      status;
     logic [3:0]       events;
@@ -71,9 +72,11 @@ module lonar_top (
     logic [7:0]       first_fail;
     logic [7:0]       locked;
     logic [7:0]       finished;
-    logic [7:0][3:0]  slip;
+    logic [7:0][4:0]  slip;
     logic [7:0][6:0]  trained_code;
-    logic [7:0][3:0]  trained_slip;
+    logic [7:0][4:0]  trained_slip;
+    logic [5:0]       trained_boundary;
+    logic [4:0]       found_code;
     logic [7:0][6:0]  centre;
     logic [7:0][6:0]  window_first;
     logic [7:0][6:0]  window_last;
@@ -92,11 +95,11 @@ module lonar_top (
         .timeout_zq, .timeout_gate, .timeout_centre, .timeout_align,
         .sweep_limit_10g, .sweep_limit_5g, .half_window_5g, .burst_words,
         .override_code, .override_slip,
-        .status, .events, .zq_code,
+        .status, .events, .found_code, .term_code,
         .window_fail, .first_fail, .locked, .finished,
         .applied_code     (delay_code),
         .applied_slip     (slip),
-        .trained_code, .trained_slip,
+        .trained_code, .trained_slip, .trained_boundary,
         .window_first, .window_last, .window_whole,
         .error_count
     );
@@ -108,12 +111,10 @@ module lonar_top (
     logic       zq_busy;
     logic       zq_done;
     logic [1:0] zq_status;
-    logic [4:0] zq_search_code;
     logic       zq_done_previous;
     logic       train_zq_start;
 
     assign zq_start = train_zq_start || (command_zq && !train_busy);
-    assign zq_code  = zq_override ? zq_override_code : zq_search_code;
 
     lonar_zq zq (
         .clk, .rst_n,
@@ -121,7 +122,8 @@ module lonar_top (
         .settle_clocks (zq_settle),
         .step_clocks   (zq_step),
         .zq_out, .zq_en, .zq_ck,
-        .zq_code       (zq_search_code),
+        .zq_code,
+        .found_code,
         .busy          (zq_busy),
         .done          (zq_done),
         .status        (zq_status)
@@ -136,16 +138,23 @@ module lonar_top (
     // Idle and gate
     // -------------------------------------------------------------------------
     logic code_pending;
+    logic term_pending;
     logic awake;
     logic shut_long;
     logic idle_entered;
     logic woken;
     logic train_ended;
+    logic train_rate_5g;
+    logic rate_live;
+
+    // training runs at the rate it started with
+    assign rate_live = train_busy ? train_rate_5g : rate_5g;
 
     lonar_idle idle (
         .clk, .rst_n, .idle_request,
         .wake_request     (train_busy || zq_busy || zq_start),
-        .rate_5g, .rd_gate, .code_pending,
+        .rate_5g          (rate_live),
+        .rd_gate, .code_pending,
         .wake_clocks, .gate_shut_clocks,
         .hold_10g         (gate_hold_10g),
         .hold_5g          (gate_hold_5g),
@@ -154,59 +163,66 @@ module lonar_top (
         .woken
     );
 
-    assign status = {2'b00, code_pending, gate_en, en, idle_state, zq_status, zq_done, zq_busy,
+    assign status = {2'b00, code_pending || term_pending, gate_en, en, idle_state, zq_status, zq_done, zq_busy,
                      train_status, train_done, train_busy};
     assign events = {woken, idle_entered, zq_done && !zq_done_previous, train_ended};
 
     // -------------------------------------------------------------------------
     // Reference clock activity
     // -------------------------------------------------------------------------
-    logic       rck_toggle;
-    logic [2:0] rck_sync;
+    // A toggle would alias to a constant, since rck runs at the controller
+    // clock's rate or twice it. The first rck edge sets a level instead, and
+    // rst_div clears it when the gate shuts.
+    logic       rck_level;
+    logic [1:0] rck_sync;
     logic       rck_seen;
 
-    always_ff @(posedge rck or negedge rst_n) begin
-        if (!rst_n) rck_toggle <= 1'b0;
-        else        rck_toggle <= ~rck_toggle;
+    always_ff @(posedge rck or posedge rst_div) begin
+        if (rst_div) rck_level <= 1'b0;
+        else         rck_level <= 1'b1;
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) rck_sync <= '0;
-        else        rck_sync <= {rck_sync[1:0], rck_toggle};
+        else        rck_sync <= {rck_sync[0], rck_level};
     end
 
-    assign rck_seen = rck_sync[2] != rck_sync[1];
+    assign rck_seen = rck_sync[1];
 
     // -------------------------------------------------------------------------
     // Training
     // -------------------------------------------------------------------------
-    logic [6:0] sweep_limit;
     logic [6:0] sweep_code;
     logic       use_centre;
     logic       check_clear;
     logic       find_start;
     logic [7:0] pass;
     logic [7:0] found;
-    logic [7:0][3:0] found_slip;
+    logic [7:0][9:0] found_position;
+    logic [5:0] boundary;
+    logic [7:0][4:0] found_slip;
+    logic       byte_fits;
     logic       deskew_clear;
     logic       deskew_result;
     logic       deskew_finish;
     logic       slip_commit;
 
-    assign sweep_limit = rate_5g ? sweep_limit_5g : sweep_limit_10g;
-
     lonar_train train (
         .clk, .rst_n,
         .start          (command_train),
-        .sweep_limit, .timeout_zq, .timeout_gate, .timeout_centre, .timeout_align,
+        .rate_5g, .sweep_limit_10g, .sweep_limit_5g,
+        .timeout_zq, .timeout_gate, .timeout_centre, .timeout_align,
         .zq_start       (train_zq_start),
         .zq_done, .zq_status,
-        .awake, .code_pending, .shut_long, .gate_en, .rck_seen, .rd_req,
+        .awake,
+        .code_pending   (code_pending || term_pending),
+        .shut_long, .gate_en, .rck_seen, .rd_req,
         .sweep_code, .use_centre, .check_clear, .find_start, .pass,
         .found_window   (window_found),
         .found_first    (found),
+        .byte_fits,
         .deskew_clear, .deskew_result, .deskew_finish, .slip_commit,
-        .window_fail, .first_fail,
+        .window_fail, .first_fail, .train_rate_5g,
         .busy           (train_busy),
         .done           (train_done),
         .status         (train_status),
@@ -218,7 +234,8 @@ module lonar_top (
         .clear       (deskew_clear),
         .result      (deskew_result),
         .code        (sweep_code),
-        .pass, .rate_5g,
+        .pass,
+        .rate_5g     (rate_live),
         .finish      (deskew_finish),
         .half_window (half_window_5g),
         .centre,
@@ -228,15 +245,27 @@ module lonar_top (
         .found       (window_found)
     );
 
+    lonar_byte byte_align (
+        .position (found_position),
+        .boundary,
+        .slip     (found_slip),
+        .fits     (byte_fits)
+    );
+
     // -------------------------------------------------------------------------
-    // Codes and slips
+    // Codes, slips and termination
     // -------------------------------------------------------------------------
-    // Codes and slips change together, and only once the gate has been shut
-    // for gate_shut_clocks, so the delay lines are empty and rck is stopped.
+    // Codes, slips and the termination code change together, and only once
+    // the gate has been shut for gate_shut_clocks, so the delay lines are
+    // empty and rck is stopped.
     // The slips cross into the rck domain without a synchroniser for that
     // reason.
     logic [7:0][6:0] target_code;
-    logic [7:0][3:0] target_slip;
+    logic [7:0][4:0] target_slip;
+    logic [4:0]      target_term;
+
+    // a search never reaches fe_term, only its last good result or the override
+    assign target_term = zq_override ? zq_override_code : found_code;
 
     always_comb begin
         for (int pin = 0; pin < 8; pin++) begin
@@ -253,22 +282,30 @@ module lonar_top (
         end
     end
 
+    // A new termination code waits for a gap with the gate shut and no
+    // rd_gate, but never holds a read off, so a search during reads drops
+    // none of them.
     assign code_pending = target_code != delay_code || target_slip != slip;
+    assign term_pending = target_term != term_code;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            delay_code   <= '0;
-            slip         <= '0;
-            trained_code <= '0;
-            trained_slip <= '0;
+            delay_code       <= '0;
+            slip             <= '0;
+            term_code        <= 5'd16;
+            trained_code     <= '0;
+            trained_slip     <= '0;
+            trained_boundary <= '0;
         end else begin
             if (shut_long) begin
                 delay_code <= target_code;
                 slip       <= target_slip;
             end
+            if (shut_long && !rd_gate) term_code <= target_term;
             if (slip_commit) begin
-                trained_code <= centre;
-                trained_slip <= found_slip;
+                trained_code     <= centre;
+                trained_slip     <= found_slip;
+                trained_boundary <= boundary;
             end
         end
     end
@@ -313,18 +350,18 @@ module lonar_top (
 
         lonar_prbs #(.SEED(TRAIN_SEED[7 * p +: 7])) prbs (
             .clk, .rst_n,
-            .clear       (check_clear || error_clear),
+            .clear          (check_clear || error_clear),
             .rearm,
-            .enable      (check_enable || train_busy),
+            .enable         (check_enable || train_busy),
             .check_words,
-            .valid       (rd_valid[p]),
-            .word        (rd_data[p]),
+            .valid          (rd_valid[p]),
+            .word           (rd_data[p]),
             .find_start,
-            .locked      (locked[p]),
-            .finished    (finished[p]),
-            .errors      (error_count[p]),
-            .found       (found[p]),
-            .found_slip  (found_slip[p])
+            .locked         (locked[p]),
+            .finished       (finished[p]),
+            .errors         (error_count[p]),
+            .found          (found[p]),
+            .found_position (found_position[p])
         );
 
         assign pass[p] = locked[p] && finished[p] && error_count[p] == '0;

@@ -6,7 +6,9 @@ module lonar_train (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        start,
-    input  logic [6:0]  sweep_limit,
+    input  logic        rate_5g,
+    input  logic [6:0]  sweep_limit_10g,
+    input  logic [6:0]  sweep_limit_5g,
     input  logic [15:0] timeout_zq,
     input  logic [15:0] timeout_gate,
     input  logic [15:0] timeout_centre,
@@ -33,6 +35,7 @@ module lonar_train (
     input  logic [7:0]  pass,
     input  logic [7:0]  found_window,
     input  logic [7:0]  found_first,
+    input  logic        byte_fits,
     output logic        deskew_clear,
     output logic        deskew_result,
     output logic        deskew_finish,
@@ -40,6 +43,7 @@ module lonar_train (
     output logic [7:0]  window_fail,
     output logic [7:0]  first_fail,
 
+    output logic        train_rate_5g,   // rate held from the start
     output logic        busy,
     output logic        done,
     output logic [3:0]  status,
@@ -58,6 +62,7 @@ module lonar_train (
     localparam logic [3:0] STATUS_NO_WINDOW      = 4'd6;
     localparam logic [3:0] STATUS_ALIGN_TIMEOUT  = 4'd7;
     localparam logic [3:0] STATUS_NO_FIRST_BIT   = 4'd8;
+    localparam logic [3:0] STATUS_BYTE_SPREAD    = 4'd9;
 
     // clocks after the gate shuts before the last word has left the FIFO
     localparam logic [3:0] DRAIN = 4'd8;
@@ -87,6 +92,7 @@ module lonar_train (
     logic [3:0]  drain_count;
     logic        opened;
     logic        rck_found;
+    logic [6:0]  sweep_limit;
 
     function automatic logic [15:0] step_timeout(input step_t which, input logic [15:0] gate,
                                                  input logic [15:0] centre, input logic [15:0] align);
@@ -118,6 +124,8 @@ module lonar_train (
             drain_count   <= '0;
             opened        <= 1'b0;
             rck_found     <= 1'b0;
+            sweep_limit   <= '0;
+            train_rate_5g <= 1'b0;
             zq_start      <= 1'b0;
             rd_req        <= 1'b0;
             sweep_code    <= '0;
@@ -147,17 +155,20 @@ module lonar_train (
 
             case (state)
                 IDLE, ENDED: begin
+                    // rate and limit are held, so that a mode write cannot move the sweep
                     if (start) begin
-                        state        <= ZQ_WAIT;
-                        timer        <= timeout_zq;
-                        zq_start     <= 1'b1;
-                        use_centre   <= 1'b0;
-                        sweep_code   <= '0;
-                        window_fail  <= '0;
-                        first_fail   <= '0;
-                        deskew_clear <= 1'b1;
-                        done         <= 1'b0;
-                        status       <= STATUS_OK;
+                        state         <= ZQ_WAIT;
+                        timer         <= timeout_zq;
+                        zq_start      <= 1'b1;
+                        use_centre    <= 1'b0;
+                        sweep_code    <= '0;
+                        sweep_limit   <= rate_5g ? sweep_limit_5g : sweep_limit_10g;
+                        train_rate_5g <= rate_5g;
+                        window_fail   <= '0;
+                        first_fail    <= '0;
+                        deskew_clear  <= 1'b1;
+                        done          <= 1'b0;
+                        status        <= STATUS_OK;
                     end
                 end
 
@@ -201,7 +212,7 @@ module lonar_train (
                 READ: begin
                     if (gate_en) opened <= 1'b1;
                     if (rck_seen) rck_found <= 1'b1;
-                    if (timer == '0 || (opened && !gate_en && step == STEP_GATE && !rck_found)) begin
+                    if (timer == '0) begin
                         state  <= FINISH;
                         status <= step_status(step);
                     end else if (opened && !gate_en) begin
@@ -210,7 +221,10 @@ module lonar_train (
                     end
                 end
 
+                // rck_seen is a level held from the first rck edge until the
+                // gate closes, so it is still collected while the read drains
                 DRAINING: begin
+                    if (rck_seen) rck_found <= 1'b1;
                     if (timer == '0) begin
                         state  <= FINISH;
                         status <= step_status(step);
@@ -224,8 +238,13 @@ module lonar_train (
                 JUDGE: begin
                     case (step)
                         STEP_GATE: begin
-                            step  <= STEP_CENTRE;
-                            state <= READY;
+                            if (rck_found) begin
+                                step  <= STEP_CENTRE;
+                                state <= READY;
+                            end else begin
+                                status <= STATUS_GATE_TIMEOUT;
+                                state  <= FINISH;
+                            end
                         end
 
                         STEP_CENTRE: begin
@@ -235,8 +254,9 @@ module lonar_train (
 
                         default: begin
                             first_fail <= ~found_first;
-                            if (found_first == 8'hFF) slip_commit <= 1'b1;
-                            else status <= STATUS_NO_FIRST_BIT;
+                            if (found_first != 8'hFF) status <= STATUS_NO_FIRST_BIT;
+                            else if (!byte_fits)      status <= STATUS_BYTE_SPREAD;
+                            else                      slip_commit <= 1'b1;
                             state <= ENDED;
                             done  <= 1'b1;
                             ended <= 1'b1;
@@ -246,7 +266,7 @@ module lonar_train (
 
                 // deskew takes the result at the code it was read at
                 ADVANCE: begin
-                    if (sweep_code == sweep_limit) begin
+                    if (sweep_code >= sweep_limit) begin
                         deskew_finish <= 1'b1;
                         step          <= STEP_ALIGN;
                         state         <= FINISH;

@@ -13,7 +13,8 @@ module lonar_zq #(
     input  logic        zq_out,        // high when the ZQ node lies above the tap
     output logic        zq_en,
     output logic        zq_ck,
-    output logic [4:0]  zq_code,
+    output logic [4:0]  zq_code,       // replica, the code on trial
+    output logic [4:0]  found_code,    // termination, the last search that ended ok
     output logic        busy,
     output logic        done,
     output logic [1:0]  status
@@ -59,17 +60,18 @@ module lonar_zq #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state     <= IDLE;
-            count     <= '0;
-            result    <= '0;
-            trial_bit <= '0;
-            checking  <= 1'b0;
-            above     <= 1'b0;
-            zq_en     <= 1'b0;
-            zq_ck     <= 1'b0;
-            zq_code   <= '0;
-            done      <= 1'b0;
-            status    <= STATUS_OK;
+            state      <= IDLE;
+            count      <= '0;
+            result     <= '0;
+            trial_bit  <= '0;
+            checking   <= 1'b0;
+            above      <= 1'b0;
+            zq_en      <= 1'b0;
+            zq_ck      <= 1'b0;
+            zq_code    <= '0;
+            found_code <= 5'd16;
+            done       <= 1'b0;
+            status     <= STATUS_OK;
         end else begin
             case (state)
                 IDLE, FINISHED: begin
@@ -116,6 +118,7 @@ module lonar_zq #(
                         zq_code <= above ? 5'd1 : 5'd0;
                         done    <= 1'b1;
                         status  <= above ? STATUS_OK : STATUS_LOW;
+                        if (above) found_code <= 5'd1;
                     end else if (trial_bit == 5'b00001) begin
                         if (above && zq_code == 5'd31) begin
                             state   <= FINISHED;
@@ -123,19 +126,21 @@ module lonar_zq #(
                             done    <= 1'b1;
                             status  <= STATUS_HIGH;
                         end else if (above) begin
-                            state   <= FINISHED;
-                            zq_en   <= 1'b0;
-                            zq_code <= zq_code + 1'b1;
-                            done    <= 1'b1;
+                            state      <= FINISHED;
+                            zq_en      <= 1'b0;
+                            zq_code    <= zq_code + 1'b1;
+                            found_code <= zq_code + 1'b1;
+                            done       <= 1'b1;
                         end else if (result == '0) begin
                             state    <= SETTLING;
                             checking <= 1'b1;
                             zq_code  <= '0;
                         end else begin
-                            state   <= FINISHED;
-                            zq_en   <= 1'b0;
-                            zq_code <= result + 1'b1;
-                            done    <= 1'b1;
+                            state      <= FINISHED;
+                            zq_en      <= 1'b0;
+                            zq_code    <= result + 1'b1;
+                            found_code <= result + 1'b1;
+                            done       <= 1'b1;
                         end
                     end else begin
                         state     <= SETTLING;

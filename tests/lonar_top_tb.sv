@@ -24,7 +24,7 @@ module lonar_top_tb;
 
     logic             en, gate_en, zq_en, zq_ck, rd_req;
     logic             train_busy, train_done, idle_state;
-    logic [4:0]       zq_code;
+    logic [4:0]       zq_code, term_code;
     logic [7:0][6:0]  delay_code;
     logic [15:0]      reg_rdata;
     logic [7:0][15:0] rd_data;
@@ -66,7 +66,8 @@ module lonar_top_tb;
     // Far end and lane
     // -------------------------------------------------------------------------
     // Each pin's first data bit lands lead[pin] bits after the gate opens,
-    // and the pin passes only between its window codes.
+    // and the pin passes only between its window codes. The gearbox keeps
+    // three words of history, so bit 0 of the stream is bit 0 of word 3.
     int          lead [8];
     int          window_low [8];
     int          window_high [8];
@@ -208,10 +209,11 @@ module lonar_top_tb;
     logic [15:0] value;
     int          first;
     int          hold;
+    int          boundary;
 
     initial begin
         for (int pin = 0; pin < 8; pin++) begin
-            lead[pin]        = 11 + 5 * pin;
+            lead[pin]        = 20 + 3 * pin;
             window_low[pin]  = 20 + 3 * pin;
             window_high[pin] = 61 + 2 * pin;
         end
@@ -228,12 +230,18 @@ module lonar_top_tb;
         write_register(6'h00, 16'h0001);
         wait_training(60000);
         check(train_status == 4'd0, $sformatf("training status %0d", train_status));
-        check(zq_code == ZQ_TARGET, $sformatf("ZQ code %0d", zq_code));
+        check(zq_code == ZQ_TARGET && term_code == ZQ_TARGET, $sformatf("ZQ code %0d, termination %0d",
+                                                                       zq_code, term_code));
+        read_register(6'h04, value);
+        check(value == {3'd0, 5'(ZQ_TARGET), 3'd0, 5'(ZQ_TARGET)}, $sformatf("ZQ_CODE reads %h", value));
+        read_register(6'h16, value);
+        boundary = value;
+        check(boundary == (lead[7] + 48) / 16 - 1, $sformatf("word boundary %0d", boundary));
         for (int pin = 0; pin < 8; pin++) begin
             read_register(6'h20 + 6'(pin), value);
             check(value[6:0] == (window_low[pin] + window_high[pin]) / 2,
                   $sformatf("pin %0d trained code %0d", pin, value[6:0]));
-            check(value[11:8] == lead[pin] % 16, $sformatf("pin %0d slip %0d", pin, value[11:8]));
+            check(value[12:8] == lead[pin] + 48 - 16 * boundary, $sformatf("pin %0d slip %0d", pin, value[12:8]));
             read_register(6'h30 + 6'(pin), value);
             check(value[6:0] == window_low[pin] && value[14:8] == window_high[pin] && value[15],
                   $sformatf("pin %0d window %0d to %0d", pin, value[6:0], value[14:8]));
@@ -294,11 +302,13 @@ module lonar_top_tb;
         check(!gate_en, "gate opened without rd_gate");
         read_burst();
 
-        // ZQ out of range, node above the tap at every code
+        // ZQ out of range, node above the tap at every code; fe_term keeps its code
         force zq_out = 1'b1;
         write_register(6'h00, 16'h0001);
         wait_training(60000);
         check(train_status == 4'd2, $sformatf("ZQ high status %0d", train_status));
+        check(zq_code == 5'd31 && term_code == ZQ_TARGET,
+              $sformatf("ZQ code %0d, termination %0d after a search out of range", zq_code, term_code));
         release zq_out;
 
         // no strobe: the gate check times out

@@ -15,7 +15,7 @@ module lonar_zq_tb;
     logic [15:0] settle_clocks = 16'd4096;
     logic [7:0]  step_clocks = 8'd64;
     logic        zq_en, zq_ck, busy, done;
-    logic [4:0]  zq_code;
+    logic [4:0]  zq_code, found_code;
     logic [1:0]  status;
 
     logic        decision [0:31];
