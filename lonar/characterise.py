@@ -819,17 +819,17 @@ def capture_fields(ctx, zq_code, rate):
     return dict(wake.capture_timing(ctx, zq_code, rate))
 
 
-def timing_jobs(ctx, zq_code, clocks=True):
+def timing_jobs(ctx, zq_code, clocks=True, rates=(10,)):
     """Decks of the timing and framing, each a job of one worker. Without
     clocks only the delay table is run, since characterise gives the rest.
-    The clock phases are taken at 10 Gb/s only, since the lone read that
-    needs these corners runs at 10 Gb/s. Both rates' capture timing comes
-    from one wake-up deck."""
+    The clock phases are taken at the rates given. Both rates' capture
+    timing comes from one wake-up deck."""
     jobs = {f"table{index}": (lambda codes=codes: table_run(ctx, codes)) for index, codes in enumerate(TABLE_RUNS)}
     if clocks:
         for rate in TIMING_RATES:
             jobs[f"capture{rate}"] = lambda rate=rate: capture_fields(ctx, zq_code, rate)
-        jobs["phase10"] = lambda: phase_deck(ctx, zq_code, 10)
+        for rate in rates:
+            jobs[f"phase{rate}"] = lambda rate=rate: phase_deck(ctx, zq_code, rate)
         jobs["aperture"] = lambda: aperture_deck(ctx)
     return jobs
 
@@ -845,22 +845,23 @@ def timing_fields(results, clocks=True):
         measured.update(results[f"table{index}"])
     fields = dict(delay_table=build_delay_table(measured))
     if clocks:
-        phase = results["phase10"]
+        phases = {rate: results.get(f"phase{rate}") for rate in TIMING_RATES}
         fields.update(capture={rate: results[f"capture{rate}"] for rate in TIMING_RATES},
-                      ck_phase={10: phase["rise"], 5: math.nan}, ckb_phase={10: phase["fall"], 5: math.nan},
-                      duty_error=phase["duty"], aperture=results["aperture"])
+                      ck_phase={rate: phase["rise"] if phase else math.nan for rate, phase in phases.items()},
+                      ckb_phase={rate: phase["fall"] if phase else math.nan for rate, phase in phases.items()},
+                      duty_error=results["phase10"]["duty"], aperture=results["aperture"])
     return fields
 
 
-def characterise_for_logic(corners=("tt", "ss", "ff"), folder=None):
+def characterise_for_logic(corners=("tt", "ss", "ff"), folder=None, rates=(10,)):
     """Model parameters for the logic bench, one Params a corner, and the
     CPU minutes of all corners together, keyed by their names joined. tt is characterise's whole run (with the
     capture timing of its wake-up deck) at the ZQ code that lonar_zq's
     search finds on the settled tap, and the delay table. At another
-    corner only the timing and framing are measured (clock phases at
-    10 Gb/s, aperture, delay table and capture timing, at that corner's own
-    searched ZQ code), and the channel, cascade, wake-up and ZQ fields are
-    those of tt."""
+    corner only the timing and framing are measured (clock phases at the
+    rates given, aperture, delay table and capture timing, at that corner's
+    own searched ZQ code), and the channel, cascade, wake-up and ZQ fields
+    are those of tt."""
     corners = list(corners)
     if not corners or corners[0] != "tt":
         raise ModelError("the logic characterisation starts at tt, whose fields the other corners take")
@@ -877,7 +878,7 @@ def characterise_for_logic(corners=("tt", "ss", "ff"), folder=None):
                 raise ModelError(f"the ZQ table gives code {zq_search(params)}, its search decks {zq_code}")
             found = params, timing_fields(run_jobs(timing_jobs(ctx, zq_code, clocks=False)), clocks=False)
         else:
-            found = zq_code, timing_fields(run_jobs(timing_jobs(ctx, zq_code)))
+            found = zq_code, timing_fields(run_jobs(timing_jobs(ctx, zq_code, rates=rates)))
         return found
 
     start = bench.cpu_minutes()

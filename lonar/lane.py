@@ -10,18 +10,13 @@ from pathlib import Path
 
 import numpy as np
 
-from lonar import bench, characterise, delay, measure, model, spice, train, zq
+from lonar import bench, characterise, delay, logic, measure, model, spice, train, zq
 from lonar.stimulus import LANE_BITS, MAX_DELAY, MAX_STEP, lane_end, lane_read, pwl
 
 ROOT = spice.ROOT
 CELLS = ["tx_driver", "fe_term", "fe_gain", "vref_replica", "zq_replica",
          "zq_comparator", "strobe_amp", "preamble_gate", "delay_line",
          "sampler", "divider", "demux"]
-
-# The lane's pin carries the skew of the model's pin 7, whose trained code
-# is the largest at ss (runs/train_ss_10g.log), so its demux transitions lie
-# closest to the capture edge.
-PIN = 7
 
 RETRY_STEP = 1e-12       # step of a second try when ngspice stops on its time step
 SEND_RELTOL = 1e-2       # relative tolerance of a sending run
@@ -40,7 +35,7 @@ class Context(bench.Context):
 need = bench.need
 
 
-def lane_skews(pin=PIN):
+def lane_skews(pin):
     """Skews (s) of the lane's victim and its two neighbours: the model's
     skews of the pin and of the pins beside it, the traces outside the byte
     at zero as in the model."""
@@ -104,15 +99,16 @@ def lane_deck(ctx, zq, delay_code, title, op_only=False, state=None, power_up=Fa
               "* on a supply of their own so that the energy is one slice's",
               "vnb vdd_nb 0 {vdd}"]
     for name in ("na", "nb"):
-        lines += [f"xterm_{name} rx_{name} term_{name} en zq4 zq3 zq2 zq1 zq0 vdd_nb 0 fe_term",
+        lines += [f"xterm_{name} rx_{name} term_{name} en term4 term3 term2 term1 term0 vdd_nb 0 fe_term",
                   f"xgain_{name} term_{name} samp_{name} en vdd_nb 0 fe_gain",
                   f"cw_term_{name} term_{name} 0 {{cwire*cscale}}",
                   f"cw_samp_{name} samp_{name} 0 {{2*cwire*cscale}}"]
     lines.append("")
 
-    # static controls, GATE_EN inside the static preamble
+    # static controls, GATE_EN inside the static preamble; after a search that
+    # ended ok the replica's code and the terminations' result are equal
     for bit, value in zip(range(4, -1, -1), code_bits(zq, 5)):
-        lines.append(f"vzq{bit} zq{bit} 0 {vdd * value}")
+        lines += [f"vzq{bit} zq{bit} 0 {vdd * value}", f"vterm{bit} term{bit} 0 {vdd * value}"]
     for bit, value in zip(range(6, -1, -1), code_bits(delay_code, 7)):
         lines.append(f"vcode{bit} code{bit} 0 {vdd * value}")
     lines += ["ven en 0 {vdd}", "vzq_en zq_en 0 0", "vzq_ck zq_ck 0 0",
@@ -122,7 +118,7 @@ def lane_deck(ctx, zq, delay_code, title, op_only=False, state=None, power_up=Fa
               "rzq zq_pad vdd_rx 40", ""]
 
     # receiver
-    lines += ["xrx rx_dq rx_dqst rx_dqsc zq_pad zq4 zq3 zq2 zq1 zq0",
+    lines += ["xrx rx_dq rx_dqst rx_dqsc zq_pad zq4 zq3 zq2 zq1 zq0 term4 term3 term2 term1 term0",
               "+ code6 code5 code4 code3 code2 code1 code0 en zq_en zq_ck gate_en zq_out",
               "+ qr3 qr2 qr1 qr0 qf3 qf2 qf1 qf0 rck vdd_rx 0 rx_slice", ""]
 
@@ -349,12 +345,16 @@ def searched_lag(stream, data):
     return best, errors[best]
 
 
-def trained_lag(first_bit, slip):
-    """Lag of the first data bit in the captured stream from the RTL's slip
-    and the word that the model's framing puts it in."""
-    if first_bit is None or first_bit < 0 or not 0 <= slip < 16:
-        raise bench.BenchError(f"lane: no lag from first bit {first_bit} and slip {slip}")
-    return 16 * (first_bit // 16) + slip
+def trained_lag(boundary, slip):
+    """Lag of the first data bit in the captured stream from the byte's word
+    boundary and the pin's slip as the RTL trained them: word k at slip s
+    holds the stream from bit 16 (k - 3) + s."""
+    if boundary is None or slip is None or not 0 <= slip < 32:
+        raise bench.BenchError(f"lane: no lag from word boundary {boundary} and slip {slip}")
+    lag = logic.WORD_BITS * (boundary - logic.HISTORY_WORDS) + slip
+    if lag < 0:
+        raise bench.BenchError(f"lane: word boundary {boundary} and slip {slip} put the first bit before the opening")
+    return lag
 
 
 # -----------------------------------------------------------------------------
@@ -458,13 +458,22 @@ def main(argv=None):
     return status
 
 
-def training_figures(training, pin=PIN):
+def lane_pin(training):
+    """The pin with the largest trained code, whose demux transitions lie
+    closest to the capture edge."""
+    if None in training.codes:
+        raise bench.BenchError("lane: training left a pin without a code")
+    return int(np.argmax(training.codes))
+
+
+def training_figures(training, pin):
     """The codes of the lane's pin with the training step that found each,
     and every pin's trained code."""
     out = {"train_status": training.status,
            "zq_code": training.zq_code, "zq_code_step": train.STEP_ZQ,
            "delay_code": training.codes[pin], "delay_code_step": train.STEP_CENTRE,
            "bit_slip": training.slips[pin], "bit_slip_step": train.STEP_ALIGN,
+           "word_boundary": training.word_boundary,
            "first_bit_model": training.first_bits[pin],
            "lane_pin": pin, "lane_pin_skew_ps": training.skews_ps[pin]}
     for index, code in enumerate(training.codes):
@@ -480,16 +489,17 @@ def trained_lane(ctx):
     model at this corner. Returns the figures and the exit status."""
     out = {}
     params, training = train.trained(ctx, ctx.rate, ctx.folder / "train")
-    out.update(training_figures(training))
     for miss in training.misses:
         print(f"lane: training: {miss}", file=sys.stderr)
     if not training.ok:
-        out["cpu_minutes"] = bench.cpu_minutes()
+        out.update(train_status=training.status, cpu_minutes=bench.cpu_minutes())
         print(f"lane: training ended with status {training.status}, so the lane has no codes", file=sys.stderr)
         return out, 1
-    zq_code, code = training.zq_code, training.codes[PIN]
-    lag = trained_lag(training.first_bits[PIN], training.slips[PIN])
-    skews = lane_skews()
+    pin = lane_pin(training)
+    out.update(training_figures(training, pin))
+    zq_code, code = training.zq_code, training.codes[pin]
+    lag = trained_lag(training.word_boundary, training.slips[pin])
+    skews = lane_skews(pin)
 
     # the transistor run beside the review checks at the trained ZQ code
     jobs = {"lane": lambda: run_lane(ctx, "prbs", zq_code, code, skews),

@@ -21,17 +21,20 @@ DATASHEET = ROOT / "doc" / "blocks" / "logic.rst"
 REGISTER_RTL = RTL / "lonar_regs.sv"
 TESTBENCH = "lonar.logic_tb"
 
-CASES = ("registers", "zq", "zq_from_idle", "zq_out_of_range", "timeout", "code_change",
-         "deskew_10g", "deskew_5g", "prbs", "idle_10g", "idle_5g", "isolated_read")
+CASES = ("registers", "zq", "zq_from_idle", "zq_out_of_range", "zq_during_reads", "timeout",
+         "gate_postamble", "code_change", "mode_change", "deskew_10g", "deskew_5g", "prbs", "idle_10g",
+         "idle_5g", "isolated_read", "byte")
 CORNERS = ("tt", "ss", "ff")
-# isolated_read needs only the timing and framing at ss and ff
-TIMING_CASES = {"isolated_read"}
+# these cases need only the timing and framing at ss and ff, byte at both rates
+TIMING_CASES = {"isolated_read", "byte"}
+BOTH_RATE_CASES = {"byte"}
 
 PARAMS_FILE = "params.pickle"
 RESULTS_FILE = "results.jsonl"
 SIMULATION_LOG = "simulation.log"
 
 WORD_BITS = 16
+HISTORY_WORDS = 3            # gearbox words ahead of the stream's first bit at slip 0
 ACCESS = ("RW", "RO", "W1C", "W1S")
 
 
@@ -219,50 +222,50 @@ def bit_errors(received, expected):
     return sum(bin((a ^ b) & 0xFFFF).count("1") for a, b in zip(received, expected))
 
 
-def locate(received, expected):
-    """Where the burst's words lie in the received ones: the index of the
-    first received word, among those that match expected[0] exactly, after
-    which the most words follow in order, and the bit errors over the whole
-    burst from there. (None, None) when no received word is the first word,
-    or too few words follow it."""
-    best = None
-    for start, word in enumerate(received):
-        if word != expected[0] or start + len(expected) > len(received):
-            continue
-        errors = bit_errors(received[start:start + len(expected)], expected)
-        if best is None or errors < best[1]:
-            best = (start, errors)
-    return best if best else (None, None)
+def data_bytes(data):
+    """The bytes of a read, word j of every pin together, from eight rows of bits."""
+    words = [data_words(bits) for bits in data]
+    if len({len(pin) for pin in words}) != 1:
+        raise LogicError("the pins carry different numbers of words")
+    return [tuple(pin[index] for pin in words) for index in range(len(words[0]))]
 
 
-def first_clean_word(deliveries, expected):
-    """Earliest data word of a read that every pin delivered error-free, and
-    when the last pin delivered it. deliveries holds, for each pin, its
-    received (time, word) pairs in order, and expected each pin's data
-    words. Word k of a pin is the k-th received word after that pin's first
-    match of its first data word, or, where that word is in error, found
-    from the last error-free word before it. Returns (k, time) or
-    (None, None)."""
-    if len(deliveries) != len(expected):
-        raise LogicError("deliveries and expected words cover different pins")
-    count = min(len(words) for words in expected)
-    times = [dict() for _ in expected]
-    for pin, (received, words) in enumerate(zip(deliveries, expected)):
-        # anchor on any exact data word, since the first ones may carry errors
-        anchor = None
-        for index, (_, word) in enumerate(received):
-            matches = [k for k in range(count) if words[k] == word]
-            if len(matches) == 1 and index - matches[0] >= 0:
-                anchor = index - matches[0]
-                break
-        if anchor is None:
-            continue
-        for k in range(count):
-            if anchor + k < len(received) and received[anchor + k][1] == words[k]:
-                times[pin][k] = received[anchor + k][0]
-    for k in range(count):
-        if all(k in found for found in times):
-            return k, max(found[k] for found in times)
+def delivered_bytes(cycles):
+    """Bytes that left the FIFOs, as (time, words) for every controller cycle
+    in which every pin was valid, and the times of cycles in which only some
+    pins were. cycles holds (time, valid mask, eight words)."""
+    delivered, split = [], []
+    for time, valid, words in cycles:
+        if valid == 0xFF:
+            delivered.append((time, tuple(words)))
+        elif valid:
+            split.append(time)
+    return delivered, split
+
+
+def byte_errors(delivered, expected, boundary):
+    """Bit errors of each pin when byte j of the read is taken as delivered
+    byte boundary + j, a missing byte counting all its bits, and the
+    indices j of the bytes that differ."""
+    errors, wrong = [0] * len(expected[0]), []
+    for index, sent in enumerate(expected):
+        place = boundary + index
+        got = delivered[place] if 0 <= place < len(delivered) else None
+        for pin, word in enumerate(sent):
+            errors[pin] += WORD_BITS if got is None else bin((got[pin] ^ word) & 0xFFFF).count("1")
+        if got is None or tuple(got) != tuple(sent):
+            wrong.append(index)
+    return errors, wrong
+
+
+def first_clean_byte(delivered, expected, boundary):
+    """Earliest byte j of a read that arrived error-free at delivered byte
+    boundary + j, and its time. delivered holds (time, words). Returns
+    (j, time) or (None, None)."""
+    for index, sent in enumerate(expected):
+        place = boundary + index
+        if 0 <= place < len(delivered) and tuple(delivered[place][1]) == tuple(sent):
+            return index, delivered[place][0]
     return None, None
 
 
@@ -280,17 +283,47 @@ def pack(nibbles):
     return sum(int(value) << (4 * pin) for pin, value in enumerate(nibbles))
 
 
-def reference_slips(capture, data):
-    """Slip that puts each pin's first data bit at bit 0 of a word, from the
-    model's capture of a read at slip 0 in the gearbox's bit order. The
-    first bit of capture 1 is bit 0, and a first data bit at bit n needs a
-    slip of n modulo 16. None where the pin's first word never appears."""
-    slips = []
-    for pin, bits in enumerate(data):
-        stream = "".join(map(str, model.ordered_bits(capture, pin)))
-        found = stream.find("".join(str(int(bit)) for bit in bits[:WORD_BITS]))
-        slips.append(found % WORD_BITS if found >= 0 else None)
-    return slips
+def first_positions(capture, eyes, ui):
+    """Stream position of each pin's first data bit from the model's own
+    sampling instants. Every captured slot holds the decision of one clock
+    edge, and the bit it took is its instant less the middle of the pin's
+    first-bit eye, in whole UIs. The stream runs in the gearbox's order
+    (QR.Q0, QF.Q0, ..., QF.Q3) from the first RCK rise. None where no slot
+    took the first bit."""
+    if capture.sources is None:
+        raise LogicError("the capture carries no sampling sources")
+    positions = []
+    for pin, (instants, sources) in enumerate(zip(capture.instants, capture.sources)):
+        found = None
+        for side in range(2):
+            for edge, source in enumerate(sources[side]):
+                if source < 0:
+                    continue
+                for slot in range(4):
+                    if source + slot >= instants[side].size:
+                        continue
+                    taken = int(round((instants[side][source + slot] - eyes[pin].centre) / ui))
+                    if taken == 0:
+                        position = 8 * edge + 2 * slot + side
+                        found = position if found is None else min(found, position)
+        positions.append(found)
+    return positions
+
+
+def byte_reference(positions):
+    """Word boundary and slips of the byte from its first-bit positions,
+    by the rule of the logic datasheet: the word before the latest pin's
+    first bit, in the gearbox's count of words since the gate opened, with
+    every slip within 0 to 31. None when a pin has no position or the pins
+    do not fit."""
+    if any(position is None for position in positions):
+        return None
+    whole = [position + WORD_BITS * HISTORY_WORDS for position in positions]
+    boundary = max(max(whole) // WORD_BITS - 1, 0)
+    slips = [position - WORD_BITS * boundary for position in whole]
+    if not all(0 <= slip < 2 * WORD_BITS for slip in slips):
+        return None
+    return boundary, slips
 
 
 # -----------------------------------------------------------------------------
@@ -366,11 +399,12 @@ def misses(records, cases):
 # -----------------------------------------------------------------------------
 def characterise(cases, folder):
     """Model parameters by corner, tt whole and ss and ff timing alone where
-    a case needs them, with the CPU minutes of each corner."""
+    a case needs them, with the CPU minutes of the corners together."""
     from lonar import characterise as characterisation
 
     corners = ["tt"] + (list(CORNERS[1:]) if TIMING_CASES & set(cases) else [])
-    params, cost = characterisation.characterise_for_logic(tuple(corners), folder)
+    rates = (10, 5) if BOTH_RATE_CASES & set(cases) else (10,)
+    params, cost = characterisation.characterise_for_logic(tuple(corners), folder, rates)
     missing = [corner for corner in corners if corner not in params]
     if missing:
         raise LogicError(f"the characterisation gave no parameters at {', '.join(missing)}")

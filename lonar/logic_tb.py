@@ -39,6 +39,11 @@ FLIP_PIN       = 5
 FLIP_BIT       = 72          # inside the words that the checker compares
 OUT_OF_RANGE   = (20.0, 80.0)
 POSTAMBLES     = (stimulus.POSTAMBLE, stimulus.POSTAMBLE + 4)   # strobe periods, one RCK apart
+ZQ_NEAR        = 36.0        # Ohm, a resistor whose code differs from 40 Ohm's
+MODE_WRITE_CODE = 60         # sweep code at which the mode is written
+BYTE_SEED      = 0xB17E
+BYTE_WORDS     = 8           # words a pin in the byte case's reads
+BYTE_SPREAD_PS = 30.0
 
 REGISTERS = None
 STATUS_CODES = None
@@ -74,17 +79,19 @@ def pin_skews():
     return None if not span else np.linspace(-1, 1, model.PINS) * float(span) * 1e-12
 
 
-def burst(params, rate, data, postamble=stimulus.POSTAMBLE):
-    """The model's read of eight pins. read_burst takes its postamble from
-    stimulus.POSTAMBLE, so a longer postamble is set there for the one call
-    and put back."""
+def burst(params, rate, data, postamble=stimulus.POSTAMBLE, skews=None):
+    """The model's read of eight pins, at the pin skews given (s) or those
+    of pin_skews(). read_burst takes its postamble from stimulus.POSTAMBLE,
+    so a longer postamble is set there for the one call and put back."""
     data = np.asarray(data, dtype=int)
-    key = (params.corner, rate, data.tobytes(), data.shape, postamble)
+    skews = pin_skews() if skews is None else np.asarray(skews, dtype=float)
+    key = (params.corner, rate, data.tobytes(), data.shape, postamble,
+           None if skews is None else skews.tobytes())
     if key not in _BURSTS:
         saved = stimulus.POSTAMBLE
         stimulus.POSTAMBLE = postamble
         try:
-            _BURSTS[key] = model.read_burst(params, rate, data=data, pin_skews=pin_skews())
+            _BURSTS[key] = model.read_burst(params, rate, data=data, pin_skews=skews)
         finally:
             stimulus.POSTAMBLE = saved
     return _BURSTS[key]
@@ -94,10 +101,11 @@ def training_data(words):
     return np.array(stimulus.training_bits(words * logic.WORD_BITS), dtype=int)
 
 
-def eyes(params, rate, words):
-    key = (params.corner, rate, words)
+def eyes(params, rate, words, skews=None):
+    skews = pin_skews() if skews is None else np.asarray(skews, dtype=float)
+    key = (params.corner, rate, words, None if skews is None else skews.tobytes())
     if key not in _EYES:
-        _EYES[key] = model.pin_eyes(params, burst(params, rate, training_data(words)))
+        _EYES[key] = model.pin_eyes(params, burst(params, rate, training_data(words), skews=skews))
     return _EYES[key]
 
 
@@ -112,6 +120,8 @@ class Read:
     rck_edges:   int = 0
     capture:     object = None
     words:       list = field(default_factory=lambda: [[] for _ in range(model.PINS)])
+    cycles:      list = field(default_factory=list)    # (time, rd_valid, eight words) after the opening
+    skews:       object = None
     faults:      list = field(default_factory=list)
     reported:    bool = False
 
@@ -135,6 +145,9 @@ class Bench:
         self.zq_nodes = None
         self.strobe_absent = False
         self.answer_requests = True
+        self.skews = None                        # pin_skews() unless a case sets its own
+        self.postamble = stimulus.POSTAMBLE      # of the training reads
+        self.zq_override = False                 # MODE[4] in every mode write
         self.reset_state()
 
     def reset_state(self):
@@ -142,6 +155,8 @@ class Bench:
         self.en_events = []
         self.gate_events = []
         self.code_faults = []
+        self.term_faults = []
+        self.term_changes = []
         self.zq_faults = []
         self.strobe_end = -10 ** 9
         self.closing = False
@@ -179,7 +194,8 @@ class Bench:
         dut.rst_div.value = 1
         await self.reset()
         self.burst_words = await self.read_register("BURST_WORDS")
-        for task in (self.watch_en(), self.watch_gate(), self.watch_codes(), self.comparator(), self.responder()):
+        for task in (self.watch_en(), self.watch_gate(), self.watch_codes(), self.watch_term(), self.comparator(),
+                     self.responder()):
             cocotb.start_soon(task)
 
     async def reset(self):
@@ -212,6 +228,14 @@ class Bench:
             if int(self.dut.gate_en.value) or not int(self.dut.rst_div.value) or self.rck_running:
                 self.code_faults.append(now())
 
+    async def watch_term(self):
+        """fe_term's code must move only with the gate shut and rck stopped."""
+        while True:
+            await self.dut.term_code.value_change
+            self.term_changes.append((now(), int(self.dut.term_code.value)))
+            if int(self.dut.gate_en.value) or not int(self.dut.rst_div.value) or self.rck_running:
+                self.term_faults.append(now())
+
     def codes(self):
         value = int(self.dut.delay_code.value)
         return [(value >> (7 * pin)) & 0x7F for pin in range(model.PINS)]
@@ -238,7 +262,7 @@ class Bench:
                 continue
             for _ in range(REQUEST_CLOCKS):
                 await FallingEdge(self.dut.clk)
-            cocotb.start_soon(self.read(training_data(self.burst_words)))
+            cocotb.start_soon(self.read(training_data(self.burst_words), postamble=self.postamble))
 
     # -------------------------------------------------------------------------
     # Register port
@@ -282,33 +306,33 @@ class Bench:
     async def mode(self, rate=None, idle=False, check=False, override=False):
         rate = self.rate if rate is None else rate
         self.rate = rate
-        value = (rate == 5) | idle << 1 | check << 2 | override << 3
+        value = (rate == 5) | idle << 1 | check << 2 | override << 3 | self.zq_override << 4
         await self.write("MODE", value)
 
     # -------------------------------------------------------------------------
     # Reads
     # -------------------------------------------------------------------------
-    async def read(self, data, postamble=stimulus.POSTAMBLE, collect=False, lead_clocks=0):
+    async def read(self, data, postamble=stimulus.POSTAMBLE, collect=False, gate_at=None):
         """One read of the far end: the strobe static, then two periods of
         preamble, the data and the postamble. The analog slice answers
         gate_en with rst_div, rck and the demux nibbles of the model at the
-        delay codes that lonar_top drives when the gate opens."""
+        delay codes that lonar_top drives when the gate opens. rd_gate rises
+        on the first falling clk edge at or after gate_at (ps)."""
         async with self.lock:
-            return await self._read(np.asarray(data, dtype=int), postamble, collect, lead_clocks)
+            return await self._read(np.asarray(data, dtype=int), postamble, collect, gate_at)
 
-    async def _read(self, data, postamble, collect, lead_clocks):
+    async def _read(self, data, postamble, collect, gate_at):
         dut = self.dut
         rate, params = self.rate, self.params
         ui_ps = 1e3 / rate
-        shape = None if self.strobe_absent else burst(params, rate, data, postamble)
+        skews = pin_skews() if self.skews is None else self.skews
+        shape = None if self.strobe_absent else burst(params, rate, data, postamble, skews)
 
         # rd_gate inside the static part of the preamble
         await FallingEdge(dut.clk)
-        for _ in range(lead_clocks):
+        while (gate_at is not None and now() < gate_at) or now() + LEAD_PS - STATIC_PS < self.strobe_end:
             await FallingEdge(dut.clk)
-        while now() + LEAD_PS - STATIC_PS < self.strobe_end:
-            await FallingEdge(dut.clk)
-        record = Read(rate, now(), now() + LEAD_PS)
+        record = Read(rate, now(), now() + LEAD_PS, skews=skews)
         self.reads.append(record)
         if int(dut.gate_en.value):
             record.faults.append("the gate was still open from the read before")
@@ -405,11 +429,13 @@ class Bench:
         while after_close < DRAIN_CLOCKS:
             await FallingEdge(dut.clk)
             valid = int(dut.rd_valid.value)
-            if valid:
+            if valid and record.opened is not None:
                 words = int(dut.rd_data.value)
+                values = tuple((words >> (16 * pin)) & 0xFFFF for pin in range(model.PINS))
+                record.cycles.append((now(), valid, values))
                 for pin in range(model.PINS):
                     if valid >> pin & 1:
-                        record.words[pin].append((now(), (words >> (16 * pin)) & 0xFFFF))
+                        record.words[pin].append((now(), values[pin]))
             if record.closed is not None or (record.opened is None and not int(dut.rd_gate.value)):
                 after_close += 1
 
@@ -422,7 +448,7 @@ class Bench:
         await self.write("COMMAND", 1)
         return self.check(await self.wait_level(self.dut.train_busy, 1, 4), "training did not start")
 
-    async def train(self, rate):
+    async def train(self, rate, label=None):
         """Training at a rate from the lane awake. True when it ended ok."""
         self.rate = rate
         self.burst_words = await self.read_register("BURST_WORDS")
@@ -441,7 +467,7 @@ class Bench:
             await self.clocks(8)
         else:
             self.miss("the trained codes were still pending long after training ended")
-        self.figure(f"train_status_{self.params.corner if self.case == 'isolated_read' else f'{rate}g'}", status)
+        self.figure(f"train_status_{label or f'{rate}g'}", status)
         return self.check(status == STATUS_CODES["ok"],
                           f"training at {rate} Gb/s ended with status {status}, not ok")
 
@@ -453,7 +479,7 @@ class Bench:
             trained = await self.read_register(f"PIN_TRAINED{pin}")
             self.check(applied == trained, f"pin {pin} applies {applied:#06x} after training, "
                                            f"PIN_TRAINED reads {trained:#06x}")
-            slips.append(applied >> 8 & 0xF)
+            slips.append(applied >> 8 & 0x1F)
         return slips
 
     def read_faults(self, record, what):
@@ -462,21 +488,30 @@ class Bench:
             self.miss(f"{what}: {fault}")
         return not record.faults
 
-    def expect_words(self, record, data, what):
-        """Every pin's words of a read, whole and in order, each data bit at
-        its place. Returns the bit errors of each pin (None where the first
-        word never came)."""
-        errors = []
-        for pin in range(model.PINS):
-            expected = logic.data_words(data[pin])
-            received = [word for _, word in record.words[pin]]
-            start, count = logic.locate(received, expected)
-            errors.append(count)
-            if start is None:
-                self.miss(f"{what}: pin {pin} never delivered its first data word {expected[0]:#06x}")
-            elif count:
-                self.miss(f"{what}: pin {pin} delivered {count} bit errors")
-        return errors
+    def reference(self, record):
+        """The byte's boundary and slips for a read, from the model's
+        sampling instants in the capture that drove it, or None."""
+        if record.capture is None:
+            return None
+        shape_eyes = eyes(self.params, record.rate, self.burst_words, record.skews)
+        positions = logic.first_positions(record.capture, shape_eyes, 1e-9 / record.rate)
+        return logic.byte_reference(positions)
+
+    def expect_bytes(self, record, data, what):
+        """Every byte of a read, word j of the eight pins together, at the
+        delivered byte that the model's instants give, and no cycle with only
+        some pins valid. Returns the bit errors of each pin and the
+        reference boundary, or (None, None) where no reference exists."""
+        reference = self.reference(record)
+        if not self.check(reference is not None, f"{what}: the model's capture gives the byte no boundary"):
+            return None, None
+        boundary = reference[0]
+        delivered, split = logic.delivered_bytes(record.cycles)
+        self.check(not split, f"{what}: {len(split)} cycles delivered only some pins")
+        errors, wrong = logic.byte_errors([words for _, words in delivered], logic.data_bytes(data), boundary)
+        self.check(not wrong, f"{what}: bytes {wrong} differ from those sent (bit errors by pin {errors}), "
+                              f"{len(delivered)} bytes delivered, boundary {boundary}")
+        return errors, boundary
 
     def end_faults(self):
         for record in self.reads:
@@ -484,6 +519,8 @@ class Bench:
                 self.read_faults(record, f"read at {record.t_gate} ps")
         if self.code_faults:
             self.miss(f"a delay code changed with the gate open or rck running at {self.code_faults[0]} ps")
+        if self.term_faults:
+            self.miss(f"the termination code changed with the gate open or rck running at {self.term_faults[0]} ps")
         if self.zq_faults:
             self.miss(f"zq_ck rose with zq_en low at {self.zq_faults[0]} ps")
 
@@ -576,6 +613,7 @@ async def registers(bench):
 async def zq_search(bench, command=0x0002):
     """One search from a command; the code, status and clocks it took, or None if it hung."""
     timeout = await bench.read_register("TIMEOUT_ZQ")
+    before = await bench.read_register("ZQ_CODE") & 0x1F
     start = now()
     await bench.write("COMMAND", command)
     if not await bench.wait_level(bench.dut.zq_en, 1, 8):
@@ -589,8 +627,8 @@ async def zq_search(bench, command=0x0002):
         return None
     await bench.clocks(2)
     status = await bench.read_register("STATUS")
-    return dict(code=int(bench.dut.zq_code.value), register=await bench.read_register("ZQ_CODE"),
-                status=status >> 8 & 3, done=status >> 7 & 1, clocks=(now() - start) // CLOCK_PS,
+    return dict(code=int(bench.dut.zq_code.value), register=await bench.read_register("ZQ_CODE") & 0x1F,
+                before=before, status=status >> 8 & 3, done=status >> 7 & 1, clocks=(now() - start) // CLOCK_PS,
                 first_ask=first_ask)
 
 
@@ -604,7 +642,9 @@ def judge_zq(bench, found, resistor=model.ZQ_REF, label=""):
     bench.figure(f"status{label}", found["status"])
     bench.figure(f"status_model{label}", status)
     bench.check(found["code"] == code, f"search{label} found code {found['code']}, the model settles on {code}")
-    bench.check(found["register"] == found["code"], f"ZQ_CODE reads {found['register']}, zq_code is {found['code']}")
+    kept = found["code"] if found["status"] == logic.ZQ_OK else found["before"]
+    bench.check(found["register"] == kept, f"ZQ_CODE[4:0] reads {found['register']} after the search{label}, "
+                                           f"{kept} expected")
     bench.check(found["status"] == status, f"search{label} ended with status {found['status']}, {status} expected")
     bench.check(found["done"] == 1, f"search{label} left STATUS[7] (ZQ done) low")
 
@@ -657,6 +697,68 @@ async def zq_out_of_range(bench):
             bench.check(bench.requests == requests, f"training with {resistor:g} Ohm asked for a read")
 
 
+async def reads_until(bench, done, gaps=(2, 12)):
+    """Training reads back to back while done() is false, the gap between
+    them taking each value of gaps in turn (clocks). Returns the reads."""
+    data = training_data(bench.burst_words)
+    records = []
+    while not done():
+        records.append(await bench.read(data))
+        await bench.clocks(gaps[len(records) % len(gaps)])
+    return records
+
+
+@case("zq_during_reads", limit_us=8000)
+async def zq_during_reads(bench):
+    if not await bench.train(10):
+        return
+    good = await bench.read_register("ZQ_CODE") & 0x1F
+    bench.figure("trained_code", good)
+
+    # a search on another resistor, then one out of range, both during reads
+    for resistor, label in ((ZQ_NEAR, "near"), (OUT_OF_RANGE[0], "high")):
+        bench.zq_nodes = model.zq_nodes_for(bench.params, resistor)
+        expected = model.zq_settled_code(bench.params, resistor)
+        status = logic.zq_status(bench.zq_nodes, bench.params.zq_tap, bench.params.zq_offset)
+        searching = [True]
+        reader = cocotb.start_soon(reads_until(bench, lambda: not searching[0]))
+        await bench.clocks(20)
+        found = await zq_search(bench)
+        searching[0] = False
+        records = await reader
+        for number, record in enumerate(records):
+            bench.read_faults(record, f"{label}: read {number} during the search")
+        bench.figure(f"reads_{label}", len(records))
+        bench.check(len(records) >= 8, f"{label}: only {len(records)} reads ran during the search")
+        if not found:
+            continue
+        judge_zq(bench, found, resistor, f"_{label}")
+        await bench.clocks(await bench.read_register("GATE_SHUT_CLOCKS") + 4)
+        applied = int(bench.dut.term_code.value)
+        kept = expected if status == logic.ZQ_OK else good
+        bench.figure(f"term_code_{label}", applied)
+        bench.check(applied == kept, f"{label}: fe_term takes code {applied} after the search, {kept} expected")
+        good = kept
+    bench.figure("term_changes", len(bench.term_changes))
+
+    # training with the override set: the replica searches, fe_term takes the override
+    bench.zq_nodes = None
+    override = await bench.read_register("ZQ_OVERRIDE")
+    bench.zq_override = True
+    ok = await bench.train(10, label="override")
+    bench.zq_override = False
+    await bench.clocks(4)
+    code = await bench.read_register("ZQ_CODE")
+    bench.figure("override_term_code", code >> 8 & 0x1F)
+    bench.figure("override_search_code", code & 0x1F)
+    if ok:
+        bench.check(code >> 8 & 0x1F == override, f"with MODE[4] fe_term takes code {code >> 8 & 0x1F}, "
+                                                  f"ZQ_OVERRIDE is {override}")
+        bench.check(code & 0x1F == model.zq_settled_code(bench.params),
+                    f"with MODE[4] the search found {code & 0x1F}, the model settles on "
+                    f"{model.zq_settled_code(bench.params)}")
+
+
 # -----------------------------------------------------------------------------
 # Time-out
 # -----------------------------------------------------------------------------
@@ -685,6 +787,21 @@ async def timeout(bench):
                     f"(gate_timeout) expected")
         await bench.clocks(2 * CLOSE_CLOCKS)
     bench.figure("status_model", STATUS_CODES["gate_timeout"])
+
+
+# -----------------------------------------------------------------------------
+# Gate check on either postamble
+# -----------------------------------------------------------------------------
+@case("gate_postamble", limit_us=12000)
+async def gate_postamble(bench):
+    for rate in (10, 5):
+        for postamble in POSTAMBLES:
+            bench.postamble = postamble
+            label = f"{rate}g_{postamble}"
+            ok = await bench.train(rate, label=label)
+            if ok and bench.reads:
+                bench.figure(f"rck_edges_{label}", bench.reads[-1].rck_edges)
+    bench.postamble = stimulus.POSTAMBLE
 
 
 # -----------------------------------------------------------------------------
@@ -738,8 +855,9 @@ async def deskew(bench, rate):
         return
     params = bench.params
     codes, slips = bench.codes(), await bench.slips()
-    shape = burst(params, rate, training_data(bench.burst_words))
-    offsets = model.sampling_offsets(params, shape, codes, eyes(params, rate, bench.burst_words))
+    shape = burst(params, rate, training_data(bench.burst_words), skews=bench.skews)
+    shape_eyes = eyes(params, rate, bench.burst_words, bench.skews)
+    offsets = model.sampling_offsets(params, shape, codes, shape_eyes)
     for pin in range(model.PINS):
         bench.figure(f"code_pin{pin}", codes[pin])
         bench.figure(f"slip_pin{pin}", slips[pin])
@@ -755,18 +873,23 @@ async def deskew(bench, rate):
     bench.check(bench.max_code <= bench.sweep_limit,
                 f"training drove code {bench.max_code}, above the sweep limit {bench.sweep_limit}")
 
-    # slips against the model's capture at slip 0
-    reference = logic.reference_slips(model.capture(params, shape, codes), training_data(bench.burst_words))
-    for pin in range(model.PINS):
-        bench.check(reference[pin] == slips[pin], f"pin {pin} trained slip {slips[pin]}, the model's capture "
-                                                  f"puts the first bit at slip {reference[pin]}")
+    # one word boundary for the byte, and the slips, against the model's instants
+    positions = logic.first_positions(model.capture(params, shape, codes), shape_eyes, 1e-9 / rate)
+    reference = logic.byte_reference(positions)
+    boundary = await bench.read_register("WORD_BOUNDARY")
+    bench.figure("word_boundary", boundary)
+    if bench.check(reference is not None, f"the model's first bits {positions} give the byte no boundary"):
+        bench.figure("word_boundary_model", reference[0])
+        bench.check(boundary == reference[0], f"WORD_BOUNDARY reads {boundary}, the model's first bits "
+                                              f"{positions} give {reference[0]}")
+        bench.check(slips == reference[1], f"trained slips {slips}, the model's first bits give {reference[1]}")
 
     # a read at the trained codes and slips
     data = training_data(bench.burst_words)
     record = await bench.read(data, collect=True)
     bench.read_faults(record, "read after training")
-    errors = bench.expect_words(record, data, "read after training")
-    bench.figure("read_bit_errors", sum(e for e in errors if e is not None))
+    errors, _ = bench.expect_bytes(record, data, "read after training")
+    bench.figure("read_bit_errors", sum(errors) if errors else -1)
 
 
 @case("deskew_10g", limit_us=4000)
@@ -799,15 +922,14 @@ async def prbs_check(bench):
         counts = [await bench.read_register(f"ERROR_COUNT{pin}") for pin in range(model.PINS)]
         lock = await bench.read_register("LOCK")
 
-        # bit errors of the words that reached the controller, against the data sent
-        found = []
-        for pin in range(model.PINS):
-            expected = logic.data_words(data[pin])
-            received = [word for _, word in record.words[pin]]
-            start, errors = logic.locate(received, expected)
-            found.append(errors)
+        # bit errors of the bytes that reached the controller, against the bytes sent
+        reference = bench.reference(record)
+        delivered, split = logic.delivered_bytes(record.cycles)
+        bench.check(not split, f"{label}: {len(split)} cycles delivered only some pins")
+        found = logic.byte_errors([words for _, words in delivered], logic.data_bytes(data),
+                                  reference[0])[0] if reference else None
         bench.figure(f"errors_{label}", sum(counts))
-        bench.figure(f"bit_errors_{label}", sum(e for e in found if e is not None))
+        bench.figure(f"bit_errors_{label}", sum(found) if found else -1)
         bench.check(lock == 0xFFFF, f"{label}: LOCK reads {lock:#06x}, every checker locked and finished expected")
         bench.check(found == wanted, f"{label}: the words carry bit errors {found}, {wanted} sent")
         bench.check(counts == wanted, f"{label}: ERROR_COUNT reads {counts}, {wanted} expected")
@@ -854,22 +976,33 @@ async def idle(bench, rate):
             continue
         t_en = bench.en_rise
         bench.check(not int(bench.dut.gate_en.value), f"{parity}: gate_en was high when en rose")
-        record = await bench.read(data, collect=True, lead_clocks=wake_clocks + 1)
+        # rd_gate rises in the clock before the one that ends the wake-up, the
+        # earliest read that the datasheet allows
+        gate_at = t_en + round((wake_clocks - 0.5) * CLOCK_PS)
+        record = await bench.read(data, collect=True, gate_at=gate_at)
         bench.read_faults(record, f"{parity}: read after the exit")
         if record.opened is None:
             continue
+        opened_clocks = (record.opened - t_en) / CLOCK_PS
+        bench.figure(f"en_to_gate_clocks_{parity}", opened_clocks)
+        bench.check(opened_clocks == wake_clocks, f"{parity}: the gate opened {opened_clocks:g} clocks after en "
+                                                  f"rose, WAKE_CLOCKS is {wake_clocks}")
         bench.check(record.opened - t_en >= model.wake_up(params, rate) * 1e12,
                     f"{parity}: the gate opened {(record.opened - t_en) / 1e3:.2f} ns after en, before the "
                     f"model's wake-up")
-        expected = [logic.data_words(bits) for bits in data]
-        index, delivered = logic.first_clean_word(record.words, expected)
-        if not bench.check(index is not None, f"{parity}: no error-free word after the idle exit"):
+        reference = bench.reference(record)
+        if not bench.check(reference is not None, f"{parity}: the model's capture gives the byte no boundary"):
+            continue
+        delivered, split = logic.delivered_bytes(record.cycles)
+        bench.check(not split, f"{parity}: {len(split)} cycles delivered only some pins")
+        index, delivered = logic.first_clean_byte(delivered, logic.data_bytes(data), reference[0])
+        if not bench.check(index is not None, f"{parity}: no error-free byte after the idle exit"):
             continue
         words = logic.word_clocks(delivered, t_en, word_ps)
         worst = max(worst, words)
         bench.figure(f"words_{parity}", words)
-        bench.figure(f"first_clean_word_{parity}", index)
-        bench.check(words <= WORD_LIMIT, f"{parity}: first error-free word {words} word clocks after en rose")
+        bench.figure(f"first_clean_byte_{parity}", index)
+        bench.check(words <= WORD_LIMIT, f"{parity}: first error-free byte {words} word clocks after en rose")
         if REPORT:
             bench.figure(f"en_to_gate_ns_{parity}", (record.opened - t_en) / 1e3)
             bench.figure(f"en_to_word_ns_{parity}", (delivered - t_en) / 1e3)
@@ -888,6 +1021,88 @@ async def idle_5g(bench):
 
 
 # -----------------------------------------------------------------------------
+# Mode writes during training
+# -----------------------------------------------------------------------------
+@case("mode_change", limit_us=8000)
+async def mode_change(bench):
+    """The rate and lower sweep limits written mid-sweep. The far end keeps
+    its 10 Gb/s reads, so training must run on as it started, and the
+    codes at which the sweep takes its results must be 0 to the limit held
+    at the start, once each and in order."""
+    limits = {name: await bench.read_register(name) for name in ("SWEEP_LIMIT_10G", "SWEEP_LIMIT_5G")}
+    bench.burst_words = await bench.read_register("BURST_WORDS")
+    await bench.write("SWEEP_LIMIT_5G", MODE_WRITE_CODE // 2)
+    await bench.mode(10)
+    trace = []
+    watcher = cocotb.start_soon(watch_sweep(bench, trace))
+    if not await bench.start_training():
+        return
+    reached = await bench.wait_level(bench.dut.sweep_code, MODE_WRITE_CODE, TRAIN_CLOCKS)
+    if not bench.check(reached, f"the sweep never reached code {MODE_WRITE_CODE}"):
+        return
+    await bench.write("MODE", 0x0001)
+    await bench.write("SWEEP_LIMIT_10G", MODE_WRITE_CODE // 2)
+    ended = await bench.wait_level(bench.dut.train_done, 1, TRAIN_CLOCKS)
+    watcher.cancel()
+    if not bench.check(ended, "training did not end after the mode write"):
+        return
+    status = int(bench.dut.train_status.value)
+    swept = [row["code"] for row in trace]
+    bench.figure("status", status)
+    bench.figure("results", len(swept))
+    bench.figure("last_code", swept[-1] if swept else -1)
+    bench.check(status == STATUS_CODES["ok"], f"training ended with status {status} after the mode write")
+    wanted = list(range(limits["SWEEP_LIMIT_10G"] + 1))
+    bench.check(swept == wanted, f"the sweep took results at {len(swept)} codes ending at "
+                                 f"{swept[-1] if swept else None}, codes 0 to {wanted[-1]} expected once each")
+    for name, value in limits.items():
+        await bench.write(name, value)
+    await bench.mode(10)
+
+
+# -----------------------------------------------------------------------------
+# Byte
+# -----------------------------------------------------------------------------
+@case("byte", limit_us=40000)
+async def byte(bench):
+    """At every corner and both rates, with the model's skews and with the
+    pins spread evenly over 30 ps: training, the byte's boundary against the
+    model's instants, and a read of random bytes compared whole."""
+    generator = np.random.default_rng(BYTE_SEED)
+    for corner in logic.CORNERS:
+        if corner not in PARAMS:
+            bench.miss(f"no parameters at {corner}")
+            continue
+        for rate in (10, 5):
+            for spread in (None, BYTE_SPREAD_PS):
+                label = f"{corner}_{rate}g_{'spread' if spread else 'model'}"
+                bench.end_faults()
+                await bench.reset()
+                bench.params = PARAMS[corner]
+                bench.skews = None if spread is None else np.linspace(-0.5, 0.5, model.PINS) * spread * 1e-12
+                if rate == 5:
+                    await bench.write("HALF_WINDOW_5G", half_window(bench.params, bench.burst_words, bench.skews))
+                if not await bench.train(rate, label=label):
+                    continue
+                codes, slips = bench.codes(), await bench.slips()
+                data = generator.integers(0, 2, (model.PINS, BYTE_WORDS * logic.WORD_BITS))
+                record = await bench.read(data, collect=True)
+                bench.read_faults(record, label)
+                errors, boundary = bench.expect_bytes(record, data, label)
+                trained = await bench.read_register("WORD_BOUNDARY")
+                reference = bench.reference(record)
+                bench.figure(f"{label}_codes", codes)
+                bench.figure(f"{label}_slips", slips)
+                bench.figure(f"{label}_word_boundary", trained)
+                bench.figure(f"{label}_bit_errors", sum(errors) if errors else -1)
+                if reference:
+                    bench.check(trained == reference[0] and slips == reference[1],
+                                f"{label}: boundary {trained} and slips {slips} trained, the model's instants "
+                                f"give {reference[0]} and {reference[1]}")
+    bench.skews = None
+
+
+# -----------------------------------------------------------------------------
 # Isolated read
 # -----------------------------------------------------------------------------
 @case("isolated_read", limit_us=12000)
@@ -899,18 +1114,24 @@ async def isolated_read(bench):
         bench.end_faults()
         await bench.reset()
         bench.params = PARAMS[corner]
-        if not await bench.train(10):
+        if not await bench.train(10, label=corner):
             continue
-        words = [0xA53C ^ (0x1111 * pin) for pin in range(model.PINS)]
+        words = tuple(0xA53C ^ (0x1111 * pin) for pin in range(model.PINS))
         data = np.array([[word >> bit & 1 for bit in range(logic.WORD_BITS)] for word in words])
         record = await bench.read(data, collect=True)
         bench.read_faults(record, f"{corner}")
-        ok = True
-        for pin in range(model.PINS):
-            received = [word for _, word in record.words[pin]]
-            ok &= bench.check(received.count(words[pin]) == 1 and all(w in (0, words[pin]) for w in received),
-                              f"{corner}: pin {pin} delivered {[hex(w) for w in received]}, one {words[pin]:#06x} "
-                              f"among zeros expected")
+
+        # the one byte at the model's boundary, zeros in every other byte
+        reference = bench.reference(record)
+        delivered, split = logic.delivered_bytes(record.cycles)
+        ok = bench.check(reference is not None, f"{corner}: the model's capture gives the byte no boundary")
+        ok &= bench.check(not split, f"{corner}: {len(split)} cycles delivered only some pins")
+        if ok:
+            wrong = [index for index, (_, got) in enumerate(delivered)
+                     if got != (words if index == reference[0] else (0,) * model.PINS)]
+            ok = bench.check(reference[0] < len(delivered) and not wrong,
+                             f"{corner}: delivered bytes {wrong} of {len(delivered)} differ, the byte sent "
+                             f"expected at {reference[0]} among zeros")
         if record.capture is not None:
             bench.figure(f"capture_margin_ps_{corner}", round(float(record.capture.margin.min()) * 1e12, 1))
         for pin, code in enumerate(bench.codes()):
@@ -938,6 +1159,15 @@ async def watch_sweep(bench, trace):
                               errors=[errors >> (16 * pin) & 0xFFFF for pin in range(model.PINS)]))
 
 
+def half_window(params, words, skews=None):
+    """HALF_WINDOW_5G for a corner, written by the controller, since a count
+    of codes cannot follow the line's step: half the model's eye over the
+    line's mean step."""
+    step = params.delay_table[-1] / (model.CODES - 1)
+    width = np.mean([eye.width_ui for eye in eyes(params, 5, words, skews)]) * 1e-9 / 5
+    return int(round(width / 2 / step))
+
+
 @case("train", limit_us=8000)
 async def train(bench):
     corner = os.environ.get("LONAR_TRAIN_CORNER", "tt")
@@ -947,13 +1177,8 @@ async def train(bench):
         return
     bench.params = params = PARAMS[corner]
 
-    # The controller writes the 5 Gb/s half window for its corner, since a
-    # count of codes cannot follow the line's step: half the model's eye
-    # over the line's mean step.
     if rate == 5:
-        step = params.delay_table[-1] / (model.CODES - 1)
-        width = np.mean([eye.width_ui for eye in eyes(params, rate, bench.burst_words)]) * 1e-9 / rate
-        await bench.write("HALF_WINDOW_5G", int(round(width / 2 / step)))
+        await bench.write("HALF_WINDOW_5G", half_window(params, bench.burst_words))
     trace = []
     watcher = cocotb.start_soon(watch_sweep(bench, trace))
     ok = await bench.train(rate)
@@ -971,8 +1196,8 @@ async def train(bench):
     codes, slips = bench.codes(), await bench.slips()
     windows = [await bench.read_register(f"WINDOW{pin}") for pin in range(model.PINS)]
     data = training_data(bench.burst_words)
-    shape = burst(params, rate, data)
-    offsets = model.sampling_offsets(params, shape, codes, eyes(params, rate, bench.burst_words))
+    shape = burst(params, rate, data, skews=bench.skews)
+    offsets = model.sampling_offsets(params, shape, codes, eyes(params, rate, bench.burst_words, bench.skews))
 
     # first data bit in the model's framing at the trained codes
     capture = model.capture(params, shape, codes)
@@ -990,7 +1215,10 @@ async def train(bench):
     bench.figure("falling_offsets_ps", [round(float(offsets[pin, 1]) * 1e12, 2) for pin in range(model.PINS)])
     bench.figure("skews_ps", [round(float(skew) * 1e12, 2) for skew in shape.pin_skews])
     bench.figure("max_code", bench.max_code)
+    boundary = await bench.read_register("WORD_BOUNDARY")
+    bench.figure("word_boundary", boundary)
     for pin in range(model.PINS):
-        bench.check(first_bits[pin] >= 0 and first_bits[pin] % logic.WORD_BITS == slips[pin],
-                    f"pin {pin} trained slip {slips[pin]}, the model's framing puts the first bit at "
-                    f"{first_bits[pin]}")
+        lag = logic.WORD_BITS * (boundary - logic.HISTORY_WORDS) + slips[pin]
+        bench.check(first_bits[pin] == lag, f"pin {pin} trained to stream bit {lag} (boundary {boundary}, slip "
+                                            f"{slips[pin]}), the model's framing puts the first bit at "
+                                            f"{first_bits[pin]}")

@@ -658,6 +658,16 @@ def sampler_capture(edges, bits, ck4_edge, change, rck, stale=0):
     return taken, margin
 
 
+def sampler_sources(edges, ck4_edge, change, rck):
+    """Index of the clock edge whose decision is Q0 of the nibble that the
+    gearbox takes at each RCK rise (Q1 to Q3 follow it), -1 where the outputs
+    still read as stale. Arguments as in sampler_capture."""
+    raised = np.arange(ck4_edge, np.asarray(edges).size - 1, 4)
+    changed = np.asarray(edges)[raised + 1] + change
+    latest = np.searchsorted(changed, rck, side="left") - 1
+    return np.where(latest >= 0, raised[np.clip(latest, 0, None)] - 3, -1)
+
+
 @dataclass
 class Capture:
     rck:        np.ndarray       # s, RCK rising edges on the burst's time axis
@@ -668,6 +678,7 @@ class Capture:
     margin:     np.ndarray       # s, nearest QR and QF change to an RCK edge, one row a pin
     instants:   list             # per pin, (rising, falling) sampling instants in s
     bits:       list             # per pin, (rising, falling) decisions
+    sources:    list = None      # per pin, (rising, falling) sampler_sources at each RCK edge
 
 
 def pin_offsets(offset):
@@ -726,9 +737,9 @@ def capture(params, burst, codes, offset=0.0, en_time=None, stale=0):
 
     words = np.zeros((2, PINS, rck.size), dtype=int)
     margin = np.zeros((PINS, 2))
-    instants, decided = [], []
+    instants, decided, sources = [], [], []
     for pin in range(PINS):
-        pair_instants, pair_bits = [], []
+        pair_instants, pair_bits, pair_sources = [], [], []
         for side in range(2):
             edges = ck0 + line_delay(params, codes[pin]) + lags[side]
             when = edges + params.aperture
@@ -742,9 +753,12 @@ def capture(params, burst, codes, offset=0.0, en_time=None, stale=0):
                                                                   changes[side], rck, stale)
             pair_instants.append(when)
             pair_bits.append(bits)
+            pair_sources.append(sampler_sources(edges, timing["ck4_edge"], changes[side], rck))
         instants.append(tuple(pair_instants))
         decided.append(tuple(pair_bits))
-    return Capture(rck, words[0], words[1], burst.gate_open, burst.first_edge, margin, instants, decided)
+        sources.append(tuple(pair_sources))
+    return Capture(rck, words[0], words[1], burst.gate_open, burst.first_edge, margin, instants, decided,
+                   sources)
 
 
 def ordered_bits(result, pin):

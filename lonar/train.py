@@ -35,6 +35,7 @@ class Training:
     half_window: int             # HALF_WINDOW_5G as training used it
     codes:       list            # per pin
     slips:       list
+    word_boundary: int           # the byte's word, WORD_BOUNDARY
     first_bits:  list            # first data bit in the model's framing at the trained code
     window_first: list
     window_last: list
@@ -84,6 +85,7 @@ def parse(record, corner, rate, skew_ps):
     return Training(corner=corner, rate=rate, status=status, zq_code=int(get("zq_code")),
                     sweep_limit=int(get("sweep_limit")), half_window=int(get("half_window_5g")),
                     codes=get("codes") if ended else empty, slips=get("slips") if ended else empty,
+                    word_boundary=int(get("word_boundary")) if ended else None,
                     first_bits=get("first_bits") if ended else empty,
                     window_first=get("window_first") if ended else empty,
                     window_last=get("window_last") if ended else empty,
@@ -132,6 +134,8 @@ def report_lines(training):
     lines = [f"corner = {training.corner}", f"rate_gbps = {training.rate}",
              f"train_status = {training.status}", f"zq_code = {training.zq_code}",
              f"sweep_limit = {training.sweep_limit}"]
+    if training.word_boundary is not None:
+        lines.append(f"word_boundary = {training.word_boundary}")
     if training.rate == 5:
         lines.append(f"half_window_5g = {training.half_window}")
     for pin in range(model.PINS):

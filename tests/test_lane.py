@@ -2,6 +2,8 @@
 # test_lane.py    Lane script pieces with known answers
 # =============================================================================
 
+import types
+
 import numpy as np
 import pytest
 
@@ -73,14 +75,23 @@ def test_searched_lag_finds_the_data():
         lane.searched_lag(data[:4], data)
 
 
-def test_trained_lag_from_word_and_slip():
-    assert lane.trained_lag(37, 5) == 37
-    assert lane.trained_lag(37, 4) == 36
+def test_trained_lag_from_the_byte_boundary_and_slip():
+    assert lane.trained_lag(5, 5) == 37
+    assert lane.trained_lag(4, 31) == 47
     assert lane.trained_lag(3, 3) == 3
     with pytest.raises(Exception, match="no lag"):
         lane.trained_lag(None, 3)
     with pytest.raises(Exception, match="no lag"):
-        lane.trained_lag(20, 16)
+        lane.trained_lag(4, 32)
+    with pytest.raises(Exception, match="before the opening"):
+        lane.trained_lag(2, 15)
+
+
+def test_lane_pin_has_the_largest_code():
+    training = types.SimpleNamespace(codes=[40, 62, 49, 55, 30, 61, 20, 49])
+    assert lane.lane_pin(training) == 1
+    with pytest.raises(Exception, match="without a code"):
+        lane.lane_pin(types.SimpleNamespace(codes=[None] * 8))
 
 
 def test_capture_distances_each_side():

@@ -173,38 +173,42 @@ def test_bits_that_are_not_whole_words_fail():
         logic.data_words([0] * 17)
 
 
-def test_locate_finds_the_burst_and_counts_errors():
-    expected = [0x1234, 0xBEEF, 0x0F0F]
-    assert logic.locate([0, 0, 0x1234, 0xBEEF, 0x0F0F, 0], expected) == (2, 0)
-    assert logic.locate([0, 0x1234, 0xBEEF, 0x0F0E], expected) == (1, 1)
-    assert logic.locate([0, 0xBEEF, 0x0F0F, 0x1234], expected) == (None, None)
+def test_bytes_take_word_j_of_every_pin():
+    bits = np.zeros((8, 32), dtype=int)
+    bits[3, 0] = 1
+    bits[5, 17] = 1
+    found = logic.data_bytes(bits)
+    assert len(found) == 2 and found[0][3] == 1 and found[1][5] == 2 and sum(found[0]) + sum(found[1]) == 3
 
 
-def test_locate_takes_the_cleaner_of_two_starts_in_either_order():
-    expected = [0x1234, 0xBEEF]
-    assert logic.locate([0x1234, 0xBEEE, 0x1234, 0xBEEF], expected) == (2, 0)
-    assert logic.locate([0x1234, 0xBEEF, 0x1234, 0xBEEE], expected) == (0, 0)
+def test_delivered_bytes_need_every_pin_in_one_cycle():
+    words = tuple(range(8))
+    delivered, split = logic.delivered_bytes([(10, 0xFF, words), (11, 0x7F, words), (12, 0, words)])
+    assert delivered == [(10, words)] and split == [11]
 
 
-def test_first_clean_word_takes_the_later_pin_in_either_order():
-    expected = [[0x1111, 0x2222], [0xAAAA, 0xBBBB]]
-    early = [(10, 0x1111), (20, 0x2222)]
-    late = [(15, 0xAAAA), (25, 0xBBBB)]
-    assert logic.first_clean_word([early, late], expected) == (0, 15)
-    assert logic.first_clean_word([late, early], expected[::-1]) == (0, 15)
+def test_byte_errors_at_the_boundary():
+    sent = [tuple(range(8)), tuple(range(10, 18))]
+    delivered = [tuple([0] * 8), sent[0], tuple([10, 11, 12, 13, 14, 15, 16, 16])]
+    errors, wrong = logic.byte_errors(delivered, sent, 1)
+    assert errors == [0] * 7 + [1] and wrong == [1]
+    errors, wrong = logic.byte_errors(delivered, sent, 2)
+    assert wrong == [0, 1] and errors[0] == bin(10).count("1") + 16
 
 
-def test_first_clean_word_waits_for_the_last_pin():
-    expected = [[0x1111, 0x2222, 0x3333], [0xAAAA, 0xBBBB, 0xCCCC]]
-    deliveries = [[(10, 0), (20, 0x1111), (30, 0x2222), (40, 0x3333)],
-                  [(12, 0), (22, 0xAAAA), (32, 0xBBBB), (42, 0xCCCC)]]
-    assert logic.first_clean_word(deliveries, expected) == (0, 22)
-    deliveries[1][1] = (22, 0xAAAB)
-    assert logic.first_clean_word(deliveries, expected) == (1, 32)
-    deliveries[0] = [(10, 0)]
-    assert logic.first_clean_word(deliveries, expected) == (None, None)
-    with pytest.raises(logic.LogicError):
-        logic.first_clean_word(deliveries[:1], expected)
+def test_first_clean_byte_skips_a_byte_in_error():
+    sent = [tuple([1] * 8), tuple([2] * 8)]
+    delivered = [(5, tuple([0] * 8)), (6, tuple([1] * 7 + [0])), (7, tuple([2] * 8))]
+    assert logic.first_clean_byte(delivered, sent, 1) == (1, 7)
+    assert logic.first_clean_byte(delivered, sent, 0) == (None, None)
+
+
+def test_byte_reference_takes_the_word_before_the_latest_pin():
+    # stream bit 0 is bit 0 of word 3 at slip 0
+    assert logic.byte_reference([15, 16, 17, 31] * 2) == (3, [15, 16, 17, 31] * 2)
+    assert logic.byte_reference([0] * 8) == (2, [16] * 8)
+    assert logic.byte_reference([15] * 7 + [32]) is None
+    assert logic.byte_reference([16] * 7 + [None]) is None
 
 
 def test_word_clocks_count_up_at_the_rate():
@@ -222,28 +226,28 @@ def test_pack_places_pin_zero_lowest():
         logic.pack([16] + [0] * 7)
 
 
-def capture_of(stream):
-    """A capture of one pin whose ordered bits are the stream."""
-    edges = len(stream) // 8
-    qr, qf = np.zeros((1, edges), dtype=int), np.zeros((1, edges), dtype=int)
-    for edge in range(edges):
-        for slot in range(4):
-            qr[0, edge] |= stream[8 * edge + 2 * slot] << slot
-            qf[0, edge] |= stream[8 * edge + 2 * slot + 1] << slot
-    return model.Capture(np.arange(edges) * 1e-9, qr, qf, 0.0, 0.0, np.zeros((1, 2)), [], [])
+def capture_of(instants, centre, ui, sources):
+    """A capture of one pin from its sampling instants and sources."""
+    capture = model.Capture(np.arange(len(sources[0])) * 1e-9, np.zeros((1, 1)), np.zeros((1, 1)), 0.0, 0.0,
+                            np.zeros((1, 2)), [tuple(np.asarray(side) for side in instants)], [],
+                            [tuple(np.asarray(side) for side in sources)])
+    return capture, [model.PinEye(centre, 0.8, 100.0)]
 
 
-def test_reference_slip_from_the_gearbox_order():
-    first = [1, 1, 0, 1, 0, 0, 0, 1, 1, 0, 1, 1, 1, 0, 0, 1]
-    for lead in (16, 17, 30):
-        stream = [0] * lead + first + [0] * (64 - lead - 16)
-        assert logic.reference_slips(capture_of(stream), [first]) == [lead % 16]
-    assert logic.reference_slips(capture_of([0] * 64), [first]) == [None]
+def test_first_position_from_the_sampling_instants():
+    ui = 100e-12
+    rising = np.arange(0, 40) * 2 * ui + 5e-12
+    falling = rising + ui
+    # edge 0 reads stale, then nibbles of four clock edges, Q0 the earliest
+    sources = ([-1, 0, 4, 8, 12], [-1, 0, 4, 8, 12])
+    for first in (9, 10, 17):
+        capture, eyes = capture_of((rising, falling), first * ui, ui, sources)
+        # bit n is at 2n (rising, even n) or 2n + 1 (falling, odd n) after the stale edge
+        assert logic.first_positions(capture, eyes, ui) == [8 + first]
+    capture, eyes = capture_of((rising, falling), 500 * ui, ui, sources)
+    assert logic.first_positions(capture, eyes, ui) == [None]
 
 
-# -----------------------------------------------------------------------------
-# ZQ reference
-# -----------------------------------------------------------------------------
 def test_zq_status_ends():
     nodes = list(np.linspace(0.55, 0.45, 32))
     assert logic.zq_status(nodes, 0.50) == logic.ZQ_OK

@@ -11,7 +11,7 @@ from lonar import stimulus, train
 def record(**overrides):
     figures = {"train_status": 0, "train_zq_code": 14, "train_sweep_limit": 97, "train_half_window_5g": 48,
                "train_codes": [68, 31, 69, 26, 73, 68, 28, 74],
-               "train_slips": [0, 1, 0, 1, 0, 0, 1, 1],
+               "train_slips": [16, 17, 16, 17, 16, 16, 17, 17], "train_word_boundary": 3,
                "train_first_bits": [16, 17, 16, 17, 16, 16, 17, 17],
                "train_window_first": [47] * 8, "train_window_last": [90] * 8,
                "train_window_whole": [1] * 8, "train_offsets_ps": [-1.9, 0.2, 0, 0, 0, 0, 0, 3.1],
@@ -27,9 +27,10 @@ def record(**overrides):
 def test_parse_takes_every_pin():
     training = train.parse(record(), "tt", 10, None)
     assert training.ok
-    assert training.codes[7] == 74 and training.slips[1] == 1 and training.first_bits[3] == 17
+    assert training.codes[7] == 74 and training.slips[1] == 17 and training.first_bits[3] == 17
+    assert training.word_boundary == 3
     lines = train.report_lines(training)
-    assert "code_pin7 = 74" in lines and "slip_pin3 = 1" in lines
+    assert "code_pin7 = 74" in lines and "slip_pin3 = 17" in lines and "word_boundary = 3" in lines
     assert "offset_worst_ps = 3.1" in lines
 
 
