@@ -10,7 +10,7 @@ CROSSED  := ss_cold ff_hot ss_rc_low ff_rc_high
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: lane zq sampler delay model op crossed model_insertion idle train lane_crossed wires test pytest signoff channel plots clean
+.PHONY: lane zq sampler delay model op crossed model_insertion idle train lane_crossed logic_faults wires test pytest signoff channel plots clean
 
 # ------------------------------------------------------------------------------
 # Benches through signoff, recorded in runs/
@@ -106,6 +106,14 @@ train:
 	  --folder build/train/$(TRAIN) --plot doc/plots/$(TRAIN).png 2>&1 | tee runs/$(TRAIN).log.tmp; status=$$?; \
 	{ echo "# make train CORNER=$(CORNER) RATE=$(RATE)$(if $(SKEW), SKEW=$(SKEW)), $$(date -u +%Y-%m-%d), exit $$status"; \
 	  cat runs/$(TRAIN).log.tmp; } > runs/$(TRAIN).log; rm -f runs/$(TRAIN).log.tmp; exit $$status
+
+# The logic's repaired faults put back one at a time into copies of the tree,
+# each against the logic bench cases that must catch it
+logic_faults:
+	@mkdir -p runs
+	@set -o pipefail; bash scripts/logic_faults.sh 2>&1 | tee runs/logic_faults.log.tmp; status=$$?; \
+	{ echo "# make logic_faults, $$(date -u +%Y-%m-%d), exit $$status; written by scripts/logic_faults.sh"; \
+	  cat runs/logic_faults.log.tmp; } > runs/logic_faults.log; rm -f runs/logic_faults.log.tmp; exit $$status
 
 # ------------------------------------------------------------------------------
 # Tests
