@@ -8,9 +8,10 @@ Receive logic
 1. Design
 ---------
 
-The logic frames the demux outputs into words, moves them to the controller
-clock, checks them against PRBS7, calibrates the termination and trains the
-per-pin delay codes and bit slips. It is synthesisable SystemVerilog in
+The logic frames the demux outputs into words, aligns the eight pins into
+one byte, moves the words to the controller clock, checks them against
+PRBS7, calibrates the termination and trains the per-pin delay codes and
+bit slips. It is synthesisable SystemVerilog in
 ``rtl/``, one module a file, with ``lonar_top`` as its top.
 
 Two clocks are used. The reference clock rck (strobe/4, 1.25 GHz at
@@ -35,15 +36,17 @@ The following table lists the modules.
 ================  =========================================================
 Module            Function
 ================  =========================================================
-lonar_gearbox     8 bits at rck to a 16-bit word, bit slip 0 to 15
+lonar_gearbox     8 bits at rck to a 16-bit word, bit slip 0 to 31
 lonar_fifo        eight-word FIFO, Gray pointers, word clock to clk
-lonar_prbs        PRBS7 checker and first-bit search of one pin
-lonar_zq          ZQ settle wait and 5-bit binary search
+lonar_prbs        PRBS7 checker and first-bit position of one pin
+lonar_byte        word boundary and slips of the byte
+lonar_zq          ZQ settle wait, 5-bit binary search, result register
 lonar_deskew      window tracking over the code sweep and the centre rule
 lonar_train       training sequencer, a time-out and status for each step
 lonar_idle        rate, idle entry and exit, gate opening and hold
 lonar_regs        register block on clk
-lonar_top         eight pins of the above, code update with the gate shut
+lonar_top         eight pins of the above, code and termination update
+                  with the gate shut
 ================  =========================================================
 
 2. Ports
@@ -67,7 +70,8 @@ en             out        1            front end, vref_replica, strobe path, div
 gate_en        out        1            GATE_EN of the preamble gate
 zq_en          out        1            ZQ_EN of zq_replica
 zq_ck          out        1            ZQ_CK of zq_comparator
-zq_code        out        5            ZQ[4:0] of fe_term and zq_replica
+zq_code        out        5            ZQ[4:0] of zq_replica, the code on trial
+term_code      out        5            TERM[4:0] of fe_term (DQ and both strobe legs)
 delay_code     out        [7:0][6:0]   CODE[6:0] of each pin's delay line
 rd_gate        in         1            controller's read window
 rd_req         out        1            one-clock request for one training read
@@ -110,8 +114,9 @@ Address    Name              Access  Reset   Function
                                              [13] code change pending
 0x03       EVENT             W1C     0x0000  [0] training ended, [1] ZQ search ended,
                                              [2] idle entered, [3] wake-up ended
-0x04       ZQ_CODE           RO      0x0000  [4:0] zq_code as driven
-0x05       ZQ_OVERRIDE       RW      0x0010  [4:0] zq_code while MODE[4] is set
+0x04       ZQ_CODE           RO      0x1010  [4:0] result of the last search that
+                                             ended ok, [12:8] term_code as driven
+0x05       ZQ_OVERRIDE       RW      0x0010  [4:0] term_code while MODE[4] is set
 0x06       ZQ_SETTLE         RW      0x1000  clocks from ZQ_EN to the first comparison
 0x07       ZQ_STEP           RW      0x0040  [7:0] clocks after each code step
 0x08       WAKE_CLOCKS       RW      0x0010  clocks from en rising to the first opening
@@ -134,10 +139,11 @@ Address    Name              Access  Reset   Function
                                              [15:8] pins with no first bit found
 0x15       LOCK              RO      0x0000  [7:0] checker locked, [15:8] checker
                                              has compared its words
-0x18-0x1F  DELAY_CODE        RO      0x0000  [6:0] delay_code as driven, [11:8] slip
+0x16       WORD_BOUNDARY     RO      0x0000  [5:0] trained word boundary of the byte
+0x18-0x1F  DELAY_CODE        RO      0x0000  [6:0] delay_code as driven, [12:8] slip
                                              as applied
-0x20-0x27  PIN_TRAINED       RO      0x0000  [6:0] trained code, [11:8] trained slip
-0x28-0x2F  PIN_OVERRIDE      RW      0x0000  [6:0] code and [11:8] slip while MODE[3]
+0x20-0x27  PIN_TRAINED       RO      0x0000  [6:0] trained code, [12:8] trained slip
+0x28-0x2F  PIN_OVERRIDE      RW      0x0000  [6:0] code and [12:8] slip while MODE[3]
                                              is set
 0x30-0x37  WINDOW            RO      0x0000  [6:0] first passing code, [14:8] last
                                              passing code, [15] window is whole
@@ -159,32 +165,49 @@ bench's deskew_5g case. The controller writes the value for its corner from
 the delay line's datasheet, since the step grows by 30% at ss and falls by
 20% at ff.
 
-4. Gearbox framing
-------------------
+4. Gearbox framing and the byte
+-------------------------------
 
 Every rising rck edge captures both demux nibbles of a pin and orders the
 eight bits in time as QR.Q0, QF.Q0, QR.Q1, QF.Q1, QR.Q2, QF.Q2, QR.Q3,
-QF.Q3, with QR.Q0 the earliest. The last four captures are kept, earliest
-bit in bit 0. The word-clock flop is cleared by rst_div and toggles on every
-rck edge, and on each edge that finds it high the FIFO takes the 16 bits
-that start slip bits into the older half. Counting rck edges from the gate
-opening as 1, 2 and so on, and bits from the first bit of capture 1 as 0,
-the word written on edge 2k + 2 holds bits 16(k - 2) + slip onwards. The
-first two words after an opening therefore hold reset zeros, and a first
-data bit that arrives n bits into the opening lands at bit 0 of a word when
-slip is n modulo 16. The words then cross to clk in an eight-word FIFO with
-Gray pointers and two-flop synchronisers, and rd_valid marks each word as it
-leaves.
+QF.Q3, with QR.Q0 the earliest. The last six captures (48 bits) are kept,
+earliest bit in bit 0. The word-clock flop is cleared by rst_div and toggles
+on every rck edge, and on each edge that finds it high the FIFO takes the
+16 bits that start slip bits into the oldest of them. Counting rck edges
+from the gate opening as 1, 2 and so on, and bits from the first bit of
+capture 1 as 0, the word written on edge 2k + 2 (word k) holds bits
+16(k - 3) + slip onwards. The first three words after an opening therefore
+hold reset zeros at slip 0. The words then cross to clk in an eight-word
+FIFO with Gray pointers and two-flop synchronisers, and rd_valid marks each
+word as it leaves.
 
-The slips and delay codes reach the rck domain without a synchroniser. Both
-change only while the gate has been shut for GATE_SHUT_CLOCKS, so rck is
-stopped whenever they move, and the flow may take them as false paths.
+A read is a byte. All eight FIFOs share their write and read clocks and
+move their pointers together, so word k of every pin leaves in the same clk
+cycle. The alignment therefore works in whole bit positions across the
+byte. Skew of up to 30 ps and the strobe's 90-degree placement can put one
+pin's first data bit at the end of a word while the others find theirs at
+the start of the next, so a slip taken modulo 16 would deliver that pin one
+word ahead of the rest. During alignment every slip is 0, and each pin's
+finder reports the position of its first data bit as 16 times its word
+number plus its bit. The byte's word boundary is the word before the latest
+pin's word, and every pin's slip is its position less 16 times the boundary.
+The latest pin thus takes a slip of 16 to 31, and the byte leaves as early
+as the history allows. Word j of the burst is then word boundary + j of
+every pin. A pin whose position lies below the boundary, which needs the
+pins' first bits more than one word apart, ends training with byte_spread.
+The boundary reads in WORD_BOUNDARY.
+
+The slips, the delay codes and the termination code reach the rck domain
+and the analog slice without a synchroniser. They change only while the
+gate has been shut for GATE_SHUT_CLOCKS, so rck is stopped whenever they
+move, and the flow may take them as false paths.
 
 5. Reads and the gate
 ---------------------
 
 gate_en rises on the first clk edge that samples a rising rd_gate, provided
-the lane is awake and no code or slip change is pending. rd_gate must
+the lane is awake and no code or slip change is pending. A pending
+termination code does not hold a read off (section 7). rd_gate must
 therefore rise at least one clock period plus 100 ps before the first rising
 strobe edge, inside the static part of the preamble. A read whose rd_gate
 is already high when the wake-up ends is not opened. gate_en stays high
@@ -207,16 +230,23 @@ checker runs while MODE[2] is set, on reads that carry the training pattern.
 -----------
 
 A write of COMMAND[0] starts training. It raises en at once whatever
-MODE[1] says, and runs the following steps. Every step that reads asks for
+MODE[1] says, and runs the following steps. The rate and its sweep limit
+are taken when training starts and held until it ends, so a write of MODE
+or of a sweep limit during training takes effect only afterwards. Every step that reads asks for
 one training read with a one-clock rd_req. The controller answers it with
 the training pattern, BURST_WORDS words per pin of PRBS7 from each pin's
 seed, whose first data bit is the first bit the generator produces.
 
 1. ZQ. lonar_zq is started and its end awaited. Its status ends training
    when the node lies out of range.
-2. Gate check. One read must bring rck edges before the gate shuts again.
+2. Gate check. One read must bring an rck edge. Since rck runs at the
+   controller clock's rate at 5 Gb/s and at twice it at 10 Gb/s, a toggle
+   would alias to a constant. The first rck edge after the opening instead
+   sets a level, which rst_div clears when the gate shuts. The level is
+   synchronised to clk and collected through the read and its drain, and
+   the step is judged once the read has drained.
 3. Centring and deskew. For every code from 0 to the sweep limit of the
-   rate, all eight delay codes are set with the gate shut, the checkers are
+   rate, ending at or above it, all eight delay codes are set with the gate shut, the checkers are
    cleared, one read is made, and a pin passes when its checker locked,
    compared all its words and counted no error. Each pin keeps its widest
    whole window, which has a failing code on both sides. At 10 Gb/s the
@@ -229,11 +259,12 @@ seed, whose first data bit is the first bit the generator produces.
    and a sweep that passes at every code takes its middle. The controller
    writes HALF_WINDOW_5G for its corner, because the line's step changes
    with the corner.
-4. Alignment. At the centre codes with every slip at 0, one read is made,
-   and for each pin the lowest offset at which the pattern's first word
-   appears gives its slip.
-5. Done. The centres and slips become the trained values, and they are
-   applied once the gate has been shut for GATE_SHUT_CLOCKS.
+4. Alignment. At the centre codes with every slip at 0, one read is made.
+   For each pin the first place at which the pattern's first word appears
+   gives the position of its first data bit, and the byte's word boundary
+   and slips follow from the positions (section 4).
+5. Done. The centres, slips and word boundary become the trained values,
+   and they are applied once the gate has been shut for GATE_SHUT_CLOCKS.
 
 Each step that reads is timed from the moment it is ready to ask for a read
 to the end of that read's drain, eight clocks after the gate shuts. The
@@ -247,45 +278,73 @@ Status  Name               Condition
 1       zq_low             the node lies below the tap at code 0
 2       zq_high            the node lies above the tap at code 31
 3       zq_timeout         no ZQ result within TIMEOUT_ZQ
-4       gate_timeout       no rck edge within TIMEOUT_GATE, or the gate shut
-                           without one
+4       gate_timeout       no rck edge within TIMEOUT_GATE, or the read
+                           drained without one
 5       centre_timeout     a centring read did not end within TIMEOUT_CENTRE
 6       no_window          a pin has no usable window (TRAIN_PIN_FAIL[7:0])
 7       align_timeout      the alignment read did not end within TIMEOUT_ALIGN
 8       no_first_bit       a pin never showed the pattern's first word
                            (TRAIN_PIN_FAIL[15:8])
+9       byte_spread        the pins' first bits do not fit in the two words
+                           from the byte's boundary
 ======  =================  ====================================================
 
 A ZQ search that times out is not stopped, and zq_en stays high until it
 ends.
 
-7. Idle
+7. Termination code
+-------------------
+
+The search runs on zq_replica alone. lonar_zq drives zq_code through its
+trial codes (16, then one bit at a time) and leaves it on its last trial.
+When a search ends ok its result loads a result register, which reads in
+ZQ_CODE[4:0] and is 16 after reset. A search that ends out of range or
+times out leaves the register as it was and says so in its status.
+term_code drives fe_term on the DQ pin and both strobe legs. It takes the
+result register, or ZQ_OVERRIDE while MODE[4] is set, and changes only
+once the gate has been shut for GATE_SHUT_CLOCKS with rd_gate low. A new
+code never holds a read off, so a search during reads drops none of them,
+and it is taken in the next gap between reads. The override reaches
+fe_term alone, so a search still runs on the replica while MODE[4] is set.
+
+8. Idle
 -------
 
 The logic leaves reset in idle, with en and gate_en low and MODE[1] set.
 Clearing MODE[1], a training start or a ZQ start raises en with the gate
-shut, and the lane is awake WAKE_CLOCKS clocks later. Only then can a rising
-rd_gate open the gate. The reset of 16 clocks (25.6 ns) covers the model's
+shut, and the lane is awake WAKE_CLOCKS clocks later. The first opening can
+come on the WAKE_CLOCKS-th clk edge after the one that raised en, for an
+rd_gate that rises in the clock before it. A read whose rd_gate rises
+earlier is not opened. The reset of 16 clocks (25.6 ns) covers the model's
 wake-up time, which is at most 2.03 ns at ss. Setting MODE[1] while awake
 enters idle. An open gate is left to close after its hold, and en falls
 once the gate has been shut for GATE_SHUT_CLOCKS. Codes, slips and the ZQ
 code are kept in idle. idle_state is high while en is low.
 
-8. Verification and synthesis
+9. Verification and synthesis
 -----------------------------
 
 ``tests/lonar_top_tb.sv`` drives lonar_top in Icarus Verilog around a
-behavioural lane. Each pin's first data bit lands at its own offset, each
-pin passes only inside its own code window, and the ZQ comparator answers
-from a fixed target code. It checks the ZQ code, every pin's trained code,
-window edges and slip, the words of a read at the trained codes, one
-flipped bit counted once, the gate hold, idle entry and exit, the ZQ high,
-gate time-out and no-window statuses, and that no code moves while the
-gate is open or within eight clocks of its closing. It ran with no failure
-in 33 CPU seconds::
+behavioural lane. Each pin's first data bit lands at its own offset (20 to
+41 stream bits, two words), each pin passes only inside its own code window,
+and the ZQ comparator answers from a fixed target code. It checks the ZQ
+and termination codes, every pin's trained code, window edges and slip, the
+word boundary, the words of a read at the trained codes, one flipped bit
+counted once, the gate hold, idle entry and exit, the ZQ high status with
+the termination kept, the gate time-out and no-window statuses, and that no
+code moves while the gate is open or within eight clocks of its closing. It
+ran with no failure in 21 CPU seconds::
 
     iverilog -g2012 -o top_tb.vvp rtl/*.sv tests/lonar_top_tb.sv
     vvp -n top_tb.vvp
+
+``tests/lonar_byte_tb.sv`` drives the pins' first data bits at 15, 16, 17
+and 31 stream bits, and in a second set one word apart, trains at 10 and
+5 Gb/s and compares every byte of a read at the place that the byte rule
+of section 4 gives. A third set, with two pins more than one word apart,
+must end with byte_spread and leave the trained values as they were. It
+ran with no failure in 1 CPU second. Both testbenches run under
+tests/test_rtl.py.
 
 The reset test, ``python3 -m lonar.reset``, holds rst_n low with clk
 running and rck stopped, releases it, steps reg_addr over all 64 addresses
@@ -298,7 +357,9 @@ multiply driven net remains, and maps it with dfflibmap and abc onto the
 slow-corner RVT Liberty of the flow's ASAP7 platform, keeping out the
 cells that the flow does not use (scan, clock-gating and the xp drive
 strengths). The command ``bash scripts/synth_check.sh`` printed
-``lonar_top cells = 18310``, of which 2,200 are flip-flops with reset
-(DFFASRHQNx1) and 1,024 are the FIFO storage (DFFHQx4). It exits non-zero
+``lonar_top cells = 21996``, of which 2,535 are flip-flops with reset
+(DFFASRHQNx1) and 1,024 are the FIFO storage (DFFHQx4). The 48-bit gearbox
+history, its 32-way slip selection and the byte alignment account for most
+of the flip-flops and selection logic. It exits non-zero
 on any failure of Yosys or a missing Liberty file. Timing is not judged
 here but in the flow bench.

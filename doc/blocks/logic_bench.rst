@@ -22,7 +22,8 @@ zq_code, with the tap settled for the time since en rose.
 
 The bench is a command bench with no corners, ``python3 -m lonar.logic``.
 It characterises the model once through ``characterise_for_logic``, whole at
-tt and for the timing and framing alone at ss and ff, pickles the parameters
+tt and for the timing and framing alone at ss and ff (the clock phases at
+both rates, for the byte case), pickles the parameters
 into its run folder and builds every file of ``rtl/`` with lonar_top as the
 top. The run folder is SIGNOFF_DIR under signoff and ``build/logic``
 otherwise, and the simulation is built in its own ``sim_build`` there. The
@@ -61,9 +62,22 @@ the strobe path has woken gives no capture and a fault. A read with a
 postamble other than 24 periods sets ``stimulus.POSTAMBLE`` for the one call
 of ``model.read_burst``, which takes it from there.
 
-Every change of a delay code is watched. A change with gate_en high, rst_div
-low or rck running fails the case that made it, as does a zq_ck rise with
-zq_en low.
+Every change of a delay code or of the termination code is watched. A
+change with gate_en high, rst_div low or rck running fails the case that
+made it, as does a zq_ck rise with zq_en low.
+
+Data is judged as bytes. The testbench keeps every clk cycle after the
+opening in which some rd_valid bit is set, and a cycle in which only some
+pins are valid fails the read. The eight words of each remaining cycle form
+one delivered byte, and byte j of the burst sent (word j of every pin) must
+be delivered byte B + j. The reference boundary B comes from the data sent
+and the model's own sampling instants, never from the RTL's framing or a
+search per pin. For every slot of the capture that drove the read, the
+model knows which clock edge's decision it holds, and that decision's
+instant less the middle of the pin's first-bit eye gives, in whole UIs, the
+data bit it took. The slot that took bit 0 is the pin's first-bit position
+in the gearbox's stream, and B follows from the eight positions by the
+byte rule of the logic datasheet (section 4).
 
 3. Cases
 --------
@@ -81,35 +95,61 @@ registers         every register read after reset, written with        register 
                   written, and EVENT cleared bit by bit after a
                   wake-up and an idle entry
 zq                search from COMMAND[1] after ten tap time constants  the model's code on the settled tap,
-                  with the lane awake                                  status ok
+                  with the lane awake                                  status ok, ZQ_CODE[4:0] loaded
 zq_from_idle      search started from idle, en and the search          the same code and status (LP-2)
                   together
 zq_out_of_range   searches and trainings with 20 Ohm and 80 Ohm        the status that the model's nodes give
                   resistors                                            (high, low), the model's code, the
                                                                        training statuses of the datasheet, no
-                                                                       read requested, no hang
+                                                                       read requested, no hang, ZQ_CODE[4:0]
+                                                                       kept
+zq_during_reads   training, then a search on 36 Ohm and one on 20      no termination change with the gate open
+                  Ohm, each while reads run with gaps of 2 and 12      or rck running, no read dropped,
+                  clocks, then a training with MODE[4] set             term_code at the 36 Ohm result and kept
+                                                                       after 20 Ohm, ZQ_OVERRIDE on fe_term and
+                                                                       the model's code from the search with
+                                                                       MODE[4] (RL-3)
 timeout           training with the strobe absent, and with no read    gate_timeout of the datasheet
                   sent at all
+gate_postamble    trainings at both rates with postambles of 24 and    every training ends ok (RL-1)
+                  28 strobe periods (an odd and an even RCK count)
 code_change       a PIN_OVERRIDE code written with the strobe          the code moves only after gate_en falls
                   running                                              and before the next opening (SR-4)
+mode_change       SWEEP_LIMIT_5G written to 30, training at 10 Gb/s,   training ends ok, results taken at codes
+                  and MODE[0] and SWEEP_LIMIT_10G = 30 written when    0 to 127 once each in order (RL-5)
+                  the sweep reaches code 60
 deskew_10g,       training at the rate, then one read at the trained   every pin's rising-sampler instant
-deskew_5g         codes and slips                                      within 5 ps of its model eye middle, the
-                                                                       slip from the model's capture, no code
-                                                                       above the sweep limit, every data bit
-                                                                       in its word
-prbs              training, then a read with MODE[2] set, then one     ERROR_COUNT and the words received
-                  with one bit of pin 5 flipped                        against the data sent (0, then 1)
+deskew_5g         codes and slips                                      within 5 ps of its model eye middle, no
+                                                                       code above the sweep limit,
+                                                                       WORD_BOUNDARY and every slip from the
+                                                                       model's instants, every byte at its
+                                                                       reference place
+prbs              training, then a read with MODE[2] set, then one     ERROR_COUNT and the bytes received
+                  with one bit of pin 5 flipped                        against the bytes sent (0, then 1)
 idle_10g,         training, then for reads of 24 and 28 postamble      gate shut before en falls and while en
-idle_5g           periods (an odd and an even RCK count): idle         rises, gate opened after the model's
-                  entry, 32 clocks of idle, exit, a read after         wake-up, first word error-free on all
-                  WAKE_CLOCKS                                          pins within 64 word clocks of en
-isolated_read     at tt, ss and ff: training at 10 Gb/s, then one      the word sent, once, among zero words
-                  16-bit read with DQ low outside it                   (SR-1, LP-1)
+idle_5g           periods: idle entry, 32 clocks of idle, exit, and    rises, gate opened exactly WAKE_CLOCKS
+                  a read whose rd_gate rises in the clock before       after en and after the model's wake-up,
+                  the WAKE_CLOCKS-th                                   first error-free byte within 64 word
+                                                                       clocks of en (RL-4)
+isolated_read     at tt, ss and ff: training at 10 Gb/s, then one      the byte sent at its reference place,
+                  16-bit read with DQ low outside it                   zero bytes elsewhere (SR-1, LP-1)
+byte              at tt, ss and ff, at both rates, with the model's    WORD_BOUNDARY and the slips from the
+                  skews and with the pins spread evenly over 30 ps:    model's instants, every byte at its
+                  training, then one read of eight random words a      reference place (RL-2)
+                  pin
 ================  ===================================================  ==========================================
 
 The word clock counted by the idle cases is 16 UI (1.6 ns at 10 Gb/s and
-3.2 ns at 5 Gb/s), from the en rise to the clk edge at which the last pin
-delivers its first error-free data word. Whole 16-bit words are compared.
+3.2 ns at 5 Gb/s), from the en rise to the clk edge at which the first
+error-free byte of the burst is delivered.
+
+The RTL testbench ``tests/lonar_byte_tb.sv`` (run by tests/test_rtl.py)
+covers what the model's corners do not reach. It drives lonar_top with the
+pins' first data bits at 15, 16, 17 and 31 stream bits and in a second set
+one word apart (16 to 47), trains at 10 and 5 Gb/s, and compares every
+byte of a read at the place that the byte rule gives from those positions.
+A set whose pins lie more than one word apart must end with byte_spread and
+keep the earlier trained values.
 
 4. Figures
 ----------
@@ -130,7 +170,12 @@ deskew_RATE_offset_ps_pinN               trained rising-sampler instant less the
 deskew_RATE_offset_ps_worst              largest of those
 deskew_RATE_max_code                     highest code driven during training
 idle_RATE_words_PARITY                   word clocks from en to the first error-free
-                                         word, after an odd or even RCK count
+                                         byte, after an odd or even RCK count
+idle_RATE_en_to_gate_clocks_PARITY       clocks from en rising to the opening
+deskew_RATE_word_boundary                WORD_BOUNDARY, beside the model's
+                                         (deskew_RATE_word_boundary_model)
+byte_CORNER_RATE_SKEWS_slips             trained slips, and the codes, boundary and
+                                         bit errors of the same run
 idle_RATE_wake_up_ns                     WAKE_CLOCKS in ns, beside the model's wake-up
                                          (idle_RATE_wake_up_model_ns)
 isolated_read_capture_margin_ps_CORNER   nearest demux change to an RCK edge
@@ -213,12 +258,16 @@ status and every pin's code, slip, window edges, first data bit in the
 model's framing and rising-sampler offset from its eye's middle, and draws
 the centring trace (errors against code for each pin, with the centres and
 the sweep limit). ``SKEW=30`` spreads the pins' skews evenly over +-30 ps
-in place of the model's own. The case fails when a pin's slip differs from
-the first data bit that the model's framing gives. The lane bench runs the
-same case at its own corner and takes its codes from it.
+in place of the model's own. The case fails when a pin's first data bit, at
+16 (WORD_BOUNDARY - 3) + slip, differs from the one that the model's
+framing gives. The lane bench runs the same case at its own corner and
+takes its codes, slip and word boundary from it.
 
 The following table gives the recorded runs, each in ``runs/`` under the
-name given. The offset is the worst of the eight pins.
+name given. The offset is the worst of the eight pins. These runs were made
+on the delay line before it was sized for doubled wires and on the RTL
+before the byte alignment, which took each slip modulo 16. The byte case of
+the logic bench trains the current RTL at every corner and both rates.
 
 ====================  ======  ==========  ======  ===  =====================  =========
 Run                   Corner  Rate        Skews   ZQ   Codes, pins 0 to 7     Offset

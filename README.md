@@ -20,24 +20,26 @@ of each other. The gain that follows the termination is in fe_gain.
 
 The logic (`rtl/`, SystemVerilog) calibrates the termination, trains each
 pin's delay code and bit slip on PRBS7 training reads, frames the words on
-the reference clock RCK and hands them to the controller through a FIFO. It
-is closed around the model in a self-checking cocotb bench on Icarus.
+the reference clock RCK, aligns the eight pins to one word boundary and
+hands the byte to the controller through a FIFO. It is closed around the
+model in a self-checking cocotb bench on Icarus.
 
 ## 1. Block diagram
 
 ```
 far end (bench)          channel                 receive slice (cells/rx_slice.sp)
 PRBS -> tx_driver -> pad -> coupled RLGC -> pad -> fe_term -> fe_gain --+--> sampler (CK)  -> demux -> QR[3:0]
-        neighbours drive two coupled traces,      ^ ZQ[4:0]             +--> sampler (CKB) -> demux -> QF[3:0]
+        neighbours drive two coupled traces,      ^ TERM[4:0]           +--> sampler (CKB) -> demux -> QF[3:0]
         each ended in its own fe_term + fe_gain   vref_replica -> VREF (both samplers)
 clock -> tx_driver x2 -> pads -> coupled pair -> fe_term x2 -> fe_gain x2 -> strobe_amp (EN) -> preamble_gate -> GCK
         GCK -> delay_line (CODE[6:0]) -> CK, CKB -> divider (CK), divider (CKB) -> demux clocks
         GCK -> divider (reference) -> RCK to the logic
-zq_replica -> 40 Ohm to VDD (bench) -> zq_comparator <- tap between VREF and VDD -> lonar_zq (RTL search)
+zq_replica (ZQ[4:0]) -> 40 Ohm to VDD (bench) -> zq_comparator <- tap between VREF and VDD -> lonar_zq (RTL search)
 
-logic (rtl/lonar_top.sv), per pin:  QR[3:0], QF[3:0] -> lonar_gearbox (RCK, RST_DIV) -> lonar_fifo -> lonar_prbs -> controller
-                                    lonar_deskew -> CODE[6:0], bit slip
-  shared: lonar_train (ZQ, gate check, centring and deskew, alignment), lonar_zq, lonar_idle (EN, GATE_EN), lonar_regs
+logic (rtl/lonar_top.sv), per pin:  QR[3:0], QF[3:0] -> lonar_gearbox (RCK, RST_DIV, slip 0-31) -> lonar_fifo -> lonar_prbs -> controller
+                                    lonar_deskew -> CODE[6:0]
+  shared: lonar_train (ZQ, gate check, centring and deskew, alignment), lonar_byte (word boundary, slips),
+          lonar_zq (search code ZQ, result -> TERM), lonar_idle (EN, GATE_EN), lonar_regs
 ```
 
 ## 2. Results
