@@ -175,37 +175,59 @@ Each block bench was run once outside CI at the crossings of the
 specification's ranges: ss at 0.665 V and -40 C (ss_cold), ff at 0.665 V
 and 105 C (ff_hot), and the passives against the transistors (ss with
 rscale 0.85 and cscale 0.90, ss_rc_low; ff with rscale 1.15 and cscale
-1.10, ff_rc_high). The locked corners are unchanged. The following table
-gives the outcome, each from its record in ``runs/crossed_<bench>_<corner>.log``.
+1.10, ff_rc_high). The runs were made by ``make crossed`` on commit
+ac23917. The cells and block benches that came after it differ only in
+rx_slice's separate termination port, which these benches drive with the
+ZQ code, as before. The locked corners are unchanged. The following
+table gives the outcome, each from its record in
+``runs/crossed_<bench>_<corner>.log``.
 
 ==========  ===========================================  ===========================================
 Crossing    Met                                          Stopped or missed
 ==========  ===========================================  ===========================================
-ss_cold     zq (every Rin 39.4 to 41.4 Ohm, comparator   delay: the largest step is 3.22 ps against
-            1.6%), sampler (offset 9.9 mV, resolve       the 3 ps held at ss
-            44.5 ps, slack 93.2 ps), model (idle exit
-            5 and 4 words), delay range 285.7 ps and
-            monotonic
-ff_hot      zq, sampler, model, delay (range 248.5 ps,   none
-            monotonic)
-ss_rc_low   zq, sampler, model (margin estimate          delay: the largest step is 3.55 ps, and
-            0.09 UI, a stretch figure held at tt         the strobe chain's duty-cycle error
-            only), delay range 321.9 ps and monotonic    reaches 18.9 ps over 20 seeds
-ff_rc_high  zq (code 13, Rin and chords 39.0 to 40.3     none
-            Ohm, comparator 1.5%), sampler, model,
-            delay (range 209.4 ps, largest step
-            2.97 ps, monotonic)
+ss_cold     zq (Rin and chords 38.8 to 41.4 Ohm,         none
+            comparator 1.4%), sampler (offset 9.9 mV,
+            resolve 35.7 ps), model (idle exit 7 and
+            6 words), delay (range 217.6 ps, largest
+            step 2.48 ps, monotonic, duty-cycle error
+            2.80 ps, capture 165.0 ps)
+ff_hot      zq (Rin and chords 38.6 to 40.4 Ohm,         none
+            comparator 1.4%), sampler (offset 12.3 mV,
+            resolve 27.9 ps), model (idle exit 6 and
+            5 words), delay (range 189.5 ps, largest
+            step 2.21 ps, monotonic, duty-cycle error
+            3.06 ps, capture 216.2 ps)
+ss_rc_low   sampler (offset 11.1 mV, resolve 38.2 ps),   zq stopped in the search from idle at
+            model (idle exit 7 and 6 words, margin       6.89 us and printed no figure. In the
+            estimate 0.25 UI, a stretch figure held at   delay bench the strobe chain's duty-cycle
+            tt only), delay (range 244.2 ps, largest     error reaches 16.5 ps over 20 seeds,
+            step 2.64 ps, monotonic, capture 116.6 ps)   against the 4 ps budget
+ff_rc_high  zq (Rin and chords 39.0 to 40.3 Ohm,         none
+            comparator 1.3%), sampler (offset 13.4 mV,
+            resolve 22.9 ps), model (idle exit 6 and
+            5 words), delay (range 159.7 ps, largest
+            step 1.83 ps, monotonic, duty-cycle error
+            2.50 ps, capture 266.2 ps)
 ==========  ===========================================  ===========================================
 
-The delay line misses at two crossings. Its largest step is 3.22 ps at
-ss_cold and 3.55 ps at ss_rc_low, and at ss_rc_low the strobe chain's
-duty-cycle error grows to 18.9 ps. Both are listed
-(``crossed_delay_step_ss_cold``, ``crossed_delay_ss_rc_low``), and the 3 ps
-row stays held at ss, the corner the specification names. The sampler
-bench at ss_cold and the zq bench at ff_rc_high first stopped on simulator
-convergence, not on a block failure. The slack deck now holds every node at
-its DC state through the operating point, and the Rin chords are swept in
-20 steps, so both benches ran to the end and met every row there.
+The resolve figure is the slower of the two signs, the idle exit figures
+are the first error-free word at 10 and 5 Gb/s, and the capture figure is
+capture_rise_worst_ps, the least distance from a rising RCK edge to a QR
+or QF change over codes 0, 63, 97 and 127.
+
+Both open results are at ss_rc_low. The zq bench stopped with exit 1,
+because ngspice ended the transient of the search from idle at 6.89 us,
+just after the fourth ZQ_CK rise, on a time step too small at node en. Its
+log holds no figure, so Rin and the comparator error at that crossing are
+not known from this run. The strobe chain's duty-cycle error at CK reaches
+16.5 ps over 20 seeds there, against the architecture's 4 ps. Both are
+listed (``crossed_delay_ss_rc_low``, ``crossed_zq_idle_ss_rc_low``). At the
+other three crossings the search from idle found the code of the DC table
+in one pass. The delay line's largest step stays within 3 ps at every
+crossing, with 2.48 ps at ss_cold and 2.64 ps at ss_rc_low, and its least
+range, 159.7 ps at ff_rc_high, is above the specification's 150 ps. The
+rising RCK edge stays at least 116.6 ps (ss_rc_low) from every QR and QF
+change over the four capture codes, against the architecture's 60 ps.
 
 5. Changes to the plan
 ======================

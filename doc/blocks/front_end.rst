@@ -64,6 +64,11 @@ vref_replica  VREF EN VDD VSS                             VREF drives both sampl
 zq_replica    PAD ZQ4 ZQ3 ZQ2 ZQ1 ZQ0 EN VDD VSS          PAD goes to the 40 Ohm reference
 ============  ==========================================  ====================================
 
+In the lane top (``cells/rx_slice.sp``) the code pins of the three fe_term
+instances take TERM[4:0], the logic's last good search result, and those of
+zq_replica take ZQ[4:0], the code on trial, so a search never moves a live
+termination.
+
 3. Sizes
 --------
 

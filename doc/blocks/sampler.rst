@@ -158,21 +158,21 @@ under signoff). An earlier run of the same fault at ff, before the latch
 of section 1, gave 213.2 mV for every seed and the same counts.
 
 The bench was also run once at each crossing of the specification's
-ranges, outside sign-off (``python3 -m lonar.sampler --corner NAME``,
-recorded in ``runs/crossed_sampler_NAME.log``). The following table gives
-the result. These runs predate the latch of section 1 and were not
-repeated with it. The ff_hot, ss_rc_low and ff_rc_high runs also predate
-the measurement of the rising path, so their slack is the falling path's.
+ranges, outside sign-off, on commit ac23917 (``make crossed``, which runs
+``python3 -m lonar.sampler --corner NAME`` and records it in
+``runs/crossed_sampler_NAME.log``). These runs hold the latch of section 1,
+and their slack is the worst of the rising and falling paths. The
+following table gives the result.
 
 ===========  ===========  ===========  ===========  ==========
 Crossing     Worst        Resolve,     Worst setup  Wrong bits
              offset (mV)  +/-20 mV     slack (ps)
                           (ps)
 ===========  ===========  ===========  ===========  ==========
-ss_cold      9.9          44.1 / 44.5  93.2         0
-ff_hot       12.4         36.5 / 36.2  94.9         0
-ss_rc_low    11.1         49.5 / 49.5  92.1         0
-ff_rc_high   13.4         29.2 / 29.2  95.5         0
+ss_cold      9.9          34.7 / 35.7  93.2         0
+ff_hot       12.3         27.9 / 27.6  94.8         0
+ss_rc_low    11.1         38.2 / 38.1  92.1         0
+ff_rc_high   13.4         22.9 / 22.8  95.4         0
 ===========  ===========  ===========  ===========  ==========
 
 5. Power

@@ -51,8 +51,11 @@ zq_out         in         1      comparator OUT, high when the ZQ node is above
                                  the tap (asynchronous, two flip-flops)
 zq_en          out        1      ZQ_EN of zq_replica, high while busy
 zq_ck          out        1      ZQ_CK of zq_comparator
-zq_code        out        5      ZQ[4:0] of zq_replica and fe_term, the trial
-                                 code while busy and the result after done
+zq_code        out        5      ZQ[4:0] of zq_replica, the trial code while
+                                 busy and the last one after done
+found_code     out        5      result of the last search that ended ok,
+                                 16 after reset, which lonar_top applies to
+                                 fe_term (TERM[4:0]) with the gate shut
 busy           out        1      a search is running
 done           out        1      high from the end of a search to the next start
 status         out        2      result of the last search (section 3)
@@ -104,7 +107,9 @@ Status  Name     Condition                          zq_code
                  code 31
 ======  =======  =================================  ===========================
 
-A start while busy is ignored.
+A search that ends ok also loads found_code. A search that ends low or
+high leaves found_code as it was, so the termination keeps the last good
+code. A start while busy is ignored.
 
 4. Testbench
 ------------
@@ -288,7 +293,8 @@ Every Rin and chord lies within 36 to 44 Ohm, and the worst comparator
 error is 1.58% at ss. Every search visited five codes.
 
 The bench was also run once at each crossing of the specification's ranges,
-outside sign-off (``python3 -m lonar.zq --corner NAME``, recorded in
+outside sign-off, on commit ac23917 (``make crossed``, which runs
+``python3 -m lonar.zq --corner NAME`` and records it in
 ``runs/crossed_zq_NAME.log``). The following table gives the result over
 the 20 seeds.
 
@@ -296,11 +302,22 @@ the 20 seeds.
 Crossing     Codes       Rin and chords  Comparator  Rin spread
                          (Ohm)           error (%)   (%)
 ===========  ==========  ==============  ==========  ==========
-ss_cold      22 to 23    39.45 to 41.38  1.63        1.85
-ff_hot       9 to 10     38.63 to 40.39  1.57        2.33
-ss_rc_low    18 to 19    39.21 to 41.41  1.58        1.97
-ff_rc_high   13 to 14    38.97 to 40.33  1.46        2.16
+ss_cold      22 to 24    38.78 to 41.41  1.41        3.60
+ff_hot       9 to 10     38.64 to 40.40  1.41        2.33
+ss_rc_low    stopped     no figure       no figure   no figure
+ff_rc_high   13 to 14    38.96 to 40.33  1.27        2.16
 ===========  ==========  ==============  ==========  ==========
+
+At ss_rc_low the bench stopped with exit 1 before it printed any figure.
+ngspice ended the transient of the search from idle (deck idle_0) at
+6.89 us, just after the fourth ZQ_CK rise, because the time step became too
+small at node en. The failure is not repaired, and it is listed in
+``signoff/pending`` as crossed_zq_idle_ss_rc_low.
+
+At ss_cold, ff_hot and ff_rc_high the search from idle found the code of
+the DC table (23, 9 and 13) in one pass, and its longest decision took
+728, 388 and 310 ps. At ss_cold the node at code 22 lay 0.037 mV above the
+tap at its comparison in the transient, against 0.257 mV in the DC table.
 
 The ZQ path from idle was run by the zq bench at tt, ss and ff in one run
 of ``bash .ci/run`` on a clean clone (``runs/signoff_ci.log``), with
@@ -348,7 +365,8 @@ The following points are not covered or not met.
 - The idle transient holds only the ZQ path. The samplers' reference
   inputs, which load VREF in the lane top, are left out.
 - The idle transient runs with the nominal devices only, not with the
-  mismatch seeds, and it was not run at the crossings.
+  mismatch seeds. At the crossings it was run once each, and at ss_rc_low
+  it stopped after the fourth ZQ_CK rise (section 5).
 - The offset is found with one CK edge from the DC state. The tap error of
   repeated clocking (0.15 to 0.34 mV at 100 MHz and 50% duty, from the
   comparator testbench) is not in the comparator error.

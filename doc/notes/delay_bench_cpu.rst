@@ -67,8 +67,10 @@ ends 60 ps after the bound of its last measured edge, and a seed run ends
 the previous version at ss, one worker each, the bench fell from 14.9 to
 13.2 CPU minutes, and every figure at tt, ss and ff stayed within 0.033 ps.
 At ss_rc_low (``python3 -m lonar.delay --corner ss_rc_low``, two workers)
-every figure stayed within 0.035 ps of ``runs/crossed_delay_ss_rc_low.log``,
-at 11.7 CPU minutes against 13.1.
+every figure stayed within 0.035 ps of the record of that time in
+``runs/crossed_delay_ss_rc_low.log``, at 11.7 CPU minutes against 13.1.
+That record has since been replaced by a run on the line sized for doubled
+wires.
 
 The chain decks hold the lane top's own loads and nothing else, so no load
 was removed. The chain's duty-cycle error is measured on the second strobe

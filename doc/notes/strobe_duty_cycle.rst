@@ -80,11 +80,13 @@ swings 27 mV where it swings 62 mV at ss, and the fe_gain output swings
 0.24 to 0.42 V instead of 0.08 to 0.58 V. The slope at the strobe_amp
 inputs falls from 30 to 9 mV/ps, so the same offsets give three times the
 error at the inputs, and strobe_amp, whose two sides each switch at their
-own trip point, multiplies that again by about 2.5. The run without
-mismatch gives 7.95 ps at CK and seed 15 18.87 ps, as recorded in
-``runs/crossed_delay_ss_rc_low.log``. The cause is the legs' gain, which
-follows RF, and the delay bench also holds fe_term at ZQ code 16 where the
-zq bench finds 18 at ss_rc_low (and 28 at ss).
+own trip point, multiplies that again by about 2.5. On the line of that
+time the run without mismatch gave 7.95 ps at CK and seed 15 18.87 ps. The
+line as sized for doubled wires gives 4.22 ps and 16.53 ps
+(``make crossed`` on ac23917, ``runs/crossed_delay_ss_rc_low.log``). The
+cause is the legs' gain, which follows RF, and the delay bench also holds
+fe_term at ZQ code 16 where the zq bench found 18 at ss_rc_low on the
+earlier line (and 28 at ss).
 
 4. Attempts
 -----------
