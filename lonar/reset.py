@@ -13,7 +13,7 @@ from lonar import bench, spice
 
 ROOT = spice.ROOT
 TESTBENCH = ROOT / "tests/lonar_top_reset_tb.sv"
-GROUPS = ["reg_rdata", "rd_data", "rd_valid", "delay_code", "zq_code", "train_status", "single"]
+GROUPS = ["reg_rdata", "rd_data", "rd_valid", "delay_code", "zq_code", "term_code", "train_status", "single"]
 RUN_LIMIT_S = 120
 
 
