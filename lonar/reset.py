@@ -76,7 +76,7 @@ def run(folder):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / "lonar_top_reset.vvp"
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(image)] + sources(),
+    done = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "tests"), "-o", str(image)] + sources(),
                           capture_output=True, text=True)
     (folder / "iverilog.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or done.stderr.strip():

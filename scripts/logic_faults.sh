@@ -75,7 +75,7 @@ for entry in "${faults[@]}"; do
 
   # the model's pins fall in one word, so the byte fault needs the RTL testbench
   if [ "$name" = byte_word_boundary ]; then
-    if iverilog -g2012 -o "$copy/byte_tb.vvp" "$copy"/rtl/*.sv tests/lonar_byte_tb.sv \
+    if iverilog -g2012 -I tests -o "$copy/byte_tb.vvp" "$copy"/rtl/*.sv tests/lonar_byte_tb.sv \
          && vvp -n "$copy/byte_tb.vvp" > "$copy/byte_tb.log" 2>&1; then
       grep -c '^byte_tb fail ' "$copy/byte_tb.log" | sed 's/^/byte_tb_fail_lines = /'
       grep '^byte_tb failures ' "$copy/byte_tb.log"

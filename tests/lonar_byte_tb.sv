@@ -15,30 +15,7 @@ module lonar_byte_tb;
     localparam int  HISTORY     = 48;      // words 0 to 2, before stream bit 0
     localparam int  BYTES       = 64;
 
-    logic             clk = 1'b0;
-    logic             rst_n;
-    logic             rck = 1'b0;
-    logic             rst_div = 1'b1;
-    logic [31:0]      qr = '0;            // pin p in bits 4p to 4p + 3
-    logic [31:0]      qf = '0;
-    logic             zq_out = 1'b0;
-    logic             rd_gate = 1'b0;
-    logic [5:0]       reg_addr = '0;
-    logic [15:0]      reg_wdata = '0;
-    logic             reg_write = 1'b0;
-
-    logic             en, gate_en, zq_en, zq_ck, rd_req;
-    logic             train_busy, train_done, idle_state;
-    logic [4:0]       zq_code, term_code;
-    logic [7:0][6:0]  delay_code;
-    logic [15:0]      reg_rdata;
-    logic [7:0][15:0] rd_data;
-    logic [7:0]       rd_valid;
-    logic [3:0]       train_status;
-
-    lonar_top dut (.*);
-
-    always #(PERIOD / 2) clk = ~clk;
+    `include "lonar_top_harness.svh"
 
     int failures = 0;
 
@@ -47,24 +24,6 @@ module lonar_byte_tb;
             failures++;
             $display("byte_tb fail %s", what);
         end
-    endtask
-
-    // -------------------------------------------------------------------------
-    // Register port
-    // -------------------------------------------------------------------------
-    task automatic write_register(input logic [5:0] address, input logic [15:0] value);
-        @(negedge clk);
-        reg_addr = address;
-        reg_wdata = value;
-        reg_write = 1'b1;
-        @(negedge clk);
-        reg_write = 1'b0;
-    endtask
-
-    task automatic read_register(input logic [5:0] address, output logic [15:0] value);
-        @(negedge clk);
-        reg_addr = address;
-        #0.1 value = reg_rdata;
     endtask
 
     // -------------------------------------------------------------------------
@@ -90,6 +49,7 @@ module lonar_byte_tb;
     logic [6:0]  seed [8] = '{7'h35, 7'h4A, 7'h11, 7'h5B, 7'h26, 7'h63, 7'h1C, 7'h48};
     logic        pattern [8][16 * BURST_WORDS];
     real         rck_period = RCK_10G;
+    int          burst_words = BURST_WORDS;
 
     function automatic logic [15:0] prbs_word(input int pin, input int word);
         for (int index = 0; index < 16; index++) prbs_word[index] = pattern[pin][16 * word + index];
@@ -105,59 +65,7 @@ module lonar_byte_tb;
         return value;
     endfunction
 
-    int reads = 0;
-
-    // the controller answers every rd_req with one read
-    task automatic read_burst();
-        int edges;
-        int last_bit = 0;
-        for (int pin = 0; pin < 8; pin++)
-            if (lead[pin] + 16 * BURST_WORDS > last_bit) last_bit = lead[pin] + 16 * BURST_WORDS;
-        edges = (last_bit + 7) / 8 + POSTAMBLE;
-        reads++;
-
-        @(negedge clk);
-        rd_gate = 1'b1;
-        fork
-            begin : strobe
-                @(posedge gate_en);
-                #0.3;
-                rst_div = 1'b0;
-                #0.2;
-                for (int edge_index = 0; edge_index < edges; edge_index++) begin
-                    for (int pin = 0; pin < 8; pin++)
-                        for (int slot = 0; slot < 4; slot++) begin
-                            qr[4 * pin + slot] = lane_bit(pin, 8 * edge_index + 2 * slot);
-                            qf[4 * pin + slot] = lane_bit(pin, 8 * edge_index + 2 * slot + 1);
-                        end
-                    #(rck_period / 2) rck = 1'b1;
-                    #(rck_period / 2) rck = 1'b0;
-                end
-                qr = '0;
-                qf = '0;
-            end
-            begin : window
-                // rd_gate falls at the last data bit
-                @(posedge gate_en);
-                #(0.5 + rck_period * ((last_bit + 7) / 8));
-                @(negedge clk);
-                rd_gate = 1'b0;
-            end
-        join
-        @(negedge gate_en);
-        #0.1 rst_div = 1'b1;
-    endtask
-
-    always @(posedge clk) begin
-        if (rd_req) begin
-            fork
-                read_burst();
-            join_none
-        end
-    end
-
-    // ZQ comparator: the node lies above the tap below the target code
-    always @(posedge clk) zq_out <= zq_ck ? (zq_code < ZQ_TARGET) : zq_out;
+    `include "lonar_top_far_end.svh"
 
     // -------------------------------------------------------------------------
     // Byte monitor

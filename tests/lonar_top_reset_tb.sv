@@ -9,30 +9,7 @@ module lonar_top_reset_tb;
     localparam int  RESET_CLOCKS = 8;
     localparam int  RUN_CLOCKS = 16;
 
-    logic             clk = 1'b0;
-    logic             rst_n;
-    logic             rck = 1'b0;
-    logic             rst_div = 1'b1;
-    logic [7:0][3:0]  qr = '0;
-    logic [7:0][3:0]  qf = '0;
-    logic             zq_out = 1'b0;
-    logic             rd_gate = 1'b0;
-    logic [5:0]       reg_addr = '0;
-    logic [15:0]      reg_wdata = '0;
-    logic             reg_write = 1'b0;
-
-    logic             en, gate_en, zq_en, zq_ck, rd_req;
-    logic             train_busy, train_done, idle_state;
-    logic [4:0]       zq_code, term_code;
-    logic [7:0][6:0]  delay_code;
-    logic [15:0]      reg_rdata;
-    logic [7:0][15:0] rd_data;
-    logic [7:0]       rd_valid;
-    logic [3:0]       train_status;
-
-    lonar_top dut (.*);
-
-    always #(PERIOD / 2) clk = ~clk;
+    `include "lonar_top_harness.svh"
 
     // -------------------------------------------------------------------------
     // Unknown bits

@@ -335,7 +335,7 @@ the termination kept, the gate time-out and no-window statuses, and that no
 code moves while the gate is open or within eight clocks of its closing. It
 ran with no failure in 21 CPU seconds::
 
-    iverilog -g2012 -o top_tb.vvp rtl/*.sv tests/lonar_top_tb.sv
+    iverilog -g2012 -I tests -o top_tb.vvp rtl/*.sv tests/lonar_top_tb.sv
     vvp -n top_tb.vvp
 
 ``tests/lonar_byte_tb.sv`` drives the pins' first data bits at 15, 16, 17
