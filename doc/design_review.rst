@@ -557,3 +557,83 @@ WR-4   With doubled wires the rising RCK edge      minor     None yet. The sweep
        grows to 292 ps while the sweep limit
        stays at 127 for ff.
 =====  ==========================================  ========  ===========================================  ==============================================
+
+9. Byte
+=======
+
+The logic trained every pin, and the logic bench passed all twelve cases,
+but each case judged one pin at a time against references that shared the
+RTL's framing, so faults between the pins and between the logic and the
+termination were not seen. A read of the RTL found the five faults below,
+and the lane's pin no longer followed the trained codes. Every data case of
+the logic bench now compares whole bytes, word j of the eight pins
+together, at the place that the model's own sampling instants give, and
+four cases were added. ``make logic_faults`` puts each repaired fault back
+into a copy of the tree and runs the cases that must catch it
+(``runs/logic_faults.log``).
+
+=====  ==========================================  ========  ===========================================  ==============================================
+ID     Failing case                                Severity  Fix taken                                    Covered by
+=====  ==========================================  ========  ===========================================  ==============================================
+RL-1   At 10 Gb/s the rck toggle that the gate     major     The first rck edge sets a level that         Logic case gate_postamble (trainings at both
+       check synchronised ran at the controller              rst_div clears, synchronised to clk,         rates with postambles of 24 and 28 periods)
+       clock's rate and read as a constant, so               collected through the read and its drain,    and the timeout case, in CI
+       training passed only on an odd count of               and judged after the drain                   (runs/ci_run_412caae.log). With the toggle put
+       postamble edges.                                      (doc/notes/logic_gate_check_alias.rst).      back the 28-period training at 10 Gb/s ends
+                                                                                                          gate_timeout (runs/logic_faults.log).
+RL-2   A pin whose first data bit fell in the      major     Each finder reports its first bit's whole    tests/lonar_byte_tb.sv (first bits at 15, 16,
+       word before the others' took its slip                 position. lonar_byte takes the word before   17 and 31, a set one word apart, and a spread
+       modulo 16 and delivered every word one                the latest pin's as the byte's boundary,     that ends byte_spread), run by
+       word clock ahead of the rest.                         every slip is 0 to 31 from there, the        tests/test_rtl.py. Logic case byte at tt, ss
+                                                             gearbox keeps 48 bits, and pins more than    and ff, both rates, the model's skews and the
+                                                             one word apart end byte_spread               pins over 30 ps, in CI
+                                                             (doc/notes/logic_byte_word_boundary.rst).    (runs/ci_run_412caae.log). With per-pin slips
+                                                                                                          put back the byte testbench fails 40 checks,
+                                                                                                          and the byte case does not, because the
+                                                                                                          model's first bits fall in one word at every
+                                                                                                          corner (runs/logic_faults.log).
+RL-3   One ZQ code fed fe_term and zq_replica, so  major     lonar_zq keeps a result register, loaded     Logic case zq_during_reads (searches on 36 and
+       a search during reads stepped the live                when a search ends ok. term_code follows     20 Ohm while reads run, a training with
+       termination and a search out of range left            it, or ZQ_OVERRIDE with MODE[4], and moves   MODE[4]) in CI, with every termination change
+       code 0 or 31 on it.                                   only after the gate has been shut for        watched in every case, and the lane at tt, ss
+                                                             GATE_SHUT_CLOCKS with rd_gate low. rx_slice  and ff on rx_slice's TERM port
+                                                             has a separate TERM port                     (runs/ci_run_412caae.log). With the search
+                                                             (doc/notes/logic_zq_live_termination.rst).   code put back on fe_term the case fails
+                                                                                                          (runs/logic_faults.log).
+RL-4   The first opening after idle exit came at   minor     The wake-up ends on the clock that takes     Logic cases idle_10g and idle_5g, with rd_gate
+       WAKE_CLOCKS + 2, and a read whose rd_gate             its last count, and the gate may open on     raised in the clock before the WAKE_CLOCKS-th
+       rose in between was dropped.                          that clock                                   and the gate opening exactly 16 clocks after
+                                                             (doc/notes/logic_first_opening.rst).         en (runs/ci_run_412caae.log). Both fail with
+                                                                                                          the old count (runs/logic_faults.log).
+RL-5   A write of the rate or a lower sweep limit  minor     The rate and the limit are taken at the      Logic case mode_change in CI
+       during training wrapped the sweep through             start of training, and the sweep ends at or  (runs/ci_run_412caae.log). With the limit read
+       127 to 0.                                             above the limit                              live the sweep took 159 results and ended at
+                                                             (doc/notes/logic_sweep_mode_write.rst).      30 (runs/logic_faults.log).
+R4-1   The lane carried pin 7's skew at every      minor     The lane takes the pin with the largest      lane_pin equal to largest_code_pin at tt, ss
+       corner, while the largest trained code was            trained code at its own corner, and          and ff, pins 4, 1 and 1 at codes 97, 62 and 74
+       another pin's.                                        compares at the lag that the byte's word     (runs/ci_run_412caae.log).
+                                                             boundary and the pin's slip give.
+R4-4   Pending rows carried figures of earlier     minor     make crossed was run again (section 4).      The pending list against the CI run
+       runs, and one row listed a deck that ran              crossed_delay_step_ss_cold left the list,    (runs/ci_run_412caae.log) and
+       clean.                                                crossed_delay_ss_rc_low keeps only the       runs/crossed_*.log.
+                                                             duty-cycle error, and the zq bench's stop
+                                                             at ss_rc_low was added.
+=====  ==========================================  ========  ===========================================  ==============================================
+
+One choice departs from the plan. The plan has the termination code change
+only with the gate shut, as a delay code does, and a pending delay code
+holds the next read off. A pending termination code does not, so a search
+during back-to-back reads drops none of them. It waits for a gap in which
+the gate has been shut for GATE_SHUT_CLOCKS with rd_gate low, and a
+controller that never leaves such a gap keeps the old code until it does.
+
+A first whole CI run, on 3e438cf, ended its spec check in ERROR, because
+the reset testbench's wildcard connection found no net for the new
+term_code port. The testbench now counts term_code among the outputs
+(d43854e), and that run was stopped in its fault stage. A run on d43854e
+was stopped after three minutes to take the shared testbench files of
+412caae. The whole run of
+``runs/ci_run_412caae.log`` then met every row met before (20 of 26, the
+six flow rows open) and caught the four planted faults, in 1540 s of wall
+time and 170.3 CPU minutes on 8 cores. The crowding of ngspice runs in CI
+(R4-2) stays listed as ci_ngspice_crowding.

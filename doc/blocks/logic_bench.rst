@@ -200,38 +200,45 @@ its output in runs/idle.log.
 ----------
 
 The figures below are from the logic bench in the run of ``bash .ci/run``
-on a clean clone of 1225390 (``runs/ci_benches_1225390.log``), the same as in ``runs/signoff_ci.log`` except
-the lone read's capture margin at ss, which moved with the delay table's
-repair (design review, TL-1). It took 20.9 CPU minutes, of which the
-model's characterisation at tt, ss and ff, run side by side, took 19.9, and the twelve cases in Icarus the rest. The reset bench took
-0.01 CPU minutes and found no output bit X or Z. The architecture's aim of
-10 CPU minutes for the two benches is not met, because of the
-characterisation, and is listed as ``logic_bench_cpu``. The results are
-given in the following table.
+on a clean clone of 412caae (``runs/ci_run_412caae.log``, every figure in
+``runs/signoff_ci.log``). It took 12.2 CPU minutes, of which the model's
+characterisation at tt, ss and ff, run side by side, took 10.8 and the
+sixteen cases in Icarus the rest. The reset bench took 0.01 CPU minutes and
+found no output bit X or Z. The architecture's aim of 10 CPU minutes for
+the two benches is not met, because of the characterisation, and is listed
+as ``logic_bench_cpu``. The results are given in the following table.
 
 ================  ======  ========================================================
 Case              Result  Figures
 ================  ======  ========================================================
-registers         pass    62 registers, no difference between table and RTL
+registers         pass    63 registers, no difference between table and RTL
 zq                pass    code 14 against the model's 14, status ok, 4389 clocks
 zq_from_idle      pass    code 14, first comparison 6.56 us after en, tap 0.02 mV
                           from its settled value
 zq_out_of_range   pass    20 Ohm: code 31, status high; 80 Ohm: code 0, status
                           low; trainings end zq_high and zq_low with no read
+zq_during_reads   pass    184 reads during each search, none dropped; term_code
+                          moves from 14 to 20 after the 36 Ohm search and stays
+                          at 20 after the 20 Ohm one; with MODE[4] fe_term takes
+                          16 and the search finds 14
 timeout           pass    gate_timeout with no strobe and with no read
+gate_postamble    pass    every training ok, 23 and 24 rck edges in its reads
 code_change       pass    code applied 9 clocks after the gate shut
-deskew_10g        pass    worst rising-sampler instant 1.98 ps from the eye's
-                          middle, 8 whole windows, highest code 97, slips as
-                          the model's capture gives them
-deskew_5g         pass    worst instant 4.05 ps from the eye's middle (every
-                          pin 2.4 to 4.1 ps late), no whole window, so every
-                          centre is one edge plus HALF_WINDOW_5G
+mode_change       pass    results at codes 0 to 127, 128 of them, training ok
+deskew_10g        pass    worst rising-sampler instant 1.50 ps from the eye's
+                          middle, 8 whole windows, highest code 127, word
+                          boundary 3 as the model's instants give
+deskew_5g         pass    worst instant 2.88 ps from the eye's middle, no whole
+                          window, word boundary 3
 prbs              pass    0 errors, then 1 for the flipped bit
-idle_10g          pass    26 word clocks after an odd and an even RCK count,
-                          wake-up 25.6 ns against the model's 1.6 ns
-idle_5g           pass    15 word clocks after both, the same wake-up
-isolated_read     pass    the 16-bit word of every pin delivered at tt, ss and
-                          ff, capture margin 250.6, 184.0 and 315.2 ps
+idle_10g          pass    gate opened 16 clocks after en, first error-free byte
+                          24 word clocks after en for both RCK counts, wake-up
+                          25.6 ns against the model's 1.6 ns
+idle_5g           pass    the same opening, 14 word clocks
+isolated_read     pass    the byte sent delivered at its place at tt, ss and ff,
+                          capture margin 249.7, 258.1 and 316.1 ps
+byte              pass    twelve trainings ok, word boundary 3 in each as the
+                          model's instants give, no bit error in any byte
 ================  ======  ========================================================
 
 deskew_5g first failed with every pin 8.2 to 10.2 ps early, on a
@@ -242,8 +249,13 @@ the line's step over the corners, so the controller writes it for its
 corner.
 
 With the planted fault of ``tests/faults/zq_last_bit.patch`` (same CI run)
-the search finds code 13 against the model's 14, and zq, zq_from_idle and
-zq_out_of_range fail, so logic_bench fails as it must.
+the search finds code 13 against the model's 14, and zq, zq_from_idle,
+zq_out_of_range and zq_during_reads fail, so logic_bench fails as it must.
+``make logic_faults`` puts each of the five repaired logic faults back into
+a copy of the tree, and the case written for each fails on it, except that
+the byte fault is caught by ``tests/lonar_byte_tb.sv`` alone, because the
+model's first bits fall in one word at every corner, rate and skew set
+(``runs/logic_faults.log``).
 
 7. Training at a corner
 -----------------------

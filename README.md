@@ -48,7 +48,7 @@ All figures below come from the schematic (transistor netlists with
 estimated wire loads), simulated in ngspice 45, except the idle exit and
 the margin estimate, which come from the model. No layout exists, so no
 figure is extracted. The lane, block, logic and planted-fault figures are
-from `bash .ci/run` on a clean clone of 8891d33 (`runs/ci_run_8891d33.log`,
+from `bash .ci/run` on a clean clone of 412caae (`runs/ci_run_412caae.log`,
 every bench's figures in `runs/signoff_ci.log`, both written by
 `python3 -m lonar.ci_record`).
 The lane runs on the codes that lonar_top trains on the model at the same corner,
@@ -62,24 +62,27 @@ The following table gives the lane's figures at each corner.
 |---|---|---|---|---|
 | Bit errors, PRBS7 at 10 Gb/s, at the trained lag | 0 | 0 | 0 | 0 |
 | Bits compared, from the first data bit | at least 127 | 128 | 128 | 128 |
-| Eye height at the sampler input (mV) | at least 100 at ss | 622 | 383 | 683 |
-| Eye width at the sampler input (UI) | at least 0.5 at ss | 0.87 | 0.86 | 0.87 |
-| Left / right margin at the sampling instant (ps) | | 42.4 / 44.0 | 43.5 / 40.3 | 42.3 / 44.3 |
+| Eye height at the sampler input (mV) | at least 100 at ss | 619 | 367 | 683 |
+| Eye width at the sampler input (UI) | at least 0.5 at ss | 0.87 | 0.89 | 0.89 |
+| Left / right margin at the sampling instant (ps) | | 42.2 / 44.8 | 42.3 / 43.3 | 43.0 / 44.6 |
 | Receive energy (pJ/bit) | at most 2.0 at tt | 1.08 | 0.95 | 1.32 |
-| Model against transistors, worst of eye height, width and both margins (%) | at most 20 | 2.6 | 3.3 | 3.2 |
+| Model against transistors, worst of eye height, width and both margins (%) | at most 20 | 2.0 | 4.5 | 2.4 |
 | Training status, lonar_top on the model at the corner | 0 (ok) | 0 | 0 | 0 |
-| ZQ code / delay code / bit slip of the lane's pin, as trained | | 14 / 89 / 0 | 27 / 49 / 0 | 4 / 51 / 1 |
-| Lane's pin / pin with the largest trained code | | 7 / 4 | 7 / 1 | 7 / 1 |
-| Lag compared (slip and the model's framing) / lag a search finds (bits) | | 16 / 16 | 16 / 16 | 17 / 17 |
+| Lane's pin / pin with the largest trained code | | 4 / 4 | 1 / 1 | 1 / 1 |
+| ZQ code / delay code / bit slip / word boundary of the lane's pin, as trained | | 14 / 97 / 16 / 3 | 27 / 62 / 16 / 3 | 4 / 74 / 17 / 3 |
+| Lag compared (word boundary and slip) / lag a search finds (bits) | | 16 / 16 | 16 / 16 | 17 / 17 |
 | Rin small-signal / high chord / low chord at the trained code (Ohm) | 36 to 44 | 40.0 / 40.3 / 40.9 | 40.3 / 40.3 / 41.5 | 39.6 / 40.0 / 40.2 |
-| RCK rise to the nearest QR / QF transition (ps) | | 363 / 262 | 364 / 262 | 335 / 363 |
+| RCK rise to the nearest QR / QF transition (ps) | | 351 / 250 | 338 / 235 | 364 / 335 |
 
-The lane's pin carries the model's skew of pin 7 (-17.23 ps), whose
-trained code was the largest at ss on the delay line before the wire
-changes. On the line as kept the largest trained code is pin 4's at tt and
-pin 1's at ss and ff, so the lane does not run the code nearest the
-capture edge (listed as lane_pin). Its neighbours carry the skews of pin 6
-and of the trace beside pin 7. The model places its sampling instants
+The lane runs the pin with the largest trained code at its corner, whose
+demux transitions lie closest to the capture edge: pin 4 at tt (skew
+-4.25 ps) and pin 1 at ss and ff (10.81 ps), with its neighbours at their
+own pins' skews. It compares its bits at the lag that the byte's word
+boundary and the pin's slip give, 16 (boundary - 3) + slip, and a search
+over every lag finds the same one. The eye at ss is 367 mV, where the
+run on 8891d33 gave 383 mV on pin 7, the pin used before, with that pin's
+skew and its neighbours'.
+The model places its sampling instants
 within a few picoseconds of the transistors', so model_agreement is met at
 every corner. The eye plots are in `doc/plots/eye_tt.png` and
 `doc/plots/eye_ss.png`, with both samplers' instants marked, drawn by
@@ -167,32 +170,42 @@ benches (lonar_top in Icarus around the model) and the synthesis check.
 
 | Figure | Limit | Result |
 |---|---|---|
-| Logic bench cases / failed | at least 7 / 0 | 12 / 0 |
+| Logic bench cases / failed | at least 7 / 0 | 16 / 0 |
 | Outputs X or Z after reset | 0 | 0 |
 | ZQ code found on the model, from a start and from idle (model's code) | | 14, 14 (14) |
 | ZQ with 20 Ohm / 80 Ohm outside | | code 31 high / code 0 low |
+| Termination code after searches on 36 / 20 Ohm during 184 reads each, none dropped | | 20 / 20 (kept) |
+| Trainings with postambles of 24 and 28 strobe periods, 10 and 5 Gb/s | | all ok |
 | Trained instant from the pin's eye centre, worst of 8 pins, 10 / 5 Gb/s (ps) | at most 5 | 1.50 / 2.88 |
-| Idle exit, word clocks from EN to the first error-free word, 10 / 5 Gb/s | at most 64 | 26 / 15 |
+| Bytes compared whole at tt, ss and ff, both rates, model skews and pins over 30 ps: bit errors | 0 | 0 in all 12 |
+| Word boundary trained / from the model's sampling instants | | 3 / 3 in every training |
+| Sweep results after a mode write mid-sweep, codes 0 to 127 | 128 | 128 |
+| First opening after idle exit, clocks from EN (WAKE_CLOCKS) | 16 | 16 |
+| Idle exit, word clocks from EN to the first error-free byte, 10 / 5 Gb/s | at most 64 | 24 / 14 |
 | Lone 16-bit read delivered at the tt, ss and ff parameters | | yes, yes, yes |
-| Cells of lonar_top on the ASAP7 slow-corner library (`scripts/synth_check.sh`) | | 19535 |
+| Cells of lonar_top on the ASAP7 slow-corner library (`scripts/synth_check.sh`) | | 21996 |
 
 The logic bench's idle exit waits WAKE_CLOCKS at its reset of 16 clocks
 (25.6 ns), where the model bench's 6 and 7 word clocks take the model's
-own wake-up time. The logic bench took 10.8 CPU minutes, 10.3 of them in
+own wake-up time. The logic bench took 12.2 CPU minutes, 10.8 of them in
 the model's characterisation, against the 10 that the plan gives it with
-the reset bench (listed as `logic_bench_cpu`).
+the reset bench (listed as `logic_bench_cpu`). `make logic_faults` puts
+each of the five repaired logic faults back into a copy of the tree, and
+its case fails on each; the byte fault is caught by the RTL testbench
+`tests/lonar_byte_tb.sv`, since the model's first bits fall in one word
+(`runs/logic_faults.log`).
 
 The planted faults run in CI on a patched copy of the tree. With one
 sampler input device at one fin, the worst offset is 196 to 213 mV. With
 VREF's decoupling written 1n, the idle exit takes 263 to 1266 word clocks.
 Both rows fail at every corner. A ZQ search that never tries its last bit
-finds code 13 and fails three logic cases (`runs/signoff_ci.log`).
-The whole run took 1499 s of wall time and 171.2 CPU minutes on 8 cores,
-with the spec check at 1108 s and the faults at 346 s
-(`runs/ci_run_8891d33.log`). The run on b856c9b took 3345 s and 297.7
+finds code 13 and fails four logic cases (`runs/signoff_ci.log`).
+The whole run took 1540 s of wall time and 170.3 CPU minutes on 8 cores,
+with the spec check at 1083 s and the faults at 409 s
+(`runs/ci_run_412caae.log`). The run on b856c9b took 3345 s and 297.7
 CPU minutes on the machine of the earlier records
 (`runs/ci_run_b856c9b.log`), so CPU minutes compare only between runs on
-one machine. The delay bench took 19 to 22 CPU minutes a corner and the
+one machine. The delay bench took 18 to 21 CPU minutes a corner and the
 lane 12 to 16.
 
 What is not met or not built yet is listed, with its reason, in
@@ -217,6 +230,7 @@ Longer runs are make targets, each recorded in `runs/`, failures too:
 | `make model_insertion` | a copy of the model with 20 ps planted in its clock insertion, against the recorded tt lane |
 | `make idle` | idle entry and exit at both rates, lonar_top on the model at tt, recorded in `runs/idle.log` |
 | `make train RATE=10` (or `RATE=5`) | lonar_top trained on the model at `CORNER`, with every pin's code, slip and window edges and its trace in `doc/plots/train_<corner>_<rate>g.png`; `SKEW=30` spreads the pins over +-30 ps |
+| `make logic_faults` | each repaired logic fault put back into a copy of the tree (`tests/faults/logic_*.patch`) against the logic bench cases, and for the byte fault the RTL byte testbench, that must catch it, recorded in `runs/logic_faults.log` |
 | `make lane_crossed CORNER=ss_cold` | the trained lane at one crossing, outside signoff, recorded in `runs/lane_crossed_<corner>.log` |
 | `make wires` | the sampler, delay, zq, model and lane benches at tt and ss (the delay bench at ff too) with every wire load at 0.30 fF and at 0.15 fF, outside signoff, with the margin table in `runs/wires_table.rst`, the runs in `runs/wires.log` and the plot in `doc/plots/wires_margins.png`; `WIRES_BASE` takes the 0.15 fF figures from a signoff run of the same tree |
 
@@ -268,9 +282,9 @@ The lane at one corner runs these steps:
 2. lonar_top is trained on the model in Icarus at 10 Gb/s: the ZQ search,
    the gate check, the sweep of every delay code up to SWEEP_LIMIT_10G with
    a training read at each, and the alignment. The lane takes the ZQ code,
-   and the delay code and bit slip of its pin, from the RTL. Its pin
-   carries the model's skew of pin 7, whose trained code is the largest at
-   ss, and its neighbours those of pin 6 and of the trace beside pin 7.
+   the byte's word boundary, and the delay code and bit slip of its pin,
+   from the RTL. Its pin is the one with the largest trained code at the
+   corner, and it and its neighbours carry those pins' skews in the model.
    If the RTL's ZQ code differs from the characterisation's, the model is
    characterised again at the RTL's code.
 3. The termination and replica checks run at the trained ZQ code
