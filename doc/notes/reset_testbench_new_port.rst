@@ -12,6 +12,7 @@ bench printed no figure. The unit tests had passed, because they parse the
 reset bench's log and build only the other testbenches.
 
 The reset testbench now declares term_code and counts its five bits among
-the outputs (230 in all), and the three testbenches of lonar_top take their
-nets, register tasks and far end from two shared include files, so a new
-port is declared once.
+the outputs (230 in all). The three testbenches of lonar_top take their
+nets and register tasks from one shared include file, so a new port is
+declared once, and the training and byte testbenches their far end from a
+second.
