@@ -255,9 +255,9 @@ module lonar_top (
     // -------------------------------------------------------------------------
     // Codes, slips and termination
     // -------------------------------------------------------------------------
-    // Codes, slips and the termination code change together, and only once
-    // the gate has been shut for gate_shut_clocks, so the delay lines are
-    // empty and rck is stopped.
+    // Codes and slips change together, and only once the gate has been shut
+    // for gate_shut_clocks, so the delay lines are empty and rck is stopped.
+    // The termination code waits for the same and for rd_gate low.
     // The slips cross into the rck domain without a synchroniser for that
     // reason.
     logic [7:0][6:0] target_code;
