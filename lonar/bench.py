@@ -7,13 +7,15 @@ import math
 import os
 import re
 import resource
+import time
 from pathlib import Path
 
 import numpy as np
 
-from lonar import spice
+from lonar import cores, spice
 
 ROOT = spice.ROOT
+STARTED = time.monotonic()
 
 # sigma of one device's threshold for a one-fin, one-finger device, so that a
 # pair of one-fin devices has 10 mV sigma
@@ -66,6 +68,19 @@ class Context:
         return spice.run(text, folder, name)
 
 
+def wall_minutes():
+    """Minutes since this module was first imported, near the process start."""
+    return (time.monotonic() - STARTED) / 60.0
+
+
+def print_usage():
+    """CPU and wall minutes of the bench, and the minutes its simulator runs
+    spent queued for a core slot, summed over its threads."""
+    print(f"cpu_minutes = {cpu_minutes():.3f}")
+    print(f"wall_minutes = {wall_minutes():.3f}")
+    print(f"core_wait_minutes = {cores.waited_minutes():.3f}", flush=True)
+
+
 def cpu_minutes():
     """CPU minutes of this process and every child it has waited for."""
     usage = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -81,33 +96,11 @@ def need(figures, name, where):
 # -----------------------------------------------------------------------------
 # Worker pool
 # -----------------------------------------------------------------------------
-def running_simulations():
-    """ngspice processes running on the machine now."""
-    count = 0
-    for entry in Path("/proc").iterdir():
-        if entry.name.isdigit():
-            try:
-                count += (entry / "comm").read_text().strip() == "ngspice"
-            except OSError:
-                pass
-    return count
-
-
-# A bench that starts while others hold every core still takes this many
-# workers. With one, the three delay benches of a sign-off run, which start
-# last, ran their 33 decks one after another and the one at tt passed its
-# 60-minute limit while five cores stood idle.
-LEAST_WORKERS = 3
-
-
 def workers(jobs):
-    """Pool size from the cores that no ngspice run holds now, at least
-    LEAST_WORKERS and at most one per job. The load average lags by minutes,
-    so it is not used."""
-    if "LONAR_WORKERS" in os.environ:
-        wanted = int(os.environ["LONAR_WORKERS"])
-    else:
-        wanted = max(LEAST_WORKERS, len(os.sched_getaffinity(0)) - running_simulations())
+    """Pool size: LONAR_WORKERS, else one thread a core slot, and at most one
+    per job. The threads only queue for slots, which hold the machine to one
+    simulator a core however many benches run."""
+    wanted = int(os.environ.get("LONAR_WORKERS", cores.count()))
     return max(1, min(jobs, wanted))
 
 

@@ -4,6 +4,7 @@
 
 import argparse
 import math
+import os
 import re
 import subprocess
 import sys
@@ -11,7 +12,7 @@ import threading
 
 import numpy as np
 
-from lonar import bench, spice
+from lonar import bench, cores, spice
 from lonar.bench import BenchError, Context
 from lonar.measure import MeasureError, read_wrdata
 
@@ -608,7 +609,8 @@ def run_capture(ctx, code):
     process of its own."""
     command = [sys.executable, "-m", "lonar.capture", "distance", "--corner", ctx.corner,
                "--code", str(code), "--folder", str(ctx.folder)]
-    done = subprocess.run(command, cwd=spice.ROOT, capture_output=True, text=True)
+    env = dict(os.environ, LONAR_PRIORITY=str(cores.LONG))
+    done = subprocess.run(command, cwd=spice.ROOT, env=env, capture_output=True, text=True)
     if done.returncode != 0:
         raise BenchError(f"capture deck at code {code}: {done.stderr.strip()[-400:]}")
     figures = spice.values(done.stdout)

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lonar import bench, characterise, delay, logic, measure, model, spice, train, zq
+from lonar import bench, characterise, cores, delay, logic, measure, model, spice, train, zq
 from lonar.stimulus import LANE_BITS, MAX_DELAY, MAX_STEP, lane_end, lane_read, pwl
 
 ROOT = spice.ROOT
@@ -443,6 +443,9 @@ def main(argv=None):
     parser.add_argument("--against", help="only the model, against the transistor figures of a lane record")
     args = parser.parse_args(argv)
     ctx = Context(args)
+
+    # the lane's transient sets the sign-off run's wall time
+    cores.set_priority(cores.LANE)
     try:
         if args.against:
             return report(model_against(ctx, Path(args.against)), ctx.folder)

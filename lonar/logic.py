@@ -12,7 +12,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from lonar import bench, model, spice
+from lonar import bench, cores, model, spice
 
 ROOT = spice.ROOT
 RTL = ROOT / "rtl"
@@ -441,11 +441,13 @@ def simulate(folder, cases, params_path, report_mode=False, extra_env=None):
            "LONAR_LOGIC_REPORT": "1" if report_mode else "0", "PYTHONPATH": str(ROOT)}
     env.update(extra_env or {})
     try:
-        runner.build(sources=sources, hdl_toplevel=TOP, build_dir=build_dir, timescale=("1ps", "1ps"),
-                     always=True, log_file=Path(folder) / "build.log")
-        runner.test(test_module=TESTBENCH, hdl_toplevel=TOP, build_dir=build_dir, test_dir=folder,
-                    testcase=[f"case_{case}" for case in cases], extra_env=env, log_file=log,
-                    seed=1, timescale=("1ps", "1ps"))
+        with cores.held():
+            runner.build(sources=sources, hdl_toplevel=TOP, build_dir=build_dir, timescale=("1ps", "1ps"),
+                         always=True, log_file=Path(folder) / "build.log")
+        with cores.held():
+            runner.test(test_module=TESTBENCH, hdl_toplevel=TOP, build_dir=build_dir, test_dir=folder,
+                        testcase=[f"case_{case}" for case in cases], extra_env=env, log_file=log,
+                        seed=1, timescale=("1ps", "1ps"))
     except (RuntimeError, SystemExit, OSError) as error:
         raise LogicError(f"the simulation did not run ({error}); see {log}") from None
     return read_results(results)

@@ -5,11 +5,10 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from lonar import bench, spice
+from lonar import bench, cores, spice
 
 ROOT = spice.ROOT
 TESTBENCH = ROOT / "tests/lonar_top_reset_tb.sv"
@@ -76,12 +75,12 @@ def run(folder):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / "lonar_top_reset.vvp"
-    done = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "tests"), "-o", str(image)] + sources(),
+    done = cores.run(["iverilog", "-g2012", "-I", str(ROOT / "tests"), "-o", str(image)] + sources(),
                           capture_output=True, text=True)
     (folder / "iverilog.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or done.stderr.strip():
         raise ResetError(f"iverilog failed: {(done.stdout + done.stderr).strip()[:400]}")
-    done = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True,
+    done = cores.run(["vvp", "-n", str(image)], capture_output=True, text=True,
                           timeout=RUN_LIMIT_S, cwd=folder)
     (folder / "vvp.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:

@@ -7,6 +7,8 @@ import re
 import subprocess
 from pathlib import Path
 
+from lonar import cores
+
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 OSDI = PDK_ROOT / "asap7/models/osdi/bsimcmg.osdi"
@@ -100,8 +102,9 @@ def run(deck, folder, name="run", timeout=3600):
     path = folder / f"{name}.sp"
     path.write_text(deck if deck.rstrip().endswith(".end") else deck + "\n.end\n")
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env,
-                              capture_output=True, text=True, timeout=timeout)
+        with cores.held():
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env,
+                                  capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired as exc:
         raise SpiceError(f"{path}: ngspice timed out after {timeout} s") from exc
     log = done.stdout + done.stderr

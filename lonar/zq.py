@@ -5,14 +5,13 @@
 import argparse
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 from typing import NamedTuple, Optional
 
 import numpy as np
 
-from lonar import bench, measure, spice
+from lonar import bench, cores, measure, spice
 
 ROOT = spice.ROOT
 SLICE = ROOT / "cells/rx_slice.sp"
@@ -193,7 +192,7 @@ class Search:
         self.folder.mkdir(parents=True, exist_ok=True)
         self.settle, self.step = settle, step
         self.image = self.folder / "lonar_zq.vvp"
-        done = subprocess.run(["iverilog", "-g2012", "-o", str(self.image), str(RTL), str(TESTBENCH)],
+        done = cores.run(["iverilog", "-g2012", "-o", str(self.image), str(RTL), str(TESTBENCH)],
                               capture_output=True, text=True)
         if done.returncode != 0 or done.stderr.strip():
             raise ZqError(f"iverilog failed: {(done.stdout + done.stderr).strip()[:400]}")
@@ -207,7 +206,7 @@ class Search:
                    f"+settle={self.settle}", f"+step={self.step}"]
         if delay is not None:
             command.append(f"+delay={delay * 1e9:.4f}")
-        done = subprocess.run(command, capture_output=True, text=True, timeout=60)
+        done = cores.run(command, capture_output=True, text=True, timeout=60)
         (self.folder / f"{name}.log").write_text(done.stdout + done.stderr)
         if done.returncode != 0:
             raise ZqError(f"vvp exit {done.returncode} in {name}")

@@ -68,14 +68,11 @@ def test_workers_bounded_by_jobs_and_setting(monkeypatch):
     assert bench.workers(5) == 1
 
 
-def test_workers_keep_a_floor_on_a_busy_machine(monkeypatch):
+def test_workers_default_to_the_core_slots(monkeypatch):
     monkeypatch.delenv("LONAR_WORKERS", raising=False)
-    monkeypatch.setattr(bench.os, "sched_getaffinity", lambda pid: set(range(8)))
-    monkeypatch.setattr(bench, "running_simulations", lambda: 12)
-    assert bench.workers(33) == bench.LEAST_WORKERS
+    monkeypatch.setenv("LONAR_CORES", "8")
+    assert bench.workers(33) == 8
     assert bench.workers(2) == 2
-    monkeypatch.setattr(bench, "running_simulations", lambda: 1)
-    assert bench.workers(33) == 7
 
 
 def test_pool_keeps_order_and_raises_the_failure():

@@ -1,0 +1,176 @@
+# =============================================================================
+# cores.py    Machine-wide core slots for simulator processes
+# =============================================================================
+
+import contextlib
+import fcntl
+import hashlib
+import os
+import subprocess
+import tempfile
+import threading
+import time
+from pathlib import Path
+
+# Every ngspice and Icarus process of every bench on the machine holds one
+# slot while it runs, so that no more simulators than cores share the
+# machine however many benches signoff starts together. Waiters queue by
+# priority and then by arrival.
+
+LANE      = 0                # the lane's characterisation, training and PRBS transient
+LONG      = 1                # the delay bench's capture decks
+NORMAL    = 2
+
+HEAD_POLL  = 0.02            # s, between tries of a waiter near the head
+QUEUE_POLL = 0.2             # s, between looks of the others
+
+_local = threading.local()
+_lock = threading.Lock()
+_waited = [0.0]
+_sequence = [0]
+
+
+def count():
+    """Slots: LONAR_CORES, else the cores this process may run on."""
+    if "LONAR_CORES" in os.environ:
+        return max(1, int(os.environ["LONAR_CORES"]))
+    return len(os.sched_getaffinity(0))
+
+
+def folder():
+    """One slot folder for each set of cores, so that runs pinned to other
+    cores (taskset) keep slots of their own."""
+    mask = ",".join(str(core) for core in sorted(os.sched_getaffinity(0)))
+    key = hashlib.sha1(f"{mask}/{count()}".encode()).hexdigest()[:12]
+    path = Path(os.environ.get("LONAR_CORES_DIR", tempfile.gettempdir())) / f"lonar-cores-{key}"
+    (path / "queue").mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def set_priority(priority):
+    """Priority of every later slot of this process and of the processes it
+    starts."""
+    os.environ["LONAR_PRIORITY"] = str(priority)
+
+
+def default_priority():
+    return int(os.environ.get("LONAR_PRIORITY", NORMAL))
+
+
+def waited_minutes():
+    """Minutes that this process's threads spent waiting for a slot."""
+    return _waited[0] / 60.0
+
+
+def _alive(pid):
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        return True
+    return True
+
+
+def _ticket(priority):
+    with _lock:
+        _sequence[0] += 1
+        sequence = _sequence[0]
+    return f"{priority:02d}-{time.time_ns():020d}-{os.getpid():08d}-{sequence:08d}"
+
+
+_seen = {}
+
+
+def _live(pid):
+    """Liveness of a process, looked up at most once a second."""
+    now = time.monotonic()
+    known = _seen.get(pid)
+    if known is None or now - known[1] > 1.0:
+        known = (pid == os.getpid() or _alive(pid), now)
+        _seen[pid] = known
+    return known[0]
+
+
+def _turn(queue, ticket, slots):
+    """Whether a ticket may try for a slot now: it lies among the first
+    `slots` live tickets and no ticket ahead of it has a better priority.
+    The tickets of dead processes are removed on the way."""
+    priority = ticket[:2]
+    rank = 0
+    for name in sorted(os.listdir(queue)):
+        if name == ticket:
+            return True
+        try:
+            pid = int(name.split("-")[2])
+        except (IndexError, ValueError):
+            continue
+        if not _live(pid):
+            with contextlib.suppress(FileNotFoundError):
+                os.unlink(queue / name)
+            continue
+        rank += 1
+        if name[:2] < priority or rank >= slots:
+            return False
+    return False
+
+
+def _try_slots(base, slots):
+    for index in range(slots):
+        handle = open(base / f"slot-{index}", "a")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.close()
+            continue
+        return handle
+    return None
+
+
+@contextlib.contextmanager
+def held(priority=None):
+    """Hold one core slot for the body. A thread that already holds one
+    (a nested call) keeps it. The lock is the kernel's, so a slot is freed
+    when its process dies."""
+    if getattr(_local, "depth", 0):
+        _local.depth += 1
+        try:
+            yield
+        finally:
+            _local.depth -= 1
+        return
+
+    base = folder()
+    slots = count()
+    queue = base / "queue"
+    ticket = _ticket(default_priority() if priority is None else priority)
+    (queue / ticket).touch()
+    started = time.monotonic()
+    handle = None
+    try:
+        while handle is None:
+            if _turn(queue, ticket, slots):
+                handle = _try_slots(base, slots)
+                if handle is None:
+                    time.sleep(HEAD_POLL)
+            else:
+                time.sleep(QUEUE_POLL)
+    finally:
+        with contextlib.suppress(FileNotFoundError):
+            os.unlink(queue / ticket)
+    with _lock:
+        _waited[0] += time.monotonic() - started
+
+    _local.depth = 1
+    try:
+        yield
+    finally:
+        _local.depth = 0
+        fcntl.flock(handle, fcntl.LOCK_UN)
+        handle.close()
+
+
+def run(command, priority=None, **options):
+    """subprocess.run of a simulator on a slot."""
+    with held(priority):
+        return subprocess.run(command, **options)
