@@ -10,7 +10,7 @@ CROSSED  := ss_cold ff_hot ss_rc_low ff_rc_high
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: lane zq sampler delay model op crossed model_insertion idle train lane_crossed logic_faults wires test pytest signoff channel plots clean
+.PHONY: lane zq sampler sampler_timing delay model op crossed model_insertion idle train lane_crossed logic_faults wires test pytest signoff channel plots clean
 
 # ------------------------------------------------------------------------------
 # Benches through signoff, recorded in runs/
@@ -34,6 +34,9 @@ zq:
 
 sampler:
 	$(call signoff_sim,sampler)
+
+sampler_timing:
+	$(call signoff_sim,sampler_timing)
 
 delay:
 	$(call signoff_sim,delay)
@@ -66,7 +69,7 @@ model_insertion:
 crossed:
 	@mkdir -p runs
 	@for corner in $(CROSSED); do \
-	  for bench in zq sampler delay model; do \
+	  for bench in zq sampler sampler_timing delay model; do \
 	    module=$$bench; [ $$bench != model ] || module=characterise; \
 	    $(PYTHON) -m lonar.$$module --corner $$corner > runs/crossed_$${bench}_$$corner.log.tmp 2>&1; \
 	    status=$$?; { echo "# make crossed: $$bench at $$corner, $$(date -u +%Y-%m-%d), exit $$status"; \

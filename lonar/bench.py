@@ -7,6 +7,7 @@ import math
 import os
 import re
 import resource
+import sys
 import time
 from pathlib import Path
 
@@ -73,12 +74,17 @@ def wall_minutes():
     return (time.monotonic() - STARTED) / 60.0
 
 
-def print_usage():
+def usage():
     """CPU and wall minutes of the bench, and the minutes its simulator runs
     spent queued for a core slot, summed over its threads."""
-    print(f"cpu_minutes = {cpu_minutes():.3f}")
-    print(f"wall_minutes = {wall_minutes():.3f}")
-    print(f"core_wait_minutes = {cores.waited_minutes():.3f}", flush=True)
+    return {"cpu_minutes": cpu_minutes(), "wall_minutes": wall_minutes(),
+            "core_wait_minutes": cores.waited_minutes()}
+
+
+def print_usage():
+    for name, value in usage().items():
+        print(f"{name} = {value:.3f}")
+    sys.stdout.flush()
 
 
 def cpu_minutes():

@@ -613,11 +613,11 @@ def main(argv=None):
     except (spice.SpiceError, bench.BenchError, measure.MeasureError, ModelError,
             channel.ChannelError) as error:
         print(f"model: {error}", file=sys.stderr)
-        print(f"cpu_minutes = {bench.cpu_minutes():.3f}")
+        bench.print_usage()
         return 1
     for name, value in out.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"cpu_minutes = {bench.cpu_minutes():.3f}")
+    bench.print_usage()
     return 0
 
 

@@ -12,8 +12,8 @@ from lonar import spice
 ROOT = spice.ROOT
 CORNERS = ("tt", "ss", "ff")
 # bench -> the corners it runs at; logic and reset take no corner and run once
-BENCHES = {"lane": CORNERS, "zq": CORNERS, "sampler": CORNERS, "delay": CORNERS, "model": CORNERS,
-           "logic": ("tt",), "reset": ("tt",)}
+BENCHES = {"lane": CORNERS, "zq": CORNERS, "sampler": CORNERS, "sampler_timing": CORNERS, "delay": CORNERS,
+           "model": CORNERS, "logic": ("tt",), "reset": ("tt",)}
 
 # planted fault -> bench and the figures that show it caught
 FAULT_FIGURES = {

@@ -455,7 +455,7 @@ def main(argv=None):
     except (spice.SpiceError, bench.BenchError, measure.MeasureError, model.ModelError, train.TrainError,
             OSError) as error:
         print(f"lane: {type(error).__name__}: {error}", file=sys.stderr)
-        print(f"cpu_minutes = {bench.cpu_minutes():.3f}")
+        bench.print_usage()
         return 1
     report(out, ctx.folder)
     return status
@@ -495,7 +495,7 @@ def trained_lane(ctx):
     for miss in training.misses:
         print(f"lane: training: {miss}", file=sys.stderr)
     if not training.ok:
-        out.update(train_status=training.status, cpu_minutes=bench.cpu_minutes())
+        out.update(train_status=training.status, **bench.usage())
         print(f"lane: training ended with status {training.status}, so the lane has no codes", file=sys.stderr)
         return out, 1
     pin = lane_pin(training)
@@ -568,7 +568,7 @@ OP_CODES = (0, 23, 63, 127)
 
 
 def report(out, folder=None):
-    out["cpu_minutes"] = bench.cpu_minutes()
+    out.update(bench.usage())
     lines = [f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}"
              for name, value in out.items()]
     print("\n".join(lines))

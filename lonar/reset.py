@@ -97,7 +97,7 @@ def main(argv=None):
     for group in GROUPS:
         print(f"unknown_{group} = {counts[group]}")
     print(f"unknown_outputs = {total}")
-    print(f"cpu_minutes = {bench.cpu_minutes():.4f}")
+    bench.print_usage()
     return 0
 
 

@@ -1,5 +1,5 @@
 # =============================================================================
-# sampler.py    Sampler offset, resolve, aperture, demux slack and framing bench
+# sampler.py    Sampler offset and resolve bench, with its timing decks
 # =============================================================================
 
 import argparse
@@ -435,45 +435,52 @@ def figures_of(jobs, results):
             out["resolve_rise_ps"] = result["rise"] * 1e12
             out["resolve_fall_ps"] = result["fall"] * 1e12
             out["resolve_unresolved"] = result["unresolved"]
-        elif kind == "framing":
-            out.update(result)
         else:
             out.update(result)
-    out.update(offset_figures(offsets))
-    out["offset_seeds_beyond_search"] = len(beyond)
-    out.update(aperture_figures(instants))
+    if offsets:
+        out.update(offset_figures(offsets))
+        out["offset_seeds_beyond_search"] = len(beyond)
+    if instants:
+        out.update(aperture_figures(instants))
     return out, offsets
 
 
 def report(out, offsets):
     lines = [f"offset_mv = {abs(offsets[seed]) * 1e3:.4f}" for seed in sorted(offsets)]
-    lines += [f"resolve_ps = {out['resolve_rise_ps']:.3f}", f"resolve_ps = {out['resolve_fall_ps']:.3f}"]
+    if "resolve_rise_ps" in out:
+        lines += [f"resolve_ps = {out['resolve_rise_ps']:.3f}", f"resolve_ps = {out['resolve_fall_ps']:.3f}"]
     lines += [f"{name} = {value:.4f}" for name, value in out.items()]
-    lines.append(f"cpu_minutes = {bench.cpu_minutes():.3f}")
     print("\n".join(lines), flush=True)
+    bench.print_usage()
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="sampler")
+# The offset seeds and the resolve deck stand alone, because the planted
+# sampler fault reruns this bench at every corner. The aperture, demux slack
+# and framing decks are the sampler timing bench (lonar.sampler_timing).
+JOBS = [("resolve", None)] + [("offset", seed) for seed in SEEDS]
+TIMING_JOBS = [("framing", None), ("slack", None)] + [("aperture", case) for case in sorted(APERTURE_CASES)]
+
+
+def run_bench(name, jobs, argv=None):
+    parser = argparse.ArgumentParser(prog=name)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder")
     args = parser.parse_args(argv)
 
     try:
-        ctx = bench.Context(args.corner, args.folder, name="sampler")
+        ctx = bench.Context(args.corner, args.folder, name=name)
         cells = bench_cells(ctx)
-
-        # longest job first, so the pool ends together
-        jobs = [("framing", None), ("slack", None), ("resolve", None)]
-        jobs += [("aperture", case) for case in sorted(APERTURE_CASES)]
-        jobs += [("offset", seed) for seed in SEEDS]
         results = bench.pool(lambda job: run_job(ctx, cells, job), jobs)
         out, offsets = figures_of(jobs, results)
     except (bench.BenchError, measure.MeasureError, RuntimeError, OSError) as error:
-        print(f"sampler: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
     report(out, offsets)
     return 0
+
+
+def main(argv=None):
+    return run_bench("sampler", JOBS, argv)
 
 
 if __name__ == "__main__":

@@ -21,6 +21,7 @@ RUNS = [
     ("lane",    "lane",         ("tt", "ss")),
     ("delay",   "delay",        ("tt", "ss", "ff")),
     ("sampler", "sampler",      ("tt", "ss")),
+    ("sampler_timing", "sampler_timing", ("tt", "ss")),
     ("zq",      "zq",           ("tt", "ss")),
     ("model",   "characterise", ("tt", "ss")),
 ]
@@ -62,7 +63,7 @@ MARGINS = [
     Margin("Sampler offset, worst seed", "sampler", "offset_worst_mv", 20, "max", "sampler_offset"),
     Margin("Sampler resolve, 20 mV", "sampler", "resolve_ps", 60, "max", "sampler_resolve_ss",
            worst="max", judged=("ss",)),
-    Margin("Demux setup and hold slack", "sampler", "slack_worst_ps", 0, "min", "sampler bench"),
+    Margin("Demux setup and hold slack", "sampler_timing", "slack_worst_ps", 0, "min", "sampler timing bench"),
     Margin("Delay step, largest", "delay", "step_max_ps", 3, "max", "delay_step_ss", ("tt", "ss", "ff"),
            judged=("ss",)),
     Margin("Delay step, smallest", "delay", "step_min_ps", 0, "min", "delay_monotonic", ("tt", "ss", "ff")),

@@ -1170,7 +1170,7 @@ def main(argv=None):
 
 
 def report(out):
-    out["cpu_minutes"] = bench.cpu_minutes()
+    out.update(bench.usage())
     for name, value in out.items():
         for item in (value if isinstance(value, list) else [value]):
             print(f"{name} = {item:.6g}" if isinstance(item, float) else f"{name} = {item}")

@@ -431,3 +431,23 @@ def test_internal_nodes_and_guesses():
     assert nodes == ["enb", "hd1", "mid1", "ft1"]
     guesses = {node: sampler.nodeset_guess(node) for node in nodes}
     assert guesses == {"enb": "0", "hd1": "{vdd}", "mid1": "{0.474*vdd}", "ft1": "0"}
+
+
+# -----------------------------------------------------------------------------
+# Bench split
+# -----------------------------------------------------------------------------
+def test_offset_bench_and_timing_bench_share_out_every_deck():
+    offset, timing = set(sampler.JOBS), set(sampler.TIMING_JOBS)
+    assert not offset & timing
+    assert {kind for kind, _ in offset} == {"offset", "resolve"}
+    assert {argument for kind, argument in offset if kind == "offset"} == set(sampler.SEEDS)
+    assert {kind for kind, _ in timing} == {"framing", "slack", "aperture"}
+    assert {argument for kind, argument in timing if kind == "aperture"} == set(sampler.APERTURE_CASES)
+
+
+def test_timing_figures_need_no_offsets():
+    jobs = [("aperture", case) for case in sorted(sampler.APERTURE_CASES)] + [("slack", None)]
+    results = [1e-12, 2e-12, 3e-12, 4e-12, {"slack_worst_ps": 90.0}]
+    out, offsets = sampler.figures_of(jobs, results)
+    assert offsets == {} and "offset_worst_mv" not in out
+    assert out["slack_worst_ps"] == 90.0 and out["aperture_ps"] == pytest.approx(2.5)
