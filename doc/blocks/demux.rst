@@ -164,7 +164,7 @@ against a budget of 100 uW. The clock power is drawn by the divider.
 6. Framing from reset
 ---------------------
 
-The sampler bench checks the framing of section 3 against the model's
+The sampler timing bench checks the framing of section 3 against the model's
 framing (the model datasheet, section 9) in a deck of the lane top's
 preamble_gate, reference divider, delay line at code 0, both samplers,
 their dividers and both demuxes (``lonar.capture.framing_run``). The
@@ -200,7 +200,9 @@ least distance from a sampling instant to a data edge as
 
 The following table gives the figures of ``python3 -m lonar.sampler
 --corner <corner> --folder build/capture/sampler/<corner>`` with
-``LONAR_WORKERS=3``, run on 2026-12-21 at each corner.
+``LONAR_WORKERS=3``, run on 2026-12-21 at each corner, when the framing
+deck was part of the sampler bench. The sampler timing bench gave the same
+words and a margin of 48.5 ps at tt on 2026-12-22.
 
 ==========================  ===============  ===============  ===============
 Figure                      tt               ss               ff

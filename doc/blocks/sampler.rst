@@ -68,7 +68,8 @@ its CK port.
 ---------
 
 The figures in sections 3 and 4 are schematic results of the sampler bench
-(``python3 -m lonar.sampler --corner``, section 6) at each corner with
+and the sampler timing bench (``python3 -m lonar.sampler --corner`` and
+``python3 -m lonar.sampler_timing --corner``, section 6) at each corner with
 the specification's wire load of 0.15 fF, run outside signoff. Those runs
 are not kept in runs/.
 
@@ -151,7 +152,8 @@ fault ``tests/faults/sampler_offset.patch``, applied to a copy of the
 tree), the bench at tt exits normally and prints ``offset_mv`` of 205.7 to
 205.9 mV for every seed, the end of its search, with
 ``offset_seeds_beyond_search = 20``. That sampler decides low on every bit,
-full swing included, so the same run also prints ``resolve_unresolved = 2``,
+full swing included, so the same run, made when the timing decks were still
+part of the sampler bench, also printed ``resolve_unresolved = 2``,
 ``aperture_cases_without_flip = 4``, ``demux_bit_errors = 24`` and
 ``framing_mismatches = 21``, in 8.0 CPU minutes (on a patched copy, not
 under signoff). An earlier run of the same fault at ff, before the latch
@@ -160,7 +162,8 @@ of section 1, gave 213.2 mV for every seed and the same counts.
 The bench was also run once at each crossing of the specification's
 ranges, outside sign-off, on commit ac23917 (``make crossed``, which runs
 ``python3 -m lonar.sampler --corner NAME`` and records it in
-``runs/crossed_sampler_NAME.log``). These runs hold the latch of section 1,
+``runs/crossed_sampler_NAME.log``, before the timing decks moved to their
+own bench; make crossed now runs both benches). These runs hold the latch of section 1,
 and their slack is the worst of the rising and falling paths. The
 following table gives the result.
 
@@ -190,12 +193,19 @@ the clocks swapped, so each delay line output carries 36 fins.
 6. Bench
 --------
 
-The sampler bench is a command bench. At one corner it runs 27 ngspice runs
-on a pool of workers, one folder each under the bench's folder, and prints
-``name = number`` lines. A failed simulation or measure, or a missing or
-unparsed figure, ends it with a non-zero exit and no figures. It took 4.1
-CPU minutes at tt, 3.5 at ss and 4.8 at ff, and 5.8 to 6.8 a corner with
-the planted fault when the slack deck still ran once.
+The sampler's figures come from two command benches. The sampler bench
+(``lonar.sampler``) runs the 20 offset seeds and the resolve deck, 21
+ngspice runs at a corner. The sampler timing bench (``lonar.sampler_timing``)
+runs the four aperture cases, the two runs of the demux slack deck and the
+two runs of the framing deck. The offset seeds stand alone because the
+planted sampler fault reruns the sampler bench at every corner. Each bench
+runs its decks on a pool of workers, one folder each under the bench's
+folder, and prints ``name = number`` lines. A failed simulation or
+measure, or a missing or unparsed figure, ends it with a non-zero exit and
+no figures. At tt on two otherwise idle cores the sampler bench took 1.12
+CPU minutes and 35 s, and the timing bench 2.22 CPU minutes and 83 s, with
+every figure equal to those of the single bench in the CI record of
+412caae (``runs/signoff_ci.log``).
 
 A sampler far off balance is a result, not a failed measurement, so the
 bench still prints its figures then. The following table gives how each

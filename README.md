@@ -224,15 +224,15 @@ Longer runs are make targets, each recorded in `runs/`, failures too:
 
 | Command | What it does |
 |---|---|
-| `make zq` (also `sampler`, `delay`, `model`) | one block bench through `signoff sim` at `CORNER` (tt by default) |
-| `make crossed` | the zq, sampler, delay and model benches at the crossings ss_cold, ff_hot, ss_rc_low and ff_rc_high |
+| `make zq` (also `sampler`, `sampler_timing`, `delay`, `model`) | one block bench through `signoff sim` at `CORNER` (tt by default) |
+| `make crossed` | the zq, sampler, sampler timing, delay and model benches at the crossings ss_cold, ff_hot, ss_rc_low and ff_rc_high |
 | `make op` | the whole lane deck's operating point by plain Newton iterations at delay codes 0, 23, 63 and 127 |
 | `make model_insertion` | a copy of the model with 20 ps planted in its clock insertion, against the recorded tt lane |
 | `make idle` | idle entry and exit at both rates, lonar_top on the model at tt, recorded in `runs/idle.log` |
 | `make train RATE=10` (or `RATE=5`) | lonar_top trained on the model at `CORNER`, with every pin's code, slip and window edges and its trace in `doc/plots/train_<corner>_<rate>g.png`; `SKEW=30` spreads the pins over +-30 ps |
 | `make logic_faults` | each repaired logic fault put back into a copy of the tree (`tests/faults/logic_*.patch`) against the logic bench cases, and for the byte fault the RTL byte testbench, that must catch it, recorded in `runs/logic_faults.log` |
 | `make lane_crossed CORNER=ss_cold` | the trained lane at one crossing, outside signoff, recorded in `runs/lane_crossed_<corner>.log` |
-| `make wires` | the sampler, delay, zq, model and lane benches at tt and ss (the delay bench at ff too) with every wire load at 0.30 fF and at 0.15 fF, outside signoff, with the margin table in `runs/wires_table.rst`, the runs in `runs/wires.log` and the plot in `doc/plots/wires_margins.png`; `WIRES_BASE` takes the 0.15 fF figures from a signoff run of the same tree |
+| `make wires` | the sampler, sampler timing, delay, zq, model and lane benches at tt and ss (the delay bench at ff too) with every wire load at 0.30 fF and at 0.15 fF, outside signoff, with the margin table in `runs/wires_table.rst`, the runs in `runs/wires.log` and the plot in `doc/plots/wires_margins.png`; `WIRES_BASE` takes the 0.15 fF figures from a signoff run of the same tree |
 
 `bash .ci/run` installs what is missing, synthesises the RTL on the ASAP7
 cells (`scripts/synth_check.sh`, no latch and no undriven or multiply driven
@@ -257,13 +257,19 @@ where none is on the path.
 Each bench is a command bench of `signoff/lonar.toml`. It builds its decks
 from the corner header and the cell netlist that signoff supplies, gives
 its independent runs to a pool of workers (one ngspice thread and one run
-folder each), prints `name = number` lines and its own `cpu_minutes`, and
-exits non-zero when a run fails or a figure cannot be measured.
+folder each), prints `name = number` lines and its own `cpu_minutes`,
+`wall_minutes` and `core_wait_minutes`, and exits non-zero when a run
+fails or a figure cannot be measured. Every ngspice and Icarus process of
+every bench holds one of the machine's core slots while it runs
+(`lonar/cores.py`), so a sign-off run never has more simulators than
+cores. The lane's runs take a free slot first, then the delay bench's
+capture decks, then the rest in the order they asked.
 
 | Bench | Content | Rows |
 |---|---|---|
 | `zq` | ZQ node at all 32 codes, then 20 mismatch seeds: comparator offset, the RTL binary search `rtl/lonar_zq.sv` in Icarus on the codes it visits, Rin at the code found (small-signal and both chords); reference current with EN low; a tap placed just above a step; the ZQ path from idle on transistors, driven by lonar_zq's own waveform from Icarus | rin_cal, zq_comparator, rin_spread |
-| `sampler` | offset of 20 seeds by bisection with VREF from vref_replica, resolve time for +-20 mV, aperture offset, first-latch slack of both samplers on the real dividers and demuxes; the framing deck of gate, dividers and demux from reset, its first three words against the model's framing | sampler_offset, sampler_resolve_ss |
+| `sampler` | offset of 20 seeds by bisection with VREF from vref_replica, resolve time for +-20 mV; alone, because the planted sampler fault reruns it at every corner | sampler_offset, sampler_resolve_ss |
+| `sampler_timing` | aperture offset, first-latch slack of both samplers on the real dividers and demuxes; the framing deck of gate, dividers and demux from reset, its first three words against the model's framing | none (figures for the wire table and the datasheets) |
 | `delay` | delay at all 128 codes with the code stepped while the strobe runs (four transients of 32 codes), step and range, duty-cycle error of the strobe chain from the pads to CK over 20 seeds; QR and QF distance to both RCK edges at codes 0, 63, 97 and 127 | delay_step_ss, delay_range_ff, delay_monotonic |
 | `model` | the idle deck (receive current with EN low, VREF settling), the wake-up deck (EN raised with the gate shut, the gate opened in a static preamble, RCK less CK4 against a normal opening) and the characterisation the margin estimate needs, then the model's idle exit and margin at 1e-12 | idle_exit_10g, idle_exit_5g, timing_margin_tt |
 | `lane` | the model's whole characterisation and lonar_top trained on it in Icarus, then the transistor lane at the trained codes: one read of PRBS7 through pads and channel, words taken at the transistor RCK and compared at the trained lag, eye, margins at the sampling instants, energy, and the model's eye and margins against the transistors | prbs rows, eye rows, energy_tt, model_agreement |
