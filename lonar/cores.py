@@ -21,8 +21,8 @@ LANE      = 0                # the lane's characterisation, training and PRBS tr
 LONG      = 1                # the delay bench's capture decks
 NORMAL    = 2
 
-HEAD_POLL  = 0.02            # s, between tries of a waiter near the head
-QUEUE_POLL = 0.2             # s, between looks of the others
+HEAD_POLL  = 0.05            # s, between tries of a waiter near the head
+QUEUE_POLL = 0.25            # s, between looks of the others
 
 _local = threading.local()
 _lock = threading.Lock()
@@ -92,15 +92,15 @@ def _live(pid):
     return known[0]
 
 
-def _turn(queue, ticket, slots):
-    """Whether a ticket may try for a slot now: it lies among the first
-    `slots` live tickets and no ticket ahead of it has a better priority.
-    The tickets of dead processes are removed on the way."""
-    priority = ticket[:2]
-    rank = 0
+_listing = {"key": None, "turns": {}, "read": 0.0}
+
+
+def _turns(queue, slots):
+    """Tickets that may try for a slot now: those among the first `slots`
+    live tickets with no better priority ahead of them. The tickets of dead
+    processes are removed on the way."""
+    turns, rank, best = {}, 0, None
     for name in sorted(os.listdir(queue)):
-        if name == ticket:
-            return True
         try:
             pid = int(name.split("-")[2])
         except (IndexError, ValueError):
@@ -109,10 +109,23 @@ def _turn(queue, ticket, slots):
             with contextlib.suppress(FileNotFoundError):
                 os.unlink(queue / name)
             continue
+        best = name[:2] if best is None else best
+        turns[name] = rank < slots and name[:2] == best
         rank += 1
-        if name[:2] < priority or rank >= slots:
-            return False
-    return False
+    return turns
+
+
+def _turn(queue, ticket, slots):
+    """Whether a ticket may try for a slot now. The queue is read again only
+    when its folder has changed, a second has passed, or the last reading
+    lacks the ticket."""
+    with _lock:
+        key = os.stat(queue).st_mtime_ns
+        now = time.monotonic()
+        if (key != _listing["key"] or now - _listing["read"] > 1.0
+                or ticket not in _listing["turns"]):
+            _listing.update(key=key, turns=_turns(queue, slots), read=now)
+        return _listing["turns"].get(ticket, False)
 
 
 def _try_slots(base, slots):
