@@ -70,8 +70,15 @@ class Context:
 
 
 def wall_minutes():
-    """Minutes since this module was first imported, near the process start."""
-    return (time.monotonic() - STARTED) / 60.0
+    """Minutes since the process started, from the kernel's start time of
+    the process where it gives one, else since this module was imported."""
+    try:
+        fields = Path("/proc/self/stat").read_text().rsplit(")", 1)[1].split()
+        started = int(fields[19]) / os.sysconf("SC_CLK_TCK")
+        uptime = float(Path("/proc/uptime").read_text().split()[0])
+        return (uptime - started) / 60.0
+    except (OSError, ValueError, IndexError):
+        return (time.monotonic() - STARTED) / 60.0
 
 
 def usage():
