@@ -187,3 +187,51 @@ def run(command, priority=None, **options):
     """subprocess.run of a simulator on a slot."""
     with held(priority):
         return subprocess.run(command, **options)
+
+
+# -----------------------------------------------------------------------------
+# Watch
+# -----------------------------------------------------------------------------
+SIMULATORS = {"ngspice", "vvp", "ivl"}
+
+
+def simulators():
+    """Simulator processes on the machine now: ngspice, vvp and Icarus's
+    compiler proper (the iverilog driver only waits for it)."""
+    count = 0
+    for entry in os.scandir("/proc"):
+        if entry.name.isdigit():
+            try:
+                with open(f"/proc/{entry.name}/comm") as handle:
+                    count += handle.read().strip() in SIMULATORS
+            except OSError:
+                pass
+    return count
+
+
+def watch(path, interval=1.0):
+    """Sample the simulator count until stopped, keeping in a file the
+    samples taken, the most at once and how many samples saw more than
+    the slots."""
+    import signal
+
+    stop = threading.Event()
+    signal.signal(signal.SIGTERM, lambda *_: stop.set())
+    samples, most, over = 0, 0, 0
+    slots = count()
+    while not stop.is_set():
+        found = simulators()
+        samples += 1
+        most = max(most, found)
+        over += found > slots
+        Path(path).write_text(f"samples = {samples}\nmost_simulators = {most}\nslots = {slots}\n"
+                              f"samples_over_slots = {over}\n")
+        stop.wait(interval)
+
+
+if __name__ == "__main__":
+    import sys
+
+    if len(sys.argv) != 3 or sys.argv[1] != "watch":
+        sys.exit("usage: python3 -m lonar.cores watch FILE")
+    watch(sys.argv[2])

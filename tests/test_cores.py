@@ -92,3 +92,16 @@ def test_a_nested_hold_keeps_its_slot(tmp_path, monkeypatch):
     with cores.held():
         with cores.held():
             pass
+
+
+def test_watch_counts_simulators(tmp_path, monkeypatch):
+    monkeypatch.setenv("LONAR_CORES", "2")
+    out = tmp_path / "watch.txt"
+    env = dict(os.environ, PYTHONPATH=str(cores.Path(__file__).resolve().parent.parent))
+    watcher = subprocess.Popen([sys.executable, "-m", "lonar.cores", "watch", str(out)], env=env)
+    time.sleep(1.5)
+    watcher.terminate()
+    assert watcher.wait(10) == 0
+    text = out.read_text()
+    assert "slots = 2" in text and "samples_over_slots = " in text
+    assert int(text.split("samples = ")[1].split()[0]) >= 1
