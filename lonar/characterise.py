@@ -386,10 +386,11 @@ def input_loads(net, name):
     return [device(f"Nload_{name}", "vdd_rx", net, "0", "n", 4, 4, "sampler input device")]
 
 
-def phase_deck(ctx, zq_code, rate, through_line=True):
+def phase_deck(ctx, zq_code, rate, through_line=True, options=""):
     """Sampling clock phases against the strobe's pad crossing, with EN high
     from the start and the gate opened in a short preamble: CK and CKB at
-    code 0, or GCK and GCKB without the delay line."""
+    code 0, or GCK and GCKB without the delay line. `options` is added to
+    the deck's .options line."""
     vdd, ui = ctx.vdd, 1e-9 / rate
     window = PHASE_PERIODS * 2 * ui
     stop = PREAMBLE_UI * ui + PHASE_SETTLE + window
@@ -403,7 +404,10 @@ def phase_deck(ctx, zq_code, rate, through_line=True):
     part = slice_part(drop=drop, expose=expose)
     ports = subckt_ports(part, "rx_part")
     nets = slice_nets(zq_code, 0, {name: name for name in expose})
-    rows = deck_head(f"strobe chain to {true.upper()} at {rate:g} Gb/s") + [
+    head = deck_head(f"strobe chain to {true.upper()} at {rate:g} Gb/s")
+    if options:
+        head = [f"{line} {options}" if line.startswith(".options") else line for line in head]
+    rows = head + [
         "vrx vdd_rx 0 {vdd}", "ven en 0 {vdd}",
         f"vgate gate_src 0 {pwl([0, gate_at, gate_at + 20e-12], [0, 0, vdd])}",
         "rgate gate_src gate_en 200", "rzq zq_pad vdd_rx 40", "rdq rx_dq 0 40"]
@@ -632,16 +636,32 @@ TABLE_START    = 40e-12      # s, first source edge
 TABLE_EARLY    = 25e-12      # s, how far an edge may fall before the previous code's delay
 TIMING_RATES   = (10, 5)
 
+# Settings of the logic bench's runs. Against the decks' defaults no field
+# moved by 0.02 ps at tt, ss or ff. The 10 Gb/s phase deck keeps its
+# tolerance, because a shift of 0.005 ps in its CKB phase at ff moved the
+# code that isolated_read and byte train on one pin by one. The drain bound
+# lies 15 ps or more above the line's delay at ss, and a slower line fails
+# the run, because table_delays refuses a CK edge after the next tap change.
+LOGIC_OPTIONS  = "reltol=1e-2"
+LOGIC_TAIL     = 0.5e-9      # s of wake-up run after the second burst's first strobe edge
+DRAIN_BASE     = 110e-12     # s, line delay bound at code 0
+DRAIN_STEP     = 2.1e-12     # s a code
 
-def table_schedule(codes, period=delay.PERIOD):
+
+def drain_bound(code):
+    return DRAIN_BASE + DRAIN_STEP * code
+
+
+def table_schedule(codes, period=delay.PERIOD, bound=delay.delay_bound):
     """Source period that measures each code of a stepped run. A code in the
     same tap follows in the next period, and a tap change waits until the
-    last measured edge has left the line, as in the delay bench."""
+    last measured edge has left the line, as in the delay bench, by the
+    bound (s) that `bound` gives at a code."""
     launch = [delay.SWEEP_LEAD]
     for previous, code in zip(codes, codes[1:]):
         gap = 1
         if code // delay.FINE != previous // delay.FINE:
-            wait = delay.CODE_LEAD + 20e-12 + delay.delay_bound(previous) + delay.EXIT_MARGIN
+            wait = delay.CODE_LEAD + 20e-12 + bound(previous) + delay.EXIT_MARGIN
             gap = math.floor(wait / period) + 1
         launch.append(launch[-1] + gap)
     return launch
@@ -662,11 +682,11 @@ def table_code_pwl(codes, launch, t0, vdd, period=delay.PERIOD):
     return waves
 
 
-def table_deck(ctx, codes, launch, t0):
+def table_deck(ctx, codes, launch, t0, bound=delay.delay_bound):
     """The delay bench's sweep deck for a list of codes: the line driven at
     5 GHz through two inverters and loaded by two samplers and two dividers."""
     period = delay.PERIOD
-    stop = t0 + launch[-1] * period + delay.delay_bound(codes[-1]) + 3 * delay.EXIT_MARGIN
+    stop = t0 + launch[-1] * period + bound(codes[-1]) + 3 * delay.EXIT_MARGIN
     source = delay.sweep_deck(ctx, [delay.SWEEP_LEAD], t0, codes[0]).splitlines()
     rows = []
     for line in source:
@@ -722,11 +742,11 @@ def table_delays(time, ck_in, ck, codes, launch, t0, vdd, period=delay.PERIOD):
     return dict(zip(codes, delays))
 
 
-def table_run(ctx, codes):
-    launch = table_schedule(codes)
+def table_run(ctx, codes, bound=delay.delay_bound):
+    launch = table_schedule(codes, bound=bound)
     name = f"model_delay_table_{codes[0]}"
     folder = ctx.run_folder(name)
-    spice.run(table_deck(ctx, list(codes), launch, TABLE_START), folder, name)
+    spice.run(table_deck(ctx, list(codes), launch, TABLE_START, bound), folder, name)
     time, waves = measure.read_wrdata(folder / "sweep.dat", ["v(ck_in)", "v(ck)", "v(ckb)"])
     return table_delays(time, waves["v(ck_in)"], waves["v(ck)"], list(codes), launch, TABLE_START, ctx.vdd)
 
@@ -853,45 +873,169 @@ def timing_fields(results, clocks=True):
     return fields
 
 
-def characterise_for_logic(corners=("tt", "ss", "ff"), folder=None, rates=(10,)):
+# Decks of a corner in the order they are started, the longest first, so
+# that the pool ends on short decks.
+DECK_ORDER = ("wake", "phase5", "table1", "table0", "phase10", "fe", "aperture", "vref", "tx", "zin", "idle")
+
+
+def zq_code_table(ctx):
+    """Node deck rows at every code and the code that lonar_zq's search
+    finds on them. The search visits decks that the table holds already."""
+    rows = zq.code_table(zq.Bench(ctx))
+    code, status, _ = zq.reference_search(lambda trial: rows[trial]["zq_node_v"] > rows[trial]["zq_tap_v"])
+    if status != 0:
+        raise ModelError(f"ZQ search ends {zq.STATUS.get(status, status)} at code {code}")
+    return code, rows
+
+
+def zq_table_fields(ctx, rows, vref_trace):
+    """ZQ fields from the node deck rows, with the tap's idle level from
+    VREF's idle error."""
+    fields = dict(zq_nodes=tuple(float(row["zq_node_v"]) for row in rows),
+                  zq_trip=tuple(float(row["zq_trip_v"]) for row in rows),
+                  zq_tap=float(rows[0]["zq_tap_v"]), zq_offset=0.0, zq_tau=tap_time_constant(ctx))
+    fields["zq_tap_idle"] = tap_idle_level(fields["zq_tap"], vref_trace[1][0])
+    return fields
+
+
+def logic_jobs(ctx, zq_code, rates, whole):
+    """Decks of one corner for the logic bench, by name: the delay table,
+    the wake-up deck for the capture timing, the aperture and the clock
+    phases at the rates given, and with whole the rest of tt's fields."""
+    jobs = {f"table{index}": (lambda codes=codes: table_run(ctx, codes, bound=drain_bound))
+            for index, codes in enumerate(TABLE_RUNS)}
+    jobs["wake"] = lambda: wake.wake_runs(ctx, zq_code, 10, tail=LOGIC_TAIL, options=LOGIC_OPTIONS)
+    jobs["aperture"] = lambda: aperture_deck(ctx)
+    for rate in rates:
+        options = LOGIC_OPTIONS if rate != 10 else ""
+        jobs[f"phase{rate}"] = lambda rate=rate, options=options: phase_deck(ctx, zq_code, rate, options=options)
+    if whole:
+        jobs.update(tx=lambda: tx_deck(ctx), zin=lambda: zin_deck(ctx, zq_code), fe=lambda: fe_deck(ctx, zq_code),
+                    vref=lambda: vref_settling(ctx), idle=lambda: idle_deck(ctx, zq_code))
+    return jobs
+
+
+def whole_params(ctx, zq_code, results):
+    """tt's Params from its decks, as characterise's full run gives them,
+    with the delay table."""
+    trip, z_freq, z_in = results["zin"]
+    fit = fit_front_end(results["fe"], trip)
+    settle, vref_trace = results["vref"]
+    found = results["wake"]
+    phase = {rate: results.get(f"phase{rate}", {}) for rate in TIMING_RATES}
+    params = Params(
+        corner=ctx.corner, vdd=ctx.vdd, cscale=spice_cscale(ctx),
+        zq_code=int(zq_code), delay_code=0,
+        trip=trip, z_freq=z_freq, z_in=z_in,
+        ck_phase={rate: phase[rate].get("rise", math.nan) for rate in phase},
+        ckb_phase={rate: phase[rate].get("fall", math.nan) for rate in phase},
+        duty_error=results["phase10"]["duty"],
+        aperture=results["aperture"],
+        added_delay=0.0,
+        idle_current=results["idle"] + found["current"],
+        vref_settle=settle,
+        gck_first={rate: found["wait"] for rate in TIMING_RATES},
+        vref_trace=vref_trace,
+        capture={rate: wake.capture_timing(ctx, zq_code, rate, found) for rate in TIMING_RATES},
+        **results["tx"], **fit)
+    return dataclasses.replace(params, **timing_fields(results, clocks=False))
+
+
+def zq_params(ctx, zq_code, fields, vref):
+    """tt's Params holding the ZQ fields and VREF's wake-up alone. Every
+    other field is NaN or empty, so that a read on them fails its check."""
+    nothing, empty = math.nan, np.zeros(0)
+    settle, vref_trace = vref
+    params = Params(
+        corner=ctx.corner, vdd=ctx.vdd, cscale=spice_cscale(ctx), zq_code=int(zq_code), delay_code=0,
+        e_high=nothing, e_low=nothing, r_source=nothing, edge_time=empty, edge_rise=empty, edge_fall=empty,
+        trip=nothing, z_freq=empty, z_in=empty.astype(complex),
+        gain=nothing, v_sat=nothing, pole1=nothing, pole2=nothing, delay=nothing, y_offset=nothing,
+        fit_error=nothing, ck_phase={}, ckb_phase={}, aperture=nothing, duty_error=nothing,
+        vref_settle=settle, vref_trace=vref_trace, **fields)
+    for name in ("zq_tap", "zq_tau", "zq_tap_idle"):
+        if not math.isfinite(getattr(params, name)):
+            raise ModelError(f"parameter {name} is {getattr(params, name)}")
+    if len(params.zq_nodes) != 32 or not np.all(np.isfinite(params.zq_nodes + params.zq_trip)):
+        raise ModelError("the ZQ node table needs 32 finite nodes and trip points")
+    return params
+
+
+def characterise_for_logic(corners=("tt", "ss", "ff"), folder=None, rates=(10,), tt_rates=(10, 5), zq_table=True):
     """Model parameters for the logic bench, one Params a corner, and the
-    CPU minutes of all corners together, keyed by their names joined. tt is characterise's whole run (with the
-    capture timing of its wake-up deck) at the ZQ code that lonar_zq's
-    search finds on the settled tap, and the delay table. At another
-    corner only the timing and framing are measured (clock phases at the
-    rates given, aperture, delay table and capture timing, at that corner's
-    own searched ZQ code), and the channel, cascade, wake-up and ZQ fields
-    are those of tt."""
+    CPU minutes of all corners together, keyed by their names joined.
+
+    tt holds characterise's whole run at the ZQ code that lonar_zq's search
+    finds on the settled tap, with the delay table and the clock phases at
+    tt_rates (the 10 Gb/s phase deck always runs, since it gives the duty
+    error). zq_table adds the ZQ fields from the node decks of every code.
+    With no tt_rates, tt holds the ZQ fields and VREF's wake-up alone. At
+    another corner only the timing and framing are measured (clock phases
+    at the rates given, aperture, delay table and capture timing, at that
+    corner's own searched ZQ code), and the other fields are those of tt.
+    No deck runs twice: the search reads its codes from the node table
+    where that is run, and both rates' capture timing comes from one
+    wake-up deck."""
     corners = list(corners)
     if not corners or corners[0] != "tt":
         raise ModelError("the logic characterisation starts at tt, whose fields the other corners take")
+    reads = bool(tt_rates)
+    if len(corners) > 1 and not reads:
+        raise ModelError("ss and ff take tt's channel and cascade, so tt must be characterised whole")
+    if not reads and not zq_table:
+        raise ModelError("the logic characterisation was asked for no field")
     folder = Path(folder or ROOT / "build" / "logic_model")
-
-    # The corners' decks are independent, so the corners run side by side,
-    # and their CPU is counted together.
-    def measure_corner(corner):
-        ctx = corner_context(corner, folder)
-        zq_code = zq_search_code(ctx)
-        if corner == "tt":
-            params = characterise(ctx, zq_code, 0, full=True)
-            if zq_search(params) != zq_code:
-                raise ModelError(f"the ZQ table gives code {zq_search(params)}, its search decks {zq_code}")
-            found = params, timing_fields(run_jobs(timing_jobs(ctx, zq_code, clocks=False)), clocks=False)
-        else:
-            found = zq_code, timing_fields(run_jobs(timing_jobs(ctx, zq_code, rates=rates)))
-        return found
-
+    contexts = {corner: corner_context(corner, folder) for corner in corners}
     start = bench.cpu_minutes()
-    results = dict(zip(corners, bench.pool(measure_corner, corners)))
-    out = {}
+
+    # ZQ code of each corner
+    def find_code(corner):
+        if corner == "tt" and zq_table:
+            return zq_code_table(contexts[corner])
+        return zq_search_code(contexts[corner]), None
+
+    codes = dict(zip(corners, bench.pool(find_code, corners)))
+
+    # every corner's decks in one pool
+    jobs = {}
     for corner in corners:
-        first, fields = results[corner]
-        if corner == "tt":
-            params = dataclasses.replace(first, **fields)
+        code = codes[corner][0]
+        if corner != "tt":
+            found = logic_jobs(contexts[corner], code, sorted({10, *rates}, reverse=True), whole=False)
+        elif reads:
+            found = logic_jobs(contexts[corner], code, sorted({10, *tt_rates}, reverse=True), whole=True)
         else:
-            params = dataclasses.replace(out["tt"], corner=corner, zq_code=first, **fields)
+            found = {"vref": lambda ctx=contexts[corner]: vref_settling(ctx)}
+        jobs.update({(corner, name): job for name, job in found.items()})
+    order = sorted(jobs, key=lambda key: (DECK_ORDER.index(key[1]), corners.index(key[0])))
+    done = dict(zip(order, bench.pool(lambda key: jobs[key](), order)))
+    results = {corner: {name: value for (where, name), value in done.items() if where == corner}
+               for corner in corners}
+
+    # tt
+    code, rows = codes["tt"]
+    ctx = contexts["tt"]
+    if not reads:
+        fields = zq_table_fields(ctx, rows, results["tt"]["vref"][1])
+        out = {"tt": zq_params(ctx, code, fields, results["tt"]["vref"])}
+        return out, {"tt": bench.cpu_minutes() - start}
+    params = whole_params(ctx, code, results["tt"])
+    if zq_table:
+        params = dataclasses.replace(params, **zq_table_fields(ctx, rows, params.vref_trace))
+        if zq_search(params) != code:
+            raise ModelError(f"the ZQ table gives code {zq_search(params)} to the model's search, "
+                             f"{code} to lonar_zq's")
+    out = {"tt": params.check()}
+
+    # ss and ff
+    for corner in corners[1:]:
+        code, found = codes[corner][0], results[corner]
+        for rate in TIMING_RATES:
+            found[f"capture{rate}"] = wake.capture_timing(contexts[corner], code, rate, found["wake"])
+        params = dataclasses.replace(out["tt"], corner=corner, zq_code=code, **timing_fields(found))
         out[corner] = params.check()
     return out, {"_".join(corners): bench.cpu_minutes() - start}
+
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -15,13 +15,14 @@ CORNERS = ("tt", "ss", "ff")
 BENCHES = {"lane": CORNERS, "zq": CORNERS, "sampler": CORNERS, "sampler_timing": CORNERS, "delay": CORNERS,
            "model": CORNERS, "logic": ("tt",), "reset": ("tt",)}
 
-# planted fault -> bench and the figures that show it caught
+# planted fault -> bench and the figures that show it caught; a fault with
+# a command of its own keeps that command's log, whose verdict lines are kept
 FAULT_FIGURES = {
     "sampler_offset": ("sampler", ["offset_worst_mv"]),
     "vref_decap_10g": ("model", ["idle_exit_words_10g", "idle_exit_words_5g"]),
     "vref_decap_5g":  ("model", ["idle_exit_words_10g", "idle_exit_words_5g"]),
-    "zq_last_bit":    ("logic", ["failures", "case_zq"]),
 }
+COMMAND_FAULTS = {"zq_last_bit": re.compile(r"^(logic: case \w+ failed|failures = .*|case_zq\w* = .*)$")}
 
 
 class RecordError(RuntimeError):
@@ -72,6 +73,14 @@ def write(clone, log_path, commit, date, note):
                 if name not in values:
                     raise RecordError(f"{path} holds no {name}")
                 out.append(f"{fault} {bench}/{corner} {name} = {values[name]}")
+    for fault, wanted in COMMAND_FAULTS.items():
+        path = base / "faults" / fault / "command.log"
+        if not path.exists():
+            raise RecordError(f"{path} is missing")
+        kept = [line for line in path.read_text().splitlines() if wanted.match(line)]
+        if not kept:
+            raise RecordError(f"{path} holds no verdict line")
+        out += [f"{fault} (own command) {line}" for line in kept]
     (ROOT / "runs/signoff_ci.log").write_text("\n".join(out) + "\n")
 
     # the lane's figures at each corner, which the model insertion run reads

@@ -3,6 +3,7 @@
 # =============================================================================
 
 import argparse
+import copy
 import json
 import math
 import os
@@ -25,9 +26,50 @@ CASES = ("registers", "zq", "zq_from_idle", "zq_out_of_range", "zq_during_reads"
          "gate_postamble", "code_change", "mode_change", "deskew_10g", "deskew_5g", "prbs", "idle_10g",
          "idle_5g", "isolated_read", "byte")
 CORNERS = ("tt", "ss", "ff")
-# these cases need only the timing and framing at ss and ff, byte at both rates
-TIMING_CASES = {"isolated_read", "byte"}
-BOTH_RATE_CASES = {"byte"}
+
+# Model fields that each case reads: the ZQ node table at tt, reads at tt
+# at the rates given, and reads at ss and ff at the rates given.
+#                      ZQ      tt       ss and ff
+CASE_READS = {
+    "registers":       (False, (),      ()),
+    "zq":              (True,  (),      ()),
+    "zq_from_idle":    (True,  (),      ()),
+    "zq_out_of_range": (True,  (),      ()),
+    "zq_during_reads": (True,  (10,),   ()),
+    "timeout":         (True,  (),      ()),
+    "gate_postamble":  (True,  (10, 5), ()),
+    "code_change":     (False, (10,),   ()),
+    "mode_change":     (True,  (10,),   ()),
+    "deskew_10g":      (True,  (10,),   ()),
+    "deskew_5g":       (True,  (5,),    ()),
+    "prbs":            (True,  (10,),   ()),
+    "idle_10g":        (True,  (10,),   ()),
+    "idle_5g":         (True,  (5,),    ()),
+    "isolated_read":   (True,  (10,),   (10,)),
+    "byte":            (True,  (10, 5), (10, 5)),
+}
+
+# Icarus seconds of each case in one process with every case, by which
+# the cases are shared out among the simulator processes
+CASE_SECONDS = {
+    "registers":       0.1,
+    "zq":              0.4,
+    "zq_from_idle":    0.2,
+    "zq_out_of_range": 0.8,
+    "zq_during_reads": 9.0,
+    "timeout":         0.4,
+    "gate_postamble":  12.5,
+    "code_change":     0.5,
+    "mode_change":     2.5,
+    "deskew_10g":      2.5,
+    "deskew_5g":       2.5,
+    "prbs":            3.0,
+    "idle_10g":        2.5,
+    "idle_5g":         2.5,
+    "isolated_read":   7.0,
+    "byte":            51.0,
+}
+GROUP_LEAST = 10.0           # s of cases, the least that pays for a process of its own
 
 PARAMS_FILE = "params.pickle"
 RESULTS_FILE = "results.jsonl"
@@ -397,14 +439,29 @@ def misses(records, cases):
 # -----------------------------------------------------------------------------
 # Parameters
 # -----------------------------------------------------------------------------
+def plan(cases):
+    """What the cases read: the ZQ table at tt, the clock phase rates at tt
+    and those at ss and ff. Any read at a corner takes the 10 Gb/s phase
+    deck, whose duty error the model checks."""
+    zq_table = any(CASE_READS[case][0] for case in cases)
+    rates = []
+    for column in (1, 2):
+        found = {rate for case in cases for rate in CASE_READS[case][column]}
+        rates.append(tuple(sorted(found | {10}, reverse=True)) if found else ())
+    return zq_table, rates[0], rates[1]
+
+
 def characterise(cases, folder):
-    """Model parameters by corner, tt whole and ss and ff timing alone where
-    a case needs them, with the CPU minutes of the corners together."""
+    """Model parameters by corner for the fields that the cases read, with
+    the CPU minutes of the corners together. Cases that read nothing get a
+    tt corner of None."""
     from lonar import characterise as characterisation
 
-    corners = ["tt"] + (list(CORNERS[1:]) if TIMING_CASES & set(cases) else [])
-    rates = (10, 5) if BOTH_RATE_CASES & set(cases) else (10,)
-    params, cost = characterisation.characterise_for_logic(tuple(corners), folder, rates)
+    zq_table, tt_rates, rates = plan(cases)
+    if not zq_table and not tt_rates:
+        return {"tt": None}, {}
+    corners = ("tt",) + (CORNERS[1:] if rates else ())
+    params, cost = characterisation.characterise_for_logic(corners, folder, rates, tt_rates, zq_table)
     missing = [corner for corner in corners if corner not in params]
     if missing:
         raise LogicError(f"the characterisation gave no parameters at {', '.join(missing)}")
@@ -425,32 +482,81 @@ def load_params(path):
 # -----------------------------------------------------------------------------
 # Simulation
 # -----------------------------------------------------------------------------
+def case_groups(cases, slots):
+    """The cases shared out among at most `slots` simulator processes, the
+    heaviest first onto the lightest group, each group in the order given.
+    A group holds at least GROUP_LEAST s of cases and no less than the
+    heaviest case."""
+    weights = {case: CASE_SECONDS.get(case, GROUP_LEAST) for case in cases}
+    total = sum(weights.values())
+    count = max(1, min(slots, round(total / max(weights.values())), int(total // GROUP_LEAST)))
+    groups, loads = [[] for _ in range(count)], [0.0] * count
+    for case in sorted(cases, key=lambda name: -weights[name]):
+        lightest = loads.index(min(loads))
+        groups[lightest].append(case)
+        loads[lightest] += weights[case]
+    return [tuple(case for case in cases if case in group) for group in groups if group]
+
+
+def merge_results(parts):
+    """Case records of several test folders, a case recorded twice being an error."""
+    records = {}
+    for part in parts:
+        twice = sorted(set(records) & set(part))
+        if twice:
+            raise LogicError(f"case {twice[0]} was recorded by two simulations")
+        records.update(part)
+    return records
+
+
 def simulate(folder, cases, params_path, report_mode=False, extra_env=None):
-    """Build lonar_top in Icarus and run the cases of the testbench on it."""
+    """Build lonar_top in Icarus once and run the cases of the testbench on
+    it, in groups side by side when there are slots for them. A single
+    group runs in the folder itself, more in group folders whose results
+    and logs are gathered into it."""
     from cocotb_tools.runner import get_runner
 
     sources = sorted(RTL.glob("*.sv"))
     if not sources:
         raise LogicError(f"no RTL in {RTL}")
-    build_dir = Path(folder) / "sim_build"
-    results = Path(folder) / RESULTS_FILE
+    folder = Path(folder)
+    build_dir = folder / "sim_build"
+    results = folder / RESULTS_FILE
     results.unlink(missing_ok=True)
-    log = Path(folder) / SIMULATION_LOG
+    log = folder / SIMULATION_LOG
+    groups = case_groups(list(cases), bench.workers(len(cases)))
+    places = [folder] if len(groups) == 1 else [folder / f"group{index}" for index in range(len(groups))]
     runner = get_runner("icarus")
-    env = {"LONAR_LOGIC_PARAMS": str(params_path), "LONAR_LOGIC_RESULTS": str(results),
-           "LONAR_LOGIC_REPORT": "1" if report_mode else "0", "PYTHONPATH": str(ROOT)}
-    env.update(extra_env or {})
+
+    def run(index):
+        place = places[index]
+        place.mkdir(parents=True, exist_ok=True)
+        (place / RESULTS_FILE).unlink(missing_ok=True)
+        env = {"LONAR_LOGIC_PARAMS": str(params_path), "LONAR_LOGIC_RESULTS": str(place / RESULTS_FILE),
+               "LONAR_LOGIC_REPORT": "1" if report_mode else "0", "PYTHONPATH": str(ROOT)}
+        env.update(extra_env or {})
+        # each test run takes a copy of the built runner, which keeps its state
+        with cores.held():
+            copy.copy(runner).test(test_module=TESTBENCH, hdl_toplevel=TOP, build_dir=build_dir, test_dir=place,
+                                   testcase=[f"case_{case}" for case in groups[index]], extra_env=env,
+                                   log_file=place / SIMULATION_LOG, seed=1, timescale=("1ps", "1ps"))
+        return read_results(place / RESULTS_FILE)
+
     try:
         with cores.held():
             runner.build(sources=sources, hdl_toplevel=TOP, build_dir=build_dir, timescale=("1ps", "1ps"),
-                         always=True, log_file=Path(folder) / "build.log")
-        with cores.held():
-            runner.test(test_module=TESTBENCH, hdl_toplevel=TOP, build_dir=build_dir, test_dir=folder,
-                        testcase=[f"case_{case}" for case in cases], extra_env=env, log_file=log,
-                        seed=1, timescale=("1ps", "1ps"))
+                         always=True, log_file=folder / "build.log")
+        parts = bench.pool(run, range(len(groups)))
     except (RuntimeError, SystemExit, OSError) as error:
-        raise LogicError(f"the simulation did not run ({error}); see {log}") from None
-    return read_results(results)
+        raise LogicError(f"the simulation did not run ({error}); see {log} or its group folders") from None
+    finally:
+        if len(places) > 1:
+            log.write_text("".join(place.joinpath(SIMULATION_LOG).read_text()
+                                   for place in places if place.joinpath(SIMULATION_LOG).exists()))
+    records = merge_results(parts)
+    if len(places) > 1:
+        results.write_text("".join(json.dumps(records[case]) + "\n" for case in cases if case in records))
+    return records
 
 
 # -----------------------------------------------------------------------------
@@ -468,6 +574,7 @@ def main(argv=None):
     parser.add_argument("--cases", help="comma-separated cases, all by default")
     parser.add_argument("--params", help="pickled parameters to use instead of characterising")
     parser.add_argument("--report", action="store_true", help="add the event times of the idle cases")
+    parser.add_argument("--check", action="store_true", help="exit 1 when any case fails, naming it")
     args = parser.parse_args(argv)
 
     cases = CASES if not args.cases else tuple(case.strip() for case in args.cases.split(",") if case.strip())
@@ -493,7 +600,9 @@ def main(argv=None):
         lines, failures, unjudged = report(records, cases)
     except Exception as error:     # every failure to run is reported, never a pass
         print(f"logic: {type(error).__name__}: {error}", file=sys.stderr)
-        print(f"cpu_minutes = {bench.cpu_minutes():.3f}")
+        if args.check:
+            print("logic: the cases did not run")
+        bench.print_usage()
         return 1
 
     print(f"cases = {len(cases)}")
@@ -504,8 +613,12 @@ def main(argv=None):
         print(f"miss: {miss}")
     for case in unjudged:
         print(f"logic: case {case} ended without a verdict; see {folder / SIMULATION_LOG}", file=sys.stderr)
-    print(f"cpu_minutes = {bench.cpu_minutes():.3f}")
-    return 1 if unjudged else 0
+    failed = [case for case in cases if case in unjudged or not records[case]["passed"]]
+    if args.check:
+        for case in failed:
+            print(f"logic: case {case} failed")
+    bench.print_usage()
+    return 1 if unjudged or (args.check and failed) else 0
 
 
 if __name__ == "__main__":

@@ -326,7 +326,15 @@ class Bench:
         rate, params = self.rate, self.params
         ui_ps = 1e3 / rate
         skews = pin_skews() if self.skews is None else self.skews
-        shape = None if self.strobe_absent else burst(params, rate, data, postamble, skews)
+
+        # A read that the parameters cannot shape (a case characterised for
+        # the ZQ fields alone) goes out without a strobe and faults.
+        shape, unshaped = None, None
+        if not self.strobe_absent:
+            try:
+                shape = burst(params, rate, data, postamble, skews)
+            except model.ModelError as error:
+                unshaped = f"the model cannot shape the read: {error}"
 
         # rd_gate inside the static part of the preamble
         await FallingEdge(dut.clk)
@@ -334,6 +342,8 @@ class Bench:
             await FallingEdge(dut.clk)
         record = Read(rate, now(), now() + LEAD_PS, skews=skews)
         self.reads.append(record)
+        if unshaped:
+            record.faults.append(unshaped)
         if int(dut.gate_en.value):
             record.faults.append("the gate was still open from the read before")
         dut.rd_gate.value = 1

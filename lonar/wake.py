@@ -40,11 +40,12 @@ _RUNS_LOCK = threading.Lock()
 # -----------------------------------------------------------------------------
 # Schedule
 # -----------------------------------------------------------------------------
-def schedule(rate, wait):
+def schedule(rate, wait, tail=None):
     """Times (s) of one deck: EN, both GATE_EN edges of each opening, the
     first rising strobe edge of each burst and the end. The first opening
     follows the wake wait, the second comes after a static preamble with EN
-    long high."""
+    long high. The run ends a UI after the second burst, or `tail` s after
+    its first rising strobe edge when that is given."""
     if not wait > 0:
         raise ModelError(f"wake wait {wait!r} is not a time")
     ui = 1e-9 / rate
@@ -52,11 +53,11 @@ def schedule(rate, wait):
     first = ui * math.ceil((EN_AT + wait + GATE_LEAD) / ui - 1e-9)
     static = first + (BURST + POSTAMBLE) * period
     second = ui * math.ceil((static + STATIC) / ui - 1e-9)
+    stop = second + BURST * period + ui if tail is None else second + tail
     return dict(en=EN_AT, wait=wait, ui=ui,
                 open=(first - GATE_LEAD, second - GATE_LEAD),
                 close=(first + BURST * period, second + BURST * period),
-                first=(first, second), static=static,
-                stop=second + BURST * period + ui)
+                first=(first, second), static=static, stop=stop)
 
 
 def strobe_bits(plan):
@@ -110,19 +111,23 @@ def idle_state(vdd, zq_code):
     return state
 
 
-def wake_deck(ctx, zq_code, rate, wait, step=STEP):
+def wake_deck(ctx, zq_code, rate, wait, step=STEP, tail=None, options=""):
     """Idle exit with the gate shut through the wake wait, the gate opened in
     the static strobe, then closed and opened again after a static preamble.
-    Returns the run's time points and waves."""
+    `options` is added to the deck's .options line. Returns the run's time
+    points and waves."""
     vdd = ctx.vdd
-    plan = schedule(rate, wait)
+    plan = schedule(rate, wait, tail)
     part = slice_part(keep=KEEP, expose=EXPOSE)
     ports = subckt_ports(part, "rx_part")
     nets = slice_nets(zq_code, 0, {name: name for name in EXPOSE})
     enable = pwl([0, EN_AT - 10e-12, EN_AT + 10e-12], [0, 0, vdd])
     # With EN low at ff and -40 C most nodes hang on femtoamperes, so the
     # idle operating point needs a 1 GOhm shunt on every node.
-    rows = deck_head(f"idle exit and gate openings at {rate:g} Gb/s", shunt=1e9) + [
+    head = deck_head(f"idle exit and gate openings at {rate:g} Gb/s", shunt=1e9)
+    if options:
+        head = [f"{line} {options}" if line.startswith(".options") else line for line in head]
+    rows = head + [
         "vrx vdd_rx 0 {vdd}", f"ven en_src 0 {enable}", "ren en_src en 200",
         "rzq zq_pad vdd_rx 40", "rdq rx_dq 0 40",
         "* sampler inputs apart, as the clock load",
@@ -135,6 +140,8 @@ def wake_deck(ctx, zq_code, rate, wait, step=STEP):
              f"tran {step:.3g} {plan['stop']:.4e} 0 {step:.3g}", "wrdata wake.dat " + " ".join(PROBES),
              ".endc", ".end"]
     name = f"model_wake_{rate:g}g_{wait * 1e9:.1f}ns_{step * 1e12:g}ps"
+    if tail is not None:
+        name += "_short"
     folder, _ = run_part(ctx, name, "\n".join(rows) + "\n", part)
     time, waves = measure.read_wrdata(folder / "wake.dat", PROBES)
     return plan, time, waves
@@ -209,10 +216,11 @@ def idle_exit(ctx, zq_code, rate=10):
         return _RUNS[key]
 
 
-def wake_runs(ctx, zq_code, rate):
+def wake_runs(ctx, zq_code, rate, **settings):
+    """idle_exit's runs without its cache. `settings` go to wake_deck."""
     wait = CONTROLLER_CLOCK
     for _ in range(WAKE_RUNS):
-        plan, time, waves = wake_deck(ctx, zq_code, rate, wait)
+        plan, time, waves = wake_deck(ctx, zq_code, rate, wait, **settings)
         openings = [opening_timing(time, waves, ctx.vdd, plan["open"][index], plan["close"][index], plan["ui"])
                     for index in range(2)]
         if openings_agree(*openings, OPENING_TOLERANCE):

@@ -310,3 +310,140 @@ def test_unreadable_parameters_fail(tmp_path):
     path.write_bytes(b"garbage")
     with pytest.raises(logic.LogicError):
         logic.load_params(path)
+
+
+# -----------------------------------------------------------------------------
+# Characterisation by case
+# -----------------------------------------------------------------------------
+def test_every_case_has_its_reads_and_weight():
+    assert set(logic.CASE_READS) == set(logic.CASES) == set(logic.CASE_SECONDS)
+
+
+@pytest.mark.parametrize("cases, wanted", [
+    (logic.CASES, (True, (10, 5), (10, 5))),
+    (("zq", "zq_from_idle", "zq_out_of_range"), (True, (), ())),
+    (("registers",), (False, (), ())),
+    (("code_change",), (False, (10,), ())),
+    # the 10 Gb/s phase deck gives the duty error that every read checks
+    (("deskew_5g",), (True, (10, 5), ())),
+    (("isolated_read", "registers"), (True, (10,), (10,))),
+])
+def test_plan_takes_what_the_cases_read(cases, wanted):
+    assert logic.plan(cases) == wanted
+
+
+def test_cases_that_read_nothing_are_not_characterised(tmp_path):
+    assert logic.characterise(("registers",), tmp_path) == ({"tt": None}, {})
+
+
+def test_logic_characterisation_refuses_corners_without_tt_reads(tmp_path):
+    from lonar import characterise
+    with pytest.raises(model.ModelError):
+        characterise.characterise_for_logic(("tt", "ss"), tmp_path, (10,), tt_rates=())
+    with pytest.raises(model.ModelError):
+        characterise.characterise_for_logic(("tt",), tmp_path, (), tt_rates=(), zq_table=False)
+
+
+# -----------------------------------------------------------------------------
+# Simulator processes
+# -----------------------------------------------------------------------------
+def test_byte_runs_beside_the_other_cases():
+    groups = logic.case_groups(list(logic.CASES), 2)
+    assert groups == [("byte",), tuple(case for case in logic.CASES if case != "byte")]
+    assert logic.case_groups(list(logic.CASES), 8) == groups
+
+
+def test_groups_keep_every_case_once_in_order():
+    cases = [case for case in logic.CASES if case != "byte"]
+    groups = logic.case_groups(cases, 8)
+    assert len(groups) > 1
+    assert sorted(case for group in groups for case in group) == sorted(cases)
+    for group in groups:
+        assert list(group) == [case for case in cases if case in group]
+
+
+def test_light_cases_share_one_process():
+    assert logic.case_groups(["zq", "zq_from_idle", "zq_out_of_range"], 8) == [("zq", "zq_from_idle",
+                                                                                  "zq_out_of_range")]
+    assert logic.case_groups(list(logic.CASES), 1) == [logic.CASES]
+    assert logic.case_groups(["train"], 4) == [("train",)]
+
+
+def test_a_case_recorded_by_two_simulations_fails():
+    one = {"zq": json.loads(record("zq", True))}
+    with pytest.raises(logic.LogicError):
+        logic.merge_results([one, dict(one)])
+    assert set(logic.merge_results([one, {"prbs": json.loads(record("prbs", True))}])) == {"zq", "prbs"}
+
+
+# -----------------------------------------------------------------------------
+# Check mode
+# -----------------------------------------------------------------------------
+@pytest.fixture
+def stand_in(monkeypatch):
+    """The bench with its characterisation and simulation replaced by the
+    records given."""
+    def use(records):
+        monkeypatch.setattr(logic, "characterise", lambda cases, folder: ({"tt": None}, {}))
+        monkeypatch.setattr(logic, "simulate", lambda folder, cases, path, report=False: records)
+    return use
+
+
+def test_check_names_a_failed_case(tmp_path, capsys, stand_in):
+    stand_in({"zq": json.loads(record("zq", False)), "zq_from_idle": json.loads(record("zq_from_idle", True))})
+    status = logic.main(["--cases", "zq,zq_from_idle", "--check", "--folder", str(tmp_path)])
+    out = capsys.readouterr().out
+    assert status == 1 and "logic: case zq failed" in out.splitlines()
+    assert "logic: case zq_from_idle failed" not in out
+    assert "wall_minutes = " in out and "core_wait_minutes = " in out
+
+
+def test_check_fails_a_case_without_a_verdict(tmp_path, capsys, stand_in):
+    stand_in({})
+    assert logic.main(["--cases", "zq", "--check", "--folder", str(tmp_path)]) == 1
+    assert "logic: case zq failed" in capsys.readouterr().out.splitlines()
+
+
+def test_check_passes_when_every_case_passes(tmp_path, capsys, stand_in):
+    stand_in({"zq": json.loads(record("zq", True))})
+    assert logic.main(["--cases", "zq", "--check", "--folder", str(tmp_path)]) == 0
+    assert "failed" not in capsys.readouterr().out
+
+
+def test_without_check_a_failed_case_keeps_exit_zero(tmp_path, capsys, stand_in):
+    stand_in({"zq": json.loads(record("zq", False))})
+    assert logic.main(["--cases", "zq", "--folder", str(tmp_path)]) == 0
+    assert "failures = 1" in capsys.readouterr().out
+
+
+# -----------------------------------------------------------------------------
+# Deck settings of the characterisation
+# -----------------------------------------------------------------------------
+def test_drain_bound_waits_less_but_lets_each_edge_out():
+    from lonar import characterise, delay
+    # line delays (s) measured at ss, the slowest corner
+    slow = {8: 110.9e-12, 48: 189.8e-12, 64: 220.9e-12, 112: 317.1e-12}
+    for codes in characterise.TABLE_RUNS:
+        launch = characterise.table_schedule(list(codes), bound=characterise.drain_bound)
+        wide = characterise.table_schedule(list(codes))
+        assert launch[-1] < wide[-1]
+        assert all(later - earlier >= 1 for earlier, later in zip(launch, launch[1:]))
+    for code, line in slow.items():
+        assert characterise.drain_bound(code) >= line + 15e-12
+        assert characterise.drain_bound(code) <= delay.delay_bound(code)
+
+
+def test_logic_decks_take_their_settings(monkeypatch):
+    from lonar import characterise, wake
+    taken = {}
+    monkeypatch.setattr(wake, "wake_runs", lambda ctx, code, rate, **kwargs: taken.setdefault("wake", kwargs))
+    monkeypatch.setattr(characterise, "phase_deck",
+                        lambda ctx, code, rate, **kwargs: taken.setdefault(f"phase{rate}", kwargs))
+    monkeypatch.setattr(characterise, "table_run", lambda ctx, codes, **kwargs: taken.setdefault("table", kwargs))
+    jobs = characterise.logic_jobs(None, 14, (10, 5), whole=False)
+    for name in ("wake", "phase10", "phase5", "table0"):
+        jobs[name]()
+    assert taken["wake"] == {"tail": characterise.LOGIC_TAIL, "options": characterise.LOGIC_OPTIONS}
+    assert taken["phase5"] == {"options": characterise.LOGIC_OPTIONS}
+    assert taken["phase10"] == {"options": ""}
+    assert taken["table"] == {"bound": characterise.drain_bound}

@@ -46,6 +46,14 @@ def test_schedule_opens_in_the_static_strobe():
     assert np.count_nonzero(np.diff(bits[:int(round(plan["static"] / ui))]) == 1) == wake.BURST + wake.POSTAMBLE
 
 
+def test_schedule_can_end_after_the_second_burst_starts():
+    plan = wake.schedule(10, 1.6e-9)
+    short = wake.schedule(10, 1.6e-9, tail=0.5e-9)
+    assert short["first"] == plan["first"] and short["open"] == plan["open"]
+    assert short["stop"] == pytest.approx(plan["first"][1] + 0.5e-9)
+    assert plan["stop"] == pytest.approx(plan["first"][1] + (wake.BURST * 2 + 1) * plan["ui"])
+
+
 def test_schedule_refuses_no_wait():
     with pytest.raises(ModelError):
         wake.schedule(10, 0.0)

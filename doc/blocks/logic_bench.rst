@@ -21,13 +21,14 @@ the gate opens, and it answers zq_ck with the model's comparator decision at
 zq_code, with the tap settled for the time since en rose.
 
 The bench is a command bench with no corners, ``python3 -m lonar.logic``.
-It characterises the model once through ``characterise_for_logic``, whole at
-tt and for the timing and framing alone at ss and ff (the clock phases at
-both rates, for the byte case), pickles the parameters
-into its run folder and builds every file of ``rtl/`` with lonar_top as the
-top. The run folder is SIGNOFF_DIR under signoff and ``build/logic``
+It characterises the model once through ``characterise_for_logic``, for the
+fields that the cases asked for read (section 4), pickles the parameters
+into its run folder and builds every file of ``rtl/`` once, with lonar_top
+as the top. The run folder is SIGNOFF_DIR under signoff and ``build/logic``
 otherwise, and the simulation is built in its own ``sim_build`` there. The
-cocotb cases are in ``lonar/logic_tb.py``, and the tables, references and
+cases then run in one or more Icarus processes side by side, each in a
+test folder of its own, and the bench gathers their records. The cocotb
+cases are in ``lonar/logic_tb.py``, and the tables, references and
 verdicts that they use are in ``lonar/logic.py``, which tests/test_logic.py
 tests.
 
@@ -151,13 +152,62 @@ byte of a read at the place that the byte rule gives from those positions.
 A set whose pins lie more than one word apart must end with byte_spread and
 keep the earlier trained values.
 
-4. Figures
+4. Characterisation
+-------------------
+
+The bench characterises only the model fields that the cases asked for
+read, in three groups: the ZQ table at tt, reads at tt and reads at ss and
+ff, each read group at one or both rates. The groups that each case takes
+are given in the following table.
+
+================================  ========  ==========  ============
+Cases                             ZQ table  Reads at    Reads at
+                                            tt          ss and ff
+================================  ========  ==========  ============
+registers                         no        none        none
+zq, zq_from_idle,                 yes       none        none
+zq_out_of_range, timeout
+code_change                       no        10 Gb/s     none
+zq_during_reads, mode_change,     yes       10 Gb/s     none
+deskew_10g, prbs, idle_10g
+deskew_5g, idle_5g                yes       5 Gb/s      none
+gate_postamble                    yes       both        none
+isolated_read                     yes       10 Gb/s     10 Gb/s
+byte                              yes       both        both
+================================  ========  ==========  ============
+
+The ZQ table is the node deck of every code at tt, from which the code
+that lonar_zq's search finds is also read, with the VREF wake-up deck for
+the tap's idle level. Reads at tt take characterise's whole run at that
+code and the delay table. Reads at ss and ff take the timing and framing
+at the corner's own searched code (the wake-up deck's capture timing for
+both rates, the clock phases, the aperture and the delay table), and the
+other fields are those of tt. A corner that is read always takes its
+10 Gb/s clock phase deck, because every read checks the duty error that
+it gives. The decks of every corner run in one pool, the longest first.
+
+Three decks run with settings of the bench's own, which moved no field by
+more than 0.02 ps at tt, ss or ff against the decks' defaults. The wake-up
+deck and the 5 Gb/s clock phase deck take a relative tolerance of 1e-2,
+the wake-up run ends 0.5 ns after the first rising strobe edge of its
+second burst, and the delay table's tap changes wait for a line delay
+bound of 110 ps and 2.1 ps a code, which a later CK edge fails (Logic
+bench CPU time, note, section 7). The lane, model and delay benches run
+these decks at their defaults.
+
+A case that reaches for a field that the run did not characterise fails.
+With the ZQ table alone, tt holds NaN outside the ZQ and VREF fields, and
+a read that the model then cannot shape goes out without a strobe and is
+recorded as a fault of that read. With registers alone nothing is
+characterised.
+
+5. Figures
 ----------
 
 The bench prints ``cases``, ``failures``, ``case_NAME`` (1 for a pass, 0
-for a fail) and ``cpu_minutes``, and below each case the figures it
-measured, each named after its case. The main ones are given in the
-following table.
+for a fail), below each case the figures it measured, each named after its
+case, and at the end ``cpu_minutes``, ``wall_minutes`` and
+``core_wait_minutes``. The main figures are given in the following table.
 
 =======================================  ===============================================
 Figure                                   Meaning
@@ -179,7 +229,8 @@ byte_CORNER_RATE_SKEWS_slips             trained slips, and the codes, boundary 
 idle_RATE_wake_up_ns                     WAKE_CLOCKS in ns, beside the model's wake-up
                                          (idle_RATE_wake_up_model_ns)
 isolated_read_capture_margin_ps_CORNER   nearest demux change to an RCK edge
-characterise_cpu_minutes_CORNER          CPU of the characterisation at a corner
+characterise_cpu_minutes_CORNERS         CPU of the characterisation, its corners
+                                         joined (tt_ss_ff)
 =======================================  ===============================================
 
 Each miss is printed as a ``miss:`` line with its case. A case that ends
@@ -187,16 +238,34 @@ without a record (a crash in the testbench, a cocotb time-out) counts as a
 failure, and the bench then exits with 1. A characterisation or build that
 fails, or a datasheet table that does not parse, also gives exit 1.
 
-5. Running
+6. Running
 ----------
 
 The bench runs alone with ``python3 -m lonar.logic``. ``--cases`` takes a
 comma-separated list, ``--params`` takes a pickle of parameters in place of
 the characterisation, and ``--report`` adds the event times of the idle
-cases. ``make idle`` runs the two idle cases with ``--report`` and records
-its output in runs/idle.log.
+cases. ``--check`` prints ``logic: case NAME failed`` for every case that
+failed or ended without a verdict and then exits with 1. Without it a
+failed case is counted in ``failures`` and only a case without a verdict
+gives exit 1. ``make idle`` runs the two idle cases with ``--report`` and
+records its output in runs/idle.log.
 
-6. Results
+Every Icarus process (the build and each test run) holds a core slot. The
+cases are shared out among as many processes as the bench has workers
+(LONAR_WORKERS, else its slots), the heaviest case first onto the lightest
+process, as long as each process holds at least 10 s of cases and no less
+than the heaviest one. With every case that is byte in one process and the
+other fifteen in another. A process runs in ``groupN`` under the run
+folder, and its results and log are gathered into the run folder's
+``results.jsonl`` and ``simulation.log``. A single process runs in the run
+folder itself.
+
+The planted fault of ``tests/faults/zq_last_bit.patch`` is caught by a
+short run of its own, which characterises the ZQ table alone::
+
+    python3 -m lonar.logic --cases zq,zq_from_idle,zq_out_of_range --check
+
+7. Results
 ----------
 
 The figures below are from the logic bench in the run of ``bash .ci/run``
@@ -241,6 +310,31 @@ byte              pass    twelve trainings ok, word boundary 3 in each as the
                           model's instants give, no bit error in any byte
 ================  ======  ========================================================
 
+The bench was then changed to characterise only the fields that its cases
+read (section 4) and to run its cases in Icarus processes side by side
+(section 6). Run by hand with every case on two cores (``taskset -c 4,5``,
+``LONAR_WORKERS=2``) beside the version before it (a4f6aff), on the same
+cores at the same time, it gave every figure of the table above again, with parameters
+equal bit for bit at tt, ss and ff. It took 12.31 CPU minutes against
+12.71, the characterisation 10.69 against 11.09, which lies within the
+spread of these decks from run to run, because the same decks ran less
+five ZQ node decks. The cases took 51 s of wall time in two processes
+(byte beside the other fifteen) against 95 s in one. Every remaining deck
+gives a field that a case reads, so the aim of 10 CPU minutes is still not
+met (Logic bench CPU time, note, sections 2 and 5).
+
+With the deck settings of section 4 the decks took 767 s of CPU against
+810 s for their defaults, the two run side by side on the same two cores,
+and the whole bench 14.71 CPU minutes against 15.58. Run alone on a busier
+machine the bench took 14.21 CPU minutes and 7.1 minutes of wall time. The
+sixteen cases passed, no field that a case reads moved by more than
+0.016 ps, and the printed figures moved only in the 5 Gb/s deskew offsets,
+by 0.02 ps at most. The settings take about 5% off the decks, so the aim
+of 10 CPU minutes is still not met (Logic bench CPU time, note, sections 7
+and 8). ``make logic_faults`` then characterised its parameters anew by the
+byte case alone, equal bit for bit to those of the run alone, and gave the
+same result as before.
+
 deskew_5g first failed with every pin 8.2 to 10.2 ps early, on a
 HALF_WINDOW_5G reset of 42 codes that assumed a 0.85 UI window
 (doc/notes/logic_half_window_5g.rst). The reset is now half of the model's
@@ -251,13 +345,19 @@ corner.
 With the planted fault of ``tests/faults/zq_last_bit.patch`` (same CI run)
 the search finds code 13 against the model's 14, and zq, zq_from_idle,
 zq_out_of_range and zq_during_reads fail, so logic_bench fails as it must.
+The short run of section 6, by hand on two cores on copies of the tree,
+passed on the clean copy and exited with 1 on the patched one, with
+``logic: case zq failed`` and the same line for zq_from_idle and
+zq_out_of_range, each in 0.12 CPU minutes and about 5 s of wall time.
 ``make logic_faults`` puts each of the five repaired logic faults back into
 a copy of the tree, and the case written for each fails on it, except that
 the byte fault is caught by ``tests/lonar_byte_tb.sv`` alone, because the
 model's first bits fall in one word at every corner, rate and skew set
-(``runs/logic_faults.log``).
+(``runs/logic_faults.log``). Run again after the change above, with its
+parameters characterised anew by the byte case alone, it gave the same
+result, and those parameters were equal bit for bit to the ones before.
 
-7. Training at a corner
+8. Training at a corner
 -----------------------
 
 ``python3 -m lonar.train`` (``make train``) characterises the model at one
