@@ -35,6 +35,15 @@ DISTANCE_WORDS = 3                   # demux words measured from the first whole
 # changes at every word whatever bit the code puts on which sampler.
 DISTANCE_BYTE  = (1, 0, 1, 1, 0, 0, 1, 0)
 DISTANCE_KEEP  = wake.KEEP | {"xdemux_r", "xdemux_f"}
+# The demuxes load only the dividers' outputs and move no sampling instant,
+# so the clock run that places the data leaves them out.
+CLOCK_KEEP     = wake.KEEP
+CLOCK_PAIRS    = 2                   # CK and CKB rises that the clock run must give
+EDGE_TOLERANCE = 1e-12               # s, data edge from midway between the deck's own instants
+MARGIN_LOSS    = 0.1e-12             # s, data margin below that of edges exactly midway
+# The step limit sets the distance decks' accuracy. A relative tolerance of
+# 1e-2, as in the sweep and chain decks, saves a tenth of the iterations.
+DISTANCE_OPTIONS = ".options reltol=1e-2"
 
 # word framing
 FRAMING_WORDS  = 3
@@ -122,9 +131,10 @@ def gate_rows(t_open, vdd):
     return [f"vgate gate_src 0 {pwl([0, t_open, t_open + 20e-12], [0, 0, vdd])}", "rgate gate_src gate_en 200"]
 
 
-def run_rows(stop, probes, name):
-    return [".control", "set wr_singlescale", "set wr_vecnames",
-            f"tran {STEP:.3g} {stop:.4e} 0 {STEP:.3g}", f"wrdata {name}.dat " + " ".join(probes), ".endc", ".end"]
+def run_rows(stop, probes, name, after=(), before=()):
+    return [".control", "set wr_singlescale", "set wr_vecnames", *before,
+            f"tran {STEP:.3g} {stop:.4e} 0 {STEP:.3g}", f"wrdata {name}.dat " + " ".join(probes), *after,
+            ".endc", ".end"]
 
 
 # -----------------------------------------------------------------------------
@@ -314,13 +324,15 @@ def data_margin(instants, edges):
 # Capture distance deck
 # -----------------------------------------------------------------------------
 def distance_plan(code):
-    """Times (s): EN, GATE_EN, the first rising strobe edge and the end,
-    which leaves the words to measure and an RCK edge after the last."""
+    """Times (s): EN, GATE_EN, the first rising strobe edge, the end of the
+    clock run and the end, which leaves the words to measure and an RCK
+    edge after the last."""
     first = UI * math.ceil((wake.EN_AT + CONTROLLER_CLOCK + GATE_LEAD) / UI - 1e-9)
     # nibble 1 reaches the outputs a strobe period after the fifth CK edge
     latency = 150e-12 + delay_bound(code)
+    clocks = first + latency + (CLOCK_PAIRS + 1) * PERIOD
     stop = first + latency + (6 + 4 * DISTANCE_WORDS) * PERIOD + 100e-12
-    return dict(en=wake.EN_AT, open=first - GATE_LEAD, first=first, stop=stop)
+    return dict(en=wake.EN_AT, open=first - GATE_LEAD, first=first, clocks=clocks, stop=stop)
 
 
 def distance_pattern(count):
@@ -328,15 +340,30 @@ def distance_pattern(count):
     return np.resize(np.concatenate((byte, 1 - byte)), count)
 
 
-def distance_deck(ctx, code, edges, name, zq_code=ZQ_CODE):
+def aligned_edges(plan):
+    """Data edges (s) on the far-end strobe edges, one a UI from the first."""
+    return plan["first"] + UI * np.arange(int(math.ceil((plan["stop"] - plan["first"]) / UI)) + 1)
+
+
+def kept_nodes(state, keep):
+    """Nodes of a state that lie outside the lane top's instances, or in a
+    kept one."""
+    return {node: value for node, value in state.items()
+            if not node.startswith("xrx.x") or node.split(".")[1] in keep}
+
+
+def distance_deck(ctx, code, edges, name, zq_code=ZQ_CODE, stop=None, keep=DISTANCE_KEEP, state=None, after=(),
+                  before=()):
     """Strobe path, gate, reference divider, the pin's line at a code, its
     samplers, dividers and demuxes, from idle: EN rises, the wake-up wait
     passes with the gate shut, and the gate opens in the static strobe.
-    Data bit k reaches the sampler input at edges[k]. Returns the plan, time
-    points and waves."""
+    Data bit k reaches the sampler input at edges[k]. The run ends at `stop`
+    (the plan's end by default), `keep` names the instances and `state`
+    gives the node voltages of the idle operating point. Returns the plan,
+    time points and waves."""
     vdd = ctx.vdd
     plan = distance_plan(code)
-    part = slice_part(keep=DISTANCE_KEEP, expose=wake.EXPOSE)
+    part = slice_part(keep=keep, expose=wake.EXPOSE)
     ports = subckt_ports(part, "rx_part")
     nets = slice_nets(zq_code, code, {name: name for name in wake.EXPOSE})
     first_bit = int(round(plan["first"] / UI))
@@ -349,40 +376,110 @@ def distance_deck(ctx, code, edges, name, zq_code=ZQ_CODE):
     # as in the wake-up deck, the idle operating point needs a 1 GOhm shunt
     rows = deck_head(f"capture distances at code {code}", shunt=1e9) + [
         "vrx vdd_rx 0 {vdd}", f"ven en_src 0 {enable}", "ren en_src en 200",
-        "rzq zq_pad vdd_rx 40", "rdq rx_dq 0 40"]
+        "rzq zq_pad vdd_rx 40", "rdq rx_dq 0 40", DISTANCE_OPTIONS]
     rows += data_rows(times, levels, vdd) + gate_rows(plan["open"], vdd) + strobe_pads(strobe, vdd)
     rows += [instance("xrx", "rx_part", ports, nets), ""]
-    rows += bench.nodeset_lines(wake.idle_state(vdd, zq_code)) + delay_nodesets(code, vdd)
+
+    # From the idle state of code 0 the operating point takes a few Newton
+    # steps, against about 20 CPU seconds of gmin stepping from the known
+    # nodes alone. The line's own nodes follow the code.
+    if state:
+        idle = {node: value for node, value in state.items() if not node.startswith("xrx.xdelay.")}
+        rows += bench.nodeset_lines(kept_nodes(idle, keep)) + delay_nodesets(code, vdd)
+    else:
+        rows += bench.nodeset_lines(wake.idle_state(vdd, zq_code)) + delay_nodesets(code, vdd)
 
     # The samplers' own nodes are left to the operating point. Held with the
     # demuxes, they left the deck at ff and code 0 without one.
     held = {node: value for node, value in stale_state(vdd).items() if ".xsamp_" not in node}
-    rows += bench.initial_conditions(bench.nodeset_lines(held)) + [""]
-    probes = ["v(rck)", "v(ck)", "v(xrx.ckb)", "v(ckr4)", "v(xrx.ckf4)"] + OUTPUTS["qr"] + OUTPUTS["qf"]
-    rows += run_rows(plan["stop"], probes, "capture")
+    rows += bench.initial_conditions(bench.nodeset_lines(kept_nodes(held, keep))) + [""]
+    probes = ["v(rck)", "v(ck)", "v(xrx.ckb)", "v(ckr4)", "v(xrx.ckf4)"]
+    if {"xdemux_r", "xdemux_f"} <= set(keep):
+        probes += OUTPUTS["qr"] + OUTPUTS["qf"]
+    rows += run_rows(plan["stop"] if stop is None else stop, probes, "capture", after, before)
     folder, _ = run_part(ctx, name, "\n".join(rows) + "\n", part)
     time, waves = measure.read_wrdata(folder / "capture.dat", probes)
     return plan, time, waves
 
 
-def distance_run(ctx, code):
-    """Capture distances (s) at a code and the data margin of the run. The
-    data first runs edge-aligned with the strobe at the far end. Where a
-    sampling instant then lies within DATA_MARGIN of a data edge, the deck
-    runs once more with every data edge midway between the instants that
-    the first run measured."""
+def idle_run(ctx):
+    """Idle operating point of the capture deck at code 0, written as node
+    voltages to capture_idle/idle.ic for the nodesets of every capture deck
+    at the corner. Returns the file."""
+    distance_deck(ctx, 0, [], "capture_idle", stop=STEP, after=["wrnodev idle.ic"])
+    path = ctx.folder / "capture_idle" / "idle.ic"
+    bench.read_state(path)
+    return path
+
+
+def predicted_instants(ck, ckb, stop):
+    """Sampling instants (s) up to stop from the first CK and CKB rises of a
+    clock run, each side carried on at the strobe period from its last
+    rise."""
+    count = min(len(ck), len(ckb))
+    if count < CLOCK_PAIRS:
+        raise MeasureError(f"the clock run gave {count} CK and CKB rises, {CLOCK_PAIRS} wanted")
+    sides = []
+    for found in (np.asarray(ck[:count], dtype=float), np.asarray(ckb[:count], dtype=float)):
+        later = found[-1] + PERIOD * np.arange(1, max(1, int(math.ceil((stop - found[-1]) / PERIOD))) + 1)
+        sides.append(np.concatenate((found, later)))
+    return interleave(*sides)
+
+
+def placed_well(edges, instants):
+    """Whether every data edge lies within EDGE_TOLERANCE of midway between
+    the run's own sampling instants, and the margin within MARGIN_LOSS of
+    that of exact placement. The data needs an edge for every instant."""
+    edges, midway = np.asarray(edges, dtype=float), midway_edges(instants)
+    if edges.size < midway.size:
+        return False
+    error = float(np.abs(edges[:midway.size] - midway).max())
+    loss = data_margin(instants, midway) - data_margin(instants, edges)
+    return error <= EDGE_TOLERANCE and loss <= MARGIN_LOSS
+
+
+def distance_run(ctx, code, state=None):
+    """Capture distances (s) at a code and the data margin of the run. A
+    clock run without the demuxes gives the first sampling instants, and
+    the later ones follow at the strobe period. The data runs edge-aligned
+    with the strobe at the far end where every instant then lies
+    DATA_MARGIN or more from a data edge, and otherwise with each data edge
+    midway between the instants. The deck's own instants must bear that
+    choice out, or it runs once more: with the data aligned where they would
+    leave the margin, and with the edges midway between them where a placed
+    edge lies off."""
     plan = distance_plan(code)
-    edges = plan["first"] + UI * np.arange(int(math.ceil((plan["stop"] - plan["first"]) / UI)) + 1)
-    name = f"capture_code_{code}"
-    for _ in range(2):
-        plan, time, waves = distance_deck(ctx, code, edges, name)
-        ck, ckb = sampler_clocks(time, waves, ctx.vdd, plan["open"])
-        instants = interleave(ck, ckb)
-        margin = data_margin(instants, edges)
-        if margin >= DATA_MARGIN:
+    aligned = aligned_edges(plan)
+
+    # Clock run, which stops once CKB has risen twice: CKF4 rises at the
+    # first CKB rise after the opening and CKF2 falls at the second.
+    half = f"{ctx.vdd / 2:.4f}"
+    halt = [f"stop when v(xrx.ckf4) > {half} when v(xrx.ckf2) < {half}"]
+    _, time, waves = distance_deck(ctx, code, [], f"capture_code_{code}_clocks", stop=plan["clocks"],
+                                   keep=CLOCK_KEEP, state=state, before=halt)
+    predicted = predicted_instants(*sampler_clocks(time, waves, ctx.vdd, plan["open"]), plan["stop"] + PERIOD)
+    edges = aligned if data_margin(predicted, aligned) >= DATA_MARGIN else midway_edges(predicted)
+
+    # whole deck, at most three runs
+    name, aligned_tried = f"capture_code_{code}", edges is aligned
+    for _ in range(3):
+        plan, time, waves = distance_deck(ctx, code, edges, name, state=state)
+        instants = interleave(*sampler_clocks(time, waves, ctx.vdd, plan["open"]))
+        if edges is aligned:
+            if data_margin(instants, aligned) >= DATA_MARGIN:
+                break
+            edges, name = midway_edges(instants), f"capture_code_{code}_placed"
+        elif data_margin(instants, aligned) >= DATA_MARGIN and not aligned_tried:
+            edges, name = aligned, f"capture_code_{code}_aligned"
+        elif placed_well(edges, instants):
             break
-        edges, name = midway_edges(instants), f"capture_code_{code}_placed"
+        else:
+            edges, name = midway_edges(instants), f"capture_code_{code}_placed"
+        aligned_tried |= edges is aligned
     else:
+        raise MeasureError(f"code {code}: the sampling instants moved with each placement of the data")
+    margin = data_margin(instants, edges)
+    if margin < DATA_MARGIN:
         raise MeasureError(f"code {code}: a sampling instant lies {margin * 1e12:.1f} ps from a data edge")
     return capture_distances(time, waves, ctx.vdd, plan["open"]) | {"data_margin": margin}
 
@@ -489,16 +586,21 @@ def framing_run(ctx):
 # -----------------------------------------------------------------------------
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lonar.capture")
-    parser.add_argument("deck", choices=("distance", "framing"))
+    parser.add_argument("deck", choices=("distance", "framing", "idle"))
     parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
     parser.add_argument("--code", type=int, default=0)
     parser.add_argument("--folder")
+    parser.add_argument("--state", help="idle state of the capture deck, from the idle deck")
     args = parser.parse_args(argv)
     try:
         ctx = bench.Context(args.corner, args.folder, name="capture")
         if args.deck == "distance":
-            found = distance_run(ctx, args.code)
+            state = bench.read_state(args.state) if args.state else None
+            found = distance_run(ctx, args.code, state)
             out = {f"{key}_ps": value * 1e12 for key, value in found.items()}
+        elif args.deck == "idle":
+            idle_run(ctx)
+            out = {}
         else:
             out = framing_run(ctx)
     except (bench.BenchError, MeasureError, ModelError, spice.SpiceError, OSError, ValueError) as error:

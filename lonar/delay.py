@@ -9,6 +9,7 @@ import re
 import subprocess
 import sys
 import threading
+from pathlib import Path
 
 import numpy as np
 
@@ -603,14 +604,31 @@ def run_idle(ctx):
     return {key: bench.need(figures, key, name) for key in ("amp_current_na", "clk_v", "clkb_v")}
 
 
-def run_capture(ctx, code):
-    """Capture distances (ps) at a code. The deck is built by lonar.capture
-    on the lane top's decks, which import this module, so it runs as a
-    process of its own."""
-    command = [sys.executable, "-m", "lonar.capture", "distance", "--corner", ctx.corner,
-               "--code", str(code), "--folder", str(ctx.folder)]
+def _capture_process(ctx, deck, *options):
+    """A deck of lonar.capture, which builds on the lane top's decks. Those
+    import this module, so the deck runs as a process of its own."""
+    command = [sys.executable, "-m", "lonar.capture", deck, "--corner", ctx.corner,
+               "--folder", str(ctx.folder), *options]
     env = dict(os.environ, LONAR_PRIORITY=str(cores.LONG))
-    done = subprocess.run(command, cwd=spice.ROOT, env=env, capture_output=True, text=True)
+    return subprocess.run(command, cwd=spice.ROOT, env=env, capture_output=True, text=True)
+
+
+def run_capture_idle(ctx):
+    """Idle operating point of the capture deck, which every capture deck
+    of the run takes as its nodesets. Returns its file."""
+    done = _capture_process(ctx, "idle")
+    if done.returncode != 0:
+        raise BenchError(f"capture idle state: {done.stderr.strip()[-400:]}")
+    path = Path(ctx.folder) / "capture_idle" / "idle.ic"
+    if not path.is_file():
+        raise BenchError(f"capture idle state: no {path}")
+    return path
+
+
+def run_capture(ctx, code, state=None):
+    """Capture distances (ps) at a code, from the idle state file if one is
+    given."""
+    done = _capture_process(ctx, "distance", "--code", str(code), *(["--state", str(state)] if state else []))
     if done.returncode != 0:
         raise BenchError(f"capture deck at code {code}: {done.stderr.strip()[-400:]}")
     figures = spice.values(done.stdout)
@@ -651,6 +669,8 @@ def main(argv=None):
     jobs = captures + parts + list(SEEDS) + ["idle"]
     lock = threading.Lock()
     nominal = {}
+    state_lock = threading.Lock()
+    state = {}
 
     # Every seed starts from the DC state of the chain without mismatch and
     # stops just after its measured CK fall, so the nominal run comes first.
@@ -664,9 +684,21 @@ def main(argv=None):
                 del nominal["failed"]
         return run_chain(ctx, seed, nominal)
 
+    # The first capture job finds the idle operating point that every
+    # capture deck then starts from.
+    def capture(code):
+        with state_lock:
+            if "failed" in state:
+                raise BenchError(f"capture deck at code {code}: the idle state failed")
+            if not state:
+                state["failed"] = True
+                state["file"] = run_capture_idle(ctx)
+                del state["failed"]
+        return run_capture(ctx, code, state["file"])
+
     def job(item):
         if isinstance(item, tuple) and item[0] == "capture":
-            return run_capture(ctx, item[1])
+            return capture(item[1])
         if isinstance(item, tuple):
             return run_sweep(ctx, item[1])
         if item == "idle":
@@ -709,7 +741,7 @@ def main(argv=None):
 
     for key, value in out.items():
         print(f"{key} = {value:.6g}")
-    print(f"cpu_minutes = {bench.cpu_minutes():.3f}")
+    bench.print_usage()
     return 0
 
 

@@ -3,6 +3,7 @@
 # =============================================================================
 
 import subprocess
+import types
 
 import numpy as np
 import pytest
@@ -149,6 +150,119 @@ def test_capture_distances_fail_without_changes_or_edges():
 
 
 # -----------------------------------------------------------------------------
+# Data placement
+# -----------------------------------------------------------------------------
+def test_aligned_edges_follow_the_far_end_strobe():
+    plan = capture.distance_plan(97)
+    edges = capture.aligned_edges(plan)
+    assert edges[0] == pytest.approx(plan["first"])
+    assert np.diff(edges) == pytest.approx(np.full(edges.size - 1, capture.UI))
+    assert edges[-1] >= plan["stop"] - capture.UI
+    assert plan["open"] < plan["first"] < plan["clocks"] < plan["stop"]
+
+
+def test_kept_nodes_drop_only_the_left_out_instances():
+    state = {"xrx.xdemux_r.bit0": 0.0, "xrx.xsamp_r.tail": 0.3, "xrx.qr": 0.0, "qr0": 0.0, "gck": 0.0}
+    assert capture.kept_nodes(state, capture.CLOCK_KEEP) == {"xrx.xsamp_r.tail": 0.3, "xrx.qr": 0.0,
+                                                             "qr0": 0.0, "gck": 0.0}
+    assert capture.kept_nodes(state, capture.DISTANCE_KEEP) == state
+
+
+def test_predicted_instants_carry_on_at_the_strobe_period():
+    ck, ckb = np.array([400.0, 598]) * PS, np.array([489.0, 694]) * PS
+    found = capture.predicted_instants(ck, ckb, 1.2 * NS)
+    assert list(found / PS) == pytest.approx([400, 489, 598, 694, 798, 894, 998, 1094, 1198, 1294])
+    with pytest.raises(MeasureError):
+        capture.predicted_instants(ck[:1], ckb[:1], 1.2 * NS)
+
+
+def test_placed_well_holds_every_edge_near_midway():
+    instants = np.array([0.0, 90, 200, 299, 400, 499]) * PS
+    midway = capture.midway_edges(instants)
+    assert capture.placed_well(midway, instants)
+    assert capture.placed_well(np.append(midway, 550 * PS), instants)
+    # later edges 0.8 ps off leave the margin of the first gap
+    later = midway + np.where(np.arange(midway.size) > 2, 0.8 * PS, 0.0)
+    assert capture.placed_well(later, instants)
+    assert not capture.placed_well(midway + np.where(np.arange(midway.size) > 2, 1.5 * PS, 0.0), instants)
+    # the edge in the first gap 0.5 ps off loses margin
+    assert not capture.placed_well(midway + np.where(np.arange(midway.size) == 1, 0.5 * PS, 0.0), instants)
+    assert not capture.placed_well(midway[:-1], instants)
+
+
+def clock_deck(calls, ck_first, gap, full_shift=0.0):
+    """A distance_deck stand-in whose CK rises every strobe period from
+    ck_first after the first far-end strobe edge, with CKB gap after it.
+    The whole deck's clocks come full_shift later than the clock run's."""
+    def deck(ctx, code, edges, name, **options):
+        plan = capture.distance_plan(code)
+        calls.append((name, np.array(edges, dtype=float)))
+        shift = 0.0 if name.endswith("_clocks") else full_shift
+        t = np.arange(0, options.get("stop") or plan["stop"], 0.5 * PS)
+        first = plan["first"] + ck_first + shift
+        return plan, t, {"v(ck)": clock(t, first, capture.PERIOD), "v(xrx.ckb)": clock(t, first + gap, capture.PERIOD)}
+    return deck
+
+
+class Bench:
+    vdd = VDD
+
+
+def test_distance_run_places_the_data_from_the_clock_run(monkeypatch):
+    monkeypatch.setattr(capture, "capture_distances", lambda *args: {})
+    calls = []
+    monkeypatch.setattr(capture, "distance_deck", clock_deck(calls, 320 * PS, 90 * PS))
+    found = capture.distance_run(Bench, 97)
+    assert [name for name, _ in calls] == ["capture_code_97_clocks", "capture_code_97"]
+    plan = capture.distance_plan(97)
+    assert calls[1][1][:3] - plan["first"] == pytest.approx(np.array([270, 365, 465]) * PS, abs=0.1 * PS)
+    assert found["data_margin"] == pytest.approx(45 * PS, abs=0.1 * PS)
+
+
+def test_distance_run_keeps_aligned_data_with_room_to_spare(monkeypatch):
+    monkeypatch.setattr(capture, "capture_distances", lambda *args: {})
+    calls = []
+    monkeypatch.setattr(capture, "distance_deck", clock_deck(calls, 350 * PS, 100 * PS))
+    found = capture.distance_run(Bench, 0)
+    assert [name for name, _ in calls] == ["capture_code_0_clocks", "capture_code_0"]
+    assert calls[1][1] == pytest.approx(capture.aligned_edges(capture.distance_plan(0)))
+    assert found["data_margin"] == pytest.approx(50 * PS, abs=0.1 * PS)
+
+
+def test_distance_run_places_again_when_the_deck_disagrees(monkeypatch):
+    monkeypatch.setattr(capture, "capture_distances", lambda *args: {})
+    calls = []
+    monkeypatch.setattr(capture, "distance_deck", clock_deck(calls, 320 * PS, 90 * PS, full_shift=3 * PS))
+    capture.distance_run(Bench, 63)
+    assert [name for name, _ in calls] == ["capture_code_63_clocks", "capture_code_63", "capture_code_63_placed"]
+    plan = capture.distance_plan(63)
+    assert calls[2][1][1] - plan["first"] == pytest.approx(368 * PS, abs=0.1 * PS)
+    # aligned data would have kept the margin in the whole deck, so it runs aligned
+    calls.clear()
+    monkeypatch.setattr(capture, "distance_deck", clock_deck(calls, 320 * PS, 100 * PS, full_shift=30 * PS))
+    capture.distance_run(Bench, 63)
+    assert [name for name, _ in calls] == ["capture_code_63_clocks", "capture_code_63", "capture_code_63_aligned"]
+
+
+def test_run_capture_idle_needs_its_state_file(monkeypatch, tmp_path):
+    class Context:
+        corner, folder = "tt", tmp_path
+
+    def finishing(code):
+        return lambda *args, **kwargs: subprocess.CompletedProcess(args, code, "", "no operating point")
+
+    monkeypatch.setattr(subprocess, "run", finishing(0))
+    with pytest.raises(BenchError):
+        delay.run_capture_idle(Context)
+    (tmp_path / "capture_idle").mkdir()
+    (tmp_path / "capture_idle" / "idle.ic").write_text("")
+    assert delay.run_capture_idle(Context) == tmp_path / "capture_idle" / "idle.ic"
+    monkeypatch.setattr(subprocess, "run", finishing(1))
+    with pytest.raises(BenchError):
+        delay.run_capture_idle(Context)
+
+
+# -----------------------------------------------------------------------------
 # Delay bench figures
 # -----------------------------------------------------------------------------
 def distances(qr_rise, qf_rise, latest=500.0, margin=45.0):
@@ -281,3 +395,17 @@ def test_data_points_centre_each_edge():
     assert np.interp(200 * PS, times, levels) == pytest.approx(high)
     assert np.interp(300 * PS, times, levels) == pytest.approx((low + high) / 2)
     assert levels[0] == pytest.approx(low)
+
+
+def test_distance_deck_takes_its_own_tolerances(monkeypatch, tmp_path):
+    decks = []
+
+    def stop(ctx, name, text, part):
+        decks.append(text)
+        raise OSError("not run")
+
+    monkeypatch.setattr(capture, "run_part", stop)
+    ctx = types.SimpleNamespace(corner="tt", vdd=VDD, folder=tmp_path)
+    with pytest.raises(OSError):
+        capture.distance_deck(ctx, 0, [], "capture_idle", stop=capture.STEP)
+    assert capture.DISTANCE_OPTIONS in decks[0].splitlines()

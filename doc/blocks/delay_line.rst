@@ -259,12 +259,23 @@ strobe 200 ps before the first rising edge at the far end, so every divider
 starts from reset as after a normal opening. The sampler input is driven
 through 200 Ohm at 0.474 VDD +- 100 mV with 15 ps edges. The pattern is a
 byte (10110010) and its complement, repeated, so every demux output
-changes at every word whatever the code. The data first runs edge-aligned
-with the strobe at the far end. Where a sampling instant then lies within
-30 ps of a data edge, the deck runs once more with each data edge midway
-between the instants measured in the first run. At tt that moved no
-distance by more than 0.2 ps. Three whole words are simulated with a
-largest time step of 1.5 ps.
+changes at every word whatever the code. Three whole words are simulated
+with a largest time step of 1.5 ps and a relative tolerance of 1e-2.
+
+The data is placed before the deck runs. A clock run, the same deck
+without the demuxes and with the data low, stops once CKB has risen twice
+after the opening, and the later sampling instants follow at the strobe
+period from its last CK and CKB rises. The data runs edge-aligned with the
+strobe at the far end where the instants keep 30 ps from every data edge,
+and otherwise with each data edge midway between two instants, so that bit
+k is taken at instant k. The deck runs once more if its own instants
+disagree: with the edges midway between them where an aligned edge lies
+within 30 ps of an instant, or a placed edge lies more than 1 ps from
+midway or takes more than 0.1 ps from the margin, and with the data
+aligned where a placed deck's instants keep 30 ps from the aligned edges.
+Every capture deck of a corner starts from the idle operating point of the
+deck at code 0, which the first capture job writes, so its own operating
+point needs no gmin stepping.
 
 Every mid-rail crossing of QR3 to QR0 and QF3 to QF0 is taken, from the
 CK4 rise of the side's own divider that raises the first nibble whose four
@@ -331,19 +342,24 @@ changes at code 0 at tt and within 22.3 ps of the QR changes at code 63 at
 ff, so it is unfit for capture. At tt the four outputs of each demux
 change within 6 ps of one another.
 
-The capture decks raise the bench's CPU time, as the following table gives.
-The machine was shared with other runs, so the figures compare only
-roughly.
+The capture decks make about two thirds of the bench's CPU time, as the
+following table gives for ``python3 -m lonar.delay --corner <corner>`` on
+four cores with other work on the other four (see the note on the delay
+bench CPU time and its capture decks, which gives the runs).
 
 ======================================================  ======  ======  ======
-Run (cpu_minutes)                                       tt      ss      ff
+Run (CPU minutes)                                       tt      ss      ff
 ======================================================  ======  ======  ======
-without the capture decks, CI record                    9.9     9.1     11.0
-with the capture decks, ``LONAR_WORKERS=3``             25.3    25.0    34.0
+bench of 78dd7d1, two capture runs at most codes        22.5    19.6    22.5
+bench with one capture deck a code                      16.4    14.0    17.4
+capture decks, clock runs and idle state of the latter  10.9    8.9     10.6
+bench with the capture decks at a tolerance of 1e-2     13.8    13.3    18.9
+capture decks, clock runs and idle state of the latter  8.4     8.0     12.3
 ======================================================  ======  ======  ======
 
-A capture deck took 3.4 CPU minutes at code 0 at tt, and each second run
-takes about as long again.
+The last two rows come from runs of two workers each, and at ff code 63
+ran its capture deck twice. A whole capture deck takes 1.5 to 2.2 CPU
+minutes and a clock run 0.4 to 0.7.
 
 6. Benches
 ==========
@@ -353,7 +369,8 @@ The delay bench prints ``delay_code_N_ps`` for every code, ``step_max_ps``,
 ``ckb_skew_worst_ps``, ``duty_error_seed_N_ps`` for seeds 1 to 20,
 ``duty_error_worst_ps`` (largest magnitude), ``duty_error_nominal_ps``,
 ``strobe_amp_power_uw``, the strobe_amp current and outputs with EN low, the
-capture figures of section 5 and ``cpu_minutes``.
+capture figures of section 5, ``cpu_minutes``, ``wall_minutes`` and
+``core_wait_minutes``.
 ``lonar.delay.nodesets(path, code, vdd)`` gives the ``.nodeset`` lines of a
 delay_line instance at a code with CK_IN low, which the lane deck uses.
 
@@ -392,8 +409,10 @@ offset between the strobe legs and the line's own spread at code 0 add
 1.46 and 0.92 ps of standard deviation over the seeds, and a cross-coupled
 output pair on strobe_amp brought the worst seed only to 6.05 ps.
 
-The bench costs 11 to 14 CPU minutes per corner against the 4 minutes
-that LONAR architecture, section 7, plans for it (see the note on the delay
-bench CPU time). The sweep needs at least 128 strobe periods of a deck of
-about 640 FinFETs at a 2 ps step, about 2.9 CPU seconds a period, so the
-sweep alone cannot fall under about 6 CPU minutes at this step and load.
+The bench costs 13.3 to 18.9 CPU minutes per corner beside other work,
+over its budget of 15 minutes a corner at ff and the 4 minutes that LONAR
+architecture, section 7, plans for it (see the note on the delay bench CPU
+time and its capture decks). The four whole capture decks alone take 6 to
+8 minutes, the sweep 3 to 4.3 and the chain 2 to 2.5. The sweep needs at least 128 strobe periods of a deck of about
+640 FinFETs at a 2 ps step, so it cannot fall much further at this step
+and load.
