@@ -15,7 +15,7 @@ from pathlib import Path
 # Every ngspice and Icarus process of every bench on the machine holds one
 # slot while it runs, so that no more simulators than cores share the
 # machine however many benches signoff starts together. Waiters queue by
-# priority and then by arrival.
+# priority, then by the start of their process, then by arrival.
 
 LANE      = 0                # the lane's characterisation, training and PRBS transient
 LONG      = 1                # the delay bench's capture decks
@@ -72,11 +72,24 @@ def _alive(pid):
     return True
 
 
+def _process_start():
+    """Start of this process in clock ticks since boot, so that at one
+    priority the runs of a bench that started earlier go first and a bench
+    of several stages does not queue behind later benches at each stage."""
+    try:
+        return int(Path("/proc/self/stat").read_text().rsplit(")", 1)[1].split()[19])
+    except (OSError, ValueError, IndexError):
+        return 0
+
+
+_STARTED = _process_start()
+
+
 def _ticket(priority):
     with _lock:
         _sequence[0] += 1
         sequence = _sequence[0]
-    return f"{priority:02d}-{time.time_ns():020d}-{os.getpid():08d}-{sequence:08d}"
+    return f"{priority:02d}-{_STARTED:020d}-{os.getpid():08d}-{sequence:08d}"
 
 
 _seen = {}

@@ -105,3 +105,12 @@ def test_watch_counts_simulators(tmp_path, monkeypatch):
     text = out.read_text()
     assert "slots = 2" in text and "samples_over_slots = " in text
     assert int(text.split("samples = ")[1].split()[0]) >= 1
+
+
+def test_tickets_sort_by_priority_then_process_start(monkeypatch):
+    monkeypatch.setattr(cores, "_STARTED", 500)
+    late = cores._ticket(cores.NORMAL)
+    monkeypatch.setattr(cores, "_STARTED", 20)
+    early, again = cores._ticket(cores.NORMAL), cores._ticket(cores.NORMAL)
+    lane = cores._ticket(cores.LANE)
+    assert sorted([late, again, early, lane]) == [lane, early, again, late]

@@ -18,8 +18,8 @@ Fix: every ngspice and Icarus process takes one of the machine's core
 slots for as long as it runs (``lonar/cores.py``). A slot is an advisory
 lock on one of N files, N the cores that the process may run on, so the
 kernel frees it when its holder dies. Waiters queue as ticket files named
-by priority and arrival, and only the first N live tickets of the best
-priority waiting may take a free slot. The lane bench asks at the first
+by priority, by the start of their process and by arrival, and only the
+first N live tickets of the best priority waiting may take a free slot. The lane bench asks at the first
 priority for every run, so its characterisation, its training and its
 PRBS transient go ahead of the others. The delay bench's capture decks ask
 at the second priority, and the rest at the third. A bench's pool now only
@@ -36,3 +36,15 @@ CPU minutes and queued minutes after the sign-off run
 A hundred threads waiting on eight busy slots cost about 9% of one core in
 polling, and a hundred 0.5 s jobs drained through eight slots in 6.7 s
 against 6.25 s for ideal hand-over (one run on two otherwise idle cores).
+
+In the first CI run with the slots (on 6a51def), waiters of one priority
+queued by the time they asked. The zq bench, which asks in several stages,
+queued behind the delay benches' runs at each stage and ended 945 s after
+it started for 2.4 CPU minutes, and since signoff runs at most eight
+benches at once, the logic bench started only at 774 s. Waiters of one
+priority now queue by the start of their bench's process first.
+
+The same run showed that signoff runs only the benches that a row reads,
+so the sampler timing bench did not run. Its demux slack and framing are
+now rows of the project's own in ``signoff/lonar.toml`` (demux_slack,
+framing_mismatches), with the aperture as a stretch row.
