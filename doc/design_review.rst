@@ -636,4 +636,87 @@ was stopped after three minutes to take the shared testbench files of
 ``runs/ci_run_412caae.log`` then met every row met before (20 of 26, the
 six flow rows open) and caught the four planted faults, in 1540 s of wall
 time and 170.3 CPU minutes on 8 cores. The crowding of ngspice runs in CI
-(R4-2) stays listed as ci_ngspice_crowding.
+(R4-2) is taken up in section 10.
+
+
+10. Sign-off cost
+=================
+
+Every ngspice and Icarus process of every bench now holds one of the
+machine's core slots while it runs (doc/notes/ci_core_slots.rst). The lane's
+runs take a free slot first, the delay bench's capture decks next, and the
+rest by the start of their bench and then in the order they asked. The
+whole CI run on a clean clone of 7a4ffac (``runs/ci_run_7a4ffac.log``, every
+figure in ``runs/signoff_ci.log``) met every row met before, 22 of 28 with
+the two rows of the project's own below (the six flow rows open), and
+caught the four planted faults, in 1396 s of wall time and 162.4 CPU
+minutes on 8 cores. A watch that sampled the machine every second through
+the tests and the sign-off run saw at most 8 simulators at once in 1369
+samples. The spec stage took 1138 s and the faults 198 s. The following
+table gives each bench's CPU minutes in that run and in the run on 412caae,
+at tt, ss and ff.
+
+==============  ========================  ========================
+Bench           412caae                   7a4ffac
+==============  ========================  ========================
+lane            12.0 / 15.5 / 13.1        15.2 / 19.4 / 16.1
+delay           21.1 / 17.9 / 20.7        17.5 / 16.9 / 19.8
+sampler         3.5 / 3.2 / 3.5           1.3 / 1.3 / 1.2
+sampler_timing  (in the sampler bench)    2.7 / 2.5 / 2.6
+zq              1.9 / 2.0 / 2.0           2.4 / 2.6 / 2.5
+model           1.8 / 1.6 / 1.8           2.3 / 2.2 / 2.2
+logic           12.2                      14.0
+==============  ========================  ========================
+
+Every figure that both runs print lies within 0.1 ps or 1% of the other,
+most of them equal to the printed digit. The capture distances moved by at
+most 0.072 ps (doc/notes/delay_bench_cost.rst), the logic bench's model
+fields by at most 0.016 ps (doc/notes/logic_bench_cost.rst), and the
+sampler timing bench printed the figures that the sampler bench printed
+before. The CPU of one deck moves by a tenth to a quarter with the load on
+the other cores, so the lane, which runs the same decks, took more CPU
+minutes in the run on 7a4ffac.
+
+Three choices depart from the plan. The sampler bench holds the offset
+seeds and the resolve deck alone, because the planted sampler fault reruns
+it at every corner, and the aperture, demux slack and framing decks form
+the sampler timing bench. signoff runs only the benches that a row reads,
+so that bench carries the rows demux_slack (at least 0 ps) and
+framing_mismatches (at most 0 bits) of the project's own, with the aperture
+as a stretch row. The planted ZQ fault runs the three logic cases that
+catch it (zq, zq_from_idle and zq_out_of_range) on the ZQ table at tt alone,
+as a fault with its own command, in place of a rerun of the whole logic
+bench.
+
+=====  ==========================================  ========  ===========================================  ==============================================
+ID     Failing case                                Severity  Fix taken                                    Covered by
+=====  ==========================================  ========  ===========================================  ==============================================
+R4-2   CI had no room for the flow: up to 28       major     Core slots for every simulator, the lane     The CI run on 7a4ffac
+       ngspice processes shared 8 cores, each                first and the capture decks next; the        (``runs/ci_run_7a4ffac.log``): at most 8
+       lane transient ran at half a core, and                sampler fault's rows on a bench of their     simulators at once, 1396 s and 162.4 CPU
+       the faults reran whole benches                        own; the ZQ fault on its three cases; the    minutes, faults in 198 s, each bench's start,
+       (2939 s and 335.5 CPU minutes on                      delay bench's capture decks at one whole     wall time, CPU and queued minutes printed.
+       a7634a7).                                             deck a code from a shared idle state; the    The delay bench (17.5 / 16.9 / 19.8 CPU
+                                                             logic bench's characterisation cut to what   minutes against 15) and the logic bench (14.0
+                                                             its cases read and its cases run side by     against 10) stay listed (delay_bench_cpu,
+                                                             side.                                        logic_bench_cpu) after three attempts each.
+SC-1   The sampler timing bench, split off the     major     Rows of the project's own read its demux     The CI run on 7a4ffac, 22 of 28 rows, the
+       sampler bench, did not run in CI, because             slack and framing, and a stretch row its     timing figures equal to those of 412caae
+       no row read it (the run on 6a51def,                   aperture.                                    (``runs/signoff_ci.log``).
+       ``runs/ci_run_6a51def.log``).
+SC-2   In the run on 6a51def the zq bench,         minor     Waiters of one priority queue by the start   The CI run on 7a4ffac: no bench near its
+       asking in stages, queued behind later                 of their bench's process first.              time-out (the zq bench at ss took 851 s of its
+       benches at each stage and took 945 s for                                                           30 minutes, behind the lanes' transients and
+       2.4 CPU minutes.                                                                                   the capture decks).
+=====  ==========================================  ========  ===========================================  ==============================================
+
+The delay and logic benches cannot be cut further without changing their
+figures. Every deck of both runs at its largest time step at nearly every
+point, so its cost follows its simulated time, and no larger step kept the
+figures within 0.1 ps. The capture decks each simulate the 1.8 ns wake-up
+wait twice, in the clock run and in the whole deck, because no start from a
+saved state kept the first sampling instants. With the lane's transients on
+cores of their own the spec stage now ends near its CPU minutes divided by
+the cores, so the stock flow's time adds to the run's wall time about as
+its own CPU minutes divided by the threads it takes.
+

@@ -269,13 +269,16 @@ short run of its own, which characterises the ZQ table alone::
 ----------
 
 The figures below are from the logic bench in the run of ``bash .ci/run``
-on a clean clone of 412caae (``runs/ci_run_412caae.log``, every figure in
-``runs/signoff_ci.log``). It took 12.2 CPU minutes, of which the model's
-characterisation at tt, ss and ff, run side by side, took 10.8 and the
-sixteen cases in Icarus the rest. The reset bench took 0.01 CPU minutes and
-found no output bit X or Z. The architecture's aim of 10 CPU minutes for
-the two benches is not met, because of the characterisation, and is listed
-as ``logic_bench_cpu``. The results are given in the following table.
+on a clean clone of 412caae (``runs/ci_run_412caae.log``). The run on
+7a4ffac (``runs/ci_run_7a4ffac.log``, every figure in
+``runs/signoff_ci.log``) gave the same figures, except the 5 Gb/s deskew
+offsets, which moved by at most 0.02 ps (worst 2.87 ps). It took 14.0 CPU
+minutes there, most of them the model's characterisation, with every core
+of the machine busy. The reset bench took 0.01 CPU minutes and found no
+output bit X or Z. The architecture's aim of 10 CPU minutes for the two
+benches is not met, because of the characterisation, and is listed as
+``logic_bench_cpu`` after three attempts. The results are given in the
+following table.
 
 ================  ======  ========================================================
 Case              Result  Figures

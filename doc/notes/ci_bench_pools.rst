@@ -23,3 +23,7 @@ Fix: a pool takes at least three workers (``LEAST_WORKERS`` in
 ``lonar/bench.py``) however busy the machine is when the bench starts. The
 machine is then oversubscribed for a while, and the benches that start last
 no longer sit on one core to the end.
+
+The floor of three workers was taken out when every simulator came to hold
+a core slot (see the note on more simulators than cores), since a pool now
+only sizes its threads and the slots bound the machine.

@@ -48,7 +48,7 @@ All figures below come from the schematic (transistor netlists with
 estimated wire loads), simulated in ngspice 45, except the idle exit and
 the margin estimate, which come from the model. No layout exists, so no
 figure is extracted. The lane, block, logic and planted-fault figures are
-from `bash .ci/run` on a clean clone of 412caae (`runs/ci_run_412caae.log`,
+from `bash .ci/run` on a clean clone of 7a4ffac (`runs/ci_run_7a4ffac.log`,
 every bench's figures in `runs/signoff_ci.log`, both written by
 `python3 -m lonar.ci_record`).
 The lane runs on the codes that lonar_top trains on the model at the same corner,
@@ -176,7 +176,7 @@ benches (lonar_top in Icarus around the model) and the synthesis check.
 | ZQ with 20 Ohm / 80 Ohm outside | | code 31 high / code 0 low |
 | Termination code after searches on 36 / 20 Ohm during 184 reads each, none dropped | | 20 / 20 (kept) |
 | Trainings with postambles of 24 and 28 strobe periods, 10 and 5 Gb/s | | all ok |
-| Trained instant from the pin's eye centre, worst of 8 pins, 10 / 5 Gb/s (ps) | at most 5 | 1.50 / 2.88 |
+| Trained instant from the pin's eye centre, worst of 8 pins, 10 / 5 Gb/s (ps) | at most 5 | 1.50 / 2.87 |
 | Bytes compared whole at tt, ss and ff, both rates, model skews and pins over 30 ps: bit errors | 0 | 0 in all 12 |
 | Word boundary trained / from the model's sampling instants | | 3 / 3 in every training |
 | Sweep results after a mode write mid-sweep, codes 0 to 127 | 128 | 128 |
@@ -187,9 +187,9 @@ benches (lonar_top in Icarus around the model) and the synthesis check.
 
 The logic bench's idle exit waits WAKE_CLOCKS at its reset of 16 clocks
 (25.6 ns), where the model bench's 6 and 7 word clocks take the model's
-own wake-up time. The logic bench took 12.2 CPU minutes, 10.8 of them in
+own wake-up time. The logic bench took 14.0 CPU minutes, most of them in
 the model's characterisation, against the 10 that the plan gives it with
-the reset bench (listed as `logic_bench_cpu`). `make logic_faults` puts
+the reset bench (listed as `logic_bench_cpu` after three attempts). `make logic_faults` puts
 each of the five repaired logic faults back into a copy of the tree, and
 its case fails on each; the byte fault is caught by the RTL testbench
 `tests/lonar_byte_tb.sv`, since the model's first bits fall in one word
@@ -199,14 +199,17 @@ The planted faults run in CI on a patched copy of the tree. With one
 sampler input device at one fin, the worst offset is 196 to 213 mV. With
 VREF's decoupling written 1n, the idle exit takes 263 to 1266 word clocks.
 Both rows fail at every corner. A ZQ search that never tries its last bit
-finds code 13 and fails four logic cases (`runs/signoff_ci.log`).
-The whole run took 1540 s of wall time and 170.3 CPU minutes on 8 cores,
-with the spec check at 1083 s and the faults at 409 s
-(`runs/ci_run_412caae.log`). The run on b856c9b took 3345 s and 297.7
-CPU minutes on the machine of the earlier records
-(`runs/ci_run_b856c9b.log`), so CPU minutes compare only between runs on
-one machine. The delay bench took 18 to 21 CPU minutes a corner and the
-lane 12 to 16.
+finds code 13 and fails the three ZQ cases of the logic bench, run on the
+ZQ table at tt alone (`runs/signoff_ci.log`).
+The whole run took 1396 s of wall time and 162.4 CPU minutes on 8 cores,
+with the spec check at 1138 s and the faults at 198 s, and never more than
+8 simulators at once (`runs/ci_run_7a4ffac.log`, which gives every bench's
+start, wall time, CPU minutes and minutes queued for a core). The run on
+b856c9b took 3345 s and 297.7 CPU minutes on the machine of the earlier
+records (`runs/ci_run_b856c9b.log`), so CPU minutes compare only between
+runs on one machine. The delay bench took 16.9 to 19.8 CPU minutes a
+corner, against the 15 that the plan gives it (listed as
+`delay_bench_cpu`), and the lane 15.2 to 19.4.
 
 What is not met or not built yet is listed, with its reason, in
 `signoff/pending`, which CI prints.
@@ -236,7 +239,9 @@ Longer runs are make targets, each recorded in `runs/`, failures too:
 
 `bash .ci/run` installs what is missing, synthesises the RTL on the ASAP7
 cells (`scripts/synth_check.sh`, no latch and no undriven or multiply driven
-net), runs `make test` and prints its wall time and CPU minutes. The
+net), runs `make test` with a watch that fails CI if more simulators than
+cores run at once, and prints each bench's times, its own wall time and
+CPU minutes. The
 project needs these tools:
 
 | Tool | Use |
@@ -269,7 +274,7 @@ capture decks, then the rest in the order they asked.
 |---|---|---|
 | `zq` | ZQ node at all 32 codes, then 20 mismatch seeds: comparator offset, the RTL binary search `rtl/lonar_zq.sv` in Icarus on the codes it visits, Rin at the code found (small-signal and both chords); reference current with EN low; a tap placed just above a step; the ZQ path from idle on transistors, driven by lonar_zq's own waveform from Icarus | rin_cal, zq_comparator, rin_spread |
 | `sampler` | offset of 20 seeds by bisection with VREF from vref_replica, resolve time for +-20 mV; alone, because the planted sampler fault reruns it at every corner | sampler_offset, sampler_resolve_ss |
-| `sampler_timing` | aperture offset, first-latch slack of both samplers on the real dividers and demuxes; the framing deck of gate, dividers and demux from reset, its first three words against the model's framing | none (figures for the wire table and the datasheets) |
+| `sampler_timing` | aperture offset, first-latch slack of both samplers on the real dividers and demuxes; the framing deck of gate, dividers and demux from reset, its first three words against the model's framing | demux_slack and framing_mismatches (rows of the project's own), sampler_aperture (stretch) |
 | `delay` | delay at all 128 codes with the code stepped while the strobe runs (four transients of 32 codes), step and range, duty-cycle error of the strobe chain from the pads to CK over 20 seeds; QR and QF distance to both RCK edges at codes 0, 63, 97 and 127 | delay_step_ss, delay_range_ff, delay_monotonic |
 | `model` | the idle deck (receive current with EN low, VREF settling), the wake-up deck (EN raised with the gate shut, the gate opened in a static preamble, RCK less CK4 against a normal opening) and the characterisation the margin estimate needs, then the model's idle exit and margin at 1e-12 | idle_exit_10g, idle_exit_5g, timing_margin_tt |
 | `lane` | the model's whole characterisation and lonar_top trained on it in Icarus, then the transistor lane at the trained codes: one read of PRBS7 through pads and channel, words taken at the transistor RCK and compared at the trained lag, eye, margins at the sampling instants, energy, and the model's eye and margins against the transistors | prbs rows, eye rows, energy_tt, model_agreement |
