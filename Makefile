@@ -10,7 +10,7 @@ CROSSED  := ss_cold ff_hot ss_rc_low ff_rc_high
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: lane zq sampler sampler_timing delay model op crossed model_insertion idle train lane_crossed logic_faults wires test pytest signoff channel plots clean
+.PHONY: lane zq sampler sampler_timing delay model flow op crossed model_insertion idle train lane_crossed logic_faults wires test pytest signoff channel plots clean
 
 # ------------------------------------------------------------------------------
 # Benches through signoff, recorded in runs/
@@ -117,6 +117,17 @@ logic_faults:
 	@set -o pipefail; bash scripts/logic_faults.sh 2>&1 | tee runs/logic_faults.log.tmp; status=$$?; \
 	{ echo "# make logic_faults, $$(date -u +%Y-%m-%d), exit $$status; written by scripts/logic_faults.sh"; \
 	  cat runs/logic_faults.log.tmp; } > runs/logic_faults.log; rm -f runs/logic_faults.log.tmp; exit $$status
+
+# The routed flow of the logic outside signoff, its figures and stage times in
+# runs/flow.log, and the layout drawn from its GDS in doc/plots/layout.png
+FLOW_WORK := build/flow/work/results/asap7/lonar/base
+flow:
+	@mkdir -p runs doc/plots
+	@set -o pipefail; $(PYTHON) -m lonar.flow --folder build/flow 2>&1 | tee runs/flow.log.tmp; status=$$?; \
+	{ echo "# make flow, $$(date -u +%Y-%m-%d), exit $$status (commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- rtl flow 2>/dev/null || echo ', with uncommitted changes'))"; \
+	  cat runs/flow.log.tmp; } > runs/flow.log; rm -f runs/flow.log.tmp; [ $$status -eq 0 ] || exit $$status; \
+	$${PYTHON_EXE:?PYTHON_EXE names the Python with the klayout module} -m lonar.layout $(FLOW_WORK)/6_final.gds doc/plots/layout.png \
+	  --layers $(FLOW_HOME)/platforms/asap7/KLayout/asap7.lyp
 
 # ------------------------------------------------------------------------------
 # Tests

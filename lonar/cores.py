@@ -17,9 +17,10 @@ from pathlib import Path
 # machine however many benches signoff starts together. Waiters queue by
 # priority, then by the start of their process, then by arrival.
 
-LANE      = 0                # the lane's characterisation, training and PRBS transient
-LONG      = 1                # the delay bench's capture decks
-NORMAL    = 2
+FLOW      = 0                # the logic's flow, the longest single job of a sign-off run
+LANE      = 1                # the lane's characterisation, training and PRBS transient
+LONG      = 2                # the delay bench's capture decks
+NORMAL    = 3
 
 HEAD_POLL  = 0.05            # s, between tries of a waiter near the head
 QUEUE_POLL = 0.25            # s, between looks of the others
@@ -196,6 +197,31 @@ def held(priority=None):
         handle.close()
 
 
+@contextlib.contextmanager
+def held_many(number, priority=None):
+    """Hold `number` slots for the body, for one tool that runs that many
+    threads. Each slot is taken by a thread of its own, so the queue treats
+    them as separate waiters."""
+    taken = threading.Barrier(number + 1)
+    release = threading.Event()
+
+    def hold():
+        with held(priority):
+            taken.wait()
+            release.wait()
+
+    threads = [threading.Thread(target=hold, daemon=True) for _ in range(number)]
+    for thread in threads:
+        thread.start()
+    taken.wait()
+    try:
+        yield
+    finally:
+        release.set()
+        for thread in threads:
+            thread.join()
+
+
 def run(command, priority=None, **options):
     """subprocess.run of a simulator on a slot."""
     with held(priority):
@@ -208,43 +234,90 @@ def run(command, priority=None, **options):
 SIMULATORS = {"ngspice", "vvp", "ivl"}
 
 
-def simulators():
-    """Simulator processes on the machine now: ngspice, vvp and Icarus's
-    compiler proper (the iverilog driver only waits for it)."""
-    count = 0
+def _stat(pid):
+    """Name, parent PID and start tick of a process, or None when it has
+    ended. A zombie counts as ended, because its children have already gone
+    to init."""
+    try:
+        head, tail = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)
+        fields = tail.split()
+        if fields[0] in "ZX":
+            return None
+        return head.split("(", 1)[1], int(fields[1]), int(fields[19])
+    except (OSError, ValueError, IndexError):
+        return None
+
+
+def simulators(root):
+    """PIDs of the simulators that descend from the process root: ngspice,
+    vvp and Icarus's compiler proper (the iverilog driver only waits for it).
+    A simulator whose parent exits first is adopted by init and drops out."""
+    names, children = {}, {}
     for entry in os.scandir("/proc"):
         if entry.name.isdigit():
-            try:
-                with open(f"/proc/{entry.name}/comm") as handle:
-                    count += handle.read().strip() in SIMULATORS
-            except OSError:
-                pass
-    return count
+            stat = _stat(entry.name)
+            if stat is not None:
+                names[int(entry.name)] = stat[0]
+                children.setdefault(stat[1], []).append(int(entry.name))
+
+    # walk down from the root
+    found, seen, pending = set(), {root}, [root]
+    while pending:
+        for child in children.get(pending.pop(), ()):
+            if child in seen:
+                continue
+            seen.add(child)
+            pending.append(child)
+            if names[child] in SIMULATORS:
+                found.add(child)
+    return found
 
 
-def watch(path, interval=1.0):
-    """Sample the simulator count until stopped, keeping in a file the
-    samples taken, the most at once and how many samples saw more than
-    the slots."""
+def watch(path, root, interval=1.0):
+    """Sample the simulators under root until stopped, keeping in a file the
+    samples taken, the most at once and how many samples saw more than the
+    slots. Other runs and benches on the host are not counted. A root that
+    is missing at the start, or ends before the watch is stopped, raises
+    ProcessLookupError, because a watch that cannot count must not report
+    zero."""
     import signal
+
+    born = _stat(root)
+    if born is None:
+        Path(path).unlink(missing_ok=True)
+        raise ProcessLookupError(f"no process {root} to watch")
 
     stop = threading.Event()
     signal.signal(signal.SIGTERM, lambda *_: stop.set())
     samples, most, over = 0, 0, 0
     slots = count()
     while not stop.is_set():
-        found = simulators()
+        found = len(simulators(root))
+
+        # the tree is whole only while the same root lives
+        now = _stat(root)
+        if now is None or now[2] != born[2]:
+            raise ProcessLookupError(f"process {root} ended during the watch")
+
         samples += 1
         most = max(most, found)
         over += found > slots
         Path(path).write_text(f"samples = {samples}\nmost_simulators = {most}\nslots = {slots}\n"
-                              f"samples_over_slots = {over}\n")
+                              f"samples_over_slots = {over}\nroot = {root}\n")
         stop.wait(interval)
 
 
 if __name__ == "__main__":
+    import argparse
     import sys
 
-    if len(sys.argv) != 3 or sys.argv[1] != "watch":
-        sys.exit("usage: python3 -m lonar.cores watch FILE")
-    watch(sys.argv[2])
+    parser = argparse.ArgumentParser(prog="python3 -m lonar.cores")
+    commands = parser.add_subparsers(dest="command", required=True)
+    watcher = commands.add_parser("watch", help="sample the simulators under one process")
+    watcher.add_argument("file", help="file that keeps the counts")
+    watcher.add_argument("--root", type=int, required=True, help="PID whose descendants are counted")
+    arguments = parser.parse_args()
+    try:
+        watch(arguments.file, arguments.root)
+    except ProcessLookupError as error:
+        sys.exit(f"lonar.cores watch: {error}")

@@ -272,19 +272,6 @@ def data_bytes(data):
     return [tuple(pin[index] for pin in words) for index in range(len(words[0]))]
 
 
-def delivered_bytes(cycles):
-    """Bytes that left the FIFOs, as (time, words) for every controller cycle
-    in which every pin was valid, and the times of cycles in which only some
-    pins were. cycles holds (time, valid mask, eight words)."""
-    delivered, split = [], []
-    for time, valid, words in cycles:
-        if valid == 0xFF:
-            delivered.append((time, tuple(words)))
-        elif valid:
-            split.append(time)
-    return delivered, split
-
-
 def byte_errors(delivered, expected, boundary):
     """Bit errors of each pin when byte j of the read is taken as delivered
     byte boundary + j, a missing byte counting all its bits, and the

@@ -120,7 +120,7 @@ class Read:
     rck_edges:   int = 0
     capture:     object = None
     words:       list = field(default_factory=lambda: [[] for _ in range(model.PINS)])
-    cycles:      list = field(default_factory=list)    # (time, rd_valid, eight words) after the opening
+    cycles:      list = field(default_factory=list)    # (time, eight words) of each rd_valid after the opening
     skews:       object = None
     faults:      list = field(default_factory=list)
     reported:    bool = False
@@ -438,14 +438,12 @@ class Bench:
         after_close = 0
         while after_close < DRAIN_CLOCKS:
             await FallingEdge(dut.clk)
-            valid = int(dut.rd_valid.value)
-            if valid and record.opened is not None:
+            if int(dut.rd_valid.value) and record.opened is not None:
                 words = int(dut.rd_data.value)
                 values = tuple((words >> (16 * pin)) & 0xFFFF for pin in range(model.PINS))
-                record.cycles.append((now(), valid, values))
+                record.cycles.append((now(), values))
                 for pin in range(model.PINS):
-                    if valid >> pin & 1:
-                        record.words[pin].append((now(), values[pin]))
+                    record.words[pin].append((now(), values[pin]))
             if record.closed is not None or (record.opened is None and not int(dut.rd_gate.value)):
                 after_close += 1
 
@@ -509,18 +507,16 @@ class Bench:
 
     def expect_bytes(self, record, data, what):
         """Every byte of a read, word j of the eight pins together, at the
-        delivered byte that the model's instants give, and no cycle with only
-        some pins valid. Returns the bit errors of each pin and the
-        reference boundary, or (None, None) where no reference exists."""
+        delivered byte that the model's instants give. Returns the bit
+        errors of each pin and the reference boundary, or (None, None) where
+        no reference exists."""
         reference = self.reference(record)
         if not self.check(reference is not None, f"{what}: the model's capture gives the byte no boundary"):
             return None, None
         boundary = reference[0]
-        delivered, split = logic.delivered_bytes(record.cycles)
-        self.check(not split, f"{what}: {len(split)} cycles delivered only some pins")
-        errors, wrong = logic.byte_errors([words for _, words in delivered], logic.data_bytes(data), boundary)
+        errors, wrong = logic.byte_errors([words for _, words in record.cycles], logic.data_bytes(data), boundary)
         self.check(not wrong, f"{what}: bytes {wrong} differ from those sent (bit errors by pin {errors}), "
-                              f"{len(delivered)} bytes delivered, boundary {boundary}")
+                              f"{len(record.cycles)} bytes delivered, boundary {boundary}")
         return errors, boundary
 
     def end_faults(self):
@@ -934,9 +930,7 @@ async def prbs_check(bench):
 
         # bit errors of the bytes that reached the controller, against the bytes sent
         reference = bench.reference(record)
-        delivered, split = logic.delivered_bytes(record.cycles)
-        bench.check(not split, f"{label}: {len(split)} cycles delivered only some pins")
-        found = logic.byte_errors([words for _, words in delivered], logic.data_bytes(data),
+        found = logic.byte_errors([words for _, words in record.cycles], logic.data_bytes(data),
                                   reference[0])[0] if reference else None
         bench.figure(f"errors_{label}", sum(counts))
         bench.figure(f"bit_errors_{label}", sum(found) if found else -1)
@@ -1003,9 +997,7 @@ async def idle(bench, rate):
         reference = bench.reference(record)
         if not bench.check(reference is not None, f"{parity}: the model's capture gives the byte no boundary"):
             continue
-        delivered, split = logic.delivered_bytes(record.cycles)
-        bench.check(not split, f"{parity}: {len(split)} cycles delivered only some pins")
-        index, delivered = logic.first_clean_byte(delivered, logic.data_bytes(data), reference[0])
+        index, delivered = logic.first_clean_byte(record.cycles, logic.data_bytes(data), reference[0])
         if not bench.check(index is not None, f"{parity}: no error-free byte after the idle exit"):
             continue
         words = logic.word_clocks(delivered, t_en, word_ps)
@@ -1133,9 +1125,8 @@ async def isolated_read(bench):
 
         # the one byte at the model's boundary, zeros in every other byte
         reference = bench.reference(record)
-        delivered, split = logic.delivered_bytes(record.cycles)
+        delivered = record.cycles
         ok = bench.check(reference is not None, f"{corner}: the model's capture gives the byte no boundary")
-        ok &= bench.check(not split, f"{corner}: {len(split)} cycles delivered only some pins")
         if ok:
             wrong = [index for index, (_, got) in enumerate(delivered)
                      if got != (words if index == reference[0] else (0,) * model.PINS)]

@@ -1,26 +1,31 @@
 // =============================================================================
-// lonar_fifo.sv    Eight-word FIFO from the word clock to clk
+// lonar_fifo.sv    Eight-byte FIFO from the word clock to clk
 // =============================================================================
 
 module lonar_fifo (
-    input  logic        write_clock,
-    input  logic        write,
-    input  logic [15:0] write_data,
-    input  logic        read_clock,
-    input  logic        rst_n,
-    output logic [15:0] read_data,
-    output logic        read_valid
+    input  logic             write_clock,
+    input  logic [7:0][15:0] write_data,
+    input  logic             read_clock,
+    input  logic             rst_n,
+    output logic [7:0][15:0] read_data,
+    output logic             read_valid
 );
 
     // -------------------------------------------------------------------------
-    // Gray code
+    // Depth and Gray code
     // -------------------------------------------------------------------------
+    // Eight entries, not four. The writer counts as occupied the bytes really
+    // held, about three, and also the two to three that the read pointer's
+    // synchroniser has not yet brought back. At 10 Gb/s, where the word clock
+    // runs at clk's rate, four entries would read full and drop bytes.
+    localparam int DEPTH = 8;
+
     function automatic logic [3:0] to_gray(input logic [3:0] binary);
         return binary ^ (binary >> 1);
     endfunction
 
-    logic [15:0] memory [8];
-    logic [3:0]  read_gray;
+    logic [7:0][15:0] memory [DEPTH];
+    logic [3:0]       read_gray;
 
     // -------------------------------------------------------------------------
     // Write side
@@ -43,7 +48,7 @@ module lonar_fifo (
         end else begin
             read_gray_sync[0] <= read_gray;
             read_gray_sync[1] <= read_gray_sync[0];
-            if (write && !full) begin
+            if (!full) begin
                 write_binary <= write_binary + 1'b1;
                 write_gray   <= to_gray(write_binary + 1'b1);
             end
@@ -51,7 +56,7 @@ module lonar_fifo (
     end
 
     always_ff @(posedge write_clock) begin
-        if (write && !full) memory[write_binary[2:0]] <= write_data;
+        if (!full) memory[write_binary[2:0]] <= write_data;
     end
 
     // -------------------------------------------------------------------------

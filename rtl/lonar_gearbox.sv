@@ -8,8 +8,6 @@ module lonar_gearbox (
     input  logic [3:0]  qr,
     input  logic [3:0]  qf,
     input  logic [4:0]  slip,         // static while rck runs
-    output logic        word_clock,
-    output logic        word_write,
     output logic [15:0] word
 );
 
@@ -31,24 +29,22 @@ module lonar_gearbox (
     // analog dividers are, so both start from the same edge.
     always_ff @(posedge rck or posedge rst_div) begin
         if (rst_div) begin
-            capture    <= '0;
-            history    <= '0;
-            word_clock <= 1'b0;
+            capture <= '0;
+            history <= '0;
         end else begin
-            capture    <= interleave(qr, qf);
-            history    <= {capture, history[47:8]};
-            word_clock <= ~word_clock;
+            capture <= interleave(qr, qf);
+            history <= {capture, history[47:8]};
         end
     end
 
     // -------------------------------------------------------------------------
     // Word with slip
     // -------------------------------------------------------------------------
-    // history holds the last three whole words, earliest bit in bit 0, on
-    // every rck edge that finds word_clock high. Word k after the opening
-    // holds stream bits 16 * (k - 3) + slip onwards, so one boundary serves
-    // pins whose first bits lie up to 31 bits after it.
-    assign word_write = word_clock;
-    assign word       = history[slip +: 16];
+    // The FIFO takes the word when the byte's word clock rises, at the rck
+    // fall after every odd rck rise. history then holds the last three whole
+    // words, earliest bit in bit 0. Word k after the opening holds stream
+    // bits 16 * (k - 3) + slip onwards, so one boundary serves pins whose
+    // first bits lie up to 31 bits after it.
+    assign word = history[slip +: 16];
 
 endmodule

@@ -33,12 +33,15 @@ module lonar_idle (
     state_t      state;
     logic [15:0] wait_count;
     logic [15:0] hold_count;
+    logic [15:0] hold_load;
+    logic        hold_last;
     logic [15:0] shut_count;
     logic        gate_previous;
     logic        opening;
     logic        stay;
     logic        ready;
 
+    assign hold_load  = rate_5g ? hold_5g : hold_10g;
     assign stay       = !idle_request || wake_request;
     assign opening    = rd_gate && !gate_previous && !code_pending && stay;
 
@@ -55,11 +58,14 @@ module lonar_idle (
     // The gate opens only on a rising rd_gate, which falls in the static part
     // of the preamble. A read already running when the wake-up ends is never
     // opened, since the strobe would then reach the dividers mid-burst.
+    // hold_last is kept equal to hold_count <= 1, so that the closing decision
+    // waits on one flop and not on the count's compare.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             gate_previous <= 1'b0;
             gate_en       <= 1'b0;
             hold_count    <= '0;
+            hold_last     <= 1'b1;
             shut_count    <= '0;
         end else begin
             gate_previous <= rd_gate;
@@ -70,14 +76,17 @@ module lonar_idle (
             if (!gate_en) begin
                 if (ready && opening) begin
                     gate_en    <= 1'b1;
-                    hold_count <= rate_5g ? hold_5g : hold_10g;
+                    hold_count <= hold_load;
+                    hold_last  <= (hold_load <= 16'd1);
                 end
             end else if (rd_gate) begin
-                hold_count <= rate_5g ? hold_5g : hold_10g;
-            end else if (hold_count <= 16'd1) begin
+                hold_count <= hold_load;
+                hold_last  <= (hold_load <= 16'd1);
+            end else if (hold_last) begin
                 gate_en <= 1'b0;
             end else begin
                 hold_count <= hold_count - 1'b1;
+                hold_last  <= (hold_count <= 16'd2);
             end
         end
     end

@@ -63,11 +63,14 @@ module lonar_prbs #(
     logic [7:0]  compared;
     logic [22:0] hunt;
     logic [22:0] next;
+    logic        compare;
+    logic [4:0]  mismatch;
     logic [16:0] sum;
 
-    assign hunt = prbs_word(seed);
-    assign next = prbs_word(state);
-    assign sum  = {1'b0, errors} + 17'(ones(next[15:0] ^ word));
+    assign hunt    = prbs_word(seed);
+    assign next    = prbs_word(state);
+    assign compare = !clear && !rearm && enable && valid && locked && !finished;
+    assign sum     = {1'b0, errors} + 17'(mismatch);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -77,13 +80,11 @@ module lonar_prbs #(
             compared <= '0;
             locked   <= 1'b0;
             finished <= 1'b0;
-            errors   <= '0;
         end else if (clear || rearm) begin
             seeded   <= 1'b0;
             compared <= '0;
             locked   <= 1'b0;
             finished <= 1'b0;
-            if (clear) errors <= '0;
         end else if (enable && valid) begin
             if (!locked) begin
                 seed   <= state_of(word);
@@ -95,10 +96,23 @@ module lonar_prbs #(
                 end
             end else if (!finished) begin
                 state    <= next[22:16];
-                errors   <= sum[16] ? 16'hFFFF : sum[15:0];
                 compared <= compared + 1'b1;
                 finished <= compared + 1'b1 == check_words;
             end
+        end
+    end
+
+    // The comparison, its count of ones and the saturating sum do not fit
+    // one clock, so a word's bit errors reach errors one clock after it. A
+    // clear drops the count still on its way.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            mismatch <= '0;
+            errors   <= '0;
+        end else begin
+            mismatch <= compare ? ones(next[15:0] ^ word) : '0;
+            if (clear)               errors <= '0;
+            else if (mismatch != '0) errors <= sum[16] ? 16'hFFFF : sum[15:0];
         end
     end
 

@@ -24,7 +24,7 @@ module lonar_top (
     input  logic             reg_write,
     output logic [15:0]      reg_rdata,
     output logic [7:0][15:0] rd_data,
-    output logic [7:0]       rd_valid,
+    output logic             rd_valid,
     output logic             train_busy,
     output logic             train_done,
     output logic [3:0]       train_status,
@@ -201,6 +201,8 @@ module lonar_top (
     logic [7:0][9:0] found_position;
     logic [5:0] boundary;
     logic [7:0][4:0] found_slip;
+    logic       byte_start;
+    logic       byte_done;
     logic       byte_fits;
     logic       deskew_clear;
     logic       deskew_result;
@@ -220,7 +222,7 @@ module lonar_top (
         .sweep_code, .use_centre, .check_clear, .find_start, .pass,
         .found_window   (window_found),
         .found_first    (found),
-        .byte_fits,
+        .byte_start, .byte_done, .byte_fits,
         .deskew_clear, .deskew_result, .deskew_finish, .slip_commit,
         .window_fail, .first_fail, .train_rate_5g,
         .busy           (train_busy),
@@ -246,10 +248,13 @@ module lonar_top (
     );
 
     lonar_byte byte_align (
+        .clk, .rst_n,
+        .start    (byte_start),
         .position (found_position),
         .boundary,
         .slip     (found_slip),
-        .fits     (byte_fits)
+        .fits     (byte_fits),
+        .done     (byte_done)
     );
 
     // -------------------------------------------------------------------------
@@ -311,6 +316,42 @@ module lonar_top (
     end
 
     // -------------------------------------------------------------------------
+    // Word clock
+    // -------------------------------------------------------------------------
+    // One flop divides rck for the whole byte, so that every pin's word
+    // enters the FIFO on the same edge. It toggles on the falling rck edge,
+    // half an rck period from the rises that move the gearbox history, and
+    // its reset holds the word clock low, so the first rise comes at the
+    // fall after the first rck rise. The inverter is a kit cell so that the
+    // flow can name the word clock at its output.
+    logic             word_phase;
+    logic             word_clock;
+    logic [7:0][15:0] word;
+
+    always_ff @(negedge rck or posedge rst_div) begin
+        if (rst_div) word_phase <= 1'b1;
+        else         word_phase <= ~word_phase;
+    end
+
+`ifdef SYNTHESIS
+    INVx4_ASAP7_75t_R word_clock_driver (.A(word_phase), .Y(word_clock));
+`else
+    assign word_clock = ~word_phase;
+`endif
+
+    // -------------------------------------------------------------------------
+    // Byte FIFO
+    // -------------------------------------------------------------------------
+    lonar_fifo fifo (
+        .write_clock (word_clock),
+        .write_data  (word),
+        .read_clock  (clk),
+        .rst_n,
+        .read_data   (rd_data),
+        .read_valid  (rd_valid)
+    );
+
+    // -------------------------------------------------------------------------
     // Pins
     // -------------------------------------------------------------------------
     logic [7:0] check_words;
@@ -326,26 +367,12 @@ module lonar_top (
     end
 
     for (genvar p = 0; p < 8; p++) begin : pin
-        logic        word_clock;
-        logic        word_write;
-        logic [15:0] word;
-
         lonar_gearbox gearbox (
             .rck, .rst_div,
-            .qr         (qr[p]),
-            .qf         (qf[p]),
-            .slip       (slip[p]),
-            .word_clock, .word_write, .word
-        );
-
-        lonar_fifo fifo (
-            .write_clock (rck),
-            .write       (word_write),
-            .write_data  (word),
-            .read_clock  (clk),
-            .rst_n,
-            .read_data   (rd_data[p]),
-            .read_valid  (rd_valid[p])
+            .qr    (qr[p]),
+            .qf    (qf[p]),
+            .slip  (slip[p]),
+            .word  (word[p])
         );
 
         lonar_prbs #(.SEED(TRAIN_SEED[7 * p +: 7])) prbs (
@@ -354,7 +381,7 @@ module lonar_top (
             .rearm,
             .enable         (check_enable || train_busy),
             .check_words,
-            .valid          (rd_valid[p]),
+            .valid          (rd_valid),
             .word           (rd_data[p]),
             .find_start,
             .locked         (locked[p]),

@@ -35,6 +35,8 @@ module lonar_train (
     input  logic [7:0]  pass,
     input  logic [7:0]  found_window,
     input  logic [7:0]  found_first,
+    output logic        byte_start,
+    input  logic        byte_done,
     input  logic        byte_fits,
     output logic        deskew_clear,
     output logic        deskew_result,
@@ -75,6 +77,7 @@ module lonar_train (
         READ,
         DRAINING,
         JUDGE,
+        ALIGNING,
         ADVANCE,
         FINISH,
         ENDED
@@ -132,6 +135,7 @@ module lonar_train (
             use_centre    <= 1'b0;
             check_clear   <= 1'b0;
             find_start    <= 1'b0;
+            byte_start    <= 1'b0;
             deskew_clear  <= 1'b0;
             deskew_result <= 1'b0;
             deskew_finish <= 1'b0;
@@ -146,6 +150,7 @@ module lonar_train (
             rd_req        <= 1'b0;
             check_clear   <= 1'b0;
             find_start    <= 1'b0;
+            byte_start    <= 1'b0;
             deskew_clear  <= 1'b0;
             deskew_result <= 1'b0;
             deskew_finish <= 1'b0;
@@ -254,14 +259,28 @@ module lonar_train (
 
                         default: begin
                             first_fail <= ~found_first;
-                            if (found_first != 8'hFF) status <= STATUS_NO_FIRST_BIT;
-                            else if (!byte_fits)      status <= STATUS_BYTE_SPREAD;
-                            else                      slip_commit <= 1'b1;
-                            state <= ENDED;
-                            done  <= 1'b1;
-                            ended <= 1'b1;
+                            if (found_first != 8'hFF) begin
+                                status <= STATUS_NO_FIRST_BIT;
+                                state  <= ENDED;
+                                done   <= 1'b1;
+                                ended  <= 1'b1;
+                            end else begin
+                                byte_start <= 1'b1;
+                                state      <= ALIGNING;
+                            end
                         end
                     endcase
+                end
+
+                // the finders hold their positions until the next find_start
+                ALIGNING: begin
+                    if (byte_done) begin
+                        if (!byte_fits) status <= STATUS_BYTE_SPREAD;
+                        else            slip_commit <= 1'b1;
+                        state <= ENDED;
+                        done  <= 1'b1;
+                        ended <= 1'b1;
+                    end
                 end
 
                 // deskew takes the result at the code it was read at

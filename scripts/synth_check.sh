@@ -43,7 +43,16 @@ done
 log="$work/yosys.log"
 if ! yosys -q -l "$log" -p "
     $read_libraries
-    read_slang rtl/*.sv
+    design -save libraries
+    read_slang -D SYNTHESIS --keep-hierarchy rtl/*.sv
+    hierarchy -check -top lonar_top
+    synth -top lonar_top
+    dfflibmap -dont_use *SDF* -dont_use *ICG* -dont_use *x1p*_ASAP7* -dont_use *xp*_ASAP7* -liberty $work/SEQ.lib
+    abc -dont_use *SDF* -dont_use *ICG* -dont_use *x1p*_ASAP7* -dont_use *xp*_ASAP7* $abc_libraries
+    opt_clean -purge
+    tee -q -o $work/modules.txt stat
+    design -load libraries
+    read_slang -D SYNTHESIS rtl/*.sv
     hierarchy -check -top lonar_top
     synth -top lonar_top -flatten
     check -assert
@@ -54,6 +63,7 @@ if ! yosys -q -l "$log" -p "
     check -assert
     select -assert-none t:\$dlatch t:\$_DLATCH_* t:\$_DFF* t:\$_SDFF* t:\$_ALDFF* t:\$_DFFSR*
     select -assert-none t:\$_*
+    select -assert-count 1 c:word_clock_driver t:INVx4_ASAP7_75t_R %i
     tee -q -o $work/stat.txt stat
 "; then
   tail -n 30 "$log" >&2
@@ -67,4 +77,28 @@ if ! [[ "$cells" =~ ^[0-9]+$ ]] || [ "$cells" -eq 0 ]; then
   exit 1
 fi
 cp "$work/stat.txt" "${SYNTH_STAT:-/dev/null}"
+
+# ------------------------------------------------------------------------------
+# Cells by module
+# ------------------------------------------------------------------------------
+# Taken from the pass that keeps the hierarchy, so the sum differs a little
+# from the flat count below.
+if ! awk '
+  /^=== design hierarchy ===$/ { module = ""; next }
+  /^=== .* ===$/ { module = $2; sub(/\$.*/, "", module); counted = 0; next }
+  module != "" && !counted && (($2 == "cells" && NF == 2) || /Number of cells:/) {
+    value = /Number of cells:/ ? $NF : $1
+    if (!(module in cells)) order[++modules] = module
+    instances[module]++; cells[module] += value; total += value; counted = 1
+  }
+  END {
+    if (modules == 0) exit 1
+    printf "%-16s %9s %9s\n", "module", "instances", "cells"
+    for (row = modules; row >= 1; row--)
+      printf "%-16s %9d %9d\n", order[row], instances[order[row]], cells[order[row]]
+    printf "%-16s %9s %9d\n", "total", "", total
+  }' "$work/modules.txt"; then
+  echo "synth_check: no cell count by module in the yosys statistics" >&2
+  exit 1
+fi
 echo "lonar_top cells = $cells"

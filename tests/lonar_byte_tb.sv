@@ -70,17 +70,13 @@ module lonar_byte_tb;
     // -------------------------------------------------------------------------
     // Byte monitor
     // -------------------------------------------------------------------------
-    // Every clock with any valid pin is one byte of the read
+    // Every clock with rd_valid is one byte of the read
     logic [7:0][15:0] byte_data [BYTES];
-    logic [7:0]       byte_valid [BYTES];
     int               byte_count = 0;
 
     always @(posedge clk)
-        if (rd_valid != '0) begin
-            if (byte_count < BYTES) begin
-                byte_data[byte_count]  = rd_data;
-                byte_valid[byte_count] = rd_valid;
-            end
+        if (rd_valid) begin
+            if (byte_count < BYTES) byte_data[byte_count] = rd_data;
             byte_count++;
         end
 
@@ -147,8 +143,6 @@ module lonar_byte_tb;
     // The k-th byte of the read holds burst word k - boundary of every pin
     task automatic check_read(input string label, input bit rate_5g);
         int          boundary;
-        int          partial;
-        int          first_partial;
         int          index;
         logic [7:0]  differ;
         int          shown;
@@ -162,16 +156,6 @@ module lonar_byte_tb;
         read_burst();
         repeat (20) @(posedge clk);
 
-        partial = 0;
-        first_partial = -1;
-        for (int k = 0; k < byte_count && k < BYTES; k++)
-            if (byte_valid[k] != 8'hFF) begin
-                partial++;
-                if (first_partial < 0) first_partial = k;
-            end
-        check(partial == 0, $sformatf("%s: %0d clocks with rd_valid partly set, first at byte %0d with rd_valid %b",
-                                      label, partial, first_partial,
-                                      first_partial < 0 ? 8'h00 : byte_valid[first_partial]));
         check(byte_count >= boundary + BURST_WORDS && byte_count <= BYTES,
               $sformatf("%s: %0d bytes read, %0d to %0d expected", label, byte_count, boundary + BURST_WORDS,
                         BYTES));
@@ -181,7 +165,7 @@ module lonar_byte_tb;
             if (index >= byte_count || index >= BYTES) continue;
             differ = '0;
             for (int pin = 0; pin < 8; pin++)
-                differ[pin] = !byte_valid[index][pin] || byte_data[index][pin] !== prbs_word(pin, word);
+                differ[pin] = byte_data[index][pin] !== prbs_word(pin, word);
             shown = 0;
             while (shown < 7 && !differ[shown]) shown++;
             check(differ == '0, $sformatf("%s: byte %0d, burst word %0d, pins %b differ, pin %0d %h, %h expected",
@@ -193,7 +177,7 @@ module lonar_byte_tb;
         for (int pin = 0; pin < 8; pin++) begin
             found_at = -1;
             for (int k = 0; k < byte_count && k < BYTES; k++)
-                if (found_at < 0 && byte_valid[k][pin] && byte_data[k][pin] == prbs_word(pin, 0)) found_at = k;
+                if (found_at < 0 && byte_data[k][pin] == prbs_word(pin, 0)) found_at = k;
             if (found_at != boundary)
                 $display("byte_tb %s: pin %0d burst word 0 at byte %0d, %0d expected", label, pin, found_at,
                          boundary);

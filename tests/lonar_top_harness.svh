@@ -22,7 +22,7 @@
     logic [7:0][6:0]  delay_code;
     logic [15:0]      reg_rdata;
     logic [7:0][15:0] rd_data;
-    logic [7:0]       rd_valid;
+    logic             rd_valid;
     logic [3:0]       train_status;
 
     lonar_top dut (.*);

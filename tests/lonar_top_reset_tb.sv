@@ -15,13 +15,13 @@ module lonar_top_reset_tb;
     // Unknown bits
     // -------------------------------------------------------------------------
     // an output bit counts once, however many samples find it unknown
-    logic [229:0] seen = '0;
+    logic [222:0] seen = '0;
 
     task automatic sample();
-        logic [229:0] bits;
+        logic [222:0] bits;
         bits = {reg_rdata, rd_data, rd_valid, delay_code, zq_code, term_code, train_status,
                 en, gate_en, zq_en, zq_ck, rd_req, train_busy, train_done, idle_state};
-        for (int index = 0; index < 230; index++) seen[index] |= $isunknown(bits[index]);
+        for (int index = 0; index < 223; index++) seen[index] |= $isunknown(bits[index]);
     endtask
 
     // rst_n starts unknown, so that its fall resets the rck domain too
@@ -41,15 +41,15 @@ module lonar_top_reset_tb;
             sample();
         end
 
-        $display("reset_tb unknown reg_rdata %0d", $countones(seen[229:214]));
-        $display("reset_tb unknown rd_data %0d", $countones(seen[213:86]));
-        $display("reset_tb unknown rd_valid %0d", $countones(seen[85:78]));
+        $display("reset_tb unknown reg_rdata %0d", $countones(seen[222:207]));
+        $display("reset_tb unknown rd_data %0d", $countones(seen[206:79]));
+        $display("reset_tb unknown rd_valid %0d", $countones(seen[78]));
         $display("reset_tb unknown delay_code %0d", $countones(seen[77:22]));
         $display("reset_tb unknown zq_code %0d", $countones(seen[21:17]));
         $display("reset_tb unknown term_code %0d", $countones(seen[16:12]));
         $display("reset_tb unknown train_status %0d", $countones(seen[11:8]));
         $display("reset_tb unknown single %0d", $countones(seen[7:0]));
-        $display("reset_tb outputs %0d", 230);
+        $display("reset_tb outputs %0d", 223);
         $display("reset_tb end");
         $finish;
     end

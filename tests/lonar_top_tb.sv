@@ -85,7 +85,7 @@ module lonar_top_tb;
 
     always @(posedge clk)
         for (int pin = 0; pin < 8; pin++)
-            if (rd_valid[pin] && received_count[pin] < 64) begin
+            if (rd_valid && received_count[pin] < 64) begin
                 received[pin][received_count[pin]] = rd_data[pin];
                 received_count[pin]++;
             end

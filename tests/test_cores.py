@@ -2,11 +2,17 @@
 # test_cores.py    Machine-wide core slots
 # =============================================================================
 
+import contextlib
 import os
+import shutil
+import signal
 import subprocess
 import sys
 import threading
 import time
+import types
+
+import pytest
 
 from lonar import cores
 
@@ -94,17 +100,111 @@ def test_a_nested_hold_keeps_its_slot(tmp_path, monkeypatch):
             pass
 
 
-def test_watch_counts_simulators(tmp_path, monkeypatch):
+# -----------------------------------------------------------------------------
+# Watch
+# -----------------------------------------------------------------------------
+ROOT = """
+import subprocess, sys
+fake = sys.argv[1]
+child = subprocess.Popen([fake, "30"])
+shell = subprocess.Popen(["sh", "-c", '"$0" 30 & echo $!; wait', fake], stdout=subprocess.PIPE, text=True)
+print(child.pid, shell.stdout.readline().strip(), flush=True)
+sys.stdin.read()
+"""
+
+
+def _running(pid, name="ngspice"):
+    deadline = time.monotonic() + 5
+    while time.monotonic() < deadline:
+        if cores.Path(f"/proc/{pid}/comm").read_text().strip() == name:
+            return
+        time.sleep(0.01)
+    raise AssertionError(f"process {pid} never became {name}")
+
+
+@pytest.fixture
+def tree(tmp_path):
+    """A root with a fake ngspice as its child and another under a shell,
+    and a third fake ngspice of the test's own, outside that tree."""
+    fake = tmp_path / "ngspice"
+    shutil.copy("/bin/sleep", fake)
+    root = subprocess.Popen([sys.executable, "-c", ROOT, str(fake)], stdin=subprocess.PIPE,
+                            stdout=subprocess.PIPE, text=True, start_new_session=True)
+    outside = subprocess.Popen([str(fake), "30"])
+    try:
+        child, grandchild = map(int, root.stdout.readline().split())
+        for pid in (child, grandchild, outside.pid):
+            _running(pid)
+        yield types.SimpleNamespace(root=root.pid, child=child, grandchild=grandchild,
+                                    outside=outside.pid, kill=lambda: _end(root))
+    finally:
+        _end(root)
+        outside.kill()
+        outside.wait()
+
+
+def _end(root):
+    # the session holds the root, its shell and both fakes
+    with contextlib.suppress(ProcessLookupError):
+        os.killpg(root.pid, signal.SIGKILL)
+    root.wait()
+
+
+def _watch(out, root):
+    env = dict(os.environ, PYTHONPATH=str(cores.Path(__file__).resolve().parent.parent))
+    return subprocess.Popen([sys.executable, "-m", "lonar.cores", "watch", str(out), "--root", str(root)],
+                            env=env, stderr=subprocess.PIPE, text=True)
+
+
+def test_a_simulator_under_the_root_is_counted(tree):
+    assert tree.child in cores.simulators(tree.root)
+
+
+def test_a_simulator_two_levels_down_is_counted(tree):
+    assert tree.grandchild in cores.simulators(tree.root)
+
+
+def test_a_simulator_outside_the_root_is_not_counted(tree):
+    assert cores.simulators(tree.root) == {tree.child, tree.grandchild}
+    assert tree.outside in cores.simulators(os.getpid())
+
+
+def test_watch_counts_the_roots_simulators(tree, tmp_path, monkeypatch):
     monkeypatch.setenv("LONAR_CORES", "2")
     out = tmp_path / "watch.txt"
-    env = dict(os.environ, PYTHONPATH=str(cores.Path(__file__).resolve().parent.parent))
-    watcher = subprocess.Popen([sys.executable, "-m", "lonar.cores", "watch", str(out)], env=env)
+    watcher = _watch(out, tree.root)
     time.sleep(1.5)
     watcher.terminate()
     assert watcher.wait(10) == 0
     text = out.read_text()
-    assert "slots = 2" in text and "samples_over_slots = " in text
     assert int(text.split("samples = ")[1].split()[0]) >= 1
+    assert "most_simulators = 2\n" in text and "slots = 2\n" in text
+    assert "samples_over_slots = 0\n" in text and f"root = {tree.root}\n" in text
+
+
+def test_watch_fails_without_its_root(tmp_path):
+    missing = int(cores.Path("/proc/sys/kernel/pid_max").read_text()) + 1
+    out = tmp_path / "watch.txt"
+    out.write_text("samples_over_slots = 0\n")
+    watcher = _watch(out, missing)
+    assert watcher.wait(10) != 0
+    assert f"no process {missing}" in watcher.stderr.read()
+    assert not out.exists()
+
+
+def test_watch_fails_when_its_root_ends(tree, tmp_path):
+    out = tmp_path / "watch.txt"
+    watcher = _watch(out, tree.root)
+    deadline = time.monotonic() + 5
+    while not out.exists() and time.monotonic() < deadline:
+        time.sleep(0.01)
+    tree.kill()
+    try:
+        assert watcher.wait(5) != 0
+        assert "ended during the watch" in watcher.stderr.read()
+    finally:
+        watcher.kill()
+        watcher.wait()
 
 
 def test_tickets_sort_by_priority_then_process_start(monkeypatch):

@@ -181,12 +181,6 @@ def test_bytes_take_word_j_of_every_pin():
     assert len(found) == 2 and found[0][3] == 1 and found[1][5] == 2 and sum(found[0]) + sum(found[1]) == 3
 
 
-def test_delivered_bytes_need_every_pin_in_one_cycle():
-    words = tuple(range(8))
-    delivered, split = logic.delivered_bytes([(10, 0xFF, words), (11, 0x7F, words), (12, 0, words)])
-    assert delivered == [(10, words)] and split == [11]
-
-
 def test_byte_errors_at_the_boundary():
     sent = [tuple(range(8)), tuple(range(10, 18))]
     delivered = [tuple([0] * 8), sent[0], tuple([10, 11, 12, 13, 14, 15, 16, 16])]

@@ -14,7 +14,7 @@ reset_tb unknown zq_code 0
 reset_tb unknown term_code 0
 reset_tb unknown train_status 0
 reset_tb unknown single 1
-reset_tb outputs 230
+reset_tb outputs 223
 reset_tb end
 tests/lonar_top_reset_tb.sv:76: $finish called at 139200 (1ps)
 """
@@ -36,13 +36,13 @@ def test_clean_reset_is_zero():
     "",
     GOOD.replace("reset_tb end\n", ""),
     GOOD.replace("reset_tb unknown zq_code 0\n", ""),
-    GOOD.replace("reset_tb outputs 230\n", ""),
+    GOOD.replace("reset_tb outputs 223\n", ""),
     GOOD.replace("rd_data 3", "rd_data x"),
     GOOD.replace("rd_data 3", "rd_data"),
     GOOD.replace("delay_code 7", "delay_code 7 2"),
     GOOD.replace("reset_tb unknown rd_valid 0", "reset_tb unknown rd_valid 0\nreset_tb unknown rd_valid 0"),
     GOOD.replace("reset_tb unknown single 1", "reset_tb unknown other 1"),
-    GOOD.replace("outputs 230", "outputs 5"),
+    GOOD.replace("outputs 223", "outputs 5"),
     "VCD warning: something\n" + GOOD,
     GOOD.replace("reset_tb end", "reset_tb end\nreset_tb unknown single 0"),
 ])

@@ -39,6 +39,11 @@ def test_byte_testbench(tmp_path):
     assert not failed and summary == ["0"], "\n".join(failed)
 
 
+def test_fifo_testbench(tmp_path):
+    failed, summary = run_testbench(tmp_path, rtl(), "lonar_fifo_tb.sv", "fifo_tb")
+    assert not failed and summary == ["0"], "\n".join(failed)
+
+
 def test_deskew_5g_edge_choice(tmp_path):
     failed, summary = run_testbench(tmp_path, [str(ROOT / "rtl/lonar_deskew.sv")], "lonar_deskew_tb.sv", "deskew_tb")
     assert not failed and summary == ["0"], "\n".join(failed)

@@ -14,22 +14,24 @@ PRBS7, calibrates the termination and trains the per-pin delay codes and
 bit slips. It is synthesisable SystemVerilog in
 ``rtl/``, one module a file, with ``lonar_top`` as its top.
 
-Two clocks are used. The reference clock rck (strobe/4, 1.25 GHz at
-10 Gb/s and 625 MHz at 5 Gb/s) runs only while the preamble gate is open.
-It carries the gearbox and the write side of each pin's FIFO. The word
-clock is rck divided by 2 in one divider flop, which is used as a clock
-enable in the rck domain, so the gearbox and the FIFO write share one clock
-tree. The free-running controller clock clk (625 MHz) carries everything
-else, so the time-outs count while the strobe is absent.
+Three clocks are used. The reference clock rck (strobe/4, 1.25 GHz at
+10 Gb/s and 625 MHz at 5 Gb/s) runs only while the preamble gate is open
+and carries the eight gearboxes. The word clock is rck divided by 2 in one
+flop shared by the byte, and it clocks the write side of the byte's FIFO
+(625 MHz at 10 Gb/s, 312.5 MHz at 5 Gb/s). It is taken at the output of
+the inverter cell word_clock_driver in lonar_top, where the flow declares
+it as a clock generated from rck. The free-running controller clock clk
+(625 MHz) carries everything else, so the time-outs count while the strobe
+is absent.
 
 rst_n is an asynchronous active-low reset of every flip-flop. rst_div comes
 from the preamble gate's RST_DIV and is high while the gate is shut. It
-resets the word-clock divider, the capture and assembly registers of every
+resets the word-clock flop and the capture and assembly registers of every
 gearbox asynchronously. Its release always falls in a quiet rck, because rck
 runs only after the gate opens, and the analog dividers are released by the
 same RST_DIV. The framing after every opening is therefore the same. The
-FIFO write pointers are reset by rst_n only, so a gate closing never moves
-them.
+FIFO write pointer is reset by rst_n only, so a gate closing never moves
+it.
 
 The following table lists the modules.
 
@@ -37,16 +39,17 @@ The following table lists the modules.
 Module            Function
 ================  =========================================================
 lonar_gearbox     8 bits at rck to a 16-bit word, bit slip 0 to 31
-lonar_fifo        eight-word FIFO, Gray pointers, word clock to clk
+lonar_fifo        eight-byte FIFO of 128-bit entries, Gray pointers, word
+                  clock to clk
 lonar_prbs        PRBS7 checker and first-bit position of one pin
-lonar_byte        word boundary and slips of the byte
+lonar_byte        word boundary and slips of the byte, one pin a clock
 lonar_zq          ZQ settle wait, 5-bit binary search, result register
 lonar_deskew      window tracking over the code sweep and the centre rule
 lonar_train       training sequencer, a time-out and status for each step
 lonar_idle        rate, idle entry and exit, gate opening and hold
 lonar_regs        register block on clk
-lonar_top         eight pins of the above, code and termination update
-                  with the gate shut
+lonar_top         eight pins of the above, the word-clock flop and its
+                  driver, code and termination update with the gate shut
 ================  =========================================================
 
 2. Ports
@@ -80,7 +83,7 @@ reg_wdata      in         16           write data
 reg_write      in         1            write strobe, taken at the rising clk edge
 reg_rdata      out        16           the register at reg_addr, combinational
 rd_data        out        [7:0][15:0]  word per pin, bit 0 earliest
-rd_valid       out        [7:0]        rd_data of that pin is new, one clock
+rd_valid       out        1            rd_data holds a new byte, one clock
 train_busy     out        1            training is running
 train_done     out        1            training has ended, until the next start
 train_status   out        4            result of the last training (section 6)
@@ -171,31 +174,46 @@ the delay line's datasheet, since the step grows by 30% at ss and falls by
 Every rising rck edge captures both demux nibbles of a pin and orders the
 eight bits in time as QR.Q0, QF.Q0, QR.Q1, QF.Q1, QR.Q2, QF.Q2, QR.Q3,
 QF.Q3, with QR.Q0 the earliest. The last six captures (48 bits) are kept,
-earliest bit in bit 0. The word-clock flop is cleared by rst_div and toggles
-on every rck edge, and on each edge that finds it high the FIFO takes the
-16 bits that start slip bits into the oldest of them. Counting rck edges
-from the gate opening as 1, 2 and so on, and bits from the first bit of
-capture 1 as 0, the word written on edge 2k + 2 (word k) holds bits
-16(k - 3) + slip onwards. The first three words after an opening therefore
-hold reset zeros at slip 0. The words then cross to clk in an eight-word
-FIFO with Gray pointers and two-flop synchronisers, and rd_valid marks each
-word as it leaves.
+earliest bit in bit 0. The word-clock flop toggles on every falling rck
+edge and is set by rst_div, and word_clock_driver inverts it, so the word
+clock is low while the gate is shut and rises at the fall after every odd
+rck rise. Each word-clock edge thus lies half an rck period from the rises
+that move the history. On each rising word-clock edge the FIFO takes, for
+every pin, the 16 bits that start slip bits into the oldest of them.
+Counting rck rises from the gate opening as 1, 2 and so on, and bits from
+the first bit of capture 1 as 0, the word written after rise 2k + 1
+(word k) holds bits 16(k - 3) + slip onwards. The first three words after
+an opening therefore hold reset zeros at slip 0, and an opening with an odd
+number of rck rises ends with a word written after its last rise.
 
-A read is a byte. All eight FIFOs share their write and read clocks and
-move their pointers together, so word k of every pin leaves in the same clk
-cycle. The alignment therefore works in whole bit positions across the
-byte. Skew of up to 30 ps and the strobe's 90-degree placement can put one
-pin's first data bit at the end of a word while the others find theirs at
-the start of the next, so a slip taken modulo 16 would deliver that pin one
-word ahead of the rest. During alignment every slip is 0, and each pin's
-finder reports the position of its first data bit as 16 times its word
-number plus its bit. The byte's word boundary is the word before the latest
-pin's word, and every pin's slip is its position less 16 times the boundary.
-The latest pin thus takes a slip of 16 to 31, and the byte leaves as early
-as the history allows. Word j of the burst is then word boundary + j of
-every pin. A pin whose position lies below the boundary, which needs the
-pins' first bits more than one word apart, ends training with byte_spread.
-The boundary reads in WORD_BOUNDARY.
+A read is a byte. The eight pins' words enter one 128-bit FIFO entry on
+one word-clock edge and leave it together, so word k of every pin reaches
+clk in the same cycle whatever the skew of the routed clocks. The FIFO has
+Gray pointers and two-flop synchronisers, and rd_valid marks each byte as
+it leaves. It holds eight bytes. At 10 Gb/s the word clock runs at clk's
+rate, and the writer counts as occupied both the three or so bytes really
+held and the two to three bytes that the read pointer's synchroniser has
+not yet returned, so four entries would read full and drop bytes.
+
+The alignment works in whole bit positions across the byte. Skew of up to
+30 ps and the strobe's 90-degree placement can put one pin's first data bit
+at the end of a word while the others find theirs at the start of the next,
+so a slip taken modulo 16 would deliver that pin one word ahead of the
+rest. During alignment every slip is 0, and each pin's finder reports the
+position of its first data bit as 16 times its word number plus its bit.
+The byte's word boundary is the word before the latest pin's word, and
+every pin's slip is its position less 16 times the boundary. The latest
+pin thus takes a slip of 16 to 31, and the byte leaves as early as the
+history allows. Word j of the burst is then word boundary + j of every pin.
+A pin whose position lies below the boundary, which needs the pins' first
+bits more than one word apart, ends training with byte_spread. The boundary
+reads in WORD_BOUNDARY.
+
+The boundary and slips do not fit one controller clock, so lonar_byte takes
+one pin a clock, first for the latest position and then for the slips,
+while the finders hold their positions. It signals done 18 clocks after its
+start, and the training status and the trained registers are loaded only
+from its registers.
 
 The slips, the delay codes and the termination code reach the rck domain
 and the analog slice without a synchroniser. They change only while the
@@ -223,7 +241,8 @@ prediction exactly, and a seed of zeros is refused so that the static-low
 DQ outside a burst never locks it. After lock its own generator runs free,
 so a flipped bit is counted once. It then compares BURST_WORDS - 3 words,
 the number that lie wholly inside a burst of BURST_WORDS words whatever the
-slip, and stops. The error counts saturate at 0xFFFF. In mission use the
+slip, and stops. A word's bit errors reach its count one clock after the
+word, and the error counts saturate at 0xFFFF. In mission use the
 checker runs while MODE[2] is set, on reads that carry the training pattern.
 
 6. Training
@@ -261,14 +280,17 @@ seed, whose first data bit is the first bit the generator produces.
    with the corner.
 4. Alignment. At the centre codes with every slip at 0, one read is made.
    For each pin the first place at which the pattern's first word appears
-   gives the position of its first data bit, and the byte's word boundary
-   and slips follow from the positions (section 4).
+   gives the position of its first data bit. A pin without one ends
+   training with no_first_bit once the read has drained. Otherwise
+   lonar_byte is started, and the byte is judged when it is done
+   (section 4).
 5. Done. The centres, slips and word boundary become the trained values,
    and they are applied once the gate has been shut for GATE_SHUT_CLOCKS.
 
 Each step that reads is timed from the moment it is ready to ask for a read
-to the end of that read's drain, eight clocks after the gate shuts. The
-status codes are given in the following table. A failed training leaves the
+to the end of that read's drain, eight clocks after the gate shuts. The 18
+clocks of lonar_byte after the alignment read are not timed. The status
+codes are given in the following table. A failed training leaves the
 earlier trained values in place.
 
 ======  =================  ====================================================
@@ -333,7 +355,7 @@ word boundary, the words of a read at the trained codes, one flipped bit
 counted once, the gate hold, idle entry and exit, the ZQ high status with
 the termination kept, the gate time-out and no-window statuses, and that no
 code moves while the gate is open or within eight clocks of its closing. It
-ran with no failure in 21 CPU seconds::
+ran with no failure in 60 CPU seconds::
 
     iverilog -g2012 -I tests -o top_tb.vvp rtl/*.sv tests/lonar_top_tb.sv
     vvp -n top_tb.vvp
@@ -343,23 +365,54 @@ and 31 stream bits, and in a second set one word apart, trains at 10 and
 5 Gb/s and compares every byte of a read at the place that the byte rule
 of section 4 gives. A third set, with two pins more than one word apart,
 must end with byte_spread and leave the trained values as they were. It
-ran with no failure in 1 CPU second. Both testbenches run under
-tests/test_rtl.py.
+ran with no failure in 3 CPU seconds.
+
+``tests/lonar_fifo_tb.sv`` drives the byte path of lonar_top alone, rck,
+rst_div and the demux nibbles, with every word numbered by its pin, its
+opening and its place. rck runs at 1.25 GHz against clk at sixteen phases
+over one clk period and at 625 MHz at eight phases, in openings of an even
+and an odd number of rck rises. Every byte read must be the next one
+written, whole, with none lost or doubled. It ran with no failure in 2 CPU
+seconds. These three testbenches run under tests/test_rtl.py.
 
 The reset test, ``python3 -m lonar.reset``, holds rst_n low with clk
 running and rck stopped, releases it, steps reg_addr over all 64 addresses
 and runs 16 more clocks, and counts every output bit of lonar_top that is
 ever unknown. It printed ``unknown_outputs = 0``.
 
-``scripts/synth_check.sh`` reads every file of ``rtl/`` with read_slang,
-synthesises lonar_top flat, asserts that no latch and no undriven or
-multiply driven net remains, and maps it with dfflibmap and abc onto the
-slow-corner RVT Liberty of the flow's ASAP7 platform, keeping out the
-cells that the flow does not use (scan, clock-gating and the xp drive
-strengths). The command ``bash scripts/synth_check.sh`` printed
-``lonar_top cells = 21996``, of which 2,535 are flip-flops with reset
-(DFFASRHQNx1) and 1,024 are the FIFO storage (DFFHQx4). The 48-bit gearbox
-history, its 32-way slip selection and the byte alignment account for most
-of the flip-flops and selection logic. It exits non-zero
-on any failure of Yosys or a missing Liberty file. Timing is not judged
-here but in the flow bench.
+``scripts/synth_check.sh`` reads every file of ``rtl/`` with read_slang
+and SYNTHESIS defined, so that word_clock_driver is the kit's
+INVx4_ASAP7_75t_R. It synthesises lonar_top flat, asserts that no latch
+and no undriven or multiply driven net remains and that word_clock_driver
+is present, and maps it with dfflibmap and abc onto the slow-corner RVT
+Liberty of the flow's ASAP7 platform, keeping out the cells that the flow
+does not use (scan, clock-gating and the xp drive strengths). The command
+``bash scripts/synth_check.sh`` printed ``lonar_top cells = 20959``, of
+which 2,418 are flip-flops with reset (DFFASRHQNx1) and 1,024 are the FIFO
+storage (DFFHQx4). It exits non-zero on any failure of Yosys or a missing
+Liberty file. Timing is not judged here but in the flow bench.
+
+The check also synthesises the design once with its hierarchy kept and
+prints the cells of each module, given in the following table. Optimisation
+across module boundaries is lost in that pass, so its total lies above the
+flat count.
+
+================  =========  =====
+Module            Instances  Cells
+================  =========  =====
+lonar_top         1          1470
+lonar_regs        1          1945
+lonar_zq          1          275
+lonar_idle        1          408
+lonar_train       1          447
+lonar_deskew      1          3897
+lonar_byte        1          403
+lonar_fifo        1          4906
+lonar_gearbox     8          3784
+lonar_prbs        8          4694
+total                        22229
+================  =========  =====
+
+The 48-bit gearbox histories with their 32-way slip selection and the
+FIFO's storage and read selection account for most of the flip-flops and
+selection logic.

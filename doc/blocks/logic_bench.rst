@@ -68,10 +68,9 @@ change with gate_en high, rst_div low or rck running fails the case that
 made it, as does a zq_ck rise with zq_en low.
 
 Data is judged as bytes. The testbench keeps every clk cycle after the
-opening in which some rd_valid bit is set, and a cycle in which only some
-pins are valid fails the read. The eight words of each remaining cycle form
-one delivered byte, and byte j of the burst sent (word j of every pin) must
-be delivered byte B + j. The reference boundary B comes from the data sent
+opening in which rd_valid is set, and the eight words of each such cycle
+form one delivered byte. Byte j of the burst sent (word j of every pin)
+must be delivered byte B + j. The reference boundary B comes from the data sent
 and the model's own sampling instants, never from the RTL's framing or a
 search per pin. For every slot of the capture that drove the read, the
 model knows which clock edge's decision it holds, and that decision's

@@ -1,0 +1,15 @@
+# ==============================================================================
+# pre_place.tcl    Timing of the synthesised netlist, ideal clocks
+# ==============================================================================
+
+source $::env(SCRIPTS_DIR)/load.tcl
+load_design 1_synth.odb 1_synth.sdc
+
+# The two resets reach thousands of pins from one port until placement
+# builds their buffer trees, so their recovery and removal are left to the
+# routed flow and only clocked paths are timed here.
+set_false_path -from [get_ports {rst_n rst_div}]
+
+source $::env(LONAR_ROOT)/flow/slack.tcl
+write_corner_slack $::env(REPORTS_DIR)/1_corner_slack.rpt
+report_checks -path_delay max -group_path_count 5 -format full -digits 1 > $::env(REPORTS_DIR)/1_worst_path.rpt

@@ -1,0 +1,51 @@
+# =============================================================================
+# layout.py    Picture of the routed logic from the flow's GDS
+# =============================================================================
+# Runs under the kit's Python with the klayout module ($PYTHON_EXE).
+
+import argparse
+import sys
+from pathlib import Path
+
+SIZE = 640                   # pixels a side
+MAX_BYTES = 400_000          # a committed plot stays small
+
+
+def draw(gds, layers, picture, size=SIZE):
+    import klayout.lay as lay
+
+    if not Path(gds).is_file():
+        raise FileNotFoundError(f"no GDS at {gds}")
+    view = lay.LayoutView()
+    view.load_layout(str(gds), True)
+    if layers:
+        view.load_layer_props(str(layers))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(picture), size, size)
+    written = Path(picture)
+    if not written.is_file() or written.stat().st_size == 0:
+        raise RuntimeError(f"klayout wrote no picture at {picture}")
+    if written.stat().st_size > MAX_BYTES:
+        raise RuntimeError(f"{picture} is {written.stat().st_size} bytes, over {MAX_BYTES}")
+    return written.stat().st_size
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="layout")
+    parser.add_argument("gds")
+    parser.add_argument("picture")
+    parser.add_argument("--layers", help="klayout layer properties (.lyp)")
+    parser.add_argument("--size", type=int, default=SIZE)
+    args = parser.parse_args(argv)
+    try:
+        size = draw(args.gds, args.layers, args.picture, args.size)
+    except (OSError, RuntimeError, ImportError) as error:
+        print(f"layout: {error}", file=sys.stderr)
+        return 1
+    print(f"layout: {args.picture} ({size} bytes) from {args.gds}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

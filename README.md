@@ -36,7 +36,7 @@ clock -> tx_driver x2 -> pads -> coupled pair -> fe_term x2 -> fe_gain x2 -> str
         GCK -> divider (reference) -> RCK to the logic
 zq_replica (ZQ[4:0]) -> 40 Ohm to VDD (bench) -> zq_comparator <- tap between VREF and VDD -> lonar_zq (RTL search)
 
-logic (rtl/lonar_top.sv), per pin:  QR[3:0], QF[3:0] -> lonar_gearbox (RCK, RST_DIV, slip 0-31) -> lonar_fifo -> lonar_prbs -> controller
+logic (rtl/lonar_top.sv), per pin:  QR[3:0], QF[3:0] -> lonar_gearbox (RCK, RST_DIV, slip 0-31) -> lonar_fifo (one for the byte, word clock) -> lonar_prbs -> controller
                                     lonar_deskew -> CODE[6:0]
   shared: lonar_train (ZQ, gate check, centring and deskew, alignment), lonar_byte (word boundary, slips),
           lonar_zq (search code ZQ, result -> TERM), lonar_idle (EN, GATE_EN), lonar_regs
