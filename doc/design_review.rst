@@ -720,3 +720,49 @@ cores of their own the spec stage now ends near its CPU minutes divided by
 the cores, so the stock flow's time adds to the run's wall time about as
 its own CPU minutes divided by the threads it takes.
 
+
+11. Flow
+========
+
+The design-review findings R5-1, R5-3, R5-4, R5-6 and R5-7 came from reading
+lonar_top as the flow times and builds it. The stock ORFS asap7 flow now
+builds the logic (``flow/run.sh``, the flow bench of ``signoff/lonar.toml``)
+at the slow and fast corners with a 5% derate, and its routed run on this
+tree alone on 8 cores (flow attempt 5, ``runs/flow_attempt_5.log``) met
+every flow row: setup slack 8.28 ps at slow and 8.63 ps at fast, hold slack
+41.45 ps and 12.98 ps, no route violation. Its cost stays over the plan's
+90 CPU minutes (``flow_bench_cpu`` in ``signoff/pending``).
+
+=====  ==========================================  ========  ===========================================  ==============================================
+ID     Failing case                                Severity  Fix taken                                    Covered by
+=====  ==========================================  ========  ===========================================  ==============================================
+R5-1   Eight FIFOs, each with its own pointers     major     One FIFO for the byte, 128-bit entries,      ``tests/lonar_fifo_tb.sv`` (the controller
+       and word-clock flop, can release one                  one write and one read pointer, one Gray     clock at several phases against RCK, whole
+       pin's word a clock after the others'.                 synchroniser pair; one word-clock flop       bytes compared); every logic case; the
+                                                             (negedge RCK) on a kit buffer that the       synthesis check asserts word_clock_driver.
+                                                             eight gearboxes share.
+R5-3   The RD_GATE lead did not count the logic's  minor     The SDC bounds clk to GATE_EN at 500 ps      The flow's report of named paths (clk to
+       own delay to GATE_EN.                                 and the logic datasheet's lead rule adds     gate_en at both corners), inside the flow's
+                                                             it: one clock plus 600 ps (2.2 ns).          setup rows; the logic bench's reads lead by
+                                                             400 ps missed by 72 ps at ss (note           2.4 ns.
+                                                             flow_gate_en_rst_div).
+R5-4   RST_DIV's release about 70 ps before the    major     Recovery and removal timed against RCK       The flow's report of named paths (RST_DIV's
+       first RCK edge could be taken false.                  with the 66 ps quiet time, never a false     recovery and removal at both corners),
+                                                             path; the history and word flops, which      inside the setup and hold rows.
+                                                             load zeros at the first rise either way,
+                                                             one period later (a multicycle with its
+                                                             reason); one shared word-clock flop.
+R5-6   The CI simulator watch counted every        minor     The watch counts only the descendants of     ``tests/test_cores.py``: a simulator outside
+       simulator on the machine.                             the CI run's process (``--root``).           the run's process tree is not counted.
+R5-7   The byte's boundary and slips took 4432     major     lonar_byte takes one pin a clock (18         The flow's setup rows at slow and fast with
+       ps in one clock.                                      clocks) while the found positions are        no timing exception on the path;
+                                                             held; the PRBS error counts, reg_rdata,      ``tests/lonar_byte_tb.sv`` and the byte
+                                                             the gate hold compare and the deskew         logic case; the sdc_units fault's timing
+                                                             outputs registered.                          before placement.
+FL-1   The tree builder crashed on the word        major     word_clock_driver is a buffer (BUFx4),       The flow bench reaching the routed figures
+       clock declared at an inverter's output.               which the stock CTS step keeps.              (note flow_word_clock_driver).
+=====  ==========================================  ========  ===========================================  ==============================================
+
+Two findings of the same review stay open, R5-2 (a read inside the previous
+gate hold) and R5-5 (the sweep's end), listed as ``review_r5_2`` and
+``review_r5_5`` in ``signoff/pending``.

@@ -26,10 +26,19 @@ export SETUP_SLACK_MARGIN  = 10
 # ------------------------------------------------------------------------------
 # Floorplan and placement
 # ------------------------------------------------------------------------------
+# Sparse rows and padded cells, because detailed routing sets the flow's
+# cost and most of its violations are end-of-line spacing on M2 between
+# neighbouring pins.
 export CORE_UTILIZATION    = 35
 export CORE_ASPECT_RATIO   = 1
 export CORE_MARGIN         = 2
-export PLACE_DENSITY       = 0.50
+export PLACE_DENSITY       = 0.45
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# Timing-driven global placement took 3.7 minutes against 1.5 without, and
+# the timing is repaired after the tree in any case.
+export GPL_TIMING_DRIVEN   = 0
 
 # ------------------------------------------------------------------------------
 # Timing repair
@@ -43,5 +52,6 @@ export SKIP_LAST_GASP      = 1
 # ------------------------------------------------------------------------------
 # Routing and reports
 # ------------------------------------------------------------------------------
+export FASTROUTE_TCL        = $(LONAR_ROOT)/flow/fastroute.tcl
 export DETAILED_ROUTE_END_ITERATION = 20
 export POST_FINAL_REPORT_TCL = $(LONAR_ROOT)/flow/corner_report.tcl

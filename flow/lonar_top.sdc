@@ -41,9 +41,10 @@ set_load 2.0 [all_outputs]
 # ------------------------------------------------------------------------------
 # QR and QF change once an rck period. The latest QF change after an rck rise
 # at the sweep's last code is 696 ps at ss (delay bench, capture_qf_latest_ps),
-# and the capture rule keeps every change at least 60 ps after the rise.
+# and no change lies nearer than 104 ps to a rise at any corner (ss, delay
+# bench, capture_rise_worst_ps; 205 ps at tt, 272 ps at ff).
 set demux_latest   696.0
-set demux_earliest  60.0
+set demux_earliest 104.0
 set_input_delay -clock rck -max $demux_latest   [get_ports {qr[*] qf[*]}]
 set_input_delay -clock rck -min $demux_earliest [get_ports {qr[*] qf[*]}]
 
@@ -58,6 +59,14 @@ set rst_div_quiet 66.0
 set_input_delay -clock rck -max [expr $rck_period - $rst_div_quiet] [get_ports rst_div]
 set_input_delay -clock rck -min [expr $rck_period - $rst_div_quiet] [get_ports rst_div]
 
+# At the first rise the capture flops take the demux's first bits, so their
+# release is timed to it. The history and word flops load zeros at that rise
+# whether they are still held or not, since capture and history are clear
+# then, so their release is timed to the second rise, one rck period later.
+set rst_div_second_rise [get_cells {*gearbox.history* *gearbox.word*}]
+set_multicycle_path -setup 2 -from [get_ports rst_div] -to $rst_div_second_rise
+set_multicycle_path -hold  1 -from [get_ports rst_div] -to $rst_div_second_rise
+
 # The word-clock flop is the only one on the falling edge. Its first edge
 # after the release comes half a period after the first rise, so the check
 # is moved from the falling edge before that rise to the one after it.
@@ -67,22 +76,36 @@ set_multicycle_path -hold  1 -from [get_ports rst_div] -fall_to [get_clocks rck]
 # ------------------------------------------------------------------------------
 # Controller interface
 # ------------------------------------------------------------------------------
+# The controller sits on the same clock tree, so its budgets count from the
+# mean clk arrival at this block's registers once the tree is built.
+source /opt/signoff/sdc.tcl
 set io_budget [expr 0.2 * $clk_period]
-set controller_inputs [get_ports {rst_n rd_gate reg_addr[*] reg_wdata[*] reg_write}]
-set_input_delay -clock clk -max $io_budget $controller_inputs
-set_input_delay -clock clk -min 0        $controller_inputs
+set controller [at_mean_arrival clk]
 
-set controller_outputs [get_ports {rd_req reg_rdata[*] rd_data[*] rd_valid* train_busy train_done
+set controller_inputs [get_ports {rd_gate reg_addr[*] reg_wdata[*] reg_write}]
+set_input_delay {*}$controller -max $io_budget $controller_inputs
+set_input_delay {*}$controller -min 0        $controller_inputs
+
+set controller_outputs [get_ports {rd_req reg_rdata[*] rd_data[*] rd_valid train_busy train_done
                                    train_status[*] idle_state}]
-set_output_delay -clock clk -max $io_budget $controller_outputs
-set_output_delay -clock clk -min 0        $controller_outputs
+set_output_delay {*}$controller -max $io_budget $controller_outputs
+set_output_delay {*}$controller -min 0        $controller_outputs
+
+# rst_n is asynchronous and reaches only the reset synchroniser, which
+# retimes its release to clk, so its path keeps a bound of one clock and has
+# no removal check.
+set_input_delay -clock clk 0 [get_ports rst_n]
+set_max_delay -ignore_clock_latency -from [get_ports rst_n] $clk_period
+set_false_path -hold -from [get_ports rst_n]
 
 # ------------------------------------------------------------------------------
 # Analog slice controls
 # ------------------------------------------------------------------------------
 # GATE_EN must reach the preamble gate within gate_en_bound of the clk edge,
-# so the RD_GATE lead rule adds this bound.
-set gate_en_bound 250.0
+# so the RD_GATE lead rule adds this bound. The clk tree alone takes about
+# 260 ps to its leaves at ss, and the flop and the port's buffers about
+# 190 ps more (flow attempt 4, runs/flow_attempt_4.log), so 400 ps missed.
+set gate_en_bound 500.0
 set_output_delay -clock clk -max [expr $clk_period - $gate_en_bound] [get_ports gate_en]
 set_output_delay -clock clk -min 0 [get_ports gate_en]
 

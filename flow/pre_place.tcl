@@ -5,10 +5,10 @@
 source $::env(SCRIPTS_DIR)/load.tcl
 load_design 1_synth.odb 1_synth.sdc
 
-# The two resets reach thousands of pins from one port until placement
-# builds their buffer trees, so their recovery and removal are left to the
-# routed flow and only clocked paths are timed here.
-set_false_path -from [get_ports {rst_n rst_div}]
+# The resets reach thousands of flops from one driver until placement
+# builds their buffer trees, so recovery and removal are left to the routed
+# flow and only paths to data pins are timed here.
+set_false_path -to [all_registers -async_pins]
 
 source $::env(LONAR_ROOT)/flow/slack.tcl
 write_corner_slack $::env(REPORTS_DIR)/1_corner_slack.rpt

@@ -222,6 +222,28 @@ def held_many(number, priority=None):
             thread.join()
 
 
+@contextlib.contextmanager
+def held_at_least(minimum, maximum, priority=None):
+    """Hold `minimum` slots, waiting for them, and as many more that are
+    free at that moment as bring the count to `maximum`; the body gets the
+    count held. A threaded tool started with that many threads then never
+    leaves slots idle while it waits for more."""
+    with held_many(minimum, priority):
+        extra = []
+        base, slots = folder(), count()
+        try:
+            while minimum + len(extra) < maximum:
+                handle = _try_slots(base, slots)
+                if handle is None:
+                    break
+                extra.append(handle)
+            yield minimum + len(extra)
+        finally:
+            for handle in extra:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+
+
 def run(command, priority=None, **options):
     """subprocess.run of a simulator on a slot."""
     with held(priority):

@@ -17,13 +17,17 @@ SCRIPT = ROOT / "flow" / "run.sh"
 DESIGN = "asap7/lonar/base"
 CORNERS = ("slow", "fast")
 
-THREADS = 4                  # threads of the placer and routers, each on a core slot
+THREADS = 5                  # most threads of one step, each on a core slot
 
-# Steps of the stock flow in order, with the threads each may use. Only
-# global placement and routing run threads, so the other steps hold one
-# slot and leave the cores to the benches.
-STEPS = (("synth", 1), ("floorplan", 1), ("place", THREADS), ("cts", 1), ("route", THREADS),
-         ("finish", 1))
+# Steps of the stock flow in order, with the fewest and the most threads
+# each runs on. Only placement and routing use threads, so the other steps
+# hold one slot and leave the cores to the benches. Detailed routing waits
+# for four slots, since on fewer it would set the sign-off run's length, and
+# takes at most five: on eight it took 111 CPU minutes for 15.6 minutes
+# (flow attempt 5), against 69.5 CPU minutes on five threads in a trial of
+# a slightly smaller netlist.
+STEPS = (("synth", 1, 1), ("floorplan", 1, 1), ("place", 2, 4), ("cts", 1, 1),
+         ("route", 4, THREADS), ("finish", 1, 1))
 
 
 class FlowError(RuntimeError):
@@ -124,11 +128,14 @@ def read(path):
 # -----------------------------------------------------------------------------
 # Runs
 # -----------------------------------------------------------------------------
-def run_step(work, target, threads, log, extra=None):
-    """One make target of the stock flow on `threads` core slots."""
-    environment = dict(os.environ, NUM_CORES=str(threads), **(extra or {}))
+def run_step(work, target, fewest, most, log, extra=None):
+    """One make target of the stock flow with as many threads as core slots
+    it holds, at least `fewest` and at most `most`."""
     command = ["bash", str(SCRIPT), str(work), target]
-    with cores.held_many(threads, cores.FLOW), open(log, "a") as handle:
+    with cores.held_at_least(fewest, most, cores.FLOW) as threads, open(log, "a") as handle:
+        handle.write(f"lonar.flow: {target} on {threads} threads\n")
+        handle.flush()
+        environment = dict(os.environ, NUM_CORES=str(threads), **(extra or {}))
         done = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, env=environment)
     if done.returncode != 0:
         tail = "".join(Path(log).read_text().splitlines(keepends=True)[-15:])
@@ -137,8 +144,8 @@ def run_step(work, target, threads, log, extra=None):
 
 def run_flow(work, threads, log, steps=STEPS):
     Path(log).write_text("")
-    for target, wanted in steps:
-        run_step(work, target, min(wanted, threads), log)
+    for target, fewest, most in steps:
+        run_step(work, target, min(fewest, threads), min(most, threads), log)
 
 
 def routed_figures(work):
@@ -160,13 +167,41 @@ def pre_place_figures(work, threads, log):
     """Synthesis and timing of its netlist with ideal clocks, the short
     command that shows a wrong SDC without placing or routing."""
     run_flow(work, threads, log, STEPS[:1])
-    run_step(work, "run", 1, log, {"RUN_SCRIPT": str(ROOT / "flow" / "pre_place.tcl"),
+    run_step(work, "run", 1, 1, log, {"RUN_SCRIPT": str(ROOT / "flow" / "pre_place.tcl"),
                                    "RUN_LOG_NAME_STEM": "pre_place"})
     reports = work / "reports" / DESIGN
     figures = {f"pre_place_{name}": value
                for name, value in corner_slack(read(reports / "1_corner_slack.rpt")).items()}
     figures["cells"] = cell_count(read(reports / "synth_stat.txt"))
     return figures
+
+
+def summary(work):
+    """What a flow run left, read without running anything: each step's
+    wall and CPU seconds, the detailed router's violations after each
+    iteration, and whichever of the routed figures exist. A step that did
+    not end is named as such."""
+    logs = Path(work) / "logs" / DESIGN
+    lines = []
+    for log in sorted(logs.glob("[0-9]_*.log")):
+        text = log.read_text(errors="replace")
+        found = re.findall(r"Elapsed time: (?:(\d+):)?(\d+):([\d.]+)\[h:\]min:sec\. CPU time: user ([\d.]+) sys ([\d.]+)", text)
+        name = log.name.removesuffix(".log")
+        if name.endswith(".tmp") or not found:
+            lines.append(f"step {name.removesuffix('.tmp')}: did not end")
+        else:
+            wall = sum(3600 * int(h or 0) + 60 * int(m) + float(sec) for h, m, sec, _, _ in found)
+            cpu = sum(float(user) + float(system) for *_, user, system in found)
+            lines.append(f"step {name}: {wall / 60:.1f} min wall, {cpu / 60:.1f} CPU min")
+        for iteration, count in re.findall(r"Start (\d+)\w* optimization iteration\.(?:.|\n)*?Number of violations = (\d+)", text):
+            lines.append(f"  detailed route iteration {iteration}: {count} violations")
+    try:
+        for name, value in routed_figures(Path(work)).items():
+            if not name.startswith("step_"):
+                lines.append(f"{name} = {value:.2f}" if isinstance(value, float) else f"{name} = {value}")
+    except FlowError as error:
+        lines.append(f"routed figures: {error}")
+    return lines
 
 
 def main(argv=None):
@@ -177,7 +212,13 @@ def main(argv=None):
                         help="synthesis and timing before placement only")
     parser.add_argument("--check", action="store_true",
                         help="with --pre-place, fail on negative setup slack")
+    parser.add_argument("--summary", metavar="WORK",
+                        help="print what the flow run in WORK left, and run nothing")
     args = parser.parse_args(argv)
+
+    if args.summary:
+        print("\n".join(summary(args.summary)))
+        return 0
 
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
     work = folder / "work"
@@ -191,6 +232,7 @@ def main(argv=None):
             figures = routed_figures(work)
     except FlowError as error:
         print(f"flow: {error}", file=sys.stderr)
+        bench.print_usage()
         return 1
 
     for name, value in figures.items():

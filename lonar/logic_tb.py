@@ -21,6 +21,7 @@ from lonar import logic, model, stimulus
 # -----------------------------------------------------------------------------
 CLOCK_PS       = 1600
 RESET_CLOCKS   = 4
+SYNC_CLOCKS    = 2           # clk rises from rst_n high until the logic leaves reset
 LEAD_PS        = 2400        # rd_gate rise to the first rising strobe crossing at the pads
 STATIC_PS      = round(stimulus.READ_STATIC * 1e12)
 OPEN_AHEAD_PS  = 100         # GATE_EN ahead of the first rising strobe crossing, at least
@@ -205,7 +206,10 @@ class Bench:
         await FallingEdge(self.dut.clk)
         self.dut.rst_n.value = 1
         self.reset_state()
-        await FallingEdge(self.dut.clk)
+
+        # the logic leaves reset on the second clk rise after rst_n
+        for _ in range(SYNC_CLOCKS + 1):
+            await FallingEdge(self.dut.clk)
 
     async def watch_en(self):
         while True:
@@ -280,8 +284,11 @@ class Bench:
         dut.reg_write.value = 0
 
     async def read_register(self, register):
+        """reg_rdata is a flop, so the value is taken after the rising edge
+        that follows the address."""
         await FallingEdge(self.dut.clk)
         self.dut.reg_addr.value = self.where(register)
+        await RisingEdge(self.dut.clk)
         await ReadOnly()
         return int(self.dut.reg_rdata.value)
 
@@ -452,9 +459,13 @@ class Bench:
     # -------------------------------------------------------------------------
     async def start_training(self):
         """COMMAND[0], and True once train_busy has risen, so that a
-        train_done left high by the last training is never taken."""
+        train_done left high by the last training is never taken. train_busy
+        and train_done are flops of the same edge, so train_done is read only
+        once that edge has settled."""
         await self.write("COMMAND", 1)
-        return self.check(await self.wait_level(self.dut.train_busy, 1, 4), "training did not start")
+        started = await self.wait_level(self.dut.train_busy, 1, 4)
+        await ReadOnly()
+        return self.check(started, "training did not start")
 
     async def train(self, rate, label=None):
         """Training at a rate from the lane awake. True when it ended ok."""

@@ -103,50 +103,77 @@ module lonar_deskew (
     // window is wider than the line's range at ff, so when both centres fall
     // outside, the end code of the longer run is taken, and a sweep that
     // passes at every code takes its middle.
-    logic [7:0] extent;
+    logic [7:0][6:0] rule_centre;
+    logic [7:0][6:0] rule_first;
+    logic [7:0][6:0] rule_last;
+    logic [7:0]      rule_whole;
+    logic [7:0]      rule_found;
+    logic [7:0]      extent;
 
     always_comb begin
         for (int pin = 0; pin < 8; pin++) begin
-            centre[pin] = '0;
-            first[pin]  = '0;
-            last[pin]   = '0;
-            whole[pin]  = 1'b0;
-            found[pin]  = 1'b0;
-            extent      = '0;
+            rule_centre[pin] = '0;
+            rule_first[pin]  = '0;
+            rule_last[pin]   = '0;
+            rule_whole[pin]  = 1'b0;
+            rule_found[pin]  = 1'b0;
+            extent           = '0;
             if (best_valid[pin]) begin
-                extent      = (8'(best_first[pin]) + 8'(best_last[pin])) >> 1;
-                centre[pin] = 7'(extent);
-                first[pin]  = best_first[pin];
-                last[pin]   = best_last[pin];
-                whole[pin]  = 1'b1;
-                found[pin]  = 1'b1;
+                extent           = (8'(best_first[pin]) + 8'(best_last[pin])) >> 1;
+                rule_centre[pin] = 7'(extent);
+                rule_first[pin]  = best_first[pin];
+                rule_last[pin]   = best_last[pin];
+                rule_whole[pin]  = 1'b1;
+                rule_found[pin]  = 1'b1;
             end else if (rate_5g && upper_valid[pin]
                          && 8'(upper_first[pin]) + 8'(half_window) <= 8'(upper_last[pin])) begin
-                extent      = 8'(upper_first[pin]) + 8'(half_window);
-                centre[pin] = 7'(extent);
-                first[pin]  = upper_first[pin];
-                last[pin]   = upper_last[pin];
-                found[pin]  = 1'b1;
+                extent           = 8'(upper_first[pin]) + 8'(half_window);
+                rule_centre[pin] = 7'(extent);
+                rule_first[pin]  = upper_first[pin];
+                rule_last[pin]   = upper_last[pin];
+                rule_found[pin]  = 1'b1;
             end else if (rate_5g && lower_valid[pin]
                          && 8'(lower_last[pin]) >= 8'(half_window)) begin
-                extent      = 8'(lower_last[pin]) - 8'(half_window);
-                centre[pin] = 7'(extent);
-                last[pin]   = lower_last[pin];
-                found[pin]  = 1'b1;
+                extent           = 8'(lower_last[pin]) - 8'(half_window);
+                rule_centre[pin] = 7'(extent);
+                rule_last[pin]   = lower_last[pin];
+                rule_found[pin]  = 1'b1;
             end else if (rate_5g && upper_valid[pin]
                          && (!lower_valid[pin] || upper_last[pin] - upper_first[pin] >= lower_last[pin])) begin
-                centre[pin] = upper_last[pin];
-                first[pin]  = upper_first[pin];
-                last[pin]   = upper_last[pin];
-                found[pin]  = 1'b1;
+                rule_centre[pin] = upper_last[pin];
+                rule_first[pin]  = upper_first[pin];
+                rule_last[pin]   = upper_last[pin];
+                rule_found[pin]  = 1'b1;
             end else if (rate_5g && lower_valid[pin]) begin
-                last[pin]   = lower_last[pin];
-                found[pin]  = 1'b1;
+                rule_last[pin]   = lower_last[pin];
+                rule_found[pin]  = 1'b1;
             end else if (rate_5g && full_valid[pin]) begin
-                centre[pin] = full_last[pin] >> 1;
-                last[pin]   = full_last[pin];
-                found[pin]  = 1'b1;
+                rule_centre[pin] = full_last[pin] >> 1;
+                rule_last[pin]   = full_last[pin];
+                rule_found[pin]  = 1'b1;
             end
+        end
+    end
+
+    // -------------------------------------------------------------------------
+    // Outputs
+    // -------------------------------------------------------------------------
+    // The outputs are registered, so that the code compare and the gate
+    // logic downstream start from flops and not from the adders above. They
+    // follow a result or a finish one clock later.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            centre <= '0;
+            first  <= '0;
+            last   <= '0;
+            whole  <= '0;
+            found  <= '0;
+        end else begin
+            centre <= rule_centre;
+            first  <= rule_first;
+            last   <= rule_last;
+            whole  <= rule_whole;
+            found  <= rule_found;
         end
     end
 

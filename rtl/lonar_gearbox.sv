@@ -14,8 +14,11 @@ module lonar_gearbox (
     // -------------------------------------------------------------------------
     // Capture in time order
     // -------------------------------------------------------------------------
+    // window holds the last six captures (48 bits), earliest bit in bit 0,
+    // with the latest still in capture.
     logic [7:0]  capture;
-    logic [47:0] history;
+    logic [39:0] history;
+    logic [47:0] window;
 
     function automatic logic [7:0] interleave(input logic [3:0] rising, input logic [3:0] falling);
         for (int index = 0; index < 4; index++) begin
@@ -23,6 +26,8 @@ module lonar_gearbox (
             interleave[2 * index + 1] = falling[index];
         end
     endfunction
+
+    assign window = {capture, history};
 
     // rst_div is taken as an asynchronous reset with no synchroniser. It is
     // released while the gate opens and before the first rck edge, as the
@@ -33,18 +38,22 @@ module lonar_gearbox (
             history <= '0;
         end else begin
             capture <= interleave(qr, qf);
-            history <= {capture, history[47:8]};
+            history <= window[47:8];
         end
     end
 
     // -------------------------------------------------------------------------
     // Word with slip
     // -------------------------------------------------------------------------
-    // The FIFO takes the word when the byte's word clock rises, at the rck
-    // fall after every odd rck rise. history then holds the last three whole
-    // words, earliest bit in bit 0. Word k after the opening holds stream
-    // bits 16 * (k - 3) + slip onwards, so one boundary serves pins whose
-    // first bits lie up to 31 bits after it.
-    assign word = history[slip +: 16];
+    // The word is registered on the rck rise, so that the FIFO, which takes
+    // it on the word clock half an rck period later, starts from a flop. The
+    // selection includes capture, so the word loaded at rise n is taken from
+    // the captures of rises n - 6 to n - 1, and word k after the opening holds
+    // stream bits 16 * (k - 3) + slip onwards. One boundary thus serves pins
+    // whose first bits lie up to 31 bits after it.
+    always_ff @(posedge rck or posedge rst_div) begin
+        if (rst_div) word <= '0;
+        else         word <= window[slip +: 16];
+    end
 
 endmodule

@@ -50,7 +50,6 @@ module lonar_idle (
     assign ready      = state == ACTIVE || (state == WAKING && stay && wait_count <= 16'd1);
     assign shut_long  = !gate_en && shut_count >= gate_shut_clocks;
     assign awake      = state == ACTIVE;
-    assign idle_state = state == IDLE;
 
     // -------------------------------------------------------------------------
     // Gate
@@ -98,6 +97,7 @@ module lonar_idle (
         if (!rst_n) begin
             state      <= IDLE;
             en         <= 1'b0;
+            idle_state <= 1'b1;
             wait_count <= '0;
             entered    <= 1'b0;
             woken      <= 1'b0;
@@ -109,6 +109,7 @@ module lonar_idle (
                     if (stay) begin
                         state      <= WAKING;
                         en         <= 1'b1;
+                        idle_state <= 1'b0;
                         wait_count <= wake_clocks;
                     end
                 end
@@ -134,9 +135,10 @@ module lonar_idle (
                         state      <= WAKING;
                         wait_count <= wake_clocks;
                     end else if (shut_long) begin
-                        state   <= IDLE;
-                        en      <= 1'b0;
-                        entered <= 1'b1;
+                        state      <= IDLE;
+                        en         <= 1'b0;
+                        idle_state <= 1'b1;
+                        entered    <= 1'b1;
                     end
                 end
 

@@ -173,42 +173,52 @@ module lonar_regs (
     // -------------------------------------------------------------------------
     // Reads
     // -------------------------------------------------------------------------
+    // reg_rdata is registered to keep the read multiplexer out of the output
+    // budget, so a read returns the register on the clock after reg_addr is
+    // sampled.
+    logic [15:0] read_value;
+
     always_comb begin
-        reg_rdata = '0;
+        read_value = '0;
         case (reg_addr)
-            MODE:             reg_rdata = {11'd0, mode};
-            STATUS:           reg_rdata = status;
-            EVENT:            reg_rdata = {12'd0, event_flags};
-            ZQ_CODE:          reg_rdata = {3'd0, term_code, 3'd0, found_code};
-            ZQ_OVERRIDE:      reg_rdata = {11'd0, zq_override_code};
-            ZQ_SETTLE:        reg_rdata = zq_settle;
-            ZQ_STEP:          reg_rdata = {8'd0, zq_step};
-            WAKE_CLOCKS:      reg_rdata = wake_clocks;
-            GATE_SHUT_CLOCKS: reg_rdata = gate_shut_clocks;
-            GATE_HOLD_10G:    reg_rdata = gate_hold_10g;
-            GATE_HOLD_5G:     reg_rdata = gate_hold_5g;
-            TIMEOUT_ZQ:       reg_rdata = timeout_zq;
-            TIMEOUT_GATE:     reg_rdata = timeout_gate;
-            TIMEOUT_CENTRE:   reg_rdata = timeout_centre;
-            TIMEOUT_ALIGN:    reg_rdata = timeout_align;
-            SWEEP_LIMIT_10G:  reg_rdata = {9'd0, sweep_limit_10g};
-            SWEEP_LIMIT_5G:   reg_rdata = {9'd0, sweep_limit_5g};
-            HALF_WINDOW_5G:   reg_rdata = {9'd0, half_window_5g};
-            BURST_WORDS:      reg_rdata = {8'd0, burst_words};
-            TRAIN_PIN_FAIL:   reg_rdata = {first_fail, window_fail};
-            LOCK:             reg_rdata = {finished, locked};
-            WORD_BOUNDARY:    reg_rdata = {10'd0, trained_boundary};
+            MODE:             read_value = {11'd0, mode};
+            STATUS:           read_value = status;
+            EVENT:            read_value = {12'd0, event_flags};
+            ZQ_CODE:          read_value = {3'd0, term_code, 3'd0, found_code};
+            ZQ_OVERRIDE:      read_value = {11'd0, zq_override_code};
+            ZQ_SETTLE:        read_value = zq_settle;
+            ZQ_STEP:          read_value = {8'd0, zq_step};
+            WAKE_CLOCKS:      read_value = wake_clocks;
+            GATE_SHUT_CLOCKS: read_value = gate_shut_clocks;
+            GATE_HOLD_10G:    read_value = gate_hold_10g;
+            GATE_HOLD_5G:     read_value = gate_hold_5g;
+            TIMEOUT_ZQ:       read_value = timeout_zq;
+            TIMEOUT_GATE:     read_value = timeout_gate;
+            TIMEOUT_CENTRE:   read_value = timeout_centre;
+            TIMEOUT_ALIGN:    read_value = timeout_align;
+            SWEEP_LIMIT_10G:  read_value = {9'd0, sweep_limit_10g};
+            SWEEP_LIMIT_5G:   read_value = {9'd0, sweep_limit_5g};
+            HALF_WINDOW_5G:   read_value = {9'd0, half_window_5g};
+            BURST_WORDS:      read_value = {8'd0, burst_words};
+            TRAIN_PIN_FAIL:   read_value = {first_fail, window_fail};
+            LOCK:             read_value = {finished, locked};
+            WORD_BOUNDARY:    read_value = {10'd0, trained_boundary};
             default: begin
                 case (bank)
-                    DELAY_CODE:   reg_rdata = {3'd0, applied_slip[pin], 1'b0, applied_code[pin]};
-                    PIN_TRAINED:  reg_rdata = {3'd0, trained_slip[pin], 1'b0, trained_code[pin]};
-                    PIN_OVERRIDE: reg_rdata = {3'd0, override_slip[pin], 1'b0, override_code[pin]};
-                    WINDOW:       reg_rdata = {window_whole[pin], window_last[pin], 1'b0, window_first[pin]};
-                    ERROR_COUNT:  reg_rdata = error_count[pin];
-                    default:      reg_rdata = '0;
+                    DELAY_CODE:   read_value = {3'd0, applied_slip[pin], 1'b0, applied_code[pin]};
+                    PIN_TRAINED:  read_value = {3'd0, trained_slip[pin], 1'b0, trained_code[pin]};
+                    PIN_OVERRIDE: read_value = {3'd0, override_slip[pin], 1'b0, override_code[pin]};
+                    WINDOW:       read_value = {window_whole[pin], window_last[pin], 1'b0, window_first[pin]};
+                    ERROR_COUNT:  read_value = error_count[pin];
+                    default:      read_value = '0;
                 endcase
             end
         endcase
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) reg_rdata <= '0;
+        else        reg_rdata <= read_value;
     end
 
 endmodule

@@ -84,8 +84,25 @@ module lonar_top (
     logic [7:0]       window_found;
     logic [7:0][15:0] error_count;
 
+    // -------------------------------------------------------------------------
+    // Reset synchroniser
+    // -------------------------------------------------------------------------
+    // rst_n is asserted asynchronously and released on the second clk rise
+    // after it, so every flop leaves reset on one known edge.
+    logic [1:0] reset_sync;
+    logic       reset_n;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) reset_sync <= '0;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign reset_n = reset_sync[1];
+
     lonar_regs regs (
-        .clk, .rst_n, .reg_addr, .reg_wdata, .reg_write, .reg_rdata,
+        .clk,
+        .rst_n            (reset_n),
+        .reg_addr, .reg_wdata, .reg_write, .reg_rdata,
         .train_start      (command_train),
         .zq_start         (command_zq),
         .error_clear,
@@ -117,7 +134,8 @@ module lonar_top (
     assign zq_start = train_zq_start || (command_zq && !train_busy);
 
     lonar_zq zq (
-        .clk, .rst_n,
+        .clk,
+        .rst_n         (reset_n),
         .start         (zq_start),
         .settle_clocks (zq_settle),
         .step_clocks   (zq_step),
@@ -129,8 +147,8 @@ module lonar_top (
         .status        (zq_status)
     );
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) zq_done_previous <= 1'b0;
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) zq_done_previous <= 1'b0;
         else        zq_done_previous <= zq_done;
     end
 
@@ -151,7 +169,9 @@ module lonar_top (
     assign rate_live = train_busy ? train_rate_5g : rate_5g;
 
     lonar_idle idle (
-        .clk, .rst_n, .idle_request,
+        .clk,
+        .rst_n            (reset_n),
+        .idle_request,
         .wake_request     (train_busy || zq_busy || zq_start),
         .rate_5g          (rate_live),
         .rd_gate, .code_pending,
@@ -182,8 +202,8 @@ module lonar_top (
         else         rck_level <= 1'b1;
     end
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) rck_sync <= '0;
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) rck_sync <= '0;
         else        rck_sync <= {rck_sync[0], rck_level};
     end
 
@@ -210,7 +230,8 @@ module lonar_top (
     logic       slip_commit;
 
     lonar_train train (
-        .clk, .rst_n,
+        .clk,
+        .rst_n          (reset_n),
         .start          (command_train),
         .rate_5g, .sweep_limit_10g, .sweep_limit_5g,
         .timeout_zq, .timeout_gate, .timeout_centre, .timeout_align,
@@ -232,7 +253,8 @@ module lonar_top (
     );
 
     lonar_deskew deskew (
-        .clk, .rst_n,
+        .clk,
+        .rst_n       (reset_n),
         .clear       (deskew_clear),
         .result      (deskew_result),
         .code        (sweep_code),
@@ -248,7 +270,8 @@ module lonar_top (
     );
 
     lonar_byte byte_align (
-        .clk, .rst_n,
+        .clk,
+        .rst_n    (reset_n),
         .start    (byte_start),
         .position (found_position),
         .boundary,
@@ -293,8 +316,8 @@ module lonar_top (
     assign code_pending = target_code != delay_code || target_slip != slip;
     assign term_pending = target_term != term_code;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             delay_code       <= '0;
             slip             <= '0;
             term_code        <= 5'd16;
@@ -320,23 +343,24 @@ module lonar_top (
     // -------------------------------------------------------------------------
     // One flop divides rck for the whole byte, so that every pin's word
     // enters the FIFO on the same edge. It toggles on the falling rck edge,
-    // half an rck period from the rises that move the gearbox history, and
+    // half an rck period from the rises that load the gearbox words, and
     // its reset holds the word clock low, so the first rise comes at the
-    // fall after the first rck rise. The inverter is a kit cell so that the
-    // flow can name the word clock at its output.
+    // fall after the first rck rise. The buffer is a kit cell so that the
+    // flow can name the word clock at its output. An inverter there would
+    // be cloned away by the tree builder's inverter repair.
     logic             word_phase;
     logic             word_clock;
     logic [7:0][15:0] word;
 
     always_ff @(negedge rck or posedge rst_div) begin
-        if (rst_div) word_phase <= 1'b1;
+        if (rst_div) word_phase <= 1'b0;
         else         word_phase <= ~word_phase;
     end
 
 `ifdef SYNTHESIS
-    INVx4_ASAP7_75t_R word_clock_driver (.A(word_phase), .Y(word_clock));
+    BUFx4_ASAP7_75t_R word_clock_driver (.A(word_phase), .Y(word_clock));
 `else
-    assign word_clock = ~word_phase;
+    assign word_clock = word_phase;
 `endif
 
     // -------------------------------------------------------------------------
@@ -346,7 +370,7 @@ module lonar_top (
         .write_clock (word_clock),
         .write_data  (word),
         .read_clock  (clk),
-        .rst_n,
+        .rst_n       (reset_n),
         .read_data   (rd_data),
         .read_valid  (rd_valid)
     );
@@ -361,8 +385,8 @@ module lonar_top (
     assign check_words = burst_words > 8'd3 ? burst_words - 8'd3 : 8'd1;
     assign rearm       = rd_gate && !rd_gate_previous;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) rd_gate_previous <= 1'b0;
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) rd_gate_previous <= 1'b0;
         else        rd_gate_previous <= rd_gate;
     end
 
@@ -376,7 +400,8 @@ module lonar_top (
         );
 
         lonar_prbs #(.SEED(TRAIN_SEED[7 * p +: 7])) prbs (
-            .clk, .rst_n,
+            .clk,
+            .rst_n          (reset_n),
             .clear          (check_clear || error_clear),
             .rearm,
             .enable         (check_enable || train_busy),

@@ -96,6 +96,7 @@ module lonar_train (
     logic        opened;
     logic        rck_found;
     logic [6:0]  sweep_limit;
+    logic        finish_wait;
 
     function automatic logic [15:0] step_timeout(input step_t which, input logic [15:0] gate,
                                                  input logic [15:0] centre, input logic [15:0] align);
@@ -114,8 +115,6 @@ module lonar_train (
         endcase
     endfunction
 
-    assign busy = state != IDLE && state != ENDED;
-
     // -------------------------------------------------------------------------
     // Sequencer
     // -------------------------------------------------------------------------
@@ -129,6 +128,7 @@ module lonar_train (
             rck_found     <= 1'b0;
             sweep_limit   <= '0;
             train_rate_5g <= 1'b0;
+            finish_wait   <= 1'b0;
             zq_start      <= 1'b0;
             rd_req        <= 1'b0;
             sweep_code    <= '0;
@@ -142,6 +142,7 @@ module lonar_train (
             slip_commit   <= 1'b0;
             window_fail   <= '0;
             first_fail    <= '0;
+            busy          <= 1'b0;
             done          <= 1'b0;
             status        <= STATUS_OK;
             ended         <= 1'b0;
@@ -156,6 +157,7 @@ module lonar_train (
             deskew_finish <= 1'b0;
             slip_commit   <= 1'b0;
             ended         <= 1'b0;
+            finish_wait   <= deskew_finish;
             if (timer != '0) timer <= timer - 1'b1;
 
             case (state)
@@ -172,6 +174,7 @@ module lonar_train (
                         window_fail   <= '0;
                         first_fail    <= '0;
                         deskew_clear  <= 1'b1;
+                        busy          <= 1'b1;
                         done          <= 1'b0;
                         status        <= STATUS_OK;
                     end
@@ -262,6 +265,7 @@ module lonar_train (
                             if (found_first != 8'hFF) begin
                                 status <= STATUS_NO_FIRST_BIT;
                                 state  <= ENDED;
+                                busy   <= 1'b0;
                                 done   <= 1'b1;
                                 ended  <= 1'b1;
                             end else begin
@@ -278,6 +282,7 @@ module lonar_train (
                         if (!byte_fits) status <= STATUS_BYTE_SPREAD;
                         else            slip_commit <= 1'b1;
                         state <= ENDED;
+                        busy  <= 1'b0;
                         done  <= 1'b1;
                         ended <= 1'b1;
                     end
@@ -296,8 +301,10 @@ module lonar_train (
                 end
 
                 // end of the sweep goes on to alignment, every other way ends
+                // the deskew outputs are registered, so the windows are read
+                // two clocks after deskew_finish
                 FINISH: begin
-                    if (status == STATUS_OK && step == STEP_ALIGN && !deskew_finish) begin
+                    if (status == STATUS_OK && step == STEP_ALIGN && !deskew_finish && !finish_wait) begin
                         window_fail <= ~found_window;
                         if (found_window == 8'hFF) begin
                             use_centre <= 1'b1;
@@ -305,17 +312,22 @@ module lonar_train (
                         end else begin
                             status <= STATUS_NO_WINDOW;
                             state  <= ENDED;
+                            busy   <= 1'b0;
                             done   <= 1'b1;
                             ended  <= 1'b1;
                         end
                     end else if (status != STATUS_OK) begin
                         state <= ENDED;
+                        busy  <= 1'b0;
                         done  <= 1'b1;
                         ended <= 1'b1;
                     end
                 end
 
-                default: state <= IDLE;
+                default: begin
+                    state <= IDLE;
+                    busy  <= 1'b0;
+                end
             endcase
         end
     end

@@ -63,7 +63,7 @@ if ! yosys -q -l "$log" -p "
     check -assert
     select -assert-none t:\$dlatch t:\$_DLATCH_* t:\$_DFF* t:\$_SDFF* t:\$_ALDFF* t:\$_DFFSR*
     select -assert-none t:\$_*
-    select -assert-count 1 c:word_clock_driver t:INVx4_ASAP7_75t_R %i
+    select -assert-count 1 c:word_clock_driver t:BUFx4_ASAP7_75t_R %i
     tee -q -o $work/stat.txt stat
 "; then
   tail -n 30 "$log" >&2

@@ -210,6 +210,7 @@ module lonar_byte_tb;
         rst_n = 1'b0;
         repeat (4) @(posedge clk);
         #0.4 rst_n = 1'b1;
+        repeat (2) @(posedge clk);                // reset synchroniser
 
         write_register(6'h06, 16'd40);            // ZQ settle
         write_register(6'h07, 16'd4);             // ZQ step

@@ -41,8 +41,10 @@
         reg_write = 1'b0;
     endtask
 
+    // reg_rdata is a flop that follows reg_addr one clock later
     task automatic read_register(input logic [5:0] address, output logic [15:0] value);
         @(negedge clk);
         reg_addr = address;
+        @(posedge clk);
         #0.1 value = reg_rdata;
     endtask

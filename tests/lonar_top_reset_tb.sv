@@ -30,10 +30,13 @@ module lonar_top_reset_tb;
         repeat (RESET_CLOCKS) @(posedge clk);
         #(PERIOD / 4) rst_n = 1'b1;
 
-        // every register address, so that reg_rdata covers the whole map
+        // every register address, so that reg_rdata covers the whole map,
+        // sampled before and after the clock that loads it
         for (int address = 0; address < 64; address++) begin
             @(negedge clk);
             reg_addr = 6'(address);
+            #(PERIOD / 8) sample();
+            @(posedge clk);
             #(PERIOD / 8) sample();
         end
         repeat (RUN_CLOCKS) begin

@@ -118,6 +118,7 @@ module lonar_top_tb;
         rst_n = 1'b0;
         repeat (4) @(posedge clk);
         #0.4 rst_n = 1'b1;
+        repeat (2) @(posedge clk);                // reset synchroniser
         check(idle_state && !en && !gate_en, "reset state is not idle");
 
         write_register(6'h06, 16'd40);            // ZQ settle

@@ -214,3 +214,26 @@ def test_tickets_sort_by_priority_then_process_start(monkeypatch):
     early, again = cores._ticket(cores.NORMAL), cores._ticket(cores.NORMAL)
     lane = cores._ticket(cores.LANE)
     assert sorted([late, again, early, lane]) == [lane, early, again, late]
+
+
+def test_held_at_least_takes_the_free_slots_up_to_its_maximum(tmp_path, monkeypatch):
+    monkeypatch.setenv("LONAR_CORES_DIR", str(tmp_path))
+    monkeypatch.setenv("LONAR_CORES", "6")
+    release, taken = threading.Event(), threading.Event()
+
+    def busy():
+        with cores.held():
+            taken.set()
+            release.wait(5)
+
+    other = threading.Thread(target=busy)
+    other.start()
+    taken.wait(5)
+    with cores.held_at_least(2, 8) as held:
+        assert held == 5
+    with cores.held_at_least(2, 3) as held:
+        assert held == 3
+    release.set()
+    other.join()
+    with cores.held_at_least(1, 8) as held:
+        assert held == 6

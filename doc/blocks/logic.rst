@@ -19,19 +19,22 @@ Three clocks are used. The reference clock rck (strobe/4, 1.25 GHz at
 and carries the eight gearboxes. The word clock is rck divided by 2 in one
 flop shared by the byte, and it clocks the write side of the byte's FIFO
 (625 MHz at 10 Gb/s, 312.5 MHz at 5 Gb/s). It is taken at the output of
-the inverter cell word_clock_driver in lonar_top, where the flow declares
+the buffer cell word_clock_driver in lonar_top, where the flow declares
 it as a clock generated from rck. The free-running controller clock clk
 (625 MHz) carries everything else, so the time-outs count while the strobe
 is absent.
 
-rst_n is an asynchronous active-low reset of every flip-flop. rst_div comes
+rst_n is an asynchronous active-low reset. It is asserted at once and
+released through a two-flop synchroniser on clk, so every flip-flop leaves
+reset on the second clk rise after rst_n rises, and a register write is
+taken from the third clk rise on. rst_div comes
 from the preamble gate's RST_DIV and is high while the gate is shut. It
-resets the word-clock flop and the capture and assembly registers of every
-gearbox asynchronously. Its release always falls in a quiet rck, because rck
-runs only after the gate opens, and the analog dividers are released by the
-same RST_DIV. The framing after every opening is therefore the same. The
-FIFO write pointer is reset by rst_n only, so a gate closing never moves
-it.
+resets the word-clock flop and the capture, history and word registers of
+every gearbox asynchronously. Its release always falls in a quiet rck,
+because rck runs only after the gate opens, and the analog dividers are
+released by the same RST_DIV. The framing after every opening is therefore
+the same. The FIFO write pointer is reset by rst_n only, so a gate closing
+never moves it.
 
 The following table lists the modules.
 
@@ -56,8 +59,10 @@ lonar_top         eight pins of the above, the word-clock flop and its
 --------
 
 The ports of ``lonar_top`` are given in the following table. Every output
-is decoded from flip-flops alone except reg_rdata, which is combinational
-from reg_addr.
+is driven straight from a flip-flop, including reg_rdata, whose data follow
+one clock after reg_addr. No gate lies between a flip-flop and an output or
+a clock pin except the buffer word_clock_driver, which drives the word
+clock from the word-clock flop.
 
 =============  =========  ===========  =================================================
 Port           Direction  Width        Function
@@ -81,7 +86,7 @@ rd_req         out        1            one-clock request for one training read
 reg_addr       in         6            register address
 reg_wdata      in         16           write data
 reg_write      in         1            write strobe, taken at the rising clk edge
-reg_rdata      out        16           the register at reg_addr, combinational
+reg_rdata      out        16           the register at reg_addr, one clock later
 rd_data        out        [7:0][15:0]  word per pin, bit 0 earliest
 rd_valid       out        1            rd_data holds a new byte, one clock
 train_busy     out        1            training is running
@@ -94,13 +99,14 @@ idle_state     out        1            high while en is low
 ------------
 
 Every register is 16 bits wide and is written at the rising clk edge when
-reg_write is high. A read is combinational, so reg_rdata follows reg_addr in
-the same clock. Unlisted addresses read 0 and ignore writes. The access
-types are RW (read and write), RO (read only), W1C (a bit is cleared by
-writing 1) and W1S (a bit written 1 gives a one-clock pulse and reads 0).
-Clock counts are controller clocks. The registers are given in the
-following table, and per-pin registers hold pin p at the base address
-plus p.
+reg_write is high. A read is registered. The rising clk edge that samples
+reg_addr loads reg_rdata with that register, so the read data follow one
+clock after the address. Unlisted addresses read 0 and ignore writes. The
+access types are RW (read and write), RO (read only), W1C (a bit is cleared
+by writing 1) and W1S (a bit written 1 gives a one-clock pulse and reads
+0). Clock counts are controller clocks. The registers are given in the
+following table, and per-pin registers hold pin p at the base address plus
+p.
 
 =========  ================  ======  ======  ===============================================
 Address    Name              Access  Reset   Function
@@ -174,16 +180,22 @@ the delay line's datasheet, since the step grows by 30% at ss and falls by
 Every rising rck edge captures both demux nibbles of a pin and orders the
 eight bits in time as QR.Q0, QF.Q0, QR.Q1, QF.Q1, QR.Q2, QF.Q2, QR.Q3,
 QF.Q3, with QR.Q0 the earliest. The last six captures (48 bits) are kept,
-earliest bit in bit 0. The word-clock flop toggles on every falling rck
-edge and is set by rst_div, and word_clock_driver inverts it, so the word
-clock is low while the gate is shut and rises at the fall after every odd
-rck rise. Each word-clock edge thus lies half an rck period from the rises
-that move the history. On each rising word-clock edge the FIFO takes, for
-every pin, the 16 bits that start slip bits into the oldest of them.
-Counting rck rises from the gate opening as 1, 2 and so on, and bits from
-the first bit of capture 1 as 0, the word written after rise 2k + 1
-(word k) holds bits 16(k - 3) + slip onwards. The first three words after
-an opening therefore hold reset zeros at slip 0, and an opening with an odd
+earliest bit in bit 0, the latest in a capture register and the five before
+it in a history register. Every rising rck edge also loads the pin's word
+register with the 16 bits that start slip bits into the oldest of the six
+captures held before that edge, so the word loaded at rise n is taken from
+the captures of rises n - 6 to n - 1.
+
+The word-clock flop toggles on every falling rck edge and is cleared by
+rst_div, and word_clock_driver buffers it, so the word clock is low while
+the gate is shut and rises at the fall after every odd rck rise. Each
+word-clock edge thus lies half an rck period after the rise that loaded the
+word registers, and on each rising word-clock edge the FIFO takes the eight
+word registers. Counting rck rises from the gate opening as 1, 2 and so on,
+and bits from the first bit of capture 1 as 0, the word written after rise
+2k + 1 (word k) holds bits 16(k - 3) + slip onwards. The first three words
+after an opening therefore hold reset zeros at slip 0, an opening of n rck
+rises writes (n + 1) / 2 words rounded down, and an opening with an odd
 number of rck rises ends with a word written after its last rise.
 
 A read is a byte. The eight pins' words enter one 128-bit FIFO entry on
@@ -218,16 +230,19 @@ from its registers.
 The slips, the delay codes and the termination code reach the rck domain
 and the analog slice without a synchroniser. They change only while the
 gate has been shut for GATE_SHUT_CLOCKS, so rck is stopped whenever they
-move, and the flow may take them as false paths.
+move. The flow bounds these crossings to one rck period and checks no hold
+on them (section 10).
 
 5. Reads and the gate
 ---------------------
 
 gate_en rises on the first clk edge that samples a rising rd_gate, provided
 the lane is awake and no code or slip change is pending. A pending
-termination code does not hold a read off (section 7). rd_gate must
-therefore rise at least one clock period plus 100 ps before the first rising
-strobe edge, inside the static part of the preamble. A read whose rd_gate
+termination code does not hold a read off (section 7). gate_en reaches its
+port at most 500 ps after the clk edge that sets it (the flow's bound,
+section 10), and the preamble gate needs it 100 ps ahead of the strobe. rd_gate
+must therefore rise at least one clock period plus 600 ps (2.2 ns) before
+the first rising strobe edge, inside the static part of the preamble. A read whose rd_gate
 is already high when the wake-up ends is not opened. gate_en stays high
 while rd_gate is high and falls on the GATE_HOLD_10G-th (or GATE_HOLD_5G-th)
 clock edge that samples rd_gate low. The resets of 6 and 9 clocks cover the
@@ -277,7 +292,9 @@ seed, whose first data bit is the first bit the generator produces.
    centre falls inside the sweep the end code of the longer run is taken,
    and a sweep that passes at every code takes its middle. The controller
    writes HALF_WINDOW_5G for its corner, because the line's step changes
-   with the corner.
+   with the corner. lonar_deskew registers its centres and window edges,
+   so they follow each result one clock late, and training reads them two
+   clocks after the end of the sweep.
 4. Alignment. At the centre codes with every slip at 0, one read is made.
    For each pin the first place at which the pattern's first word appears
    gives the position of its first data bit. A pin without one ends
@@ -377,18 +394,19 @@ seconds. These three testbenches run under tests/test_rtl.py.
 
 The reset test, ``python3 -m lonar.reset``, holds rst_n low with clk
 running and rck stopped, releases it, steps reg_addr over all 64 addresses
-and runs 16 more clocks, and counts every output bit of lonar_top that is
-ever unknown. It printed ``unknown_outputs = 0``.
+with reg_rdata sampled before and after the clock that loads it, runs 16
+more clocks, and counts every output bit of lonar_top that is ever unknown.
+It printed ``unknown_outputs = 0``.
 
 ``scripts/synth_check.sh`` reads every file of ``rtl/`` with read_slang
 and SYNTHESIS defined, so that word_clock_driver is the kit's
-INVx4_ASAP7_75t_R. It synthesises lonar_top flat, asserts that no latch
+BUFx4_ASAP7_75t_R. It synthesises lonar_top flat, asserts that no latch
 and no undriven or multiply driven net remains and that word_clock_driver
 is present, and maps it with dfflibmap and abc onto the slow-corner RVT
 Liberty of the flow's ASAP7 platform, keeping out the cells that the flow
 does not use (scan, clock-gating and the xp drive strengths). The command
-``bash scripts/synth_check.sh`` printed ``lonar_top cells = 20959``, of
-which 2,418 are flip-flops with reset (DFFASRHQNx1) and 1,024 are the FIFO
+``bash scripts/synth_check.sh`` printed ``lonar_top cells = 21252``, of
+which 2,691 are flip-flops with reset (DFFASRHQNx1) and 1,024 are the FIFO
 storage (DFFHQx4). It exits non-zero on any failure of Yosys or a missing
 Liberty file. Timing is not judged here but in the flow bench.
 
@@ -400,19 +418,92 @@ flat count.
 ================  =========  =====
 Module            Instances  Cells
 ================  =========  =====
-lonar_top         1          1470
-lonar_regs        1          1945
-lonar_zq          1          275
-lonar_idle        1          408
-lonar_train       1          447
-lonar_deskew      1          3897
+lonar_top         1          1447
+lonar_regs        1          2006
+lonar_zq          1          272
+lonar_idle        1          399
+lonar_train       1          436
+lonar_deskew      1          4144
 lonar_byte        1          403
 lonar_fifo        1          4906
-lonar_gearbox     8          3784
-lonar_prbs        8          4694
-total                        22229
+lonar_gearbox     8          3952
+lonar_prbs        8          4719
+total                        22684
 ================  =========  =====
 
-The 48-bit gearbox histories with their 32-way slip selection and the
-FIFO's storage and read selection account for most of the flip-flops and
-selection logic.
+The gearbox captures, histories and word registers with their 32-way slip
+selection and the FIFO's storage and read selection account for most of the
+flip-flops and selection logic.
+
+10. Clocks, constraints and the flow
+------------------------------------
+
+The logic is built by the stock OpenROAD flow of the ASAP7 platform
+(``flow/run.sh``, settings in ``flow/config.mk``), synthesised at the slow
+corner and placed, repaired and routed for the slow and fast Liberty
+together. The constraints are in ``flow/lonar_top.sdc``, in ps and fF. The
+following table gives the clocks.
+
+============  ==========  ===========================================  ======================================
+Clock         Period      Source                                       Domain
+============  ==========  ===========================================  ======================================
+clk           1600 ps     port clk                                     controller side, training, registers
+rck           800 ps      port rck                                     gearbox capture and word registers
+word_clock    1600 ps     rck / 2 on its falling edges, at             FIFO write side
+                          word_clock_driver/Y
+zq_clock      3200 ps     clk / 2 at port zq_ck                        ZQ comparator, answer on zq_out
+============  ==========  ===========================================  ======================================
+
+Every timing figure carries a 5% derate, early and late, on cells and nets,
+with 20 ps of setup and 10 ps of hold uncertainty. The port constraints and
+the reasons for them are given in the following table.
+
+====================  ============================================  =============================================
+Ports                 Constraint                                    Reason
+====================  ============================================  =============================================
+qr, qf                input from rck, 696 ps latest, 104 ps         latest QF change after an rck rise at code
+                      earliest                                      127, ss, and the nearest change to a rise
+                                                                    over all corners, from the delay bench
+rst_div               input from rck at 734 ps, recovery and        RST_DIV falls 66 ps before the first rck
+                      removal timed; to the gearbox history and     rise at ss with the minimum gate lead, with
+                      word flops and the falling-edge word-clock    rck stopped before it; history and word
+                      flop one rck period later                     load zeros at the first rise either way
+rst_n                 one clock, no removal check                   asynchronous, into the reset synchroniser
+rd_gate, reg_*        320 ps from the mean clk arrival at the       the controller shares this clock tree
+                      registers, outputs likewise
+gate_en               at the port within 500 ps of the clk edge     the rd_gate lead of section 5 counts it
+en, zq_en, codes      320 ps                                        static while used
+zq_out                320 ps from zq_clock                          into a two-flop synchroniser
+clk to rck and        one rck period, no hold check                 Gray pointers, the rck level and static
+word_clock, both                                                    slips and codes only
+ways
+====================  ============================================  =============================================
+
+No path is declared false outright. RST_DIV is timed against rck with its
+real quiet time, and its recovery and removal at the gearbox flops appear
+in the flow's report of named paths, with the path from clk to gate_en and
+the demux inputs at both corners (``reports/.../6_named_paths.rpt`` of the
+flow run).
+
+The flow's own synthesis (the flow's Yosys script at the slow corner) gives
+23,738 cells, since it keeps the kit's tie cells and buffers that the check
+leaves out. The following table gives the routed figures of flow attempt 5
+(``runs/flow_attempt_5.log``), alone on 8 cores with detailed routing on 8
+threads; the figures of the last CI run are in ``runs/signoff_ci.log``.
+
+=================================  ========  =========
+Figure                             Limit     Result
+=================================  ========  =========
+Setup slack, slow / fast (ps)      >= 0      8.28 / 8.63
+Hold slack, slow / fast (ps)       >= 0      41.45 / 12.98
+Route violations                   0         0
+Derate, early and late (%)         5         5.00
+Flow wall / CPU minutes                      29.4 / 128.8
+=================================  ========  =========
+
+In that run's report of named paths, RST_DIV's recovery is the worst setup
+path at both corners (8.3 ps slow, 8.6 ps fast), its removal has 556 ps
+and 631 ps, clk to gate_en 29.4 ps and 254.1 ps, and the demux inputs 24.0
+ps and 55.2 ps at least. The routed layout is drawn in
+``doc/plots/layout.png`` by ``$PYTHON_EXE -m lonar.layout`` from that run's
+GDS.

@@ -183,7 +183,16 @@ benches (lonar_top in Icarus around the model) and the synthesis check.
 | First opening after idle exit, clocks from EN (WAKE_CLOCKS) | 16 | 16 |
 | Idle exit, word clocks from EN to the first error-free byte, 10 / 5 Gb/s | at most 64 | 24 / 14 |
 | Lone 16-bit read delivered at the tt, ss and ff parameters | | yes, yes, yes |
-| Cells of lonar_top on the ASAP7 slow-corner library (`scripts/synth_check.sh`) | | 21996 |
+| Cells of lonar_top on the ASAP7 slow-corner library (`scripts/synth_check.sh`) | | 21252 |
+| Flow setup slack, slow / fast (ps), flow attempt 5 | at least 0 | 8.28 / 8.63 |
+| Flow hold slack, slow / fast (ps), flow attempt 5 | at least 0 | 41.45 / 12.98 |
+| Flow route violations / derate (%), flow attempt 5 | 0 / 5 | 0 / 5.00 |
+
+The flow rows come from the stock OpenROAD flow on lonar_top at the slow
+and fast corners (`make flow`, flow attempt 5, `runs/flow_attempt_5.log`,
+layout in `doc/plots/layout.png`); it took 129.4 CPU minutes against the
+plan's 90 (listed as `flow_bench_cpu`). The clocks and constraints are in
+`doc/blocks/logic.rst`, section 10.
 
 The logic bench's idle exit waits WAKE_CLOCKS at its reset of 16 clocks
 (25.6 ns), where the model bench's 6 and 7 word clocks take the model's
@@ -235,6 +244,7 @@ Longer runs are make targets, each recorded in `runs/`, failures too:
 | `make train RATE=10` (or `RATE=5`) | lonar_top trained on the model at `CORNER`, with every pin's code, slip and window edges and its trace in `doc/plots/train_<corner>_<rate>g.png`; `SKEW=30` spreads the pins over +-30 ps |
 | `make logic_faults` | each repaired logic fault put back into a copy of the tree (`tests/faults/logic_*.patch`) against the logic bench cases, and for the byte fault the RTL byte testbench, that must catch it, recorded in `runs/logic_faults.log` |
 | `make lane_crossed CORNER=ss_cold` | the trained lane at one crossing, outside signoff, recorded in `runs/lane_crossed_<corner>.log` |
+| `make flow` | the stock ORFS asap7 flow on lonar_top, routed, with its slack, violation and derate figures, in `build/flow`, its summary recorded in `runs/flow.log` |
 | `make wires` | the sampler, sampler timing, delay, zq, model and lane benches at tt and ss (the delay bench at ff too) with every wire load at 0.30 fF and at 0.15 fF, outside signoff, with the margin table in `runs/wires_table.rst`, the runs in `runs/wires.log` and the plot in `doc/plots/wires_margins.png`; `WIRES_BASE` takes the 0.15 fF figures from a signoff run of the same tree |
 
 `bash .ci/run` installs what is missing, synthesises the RTL on the ASAP7
@@ -251,7 +261,8 @@ project needs these tools:
 | ASAP7 under `$PDK_ROOT` | BSIM-CMG models (`models/osdi/bsimcmg.osdi`, `models/ngspice/7nm_*.pm`) |
 | Python 3 with numpy, pytest and cocotb | bench scripts, the model, the logic bench and tests; `.ci/run` installs them from `requirements.txt` |
 | Icarus Verilog and Yosys (read_slang built in) | the RTL in the lane, zq, logic and reset benches, and its synthesis check |
-| ASAP7 platform of OpenROAD-flow-scripts under `$FLOW_HOME` | the standard-cell Liberty for the synthesis check |
+| OpenROAD-flow-scripts with its ASAP7 platform under `$FLOW_HOME`, OpenROAD and Yosys | the standard-cell Liberty for the synthesis check, and the flow bench (`flow/run.sh`) |
+| KLayout's Python module under `$PYTHON_EXE` | the layout plot (`python3 -m lonar.layout`) |
 | matplotlib | only for `make plots`, `make train` and `python3 -m lonar.channel --plot`, which draw the plots |
 
 Debian's ngspice, Icarus Verilog and Yosys are installed by `.ci/run` only
