@@ -137,8 +137,15 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# signoff starts its benches in the order of the specification's rows, the
+# flow's last, and holds each bench to one of its -j slots, so the flow would
+# wait for eight earlier benches. Every bench is started at once instead, and
+# the core slots of lonar/cores.py, which every simulator and flow step holds,
+# keep the machine to its cores and run the flow first, the lanes next.
+SIGNOFF_BENCHES ?= 24
+
 signoff:
-	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(CONFIG) -j $(SIGNOFF_BENCHES)
 
 # ------------------------------------------------------------------------------
 # Generated files

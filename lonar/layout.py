@@ -10,6 +10,14 @@ from pathlib import Path
 SIZE = 640                   # pixels a side
 MAX_BYTES = 400_000          # a committed plot stays small
 
+# Routing metals M1 to M9, drawing purpose. The boundary, well and implant
+# layers span the whole core and would hide the routing under their fill.
+METALS = (19, 20, 30, 40, 50, 60, 70, 80, 90)
+
+
+def shown(layer, datatype):
+    return layer in METALS and datatype == 0
+
 
 def draw(gds, layers, picture, size=SIZE):
     import klayout.lay as lay
@@ -21,6 +29,12 @@ def draw(gds, layers, picture, size=SIZE):
     if layers:
         view.load_layer_props(str(layers))
     view.max_hier()
+    view.set_config("text-visible", "false")
+    entry = view.begin_layers()
+    while not entry.at_end():
+        props = entry.current()
+        props.visible = shown(props.source_layer, props.source_datatype)
+        entry.next()
     view.zoom_fit()
     view.save_image(str(picture), size, size)
     written = Path(picture)

@@ -6,7 +6,7 @@ import os
 import subprocess
 import sys
 
-from lonar import spice
+from lonar import layout, spice
 
 ROOT = spice.ROOT
 PYTHON = os.environ.get("PYTHON_EXE", "")
@@ -16,9 +16,10 @@ import sys
 import klayout.db as db
 layout = db.Layout()
 top = layout.create_cell("TOP")
-layer = layout.layer(1, 0)
+metal, boundary = layout.layer(20, 0), layout.layer(100, 0)
 for index in range(4):
-    top.shapes(layer).insert(db.Box(index * 2000, 0, index * 2000 + 1000, 1000))
+    top.shapes(metal).insert(db.Box(index * 2000, 0, index * 2000 + 1000, 1000))
+top.shapes(boundary).insert(db.Box(0, 0, 7000, 1000))
 layout.write(sys.argv[1])
 """
 
@@ -45,3 +46,11 @@ def test_layout_fails_without_its_gds(tmp_path):
     assert done.returncode == 1
     assert "no GDS" in done.stderr
     assert not (tmp_path / "none.png").exists()
+
+
+def test_only_routing_metals_are_shown():
+    assert layout.shown(20, 0) and layout.shown(19, 0) and layout.shown(90, 0)
+    assert not layout.shown(100, 0)
+    assert not layout.shown(1, 0)
+    assert not layout.shown(21, 0)
+    assert not layout.shown(20, 251)

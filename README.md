@@ -230,7 +230,7 @@ Two commands serve a fresh machine, from the repository root:
 | Command | What it does |
 |---|---|
 | `make lane` | the transistor lane at the typical corner through `signoff sim` (`make lane CORNER=ss` for another corner), recorded in `runs/lane_<corner>.log` |
-| `make test` | the unit tests (pytest), then `signoff run signoff/lonar.toml`, whole |
+| `make test` | the unit tests (pytest), then `signoff run signoff/lonar.toml -j 24`, whole, with every bench started at once and the simulators and flow steps held to the cores by the project's core slots |
 
 Longer runs are make targets, each recorded in `runs/`, failures too:
 
