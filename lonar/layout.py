@@ -10,9 +10,14 @@ from pathlib import Path
 SIZE = 640                   # pixels a side
 MAX_BYTES = 400_000          # a committed plot stays small
 
-# Routing metals M1 to M9, drawing purpose. The boundary, well and implant
+# Routing metals M2 to M9, drawing purpose. The boundary, well and implant
 # layers span the whole core and would hide the routing under their fill.
-METALS = (19, 20, 30, 40, 50, 60, 70, 80, 90)
+METALS = (20, 30, 40, 50, 60, 70, 80, 90)
+
+# Saturated colours on white, lower metals first; the kit's own are pale on
+# black and run together at the scale of the whole die
+COLOURS = {20: 0x1f4fd8, 30: 0xd8281f, 40: 0x1f9a3a, 50: 0xe08a00,
+           60: 0x8a2be2, 70: 0x008b8b, 80: 0x8b4513, 90: 0x555555}
 
 
 def shown(layer, datatype):
@@ -30,10 +35,15 @@ def draw(gds, layers, picture, size=SIZE):
         view.load_layer_props(str(layers))
     view.max_hier()
     view.set_config("text-visible", "false")
+    view.set_config("grid-visible", "false")
+    view.set_config("background-color", "#ffffff")
     entry = view.begin_layers()
     while not entry.at_end():
         props = entry.current()
         props.visible = shown(props.source_layer, props.source_datatype)
+        if props.visible:
+            props.fill_color = props.frame_color = COLOURS[props.source_layer]
+            props.dither_pattern = 0
         entry.next()
     view.zoom_fit()
     view.save_image(str(picture), size, size)

@@ -49,7 +49,8 @@ def test_layout_fails_without_its_gds(tmp_path):
 
 
 def test_only_routing_metals_are_shown():
-    assert layout.shown(20, 0) and layout.shown(19, 0) and layout.shown(90, 0)
+    assert layout.shown(20, 0) and layout.shown(30, 0) and layout.shown(90, 0)
+    assert not layout.shown(19, 0)
     assert not layout.shown(100, 0)
     assert not layout.shown(1, 0)
     assert not layout.shown(21, 0)
