@@ -727,11 +727,14 @@ its own CPU minutes divided by the threads it takes.
 The design-review findings R5-1, R5-3, R5-4, R5-6 and R5-7 came from reading
 lonar_top as the flow times and builds it. The stock ORFS asap7 flow now
 builds the logic (``flow/run.sh``, the flow bench of ``signoff/lonar.toml``)
-at the slow and fast corners with a 5% derate, and its routed run on this
-tree alone on 8 cores (flow attempt 5, ``runs/flow_attempt_5.log``) met
-every flow row: setup slack 8.28 ps at slow and 8.63 ps at fast, hold slack
-41.45 ps and 12.98 ps, no route violation. Its cost stays over the plan's
-90 CPU minutes (``flow_bench_cpu`` in ``signoff/pending``).
+at the slow and fast corners with a 5% derate. In the whole CI run on a
+clean clone of 44daacd (``runs/ci_run_44daacd.log``, every figure in
+``runs/signoff_ci.log``) it met every flow row: setup slack 8.28 ps at slow
+and 8.63 ps at fast, hold slack 41.45 ps and 12.98 ps, no route violation.
+The flow bench started with the run and took 26.8 minutes and 71.4 CPU
+minutes, within the plan's 90, and the run ended SIGNOFF PASS, all 28 rows
+met and the five planted faults caught, in 1936 s of wall time and 229.9
+CPU minutes on 8 cores, with at most 8 simulators at once in 1874 samples.
 
 =====  ==========================================  ========  ===========================================  ==============================================
 ID     Failing case                                Severity  Fix taken                                    Covered by
@@ -761,6 +764,12 @@ R5-7   The byte's boundary and slips took 4432     major     lonar_byte takes on
                                                              outputs registered.                          before placement.
 FL-1   The tree builder crashed on the word        major     word_clock_driver is a buffer (BUFx4),       The flow bench reaching the routed figures
        clock declared at an inverter's output.               which the stock CTS step keeps.              (note flow_word_clock_driver).
+FL-2   signoff starts benches in the order of the  major     ``make test`` runs signoff with -j 24, so    The CI run on 44daacd: the flow bench
+       specification's rows, the flow's last,                every bench starts at once and the core      started with the run and ended after 1609 s,
+       eight at a time, so the flow started 27               slots order the simulators and flow steps;   the whole run took 1936 s; the reset bench
+       minutes into a CI run on ecb51a8; with                each bench's time-out counts its wait for    ended inside its time-out (note
+       every bench started at once, the reset                slots (60 minutes, the lane 90).             ci_flow_start_order).
+       bench timed out in the queue (6d6b847).
 =====  ==========================================  ========  ===========================================  ==============================================
 
 Two findings of the same review stay open, R5-2 (a read inside the previous

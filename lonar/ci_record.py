@@ -11,9 +11,9 @@ from lonar import spice
 
 ROOT = spice.ROOT
 CORNERS = ("tt", "ss", "ff")
-# bench -> the corners it runs at; logic and reset take no corner and run once
+# bench -> the corners it runs at; logic, reset and flow take no corner and run once
 BENCHES = {"lane": CORNERS, "zq": CORNERS, "sampler": CORNERS, "sampler_timing": CORNERS, "delay": CORNERS,
-           "model": CORNERS, "logic": ("tt",), "reset": ("tt",)}
+           "model": CORNERS, "logic": ("tt",), "reset": ("tt",), "flow": ("tt",)}
 
 # planted fault -> bench and the figures that show it caught; a fault with
 # a command of its own keeps that command's log, whose verdict lines are kept
@@ -22,7 +22,8 @@ FAULT_FIGURES = {
     "vref_decap_10g": ("model", ["idle_exit_words_10g", "idle_exit_words_5g"]),
     "vref_decap_5g":  ("model", ["idle_exit_words_10g", "idle_exit_words_5g"]),
 }
-COMMAND_FAULTS = {"zq_last_bit": re.compile(r"^(logic: case \w+ failed|failures = .*|case_zq\w* = .*)$")}
+COMMAND_FAULTS = {"zq_last_bit": re.compile(r"^(logic: case \w+ failed|failures = .*|case_zq\w* = .*)$"),
+                  "sdc_units": re.compile(r"^(pre_place_\w+ = .*|flow: negative setup slack.*)$")}
 
 
 class RecordError(RuntimeError):

@@ -410,8 +410,8 @@ offset between the strobe legs and the line's own spread at code 0 add
 output pair on strobe_amp brought the worst seed only to 6.05 ps.
 
 The bench costs 13.3 to 18.9 CPU minutes per corner beside other work
-(17.5, 16.9 and 19.8 at tt, ss and ff in the CI run on 7a4ffac,
-``runs/ci_run_7a4ffac.log``, listed as ``delay_bench_cpu``),
+(17.7, 17.2 and 20.2 at tt, ss and ff in the CI run on 44daacd,
+``runs/ci_run_44daacd.log``, listed as ``delay_bench_cpu``),
 over its budget of 15 minutes a corner at ff and the 4 minutes that LONAR
 architecture, section 7, plans for it (see the note on the delay bench CPU
 time and its capture decks). The four whole capture decks alone take 6 to

@@ -202,8 +202,8 @@ The following table gives the figures of ``python3 -m lonar.sampler
 --corner <corner> --folder build/capture/sampler/<corner>`` with
 ``LONAR_WORKERS=3``, run on 2026-12-21 at each corner, when the framing
 deck was part of the sampler bench. The sampler timing bench gave the same
-words and a margin of 48.5 ps at tt in the CI run on 7a4ffac
-(``runs/signoff_ci.log``), where framing_mismatches is a row (at most 0
+words and a margin of 48.5 ps at tt in the CI runs on 7a4ffac and 44daacd
+(the latter in ``runs/signoff_ci.log``), where framing_mismatches is a row (at most 0
 bits) at every corner.
 
 ==========================  ===============  ===============  ===============

@@ -487,9 +487,12 @@ flow run).
 
 The flow's own synthesis (the flow's Yosys script at the slow corner) gives
 23,738 cells, since it keeps the kit's tie cells and buffers that the check
-leaves out. The following table gives the routed figures of flow attempt 5
-(``runs/flow_attempt_5.log``), alone on 8 cores with detailed routing on 8
-threads; the figures of the last CI run are in ``runs/signoff_ci.log``.
+leaves out. The following table gives the routed figures of the flow bench
+in the whole CI run on 44daacd (``runs/ci_run_44daacd.log``, every figure in
+``runs/signoff_ci.log``), where it started with the sign-off run and routed
+on four threads beside the other benches. Flow attempt 5 alone on 8 cores,
+with detailed routing on 8 threads, gave the same slacks in 29.4 minutes
+and 128.8 CPU minutes (``runs/flow_attempt_5.log``).
 
 =================================  ========  =========
 Figure                             Limit     Result
@@ -498,12 +501,12 @@ Setup slack, slow / fast (ps)      >= 0      8.28 / 8.63
 Hold slack, slow / fast (ps)       >= 0      41.45 / 12.98
 Route violations                   0         0
 Derate, early and late (%)         5         5.00
-Flow wall / CPU minutes                      29.4 / 128.8
+Flow wall / CPU minutes                      26.8 / 71.4
 =================================  ========  =========
 
-In that run's report of named paths, RST_DIV's recovery is the worst setup
-path at both corners (8.3 ps slow, 8.6 ps fast), its removal has 556 ps
-and 631 ps, clk to gate_en 29.4 ps and 254.1 ps, and the demux inputs 24.0
+In that run's report of named paths (``6_named_paths.rpt``), RST_DIV's
+recovery is the worst setup path at both corners (8.3 ps slow, 8.6 ps
+fast), its removal has 556 ps and 631 ps, clk to gate_en 29.4 ps and 254.1 ps, and the demux inputs 24.0
 ps and 55.2 ps at least. The routed layout is drawn in
 ``doc/plots/layout.png`` by ``$PYTHON_EXE -m lonar.layout`` from that run's
 GDS.

@@ -268,12 +268,14 @@ short run of its own, which characterises the ZQ table alone::
 ----------
 
 The figures below are from the logic bench in the run of ``bash .ci/run``
-on a clean clone of 412caae (``runs/ci_run_412caae.log``). The run on
-7a4ffac (``runs/ci_run_7a4ffac.log``, every figure in
-``runs/signoff_ci.log``) gave the same figures, except the 5 Gb/s deskew
-offsets, which moved by at most 0.02 ps (worst 2.87 ps). It took 14.0 CPU
-minutes there, most of them the model's characterisation, with every core
-of the machine busy. The reset bench took 0.01 CPU minutes and found no
+on a clean clone of 412caae (``runs/ci_run_412caae.log``). The runs on
+7a4ffac (``runs/ci_run_7a4ffac.log``) and 44daacd (``runs/ci_run_44daacd.log``,
+every figure in ``runs/signoff_ci.log``) gave the same figures, except the
+5 Gb/s deskew offsets, which moved by at most 0.02 ps (worst 2.87 ps), and,
+on 44daacd, one trained code on two pins of the 5 Gb/s byte cases with the
+pins spread over 30 ps at tt and ff. It took 14.0 CPU minutes on 7a4ffac
+and 13.1 on 44daacd, most of them the model's characterisation, with every
+core of the machine busy. The reset bench took 0.01 CPU minutes and found no
 output bit X or Z. The architecture's aim of 10 CPU minutes for the two
 benches is not met, because of the characterisation, and is listed as
 ``logic_bench_cpu`` after three attempts. The results are given in the

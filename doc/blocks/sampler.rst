@@ -202,10 +202,10 @@ planted sampler fault reruns the sampler bench at every corner. Each bench
 runs its decks on a pool of workers, one folder each under the bench's
 folder, and prints ``name = number`` lines. A failed simulation or
 measure, or a missing or unparsed figure, ends it with a non-zero exit and
-no figures. In the CI run on 7a4ffac the sampler bench took 1.2 to 1.3 CPU
-minutes a corner and the timing bench 2.5 to 2.7, with every figure equal to
+no figures. In the CI run on 44daacd the sampler bench took 1.1 to 1.2 CPU
+minutes a corner and the timing bench 2.4 to 2.6, with every figure equal to
 those of the single bench in the CI run on 412caae
-(``runs/ci_run_7a4ffac.log``, ``runs/signoff_ci.log``). The timing bench's
+(``runs/ci_run_44daacd.log``, ``runs/signoff_ci.log``). The timing bench's
 demux slack and framing are rows of the project's own (demux_slack, at
 least 0 ps, and framing_mismatches, at most 0 bits), because signoff runs
 only the benches that a row reads.

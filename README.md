@@ -48,9 +48,10 @@ All figures below come from the schematic (transistor netlists with
 estimated wire loads), simulated in ngspice 45, except the idle exit and
 the margin estimate, which come from the model. No layout exists, so no
 figure is extracted. The lane, block, logic and planted-fault figures are
-from `bash .ci/run` on a clean clone of 7a4ffac (`runs/ci_run_7a4ffac.log`,
+from `bash .ci/run` on a clean clone of 44daacd (`runs/ci_run_44daacd.log`,
 every bench's figures in `runs/signoff_ci.log`, both written by
-`python3 -m lonar.ci_record`).
+`python3 -m lonar.ci_record`), which ended SIGNOFF PASS with all 28 rows
+met.
 The lane runs on the codes that lonar_top trains on the model at the same corner,
 and simulates one read at 10 Gb/s with a 1.5 ps step: the sources hold for
 2.2 ns and the strobe stays low 1.2 ns more, then two toggling strobe
@@ -184,19 +185,21 @@ benches (lonar_top in Icarus around the model) and the synthesis check.
 | Idle exit, word clocks from EN to the first error-free byte, 10 / 5 Gb/s | at most 64 | 24 / 14 |
 | Lone 16-bit read delivered at the tt, ss and ff parameters | | yes, yes, yes |
 | Cells of lonar_top on the ASAP7 slow-corner library (`scripts/synth_check.sh`) | | 21252 |
-| Flow setup slack, slow / fast (ps), flow attempt 5 | at least 0 | 8.28 / 8.63 |
-| Flow hold slack, slow / fast (ps), flow attempt 5 | at least 0 | 41.45 / 12.98 |
-| Flow route violations / derate (%), flow attempt 5 | 0 / 5 | 0 / 5.00 |
+| Flow setup slack, slow / fast (ps) | at least 0 | 8.28 / 8.63 |
+| Flow hold slack, slow / fast (ps) | at least 0 | 41.45 / 12.98 |
+| Flow route violations / derate (%) | 0 / 5 | 0 / 5.00 |
 
-The flow rows come from the stock OpenROAD flow on lonar_top at the slow
-and fast corners (`make flow`, flow attempt 5, `runs/flow_attempt_5.log`,
-layout in `doc/plots/layout.png`); it took 129.4 CPU minutes against the
-plan's 90 (listed as `flow_bench_cpu`). The clocks and constraints are in
+The flow rows come from the flow bench, the stock OpenROAD flow on
+lonar_top at the slow and fast corners, in that CI run. It started with the
+run, took 26.8 minutes of wall time and 71.4 CPU minutes, and routed with
+no violation (layout of M2 to M9 in `doc/plots/layout.png`, drawn from that
+run's GDS). Flow attempt 5 alone on 8 cores gave the same figures
+(`runs/flow_attempt_5.log`). The clocks and constraints are in
 `doc/blocks/logic.rst`, section 10.
 
 The logic bench's idle exit waits WAKE_CLOCKS at its reset of 16 clocks
 (25.6 ns), where the model bench's 6 and 7 word clocks take the model's
-own wake-up time. The logic bench took 14.0 CPU minutes, most of them in
+own wake-up time. The logic bench took 13.1 CPU minutes, most of them in
 the model's characterisation, against the 10 that the plan gives it with
 the reset bench (listed as `logic_bench_cpu` after three attempts). `make logic_faults` puts
 each of the five repaired logic faults back into a copy of the tree, and
@@ -209,16 +212,20 @@ sampler input device at one fin, the worst offset is 196 to 213 mV. With
 VREF's decoupling written 1n, the idle exit takes 263 to 1266 word clocks.
 Both rows fail at every corner. A ZQ search that never tries its last bit
 finds code 13 and fails the three ZQ cases of the logic bench, run on the
-ZQ table at tt alone (`runs/signoff_ci.log`).
-The whole run took 1396 s of wall time and 162.4 CPU minutes on 8 cores,
-with the spec check at 1138 s and the faults at 198 s, and never more than
-8 simulators at once (`runs/ci_run_7a4ffac.log`, which gives every bench's
-start, wall time, CPU minutes and minutes queued for a core). The run on
+ZQ table at tt alone, and a clock period written in ns in the SDC leaves
+-1255 ps of setup slack at the slow corner before placement
+(`runs/signoff_ci.log`).
+The whole run took 1936 s of wall time and 229.9 CPU minutes on 8 cores,
+with the spec check at 1721 s and the faults at 131 s, and never more than
+8 simulators at once (`runs/ci_run_44daacd.log`, which gives every bench's
+wall time, CPU minutes and minutes queued for a core). Every bench starts
+with the sign-off run and waits for core slots, the flow first and the
+lanes next. The run on
 b856c9b took 3345 s and 297.7 CPU minutes on the machine of the earlier
 records (`runs/ci_run_b856c9b.log`), so CPU minutes compare only between
-runs on one machine. The delay bench took 16.9 to 19.8 CPU minutes a
+runs on one machine. The delay bench took 17.2 to 20.2 CPU minutes a
 corner, against the 15 that the plan gives it (listed as
-`delay_bench_cpu`), and the lane 15.2 to 19.4.
+`delay_bench_cpu`), and the lane 14.8 to 18.2.
 
 What is not met or not built yet is listed, with its reason, in
 `signoff/pending`, which CI prints.
