@@ -10,14 +10,12 @@ from pathlib import Path
 SIZE = 640                   # pixels a side
 MAX_BYTES = 400_000          # a committed plot stays small
 
-# Routing metals M2 to M9, drawing purpose. The boundary, well and implant
-# layers span the whole core and would hide the routing under their fill.
-METALS = (20, 30, 40, 50, 60, 70, 80, 90)
-
-# Saturated colours on white, lower metals first; the kit's own are pale on
-# black and run together at the scale of the whole die
-COLOURS = {20: 0x1f4fd8, 30: 0xd8281f, 40: 0x1f9a3a, 50: 0xe08a00,
-           60: 0x8a2be2, 70: 0x008b8b, 80: 0x8b4513, 90: 0x555555}
+# Routing metals M2 to M9 by GDS layer, drawing purpose only, in saturated
+# colours on white. The boundary, well and implant layers span the whole core
+# and would hide the routing, and the kit's own colours are pale on black and
+# run together at the scale of the whole die.
+METALS = {20: 0x1f4fd8, 30: 0xd8281f, 40: 0x1f9a3a, 50: 0xe08a00,
+          60: 0x8a2be2, 70: 0x008b8b, 80: 0x8b4513, 90: 0x555555}
 
 
 def shown(layer, datatype):
@@ -42,7 +40,7 @@ def draw(gds, layers, picture, size=SIZE):
         props = entry.current()
         props.visible = shown(props.source_layer, props.source_datatype)
         if props.visible:
-            props.fill_color = props.frame_color = COLOURS[props.source_layer]
+            props.fill_color = props.frame_color = METALS[props.source_layer]
             props.dither_pattern = 0
         entry.next()
     view.zoom_fit()
