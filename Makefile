@@ -10,6 +10,16 @@ CROSSED  := ss_cold ff_hot ss_rc_low ff_rc_high
 
 export PYTHONPATH := $(CURDIR)
 
+# Every target that runs the project's Python installs requirements.txt on
+# its first use (cocotb for training, matplotlib for the plots), and again
+# after the file changes.
+REQUIREMENTS := build/requirements.stamp
+
+$(REQUIREMENTS): requirements.txt
+	@mkdir -p $(dir $@)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
+
 .PHONY: lane zq sampler sampler_timing delay model flow op crossed model_insertion idle train lane_crossed logic_faults wires test pytest signoff channel plots clean
 
 # ------------------------------------------------------------------------------
@@ -26,29 +36,29 @@ define signoff_sim
 	rm -f runs/$(1)_$(CORNER).log.tmp; exit $$status
 endef
 
-lane:
+lane: $(REQUIREMENTS)
 	$(call signoff_sim,lane)
 
-zq:
+zq: $(REQUIREMENTS)
 	$(call signoff_sim,zq)
 
-sampler:
+sampler: $(REQUIREMENTS)
 	$(call signoff_sim,sampler)
 
-sampler_timing:
+sampler_timing: $(REQUIREMENTS)
 	$(call signoff_sim,sampler_timing)
 
-delay:
+delay: $(REQUIREMENTS)
 	$(call signoff_sim,delay)
 
-model:
+model: $(REQUIREMENTS)
 	$(call signoff_sim,model)
 
 # ------------------------------------------------------------------------------
 # Sweeps outside signoff
 # ------------------------------------------------------------------------------
 # Operating point of the whole lane deck at fixed delay codes, plain Newton
-op:
+op: $(REQUIREMENTS)
 	@mkdir -p runs
 	@set -o pipefail; $(PYTHON) -m lonar.lane --op-only --corner $(CORNER) 2>&1 | tee runs/op_$(CORNER).log.tmp; \
 	status=$$?; { echo "# make op CORNER=$(CORNER), $$(date -u +%Y-%m-%d), exit $$status"; cat runs/op_$(CORNER).log.tmp; } \
@@ -56,7 +66,7 @@ op:
 
 # A copy of the model with 20 ps planted in its clock insertion, against the
 # transistor figures of the recorded lane run at tt; model_agreement must fail
-model_insertion:
+model_insertion: $(REQUIREMENTS)
 	@mkdir -p runs build/planted
 	@rm -rf build/planted/lonar build/planted/cells build/planted/benches && cp -r lonar cells benches build/planted/ && patch -s -d build/planted -p1 < tests/faults/model_insertion.patch
 	@set -o pipefail; cd build/planted && PYTHONPATH=. $(PYTHON) -m lonar.lane --corner tt --folder run \
@@ -66,7 +76,7 @@ model_insertion:
 	rm -f $(CURDIR)/runs/model_insertion_tt.log.tmp; exit $$status
 
 # Block benches at the crossings of the specification's ranges
-crossed:
+crossed: $(REQUIREMENTS)
 	@mkdir -p runs
 	@for corner in $(CROSSED); do \
 	  for bench in zq sampler sampler_timing delay model; do \
@@ -80,7 +90,7 @@ crossed:
 
 # Idle entry and exit at both rates, lonar_top on the model at tt, with the
 # word clocks to the first error-free word and the wake-up time used
-idle:
+idle: $(REQUIREMENTS)
 	@mkdir -p runs
 	@set -o pipefail; $(PYTHON) -m lonar.logic --cases idle_10g,idle_5g --report --folder build/idle 2>&1 \
 	  | tee runs/idle.log.tmp; status=$$?; \
@@ -89,7 +99,7 @@ idle:
 
 # The trained lane at one crossing of the specification's ranges, outside
 # signoff (CORNER=ss_cold, ss_rc_low, ...)
-lane_crossed:
+lane_crossed: $(REQUIREMENTS)
 	@mkdir -p runs
 	@set -o pipefail; $(PYTHON) -m lonar.lane --corner $(CORNER) --folder build/lane_crossed/$(CORNER) 2>&1 \
 	  | tee runs/lane_crossed_$(CORNER).log.tmp; status=$$?; \
@@ -103,7 +113,7 @@ RATE ?= 10
 SKEW ?=
 TRAIN = train_$(CORNER)_$(RATE)g$(if $(SKEW),_skew$(SKEW))
 
-train:
+train: $(REQUIREMENTS)
 	@mkdir -p runs doc/plots
 	@set -o pipefail; $(PYTHON) -m lonar.train --corner $(CORNER) --rate $(RATE) $(if $(SKEW),--skew $(SKEW)) \
 	  --folder build/train/$(TRAIN) --plot doc/plots/$(TRAIN).png 2>&1 | tee runs/$(TRAIN).log.tmp; status=$$?; \
@@ -112,7 +122,7 @@ train:
 
 # The logic's repaired faults put back one at a time into copies of the tree,
 # each against the logic bench cases that must catch it
-logic_faults:
+logic_faults: $(REQUIREMENTS)
 	@mkdir -p runs
 	@set -o pipefail; bash scripts/logic_faults.sh 2>&1 | tee runs/logic_faults.log.tmp; status=$$?; \
 	{ echo "# make logic_faults, $$(date -u +%Y-%m-%d), exit $$status; written by scripts/logic_faults.sh"; \
@@ -121,7 +131,7 @@ logic_faults:
 # The routed flow of the logic outside signoff, its figures and stage times in
 # runs/flow.log, and the layout drawn from its GDS in doc/plots/layout.png
 FLOW_WORK := build/flow/work/results/asap7/lonar/base
-flow:
+flow: $(REQUIREMENTS)
 	@mkdir -p runs doc/plots
 	@set -o pipefail; $(PYTHON) -m lonar.flow --folder build/flow 2>&1 | tee runs/flow.log.tmp; status=$$?; \
 	{ echo "# make flow, $$(date -u +%Y-%m-%d), exit $$status (commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- rtl flow 2>/dev/null || echo ', with uncommitted changes'))"; \
@@ -134,7 +144,7 @@ flow:
 # ------------------------------------------------------------------------------
 test: pytest signoff
 
-pytest:
+pytest: $(REQUIREMENTS)
 	$(PYTHON) -m pytest -q tests
 
 # signoff starts its benches in the order of the specification's rows, the
@@ -144,13 +154,13 @@ pytest:
 # keep the machine to its cores and run the flow first, the lanes next.
 SIGNOFF_BENCHES ?= 24
 
-signoff:
+signoff: $(REQUIREMENTS)
 	$(SIGNOFF) run $(CONFIG) -j $(SIGNOFF_BENCHES)
 
 # ------------------------------------------------------------------------------
 # Generated files
 # ------------------------------------------------------------------------------
-channel:
+channel: $(REQUIREMENTS)
 	$(PYTHON) -m lonar.channel
 
 # Sampler, delay, zq, model and lane benches at the estimated wire load and
@@ -161,14 +171,14 @@ channel:
 # earlier make wires left in build/wires.
 WIRES_SLOTS   ?= 4
 WIRES_WORKERS ?= 2
-wires:
+wires: $(REQUIREMENTS)
 	@mkdir -p runs doc/plots
 	@set -o pipefail; $(PYTHON) -m lonar.wires --slots $(WIRES_SLOTS) --workers $(WIRES_WORKERS) $(if $(WIRES_BASE),--base $(WIRES_BASE)) $(if $(WIRES_REUSE),--reuse) \
 	  --table runs/wires_table.rst --plot doc/plots/wires_margins.png 2>&1 | tee runs/wires.log.tmp; status=$$?; \
 	{ echo "# make wires$(if $(WIRES_REUSE), WIRES_REUSE=1)$(if $(WIRES_BASE), WIRES_BASE=$(WIRES_BASE)), $$(date -u +%Y-%m-%d), exit $$status (commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- cells lonar 2>/dev/null || echo ', with uncommitted changes'))"; \
 	  cat runs/wires.log.tmp; } > runs/wires.log; rm -f runs/wires.log.tmp; exit $$status
 
-plots:
+plots: $(REQUIREMENTS)
 	$(PYTHON) -m lonar.plots
 
 clean:

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lonar import spice
+from lonar import drawing, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "channel.sp"
@@ -510,9 +510,7 @@ def ngspice_s21_db(f_start, f_stop, points_per_decade, folder):
 
 
 def plot(path, folder):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    plt = drawing.pyplot()
 
     line = default_line()
     f_spice, s21_spice = ngspice_s21_db(1e7, 2.5e10, 20, folder)
@@ -570,8 +568,12 @@ def main(argv=None):
     args.output.parent.mkdir(parents=True, exist_ok=True)
     args.output.write_text(deck)
     if args.plot:
-        with tempfile.TemporaryDirectory() as folder:
-            plot(args.plot, folder)
+        try:
+            with tempfile.TemporaryDirectory() as folder:
+                plot(args.plot, folder)
+        except Exception as error:
+            print(f"error: no plot: {type(error).__name__}: {error}", file=sys.stderr)
+            return 1
     return 0
 
 

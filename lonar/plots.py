@@ -8,16 +8,12 @@ from pathlib import Path
 
 import numpy as np
 
-from lonar import lane, measure, spice, stimulus
+from lonar import drawing, lane, measure, spice, stimulus
 
 ROOT = Path(__file__).resolve().parent.parent
 
 
 def eye_plot(folder, corner, rate, out):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
     ui = 1.0 / (rate * 1e9)
     names = ["v(xrx.dq_samp)", "v(xrx.vref)"]
     time, waves = measure.read_wrdata(Path(folder) / "prbs" / "lane.dat", names)
@@ -31,6 +27,8 @@ def eye_plot(folder, corner, rate, out):
     align = measure.find_bit_times(time, waves[names[0]], waves[names[1]], data,
                                    ui, start, max_delay=stimulus.MAX_DELAY)
     opening = measure.eye(time, waves[names[0]], waves[names[1]], align.bit_times, align.bits, ui)
+    print(f"{out}: eye_height_mv = {opening.height_mv:.1f}, eye_width_ui = {opening.width_ui:.3f}", flush=True)
+    plt = drawing.pyplot()
 
     # two UI about each bit centre
     difference = (waves[names[0]] - waves[names[1]]) * 1e3
@@ -52,7 +50,6 @@ def eye_plot(folder, corner, rate, out):
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out)
-    print(f"{out}: eye_height_mv = {opening.height_mv:.1f}, eye_width_ui = {opening.width_ui:.3f}")
 
 
 def main(argv=None):
@@ -63,7 +60,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = args.folder or ROOT / "build/signoff/lonar.sim.lane/spec/lane" / args.corner
     out = ROOT / "doc/plots" / f"eye_{args.corner}.png"
-    eye_plot(folder, args.corner, args.rate, out)
+    try:
+        eye_plot(folder, args.corner, args.rate, out)
+    except drawing.DrawError as error:
+        print(f"plots: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

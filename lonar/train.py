@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lonar import bench, characterise, logic, model, spice
+from lonar import bench, characterise, drawing, logic, model, spice
 
 ROOT = spice.ROOT
 RATES = (10, 5)
@@ -158,9 +158,7 @@ def plot_trace(training, path):
     sweep limit. A code where a checker did not lock is drawn at the top."""
     if not training.trace:
         raise TrainError("the training left no centring results to plot")
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    plt = drawing.pyplot()
 
     codes = np.array([row["code"] for row in training.trace])
     ceiling = max(1, max(max(row["errors"]) for row in training.trace)) * 1.5
@@ -201,17 +199,28 @@ def main(argv=None):
     try:
         ctx = bench.Context(args.corner, args.folder, "train")
         params, training = trained(ctx, args.rate, ctx.folder, args.skew)
-        lines = report_lines(training)
         (ctx.folder / "training.json").write_text(json.dumps(dataclasses.asdict(training)) + "\n")
-        if args.plot:
-            plot_trace(training, args.plot)
     except Exception as error:     # every failure to run is reported, never a pass
         print(f"train: {type(error).__name__}: {error}", file=sys.stderr)
         print(f"cpu_minutes = {bench.cpu_minutes():.3f}")
         return 1
-    print("\n".join(lines))
-    print(f"cpu_minutes = {bench.cpu_minutes():.3f}")
-    return 0 if training.ok else 1
+    return report(training, args.plot)
+
+
+def report(training, plot=None):
+    """Prints the training's figures, then draws its trace. The figures are
+    out before the plot is tried, so a plot that fails loses none of them,
+    and the failure still fails the run."""
+    print("\n".join(report_lines(training)))
+    print(f"cpu_minutes = {bench.cpu_minutes():.3f}", flush=True)
+    status = 0 if training.ok else 1
+    if plot:
+        try:
+            plot_trace(training, plot)
+        except Exception as error:
+            print(f"train: no plot: {type(error).__name__}: {error}", file=sys.stderr)
+            status = 1
+    return status
 
 
 if __name__ == "__main__":

@@ -2,6 +2,8 @@
 # test_train.py    Training record, lane read and report
 # =============================================================================
 
+import sys
+
 import numpy as np
 import pytest
 
@@ -87,3 +89,26 @@ def test_lane_read_preamble_then_data():
     end = stimulus.lane_end(ui, first)
     assert end == first + stimulus.LANE_BITS + 2 * stimulus.LANE_POSTAMBLE
     assert strobe[end - 2:end] == [1, 0]
+
+
+# -----------------------------------------------------------------------------
+# Report and plot
+# -----------------------------------------------------------------------------
+def test_report_prints_figures_before_a_plot_that_cannot_be_drawn(tmp_path, monkeypatch, capsys):
+    training = train.parse(record(), "tt", 10, None)
+    for name in [name for name in sys.modules if name == "matplotlib" or name.startswith("matplotlib.")]:
+        monkeypatch.delitem(sys.modules, name)
+    monkeypatch.setitem(sys.modules, "matplotlib", None)
+    status = train.report(training, tmp_path / "trace.png")
+    out, err = capsys.readouterr()
+    assert status == 1
+    assert "code_pin7 = 74" in out and "slip_pin1 = 17" in out and "train_status = 0" in out
+    assert "matplotlib" in err
+    assert not (tmp_path / "trace.png").exists()
+
+
+def test_report_draws_the_trace(tmp_path, capsys):
+    training = train.parse(record(), "tt", 10, None)
+    assert train.report(training, tmp_path / "trace.png") == 0
+    assert "code_pin0 = 68" in capsys.readouterr().out
+    assert (tmp_path / "trace.png").stat().st_size > 1000
