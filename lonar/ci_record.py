@@ -84,6 +84,15 @@ def write(clone, log_path, commit, date, note):
         out += [f"{fault} (own command) {line}" for line in kept]
     (ROOT / "runs/signoff_ci.log").write_text("\n".join(out) + "\n")
 
+    # signoff's own table and values, which make datasheet reads
+    for name, copy, opening in (("table.md", "signoff_table.md", "<!-- {} -->"),
+                                ("values.csv", "signoff_values.csv", "# {}")):
+        path = base / "spec" / name
+        if not path.exists():
+            raise RecordError(f"{path} is missing")
+        header = opening.format(f"{generated}: build/signoff/lonar/spec/{name} of {source}.")
+        (ROOT / "runs" / copy).write_text(header + "\n" + path.read_text())
+
     # the lane's figures at each corner, which the model insertion run reads
     for corner in CORNERS:
         lines = [f"# lane figures at {corner} from {source} "
