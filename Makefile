@@ -171,5 +171,15 @@ wires:
 plots:
 	$(PYTHON) -m lonar.plots
 
+# doc/datasheet.rst from the whole CI run that runs/ records (signoff_table.md,
+# signoff_values.csv, signoff_ci.log). DATASHEET_SPEC=build/signoff/lonar/spec
+# takes a signoff output folder instead, with DATASHEET_RECORD naming its
+# record in runs/; DATASHEET_PARTIAL=1 lists the rows that a signoff sim left
+# out as not in that run.
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) -m lonar.datasheet $(if $(DATASHEET_SPEC),--spec $(DATASHEET_SPEC)) \
+	  $(if $(DATASHEET_RECORD),--record $(DATASHEET_RECORD)) $(if $(DATASHEET_PARTIAL),--partial)
+
 clean:
 	rm -rf build
