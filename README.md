@@ -44,6 +44,10 @@ logic (rtl/lonar_top.sv), per pin:  QR[3:0], QF[3:0] -> lonar_gearbox (RCK, RST_
 
 ## 2. Results
 
+The datasheet, `doc/datasheet.rst`, gives the lane's pins, registers and
+operating conditions and every row of the specification at each corner,
+as `make datasheet` builds it from a recorded sign-off run.
+
 All figures below come from the schematic (transistor netlists with
 estimated wire loads), simulated in ngspice 45, except the idle exit and
 the margin estimate, which come from the model. No layout exists, so no
@@ -239,6 +243,10 @@ Two commands serve a fresh machine, from the repository root:
 | `make lane` | the transistor lane at the typical corner through `signoff sim` (`make lane CORNER=ss` for another corner), recorded in `runs/lane_<corner>.log` |
 | `make test` | the unit tests (pytest), then `signoff run signoff/lonar.toml -j 24`, whole, with every bench started at once and the simulators and flow steps held to the cores by the project's core slots |
 
+Both need `signoff`, the project's sign-off command (`signoff help`), on
+the path beside the simulators and flow listed below. A run is signed off
+only when its last line is `SIGNOFF PASS`.
+
 Longer runs are make targets, each recorded in `runs/`, failures too:
 
 | Command | What it does |
@@ -253,6 +261,12 @@ Longer runs are make targets, each recorded in `runs/`, failures too:
 | `make lane_crossed CORNER=ss_cold` | the trained lane at one crossing, outside signoff, recorded in `runs/lane_crossed_<corner>.log` |
 | `make flow` | the stock ORFS asap7 flow on lonar_top, routed, with its slack, violation and derate figures, in `build/flow`, its summary recorded in `runs/flow.log` |
 | `make wires` | the sampler, sampler timing, delay, zq, model and lane benches at tt and ss (the delay bench at ff too) with every wire load at 0.30 fF and at 0.15 fF, outside signoff, with the margin table in `runs/wires_table.rst`, the runs in `runs/wires.log` and the plot in `doc/plots/wires_margins.png`; `WIRES_BASE` takes the 0.15 fF figures from a signoff run of the same tree |
+
+`make datasheet` writes `doc/datasheet.rst` from the whole CI run that
+`runs/` records (`signoff_table.md`, `signoff_values.csv` and
+`signoff_ci.log`), and fails when one of its inputs is missing or garbled.
+`DATASHEET_SPEC` and `DATASHEET_RECORD` take another signoff output folder
+and its record.
 
 `bash .ci/run` installs what is missing, synthesises the RTL on the ASAP7
 cells (`scripts/synth_check.sh`, no latch and no undriven or multiply driven
@@ -356,4 +370,4 @@ transient.
 | `tests/` | pytest tests, the RTL testbenches and the planted faults (`tests/faults/`); inputs the project writes are in `tests/cases/` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `runs/` | recorded results of make targets, failures too |
-| `doc/` | circuit rules, design review, block datasheets, design-failure notes, plots |
+| `doc/` | the datasheet, circuit rules, design review, block datasheets, design-failure notes, plots |
