@@ -187,7 +187,7 @@ plots: $(REQUIREMENTS)
 # record in runs/; DATASHEET_PARTIAL=1 lists the rows that a signoff sim left
 # out as not in that run.
 .PHONY: datasheet
-datasheet:
+datasheet: $(REQUIREMENTS)
 	$(PYTHON) -m lonar.datasheet $(if $(DATASHEET_SPEC),--spec $(DATASHEET_SPEC)) \
 	  $(if $(DATASHEET_RECORD),--record $(DATASHEET_RECORD)) $(if $(DATASHEET_PARTIAL),--partial)
 
