@@ -74,7 +74,7 @@ rst_div        in         1            RST_DIV of the preamble gate, high while 
 qr             in         [7:0][3:0]   rising sampler's demux Q[3:0] per pin
 qf             in         [7:0][3:0]   falling sampler's demux Q[3:0] per pin
 zq_out         in         1            ZQ comparator OUT (asynchronous)
-en             out        1            front end, vref_replica, strobe path, dividers
+en             out        1            EN of the front end, vref_replica and strobe_amp
 gate_en        out        1            GATE_EN of the preamble gate
 zq_en          out        1            ZQ_EN of zq_replica
 zq_ck          out        1            ZQ_CK of zq_comparator
