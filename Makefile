@@ -26,8 +26,18 @@ define signoff_sim
 	rm -f runs/$(1)_$(CORNER).log.tmp; exit $$status
 endef
 
+# The 5 Gb/s lane has no signoff bench, so RATE=5 runs lonar.lane directly
+# and records it in runs/lane5_<corner>.log
+define lane_5g
+	@mkdir -p runs
+	@set -o pipefail; $(PYTHON) -m lonar.lane --corner $(CORNER) --rate 5 --folder build/lane5/$(CORNER) 2>&1 \
+	  | tee runs/lane5_$(CORNER).log.tmp; status=$$?; \
+	{ echo "# make lane RATE=5 CORNER=$(CORNER), $$(date -u +%Y-%m-%d), exit $$status (commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- Makefile cells benches lonar rtl 2>/dev/null || echo ', with uncommitted changes'))"; \
+	  cat runs/lane5_$(CORNER).log.tmp; } > runs/lane5_$(CORNER).log; rm -f runs/lane5_$(CORNER).log.tmp; exit $$status
+endef
+
 lane:
-	$(call signoff_sim,lane)
+	$(if $(filter 5,$(RATE)),$(lane_5g),$(call signoff_sim,lane))
 
 zq:
 	$(call signoff_sim,zq)

@@ -308,6 +308,17 @@ def rck_capture(ctx, time, waves, gate):
     return gearbox_order(nibbles["qr"], nibbles["qf"]), edges
 
 
+def clock_period(edges):
+    """Median spacing (s) of a clock's rising edges."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 2 or not np.all(np.isfinite(edges)):
+        raise bench.BenchError(f"lane: {edges.size} clock edges, too few or not times, so no period")
+    spacing = np.diff(edges)
+    if np.any(spacing <= 0):
+        raise bench.BenchError("lane: clock edges out of time order")
+    return float(np.median(spacing))
+
+
 def capture_distances(ctx, time, waves, edges):
     """Distance (s) from each RCK edge to the nearest transition of any QR
     output and of any QF output."""
@@ -368,6 +379,7 @@ def lane_figures(ctx, time, waves, read, aperture, lag):
     figures["bit_lag"] = lag
     figures["bit_lag_searched"], figures["bit_errors_searched"] = searched_lag(stream, read.data)
     figures["rck_captures"] = int(edges.size)
+    figures["rck_period_ps"] = clock_period(edges) * 1e12
 
     # the RCK edges whose captures hold compared bits
     used = slice(lag // 8, (lag + read.data.size - 1) // 8 + 1)
@@ -490,7 +502,7 @@ def training_figures(training, pin):
 def trained_lane(ctx):
     """The lane at the codes, slip and framing that lonar_top trained on the
     model at this corner. Returns the figures and the exit status."""
-    out = {}
+    out = {"rate_gbps": ctx.rate}
     params, training = train.trained(ctx, ctx.rate, ctx.folder / "train")
     for miss in training.misses:
         print(f"lane: training: {miss}", file=sys.stderr)

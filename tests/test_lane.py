@@ -25,6 +25,25 @@ def test_pwl_levels_at_bit_centres():
     assert rise[0] == pytest.approx(100e-12 + stimulus.EDGE)
 
 
+@pytest.mark.parametrize("rate", [10, 5])
+def test_lane_deck_read_in_strobe_periods(rate):
+    ui = 1e-9 / rate
+    ctx = types.SimpleNamespace(ui=ui, vdd=0.7, corner="tt")
+    deck, read = lane.lane_deck(ctx, 14, 97, "read times")
+    edge = read.hold + stimulus.LANE_STATIC
+    # the gate opens in the static strobe, two strobe periods ahead of the data
+    assert read.hold < read.gate < edge - 100e-12
+    assert read.first == pytest.approx(edge + 2 * stimulus.READ_TOGGLES * ui)
+    assert read.stop == pytest.approx(read.first + (stimulus.LANE_BITS + 2 * stimulus.LANE_POSTAMBLE) * ui)
+    assert read.data.size == stimulus.LANE_BITS
+    assert f"tran {stimulus.MAX_STEP:.3g} {read.stop:.4e}" in deck
+    # the strobe's first rise leaves its source at the end of the static part
+    strobe = next(line for line in deck.splitlines() if line.startswith("vsrc_dqst"))
+    points = np.array(strobe.split("PWL(")[1].rstrip(")").split(), dtype=float).reshape(-1, 2)
+    assert points[1] == pytest.approx([edge, 0.0])
+    assert np.diff(points[2::2, 0]) == pytest.approx(ui)
+
+
 def test_code_bits_msb_first():
     assert lane.code_bits(0b1000001, 7) == [1, 0, 0, 0, 0, 0, 1]
     assert lane.code_bits(6, 5) == [0, 0, 1, 1, 0]
@@ -92,6 +111,26 @@ def test_lane_pin_has_the_largest_code():
     assert lane.lane_pin(training) == 1
     with pytest.raises(Exception, match="without a code"):
         lane.lane_pin(types.SimpleNamespace(codes=[None] * 8))
+
+
+def test_clock_period_at_both_rates():
+    edges = 0.35e-9 + 1.6e-9 * np.arange(20)
+    assert lane.clock_period(edges) == pytest.approx(1.6e-9, rel=1e-9)
+    assert lane.clock_period(edges[::2]) == pytest.approx(3.2e-9, rel=1e-9)
+    # one late edge and one missing edge leave the median at the period
+    edges[7] += 20e-12
+    assert lane.clock_period(np.delete(edges, 12)) == pytest.approx(1.6e-9, rel=1e-9)
+    assert lane.clock_period([0.1e-9, 0.9e-9, 1.7e-9]) == pytest.approx(0.8e-9, rel=1e-9)
+
+
+def test_clock_period_rejects_garbled_edges():
+    for edges in ([1.3e-9], [], [[0.0, 0.8e-9], [1.6e-9, 2.4e-9]], [0.0, np.nan, 1.6e-9]):
+        with pytest.raises(Exception, match="no period"):
+            lane.clock_period(edges)
+    with pytest.raises(Exception, match="time order"):
+        lane.clock_period([0.0, 1.6e-9, 1.6e-9, 3.2e-9])
+    with pytest.raises(Exception, match="time order"):
+        lane.clock_period([3.2e-9, 1.6e-9, 0.0])
 
 
 def test_capture_distances_each_side():
