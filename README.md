@@ -100,6 +100,35 @@ and `runs/lane_crossed_ss_rc_low.log`). It is error-free at both. At ss and
 low passives the eye is 143 mV, over the 100 mV row, with the model within
 9.1%.
 
+The 5 Gb/s lane, a stretch row of the specification, has no signoff bench
+and is run at tt by `make lane RATE=5` (outside CI, `runs/lane5_tt.log`, on
+dbcf407). It is the same deck at a 200 ps UI, on the codes, slip and word
+boundary that lonar_top trains on the model at 5 Gb/s. The strobe runs at
+2.5 GHz, so RCK, a quarter of it, runs at the controller clock's 625 MHz.
+The read keeps the 10 Gb/s read's shape in strobe periods: 2.2 ns of
+held sources, 1.2 ns of static strobe, two toggling periods, 128 bits of
+PRBS7 and 12 periods of postamble. Training centred four pins near code 0
+and four near the top of the line, and the lane runs pin 2, whose code of
+126 is the largest (skew -12.22 ps). The run took 19.1 CPU minutes. The
+following table gives its figures.
+
+| Figure at tt, 5 Gb/s | Limit | Result |
+|---|---|---|
+| Bit errors, PRBS7 at the trained lag | 0 (stretch) | 0 |
+| Bits compared, from the first data bit | at least 127 | 128 |
+| Lag compared (word boundary 3, slip 17) / lag a search finds (bits) | | 17 / 17 |
+| RCK period (ps) | | 1600.0 |
+| RCK rise to the nearest QR / QF transition (ps) | | 689 / 704 |
+| Eye height (mV) / width (UI) at the sampler input | | 635 / 0.95 |
+| Left / right margin at the sampling instant (ps) | | 96.4 / 92.0 |
+| Receive energy (pJ/bit) | | 2.09 |
+| Model against transistors, worst of eye height, width and both margins (%) | at most 20 | 1.5 |
+
+The slice draws 10.4 mW at 5 Gb/s against 10.8 mW at 10 Gb/s, because
+the termination and the strobe path draw their current whatever the bit
+rate, so the energy per bit nearly doubles. The specification's energy
+row is set at 10 Gb/s.
+
 No analog block is drawn, so `make wires` stands in for wiring: it runs
 the lane, sampler, zq and model benches at tt and ss and the delay bench at
 tt, ss and ff with every wire load at 0.15 fF and at 0.30 fF, outside CI
@@ -250,6 +279,7 @@ Longer runs are make targets, each recorded in `runs/`, failures too:
 | `make idle` | idle entry and exit at both rates, lonar_top on the model at tt, recorded in `runs/idle.log` |
 | `make train RATE=10` (or `RATE=5`) | lonar_top trained on the model at `CORNER`, with every pin's code, slip and window edges and its trace in `doc/plots/train_<corner>_<rate>g.png`; `SKEW=30` spreads the pins over +-30 ps |
 | `make logic_faults` | each repaired logic fault put back into a copy of the tree (`tests/faults/logic_*.patch`) against the logic bench cases, and for the byte fault the RTL byte testbench, that must catch it, recorded in `runs/logic_faults.log` |
+| `make lane RATE=5` | the trained transistor lane at 5 Gb/s at `CORNER`, on the codes that lonar_top trains on the model at 5 Gb/s, outside signoff, recorded in `runs/lane5_<corner>.log` |
 | `make lane_crossed CORNER=ss_cold` | the trained lane at one crossing, outside signoff, recorded in `runs/lane_crossed_<corner>.log` |
 | `make flow` | the stock ORFS asap7 flow on lonar_top, routed, with its slack, violation and derate figures, in `build/flow`, its summary recorded in `runs/flow.log` |
 | `make wires` | the sampler, sampler timing, delay, zq, model and lane benches at tt and ss (the delay bench at ff too) with every wire load at 0.30 fF and at 0.15 fF, outside signoff, with the margin table in `runs/wires_table.rst`, the runs in `runs/wires.log` and the plot in `doc/plots/wires_margins.png`; `WIRES_BASE` takes the 0.15 fF figures from a signoff run of the same tree |
