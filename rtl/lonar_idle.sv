@@ -37,13 +37,16 @@ module lonar_idle (
     logic        hold_last;
     logic [15:0] shut_count;
     logic        gate_previous;
+    logic        restart;
+    logic        reopen;
     logic        opening;
     logic        stay;
     logic        ready;
 
     assign hold_load  = rate_5g ? hold_5g : hold_10g;
     assign stay       = !idle_request || wake_request;
-    assign opening    = rd_gate && !gate_previous && !code_pending && stay;
+    assign restart    = rd_gate && !gate_previous;
+    assign opening    = restart && !code_pending && stay;
 
     // The wake-up ends on the clock edge that its last count takes, so a
     // read can open exactly wake_clocks after en rose.
@@ -59,25 +62,35 @@ module lonar_idle (
     // opened, since the strobe would then reach the dividers mid-burst.
     // hold_last is kept equal to hold_count <= 1, so that the closing decision
     // waits on one flop and not on the count's compare.
+    //
+    // A rising rd_gate during the hold shuts the gate for one clock, so that
+    // RST_DIV restarts the dividers and gearboxes in the static strobe before
+    // the next read. The reopening is decided on the edge that shuts it, by
+    // the rule of an opening, and held in reopen.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             gate_previous <= 1'b0;
             gate_en       <= 1'b0;
+            reopen        <= 1'b0;
             hold_count    <= '0;
             hold_last     <= 1'b1;
             shut_count    <= '0;
         end else begin
             gate_previous <= rd_gate;
+            reopen        <= 1'b0;
 
             if (gate_en) shut_count <= '0;
             else if (shut_count != 16'hFFFF) shut_count <= shut_count + 1'b1;
 
             if (!gate_en) begin
-                if (ready && opening) begin
+                if (reopen || (ready && opening)) begin
                     gate_en    <= 1'b1;
                     hold_count <= hold_load;
                     hold_last  <= (hold_load <= 16'd1);
                 end
+            end else if (restart) begin
+                gate_en <= 1'b0;
+                reopen  <= ready && opening;
             end else if (rd_gate) begin
                 hold_count <= hold_load;
                 hold_last  <= (hold_load <= 16'd1);

@@ -106,6 +106,9 @@ module lonar_top_tb;
     logic [15:0] value;
     int          first;
     int          hold;
+    int          shut;
+    int          found;
+    bit          match;
     int          boundary;
 
     initial begin
@@ -187,6 +190,43 @@ module lonar_top_tb;
                 end
             join
             check(hold == 6, $sformatf("gate hold %0d clocks", hold));
+        end
+
+        // a read inside the hold: the gate shuts for one clock and the second
+        // read is framed as the first
+        begin
+            shut = 0;
+            for (int pin = 0; pin < 8; pin++) received_count[pin] = 0;
+            fork
+                read_burst();
+                begin
+                    @(negedge rd_gate);
+                    repeat (2) @(negedge clk);
+                    fork
+                        read_burst();
+                    join_none
+                    @(negedge gate_en);
+                    do begin
+                        @(posedge clk);
+                        shut++;
+                        #0.1;
+                    end while (!gate_en && shut < 100);
+                end
+            join
+            wait (!gate_en);
+            repeat (20) @(posedge clk);
+            check(shut == 1, $sformatf("gate shut %0d clocks between two reads", shut));
+            for (int pin = 0; pin < 8; pin++) begin
+                found = 0;
+                for (int index = 0; index + burst_words <= received_count[pin]; index++) begin
+                    match = 1;
+                    for (int word = 0; word < burst_words; word++)
+                        if (received[pin][index + word] != prbs_word(seed[pin], word)) match = 0;
+                    found += match;
+                end
+                check(found == 2, $sformatf("pin %0d: %0d of two reads inside the hold delivered whole", pin,
+                                            found));
+            end
         end
 
         // idle entry and exit
