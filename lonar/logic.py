@@ -24,7 +24,7 @@ TESTBENCH = "lonar.logic_tb"
 
 CASES = ("registers", "zq", "zq_from_idle", "zq_out_of_range", "zq_during_reads", "timeout",
          "gate_postamble", "code_change", "mode_change", "deskew_10g", "deskew_5g", "prbs", "idle_10g",
-         "idle_5g", "isolated_read", "byte")
+         "idle_5g", "isolated_read", "byte", "back_to_back")
 CORNERS = ("tt", "ss", "ff")
 
 # Model fields that each case reads: the ZQ node table at tt, reads at tt
@@ -47,6 +47,7 @@ CASE_READS = {
     "idle_5g":         (True,  (5,),    ()),
     "isolated_read":   (True,  (10,),   (10,)),
     "byte":            (True,  (10, 5), (10, 5)),
+    "back_to_back":    (True,  (10, 5), ()),
 }
 
 # Icarus seconds of each case in one process with every case, by which
@@ -68,6 +69,7 @@ CASE_SECONDS = {
     "idle_5g":         2.5,
     "isolated_read":   7.0,
     "byte":            51.0,
+    "back_to_back":    5.5,
 }
 GROUP_LEAST = 10.0           # s of cases, the least that pays for a process of its own
 
@@ -224,6 +226,29 @@ def parse_status_codes(text):
     if len(set(codes.values())) != len(codes):
         raise LogicError("two training statuses share a code")
     return codes
+
+
+SPACING_ROWS = {"lead":   "rd_gate rise to the first rising strobe edge, least",
+                "static": "Static strobe between the reads, least"}
+
+
+def parse_read_spacing(text):
+    """Least rd_gate lead and static strobe of a read inside the hold, in ps
+    by rate, from the datasheet's table of reads back to back."""
+    rows = {row[0]: row[1:] for row in simple_table(section(text, "Reads back to back"), "Item")}
+    spacing = {}
+    for key, item in SPACING_ROWS.items():
+        cells = rows.get(item)
+        if cells is None or len(cells) != 2:
+            raise LogicError(f"the table of reads back to back has no row '{item}' for both rates")
+        values = []
+        for cell in cells:
+            found = re.fullmatch(r"(\d+(?:\.\d+)?) ns", cell)
+            if not found:
+                raise LogicError(f"'{item}' gives '{cell}', not a time in ns")
+            values.append(round(float(found.group(1)) * 1000))
+        spacing[key] = dict(zip((10, 5), values))
+    return spacing
 
 
 # -----------------------------------------------------------------------------

@@ -26,6 +26,7 @@ LEAD_PS        = 2400        # rd_gate rise to the first rising strobe crossing 
 STATIC_PS      = round(stimulus.READ_STATIC * 1e12)
 OPEN_AHEAD_PS  = 100         # GATE_EN ahead of the first rising strobe crossing, at least
 GATE_DELAY_PS  = 30          # RST_DIV after GATE_EN in a static strobe
+CLOSE_DELAY_PS = 460         # RST_DIV after GATE_EN falls with the strobe stopped, tt
 RESOLVE_PS     = 200         # comparator output after a ZQ_CK rise
 REQUEST_CLOCKS = 2           # controller's answer to rd_req
 DRAIN_CLOCKS   = 16          # words still collected after the gate shuts
@@ -45,21 +46,26 @@ MODE_WRITE_CODE = 60         # sweep code at which the mode is written
 BYTE_SEED      = 0xB17E
 BYTE_WORDS     = 8           # words a pin in the byte case's reads
 BYTE_SPREAD_PS = 30.0
+BACK_SEED      = 0xB2B
+BACK_WORDS     = 4           # words a pin in each read back to back
+BACK_SPACINGS  = (0, 0, 0, 0, 0, 0, 0, 0, 800, 2400)   # ps, last strobe edge to rd_gate, inside the hold
 
 REGISTERS = None
 STATUS_CODES = None
+SPACING = None
 PARAMS = None
 REPORT = os.environ.get("LONAR_LOGIC_REPORT") == "1"
 
 
 def load():
     """Parameters and datasheet tables, once a simulation."""
-    global PARAMS, REGISTERS, STATUS_CODES
+    global PARAMS, REGISTERS, STATUS_CODES, SPACING
     if PARAMS is None:
         PARAMS = logic.load_params(os.environ["LONAR_LOGIC_PARAMS"])
         text = logic.DATASHEET.read_text()
         REGISTERS = logic.parse_registers(text)
         STATUS_CODES = logic.parse_status_codes(text)
+        SPACING = logic.parse_read_spacing(text)
 
 
 def now():
@@ -125,6 +131,10 @@ class Read:
     skews:       object = None
     faults:      list = field(default_factory=list)
     reported:    bool = False
+    restart:     bool = False            # the gate still open from the read before
+    dropped:     int = None              # ps, gate_en fall ahead of a restart
+    strobe_end:  int = None              # ps, last strobe edge at the pads
+    shut:        bool = False            # gate_en has fallen, rck stops
 
 
 # -----------------------------------------------------------------------------
@@ -160,7 +170,7 @@ class Bench:
         self.term_changes = []
         self.zq_faults = []
         self.strobe_end = -10 ** 9
-        self.closing = False
+        self.last_reset = -10 ** 9
         self.rck_running = False
         self.max_code = 0
         self.requests = 0
@@ -189,6 +199,7 @@ class Bench:
     # -------------------------------------------------------------------------
     async def start(self):
         dut = self.dut
+        self.first_rise = now() + CLOCK_PS // 2
         Clock(dut.clk, CLOCK_PS, unit="ps").start(start_high=False)
         for name in ("rck", "qr", "qf", "zq_out", "rd_gate", "reg_addr", "reg_wdata", "reg_write"):
             getattr(dut, name).value = 0
@@ -319,16 +330,18 @@ class Bench:
     # -------------------------------------------------------------------------
     # Reads
     # -------------------------------------------------------------------------
-    async def read(self, data, postamble=stimulus.POSTAMBLE, collect=False, gate_at=None):
+    async def read(self, data, postamble=stimulus.POSTAMBLE, collect=False, gate_at=None, spacing=None):
         """One read of the far end: the strobe static, then two periods of
         preamble, the data and the postamble. The analog slice answers
         gate_en with rst_div, rck and the demux nibbles of the model at the
         delay codes that lonar_top drives when the gate opens. rd_gate rises
-        on the first falling clk edge at or after gate_at (ps)."""
-        async with self.lock:
-            return await self._read(np.asarray(data, dtype=int), postamble, collect, gate_at)
+        on the first falling clk edge at or after gate_at (ps), or with
+        spacing exactly that many ps after the last strobe edge of the read
+        before, at any phase of clk. The controller holds the lock until
+        rd_gate falls, so the next read can start inside this one's hold."""
+        return await self._read(np.asarray(data, dtype=int), postamble, collect, gate_at, spacing)
 
-    async def _read(self, data, postamble, collect, gate_at):
+    async def _read(self, data, postamble, collect, gate_at, spacing):
         dut = self.dut
         rate, params = self.rate, self.params
         ui_ps = 1e3 / rate
@@ -343,32 +356,93 @@ class Bench:
             except model.ModelError as error:
                 unshaped = f"the model cannot shape the read: {error}"
 
-        # rd_gate inside the static part of the preamble
-        await FallingEdge(dut.clk)
-        while (gate_at is not None and now() < gate_at) or now() + LEAD_PS - STATIC_PS < self.strobe_end:
+        await self.lock.acquire()
+        try:
+            record, driver, collector = await self._open(data, shape, unshaped, collect, gate_at, spacing, ui_ps,
+                                                         skews)
+        finally:
+            self.lock.release()
+
+        # gate closing
+        if record.opened is not None:
+            if not await self.wait_level(dut.gate_en, 0, CLOSE_CLOCKS):
+                record.faults.append(f"gate_en still high {CLOSE_CLOCKS} clocks after rd_gate fell")
+                await self.wait_level(dut.gate_en, 0, 10 * CLOSE_CLOCKS)
+            record.closed = now()
+            record.shut = True
+            if driver is not None:
+                await driver
+            if int(dut.rck.value):
+                await FallingEdge(dut.rck)
+
+            # With the strobe already stopped, RST_DIV waits for the gate's
+            # dynamic node to bleed down, and a gate_en that is back high by
+            # then leaves every divider running.
+            if record.strobe_end is not None and record.closed < record.strobe_end:
+                await Timer(GATE_DELAY_PS, unit="ps")
+            else:
+                await self.until(record.closed + CLOSE_DELAY_PS)
+            if not int(dut.gate_en.value):
+                dut.rst_div.value = 1
+                self.last_reset = now()
+        else:
+            record.faults.append(f"the gate was not open {OPEN_AHEAD_PS} ps before the first strobe edge")
+        if collector is not None:
+            await collector
+        return record
+
+    async def _open(self, data, shape, unshaped, collect, gate_at, spacing, ui_ps, skews):
+        """rd_gate, the gate opening and the strobe of a read, up to the fall
+        of rd_gate."""
+        dut = self.dut
+        rate, params = self.rate, self.params
+
+        # rd_gate inside the static part of the preamble, with the datasheet's
+        # least lead when the gate is still open from the read before
+        if spacing is None:
             await FallingEdge(dut.clk)
-        record = Read(rate, now(), now() + LEAD_PS, skews=skews)
+            while (gate_at is not None and now() < gate_at) or now() + LEAD_PS - STATIC_PS < self.strobe_end:
+                await FallingEdge(dut.clk)
+        else:
+            await self.until(self.strobe_end + spacing)
+        restart = bool(int(dut.gate_en.value))
+        record = Read(rate, now(), now() + (SPACING["lead"][rate] if restart else LEAD_PS), skews=skews,
+                      restart=restart)
         self.reads.append(record)
         if unshaped:
             record.faults.append(unshaped)
-        if int(dut.gate_en.value):
-            record.faults.append("the gate was still open from the read before")
         dut.rd_gate.value = 1
         origin = shape.first_edge if shape else 0.0
 
         def sim(t):
             return record.first_edge + (t - origin) * 1e12
 
+        previous_end = self.strobe_end
+        if shape is not None:
+            record.strobe_end = round(sim(shape.pad_fall[-1]))
+            self.strobe_end = max(self.strobe_end, record.strobe_end)
+        if record.t_gate < previous_end or record.first_edge - previous_end < STATIC_PS:
+            record.faults.append(f"rd_gate rose {record.t_gate - previous_end} ps and the strobe "
+                                 f"{record.first_edge - previous_end} ps after the last strobe edge before")
         collector = cocotb.start_soon(self.collect(record)) if collect else None
 
-        # gate opening
+        # the gate shuts for a clock in the static strobe, then opens
         latest = record.first_edge - OPEN_AHEAD_PS
-        if not int(dut.gate_en.value):
+        if restart:
+            await First(FallingEdge(dut.gate_en), Timer(latest - now(), unit="ps"))
+            if int(dut.gate_en.value):
+                record.faults.append("the gate did not shut for the read that found it open")
+            else:
+                record.dropped = now()
+        if not int(dut.gate_en.value) and now() < latest:
             await First(RisingEdge(dut.gate_en), Timer(latest - now(), unit="ps"))
         driver = None
-        if int(dut.gate_en.value):
+        if int(dut.gate_en.value) and (not restart or record.dropped is not None):
             record.opened = now()
             record.codes = self.codes()
+            if restart and self.last_reset < record.dropped:
+                record.faults.append(f"RST_DIV did not rise while the gate was shut for "
+                                     f"{record.opened - record.dropped} ps")
             if self.en_rise is None:
                 record.faults.append("the gate opened with en low")
             elif shape is not None:
@@ -387,28 +461,7 @@ class Bench:
         while now() < last_bit + 100:
             await FallingEdge(dut.clk)
         dut.rd_gate.value = 0
-
-        # gate closing
-        if record.opened is not None:
-            if not await self.wait_level(dut.gate_en, 0, CLOSE_CLOCKS):
-                record.faults.append(f"gate_en still high {CLOSE_CLOCKS} clocks after rd_gate fell")
-                await self.wait_level(dut.gate_en, 0, 10 * CLOSE_CLOCKS)
-            record.closed = now()
-            self.closing = True
-            if driver is not None:
-                await driver
-            if int(dut.rck.value):
-                await FallingEdge(dut.rck)
-            await Timer(GATE_DELAY_PS, unit="ps")
-            dut.rst_div.value = 1
-            self.closing = False
-        else:
-            record.faults.append(f"the gate was not open {OPEN_AHEAD_PS} ps before the first strobe edge")
-        if shape is not None:
-            self.strobe_end = max(self.strobe_end, round(sim(shape.pad_fall[-1])))
-        if collector is not None:
-            await collector
-        return record
+        return record, driver, collector
 
     async def until(self, t):
         delay = round(t) - now()
@@ -424,12 +477,12 @@ class Bench:
             for edge in range(capture.rck.size):
                 rise = sim(capture.rck[edge])
                 await self.until(rise - half_ps)
-                if self.closing:
+                if record.shut:
                     break
                 dut.qr.value = logic.pack(capture.qr[:, edge])
                 dut.qf.value = logic.pack(capture.qf[:, edge])
                 await self.until(rise)
-                if self.closing:
+                if record.shut:
                     break
                 dut.rck.value = 1
                 record.rck_edges += 1
@@ -1113,6 +1166,74 @@ async def byte(bench):
                                 f"{label}: boundary {trained} and slips {slips} trained, the model's instants "
                                 f"give {reference[0]} and {reference[1]}")
     bench.skews = None
+
+
+# -----------------------------------------------------------------------------
+# Reads back to back
+# -----------------------------------------------------------------------------
+async def delivered_bytes(bench, delivered):
+    while True:
+        await FallingEdge(bench.dut.clk)
+        if int(bench.dut.rd_valid.value):
+            words = int(bench.dut.rd_data.value)
+            delivered.append(tuple((words >> (16 * pin)) & 0xFFFF for pin in range(model.PINS)))
+
+
+@case("back_to_back", limit_us=4000)
+async def back_to_back(bench):
+    """After training at each rate, a read and then reads whose rd_gate rises
+    inside the hold of the one before, the first ones at the least spacing
+    of the datasheet. The FIFO keeps the order, so the delivered bytes are
+    shared out among the openings by the words that each one wrote, and
+    every byte of every read is compared whole at the trained boundary."""
+    generator = np.random.default_rng(BACK_SEED)
+    for rate in (10, 5):
+        label = f"{rate}g"
+        if not await bench.train(rate, label=label):
+            continue
+        boundary = await bench.read_register("WORD_BOUNDARY")
+        delivered = []
+        collector = cocotb.start_soon(delivered_bytes(bench, delivered))
+
+        # Two patterns take turns, so that neighbouring reads differ while the
+        # model shapes only two bursts. Every read waits for the lock in turn.
+        patterns = generator.integers(0, 2, (2, model.PINS, BACK_WORDS * logic.WORD_BITS))
+        sent, tasks = [], []
+        for number, spacing in enumerate((None,) + BACK_SPACINGS):
+            sent.append(patterns[number % 2])
+            tasks.append(cocotb.start_soon(bench.read(sent[-1], spacing=spacing)))
+        records = [await task for task in tasks]
+        await bench.clocks(DRAIN_CLOCKS)
+        collector.cancel()
+
+        # bytes of each opening in turn
+        wrong, start = [], 0
+        for number, (record, data) in enumerate(zip(records, sent)):
+            bench.read_faults(record, f"{label}: read {number}")
+            written = (record.rck_edges + 1) // 2
+            _, missed = logic.byte_errors(delivered[start:start + written], logic.data_bytes(data), boundary)
+            if missed:
+                wrong.append((number, missed))
+            start += written
+        bench.check(start == len(delivered), f"{label}: {len(delivered)} bytes delivered, the openings wrote "
+                                             f"{start}")
+        bench.check(not wrong, f"{label}: bytes that differ from those sent (read, bytes): {wrong}")
+
+        restarts = [record for record in records if record.restart]
+        statics = [round(record.first_edge - before.strobe_end) for before, record in zip(records, records[1:])]
+        least = SPACING["static"][rate]
+        bench.check(len(restarts) == len(BACK_SPACINGS), f"{label}: {len(restarts)} reads found the gate open, "
+                                                         f"{len(BACK_SPACINGS)} expected")
+        bench.check(min(statics) == least, f"{label}: the closest reads had {min(statics)} ps of static strobe "
+                                           f"between them, the datasheet's least is {least} ps")
+        bench.figure(f"{label}_reads", len(records))
+        bench.figure(f"{label}_restarts", len(restarts))
+        bench.figure(f"{label}_wrong_reads", len(wrong))
+        bench.figure(f"{label}_static_ps", statics)
+        bench.figure(f"{label}_gate_phase_ps", [round(record.t_gate - bench.first_rise) % CLOCK_PS
+                                                for record in records])
+        bench.figure(f"{label}_shut_clocks", [(record.opened - record.dropped) / CLOCK_PS for record in restarts
+                                              if record.opened is not None and record.dropped is not None])
 
 
 # -----------------------------------------------------------------------------

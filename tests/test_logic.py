@@ -47,6 +47,20 @@ Status  Name          Condition
 ======  ============  ==========================================
 """
 
+SPACING = """\
+6. Reads back to back
+---------------------
+
+The least spacing is given in the following table.
+
+===================================================  ========  ========
+Item                                                 10 Gb/s   5 Gb/s
+===================================================  ========  ========
+Static strobe between the reads, least               3.8 ns    4 ns
+rd_gate rise to the first rising strobe edge, least  3.8 ns    3.8 ns
+===================================================  ========  ========
+"""
+
 RTL = """\
     localparam logic [5:0] COMMAND = 6'h00;
     localparam logic [5:0] MODE    = 6'h01;
@@ -130,11 +144,20 @@ def test_status_codes():
         logic.parse_status_codes(STATUS.replace("4       gate", "0       gate"))
 
 
+def test_read_spacing():
+    assert logic.parse_read_spacing(SPACING) == {"lead": {10: 3800, 5: 3800}, "static": {10: 3800, 5: 4000}}
+    with pytest.raises(logic.LogicError):
+        logic.parse_read_spacing(SPACING.replace("4 ns", "4 clocks"))
+    with pytest.raises(logic.LogicError):
+        logic.parse_read_spacing(SPACING.replace("Static strobe", "Strobe"))
+
+
 def test_datasheet_tables_match_the_rtl():
     text = logic.DATASHEET.read_text()
     registers = logic.parse_registers(text)
     assert logic.register_differences(registers, logic.rtl_registers(logic.REGISTER_RTL.read_text())) == []
     assert logic.parse_status_codes(text)["gate_timeout"] == 4
+    assert set(logic.parse_read_spacing(text)["lead"]) == {10, 5}
 
 
 # -----------------------------------------------------------------------------
@@ -343,7 +366,8 @@ def test_logic_characterisation_refuses_corners_without_tt_reads(tmp_path):
 # -----------------------------------------------------------------------------
 def test_byte_runs_beside_the_other_cases():
     groups = logic.case_groups(list(logic.CASES), 2)
-    assert groups == [("byte",), tuple(case for case in logic.CASES if case != "byte")]
+    beside = ("registers", "timeout")
+    assert groups == [beside + ("byte",), tuple(case for case in logic.CASES if case not in beside + ("byte",))]
     assert logic.case_groups(list(logic.CASES), 8) == groups
 
 

@@ -91,7 +91,7 @@ rd_data        out        [7:0][15:0]  word per pin, bit 0 earliest
 rd_valid       out        1            rd_data holds a new byte, one clock
 train_busy     out        1            training is running
 train_done     out        1            training has ended, until the next start
-train_status   out        4            result of the last training (section 6)
+train_status   out        4            result of the last training (section 7)
 idle_state     out        1            high while en is low
 =============  =========  ===========  =================================================
 
@@ -231,16 +231,16 @@ The slips, the delay codes and the termination code reach the rck domain
 and the analog slice without a synchroniser. They change only while the
 gate has been shut for GATE_SHUT_CLOCKS, so rck is stopped whenever they
 move. The flow bounds these crossings to one rck period and checks no hold
-on them (section 10).
+on them (section 11).
 
 5. Reads and the gate
 ---------------------
 
 gate_en rises on the first clk edge that samples a rising rd_gate, provided
 the lane is awake and no code or slip change is pending. A pending
-termination code does not hold a read off (section 7). gate_en reaches its
+termination code does not hold a read off (section 8). gate_en reaches its
 port at most 500 ps after the clk edge that sets it (the flow's bound,
-section 10), and the preamble gate needs it 100 ps ahead of the strobe. rd_gate
+section 11), and the preamble gate needs it 100 ps ahead of the strobe. rd_gate
 must therefore rise at least one clock period plus 600 ps (2.2 ns) before
 the first rising strobe edge, inside the static part of the preamble. A read whose rd_gate
 is already high when the wake-up ends is not opened. gate_en stays high
@@ -248,7 +248,7 @@ while rd_gate is high and falls on the GATE_HOLD_10G-th (or GATE_HOLD_5G-th)
 clock edge that samples rd_gate low. The resets of 6 and 9 clocks cover the
 postamble of 24 strobe periods (4 clocks at 10 Gb/s, 7 at 5 Gb/s) and two
 clocks for the last word to enter the FIFO. A new rd_gate during the hold
-keeps the gate open.
+shuts the gate for one clock before it opens again (section 6).
 
 The PRBS checker of every pin re-arms on each rising rd_gate. It takes a
 seed from every received word until the next word matches the seed's
@@ -260,7 +260,49 @@ slip, and stops. A word's bit errors reach its count one clock after the
 word, and the error counts saturate at 0xFFFF. In mission use the
 checker runs while MODE[2] is set, on reads that carry the training pattern.
 
-6. Training
+6. Reads back to back
+---------------------
+
+A read whose rd_gate rises while the gate is still open from the read
+before must not run on that read's dividers and gearboxes. They would keep
+counting through the static strobe between the reads, and the new read's
+first bit would land off the trained slip. The clk edge that samples such
+a rising rd_gate therefore drops gate_en, and the next edge raises it
+again, so the gate is shut for exactly one clock. In a static strobe
+RST_DIV rises about 0.46 ns (tt) after gate_en falls (preamble gate
+datasheet, section 3), so the dividers, the word-clock flop and every
+gearbox are reset inside that clock, and the read is framed as after any
+other opening. Whether the gate opens again is decided on the edge that shuts
+it, by the rule of section 5, so a read that finds a code change pending
+or the lane entering idle is not opened.
+
+The shut must lie in the static strobe, after the last edge of the read
+before, and the reopened gate_en must still reach the gate 100 ps ahead of
+the first rising strobe edge. rd_gate of a read inside the hold must
+therefore rise no earlier than the last strobe edge of the read before, and
+at least two clock periods plus 600 ps (3.8 ns) before its own first
+rising strobe edge. Two reads then need at least 3.8 ns of static strobe
+between them. The least spacing of two reads is given in the following
+table, from the end of the last data bit of one read.
+
+===================================================  ========  ========
+Item                                                 10 Gb/s   5 Gb/s
+===================================================  ========  ========
+Postamble, 24 strobe periods                         4.8 ns    9.6 ns
+Static strobe between the reads, least               3.8 ns    3.8 ns
+rd_gate rise to the first rising strobe edge, least  3.8 ns    3.8 ns
+Next read's first rising strobe edge, least          8.6 ns    13.4 ns
+Next read's first data bit, least                    9.0 ns    14.2 ns
+===================================================  ========  ========
+
+A read whose rd_gate rises after the hold has ended opens from a shut gate
+and needs only the lead of section 5. The hold ends GATE_HOLD_10G or
+GATE_HOLD_5G clocks after rd_gate falls, so such a read always lies
+further from the one before. A controller can give every read the longer
+lead, since an opening from a shut gate only comes earlier in the static
+strobe.
+
+7. Training
 -----------
 
 A write of COMMAND[0] starts training. It raises en at once whatever
@@ -331,7 +373,7 @@ Status  Name               Condition
 A ZQ search that times out is not stopped, and zq_en stays high until it
 ends.
 
-7. Termination code
+8. Termination code
 -------------------
 
 The search runs on zq_replica alone. lonar_zq drives zq_code through its
@@ -346,7 +388,7 @@ code never holds a read off, so a search during reads drops none of them,
 and it is taken in the next gap between reads. The override reaches
 fe_term alone, so a search still runs on the replica while MODE[4] is set.
 
-8. Idle
+9. Idle
 -------
 
 The logic leaves reset in idle, with en and gate_en low and MODE[1] set.
@@ -360,8 +402,8 @@ enters idle. An open gate is left to close after its hold, and en falls
 once the gate has been shut for GATE_SHUT_CLOCKS. Codes, slips and the ZQ
 code are kept in idle. idle_state is high while en is low.
 
-9. Verification and synthesis
------------------------------
+10. Verification and synthesis
+------------------------------
 
 ``tests/lonar_top_tb.sv`` drives lonar_top in Icarus Verilog around a
 behavioural lane. Each pin's first data bit lands at its own offset (20 to
@@ -369,10 +411,12 @@ behavioural lane. Each pin's first data bit lands at its own offset (20 to
 and the ZQ comparator answers from a fixed target code. It checks the ZQ
 and termination codes, every pin's trained code, window edges and slip, the
 word boundary, the words of a read at the trained codes, one flipped bit
-counted once, the gate hold, idle entry and exit, the ZQ high status with
-the termination kept, the gate time-out and no-window statuses, and that no
-code moves while the gate is open or within eight clocks of its closing. It
-ran with no failure in 60 CPU seconds::
+counted once, the gate hold, a second read started two clocks after
+rd_gate falls (the gate shut for one clock, both reads delivered whole),
+idle entry and exit, the ZQ high status with the termination kept, the gate
+time-out and no-window statuses, and that no code moves while the gate is
+open or within eight clocks of its closing. It ran with no failure in 28
+CPU seconds::
 
     iverilog -g2012 -I tests -o top_tb.vvp rtl/*.sv tests/lonar_top_tb.sv
     vvp -n top_tb.vvp
@@ -405,8 +449,8 @@ and no undriven or multiply driven net remains and that word_clock_driver
 is present, and maps it with dfflibmap and abc onto the slow-corner RVT
 Liberty of the flow's ASAP7 platform, keeping out the cells that the flow
 does not use (scan, clock-gating and the xp drive strengths). The command
-``bash scripts/synth_check.sh`` printed ``lonar_top cells = 21252``, of
-which 2,691 are flip-flops with reset (DFFASRHQNx1) and 1,024 are the FIFO
+``bash scripts/synth_check.sh`` printed ``lonar_top cells = 21045``, of
+which 2,694 are flip-flops with reset (DFFASRHQNx1) and 1,024 are the FIFO
 storage (DFFHQx4). It exits non-zero on any failure of Yosys or a missing
 Liberty file. Timing is not judged here but in the flow bench.
 
@@ -421,21 +465,21 @@ Module            Instances  Cells
 lonar_top         1          1447
 lonar_regs        1          2006
 lonar_zq          1          272
-lonar_idle        1          399
+lonar_idle        1          397
 lonar_train       1          436
-lonar_deskew      1          4144
+lonar_deskew      1          4158
 lonar_byte        1          403
 lonar_fifo        1          4906
 lonar_gearbox     8          3952
-lonar_prbs        8          4719
-total                        22684
+lonar_prbs        8          4685
+total                        22662
 ================  =========  =====
 
 The gearbox captures, histories and word registers with their 32-way slip
 selection and the FIFO's storage and read selection account for most of the
 flip-flops and selection logic.
 
-10. Clocks, constraints and the flow
+11. Clocks, constraints and the flow
 ------------------------------------
 
 The logic is built by the stock OpenROAD flow of the ASAP7 platform
@@ -471,7 +515,8 @@ rst_div               input from rck at 734 ps, recovery and        RST_DIV fall
 rst_n                 one clock, no removal check                   asynchronous, into the reset synchroniser
 rd_gate, reg_*        320 ps from the mean clk arrival at the       the controller shares this clock tree
                       registers, outputs likewise
-gate_en               at the port within 500 ps of the clk edge     the rd_gate lead of section 5 counts it
+gate_en               at the port within 500 ps of the clk edge     the rd_gate leads of sections 5 and 6
+                                                                    count it
 en, zq_en, codes      320 ps                                        static while used
 zq_out                320 ps from zq_clock                          into a two-flop synchroniser
 clk to rck and        one rck period, no hold check                 Gray pointers, the rck level and static

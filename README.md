@@ -195,7 +195,7 @@ run, took 26.8 minutes of wall time and 71.4 CPU minutes, and routed with
 no violation (layout of M2 to M9 in `doc/plots/layout.png`, drawn from that
 run's GDS). Flow attempt 5 alone on 8 cores gave the same figures
 (`runs/flow_attempt_5.log`). The clocks and constraints are in
-`doc/blocks/logic.rst`, section 10.
+`doc/blocks/logic.rst`, section 11.
 
 The logic bench's idle exit waits WAKE_CLOCKS at its reset of 16 clocks
 (25.6 ns), where the model bench's 6 and 7 word clocks take the model's
