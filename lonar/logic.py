@@ -69,7 +69,7 @@ CASE_SECONDS = {
     "idle_5g":         2.5,
     "isolated_read":   7.0,
     "byte":            51.0,
-    "back_to_back":    5.5,
+    "back_to_back":    7.0,
 }
 GROUP_LEAST = 10.0           # s of cases, the least that pays for a process of its own
 
