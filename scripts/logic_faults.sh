@@ -23,6 +23,7 @@ faults=(
   "zq_result_register  zq_during_reads"
   "idle_first_opening  idle_10g,idle_5g"
   "sweep_mode_write    mode_change"
+  "gate_restart        back_to_back"
 )
 
 # ------------------------------------------------------------------------------
