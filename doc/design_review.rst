@@ -744,6 +744,14 @@ R5-1   Eight FIFOs, each with its own pointers     major     One FIFO for the by
        pin's word a clock after the others'.                 synchroniser pair; one word-clock flop       bytes compared); every logic case; the
                                                              (negedge RCK) on a kit buffer that the       synthesis check asserts word_clock_driver.
                                                              eight gearboxes share.
+R5-2   A read whose rd_gate rose inside the hold   major     A rising rd_gate with the gate open shuts    Logic case back_to_back: reads at the
+       of the read before ran on that read's                 it for one clock, so RST_DIV resets the      datasheet's least spacing and later in the
+       dividers and gearboxes and landed four                dividers and gearboxes in the static         hold at 10 and 5 Gb/s, every byte whole at the
+       bits off the trained slip.                            strobe, and the gate reopens by the opening  trained boundary (runs/logic_bench.log);
+                                                             rule. Such a read needs two clocks plus 600  tests/lonar_top_tb.sv. With the shut taken out
+                                                             ps (3.8 ns) of rd_gate lead, and the logic   the case fails (runs/logic_faults.log).
+                                                             datasheet gives the least spacing of two
+                                                             reads (section 6).
 R5-3   The RD_GATE lead did not count the logic's  minor     The SDC bounds clk to GATE_EN at 500 ps      The flow's report of named paths (clk to
        own delay to GATE_EN.                                 and the logic datasheet's lead rule adds     gate_en at both corners), inside the flow's
                                                              it: one clock plus 600 ps (2.2 ns).          setup rows; the logic bench's reads lead by
@@ -772,6 +780,7 @@ FL-2   signoff starts benches in the order of the  major     ``make test`` runs 
        bench timed out in the queue (6d6b847).
 =====  ==========================================  ========  ===========================================  ==============================================
 
-Two findings of the same review stay open, R5-2 (a read inside the previous
-gate hold) and R5-5 (the sweep's end), listed as ``review_r5_2`` and
-``review_r5_5`` in ``signoff/pending``.
+R5-2 was repaired in the logic after that run, so its routed figures are
+those of the RTL before the repair. One finding of the same review stays
+open, R5-5 (the sweep's end), listed as ``review_r5_5`` in
+``signoff/pending``.

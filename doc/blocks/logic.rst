@@ -300,7 +300,9 @@ and needs only the lead of section 5. The hold ends GATE_HOLD_10G or
 GATE_HOLD_5G clocks after rd_gate falls, so such a read always lies
 further from the one before. A controller can give every read the longer
 lead, since an opening from a shut gate only comes earlier in the static
-strobe.
+strobe. The logic bench's back_to_back case places reads at this least
+spacing and later inside the hold at both rates (logic bench datasheet,
+section 3).
 
 7. Training
 -----------

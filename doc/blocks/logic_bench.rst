@@ -44,9 +44,14 @@ Item                                   Value       Note
 =====================================  ==========  ========================================
 clk period                             1.6 ns      625 MHz
 rd_gate rise to first strobe edge      2.4 ns      inside the static preamble
+The same with the gate still open      3.8 ns      the logic datasheet's least, read from
+                                                   its table
 Static strobe before a read            2.5 ns      at least, from the previous postamble
 GATE_EN before the first strobe edge   100 ps      at least, else the read faults
-rst_div after gate_en                  30 ps       both edges, the strobe being low
+rst_div after a gate_en rise           30 ps       the strobe being low
+rst_div after a gate_en fall           460 ps      the strobe stopped (tt), and none if
+                                                   gate_en is high again by then; 30 ps
+                                                   after rck stops while the strobe runs
 rd_gate fall                           100 ps      after the last data bit, on a clk edge
 Answer to rd_req                       2 clocks    then one training read
 Comparator answer after zq_ck          200 ps      held until the next zq_ck rise
@@ -62,6 +67,14 @@ after an idle exit carries VREF's remaining error and a gate opened before
 the strobe path has woken gives no capture and a fault. A read with a
 postamble other than 24 periods sets ``stimulus.POSTAMBLE`` for the one call
 of ``model.read_burst``, which takes it from there.
+
+The controller makes one read at a time only up to the fall of its
+rd_gate, so the next read can start while the gate is still open. Such a
+read must see gate_en fall and rise again before its first strobe edge,
+with rst_div high in between, and its rd_gate must not rise before the last
+strobe edge of the read before. A read placed by its spacing lets rd_gate
+rise that many ps after the last strobe edge of the read before, at any
+phase of clk, in place of a falling clk edge.
 
 Every change of a delay code or of the termination code is watched. A
 change with gate_en high, rst_div low or rck running fails the case that
@@ -137,6 +150,13 @@ byte              at tt, ss and ff, at both rates, with the model's    WORD_BOUN
                   skews and with the pins spread evenly over 30 ps:    model's instants, every byte at its
                   training, then one read of eight random words a      reference place (RL-2)
                   pin
+back_to_back      at both rates: training, then a read of four         every read inside the hold shut and
+                  random words a pin and ten more whose rd_gate        reopened with rst_div high in between,
+                  rises inside the hold of the one before, eight at    the least static strobe of the logic
+                  the least spacing of the logic datasheet and two     datasheet met, every byte of every read
+                  800 and 2400 ps later; two patterns take turns       whole at WORD_BOUNDARY, with the bytes
+                                                                       shared out among the openings in order
+                                                                       by the words each wrote (R5-2)
 ================  ===================================================  ==========================================
 
 The word clock counted by the idle cases is 16 UI (1.6 ns at 10 Gb/s and
@@ -170,7 +190,7 @@ code_change                       no        10 Gb/s     none
 zq_during_reads, mode_change,     yes       10 Gb/s     none
 deskew_10g, prbs, idle_10g
 deskew_5g, idle_5g                yes       5 Gb/s      none
-gate_postamble                    yes       both        none
+gate_postamble, back_to_back      yes       both        none
 isolated_read                     yes       10 Gb/s     10 Gb/s
 byte                              yes       both        both
 ================================  ========  ==========  ============
@@ -253,8 +273,8 @@ Every Icarus process (the build and each test run) holds a core slot. The
 cases are shared out among as many processes as the bench has workers
 (LONAR_WORKERS, else its slots), the heaviest case first onto the lightest
 process, as long as each process holds at least 10 s of cases and no less
-than the heaviest one. With every case that is byte in one process and the
-other fifteen in another. A process runs in ``groupN`` under the run
+than the heaviest one. With every case that is byte, zq_out_of_range and
+timeout in one process and the other fourteen in another. A process runs in ``groupN`` under the run
 folder, and its results and log are gathered into the run folder's
 ``results.jsonl`` and ``simulation.log``. A single process runs in the run
 folder itself.
@@ -353,13 +373,34 @@ The short run of section 6, by hand on two cores on copies of the tree,
 passed on the clean copy and exited with 1 on the patched one, with
 ``logic: case zq failed`` and the same line for zq_from_idle and
 zq_out_of_range, each in 0.12 CPU minutes and about 5 s of wall time.
-``make logic_faults`` puts each of the five repaired logic faults back into
+``make logic_faults`` puts each of the six repaired logic faults back into
 a copy of the tree, and the case written for each fails on it, except that
 the byte fault is caught by ``tests/lonar_byte_tb.sv`` alone, because the
 model's first bits fall in one word at every corner, rate and skew set
 (``runs/logic_faults.log``). Run again after the change above, with its
 parameters characterised anew by the byte case alone, it gave the same
 result, and those parameters were equal bit for bit to the ones before.
+
+The back_to_back case was added with the gate's shut between reads (logic
+datasheet, section 6). In the logic bench run with every case on dc92199
+(``runs/logic_bench.log``, outside CI) all seventeen cases passed, and
+every figure that the run on 44daacd printed came out equal. At 10 and
+5 Gb/s each of the ten reads inside the hold found the gate open, saw it
+shut for one clock with rst_div high, and delivered all four of its bytes
+whole at WORD_BOUNDARY. Eight reads had the least static strobe of 3.8 ns
+before them, with rd_gate rising between 0.15 and 1.56 ns after a clk
+rise, and two had 4.6 and 6.2 ns. The run took 13.8 CPU minutes, 11.95 of
+them in the characterisation on a machine shared with other runs. On the
+same parameters, with every case in one Icarus process
+(``runs/logic_one_process.log``), the seventeen cases passed again and
+back_to_back took 7.1 s of the 102 s, the figure that the bench's table of
+case weights holds. With the shut taken out
+(``tests/faults/logic_gate_restart.patch``) the gate stayed open through
+every read, so no read inside the hold got an opening, and the case failed
+at both rates with every byte of those reads missing
+(``runs/logic_faults.log``). The parameters of that run were those of the
+recorded logic bench run, copied into its folder ahead of it, since the
+byte case characterises the same fields.
 
 8. Training at a corner
 -----------------------

@@ -202,7 +202,7 @@ The logic bench's idle exit waits WAKE_CLOCKS at its reset of 16 clocks
 own wake-up time. The logic bench took 13.1 CPU minutes, most of them in
 the model's characterisation, against the 10 that the plan gives it with
 the reset bench (listed as `logic_bench_cpu` after three attempts). `make logic_faults` puts
-each of the five repaired logic faults back into a copy of the tree, and
+each of the six repaired logic faults back into a copy of the tree, and
 its case fails on each; the byte fault is caught by the RTL testbench
 `tests/lonar_byte_tb.sv`, since the model's first bits fall in one word
 (`runs/logic_faults.log`).
