@@ -158,14 +158,17 @@ channel:
 # minutes; the runs share the cores as WIRES_SLOTS benches of WIRES_WORKERS.
 # WIRES_BASE=build/signoff/lonar/spec takes the 0.15 fF figures from a signoff
 # run of the same tree instead, and WIRES_REUSE=1 the 0.30 fF runs that an
-# earlier make wires left in build/wires.
+# earlier make wires left in build/wires. WIRES_ONLY=delay:ss reruns only the
+# benches and corners named, at both loads, and takes every other figure from
+# the table of the last runs/wires.log.
 WIRES_SLOTS   ?= 4
 WIRES_WORKERS ?= 2
 wires:
 	@mkdir -p runs doc/plots
 	@set -o pipefail; $(PYTHON) -m lonar.wires --slots $(WIRES_SLOTS) --workers $(WIRES_WORKERS) $(if $(WIRES_BASE),--base $(WIRES_BASE)) $(if $(WIRES_REUSE),--reuse) \
+	  $(if $(WIRES_ONLY),--only $(WIRES_ONLY) --earlier runs/wires.log) \
 	  --table runs/wires_table.rst --plot doc/plots/wires_margins.png 2>&1 | tee runs/wires.log.tmp; status=$$?; \
-	{ echo "# make wires$(if $(WIRES_REUSE), WIRES_REUSE=1)$(if $(WIRES_BASE), WIRES_BASE=$(WIRES_BASE)), $$(date -u +%Y-%m-%d), exit $$status (commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- cells lonar 2>/dev/null || echo ', with uncommitted changes'))"; \
+	{ echo "# make wires$(if $(WIRES_REUSE), WIRES_REUSE=1)$(if $(WIRES_BASE), WIRES_BASE=$(WIRES_BASE))$(if $(WIRES_ONLY), WIRES_ONLY=$(WIRES_ONLY)), $$(date -u +%Y-%m-%d), exit $$status (commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- cells lonar 2>/dev/null || echo ', with uncommitted changes'))"; \
 	  cat runs/wires.log.tmp; } > runs/wires.log; rm -f runs/wires.log.tmp; exit $$status
 
 plots:

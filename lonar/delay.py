@@ -39,8 +39,9 @@ WINDOW_EARLY = 25e-12          # how far a step may fall before its prediction
 RELTOL       = 1e-2
 
 # capture distances, one deck a code
-CAPTURE_CODES   = (0, 63, 97, 127)
-SWEEP_LIMIT     = 127          # last code that training sweeps at 10 Gb/s
+UI              = 100e-12      # at 10 Gb/s
+SWEEP_LIMIT     = 127          # reset of SWEEP_LIMIT_10G
+CAPTURE_SHARES  = (0, 63, 97, 127)   # of the reach code, in 127ths
 CAPTURE_FIGURES = ("qr_rise_ps", "qr_fall_ps", "qf_rise_ps", "qf_fall_ps", "qf_latest_ps", "data_margin_ps")
 
 # Upper bound of the line's delay at a code over every corner, used only to
@@ -275,6 +276,29 @@ def duty_error(time, ck, vdd, period=PERIOD, edge=1):
     if not 0 < high < period:
         raise BenchError(f"duty error: CK high for {high * 1e12:.1f} ps")
     return high - period / 2
+
+
+def reach_code(delays, ui=UI, limit=SWEEP_LIMIT):
+    """Last code that training can read at 10 Gb/s: the first code whose
+    delay lies at least two UI above code 0's, or the limit.
+
+    A pin passes in a window of width W < UI that repeats every UI. From
+    code 0 it reaches a failing code within W, the next window within
+    UI - W more, and the failing code after that window within W more, so
+    its first whole window closes within UI + W plus a step, short of two
+    UI. The sweep ends there once every pin has closed one. A training
+    that finds no whole window on some pin runs on to the limit, but it
+    ends with no_window and its codes are never used."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.ndim != 1 or delays.size < 2 or not np.all(np.isfinite(delays)):
+        raise BenchError("the reach code needs at least two finite delays")
+    beyond = np.nonzero(delays >= delays[0] + 2 * ui)[0]
+    return int(min(limit, beyond[0] if beyond.size else delays.size - 1))
+
+
+def capture_codes(reach):
+    """Codes of the capture decks, from code 0 to the reach code."""
+    return tuple(sorted({int(round(reach * share / 127)) for share in CAPTURE_SHARES}))
 
 
 def worst_magnitude(values):
@@ -635,24 +659,26 @@ def run_capture(ctx, code, state=None):
     return {name: bench.need(figures, name, f"capture deck at code {code}") for name in CAPTURE_FIGURES}
 
 
-def capture_figures(found):
+def capture_figures(found, reach):
     """Printed capture figures (ps) from the distances of each code, by code:
     QR and QF to both RCK edges, the latest QF change after an RCK rise, the
-    worst of the rising-edge distances and latest QF change over the swept
-    codes, and the least distance from a sampling instant to a data edge."""
-    missing = [code for code in CAPTURE_CODES if code not in found]
+    reach code, the worst of the rising-edge distances and latest QF change
+    over the codes up to it, and the least distance from a sampling instant
+    to a data edge."""
+    codes = capture_codes(reach)
+    missing = [code for code in codes if code not in found]
     if missing:
         raise BenchError(f"no capture distances at code {missing[0]}")
     out = {}
-    for code in CAPTURE_CODES:
+    for code in codes:
         for side in ("qr", "qf"):
             for edge in ("rise", "fall"):
                 out[f"capture_{side}_rck_{edge}_code_{code}_ps"] = found[code][f"{side}_{edge}_ps"]
         out[f"capture_qf_latest_code_{code}_ps"] = found[code]["qf_latest_ps"]
-    swept = [found[code] for code in CAPTURE_CODES if code <= SWEEP_LIMIT]
-    out["capture_rise_worst_ps"] = min(min(figures["qr_rise_ps"], figures["qf_rise_ps"]) for figures in swept)
-    out["capture_qf_latest_ps"] = max(figures["qf_latest_ps"] for figures in swept)
-    out["capture_data_margin_ps"] = min(found[code]["data_margin_ps"] for code in CAPTURE_CODES)
+    out["capture_reach_code"] = reach
+    out["capture_rise_worst_ps"] = min(min(found[code]["qr_rise_ps"], found[code]["qf_rise_ps"]) for code in codes)
+    out["capture_qf_latest_ps"] = max(found[code]["qf_latest_ps"] for code in codes)
+    out["capture_data_margin_ps"] = min(found[code]["data_margin_ps"] for code in codes)
     return out
 
 
@@ -663,11 +689,18 @@ def main(argv=None):
     args = parser.parse_args(argv)
     ctx = Context(args.corner, args.folder, name="delay")
 
-    # the capture decks are the longest jobs, so they go first
-    captures = [("capture", code) for code in CAPTURE_CODES]
+    # The capture decks are the longest jobs, so code 0 goes first. The other
+    # capture codes follow from the reach code of this corner's sweep, so
+    # they come after every sweep part. The pool starts its jobs in order,
+    # so a capture job that waits for the sweep never holds a part back.
     parts = [("sweep", first) for first in range(0, CODES, SWEEP_CODES)]
-    jobs = captures + parts + list(SEEDS) + ["idle"]
+    captures = [("capture", index) for index in range(len(CAPTURE_SHARES))]
+    jobs = captures[:1] + parts + captures[1:] + list(SEEDS) + ["idle"]
     lock = threading.Lock()
+    swept = threading.Event()
+    sweep_lock = threading.Lock()
+    sweep_results = {}
+    sweeps_left = [len(parts)]
     nominal = {}
     state_lock = threading.Lock()
     state = {}
@@ -684,9 +717,29 @@ def main(argv=None):
                 del nominal["failed"]
         return run_chain(ctx, seed, nominal)
 
+    def sweep(first):
+        try:
+            sweep_results[first] = run_sweep(ctx, first)
+            return sweep_results[first]
+        finally:
+            with sweep_lock:
+                sweeps_left[0] -= 1
+                if not sweeps_left[0]:
+                    swept.set()
+
+    def reach():
+        swept.wait()
+        if len(sweep_results) != len(parts):
+            raise BenchError("the sweep failed, so the capture codes past code 0 are not known")
+        return reach_code(np.concatenate([sweep_results[first][0] for first in sorted(sweep_results)]))
+
     # The first capture job finds the idle operating point that every
     # capture deck then starts from.
-    def capture(code):
+    def capture(index):
+        codes = capture_codes(reach()) if index else (0,)
+        if index >= len(codes):
+            return None
+        code = codes[index]
         with state_lock:
             if "failed" in state:
                 raise BenchError(f"capture deck at code {code}: the idle state failed")
@@ -694,13 +747,13 @@ def main(argv=None):
                 state["failed"] = True
                 state["file"] = run_capture_idle(ctx)
                 del state["failed"]
-        return run_capture(ctx, code, state["file"])
+        return code, run_capture(ctx, code, state["file"])
 
     def job(item):
         if isinstance(item, tuple) and item[0] == "capture":
             return capture(item[1])
         if isinstance(item, tuple):
-            return run_sweep(ctx, item[1])
+            return sweep(item[1])
         if item == "idle":
             return run_idle(ctx)
         return chain(item)
@@ -711,16 +764,16 @@ def main(argv=None):
         print(f"delay: {error}", file=sys.stderr)
         return 1
 
-    distances = dict(zip(CAPTURE_CODES, results[:len(captures)]))
-    results = results[len(captures):]
-    sweeps = results[:len(parts)]
+    done = list(zip(jobs, results))
+    sweeps = [result for item, result in done if item in parts]
+    distances = dict(result for item, result in done if item in captures and result is not None)
+    seeds = [result for item, result in done if item in SEEDS]
+    idle = results[jobs.index("idle")]
     delays = np.concatenate([result[0] for result in sweeps])
     skews = np.concatenate([result[1] for result in sweeps])
-    seeds = results[len(parts):len(parts) + len(SEEDS)]
-    idle = results[-1]
     figures = step_figures(delays)
     try:
-        captured = capture_figures(distances)
+        captured = capture_figures(distances, reach_code(delays))
     except BenchError as error:
         print(f"delay: {error}", file=sys.stderr)
         return 1

@@ -24,7 +24,7 @@ TESTBENCH = "lonar.logic_tb"
 
 CASES = ("registers", "zq", "zq_from_idle", "zq_out_of_range", "zq_during_reads", "timeout",
          "gate_postamble", "code_change", "mode_change", "deskew_10g", "deskew_5g", "prbs", "idle_10g",
-         "idle_5g", "isolated_read", "byte")
+         "idle_5g", "isolated_read", "byte", "sweep_end")
 CORNERS = ("tt", "ss", "ff")
 
 # Model fields that each case reads: the ZQ node table at tt, reads at tt
@@ -47,6 +47,7 @@ CASE_READS = {
     "idle_5g":         (True,  (5,),    ()),
     "isolated_read":   (True,  (10,),   (10,)),
     "byte":            (True,  (10, 5), (10, 5)),
+    "sweep_end":       (True,  (10,),   (10,)),
 }
 
 # Icarus seconds of each case in one process with every case, by which
@@ -68,6 +69,7 @@ CASE_SECONDS = {
     "idle_5g":         2.5,
     "isolated_read":   7.0,
     "byte":            51.0,
+    "sweep_end":       1.5,
 }
 GROUP_LEAST = 10.0           # s of cases, the least that pays for a process of its own
 
@@ -353,6 +355,29 @@ def byte_reference(positions):
     if not all(0 <= slip < 2 * WORD_BITS for slip in slips):
         return None
     return boundary, slips
+
+
+# -----------------------------------------------------------------------------
+# Sweep end
+# -----------------------------------------------------------------------------
+def sweep_end(passes, limit, pins=8):
+    """Last code of a centring sweep from the pass maps of codes 0 upwards:
+    the first code at which every pin has closed a whole window, a run of
+    passing codes that does not start at code 0 and ends at a failing code,
+    or the limit, whichever comes first. None when the maps end before."""
+    started = [None] * pins
+    whole = [False] * pins
+    for code, passed in enumerate(passes):
+        for pin in range(pins):
+            if passed >> pin & 1:
+                if started[pin] is None:
+                    started[pin] = code
+            elif started[pin] is not None:
+                whole[pin] = whole[pin] or started[pin] != 0
+                started[pin] = None
+        if all(whole) or code >= limit:
+            return code
+    return None
 
 
 # -----------------------------------------------------------------------------

@@ -14,7 +14,7 @@ from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, First, Lock, ReadOnly, RisingEdge, SimTimeoutError, Timer, with_timeout
 
-from lonar import logic, model, stimulus
+from lonar import delay, logic, model, stimulus
 
 # -----------------------------------------------------------------------------
 # Controller and far end
@@ -1040,8 +1040,8 @@ async def idle_5g(bench):
 async def mode_change(bench):
     """The rate and lower sweep limits written mid-sweep. The far end keeps
     its 10 Gb/s reads, so training must run on as it started, and the
-    codes at which the sweep takes its results must be 0 to the limit held
-    at the start, once each and in order."""
+    codes at which the sweep takes its results must run from 0, once each
+    and in order, to the end that the limit held at the start gives."""
     limits = {name: await bench.read_register(name) for name in ("SWEEP_LIMIT_10G", "SWEEP_LIMIT_5G")}
     bench.burst_words = await bench.read_register("BURST_WORDS")
     await bench.write("SWEEP_LIMIT_5G", MODE_WRITE_CODE // 2)
@@ -1065,9 +1065,13 @@ async def mode_change(bench):
     bench.figure("results", len(swept))
     bench.figure("last_code", swept[-1] if swept else -1)
     bench.check(status == STATUS_CODES["ok"], f"training ended with status {status} after the mode write")
-    wanted = list(range(limits["SWEEP_LIMIT_10G"] + 1))
-    bench.check(swept == wanted, f"the sweep took results at {len(swept)} codes ending at "
-                                 f"{swept[-1] if swept else None}, codes 0 to {wanted[-1]} expected once each")
+    end = logic.sweep_end([row["passed"] for row in trace], limits["SWEEP_LIMIT_10G"])
+    bench.figure("end_expected", -1 if end is None else end)
+    if bench.check(end is not None and end > MODE_WRITE_CODE,
+                   f"the sweep's pass maps give its end at {end}, not past code {MODE_WRITE_CODE}"):
+        bench.check(swept == list(range(end + 1)), f"the sweep took results at {len(swept)} codes ending at "
+                                                   f"{swept[-1] if swept else None}, codes 0 to {end} "
+                                                   f"expected once each")
     for name, value in limits.items():
         await bench.write(name, value)
     await bench.mode(10)
@@ -1113,6 +1117,49 @@ async def byte(bench):
                                 f"{label}: boundary {trained} and slips {slips} trained, the model's instants "
                                 f"give {reference[0]} and {reference[1]}")
     bench.skews = None
+
+
+# -----------------------------------------------------------------------------
+# Early end of the sweep
+# -----------------------------------------------------------------------------
+@case("sweep_end", limit_us=4000)
+async def sweep_end(bench):
+    """Training at ss at 10 Gb/s, where the line's range exceeds two UI. The
+    sweep must end at the first failing code after the byte's whole windows,
+    below the limit and at or below the reach code of the model's delay
+    table, and a read at the trained codes must be error-free."""
+    if "ss" not in PARAMS:
+        bench.miss("no parameters at ss")
+        return
+    bench.params = params = PARAMS["ss"]
+    trace = []
+    watcher = cocotb.start_soon(watch_sweep(bench, trace))
+    ok = await bench.train(10, label="ss")
+    watcher.cancel()
+    swept = [row["code"] for row in trace]
+    end = logic.sweep_end([row["passed"] for row in trace], bench.sweep_limit)
+    reach = delay.reach_code(params.delay_table, 1e-10, bench.sweep_limit)
+    bench.figure("sweep_limit", bench.sweep_limit)
+    bench.figure("reach_code", reach)
+    bench.figure("end_expected", -1 if end is None else end)
+    bench.figure("last_code", swept[-1] if swept else -1)
+    bench.figure("max_code", bench.max_code)
+    if not ok:
+        return
+    if not bench.check(end is not None and end < bench.sweep_limit,
+                       f"the pass maps give the sweep no end below the limit {bench.sweep_limit}"):
+        return
+    bench.check(swept == list(range(end + 1)), f"the sweep took results at {len(swept)} codes ending at "
+                                               f"{swept[-1] if swept else None}, codes 0 to {end} expected")
+    bench.check(end <= reach, f"the sweep ended at code {end}, past the reach code {reach}")
+    bench.check(bench.max_code <= end, f"training drove code {bench.max_code}, past the sweep's end {end}")
+
+    data = training_data(bench.burst_words)
+    record = await bench.read(data, collect=True)
+    bench.read_faults(record, "read after training")
+    errors, _ = bench.expect_bytes(record, data, "read after training")
+    bench.figure("read_bit_errors", sum(errors) if errors else -1)
+    bench.check(errors is not None and sum(errors) == 0, f"the read after training has bit errors {errors}")
 
 
 # -----------------------------------------------------------------------------

@@ -5,6 +5,7 @@
 import argparse
 import concurrent.futures
 import os
+import re
 import subprocess
 import sys
 import time
@@ -163,10 +164,13 @@ def met(margin, value, corner=None):
 # Runs
 # -----------------------------------------------------------------------------
 
-def jobs(loads=LOADS):
+def jobs(loads=LOADS, only=None):
+    """Every run at the loads, or only those of the (bench, corner) pairs given."""
     out = []
     for bench, module, corners in RUNS:
         for corner in corners:
+            if only is not None and (bench, corner) not in only:
+                continue
             for load in loads:
                 out.append((bench, module, corner, load))
     return out
@@ -213,10 +217,10 @@ def reused(job, folder):
                 source=f"{shown / 'bench.log'}, exit {status}, {float(seconds) / 60:.1f} min")
 
 
-def run_all(folder, slots, workers, loads=LOADS):
+def run_all(folder, slots, workers, loads=LOADS, only=None):
     """Every bench at every corner and load, longest first, `slots` at once."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=slots) as executor:
-        futures = [executor.submit(run_one, job, folder, workers) for job in jobs(loads)]
+        futures = [executor.submit(run_one, job, folder, workers) for job in jobs(loads, only)]
         return [future.result() for future in futures]
 
 
@@ -224,8 +228,10 @@ def run_all(folder, slots, workers, loads=LOADS):
 # Table and plot
 # -----------------------------------------------------------------------------
 
-def table(results):
-    """Rows of (margin, corner, value at each load or None, error text)."""
+def table(results, earlier=None):
+    """Rows of (margin, corner, value at each load or None, error text). A
+    value whose run is not among the results is taken from `earlier`, the
+    values of an earlier table by row, where one is given."""
     found = {}
     for result in results:
         bench, _, corner, load = result["job"]
@@ -234,7 +240,13 @@ def table(results):
     for margin in MARGINS:
         for corner in margin.corners:
             values, problems = [], []
-            for load in LOADS:
+            for index, load in enumerate(LOADS):
+                if (margin.bench, corner, load) not in found and earlier is not None:
+                    kept = earlier.get((f"{margin.label} ({margin.figure})", corner))
+                    values.append(kept[index] if kept else None)
+                    if kept is None or kept[index] is None:
+                        problems.append(f"{load:.2f} fF: no figure in the earlier table")
+                    continue
                 status, figures = found.get((margin.bench, corner, load), (None, {}))
                 if status is None:
                     values.append(None)
@@ -247,6 +259,54 @@ def table(results):
                     problems.append(f"{load:.2f} fF: {error} (exit {status})")
             rows.append((margin, corner, values, "; ".join(problems)))
     return rows
+
+
+# -----------------------------------------------------------------------------
+# Earlier record
+# -----------------------------------------------------------------------------
+
+def earlier_table(text):
+    """Values of the table in a wires log, by (figure label, corner), at
+    each load, None where the table gives none."""
+    lines = text.splitlines()
+    if "# table" not in lines:
+        raise WiresError("the earlier log holds no table")
+    body = lines[lines.index("# table") + 1:]
+    if len(body) < 3 or not set(body[0]) <= {"=", " "} or body[2] != body[0]:
+        raise WiresError("the earlier table has no rule under its heading")
+    spans = [(start, start + len(rule)) for start, rule in
+             ((match.start(), match.group()) for match in re.finditer(r"=+", body[0]))]
+    values = {}
+    for line in body[3:]:
+        if line == body[0]:
+            return values
+        cells = [line[start:end if number + 1 < len(spans) else None].strip()
+                 for number, (start, end) in enumerate(spans)]
+        numbers = []
+        for cell in cells[3:5]:
+            try:
+                numbers.append(None if cell == "--" else float(cell))
+            except ValueError:
+                raise WiresError(f"the earlier table gives '{cell}' for {cells[0]} at {cells[1]}") from None
+        values[(cells[0], cells[1])] = numbers
+    raise WiresError("the earlier table has no closing rule")
+
+
+def earlier_runs(text):
+    """The first line of a wires log and its run records, by job (bench,
+    corner, load) as the lines from its '# run' line on."""
+    lines = text.splitlines()
+    runs, current = {}, None
+    for line in lines[1:]:
+        found = re.match(r"# run (\S+) (\S+) cwire ([0-9.]+) fF:", line)
+        if found:
+            current = (found.group(1), found.group(2), float(found.group(3)))
+            runs[current] = [line]
+        elif line.startswith("# "):
+            current = None
+        elif current is not None:
+            runs[current].append(line)
+    return (lines[0] if lines else ""), runs
 
 
 def _number(value):
@@ -320,8 +380,28 @@ def main(argv=None):
                                        "of the same tree instead of running them")
     parser.add_argument("--reuse", action="store_true",
                         help="take the 0.30 fF runs that an earlier run left in --folder")
+    parser.add_argument("--only", help="run only these benches at these corners (delay:ss,lane:tt) "
+                                       "and take every other figure from --earlier")
+    parser.add_argument("--earlier", help="wires log whose table gives the figures of the runs left out")
     args = parser.parse_args(argv)
     folder = Path(args.folder)
+
+    only, earlier, header, kept = None, None, "", {}
+    if args.only or args.earlier:
+        try:
+            if not (args.only and args.earlier):
+                raise WiresError("--only and --earlier go together")
+            only = {tuple(item.strip().split(":")) for item in args.only.split(",") if item.strip()}
+            known = {(bench, corner) for bench, _, corners in RUNS for corner in corners}
+            if not only or not only <= known:
+                raise WiresError(f"--only names runs that make wires does not make: "
+                                 f"{', '.join(':'.join(item) for item in sorted(only - known)) or 'none'}")
+            text = Path(args.earlier).read_text()
+            earlier = earlier_table(text)
+            header, kept = earlier_runs(text)
+        except (WiresError, OSError) as error:
+            print(f"wires: {error}", file=sys.stderr)
+            return 1
 
     base = []
     if args.base:
@@ -333,12 +413,12 @@ def main(argv=None):
     loads = LOADS[1:] if base else LOADS
     if args.reuse:
         try:
-            results = base + [reused(job, folder) for job in jobs(loads)]
+            results = base + [reused(job, folder) for job in jobs(loads, only)]
         except WiresError as error:
             print(f"wires: {error}", file=sys.stderr)
             return 1
     else:
-        results = base + run_all(folder, args.slots, args.workers, loads)
+        results = base + run_all(folder, args.slots, args.workers, loads, only)
     failed = 0
     for result in results:
         bench, _, corner, load = result["job"]
@@ -351,8 +431,15 @@ def main(argv=None):
             elif result["status"] != 0 and line.strip():
                 print(f"{bench}.{corner}.{load:.2f}: {line}")
         failed += result["status"] != 0
+    if only is not None:
+        rerun = {(bench, corner, load) for bench, _, corner, load in (result["job"] for result in results)}
+        print(f"# runs not rerun, as the earlier log gives them ({header.lstrip('# ')})")
+        for job, lines in kept.items():
+            if job not in rerun:
+                print(lines[0].replace("fF: ", "fF: earlier, ", 1))
+                print("\n".join(lines[1:]))
 
-    rows = table(results)
+    rows = table(results, earlier)
     lines = rst_table(rows)
     missing = [f"{margin.figure} at {corner}: {problem}" for margin, corner, _, problem in rows if problem]
     print("# table")
@@ -361,9 +448,14 @@ def main(argv=None):
         print(f"# no figure: {text}")
     if args.table:
         stamp = time.strftime("%Y-%m-%d", time.gmtime())
+        note = ""
+        if only is not None:
+            named = ", ".join(f"{bench} at {corner}" for bench, corner in sorted(only))
+            note = (f".. Rerun: {named}, at both loads. Every other figure is taken from the\n"
+                    f".. earlier table ({header.lstrip('# ')}).\n")
         Path(args.table).write_text(
             f".. Generated by make wires (lonar/wires.py), {stamp}. The figures of every run,\n"
-            f".. failures too, are in runs/wires.log.\n\n" + "\n".join(lines) + "\n")
+            f".. failures too, are in runs/wires.log.\n{note}\n" + "\n".join(lines) + "\n")
     if args.plot:
         plot(rows, args.plot)
     print(f"wires_runs_failed = {failed}")

@@ -242,6 +242,7 @@ module lonar_top (
         .shut_long, .gate_en, .rck_seen, .rd_req,
         .sweep_code, .use_centre, .check_clear, .find_start, .pass,
         .found_window   (window_found),
+        .found_whole    (window_whole),
         .found_first    (found),
         .byte_start, .byte_done, .byte_fits,
         .deskew_clear, .deskew_result, .deskew_finish, .slip_commit,

@@ -34,6 +34,7 @@ module lonar_train (
     output logic        find_start,
     input  logic [7:0]  pass,
     input  logic [7:0]  found_window,
+    input  logic [7:0]  found_whole,
     input  logic [7:0]  found_first,
     output logic        byte_start,
     input  logic        byte_done,
@@ -97,6 +98,7 @@ module lonar_train (
     logic        rck_found;
     logic [6:0]  sweep_limit;
     logic        finish_wait;
+    logic        result_wait;
 
     function automatic logic [15:0] step_timeout(input step_t which, input logic [15:0] gate,
                                                  input logic [15:0] centre, input logic [15:0] align);
@@ -129,6 +131,7 @@ module lonar_train (
             sweep_limit   <= '0;
             train_rate_5g <= 1'b0;
             finish_wait   <= 1'b0;
+            result_wait   <= 1'b0;
             zq_start      <= 1'b0;
             rd_req        <= 1'b0;
             sweep_code    <= '0;
@@ -158,6 +161,7 @@ module lonar_train (
             slip_commit   <= 1'b0;
             ended         <= 1'b0;
             finish_wait   <= deskew_finish;
+            result_wait   <= deskew_result;
             if (timer != '0) timer <= timer - 1'b1;
 
             case (state)
@@ -288,15 +292,20 @@ module lonar_train (
                     end
                 end
 
-                // deskew takes the result at the code it was read at
+                // The sweep ends at the first code that leaves every pin a
+                // whole window, which keeps it within about two UI of code 0
+                // at every corner. Deskew's whole flags follow a result two
+                // clocks later, so the decision waits for them.
                 ADVANCE: begin
-                    if (sweep_code >= sweep_limit) begin
-                        deskew_finish <= 1'b1;
-                        step          <= STEP_ALIGN;
-                        state         <= FINISH;
-                    end else begin
-                        sweep_code <= sweep_code + 1'b1;
-                        state      <= READY;
+                    if (!deskew_result && !result_wait) begin
+                        if (sweep_code >= sweep_limit || found_whole == 8'hFF) begin
+                            deskew_finish <= 1'b1;
+                            step          <= STEP_ALIGN;
+                            state         <= FINISH;
+                        end else begin
+                            sweep_code <= sweep_code + 1'b1;
+                            state      <= READY;
+                        end
                     end
                 end
 

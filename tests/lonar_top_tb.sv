@@ -76,6 +76,19 @@ module lonar_top_tb;
         if (delay_code != code_previous && (gate_en || shut_clocks < 8)) code_changes_open++;
     end
 
+    // largest code that a training drives, cleared when it starts
+    int   code_largest = 0;
+    logic busy_previous = 1'b0;
+    always @(posedge clk) begin
+        int largest;
+        largest = train_busy && !busy_previous ? 0 : code_largest;
+        if (train_busy)
+            for (int pin = 0; pin < 8; pin++)
+                if (delay_code[pin] > largest) largest = delay_code[pin];
+        code_largest  <= largest;
+        busy_previous <= train_busy;
+    end
+
     int en_fall_gate = 0;
     always @(negedge en) if (gate_en) en_fall_gate++;
 
@@ -144,6 +157,8 @@ module lonar_top_tb;
             check(value[6:0] == window_low[pin] && value[14:8] == window_high[pin] && value[15],
                   $sformatf("pin %0d window %0d to %0d", pin, value[6:0], value[14:8]));
         end
+        // the sweep ends at the failing code after the last whole window
+        check(code_largest == window_high[7] + 1, $sformatf("sweep ended at code %0d", code_largest));
         $display("top_tb reads %0d", reads);
 
         // a read at the trained codes with one flipped bit on pin 3
@@ -216,12 +231,24 @@ module lonar_top_tb;
         check(train_status == 4'd4, $sformatf("gate-check status %0d", train_status));
         stop_strobe = 0;
 
-        // a pin that never passes has no window
+        // a limit below that code ends the sweep first
+        write_register(6'h10, 16'(window_high[7]));
+        write_register(6'h00, 16'h0001);
+        wait_training(60000);
+        check(train_status == 4'd6, $sformatf("status %0d with the sweep limit lowered", train_status));
+        check(code_largest == window_high[7], $sformatf("sweep ended at code %0d, limit %0d", code_largest,
+                                                        window_high[7]));
+        read_register(6'h14, value);
+        check(value[7:0] == 8'h80, $sformatf("window fail mask %h with the sweep limit lowered", value[7:0]));
+        write_register(6'h10, 16'd127);
+
+        // a pin that never passes has no window, and the sweep runs to the limit
         window_low[5]  = 127;
         window_high[5] = 127;
         write_register(6'h00, 16'h0001);
         wait_training(60000);
         check(train_status == 4'd6, $sformatf("no-window status %0d", train_status));
+        check(code_largest == 127, $sformatf("sweep without every window ended at code %0d", code_largest));
         read_register(6'h14, value);
         check(value[7:0] == 8'h20, $sformatf("window fail mask %h", value[7:0]));
 

@@ -270,27 +270,30 @@ def distances(qr_rise, qf_rise, latest=500.0, margin=45.0):
                 qf_latest_ps=latest, data_margin_ps=margin)
 
 
-def test_capture_figures_worst_over_the_swept_codes(monkeypatch):
+def test_capture_figures_worst_over_the_codes_to_reach():
     found = {0: distances(300, 200), 63: distances(250, 90, 700), 97: distances(80, 120, margin=41.0),
              127: distances(5, 2, 790)}
-    assert delay.capture_figures(found)["capture_rise_worst_ps"] == 2
-    assert delay.capture_figures(found)["capture_qf_latest_ps"] == 790
-    monkeypatch.setattr(delay, "SWEEP_LIMIT", 97)
-    out = delay.capture_figures(found)
-    assert out["capture_data_margin_ps"] == 41.0
+    out = delay.capture_figures(found, 127)
+    assert out["capture_rise_worst_ps"] == 2
+    assert out["capture_qf_latest_ps"] == 790
     assert out["capture_qr_rck_rise_code_97_ps"] == 80
     assert out["capture_qf_rck_fall_code_63_ps"] == 390
     assert out["capture_qf_latest_code_127_ps"] == 790
-    # code 127 lies beyond the sweep
+
+    # at a reach of 97 the decks sit at codes 0, 48, 74 and 97
+    found = {0: distances(300, 200), 48: distances(250, 90, 700), 74: distances(80, 120, margin=41.0),
+             97: distances(150, 110, 720)}
+    out = delay.capture_figures(found, 97)
+    assert out["capture_reach_code"] == 97
+    assert out["capture_data_margin_ps"] == 41.0
     assert out["capture_rise_worst_ps"] == 80
-    assert out["capture_qf_latest_ps"] == 700
-    found[0], found[97] = distances(80, 120), distances(300, 200)
-    assert delay.capture_figures(found)["capture_rise_worst_ps"] == 80
-    found[63] = distances(250, 60)
-    assert delay.capture_figures(found)["capture_rise_worst_ps"] == 60
-    del found[63]
+    assert out["capture_qf_latest_ps"] == 720
+    assert "capture_qf_latest_code_127_ps" not in out
+    found[48] = distances(250, 60)
+    assert delay.capture_figures(found, 97)["capture_rise_worst_ps"] == 60
+    del found[48]
     with pytest.raises(BenchError):
-        delay.capture_figures(found)
+        delay.capture_figures(found, 97)
 
 
 def test_run_capture_refuses_a_garbled_or_failed_run(monkeypatch, tmp_path):

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from lonar import delay
+from lonar import delay, logic
 from lonar.bench import BenchError
 
 VDD  = 0.7
@@ -99,6 +99,57 @@ def test_worst_magnitude_both_orders():
         delay.worst_magnitude([])
     with pytest.raises(BenchError):
         delay.worst_magnitude([1.0, float("nan")])
+
+
+# -----------------------------------------------------------------------------
+# Reach code and capture codes
+# -----------------------------------------------------------------------------
+
+def test_reach_code_two_ui_above_code_zero():
+    line = 95e-12 + 2e-12 * np.arange(128)
+    assert delay.reach_code(line) == 100
+    assert delay.reach_code(line, limit=80) == 80
+    assert delay.reach_code(95e-12 + 1.5e-12 * np.arange(128)) == 127
+    with pytest.raises(BenchError):
+        delay.reach_code(line[:1])
+    with pytest.raises(BenchError):
+        delay.reach_code(np.append(line, np.nan))
+
+
+@pytest.mark.parametrize("step, width", [(2.3e-12, 60e-12), (2.3e-12, 90e-12), (1.5e-12, 70e-12),
+                                         (2.0e-12, 40e-12)])
+def test_every_early_end_lies_within_the_reach_code(step, width):
+    """Windows of one width repeating every UI, at every offset of each
+    pin, end the sweep at or below the reach code."""
+    line = 95e-12 + step * np.arange(128)
+    reach = delay.reach_code(line)
+    for start in np.arange(0, delay.UI, 0.5e-12):
+        offsets = start + np.linspace(0, delay.UI, 8, endpoint=False)
+        passes = [sum(1 << pin for pin, offset in enumerate(offsets)
+                      if (value - line[0] - offset) % delay.UI < width) for value in line]
+        end = logic.sweep_end(passes, delay.SWEEP_LIMIT)
+        assert end is not None and end <= reach
+
+
+def test_capture_codes_run_to_the_reach_code():
+    assert delay.capture_codes(127) == (0, 63, 97, 127)
+    assert delay.capture_codes(88) == (0, 44, 67, 88)
+
+
+def test_capture_figures_over_the_codes_to_reach():
+    def distances(rise):
+        return dict(qr_rise_ps=rise + 50, qr_fall_ps=1.0, qf_rise_ps=rise, qf_fall_ps=2.0, qf_latest_ps=800 - rise,
+                    data_margin_ps=rise / 4)
+
+    found = {0: distances(300), 44: distances(250), 67: distances(200), 88: distances(150)}
+    out = delay.capture_figures(found, 88)
+    assert out["capture_reach_code"] == 88
+    assert out["capture_rise_worst_ps"] == 150
+    assert out["capture_qf_latest_ps"] == 650
+    assert out["capture_data_margin_ps"] == 37.5
+    assert out["capture_qf_rck_rise_code_67_ps"] == 200
+    with pytest.raises(BenchError):
+        delay.capture_figures(found, 127)
 
 
 # -----------------------------------------------------------------------------
@@ -245,3 +296,55 @@ def test_uniquify_gives_each_instance_its_own_draw():
     draws = [line.split("delvtrand=")[1] for line in text.splitlines() if "delvtrand=" in line]
     assert len(draws) == 2 and draws[0] != draws[1]
 
+
+
+# -----------------------------------------------------------------------------
+# Bench order
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("workers", ["1", "2", "8"])
+def test_capture_decks_follow_the_reach_of_the_sweep(monkeypatch, tmp_path, capsys, workers):
+    """The capture codes past code 0 come from the corner's own sweep, on a
+    pool of any size."""
+    monkeypatch.setenv("LONAR_WORKERS", workers)
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    line = 95e-12 + 2.3e-12 * np.arange(delay.CODES)
+    codes = []
+
+    def sweep(ctx, first):
+        part = line[first:first + delay.SWEEP_CODES]
+        return part, np.zeros(part.size)
+
+    def capture(ctx, code, state=None):
+        codes.append(code)
+        return dict(qr_rise_ps=200.0, qr_fall_ps=100.0, qf_rise_ps=300.0 - code, qf_fall_ps=100.0,
+                    qf_latest_ps=500.0 + code, data_margin_ps=40.0)
+
+    monkeypatch.setattr(delay, "run_sweep", sweep)
+    monkeypatch.setattr(delay, "run_capture", capture)
+    monkeypatch.setattr(delay, "run_capture_idle", lambda ctx: tmp_path / "idle.ic")
+    monkeypatch.setattr(delay, "run_chain", lambda ctx, seed, nominal=None: dict(
+        error=1e-12, first=1e-12, power=1e-5, stop=1e-9, state={}))
+    monkeypatch.setattr(delay, "run_idle", lambda ctx: dict(amp_current_na=1.0, clk_v=0.0, clkb_v=0.7))
+    assert delay.main(["--corner", "ss", "--folder", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert sorted(codes) == [0, 43, 66, 87]
+    assert "capture_reach_code = 87" in printed
+    assert "capture_rise_worst_ps = 200" in printed
+    assert "capture_qf_latest_ps = 587" in printed
+
+
+def test_a_failed_sweep_fails_the_capture_decks(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("LONAR_WORKERS", "2")
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+
+    def sweep(ctx, first):
+        raise BenchError(f"part {first} failed")
+
+    monkeypatch.setattr(delay, "run_sweep", sweep)
+    monkeypatch.setattr(delay, "run_capture", lambda ctx, code, state=None: {})
+    monkeypatch.setattr(delay, "run_capture_idle", lambda ctx: tmp_path / "idle.ic")
+    monkeypatch.setattr(delay, "run_chain", lambda ctx, seed, nominal=None: dict(
+        error=1e-12, first=1e-12, power=1e-5, stop=1e-9, state={}))
+    monkeypatch.setattr(delay, "run_idle", lambda ctx: dict(amp_current_na=1.0, clk_v=0.0, clkb_v=0.7))
+    assert delay.main(["--corner", "ss", "--folder", str(tmp_path)]) == 1

@@ -254,6 +254,28 @@ def test_zq_status_ends():
         logic.zq_status(nodes, float("nan"))
 
 
+def maps(windows, codes=128):
+    """Pass maps of codes 0 upwards, pin p passing inside windows[p]."""
+    return [sum(1 << pin for pin, runs in enumerate(windows) if any(low <= code <= high for low, high in runs))
+            for code in range(codes)]
+
+
+def test_sweep_ends_after_the_last_whole_window():
+    windows = [[(20 + 3 * pin, 61 + 2 * pin)] for pin in range(8)]
+    assert logic.sweep_end(maps(windows), 127) == 76
+    assert logic.sweep_end(maps(windows), 75) == 75
+    assert logic.sweep_end(maps(windows)[:70], 127) is None
+
+
+def test_a_run_from_code_zero_is_not_whole():
+    windows = [[(20, 50)]] * 7 + [[(0, 30), (80, 110)]]
+    assert logic.sweep_end(maps(windows), 127) == 111
+    windows = [[(20, 50)]] * 7 + [[(0, 30)]]
+    assert logic.sweep_end(maps(windows), 127) == 127
+    windows = [[(20, 50)]] * 7 + [[(100, 127)]]
+    assert logic.sweep_end(maps(windows), 127) == 127
+
+
 # -----------------------------------------------------------------------------
 # Results and verdicts
 # -----------------------------------------------------------------------------

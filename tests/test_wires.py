@@ -84,3 +84,65 @@ def test_table_marks_a_missing_run():
     assert "0.30 fF" in problem and "exit 1" in problem
     text = "\n".join(wires.rst_table(rows))
     assert "no figure" in text
+
+
+# -----------------------------------------------------------------------------
+# Reruns of a few benches over an earlier record
+# -----------------------------------------------------------------------------
+def earlier_log():
+    rows = wires.table([dict(job=(bench, module, corner, load), status=0, log=f"resolve_ps = {40 + load}\n"
+                                 "capture_rise_worst_ps = 104.3\n" if bench != "delay" or load < 0.2 else
+                                 f"resolve_ps = {40 + load}\ncapture_rise_worst_ps = 42.53\n")
+                        for bench, module, corner, load in wires.jobs()])
+    runs = "\n".join(f"# run {bench} {corner} cwire {load:.2f} fF: exit 0, 1.0 min\n{bench}.{corner}.{load:.2f}.x = 1"
+                     for bench, _, corner, load in wires.jobs())
+    return "# make wires, 2026-12-21, exit 1 (commit abc1234)\n" + runs + "\n# table\n" + \
+        "\n".join(wires.rst_table(rows)) + "\n# no figure: eye_height_mv at tt\n"
+
+
+def test_earlier_table_reads_back_every_row():
+    values = wires.earlier_table(earlier_log())
+    assert values[("RCK rise to QR and QF, to the sweep limit (capture_rise_worst_ps)", "ss")] == [104.3, 42.53]
+    assert values[("Sampler resolve, 20 mV (resolve_ps)", "tt")] == [40.15, 40.3]
+    assert values[("Eye height at the sampler input (eye_height_mv)", "tt")] == [None, None]
+    with pytest.raises(wires.WiresError):
+        wires.earlier_table("# make wires\n")
+    header, runs = wires.earlier_runs(earlier_log())
+    assert header.startswith("# make wires")
+    assert runs[("delay", "ss", 0.30)] == ["# run delay ss cwire 0.30 fF: exit 0, 1.0 min", "delay.ss.0.30.x = 1"]
+
+
+def test_only_reruns_the_named_benches(monkeypatch, tmp_path, capsys):
+    log = tmp_path / "wires.log"
+    log.write_text(earlier_log())
+    ran = []
+
+    def run_one(job, folder, workers):
+        ran.append(job)
+        return dict(job=job, status=0, log="capture_rise_worst_ps = 120.5\nstep_max_ps = 2.9\n", seconds=60.0)
+
+    monkeypatch.setattr(wires, "run_one", run_one)
+    table = tmp_path / "table.rst"
+    status = wires.main(["--only", "delay:ss", "--earlier", str(log), "--table", str(table),
+                         "--folder", str(tmp_path / "runs")])
+    out = capsys.readouterr().out
+    assert sorted(ran) == [("delay", "delay", "ss", 0.15), ("delay", "delay", "ss", 0.30)]
+    assert "# run delay tt cwire 0.15 fF: earlier, exit 0, 1.0 min" in out
+    assert "# run delay ss cwire 0.30 fF: earlier" not in out
+    row = next(line for line in table.read_text().splitlines()
+               if "(capture_rise_worst_ps)" in line and "  ss  " in line)
+    assert "120.5    120.5" in row and "met / met" in row
+    row = next(line for line in table.read_text().splitlines()
+               if "(capture_rise_worst_ps)" in line and "  tt  " in line)
+    assert "104.3    42.53" in row
+    assert "Rerun: delay at ss" in table.read_text()
+    # rows with no figure in the earlier table stay missing, so the run fails
+    assert status == 1
+
+
+def test_only_needs_an_earlier_log_and_known_runs(tmp_path, capsys):
+    assert wires.main(["--only", "delay:ss"]) == 1
+    log = tmp_path / "wires.log"
+    log.write_text(earlier_log())
+    assert wires.main(["--only", "delay:xx", "--earlier", str(log)]) == 1
+    assert "does not make" in capsys.readouterr().err
