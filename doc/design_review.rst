@@ -550,10 +550,10 @@ WR-3   The delay bench at ff stopped on its        blocker   The capture distanc
        operating point with the line as sized for            conditions and leaves the samplers to the    distances in ``runs/signoff_ci.log``).
        doubled wires, so the spec check ended in             operating point (doc/notes/
        ERROR.                                                delay_capture_ff_operating_point.rst).
-WR-4   With doubled wires the rising RCK edge      minor     None yet. The sweep could end at the first   Listed (wires_capture_ss), with make wires
-       lies 42.5 ps from a QF transition at ss               failing code after a whole window, or the    (runs/wires_table.rst)
-       and code 127, against the capture rule's              controller could write the limit for its     (doc/notes/capture_sweep_limit_wires.rst).
-       60 ps, because the line's range at ss                 corner.
+WR-4   With doubled wires the rising RCK edge      minor     The sweep ends at the first failing code     make wires at ss (runs/wires_table.rst)
+       lies 42.5 ps from a QF transition at ss               after every pin's whole window (R5-5,        (doc/notes/capture_sweep_limit_wires.rst).
+       and code 127, against the capture rule's              section 11).
+       60 ps, because the line's range at ss
        grows to 292 ps while the sweep limit
        stays at 127 for ff.
 =====  ==========================================  ========  ===========================================  ==============================================
@@ -724,7 +724,7 @@ its own CPU minutes divided by the threads it takes.
 11. Flow
 ========
 
-The design-review findings R5-1, R5-3, R5-4, R5-6 and R5-7 came from reading
+The design-review findings R5-1 and R5-3 to R5-7 came from reading
 lonar_top as the flow times and builds it. The stock ORFS asap7 flow now
 builds the logic (``flow/run.sh``, the flow bench of ``signoff/lonar.toml``)
 at the slow and fast corners with a 5% derate. In the whole CI run on a
@@ -755,6 +755,14 @@ R5-4   RST_DIV's release about 70 ps before the    major     Recovery and remova
                                                              load zeros at the first rise either way,
                                                              one period later (a multicycle with its
                                                              reason); one shared word-clock flop.
+R5-5   The sweep always ended at the limit         minor     The sweep ends at the first code at which    make wires WIRES_ONLY=delay:ss
+       register (127), so with doubled wires the             every pin has a whole window, or at the      (runs/wires_table.rst): 155.1 and 134.6 ps
+       rising RCK edge lay 42.5 ps from a QF                 limit, an AND of deskew's registered whole   at 0.15 and 0.30 fF up to reach codes 102
+       transition at ss and code 127, against                flags two clocks after each result; the      and 88. Logic case sweep_end at ss (end at
+       60 ps.                                                delay bench's capture decks run from code 0  code 85, read error-free,
+                                                             to the reach code, two UI above code 0, of   runs/logic_sweep_end.log);
+                                                             its own sweep                                tests/lonar_top_tb.sv (early end, a lower
+                                                             (doc/notes/capture_sweep_limit_wires.rst).   limit, no whole window) in tests/test_rtl.py.
 R5-6   The CI simulator watch counted every        minor     The watch counts only the descendants of     ``tests/test_cores.py``: a simulator outside
        simulator on the machine.                             the CI run's process (``--root``).           the run's process tree is not counted.
 R5-7   The byte's boundary and slips took 4432     major     lonar_byte takes one pin a clock (18         The flow's setup rows at slow and fast with
@@ -772,6 +780,5 @@ FL-2   signoff starts benches in the order of the  major     ``make test`` runs 
        bench timed out in the queue (6d6b847).
 =====  ==========================================  ========  ===========================================  ==============================================
 
-Two findings of the same review stay open, R5-2 (a read inside the previous
-gate hold) and R5-5 (the sweep's end), listed as ``review_r5_2`` and
-``review_r5_5`` in ``signoff/pending``.
+One finding of the same review stays open, R5-2 (a read inside the
+previous gate hold), listed as ``review_r5_2`` in ``signoff/pending``.

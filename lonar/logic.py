@@ -360,11 +360,10 @@ def byte_reference(positions):
 # -----------------------------------------------------------------------------
 # Sweep end
 # -----------------------------------------------------------------------------
-def sweep_end(passes, limit, pins=8):
-    """Last code of a centring sweep from the pass maps of codes 0 upwards:
-    the first code at which every pin has closed a whole window, a run of
-    passing codes that does not start at code 0 and ends at a failing code,
-    or the limit, whichever comes first. None when the maps end before."""
+def whole_windows(passes, pins=8):
+    """For each pin, whether the pass maps of codes 0 upwards close a whole
+    window, a run of passing codes that does not start at code 0 and ends
+    at a failing code, after each code in turn."""
     started = [None] * pins
     whole = [False] * pins
     for code, passed in enumerate(passes):
@@ -375,6 +374,14 @@ def sweep_end(passes, limit, pins=8):
             elif started[pin] is not None:
                 whole[pin] = whole[pin] or started[pin] != 0
                 started[pin] = None
+        yield list(whole)
+
+
+def sweep_end(passes, limit, pins=8):
+    """Last code of a centring sweep from the pass maps of codes 0 upwards:
+    the first code at which every pin has a whole window, or the limit,
+    whichever comes first. None when the maps end before."""
+    for code, whole in enumerate(whole_windows(passes, pins)):
         if all(whole) or code >= limit:
             return code
     return None

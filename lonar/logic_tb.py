@@ -42,6 +42,7 @@ OUT_OF_RANGE   = (20.0, 80.0)
 POSTAMBLES     = (stimulus.POSTAMBLE, stimulus.POSTAMBLE + 4)   # strobe periods, one RCK apart
 ZQ_NEAR        = 36.0        # Ohm, a resistor whose code differs from 40 Ohm's
 MODE_WRITE_CODE = 60         # sweep code at which the mode is written
+MODE_HELD_LIMIT = 100        # SWEEP_LIMIT_10G at the start, below the sweep's early end at tt
 BYTE_SEED      = 0xB17E
 BYTE_WORDS     = 8           # words a pin in the byte case's reads
 BYTE_SPREAD_PS = 30.0
@@ -1039,12 +1040,16 @@ async def idle_5g(bench):
 @case("mode_change", limit_us=8000)
 async def mode_change(bench):
     """The rate and lower sweep limits written mid-sweep. The far end keeps
-    its 10 Gb/s reads, so training must run on as it started, and the
-    codes at which the sweep takes its results must run from 0, once each
-    and in order, to the end that the limit held at the start gives."""
+    its 10 Gb/s reads, so training must run on as it started: the codes at
+    which the sweep takes its results must run from 0, once each and in
+    order, to the limit held at the start. That limit lies below the code at
+    which every pin has a whole window, so that the early end cannot hide a
+    limit read live, and training ends with the status that the pass maps
+    give there."""
     limits = {name: await bench.read_register(name) for name in ("SWEEP_LIMIT_10G", "SWEEP_LIMIT_5G")}
     bench.burst_words = await bench.read_register("BURST_WORDS")
     await bench.write("SWEEP_LIMIT_5G", MODE_WRITE_CODE // 2)
+    await bench.write("SWEEP_LIMIT_10G", MODE_HELD_LIMIT)
     await bench.mode(10)
     trace = []
     watcher = cocotb.start_soon(watch_sweep(bench, trace))
@@ -1061,17 +1066,21 @@ async def mode_change(bench):
         return
     status = int(bench.dut.train_status.value)
     swept = [row["code"] for row in trace]
+    passes = [row["passed"] for row in trace]
     bench.figure("status", status)
     bench.figure("results", len(swept))
     bench.figure("last_code", swept[-1] if swept else -1)
-    bench.check(status == STATUS_CODES["ok"], f"training ended with status {status} after the mode write")
-    end = logic.sweep_end([row["passed"] for row in trace], limits["SWEEP_LIMIT_10G"])
+    end = logic.sweep_end(passes, MODE_HELD_LIMIT)
     bench.figure("end_expected", -1 if end is None else end)
-    if bench.check(end is not None and end > MODE_WRITE_CODE,
-                   f"the sweep's pass maps give its end at {end}, not past code {MODE_WRITE_CODE}"):
+    if bench.check(end == MODE_HELD_LIMIT, f"the sweep's pass maps give its end at {end}, not at the held "
+                                           f"limit {MODE_HELD_LIMIT}, so the case cannot tell a live limit"):
         bench.check(swept == list(range(end + 1)), f"the sweep took results at {len(swept)} codes ending at "
                                                    f"{swept[-1] if swept else None}, codes 0 to {end} "
                                                    f"expected once each")
+        whole = list(logic.whole_windows(passes[:end + 1]))[-1]
+        wanted = STATUS_CODES["ok"] if all(whole) else STATUS_CODES["no_window"]
+        bench.check(status == wanted, f"training ended with status {status} after the mode write, "
+                                      f"{wanted} expected")
     for name, value in limits.items():
         await bench.write(name, value)
     await bench.mode(10)

@@ -142,11 +142,35 @@ at ss with 0.30 fF).
 
 The range is lower than the earlier line's 204.9 ps at ff, because with
 eight fine steps a tap, a tap-change step between f and 3 ps at ss puts
-the coarse step near 16 ps at ss. The training sweep covers every code at
-both rates (SWEEP_LIMIT_10G resets to 127), since at code 127 the rising
-rck edge still lies 104 ps from every QF transition at ss. With doubled
-wires that distance falls to 42.5 ps (see the note on RCK capture at the
-sweep limit with doubled wires).
+the coarse step near 16 ps at ss. Both sweep limits reset to code 127, and
+training ends its sweep earlier, at the first code at which every pin has
+a whole window. At 10 Gb/s that code never lies past the reach code, the
+first code whose delay is at least two UI (200 ps) above code 0's, or 127
+where no code gets there. A pin passes in a window of width W, less than
+one UI, that repeats every UI. From code 0 it meets a failing code within
+W, the next window within UI - W more and the failing code that closes it
+within W more, so its first whole window closes within UI + W plus one
+step above code 0, short of two UI. A training with no whole window on
+some pin sweeps on to the limit but ends with no_window, so its codes are
+never used. At 5 Gb/s two UI exceed the line's range at every corner. The reach codes of the delay bench's own sweep (``capture_reach_code``),
+or the bound that the range of section 4 gives where the bench was not
+rerun, are given in the following table.
+
+======  =========  ==========  ==============================
+Corner  Wire load  Reach code  Run
+======  =========  ==========  ==============================
+tt      0.15 fF    127         range 194.9 ps, short of 200
+tt      0.30 fF    below 127   range 219.0 ps, not rerun
+ss      0.15 fF    102         ``runs/wires.log``
+ss      0.30 fF    88          ``runs/wires.log``
+ff      0.15 fF    127         range 156.3 ps, short of 200
+ff      0.30 fF    127         range 172.7 ps, short of 200
+======  =========  ==========  ==============================
+
+With a fixed last code of 127 the rising rck edge came within 42.5 ps of
+a QF transition at ss with doubled wires, against the 60 ps of the
+architecture's capture rule (see the note on RCK capture at the sweep
+limit with doubled wires).
 
 The sweep deck and the strobe chain deck hold the DC state of their two
 samplers and two dividers as nodesets (``LOAD_STATE`` in
@@ -243,9 +267,12 @@ The gearbox captures the demux outputs on the rising edge of RCK (the
 architecture, section 4, Capture). A pin's demux outputs follow its own
 line, while RCK comes from the reference divider ahead of the lines, so the
 distance from the output changes to the RCK edges moves with the code. The
-delay bench measures it at codes 0, 63, 97 and 127, one capture deck a code
-(``lonar.capture.distance_run``), as four jobs of its pool beside the
-sweep. Each deck runs as a process of its own (``python3 -m lonar.capture
+delay bench measures it at four codes from code 0 to the reach code R of
+its own sweep (section 4): 0, 63 R/127, 97 R/127 and R, each rounded, which
+is 0, 63, 97 and 127 where R is 127. It runs one capture deck a code
+(``lonar.capture.distance_run``) as four jobs of its pool. The deck at code
+0 starts with the sweep, and the other three follow the four sweep parts,
+because their codes come from the measured delays. Each deck runs as a process of its own (``python3 -m lonar.capture
 distance --code N``), because lonar.capture builds on the decks of the lane
 top, which import the delay bench's module.
 
@@ -292,13 +319,46 @@ Figure                             Meaning
 ``capture_qf_latest_code_N_ps``    latest QF change after the RCK rise before it
 =================================  ============================================
 
-Over codes 0, 63 and 97, the codes up to the sweep limit at 10 Gb/s, the
-bench also prints the least rising-edge distance (``capture_rise_worst_ps``)
-and the latest QF change after an RCK rise (``capture_qf_latest_ps``), which
-the flow takes as its input delay. ``capture_data_margin_ps`` is the least
-distance from a sampling instant to a data edge over the four codes. The
-architecture asks for at least 60 ps between the rising RCK edge and every
-QR and QF change up to code 97.
+Over the four codes the bench also prints the reach code
+(``capture_reach_code``), the least rising-edge distance
+(``capture_rise_worst_ps``) and the latest QF change after an RCK rise
+(``capture_qf_latest_ps``), which the flow takes as its input delay.
+``capture_data_margin_ps`` is the least distance from a sampling instant
+to a data edge. The architecture asks for at least 60 ps between the
+rising RCK edge and every QR and QF change up to the last code that
+training can reach.
+
+The delay bench at ss was run at both wire loads by ``make wires
+WIRES_ONLY=delay:ss WIRES_SLOTS=1 WIRES_WORKERS=4`` on 2026-12-23
+(``runs/wires.log``). It gave the figures in ps in the following table,
+at 15.1 and 15.4 CPU minutes.
+
+======  ==========================  ========  ========
+Code    Figure (ps)                 0.15 fF   0.30 fF
+======  ==========================  ========  ========
+R       reach code                  102       88
+0       QR to RCK rise              329.0     346.8
+0       QF to RCK rise              362.2     340.5
+0       QF latest after RCK rise    437.7     459.3
+R/2     QR to RCK rise              360.7     338.7
+R/2     QF to RCK rise              259.1     237.9
+R/2     QF latest after RCK rise    540.7     561.9
+3R/4    QR to RCK rise              307.7     286.5
+3R/4    QF to RCK rise              204.2     183.6
+3R/4    QF latest after RCK rise    595.7     616.2
+R       QR to RCK rise              259.3     237.7
+R       QF to RCK rise              155.1     134.6
+R       QF latest after RCK rise    644.7     665.3
+all     rise, worst                 155.1     134.6
+all     QF latest                   644.7     665.3
+all     data margin, worst          39.9      38.0
+======  ==========================  ========  ========
+
+The codes in the rows R/2 and 3R/4 are 51 and 78 at 0.15 fF, and 44 and
+67 at 0.30 fF. Up to the reach code the rising edge stays at least
+134.6 ps from every QR and QF change at ss, so the capture rule is met
+with doubled wires too. The earlier figures that follow were taken at
+codes 0, 63, 97 and 127 at every corner.
 
 The following table gives the figures of ``python3 -m lonar.delay --corner
 <corner> --folder build/capture/delay/<corner>`` with ``LONAR_WORKERS=3``,

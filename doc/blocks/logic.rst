@@ -139,8 +139,8 @@ Address    Name              Access  Reset   Function
 0x0E       TIMEOUT_CENTRE    RW      0x0200  clocks from rd_req to the end of one
                                              centring read
 0x0F       TIMEOUT_ALIGN     RW      0x0200  the same for the alignment read
-0x10       SWEEP_LIMIT_10G   RW      0x007F  [6:0] last code of the sweep, 10 Gb/s
-0x11       SWEEP_LIMIT_5G    RW      0x007F  [6:0] last code of the sweep, 5 Gb/s
+0x10       SWEEP_LIMIT_10G   RW      0x007F  [6:0] sweep limit, 10 Gb/s
+0x11       SWEEP_LIMIT_5G    RW      0x007F  [6:0] sweep limit, 5 Gb/s
 0x12       HALF_WINDOW_5G    RW      0x003E  [6:0] half window in codes, 5 Gb/s
 0x13       BURST_WORDS       RW      0x0008  [7:0] words per pin in a training read,
                                              at least 4
@@ -159,11 +159,18 @@ Address    Name              Access  Reset   Function
 0x38-0x3F  ERROR_COUNT       RO      0x0000  saturating bit-error count
 =========  ================  ======  ======  ===============================================
 
-Both rates sweep every code. The delay line's range is 252 ps at ss, and
-at code 127 the rising rck edge still lies 104 ps from every demux
-transition of QR and QF (delay bench at ss, the architecture's capture
-rule asks for 60 ps). The earlier line reached 331 ps at ss, and its 10 Gb/s
-sweep stopped at code 97. HALF_WINDOW_5G serves only when a pin's sweep
+Both sweep limits reset to code 127, the end of the line. A sweep ends
+earlier, at the first code at which every pin has a whole window (section
+6), so at 10 Gb/s it never passes the reach code of the delay line's
+datasheet, the first code two UI above code 0. The line's range is 252 ps
+at ss and 292 ps there with doubled wires, and a fixed last code of 127
+then brought the rising rck edge within 42.5 ps of a QF transition, against
+the 60 ps of the architecture's capture rule. On the model at ss the
+10 Gb/s sweep ends at code 85, with the reach code at 102 (logic case
+sweep_end, ``runs/logic_sweep_end.log``). At ff the range of 156 ps falls
+short of two UI, and the sweep may run to code 127. A training that finds
+no whole window on some pin sweeps to the limit and ends with no_window,
+so its codes are never used. HALF_WINDOW_5G serves only when a pin's sweep
 holds no whole window, which is the rule at 5 Gb/s, because the pass window
 of about 190 ps is wider than most of the line's range. Its reset of 62
 codes is half of the model's 5 Gb/s eye at tt (0.955 UI, the mean of the
@@ -279,11 +286,13 @@ seed, whose first data bit is the first bit the generator produces.
    sets a level, which rst_div clears when the gate shuts. The level is
    synchronised to clk and collected through the read and its drain, and
    the step is judged once the read has drained.
-3. Centring and deskew. For every code from 0 to the sweep limit of the
-   rate, ending at or above it, all eight delay codes are set with the gate shut, the checkers are
-   cleared, one read is made, and a pin passes when its checker locked,
-   compared all its words and counted no error. Each pin keeps its widest
-   whole window, which has a failing code on both sides. At 10 Gb/s the
+3. Centring and deskew. For every code from 0 upwards, all eight delay
+   codes are set with the gate shut, the checkers are cleared, one read is
+   made, and a pin passes when its checker locked, compared all its words
+   and counted no error. The sweep ends at the first code at which every
+   pin has a whole window, a run of passing codes with a failing code on
+   both sides, or at the sweep limit of the rate (ending at or above it),
+   whichever comes first. Each pin keeps its widest whole window. At 10 Gb/s the
    centre is the middle of that window, rounded down. At 5 Gb/s the same
    rule applies when a whole window exists. Otherwise the centre is
    HALF_WINDOW_5G codes above a lower edge, or that many codes below an
@@ -368,11 +377,14 @@ behavioural lane. Each pin's first data bit lands at its own offset (20 to
 41 stream bits, two words), each pin passes only inside its own code window,
 and the ZQ comparator answers from a fixed target code. It checks the ZQ
 and termination codes, every pin's trained code, window edges and slip, the
-word boundary, the words of a read at the trained codes, one flipped bit
-counted once, the gate hold, idle entry and exit, the ZQ high status with
-the termination kept, the gate time-out and no-window statuses, and that no
-code moves while the gate is open or within eight clocks of its closing. It
-ran with no failure in 60 CPU seconds::
+word boundary, the sweep's end at the failing code after the last whole
+window, the words of a read at the trained codes, one flipped bit counted
+once, the gate hold, idle entry and exit, the ZQ high status with the
+termination kept, the gate time-out, a sweep limit one code below that end
+(no_window, with pin 7 failing), the no-window status of a pin that never
+passes with the sweep run to code 127, and that no code moves while the
+gate is open or within eight clocks of its closing. It ran with no failure
+in 23 CPU seconds::
 
     iverilog -g2012 -I tests -o top_tb.vvp rtl/*.sv tests/lonar_top_tb.sv
     vvp -n top_tb.vvp

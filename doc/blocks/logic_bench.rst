@@ -115,9 +115,10 @@ gate_postamble    trainings at both rates with postambles of 24 and    every tra
                   28 strobe periods (an odd and an even RCK count)
 code_change       a PIN_OVERRIDE code written with the strobe          the code moves only after gate_en falls
                   running                                              and before the next opening (SR-4)
-mode_change       SWEEP_LIMIT_5G written to 30, training at 10 Gb/s,   training ends ok, results taken at codes
-                  and MODE[0] and SWEEP_LIMIT_10G = 30 written when    0 to 127 once each in order (RL-5)
-                  the sweep reaches code 60
+mode_change       SWEEP_LIMIT_5G written to 30, training at 10 Gb/s,   training ends ok, results taken once each
+                  and MODE[0] and SWEEP_LIMIT_10G = 30 written when    in order from code 0 to the end that the
+                  the sweep reaches code 60                            pass maps and the limit of 127 give, past
+                                                                       code 60 (RL-5)
 deskew_10g,       training at the rate, then one read at the trained   every pin's rising-sampler instant
 deskew_5g         codes and slips                                      within 5 ps of its model eye middle, no
                                                                        code above the sweep limit,
@@ -137,6 +138,13 @@ byte              at tt, ss and ff, at both rates, with the model's    WORD_BOUN
                   skews and with the pins spread evenly over 30 ps:    model's instants, every byte at its
                   training, then one read of eight random words a      reference place (RL-2)
                   pin
+sweep_end         at ss: training at 10 Gb/s, then one read at the     results taken at codes 0 to the first
+                  trained codes and slips                              code at which the pass maps give every
+                                                                       pin a whole window, below the limit and
+                                                                       at or below the reach code of the
+                                                                       model's delay table, no code driven past
+                                                                       it, every byte of the read error-free
+                                                                       (R5-5)
 ================  ===================================================  ==========================================
 
 The word clock counted by the idle cases is 16 UI (1.6 ns at 10 Gb/s and
@@ -171,7 +179,7 @@ zq_during_reads, mode_change,     yes       10 Gb/s     none
 deskew_10g, prbs, idle_10g
 deskew_5g, idle_5g                yes       5 Gb/s      none
 gate_postamble                    yes       both        none
-isolated_read                     yes       10 Gb/s     10 Gb/s
+isolated_read, sweep_end          yes       10 Gb/s     10 Gb/s
 byte                              yes       both        both
 ================================  ========  ==========  ============
 
@@ -313,6 +321,20 @@ isolated_read     pass    the byte sent delivered at its place at tt, ss and ff,
 byte              pass    twelve trainings ok, word boundary 3 in each as the
                           model's instants give, no bit error in any byte
 ================  ======  ========================================================
+
+Since then the sweep ends at the first code at which every pin has a whole
+window (R5-5). The cases that it touches were run with the new case
+sweep_end (``runs/logic_sweep_end.log``), and all passed. The 10 Gb/s
+sweep ended at code 121 at tt (mode_change, deskew_10g), and at code 85 at
+ss (sweep_end), where the reach code of the model's delay table is 102 and
+the read after training had no bit error. At 5 Gb/s no pin has a whole
+window, so the sweep still ran to code 127 (deskew_5g). Against the CI run on 44daacd
+(``runs/signoff_ci.log``), the byte case trained the same codes at ss and
+ff and at 5 Gb/s, and at tt at
+10 Gb/s one pin took the whole window a UI below the one it took before
+(pin 4 from code 97 to 33 with the model's skews, pin 2 from 96 to 31 with
+the pins spread), with its slip one bit later. Every byte was still
+delivered whole at its reference place. sweep_end took 1.4 s in Icarus.
 
 The bench was then changed to characterise only the fields that its cases
 read (section 4) and to run its cases in Icarus processes side by side

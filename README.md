@@ -116,14 +116,16 @@ move against a limit at ss.
 | Largest delay step (ps) | at most 3 | 2.92 | 3.76 |
 | Smallest delay step (ps) | at least 0 | 1.30 | 1.53 |
 | Smallest tap-change step over the fine step before it | at least 1 (architecture) | 0.65 | 0.69 |
-| RCK rise to QR and QF up to the sweep limit (ps) | at least 60 (architecture) | 104.3 | 42.5 |
+| RCK rise to QR and QF up to the reach code (ps) | at least 60 (architecture) | 155.1 | 134.6 |
 | Strobe duty-cycle error, worst seed (ps) | at most 4 (architecture) | 5.70 | 6.48 |
 
 The delay range at ff moves from 156.3 to 172.7 ps and the line stays
 monotonic at every corner. Rin, the ZQ comparator, the idle exit and the
 margin estimate do not move. The largest step at ss with doubled wires,
-the tap-change steps, the capture distance at code 127 and the duty-cycle
-error stay in `signoff/pending`.
+the tap-change steps and the duty-cycle error stay in `signoff/pending`.
+The capture row at ss comes from a rerun of the delay bench there alone
+(`make wires WIRES_ONLY=delay:ss`), whose capture decks reach code 102 at
+0.15 fF and code 88 at 0.30 fF, the last codes that training can reach.
 
 The following table gives the block benches' figures. Offsets, Rin and the
 comparator error are the worst of 20 mismatch seeds.
@@ -309,8 +311,9 @@ The lane at one corner runs these steps:
    code that lonar_zq's search finds on the zq bench's node decks, with the
    line's delay at every code from the stepped decks.
 2. lonar_top is trained on the model in Icarus at 10 Gb/s: the ZQ search,
-   the gate check, the sweep of every delay code up to SWEEP_LIMIT_10G with
-   a training read at each, and the alignment. The lane takes the ZQ code,
+   the gate check, the sweep of the delay codes from 0 with a training
+   read at each, until every pin has a whole window or the sweep reaches
+   SWEEP_LIMIT_10G, and the alignment. The lane takes the ZQ code,
    the byte's word boundary, and the delay code and bit slip of its pin,
    from the RTL. Its pin is the one with the largest trained code at the
    corner, and it and its neighbours carry those pins' skews in the model.
