@@ -115,10 +115,11 @@ gate_postamble    trainings at both rates with postambles of 24 and    every tra
                   28 strobe periods (an odd and an even RCK count)
 code_change       a PIN_OVERRIDE code written with the strobe          the code moves only after gate_en falls
                   running                                              and before the next opening (SR-4)
-mode_change       SWEEP_LIMIT_5G written to 30, training at 10 Gb/s,   training ends ok, results taken once each
-                  and MODE[0] and SWEEP_LIMIT_10G = 30 written when    in order from code 0 to the end that the
-                  the sweep reaches code 60                            pass maps and the limit of 127 give, past
-                                                                       code 60 (RL-5)
+mode_change       SWEEP_LIMIT_5G written to 30 and SWEEP_LIMIT_10G     results taken at codes 0 to 100 once each
+                  to 100, training at 10 Gb/s, and MODE[0] and         in order, 100 lying below the code at
+                  SWEEP_LIMIT_10G = 30 written when the sweep          which the pass maps give every pin a
+                  reaches code 60                                      whole window, and the status that the
+                                                                       pass maps give at code 100 (RL-5)
 deskew_10g,       training at the rate, then one read at the trained   every pin's rising-sampler instant
 deskew_5g         codes and slips                                      within 5 ps of its model eye middle, no
                                                                        code above the sweep limit,
@@ -325,9 +326,13 @@ byte              pass    twelve trainings ok, word boundary 3 in each as the
 Since then the sweep ends at the first code at which every pin has a whole
 window (R5-5). The cases that it touches were run with the new case
 sweep_end (``runs/logic_sweep_end.log``), and all passed. The 10 Gb/s
-sweep ended at code 121 at tt (mode_change, deskew_10g), and at code 85 at
-ss (sweep_end), where the reach code of the model's delay table is 102 and
-the read after training had no bit error. At 5 Gb/s no pin has a whole
+sweep ended at code 121 at tt (deskew_10g), and at code 85 at ss
+(sweep_end), where the reach code of the model's delay table is 102 and
+the read after training had no bit error. The early end at tt came after
+the code of 60 at which mode_change writes the mode, but it would hide a
+limit read live, so that case now holds a limit of 100 and expects the
+sweep to end there with no_window. With the fault of RL-5 put back it
+failed, ending at code 121 with status ok (the same record). At 5 Gb/s no pin has a whole
 window, so the sweep still ran to code 127 (deskew_5g). Against the CI run on 44daacd
 (``runs/signoff_ci.log``), the byte case trained the same codes at ss and
 ff and at 5 Gb/s, and at tt at
