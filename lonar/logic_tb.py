@@ -14,7 +14,7 @@ from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, First, Lock, ReadOnly, RisingEdge, SimTimeoutError, Timer, with_timeout
 
-from lonar import logic, model, stimulus
+from lonar import delay, logic, model, stimulus
 
 # -----------------------------------------------------------------------------
 # Controller and far end
@@ -43,6 +43,7 @@ OUT_OF_RANGE   = (20.0, 80.0)
 POSTAMBLES     = (stimulus.POSTAMBLE, stimulus.POSTAMBLE + 4)   # strobe periods, one RCK apart
 ZQ_NEAR        = 36.0        # Ohm, a resistor whose code differs from 40 Ohm's
 MODE_WRITE_CODE = 60         # sweep code at which the mode is written
+MODE_HELD_LIMIT = 100        # SWEEP_LIMIT_10G at the start, below the sweep's early end at tt
 BYTE_SEED      = 0xB17E
 BYTE_WORDS     = 8           # words a pin in the byte case's reads
 BYTE_SPREAD_PS = 30.0
@@ -1092,12 +1093,16 @@ async def idle_5g(bench):
 @case("mode_change", limit_us=8000)
 async def mode_change(bench):
     """The rate and lower sweep limits written mid-sweep. The far end keeps
-    its 10 Gb/s reads, so training must run on as it started, and the
-    codes at which the sweep takes its results must be 0 to the limit held
-    at the start, once each and in order."""
+    its 10 Gb/s reads, so training must run on as it started: the codes at
+    which the sweep takes its results must run from 0, once each and in
+    order, to the limit held at the start. That limit lies below the code at
+    which every pin has a whole window, so that the early end cannot hide a
+    limit read live, and training ends with the status that the pass maps
+    give there."""
     limits = {name: await bench.read_register(name) for name in ("SWEEP_LIMIT_10G", "SWEEP_LIMIT_5G")}
     bench.burst_words = await bench.read_register("BURST_WORDS")
     await bench.write("SWEEP_LIMIT_5G", MODE_WRITE_CODE // 2)
+    await bench.write("SWEEP_LIMIT_10G", MODE_HELD_LIMIT)
     await bench.mode(10)
     trace = []
     watcher = cocotb.start_soon(watch_sweep(bench, trace))
@@ -1114,13 +1119,21 @@ async def mode_change(bench):
         return
     status = int(bench.dut.train_status.value)
     swept = [row["code"] for row in trace]
+    passes = [row["passed"] for row in trace]
     bench.figure("status", status)
     bench.figure("results", len(swept))
     bench.figure("last_code", swept[-1] if swept else -1)
-    bench.check(status == STATUS_CODES["ok"], f"training ended with status {status} after the mode write")
-    wanted = list(range(limits["SWEEP_LIMIT_10G"] + 1))
-    bench.check(swept == wanted, f"the sweep took results at {len(swept)} codes ending at "
-                                 f"{swept[-1] if swept else None}, codes 0 to {wanted[-1]} expected once each")
+    end = logic.sweep_end(passes, MODE_HELD_LIMIT)
+    bench.figure("end_expected", -1 if end is None else end)
+    if bench.check(end == MODE_HELD_LIMIT, f"the sweep's pass maps give its end at {end}, not at the held "
+                                           f"limit {MODE_HELD_LIMIT}, so the case cannot tell a live limit"):
+        bench.check(swept == list(range(end + 1)), f"the sweep took results at {len(swept)} codes ending at "
+                                                   f"{swept[-1] if swept else None}, codes 0 to {end} "
+                                                   f"expected once each")
+        whole = list(logic.whole_windows(passes[:end + 1]))[-1]
+        wanted = STATUS_CODES["ok"] if all(whole) else STATUS_CODES["no_window"]
+        bench.check(status == wanted, f"training ended with status {status} after the mode write, "
+                                      f"{wanted} expected")
     for name, value in limits.items():
         await bench.write(name, value)
     await bench.mode(10)
@@ -1234,6 +1247,49 @@ async def back_to_back(bench):
                                                 for record in records])
         bench.figure(f"{label}_shut_clocks", [(record.opened - record.dropped) / CLOCK_PS for record in restarts
                                               if record.opened is not None and record.dropped is not None])
+
+
+# -----------------------------------------------------------------------------
+# Early end of the sweep
+# -----------------------------------------------------------------------------
+@case("sweep_end", limit_us=4000)
+async def sweep_end(bench):
+    """Training at ss at 10 Gb/s, where the line's range exceeds two UI. The
+    sweep must end at the first failing code after the byte's whole windows,
+    below the limit and at or below the reach code of the model's delay
+    table, and a read at the trained codes must be error-free."""
+    if "ss" not in PARAMS:
+        bench.miss("no parameters at ss")
+        return
+    bench.params = params = PARAMS["ss"]
+    trace = []
+    watcher = cocotb.start_soon(watch_sweep(bench, trace))
+    ok = await bench.train(10, label="ss")
+    watcher.cancel()
+    swept = [row["code"] for row in trace]
+    end = logic.sweep_end([row["passed"] for row in trace], bench.sweep_limit)
+    reach = delay.reach_code(params.delay_table, 1e-10, bench.sweep_limit)
+    bench.figure("sweep_limit", bench.sweep_limit)
+    bench.figure("reach_code", reach)
+    bench.figure("end_expected", -1 if end is None else end)
+    bench.figure("last_code", swept[-1] if swept else -1)
+    bench.figure("max_code", bench.max_code)
+    if not ok:
+        return
+    if not bench.check(end is not None and end < bench.sweep_limit,
+                       f"the pass maps give the sweep no end below the limit {bench.sweep_limit}"):
+        return
+    bench.check(swept == list(range(end + 1)), f"the sweep took results at {len(swept)} codes ending at "
+                                               f"{swept[-1] if swept else None}, codes 0 to {end} expected")
+    bench.check(end <= reach, f"the sweep ended at code {end}, past the reach code {reach}")
+    bench.check(bench.max_code <= end, f"training drove code {bench.max_code}, past the sweep's end {end}")
+
+    data = training_data(bench.burst_words)
+    record = await bench.read(data, collect=True)
+    bench.read_faults(record, "read after training")
+    errors, _ = bench.expect_bytes(record, data, "read after training")
+    bench.figure("read_bit_errors", sum(errors) if errors else -1)
+    bench.check(errors is not None and sum(errors) == 0, f"the read after training has bit errors {errors}")
 
 
 # -----------------------------------------------------------------------------
