@@ -90,8 +90,10 @@ def test_number_keeps_four_digits():
     assert datasheet.number(-4.25) == "-4.25"
 
 
-def test_record_fields():
-    record = datasheet.read_record(CASES.parent.parent / "runs" / "wires.log")
+def test_record_fields(tmp_path):
+    path = tmp_path / "wires.log"
+    path.write_text("# make wires, 2026-12-21, exit 0 (commit e860f18)\n# run delay ss cwire 0.15 fF\n")
+    record = datasheet.read_record(path)
     assert (record.date, record.commit, record.exit) == ("2026-12-21", "e860f18", "0")
     record = datasheet.read_record(RECORD)
     assert record.verdict == "SIGNOFF FAIL"

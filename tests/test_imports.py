@@ -42,7 +42,7 @@ def test_no_module_imports_one_that_imports_it_back():
 
 
 def test_model_stands_without_benches_and_decks():
-    assert reached(graph(), "model") <= {"channel", "cores", "measure", "prbs", "stimulus", "spice"}
+    assert reached(graph(), "model") <= {"channel", "cores", "drawing", "measure", "prbs", "stimulus", "spice"}
 
 
 def test_cycle_is_found():

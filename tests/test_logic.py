@@ -388,8 +388,8 @@ def test_logic_characterisation_refuses_corners_without_tt_reads(tmp_path):
 # -----------------------------------------------------------------------------
 def test_byte_runs_beside_the_other_cases():
     groups = logic.case_groups(list(logic.CASES), 2)
-    beside = ("zq_out_of_range", "timeout")
-    assert groups == [beside + ("byte",), tuple(case for case in logic.CASES if case not in beside + ("byte",))]
+    beside = ("registers", "timeout", "byte", "sweep_end")
+    assert groups == [beside, tuple(case for case in logic.CASES if case not in beside)]
     assert logic.case_groups(list(logic.CASES), 8) == groups
 
 
