@@ -40,9 +40,11 @@ set_load 2.0 [all_outputs]
 # Demux outputs
 # ------------------------------------------------------------------------------
 # QR and QF change once an rck period. The latest QF change after an rck rise
-# at the sweep's last code is 696 ps at ss (delay bench, capture_qf_latest_ps),
-# and no change lies nearer than 104 ps to a rise at any corner (ss, delay
-# bench, capture_rise_worst_ps; 205 ps at tt, 272 ps at ff).
+# at code 127 is 696 ps at ss (delay bench, capture_qf_latest_ps), and no
+# change lies nearer than 104 ps to a rise at any corner (ss, delay bench,
+# capture_rise_worst_ps; 205 ps at tt, 272 ps at ff). The sweep now ends at
+# the reach code, below 127 at ss, where the bench gives 644.7 and 155.1 ps
+# (make wires WIRES_ONLY=delay:ss at 0.15 fF), so these bounds still hold.
 set demux_latest   696.0
 set demux_earliest 104.0
 set_input_delay -clock rck -max $demux_latest   [get_ports {qr[*] qf[*]}]
@@ -59,11 +61,18 @@ set rst_div_quiet 66.0
 set_input_delay -clock rck -max [expr $rck_period - $rst_div_quiet] [get_ports rst_div]
 set_input_delay -clock rck -min [expr $rck_period - $rst_div_quiet] [get_ports rst_div]
 
-# At the first rise the capture flops take the demux's first bits, so their
-# release is timed to it. The history and word flops load zeros at that rise
-# whether they are still held or not, since capture and history are clear
-# then, so their release is timed to the second rise, one rck period later.
-set rst_div_second_rise [get_cells {*gearbox.history* *gearbox.word*}]
+# The history and word flops load zeros at the first rise whether they are
+# still held or not, since capture and history are clear then. The capture
+# flops take stream bits 0 to 7 at that rise, which are preamble samples at
+# every corner and rate: the earliest first data bit that training finds is
+# stream bit 15, and one found below 8 would fail training on PRBS errors
+# rather than pass it. Whether they leave reset at the first rise or the
+# second, every data bit is captured alike, so the release of all three is
+# timed to the second rise, one rck period later. The first rise was met by
+# 8.3 ps on 44daacd and missed by 13.4 ps on a later netlist, with the same
+# 66 ps quiet time, because the tree that carries rst_div to 457 flops
+# varies from one placement to the next.
+set rst_div_second_rise [get_cells {*gearbox.capture* *gearbox.history* *gearbox.word*}]
 set_multicycle_path -setup 2 -from [get_ports rst_div] -to $rst_div_second_rise
 set_multicycle_path -hold  1 -from [get_ports rst_div] -to $rst_div_second_rise
 
