@@ -127,7 +127,7 @@ train: $(REQUIREMENTS)
 	@mkdir -p runs doc/plots
 	@set -o pipefail; $(PYTHON) -m lonar.train --corner $(CORNER) --rate $(RATE) $(if $(SKEW),--skew $(SKEW)) \
 	  --folder build/train/$(TRAIN) --plot doc/plots/$(TRAIN).png 2>&1 | tee runs/$(TRAIN).log.tmp; status=$$?; \
-	{ echo "# make train CORNER=$(CORNER) RATE=$(RATE)$(if $(SKEW), SKEW=$(SKEW)), $$(date -u +%Y-%m-%d), exit $$status"; \
+	{ echo "# make train CORNER=$(CORNER) RATE=$(RATE)$(if $(SKEW), SKEW=$(SKEW)), $$(date -u +%Y-%m-%d), exit $$status (commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- rtl lonar cells 2>/dev/null || echo ', with uncommitted changes'))"; \
 	  cat runs/$(TRAIN).log.tmp; } > runs/$(TRAIN).log; rm -f runs/$(TRAIN).log.tmp; exit $$status
 
 # The logic's repaired faults put back one at a time into copies of the tree,
