@@ -2,11 +2,12 @@
 # Makefile    LONAR lane, benches, tests and sweeps
 # ==============================================================================
 
-CORNER   ?= tt
-PYTHON   ?= python3
-SIGNOFF  ?= signoff
-CONFIG   := signoff/lonar.toml
-CROSSED  := ss_cold ff_hot ss_rc_low ff_rc_high
+CORNER          ?= tt
+PYTHON          ?= python3
+SIGNOFF         ?= signoff
+CONFIG          := signoff/lonar.toml
+CROSSED         ?= ss_cold ff_hot ss_rc_low ff_rc_high
+CROSSED_BENCHES ?= zq sampler sampler_timing delay model
 
 export PYTHONPATH := $(CURDIR)
 
@@ -65,11 +66,12 @@ model_insertion:
 	  cat $(CURDIR)/runs/model_insertion_tt.log.tmp; } > $(CURDIR)/runs/model_insertion_tt.log; \
 	rm -f $(CURDIR)/runs/model_insertion_tt.log.tmp; exit $$status
 
-# Block benches at the crossings of the specification's ranges
+# Block benches at the crossings of the specification's ranges, or some of
+# them (CROSSED=ss_rc_low CROSSED_BENCHES=zq)
 crossed:
 	@mkdir -p runs
 	@for corner in $(CROSSED); do \
-	  for bench in zq sampler sampler_timing delay model; do \
+	  for bench in $(CROSSED_BENCHES); do \
 	    module=$$bench; [ $$bench != model ] || module=characterise; \
 	    $(PYTHON) -m lonar.$$module --corner $$corner > runs/crossed_$${bench}_$$corner.log.tmp 2>&1; \
 	    status=$$?; { echo "# make crossed: $$bench at $$corner, $$(date -u +%Y-%m-%d), exit $$status"; \

@@ -42,6 +42,7 @@ SAMPLE_CLOCKS = 2            # zq_out taken as it stood this long after the ZQ_C
 EDGE = 50e-12                # logic output edges
 IDLE_PASSES = 4              # Icarus and transient passes until the answers agree
 IDLE_MAX_STEP = 50e-9        # holds the tap's RC to about 15 steps a time constant
+IDLE_DECISION_STEP = 10e-12  # held from each ZQ_CK rise to its answer
 
 # Points of each chord sweep in the Rin deck. Newton from the neighbouring
 # point failed on a 69 mV step at ff with high passives (seed 3, code 13),
@@ -950,7 +951,12 @@ def idle_deck(table, tap, vdd, levels, stop, idle):
     lines += ["* The trapezoidal rule stopped on a time step too small at the first decision.",
               "* A wire load holds about 0.1 fC, far below the default chgtol of 10 fC, so",
               "* chgtol is lowered to let the wire loads limit the step at every edge.",
-              ".options method=gear chgtol=1e-18", ""]
+              ".options method=gear chgtol=1e-18",
+              "* Left to itself the step grew to the StrongARM's regeneration time constant",
+              "* (about 40 ps), where Newton failed at ss with low passives and no shorter step",
+              "* recovered. This source carries no signal, and its corners hold the step to",
+              "* 10 ps from each ZQ_CK rise to its answer.",
+              f"vhold hold 0 {decision_breakpoints(levels)}", ""]
     lines += nodeset_lines(idle_state(table, vdd, idle))
     lines += [".control",
               "save " + " ".join(IDLE_VECTORS),
@@ -964,6 +970,18 @@ def idle_deck(table, tap, vdd, levels, stop, idle):
               "rusage time",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def decision_breakpoints(levels, step=IDLE_DECISION_STEP):
+    """PWL of zero volts with a corner every `step` from each ZQ_CK rise to
+    the time lonar_zq takes the answer."""
+    times = []
+    for rise, sample in answer_times(levels):
+        count = int(round((sample - rise) / step))
+        times += [rise + index * step for index in range(count + 1)]
+    if times[0] <= 0 or any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise ZqError("the decision windows overlap")
+    return "PWL(0 0 " + " ".join(f"{time:.12g} 0" for time in times) + ")"
 
 
 def crossing(time, wave, level, after, falling):

@@ -330,6 +330,13 @@ def test_idle_deck_sources_and_options():
     assert "rzq_en zq_en_src zq_en 200" in lines and "rzq4 zq4_src zq4 200" in lines
     assert ".options method=gear chgtol=1e-18" in lines
     assert any(line.startswith("tran 1n 4e-08 0 5e-08") for line in lines)
+    hold = [line for line in lines if line.startswith("vhold hold 0 PWL(")]
+    assert len(hold) == 1
+    corners = [float(word) for word in hold[0][len("vhold hold 0 PWL("):-1].split()[2::2]]
+    assert len(corners) == 2 * 321
+    assert corners[0] == pytest.approx(12.8e-9) and corners[320] == pytest.approx(16.0e-9)
+    assert np.diff(corners[:321]) == pytest.approx(np.full(320, 10e-12))
+    assert corners[321] == pytest.approx(32.8e-9)
     assert re.search(r"v\(tap\)=0\.69(\s|$)", deck, re.M) and re.search(r"v\(pad\)=0\.7(\s|$)", deck, re.M)
 
 
