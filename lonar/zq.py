@@ -917,11 +917,18 @@ def answer_times(levels):
     return [(rise, rise + SAMPLE_CLOCKS * CLOCK_PERIOD) for rise in rises]
 
 
+_IDLE_PAD_NET = re.compile(r"(g|x|hd)\d+")
+
+
 def idle_state(table, vdd, idle):
     """The idle state: every enable off, CK low, OUT low, the pad at VDD and
-    the tap and VREF at `idle`."""
-    state = bench.front_end_state({"term": ("xrep.xterm",), "gain": ("xrep.xgain", "xvref")},
-                                  vdd, 0, enabled=False)
+    the tap and VREF at `idle`. The replica's legs carry no current, so
+    their RF taps and switch nodes sit at the pad with the headers, and
+    every other replica net near VSS."""
+    state = {node: vdd if node.startswith("xrep.xterm.") and _IDLE_PAD_NET.fullmatch(net) else 0.0
+             for node, net, _ in internal_nodes(table, "zq_replica", "xrep")}
+    state |= bench.front_end_state({"term": ("xrep.xterm",), "gain": ("xrep.xgain", "xvref")},
+                                   vdd, 0, enabled=False)
     state |= comparator_state(table, vdd, vdd, idle)
     state |= {"pad": vdd, "tap": idle, "vref": idle, "en": 0.0, "en_src": 0.0}
     for name in IDLE_SIGNALS:

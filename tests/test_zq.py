@@ -320,10 +320,24 @@ def test_idle_steps_refuse_a_late_or_split_decision():
         zq.idle_steps(time, waves, levels, 0.7)
 
 
+IDLE_REPLICA = """\
+.subckt zq_replica PAD ZQ4 ZQ3 ZQ2 ZQ1 ZQ0 EN VDD VSS
+.subckt term_copy IN OUT EN ZQ4 ZQ3 ZQ2 ZQ1 ZQ0 VDD VSS
+Nh1 hd1 enb1 VDD VDD pmos_slvt nfin=1 nf=1
+Np1 OUT g1 hd1 VDD pmos_slvt nfin=1 nf=1
+Nn1 OUT g1 ft1 VSS nmos_slvt nfin=1 nf=1
+rtap1 IN g1 1k
+rfb1 g1 x1 1k
+.ends term_copy
+xterm PAD out EN ZQ4 ZQ3 ZQ2 ZQ1 ZQ0 VDD VSS term_copy
+.ends zq_replica
+"""
+
+
 def test_idle_deck_sources_and_options():
     levels = zq.signal_levels(EDGES)
     comparator = ".subckt zq_comparator INP INN CK OUT VDD VSS\nNa SET_N CK VDD VDD pmos_rvt nfin=1 nf=1\n.ends\n"
-    table = zq.subckt_table(TERM_CELLS + comparator)
+    table = zq.subckt_table(TERM_CELLS + IDLE_REPLICA + comparator)
     deck = zq.idle_deck(table, (150e3, 150e3, 10e-12), 0.7, levels, 40e-9, 0.69)
     lines = deck.splitlines()
     assert "ren en_src en 200" in lines and "rck ck_src ck 100" in lines
@@ -338,6 +352,16 @@ def test_idle_deck_sources_and_options():
     assert np.diff(corners[:321]) == pytest.approx(np.full(320, 10e-12))
     assert corners[321] == pytest.approx(32.8e-9)
     assert re.search(r"v\(tap\)=0\.69(\s|$)", deck, re.M) and re.search(r"v\(pad\)=0\.7(\s|$)", deck, re.M)
+
+
+def test_idle_state_puts_the_replica_legs_at_the_pad():
+    comparator = ".subckt zq_comparator INP INN CK OUT VDD VSS\nNa SET_N CK VDD VDD pmos_rvt nfin=1 nf=1\n.ends\n"
+    state = zq.idle_state(zq.subckt_table(IDLE_REPLICA + comparator), 0.7, 0.69)
+    for net in ("g1", "x1", "hd1"):
+        assert state[f"xrep.xterm.{net}"] == pytest.approx(0.7)
+    assert state["xrep.xterm.ft1"] == 0.0 and state["xrep.out"] == 0.0
+    assert state["xrep.xterm.enb1"] == pytest.approx(0.7) and state["xrep.xterm.en1"] == 0.0
+    assert state["pad"] == pytest.approx(0.7) and state["tap"] == pytest.approx(0.69)
 
 
 def test_analysis_time_parses():
