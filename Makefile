@@ -11,7 +11,7 @@ CROSSED_BENCHES ?= zq sampler sampler_timing delay model
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: lane zq sampler sampler_timing delay model flow op crossed model_insertion idle train lane_crossed logic_faults wires test pytest signoff channel plots clean
+.PHONY: lane zq zq_idle_step sampler sampler_timing delay model flow op crossed model_insertion idle train lane_crossed logic_faults wires test pytest signoff channel plots clean
 
 # ------------------------------------------------------------------------------
 # Benches through signoff, recorded in runs/
@@ -65,6 +65,15 @@ model_insertion:
 	{ echo "# make model_insertion (20 ps planted in a copy of the model), $$(date -u +%Y-%m-%d), exit $$status"; \
 	  cat $(CURDIR)/runs/model_insertion_tt.log.tmp; } > $(CURDIR)/runs/model_insertion_tt.log; \
 	rm -f $(CURDIR)/runs/model_insertion_tt.log.tmp; exit $$status
+
+# Time steps of the ZQ idle transient, free and held through each decision
+# (CORNER=ss_rc_low is where the free step fails)
+zq_idle_step:
+	@mkdir -p runs
+	@set -o pipefail; $(PYTHON) scripts/zq_idle_step.py --corner $(CORNER) 2>&1 | tee runs/zq_idle_step_$(CORNER).log.tmp; \
+	status=$$?; { echo "# make zq_idle_step CORNER=$(CORNER), $$(date -u +%Y-%m-%d), exit $$status; written by scripts/zq_idle_step.py"; \
+	  cat runs/zq_idle_step_$(CORNER).log.tmp; } > runs/zq_idle_step_$(CORNER).log; \
+	rm -f runs/zq_idle_step_$(CORNER).log.tmp; exit $$status
 
 # Block benches at the crossings of the specification's ranges, or some of
 # them (CROSSED=ss_rc_low CROSSED_BENCHES=zq)

@@ -178,8 +178,9 @@ rscale 0.85 and cscale 0.90, ss_rc_low; ff with rscale 1.15 and cscale
 1.10, ff_rc_high). The runs were made by ``make crossed`` on commit
 ac23917. The cells and block benches that came after it differ only in
 rx_slice's separate termination port, which these benches drive with the
-ZQ code, as before. The locked corners are unchanged. The following
-table gives the outcome, each from its record in
+ZQ code, as before. The locked corners are unchanged. The zq records were
+made again at every crossing after the repair of its transient from idle
+(below). The following table gives the outcome, each from its record in
 ``runs/crossed_<bench>_<corner>.log``.
 
 ==========  ===========================================  ===========================================
@@ -197,11 +198,13 @@ ff_hot      zq (Rin and chords 38.6 to 40.4 Ohm,         none
             5 words), delay (range 189.5 ps, largest
             step 2.21 ps, monotonic, duty-cycle error
             3.06 ps, capture 216.2 ps)
-ss_rc_low   sampler (offset 11.1 mV, resolve 38.2 ps),   zq stopped in the search from idle at
-            model (idle exit 7 and 6 words, margin       6.89 us and printed no figure. In the
-            estimate 0.25 UI, a stretch figure held at   delay bench the strobe chain's duty-cycle
-            tt only), delay (range 244.2 ps, largest     error reaches 16.5 ps over 20 seeds,
-            step 2.64 ps, monotonic, capture 116.6 ps)   against the 4 ps budget
+ss_rc_low   zq (Rin and chords 39.2 to 41.4 Ohm,         In the delay bench the strobe chain's
+            comparator 1.4%), sampler (offset 11.1 mV,   duty-cycle error reaches 16.5 ps over 20
+            resolve 38.2 ps), model (idle exit 7 and 6   seeds, against the 4 ps budget
+            words, margin estimate 0.25 UI, a stretch
+            figure held at tt only), delay (range
+            244.2 ps, largest step 2.64 ps, monotonic,
+            capture 116.6 ps)
 ff_rc_high  zq (Rin and chords 39.0 to 40.3 Ohm,         none
             comparator 1.3%), sampler (offset 13.4 mV,
             resolve 22.9 ps), model (idle exit 6 and
@@ -215,16 +218,17 @@ are the first error-free word at 10 and 5 Gb/s, and the capture figure is
 capture_rise_worst_ps, the least distance from a rising RCK edge to a QR
 or QF change over codes 0, 63, 97 and 127.
 
-Both open results are at ss_rc_low. The zq bench stopped with exit 1,
-because ngspice ended the transient of the search from idle at 6.89 us,
-just after the fourth ZQ_CK rise, on a time step too small at node en. Its
-log holds no figure, so Rin and the comparator error at that crossing are
-not known from this run. The strobe chain's duty-cycle error at CK reaches
-16.5 ps over 20 seeds there, against the architecture's 4 ps. Both are
-listed (``crossed_delay_ss_rc_low``, ``crossed_zq_idle_ss_rc_low``). At the
-other three crossings the search from idle found the code of the DC table
-in one pass. The delay line's largest step stays within 3 ps at every
-crossing, with 2.48 ps at ss_cold and 2.64 ps at ss_rc_low, and its least
+The open result is at ss_rc_low. The strobe chain's duty-cycle error at
+CK reaches 16.5 ps over 20 seeds there, against the architecture's 4 ps,
+and is listed (``crossed_delay_ss_rc_low``). The zq bench first stopped
+there too, because ngspice ended the transient of the search from idle at
+6.89 us, in the fourth decision, on a time step too small. The free time
+step had grown to the StrongARM's regeneration time constant. With the
+step held through every decision the bench met its rows there, and at
+every crossing the search from idle found the code of the DC table in one
+pass (see the note on the time step through the ZQ idle decisions). The
+delay line's largest step stays within 3 ps at every crossing, with
+2.48 ps at ss_cold and 2.64 ps at ss_rc_low, and its least
 range, 159.7 ps at ff_rc_high, is above the specification's 150 ps. The
 rising RCK edge stays at least 116.6 ps (ss_rc_low) from every QR and QF
 change over the four capture codes, against the architecture's 60 ps.

@@ -936,9 +936,10 @@ def idle_state(table, vdd, idle):
     return state
 
 
-def idle_deck(table, tap, vdd, levels, stop, idle):
+def idle_deck(table, tap, vdd, levels, stop, idle, hold=IDLE_DECISION_STEP):
     """The ZQ path from idle: EN, and lonar_zq's waveform on ZQ_EN, ZQ_CK and
-    the code, through source resistors with real edges."""
+    the code, through source resistors with real edges. hold (s) is the
+    step held through each decision, None for none."""
     high, low, capacitor = tap
     lines = ["zq path from idle", ".include corner.inc", ".include cells.inc", "", "vdd vdd 0 {vdd}",
              "* EN of the front end and the logic outputs",
@@ -958,12 +959,13 @@ def idle_deck(table, tap, vdd, levels, stop, idle):
     lines += ["* The trapezoidal rule stopped on a time step too small at the first decision.",
               "* A wire load holds about 0.1 fC, far below the default chgtol of 10 fC, so",
               "* chgtol is lowered to let the wire loads limit the step at every edge.",
-              ".options method=gear chgtol=1e-18",
-              "* Left to itself the step grew to the StrongARM's regeneration time constant",
-              "* (about 40 ps), where Newton failed at ss with low passives and no shorter step",
-              "* recovered. This source carries no signal, and its corners hold the step to",
-              "* 10 ps from each ZQ_CK rise to its answer.",
-              f"vhold hold 0 {decision_breakpoints(levels)}", ""]
+              ".options method=gear chgtol=1e-18", ""]
+    if hold is not None:
+        lines += ["* Left to itself the step grew to the StrongARM's regeneration time constant",
+                  "* (about 40 ps), where Newton failed at ss with low passives and no shorter step",
+                  "* recovered. This source carries no signal, and its corners hold the step",
+                  "* from each ZQ_CK rise to its answer.",
+                  f"vhold hold 0 {decision_breakpoints(levels, hold)}", ""]
     lines += nodeset_lines(idle_state(table, vdd, idle))
     lines += [".control",
               "save " + " ".join(IDLE_VECTORS),

@@ -174,7 +174,9 @@ missing or non-finite figure also fail it.
 The ZQ path from idle is one transistor transient of vref_replica,
 zq_replica, zq_comparator with its output inverter, the tap RC and the
 40 Ohm resistor. It starts from the idle operating point (EN, ZQ_EN, ZQ_CK
-and the code low, VREF off), found from nodesets of that state. EN and
+and the code low, VREF off), found from nodesets of that state, in which
+the replica's RF taps, switch nodes and headers sit at the pad and its
+other nets at VSS. EN and
 ZQ_EN rise at t = 0, and lonar_zq's own waveform from Icarus, with the
 reset values of settle_clocks and step_clocks at 625 MHz, drives ZQ_EN,
 ZQ_CK and ZQ[4:0] through PWL sources with 50 ps edges, behind 100 Ohm for
@@ -184,8 +186,12 @@ and RESET_N is low and that OUT agrees. Icarus first runs on the answers of
 the DC table. When the transient answers a visited code differently, both
 are run again with the answers seen, up to four passes, and a search whose
 answers still disagree fails the bench. The transient uses Gear
-integration with a charge tolerance of 1e-18 C and a largest step of 50 ns
-(see the note on the time step of the ZQ idle transient). The decision time runs from CK at half
+integration with a charge tolerance of 1e-18 C and a largest step of
+50 ns. From each zq_ck rise to its answer a PWL source without signal
+places a breakpoint every 10 ps, which holds every step of a decision to
+about 5 ps, well below the StrongARM's regeneration time constant (see the
+notes on the time step of the ZQ idle transient and on the time step
+through the ZQ idle decisions). The decision time runs from CK at half
 VDD to the first of SET_N and RESET_N at half VDD. The tap error is the tap
 at the first zq_ck rise less the tap of the DC table.
 
@@ -244,13 +250,11 @@ cpu_minutes                        CPU time of the bench and its simulations
 5. Results
 ----------
 
-The figures in this section are schematic results. tt and ss come from
-``signoff sim signoff/lonar.toml zq`` at each corner, and ff from
-``python3 -m lonar.zq --corner ff``, all on the cells of the same day with
-ztap_high = 149.5 kOhm, ztap_low = 150.5 kOhm and 10 pF in the lane top.
-The termination cells were being redesigned while these runs were made, so
-the figures hold only for that netlist, and the bench must be rerun when
-the cells change. No run is kept in runs/.
+The figures in this section are schematic results from runs on
+2026-12-23, with ztap_high = 149.5 kOhm, ztap_low = 150.5 kOhm and 10 pF in
+the lane top. tt, ss and ff come from ``make zq CORNER=NAME``, which runs
+``signoff sim signoff/lonar.toml zq`` and records it in
+``runs/zq_NAME.log``. Every row of the bench is met at the three corners.
 
 The following table gives the nominal calibration and the boundary case.
 
@@ -266,8 +270,8 @@ Codes spare below / above             14 / 17  28 / 3   4 / 27
 Boundary placement (mV)               0.500    0.500    0.500
 Boundary code found / expected        15 / 15  29 / 29  5 / 5
 Transistor decisions against table    agree    agree    agree
-Reference current, EN low (uA)        0.141    2.62     0.049
-CPU time (min)                        2.96     2.86     4.02
+Reference current, EN low (uA)        0.141    2.61     0.049
+Bench CPU (min)                       2.32     2.70     2.34
 ====================================  =======  =======  =======
 
 The next table gives the mismatch run of 20 seeds. Ranges run from the
@@ -278,53 +282,21 @@ every Rin and chord (rin_cal) and 3% for the comparator error.
 Figure                                tt              ss              ff
 ====================================  ==============  ==============  ==============
 Code found                            14 to 15        27 to 29        4 to 5
-Comparator offset (mV)                -1.39 to 0.55   -1.37 to 0.48   -1.42 to 0.62
-Comparator error (%)                  -1.52 to 0.60   -1.58 to 0.55   -1.46 to 0.64
-VREF shift (mV)                       -1.36 to 2.71   -1.37 to 2.67   -1.35 to 2.72
-Replica trip shift (mV)               -0.23 to 0.50   -0.39 to 0.42   -0.25 to 0.63
-Rin small-signal (Ohm)                39.19 to 40.03  38.99 to 40.29  38.52 to 39.57
-Chord, high level (Ohm)               39.47 to 40.33  39.03 to 40.34  38.89 to 39.96
-Chord, low level (Ohm)                40.04 to 40.91  40.14 to 41.51  39.10 to 40.19
-Rin spread (%)                        2.12            3.26            2.65
+Comparator offset (mV)                -1.18 to 1.23   -1.07 to 1.23   -1.23 to 1.23
+Comparator error (%)                  -1.29 to 1.34   -1.23 to 1.42   -1.27 to 1.27
+VREF shift (mV)                       -2.37 to 1.35   -2.33 to 1.39   -2.39 to 1.32
+Replica trip shift (mV)               -0.46 to 0.48   -0.43 to 0.48   -0.40 to 0.47
+Rin small-signal (Ohm)                39.20 to 40.04  39.00 to 40.30  38.53 to 39.57
+Chord, high level (Ohm)               39.48 to 40.34  39.04 to 40.35  38.90 to 39.97
+Chord, low level (Ohm)                40.04 to 40.92  40.15 to 41.53  39.11 to 40.19
+Rin spread (%)                        2.13            3.27            2.63
 Seeds out of range                    0               0               0
 ====================================  ==============  ==============  ==============
 
 Every Rin and chord lies within 36 to 44 Ohm, and the worst comparator
-error is 1.58% at ss. Every search visited five codes.
+error is 1.42% at ss. Every search visited five codes.
 
-The bench was also run once at each crossing of the specification's ranges,
-outside sign-off, on commit ac23917 (``make crossed``, which runs
-``python3 -m lonar.zq --corner NAME`` and records it in
-``runs/crossed_zq_NAME.log``). The following table gives the result over
-the 20 seeds.
-
-===========  ==========  ==============  ==========  ==========
-Crossing     Codes       Rin and chords  Comparator  Rin spread
-                         (Ohm)           error (%)   (%)
-===========  ==========  ==============  ==========  ==========
-ss_cold      22 to 24    38.78 to 41.41  1.41        3.60
-ff_hot       9 to 10     38.64 to 40.40  1.41        2.33
-ss_rc_low    stopped     no figure       no figure   no figure
-ff_rc_high   13 to 14    38.96 to 40.33  1.27        2.16
-===========  ==========  ==============  ==========  ==========
-
-At ss_rc_low the bench stopped with exit 1 before it printed any figure.
-ngspice ended the transient of the search from idle (deck idle_0) at
-6.89 us, just after the fourth ZQ_CK rise, because the time step became too
-small at node en. The failure is not repaired, and it is listed in
-``signoff/pending`` as crossed_zq_idle_ss_rc_low.
-
-At ss_cold, ff_hot and ff_rc_high the search from idle found the code of
-the DC table (23, 9 and 13) in one pass, and its longest decision took
-728, 388 and 310 ps. At ss_cold the node at code 22 lay 0.037 mV above the
-tap at its comparison in the transient, against 0.257 mV in the DC table.
-
-The ZQ path from idle was run by the zq bench at tt, ss and ff in one run
-of ``bash .ci/run`` on a clean clone (``runs/signoff_ci.log``), with
-ztap_high = 149.5 kOhm, ztap_low = 150.5 kOhm and 10 pF. The following
-table gives its figures. The CPU times are from that run, and the codes,
-tap figures and decision times agree with the runs under ``signoff sim``
-made while the transient was built.
+The following table gives the ZQ path from idle at the three corners.
 
 ====================================  ============  ============  ============
 Figure                                tt            ss            ff
@@ -337,19 +309,42 @@ Codes visited                         16 8 12 14    16 24 28 26   16 8 4 2 3
                                       13            27
 Code from idle / DC table             14 / 14       27 / 28       4 / 4
 Passes to agree                       1             2             1
-Decision time (ps)                    363 to 515    502 to 656    258 to 307
+Decision time (ps)                    365 to 526    505 to 675    259 to 309
 Search, start to done (clocks)        4382          4382          4382
-Transient CPU, every pass (s)         9.2           14.7          9.2
-Bench CPU (min)                       3.05          3.21          3.20
+Time points, last pass                8633          8450          8829
+Transient CPU, every pass (s)         18.7          31.6          15.7
 ====================================  ============  ============  ============
 
 At ss the node at code 27 lies 0.004 mV above the tap in the DC table and
-0.158 mV below it in the transient, 7.01 us after EN, so the search from
+0.157 mV below it in the transient, 7.01 us after EN, so the search from
 idle ends one code lower. The DC boundary lies 4 uV from the node at code
 27, so the tap's remaining error of about 0.16 mV at that comparison is
 enough to move it. At tt and ff every answer agrees with the DC table. The
-largest decision time, 656 ps at ss, leaves 2.5 ns before the answer is
+largest decision time, 675 ps at ss, leaves 2.5 ns before the answer is
 taken.
+
+The bench was also run at each crossing of the specification's ranges,
+outside sign-off (``make crossed CROSSED_BENCHES=zq``, which runs
+``python3 -m lonar.zq --corner NAME`` and records it in
+``runs/crossed_zq_NAME.log``). The following table gives the result over
+the 20 seeds and the search from idle.
+
+===========  ==========  ==============  ==========  ==========  ===========  ============
+Crossing     Codes       Rin and chords  Comparator  Rin spread  Idle / DC    Decision
+                         (Ohm)           error (%)   (%)         code         time (ps)
+===========  ==========  ==============  ==========  ==========  ===========  ============
+ss_cold      22 to 24    38.78 to 41.41  1.41        3.60        23 / 23      519 to 744
+ff_hot       9 to 10     38.64 to 40.40  1.41        2.33        9 / 9        328 to 398
+ss_rc_low    18 to 19    39.21 to 41.43  1.42        1.98        18 / 18      507 to 646
+ff_rc_high   13 to 14    38.96 to 40.33  1.27        2.16        13 / 13      267 to 313
+===========  ==========  ==============  ==========  ==========  ===========  ============
+
+At every crossing the search from idle agreed with the DC table in one
+pass. At ss_cold the node at code 22 lay 0.036 mV above the tap at its
+comparison in the transient, against 0.257 mV in the DC table. The first
+run at ss_rc_low, with the step left free, stopped at 6.89 us in the
+fourth decision, which the held step repairs (see the note on the time
+step through the ZQ idle decisions).
 
 6. Limits
 ---------
@@ -365,8 +360,7 @@ The following points are not covered or not met.
 - The idle transient holds only the ZQ path. The samplers' reference
   inputs, which load VREF in the lane top, are left out.
 - The idle transient runs with the nominal devices only, not with the
-  mismatch seeds. At the crossings it was run once each, and at ss_rc_low
-  it stopped after the fourth ZQ_CK rise (section 5).
+  mismatch seeds.
 - The offset is found with one CK edge from the DC state. The tap error of
   repeated clocking (0.15 to 0.34 mV at 100 MHz and 50% duty, from the
   comparator testbench) is not in the comparator error.
@@ -374,4 +368,3 @@ The following points are not covered or not met.
   offset of another. Decisions of the comparator with the replica in one
   deck are made only in the nominal boundary case.
 - The crossings are run by hand, once each, and not in CI.
-- ff was run by hand, not under signoff.

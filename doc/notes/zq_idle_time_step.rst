@@ -37,3 +37,8 @@ now uses Gear integration with chgtol at 1e-18 C and no held step, which
 leaves the decision times within 12 ps (2.3%) of the reference. The
 largest step stays at 50 ns, so the tap's RC of 0.75 us is followed in
 about 15 steps a time constant.
+
+At ss with low passives this free step later grew to the StrongARM's
+regeneration time constant and the transient stopped in a decision, so the
+step is now also held through every decision (see the note on the time
+step through the ZQ idle decisions).

@@ -244,7 +244,8 @@ Longer runs are make targets, each recorded in `runs/`, failures too:
 | Command | What it does |
 |---|---|
 | `make zq` (also `sampler`, `sampler_timing`, `delay`, `model`) | one block bench through `signoff sim` at `CORNER` (tt by default) |
-| `make crossed` | the zq, sampler, sampler timing, delay and model benches at the crossings ss_cold, ff_hot, ss_rc_low and ff_rc_high |
+| `make crossed` | the zq, sampler, sampler timing, delay and model benches at the crossings ss_cold, ff_hot, ss_rc_low and ff_rc_high, each recorded in `runs/crossed_<bench>_<corner>.log`; `CROSSED=ss_rc_low CROSSED_BENCHES=zq` runs a part of them |
+| `make zq_idle_step CORNER=ss_rc_low` | the zq bench's transient from idle with the time step free and held through each decision at 20, 10, 5 and 1 ps, with the operating point's Newton iterations, recorded in `runs/zq_idle_step_<corner>.log` |
 | `make op` | the whole lane deck's operating point by plain Newton iterations at delay codes 0, 23, 63 and 127 |
 | `make model_insertion` | a copy of the model with 20 ps planted in its clock insertion, against the recorded tt lane |
 | `make idle` | idle entry and exit at both rates, lonar_top on the model at tt, recorded in `runs/idle.log` |
