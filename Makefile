@@ -2,11 +2,12 @@
 # Makefile    LONAR lane, benches, tests and sweeps
 # ==============================================================================
 
-CORNER   ?= tt
-PYTHON   ?= python3
-SIGNOFF  ?= signoff
-CONFIG   := signoff/lonar.toml
-CROSSED  := ss_cold ff_hot ss_rc_low ff_rc_high
+CORNER          ?= tt
+PYTHON          ?= python3
+SIGNOFF         ?= signoff
+CONFIG          := signoff/lonar.toml
+CROSSED         ?= ss_cold ff_hot ss_rc_low ff_rc_high
+CROSSED_BENCHES ?= zq sampler sampler_timing delay model
 
 export PYTHONPATH := $(CURDIR)
 
@@ -20,7 +21,7 @@ $(REQUIREMENTS): requirements.txt
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	@touch $@
 
-.PHONY: lane zq sampler sampler_timing delay model flow op crossed model_insertion idle train lane_crossed logic_faults wires test pytest signoff channel plots clean
+.PHONY: lane zq zq_idle_step sampler sampler_timing delay model flow op crossed model_insertion idle train lane_crossed logic_faults wires test pytest signoff channel plots clean
 
 # ------------------------------------------------------------------------------
 # Benches through signoff, recorded in runs/
@@ -85,11 +86,21 @@ model_insertion: $(REQUIREMENTS)
 	  cat $(CURDIR)/runs/model_insertion_tt.log.tmp; } > $(CURDIR)/runs/model_insertion_tt.log; \
 	rm -f $(CURDIR)/runs/model_insertion_tt.log.tmp; exit $$status
 
-# Block benches at the crossings of the specification's ranges
+# Time steps of the ZQ idle transient, free and held through each decision
+# (CORNER=ss_rc_low is where the free step fails)
+zq_idle_step: $(REQUIREMENTS)
+	@mkdir -p runs
+	@set -o pipefail; $(PYTHON) scripts/zq_idle_step.py --corner $(CORNER) 2>&1 | tee runs/zq_idle_step_$(CORNER).log.tmp; \
+	status=$$?; { echo "# make zq_idle_step CORNER=$(CORNER), $$(date -u +%Y-%m-%d), exit $$status; written by scripts/zq_idle_step.py"; \
+	  cat runs/zq_idle_step_$(CORNER).log.tmp; } > runs/zq_idle_step_$(CORNER).log; \
+	rm -f runs/zq_idle_step_$(CORNER).log.tmp; exit $$status
+
+# Block benches at the crossings of the specification's ranges, or some of
+# them (CROSSED=ss_rc_low CROSSED_BENCHES=zq)
 crossed: $(REQUIREMENTS)
 	@mkdir -p runs
 	@for corner in $(CROSSED); do \
-	  for bench in zq sampler sampler_timing delay model; do \
+	  for bench in $(CROSSED_BENCHES); do \
 	    module=$$bench; [ $$bench != model ] || module=characterise; \
 	    $(PYTHON) -m lonar.$$module --corner $$corner > runs/crossed_$${bench}_$$corner.log.tmp 2>&1; \
 	    status=$$?; { echo "# make crossed: $$bench at $$corner, $$(date -u +%Y-%m-%d), exit $$status"; \

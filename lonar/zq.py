@@ -42,6 +42,7 @@ SAMPLE_CLOCKS = 2            # zq_out taken as it stood this long after the ZQ_C
 EDGE = 50e-12                # logic output edges
 IDLE_PASSES = 4              # Icarus and transient passes until the answers agree
 IDLE_MAX_STEP = 50e-9        # holds the tap's RC to about 15 steps a time constant
+IDLE_DECISION_STEP = 10e-12  # held from each ZQ_CK rise to its answer
 
 # Points of each chord sweep in the Rin deck. Newton from the neighbouring
 # point failed on a 69 mV step at ff with high passives (seed 3, code 13),
@@ -916,11 +917,18 @@ def answer_times(levels):
     return [(rise, rise + SAMPLE_CLOCKS * CLOCK_PERIOD) for rise in rises]
 
 
+_IDLE_PAD_NET = re.compile(r"(g|x|hd)\d+")
+
+
 def idle_state(table, vdd, idle):
     """The idle state: every enable off, CK low, OUT low, the pad at VDD and
-    the tap and VREF at `idle`."""
-    state = bench.front_end_state({"term": ("xrep.xterm",), "gain": ("xrep.xgain", "xvref")},
-                                  vdd, 0, enabled=False)
+    the tap and VREF at `idle`. The replica's legs carry no current, so
+    their RF taps and switch nodes sit at the pad with the headers, and
+    every other replica net near VSS."""
+    state = {node: vdd if node.startswith("xrep.xterm.") and _IDLE_PAD_NET.fullmatch(net) else 0.0
+             for node, net, _ in internal_nodes(table, "zq_replica", "xrep")}
+    state |= bench.front_end_state({"term": ("xrep.xterm",), "gain": ("xrep.xgain", "xvref")},
+                                   vdd, 0, enabled=False)
     state |= comparator_state(table, vdd, vdd, idle)
     state |= {"pad": vdd, "tap": idle, "vref": idle, "en": 0.0, "en_src": 0.0}
     for name in IDLE_SIGNALS:
@@ -928,9 +936,10 @@ def idle_state(table, vdd, idle):
     return state
 
 
-def idle_deck(table, tap, vdd, levels, stop, idle):
+def idle_deck(table, tap, vdd, levels, stop, idle, hold=IDLE_DECISION_STEP):
     """The ZQ path from idle: EN, and lonar_zq's waveform on ZQ_EN, ZQ_CK and
-    the code, through source resistors with real edges."""
+    the code, through source resistors with real edges. hold (s) is the
+    step held through each decision, None for none."""
     high, low, capacitor = tap
     lines = ["zq path from idle", ".include corner.inc", ".include cells.inc", "", "vdd vdd 0 {vdd}",
              "* EN of the front end and the logic outputs",
@@ -951,6 +960,12 @@ def idle_deck(table, tap, vdd, levels, stop, idle):
               "* A wire load holds about 0.1 fC, far below the default chgtol of 10 fC, so",
               "* chgtol is lowered to let the wire loads limit the step at every edge.",
               ".options method=gear chgtol=1e-18", ""]
+    if hold is not None:
+        lines += ["* Left to itself the step grew to the StrongARM's regeneration time constant",
+                  "* (about 40 ps), where Newton failed at ss with low passives and no shorter step",
+                  "* recovered. This source carries no signal, and its corners hold the step",
+                  "* from each ZQ_CK rise to its answer.",
+                  f"vhold hold 0 {decision_breakpoints(levels, hold)}", ""]
     lines += nodeset_lines(idle_state(table, vdd, idle))
     lines += [".control",
               "save " + " ".join(IDLE_VECTORS),
@@ -964,6 +979,18 @@ def idle_deck(table, tap, vdd, levels, stop, idle):
               "rusage time",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def decision_breakpoints(levels, step=IDLE_DECISION_STEP):
+    """PWL of zero volts with a corner every `step` from each ZQ_CK rise to
+    the time lonar_zq takes the answer."""
+    times = []
+    for rise, sample in answer_times(levels):
+        count = int(round((sample - rise) / step))
+        times += [rise + index * step for index in range(count + 1)]
+    if times[0] <= 0 or any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise ZqError("the decision windows overlap")
+    return "PWL(0 0 " + " ".join(f"{time:.12g} 0" for time in times) + ")"
 
 
 def crossing(time, wave, level, after, falling):
