@@ -795,3 +795,32 @@ FL-2   signoff starts benches in the order of the  major     ``make test`` runs 
 R5-2 and R5-5 were repaired in the logic after that run, so the routed
 figures above are those of the RTL before both repairs. Their rows give
 the cases and runs that cover each.
+
+
+12. Release
+===========
+
+The last repairs before the release are listed below. R5-2 and R5-5 have
+their rows in section 11.
+
+=====  ==========================================  ========  ===========================================  ==============================================
+ID     Failing case                                Severity  Fix taken                                    Covered by
+=====  ==========================================  ========  ===========================================  ==============================================
+FL-3   With both repairs in the RTL, RST_DIV's     major     The capture flops' release is timed to the   ``make flow`` on 754242e (``runs/flow.log``):
+       recovery at a gearbox capture flop missed             second rck rise, as the history and word     setup slack 5.43 ps at slow and 11.72 ps at
+       the first rck rise by 13.4 ps at slow                 flops' was, because the first capture        fast, hold 39.10 ps and 10.81 ps, no route
+       (``runs/flow_attempt_6.log``), where                  holds preamble samples only (note            violation; the flow bench of every CI run.
+       44daacd met it by 8.3 ps.                             flow_rst_div_capture_release).
+ZQ-1   The zq bench's search from idle stopped at  minor     The time step is held through every ZQ       ``make crossed CROSSED_BENCHES=zq``, every
+       ss_rc_low on a time step too small.                   decision, and the replica's leg nets get     crossing recorded in
+                                                             nodesets (note zq_idle_time_step).           ``runs/crossed_zq_<corner>.log``.
+FM-1   ``make train RATE=5`` on a machine          minor     Every make target installs                   ``tests/test_train.py``: the report with
+       without matplotlib lost its figures and               requirements.txt (with matplotlib) on        matplotlib hidden prints every figure and
+       overwrote its record.                                 first use; the figures are printed before    fails; ``make train RATE=5`` from a clean
+                                                             a plot is drawn, and a plot that fails       clone (``runs/train_tt_5g.log``).
+                                                             fails the target.
+=====  ==========================================  ========  ===========================================  ==============================================
+
+The 5 Gb/s lane, a stretch row with no signoff bench, ran at tt on the
+codes that lonar_top trained at 5 Gb/s with no bit error in 128 bits
+(``make lane RATE=5``, ``runs/lane5_tt.log``).
