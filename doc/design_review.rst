@@ -813,7 +813,7 @@ FL-3   With both repairs in the RTL, RST_DIV's     major     The capture flops' 
        44daacd met it by 8.3 ps.                             flow_rst_div_capture_release).
 ZQ-1   The zq bench's search from idle stopped at  minor     The time step is held through every ZQ       ``make crossed CROSSED_BENCHES=zq``, every
        ss_rc_low on a time step too small.                   decision, and the replica's leg nets get     crossing recorded in
-                                                             nodesets (note zq_idle_time_step).           ``runs/crossed_zq_<corner>.log``.
+                                                             nodesets (note zq_idle_decision_step).           ``runs/crossed_zq_<corner>.log``.
 FM-1   ``make train RATE=5`` on a machine          minor     Every make target installs                   ``tests/test_train.py``: the report with
        without matplotlib lost its figures and               requirements.txt (with matplotlib) on        matplotlib hidden prints every figure and
        overwrote its record.                                 first use; the figures are printed before    fails; ``make train RATE=5`` from a clean
