@@ -145,16 +145,16 @@ Nhold    OUT    enb0   VSS    VSS  nmos_slvt nfin=2 nf=1    asej=1.4580e-15 adej
 * and stay linear at the data levels, while RF sets most of Rin.
 
 * -----------------------------------------------------------------------------
-* Leg 0, 305 units (base, on with EN)
+* Leg 0, 312 units (base, on with EN)
 * -----------------------------------------------------------------------------
-Nh0      hd0    enb0   VDD    VDD  pmos_slvt nfin=4 nf=1525 asej=4.4469e-12 adej=4.4469e-12 psej=4.1175e-04 pdej=4.1175e-04 $ header, 20 fins a unit, under 10 mV at peak
-Np0      OUT    g0     hd0    VDD  pmos_slvt nfin=1 nf=305  asej=2.2234e-13 adej=2.2234e-13 psej=3.2940e-05 pdej=3.2940e-05 $ unit inverter, gate on the RF tap
-Nn0      OUT    g0     ft0    VSS  nmos_slvt nfin=1 nf=305  asej=2.2234e-13 adej=2.2234e-13 psej=3.2940e-05 pdej=3.2940e-05 $ unit inverter, gate on the RF tap
-Nf0      ft0    en0    VSS    VSS  nmos_slvt nfin=4 nf=1220 asej=3.5575e-12 adej=3.5575e-12 psej=3.2940e-04 pdej=3.2940e-04 $ footer, 16 fins a unit, under 10 mV at peak
-Ntn0     x0     en0    OUT    VSS  nmos_rvt nfin=1 nf=2440 asej=1.7788e-12 adej=1.7788e-12 psej=2.6352e-04 pdej=2.6352e-04 $ RF switch, RVT to keep the ZQ path leakage low
-Ntp0     x0     enb0   OUT    VDD  pmos_rvt nfin=1 nf=2440 asej=1.7788e-12 adej=1.7788e-12 psej=2.6352e-04 pdej=2.6352e-04 $ RF switch, RVT to keep the ZQ path leakage low
-rtap0    IN     g0     {34.426*rscale}
-rfb0     g0     x0     {34.426*rscale}
+Nh0      hd0    enb0   VDD    VDD  pmos_slvt nfin=4 nf=1560 asej=4.5490e-12 adej=4.5490e-12 psej=4.2120e-04 pdej=4.2120e-04 $ header, 20 fins a unit, under 10 mV at peak
+Np0      OUT    g0     hd0    VDD  pmos_slvt nfin=1 nf=312  asej=2.2745e-13 adej=2.2745e-13 psej=3.3696e-05 pdej=3.3696e-05 $ unit inverter, gate on the RF tap
+Nn0      OUT    g0     ft0    VSS  nmos_slvt nfin=1 nf=312  asej=2.2745e-13 adej=2.2745e-13 psej=3.3696e-05 pdej=3.3696e-05 $ unit inverter, gate on the RF tap
+Nf0      ft0    en0    VSS    VSS  nmos_slvt nfin=4 nf=1248 asej=3.6392e-12 adej=3.6392e-12 psej=3.3696e-04 pdej=3.3696e-04 $ footer, 16 fins a unit, under 10 mV at peak
+Ntn0     x0     en0    OUT    VSS  nmos_rvt nfin=1 nf=2496 asej=1.8196e-12 adej=1.8196e-12 psej=2.6957e-04 pdej=2.6957e-04 $ RF switch, RVT to keep the ZQ path leakage low
+Ntp0     x0     enb0   OUT    VDD  pmos_rvt nfin=1 nf=2496 asej=1.8196e-12 adej=1.8196e-12 psej=2.6957e-04 pdej=2.6957e-04 $ RF switch, RVT to keep the ZQ path leakage low
+rtap0    IN     g0     {33.654*rscale}
+rfb0     g0     x0     {33.654*rscale}
 cg0      g0     VSS {cwire*cscale}
 chd0     hd0    VSS {cwire*cscale}
 cft0     ft0    VSS {cwire*cscale}
