@@ -180,32 +180,32 @@ ac23917. The cells and block benches that came after it differ only in
 rx_slice's separate termination port, which these benches drive with the
 ZQ code, as before. The locked corners are unchanged. The zq records were
 made again at every crossing after the repair of its transient from idle
-(below). The following table gives the outcome, each from its record in
+(below), on fe_term's later base leg of 312 units (section 5.1). The following table gives the outcome, each from its record in
 ``runs/crossed_<bench>_<corner>.log``.
 
 ==========  ===========================================  ===========================================
 Crossing    Met                                          Stopped or missed
 ==========  ===========================================  ===========================================
-ss_cold     zq (Rin and chords 38.8 to 41.4 Ohm,         none
+ss_cold     zq (Rin and chords 38.9 to 41.6 Ohm,         none
             comparator 1.4%), sampler (offset 9.9 mV,
             resolve 35.7 ps), model (idle exit 7 and
             6 words), delay (range 217.6 ps, largest
             step 2.48 ps, monotonic, duty-cycle error
             2.80 ps, capture 165.0 ps)
-ff_hot      zq (Rin and chords 38.6 to 40.4 Ohm,         none
+ff_hot      zq (Rin and chords 38.8 to 40.6 Ohm,         none
             comparator 1.4%), sampler (offset 12.3 mV,
             resolve 27.9 ps), model (idle exit 6 and
             5 words), delay (range 189.5 ps, largest
             step 2.21 ps, monotonic, duty-cycle error
             3.06 ps, capture 216.2 ps)
-ss_rc_low   zq (Rin and chords 39.2 to 41.4 Ohm,         In the delay bench the strobe chain's
+ss_rc_low   zq (Rin and chords 38.7 to 41.6 Ohm,         In the delay bench the strobe chain's
             comparator 1.4%), sampler (offset 11.1 mV,   duty-cycle error reaches 16.5 ps over 20
             resolve 38.2 ps), model (idle exit 7 and 6   seeds, against the 4 ps budget
             words, margin estimate 0.25 UI, a stretch
             figure held at tt only), delay (range
             244.2 ps, largest step 2.64 ps, monotonic,
             capture 116.6 ps)
-ff_rc_high  zq (Rin and chords 39.0 to 40.3 Ohm,         none
+ff_rc_high  zq (Rin and chords 39.1 to 40.5 Ohm,         none
             comparator 1.3%), sampler (offset 13.4 mV,
             resolve 22.9 ps), model (idle exit 6 and
             5 words), delay (range 159.7 ps, largest
@@ -258,13 +258,16 @@ points, not A1. The span is 1.6 to 3.0% over tt, ss, ff and both crossings,
 and fe_term takes 2.81 mW at tt (``benches/fe_rin.sp``,
 ``benches/fe_stage.sp``, doc/blocks/front_end.rst).
 
-fe_term has 305 base units and binary legs of 9 to 144 units. The largest
-step inside codes 3 to 28 is 2.79%. Nominal calibration lands on code 14 at
-tt, 27 at ss and 4 at ff, and one mismatch seed at ss lands on code 29, two
-codes from the top against the three the plan asks (zq bench at ss). This
-shortfall is listed as ``zq_code_spare``. The comparator tap is 149.5 kOhm
-to VDD and 150.5 kOhm to VREF, aimed half a step above 40 Ohm and corrected
-for the gap between the span's middle and the high chord.
+fe_term has 312 base units and binary legs of 9 to 144 units. The largest
+step inside codes 3 to 28 is 2.80%. Nominal calibration lands on code 14 at
+tt, 27 at ss and 3 at ff, and the mismatch seeds find codes 26 to 28 at ss
+and 3 to 4 at ff, so three codes stay spare at each end at every corner and
+crossing (``runs/zq_NAME.log``, ``runs/crossed_zq_NAME.log``). With the
+first base of 305 units one seed at ss landed on code 29, which the base
+of 312 units repaired (see the note on spare ZQ codes at ss). The
+comparator tap is 149.5 kOhm to VDD and 150.5 kOhm to VREF, aimed half a
+step above 40 Ohm and corrected for the gap between the span's middle and
+the high chord.
 
 5.2 Operating points
 --------------------

@@ -72,13 +72,13 @@ termination.
 3. Sizes
 --------
 
-The legs of fe_term are binary above a base of 305 units. Each RF half is
+The legs of fe_term are binary above a base of 312 units. Each RF half is
 10.5 kOhm divided by the leg's units. The table gives each leg.
 
 ======  =====  ===============  ===========  ============
 Leg     Units  Enabled by       RF half      Switch fins
 ======  =====  ===============  ===========  ============
-Base    305    EN               34.43 Ohm    2440 + 2440
+Base    312    EN               33.65 Ohm    2496 + 2496
 ZQ0     9      EN and ZQ0       1166.7 Ohm   72 + 72
 ZQ1     18     EN and ZQ1       583.3 Ohm    144 + 144
 ZQ2     36     EN and ZQ2       291.7 Ohm    288 + 288
@@ -86,11 +86,13 @@ ZQ3     72     EN and ZQ3       145.8 Ohm    576 + 576
 ZQ4     144    EN and ZQ4       72.9 Ohm     1152 + 1152
 ======  =====  ===============  ===========  ============
 
-The code runs from 305 units (code 0) to 584 units (code 31). The units at
+The code runs from 312 units (code 0) to 591 units (code 31). The units at
 40 Ohm spread 1.64 times from ff to ss, because RF spreads with rscale and the
 inverter's third of Rin spreads with gm. An LSB of 9 units covers that spread
 between codes 3 and 28 with steps under 3% of Rin. The base was set so that
-the crossings of ff and ss lie equally far inside that range.
+the mismatch seeds at ff and ss lie about equally far inside that range
+(see the note on spare ZQ codes at ss, where the base rose from 305
+units).
 
 4. Calibration
 --------------
@@ -104,32 +106,38 @@ three points' span at tt, corrected for the gap between that middle and the
 high chord (0.36%). The search settles on the lowest code whose ZQ node is
 below the tap.
 
-The table gives the code that the tap selects at each condition, from
-``benches/zq_sweep.sp`` on the cells before the enable buffers of
-section 7, with the step from the code below to it. The lane and the zq
-bench now take the node table from the zq bench's own decks, because that
-deck finds no operating point at ff with the buffers.
+The table gives the code that the tap selects at each condition, from the
+node table of the zq bench (``runs/zq_NAME.log`` and
+``runs/crossed_zq_NAME.log``), with the step from the code below to it
+from ``scripts/zq_code_steps.py`` (``runs/zq_spare_attempt_1_NAME.log``).
+``benches/zq_sweep.sp`` finds no operating point at ff with the enable
+buffers of section 7, so the lane and the zq bench take the node table
+from the zq bench's own decks.
 
 ==========  =====  =========  =========  ==========
 Condition   Code   Tap (V)    Step (%)   Crossing
 ==========  =====  =========  =========  ==========
-tt          14     0.5168     2.18       13.99
-ss          27     0.4922     1.70       27.00
-ff          4      0.5418     2.78       3.66
-ss_cold     23     0.4917     1.83       22.16
-ff_hot      9      0.4912     2.44       8.53
+tt          14     0.5168     2.14       13.21
+ss          27     0.4922     1.66       26.23
+ff          3      0.5418     2.79       2.89
+ss_cold     22     0.4916     1.83       21.39
+ff_hot      8      0.4912     2.43       7.75
+ss_rc_low   18     0.4922     1.96       17.03
+ff_rc_high  12     0.5418     2.23       11.96
 ==========  =====  =========  =========  ==========
 
 The crossing is the fractional code at which the ZQ node equals the tap,
-and the code is the next whole code above it. Within codes 3 to 28 every step is at most 2.79% of Rin at every
-condition. The first step (code 0 to 1) is 3.01% to 3.04%, outside the range
-that calibration can pick at any condition.
+and the code is the next whole code above it. Within codes 3 to 28 every
+step is at most 2.80% of Rin at every condition. The first step (code 0 to
+1) is 2.91% to 2.97%, outside the range that calibration can pick at any
+condition.
 
 5. Results
 ----------
 
 The figures in this section are schematic results of the decks named, each
-run at the code of section 4 through ``lonar.bench.Context`` at the corner.
+run through ``lonar.bench.Context`` at the corner, on the 305-unit base leg
+at the code that base picked (the code row below).
 Rin, the chords, the span, A1 and the replica error come from
 ``benches/fe_rin.sp``, the off-state figures from ``benches/zq_off.sp`` and
 the rest from ``benches/fe_stage.sp``. The chords use a 40 Ohm source at 0 V
@@ -258,7 +266,7 @@ VREF is held near VDD by its tap in idle and falls on the footer, which was
 gated by EN directly and is now two stages behind it, so VREF settles 21 to
 25 ps later after EN. With EN high every enable net sits at its rail, as
 before, so the devices that are on are the same. ``benches/fe_rin.sp`` and
-``benches/fe_stage.sp`` at the codes of section 4 give the same Rin, chords,
+``benches/fe_stage.sp`` at the codes of section 5 give the same Rin, chords,
 A1, A2 and levels within 0.1%. The largest move is A1 at ss (0.2152 to
 0.2150), because the old 2-fin driver left enb0 2.1 mV above VSS at ss
 against the header's gate leakage.
@@ -277,11 +285,15 @@ which sets the wake-up time.
 
 The following points are open.
 
-- The code range leaves 1.0 code at ss (crossing 27.00, highest allowed
-  pick 28) and 1.7 codes at ff (crossing 3.66, lowest allowed pick 3).
-  Comparator offset can move the pick by one code.
-- At tt and ss the tap lies within 0.01 code of a code boundary, so the pick
-  there can be either neighbour.
+- The code range leaves 1.8 codes at ss (crossing 26.23, highest allowed
+  pick 28) and 0.9 code at ff (crossing 2.89, lowest allowed pick 3).
+  Comparator offset moves the pick by up to one code, and the seeds leave
+  0.42 code at ss and 0.52 code at ff.
+- At ss_rc_low the tap lies within 0.03 code of a code boundary, so the
+  pick there can be either neighbour.
+- The figures of section 5 come from the 305-unit base leg, at the codes
+  that base picked (14, 27, 4, 23 and 9), and were not run again with
+  312 units.
 - The PMOS saturation margin at ss is 4.5 mV on a long low.
 - An operating point of these cells with gmin and source stepping off
   converges only from nodesets on the enable nets (the enable operating

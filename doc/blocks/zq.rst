@@ -251,8 +251,8 @@ cpu_minutes                        CPU time of the bench and its simulations
 ----------
 
 The figures in this section are schematic results from runs on
-2026-12-23, with ztap_high = 149.5 kOhm, ztap_low = 150.5 kOhm and 10 pF in
-the lane top. tt, ss and ff come from ``make zq CORNER=NAME``, which runs
+2026-12-23, with fe_term's base leg of 312 units, ztap_high = 149.5 kOhm,
+ztap_low = 150.5 kOhm and 10 pF in the lane top. tt, ss and ff come from ``make zq CORNER=NAME``, which runs
 ``signoff sim signoff/lonar.toml zq`` and records it in
 ``runs/zq_NAME.log``. Every row of the bench is met at the three corners.
 
@@ -263,15 +263,15 @@ Figure                                tt       ss       ff
 ====================================  =======  =======  =======
 Tap (V)                               0.5168   0.4922   0.5418
 VREF (V)                              0.3323   0.3182   0.3473
-Node at code 0 (V)                    0.5489   0.5424   0.5520
-Node at code 31 (V)                   0.4885   0.4865   0.4891
-Code found, status                    14, ok   28, ok   4, ok
-Codes spare below / above             14 / 17  28 / 3   4 / 27
+Node at code 0 (V)                    0.5468   0.5406   0.5497
+Node at code 31 (V)                   0.4874   0.4855   0.4880
+Code found, status                    14, ok   27, ok   3, ok
+Codes spare below / above             14 / 17  27 / 4   3 / 28
 Boundary placement (mV)               0.500    0.500    0.500
-Boundary code found / expected        15 / 15  29 / 29  5 / 5
+Boundary code found / expected        15 / 15  28 / 28  4 / 4
 Transistor decisions against table    agree    agree    agree
-Reference current, EN low (uA)        0.141    2.61     0.049
-Bench CPU (min)                       2.32     2.70     2.34
+Reference current, EN low (uA)        0.143    2.65     0.050
+Bench CPU (min)                       1.95     2.13     2.00
 ====================================  =======  =======  =======
 
 The next table gives the mismatch run of 20 seeds. Ranges run from the
@@ -281,20 +281,23 @@ every Rin and chord (rin_cal) and 3% for the comparator error.
 ====================================  ==============  ==============  ==============
 Figure                                tt              ss              ff
 ====================================  ==============  ==============  ==============
-Code found                            14 to 15        27 to 29        4 to 5
+Code found                            13 to 15        26 to 28        3 to 4
 Comparator offset (mV)                -1.18 to 1.23   -1.07 to 1.23   -1.23 to 1.23
 Comparator error (%)                  -1.29 to 1.34   -1.23 to 1.42   -1.27 to 1.27
 VREF shift (mV)                       -2.37 to 1.35   -2.33 to 1.39   -2.39 to 1.32
-Replica trip shift (mV)               -0.46 to 0.48   -0.43 to 0.48   -0.40 to 0.47
-Rin small-signal (Ohm)                39.20 to 40.04  39.00 to 40.30  38.53 to 39.57
-Chord, high level (Ohm)               39.48 to 40.34  39.04 to 40.35  38.90 to 39.97
-Chord, low level (Ohm)                40.04 to 40.92  40.15 to 41.53  39.11 to 40.19
-Rin spread (%)                        2.13            3.27            2.63
+Replica trip shift (mV)               -0.46 to 0.46   -0.43 to 0.48   -0.39 to 0.47
+Rin small-signal (Ohm)                38.59 to 40.22  39.14 to 40.45  38.75 to 39.81
+Chord, high level (Ohm)               38.86 to 40.52  39.17 to 40.49  39.13 to 40.21
+Chord, low level (Ohm)                39.41 to 41.11  40.30 to 41.68  39.34 to 40.43
+Rin spread (%)                        4.15            3.28            2.67
 Seeds out of range                    0               0               0
 ====================================  ==============  ==============  ==============
 
 Every Rin and chord lies within 36 to 44 Ohm, and the worst comparator
-error is 1.42% at ss. Every search visited five codes.
+error is 1.42% at ss. Every search visited five codes. The seeds leave
+three codes spare at each end, with 0.42 code left at ss before a seed
+would pick code 29 and 0.52 code at ff before one would pick code 2 (see
+the note on spare ZQ codes at ss).
 
 The following table gives the ZQ path from idle at the three corners.
 
@@ -307,21 +310,19 @@ First comparison after EN (us)        6.555         6.555         6.555
 Tap error, first comparison (mV)      0.052         0.236         0.004
 Codes visited                         16 8 12 14    16 24 28 26   16 8 4 2 3
                                       13            27
-Code from idle / DC table             14 / 14       27 / 28       4 / 4
-Passes to agree                       1             2             1
-Decision time (ps)                    365 to 526    505 to 675    259 to 309
+Code from idle / DC table             14 / 14       27 / 27       3 / 3
+Passes to agree                       1             1             1
+Decision time (ps)                    367 to 472    508 to 674    257 to 339
 Search, start to done (clocks)        4382          4382          4382
-Time points, last pass                8633          8450          8829
-Transient CPU, every pass (s)         18.7          31.6          15.7
+Time points, last pass                8620          8439          8887
+Transient CPU, every pass (s)         13.5          12.9          14.1
 ====================================  ============  ============  ============
 
-At ss the node at code 27 lies 0.004 mV above the tap in the DC table and
-0.157 mV below it in the transient, 7.01 us after EN, so the search from
-idle ends one code lower. The DC boundary lies 4 uV from the node at code
-27, so the tap's remaining error of about 0.16 mV at that comparison is
-enough to move it. At tt and ff every answer agrees with the DC table. The
-largest decision time, 675 ps at ss, leaves 2.5 ns before the answer is
-taken.
+Every answer agrees with the DC table. The tap is still 0.24 mV above its
+settled value at the first comparison at ss, and the smallest margin of a
+comparison at the three corners is 0.16 mV (code 26 at ss, 0.33 mV in the
+DC table). The largest decision time, 674 ps at ss, leaves 2.5 ns before
+the answer is taken.
 
 The bench was also run at each crossing of the specification's ranges,
 outside sign-off (``make crossed CROSSED_BENCHES=zq``, which runs
@@ -333,15 +334,15 @@ the 20 seeds and the search from idle.
 Crossing     Codes       Rin and chords  Comparator  Rin spread  Idle / DC    Decision
                          (Ohm)           error (%)   (%)         code         time (ps)
 ===========  ==========  ==============  ==========  ==========  ===========  ============
-ss_cold      22 to 24    38.78 to 41.41  1.41        3.60        23 / 23      519 to 744
-ff_hot       9 to 10     38.64 to 40.40  1.41        2.33        9 / 9        328 to 398
-ss_rc_low    18 to 19    39.21 to 41.43  1.42        1.98        18 / 18      507 to 646
-ff_rc_high   13 to 14    38.96 to 40.33  1.27        2.16        13 / 13      267 to 313
+ss_cold      21 to 23    38.93 to 41.58  1.41        3.65        22 / 22      509 to 620
+ff_hot       8 to 9      38.83 to 40.61  1.41        2.36        8 / 8        326 to 414
+ss_rc_low    17 to 19    38.65 to 41.61  1.42        3.84        18 / 18      503 to 726
+ff_rc_high   12 to 13    39.14 to 40.52  1.27        2.20        12 / 12      268 to 336
 ===========  ==========  ==============  ==========  ==========  ===========  ============
 
 At every crossing the search from idle agreed with the DC table in one
-pass. At ss_cold the node at code 22 lay 0.036 mV above the tap at its
-comparison in the transient, against 0.257 mV in the DC table. The first
+pass. At ss_rc_low the node at code 17 lay 0.025 mV above the tap at its
+comparison in the transient, against 0.043 mV in the DC table. The first
 run at ss_rc_low, with the step left free, stopped at 6.89 us in the
 fourth decision, which the held step repairs (see the note on the time
 step through the ZQ idle decisions).
@@ -351,12 +352,10 @@ step through the ZQ idle decisions).
 
 The following points are not covered or not met.
 
-- At ss the nominal code is 28 and one seed lands on 29, which leaves two
-  codes spare above it, one fewer than the three the plan keeps at each
-  end.
-- At ss the search from idle ends at code 27 against 28 from the DC
-  table (section 5). The bench prints the difference and has no limit for
-  it.
+- The search from idle can end one code away from the DC table while the
+  tap still settles (0.24 mV high at the first comparison at ss), as it
+  did at ss with the 305-unit base leg. The bench prints the difference
+  and has no limit for it.
 - The idle transient holds only the ZQ path. The samplers' reference
   inputs, which load VREF in the lane top, are left out.
 - The idle transient runs with the nominal devices only, not with the

@@ -65,6 +65,10 @@ changes only the matrix order, it failed. Those nets now start at the pad
 (RF taps, switch nodes and headers) or at VSS (the rest), and the
 operating point takes 27 iterations at ss and ss_rc_low with or without
 the source, and 36 at ff (op figures of the same records). The zq bench
-then ran at tt, ss and ff (``runs/zq_tt.log``, ``runs/zq_ss.log``,
-``runs/zq_ff.log``) and at the four crossings
-(``runs/crossed_zq_NAME.log``) with every row met.
+then ran at tt, ss and ff and at the four crossings with every row met
+(``runs/zq_spare_base_NAME.log``).
+
+These runs were made on fe_term's 305-unit base leg. The records under
+``runs/zq_NAME.log`` and ``runs/crossed_zq_NAME.log`` come from the
+312-unit base that followed (see the note on spare ZQ codes at ss), with
+the same held step.

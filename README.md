@@ -157,6 +157,16 @@ the tap is still 0.24 mV high when the search reaches it. Both codes hold
 rin_cal. The idle exit counts word clocks from EN to the first error-free
 word of the next read, with the gate opened only in its static preamble.
 
+Since that run, fe_term's base leg has grown from 305 to 312 units, which
+moves every calibrated code down by about 0.77 and leaves three codes spare
+at each end at every corner and crossing (see the note on spare ZQ codes
+at ss). On those cells the zq bench finds codes 14, 27 and 3 at tt, ss and
+ff, from idle as by the DC search, with every Rin and chord within 38.6 to
+41.7 Ohm and the comparator error at most 1.42% (`runs/zq_tt.log`,
+`runs/zq_ss.log`, `runs/zq_ff.log`). The sampler timing and model benches
+at tt and the delay bench at ss were run on them once, with no row moved,
+and the lane has not been run again.
+
 The margin estimate assumes 1 ps rms jitter, 2 mV rms noise and a sampler
 offset at the specification's 20 mV, closing the eye from both sides. The
 strobe chain's duty-cycle error is over the plan's 4 ps at ss after three
