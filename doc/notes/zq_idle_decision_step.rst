@@ -23,14 +23,15 @@ tap), with SET_N at 0.45 V and RESET_N at 0.40 V.
 The free step had grown to 36.5 to 48.7 ps through each regeneration, while
 SET_N - RESET_N grows with a time constant of 41 to 70 ps (from 20 to
 200 mV, 1 ps corners). Newton failed on the step after the last accepted
-point, and ngspice then cut the step by 8 ten times, down to 6e-20 s, with
-no Newton run converging (1010 iterations on that point). ngspice
-starts the next try from the last iterate of the failed one, and its OSDI
-interface evaluates the BSIM-CMG devices at that iterate, not at the
-accepted point, so a shorter step did not recover. This was read in
-ngspice's sources for the transient analysis and the OSDI load. The circuit
-itself decides. With every step held short the same comparison falls to
-RESET in 646 ps and the search ends at code 18, as in the DC table.
+point, and ngspice then cut the step by 8 after each failure, down to
+6e-20 s, with no Newton run converging (1010 iterations on that point).
+In ngspice's public sources the next try starts from the last iterate of
+the failed one, and the OSDI interface evaluates the BSIM-CMG devices at
+that iterate, not at the accepted point, which explains why no shorter
+step recovered. This was read in the sources and not traced in the run.
+The circuit itself decides. With every step held short the same
+comparison falls to RESET in 646 ps and the search ends at code 18, as in
+the DC table.
 
 Fix: the deck holds the step through every decision with a PWL source that
 carries no signal and has a corner every 10 ps from each ZQ_CK rise to the
