@@ -38,6 +38,12 @@ WINDOW_EARLY = 25e-12          # how far a step may fall before its prediction
 # of the Newton iterations and moves no delay or duty figure by 0.01 ps.
 RELTOL       = 1e-2
 
+# The sweep and chain decks find their operating point from nodesets of
+# their known DC state, with gmin and source stepping off, and a log that
+# shows ngspice falling back to a transient operating point fails the deck.
+STEPPING_OFF = "gminsteps=0 srcsteps=0"
+STEPPING     = ("gmin stepping", "source stepping", "transient op")
+
 # capture distances, one deck a code
 CAPTURE_CODES   = (0, 63, 97, 127)
 SWEEP_LIMIT     = 127          # last code that training sweeps at 10 Gb/s
@@ -115,6 +121,9 @@ def line_state(code, vdd):
     for tap in range(16):
         state[f"xtap{tap}.pstack"] = vdd
         state[f"xtap{tap}.nstack"] = vdd if taps[tap % 4] else 0.0
+    # The lane and model decks keep the PMOS stack nodes at VSS. The delay
+    # bench's decks take their leakage level from group_stacks, without which
+    # the sweep parts at ss found no operating point by plain iterations.
     for group in range(4):
         state[f"group{group}"] = vdd
         state[f"xgroup{group}.nstack"] = 0.0
@@ -129,10 +138,22 @@ def line_state(code, vdd):
     return state
 
 
-def nodesets(path="xdelay", code=0, vdd=0.7):
+def group_stacks(code, vdd):
+    """PMOS stack nodes of the group muxes. The selected group's node follows
+    MUX low through its enable device, and every other one sits between two
+    off devices and leaks to within about 30 mV of VDD."""
+    groups = _select(*code_bits(code)[6:4:-1])
+    return {f"xgroup{group}.pstack": 0.0 if groups[group] else vdd for group in range(4)}
+
+
+def nodesets(path="xdelay", code=0, vdd=0.7, stacks=False):
     """.nodeset lines that give a delay_line instance its DC state at a code
-    with CK_IN low, for the instance at `path` (e.g. "xrx.xdelay")."""
-    items = [f"v({path}.{node})={value:.4g}" for node, value in line_state(code, vdd).items()]
+    with CK_IN low, for the instance at `path` (e.g. "xrx.xdelay"). With
+    `stacks` the group muxes' stack nodes sit at their leakage level."""
+    state = line_state(code, vdd)
+    if stacks:
+        state |= group_stacks(code, vdd)
+    items = [f"v({path}.{node})={value:.4g}" for node, value in state.items()]
     lines = [f"* delay line {path} at code {code}"]
     for start in range(0, len(items), 4):
         lines.append(".nodeset " + " ".join(items[start:start + 4]))
@@ -369,8 +390,7 @@ def _load_lines():
 # DC state of the samplers and dividers that load the line, as fractions of
 # VDD with CK low, read from the operating point of the sweep deck at ff.
 # Without it the deck found its operating point only by gmin stepping at
-# every corner. With it tt and ff need no stepping, and ss still needs
-# dynamic gmin stepping.
+# every corner.
 LOAD_STATE = {
     "ckf2": 1, "ckf2b": 1, "ckf4": 0, "ckf4b": 0, "ckr2": 1, "ckr2b": 1, "ckr4": 1, "ckr4b": 0,
     "qf": 0, "qfb": 1, "qr": 1, "qrb": 0, "xdiv_f.am1": 1, "xdiv_f.am2": 0, "xdiv_f.as1": 0,
@@ -430,8 +450,8 @@ def sweep_deck(ctx, launch, t0, first=0):
     lines += _load_lines() + [""]
     lines += [".nodeset v(ck_in)=0 v(clkm)={vdd} v(ck)=0 v(ckb)={vdd}"]
     lines += bench.nodeset_lines({node: ctx.vdd * level for node, level in LOAD_STATE.items()})
-    lines += nodesets("xdelay", first, ctx.vdd) + [""]
-    lines += [f".options klu reltol={RELTOL:g}", ".control", "set wr_singlescale", "set wr_vecnames",
+    lines += nodesets("xdelay", first, ctx.vdd, stacks=True) + [""]
+    lines += [f".options klu reltol={RELTOL:g} {STEPPING_OFF}", ".control", "set wr_singlescale", "set wr_vecnames",
               f"tran {SWEEP_STEP:.1e} {stop:.4e} 0 {SWEEP_STEP:.1e}",
               "wrdata sweep.dat v(ck_in) v(ck) v(ckb)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -485,7 +505,7 @@ def chain_deck(ctx, names, stop, enable=True, op_only=False, state=None, report=
         items = [f"v({node})={value:.5g}" for node, value in state.items()]
         lines += [".nodeset " + " ".join(items[i:i + 6]) for i in range(0, len(items), 6)]
     else:
-        lines += nodesets("xdelay", 0, ctx.vdd) + enable_nodesets(ctx.vdd, enable)
+        lines += nodesets("xdelay", 0, ctx.vdd, stacks=True) + enable_nodesets(ctx.vdd, enable)
         lines += bench.nodeset_lines({node: ctx.vdd * level for node, level in LOAD_STATE.items()})
 
     # A 1 TOhm shunt on every node gives the switched-off front-end legs a DC
@@ -510,12 +530,20 @@ def chain_deck(ctx, names, stop, enable=True, op_only=False, state=None, report=
 # Runs
 # -----------------------------------------------------------------------------
 
+def check_plain(log, name):
+    """The log, or an error where the operating point needed a fallback."""
+    stepped = [word for word in STEPPING if word in log.lower()]
+    if stepped:
+        raise BenchError(f"{name}: the operating point needed {stepped[0]}")
+    return log
+
+
 def run_sweep(ctx, first=0, codes=SWEEP_CODES):
     t0 = 40e-12
     launch = schedule(codes, first=first)
     name = f"sweep_{first}"
     folder = ctx.run_folder(name)
-    spice.run(sweep_deck(ctx, launch, t0, first), folder, name, timeout=3600)
+    check_plain(spice.run(sweep_deck(ctx, launch, t0, first), folder, name, timeout=3600), name)
     time, waves = read_wrdata(folder / "sweep.dat", ["v(ck_in)", "v(ck)", "v(ckb)"])
     return sweep_delays(time, waves["v(ck_in)"], waves["v(ck)"], waves["v(ckb)"], launch, t0, ctx.vdd,
                         first=first)

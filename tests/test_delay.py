@@ -222,6 +222,21 @@ def test_nodesets_follow_the_code():
         delay.nodesets(code=128)
 
 
+def test_group_stacks_leak_high_outside_the_selected_group():
+    stacks = delay.group_stacks(70, VDD)
+    assert stacks == {"xgroup0.pstack": VDD, "xgroup1.pstack": VDD, "xgroup2.pstack": 0.0,
+                      "xgroup3.pstack": VDD}
+    assert "v(xdelay.xgroup1.pstack)=0 " in " ".join(delay.nodesets(code=0, vdd=VDD)) + " "
+    assert "v(xdelay.xgroup1.pstack)=0.7" in " ".join(delay.nodesets(code=0, vdd=VDD, stacks=True))
+
+
+def test_stepped_operating_point_fails():
+    assert delay.check_plain("No. of Data Rows : 1", "deck") == "No. of Data Rows : 1"
+    for note in ("Note: Starting dynamic gmin stepping", "Note: Transient op started"):
+        with pytest.raises(BenchError):
+            delay.check_plain(note, "deck")
+
+
 # -----------------------------------------------------------------------------
 # Netlist copies for the mismatch draw
 # -----------------------------------------------------------------------------
