@@ -23,6 +23,7 @@ PERIOD    = 200e-12            # strobe period at 10 Gb/s
 SEEDS     = range(1, 21)
 ZQ_CODE   = 16                 # middle of the termination's range
 PAD_SWING = 0.30               # source swing about VDD/2, V_T +- 150 mV at the pad
+REST      = 0.474              # of VDD, rest level of the front end's output
 
 # sweep schedule
 SWEEP_CODES  = 32              # codes a transient, one worker each
@@ -457,7 +458,7 @@ def sweep_deck(ctx, launch, t0, first=0):
     return "\n".join(lines) + "\n"
 
 
-def enable_nodesets(vdd, enabled):
+def enable_state(vdd, enabled):
     """Enable nets of the front-end cells and of strobe_amp in the chain.
     The base leg of fe_term follows EN and leg K follows ZQ bit K-1."""
     state = {"en": vdd if enabled else 0.0, "xstrobe.enb": 0.0 if enabled else vdd}
@@ -465,15 +466,68 @@ def enable_nodesets(vdd, enabled):
         state |= bench.enable_state(path, vdd, ZQ_CODE, enabled)
     for path in ("xgain_dqst", "xgain_dqsc"):
         state |= bench.enable_state(path, vdd, 0, enabled, legs=0)
-    items = [f"v({node})={value:.4g}" for node, value in sorted(state.items())]
+    return state
+
+
+def enable_nodesets(vdd, enabled):
+    items = [f"v({node})={value:.4g}" for node, value in sorted(enable_state(vdd, enabled).items())]
     return [".nodeset " + " ".join(items[i:i + 6]) for i in range(0, len(items), 6)]
 
 
-def chain_deck(ctx, names, stop, enable=True, op_only=False, state=None, report=False):
+# preamble_gate open, with CLK low and GATE_EN high, as fractions of VDD
+GATE_STATE = {
+    "held": 1, "or_stack": 1, "open_n": 0, "latch": 0, "en": 1, "enb": 0, "keep1": 1, "keep2": 0,
+    "gate_n": 1, "stack1": 0, "gate_p": 0, "stack2": 1,
+}
+
+# reference divider outputs against the loads' divider on CK
+REFERENCE_OUTPUTS = {"ckr2": "rck2", "ckr2b": "rck2b", "ckr4": "rck", "ckr4b": "rckb"}
+
+
+def chain_state(vdd, enabled):
+    """Known DC state of the chain deck, with DQS_T low and DQS_C high at
+    the pads, CLK low and the line at code 0. The front end's analog nodes
+    start at its rest level when enabled and at the pad or VSS when not,
+    and its internal nodes are left to Newton. A stack node between two off
+    devices is placed at the rail it leaks to."""
+    low, high = vdd / 2 - PAD_SWING, vdd / 2 + PAD_SWING
+
+    # front end and strobe_amp
+    state = enable_state(vdd, enabled)
+    if enabled:
+        rest = REST * vdd
+        state |= {"pad_t": rest, "pad_c": rest, "dqs_t_term": rest, "dqs_c_term": rest,
+                  "dqs_t_gain": 0.0, "dqs_c_gain": vdd,
+                  "xstrobe.hpa": vdd, "xstrobe.hna": 0.0, "xstrobe.hpb": vdd, "xstrobe.hnb": 0.0}
+    else:
+        state |= {"pad_t": low, "pad_c": high, "dqs_t_term": 0.0, "dqs_c_term": 0.0,
+                  "dqs_t_gain": 0.0, "dqs_c_gain": 0.0,
+                  "xstrobe.hpa": vdd, "xstrobe.hna": 0.0, "xstrobe.hpb": 0.0, "xstrobe.hnb": 0.0}
+    state |= {"xstrobe.a1": vdd, "xstrobe.b1": 0.0, "clk": 0.0, "clkb": vdd}
+
+    # gate and reference divider, which starts as the loads' divider on CK
+    state |= {f"xgate.{node}": vdd * level for node, level in GATE_STATE.items()}
+    state |= {"gck": 0.0, "gckb": vdd, "rst_div": 0.0}
+    for node, level in LOAD_STATE.items():
+        if node.startswith("xdiv_r."):
+            state["xref_div." + node.split(".", 1)[1]] = vdd * level
+        elif node in REFERENCE_OUTPUTS:
+            state[REFERENCE_OUTPUTS[node]] = vdd * level
+
+    # line and its loads
+    line = line_state(0, vdd) | group_stacks(0, vdd)
+    state |= {f"xdelay.{node}": value for node, value in line.items()}
+    state |= {node: vdd * level for node, level in LOAD_STATE.items()}
+    state |= {"vref": vdd / 2, "din": vdd / 2 + 0.1}
+    return state
+
+
+def chain_deck(ctx, names, stop, enable=True, op_only=False, state=None, report=False, plain=True):
     """The strobe chain of the lane top, pads to CK, at delay code 0. `names`
     maps each instance to the subcircuit it uses and `state` gives node
-    voltages for the nodesets. With `report` the deck prints its operating
-    point."""
+    voltages for the nodesets, else the chain's known state. With `report`
+    the deck prints its operating point, and without `plain` ngspice may
+    step to it."""
     low, high = f"{{vdd/2-{PAD_SWING}}}", f"{{vdd/2+{PAD_SWING}}}"
     zq = [(ZQ_CODE >> bit) & 1 for bit in range(4, -1, -1)]
     lines = [f"* LONAR strobe chain, pads to CK ({ctx.corner})",
@@ -505,12 +559,12 @@ def chain_deck(ctx, names, stop, enable=True, op_only=False, state=None, report=
         items = [f"v({node})={value:.5g}" for node, value in state.items()]
         lines += [".nodeset " + " ".join(items[i:i + 6]) for i in range(0, len(items), 6)]
     else:
-        lines += nodesets("xdelay", 0, ctx.vdd, stacks=True) + enable_nodesets(ctx.vdd, enable)
-        lines += bench.nodeset_lines({node: ctx.vdd * level for node, level in LOAD_STATE.items()})
+        lines += bench.nodeset_lines(chain_state(ctx.vdd, enable))
 
     # A 1 TOhm shunt on every node gives the switched-off front-end legs a DC
     # path. Without it the ff operating point failed at EN.
-    lines += ["", f".options klu rshunt=1e12 reltol={RELTOL:g}", ".control"]
+    options = f".options klu rshunt=1e12 reltol={RELTOL:g}" + (f" {STEPPING_OFF}" if plain else "")
+    lines += ["", options, ".control"]
     if op_only:
         lines += ["op", "let amp_current_na = -i(vamp)*1e9", "let clk_v = v(clk)", "let clkb_v = v(clkb)",
                   "print amp_current_na clk_v clkb_v"]
@@ -572,26 +626,12 @@ def operating_point(log):
     return state
 
 
-def start_state(ctx, enable):
-    """DC state of the chain at tt, scaled to the corner's supply. The ff
-    operating point fails from a start at 0 V, and from this state it takes
-    a few iterations."""
-    name = f"chain_start_{'on' if enable else 'off'}"
-    folder = ctx.run_folder(name)
-    (folder / "corner.inc").write_text(spice.header("tt"))
-    deck = chain_deck(ctx, dict(CHAIN_INSTANCES), 0, enable=enable, op_only=True, report=True)
-    log = spice.run(deck, folder, name, timeout=600)
-    scale = ctx.vdd / spice.vdd_of("tt")
-    return {node: value * scale for node, value in operating_point(log).items()}
-
-
 def run_chain(ctx, seed, nominal=None):
     """Duty error of CK (s) for one seed, or for the chain without mismatch
     when seed is None, with the strobe_amp power, the first period's duty
     error, the CK fall that ends the measurement and the DC state."""
     if seed is None:
-        names, extra, name, stop = dict(CHAIN_INSTANCES), "", "chain_nominal", CHAIN_STOP
-        state = start_state(ctx, True)
+        names, extra, name, stop, state = dict(CHAIN_INSTANCES), "", "chain_nominal", CHAIN_STOP, None
     else:
         blocks = subckts(ctx.cells)
         names, parts = {}, []
@@ -602,8 +642,8 @@ def run_chain(ctx, seed, nominal=None):
         extra, name = "".join(parts), f"chain_seed_{seed}"
         stop, state = nominal["stop"], nominal["state"]
     folder = ctx.run_folder(name, cells=ctx.cells + "\n" + extra)
-    log = spice.run(chain_deck(ctx, names, stop, state=state, report=seed is None),
-                    folder, name, timeout=3600)
+    log = check_plain(spice.run(chain_deck(ctx, names, stop, state=state, report=seed is None),
+                                folder, name, timeout=3600), name)
     time, waves = read_wrdata(folder / "chain.dat", ["v(ck)", "v(clk)", "i(vamp)"])
     result = dict(error=duty_error(time, waves["v(ck)"], ctx.vdd, edge=1))
     if seed is None:
@@ -622,11 +662,13 @@ def run_chain(ctx, seed, nominal=None):
 
 
 def run_idle(ctx):
-    """Operating point with EN low: strobe_amp current and its held outputs."""
+    """Operating point with EN low: strobe_amp current and its held outputs.
+    With EN low at ss the front end's nodes settle on leakage far from
+    their levels at tt, and ngspice reaches this point only through dynamic
+    gmin stepping, so the deck keeps its fallbacks."""
     name = "chain_idle"
     folder = ctx.run_folder(name)
-    state = start_state(ctx, False)
-    log = spice.run(chain_deck(ctx, dict(CHAIN_INSTANCES), 0, enable=False, op_only=True, state=state),
+    log = spice.run(chain_deck(ctx, dict(CHAIN_INSTANCES), 0, enable=False, op_only=True, plain=False),
                     folder, name, timeout=600)
     figures = spice.values(log)
     return {key: bench.need(figures, key, name) for key in ("amp_current_na", "clk_v", "clkb_v")}

@@ -185,6 +185,18 @@ def test_enable_nodesets_follow_the_zq_code():
     assert "v(xterm_dqsc.en0)=0 " in off + " " and "v(xterm_dqsc.enb5)=0.7" in off
 
 
+def test_chain_state_starts_the_gate_open_and_the_line_at_code_0():
+    on = delay.chain_state(VDD, True)
+    assert on["xgate.en"] == VDD and on["gck"] == 0 and on["rst_div"] == 0
+    assert on["xterm_dqst.en5"] == VDD and on["dqs_c_gain"] == VDD and on["clk"] == 0
+    assert on["xdelay.xgroup1.pstack"] == VDD and on["xdelay.tapsel0"] == VDD
+    assert on["xref_div.d4"] == VDD * delay.LOAD_STATE["xdiv_r.d4"]
+    assert on["rck"] == VDD * delay.LOAD_STATE["ckr4"]
+    off = delay.chain_state(VDD, False)
+    assert off["en"] == 0 and off["xstrobe.enb"] == VDD and off["dqs_t_term"] == 0
+    assert off["pad_c"] == pytest.approx(VDD / 2 + delay.PAD_SWING)
+
+
 def test_step_figures_reject_short_input():
     with pytest.raises(BenchError):
         delay.step_figures([1e-12])
