@@ -522,13 +522,12 @@ def chain_state(vdd, enabled):
     return state
 
 
-def chain_deck(ctx, names, stop, enable=True, op_only=False, state=None, report=False, plain=True,
-               front=False):
+def chain_deck(ctx, names, stop, enable=True, op_only=False, state=None, report=False, plain=True):
     """The strobe chain of the lane top, pads to CK, at delay code 0. `names`
     maps each instance to the subcircuit it uses and `state` gives node
     voltages for the nodesets, else the chain's known state. With `report`
     the deck prints its operating point, and without `plain` ngspice may
-    step to it. With `front` the deck ends at strobe_amp."""
+    step to it."""
     low, high = f"{{vdd/2-{PAD_SWING}}}", f"{{vdd/2+{PAD_SWING}}}"
     zq = [(ZQ_CODE >> bit) & 1 for bit in range(4, -1, -1)]
     lines = [f"* LONAR strobe chain, pads to CK ({ctx.corner})",
@@ -556,19 +555,11 @@ def chain_deck(ctx, names, stop, enable=True, op_only=False, state=None, report=
               ("dqs_t_term", "dqs_c_term", "dqs_t_gain", "dqs_c_gain", "clk", "clkb", "gck", "gckb",
                "rst_div", "rck2", "rck2b", "rck", "rckb", "en", "gate_en")]
     lines += [""] + _load_lines() + [""]
-    if front:
-        cut = ("xgate", "xref_div", "xdelay", "xsamp", "xdiv", "cw_gck", "cw_rst_div", "cw_rck", "cw_ck",
-               "cw_din", "cw_vref", "cw_q", "cck", "vvref", "rvref", "vdin", "rdin", "vrst")
-        lines = [line for line in lines if not line.startswith(cut)]
     if state:
         items = [f"v({node})={value:.5g}" for node, value in state.items()]
         lines += [".nodeset " + " ".join(items[i:i + 6]) for i in range(0, len(items), 6)]
     else:
-        known = chain_state(ctx.vdd, enable)
-        if front:
-            known = {node: value for node, value in known.items()
-                     if node.startswith(("en", "pad", "dqs", "clk", "xterm", "xgain", "xstrobe"))}
-        lines += bench.nodeset_lines(known)
+        lines += bench.nodeset_lines(chain_state(ctx.vdd, enable))
 
     # A 1 TOhm shunt on every node gives the switched-off front-end legs a DC
     # path. Without it the ff operating point failed at EN.
@@ -677,13 +668,8 @@ def run_idle(ctx):
     gmin stepping, so the deck keeps its fallbacks."""
     name = "chain_idle"
     folder = ctx.run_folder(name)
-    front = ctx.run_folder("chain_idle_front")
-    state = operating_point(check_plain(spice.run(
-        chain_deck(ctx, dict(CHAIN_INSTANCES), 0, enable=False, op_only=True, report=True, front=True),
-        front, "chain_idle_front", timeout=600), "chain_idle_front"))
-    state = chain_state(ctx.vdd, False) | state
-    log = check_plain(spice.run(chain_deck(ctx, dict(CHAIN_INSTANCES), 0, enable=False, op_only=True,
-                                           state=state), folder, name, timeout=600), name)
+    log = spice.run(chain_deck(ctx, dict(CHAIN_INSTANCES), 0, enable=False, op_only=True, plain=False),
+                    folder, name, timeout=600)
     figures = spice.values(log)
     return {key: bench.need(figures, key, name) for key in ("amp_current_na", "clk_v", "clkb_v")}
 
