@@ -532,11 +532,14 @@ CM-5   The sampler resolved 20 mV in 59.4 ps at    minor     Buffer PMOS of 4 fi
                                                              followers that lift the rising latch output  offset 11.1 mV. Sampler bench in CI.
                                                              with its partner's fall
                                                              (doc/notes/sampler_wire_resolve.rst).
-WR-1   The delay bench's sweep deck found its      minor     The sweep and chain decks hold the loads'    The delay bench at every corner in CI. The
-       operating point only through dynamic gmin             DC state with CK low as nodesets             sweep parts at ss and the chain deck still
-       stepping, and with a changed line not at              (LOAD_STATE in lonar/delay.py). The sweep    need dynamic gmin stepping (listed,
-       all, because its samplers and dividers had            parts at tt and ff then converge by plain    delay_decks_op_plain).
-       no nodesets.                                          Newton iterations.
+WR-1   The delay bench's sweep deck found its      minor     The sweep and chain decks hold the loads'    The delay bench at every corner in CI, with
+       operating point only through dynamic gmin             DC state with CK low as nodesets             stepping off in the sweep parts, the chain
+       stepping, and with a changed line not at              (LOAD_STATE in lonar/delay.py), the line's   run and the seeds. The chain deck with EN
+       all, because its samplers and dividers had            unselected group muxes' stack nodes at VDD,  low still needs dynamic gmin stepping at ss
+       no nodesets.                                          and the chain's front end, gate and          (listed, delay_decks_op_plain).
+                                                             reference divider at known levels
+                                                             (see the note on the delay bench decks
+                                                             without stepping).
 WR-2   With the range at ff down to 156 ps, a 10   major     SWEEP_LIMIT_10G resets to 127 (QF stays 104  tests/lonar_deskew_tb.sv (run by
        Gb/s sweep to code 97 covered 119 ps at               ps from the rck rise at code 127 at ss). At  tests/test_rtl.py); the logic bench's
        ff, and the 5 Gb/s window of about 190 ps             5 Gb/s lonar_deskew takes the end code of    deskew_5g case and the trained lane at every

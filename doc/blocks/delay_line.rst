@@ -107,9 +107,10 @@ waits for the last measured edge to leave the line, as bounded by
 recorded at ss and at the crossings. A run ends 60 ps after the last
 measured edge's bound, counted from its source edge. Every run uses a largest time step of 2 ps and a
 relative tolerance of 1e-2. The chain's operating point starts from the
-chain's own state at tt, scaled by the supply ratio (see the note on the
-chain operating point at ff), and each seed run stops 25 ps after the CK
-fall that the run without mismatch measures.
+chain's known DC state at the corner (see the note on the delay bench
+decks without stepping), each seed starts from the operating point of the
+run without mismatch, and each seed run stops 25 ps after the CK fall that
+the run without mismatch measures.
 
 The delay bench was run at each corner with the specification's wire
 load of 0.15 fF and with doubled wires (``LONAR_CWIRE=0.30``) by
@@ -150,9 +151,14 @@ sweep limit with doubled wires).
 
 The sweep deck and the strobe chain deck hold the DC state of their two
 samplers and two dividers as nodesets (``LOAD_STATE`` in
-``lonar/delay.py``). With it the sweep parts at tt and ff reach their
-operating point by plain Newton iterations. At ss they, and the chain deck
-at every corner, still need dynamic gmin stepping.
+``lonar/delay.py``), and the line's unselected group muxes with their stack
+nodes at VDD. The chain deck also holds its front end's outputs, the
+preamble gate and the reference divider at their known levels. Every sweep
+part, the chain run without mismatch and every seed reach their operating
+point by plain Newton iterations at tt, ss and ff, with gmin and source
+stepping off, and the bench fails if one of them needs a fallback. The
+chain deck with EN low keeps its fallbacks, because at ss it needs dynamic
+gmin stepping.
 
 The delay bench at ss with 0.15 fF (``LONAR_WORKERS=4 python3 -m
 lonar.delay --corner ss``, outside signoff) gave the following figures for
@@ -399,9 +405,10 @@ from reset, before each measurement. The training logic is not built, so the
 rule is listed in ``signoff/pending``.
 
 A deck of the line alone reaches its operating point from the nodesets
-without gmin or source stepping at tt, but not at ss, where the coarse
-stages' MOS capacitors still give a singular pivot. The delay bench lets
-ngspice step for its operating points.
+without gmin or source stepping at tt. At ss the coarse stages' MOS
+capacitors gave a singular pivot until the unselected group muxes' stack
+nodes were set to VDD, which the line's state for the lane and model decks
+still leaves at VSS.
 
 The duty-cycle error of the strobe chain at ss misses the 4 ps budget (see
 the notes on the strobe chain duty cycle and on its error by block). The
