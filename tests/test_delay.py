@@ -236,6 +236,18 @@ def test_enable_nodesets_follow_the_zq_code():
     assert "v(xterm_dqsc.en0)=0 " in off + " " and "v(xterm_dqsc.enb5)=0.7" in off
 
 
+def test_chain_state_starts_the_gate_open_and_the_line_at_code_0():
+    on = delay.chain_state(VDD, True)
+    assert on["xgate.en"] == VDD and on["gck"] == 0 and on["rst_div"] == 0
+    assert on["xterm_dqst.en5"] == VDD and on["dqs_c_gain"] == VDD and on["clk"] == 0
+    assert on["xdelay.xgroup1.pstack"] == VDD and on["xdelay.tapsel0"] == VDD
+    assert on["xref_div.d4"] == VDD * delay.LOAD_STATE["xdiv_r.d4"]
+    assert on["rck"] == VDD * delay.LOAD_STATE["ckr4"]
+    off = delay.chain_state(VDD, False)
+    assert off["en"] == 0 and off["xstrobe.enb"] == VDD and off["dqs_t_term"] == 0
+    assert off["pad_c"] == pytest.approx(VDD / 2 + delay.PAD_SWING)
+
+
 def test_step_figures_reject_short_input():
     with pytest.raises(BenchError):
         delay.step_figures([1e-12])
@@ -271,6 +283,21 @@ def test_nodesets_follow_the_code():
     assert "v(xrx.xdelay.tapsel2)=0.7" in " ".join(lines)
     with pytest.raises(ValueError):
         delay.nodesets(code=128)
+
+
+def test_group_stacks_leak_high_outside_the_selected_group():
+    stacks = delay.group_stacks(70, VDD)
+    assert stacks == {"xgroup0.pstack": VDD, "xgroup1.pstack": VDD, "xgroup2.pstack": 0.0,
+                      "xgroup3.pstack": VDD}
+    assert "v(xdelay.xgroup1.pstack)=0 " in " ".join(delay.nodesets(code=0, vdd=VDD)) + " "
+    assert "v(xdelay.xgroup1.pstack)=0.7" in " ".join(delay.nodesets(code=0, vdd=VDD, stacks=True))
+
+
+def test_stepped_operating_point_fails():
+    assert delay.check_plain("No. of Data Rows : 1", "deck") == "No. of Data Rows : 1"
+    for note in ("Note: Starting dynamic gmin stepping", "Note: Transient op started"):
+        with pytest.raises(BenchError):
+            delay.check_plain(note, "deck")
 
 
 # -----------------------------------------------------------------------------
