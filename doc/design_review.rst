@@ -827,6 +827,15 @@ FM-1   ``make train RATE=5`` on a machine          minor     Every make target i
                                                              fails the target.
 =====  ==========================================  ========  ===========================================  ==============================================
 
+The whole CI run on a clean clone of 5722237, which holds every repair of
+this section and R5-2 and R5-5, ended SIGNOFF PASS with all 28 rows met and
+the five planted faults caught, in 1599 s of wall time and 184.0 CPU
+minutes on 8 cores (``runs/ci_run_5722237.log``, ``runs/signoff_ci.log``).
+The delay bench took 11.8 to 13.7 CPU minutes a corner there, within its
+15, after the plain operating points of its decks (note
+delay_decks_operating_point_plain), and the logic and reset benches 11.1
+against their 10, which stays listed.
+
 The 5 Gb/s lane, a stretch row with no signoff bench, ran at tt on the
 codes that lonar_top trained at 5 Gb/s with no bit error in 128 bits
 (``make lane RATE=5``, ``runs/lane5_tt.log``).

@@ -52,10 +52,10 @@ All figures below come from the schematic (transistor netlists with
 estimated wire loads), simulated in ngspice 45, except the idle exit and
 the margin estimate, which come from the model. No layout exists, so no
 figure is extracted. The lane, block, logic and planted-fault figures are
-from `bash .ci/run` on a clean clone of 44daacd (`runs/ci_run_44daacd.log`,
+from `bash .ci/run` on a clean clone of 5722237 (`runs/ci_run_5722237.log`,
 every bench's figures in `runs/signoff_ci.log`, both written by
 `python3 -m lonar.ci_record`), which ended SIGNOFF PASS with all 28 rows
-met.
+met and the five planted faults caught, in 1599 s of wall time.
 The lane runs on the codes that lonar_top trains on the model at the same corner,
 and simulates one read at 10 Gb/s with a 1.5 ps step: the sources hold for
 2.2 ns and the strobe stays low 1.2 ns more, then two toggling strobe
@@ -67,24 +67,24 @@ The following table gives the lane's figures at each corner.
 |---|---|---|---|---|
 | Bit errors, PRBS7 at 10 Gb/s, at the trained lag | 0 | 0 | 0 | 0 |
 | Bits compared, from the first data bit | at least 127 | 128 | 128 | 128 |
-| Eye height at the sampler input (mV) | at least 100 at ss | 619 | 367 | 683 |
+| Eye height at the sampler input (mV) | at least 100 at ss | 621 | 366 | 683 |
 | Eye width at the sampler input (UI) | at least 0.5 at ss | 0.87 | 0.89 | 0.89 |
-| Left / right margin at the sampling instant (ps) | | 42.2 / 44.8 | 42.3 / 43.3 | 43.0 / 44.6 |
-| Receive energy (pJ/bit) | at most 2.0 at tt | 1.08 | 0.95 | 1.32 |
-| Model against transistors, worst of eye height, width and both margins (%) | at most 20 | 2.0 | 4.5 | 2.4 |
+| Left / right margin at the sampling instant (ps) | | 42.1 / 44.6 | 42.4 / 43.2 | 42.9 / 44.5 |
+| Receive energy (pJ/bit) | at most 2.0 at tt | 1.10 | 0.96 | 1.31 |
+| Model against transistors, worst of eye height, width and both margins (%) | at most 20 | 2.6 | 4.5 | 2.5 |
 | Training status, lonar_top on the model at the corner | 0 (ok) | 0 | 0 | 0 |
-| Lane's pin / pin with the largest trained code | | 4 / 4 | 1 / 1 | 1 / 1 |
-| ZQ code / delay code / bit slip / word boundary of the lane's pin, as trained | | 14 / 97 / 16 / 3 | 27 / 62 / 16 / 3 | 4 / 74 / 17 / 3 |
+| Lane's pin / pin with the largest trained code | | 2 / 2 | 1 / 1 | 1 / 1 |
+| ZQ code / delay code / bit slip / word boundary of the lane's pin, as trained | | 14 / 92 / 16 / 3 | 27 / 62 / 16 / 3 | 3 / 74 / 17 / 3 |
 | Lag compared (word boundary and slip) / lag a search finds (bits) | | 16 / 16 | 16 / 16 | 17 / 17 |
-| Rin small-signal / high chord / low chord at the trained code (Ohm) | 36 to 44 | 40.0 / 40.3 / 40.9 | 40.3 / 40.3 / 41.5 | 39.6 / 40.0 / 40.2 |
-| RCK rise to the nearest QR / QF transition (ps) | | 351 / 250 | 338 / 235 | 364 / 335 |
+| Rin small-signal / high chord / low chord at the trained code (Ohm) | 36 to 44 | 39.4 / 39.7 / 40.2 | 39.8 / 39.8 / 41.0 | 39.8 / 40.2 / 40.4 |
+| RCK rise to the nearest QR / QF transition (ps) | | 358 / 258 | 338 / 235 | 364 / 335 |
 
 The lane runs the pin with the largest trained code at its corner, whose
-demux transitions lie closest to the capture edge: pin 4 at tt (skew
--4.25 ps) and pin 1 at ss and ff (10.81 ps), with its neighbours at their
+demux transitions lie closest to the capture edge: pin 2 at tt (skew
+-12.22 ps) and pin 1 at ss and ff (10.81 ps), with its neighbours at their
 own pins' skews. It compares its bits at the lag that the byte's word
 boundary and the pin's slip give, 16 (boundary - 3) + slip, and a search
-over every lag finds the same one. The eye at ss is 367 mV, where the
+over every lag finds the same one. The eye at ss is 366 mV, where the
 run on 8891d33 gave 383 mV on pin 7, the pin used before, with that pin's
 skew and its neighbours'.
 The model places its sampling instants
@@ -160,47 +160,45 @@ The capture row at ss comes from a rerun of the delay bench there alone
 (`make wires WIRES_ONLY=delay:ss`), whose capture decks reach code 102 at
 0.15 fF and code 88 at 0.30 fF, the last codes that training can reach.
 
-The following table gives the block benches' figures. Offsets, Rin and the
+The following table gives the block benches' figures from the CI run on
+5722237 (`runs/signoff_ci.log`). Offsets, Rin and the
 comparator error are the worst of 20 mismatch seeds.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Rin after calibration, every seed and all three points (Ohm) | 36 to 44 | 39.2 to 40.9 | 39.0 to 41.5 | 38.5 to 40.2 |
+| Rin after calibration, every seed and all three points (Ohm) | 36 to 44 | 38.6 to 41.1 | 39.1 to 41.7 | 38.8 to 40.4 |
 | ZQ comparator error (% of Rin) | at most 3 | 1.34 | 1.42 | 1.27 |
-| Spread of calibrated Rin over the seeds (%) | stretch | 2.13 | 3.27 | 2.63 |
-| ZQ code found by the RTL search | | 14 | 28 | 4 |
-| ZQ code found from idle on transistors, lonar_zq's own waveform, against the DC search | | 14 / 14 | 27 / 28 | 4 / 4 |
+| Spread of calibrated Rin over the seeds (%) | stretch | 4.15 | 3.28 | 2.67 |
+| ZQ code found by the RTL search | | 14 | 27 | 3 |
+| ZQ code found from idle on transistors, lonar_zq's own waveform, against the DC search | | 14 / 14 | 27 / 27 | 3 / 3 |
 | Tap less its settled value at the first comparison, from idle (mV) | | 0.05 | 0.24 | 0.004 |
-| Reference-resistor current with EN low (uA) | | 0.14 | 2.61 | 0.05 |
+| Reference-resistor current with EN low (uA) | | 0.14 | 2.65 | 0.05 |
 | Sampler offset before trim (mV) | at most 20 | 12.1 | 11.6 | 13.1 |
 | Sampler resolve time for 20 mV (ps) | at most 60 at ss | 29.3 | 39.3 | 22.3 |
 | Sampler aperture offset (ps) | | 4.2 | 5.1 | 3.2 |
 | First demux latch slack, worst (ps) | | 94.2 | 91.0 | 95.9 |
 | Largest / smallest delay step (ps) | at most 3 at ss / at least 0 | 2.05 / 1.19 | 2.92 / 1.30 | 2.00 / 0.55 |
 | Delay range (ps) | at least 150 at ff | 194.9 | 251.6 | 156.3 |
-| RCK rise to the nearest QR or QF transition over codes 0, 63, 97 and 127 / latest QF transition after an RCK rise (ps) | at least 60 (architecture) | 205 / 595 | 104 / 696 | 272 / 528 |
+| RCK rise to the nearest QR or QF transition over codes 0 to the reach code (127, 102, 127) / latest QF transition after an RCK rise (ps) | at least 60 (architecture) | 205 / 595 | 155 / 645 | 272 / 528 |
 | Framing deck from reset: bits of the first three words that differ from the model's framing | 0 | 0 | 0 | 0 |
-| Strobe duty-cycle error, pads to CK, worst seed (ps) | at most 4 (architecture) | 2.94 | 5.70 | 2.50 |
+| Strobe duty-cycle error, pads to CK, worst seed (ps) | at most 4 (architecture) | 2.96 | 5.71 | 2.50 |
 | Idle exit, word clocks at 10 / 5 Gb/s (model) | at most 64 | 6 / 5 | 7 / 6 | 6 / 5 |
 | Wake-up time (ns) | | 1.60 | 2.03 | 1.60 |
 | RCK less CK4 after an idle exit / after a normal opening (ps, modulo 800) | | 727.28 / 727.31 | 701.89 / 701.89 | 744.55 / 744.74 |
 | Timing margin at 1e-12, estimate (UI, model) | stretch, 0.35 at tt | 0.61 | 0.58 | 0.63 |
 
-At ss the ZQ search started from idle ends one code below the DC search,
-because the node at code 27 lies 4 uV above the tap in the DC table while
-the tap is still 0.24 mV high when the search reaches it. Both codes hold
-rin_cal. The idle exit counts word clocks from EN to the first error-free
+The ZQ search started from idle ends at the DC search's code at every
+corner. The idle exit counts word clocks from EN to the first error-free
 word of the next read, with the gate opened only in its static preamble.
 
-Since that run, fe_term's base leg has grown from 305 to 312 units, which
-moves every calibrated code down by about 0.77 and leaves three codes spare
+fe_term's base leg has grown from 305 to 312 units since the run on
+44daacd, which moves every calibrated code down by about 0.77 and leaves three codes spare
 at each end at every corner and crossing (see the note on spare ZQ codes
 at ss). On those cells the zq bench finds codes 14, 27 and 3 at tt, ss and
 ff, from idle as by the DC search, with every Rin and chord within 38.6 to
 41.7 Ohm and the comparator error at most 1.42% (`runs/zq_tt.log`,
-`runs/zq_ss.log`, `runs/zq_ff.log`). The sampler timing and model benches
-at tt and the delay bench at ss were run on them once, with no row moved,
-and the lane has not been run again.
+`runs/zq_ss.log`, `runs/zq_ff.log`). The CI run on 5722237 holds those
+cells, and its lane figures above come from them.
 
 The margin estimate assumes 1 ps rms jitter, 2 mV rms noise and a sampler
 offset at the specification's 20 mV, closing the eye from both sides. The
@@ -260,17 +258,20 @@ finds code 13 and fails the three ZQ cases of the logic bench, run on the
 ZQ table at tt alone, and a clock period written in ns in the SDC leaves
 -1255 ps of setup slack at the slow corner before placement
 (`runs/signoff_ci.log`).
-The whole run took 1936 s of wall time and 229.9 CPU minutes on 8 cores,
-with the spec check at 1721 s and the faults at 131 s, and never more than
-8 simulators at once (`runs/ci_run_44daacd.log`, which gives every bench's
-wall time, CPU minutes and minutes queued for a core). Every bench starts
+The whole run took 1599 s of wall time and 184.0 CPU minutes on 8 cores,
+with the spec check at 1360 s and the faults at 161 s, and never more than
+8 simulators at once (`runs/ci_run_5722237.log`, which gives every bench's
+wall time, CPU minutes and minutes queued for a core). The flow met every
+row there: setup slack 5.43 ps at slow and 11.72 ps at fast, hold slack
+39.10 ps and 10.81 ps, no route violation. Every bench starts
 with the sign-off run and waits for core slots, the flow first and the
 lanes next. The run on
 b856c9b took 3345 s and 297.7 CPU minutes on the machine of the earlier
 records (`runs/ci_run_b856c9b.log`), so CPU minutes compare only between
-runs on one machine. The delay bench took 17.2 to 20.2 CPU minutes a
-corner, against the 15 that the plan gives it (listed as
-`delay_bench_cpu`), and the lane 14.8 to 18.2.
+runs on one machine. The delay bench took 11.8 to 13.7 CPU minutes a
+corner, within the 15 that the plan gives it, the lane 10.9 to 12.4, and
+the logic and reset benches 11.1 together against their 10 (listed as
+`logic_bench_cpu`).
 
 What is not met or not built yet is listed, with its reason, in
 `signoff/pending`, which CI prints.
