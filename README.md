@@ -273,8 +273,14 @@ corner, within the 15 that the plan gives it, the lane 10.9 to 12.4, and
 the logic and reset benches 11.1 together against their 10 (listed as
 `logic_bench_cpu`).
 
-What is not met or not built yet is listed, with its reason, in
-`signoff/pending`, which CI prints.
+`signoff run signoff/lonar.toml --release` on the same clone of 5722237
+ended SIGNOFF PASS as well (`runs/signoff_release.log`).
+
+What is not met is listed, with its reason, in `signoff/pending`, which CI
+prints. Each row there is out of reach after three or more recorded
+attempts and gives its best figure, apart from the stretch row of the
+5 Gb/s lane, which has no signoff bench and stands under a key of the
+project's own.
 
 ## 3. Commands
 
