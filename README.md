@@ -277,10 +277,12 @@ the logic and reset benches 11.1 together against their 10 (listed as
 ended SIGNOFF PASS as well (`runs/signoff_release.log`).
 
 What is not met is listed, with its reason, in `signoff/pending`, which CI
-prints. Each row there is out of reach after three or more recorded
-attempts and gives its best figure, apart from the stretch row of the
-5 Gb/s lane, which has no signoff bench and stands under a key of the
-project's own.
+prints. Each row gives its best figure and its recorded attempts. The
+strobe duty-cycle rows are not yet shown out of reach: a larger first
+stage in fe_gain met the 4 ps budget on the chain deck at every corner run,
+ss with low passives included, and waits for the lane, model and energy
+rows. The stretch row of the 5 Gb/s lane has no signoff bench and stands
+under a key of the project's own.
 
 ## 3. Commands
 
